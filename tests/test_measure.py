@@ -1,0 +1,145 @@
+# Loop measurement tests
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lowrail.measure import lock_figures, phase_errors, spur_dbc, supply_power
+from lowrail.waveform import WaveformError, crossings, period, read_table
+
+CASES = Path(__file__).parent / "cases"
+REF_PERIOD = 20e-9
+VCO_PERIOD = 2.5e-9
+
+
+def modulated_edges(spur, count=128, drift=0.0, phase=0.3):
+    """Rising edges of a 400 MHz clock with a sinusoidal phase modulation at 50 MHz."""
+    beta = 2 * 10 ** (spur / 20)
+    index = np.arange(count)
+    ideal = index * VCO_PERIOD
+    return ideal + beta / (2 * math.pi) * VCO_PERIOD * np.sin(2 * math.pi * ideal / REF_PERIOD + phase) + drift * index**2
+
+
+def modulated_waveform(spur, stop=320e-9, step=7e-12):
+    """A sampled 1.8 V clock carrying the same modulation, on a slightly uneven time grid."""
+    beta = 2 * 10 ** (spur / 20)
+    generator = np.random.default_rng(7)
+    time = np.cumsum(step * (0.5 + generator.random(int(stop / step))))
+    phase = 2 * math.pi * time / VCO_PERIOD + beta * np.sin(2 * math.pi * time / REF_PERIOD + 0.3)
+    return time, 0.9 * (1 + np.tanh(4 * np.sin(phase)))
+
+
+# reading
+def test_read_table_gives_columns():
+    table = read_table(CASES / "wave_good.txt", ["v(ph0)", "i(vvdd)"])
+    assert list(table["v(ph0)"]) == [0.0, 1.8, 0.0]
+    assert table["time"][-1] == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_short_row.txt", "wave_no_current.txt",
+                                  "wave_backwards.txt", "wave_empty.txt", "no_such_file.txt"])
+def test_read_table_refuses_bad_input(name):
+    with pytest.raises(WaveformError):
+        read_table(CASES / name, ["v(ph0)", "i(vvdd)"])
+
+
+# edges
+def test_crossings_find_rising_and_falling_edges():
+    time = np.linspace(0, 10e-9, 10001)
+    value = 0.9 * (1 + np.sin(2 * math.pi * time / 4e-9))
+    rises = crossings(time, value, 0.9, "rise")
+    falls = crossings(time, value, 0.9, "fall")
+    assert rises == pytest.approx([4e-9, 8e-9], abs=1e-14)
+    assert falls == pytest.approx([2e-9, 6e-9, 10e-9][: len(falls)], abs=1e-14)
+    assert len(falls) == 2
+
+
+def test_period_of_edges():
+    assert period(np.arange(10) * 2.5e-9 + 1e-9) == pytest.approx(2.5e-9)
+    with pytest.raises(WaveformError):
+        period([1e-9, 2e-9])
+
+
+# phase error
+def test_phase_error_sign_and_size():
+    ref = np.arange(16) * REF_PERIOD
+    late = phase_errors(ref, ref + 0.3e-9, REF_PERIOD)
+    early = phase_errors(ref, ref - 0.3e-9, REF_PERIOD)
+    assert late == pytest.approx(np.full(16, 0.3e-9))
+    assert early == pytest.approx(np.full(16, -0.3e-9))
+
+
+def test_phase_error_fails_on_a_missing_edge():
+    ref = np.arange(16) * REF_PERIOD
+    fb = np.delete(ref + 0.1e-9, 5)
+    with pytest.raises(WaveformError):
+        phase_errors(ref, fb, REF_PERIOD)
+    with pytest.raises(WaveformError):
+        phase_errors(ref, [], REF_PERIOD)
+
+
+@pytest.mark.parametrize("errors", [[10e-12, -30e-12, 20e-12], [20e-12, -30e-12, 10e-12], [-30e-12, 20e-12, 10e-12]])
+def test_lock_figures_in_any_order(errors):
+    figures = lock_figures(errors)
+    assert figures["error"] == pytest.approx(30e-12)
+    assert figures["wander"] == pytest.approx(50e-12)
+    assert figures["mean"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_lock_figures_keep_the_sign_of_the_mean():
+    assert lock_figures([40e-12, 60e-12])["mean"] == pytest.approx(50e-12)
+    assert lock_figures([-40e-12, -60e-12])["mean"] == pytest.approx(-50e-12)
+    with pytest.raises(WaveformError):
+        lock_figures([])
+
+
+# power
+def test_supply_power_known_answer():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, -2e-3, -4e-3)
+    assert supply_power(time, current, 1.8, 0, 50e-9) == pytest.approx(3.6e-3, rel=1e-2)
+    assert supply_power(time, current, 1.8, 50e-9, 100e-9) == pytest.approx(7.2e-3, rel=1e-2)
+    assert supply_power(time, current, 1.8, 25e-9, 75e-9) == pytest.approx(5.4e-3, rel=1e-2)
+
+
+def test_supply_power_refuses_wrong_sign_and_window():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(WaveformError):
+        supply_power(time, np.full(101, 2e-3), 1.8, 0, 50e-9)
+    with pytest.raises(WaveformError):
+        supply_power(time, np.full(101, -2e-3), 1.8, 50e-9, 150e-9)
+
+
+# spur
+@pytest.mark.parametrize("spur", [-40.0, -80.0])
+def test_spur_from_edges(spur):
+    assert spur_dbc(modulated_edges(spur), 1 / REF_PERIOD) == pytest.approx(spur, abs=0.1)
+
+
+def test_spur_ignores_drift():
+    edges = modulated_edges(-40.0, drift=2e-15)
+    assert spur_dbc(edges, 1 / REF_PERIOD) == pytest.approx(-40.0, abs=0.2)
+
+
+@pytest.mark.parametrize("spur", [-40.0, -80.0])
+def test_spur_from_a_sampled_waveform(spur):
+    time, value = modulated_waveform(spur)
+    edges = crossings(time, value, 0.9, "rise")
+    assert spur_dbc(edges, 1 / REF_PERIOD) == pytest.approx(spur, abs=1.0)
+
+
+def test_spur_floor_of_a_clean_sampled_clock():
+    time, value = modulated_waveform(-400.0)
+    edges = crossings(time, value, 0.9, "rise")
+    assert spur_dbc(edges, 1 / REF_PERIOD) < -100
+
+
+def test_spur_refuses_too_few_or_unordered_edges():
+    with pytest.raises(WaveformError):
+        spur_dbc(modulated_edges(-40.0, count=10), 1 / REF_PERIOD)
+    edges = modulated_edges(-40.0)
+    edges[[3, 4]] = edges[[4, 3]]
+    with pytest.raises(WaveformError):
+        spur_dbc(edges, 1 / REF_PERIOD)
