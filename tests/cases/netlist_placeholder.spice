@@ -1,0 +1,3 @@
+* a cell with no device
+.subckt pair a y vdd vss
+.ends
