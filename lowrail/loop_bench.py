@@ -30,7 +30,11 @@ FREE_FROM = 200e-9
 PUMP_ON_AFTER = 220e-9
 CLOSED_RUN = 1.2e-6
 TUNING_TOLERANCE = 5e-4
-OPTIONS = "method=trap klu bypass=1 reltol=2e-3"
+SANE_ERROR = 0.05
+SANE_OFFSET = 0.03
+# KLU with this reltol let the whole core's operating point converge to a false state at ff_n40C_1v89, so the
+# default solver is kept.
+OPTIONS = "method=trap bypass=1 reltol=2e-3"
 
 # detector inputs, where the phase error is judged
 REF_NODE = "v(xcore.xpfd.ref_retimed)"
@@ -257,7 +261,11 @@ def free_run(runner, band, vctrl, slope):
     table = runner.core("free", band, vctrl, ref_delay=5e-9, pump_on=2 * FREE_RUN, stop=FREE_RUN)
     edges = window(crossings(table["time"], table["v(ph0)"], runner.vdd / 2), FREE_FROM, FREE_RUN)
     frequency = 1 / period(edges)
-    say(f"  whole core at vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz")
+    vreg = table["v(xcore.xvco.vreg)"][-1]
+    say(f"  whole core at vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz, vreg {vreg:.4f} V")
+    if abs(frequency / TARGET_HZ - 1) > SANE_ERROR or abs(vreg - vctrl) > SANE_OFFSET:
+        raise BenchError(f"the whole core disagrees with the tuning run ({frequency / 1e6:.1f} MHz, vreg {vreg:.3f} V "
+                         f"at vctrl {vctrl:.3f} V); see the operating point in free.log")
     fb_edges = crossings(table["time"], table[FB_NODE], runner.vdd / 2)
     if abs(frequency / TARGET_HZ - 1) > TUNING_TOLERANCE:
         vctrl += (TARGET_HZ - frequency) / slope

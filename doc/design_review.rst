@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed by reading it against the specification and its limits, before any circuit was drawn. Each
+finding below was worked through as a concrete case, and the plan was corrected for it without easing a limit. A
+second reading of the corrected plan added the cases in the second table. The last column names the test or run
+that covers each case today, or says plainly that its bench is not built yet.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 5 mV of supply ripple near 1 MHz or 4 MHz, where only 30 dB of rejection was asked, gives 53 to 56 ps
+       peak-to-peak of output error against the 20 ps limit.
+     - high
+     - Rejection from vdd to vreg, with the ring as load, of 44 dB from 0.3 to 6 MHz, 37 dB from 0.2 to 10 MHz and
+       30 dB elsewhere from 100 kHz to 20 MHz. The ring path gets 14 ps of the 20.
+     - Rows regulator_rejection_* hold the mask at vctrl 1.05 V and 1.30 V at every corner. The mid-window rows are
+       met, and four rows at 1.30 V are not (pending). The supply bench and model.supply_dj_pp_ps are not built yet
+       (pending).
+   * - R2
+     - Three ripple flip-flops on raw vdd put 1 to 3.4 ps/mV into the feedback path, 19 to 40 ps peak-to-peak from
+       5 mV of ripple.
+     - high
+     - Synchronous divider whose fb is retimed by one dfrtp_1 on the tap clock, and the same cell on the reference
+       path ahead of the detector, so their clock-to-Q shifts cancel.
+     - Built in the divider and pfd cells. The divider bench prints fb_ps_per_mv and the pfd bench the reference
+       stage delay. The combined fb-against-ref figure waits for the supply bench (pending).
+   * - R3
+     - No bench fed supply_dj, so the figure could only come from budget numbers.
+     - medium
+     - A supply bench of regulator, ring, buffers, divider and the reference flop at every corner.
+     - Not built yet (pending, part of the model).
+   * - R4
+     - The mismatch-spur comparison could not be run at the real trim codes, and the expression's peak phase
+       deviation differs from a read sideband by 6.02 dB.
+     - high
+     - The spur code converts the published peak deviation to a single sideband. The comparison runs with the long
+       reset delay and trim 000, and the balanced code must read 10 dB lower.
+     - pfd_long and trim[2:0] are built. The spur reader's unit tests use synthetic clocks with -40 and -80 dBc
+       spurs and a clean clock below -100 dBc. The spur bench and the expression are not built yet (pending).
+   * - R5
+     - One missing reference edge trips the guard, the watchdog never fires, and lock stays high on an open loop.
+     - high
+     - pll_ctrl watches guard, drops lock and pump_en on a trip, and closes again without a band search.
+     - The guard latch is built, and row pfd_guard_time holds t_guard between 1.0 and 1.5 ns at every corner. The
+       logic cases are not built yet (pending).
+   * - R6
+     - From every node at 0 V the ring can latch with ph k equal to ph k+8, or run in a common-mode mode.
+     - medium
+     - A start-up provision in the ring breaks the symmetry on reg_en.
+     - The provision is built. Scratch runs from every node at 0 V started in the sixteen-phase mode at every
+       corner, but they also started with the provision removed, and the kick (21 to 55 ns) is shorter than the
+       regulator's 300 ns ramp, so these runs do not show that the provision is needed or sufficient. The startup
+       bench is not built yet (pending, row ring_startup).
+   * - R7
+     - During band search the fast band's 0.9 ns pulses reach clk_out.
+     - medium
+     - pll_ctrl holds clk_out on ref until the first lock.
+     - Not built yet (controller and model bench, pending).
+   * - R8
+     - With bypass high and the reference stopped, the switch hangs at ref's last level.
+     - medium
+     - ref_lost clears the reference side's enable, and the controller then selects the PLL clock.
+     - ref_lost is built into clock_switch. The switch bench runs a stopped reference both low and high.
+   * - R9
+     - A preset through R1 alone needs 2.8 us to settle, so band search sees a wrong vctrl and the lock time
+       budget is nearly spent.
+     - medium
+     - The preset ties both the C1 node and vctrl to the divider through about 500 Ohm.
+     - Built in loop_filter. The pump bench prints the preset settling time (152 to 340 ns to 5 mV).
+       model.lock_time_us is not built yet (pending).
+   * - R10
+     - The transistor loop took 35 minutes a corner, and a 1 ns starting error tripped the guard.
+     - medium
+     - The loop bench starts at the measured vctrl for 400 MHz with a 0.5 ns phase error and guard_en low, and runs
+       1.2 us.
+     - The loop bench prints cpu_minutes at every corner.
+   * - R11
+     - With C2 of 5.1 pF and a high K_VCO the margin falls to 44 degrees and peaking to 2.6 dB.
+     - medium
+     - C2 of 2.5 pF and icp[1:0] set from the band found.
+     - C2 and icp[1:0] are built. model.peaking_db and the printed margin are not built yet (pending).
+   * - R12
+     - An interleaved ring placement leaves the i-2 wires 1 to 4 pitches long.
+     - medium
+     - Fold the ring as 0 1 2 3 over 7 6 5 4 with equal pitches.
+     - Not built yet (ring layout and phases row, pending).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - guard_powerup
+     - The guard latch powers up tripped, and the first closure never clears it.
+     - high
+     - guard_clr is held from reset until the first closure.
+     - The pfd bench shows the latch's operating point tripped at the typical and fast corners. The loop bench
+       holds guard_clr high until the pump starts, as the controller must. The rule is in the controller's
+       description, and the controller is not built yet (pending).
+   * - long_loss
+     - A 100 ms reference loss at 125 C leaks vctrl down until the ring stops, and with it the watchdog's clock.
+     - high
+     - Raise preset from the clk_div2 domain once a loss outlasts the holdover.
+     - The rule is in the controller's description. Not built yet (pending).
+   * - regulator_psrr
+     - A Miller-compensated regulator's rejection falls as f/GBW, about 26 dB at 2 MHz against 44 dB.
+     - high
+     - Make the pass gate follow vdd at high frequency.
+     - A scratch run of a Miller version gave 17.7 dB at 6 MHz, so the case held. The regulator now drives the pass
+       gate from a PMOS diode that mirrors the pass device. Rows regulator_rejection_* are met at vctrl 1.05 V and
+       missed at 1.30 V between 1 and 10 MHz (pending).
+   * - loss_in_search
+     - A reference loss during band search freezes a band that cannot reach 400 MHz.
+     - high
+     - Restart from the band search when the reference returns before the first lock.
+     - The rule is in the controller's description. Not built yet (pending).
+   * - stutter_holdover
+     - A stuttering reference loss after a guard trip pulls vreg down by about 100 mV.
+     - medium
+     - Keep the pump off for 2 us after a trip and close only after 8 present cycles.
+     - The rule is in the controller's description. Not built yet (pending).
+   * - ref_lost_pulse
+     - ref_lost clears the reference enable just after ref returns, cutting a pulse to 0.3 ns.
+     - medium
+     - Arbitrate ref_lost against ref's level.
+     - ref_lost reaches the reference enable through a latch that is open only while ref is low, and a stopped-high
+       ref is cleared from the pll side after two falling edges. The switch bench sweeps the return time across the
+       clear, and row switch_pulse holds its shortest pulse.
