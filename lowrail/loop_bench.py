@@ -32,9 +32,8 @@ CLOSED_RUN = 1.2e-6
 TUNING_TOLERANCE = 5e-4
 SANE_ERROR = 0.05
 SANE_OFFSET = 0.03
-# KLU with this reltol let the whole core's operating point converge to a false state at ff_n40C_1v89, so the
-# default solver is kept.
 OPTIONS = "method=trap bypass=1 reltol=2e-3"
+FAST_SOLVER = "klu"
 
 # detector inputs, where the phase error is judged
 REF_NODE = "v(xcore.xpfd.ref_retimed)"
@@ -115,6 +114,7 @@ class Runner:
         self.folder = Path(folder)
         self.vdd = vdd
         self.runs = 0
+        self.solver = FAST_SOLVER
         self.preamble = "\n".join(f".include {path}" for path in [header, kit, netlist, *LEVELS])
 
     def run(self, name, body, stop, saved):
@@ -131,7 +131,7 @@ vsupply vdd 0 {self.vdd}
 vdriver vdriver 0 {self.vdd}
 {body}
 .save {" ".join(saved)}
-.options {OPTIONS}
+.options {OPTIONS} {self.solver}
 .tran 5p {stop:.6g} 0 50p
 
 .control
@@ -258,14 +258,22 @@ def free_run(runner, band, vctrl, slope):
     The closed run repeats this run until the pump starts, so its fb edges place the reference. Where the
     frequency misses 400 MHz, vctrl moves by the tuning slope and the fb edges are scaled to the new frequency.
     """
-    table = runner.core("free", band, vctrl, ref_delay=5e-9, pump_on=2 * FREE_RUN, stop=FREE_RUN)
-    edges = window(crossings(table["time"], table["v(ph0)"], runner.vdd / 2), FREE_FROM, FREE_RUN)
-    frequency = 1 / period(edges)
-    vreg = table["v(xcore.xvco.vreg)"][-1]
-    say(f"  whole core at vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz, vreg {vreg:.4f} V")
-    if abs(frequency / TARGET_HZ - 1) > SANE_ERROR or abs(vreg - vctrl) > SANE_OFFSET:
+    for solver in (FAST_SOLVER, ""):
+        runner.solver = solver
+        name = "free" if solver else "free_default_solver"
+        table = runner.core(name, band, vctrl, ref_delay=5e-9, pump_on=2 * FREE_RUN, stop=FREE_RUN)
+        edges = window(crossings(table["time"], table["v(ph0)"], runner.vdd / 2), FREE_FROM, FREE_RUN)
+        frequency = 1 / period(edges)
+        vreg = table["v(xcore.xvco.vreg)"][-1]
+        say(f"  whole core at vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz, vreg {vreg:.4f} V")
+        if abs(frequency / TARGET_HZ - 1) < SANE_ERROR and abs(vreg - vctrl) < SANE_OFFSET:
+            break
+
+        # KLU at this reltol converged to a false operating point at ff_n40C_1v89, with inverters at mid-rail
+        say("  the whole core disagrees with the tuning run; rerunning with the default solver")
+    else:
         raise BenchError(f"the whole core disagrees with the tuning run ({frequency / 1e6:.1f} MHz, vreg {vreg:.3f} V "
-                         f"at vctrl {vctrl:.3f} V); see the operating point in free.log")
+                         f"at vctrl {vctrl:.3f} V); see the operating points in free.log and free_default_solver.log")
     fb_edges = crossings(table["time"], table[FB_NODE], runner.vdd / 2)
     if abs(frequency / TARGET_HZ - 1) > TUNING_TOLERANCE:
         vctrl += (TARGET_HZ - frequency) / slope
