@@ -84,7 +84,9 @@ Plan review
      - medium
      - The loop bench starts at the measured vctrl for 400 MHz with a 0.5 ns phase error and guard_en low, and runs
        1.2 us.
-     - The loop bench prints cpu_minutes at every corner.
+     - The loop bench prints cpu_minutes at every corner: 24.4 at tt_025C_1v80 and 21.1 at ss_125C_1v71. At
+       ff_n40C_1v89 the run does not finish within the bench's 50-minute limit (pending), and the two-run form
+       waits for the model.
    * - R11
      - With C2 of 5.1 pF and a high K_VCO the margin falls to 44 degrees and peaking to 2.6 dB.
      - medium

@@ -31,8 +31,20 @@ guard_clr high until the loop is first closed.
 ## Closed loop (bench loop)
 
 The loop bench tunes the ring to 400 MHz with the pump off, then starts the pump with the reference 0.5 ns ahead of
-fb at the detector and runs 1.2 us. Figures are taken over the last 16 reference cycles. The README's table gives the
-values of the latest run.
+fb at the detector and runs 1.2 us. Figures are taken over the last 16 reference cycles.
+
+| Figure | tt | ss |
+|---|---|---|
+| Band and vctrl for 400 MHz | 01, 1.0225 V | 01, 1.1632 V |
+| Largest phase error at the detector (ps) | 13.8 | 14.4 |
+| Peak-to-peak phase error (ps) | 14.3 | 7.6 |
+| Mean phase error (ps) | -5.4 | -9.7 |
+| Supply power, every phase loaded by 20 fF (mW) | 6.79 | 7.68 |
+| Reference spur at ph0 (dBc, an upper bound) | -68.1 | -72.8 |
+
+The fast corner is not measured yet, because its transistor loop runs past the bench's time limit.
+
+![Lock transient at the typical corner](plots/lock_typical.png)
 
 ## Oscillator (bench ring)
 
@@ -49,6 +61,8 @@ The ring bench drives vreg from a source and loads every phase buffer with 20 fF
 | Duty cycle of ph0 (%) | 54.3 | 54.4 | 52.7 |
 
 ![Tuning curves](plots/tuning.png)
+
+The plot is made by `make tuning`.
 
 ## Regulator (bench regulator)
 
