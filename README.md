@@ -36,7 +36,7 @@ loads, simulated in ngspice. Nothing is drawn or extracted yet, and no figure co
 | lock_time, jitter (estimate), supply_dj, model_bench, model_agreement, peaking | | not built (pending) | | |
 | logic and flow rows | | not built (pending) | | |
 
-The loop bench took 24.4 minutes of CPU at tt_025C_1v80 and 21.1 at ss_125C_1v71. At ff_n40C_1v89 the transistor
+The loop bench took 24.4 and 24.7 minutes of CPU in two runs at tt_025C_1v80, and 21.1 at ss_125C_1v71. At ff_n40C_1v89 the transistor
 loop runs past the bench's 50-minute limit, so its rows are not measured there. The figures above come from
 `signoff sim signoff/pll.toml loop --corner CORNER` on the netlists of this commit, and CI repeats them.
 
