@@ -7,6 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from lowrail.loop_bench import REF_PERIOD  # noqa: E402
 from lowrail.measure import lock_figures, loop_phase_errors  # noqa: E402
 from lowrail.waveform import crossings, read_table  # noqa: E402
 
@@ -27,9 +28,8 @@ def main():
     names = [arguments.ref, arguments.fb, arguments.vctrl] + ([arguments.enable] if arguments.enable else [])
     table = read_table(arguments.table, names)
     time = table["time"]
-    period = 20e-9
-    edges, errors = loop_phase_errors(table, arguments.ref, arguments.fb, arguments.level, period, time[0] + period,
-                                      time[-1])
+    edges, errors = loop_phase_errors(table, arguments.ref, arguments.fb, arguments.level, REF_PERIOD,
+                                      time[0] + REF_PERIOD, time[-1])
     last = lock_figures(errors[-16:])
     print(f"last 16 cycles: error {last['error'] * 1e12:.1f} ps, wander {last['wander'] * 1e12:.1f} ps, "
           f"mean {last['mean'] * 1e12:.1f} ps")

@@ -17,6 +17,7 @@ LEVELS = [ROOT / "spice" / "vco_core.spice", ROOT / "spice" / "pll_core.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["pfd", "charge_pump", "loop_filter", "regulator", "ring", "phase_buffer", "divider", "clock_switch"]
 PHASES = " ".join(f"ph{k}" for k in range(16))
+PHASE_LOADS = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
 
 TARGET_HZ = 400e6
 REF_HZ = 50e6
@@ -43,6 +44,11 @@ SAVED = ["v(ref_source)", REF_NODE, FB_NODE, "v(ph0)", "i(vsupply)", "v(xcore.vc
 
 class BenchError(RuntimeError):
     """A run that failed or a figure that could not be measured."""
+
+
+def ring_start(ring, volts):
+    """Initial conditions for a ring instance: nodes 0 to 7 high, 8 to 15 low."""
+    return " ".join(f"v({ring}.ring{k})={volts if k < 8 else 0}" for k in range(16))
 
 
 def say(text):
@@ -165,8 +171,6 @@ quit 0
         for index, volts in enumerate(points):
             begin = index * SEGMENT
             steps += [f"{begin + 1e-10:.6g} {volts}", f"{begin + SEGMENT:.6g} {volts}"]
-        ring_ic = " ".join(f"v(xvco.ring{k})={points[0] if k < 8 else 0}" for k in range(16))
-        loads = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
         body = f"""
 * control voltage from the bench, stepped
 vforce vforce 0 pwl(0 {points[0]} {" ".join(steps)})
@@ -175,10 +179,10 @@ rforce vforce vctrl 100
 
 * oscillator, every phase loaded by 20 fF, tap loaded by an estimate of the divider and switch inputs
 xvco vctrl band1 band0 reg_en {PHASES} tap vdd 0 vco_core
-{loads}
+{PHASE_LOADS}
 ctap_load tap 0 10f
 
-.ic v(xvco.vreg)={points[0]} {ring_ic}
+.ic v(xvco.vreg)={points[0]} {ring_start("xvco", points[0])}
 """
         table = self.run(f"tune_{band}", body, SEGMENT * len(points), ["v(ph0)", "v(vctrl)"])
         edges = crossings(table["time"], table["v(ph0)"], self.vdd / 2)
@@ -191,8 +195,6 @@ ctap_load tap 0 10f
 
     def core(self, name, band, vctrl, ref_delay, pump_on, stop):
         """The whole transistor core from a chosen control voltage."""
-        ring_ic = " ".join(f"v(xcore.xvco.ring{k})={vctrl if k < 8 else 0}" for k in range(16))
-        loads = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
         high, low = f"{self.vdd}", "0"
         body = f"""
 * reference from a 50 Ohm source with 150 ps edges, through a pad receiver
@@ -219,11 +221,11 @@ vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {high})
 * core, every phase loaded by 20 fF
 xcore vdd 0 ref {PHASES} clk_out fb clk_div2 reg_en preset pump_en guard_en guard_clr guard pfd_long
 + band1 band0 icp1 icp0 trim2 trim1 trim0 select ref_lost rst_n pll_core
-{loads}
+{PHASE_LOADS}
 
 * start from the chosen control voltage
 .ic v(xcore.vctrl)={vctrl:.6g} v(xcore.xfilter.vc1)={vctrl:.6g} v(xcore.xvco.vreg)={vctrl:.6g}
-.ic {ring_ic}
+.ic {ring_start("xcore.xvco", vctrl)}
 """
         return self.run(name, body, stop, SAVED)
 
