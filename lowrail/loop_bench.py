@@ -257,8 +257,9 @@ def tune(runner):
 def free_run(runner, band, vctrl, slope):
     """Whole core with the pump off, long enough for the regulator to settle.
 
-    The closed run repeats this run until the pump starts, so its fb edges place the reference. Where the
-    frequency misses 400 MHz, vctrl moves by the tuning slope and the fb edges are scaled to the new frequency.
+    The closed run repeats this run, on the solver left in the runner, until the pump starts, so its fb edges
+    place the reference. Where the frequency misses 400 MHz, vctrl moves by the tuning slope and the fb edges are
+    scaled to the new frequency.
     """
     for solver in (FAST_SOLVER, ""):
         runner.solver = solver
@@ -272,7 +273,8 @@ def free_run(runner, band, vctrl, slope):
             break
 
         # KLU at this reltol converged to a false operating point at ff_n40C_1v89, with inverters at mid-rail
-        say("  the whole core disagrees with the tuning run; rerunning with the default solver")
+        if solver:
+            say("  the whole core disagrees with the tuning run; rerunning with the default solver")
     else:
         raise BenchError(f"the whole core disagrees with the tuning run ({frequency / 1e6:.1f} MHz, vreg {vreg:.3f} V "
                          f"at vctrl {vctrl:.3f} V); see the operating points in free.log and free_default_solver.log")
