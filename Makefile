@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test check lock tuning behavioural bench clean
+.PHONY: venv test check lock tuning behavioural bench fit-typical clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -43,6 +43,14 @@ behavioural: venv
 	mkdir -p build/behavioural
 	ngspice -b benches/dev/behavioural_loop.sp > build/behavioural/loop.log
 	$(PYTHON) -m lowrail.lock_plot build/behavioural/loop.txt build/behavioural/loop.png --title "Behavioural loop"
+
+# committed typical fit, from the model bench's fit decks
+# signoff sim exits non-zero while a row of the bench is not measured, so the copy step checks the fit itself
+FIT_RUN = build/signoff/fit-typical
+fit-typical: venv
+	rm -rf $(FIT_RUN)
+	-PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml model --corner tt_025C_1v80 --out $(FIT_RUN)
+	$(PYTHON) -m lowrail.fit copy $(FIT_RUN)/spec/model/tt_025C_1v80/fit.txt model/fit_typical.txt --corner tt_025C_1v80
 
 # one bench at one corner while designing
 bench: venv

@@ -1,0 +1,85 @@
+"""Model bench"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+from lowrail import fit
+from lowrail.loop_bench import BenchError, count_devices, subcircuits
+from lowrail.waveform import WaveformError
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + children.ru_utime) / 60
+
+
+def loop_figures(fit_path):
+    """Peaking and phase margin of the fitted loop."""
+    from lowrail import loop_model
+
+    return loop_model.loop_figures(fit_path)
+
+
+def sequence_figures(fit_path, folder):
+    """Lock time and assertion failures of the self-checking bench around the model."""
+    from lowrail.logic_bench import run_bench
+
+    return run_bench(str(fit_path), str(folder), "model")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    say(f"model bench at {corner}, vdd {vdd} V")
+
+    # show that every cell is transistors
+    for cell, count in count_devices(subcircuits(netlist.read_text())).items():
+        say(f"  {cell}: {count} kit devices")
+
+    # fit every block at this corner
+    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd)
+    fit_path = folder / "fit.txt"
+    fit.write_fit(fit_path, values, corner, "lowrail.model_bench")
+    say(f"fit written to {fit_path}")
+    for name in fit.NAMES:
+        say(f"  {name} {values[name]:.6g}")
+
+    # loop figures and the self-checking bench, each reported apart
+    results, missing = {}, []
+    try:
+        loop = loop_figures(fit_path)
+        results["peaking_db"] = loop["peaking_db"]
+        results["phase_margin_deg"] = loop["phase_margin_deg"]
+    except ImportError as error:
+        missing.append(f"the loop model is missing ({error})")
+    try:
+        sequence = sequence_figures(fit_path, folder / "logic")
+        results["lock_time_us"] = sequence["lock_time_us"]
+        results["assert_failures"] = sequence["assert_failures"]
+    except ImportError as error:
+        missing.append(f"the self-checking bench is missing ({error})")
+    results["cpu_minutes"] = cpu_minutes()
+
+    # report
+    for name, value in results.items():
+        say(f"{name} = {value:.4g}")
+    if missing:
+        raise BenchError("; ".join(missing))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, WaveformError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

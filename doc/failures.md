@@ -59,3 +59,12 @@ runs of the block's own bench unless the entry says otherwise.
 |---|---|---|
 | The pump never acted: vctrl stayed flat and fb drifted 6.8 ns late over 1.2 us (first loop run) | The guard latch powered up tripped and held the detector in reset, and guard_clr was never pulsed | The loop bench holds guard_clr high until the pump starts, as the controller must from reset |
 | The whole core ran 1.8 % slower than the tuning runs had predicted | The regulator settles with a tail of about 100 ns after the ring starts, and 50 ns tuning segments were read before it had settled | 150 ns tuning segments read over their last 50 ns, and a 250 ns free run of the whole core before the pump starts |
+
+## Model fits
+
+| Failure | Cause | Fix |
+|---|---|---|
+| One band's tuning took about 16 CPU minutes at typical (first fit deck, five vctrl points held 150 ns each) | Regulator, ring and buffers simulate at about 1 s of CPU per ns, and each point waited out the regulator's settling tail | vctrl ramps up the window once per band, and every ph0 period gives a frequency against the mean vreg over that period, so the lag does not matter |
+| A ramp down and back up did not reach the bottom of the window, and its gain and offset were wrong | The regulator cannot sink current, so vreg falls only as fast as the ring discharges its capacitor (about 4 mV/ns), and the two lags are unequal | Ramps go up only, and the gain and offset come from two held levels in band 01 |
+| The ring started only at vctrl 0.93 V in a run that began at 0.40 V | The regulator does not follow vctrl below about 0.75 V, so vreg sat on its capacitor and then slewed through the window's bottom | Band 00 holds vctrl at 0.78 V first, and the lowest running vreg is read as the regulator lifts vreg from 0.55 V |
+| C1 fitted as 57 pF against 122 pF | The linearised filter fit weighted the rows by 1 + s R1 C1, so the points near 100 MHz and up decided it | Each pass reweights the rows by the last pass's 1 / abs(1 + s R1 C1), and the response is read from 1 kHz to 100 MHz |
