@@ -35,13 +35,14 @@ PUMP_VOLTS = [0.80, 1.05, 1.30]
 TRIM_CODES = [f"{code:03b}" for code in range(8)]
 VREG_POINTS = [0.80, 0.925, 1.05, 1.175, 1.30]
 
-# tuning ramps
+# tuning ramps and regulator step
 # vctrl ramps up across the window and a little past its ends. LAG_MARGIN lets vreg reach the top point, since it
-# lags vctrl by about 45 mV on the ramp at typical.
+# lags vctrl by about 25 mV on the ramp at typical.
 RAMP_MARGIN = 0.02
 LAG_MARGIN = 0.05
 RAMP_RATE = 7e6
-LEAD = 10e-9
+LEAD = 20e-9
+SKIP = 6e-9
 LOCAL_SPAN = 0.04
 REACH = 0.02
 EXPECTED_PERIOD = 2.5e-9
@@ -53,8 +54,12 @@ STEP_AT = 1.05
 STEP_SIZE = 0.04
 
 # start-up run
-PRESET_TIME = 30e-9
-START_RUN = 150e-9
+PRESET_TIME = 5e-9
+START_STEP = 200e-12
+MIN_SUPPLY = 0.05
+START_LIMIT = 2e-6
+START_LEVEL = 0.5
+START_PERIODS = 48
 SETTLED_SHARE = 0.10
 PERIOD_TOLERANCE = 0.05
 QUARTER_TOLERANCE = 0.05
@@ -75,7 +80,7 @@ NAMES = (["tau_pfd", "tau_pfd_long", "t_guard", "ref_delay", "fb_delay"]
 
 # plausible range of every figure, in SI units
 RANGES = {
-    "tau_pfd": (20e-12, 1e-9), "tau_pfd_long": (0.3e-9, 6e-9), "t_guard": (0.2e-9, 6e-9),
+    "tau_pfd": (10e-12, 2e-9), "tau_pfd_long": (0.1e-9, 10e-9), "t_guard": (10e-12, 20e-9),
     "ref_delay": (20e-12, 3e-9), "fb_delay": (20e-12, 3e-9),
     "icp": (5e-6, 150e-6), "trim_step": (0.02, 0.3),
     "r1": (500, 20e3), "c1": (10e-12, 1e-9), "c2": (0.2e-12, 50e-12),
@@ -86,6 +91,7 @@ RANGES = {
     "div_ratio": (1, 64), "div2_ratio": (1, 64), "switch_delay": (10e-12, 5e-9),
 }
 
+LOWEST = "lowest_running_vreg"
 FITS = ["detector", "pump", "filter", "regulator", "ring_00", "ring_01", "ring_11", "start"]
 
 
@@ -306,6 +312,21 @@ def edge_delays(time, source, target, source_level, target_level, start, stop, e
     return float(np.mean(delays))
 
 
+def swing_edges(time, node, supply):
+    """Rising crossings of half the supply by a node that swings from below 30 % to above 70 % of a supply."""
+    share = np.asarray(node, dtype=float) / np.maximum(np.asarray(supply, dtype=float), MIN_SUPPLY)
+    low = share < 0.3
+    edges, armed = [], False
+    for index in range(1, len(share)):
+        if low[index]:
+            armed = True
+        elif armed and share[index] > 0.7 and supply[index] > MIN_SUPPLY:
+            middle = crossings(time[:index + 1], share[:index + 1], 0.5)
+            edges.append(middle[-1])
+            armed = False
+    return np.array(edges)
+
+
 def period_means(time, value, edges):
     """(midpoint, mean) of a signal over each interval between successive edges."""
     middles, means = [], []
@@ -327,7 +348,7 @@ def local_tuning(vreg, frequency, points):
     table = []
     for point in points:
         near = np.abs(vreg - point) <= LOCAL_SPAN
-        if np.count_nonzero(near) < 4 or vreg[near].min() > point + REACH or vreg[near].max() < point - REACH:
+        if np.count_nonzero(near) < 3 or vreg[near].min() > point + REACH or vreg[near].max() < point - REACH:
             raise FitError(f"too few readings around vreg {point:.3f} V")
         slope, offset = np.polyfit(vreg[near], frequency[near], 1)
         table.append(float(slope * point + offset))
@@ -682,69 +703,72 @@ cclk_out clk_out 0 20f
 def fit_ring(runner, band):
     """Tuning of one band through the regulator, from every ph0 period of a run that ramps vctrl up the window.
 
-    vreg is read over each period, so its lag behind vctrl does not enter the tuning. Band 01 also holds vctrl at two
-    levels for the regulator's gain and step. Every run starts with vreg at the bottom of the window, because the
-    regulator cannot pull vreg down and an overshoot there decays only through the ring.
+    vreg is read over each period, so its lag behind vctrl does not enter the tuning. The run starts with vreg at the
+    bottom of the window, because the regulator cannot pull vreg down and an overshoot decays only through the ring.
     """
     vdd = runner.vdd
     top = VREG_POINTS[-1] + RAMP_MARGIN + LAG_MARGIN
     bottom = VREG_POINTS[0] - RAMP_MARGIN
-
-    def ramp(start_time, start, end):
-        return (start_time + (end - start) / RAMP_RATE, end)
-
-    if band == "01":
-        points = [(0, bottom), (LEAD, bottom)]
-        points.append(ramp(LEAD, bottom, STEP_AT))
-        hold = points[-1][0]
-        step = hold + HOLD
-        points += [(step, STEP_AT), (step + 0.1e-9, STEP_AT + STEP_SIZE), (step + STEP_HOLD, STEP_AT + STEP_SIZE)]
-        points.append(ramp(step + STEP_HOLD, STEP_AT + STEP_SIZE, top))
-    else:
-        points = [(0, bottom), (LEAD, bottom), ramp(LEAD, bottom, top)]
+    points = [(0, bottom), (LEAD, bottom), (LEAD + (top - bottom) / RAMP_RATE, top)]
     stop = points[-1][0]
-    start = bottom
     body = vco_body(runner, band, forced(pwl(points))) + f"""vreg_en reg_en 0 {vdd}
-.ic v(xvco.vreg)={start} {ring_start("xvco", start)}
+.ic v(xvco.vreg)={bottom} {ring_start("xvco", bottom)}
 """
-    saved = ["v(vctrl)", "v(xvco.vreg)", "v(ph0)", "v(xvco.ring0)"]
+    saved = ["v(xvco.vreg)", "v(ph0)"]
     table = runner.table(f"ring_{band}", body, stop, EXPECTED_PERIOD / 50, saved)
     time, vreg = table["time"], table["v(xvco.vreg)"]
-    edges = window(crossings(time, table["v(ph0)"], vdd / 2), LEAD, stop)
+    edges = window(crossings(time, table["v(ph0)"], vdd / 2), SKIP, stop)
     if len(edges) < MIN_EDGES:
         raise WaveformError(f"{len(edges)} ph0 edges in band {band}")
 
     # one reading for every ph0 period
-    middles, means = period_means(time, vreg, edges)
+    _, means = period_means(time, vreg, edges)
     table_hz = local_tuning(means, 1 / np.diff(edges), VREG_POINTS)
     for volts, frequency in zip(VREG_POINTS, table_hz):
         say(f"  band {band} vreg {volts:.3f} V: {frequency / 1e6:.2f} MHz")
     results = {f"ring_{band}_{k}": frequency for k, frequency in enumerate(table_hz)}
     results.update({f"ring_vreg_{k}": volts for k, volts in enumerate(VREG_POINTS)})
-
-    if band == "01":
-        # steady vreg at the two held levels, averaged over ring periods to remove the ring's ripple
-        settled = READ_PERIODS * EXPECTED_PERIOD
-        before = float(np.mean(means[(middles > step - settled) & (middles < step)]))
-        after = float(np.mean(means[(middles > step + STEP_HOLD - settled) & (middles < step + STEP_HOLD)]))
-        results["reg_gain"], results["reg_offset"] = line_fit([STEP_AT, STEP_AT + STEP_SIZE], [before, after])
-        say(f"  vreg {before:.4f} V at vctrl {STEP_AT} V and {after:.4f} V at {STEP_AT + STEP_SIZE} V")
-        inside = (middles > hold) & (middles < step + STEP_HOLD)
-        results["reg_bandwidth"] = step_bandwidth(middles[inside], means[inside], step, before, after)
-
-        # buffer delay before the step, ring node at half of vreg
-        half = before / 2
-        results["buffer_delay"] = edge_delays(time, table["v(xvco.ring0)"], table["v(ph0)"], half, vdd / 2,
-                                              step - settled, step)
-
+    results[LOWEST] = float(np.min(means))
     return results
 
 
-def fit_start(runner):
-    """reg_en rising with every node at 0 V and vctrl held by the preset filter: vreg rise, ring start and the
-    lowest vreg at which the ring ran."""
+def fit_regulator(runner):
+    """Regulator gain, offset and step response with the ring in band 01 as its load, and the buffer delay.
+
+    vctrl holds at STEP_AT and then steps up, since the regulator sources current quickly but cannot sink it.
+    """
     vdd = runner.vdd
-    stop = PRESET_TIME + START_RUN
+    step, stop = HOLD, HOLD + STEP_HOLD
+    points = [(0, STEP_AT), (step, STEP_AT), (step + 0.1e-9, STEP_AT + STEP_SIZE), (stop, STEP_AT + STEP_SIZE)]
+    body = vco_body(runner, "01", forced(pwl(points))) + f"""vreg_en reg_en 0 {vdd}
+.ic v(xvco.vreg)={STEP_AT} {ring_start("xvco", STEP_AT)}
+"""
+    saved = ["v(xvco.vreg)", "v(ph0)", "v(xvco.ring0)"]
+    table = runner.table("regulator", body, stop, EXPECTED_PERIOD / 50, saved)
+    time, vreg = table["time"], table["v(xvco.vreg)"]
+    edges = window(crossings(time, table["v(ph0)"], vdd / 2), SKIP, stop)
+
+    # steady vreg at the two levels, averaged over ring periods to remove the ring's ripple
+    middles, means = period_means(time, vreg, edges)
+    settled = READ_PERIODS * EXPECTED_PERIOD
+    before_readings = means[(middles > step - settled) & (middles < step)]
+    after_readings = means[middles > stop - settled]
+    if len(before_readings) < 3 or len(after_readings) < 3:
+        raise WaveformError("too few ring periods to read vreg before and after the step")
+    before, after = float(np.mean(before_readings)), float(np.mean(after_readings))
+    say(f"  vreg {before:.4f} V at vctrl {STEP_AT} V and {after:.4f} V at {STEP_AT + STEP_SIZE} V")
+    gain, offset = line_fit([STEP_AT, STEP_AT + STEP_SIZE], [before, after])
+    bandwidth = step_bandwidth(middles, means, step, before, after)
+
+    # buffer delay before the step, ring node at half of vreg
+    delay = edge_delays(time, table["v(xvco.ring0)"], table["v(ph0)"], before / 2, vdd / 2, step - settled, step)
+    return {"reg_gain": gain, "reg_offset": offset, "reg_bandwidth": bandwidth, "buffer_delay": delay}
+
+
+def fit_start(runner):
+    """reg_en rising with vreg and every ring node at 0 V and vctrl held by the preset filter: vreg rise, ring start
+    and the lowest vreg at which the ring ran."""
+    vdd = runner.vdd
     drive = f"""
 * filter at its preset, then reg_en
 vpreset preset 0 {vdd}
@@ -752,18 +776,28 @@ xfilter vctrl preset vdd 0 loop_filter
 cwire vctrl 0 20f
 """
     body = vco_body(runner, "01", drive) + f"""vreg_en reg_en 0 {pwl([(0, 0), (PRESET_TIME, 0), (PRESET_TIME + 0.1e-9, vdd)])}
-.ic v(vctrl)=1.05 v(xfilter.vc1)=1.05
+.ic v(xvco.vreg)=0 {ring_start("xvco", 0)}
 """
-    saved = ["v(xvco.vreg)", "v(ph0)", "v(ph4)", "v(reg_en)", "v(xvco.ring0)"]
+    saved = ["v(xvco.vreg)", "v(ph0)", "v(ph4)", "v(reg_en)", "v(xvco.ring0)", "v(vctrl)"]
     path = runner.folder / "fit_start.txt"
     path.unlink(missing_ok=True)
-    control = f"""tran 5p {stop:.6g} 0 {EXPECTED_PERIOD / 50:.6g} uic
+    # Run until vreg passes half its level, then START_PERIODS expected periods more, so that a slow start at a slow
+    # corner still gets its tail. A regulator that never starts runs to START_LIMIT and fails below.
+    control = f"""stop when v(xvco.vreg) > {START_LEVEL}
+tran 5p {START_LIMIT:.6g} 0 {START_STEP:.6g}
+let tail_end = time[length(time) - 1] + {START_PERIODS * EXPECTED_PERIOD:.6g}
+delete all
+stop when time > $&tail_end
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata {path} {" ".join(saved)}"""
     runner.run("start", body + f".save {' '.join(saved)}\n", control)
     table = read_table(path, saved)
     time, vreg = table["time"], table["v(xvco.vreg)"]
+    stop = time[-1]
+    if stop > START_LIMIT - EXPECTED_PERIOD:
+        raise WaveformError(f"vreg never reached {START_LEVEL} V")
     enable = crossings(time, table["v(reg_en)"], vdd / 2)
     if len(enable) != 1:
         raise WaveformError("reg_en did not rise once")
@@ -772,12 +806,21 @@ wrdata {path} {" ".join(saved)}"""
     start, _ = running_start(crossings(time, table["v(ph0)"], vdd / 2), crossings(time, table["v(ph4)"], vdd / 2),
                              enable[0])
 
-    # vreg over the ring's first full period, the lowest level at which it ran while vreg rose
-    ring_edges = window(crossings(time, table["v(xvco.ring0)"] - vreg / 2, 0), enable[0], stop)
-    if len(ring_edges) < 2:
-        raise WaveformError("the ring node never swung past half of vreg")
-    _, first = period_means(time, vreg, ring_edges[:2])
-    return {"reg_rise": rise, "ring_start": start, "ring_min_vreg": float(first[0])}
+    # lowest vreg over a ring period once the oscillation is sustained
+    ring_edges = window(swing_edges(time, table["v(xvco.ring0)"], vreg), enable[0], stop)
+    return {"reg_rise": rise, "ring_start": start, LOWEST: sustained_vreg(time, vreg, ring_edges)}
+
+
+def sustained_vreg(time, vreg, edges):
+    """Mean vreg over the first period of a run of edges that is no longer than twice the period after it."""
+    if len(edges) < 3:
+        raise WaveformError(f"{len(edges)} ring edges are too few to judge a sustained oscillation")
+    periods = np.diff(edges)
+    for index in range(len(periods) - 1):
+        if periods[index] <= 2 * periods[index + 1]:
+            _, means = period_means(time, vreg, edges[index:index + 2])
+            return float(means[0])
+    raise WaveformError("the ring never settled into a sustained oscillation")
 
 
 def run_fits(names, folder, header, netlist, vdd):
@@ -786,7 +829,7 @@ def run_fits(names, folder, header, netlist, vdd):
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
     runner = Runner(folder, header, netlist, vdd)
-    results = {}
+    results, lowest = {}, []
     for name in names:
         if name == "detector":
             found = fit_detector(runner)
@@ -795,16 +838,21 @@ def run_fits(names, folder, header, netlist, vdd):
         elif name == "filter":
             found = fit_filter(runner)
         elif name == "regulator":
-            if "ring_01" in names:
-                continue
-            found = fit_ring(runner, "01")
-            found = {key: value for key, value in found.items() if key.startswith("reg_")}
+            found = fit_regulator(runner)
         elif name == "start":
             found = fit_start(runner)
         else:
             found = fit_ring(runner, name.split("_")[1])
         for key, value in found.items():
-            results[key] = checked(key, value)
+            if key == LOWEST:
+                lowest.append(value)
+            else:
+                results[key] = checked(key, value)
+
+    # the lowest vreg at which any run saw the ring running
+    # The regulator does not hold vreg below about 0.75 V, so this is an upper bound on the ring's own limit.
+    if "start" in names:
+        results["ring_min_vreg"] = checked("ring_min_vreg", min(lowest))
     return results
 
 

@@ -55,26 +55,34 @@ def main():
         say(f"  {name} {values[name]:.6g}")
 
     # loop figures and the self-checking bench, each reported apart
-    results, missing = {}, []
+    # Their own errors are caught here so that every figure that can be had is printed; any of them fails the bench.
+    results, failed = {}, []
     try:
         loop = loop_figures(fit_path)
         results["peaking_db"] = loop["peaking_db"]
         results["phase_margin_deg"] = loop["phase_margin_deg"]
     except ImportError as error:
-        missing.append(f"the loop model is missing ({error})")
+        failed.append(f"the loop model is missing ({error})")
+    except Exception as error:
+        failed.append(f"the loop model failed: {error}")
     try:
         sequence = sequence_figures(fit_path, folder / "logic")
-        results["lock_time_us"] = sequence["lock_time_us"]
         results["assert_failures"] = sequence["assert_failures"]
+        if "lock_time_us" in sequence:
+            results["lock_time_us"] = sequence["lock_time_us"]
+        else:
+            say("power-on never reached lock, so lock_time_us is not printed")
     except ImportError as error:
-        missing.append(f"the self-checking bench is missing ({error})")
+        failed.append(f"the self-checking bench is missing ({error})")
+    except Exception as error:
+        failed.append(f"the self-checking bench failed: {error}")
     results["cpu_minutes"] = cpu_minutes()
 
     # report
     for name, value in results.items():
         say(f"{name} = {value:.4g}")
-    if missing:
-        raise BenchError("; ".join(missing))
+    if failed:
+        raise BenchError("; ".join(failed))
 
 
 if __name__ == "__main__":

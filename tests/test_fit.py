@@ -185,3 +185,21 @@ def test_fit_file_refuses_a_missing_name(tmp_path):
 def test_read_fit_refuses_a_bad_file(case):
     with pytest.raises(fit.FitError):
         fit.read_fit(CASES / case)
+
+
+def test_swing_edges_ignore_a_node_that_never_swings():
+    time = np.linspace(0, 100e-9, 10001)
+    supply = np.full(len(time), 1.0)
+    node = 0.5 + 0.1 * np.sin(2 * math.pi * time / 5e-9)
+    assert len(fit.swing_edges(time, node, supply)) == 0
+    node = 0.5 + 0.5 * np.sin(2 * math.pi * time / 5e-9)
+    edges = fit.swing_edges(time, node, supply)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 5e-9), rel=1e-3)
+
+
+def test_sustained_vreg_skips_a_lone_first_period():
+    time = np.linspace(0, 100e-9, 10001)
+    vreg = np.linspace(0.5, 1.0, len(time))
+    edges = np.array([10e-9, 40e-9, 44e-9, 48e-9, 52e-9])
+    expected = float(np.interp(42e-9, time, vreg))
+    assert fit.sustained_vreg(time, vreg, edges) == pytest.approx(expected, rel=1e-3)

@@ -1,0 +1,55 @@
+# Model fits
+
+The real-number model takes every parameter from a fit file, and the fit file is measured on the transistor netlist
+at the corner in question. lowrail/fit.py writes short ngspice decks for this, runs them one after the other on a
+single thread, and reads the results back from the decks' waveform tables and printed values. Each deck includes the
+corner header and the netlist of every cell that signoff writes, the kit's standard cells that the upper levels use,
+and spice/vco_core.spice and spice/pll_core.spice.
+
+## Decks
+
+| Deck | Circuit | Fit names |
+|---|---|---|
+| detector | pfd, charge_pump, loop_filter at its preset, divider and clock_switch, wired as in pll_core, with a 400 MHz tap and a 50 MHz reference from 50 Ohm sources through kit buffers | tau_pfd, tau_pfd_long, t_guard, ref_delay, fb_delay, div_ratio, div2_ratio, switch_delay |
+| pump | charge_pump, switches driven through kit inverters, vctrl held by the bench, operating points | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
+| filter | loop_filter with the idle pump on vctrl, AC admittance from 1 kHz to 100 MHz, and a second copy settling at its preset from 0.80 V | r1, c1, c2, v_preset, r_preset |
+| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V and stepped to 1.09 V | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
+| ring_00, ring_01, ring_11 | vco_core in that band, vctrl ramped from 0.78 V to 1.37 V at 7 mV/ns | ring_vreg_K, ring_BAND_K |
+| start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising | reg_rise, ring_start, ring_min_vreg |
+
+The tap in every vco_core deck drives the divider and the clock switch as built, and every phase carries 20 fF. The
+ramp decks take one reading per ph0 period (the frequency, and vreg averaged over that period) and fit a line through
+the readings within 40 mV of each vreg point, so the regulator's lag on the ramp does not enter the table. A ramp
+starts at the bottom of the window and only rises, because the regulator cannot pull vreg down.
+
+A few names need a note on how they are read:
+
+- tau_pfd is the width of the later of the up and dn pulses in a cycle, whichever comes first.
+- t_guard runs from the rise of an up pulse that is held because the divider is kept in reset.
+- r_preset is the preset's time constant divided by the fitted C1 plus C2, so it includes the divider's own
+  resistance.
+- reg_bandwidth is 1 / (2 pi tau), where tau is the time to 63 % of the 40 mV step in vreg averaged over each ring
+  period.
+- ring_min_vreg is the mean vreg over the ring's first full period during the start, which is the lowest level at
+  which it ran while vreg rose.
+- switch_delay is the tap to clk_out delay with select low.
+
+A measurement that is missing, garbled or outside its plausible range stops the fit with an error, and no fit file is
+written.
+
+## Running the fits
+
+The model bench (`signoff sim signoff/pll.toml model --corner NAME`) runs every fit at that corner, writes fit.txt in
+its run folder, and then computes the loop figures and runs the self-checking bench on that file. To run only some
+fits on a header and netlist that signoff has written, use:
+
+```
+build/venv/bin/python -m lowrail.fit run HEADER NETLIST FOLDER --vdd 1.8 --corner tt_025C_1v80 --only pump filter
+```
+
+From Python, `lowrail.fit.run_fits(names, folder, header, netlist, vdd)` returns the checked figures of the named fits
+(detector, pump, filter, regulator, ring_00, ring_01, ring_11, start).
+
+model/fit_typical.txt is the typical fit that the logic bench uses. Regenerate it with `make fit-typical`, which runs
+the model bench at tt_025C_1v80 and copies its fit file after checking it, and commit it together with any circuit
+change that moves it.
