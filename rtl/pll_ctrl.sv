@@ -31,7 +31,7 @@ module pll_ctrl (
   logic       guard_sync, lost_sync, hold_preset_sync, present_sync;
   logic       bypass, override_enable, icp_load, search_enable, search_done, search_failed;
   logic       detect_enable, lock_matched, lock_missed, lock_lost;
-  logic       preset_seq, pump_run, lock_seq, first_lock, cal_fail;
+  logic       preset_seq, pump_run, lock_seq, first_lock, acquiring, cal_fail;
   logic [1:0] override_band, search_band, icp_value;
   logic [3:0] state;
 
@@ -82,7 +82,7 @@ module pll_ctrl (
     .search_band(search_band), .search_done(search_done), .search_failed(search_failed),
     .lock_matched(lock_matched), .lock_missed(lock_missed),
     .state(state), .reg_en(reg_en), .preset(preset_seq), .pump_run(pump_run), .guard_en(guard_en),
-    .guard_clr(guard_clr), .lock(lock_seq), .first_lock(first_lock), .cal_fail(cal_fail),
+    .guard_clr(guard_clr), .lock(lock_seq), .first_lock(first_lock), .acquiring(acquiring), .cal_fail(cal_fail),
     .search_enable(search_enable), .detect_enable(detect_enable), .band(band),
     .icp_load(icp_load), .icp_value(icp_value), .lock_lost(lock_lost)
   );
@@ -94,12 +94,13 @@ module pll_ctrl (
     .icp(icp), .trim(trim)
   );
 
-  // clk_out stays on ref until the first lock
+  // keep clk_out on ref until the first lock, and while the loop acquires again
+  // A re-closure starts from any phase, and the pump's first pulse can push the ring past 500 MHz for a few ns.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n)
       select <= 1'b1;
     else
-      select <= !first_lock || bypass;
+      select <= !first_lock || acquiring || bypass;
 
   // The watchdog acts from clk_div2 while ref is absent, so its flags gate the reference-domain outputs here.
   assign pump_en = pump_run & ~gap;

@@ -27,6 +27,7 @@ module pll_sequencer #(
   output logic       guard_clr,
   output logic       lock,
   output logic       first_lock,
+  output logic       acquiring,
   output logic       cal_fail,
   output logic       search_enable,
   output logic       detect_enable,
@@ -137,6 +138,7 @@ module pll_sequencer #(
       guard_clr     <= 1'b1;
       lock          <= 1'b0;
       first_lock    <= 1'b0;
+      acquiring     <= 1'b0;
       cal_fail      <= 1'b0;
       search_enable <= 1'b0;
       detect_enable <= 1'b0;
@@ -156,6 +158,7 @@ module pll_sequencer #(
       guard_en      <= next == LOCKED;
       lock          <= next == LOCKED;
       first_lock    <= first_lock || next == LOCKED;
+      acquiring     <= next == CLOSE || next == PULL_IN;
       cal_fail      <= next == CAL_FAIL;
       guard_clr     <= next == OFF || next == SOFT_START || next == BAND_SEARCH || next == WAIT_REF ||
                        next == CAL_FAIL || (next == CLOSE && next_count < 7'd2);
