@@ -2,7 +2,7 @@
 `timescale 1ns/1fs
 
 module pll_sequencer #(
-  parameter int SETTLE_CYCLES   = 48,
+  parameter int SETTLE_CYCLES   = 64,
   parameter int PUMP_OFF_CYCLES = 110,
   parameter int PRESENT_CYCLES  = 4
 ) (

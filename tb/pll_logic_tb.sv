@@ -377,7 +377,7 @@ module pll_logic_tb;
       $display("figure lock_time_us %.4f", micro(first_lock_at - released));
     check(visited[SOFT_START] && visited[BAND_SEARCH] && visited[CLOSE] && visited[PULL_IN],
           "steps soft_start, band_search, close and pull_in before lock");
-    check(entered[BAND_SEARCH] - released >= 40 * REF_PERIOD, "settle time counted before the band search");
+    check(entered[BAND_SEARCH] - released >= 60 * REF_PERIOD, "settle time counted before the band search");
     check(entered[SOFT_START] < entered[BAND_SEARCH] && entered[BAND_SEARCH] < entered[CLOSE]
           && entered[CLOSE] < entered[PULL_IN] && entered[PULL_IN] < entered[LOCKED], "steps in order");
     best = count_error(2'b00);

@@ -59,3 +59,9 @@ runs of the block's own bench unless the entry says otherwise.
 |---|---|---|
 | The pump never acted: vctrl stayed flat and fb drifted 6.8 ns late over 1.2 us (first loop run) | The guard latch powered up tripped and held the detector in reset, and guard_clr was never pulsed | The loop bench holds guard_clr high until the pump starts, as the controller must from reset |
 | The whole core ran 1.8 % slower than the tuning runs had predicted | The regulator settles with a tail of about 100 ns after the ring starts, and 50 ns tuning segments were read before it had settled | 150 ns tuning segments read over their last 50 ns, and a 250 ns free run of the whole core before the pump starts |
+
+## controller
+
+| Failure | Cause | Fix |
+|---|---|---|
+| clk_out pulses of 0.990 ns in the logic bench's phase_step case (model, hand-made test fit) | After a guard trip the loop closes again from any phase, and the pump's first pulse pushed the ring past 500 MHz for a few ns while clk_out followed bypass 0 | select returns to ref while the loop acquires again (close and pull-in), as it does before the first lock |

@@ -1,41 +1,152 @@
 # Operation
 
-This page describes how pll_ctrl, the controller, sequences the analog macro. The controller is not built yet, so
-the rules below are its requirements. Each rule that came from a failing case found by reading the plan is marked,
-and the case stands in signoff/pending until a logic or model bench shows it.
+pll_ctrl, the controller, sequences the analog macro from reset to lock, watches the reference and the pump guard,
+and holds the registers. Its RTL is under `rtl/` (top `rtl/pll_ctrl.sv`). It runs on two clocks: ref (50 MHz) and
+clk_div2 (200 MHz, from the divider). The sequencer, band search, lock detector and registers run on ref. The
+reference watchdog runs on clk_div2, so it keeps working while the reference is absent. Each rule below that came
+from a failing case found by reading the plan is marked with its case name.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | input | 50 MHz reference (the macro's ref) |
+| clk_div2, fb | input | divided clocks from the macro (200 MHz and 50 MHz) |
+| guard | input | guard latch output of the macro |
+| rst_n | input | asynchronous reset, active low, shared with the macro's rst_n |
+| addr[3:0], wdata[7:0], we, rdata[7:0] | input, input, input, output | register port on ref; rdata is valid one cycle after addr |
+| reg_en, preset, pump_en, guard_en, guard_clr, pfd_long | output | macro controls |
+| band[1:0], icp[1:0], trim[2:0] | output | band, pump current and up-current trim |
+| select, ref_lost | output | clock switch controls |
+| lock | output | lock flag |
 
 ## Normal start-up
 
-| Step | What happens |
-|---|---|
-| Reset | reg_en, pump_en and guard_en are low, preset is high, clk_out is on ref, and guard_clr is held high. |
-| Soft start | reg_en rises. The preset settles vctrl in about 0.3 us and vreg follows it. The sequencer waits a counted settle time. |
-| Band search | clk_div2 is counted over 16 reference cycles in each band at the preset vctrl, and the band whose count is nearest 64 is kept. icp is then set for that band. A count off by more than 25 % in every band sets cal_fail and the loop is not closed. |
-| Closure | The PFD is reset, preset opens, guard_clr is released and pump_en rises. |
-| Lock | Four 16-cycle windows with equal fb and reference counts raise lock. guard_en is then set, and clk_out follows the bypass register from the first lock on. |
+| Step | State | What happens |
+|---|---|---|
+| Reset | off | reg_en, pump_en and guard_en are low, preset is high, select is high (clk_out on ref), and guard_clr is held high. |
+| Soft start | soft_start | reg_en rises. The preset settles vctrl in about 0.3 us and vreg follows it. The sequencer waits 64 reference cycles (1.28 us). |
+| Band search | band_search | For each band from 00 to 11, the sequencer waits 4 reference cycles and then counts clk_div2 over 16 reference cycles at the preset vctrl. The band whose count is nearest 64 is kept. icp is then loaded for that band. If every count is off by more than 16 (25 %), cal_fail is set and the loop is never closed. |
+| Closure | close | Three reference cycles with the pump off, which holds the PFD in reset. preset opens on entry, guard_clr stays high for two cycles and then falls. |
+| Pull-in | pull_in | pump_en rises. The lock detector compares fb edges with reference cycles over 16-cycle windows. |
+| Lock | locked | Four windows in a row with exactly 16 fb edges raise lock and guard_en. clk_out then follows the bypass register. |
 
-guard_clr must stay asserted from reset until the first closure. The guard latch has no reset of its own and can power
-up tripped, which would hold the pump off through the first closure (case guard_powerup).
+The band search loads icp from the band found, so that Icp times K_VCO stays near its nominal value:
+
+| Band | icp | Icp |
+|---|---|---|
+| 00 | 10 | 50 uA |
+| 01 | 01 | 40 uA |
+| 11 | 00 | 30 uA |
+
+When the band override is enabled at the end of the soft start, the band search is skipped and the override band
+and its icp are used.
+
+The fb count is taken on clk_div2, two to three clk_div2 cycles after each fb edge, and is read on ref through
+Gray code. In lock, fb edges line up with reference edges, so the count is never changing when ref samples it and a
+coincident edge cannot move a count by one.
+
+guard_clr must stay asserted from reset until the first closure. The guard latch has no reset of its own and can
+power up tripped, which would hold the pump off through the first closure (case guard_powerup).
+
+## Clock output
+
+select is high from reset until the first lock, whatever the bypass register holds, so that clk_out never carries
+the ring while it is calibrated or pulled in. After the first lock select follows the bypass register, except that
+it returns to ref while the loop acquires again (states close and pull_in). The first pump pulse after a re-closure
+starts from any phase and can push the ring above 500 MHz for a few nanoseconds, which would give pulses under
+1.0 ns on clk_out. During recovery, with the pump off, clk_out stays on the PLL.
+
+## Lock and loss of lock
+
+In lock, a window with a count other than 16 lowers lock and guard_en and returns to pull_in with the pump still
+running. Lock returns after four matching windows. Each fall of lock sets the sticky loss-of-lock status bit.
 
 ## Guard trips
 
-A trip lowers guard_en, pump_en and lock. After a trip the pump stays off for at least 2 us, and the loop closes again
-only when the last 8 reference cycles were all present, with a PFD reset and a guard_clr pulse and no new band
-search. guard_en returns after four matching windows. Closing as soon as edges reappear would let a stuttering
-reference pull vreg down by about 100 mV while clk_out is on the PLL (case stutter_holdover).
+A trip (guard high while the loop is closed) lowers guard_en, pump_en and lock and enters recover. The pump stays
+off for at least 110 reference cycles. The cycles are counted on ref, so only cycles in which the reference was
+present count, and the time is never shorter than 2 us even for a reference 5 % fast. The loop then closes again
+with a PFD reset and a guard_clr pulse (state close) and no new band search. The pump restarts only when the
+watchdog has seen 8 reference edges in a row. guard_en returns with lock, after four matching windows. Closing as
+soon as edges reappear would let a stuttering reference pull vreg down by about 100 mV while clk_out is on the PLL
+(case stutter_holdover).
 
 ## Reference loss
 
-The watchdog runs on clk_div2. It gates the pump no later than the second missing reference edge, freezes the band,
-raises ref_lost and flags the loss within 8 reference periods. The ring then holds its frequency on C1 and C2, and
-clk_out stays on the PLL or leaves a stopped ref through ref_lost.
+The watchdog synchronises ref into the clk_div2 domain and counts the clk_div2 cycles since the last rising edge.
+One edge is expected every four cycles, give or take one.
 
-When a loss outlasts the 2 us holdover, the controller raises preset from the clk_div2 domain so that vctrl cannot
-leak away and stop the ring, which would also stop the watchdog's own clock. preset opens again when the loop closes
-on the returned reference (case long_loss).
+| Quiet clk_div2 cycles | Meaning | Action |
+|---|---|---|
+| 5 | one edge missing | The pump is gated (pump_en low). It stays gated until 8 edges in a row have been seen again. |
+| 10 | two edges missing | The loss is flagged. lock falls, ref_lost rises, and the holdover timer starts. |
+| 420 after the flag | the loss outlasts the 2 us holdover | preset rises. |
 
-If the reference is lost before the first lock, the sequence restarts from the band search when the reference
-returns, because the frozen band may be one that cannot reach 400 MHz (case loss_in_search).
+The pump is gated before the second missing reference edge and the loss is flagged within 8 reference periods. The
+band and the rest of the sequencer sit still, because they run on ref. The ring holds its frequency on C1 and C2,
+and clk_out stays on the PLL, or leaves a stopped ref through ref_lost. The flags clear once 8 reference edges in a
+row have returned. The sequencer sees the loss when the reference returns, sets the sticky reference-lost status
+bit, and recovers as after a guard trip.
+
+A single missing edge gates the pump but is not flagged as a loss. In lock it trips the guard, and the controller
+handles it as a trip.
+
+When a loss outlasts the 2 us holdover, preset rises from the clk_div2 domain so that vctrl cannot leak away and
+stop the ring, which would also stop the watchdog's own clock. The sequencer holds preset when the reference
+returns, and it opens again when the loop closes (case long_loss).
+
+If the reference is lost before the first lock, the sequencer waits in wait_ref with the preset closed until the
+reference has been back for 8 edges, and then restarts the band search from band 00, because the frozen band may be
+one that cannot reach 400 MHz (case loss_in_search). Before the first lock ref_lost stays low, so clk_out stays on
+the stopped reference rather than taking the uncalibrated ring.
+
+A watchdog on clk_div2 depends on the ring's frequency. During the band search a band above about 500 MHz shortens
+the quiet spell to fewer reference periods, and the pump gate may then fire on every reference period. The pump is
+off during the band search, so this has no effect.
+
+## Registers
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | read, write | [0] bypass, [1] pfd_long | 0x00 |
+| 1 | BAND | read, write | [1:0] override band, [2] override enable | 0x00 |
+| 2 | PUMP | read, write | [1:0] icp, [4:2] trim | 0x11 (icp 01, trim 100) |
+| 3 | STATUS | read, write 1 to clear | [0] lock, [1] loss of lock (sticky), [2] reference lost (sticky), [3] cal_fail | 0x00 |
+| 4 | STATE | read only | [3:0] sequencer state, [5:4] band | 0x00 |
+
+Other addresses read 0 and ignore writes. The sequencer writes icp when the band search ends, and a write to PUMP
+can change it afterwards. A sticky bit that is set in the same cycle as it is cleared stays set. The band override
+applies outside the band search.
+
+| State | Code |
+|---|---|
+| off | 0 |
+| soft_start | 1 |
+| band_search | 2 |
+| close | 3 |
+| pull_in | 4 |
+| locked | 5 |
+| recover | 6 |
+| wait_ref | 7 |
+| cal_fail | 8 |
+
+## Clock crossings
+
+Every signal that crosses between ref and clk_div2 goes through a two-flop synchroniser (`rtl/sync_bits.sv`), and
+each domain releases its reset through its own synchroniser (`rtl/reset_sync.sv`).
+
+| From | To | Signals | Scheme |
+|---|---|---|---|
+| clk_div2 | ref | clk_div2 cycle count, fb count (8 bits each) | Gray code, two flops per bit. The skew across each bus must stay under one clk_div2 period. |
+| clk_div2 | ref | loss flag, holdover preset request, reference present | two flops each |
+| guard (asynchronous) | ref | guard | two flops |
+| ref | clk_div2 | ref itself, first lock | two flops each |
+| fb | clk_div2 | fb | two flops |
+
+Three outputs combine a flop of each domain in one gate: pump_en (pump on, and not gated by the watchdog), lock
+(locked, and no loss flagged) and preset (the sequencer's preset, or the holdover request). The watchdog must act
+while ref is stopped, so these gates are where its flags reach the macro.
 
 ## Clock switch
 
@@ -44,3 +155,34 @@ edge. ref_lost moves clk_out to the PLL clock even while select is still high. r
 enable through a latch that is open only while ref is low, so a returning ref pulse is either passed whole or
 blocked. A ref that stopped high is released from the pll side after two pll falling edges. The switch bench sweeps
 the reference's return time across the moment that ref_lost clears the enable.
+
+## Verification
+
+The logic bench (`signoff sim signoff/pll.toml logic`) closes pll_ctrl around the real-number model of `model/` on
+the committed typical fit and runs each case below in Icarus Verilog. Every case also checks, over its whole run,
+that no clk_out pulse is shorter than 1.0 ns, that select is high until the first lock and follows the rules above
+afterwards, that the pump is never on with the preset closed, that lock is high only in the locked state, that the
+pump closes only after 8 present reference cycles and stays off for 2 us after a trip, and that the band does not
+move while the reference is absent. A case that fails is counted in logic.failures and listed by the bench.
+
+| Case | What it does |
+|---|---|
+| power_on | Reset to lock, with the steps in order, the settle time, the band nearest 64 counts, its icp and the lock time |
+| cal_fail | A fit whose ring runs at half the typical frequency: cal_fail set, loop never closed, clk_out kept on ref |
+| ref_loss | Reference stopped in lock for 2 us: pump gated, ref_lost and loss flagged in time, band frozen, clk_out within 5 % of 400 MHz for 2 us, lock again with no band search |
+| ref_loss_bypass | The same with bypass high and ref stopped high: clk_out moves to the PLL and back |
+| loss_of_lock | A 4 % reference frequency step in lock: lock falls, the sticky bit is set and cleared |
+| bypass_states | bypass written both ways on entry to every state from power-on through a trip and back to lock |
+| reset_mid | Reset in the band search and in the pull-in, then a full start |
+| registers | Reset values, read and write, read-only and unused addresses, icp loaded from the band, the band override |
+| missing_edge | One missing reference edge in lock: a guard trip, no reference loss, lock again |
+| phase_step | A 2 ns reference phase step in lock: a guard trip and lock again |
+| drift_return | Reference back after 2 us at 5 % higher frequency: lock again at 420 MHz with no band search |
+| guard_powerup | The guard latch tripped at power-up: cleared before the first closure |
+| loss_in_search | Reference lost during the band search: wait_ref, band search restarted from band 00, lock |
+| stutter | A reference that stops for about 50 ns after every three cycles, 40 times, after a trip: the loop stays open and vreg moves under 30 mV |
+| long_loss | Reference lost for 6 us: preset raised after the holdover, ring still running, preset opened on closure |
+
+The reset test (`tb/pll_ctrl_reset_tb.sv`, in the same bench) resets 16 copies of pll_ctrl 8 times each with every
+input moving at random from fixed seeds, including runs in which clk_div2 never toggles, and counts the outputs that
+hold an x or z bit during and after reset (logic.unknown_outputs).
