@@ -113,15 +113,15 @@ module pll_sequencer #(
     next_count = next != current ? '0 : count == '1 ? count : count + 7'd1;
   end
 
-  // A band is taken when the loop is about to close from an open state, from the search or the override.
+  // take a band only when the loop first closes from an open state
+  // The override is read here and nowhere else, because a band change in lock would move the ring by a whole
+  // band step while clk_out is on the PLL.
   assign open_loop = current == SOFT_START || current == BAND_SEARCH || current == WAIT_REF;
   always_comb
-    if (next == BAND_SEARCH)
+    if (next == BAND_SEARCH || (next == CLOSE && current == BAND_SEARCH))
       band_next = search_band;
-    else if (override_enable)
+    else if (next == CLOSE && open_loop)
       band_next = override_band;
-    else if (next == CLOSE && current == BAND_SEARCH)
-      band_next = search_band;
     else
       band_next = band_held;
 

@@ -436,8 +436,9 @@ module pll_logic_tb;
   initial begin
     bit ok;
     logic [7:0] value;
-    int searches;
-    real vreg_before;
+    int searches, rises;
+    real vreg_before, vreg_held;
+    logic [1:0] held_band;
 
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "no +case=NAME given");
@@ -568,13 +569,13 @@ module pll_logic_tb;
       read_reg(STATE, value);
       check(value === {2'b0, band, 4'(LOCKED)}, $sformatf("state register %h in lock", value));
 
-      // override the band in lock, then power on with the override set
-      write_reg(BAND, 8'h07);
-      @(posedge ref_clk);
-      @(posedge ref_clk);
-      check(band === 2'b11, "band override applied");
+      // override the band in lock, which waits for the next start, then power on with the override set
+      held_band = band;
+      write_reg(BAND, {5'b0, 1'b1, ~band});
+      repeat (4) @(posedge ref_clk);
+      check(band === held_band, "band override ignored in lock");
       read_reg(BAND, value);
-      check(value === 8'h07, "band override reads back");
+      check(value === {5'b0, 1'b1, ~held_band}, "band override reads back");
       write_reg(BAND, 8'h05);
       searches = search_entries;
       rst_n = 1'b0;
@@ -672,17 +673,33 @@ module pll_logic_tb;
       power_on_to_lock(1'b0);
       searches = search_entries;
       vreg_before = dut.vreg;
+      vreg_held = 0.0;
+      rises = 0;
       @(posedge ref_clk);
       shift_pending = 2.0;
-      repeat (40) begin
-        #(3 * REF_PERIOD);
-        stop_ref(1'b0);
-        #(2.5 * REF_PERIOD);
-        ref_run = 1'b1;
-      end
-      check(controller.state == RECOVER, "loop still open at the end of the stutter");
-      check(dut.vreg > vreg_before - 0.03 && dut.vreg < vreg_before + 0.03,
-            $sformatf("vreg moved %.1f mV through the stutter", (dut.vreg - vreg_before) * 1e3));
+      fork : stuttering
+        repeat (40) begin
+          #(3 * REF_PERIOD);
+          stop_ref(1'b0);
+          #(2.5 * REF_PERIOD);
+          ref_run = 1'b1;
+        end
+        forever begin
+          @(posedge pump_en);
+          rises++;
+        end
+        begin
+          // The stutter never gives 8 edges in a row, so the holdover ends and preset rises after 2 us.
+          wait (preset === 1'b1);
+          vreg_held = dut.vreg;
+        end
+      join_any
+      disable stuttering;
+      if (preset !== 1'b1)
+        vreg_held = dut.vreg;
+      check(vreg_held > vreg_before - 0.02 && vreg_held < vreg_before + 0.02,
+            $sformatf("vreg moved %.1f mV before the holdover ended", (vreg_held - vreg_before) * 1e3));
+      check(rises == 0 && controller.state == RECOVER, "pump kept off through the stutter");
       check_recovery(searches, "a stuttering reference");
     end else if (case_name == "long_loss") begin
       power_on_to_lock(1'b0);

@@ -40,7 +40,9 @@ The band search loads icp from the band found, so that Icp times K_VCO stays nea
 | 11 | 00 | 30 uA |
 
 When the band override is enabled at the end of the soft start, the band search is skipped and the override band
-and its icp are used.
+and its icp are used. The override is read only there (and in wait_ref, after a loss before the first lock). A
+write in lock takes effect at the next start, because a band change in lock would move the ring by a whole band
+step while clk_out is on the PLL.
 
 The fb count is taken on clk_div2, two to three clk_div2 cycles after each fb edge, and is read on ref through
 Gray code. In lock, fb edges line up with reference edges, so the count is never changing when ref samples it and a
@@ -94,7 +96,8 @@ handles it as a trip.
 
 When a loss outlasts the 2 us holdover, preset rises from the clk_div2 domain so that vctrl cannot leak away and
 stop the ring, which would also stop the watchdog's own clock. The sequencer holds preset when the reference
-returns, and it opens again when the loop closes (case long_loss).
+returns, and it opens again when the loop closes (case long_loss). A stuttering reference that never gives 8 edges in a row keeps
+the loss flagged, so it raises preset after the same holdover.
 
 If the reference is lost before the first lock, the sequencer waits in wait_ref with the preset closed until the
 reference has been back for 8 edges, and then restarts the band search from band 00, because the frozen band may be
@@ -116,8 +119,7 @@ off during the band search, so this has no effect.
 | 4 | STATE | read only | [3:0] sequencer state, [5:4] band | 0x00 |
 
 Other addresses read 0 and ignore writes. The sequencer writes icp when the band search ends, and a write to PUMP
-can change it afterwards. A sticky bit that is set in the same cycle as it is cleared stays set. The band override
-applies outside the band search.
+can change it afterwards. A sticky bit that is set in the same cycle as it is cleared stays set.
 
 | State | Code |
 |---|---|
@@ -174,13 +176,13 @@ move while the reference is absent. A case that fails is counted in logic.failur
 | loss_of_lock | A 4 % reference frequency step in lock: lock falls, the sticky bit is set and cleared |
 | bypass_states | bypass written both ways on entry to every state from power-on through a trip and back to lock |
 | reset_mid | Reset in the band search and in the pull-in, then a full start |
-| registers | Reset values, read and write, read-only and unused addresses, icp loaded from the band, the band override |
+| registers | Reset values, read and write, read-only and unused addresses, icp loaded from the band, the band override ignored in lock and used at the next start |
 | missing_edge | One missing reference edge in lock: a guard trip, no reference loss, lock again |
 | phase_step | A 2 ns reference phase step in lock: a guard trip and lock again |
 | drift_return | Reference back after 2 us at 5 % higher frequency: lock again at 420 MHz with no band search |
 | guard_powerup | The guard latch tripped at power-up: cleared before the first closure |
 | loss_in_search | Reference lost during the band search: wait_ref, band search restarted from band 00, lock |
-| stutter | A reference that stops for about 50 ns after every three cycles, 40 times, after a trip: the loop stays open and vreg moves under 30 mV |
+| stutter | A reference that stops for about 50 ns after every three cycles, 40 times, after a trip: the pump stays off, and vreg moves under 20 mV until the holdover ends and preset rises |
 | long_loss | Reference lost for 6 us: preset raised after the holdover, ring still running, preset opened on closure |
 
 The reset test (`tb/pll_ctrl_reset_tb.sv`, in the same bench) resets 16 copies of pll_ctrl 8 times each with every
