@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test check lock tuning behavioural bench clean
+.PHONY: venv test check lock tuning behavioural bench synth-check clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -47,6 +47,11 @@ behavioural: venv
 # one bench at one corner while designing
 bench: venv
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
+
+# controller through Yosys, to show that the RTL synthesises
+synth-check:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl; check -assert; stat"
 
 clean:
 	rm -rf build/signoff build/behavioural

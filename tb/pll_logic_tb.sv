@@ -87,7 +87,6 @@ module pll_logic_tb;
   real      shift_pending = 0.0;
   bit       ref_run = 1'b1, stop_high = 1'b0, skip_pending = 1'b0;
   realtime  ref_rises [$];
-  realtime  ref_stopped = 0.0;
   initial forever begin
     if (!ref_run) begin
       ref_clk = stop_high;
@@ -121,7 +120,6 @@ module pll_logic_tb;
       @(negedge ref_clk);
     last_rise = ref_rises[$];
     ref_run = 1'b0;
-    ref_stopped = $realtime;
   endtask
 
   // register port on ref
@@ -364,7 +362,6 @@ module pll_logic_tb;
   task automatic power_on_to_lock(input bit print_time);
     bit ok;
     real best;
-    logic [7:0] value;
     power_up();
     #1;
     check(reg_en === 1'b0 && preset === 1'b1 && pump_en === 1'b0 && guard_en === 1'b0 && guard_clr === 1'b1
@@ -442,8 +439,6 @@ module pll_logic_tb;
 
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "no +case=NAME given");
-    if ($test$plusargs("toggle"))
-      toggling = 1'b1;
     $display("case %s", case_name);
 
     if (case_name == "power_on") begin
