@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / line.strip() for line in (ROOT / "model" / "sources.f").read_text().split()]
 BENCH = ROOT / "model" / "step_bench.sv"
 REF_HZ = 50e6
-RUN_LIMIT_S = 600
 
 
 class ModelError(RuntimeError):
@@ -77,10 +76,7 @@ def step_errors(fit_path, band, icp, trim, vctrl, start_error, cycles, folder):
         f"+vctrl={float(vctrl):.9g}", f"+start_error={float(start_error):.9g}",
         f"+ref_period={1 / REF_HZ:.9g}", f"+cycles={int(cycles)}",
     ]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"the model run took more than {RUN_LIMIT_S} s") from None
+    result = subprocess.run(command, capture_output=True, text=True)
     log = folder / "step.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:

@@ -21,11 +21,12 @@ module divider (
   end
 
   // count tap cycles
+  // Reset leaves the count one short of a wrap, so the first fb high time after reset is a whole one.
   int count = 0;
   logic fb_level = 1'b0, div2_level = 1'b0;
   always @(posedge tap or negedge rst_n)
     if (rst_n !== 1'b1) begin
-      count <= 0;
+      count <= div_ratio - 1;
       fb_level <= 1'b0;
       div2_level <= 1'b0;
     end else begin

@@ -25,6 +25,13 @@ module step_bench;
     return value;
   endfunction
 
+  // stop a run whose fb never comes, within simulated time
+  initial begin
+    #0.0005;
+    #(2000.0 + (cycles + 10) * ns(ref_period));
+    $fatal(1, "the run overran; fb edges did not come as expected");
+  end
+
   initial begin
     // settings of the run
     if ($sscanf(needed("band"), "%b", band) != 1 || $sscanf(needed("icp"), "%b", icp) != 1

@@ -1,0 +1,101 @@
+# Model step response tests
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lowrail.loop_model import read_fit
+from lowrail.model_step import ModelError, read_edges, step_errors
+
+CASES = Path(__file__).parent / "cases"
+FIT = CASES / "fit_handmade.txt"
+VCTRL = 1.026877
+START_ERROR = 0.5e-9
+REF_PERIOD = 20e-9
+
+
+def first_correction(fit, vctrl, start_error):
+    """The fb edge after the first pump pulse, from the filter, regulator and ring equations, by small steps."""
+    step = 0.2e-12
+    vreg_points = np.array([fit[f"ring_vreg_{k}"] for k in range(5)])
+    freq_points = np.array([fit[f"ring_01_{k}"] for k in range(5)])
+    pump_volts = [0.80, 1.05, 1.30]
+    up = np.interp(vctrl, pump_volts, [fit[f"icp_up_01_{name}"] for name in ("0v80", "1v05", "1v30")])
+    down = np.interp(vctrl, pump_volts, [fit[f"icp_dn_01_{name}"] for name in ("0v80", "1v05", "1v30")])
+    tau_regulator = 1 / (2 * np.pi * fit["reg_bandwidth"])
+    target = fit["reg_gain"] * vctrl + fit["reg_offset"]
+
+    # reference edge at 0, fb edge at start_error, both pulses end tau_pfd after fb
+    end = start_error + fit["tau_pfd"]
+    ring_edge = start_error - fit["fb_delay"] - fit["buffer_delay"]
+    vc2, vc1, vreg, cycles, time = vctrl, vctrl, target, 0.0, 0.0
+    while cycles < 8:
+        current = (up if time < end else 0.0) - (down if start_error <= time < end else 0.0)
+        through_r1 = (vc2 - vc1) / fit["r1"]
+        vc2 += (current - through_r1) / fit["c2"] * step
+        vc1 += through_r1 / fit["c1"] * step
+        vreg += (fit["reg_gain"] * vc2 + fit["reg_offset"] - vreg) / tau_regulator * step
+        if time >= ring_edge:
+            cycles += np.interp(vreg, vreg_points, freq_points) * step
+        time += step
+    return time + fit["fb_delay"] + fit["buffer_delay"] - REF_PERIOD
+
+
+@pytest.fixture(scope="module")
+def errors(tmp_path_factory):
+    return step_errors(FIT, "01", "01", "100", VCTRL, START_ERROR, 60, tmp_path_factory.mktemp("step"))
+
+
+def test_first_error_is_the_start_error(errors):
+    print(f"phase errors (ps): {np.round(errors[:8] * 1e12, 1)}")
+    assert len(errors) == 60
+    assert errors[0] == pytest.approx(START_ERROR, abs=1e-15)
+
+
+def test_first_correction_follows_the_equations(errors):
+    expected = first_correction(read_fit(FIT), VCTRL, START_ERROR)
+    print(f"second error {errors[1] * 1e12:.2f} ps, from the equations {expected * 1e12:.2f} ps")
+    assert START_ERROR - expected > 50e-12
+    assert errors[1] == pytest.approx(expected, abs=1e-12)
+
+
+def test_error_settles(errors):
+    assert np.all(np.abs(errors[40:]) < 0.05 * START_ERROR)
+    assert abs(errors[-1]) < abs(errors[40])
+
+
+def test_late_reference_is_corrected_the_other_way(tmp_path):
+    errors = step_errors(FIT, 1, 1, 4, VCTRL, -START_ERROR, 4, tmp_path)
+    assert errors[0] == pytest.approx(-START_ERROR, abs=1e-15)
+    assert -START_ERROR < errors[1] < 0
+
+
+# inputs that must fail
+def test_missing_fit_fails(tmp_path):
+    with pytest.raises(ModelError, match="no fit file"):
+        step_errors(tmp_path / "absent.txt", "01", "01", "100", VCTRL, START_ERROR, 4, tmp_path)
+
+
+def test_fit_without_a_name_fails(tmp_path):
+    fit = tmp_path / "fit.txt"
+    fit.write_text("\n".join(line for line in FIT.read_text().splitlines() if not line.startswith("ref_delay")))
+    with pytest.raises(ModelError, match="failed"):
+        step_errors(fit, "01", "01", "100", VCTRL, START_ERROR, 4, tmp_path)
+
+
+def test_stopped_ring_fails(tmp_path):
+    with pytest.raises(ModelError, match="failed"):
+        step_errors(FIT, "01", "01", "100", 0.3, START_ERROR, 4, tmp_path)
+
+
+@pytest.mark.parametrize("band, icp, trim, cycles", [("2", "01", "100", 4), ("01", 5, "100", 4),
+                                                      ("01", "01", "10", 4), ("01", "01", "100", 0)])
+def test_bad_setting_fails(tmp_path, band, icp, trim, cycles):
+    with pytest.raises(ModelError):
+        step_errors(FIT, band, icp, trim, VCTRL, START_ERROR, cycles, tmp_path)
+
+
+def test_garbled_edge_line_fails():
+    with pytest.raises(ModelError, match="garbled"):
+        read_edges(["ref 1.0e-9", "fb one"])
