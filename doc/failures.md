@@ -59,3 +59,10 @@ runs of the block's own bench unless the entry says otherwise.
 |---|---|---|
 | The pump never acted: vctrl stayed flat and fb drifted 6.8 ns late over 1.2 us (first loop run) | The guard latch powered up tripped and held the detector in reset, and guard_clr was never pulsed | The loop bench holds guard_clr high until the pump starts, as the controller must from reset |
 | The whole core ran 1.8 % slower than the tuning runs had predicted | The regulator settles with a tail of about 100 ns after the ring starts, and 50 ns tuning segments were read before it had settled | 150 ns tuning segments read over their last 50 ns, and a 250 ns free run of the whole core before the pump starts |
+
+## Real-number model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first phase correction of the step test came out 2.5 ps smaller than the filter, regulator and ring equations give (model step test, hand-made fit) | vctrl was refreshed at a tenth of the slower filter time constant outside preset, and the regulator held the stale value between refreshes | vctrl is refreshed at a tenth of the shortest time constant at all times, which leaves 0.24 ps |
+| The first fb high time after reset was three tap cycles instead of four (divider check) | Reset cleared the count to zero, so the first tap edge already counted one | Reset leaves the count one short of a wrap |

@@ -1,0 +1,54 @@
+# Real-number model
+
+The real-number model stands in for the analog macro wherever a run is too long for transistors: power-on and
+lock, the controller's sequences, holdover and the loop's phase step. Each analog block has its own SystemVerilog
+module under `model/`, and `model/pll_model.sv` wires them with the ports of `pll_core`. Every file uses
+`timescale 1ns/1fs` and runs in Icarus Verilog 13 (`iverilog -g2012`). `model/sources.f` lists the files in
+compile order, with paths from the repository's root.
+
+No block holds a fitted constant of its own. Each reads its values from a fit file, whose path you pass as
+`+fit=PATH`. The fit file has one `name value` line for each value, in SI units, with `#` comments. A missing
+file, a missing or repeated name, or a line that does not read as a name and a number stops the simulation with
+an error. `model/fit_typical.txt` is the typical fit written by the fit code. `tests/cases/fit_handmade.txt` is a
+hand-made file for the model's own tests and is not fitted to any bench.
+
+## Blocks
+
+| Module | Behaviour | Fit values |
+|---|---|---|
+| `pfd` | The reference reaches the detector ref_delay after the pin. A rising ref or fb sets up or dn, and both clear tau_pfd after the later one (tau_pfd_long with pfd_long high). pump_en low holds both clear. A pulse held for t_guard with guard_en high sets the guard latch, which holds both clear until guard_clr. The latch starts unknown, as the transistor latch can power up either way, and the detector treats unknown as tripped. | tau_pfd, tau_pfd_long, t_guard, ref_delay |
+| `charge_pump` | Sources the up current and sinks the down current of the icp code, interpolated over vctrl between 0.80, 1.05 and 1.30 V and held at the end values outside. trim scales the up current by trim_step for each step from 100. The current is set at each switch edge. | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
+| `loop_filter` | R1 in series with C1, and C2 on vctrl, solved exactly for the pump current held between edges. preset ties vctrl and the C1 node each to v_preset through r_preset. vctrl is refreshed at a tenth of the shortest time constant. | r1, c1, c2, r_preset, v_preset |
+| `regulator` | vreg follows reg_gain times vctrl plus reg_offset through one pole at reg_bandwidth, solved exactly for vctrl moving linearly between updates. A rising en starts a soft start, a pole that reaches 90 % at reg_rise, which ends once vreg is within 10 % of its final value. en low pulls vreg to 0 V through the reg_bandwidth pole. | reg_gain, reg_offset, reg_bandwidth, reg_rise |
+| `ring` | The frequency comes from the tuning table of the present band at the present vreg, linear between points and extended from the end segments. Band 10 runs as 01. The phase is integrated across every change of vreg or band, so no cycle is cut. The ring runs from ring_start after reg_en rises, and stops while vreg is below ring_min_vreg. ph0 follows the ring node after buffer_delay. | ring_vreg_K, ring_BAND_K, ring_start, ring_min_vreg, buffer_delay |
+| `divider` | Divides ph0 by div_ratio into fb and by div2_ratio into clk_div2, each delayed by fb_delay from the tap edge. rst_n low clears both. | div_ratio, div2_ratio, fb_delay |
+| `clock_switch` | Each side has a two-flop synchroniser on its own falling edge. ref_lost clears the reference side and overrides select. The reference enable passes through a latch that is open only while ref is low, and a reference that stopped high is released after two falling edges of the PLL clock. clk_out is low in reset and follows its source after switch_delay. | switch_delay |
+
+The tap buffer between ph0 and the divider is not a block of its own, so its delay is part of fb_delay and
+switch_delay as the fit measures them. clk_div2 has no fit value of its own and takes fb_delay, because it leaves a
+flop and a buffer of the same speed.
+
+A testbench can read `vctrl`, `vreg` and `freq_hz` (the ring's present frequency, 0 when stopped) inside
+`pll_model`, for example `dut.vctrl`.
+
+## Phase step
+
+`lowrail.model_step.step_errors(fit_path, band, icp, trim, vctrl, start_error, cycles, folder)` runs
+`model/step_bench.sv` around `pll_model` alone. The run starts with C1 and C2 at vctrl, vreg settled, the ring
+running and guard_en low. The reference is placed start_error seconds ahead of fb at the detector, and the pump is
+turned on 5 ns before that fb edge. The function returns the phase error at the detector at each of cycles
+reference edges, fb minus reference, positive when fb is late. It raises `ModelError` when the run fails, when fb
+never arrives, or when the run prints too few edges. The compiled image and `step.log` are left in folder.
+
+## Loop figures
+
+`lowrail.loop_model.loop_figures(fit_path)` gives the peaking of the closed-loop jitter transfer, its -3 dB
+bandwidth, the unity-gain frequency and the phase margin of the fitted loop. The band is the one whose frequency
+at the preset vctrl is nearest 400 MHz, as the band search keeps it, and icp is the code that the sequencer sets
+for that band (10 for band 00, 01 for band 01, 00 for band 11). Icp is the mean of the up and down currents at the
+lock vctrl, and K_VCO is the slope of the tuning table at 400 MHz times reg_gain. The open-loop gain includes the
+regulator's pole and a sampling delay of half a reference period. You can run it on its own:
+
+```
+build/venv/bin/python -m lowrail.loop_model model/fit_typical.txt
+```
