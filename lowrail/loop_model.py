@@ -135,6 +135,14 @@ def fitted_loop(fit, band=None, icp=None):
     return loop, {"band": band, "icp": icp, "vctrl": vctrl}
 
 
+def lock_vctrl(fit_path, band=None):
+    """The band and the vctrl at which the fitted model runs at 400 MHz."""
+    fit = read_fit(fit_path)
+    band = band or search_band(fit)
+    vreg, _ = lock_point(fit, band)
+    return band, (vreg - need(fit, "reg_offset")) / need(fit, "reg_gain")
+
+
 def open_loop(loop, f):
     """Open-loop gain at f: detector and pump, filter impedance, regulator, oscillator and divider."""
     if loop.icp <= 0 or loop.kvco <= 0 or loop.r1 <= 0 or loop.c1 <= 0 or loop.c2 < 0 or loop.ratio <= 0:

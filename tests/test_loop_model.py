@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lowrail.loop_model import Loop, LoopError, figures, fitted_loop, jitter_transfer, loop_figures, read_fit
+from lowrail.loop_model import Loop, LoopError, figures, fitted_loop, jitter_transfer, lock_vctrl, loop_figures, read_fit
 
 CASES = Path(__file__).parent / "cases"
 FIT = CASES / "fit_handmade.txt"
@@ -104,6 +104,12 @@ def test_fitted_loop_reads_the_fit():
     assert loop.kvco == pytest.approx((423e6 - 317e6) / 0.125, rel=1e-9)
     assert loop.delay == pytest.approx(10e-9)
     assert loop.ratio == 8
+
+
+def test_lock_vctrl_from_the_table():
+    # 400 MHz lies between 317 MHz at 0.925 V and 423 MHz at 1.05 V in band 01, and vctrl is 4 mV above vreg
+    assert lock_vctrl(FIT) == ("01", pytest.approx(0.925 + 83 / 848 + 0.004, abs=1e-9))
+    assert lock_vctrl(FIT, "11") == ("11", pytest.approx(0.925 + 39 / 968 + 0.004, abs=1e-9))
 
 
 @pytest.mark.parametrize("preset, band", [(0.80, "11"), (1.18, "00"), (1.05, "01")])
