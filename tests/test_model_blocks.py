@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowrail.loop_model import read_fit
+from lowrail.loop_model import lock_vctrl, read_fit
 from lowrail.model_step import SOURCES
 
 CASES = Path(__file__).parent / "cases"
@@ -47,15 +47,22 @@ def fit():
 
 
 # detector and pump
-@pytest.mark.parametrize("lead, trim, up_amps", [(0.5, "100", 40e-6), (-0.5, "100", 40e-6), (0.5, "111", 55e-6)])
-def test_charge_per_pulse(tmp_path, fit, lead, trim, up_amps):
-    found = figures(simulate("pump_charge", tmp_path, f"+lead={lead}", f"+trim={trim}"))
-    tau = fit["tau_pfd"] * 1e9
+@pytest.mark.parametrize("lead, trim, long, up_amps", [(0.5, "100", 0, 40e-6), (-0.5, "100", 0, 40e-6),
+                                                        (0.5, "111", 0, 55e-6), (0.5, "000", 1, 20e-6)])
+def test_charge_per_pulse(tmp_path, fit, lead, trim, long, up_amps):
+    found = figures(simulate("pump_charge", tmp_path, f"+lead={lead}", f"+trim={trim}", f"+long={long}"))
+    tau = fit["tau_pfd_long" if long else "tau_pfd"] * 1e9
     assert found["up_width_ns"] == pytest.approx(tau + max(lead, 0), abs=1e-6)
     assert found["dn_width_ns"] == pytest.approx(tau + max(-lead, 0), abs=1e-6)
     expected = (up_amps * found["up_width_ns"] - 40e-6 * found["dn_width_ns"]) * 1e-9 * 1e15
     assert found["charge_fc"] == pytest.approx(expected, rel=2e-3)
     assert abs(found["drop_mv"]) < 1e-3
+
+
+def test_closed_loop_locks_at_the_table_vctrl(tmp_path):
+    found = figures(simulate("closed_loop", tmp_path))
+    assert found["lock_vctrl"] == pytest.approx(lock_vctrl(FIT)[1], abs=0.2e-3)
+    assert found["lock_mhz"] == pytest.approx(400.0, rel=1e-5)
 
 
 def test_guard_latch(tmp_path, fit):

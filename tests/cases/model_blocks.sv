@@ -4,13 +4,13 @@
 // Charge per detector pulse, ref 0.5 ns ahead of fb or behind it
 module pump_charge;
   import fit_file::*;
-  logic ref_clk = 1'b0, fb = 1'b0, pump_en = 1'b0, guard_clr = 1'b1;
+  logic ref_clk = 1'b0, fb = 1'b0, pump_en = 1'b0, guard_clr = 1'b1, pfd_long;
   logic [2:0] trim;
   logic up, dn, guard;
   real current, vctrl, ref_delay, charge_before, lead, c1, c2, up_width, dn_width;
   realtime up_rise, dn_rise;
 
-  pfd detector (.ref_clk(ref_clk), .fb(fb), .pump_en(pump_en), .pfd_long(1'b0), .guard_en(1'b0),
+  pfd detector (.ref_clk(ref_clk), .fb(fb), .pump_en(pump_en), .pfd_long(pfd_long), .guard_en(1'b0),
                 .guard_clr(guard_clr), .up(up), .dn(dn), .guard(guard));
   charge_pump pump (.up(up), .dn(dn), .icp(2'b01), .trim(trim), .vctrl(vctrl), .current(current));
   loop_filter filter (.current(current), .preset(1'b0), .vctrl(vctrl));
@@ -23,6 +23,7 @@ module pump_charge;
   initial begin
     if (!$value$plusargs("lead=%f", lead)) $fatal(1, "no +lead");
     if (!$value$plusargs("trim=%b", trim)) $fatal(1, "no +trim");
+    if (!$value$plusargs("long=%b", pfd_long)) $fatal(1, "no +long");
     ref_delay = ns(fit_value("ref_delay"));
     c1 = fit_value("c1");
     c2 = fit_value("c2");
@@ -239,4 +240,28 @@ module switch_pulses;
   always @(posedge ref_clk) $display("ref %.15e", $realtime * 1e-9);
   always @(posedge pll) $display("pll %.15e", $realtime * 1e-9);
   always @(select or ref_lost or ref_running) $display("event select %b ref_lost %b running %b %.15e", select, ref_lost, ref_running, $realtime * 1e-9);
+endmodule
+
+// Closed loop from the preset to lock
+module closed_loop;
+  logic ref_clk = 1'b0, reg_en = 1'b0, preset = 1'b1, pump_en = 1'b0, guard_en = 1'b0, guard_clr = 1'b1;
+  logic [1:0] band = 2'b01, icp = 2'b01;
+  logic [2:0] trim = 3'b100;
+  logic select = 1'b0, ref_lost = 1'b0, rst_n = 1'b0;
+  logic ph0, clk_out, fb, clk_div2, guard;
+
+  pll_model dut (.pfd_long(1'b0), .*);
+
+  always #10 ref_clk = ~ref_clk;
+  initial begin
+    #20 rst_n = 1'b1;
+    #100 reg_en = 1'b1;
+    #800 preset = 1'b0;
+    guard_clr = 1'b0;
+    pump_en = 1'b1;
+    #3000;
+    $display("lock_vctrl = %.9f", dut.vctrl);
+    $display("lock_mhz = %.9f", dut.freq_hz / 1e6);
+    $finish;
+  end
 endmodule
