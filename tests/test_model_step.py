@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowrail.loop_model import read_fit
+from lowrail.loop_model import fitted_loop, read_fit
 from lowrail.model_step import ModelError, read_edges, step_errors
 
 CASES = Path(__file__).parent / "cases"
@@ -99,3 +99,29 @@ def test_bad_setting_fails(tmp_path, band, icp, trim, cycles):
 def test_garbled_edge_line_fails():
     with pytest.raises(ModelError, match="garbled"):
         read_edges(["ref 1.0e-9", "fb one"])
+
+
+def laplace_step(loop, start_error, cycles):
+    """Phase error of the s-domain loop after a reference step, at each reference edge, by a shifted inverse FFT."""
+    span = cycles * REF_PERIOD
+    count = 2**18
+    step = 4 * span / count
+    shift = 2 / span
+    s = shift + 2j * np.pi * np.fft.fftfreq(count, step)
+    series = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    impedance = (1 + s * loop.r1 * loop.c1) / (s * (loop.c1 + loop.c2) * (1 + s * loop.r1 * series))
+    gain = (loop.icp / (2 * np.pi) * impedance / (1 + s / (2 * np.pi * loop.reg_bandwidth))
+            * 2 * np.pi * loop.kvco / s / loop.ratio * np.exp(-s * loop.delay))
+    time = np.arange(count) * step
+    error = np.real(np.fft.ifft(start_error / s / (1 + gain))) / step * np.exp(shift * time)
+    return np.interp(np.arange(cycles) * REF_PERIOD, time, error)
+
+
+def test_undershoot_agrees_with_the_loop_model(errors):
+    # The half-period delay of the s-domain loop acts later than the detector's own pulses, so its undershoot is larger.
+    loop, _ = fitted_loop(read_fit(FIT))
+    predicted = laplace_step(loop, START_ERROR, len(errors))
+    print(f"undershoot {errors.min() * 1e12:.1f} ps in the model, {predicted.min() * 1e12:.1f} ps in the s-domain loop")
+    assert errors.min() < 0
+    assert errors.min() == pytest.approx(predicted.min(), rel=0.2)
+    assert np.argmin(errors) == pytest.approx(np.argmin(predicted), abs=3)
