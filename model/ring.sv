@@ -16,6 +16,7 @@ module ring (
   real ring_start, ring_min_vreg, buffer_delay;
   string band_names [3] = '{"00", "01", "11"};
   logic ready = 1'b0;
+  logic started = 1'b0;
 
   initial begin
     freq_hz = 0.0;
@@ -42,7 +43,6 @@ module ring (
 
   // Present frequency, or 0 when the ring cannot run.
   // Band 10 is not used and runs as 01.
-  logic started = 1'b0;
   function automatic real present_frequency;
     int row;
     real f;
