@@ -500,6 +500,19 @@ module pll_logic_tb;
       write_reg(STATUS, 8'h02);
       read_reg(STATUS, value);
       check(value[1] === 1'b0 && value[0] === 1'b1, $sformatf("status %b after clearing loss of lock", value));
+
+      // hold the pump off at the model, so that only the lock detector sees a step from 52 to 56 MHz
+      searches = search_entries;
+      force pump_en = 1'b0;
+      @(posedge ref_clk);
+      ref_period = REF_PERIOD / 1.12;
+      wait_state(PULL_IN, 1000, ok);
+      check(ok && lock === 1'b0 && controller.pump_run === 1'b1, "lock detector drops lock on a count mismatch");
+      release pump_en;
+      ref_period = REF_PERIOD;
+      check_recovery(searches, "a count mismatch");
+      read_reg(STATUS, value);
+      check(value[1] === 1'b1, $sformatf("status %b shows the second loss of lock", value));
     end else if (case_name == "bypass_states") begin
       toggling = 1'b1;
       power_on_to_lock(1'b1);

@@ -173,7 +173,7 @@ move while the reference is absent. A case that fails is counted in logic.failur
 | cal_fail | A fit whose ring runs at half the typical frequency: cal_fail set, loop never closed, clk_out kept on ref |
 | ref_loss | Reference stopped in lock for 2 us: pump gated, ref_lost and loss flagged in time, band frozen, clk_out within 5 % of 400 MHz for 2 us, lock again with no band search |
 | ref_loss_bypass | The same with bypass high and ref stopped high: clk_out moves to the PLL and back |
-| loss_of_lock | A 4 % reference frequency step in lock: lock falls, the sticky bit is set and cleared |
+| loss_of_lock | A 4 % reference frequency step in lock, which trips the guard: lock falls and returns, and the sticky bit is set and cleared. Then, with pump_en held low at the model so that the guard cannot trip, a step from 52 to 56 MHz: the lock detector alone drops lock and the loop locks again from pull_in |
 | bypass_states | bypass written both ways on entry to every state from power-on through a trip and back to lock |
 | reset_mid | Reset in the band search and in the pull-in, then a full start |
 | registers | Reset values, read and write, read-only and unused addresses, icp loaded from the band, the band override ignored in lock and used at the next start |
