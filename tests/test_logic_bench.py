@@ -14,7 +14,7 @@ def test_case_log_gives_its_figures():
     report = logic_bench.read_case((CASES / "logic_power_on.log").read_text(), "power_on")
     assert report["checks"] == 18
     assert report["failures"] == 0
-    assert report["figures"] == {"lock_time_us": pytest.approx(3.96)}
+    assert report["figures"] == {"lock_time_us": pytest.approx(4.28)}
     assert [line.split()[2] for line in report["steps"]] == [
         "off", "soft_start", "band_search", "close", "pull_in", "locked"]
     assert report["misses"] == []
@@ -36,7 +36,7 @@ def test_case_log_that_is_cut_garbled_or_for_another_case_fails(log):
 def test_case_log_refuses_an_empty_text_and_a_bad_figure():
     with pytest.raises(logic_bench.BenchError):
         logic_bench.read_case("", "power_on")
-    text = (CASES / "logic_power_on.log").read_text().replace("lock_time_us 3.9600", "lock_time_us soon")
+    text = (CASES / "logic_power_on.log").read_text().replace("lock_time_us 4.2800", "lock_time_us soon")
     with pytest.raises(logic_bench.BenchError):
         logic_bench.read_case(text, "power_on")
 
