@@ -17,7 +17,7 @@ module ctrl_registers (
   input  logic       icp_load,
   input  logic [1:0] icp_value,
   output logic       bypass,
-  output logic       pfd_long,
+  output logic       long_reset,
   output logic       override_enable,
   output logic [1:0] override_band,
   output logic [1:0] icp,
@@ -36,7 +36,7 @@ module ctrl_registers (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       bypass          <= 1'b0;
-      pfd_long        <= 1'b0;
+      long_reset      <= 1'b0;
       override_enable <= 1'b0;
       override_band   <= 2'b00;
       icp             <= 2'b01;
@@ -46,7 +46,7 @@ module ctrl_registers (
     end else begin
       if (we && addr == CONTROL) begin
         bypass   <= wdata[0];
-        pfd_long <= wdata[1];
+        long_reset <= wdata[1];
       end
       if (we && addr == BAND) begin
         override_band   <= wdata[1:0];
@@ -76,7 +76,7 @@ module ctrl_registers (
       rdata <= '0;
     else
       case (addr)
-        CONTROL: rdata <= {6'b0, pfd_long, bypass};
+        CONTROL: rdata <= {6'b0, long_reset, bypass};
         BAND:    rdata <= {5'b0, override_enable, override_band};
         PUMP:    rdata <= {3'b0, trim, icp};
         STATUS:  rdata <= {4'b0, cal_fail, ref_lost, loss_of_lock, lock};

@@ -29,7 +29,7 @@ module pll_ctrl (
   logic [7:0] cycle_gray, fb_gray, cycle_gray_sync, fb_gray_sync, cycle_count, fb_count;
   logic       gap, lost, hold_preset, present;
   logic       guard_sync, lost_sync, hold_preset_sync, present_sync;
-  logic       bypass, override_enable, icp_load, search_enable, search_done, search_failed;
+  logic       bypass, long_reset, override_enable, icp_load, search_enable, search_done, search_failed;
   logic       detect_enable, lock_matched, lock_missed, lock_lost;
   logic       preset_seq, pump_run, lock_seq, first_lock, acquiring, cal_fail;
   logic [1:0] override_band, search_band, icp_value;
@@ -78,11 +78,11 @@ module pll_ctrl (
   pll_sequencer sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .guard_sync(guard_sync), .lost_sync(lost_sync), .hold_preset_sync(hold_preset_sync), .present_sync(present_sync),
-    .override_enable(override_enable), .override_band(override_band),
+    .long_reset(long_reset), .override_enable(override_enable), .override_band(override_band),
     .search_band(search_band), .search_done(search_done), .search_failed(search_failed),
     .lock_matched(lock_matched), .lock_missed(lock_missed),
     .state(state), .reg_en(reg_en), .preset(preset_seq), .pump_run(pump_run), .guard_en(guard_en),
-    .guard_clr(guard_clr), .lock(lock_seq), .first_lock(first_lock), .acquiring(acquiring), .cal_fail(cal_fail),
+    .guard_clr(guard_clr), .pfd_long(pfd_long), .lock(lock_seq), .first_lock(first_lock), .acquiring(acquiring), .cal_fail(cal_fail),
     .search_enable(search_enable), .detect_enable(detect_enable), .band(band),
     .icp_load(icp_load), .icp_value(icp_value), .lock_lost(lock_lost)
   );
@@ -90,7 +90,7 @@ module pll_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .lock(lock_seq), .lock_lost(lock_lost), .lost_sync(lost_sync), .cal_fail(cal_fail), .band(band), .state(state),
     .icp_load(icp_load), .icp_value(icp_value),
-    .bypass(bypass), .pfd_long(pfd_long), .override_enable(override_enable), .override_band(override_band),
+    .bypass(bypass), .long_reset(long_reset), .override_enable(override_enable), .override_band(override_band),
     .icp(icp), .trim(trim)
   );
 

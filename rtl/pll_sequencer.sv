@@ -12,6 +12,7 @@ module pll_sequencer #(
   input  logic       lost_sync,
   input  logic       hold_preset_sync,
   input  logic       present_sync,
+  input  logic       long_reset,
   input  logic       override_enable,
   input  logic [1:0] override_band,
   input  logic [1:0] search_band,
@@ -25,6 +26,7 @@ module pll_sequencer #(
   output logic       pump_run,
   output logic       guard_en,
   output logic       guard_clr,
+  output logic       pfd_long,
   output logic       lock,
   output logic       first_lock,
   output logic       acquiring,
@@ -126,6 +128,8 @@ module pll_sequencer #(
       band_next = band_held;
 
   // register the state and every output
+  // The long detector reset outlasts t_guard, so pfd_long rises only once guard_en is low, and guard_en returns
+  // one cycle after pfd_long clears.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       current       <= OFF;
@@ -136,6 +140,7 @@ module pll_sequencer #(
       pump_run      <= 1'b0;
       guard_en      <= 1'b0;
       guard_clr     <= 1'b1;
+      pfd_long      <= 1'b0;
       lock          <= 1'b0;
       first_lock    <= 1'b0;
       acquiring     <= 1'b0;
@@ -155,7 +160,8 @@ module pll_sequencer #(
       preset        <= next == OFF || next == SOFT_START || next == BAND_SEARCH || next == WAIT_REF ||
                        next == CAL_FAIL || (next == RECOVER && (preset || hold_preset_sync));
       pump_run      <= next == PULL_IN || next == LOCKED;
-      guard_en      <= next == LOCKED;
+      guard_en      <= next == LOCKED && !long_reset && !pfd_long;
+      pfd_long      <= long_reset && !guard_en;
       lock          <= next == LOCKED;
       first_lock    <= first_lock || next == LOCKED;
       acquiring     <= next == CLOSE || next == PULL_IN;

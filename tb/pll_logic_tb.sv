@@ -577,6 +577,14 @@ module pll_logic_tb;
       read_reg(STATE, value);
       check(value === {2'b0, band, 4'(LOCKED)}, $sformatf("state register %h in lock", value));
 
+      // hold the guard off with the long reset delay, whose pulses would otherwise trip it every cycle
+      write_reg(CONTROL, 8'h02);
+      #2000;
+      check(lock === 1'b1 && guard_en === 1'b0 && pfd_long === 1'b1, "lock held with pfd_long and the guard off");
+      write_reg(CONTROL, 8'h00);
+      #200;
+      check(lock === 1'b1 && guard_en === 1'b1, "guard back on with pfd_long cleared");
+
       // override the band in lock, which waits for the next start, then power on with the override set
       held_band = band;
       write_reg(BAND, {5'b0, 1'b1, ~band});

@@ -64,6 +64,10 @@ starts from any phase and can push the ring above 500 MHz for a few nanoseconds,
 In lock, a window with a count other than 16 lowers lock and guard_en and returns to pull_in with the pump still
 running. Lock returns after four matching windows. Each fall of lock sets the sticky loss-of-lock status bit.
 
+The long detector reset (pfd_long, for spur characterisation) lasts longer than t_guard, so the guard would trip
+on every reference cycle. guard_en is therefore low while the pfd_long register bit is set. pfd_long reaches the
+detector only once guard_en is low, and guard_en returns one cycle after pfd_long clears.
+
 ## Guard trips
 
 A trip (guard high while the loop is closed) lowers guard_en, pump_en and lock and enters recover. The pump stays
@@ -176,7 +180,7 @@ move while the reference is absent. A case that fails is counted in logic.failur
 | loss_of_lock | A 4 % reference frequency step in lock, which trips the guard: lock falls and returns, and the sticky bit is set and cleared. Then, with pump_en held low at the model so that the guard cannot trip, a step from 52 to 56 MHz: the lock detector alone drops lock and the loop locks again from pull_in |
 | bypass_states | bypass written both ways on entry to every state from power-on through a trip and back to lock |
 | reset_mid | Reset in the band search and in the pull-in, then a full start |
-| registers | Reset values, read and write, read-only and unused addresses, icp loaded from the band, the band override ignored in lock and used at the next start |
+| registers | Reset values, read and write, read-only and unused addresses, icp loaded from the band, pfd_long in lock with the guard off, the band override ignored in lock and used at the next start |
 | missing_edge | One missing reference edge in lock: a guard trip, no reference loss, lock again |
 | phase_step | A 2 ns reference phase step in lock: a guard trip and lock again |
 | drift_return | Reference back after 2 us at 5 % higher frequency: lock again at 420 MHz with no band search |
