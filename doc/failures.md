@@ -72,4 +72,4 @@ runs of the block's own bench unless the entry says otherwise.
 | Failure | Cause | Fix |
 |---|---|---|
 | clk_out pulses of 0.990 ns in the logic bench's phase_step case (model, hand-made test fit) | After a guard trip the loop closes again from any phase, and the pump's first pulse pushed the ring past 500 MHz for a few ns while clk_out followed bypass 0 | select returns to ref while the loop acquires again (close and pull-in), as it does before the first lock |
-| The loop fell out of lock within 160 ns of setting pfd_long in lock (logic bench, registers case, model, hand-made test fit) | The long detector reset of 1.5 ns outlasts t_guard, so the guard tripped on every reference cycle | guard_en is held low while pfd_long is set, and pfd_long reaches the detector only once guard_en is low |
+| The loop fell out of lock a few reference cycles after pfd_long was set in lock (logic bench, registers case, model, hand-made test fit) | The long detector reset of 1.5 ns outlasts t_guard, so the guard tripped on every reference cycle | guard_en is held low while pfd_long is set, and pfd_long reaches the detector only once guard_en is low |
