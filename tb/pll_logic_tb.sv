@@ -515,7 +515,7 @@ module pll_logic_tb;
       check(value[1] === 1'b1, $sformatf("status %b shows the second loss of lock", value));
     end else if (case_name == "bypass_states") begin
       toggling = 1'b1;
-      power_on_to_lock(1'b1);
+      power_on_to_lock(1'b0);
       #1000;
       searches = search_entries;
       shift_pending = 2.0;
