@@ -161,6 +161,11 @@ def jitter_transfer(loop, f):
     return gain / (1 + gain)
 
 
+def error_transfer(loop, f):
+    """Phase error at the detector over reference phase, 1 - jitter_transfer."""
+    return 1 / (1 + open_loop(loop, f))
+
+
 def open_loop_phase_deg(loop, f):
     """Phase of the open-loop gain, summed by parts so that it never wraps."""
     w = 2 * math.pi * np.asarray(f, dtype=float)

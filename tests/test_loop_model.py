@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from lowrail.loop_model import Loop, LoopError, figures, fitted_loop, jitter_transfer, lock_vctrl, loop_figures, read_fit
+from lowrail.loop_model import (Loop, LoopError, error_transfer, figures, fitted_loop, jitter_transfer, lock_vctrl,
+                                loop_figures, read_fit)
 
 CASES = Path(__file__).parent / "cases"
 FIT = CASES / "fit_handmade.txt"
@@ -67,6 +68,14 @@ def test_double_pump_current_is_seen():
 
 def test_transfer_is_one_at_low_frequency():
     assert abs(jitter_transfer(textbook_loop(), 1.0) - 1) < 1e-6
+    assert abs(error_transfer(textbook_loop(), 1.0)) < 1e-6
+
+
+def test_error_and_jitter_transfers_add_to_one():
+    frequencies = [1e5, 1e6, 3e6, 1e8]
+    loop = textbook_loop()
+    assert max(abs(error_transfer(loop, frequencies) + jitter_transfer(loop, frequencies) - 1)) < 1e-12
+    assert abs(error_transfer(loop, 1e9)) == pytest.approx(1, abs=1e-3)
 
 
 # sign and stability
