@@ -285,15 +285,20 @@ def pulse_widths(time, value, level, start, stop):
 
 
 def reset_delay(time, up, dn, level, start, stop):
-    """Mean width of the later-rising of the up and dn pulses in each cycle, which is the detector's reset delay."""
+    """Mean width of the later-rising of each up pulse and the dn pulse that overlaps it, which is the reset delay.
+
+    A dn pulse with no up pulse over it (fb faster than the reference) is passed over.
+    """
     ups = pulse_widths(time, up, level, start, stop)
-    dns = pulse_widths(time, dn, level, start, stop)
-    if not ups or len(ups) != len(dns):
-        raise WaveformError(f"{len(ups)} up and {len(dns)} dn pulses between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    dns = pulse_widths(time, dn, level, start - REF_PERIOD, stop)
+    if not ups:
+        raise WaveformError(f"no up pulse between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     widths = []
-    for (up_rise, up_width), (dn_rise, dn_width) in zip(ups, dns):
-        if abs(up_rise - dn_rise) > REF_PERIOD / 2:
-            raise WaveformError(f"up at {up_rise * 1e9:.3f} ns and dn at {dn_rise * 1e9:.3f} ns are not one cycle")
+    for up_rise, up_width in ups:
+        overlapping = [(rise, width) for rise, width in dns if rise < up_rise + up_width and rise + width > up_rise]
+        if len(overlapping) != 1:
+            raise WaveformError(f"{len(overlapping)} dn pulses overlap the up pulse at {up_rise * 1e9:.3f} ns")
+        dn_rise, dn_width = overlapping[0]
         widths.append(dn_width if dn_rise > up_rise else up_width)
     return float(np.mean(widths))
 

@@ -203,3 +203,12 @@ def test_sustained_vreg_skips_a_lone_first_period():
     edges = np.array([10e-9, 40e-9, 44e-9, 48e-9, 52e-9])
     expected = float(np.interp(42e-9, time, vreg))
     assert fit.sustained_vreg(time, vreg, edges) == pytest.approx(expected, rel=1e-3)
+
+
+def test_reset_delay_passes_over_a_lone_dn_pulse():
+    time = np.arange(0, 60e-9, 1e-12)
+
+    # fb at twice the reference: a dn pulse held from 13 ns until the reference at 20 ns resets both
+    up = square(time, [10e-9], 0.5e-9) + square(time, [20e-9], 0.2e-9)
+    dn = square(time, [10.3e-9], 0.2e-9) + square(time, [13e-9], 7.2e-9)
+    assert fit.reset_delay(time, up, dn, 0.9, 5e-9, 30e-9) == pytest.approx(0.2e-9, abs=3e-12)
