@@ -52,3 +52,25 @@ regulator's pole and a sampling delay of half a reference period. You can run it
 ```
 build/venv/bin/python -m lowrail.loop_model model/fit_typical.txt
 ```
+
+## Results on the typical fit
+
+The figures below come from the model on `model/fit_typical.txt` (the fit at tt_025C_1v80), not from transistors.
+The loop figures are from `python -m lowrail.loop_model model/fit_typical.txt`, and the step is from
+`step_errors` at band 01, icp 01, trim 100 and the lock vctrl, with the reference 0.5 ns ahead.
+
+| Figure | Value |
+|---|---|
+| Band and icp chosen | 01 and 01 (39.83 uA) |
+| K_VCO from vctrl at 400 MHz | 0.840 GHz/V |
+| Lock vctrl | 1.0236 V |
+| Jitter transfer peaking | 1.30 dB |
+| Phase margin | 60.1 degrees |
+| Unity-gain frequency | 2.17 MHz |
+| Jitter transfer -3 dB bandwidth | 3.86 MHz |
+| Phase error after the first cycle | 398.1 ps |
+| Largest undershoot | -64.2 ps, 13 reference cycles after the step |
+| Phase error after 60 cycles | -4.8 ps |
+
+The s-domain loop with its half-period delay gives an undershoot of -73.4 ps on the same step. The delay acts
+later than the detector's own pulses, so the peaking above is on the safe side of the time-domain model.
