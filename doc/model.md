@@ -72,5 +72,5 @@ The loop figures are from `python -m lowrail.loop_model model/fit_typical.txt`, 
 | Largest undershoot | -64.2 ps, 13 reference cycles after the step |
 | Phase error after 60 cycles | -4.8 ps |
 
-The s-domain loop with its half-period delay gives an undershoot of -73.4 ps on the same step. The delay acts
-later than the detector's own pulses, so the peaking above is on the safe side of the time-domain model.
+The s-domain loop with its half-period delay gives an undershoot of -73.4 ps on the same step, larger than the
+time-domain model's, so the peaking above errs on the high side of the model's own step.
