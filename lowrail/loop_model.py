@@ -114,6 +114,14 @@ def pump_current(fit, icp, vctrl):
     return (np.interp(clipped, PUMP_VOLTS, up) + np.interp(clipped, PUMP_VOLTS, down)) / 2
 
 
+def divide_ratio(fit):
+    """The divider's ratio, a whole number that the fit measures from edge counts."""
+    measured = need(fit, "div_ratio")
+    if abs(measured - round(measured)) > 0.01 or round(measured) < 1:
+        raise LoopError(f"div_ratio {measured} is not a whole number")
+    return round(measured)
+
+
 def fitted_loop(fit, band=None, icp=None):
     """The loop at the band and icp the sequencer would choose, with its regulator pole and sampling delay."""
     band = band or search_band(fit)
@@ -127,7 +135,7 @@ def fitted_loop(fit, band=None, icp=None):
         c1=need(fit, "c1"),
         c2=need(fit, "c2"),
         kvco=slope * gain,
-        ratio=need(fit, "div_ratio"),
+        ratio=divide_ratio(fit),
         ref_hz=REF_HZ,
         reg_bandwidth=need(fit, "reg_bandwidth"),
         delay=0.5 / REF_HZ,

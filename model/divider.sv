@@ -12,9 +12,15 @@ module divider (
   int div_ratio, div2_ratio;
   real fb_delay;
 
+  // take the nearest whole ratios, which the fit measures from edge counts
+  real measured_ratio, measured_ratio2;
   initial begin
-    div_ratio = $rtoi(fit_value("div_ratio") + 0.5);
-    div2_ratio = $rtoi(fit_value("div2_ratio") + 0.5);
+    measured_ratio = fit_value("div_ratio");
+    measured_ratio2 = fit_value("div2_ratio");
+    div_ratio = $rtoi(measured_ratio + 0.5);
+    div2_ratio = $rtoi(measured_ratio2 + 0.5);
+    if ($abs(measured_ratio - div_ratio) > 0.01 || $abs(measured_ratio2 - div2_ratio) > 0.01)
+      $fatal(1, "the fit's divider ratios %f and %f are not whole numbers", measured_ratio, measured_ratio2);
     if (div_ratio < 2 || div2_ratio < 2 || div2_ratio % 2 != 0 || div_ratio % div2_ratio != 0)
       $fatal(1, "the divider needs an even div2_ratio that divides div_ratio, not %0d and %0d", div_ratio, div2_ratio);
     fb_delay = ns(fit_value("fb_delay"));

@@ -169,3 +169,13 @@ def test_tuning_downwards_is_refused(tmp_path):
     fit.write_text(text)
     with pytest.raises(LoopError, match="sign"):
         loop_figures(fit)
+
+
+def test_divider_ratio_is_rounded_and_checked(tmp_path):
+    fit = tmp_path / "fit.txt"
+    fit.write_text(FIT.read_text().replace("div_ratio 8", "div_ratio 7.99996"))
+    loop, _ = fitted_loop(read_fit(fit))
+    assert loop.ratio == 8
+    fit.write_text(FIT.read_text().replace("div_ratio 8", "div_ratio 7.5"))
+    with pytest.raises(LoopError, match="whole number"):
+        loop_figures(fit)

@@ -208,3 +208,10 @@ def test_repeated_name_stops_the_model(tmp_path):
 def test_missing_fit_file_stops_the_model(tmp_path):
     with pytest.raises(RuntimeError, match="cannot open the fit file"):
         simulate("guard_trip", tmp_path, fit=tmp_path / "absent.txt")
+
+
+def test_divider_ratio_off_a_whole_number_stops_the_model(tmp_path):
+    broken = tmp_path / "fit.txt"
+    broken.write_text(FIT.read_text().replace("div_ratio 8", "div_ratio 7.5"))
+    with pytest.raises(RuntimeError, match="not whole numbers"):
+        simulate("divider_ratio", tmp_path, fit=broken)
