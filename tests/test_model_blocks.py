@@ -87,6 +87,16 @@ def test_filter_integrates_and_presets(tmp_path, fit):
     assert found["drop_mv"] == pytest.approx(40e-6 * fit["r1"] * fit["c1"] / total * 1e3, rel=1e-4)
     assert abs(found["drop_after_mv"]) < 1e-6
     assert found["preset_vctrl"] == pytest.approx(fit["v_preset"], abs=1e-6)
+
+    # both nodes from 0.5 V toward v_preset, by the eigenvectors of the two-node network
+    g1, gp = 1 / fit["r1"], 1 / fit["r_preset"]
+    network = np.array([[-(g1 + gp) / fit["c2"], g1 / fit["c2"]], [g1 / fit["c1"], -(g1 + gp) / fit["c1"]]])
+    rates, vectors = np.linalg.eig(network)
+    start = np.linalg.solve(vectors, np.array([0.5, 0.5]) - fit["v_preset"])
+    expected = fit["v_preset"] + vectors @ (start * np.exp(rates * 50e-9))
+    assert found["preset_50ns_vctrl"] == pytest.approx(expected[0], abs=1e-7)
+    assert found["preset_50ns_vc1"] == pytest.approx(expected[1], abs=1e-7)
+    assert 0.1 < (fit["v_preset"] - expected[1]) / (fit["v_preset"] - 0.5) < 0.9
     assert found["preset_vc1"] == pytest.approx(fit["v_preset"], abs=1e-6)
 
 
