@@ -24,14 +24,14 @@ def curve(vreg):
 def test_local_tuning_gives_back_a_known_curve():
     vreg, frequency = known_tuning()
     table = fit.local_tuning(vreg, frequency, fit.VREG_POINTS)
-    assert table == pytest.approx(curve(np.array(fit.VREG_POINTS)), rel=1e-3)
+    assert table == pytest.approx(curve(np.array(fit.VREG_POINTS)), rel=3e-3)
 
 
 def test_local_tuning_takes_readings_in_any_order():
     vreg, frequency = known_tuning()
     order = np.random.default_rng(1).permutation(len(vreg))
     table = fit.local_tuning(vreg[order], frequency[order], fit.VREG_POINTS)
-    assert table == pytest.approx(curve(np.array(fit.VREG_POINTS)), rel=1e-3)
+    assert table == pytest.approx(curve(np.array(fit.VREG_POINTS)), rel=3e-3)
 
 
 def test_local_tuning_refuses_a_falling_curve():

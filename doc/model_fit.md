@@ -19,7 +19,7 @@ and spice/vco_core.spice and spice/pll_core.spice.
 
 The tap in every vco_core deck drives the divider and the clock switch as built, and every phase carries 20 fF. The
 ramp decks take one reading per ph0 period (the frequency, and vreg averaged over that period) and fit a line through
-the readings within 40 mV of each vreg point, so the regulator's lag on the ramp does not enter the table. A ramp
+the readings within 60 mV of each vreg point, so the regulator's lag on the ramp does not enter the table. A ramp
 starts at the bottom of the window and only rises, because the regulator cannot pull vreg down.
 
 A few names need a note on how they are read:
