@@ -192,3 +192,18 @@ move while the reference is absent. A case that fails is counted in logic.failur
 The reset test (`tb/pll_ctrl_reset_tb.sv`, in the same bench) resets 16 copies of pll_ctrl 8 times each with every
 input moving at random from fixed seeds, including runs in which clk_div2 never toggles, and counts the outputs that
 hold an x or z bit during and after reset (logic.unknown_outputs).
+
+### Results
+
+These figures come from `signoff sim signoff/pll.toml logic` on the typical fit made at tt_025C_1v80 by
+`make fit-typical`, so they are model figures. Every case passed (logic.failures 0 of 362 checks, logic.cases 15).
+
+| Figure | Value |
+|---|---|
+| Reset release to lock (power_on) | 4.28 us |
+| Last reference edge to the pump gate (ref_loss) | 35.3 ns, before the second missing edge at 40 ns |
+| Last reference edge to ref_lost and to lock low (ref_loss) | 60.5 ns, within 8 periods (160 ns) |
+| Outputs unknown after reset (reset test, 128 trials, 4992 outputs checked) | 0 |
+
+The lock time is set by the sequence itself (1.28 us of settling, three 20-cycle band windows, three cycles of
+closure and five 16-cycle lock windows), because the model's loop already matches the counts in the first window.
