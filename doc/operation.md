@@ -205,5 +205,5 @@ These figures come from `signoff sim signoff/pll.toml logic` on the typical fit 
 | Last reference edge to ref_lost and to lock low (ref_loss) | 60.5 ns, within 8 periods (160 ns) |
 | Outputs unknown after reset (reset test, 128 trials, 4992 outputs checked) | 0 |
 
-The lock time is set by the sequence itself (1.28 us of settling, three 20-cycle band windows, three cycles of
+The lock time is set by the sequence itself (1.28 us of settling, three band measurements of 21 cycles, three cycles of
 closure and five 16-cycle lock windows), because the model's loop already matches the counts in the first window.
