@@ -91,6 +91,10 @@ module pll_logic_tb;
     if (!ref_run) begin
       ref_clk = stop_high;
       wait (ref_run);
+      if (ref_clk) begin
+        ref_clk = 1'b0;
+        #(ref_period / 2.0);
+      end
     end
     if (shift_pending != 0.0) begin
       #(shift_pending);
