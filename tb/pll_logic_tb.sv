@@ -326,7 +326,7 @@ module pll_logic_tb;
   initial forever begin
     @(controller.state);
     if (toggling && rst_n === 1'b1 && ref_run)
-      write_twice(CONTROL, {6'b0, pfd_long, ~controller.bypass}, {6'b0, pfd_long, controller.bypass});
+      write_twice(CONTROL, {6'b0, controller.long_reset, ~controller.bypass}, {6'b0, controller.long_reset, controller.bypass});
   end
 
   task automatic check_toggles;
