@@ -39,10 +39,10 @@ The band search loads icp from the band found, so that Icp times K_VCO stays nea
 | 01 | 01 | 40 uA |
 | 11 | 00 | 30 uA |
 
-When the band override is enabled at the end of the soft start, the band search is skipped and the override band
-and its icp are used. The override is read only there (and in wait_ref, after a loss before the first lock). A
-write in lock takes effect at the next start, because a band change in lock would move the ring by a whole band
-step while clk_out is on the PLL.
+You can skip the band search by enabling the band override before the soft start ends. The override band and its
+icp are then used. The override is read only there (and in wait_ref, after a loss before the first lock). If you
+write it in lock, it takes effect at the next start, because a band change in lock would move the ring by a whole
+band step while clk_out is on the PLL.
 
 The fb count is taken on clk_div2, two to three clk_div2 cycles after each fb edge, and is read on ref through
 Gray code. In lock, fb edges line up with reference edges, so the count is never changing when ref samples it and a
@@ -65,7 +65,7 @@ In lock, a window with a count other than 16 lowers lock and guard_en and return
 running. Lock returns after four matching windows. Each fall of lock sets the sticky loss-of-lock status bit.
 
 The long detector reset (pfd_long, for spur characterisation) lasts longer than t_guard, so the guard would trip
-on every reference cycle. guard_en is therefore low while the pfd_long register bit is set. pfd_long reaches the
+on every reference cycle. guard_en is therefore low while you hold the pfd_long register bit set. pfd_long reaches the
 detector only once guard_en is low, and guard_en returns one cycle after pfd_long clears.
 
 ## Guard trips
@@ -122,8 +122,9 @@ off during the band search, so this has no effect.
 | 3 | STATUS | read, write 1 to clear | [0] lock, [1] loss of lock (sticky), [2] reference lost (sticky), [3] cal_fail | 0x00 |
 | 4 | STATE | read only | [3:0] sequencer state, [5:4] band | 0x00 |
 
-Other addresses read 0 and ignore writes. The sequencer writes icp when the band search ends, and a write to PUMP
-can change it afterwards. A sticky bit that is set in the same cycle as it is cleared stays set.
+Other addresses read 0 and ignore writes. The sequencer writes icp when the band search ends, and you can change it
+afterwards with a write to PUMP. You clear a sticky status bit by writing 1 to it. A sticky bit that is set in the
+same cycle as it is cleared stays set.
 
 | State | Code |
 |---|---|
