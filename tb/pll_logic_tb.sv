@@ -91,6 +91,10 @@ module pll_logic_tb;
     if (!ref_run) begin
       ref_clk = stop_high;
       wait (ref_run);
+      if (ref_clk) begin
+        ref_clk = 1'b0;
+        #(ref_period / 2.0);
+      end
     end
     if (shift_pending != 0.0) begin
       #(shift_pending);
@@ -322,7 +326,7 @@ module pll_logic_tb;
   initial forever begin
     @(controller.state);
     if (toggling && rst_n === 1'b1 && ref_run)
-      write_twice(CONTROL, {6'b0, pfd_long, ~controller.bypass}, {6'b0, pfd_long, controller.bypass});
+      write_twice(CONTROL, {6'b0, controller.long_reset, ~controller.bypass}, {6'b0, controller.long_reset, controller.bypass});
   end
 
   task automatic check_toggles;
