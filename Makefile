@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test check lock tuning behavioural bench clean
+.PHONY: venv test check lock tuning behavioural bench crossings clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -47,6 +47,16 @@ behavioural: venv
 # one bench at one corner while designing
 bench: venv
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
+
+# block benches at the crossings of the ranges, outside CI
+CROSSINGS = ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
+CROSSING_BENCHES = pump pfd divider switch regulator
+crossings: venv
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench"; \
+		PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim benches/crossings.toml $$bench \
+			--corner $(CROSSINGS) -j 2 --out build/signoff/crossings/$$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build/signoff build/behavioural
