@@ -22,12 +22,14 @@ vcount_lead count_lead_source 0 pulse(0 {vdd} 5.45n 100p 100p 9.9n 20n)
 vcount_late count_late_source 0 pulse(0 {vdd} 9.95n 100p 100p 9.9n 20n)
 vdivider_reset divider_reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
 
-* divider retiming flop
+* divider retiming flop, with the controller buffer and route that pll_core puts on it
 .subckt fb_flop tap_source count_source reset_source fb vdd
 rtap tap_source tap 50
 rcount count_source count 50
 rreset reset_source reset_n 50
 xflop tap count reset_n 0 0 vdd vdd fb sky130_fd_sc_hd__dfrtp_1
+xbuffer fb 0 0 vdd vdd fb_out sky130_fd_sc_hd__clkbuf_1
+cwire fb 0 6f
 .ends
 
 * control input with source resistance

@@ -1,5 +1,5 @@
 * divider
-.subckt divider clk rst_n fb clk_div2 vdd vss
+.subckt divider clk rst_n fb_retimed fb clk_div2 vdd vss
 
 * divide by two
 xlsb clk lsb_b rst_n vss vss vdd vdd lsb lsb_b sky130_fd_sc_hd__dfrbp_1  ; Q_N saves the toggle inverter
@@ -14,10 +14,11 @@ xmsb clk msb_d rst_n vss vss vdd vdd msb msb_b sky130_fd_sc_hd__dfrbp_1  ; Q_N f
 
 * retime fb on clk
 * This is the same cell as the reference flop in the pfd, so both clock-to-Q delays move together with
-* the supply. Its Q drives the fb port alone, and that load must stay below about 5 fF (one pfd gate input
-* and one buffer input).
-xretime clk msb rst_n vss vss vdd vdd fb sky130_fd_sc_hd__dfrtp_1  ; must match the pfd flop
+* the supply. Its Q carries exactly one detector input, the fb buffer and the route to the detector. The
+* pfd gives ref_retimed the same three loads, so never add a load here without adding it there.
+xretime clk msb rst_n vss vss vdd vdd fb_retimed sky130_fd_sc_hd__dfrtp_1  ; must match the pfd flop
 
-* buffer clk_div2
+* buffer the controller's clocks
+xfb fb_retimed vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_1  ; keeps the controller route off the retiming flop
 xdiv2 lsb vss vss vdd vdd clk_div2 sky130_fd_sc_hd__clkbuf_1  ; one controller input
 .ends

@@ -16,6 +16,12 @@ xref_clear ref_n ref_late vss vss vdd vdd ref_clear_n sky130_fd_sc_hd__nand2_1
 xin_ref ref_retimed vss vss vdd vdd ref_event_n sky130_fd_sc_hd__inv_1
 xin_fb fb vss vss vdd vdd fb_event_n sky130_fd_sc_hd__inv_1
 
+* match the fb_retimed load
+* fb_retimed also drives the divider's clkbuf_1 to the controller and the 6 fF route from the divider,
+* so ref_retimed carries a dummy of that buffer and the same wire.
+xref_dummy ref_retimed vss vss vdd vdd ref_dummy sky130_fd_sc_hd__clkbuf_1
+cwire_ref_retimed ref_retimed vss 6f  ; est. wire, equal to the fb_retimed route
+
 * up latch, minimum cells for speed
 xup_arm ref_event_n up_n vss vss vdd vdd up_arm sky130_fd_sc_hd__nand2_1
 xup_hold up_arm up_lock vss vss vdd vdd up_hold sky130_fd_sc_hd__nand2_1

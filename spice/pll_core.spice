@@ -4,7 +4,7 @@
 + icp1 icp0 trim2 trim1 trim0 select ref_lost rst_n
 
 * detector and pump
-xpfd ref fb pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd vss pfd
+xpfd ref fb_retimed pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd vss pfd
 xpump up upb dn dnb vctrl icp1 icp0 trim2 trim1 trim0 vdd vss charge_pump
 xfilter vctrl preset vdd vss loop_filter
 
@@ -13,7 +13,7 @@ xvco vctrl band1 band0 reg_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 
 + tap vdd vss vco_core
 
 * divider and output switch
-xdivider tap rst_n fb clk_div2 vdd vss divider
+xdivider tap rst_n fb_retimed fb clk_div2 vdd vss divider
 xswitch tap ref select ref_lost rst_n clk_out vdd vss clock_switch
 
 * estimated wire loads, until the blocks are drawn
@@ -22,5 +22,5 @@ cwire_up up vss 4f
 cwire_upb upb vss 4f
 cwire_dn dn vss 4f
 cwire_dnb dnb vss 4f
-cwire_fb fb vss 6f
+cwire_fb_retimed fb_retimed vss 6f
 .ends pll_core
