@@ -25,7 +25,7 @@ xdrv3 dnn vss vss vdrv vdrv dn sky130_fd_sc_hd__inv_2
 xdrv4 dna vss vss vdrv vdrv dnb sky130_fd_sc_hd__inv_2
 vss vss 0 0
 
-* set icp 01 and trim 100
+* icp 01 and trim 100 until the control steps them
 vicp1 icp1 0 {vdd*icp1_set}
 vicp0 icp0 0 {vdd*icp0_set}
 vtrim2 trim2 0 {vdd*trim2_set}
@@ -53,104 +53,120 @@ option method=trap
 * An xmu below 0.5 damps it and leaves the averages and integrals unchanged.
 option xmu=0.45
 
-* sweep the held control voltage
-foreach vc 0.80 1.05 1.30
-  if $vc = 0.80
-    set tag = "0v80"
+* sweep the icp codes and the held control voltage
+set worst = 0
+foreach code 00 01 10 11
+  if $code = 00
+    alterparam icp1_set=0
+    alterparam icp0_set=0
   end
-  if $vc = 1.05
-    set tag = "1v05"
+  if $code = 01
+    alterparam icp1_set=0
+    alterparam icp0_set=1
   end
-  if $vc = 1.30
-    set tag = "1v30"
+  if $code = 10
+    alterparam icp1_set=1
+    alterparam icp0_set=0
   end
-  echo "pump bench: four states and three pulses at vctrl $vc V"
-  alter vctrl dc=$vc
-  tran 5p 125n 0 20p
+  if $code = 11
+    alterparam icp1_set=1
+    alterparam icp0_set=1
+  end
+  reset
+  foreach vc 0.80 1.05 1.30
+    if $vc = 0.80
+      set tag = "icp{$code}_0v80"
+    end
+    if $vc = 1.05
+      set tag = "icp{$code}_1v05"
+    end
+    if $vc = 1.30
+      set tag = "icp{$code}_1v30"
+    end
+    echo "pump bench: icp $code, four states and three pulses at vctrl $vc V"
+    alter vctrl dc=$vc
+    tran 5p 125n 0 20p
 
-  * average each state
-  meas tran i_none avg i(vctrl) from=10n to=19.5n
-  meas tran i_supply avg i(vdd) from=10n to=19.5n
-  meas tran idle_avg avg v(xpump.idle) from=10n to=19.5n
-  meas tran i_up avg i(vctrl) from=30n to=39.5n
-  meas tran i_dn avg i(vctrl) from=50n to=59.5n
-  meas tran i_both avg i(vctrl) from=70n to=79.5n
+    * average each state
+    meas tran i_none avg i(vctrl) from=10n to=19.5n
+    meas tran i_supply avg i(vdd) from=10n to=19.5n
+    meas tran idle_avg avg v(xpump.idle) from=10n to=19.5n
+    meas tran i_up avg i(vctrl) from=30n to=39.5n
+    meas tran i_dn avg i(vctrl) from=50n to=59.5n
+    meas tran i_both avg i(vctrl) from=70n to=79.5n
 
-  * integrate the 1 ns pulses
-  meas tran q_both integ i(vctrl) from=89n to=99n
-  meas tran q_up integ i(vctrl) from=99n to=109n
-  meas tran q_dn integ i(vctrl) from=109n to=119n
-  meas tran w_up trig v(up) val=0.9 rise=1 td=99.5n targ v(up) val=0.9 fall=1 td=100.5n
-  meas tran w_dn trig v(dn) val=0.9 rise=1 td=109.5n targ v(dn) val=0.9 fall=1 td=110.5n
+    * integrate the 1 ns pulses
+    meas tran q_both integ i(vctrl) from=89n to=99n
+    meas tran q_up integ i(vctrl) from=99n to=109n
+    meas tran q_dn integ i(vctrl) from=109n to=119n
+    meas tran w_up trig v(up) val=0.9 rise=1 td=99.5n targ v(up) val=0.9 fall=1 td=100.5n
+    meas tran w_dn trig v(dn) val=0.9 rise=1 td=109.5n targ v(dn) val=0.9 fall=1 td=110.5n
 
-  * time the current edges against the drive
-  let half_up = i_up/2
-  let half_dn = i_dn/2
-  meas tran t_upon trig v(up) val=0.9 rise=1 td=99.5n targ i(vctrl) val=$&half_up rise=1 td=99.5n
-  meas tran t_upoff trig v(up) val=0.9 fall=1 td=100.5n targ i(vctrl) val=$&half_up fall=1 td=100.5n
-  meas tran t_dnon trig v(dn) val=0.9 rise=1 td=109.5n targ i(vctrl) val=$&half_dn fall=1 td=109.5n
-  meas tran t_dnoff trig v(dn) val=0.9 fall=1 td=110.5n targ i(vctrl) val=$&half_dn rise=1 td=110.5n
+    * time the current edges against the drive
+    let half_up = i_up/2
+    let half_dn = i_dn/2
+    meas tran t_upon trig v(up) val=0.9 rise=1 td=99.5n targ i(vctrl) val=$&half_up rise=1 td=99.5n
+    meas tran t_upoff trig v(up) val=0.9 fall=1 td=100.5n targ i(vctrl) val=$&half_up fall=1 td=100.5n
+    meas tran t_dnon trig v(dn) val=0.9 rise=1 td=109.5n targ i(vctrl) val=$&half_dn fall=1 td=109.5n
+    meas tran t_dnoff trig v(dn) val=0.9 fall=1 td=110.5n targ i(vctrl) val=$&half_dn rise=1 td=110.5n
 
-  * report this vctrl
-  let icp_up_ua_$tag = i_up*1e6
-  let icp_dn_ua_$tag = -i_dn*1e6
-  let mismatch_pct_$tag = 200*(i_up+i_dn)/(i_up-i_dn)
-  let both_ua_$tag = i_both*1e6
-  let idle_leak_na_$tag = i_none*1e9
-  let idle_offset_mv_$tag = (idle_avg-$vc)*1e3
-  let pump_supply_ua_$tag = -i_supply*1e6
-  let share_both_fc_$tag = (q_both-10n*i_none)*1e15
-  let share_up_fc_$tag = (q_up-10n*i_none-w_up*i_up)*1e15
-  let share_dn_fc_$tag = (q_dn-10n*i_none-w_dn*i_dn)*1e15
-  let up_on_ps_$tag = t_upon*1e12
-  let up_off_ps_$tag = t_upoff*1e12
-  let dn_on_ps_$tag = t_dnon*1e12
-  let dn_off_ps_$tag = t_dnoff*1e12
-  print icp_up_ua_$tag icp_dn_ua_$tag mismatch_pct_$tag both_ua_$tag idle_leak_na_$tag
-  print idle_offset_mv_$tag pump_supply_ua_$tag
-  print share_both_fc_$tag share_up_fc_$tag share_dn_fc_$tag
-  print up_on_ps_$tag up_off_ps_$tag dn_on_ps_$tag dn_off_ps_$tag
-  let mis = mismatch_pct_$tag
-  set mismatch_$tag = "$&mis"
-  let dn_ua = icp_dn_ua_$tag
-  set dn_ua_$tag = "$&dn_ua"
+    * report this code and vctrl
+    let icp_up_ua_$tag = i_up*1e6
+    let icp_dn_ua_$tag = -i_dn*1e6
+    let mismatch_pct_$tag = 200*(i_up+i_dn)/(i_up-i_dn)
+    let both_ua_$tag = i_both*1e6
+    let idle_leak_na_$tag = i_none*1e9
+    let idle_offset_mv_$tag = (idle_avg-$vc)*1e3
+    let pump_supply_ua_$tag = -i_supply*1e6
+    let share_both_fc_$tag = (q_both-10n*i_none)*1e15
+    let share_up_fc_$tag = (q_up-10n*i_none-w_up*i_up)*1e15
+    let share_dn_fc_$tag = (q_dn-10n*i_none-w_dn*i_dn)*1e15
+    let up_on_ps_$tag = t_upon*1e12
+    let up_off_ps_$tag = t_upoff*1e12
+    let dn_on_ps_$tag = t_dnon*1e12
+    let dn_off_ps_$tag = t_dnoff*1e12
+    print icp_up_ua_$tag icp_dn_ua_$tag mismatch_pct_$tag both_ua_$tag idle_leak_na_$tag
+    print idle_offset_mv_$tag pump_supply_ua_$tag
+    print share_both_fc_$tag share_up_fc_$tag share_dn_fc_$tag
+    print up_on_ps_$tag up_off_ps_$tag dn_on_ps_$tag dn_off_ps_$tag
+
+    * carry the worst mismatch and Icp past this plot
+    let mis = abs(mismatch_pct_$tag)
+    if mis > $worst
+      set worst = "$&mis"
+    end
+    if $vc = 1.05
+      let icp_now = icp_dn_ua_$tag
+      set icp_$code = "$&icp_now"
+    end
+  end
 end
-
-* keep the worst mismatch
-let mismatch_max_pct = abs($mismatch_0v80)
-if abs($mismatch_1v05) > mismatch_max_pct
-  let mismatch_max_pct = abs($mismatch_1v05)
-end
-if abs($mismatch_1v30) > mismatch_max_pct
-  let mismatch_max_pct = abs($mismatch_1v30)
-end
+let mismatch_max_pct = $worst
 print mismatch_max_pct
 
-* step the current settings at the middle of the window
+* scale Icp by code, at the middle of the window
+let icp_ua_icp00 = $icp_00
+let icp_ua_icp01 = $icp_01
+let icp_ua_icp10 = $icp_10
+let icp_ua_icp11 = $icp_11
+let icp_ratio_icp00 = icp_ua_icp00/icp_ua_icp01
+let icp_ratio_icp10 = icp_ua_icp10/icp_ua_icp01
+let icp_ratio_icp11 = icp_ua_icp11/icp_ua_icp01
+print icp_ua_icp00 icp_ua_icp01 icp_ua_icp10 icp_ua_icp11
+print icp_ratio_icp00 icp_ratio_icp10 icp_ratio_icp11
+
+* step the up trim at icp 01, middle of the window
 alter vctrl dc=1.05
-foreach setting 1 2 3 4 5
-  if $setting = 1
-    set tag = icp00
-    alterparam icp1_set=0
-    alterparam icp0_set=0
-  end
-  if $setting = 2
-    set tag = icp10
-    alterparam icp1_set=1
-    alterparam icp0_set=0
-  end
-  if $setting = 3
-    set tag = icp11
-    alterparam icp1_set=1
-    alterparam icp0_set=1
-  end
-  if $setting = 4
+alterparam icp1_set=0
+alterparam icp0_set=1
+foreach setting 0 7
+  if $setting = 0
     set tag = trim000
-    alterparam icp1_set=0
-    alterparam icp0_set=1
     alterparam trim2_set=0
+    alterparam trim1_set=0
+    alterparam trim0_set=0
   end
-  if $setting = 5
+  if $setting = 7
     set tag = trim111
     alterparam trim2_set=1
     alterparam trim1_set=1
@@ -163,7 +179,7 @@ foreach setting 1 2 3 4 5
   meas tran i_dn avg i(vctrl) from=50n to=59.5n
   let {$tag}_up_ua = i_up*1e6
   let {$tag}_dn_ua = -i_dn*1e6
-  let {$tag}_up_step_pct = 100*(i_up*1e6/$dn_ua_1v05 - 1)
+  let {$tag}_up_step_pct = 100*(i_up*1e6/$icp_01 - 1)
   print {$tag}_up_ua {$tag}_dn_ua {$tag}_up_step_pct
 end
 

@@ -56,7 +56,14 @@ xmn1c pbias ncas nb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * bias the p cascodes
 xmn2 nb2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n unit, Icp/8
 xmn2c pcas ncas nb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n unit cascode
-xmpc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, leaves about 0.2 V on the p units
+* The diode is switched with icp like the DAC, so its current density and pcas stay put as Icp steps. A
+* fixed diode let pcas fall by about 95 mV at icp 11 and pushed the cascodes into triode at vctrl 1.30 V.
+xspc0 spc0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ same switch as a DAC unit
+xmpc0 pcas pcas spc0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3 $ 3 units, the first cut's diode split in four
+xspc1 spc1 icp0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ icp0
+xmpc1 pcas pcas spc1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 unit
+xspc2 spc2 icp1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ icp1
+xmpc2 pcas pcas spc2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 $ 2 units
 
 * mirror Icp/2 in the p units
 * The p side uses lvt devices. The regular pfet needs about 1.1 V of Vsg at these
@@ -86,16 +93,16 @@ xmdnc nd ncas nd0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 * steer UP
 * Every path is a transmission gate, so it conducts across the 0.8 to 1.3 V window at
 * vdd 1.71 V. The lvt pfet is at its minimum length.
-xtuvp pu upb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 40 mV drop at Icp
+xtuvp pu upb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 60 mV drop at 60 uA and 1.30 V
 xtuvn pu up vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 40 mV drop at Icp
-xtuip pu up idle vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the vctrl path
+xtuip pu up idle vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the vctrl path
 xtuin pu upb idle vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the vctrl path
 
 * steer DN
 xtdvn nd dn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as UP
-xtdvp nd dnb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as UP
+xtdvp nd dnb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as UP
 xtdin nd dnb idle vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as UP
-xtdip nd dn idle vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as UP
+xtdip nd dn idle vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as UP
 
 * hold idle at vctrl
 * The buffer must supply a whole Icp while only one of UP and DN is on, so its tail
