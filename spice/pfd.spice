@@ -75,12 +75,14 @@ xdnb_b dnb_a vss vss vdd vdd dnb_b sky130_fd_sc_hd__inv_1
 xdnb_out dnb_b vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 
 * pulse width discriminator
-* The RC (about 14 kOhm and 60 fF) sets t_guard near 1.25 ns at the typical corner.
+* The RC (about 13 kOhm and 60 fF) sets t_guard near 1.2 ns at the typical corner. t_guard spans 1.00 ns at
+* ff, -40 C, 1.89 V to 1.50 ns at ss, -40 C, 1.71 V, the whole 1.0 to 1.5 ns window, so the length is trimmed to
+* split the two ends and must not move without rerunning both.
 * Both RC delays use a gate-oxide capacitor rather than MIM, because the kit's slow corner pairs high
 * resistance with thicker oxide and the two partly cancel. With MIM, t_guard spread over 0.9 to 1.7 ns.
 xactive up_n dn_n vss vss vdd vdd active sky130_fd_sc_hd__nand2_1
 xactive_n active vss vss vdd vdd active_n sky130_fd_sc_hd__inv_1
-xguard_r active_n active_rc vss sky130_fd_pr__res_high_po w=0.35 l=14.4
+xguard_r active_n active_rc vss sky130_fd_pr__res_high_po w=0.35 l=13.75
 xguard_c vss active_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xactive_late active_rc vss vss vdd vdd active_late sky130_fd_sc_hd__inv_1
 xtrip active active_late guard_en vss vss vdd vdd trip_n sky130_fd_sc_hd__nand3_1
