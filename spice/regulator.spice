@@ -62,11 +62,11 @@ xm4 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 
 
 * Return the lag-lead network to vdd, not vss. stage1 drives a pmos, so
 * it must follow vdd at every frequency.
-* Use a triode pmos, not a poly resistor, to set the mid-band gain. Its
-* resistance rises at the slow, hot corner where the pair's gm falls, which
-* narrows the spread of the loop bandwidth across corners. It carries no
-* dc current.
-xr1 lag vss stage1 vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* Set the mid-band gain with the same poly as the bias resistor. The pair
+* runs in weak inversion from the beta multiplier, so gm1 times this
+* resistor stays nearly constant. A triode pmos here nearly cut off at
+* ss, -40 C, 1.71 V, which pushed the unity-gain frequency past 100 MHz.
+xr1 stage1 lag vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ about 4.2 kOhm, 30 MHz unity gain at typical
 * 11.8 pF, m checked as for the decoupling capacitor below
 xc1 lag vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=8
 
