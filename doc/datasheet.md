@@ -7,7 +7,8 @@ extracted layout or from a model yet. Each table names the bench that made it, r
 `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 The corners are tt_025C_1v80 (typical), ss_125C_1v71 (slow, hot, low supply, high R and C) and ff_n40C_1v89 (fast,
-cold, high supply, low R and C).
+cold, high supply, low R and C). The block benches' figures at four crossings of these ranges are on the page
+Crossings of the ranges.
 
 ## Ports
 
@@ -66,35 +67,49 @@ The plot is made by `make tuning`.
 
 ## Regulator (bench regulator)
 
-The regulator bench loads vreg with a resistor that draws 1, 2.5 or 4 mA at 0.80, 1.05 or 1.30 V, and 2 pF. Supply
-rejection is given at vctrl 1.05 V unless a row says otherwise.
+The regulator bench loads vreg with a conductance and capacitance fitted to the ring's admittance at the same vreg.
+A copy of the ring in band 11, with its phase buffers and 20 fF on every phase, is run on a supply that carries
+tones at 10, 30 and 70 MHz. The 10 MHz point sets the fit, and the other two check it. The ring's conductance is
+three to six times its mean current over vreg at these corners, so a resistor of V/I would understate the load.
 
-| Figure | tt | ss | ff | Target |
+| Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Rejection at 0.3 / 1 / 2 MHz (dB) | 64.6 / 62.3 / 53.4 | 62.3 / 55.6 / 49.1 | 65.4 / 67.0 / 56.8 | 44 |
-| Rejection at 6 / 10 / 20 MHz (dB) | 46.1 / 44.2 / 41.8 | 44.2 / 42.5 / 40.5 | 46.3 / 43.6 / 41.1 | 44 / 37 / 30 |
-| Rejection at vctrl 1.30 V, 1 / 2 / 6 MHz (dB) | 50.0 / 45.4 / 40.7 | 41.9 / 38.5 / 35.8 | 55.6 / 50.2 / 42.3 | 44 |
-| Phase margin at 1 / 2.5 / 4 mA (degrees) | 57.9 / 63.2 / 63.9 | 58.4 / 64.1 / 66.0 | 59.2 / 64.5 / 65.4 | 55 |
-| Closed-loop bandwidth at 1 / 2.5 / 4 mA (MHz) | 51.8 / 57.8 / 57.5 | 44.2 / 47.3 / 41.4 | 49.5 / 55.4 / 58.6 | 40 |
-| Tracking error at 0.80 / 1.05 / 1.30 V (mV) | 0.98 / -0.06 / -1.38 | 1.38 / 0.17 / -1.65 | 0.81 / -0.13 / -1.20 | |
-| Amplifier power at 2.5 mA (mW) | 0.89 | 0.85 | 0.94 | 0.3 |
+| Ring current at 0.80 / 1.05 / 1.30 V (mA) | 0.85 / 2.52 / 4.95 | 0.81 / 2.14 / 4.03 | 0.99 / 3.09 / 6.14 |  |
+| Fitted ring conductance at 0.80 / 1.05 / 1.30 V (mS) | 5.01 / 8.24 / 11.51 | 4.16 / 6.48 / 8.56 | 6.27 / 10.38 / 13.84 |  |
+| Fit gap at 0.80 / 1.05 / 1.30 V (%) | 1.0 / 0.3 / 3.5 | 1.4 / 0.9 / 0.9 | 0.3 / 0.3 / 0.3 |  |
+| Phase margin at 0.80 / 1.05 / 1.30 V (degrees) | 57.0 / 67.0 / 71.6 | 59.2 / 68.8 / 74.0 | 57.0 / 65.6 / 69.2 | at least 55 |
+| Unity-gain frequency at 0.80 / 1.05 / 1.30 V (MHz) | 28.5 / 32.0 / 27.5 | 21.7 / 23.5 / 20.2 | 36.2 / 42.3 / 35.9 |  |
+| Rejection at 1.05 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 63.9 / 64.7 / 63.4 / 54.2 | 64.9 / 66.3 / 59.0 / 50.9 | 62.9 / 63.2 / 63.4 / 56.0 | 30 / 44 / 44 / 44 |
+| Rejection at 1.05 V, 6 / 10 / 20 MHz (dB) | 47.0 / 45.1 / 43.1 | 45.2 / 43.5 / 41.9 | 47.8 / 45.7 / 43.5 | 44 / 37 / 30 |
+| Rejection at 1.30 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 50.6 / 50.0 / 45.9 / 41.6 | 48.2 / 47.1 / 41.9 / 37.9 | 52.0 / 51.5 / 48.0 / 43.6 | 30 / 44 / 44 / 44 |
+| Rejection at 1.30 V, 6 / 10 / 20 MHz (dB) | 37.1 / 35.7 / 34.1 | 34.5 / 33.7 / 33.2 | 38.0 / 36.3 / 34.2 | 44 / 37 / 30 |
+| Tracking error at 0.80 / 1.30 V (mV) | 1.11 / -2.25 | 1.57 / -1.69 | 0.82 / -2.75 |  |
+| Amplifier power at 1.05 V (mW) | 0.89 | 0.76 | 1.10 |  |
+| Largest output noise, 1 to 20 MHz (nV/rtHz) | 14.2 | 19.0 | 11.0 |  |
 
 The phase margin is read from the closed-loop response, T = H/(1 - H), because the feedback node is inside the cell.
-The ring's switching current is not part of this load. The regulator settles with a slow tail of about 100 ns after a
-load step, from the lag-lead network in its first stage, so the loop bench lets it settle for 250 ns before it
-measures the free-running frequency.
+The noise is that of the regulator alone, since the fitted branch is noiseless. The rows of the top of the window
+(vctrl 1.30 V) from 1 to 10 MHz are not met. The regulator settles with a slow tail of about 100 ns after a load
+step, from the lag-lead network in its first stage, so the loop bench lets it settle for 250 ns before it measures
+the free-running frequency.
 
 ## Charge pump and loop filter (bench pump)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Up / down current at 1.05 V, icp 01, trim 100 (uA) | 39.89 / 39.82 | 42.00 / 41.96 | 41.18 / 40.99 |
-| Mismatch at 0.80 / 1.05 / 1.30 V (%) | 0.56 / 0.17 / -0.23 | 0.19 / 0.10 / -0.85 | 1.05 / 0.46 / -0.09 |
-| Down current at icp 00 / 10 / 11 (uA) | 29.9 / 49.7 / 59.7 | 31.5 / 52.4 / 62.9 | 30.8 / 51.2 / 61.4 |
-| Up current at trim 000 / 111 (uA) | 19.95 / 54.83 | 21.01 / 57.70 | 20.59 / 56.60 |
+| Up / down current at 1.05 V, icp 01, trim 100 (uA) | 39.89 / 39.82 | 42.03 / 41.97 | 41.15 / 40.99 |
+| Down current at icp 00 / 01 / 10 / 11, 1.05 V (uA) | 29.9 / 39.8 / 49.7 / 59.7 | 31.5 / 42.0 / 52.4 / 62.9 | 30.8 / 41.0 / 51.2 / 61.4 |
+| Mismatch at icp 00, 0.80 / 1.05 / 1.30 V (%) | 0.30 / 0.14 / -0.15 | 0.04 / 0.14 / -0.33 | 0.71 / 0.33 / -0.03 |
+| Mismatch at icp 01, 0.80 / 1.05 / 1.30 V (%) | 0.47 / 0.18 / -0.16 | 0.17 / 0.14 / -0.45 | 0.88 / 0.39 / -0.04 |
+| Mismatch at icp 10, 0.80 / 1.05 / 1.30 V (%) | 0.60 / 0.21 / -0.20 | 0.31 / 0.16 / -0.62 | 1.03 / 0.45 / -0.07 |
+| Mismatch at icp 11, 0.80 / 1.05 / 1.30 V (%) | 0.71 / 0.23 / -0.26 | 0.43 / 0.17 / -0.86 | 1.18 / 0.50 / -0.13 |
+| Up current at trim 000 / 111 (uA) | 19.95 / 54.85 | 21.02 / 57.76 | 20.58 / 56.58 |
 | Preset level (V) | 1.048 | 1.006 | 1.087 |
 | Preset settling to 5 mV from 0 V / from vdd (ns) | 228 / 243 | 335 / 340 | 152 / 167 |
 | Preset divider current while preset is high (mA) | 1.89 | 1.50 | 2.39 |
+
+The p cascode bias is switched with icp, so the split of headroom between the p units and their cascodes stays the
+same at every code.
 
 The preset divider is stiff, about 230 Ohm, because its output resistance adds to the preset switch in the C1 time
 constant. It draws current only while preset is high.
@@ -103,11 +118,11 @@ constant. It draws current only while preset is high.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reset delay tau_PFD (ps) | 181.8 | 202.8 | 161.5 |
-| Long reset delay, pfd_long high (ps) | 1470 | 1901 | 1162 |
-| Up / down delay from the detector inputs (ps) | 371.8 / 371.2 | 514.3 / 512.4 | 289.6 / 289.4 |
-| Reference flop stage delay (ps) | 199.5 | 278.9 | 149.6 |
-| Guard trip time t_guard (ns) | 1.24 | 1.48 | 1.02 |
+| Reset delay tau_PFD (ps) | 182.8 | 203.3 | 165.1 |
+| Long reset delay, pfd_long high (ps) | 1471 | 1905 | 1167 |
+| Up / down delay from the detector inputs (ps) | 388.5 / 387.3 | 533.8 / 532.2 | 293.1 / 292.6 |
+| Reference flop stage delay (ps) | 259.3 | 353.8 | 204.6 |
+| Guard trip time t_guard (ns) | 1.21 | 1.44 | 1.00 |
 
 The long reset pulses outlast t_guard, so guard_en must be low whenever pfd_long is high.
 
@@ -115,11 +130,19 @@ The long reset pulses outlast t_guard, so guard_en must be low whenever pfd_long
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fb duty cycle (%) | 50.04 | 50.10 | 49.96 |
-| Clock to fb delay (ps) | 233.8 | 330.3 | 182.2 |
-| fb delay against supply, divider path alone (ps/mV) | 0.27 | 0.36 | 0.27 |
+| fb duty cycle (%) | 49.95 | 50.03 | 49.85 |
+| Clock to fb_retimed delay (ps) | 279.6 | 387.7 | 224.1 |
+| ref to ref_retimed delay, detector flop (ps) | 281.1 | 388.1 | 222.2 |
+| fb / ref path delay against supply (ps/mV) | 0.293 / 0.295 | 0.406 / 0.439 | 0.181 / 0.165 |
+| fb path less ref path (ps/mV) | -0.002 | -0.033 | 0.016 |
+| fb_retimed to the buffered fb (ps) | 257.3 | 322.9 | 223.2 |
 | Divides by 8 at 600 MHz | yes | yes | yes |
 | Shortest clk_out pulse over every switch case (ns) | 1.24 | 1.24 | 1.24 |
+
+The retiming flop's Q (fb_retimed) drives only the detector and a clkbuf_1, whose output is the fb port to the
+controller, and the detector's ref_retimed carries a dummy of that buffer and the same wire. The divider bench drives
+the detector's reference flop with the same edge as the tap clock. The two paths match only while ref reaches the
+detector with an edge like the tap clock's (a clkbuf_2 into about 22 fF).
 
 clk_out is held low while rst_n is low. ref_lost moves clk_out to the PLL clock even with select still high. A
 returning reference pulse is either passed whole or blocked, because ref_lost reaches the reference enable through a

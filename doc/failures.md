@@ -15,6 +15,13 @@ runs of the block's own bench unless the entry says otherwise.
 | Phase margin and bandwidth short at a 1 mA load | The gate pole and the loop gain both scale with load current | Mirror ratio of 8 and a fixed 48 uA sink in stage 2 |
 | Loop bandwidth spread of 25 to 36 MHz across corners | gm of the input pair falls with temperature | A triode PMOS sets the first-stage gain, and its resistance rises where gm falls |
 | 27.8 dB at 6 MHz at the slow corner, 1.30 V and 4 mA | The stage 3 cascode left saturation | Wider stage 3 devices with a lower gate bias (35.8 dB, still short of the mask) |
+| Unstable at ss, -40 C, 1.71 V (crossing run, resistor load): phase margin -23.6 degrees at 0.80 V, unity gain at 98 to 117 MHz | The triode pmos that set the first-stage gain had its body on vdd and its source near 0.85 V, so at that crossing it nearly cut off and the lead zero moved out of the loop's band | The pmos body moved to its source first (unity gain still 85 MHz), then the pmos was replaced by a 4.2 kOhm poly resistor, whose product with the weak-inversion pair's gm stays put: 14 to 42 MHz over the corners and crossings with the fitted ring load |
+| Phase margin 57.9 degrees at 1 mA was judged on a resistor of V/I | The ring's incremental conductance is 3 to 9 times I/V, and its switching current was left out | The bench fits the ring's admittance at 10 MHz in its own run and checks the fit at 30 and 70 MHz (within 3.5 %). With that load the margin is 57.0 to 74.0 degrees at the corners |
+| Phase margin 39.7 degrees at 0.80 V at ss, -40 C, 1.71 V and 44.7 degrees at ss, 125 C with low passives (crossing runs, fitted ring load), and 54.3 and 47.6 degrees at tt and ss run at -40 C | The ring draws only 0.42 to 0.81 mA there, and the pass gate's pole falls with the pass current | Not mended |
+| Margin at 0.80 V, attempt: a 0.4 mA sink on vreg from the tail bias (scratch ac run, fitted ring load) | 55.9 degrees at ss at -40 C, but rejection at 6 MHz, vctrl 1.05 V, fell from 45.2 to 43.2 dB at ss_125C_1v71 | Not kept, because it breaks a met row |
+| Rejection at vctrl 1.30 V, first attempt: pass device 1500/0.45 with its mirror 187.5/0.45 (scratch ac run, fitted ring load) | 35.2 dB at 6 MHz at ss_125C_1v71 against 34.5, and the margin at 0.80 V fell to 52.5 degrees at tt | Not kept |
+| Rejection at vctrl 1.30 V, second attempt: pass device 1333/0.6 with its mirror 166.7/0.6 (scratch ac run, fitted ring load) | 35.8 dB at 6 MHz at ss_125C_1v71, and the margin at 0.80 V fell to 48.1 degrees at tt | Not kept |
+| Rejection at vctrl 1.30 V, third attempt: lag capacitor 8.9 pF instead of 11.8 pF (scratch ac run, fitted ring load) | 43.5 dB at 1 MHz and 34.6 dB at 6 MHz at ss_125C_1v71, margin 55.5 degrees at tt | Not kept. With the ring as load the top of the window reads 41.9, 37.9, 34.5 and 33.7 dB at 1, 2, 6 and 10 MHz at ss_125C_1v71 |
 
 ## charge_pump and loop_filter
 
@@ -26,6 +33,11 @@ runs of the block's own bench unless the entry says otherwise.
 | Model check aborted at the slow corner | A 0.42 by 20 um start-up PMOS falls in a model bin that fails there | Two 4 um devices in series |
 | 4.8 fC of extra charge per up pulse at 0.80 V | About 15 mV of amplifier offset times the up node's capacitance | Longer amplifier devices, offset 5 mV or less |
 | Preset switch of 470 Ohm | Standard-Vt transmission gate at 1.05 V | Low-Vt transmission gates, 230 Ohm |
+| Up against down -2.7 % at icp 11, vctrl 1.30 V, ss_125C_1v71 (scratch run) | The fixed pcas diode carried Icp/8, so pcas fell by 95 mV at icp 11, and the steering pfet dropped 117 mV at 61 uA. The p cascode was left with 43 mV | The pcas diode is split into units switched with icp, and the steering pfets are twice as wide: -1.0 % |
+| Up against down +3.4 % at icp 11, vctrl 0.80 V, ff_n40C_1v89 | The first split diode was wider than the first cut's, which raised pcas by 70 mV and left the p units near triode at the fast corner | The units keep the first cut's diode ratio: +1.2 % worst over every code and corner |
+| Icp of 60.5 uA at icp 01 at ss, 125 C with low passives, and 28.9 uA at ff, -40 C with high passives (crossing runs) | The beta-multiplier current goes as 1/(mu R^2), and the corners pair slow devices with high resistance, which cancels. The crossings add the two | Not mended. The spread stays within 6 % at the three corners |
+| Up against down -2.33 % at icp 11, 1.30 V at ss, 125 C with low passives (crossing run) | Icp reaches 91 uA there, so the p cascode and the steering pfet run out of headroom again | Not mended, follows the Icp spread above |
+| Up against down +2.14 % at icp 00, 0.80 V at ff, 125 C, 1.71 V (crossing run) | Up exceeds down by about 0.75 uA at every code there, and the trim steps read -49.0 % and +39.4 %. Leakage of the off trim switches into the up path would do this, but no run has isolated it | Not mended |
 
 ## pfd
 
@@ -35,6 +47,8 @@ runs of the block's own bench unless the entry says otherwise.
 | Fatal model error at the slow corner | dlygate4sd3_1 holds a pfet_01v8_hvt at w 0.42, l 0.5, a model bin that fails at ss | That cell is not used |
 | Detector stuck at the fast corner in the bench | The ref flop powered up with Q high, the first ref edge was lost, dn stayed high and tripped the guard | The bench lets ref fall once before its first rise and holds pump_en low at first, as the controller will |
 | t_guard spread of 0.91 to 1.66 ns | Resistor and MIM capacitor both rise at the slow corner | Gate-oxide capacitor, whose thicker oxide at the slow corner partly cancels the resistor |
+| t_guard of 1.537 ns at ss, -40 C, 1.71 V (crossing run) | The delay rises at the cold slow end, and the three corners with four crossings span 1.50 times, the whole window | The guard resistor is 13.75 um long, which reads 1.002 ns at ff_n40C_1v89 and 1.498 ns at that crossing |
+| t_guard of 1.634 ns at ss, -40 C, 1.71 V with high passives (run at the slow corner at -40 C) | The same spread with the resistor at its high corner | Not mended. A resistor length cannot meet both ends, and the delay needs less dependence on the poly |
 
 ## divider and clock_switch
 
@@ -43,6 +57,7 @@ runs of the block's own bench unless the entry says otherwise.
 | Shortest pulse read as 1.0 ns whatever happened | The minimum started at 1 ns | It starts at 1000 ns, and a failed case or one with fewer than four pulses forces the figure to 0 |
 | Latch margin of 0.13 ns at the slow corner (scratch run) | clkdlybuf4s25_1 on the delayed ref was too short for the clear to settle | clkdlybuf4s50_1, 0.40 ns of margin |
 | fb delay 14 ps longer than intended | The bench loaded fb with both inputs of a nand2 | One input, as in the detector |
+| fb against ref path 0.215 ps/mV at ss, -40 C, 1.71 V (crossing run) | The bench drove the detector's ref flop from a lightly loaded buffer, so its clock edge was faster than the tap clock's | ref is loaded to the tap clock's 22 fF, and the worst difference over the corners and crossings is 0.091 ps/mV. Matching holds only while ref reaches the detector with an edge like the tap clock's |
 
 ## ring and phase_buffer
 
