@@ -113,7 +113,7 @@ conductance between 10 MHz and 30 or 70 MHz.
 
 | Case | Figure | Reason |
 |---|---|---|
-| Pump mismatch at icp 00, ff_125C_1v71 | +2.14 % at 0.80 V, +2.08 % at 1.05 V | Up exceeds down by about 0.75 uA at every code there. The trim steps read -49.0 % and +39.4 % at that crossing, which suggests leakage through the off trim switches into the up path, but no run has isolated it |
+| Pump mismatch at icp 00, ff_125C_1v71 | +2.14 % at 0.80 V, +2.08 % at 1.05 V | Up exceeds down by about 0.75 uA at every code there, nearly the same at each control voltage. Lengthening the two off trim switches to 0.5 um moved icp 00 at 0.80 V only to +1.97 %, so their leakage is a small part, and the cause is not found |
 | Pump mismatch at icp 11, 1.30 V, ss_125C_1v71_rclow | -2.33 % | Icp is 90.6 uA there, so the p cascode and the steering pfet run out of headroom |
 | Icp spread | 28.9 to 60.5 uA at icp 01 against 40 uA (-28 % to +51 %) | The beta multiplier's current goes as 1/(mu R^2). The corners pair slow devices with high resistance, which cancels, and the passive crossings add the two |
 | Regulator margin at 0.80 V | 39.7 degrees at ss_n40C_1v71, 44.7 degrees at ss_125C_1v71_rclow, and 54.3 and 47.6 degrees when tt and ss_125C_1v71 are run at -40 C | The ring draws only 0.42 to 0.81 mA there, and the pass gate's pole falls with the pass current. A fixed sink on vreg restored the margin but cost the 6 MHz rejection row |

@@ -37,7 +37,7 @@ runs of the block's own bench unless the entry says otherwise.
 | Up against down +3.4 % at icp 11, vctrl 0.80 V, ff_n40C_1v89 | The first split diode was wider than the first cut's, which raised pcas by 70 mV and left the p units near triode at the fast corner | The units keep the first cut's diode ratio: +1.2 % worst over every code and corner |
 | Icp of 60.5 uA at icp 01 at ss, 125 C with low passives, and 28.9 uA at ff, -40 C with high passives (crossing runs) | The beta-multiplier current goes as 1/(mu R^2), and the corners pair slow devices with high resistance, which cancels. The crossings add the two | Not mended. The spread stays within 6 % at the three corners |
 | Up against down -2.33 % at icp 11, 1.30 V at ss, 125 C with low passives (crossing run) | Icp reaches 91 uA there, so the p cascode and the steering pfet run out of headroom again | Not mended, follows the Icp spread above |
-| Up against down +2.14 % at icp 00, 0.80 V at ff, 125 C, 1.71 V (crossing run) | Up exceeds down by about 0.75 uA at every code there, and the trim steps read -49.0 % and +39.4 %. Leakage of the off trim switches into the up path would do this, but no run has isolated it | Not mended |
+| Up against down +2.14 % at icp 00, 0.80 V at ff, 125 C, 1.71 V (crossing run) | Up exceeds down by about 0.75 uA at every code there, nearly the same at each control voltage. Off trim switches 0.5 um long (scratch run) gave +1.97 %, so their leakage is a small part | Not mended, cause not found |
 
 ## pfd
 
