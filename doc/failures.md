@@ -19,6 +19,7 @@ runs of the block's own bench unless the entry says otherwise.
 | Phase margin 57.9 degrees at 1 mA was judged on a resistor of V/I | The ring's incremental conductance is 3 to 9 times I/V, and its switching current was left out | The bench fits the ring's admittance at 10 MHz in its own run and checks the fit at 30 and 70 MHz (within 3.5 %). With that load the margin is 57.0 to 74.0 degrees at the corners |
 | Phase margin 39.7 degrees at 0.80 V at ss, -40 C, 1.71 V and 44.7 degrees at ss, 125 C with low passives (crossing runs, fitted ring load), and 54.3 and 47.6 degrees at tt and ss run at -40 C | The ring draws only 0.42 to 0.81 mA there, and the pass gate's pole falls with the pass current | Not mended |
 | Margin at 0.80 V, attempt: a 0.4 mA sink on vreg from the tail bias (scratch ac run, fitted ring load) | 55.9 degrees at ss at -40 C, but rejection at 6 MHz, vctrl 1.05 V, fell from 45.2 to 43.2 dB at ss_125C_1v71 | Not kept, because it breaks a met row |
+| Margin at 0.80 V, attempt: pass mirror 1 to 6 and a 5.6 kOhm first-stage resistor (scratch ac run, fitted ring load) | 55.2 degrees at ss at -40 C and 44.4 dB at 6 MHz, vctrl 1.05 V, at ss_125C_1v71, but rejection at 6 MHz, vctrl 1.30 V, fell by about 5 dB (28.9 dB at ss at -40 C) | Not kept, because it trades the top of the window for the bottom |
 | Rejection at vctrl 1.30 V, first attempt: pass device 1500/0.45 with its mirror 187.5/0.45 (scratch ac run, fitted ring load) | 35.2 dB at 6 MHz at ss_125C_1v71 against 34.5, and the margin at 0.80 V fell to 52.5 degrees at tt | Not kept |
 | Rejection at vctrl 1.30 V, second attempt: pass device 1333/0.6 with its mirror 166.7/0.6 (scratch ac run, fitted ring load) | 35.8 dB at 6 MHz at ss_125C_1v71, and the margin at 0.80 V fell to 48.1 degrees at tt | Not kept |
 | Rejection at vctrl 1.30 V, third attempt: lag capacitor 8.9 pF instead of 11.8 pF (scratch ac run, fitted ring load) | 43.5 dB at 1 MHz and 34.6 dB at 6 MHz at ss_125C_1v71, margin 55.5 degrees at tt | Not kept. With the ring as load the top of the window reads 41.9, 37.9, 34.5 and 33.7 dB at 1, 2, 6 and 10 MHz at ss_125C_1v71 |
