@@ -128,6 +128,14 @@ foreach tag 080 105 130
   let i_ring = -i(vtone3)
   let v_supply = v(ring_supply)
   meas tran i_mean avg i_ring from=10n to=110n
+
+  * time ten ring cycles
+  * A stalled ring leaves these measures empty, which voids the run rather than fitting a dead load.
+  let ring_diff = v(ring0) - v(ring8)
+  meas tran ring_first when ring_diff=0 rise=1 td=10n
+  meas tran ring_last when ring_diff=0 rise=11 td=10n
+  let ring_f_{$tag}_mhz = 10e-6/(ring_last - ring_first)
+  print ring_f_{$tag}_mhz
   foreach tone 10 30 70
     let phase = 2*pi*$tone*1e6*(time - 10n)
     let i_cos = i_ring*cos(phase)
