@@ -86,7 +86,8 @@ load, gave 0.215 ps/mV at ss_n40C_1v71.
 The bench loads vreg with a conductance and capacitance fitted to the ring's admittance, which a copy of the ring
 (band 11, with its phase buffers and 20 fF on each phase) gives at 10 MHz on a supply at the same vreg. The ring's
 conductance is three to nine times its mean current over vreg. The fit gap is the largest change of the ring's
-conductance between 10 MHz and 30 or 70 MHz.
+conductance between 10 MHz and 30 or 70 MHz. The datasheet compares the fitted load with the ring as built at the
+three corners, where the two agree within 0.9 dB at 6 MHz. That comparison was not run at the crossings.
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|

@@ -87,6 +87,15 @@ three to six times its mean current over vreg at these corners, so a resistor of
 | Amplifier power at 1.05 V (mW) | 0.89 | 0.76 | 1.10 |  |
 | Largest output noise, 1 to 20 MHz (nV/rtHz) | 14.2 | 19.0 | 11.0 |  |
 
+The fit is checked against the ring as built by the regulator_tone bench, which runs the regulator, ring and phase
+buffers of vco_core in transient with 5 mV at 6 MHz on vdd, once with the tone and once without. It takes 10 to 20
+minutes of CPU a run, so it runs outside CI, as `signoff sim benches/crossings.toml regulator_tone --corner CORNER`.
+
+| Rejection at 6 MHz (dB) | tt, vctrl 1.05 V | ss, vctrl 1.30 V | ff, vctrl 1.30 V |
+|---|---|---|---|
+| Ring as built, transient | 47.22 | 34.50 | 38.89 |
+| Fitted ring load, ac | 46.99 | 34.55 | 38.01 |
+
 The phase margin is read from the closed-loop response, T = H/(1 - H), because the feedback node is inside the cell.
 The noise is that of the regulator alone, since the fitted branch is noiseless. The rows of the top of the window
 (vctrl 1.30 V) from 1 to 10 MHz are not met. The regulator settles with a slow tail of about 100 ns after a load
