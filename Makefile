@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check clean
+.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check crossings clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -60,6 +60,16 @@ bench: venv
 synth-check:
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl; check -assert; stat"
+
+# block benches at the crossings of the ranges, outside CI
+CROSSINGS = ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
+CROSSING_BENCHES = pump pfd divider switch regulator
+crossings: venv
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench"; \
+		PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim benches/crossings.toml $$bench \
+			--corner $(CROSSINGS) -j 2 --out build/signoff/crossings/$$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build/signoff build/behavioural
