@@ -94,3 +94,41 @@ def loop_phase_errors(table, ref_name, fb_name, level, ref_period, start, stop):
     fb_edges = crossings(table["time"], table[fb_name], level, "rise")
     chosen = window(ref_edges, start, stop)
     return chosen, phase_errors(chosen, fb_edges, ref_period)
+
+
+def settling(errors, group=8, limit=2e-12):
+    """Means of the last two groups of phase errors, and whether they agree within limit."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2 * group:
+        raise WaveformError(f"{len(errors)} phase errors are too few for two groups of {group}")
+    if not np.all(np.isfinite(errors)):
+        raise WaveformError("a phase error is not finite")
+    earlier = float(np.mean(errors[-2 * group:-group]))
+    later = float(np.mean(errors[-group:]))
+    return {"earlier": earlier, "later": later, "change": later - earlier, "settled": abs(later - earlier) <= limit}
+
+
+def cycle_to_cycle(edges):
+    """RMS change of the period from one cycle to the next, from rising-edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 4:
+        raise WaveformError(f"{len(edges)} edges are too few for a cycle-to-cycle figure")
+    if not np.all(np.isfinite(edges)):
+        raise WaveformError("an edge time is not finite")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise WaveformError("edge times do not increase")
+    return float(np.sqrt(np.mean(np.diff(periods) ** 2)))
+
+
+def step_error(model, transistors, step):
+    """Largest difference between two runs of phase errors, edge by edge, as a share of the step."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if len(model) == 0 or len(model) != len(transistors):
+        raise WaveformError(f"{len(model)} model errors against {len(transistors)} transistor errors")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise WaveformError("a phase error is not finite")
+    if step <= 0:
+        raise WaveformError("the step must be positive")
+    return float(np.max(np.abs(model - transistors)) / step)

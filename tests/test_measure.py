@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowrail.measure import lock_figures, phase_errors, spur_dbc, supply_power
+from lowrail.measure import (cycle_to_cycle, lock_figures, phase_errors, settling, spur_dbc, step_error,
+                             supply_power)
 from lowrail.waveform import WaveformError, crossings, period, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -143,3 +144,86 @@ def test_spur_refuses_too_few_or_unordered_edges():
     edges[[3, 4]] = edges[[4, 3]]
     with pytest.raises(WaveformError):
         spur_dbc(edges, 1 / REF_PERIOD)
+
+
+# settling
+def test_settling_known_answer():
+    errors = np.concatenate([np.full(8, 40e-12), np.full(8, 10e-12), np.full(8, 13e-12)])
+    test = settling(errors)
+    assert test["earlier"] == pytest.approx(10e-12)
+    assert test["later"] == pytest.approx(13e-12)
+    assert test["change"] == pytest.approx(3e-12)
+    assert not test["settled"]
+    assert settling(errors[:-1].tolist() + [11e-12])["settled"] is False
+    errors[-8:] = 11.5e-12
+    assert settling(errors)["settled"]
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 2.5e-12), (2.5e-12, 0.0), (-1e-12, 1.5e-12), (1.5e-12, -1e-12)])
+def test_settling_in_both_orders(first, second):
+    test = settling(np.concatenate([np.full(8, first), np.full(8, second)]))
+    assert test["change"] == pytest.approx(second - first)
+    assert test["settled"] == (abs(second - first) <= 2e-12)
+
+
+def test_settling_reads_only_the_last_sixteen():
+    errors = np.concatenate([np.full(30, 500e-12), np.full(16, 20e-12)])
+    assert settling(errors)["settled"]
+
+
+def test_settling_refuses_short_or_garbled_input():
+    with pytest.raises(WaveformError):
+        settling(np.zeros(15))
+    errors = np.zeros(16)
+    errors[3] = np.nan
+    with pytest.raises(WaveformError):
+        settling(errors)
+
+
+# numerical cycle-to-cycle error
+def test_cycle_to_cycle_known_answer():
+    periods = VCO_PERIOD + 0.4e-12 * (-1) ** np.arange(64)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert cycle_to_cycle(edges) == pytest.approx(0.8e-12, rel=1e-6)
+    assert cycle_to_cycle(np.arange(64) * VCO_PERIOD) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_cycle_to_cycle_ignores_a_steady_drift():
+    index = np.arange(64)
+    assert cycle_to_cycle(index * VCO_PERIOD + 1e-15 * index**2) == pytest.approx(2e-15, rel=1e-3)
+
+
+def test_cycle_to_cycle_refuses_bad_edges():
+    with pytest.raises(WaveformError):
+        cycle_to_cycle([0.0, 2.5e-9, 5e-9])
+    with pytest.raises(WaveformError):
+        cycle_to_cycle([0.0, 2.5e-9, 2.4e-9, 7.5e-9, 10e-9])
+    with pytest.raises(WaveformError):
+        cycle_to_cycle([0.0, 2.5e-9, np.nan, 7.5e-9, 10e-9])
+
+
+# model against transistors
+def test_step_error_known_answer():
+    transistors = np.array([500e-12, 300e-12, 150e-12, 60e-12])
+    model = np.array([480e-12, 340e-12, 140e-12, 60e-12])
+    assert step_error(model, transistors, 0.5e-9) == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("shift", [+1, -1])
+def test_step_error_picks_the_worst_edge_in_both_orders(shift):
+    transistors = np.zeros(6)
+    model = np.array([10e-12, -30e-12, 0, 0, 20e-12, 0]) * shift
+    assert step_error(model, transistors, 0.5e-9) == pytest.approx(0.06)
+    assert step_error(model[::-1], transistors, 0.5e-9) == pytest.approx(0.06)
+    assert step_error(transistors, model, 0.5e-9) == pytest.approx(0.06)
+
+
+def test_step_error_refuses_unequal_or_garbled_runs():
+    with pytest.raises(WaveformError):
+        step_error(np.zeros(5), np.zeros(6), 0.5e-9)
+    with pytest.raises(WaveformError):
+        step_error([], [], 0.5e-9)
+    with pytest.raises(WaveformError):
+        step_error([0.0, np.nan], [0.0, 0.0], 0.5e-9)
+    with pytest.raises(WaveformError):
+        step_error([0.0], [0.0], 0.0)
