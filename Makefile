@@ -28,7 +28,7 @@ check: test
 lock: venv
 	-PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) -m lowrail.lock_plot $(LOOP_RUN)/closed.txt doc/plots/lock_typical.png \
-		--ref 'v(xcore.xpfd.ref_retimed)' --fb 'v(fb)' --vctrl 'v(xcore.vctrl)' --enable 'v(pump_en)' --level 0.9 \
+		--ref ref --fb fb --vctrl vctrl --enable pump_en --level 0.9 \
 		--title "Closed loop on transistors, $(CORNER)"
 
 # ring tuning at every corner, with its plot

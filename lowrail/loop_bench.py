@@ -1,5 +1,6 @@
 """Closed-loop bench"""
 
+import math
 import os
 import re
 import resource
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lowrail.measure import lock_figures, loop_phase_errors, spur_dbc, supply_power
+from lowrail.measure import cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, supply_power
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,21 +27,68 @@ START_ERROR = 0.5e-9
 BANDS = ["00", "01", "11"]
 TUNING_POINTS = [0.90, 1.05, 1.20]
 SEGMENT = 150e-9
-FREE_RUN = 250e-9
-FREE_FROM = 200e-9
-PUMP_ON_AFTER = 220e-9
-CLOSED_RUN = 1.2e-6
 TUNING_TOLERANCE = 5e-4
 SANE_ERROR = 0.05
 SANE_OFFSET = 0.03
-OPTIONS = "method=trap bypass=1 reltol=2e-3"
-FAST_SOLVER = "klu"
+
+# timeline, absolute from the start run
+START_RUN = 0.1e-9
+FIRST_REF = 5e-9
+RESET_RELEASE = 2e-9
+FREE_RUN = 200e-9
+FLOOR_SKIP_CYCLES = 1
+FLOOR_CYCLES = 8
+FB_LEAD = 8e-9
+PUMP_LEAD = 5e-9
+SETTLING_CYCLES = 44
+MEASURED_CYCLES = 16
+EXTENSION_CYCLES = 8
+MAX_EXTENSIONS = 4
+
+# settling and numerical limits
+BEHAVIOURAL_FREE_CYCLES = 16
+TEN_CYCLES = 10
+TEN_OFFSET = START_ERROR
+PLACEMENT_LIMIT = 1e-9
+SETTLE_GROUP = 8
+SETTLE_LIMIT = 2e-12
+NUMERICAL_LIMIT = 1e-12
+
+
+class Options:
+    """Simulator options of one kind of run."""
+
+    def __init__(self, name, reltol, max_step, bypass=1, solver="klu"):
+        self.name, self.reltol, self.max_step = name, reltol, max_step
+        self.line = f"method=trap bypass={bypass} reltol={reltol:g} {solver}".strip()
+
+    def __str__(self):
+        return f"{self.line}, step limit {self.max_step * 1e12:.0f} ps"
+
+
+# The measured cycles and the floor run take a 20 ps step limit, because at 50 ps a noiseless free ring showed
+# 2.6 to 3.1 ps rms of cycle-to-cycle error. The settling runs keep 50 ps to save time, and the hand-over
+# between the two moves vctrl by the frequency difference that the free runs measured.
+SETTLING = Options("settling", 2e-3, 50e-12)
+MEASURED = Options("measured", 2e-3, 20e-12)
+START = Options("start", 2e-3, 50e-12, bypass=0, solver="")
+BEHAVIOURAL = Options("behavioural", 2e-3, 20e-12, bypass=0)
+
+# Corners where the closed loop on transistors needs more than its 30 CPU minutes, so the specification's two-run
+# form stands in. The closed form still runs there with LOOP_FORM=closed (make lock).
+TWO_RUN = {
+    "tt_025C_1v80": "the closed loop took about 31 CPU minutes before its first settling test, 12 per us at the "
+                    "settling options and 24 per us at the measured ones",
+    "ss_125C_1v71": "the closed loop took about 32 CPU minutes to its first settling test, which failed by 3.6 ps "
+                    "after 60 reference cycles",
+    "ff_n40C_1v89": "the tuning runs alone took about 10 CPU minutes and the 200 ns free run over 6, so the closed "
+                    "loop would need about 70",
+}
 
 # detector inputs, where the phase error is judged
-REF_NODE = "v(xcore.xpfd.ref_retimed)"
-FB_NODE = "v(fb)"
-SAVED = ["v(ref_source)", REF_NODE, FB_NODE, "v(ph0)", "i(vsupply)", "v(xcore.vctrl)", "v(xcore.xvco.vreg)", "v(pump_en)"]
-
+DETECTOR_REF = "xpfd.ref_retimed"
+DETECTOR_FB = "fb_retimed"
+FALLBACK_FB = "fb"
 
 class BenchError(RuntimeError):
     """A run that failed or a figure that could not be measured."""
@@ -49,6 +97,19 @@ class BenchError(RuntimeError):
 def ring_start(ring, volts):
     """Initial conditions for a ring instance: nodes 0 to 7 high, 8 to 15 low."""
     return " ".join(f"v({ring}.ring{k})={volts if k < 8 else 0}" for k in range(16))
+
+
+def preset(vctrl):
+    """Preset node voltages of the core: filter and vreg at vctrl, the ring started."""
+    nodes = {"xcore.vctrl": vctrl, "xcore.xfilter.vc1": vctrl, "xcore.xvco.vreg": vctrl}
+    nodes.update({f"xcore.xvco.ring{k}": vctrl if k < 8 else 0.0 for k in range(16)})
+    return nodes
+
+
+def cpu_minutes():
+    """CPU time of the bench's finished simulations."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def say(text):
@@ -111,24 +172,118 @@ def kit_cells(folder, netlist_cells):
     if missing:
         raise BenchError(f"the kit lacks {', '.join(sorted(missing))}")
     path = Path(folder) / "kit_cells.spice"
-    path.write_text("* kit cells used by the upper levels\n" + "\n".join("\n".join(library[name]) for name in sorted(wanted)) + "\n")
+    text = "\n".join("\n".join(library[name]) for name in sorted(wanted))
+    path.write_text("* kit cells used by the upper levels\n" + without_hash(text) + "\n")
     return path
 
 
+def without_hash(text):
+    """A netlist with '#' in net names replaced.
+
+    The kit's standard cells name inner nets like a_27_47#, and wrnodev leaves out every node with '#' in its name,
+    so a continued run would start the flops' inner nodes from a fresh operating point and could flip them.
+    """
+    return text.replace("#", "_h")
+
+
+def read_state(path):
+    """{node: volts} from a wrnodev file of .ic lines."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the state {path}: {error.strerror}") from None
+    state = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\)\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise BenchError(f"{path} line {number} is not an .ic line")
+        try:
+            volts = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{path} line {number}: not a number") from None
+        if not math.isfinite(volts):
+            raise BenchError(f"{path} line {number}: the voltage is not finite")
+        state[match.group(1).lower()] = volts
+    if not state:
+        raise BenchError(f"{path} holds no node voltage")
+    return state
+
+
+def check_start(log_text, name):
+    """Refuse a run whose operating point came from true gmin stepping."""
+    if re.search(r"true gmin stepping", log_text, re.I):
+        raise BenchError(f"{name} started from true gmin stepping, which gave a false operating point on KLU "
+                         "at ff_n40C_1v89; see its log")
+
+
+def statement(text):
+    """Lines of a netlist with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def ports(text, name):
+    """Port names of a subcircuit."""
+    for line in statement(text):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise BenchError(f"no subcircuit {name}")
+
+
+def detector_nodes(core_text, pfd_text):
+    """Saved vectors of the detector's ref and fb inputs inside the core instance xcore."""
+    if "ref_retimed" not in pfd_text.split():
+        raise BenchError("the detector has no net ref_retimed")
+    pins = ports(pfd_text, "pfd")
+    for line in statement(core_text):
+        words = line.split()
+        if words and words[0].lower() == "xpfd" and words[-1] == "pfd":
+            nodes = words[1:-1]
+            break
+    else:
+        raise BenchError("pll_core has no detector instance xpfd")
+    if len(nodes) != len(pins):
+        raise BenchError(f"xpfd has {len(nodes)} nodes and the detector {len(pins)} ports")
+    fb_net = nodes[pins.index("fb")]
+    if fb_net == DETECTOR_FB:
+        return f"v(xcore.{DETECTOR_REF})", f"v(xcore.{DETECTOR_FB})"
+
+    # the retimed fb net is not in pll_core yet
+    if fb_net == FALLBACK_FB:
+        say(f"  NOTE: pll_core has no net {DETECTOR_FB} at the detector; reading its fb input at the port {FALLBACK_FB}")
+        return f"v(xcore.{DETECTOR_REF})", f"v({FALLBACK_FB})"
+    raise BenchError(f"the detector's fb input is net {fb_net}, neither {DETECTOR_FB} nor {FALLBACK_FB}")
+
+
 class Runner:
-    def __init__(self, folder, header, netlist, kit, vdd):
+    def __init__(self, folder, header, netlist, kit, vdd, nodes):
         self.folder = Path(folder)
         self.vdd = vdd
         self.runs = 0
-        self.solver = FAST_SOLVER
+        self.ref_node, self.fb_node = nodes
+        self.saved = ["v(ref_source)", self.ref_node, self.fb_node, "v(ph0)", "i(vsupply)", "v(xcore.vctrl)",
+                      "v(xcore.xvco.vreg)", "v(pump_en)"]
         self.preamble = "\n".join(f".include {path}" for path in [header, kit, netlist, *LEVELS])
 
-    def run(self, name, body, stop, saved):
-        """Run one transient deck and read back the saved vectors."""
+        core_ports = ports(LEVELS[1].read_text(), "pll_core")
+        self.core_nodes = " ".join("0" if port == "vss" else port for port in core_ports)
+
+    def run(self, name, body, stop, saved, options=SETTLING):
+        """Run one transient deck and read back the saved vectors and the final state."""
         self.runs += 1
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         table = self.folder / f"{name}.txt"
+        state = self.folder / f"{name}.state"
+        state.unlink(missing_ok=True)
         deck.write_text(f"""* lowrail-clock loop bench, {name}
 {self.preamble}
 
@@ -137,12 +292,13 @@ vsupply vdd 0 {self.vdd}
 vdriver vdriver 0 {self.vdd}
 {body}
 .save {" ".join(saved)}
-.options {OPTIONS} {self.solver}
-.tran 5p {stop:.6g} 0 50p
+.options {options.line}
+.tran 5p {stop:.9g} 0 {options.max_step:g}
 
 .control
 set num_threads=1
 run
+wrnodev {state.name}
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {" ".join(saved)}
@@ -150,14 +306,20 @@ quit 0
 .endc
 .end
 """)
-        say(f"  running {name} ({stop * 1e9:.0f} ns)")
+        say(f"  running {name}, {stop * 1e9:.1f} ns, {options.name} options ({options})")
+        before = cpu_minutes()
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=self.folder)
+        say(f"  {name} took {cpu_minutes() - before:.2f} CPU minutes")
         text = log.read_text(errors="replace")
         errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
         if done.returncode != 0 or errors:
             raise BenchError(f"ngspice failed in {name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
-        return read_table(table, saved)
+        check_start(text, name)
+        result = read_table(table, saved)
+        if result["time"][-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{name} stopped at {result['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+        return result, read_state(state)
 
     def controls(self, band):
         high, low = f"{self.vdd}", "0"
@@ -184,7 +346,7 @@ ctap_load tap 0 10f
 
 .ic v(xvco.vreg)={points[0]} {ring_start("xvco", points[0])}
 """
-        table = self.run(f"tune_{band}", body, SEGMENT * len(points), ["v(ph0)", "v(vctrl)"])
+        table, _ = self.run(f"tune_{band}", body, SEGMENT * len(points), ["v(ph0)", "v(vctrl)"])
         edges = crossings(table["time"], table["v(ph0)"], self.vdd / 2)
         frequencies = []
         for index, volts in enumerate(points):
@@ -193,21 +355,36 @@ ctap_load tap 0 10f
             say(f"  band {band} vctrl {volts:.3f} V: {frequencies[-1] / 1e6:.2f} MHz")
         return np.array(frequencies)
 
-    def core(self, name, band, vctrl, ref_delay, pump_on, stop):
-        """The whole transistor core from a chosen control voltage."""
+    def core(self, name, band, stop, ref_delay, state, pump="off", reset="high", options=SETTLING, core="pll_core"):
+        """The whole core from node voltages, either preset ones or the last point of an earlier run.
+
+        pump is "off", "on" or the time at which pump_en rises; reset is "low", "high" or the time at which rst_n
+        is released.
+        """
         high, low = f"{self.vdd}", "0"
+        if pump == "off":
+            pump_en, guard_clr = low, high
+        elif pump == "on":
+            pump_en, guard_clr = high, low
+        else:
+            pump_en = f"pwl(0 0 {pump:.9g} 0 {pump + 100e-12:.9g} {high})"
+            guard_clr = f"pwl(0 {high} {pump - 1e-9:.9g} {high} {pump - 0.9e-9:.9g} 0)"
+        if reset in ("low", "high"):
+            rst_n = high if reset == "high" else low
+        else:
+            rst_n = f"pwl(0 0 {reset:.9g} 0 {reset + 100e-12:.9g} {high})"
         body = f"""
 * reference from a 50 Ohm source with 150 ps edges, through a pad receiver
-vref ref_source 0 pulse(0 {self.vdd} {ref_delay:.6g} 150p 150p {REF_PERIOD / 2 - 150e-12:.6g} {REF_PERIOD:.6g})
+vref ref_source 0 pulse(0 {self.vdd} {ref_delay:.9g} 150p 150p {REF_PERIOD / 2 - 150e-12:.9g} {REF_PERIOD:.9g})
 rref ref_source ref_pad 50
 xreceiver ref_pad 0 0 vdriver vdriver ref sky130_fd_sc_hd__clkbuf_2
 
 * controls
 {self.controls(band)}
 vpreset preset 0 {low}
-vpump_en pump_en 0 pwl(0 0 {pump_on:.6g} 0 {pump_on + 100e-12:.6g} {high})
+vpump_en pump_en 0 {pump_en}
 vguard_en guard_en 0 {low}
-vguard_clr guard_clr 0 pwl(0 {high} {pump_on - 1e-9:.6g} {high} {pump_on - 0.9e-9:.6g} 0)
+vguard_clr guard_clr 0 {guard_clr}
 vpfd_long pfd_long 0 {low}
 vicp1 icp1 0 {low}
 vicp0 icp0 0 {high}
@@ -216,18 +393,20 @@ vtrim1 trim1 0 {low}
 vtrim0 trim0 0 {low}
 vselect select 0 {low}
 vref_lost ref_lost 0 {low}
-vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {high})
+vrst_n rst_n 0 {rst_n}
 
 * core, every phase loaded by 20 fF
-xcore vdd 0 ref {PHASES} clk_out fb clk_div2 reg_en preset pump_en guard_en guard_clr guard pfd_long
-+ band1 band0 icp1 icp0 trim2 trim1 trim0 select ref_lost rst_n pll_core
+xcore {self.core_nodes} {core}
 {PHASE_LOADS}
-
-* start from the chosen control voltage
-.ic v(xcore.vctrl)={vctrl:.6g} v(xcore.xfilter.vc1)={vctrl:.6g} v(xcore.xvco.vreg)={vctrl:.6g}
-.ic {ring_start("xcore.xvco", vctrl)}
 """
-        return self.run(name, body, stop, SAVED)
+        # start every given node, except those that the bench's own sources drive
+        driven = {"vdd", "vdriver"} | {line.split()[1].lower() for line in body.splitlines()
+                                       if line[:1].lower() == "v" and len(line.split()) > 2}
+        body += "\n* initial node voltages\n"
+        body += "\n".join(f".ic v({node})={volts:.9g}" for node, volts in state.items() if node not in driven)
+        body += "\n"
+        saved = self.saved if core == "pll_core" else [name for name in self.saved if "xvco" not in name]
+        return self.run(name, body, stop, saved, options)
 
 
 def tune(runner):
@@ -246,7 +425,7 @@ def tune(runner):
             vctrl = float(np.interp(TARGET_HZ, frequencies, TUNING_POINTS))
             index = min(np.searchsorted(frequencies, TARGET_HZ), len(TUNING_POINTS) - 1)
             slope = (frequencies[index] - frequencies[index - 1]) / (TUNING_POINTS[index] - TUNING_POINTS[index - 1])
-            return band, vctrl, slope
+            return band, vctrl, slope, frequencies
         position = BANDS.index(band) + step
         if not 0 <= position < len(BANDS):
             break
@@ -254,101 +433,409 @@ def tune(runner):
     raise BenchError("400 MHz lies outside every band over the tuning points")
 
 
-def free_run(runner, band, vctrl, slope):
-    """Whole core with the pump off, long enough for the regulator to settle.
+def shifted(table, offset):
+    """A table with its time moved to the bench's absolute time."""
+    moved = dict(table)
+    moved["time"] = table["time"] + offset
+    return moved
 
-    The closed run repeats this run, on the solver left in the runner, until the pump starts, so its fb edges
-    place the reference. Where the frequency misses 400 MHz, vctrl moves by the tuning slope and the fb edges are
-    scaled to the new frequency.
+
+def joined(tables):
+    """Tables of runs that continue one another, as one; each run's first point repeats the last one's end."""
+    names = list(tables[0])
+    return {name: np.concatenate([tables[0][name]] + [table[name][1:] for table in tables[1:]]) for name in names}
+
+
+def start_point(runner, band, vctrl):
+    """Operating point of the whole core on the default solver with bypass off.
+
+    KLU with bypass on settled on a false operating point at ff_n40C_1v89, so the later runs start from this one.
     """
-    for solver in (FAST_SOLVER, ""):
-        runner.solver = solver
-        name = "free" if solver else "free_default_solver"
-        table = runner.core(name, band, vctrl, ref_delay=5e-9, pump_on=2 * FREE_RUN, stop=FREE_RUN)
-        edges = window(crossings(table["time"], table["v(ph0)"], runner.vdd / 2), FREE_FROM, FREE_RUN)
-        frequency = 1 / period(edges)
-        vreg = table["v(xcore.xvco.vreg)"][-1]
-        say(f"  whole core at vctrl {vctrl:.4f} V: {frequency / 1e6:.3f} MHz, vreg {vreg:.4f} V")
-        if abs(frequency / TARGET_HZ - 1) < SANE_ERROR and abs(vreg - vctrl) < SANE_OFFSET:
-            break
-
-        # KLU at this reltol converged to a false operating point at ff_n40C_1v89, with inverters at mid-rail
-        if solver:
-            say("  the whole core disagrees with the tuning run; rerunning with the default solver")
-    else:
-        raise BenchError(f"the whole core disagrees with the tuning run ({frequency / 1e6:.1f} MHz, vreg {vreg:.3f} V "
-                         f"at vctrl {vctrl:.3f} V); see the operating points in free.log and free_default_solver.log")
-    fb_edges = crossings(table["time"], table[FB_NODE], runner.vdd / 2)
-    if abs(frequency / TARGET_HZ - 1) > TUNING_TOLERANCE:
-        vctrl += (TARGET_HZ - frequency) / slope
-        fb_edges = fb_edges * frequency / TARGET_HZ
-        say(f"  moved vctrl to {vctrl:.4f} V for 400 MHz")
-    return vctrl, table, fb_edges
+    _, state = runner.core("start", band, START_RUN, FIRST_REF, preset(vctrl), reset="low", options=START)
+    say(f"  operating point from the start run: {len(state)} nodes")
+    return state
 
 
-def closed_loop(runner, band, vctrl, table, fb_edges):
-    """Place the reference 0.5 ns ahead of fb at the detector, switch the pump on, and run the loop."""
-    time, level = table["time"], runner.vdd / 2
-    source_edges = crossings(time, table["v(ref_source)"], level)
-    ref_edges = crossings(time, table[REF_NODE], level)
+def ring_frequency(table, level, start, stop):
+    """Frequency of ph0 and its rising edges between start and stop."""
+    edges = window(crossings(table["time"], table["v(ph0)"], level), start, stop)
+    return 1 / period(edges), edges
+
+
+def free_run(runner, band, vctrl, state, floor_options=MEASURED):
+    """Whole core with the pump off, and the numerical floor of the free ring with the given options.
+
+    With the settling options the floor is read from the free run's own last cycles, and otherwise from a floor
+    run that continues it.
+    """
+    level = runner.vdd / 2
+    table, state = runner.core("free", band, FREE_RUN - START_RUN, FIRST_REF - START_RUN, state,
+                               reset=RESET_RELEASE - START_RUN)
+    table = shifted(table, START_RUN)
+
+    # check the core against the tuning
+    settled, _ = ring_frequency(table, level, FREE_RUN - 50e-9, FREE_RUN)
+    vreg = table["v(xcore.xvco.vreg)"][-1]
+    say(f"  whole core at vctrl {vctrl:.4f} V: {settled / 1e6:.3f} MHz, vreg {vreg:.4f} V")
+    if abs(settled / TARGET_HZ - 1) > SANE_ERROR or abs(vreg - vctrl) > SANE_OFFSET:
+        raise BenchError(f"the whole core disagrees with the tuning run ({settled / 1e6:.1f} MHz, vreg {vreg:.3f} V "
+                         f"at vctrl {vctrl:.3f} V); see the operating point in start.log")
+
+    # reference path delay
+    source_edges = crossings(table["time"], table["v(ref_source)"], level)
+    ref_edges = crossings(table["time"], table[runner.ref_node], level)
     if len(source_edges) == 0 or len(ref_edges) == 0:
-        raise BenchError("the reference did not reach the detector in the free-running run")
+        raise BenchError("the reference did not reach the detector in the free run")
     ref_path = ref_edges[0] - source_edges[0]
     if not 0 < ref_path < 5e-9:
         raise BenchError(f"a reference path delay of {ref_path * 1e9:.2f} ns is implausible")
-    later = fb_edges[fb_edges > PUMP_ON_AFTER]
-    if len(later) == 0:
-        raise BenchError("fb has no edge after the pump should start")
-    first_fb = later[0]
-    pump_on = first_fb - 5e-9
-    ref_delay = (first_fb - START_ERROR - ref_path) % REF_PERIOD
-    say(f"  reference path {ref_path * 1e12:.0f} ps, first fb edge {first_fb * 1e9:.3f} ns, pump on {pump_on * 1e9:.2f} ns")
-    table = runner.core("closed", band, vctrl, ref_delay, pump_on, pump_on + CLOSED_RUN)
-    edges, errors = loop_phase_errors(table, REF_NODE, FB_NODE, level, REF_PERIOD, pump_on, pump_on + REF_PERIOD)
+
+    # numerical floor of the free ring, with the options of the measured cycles
+    if floor_options is SETTLING:
+        stop = FREE_RUN
+    else:
+        cycles = FLOOR_SKIP_CYCLES + FLOOR_CYCLES
+        table, state = runner.core("floor", band, cycles * REF_PERIOD, (FIRST_REF - FREE_RUN) % REF_PERIOD, state,
+                                   options=floor_options)
+        table = shifted(table, FREE_RUN)
+        stop = FREE_RUN + cycles * REF_PERIOD
+    measured, edges = ring_frequency(table, level, stop - FLOOR_CYCLES * REF_PERIOD, stop)
+    jitter = cycle_to_cycle(edges)
+    floor = spur_dbc(edges, REF_HZ)
+    say(f"  free ring over {len(edges)} edges with the {floor_options.name} options: {measured / 1e6:.3f} MHz, "
+        f"cycle-to-cycle error {jitter * 1e12:.3f} ps rms, spur reader floor {floor:.1f} dBc")
+    fb_edges = window(crossings(table["time"], table[runner.fb_node], level), stop - FLOOR_CYCLES * REF_PERIOD, stop)
+    return {"state": state, "stop": stop, "settled": settled, "measured": measured, "ref_path": ref_path,
+            "fb_edges": fb_edges, "jitter": jitter, "floor": floor, "options": floor_options}
+
+
+def check_placement(error, placed):
+    """Refuse a run whose first phase error is far from where the reference was placed.
+
+    A continued run that lost a flop's state shows up here as fb moved by ring cycles.
+    """
+    if abs(error - placed) > PLACEMENT_LIMIT:
+        raise BenchError(f"the first phase error is {error * 1e12:.0f} ps where {placed * 1e12:.0f} ps was placed; "
+                         "the run did not carry on from the state it was given")
+
+
+def check_numerical(jitter, options):
+    """Refuse measured cycles whose options leave 1 ps or more of cycle-to-cycle error on a noiseless ring."""
+    if jitter >= NUMERICAL_LIMIT:
+        raise BenchError(f"the noiseless free ring shows {jitter * 1e12:.2f} ps rms of cycle-to-cycle error, "
+                         f"not below {NUMERICAL_LIMIT * 1e12:.0f} ps; tighten the {options.name} options")
+
+
+def move_control(state, volts):
+    """Move vctrl, the C1 node and vreg of a state together."""
+    for node in ("xcore.vctrl", "xcore.xfilter.vc1", "xcore.xvco.vreg"):
+        state[node] += volts
+
+
+def place(begin, free, frequency, error):
+    """The first fb edge at least FB_LEAD after begin, with the reference edge and pump start that go with it.
+
+    The fb edges of the floor run are carried on at the frequency that the ring will run at after begin.
+    """
+    measured_period = period(free["fb_edges"])
+    new_period = measured_period * free["measured"] / frequency
+    elapsed = (begin - free["fb_edges"][-1]) / measured_period
+    first_fb = begin + (1 - elapsed) * new_period
+    first_fb += math.ceil((begin + FB_LEAD - first_fb) / new_period) * new_period
+    first_ref = first_fb - error - free["ref_path"]
+    say(f"  reference path {free['ref_path'] * 1e12:.0f} ps, first fb edge {first_fb * 1e9:.3f} ns, "
+        f"reference placed {error * 1e12:.0f} ps ahead of it")
+    return first_ref, first_fb - PUMP_LEAD
+
+
+def settle(runner, band, begin, first_ref, pump_on, state, handover=None, options=(SETTLING, MEASURED),
+           core="pll_core", prefix=""):
+    """Close the loop from a state, hand over to the measured options, and go on until the settling test holds."""
+    level = runner.vdd / 2
+    settling_options, measured_options = options
+
+    # settle; each run ends a quarter period before a reference edge, where the reference is low
+    stop = first_ref + SETTLING_CYCLES * REF_PERIOD - REF_PERIOD / 4
+    names = [f"{prefix}closed"]
+    table, state = runner.core(names[-1], band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
+                               options=settling_options, core=core)
+    tables = [shifted(table, begin)]
+    if handover:
+        move_control(state, handover)
+    names.append(f"{prefix}measured")
+    table, state = runner.core(names[-1], band, MEASURED_CYCLES * REF_PERIOD, REF_PERIOD / 4, state, pump="on",
+                               options=measured_options, core=core)
+    tables.append(shifted(table, stop))
+    stop += MEASURED_CYCLES * REF_PERIOD
+
+    # go on until the settling test holds
+    for extension in range(MAX_EXTENSIONS + 1):
+        combined = joined(tables)
+        edges, errors = loop_phase_errors(combined, runner.ref_node, runner.fb_node, level, REF_PERIOD,
+                                          first_ref - REF_PERIOD / 4, stop)
+        test = settling(errors, SETTLE_GROUP, SETTLE_LIMIT)
+        count = len(errors)
+        say(f"  settling test after {count} reference cycles: mean of cycles {count - 15} to {count - 8} "
+            f"{test['earlier'] * 1e12:.2f} ps, of cycles {count - 7} to {count} {test['later'] * 1e12:.2f} ps, "
+            f"change {test['change'] * 1e12:+.2f} ps against {SETTLE_LIMIT * 1e12:.0f} ps: "
+            f"{'holds' if test['settled'] else 'fails'}")
+        if test["settled"]:
+            break
+        if extension == MAX_EXTENSIONS:
+            raise BenchError(f"the loop had not settled after {MAX_EXTENSIONS} extensions of {EXTENSION_CYCLES} "
+                             "reference cycles")
+        names.append(f"{prefix}extension_{extension + 1}")
+        table, state = runner.core(names[-1], band, EXTENSION_CYCLES * REF_PERIOD, REF_PERIOD / 4, state,
+                                   pump="on", options=measured_options, core=core)
+        tables.append(shifted(table, stop))
+        stop += EXTENSION_CYCLES * REF_PERIOD
     say(f"  phase error at the first reference edge with the pump on: {errors[0] * 1e12:.0f} ps")
-    return table, pump_on, table["time"][-1]
+    check_placement(errors[0], START_ERROR)
+    return {"table": combined, "edges": edges, "errors": errors, "stop": stop, "begin": begin,
+            "vctrl": float(combined["v(xcore.vctrl)"][-1]), "extensions": extension, "change": test["change"],
+            "runs": names}
 
 
-def figures(table, vdd, stop):
-    """The bench's figures from the last 16 reference cycles."""
-    start = stop - 16 * REF_PERIOD
-    edges, errors = loop_phase_errors(table, REF_NODE, FB_NODE, vdd / 2, REF_PERIOD, start, stop)
-    if len(edges) != 16:
-        raise BenchError(f"{len(edges)} reference edges in the last 16 periods")
+def closed_loop(runner, band, slope, free):
+    """Continue the free run with the reference 0.5 ns ahead of fb and the pump on."""
+    check_numerical(free["jitter"], free["options"])
+    state = dict(free["state"])
+    begin = free["stop"]
+
+    # move vctrl by the tuning slope where the core misses 400 MHz
+    frequency = free["settled"]
+    if abs(free["settled"] / TARGET_HZ - 1) > TUNING_TOLERANCE:
+        move_control(state, (TARGET_HZ - free["settled"]) / slope)
+        frequency = TARGET_HZ
+        say(f"  moved vctrl by {(TARGET_HZ - free['settled']) / slope * 1e3:+.2f} mV for 400 MHz")
+    handover = (free["settled"] - free["measured"]) / slope
+    say(f"  the {MEASURED.name} options run the ring {(free['measured'] / free['settled'] - 1) * 100:+.3f} % faster, "
+        f"so vctrl, vc1 and vreg move by {handover * 1e3:+.2f} mV at the hand-over")
+    first_ref, pump_on = place(begin, free, frequency, START_ERROR)
+    return settle(runner, band, begin, first_ref, pump_on, state, handover)
+
+
+def behavioural_core(core_text, fb_net, fit, vdd):
+    """pll_core with the oscillator, buffers and divider replaced by ngspice behavioural sources.
+
+    The oscillator runs at an eighth of the fitted tuning curve, so it stands for the ring and the divider. Its phase
+    is a quadrature pair of nodes whose amplitude is held near 1, so a continued run carries it over. Outputs of the
+    removed blocks are tied low through 1 MOhm.
+    """
+    removed = {"xvco", "xdivider", "xswitch"}
+    kept, used = [], set()
+    for line in statement(core_text):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() in removed:
+            continue
+        if words[0].lower() == ".subckt":
+            line = line.replace(" pll_core ", " pll_core_behavioural ", 1)
+        elif words[0][0].lower() == "x":
+            used.update(words[1:-1])
+        kept.append(line)
+    if kept[-1].split()[0].lower() != ".ends":
+        raise BenchError("pll_core does not end with .ends")
+    core_ports = ports(core_text, "pll_core")
+    lines = [line for line in kept[:-1] if not (line[:1].lower() == "c" and line.split()[1] not in used | {fb_net})]
+
+    # oscillator divided by 8
+    square, linear, constant = fit
+    omega = f"({2 * math.pi / 8:.9g}*({constant:.9g}+{linear:.9g}*v(vctrl)+{square:.9g}*v(vctrl)*v(vctrl)))"
+    radius = "(1-v(osc_x)*v(osc_x)-v(osc_y)*v(osc_y))"
+    lines += ["",
+              "* behavioural oscillator and divider, fitted to the tuning runs",
+              "cosc_x osc_x vss 1p",
+              "cosc_y osc_y vss 1p",
+              f"bosc_x vss osc_x i=1p*(-{omega}*v(osc_y)+1e8*v(osc_x)*{radius})",
+              f"bosc_y vss osc_y i=1p*({omega}*v(osc_x)+1e8*v(osc_y)*{radius})",
+              f"bdivided divided vss v={vdd / 2:g}*(1+tanh(v(osc_y)/0.01))",
+              f"rdivided divided {fb_net} 50",
+              "",
+              "* outputs of the removed blocks"]
+    lines += [f"rtie_{port} {port} vss 1meg" for port in core_ports if port not in used and port != fb_net]
+    return "\n".join(lines + [".ends pll_core_behavioural", ""])
+
+
+def tuning_fit(tuning):
+    """Quadratic through the tuning points, refused unless it rises over the control window."""
+    fit = np.polyfit(TUNING_POINTS, tuning, 2)
+    frequencies = np.polyval(fit, np.arange(0.6, 1.5001, 0.05))
+    if np.any(np.diff(frequencies) <= 0) or np.any(frequencies <= 0):
+        raise BenchError("the quadratic through the tuning points does not rise over 0.6 to 1.5 V")
+    return fit
+
+
+def behavioural_run(runner, band, tuning, free):
+    """Settling run of the two-run form: behavioural oscillator and divider, every other block transistors."""
+    level = runner.vdd / 2
+    fit = tuning_fit(tuning)
+    vctrl = float(np.interp(TARGET_HZ, tuning, TUNING_POINTS))
+    fb_net = runner.fb_node[2:-1].removeprefix("xcore.")
+    path = runner.folder / "behavioural_core.spice"
+    path.write_text("* core with a behavioural oscillator and divider\n"
+                    + behavioural_core(LEVELS[1].read_text(), fb_net, fit, runner.vdd))
+    runner.preamble += f"\n.include {path}"
+    say(f"  behavioural oscillator: {', '.join(f'{f / 1e6:.2f}' for f in tuning)} MHz at "
+        f"{', '.join(f'{v:.2f}' for v in TUNING_POINTS)} V, a quadratic through them, no regulator dynamics")
+
+    # numerical floor of the oscillator with the pump off, and of the reference path beside it
+    first_fb = 25e-9
+    angle = -2 * math.pi * TARGET_HZ / 8 * first_fb
+    state = {"xcore.vctrl": vctrl, "xcore.xfilter.vc1": vctrl, "xcore.osc_x": math.cos(angle),
+             "xcore.osc_y": math.sin(angle)}
+    options = BEHAVIOURAL
+    result, _ = runner.core("behavioural_free", band, BEHAVIOURAL_FREE_CYCLES * REF_PERIOD, FIRST_REF, state,
+                            options=options, core="pll_core_behavioural")
+    errors = {}
+    for node in (runner.fb_node, runner.ref_node):
+        edges = window(crossings(result["time"], result[node], level), 2 * REF_PERIOD, result["time"][-1])
+        errors[node] = cycle_to_cycle(edges)
+        say(f"  {node} over {len(edges)} edges with the {options.name} options: "
+            f"cycle-to-cycle error {errors[node] * 1e12:.3f} ps rms")
+    jitter = errors[runner.fb_node]
+    check_numerical(jitter, options)
+
+    # settle from a fresh start, first fb edge 25 ns in and the reference 0.5 ns ahead of it
+    first_ref = first_fb - START_ERROR - free["ref_path"]
+    result = settle(runner, band, 0.0, first_ref, first_fb - PUMP_LEAD, state, options=(options, options),
+                    core="pll_core_behavioural", prefix="behavioural_")
+    result["jitter"] = jitter
+    return result
+
+
+def ten_cycles(runner, band, slope, free, settled):
+    """Transistors alone, started in lock from the settling run, with fb a little late."""
+    level = runner.vdd / 2
+    state = dict(free["state"])
+    begin = free["stop"]
+
+    # control voltage of the settling run, moved for the measured options
+    vctrl = settled["vctrl"] + (TARGET_HZ - free["measured"]) / slope
+    move_control(state, vctrl - state["xcore.vctrl"])
+    static = float(np.mean(settled["errors"][-MEASURED_CYCLES:]))
+    say(f"  transistors from vctrl {vctrl:.4f} V, the settling run's lock moved by the free run's frequency error")
+    first_ref, pump_on = place(begin, free, TARGET_HZ, static + TEN_OFFSET)
+    stop = first_ref + TEN_CYCLES * REF_PERIOD - REF_PERIOD / 4
+    table, _ = runner.core("ten_cycles", band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
+                           options=free["options"])
+    table = shifted(table, begin)
+    edges, errors = loop_phase_errors(table, runner.ref_node, runner.fb_node, level, REF_PERIOD,
+                                      first_ref - REF_PERIOD / 4, stop)
+    say("  phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
+    check_placement(errors[0], static + TEN_OFFSET)
+
+    # count: one fb edge for each reference edge, and eight ph0 cycles in each fb cycle
+    fb_edges = window(crossings(table["time"], table[runner.fb_node], level), first_ref - REF_PERIOD / 4, stop)
+    ph0 = crossings(table["time"], table["v(ph0)"], level)
+    counts = [len(window(ph0, start, end)) for start, end in zip(fb_edges, fb_edges[1:])]
+    say(f"  {len(edges)} reference edges, {len(fb_edges)} fb edges, ph0 cycles in each fb cycle: {counts}")
+    if len(edges) != TEN_CYCLES or len(fb_edges) != TEN_CYCLES or any(count != 8 for count in counts):
+        raise BenchError("the transistor core does not count 8 ring cycles to each reference cycle")
+
+    # correction: vctrl moves the way that brings fb back towards the settled error
+    start_offset = errors[0] - static
+    end_offset = errors[-1] - static
+    time, control = table["time"], table["v(xcore.vctrl)"]
+    rise = float(np.interp(edges[-1], time, control) - np.interp(edges[0], time, control))
+    say(f"  offset from the settled error {start_offset * 1e12:+.1f} ps at the first edge, "
+        f"{end_offset * 1e12:+.1f} ps at the last; vctrl moved {rise * 1e3:+.2f} mV")
+    if abs(start_offset) < TEN_OFFSET / 2:
+        raise BenchError("the ten cycles did not start with a clear offset, so the correction's sign is undecided")
+    if rise * start_offset <= 0 or abs(end_offset) >= abs(start_offset):
+        raise BenchError("the transistor loop's correction has the wrong sign")
+    return {"table": table, "stop": stop, "errors": errors}
+
+
+def figures(runner, closed, free, ten=None):
+    """The bench's figures, each from its run, with the numerical floor beside them."""
+    vdd = runner.vdd
+    errors = closed["errors"][-MEASURED_CYCLES:]
     lock = lock_figures(errors)
+    say(f"figures lock_error_ps, lock_wander_ps and static_phase_error_ps from runs {', '.join(closed['runs'])}, "
+        f"over the last {MEASURED_CYCLES} reference cycles")
+    if ten is None:
+        table, stop, cycles = closed["table"], closed["stop"], MEASURED_CYCLES
+        source = "the same runs"
+        numerical = "numerical_jitter_ps and spur_floor_dbc from run floor"
+    else:
+        table, stop, cycles = ten["table"], ten["stop"], FLOOR_CYCLES
+        source = "run ten_cycles, on transistors alone"
+        numerical = ("numerical_jitter_ps from run behavioural_free, spur_floor_dbc from run free "
+                     f"({free['jitter'] * 1e12:.2f} ps rms of cycle-to-cycle error there)")
+    start = stop - cycles * REF_PERIOD
     power = supply_power(table["time"], table["i(vsupply)"], vdd, start, stop)
     ph0 = window(crossings(table["time"], table["v(ph0)"], vdd / 2), start, stop)
+    spur = spur_dbc(ph0, REF_HZ)
+    say(f"figures ref_spur_dbc and power_mw from {source}, over the last {cycles} reference cycles; "
+        f"{numerical}, with the pump off over {FLOOR_CYCLES}")
+    if spur > free["floor"]:
+        say(f"  the spur lies {spur - free['floor']:.1f} dB above the numerical floor, so it bounds the reference spur")
+    else:
+        say(f"  the spur lies at or below the numerical floor ({free['floor']:.1f} dBc), so it is no bound: "
+            "the reference spur is hidden by the simulator's own error")
     return {
         "lock_error_ps": lock["error"] * 1e12,
         "lock_wander_ps": lock["wander"] * 1e12,
         "static_phase_error_ps": lock["mean"] * 1e12,
+        "settle_change_ps": closed["change"] * 1e12,
+        "extensions": closed["extensions"],
+        "numerical_jitter_ps": closed.get("jitter", free["jitter"]) * 1e12,
         "power_mw": power * 1e3,
-        "ref_spur_dbc": spur_dbc(ph0, REF_HZ),
+        "ref_spur_dbc": spur,
+        "spur_floor_dbc": free["floor"],
     }
+
+
+def write_closed(path, runner, closed):
+    """The closed run's waveforms, with the detector's inputs under fixed names, for the lock plot."""
+    table = closed["table"]
+    columns = {"time": table["time"] - closed["begin"], "ref": table[runner.ref_node], "fb": table[runner.fb_node],
+               "vctrl": table["v(xcore.vctrl)"], "pump_en": table["v(pump_en)"]}
+    rows = np.column_stack(list(columns.values()))
+    np.savetxt(path, rows, header=" ".join(columns), comments="", fmt="%.9e")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    say(f"loop bench at {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    say(f"loop bench at {corner}, vdd {vdd} V")
 
     # show that every cell is transistors
-    bodies = subcircuits(netlist.read_text())
+    text = netlist.read_text()
+    bodies = subcircuits(text)
     for cell, count in count_devices(bodies).items():
         say(f"  {cell}: {count} kit devices")
     kit = kit_cells(folder, bodies)
+    nodes = detector_nodes(LEVELS[1].read_text(), "\n".join(bodies["pfd"]))
+    say(f"  detector inputs {nodes[0]} and {nodes[1]}")
 
-    # tune, then close the loop
-    runner = Runner(folder, os.environ["SIGNOFF_HEADER"], netlist, kit, vdd)
-    band, vctrl, slope = tune(runner)
+    # tune, find the operating point and run free
+    copy = folder / "netlist.spice"
+    copy.write_text(without_hash(text))
+    runner = Runner(folder, os.environ["SIGNOFF_HEADER"], copy, kit, vdd, nodes)
+    band, vctrl, slope, tuning = tune(runner)
     say(f"band {band}, vctrl {vctrl:.4f} V, slope {slope / 1e9:.3f} GHz/V")
-    vctrl, table, fb_edges = free_run(runner, band, vctrl, slope)
-    table, pump_on, stop = closed_loop(runner, band, vctrl, table, fb_edges)
+    form = os.environ.get("LOOP_FORM") or ("two-run" if corner in TWO_RUN else "closed")
+    if form not in ("closed", "two-run"):
+        raise BenchError(f"LOOP_FORM must be closed or two-run, not {form}")
+    state = start_point(runner, band, vctrl)
+    free = free_run(runner, band, vctrl, state, SETTLING if form == "two-run" else MEASURED)
+
+    # close the loop on transistors, or use the two-run form where that takes too long
+    if form == "two-run":
+        say(f"two-run form at {corner}: {TWO_RUN.get(corner, 'asked for by LOOP_FORM')}")
+        closed = behavioural_run(runner, band, tuning, free)
+        ten = ten_cycles(runner, band, slope, free, closed)
+    else:
+        closed = closed_loop(runner, band, slope, free)
+        ten = None
+    write_closed(folder / "closed.txt", runner, closed)
 
     # report
-    results = figures(table, vdd, stop)
-    results["cpu_minutes"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+    results = figures(runner, closed, free, ten)
+    results["cpu_minutes"] = cpu_minutes()
     say(f"{runner.runs} ngspice runs")
     for name, value in results.items():
         say(f"{name} = {value:.4g}")

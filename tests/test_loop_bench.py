@@ -51,3 +51,108 @@ def test_loop_phase_errors_fail_without_feedback():
     table = {"time": time, "ref": square(time, 1e-9, 20e-9), "fb": np.zeros_like(time)}
     with pytest.raises(WaveformError):
         loop_phase_errors(table, "ref", "fb", 0.9, 20e-9, 0, 100e-9)
+
+
+# state of a finished run
+def test_state_reads_every_node():
+    state = loop_bench.read_state(CASES / "state_good.txt")
+    assert state == {"vdd": 1.8, "xcore.vctrl": 1.04213, "xcore.xvco.ring3": -2.5e-05}
+
+
+@pytest.mark.parametrize("name", ["state_garbled.txt", "state_nan.txt", "state_empty.txt", "no_such_state.txt"])
+def test_state_refuses_bad_input(name):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.read_state(CASES / name)
+
+
+def test_true_gmin_stepping_fails_the_start():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.check_start((CASES / "gmin_true.log").read_text(), "start")
+    loop_bench.check_start((CASES / "gmin_dynamic.log").read_text(), "start")
+
+
+# detector inputs
+def test_detector_reads_the_retimed_fb():
+    pfd = (CASES / "pfd_short.spice").read_text()
+    ref, fb = loop_bench.detector_nodes((CASES / "core_retimed.spice").read_text(), pfd)
+    assert ref == "v(xcore.xpfd.ref_retimed)"
+    assert fb == "v(xcore.fb_retimed)"
+
+
+def test_detector_falls_back_to_the_port_and_says_so(capsys):
+    pfd = (CASES / "pfd_short.spice").read_text()
+    _, fb = loop_bench.detector_nodes((CASES / "core_port.spice").read_text(), pfd)
+    assert fb == "v(fb)"
+    assert "NOTE" in capsys.readouterr().out
+
+
+def test_detector_refuses_an_unknown_net_or_a_missing_instance():
+    pfd = (CASES / "pfd_short.spice").read_text()
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.detector_nodes((CASES / "core_other.spice").read_text(), pfd)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.detector_nodes("* empty core\n.subckt pll_core vdd vss\n.ends\n", pfd)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.detector_nodes((CASES / "core_retimed.spice").read_text(), pfd.replace("ref_retimed", "q"))
+
+
+def test_the_built_core_wires_a_known_detector_input():
+    root = Path(loop_bench.__file__).resolve().parent.parent
+    pfd = (root / "spice" / "pfd.spice").read_text()
+    _, fb = loop_bench.detector_nodes((root / "spice" / "pll_core.spice").read_text(), pfd)
+    assert fb in ("v(xcore.fb_retimed)", "v(fb)")
+
+
+# runs that continue one another
+def test_joined_runs_drop_the_repeated_point():
+    first = {"time": np.array([0.0, 1.0, 2.0]), "v": np.array([0.0, 0.5, 1.0])}
+    second = loop_bench.shifted({"time": np.array([0.0, 1.0]), "v": np.array([1.0, 1.5])}, 2.0)
+    table = loop_bench.joined([first, second])
+    assert list(table["time"]) == [0.0, 1.0, 2.0, 3.0]
+    assert list(table["v"]) == [0.0, 0.5, 1.0, 1.5]
+
+
+# two-run form
+FIT = (1e8, 6e8, -2e8)
+
+
+def test_behavioural_core_replaces_the_oscillator_and_divider():
+    root = Path(loop_bench.__file__).resolve().parent.parent
+    text = loop_bench.behavioural_core((root / "spice" / "pll_core.spice").read_text(), "fb", FIT, 1.8)
+    lines = loop_bench.statement(text)
+    names = [line.split()[0].lower() for line in lines if line.split()]
+    assert " pll_core_behavioural " in lines[names.index(".subckt")]
+    assert not {"xvco", "xdivider", "xswitch"} & set(names)
+    assert {"xpfd", "xpump", "xfilter", "bosc_x", "bosc_y", "bdivided", "rdivided"} <= set(names)
+    assert "rdivided divided fb 50" in lines
+    assert "bdivided divided vss v=0.9*(1+tanh(v(osc_y)/0.01))" in lines
+    assert "rtie_ph0 ph0 vss 1meg" in lines and "rtie_clk_div2 clk_div2 vss 1meg" in lines
+    assert not any(line.startswith("rtie_fb ") for line in lines)
+    assert "cwire_fb fb vss 6f" in lines
+    assert any("(-200000000+600000000*v(vctrl)+100000000*v(vctrl)*v(vctrl))" in line for line in lines)
+
+
+def test_behavioural_core_ties_the_port_fb_when_the_detector_reads_the_retimed_net():
+    text = loop_bench.behavioural_core((CASES / "core_retimed.spice").read_text(), "fb_retimed", FIT, 1.8)
+    assert "rdivided divided fb_retimed 50" in text
+    assert "rtie_fb fb vss 1meg" in text
+
+
+def test_tuning_fit_goes_through_the_points():
+    fit = loop_bench.tuning_fit(np.array([300e6, 420e6, 540e6]))
+    assert np.polyval(fit, loop_bench.TUNING_POINTS) == pytest.approx([300e6, 420e6, 540e6], rel=1e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.tuning_fit(np.array([540e6, 420e6, 300e6]))
+
+
+def test_netlist_loses_hash_in_net_names():
+    line = "X0 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+    assert loop_bench.without_hash(line) == "X0 a_27_47_h A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
+
+
+def test_placement_check_catches_a_lost_state():
+    loop_bench.check_placement(0.42e-9, 0.5e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.check_placement(-7.07e-9, 0.5e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.check_placement(1.8e-9, 0.5e-9)
