@@ -24,9 +24,10 @@ check: test
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/pll.toml
 
 # closed loop on transistors at one corner, with its plot
+# CI runs the two-run form, because the closed form needs more than its 30 CPU minutes at every corner.
 # signoff sim exits non-zero while a row of the bench is not measured, so the plot step decides
 lock: venv
-	-PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER)
+	-LOOP_FORM=closed PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) -m lowrail.lock_plot $(LOOP_RUN)/closed.txt doc/plots/lock_typical.png \
 		--ref ref --fb fb --vctrl vctrl --enable pump_en --level 0.9 \
 		--title "Closed loop on transistors, $(CORNER)"

@@ -58,9 +58,9 @@ NUMERICAL_LIMIT = 1e-12
 class Options:
     """Simulator options of one kind of run."""
 
-    def __init__(self, name, reltol, max_step, bypass=1, solver="klu"):
+    def __init__(self, name, reltol, max_step, bypass=1, solver="klu", method="trap"):
         self.name, self.reltol, self.max_step = name, reltol, max_step
-        self.line = f"method=trap bypass={bypass} reltol={reltol:g} {solver}".strip()
+        self.line = f"method={method} bypass={bypass} reltol={reltol:g} {solver}".strip()
 
     def __str__(self):
         return f"{self.line}, step limit {self.max_step * 1e12:.0f} ps"
@@ -71,8 +71,15 @@ class Options:
 # between the two moves vctrl by the frequency difference that the free runs measured.
 SETTLING = Options("settling", 2e-3, 50e-12)
 MEASURED = Options("measured", 2e-3, 20e-12)
-START = Options("start", 2e-3, 50e-12, bypass=0, solver="")
-BEHAVIOURAL = Options("behavioural", 2e-3, 20e-12, bypass=0)
+# start runs, tried in turn until one needs no true gmin stepping
+STARTS = [Options("start", 1e-3, 50e-12, bypass=0, solver=""),
+          Options("start", 1e-3, 50e-12, bypass=0),
+          Options("start", 2e-3, 50e-12, bypass=0, solver="")]
+
+# The behavioural runs keep bypass off, because with it on vctrl wandered by about 0.1 mV a cycle and moved the
+# oscillator's edges by 5 ps. Their step limit sits off the 20 ps grid, because at exactly 20 ps a reference edge
+# breakpoint stopped a run on a time step too small.
+BEHAVIOURAL = Options("behavioural", 2e-3, 19.7e-12, bypass=0, solver="")
 
 # Corners where the closed loop on transistors needs more than its 30 CPU minutes, so the specification's two-run
 # form stands in. The closed form still runs there with LOOP_FORM=closed (make lock).
@@ -92,6 +99,10 @@ FALLBACK_FB = "fb"
 
 class BenchError(RuntimeError):
     """A run that failed or a figure that could not be measured."""
+
+
+class FalseStart(BenchError):
+    """A run whose operating point came from true gmin stepping."""
 
 
 def ring_start(ring, volts):
@@ -214,7 +225,7 @@ def read_state(path):
 def check_start(log_text, name):
     """Refuse a run whose operating point came from true gmin stepping."""
     if re.search(r"true gmin stepping", log_text, re.I):
-        raise BenchError(f"{name} started from true gmin stepping, which gave a false operating point on KLU "
+        raise FalseStart(f"{name} started from true gmin stepping, which gave a false operating point on KLU "
                          "at ff_n40C_1v89; see its log")
 
 
@@ -447,13 +458,21 @@ def joined(tables):
 
 
 def start_point(runner, band, vctrl):
-    """Operating point of the whole core on the default solver with bypass off.
+    """Operating point of the whole core with bypass off.
 
     KLU with bypass on settled on a false operating point at ff_n40C_1v89, so the later runs start from this one.
+    Each start run that needs true gmin stepping is refused, and the next set of options is tried.
     """
-    _, state = runner.core("start", band, START_RUN, FIRST_REF, preset(vctrl), reset="low", options=START)
-    say(f"  operating point from the start run: {len(state)} nodes")
-    return state
+    for attempt, options in enumerate(STARTS, start=1):
+        try:
+            _, state = runner.core(f"start_{attempt}", band, START_RUN, FIRST_REF, preset(vctrl), reset="low",
+                                   options=options)
+        except FalseStart as error:
+            say(f"  {error}")
+            continue
+        say(f"  operating point from run start_{attempt}: {len(state)} nodes")
+        return state
+    raise BenchError(f"every one of the {len(STARTS)} start runs needed true gmin stepping")
 
 
 def ring_frequency(table, level, start, stop):
@@ -684,8 +703,10 @@ def behavioural_run(runner, band, tuning, free):
     state = {"xcore.vctrl": vctrl, "xcore.xfilter.vc1": vctrl, "xcore.osc_x": math.cos(angle),
              "xcore.osc_y": math.sin(angle)}
     options = BEHAVIOURAL
-    result, _ = runner.core("behavioural_free", band, BEHAVIOURAL_FREE_CYCLES * REF_PERIOD, FIRST_REF, state,
-                            options=options, core="pll_core_behavioural")
+    # The reference sits a quarter period from fb here, because edges of the two that fell together stopped
+    # the run on a time step too small.
+    result, _ = runner.core("behavioural_free", band, BEHAVIOURAL_FREE_CYCLES * REF_PERIOD,
+                            first_fb - REF_PERIOD / 4, state, options=options, core="pll_core_behavioural")
     errors = {}
     for node in (runner.fb_node, runner.ref_node):
         edges = window(crossings(result["time"], result[node], level), 2 * REF_PERIOD, result["time"][-1])

@@ -156,3 +156,9 @@ def test_placement_check_catches_a_lost_state():
         loop_bench.check_placement(-7.07e-9, 0.5e-9)
     with pytest.raises(loop_bench.BenchError):
         loop_bench.check_placement(1.8e-9, 0.5e-9)
+
+
+def test_false_start_is_its_own_error():
+    with pytest.raises(loop_bench.FalseStart):
+        loop_bench.check_start((CASES / "gmin_true.log").read_text(), "start_1")
+    assert issubclass(loop_bench.FalseStart, loop_bench.BenchError)

@@ -59,3 +59,12 @@ runs of the block's own bench unless the entry says otherwise.
 |---|---|---|
 | The pump never acted: vctrl stayed flat and fb drifted 6.8 ns late over 1.2 us (first loop run) | The guard latch powered up tripped and held the detector in reset, and guard_clr was never pulsed | The loop bench holds guard_clr high until the pump starts, as the controller must from reset |
 | The whole core ran 1.8 % slower than the tuning runs had predicted | The regulator settles with a tail of about 100 ns after the ring starts, and 50 ns tuning segments were read before it had settled | 150 ns tuning segments read over their last 50 ns, and a 250 ns free run of the whole core before the pump starts |
+| KLU with bypass=1 returned a false operating point at ff_n40C_1v89: logic nodes at mid-rail, vreg sagged to 0.63 V and the free run read 200 MHz (CI of the first cut) | True gmin stepping after dynamic gmin stepping failed | Every run of the loop bench now starts from .ic on every node, taken from a short start run on the default solver with bypass off, and "true gmin stepping" in any log fails the bench |
+| KLU with bypass=0 at reltol 2e-3 also fell back to true gmin stepping at ff_n40C_1v89 (scratch start run) | The same convergence trouble, with bypass off alone | The start run uses the default solver, which took dynamic gmin stepping at all three corners |
+| The free ring showed 2.6 ps rms of cycle-to-cycle period change with no noise in the run (scratch run at typical, reltol 2e-3, 50 ps step limit) | The step limit cuts through the ring's edges. reltol 1e-3 left 1.0 ps and 5e-4 left 0.3 ps at 1.6 times the cost | The measured cycles and the floor run use a 20 ps step limit, 0.51 ps at tt and 0.41 ps at ss in the floor run |
+| The ring ran 0.42 % (tt) and 0.57 % (ss) faster at the 20 ps step limit than at 50 ps | Numerical delay of the ring at the coarser step | At the hand-over to the measured options vctrl, vc1 and vreg move by the frequency difference that the free and floor runs measured |
+| The continued closed run at typical started 7.1 ns early instead of 0.5 ns late, and the loop slipped a cycle | wrnodev leaves out every node with '#' in its name, which the kit's standard cells use for their inner nets, so the divider's flops lost their state | The bench writes its own copy of the netlist with '#' replaced, and fails a run whose first phase error lies more than 1 ns from the placed one |
+| The settling test at ss_125C_1v71 failed by 3.6 ps after 60 reference cycles (1.2 us) | The phase error locks within 6 cycles and then drifts from -25 ps to -5 ps with a time constant near 0.5 us, as C1 and the regulator settle | The bench extends the run by 8 cycles at a time, at most 4 times |
+| The closed loop on transistors needs more than 30 CPU minutes at every corner: about 31 at tt and 32 at ss to the first settling test, and about 70 at ff (tuning 10, 200 ns free run 6) | 12 CPU minutes per us at the settling options and 24 at the measured ones at tt, about 2.5 times that at ff | The specification's two-run form stands in at every corner in CI, and the closed form is kept as make lock |
+| A behavioural oscillator of B sources showed 5.2 ps rms cycle-to-cycle error of fb (scratch run at typical) | With bypass=1 the device currents on vctrl are reused between steps, so vctrl wandered | The behavioural runs use bypass=0. An XSPICE square oscillator gave 0.003 ps but keeps its phase inside the model, so a continued run restarted it and stopped on a time step too small |
+
