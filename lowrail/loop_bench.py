@@ -58,12 +58,12 @@ NUMERICAL_LIMIT = 1e-12
 class Options:
     """Simulator options of one kind of run."""
 
-    def __init__(self, name, reltol, max_step, bypass=1, solver="klu", method="trap"):
+    def __init__(self, name, reltol, max_step, bypass=1, solver="klu", method="trap", extra=""):
         self.name, self.reltol, self.max_step = name, reltol, max_step
-        self.line = f"method={method} bypass={bypass} reltol={reltol:g} {solver}".strip()
+        self.line = " ".join(f"method={method} bypass={bypass} reltol={reltol:g} {solver} {extra}".split())
 
     def __str__(self):
-        return f"{self.line}, step limit {self.max_step * 1e12:.0f} ps"
+        return f"{self.line}, step limit {self.max_step * 1e12:g} ps"
 
 
 # The measured cycles and the floor run take a 20 ps step limit, because at 50 ps a noiseless free ring showed
@@ -72,9 +72,12 @@ class Options:
 SETTLING = Options("settling", 2e-3, 50e-12)
 MEASURED = Options("measured", 2e-3, 20e-12)
 # start runs, tried in turn until one needs no true gmin stepping
-STARTS = [Options("start", 1e-3, 50e-12, bypass=0, solver=""),
+# Source stepping comes first, because gmin stepping ended in true gmin stepping at ff_n40C_1v89 on either solver.
+STARTS = [Options("start", 1e-3, 50e-12, bypass=0, solver="", extra="gminsteps=0"),
+          Options("start", 1e-3, 50e-12, bypass=0, solver=""),
           Options("start", 1e-3, 50e-12, bypass=0),
-          Options("start", 2e-3, 50e-12, bypass=0, solver="")]
+          Options("start", 2e-3, 50e-12, bypass=0, solver=""),
+          Options("start", 1e-3, 50e-12, bypass=0, extra="gminsteps=0")]
 
 # The behavioural runs keep bypass off, because with it on vctrl wandered by about 0.1 mV a cycle and moved the
 # oscillator's edges by 5 ps. Their step limit sits off the 20 ps grid, because at exactly 20 ps a reference edge
@@ -780,7 +783,8 @@ def figures(runner, closed, free, ten=None):
         numerical = "numerical_jitter_ps and spur_floor_dbc from run floor"
     else:
         table, stop, cycles = ten["table"], ten["stop"], FLOOR_CYCLES
-        source = "run ten_cycles, on transistors alone"
+        source = ("run ten_cycles, on transistors alone while the loop corrects its 0.5 ns step, so the spur "
+                  "overstates the one in lock")
         numerical = ("numerical_jitter_ps from run behavioural_free, spur_floor_dbc from run free "
                      f"({free['jitter'] * 1e12:.2f} ps rms of cycle-to-cycle error there)")
     start = stop - cycles * REF_PERIOD
