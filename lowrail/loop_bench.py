@@ -87,8 +87,8 @@ BEHAVIOURAL = Options("behavioural", 2e-3, 19.7e-12, bypass=0, solver="")
 # Corners where the closed loop on transistors needs more than its 30 CPU minutes, so the specification's two-run
 # form stands in. The closed form still runs there with LOOP_FORM=closed (make lock).
 TWO_RUN = {
-    "tt_025C_1v80": "the closed loop took about 31 CPU minutes before its first settling test, 12 per us at the "
-                    "settling options and 24 per us at the measured ones",
+    "tt_025C_1v80": "the closed loop took 41 CPU minutes in a recorded run, 31 of them before its first settling "
+                    "test, which held only after two extensions",
     "ss_125C_1v71": "the closed loop took about 32 CPU minutes to its first settling test, which failed by 3.6 ps "
                     "after 60 reference cycles",
     "ff_n40C_1v89": "the tuning runs alone took about 10 CPU minutes and the 200 ns free run over 6, so the closed "
