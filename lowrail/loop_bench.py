@@ -24,6 +24,8 @@ TARGET_HZ = 400e6
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
 START_ERROR = 0.5e-9
+ICP = "01"
+TRIM = "100"
 BANDS = ["00", "01", "11"]
 TUNING_POINTS = [0.90, 1.05, 1.20]
 SEGMENT = 150e-9
@@ -376,6 +378,7 @@ ctap_load tap 0 10f
         is released.
         """
         high, low = f"{self.vdd}", "0"
+        level = {"1": high, "0": low}
         if pump == "off":
             pump_en, guard_clr = low, high
         elif pump == "on":
@@ -400,11 +403,11 @@ vpump_en pump_en 0 {pump_en}
 vguard_en guard_en 0 {low}
 vguard_clr guard_clr 0 {guard_clr}
 vpfd_long pfd_long 0 {low}
-vicp1 icp1 0 {low}
-vicp0 icp0 0 {high}
-vtrim2 trim2 0 {high}
-vtrim1 trim1 0 {low}
-vtrim0 trim0 0 {low}
+vicp1 icp1 0 {level[ICP[0]]}
+vicp0 icp0 0 {level[ICP[1]]}
+vtrim2 trim2 0 {level[TRIM[0]]}
+vtrim1 trim1 0 {level[TRIM[1]]}
+vtrim0 trim0 0 {level[TRIM[2]]}
 vselect select 0 {low}
 vref_lost ref_lost 0 {low}
 vrst_n rst_n 0 {rst_n}

@@ -162,3 +162,15 @@ def test_false_start_is_its_own_error():
     with pytest.raises(loop_bench.FalseStart):
         loop_bench.check_start((CASES / "gmin_true.log").read_text(), "start_1")
     assert issubclass(loop_bench.FalseStart, loop_bench.BenchError)
+
+
+def test_core_deck_sets_the_codes_that_the_model_is_given(monkeypatch):
+    runner = loop_bench.Runner("/tmp", "header", "netlist", "kit", 1.8, ("v(xcore.xpfd.ref_retimed)", "v(fb)"))
+    decks = []
+    monkeypatch.setattr(runner, "run", lambda name, body, stop, saved, options: decks.append(body))
+    runner.core("deck", "01", 1e-9, 5e-9, loop_bench.preset(1.0))
+    lines = decks[0].splitlines()
+    assert "vicp1 icp1 0 0" in lines and "vicp0 icp0 0 1.8" in lines
+    assert "vtrim2 trim2 0 1.8" in lines and "vtrim1 trim1 0 0" in lines and "vtrim0 trim0 0 0" in lines
+    assert (loop_bench.ICP, loop_bench.TRIM) == ("01", "100")
+    assert ".ic v(xcore.vctrl)=1" in lines
