@@ -2,8 +2,9 @@
 
 lowrail-clock takes a 50 MHz reference and delivers sixteen 400 MHz phases on a 1.8 V supply. This sheet gives the
 figures of the first transistor cut. Every figure here comes from the schematic: the transistor netlists of `spice/`
-with estimated wire loads, simulated in ngspice with the PDK's models at the named corner. None comes from an
-extracted layout or from a model yet. Each table names the bench that made it, run as
+with estimated wire loads, simulated in ngspice with the PDK's models at the named corner. The one exception is
+the loop's settling run, whose oscillator and divider are ngspice behavioural sources. None comes from an
+extracted layout or from the real-number model yet. Each table names the bench that made it, run as
 `signoff sim signoff/pll.toml BENCH --corner CORNER`.
 
 The corners are tt_025C_1v80 (typical), ss_125C_1v71 (slow, hot, low supply, high R and C) and ff_n40C_1v89 (fast,
@@ -30,21 +31,51 @@ guard_clr high until the loop is first closed.
 
 ## Closed loop (bench loop)
 
-The loop bench tunes the ring to 400 MHz with the pump off, then starts the pump with the reference 0.5 ns ahead of
-fb at the detector and runs 1.2 us. Figures are taken over the last 16 reference cycles.
+The loop bench finds the band and the vctrl for 400 MHz from three 150 ns tuning segments of the oscillator. It then
+finds the whole core's operating point in a 0.1 ns start run with bypass off, solved by source stepping, and starts
+every later run from the last point of the one before, with .ic on every node. A run whose log shows true gmin
+stepping is refused, because KLU with bypass on handed back a false operating point after it at the fast corner.
 
-| Figure | tt | ss |
-|---|---|---|
-| Band and vctrl for 400 MHz | 01, 1.0225 V | 01, 1.1632 V |
-| Largest phase error at the detector (ps) | 13.8 | 14.4 |
-| Peak-to-peak phase error (ps) | 14.3 | 7.6 |
-| Mean phase error (ps) | -5.4 | -9.7 |
-| Supply power, every phase loaded by 20 fF (mW) | 6.79 | 7.68 |
-| Reference spur at ph0 (dBc, an upper bound) | -68.1 | -72.8 |
+In CI the bench runs the specification's two-run form at every corner, because the closed loop on transistors needs
+more than its 30 CPU minutes at each of them. The settling run closes the transistor detector, pump and filter around
+an ngspice behavioural oscillator and divider, a quadratic through the tuning points with no regulator dynamics, from
+a 0.5 ns phase error. Its lock figures are read once the means of the last two groups of 8 reference cycles agree
+within 2 ps, and the run is extended by 8 cycles at a time, at most 4 times. Ten reference cycles on the whole
+transistor core then start from the settling run's vctrl with fb 0.5 ns late. They must show 8 ring cycles to each
+reference cycle and a correction towards the settled error. The spur and power are read over their last 8 cycles,
+while the loop is still correcting, so the spur overstates the one in lock.
 
-The fast corner is not measured yet, because its transistor loop runs past the bench's time limit.
+The closed form still runs with `make lock` (LOOP_FORM=closed). It settles at 50 ps step limit, hands over to a 20 ps
+step limit for the last 16 measured cycles and any extensions, and moves vctrl, vc1 and vreg at the hand-over by the
+frequency difference between the two that the free runs measured.
+
+The numerical floor is printed beside the figures. numerical_jitter_ps is the cycle-to-cycle period error of the
+free-running oscillator with the options of the measured cycles, and must be below 1 ps. spur_floor_dbc is the spur
+reader's figure on the free-running core with the pump off, over 8 reference cycles, and a spur is called a bound only
+where it lies above it.
+
+| Figure | tt, two-run | ss, two-run | ff, two-run | tt, closed |
+|---|---|---|---|---|
+| Band and vctrl for 400 MHz | 01, 1.0219 V | SSVCTRL | FFVCTRL | 01, 1.0219 V |
+| Largest phase error at the detector (ps) | 9.7 | SSERR | FFERR | 10.3 |
+| Peak-to-peak phase error (ps) | 3.0 | SSWAN | FFWAN | 17.3 |
+| Mean phase error (ps) | 8.3 | SSMEAN | FFMEAN | 2.9 |
+| Settling test change (ps), extensions | 1.6, 0 | SSSET | FFSET | -1.2, 2 |
+| Numerical cycle-to-cycle error (ps rms) | 0.04 | SSNUM | FFNUM | 0.48 |
+| Reference spur at ph0 (dBc) | -49.8 | SSSPUR | FFSPUR | -70.0 |
+| Spur reader floor (dBc) | -68.4 | SSFLOOR | FFFLOOR | -71.3 |
+| Supply power, every phase loaded by 20 fF (mW) | 6.78 | SSPOW | FFPOW | 6.76 |
+| CPU minutes | 16.2 | SSCPU | FFCPU | 41.3 |
+
+In the two-run columns the phase error figures come from the settling run (behavioural oscillator and divider, every
+other block schematic) and the spur and power from the ten cycles on the schematic. The closed column is one recorded
+run of the schematic alone. In that run the spur lies only 1.2 dB above the floor, so it says little more than that
+the spur is below about -68 dBc.
 
 ![Lock transient at the typical corner](plots/lock_typical.png)
+
+The plot is the recorded closed run, drawn by lowrail.lock_plot from its closed.txt. The 2 mV step in vctrl at
+0.89 us is the hand-over to the measured options.
 
 ## Oscillator (bench ring)
 
