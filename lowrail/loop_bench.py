@@ -47,10 +47,12 @@ MEASURED_CYCLES = 16
 EXTENSION_CYCLES = 8
 MAX_EXTENSIONS = 4
 
-# settling and numerical limits
+# two-run form
 BEHAVIOURAL_FREE_CYCLES = 16
 TEN_CYCLES = 10
 TEN_OFFSET = START_ERROR
+
+# settling and numerical limits
 PLACEMENT_LIMIT = 1e-9
 SETTLE_GROUP = 8
 SETTLE_LIMIT = 2e-12
@@ -73,6 +75,7 @@ class Options:
 # between the two moves vctrl by the frequency difference that the free runs measured.
 SETTLING = Options("settling", 2e-3, 50e-12)
 MEASURED = Options("measured", 2e-3, 20e-12)
+
 # start runs, tried in turn until one needs no true gmin stepping
 # Source stepping comes first, because gmin stepping ended in true gmin stepping at ff_n40C_1v89 on either solver.
 STARTS = [Options("start", 1e-3, 50e-12, bypass=0, solver="", extra="gminsteps=0"),
@@ -101,6 +104,7 @@ TWO_RUN = {
 DETECTOR_REF = "xpfd.ref_retimed"
 DETECTOR_FB = "fb_retimed"
 FALLBACK_FB = "fb"
+
 
 class BenchError(RuntimeError):
     """A run that failed or a figure that could not be measured."""
@@ -256,8 +260,9 @@ def ports(text, name):
 
 def detector_nodes(core_text, pfd_text):
     """Saved vectors of the detector's ref and fb inputs inside the core instance xcore."""
-    if "ref_retimed" not in pfd_text.split():
-        raise BenchError("the detector has no net ref_retimed")
+    ref_net = DETECTOR_REF.split(".")[-1]
+    if ref_net not in pfd_text.split():
+        raise BenchError(f"the detector has no net {ref_net}")
     pins = ports(pfd_text, "pfd")
     for line in statement(core_text):
         words = line.split()
@@ -751,7 +756,7 @@ def ten_cycles(runner, band, slope, free, settled):
     say("  phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
     check_placement(errors[0], static + TEN_OFFSET)
 
-    # count: one fb edge for each reference edge, and eight ph0 cycles in each fb cycle
+    # count one fb edge to each reference edge and 8 ring cycles to each fb cycle
     fb_edges = window(crossings(table["time"], table[runner.fb_node], level), first_ref - REF_PERIOD / 4, stop)
     ph0 = crossings(table["time"], table["v(ph0)"], level)
     counts = [len(window(ph0, start, end)) for start, end in zip(fb_edges, fb_edges[1:])]
@@ -759,7 +764,7 @@ def ten_cycles(runner, band, slope, free, settled):
     if len(edges) != TEN_CYCLES or len(fb_edges) != TEN_CYCLES or any(count != 8 for count in counts):
         raise BenchError("the transistor core does not count 8 ring cycles to each reference cycle")
 
-    # correction: vctrl moves the way that brings fb back towards the settled error
+    # check that vctrl moves fb back towards the settled error
     start_offset = errors[0] - static
     end_offset = errors[-1] - static
     time, control = table["time"], table["v(xcore.vctrl)"]
@@ -770,7 +775,7 @@ def ten_cycles(runner, band, slope, free, settled):
         raise BenchError("the ten cycles did not start with a clear offset, so the correction's sign is undecided")
     if rise * start_offset <= 0 or abs(end_offset) >= abs(start_offset):
         raise BenchError("the transistor loop's correction has the wrong sign")
-    return {"table": table, "stop": stop, "errors": errors}
+    return {"table": table, "stop": stop, "errors": errors, "vctrl": vctrl}
 
 
 def figures(runner, closed, free, ten=None):
