@@ -795,6 +795,7 @@ def figures(runner, closed, free, ten=None):
                   "overstates the one in lock")
         numerical = ("numerical_jitter_ps from run behavioural_free, spur_floor_dbc from run free "
                      f"({free['jitter'] * 1e12:.2f} ps rms of cycle-to-cycle error there)")
+    stop = min(stop, float(table["time"][-1]))
     start = stop - cycles * REF_PERIOD
     power = supply_power(table["time"], table["i(vsupply)"], vdd, start, stop)
     ph0 = window(crossings(table["time"], table["v(ph0)"], vdd / 2), start, stop)
