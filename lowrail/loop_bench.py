@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lowrail.measure import cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, supply_power
+from lowrail.measure import (cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, step_error,
+                             supply_power)
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,6 +99,12 @@ TWO_RUN = {
                     "after 60 reference cycles",
     "ff_n40C_1v89": "the tuning runs alone took about 10 CPU minutes and the 200 ns free run over 6, so the closed "
                     "loop would need about 70",
+}
+
+# Corners where the fits for the model comparison would take the bench past its 30 CPU minutes
+NO_COMPARISON = {
+    "ss_125C_1v71": "the two-run form took 19 CPU minutes and the model bench's fits about 12",
+    "ff_n40C_1v89": "the two-run form alone takes more than 30 CPU minutes here",
 }
 
 # detector inputs, where the phase error is judged
@@ -583,6 +590,7 @@ def settle(runner, band, begin, first_ref, pump_on, state, handover=None, option
     """Close the loop from a state, hand over to the measured options, and go on until the settling test holds."""
     level = runner.vdd / 2
     settling_options, measured_options = options
+    start_vctrl = state["xcore.vctrl"]
 
     # settle; each run ends a quarter period before a reference edge, where the reference is low
     stop = first_ref + SETTLING_CYCLES * REF_PERIOD - REF_PERIOD / 4
@@ -622,8 +630,8 @@ def settle(runner, band, begin, first_ref, pump_on, state, handover=None, option
     say(f"  phase error at the first reference edge with the pump on: {errors[0] * 1e12:.0f} ps")
     check_placement(errors[0], START_ERROR)
     return {"table": combined, "edges": edges, "errors": errors, "stop": stop, "begin": begin,
-            "vctrl": float(combined["v(xcore.vctrl)"][-1]), "extensions": extension, "change": test["change"],
-            "runs": names}
+            "vctrl": float(combined["v(xcore.vctrl)"][-1]), "start_vctrl": start_vctrl, "extensions": extension,
+            "change": test["change"], "runs": names}
 
 
 def closed_loop(runner, band, slope, free):
@@ -775,7 +783,7 @@ def ten_cycles(runner, band, slope, free, settled):
         raise BenchError("the ten cycles did not start with a clear offset, so the correction's sign is undecided")
     if rise * start_offset <= 0 or abs(end_offset) >= abs(start_offset):
         raise BenchError("the transistor loop's correction has the wrong sign")
-    return {"table": table, "stop": stop, "errors": errors, "vctrl": vctrl}
+    return {"table": table, "stop": stop, "errors": errors, "start_vctrl": vctrl}
 
 
 def figures(runner, closed, free, ten=None):
@@ -818,6 +826,25 @@ def figures(runner, closed, free, ten=None):
         "ref_spur_dbc": spur,
         "spur_floor_dbc": free["floor"],
     }
+
+
+def model_comparison(runner, corner, header, netlist, band, vctrl, errors):
+    """Largest difference between the model's and the transistors' phase error on the same step, in percent.
+
+    The fits run at this corner into the bench's own folder, and the model starts from the transistor run's vctrl
+    and first phase error.
+    """
+    from lowrail import fit, model_step
+
+    folder = runner.folder / "model"
+    before = cpu_minutes()
+    values = fit.run_fits(fit.FITS, folder, header, netlist, runner.vdd)
+    fit_path = folder / "fit.txt"
+    fit.write_fit(fit_path, values, corner, by="lowrail.loop_bench")
+    say(f"  fits at {corner} took {cpu_minutes() - before:.2f} CPU minutes")
+    model = model_step.step_errors(fit_path, band, ICP, TRIM, vctrl, float(errors[0]), len(errors), folder)
+    say("  model phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in model) + " ps")
+    return step_error(model, errors, START_ERROR) * 100
 
 
 def write_closed(path, runner, closed):
@@ -869,6 +896,16 @@ def main():
 
     # report
     results = figures(runner, closed, free, ten)
+
+    # model against transistors on the same 0.5 ns step
+    step = closed if ten is None else ten
+    if corner in NO_COMPARISON:
+        say(f"no model comparison at {corner}: {NO_COMPARISON[corner]}")
+    else:
+        results["step_error_pct"] = model_comparison(runner, corner, os.environ["SIGNOFF_HEADER"], netlist, band,
+                                                     step["start_vctrl"], step["errors"])
+        say(f"figure step_error_pct against run{'s' if ten is None else ''} "
+            f"{', '.join(closed['runs']) if ten is None else 'ten_cycles'}, over {len(step['errors'])} reference edges")
     results["cpu_minutes"] = cpu_minutes()
     say(f"{runner.runs} ngspice runs")
     for name, value in results.items():
@@ -878,6 +915,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, KeyError) as error:
+    except (BenchError, WaveformError, KeyError, RuntimeError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

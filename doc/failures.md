@@ -68,3 +68,28 @@ runs of the block's own bench unless the entry says otherwise.
 | The closed loop on transistors needs more than 30 CPU minutes at every corner: about 31 at tt and 32 at ss to the first settling test, and about 70 at ff (tuning 10, 200 ns free run 6) | 12 CPU minutes per us at the settling options and 24 at the measured ones at tt, about 2.5 times that at ff | The specification's two-run form stands in at every corner in CI, and the closed form is kept as make lock |
 | A behavioural oscillator of B sources showed 5.2 ps rms cycle-to-cycle error of fb (scratch run at typical) | With bypass=1 the device currents on vctrl are reused between steps, so vctrl wandered | The behavioural runs use bypass=0. An XSPICE square oscillator gave 0.003 ps but keeps its phase inside the model, so a continued run restarted it and stopped on a time step too small |
 
+## Model fits
+
+| Failure | Cause | Fix |
+|---|---|---|
+| One band's tuning took about 16 CPU minutes at typical (first fit deck, five vctrl points held 150 ns each) | Regulator, ring and buffers simulate at about 1 s of CPU per ns, and each point waited out the regulator's settling tail | vctrl ramps up the window once per band, and every ph0 period gives a frequency against the mean vreg over that period, so the lag does not matter |
+| A ramp down and back up did not reach the bottom of the window, and its gain and offset were wrong | The regulator cannot sink current, so vreg falls only as fast as the ring discharges its capacitor (about 4 mV/ns), and the two lags are unequal | Ramps go up only, and the gain and offset come from two held levels in band 01 |
+| The ring started only at vctrl 0.93 V in a run that began at 0.40 V | The regulator does not follow vctrl below about 0.75 V, so vreg sat on its capacitor and then slewed through the window's bottom | Every ramp starts with vreg and vctrl at 0.78 V |
+| No readings near 0.80 V when vreg started at 0.55 V below a 0.78 V vctrl | vreg overshot to 0.89 V and decayed only through the ring | The same start at 0.78 V, and ring_min_vreg is the lowest vreg over a ring period in any fit run, an upper bound on the ring's own limit |
+| The regulator never started in the start run | With uic every node began at 0 V and the regulator's bias stayed in its zero-current state | The run starts from an operating point with only vreg and the ring nodes held at 0 V |
+| ring_min_vreg read as 0.1 uV | Crossings of half of vreg were counted while vreg was still near 0 V | A ring edge must swing from below 30 % to above 70 % of vreg, and the first period no longer than twice the next one is taken |
+| C1 fitted as 57 pF against 122 pF | The linearised filter fit weighted the rows by 1 + s R1 C1, so the points near 100 MHz and up decided it | Each pass reweights the rows by the last pass's 1 / abs(1 + s R1 C1), and the response is read from 1 kHz to 100 MHz |
+
+## Real-number model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first phase correction of the step test came out 2.5 ps smaller than the filter, regulator and ring equations give (model step test, hand-made fit) | vctrl was refreshed at a tenth of the slower filter time constant outside preset, and the regulator held the stale value between refreshes | vctrl is refreshed at a tenth of the shortest time constant at all times, which leaves 0.24 ps |
+| The first fb high time after reset was three tap cycles instead of four (divider check) | Reset cleared the count to zero, so the first tap edge already counted one | Reset leaves the count one short of a wrap |
+
+## controller
+
+| Failure | Cause | Fix |
+|---|---|---|
+| clk_out pulses of 0.990 ns in the logic bench's phase_step case (model, hand-made test fit) | After a guard trip the loop closes again from any phase, and the pump's first pulse pushed the ring past 500 MHz for a few ns while clk_out followed bypass 0 | select returns to ref while the loop acquires again (close and pull-in), as it does before the first lock |
+| The loop fell out of lock a few reference cycles after pfd_long was set in lock (logic bench, registers case, model, hand-made test fit) | The long detector reset of 1.5 ns outlasts t_guard, so the guard tripped on every reference cycle | guard_en is held low while pfd_long is set, and pfd_long reaches the detector only once guard_en is low |
