@@ -97,8 +97,8 @@ TWO_RUN = {
                     "test, which held only after two extensions",
     "ss_125C_1v71": "the closed loop took about 32 CPU minutes to its first settling test, which failed by 3.6 ps "
                     "after 60 reference cycles",
-    "ff_n40C_1v89": "the tuning runs alone took about 10 CPU minutes and the 200 ns free run over 6, so the closed "
-                    "loop would need about 70",
+    "ff_n40C_1v89": "the tuning runs took 10 CPU minutes and the 200 ns free run 16, so the closed loop would need "
+                    "well over an hour",
 }
 
 # Corners where the fits for the model comparison would take the bench past its 30 CPU minutes

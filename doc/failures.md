@@ -65,12 +65,12 @@ runs of the block's own bench unless the entry says otherwise.
 | The ring ran 0.42 % (tt) and 0.57 % (ss) faster at the 20 ps step limit than at 50 ps | Numerical delay of the ring at the coarser step | At the hand-over to the measured options vctrl, vc1 and vreg move by the frequency difference that the free and floor runs measured |
 | The continued closed run at typical started 7.1 ns early instead of 0.5 ns late, and the loop slipped a cycle | wrnodev leaves out every node with '#' in its name, which the kit's standard cells use for their inner nets, so the divider's flops lost their state | The bench writes its own copy of the netlist with '#' replaced, and fails a run whose first phase error lies more than 1 ns from the placed one |
 | The settling test at ss_125C_1v71 failed by 3.6 ps after 60 reference cycles (1.2 us) | The phase error locks within 6 cycles and then drifts from -25 ps to -5 ps with a time constant near 0.5 us, as C1 and the regulator settle | The bench extends the run by 8 cycles at a time, at most 4 times |
-| The closed loop on transistors needs more than 30 CPU minutes at every corner: about 31 at tt and 32 at ss to the first settling test, and about 70 at ff (tuning 10, 200 ns free run 6) | 12 CPU minutes per us at the settling options and 24 at the measured ones at tt, about 2.5 times that at ff | The specification's two-run form stands in at every corner in CI, and the closed form is kept as make lock |
+| The closed loop on transistors needs more than 30 CPU minutes at every corner: 41 at tt in a recorded run (31 to its first settling test), about 32 at ss to a first settling test that failed, and well over an hour at ff (tuning 10, 200 ns free run 16) | 12 CPU minutes per us at the settling options and 24 at the measured ones at tt, about 2.5 times that at ff | The specification's two-run form stands in at every corner in CI, and the closed form is kept as make lock |
 | A behavioural oscillator of B sources showed 5.2 ps rms cycle-to-cycle error of fb (scratch run at typical) | With bypass=1 the device currents on vctrl are reused between steps, so vctrl wandered | The behavioural runs use bypass=0. An XSPICE square oscillator gave 0.003 ps but keeps its phase inside the model, so a continued run restarted it and stopped on a time step too small |
 | Every start run needed true gmin stepping at ff_n40C_1v89 at vctrl 0.93 V, on the default solver and on KLU, at reltol 1e-3 and 2e-3 | Gmin stepping does not converge on the whole core at the fast, cold corner | The start run solves by source stepping (gminsteps=0), which needs no gmin stepping there, and the other option sets follow it in turn |
 | A behavioural run stopped on a time step too small at a reference edge (typical) | At a step limit of exactly 20 ps the reference's breakpoints fell on the step grid | The behavioural runs take a 19.7 ps step limit |
 | The two-run form at ss_125C_1v71 failed after its ten cycles: power window outside the run | The run's stop time is written with 9 digits, so the last point fell a fraction of a femtosecond short of the computed stop | Power and spur are read up to the run's own last point |
-| The two-run form at ff_n40C_1v89 needs more than its 30 CPU minutes | Tuning took 10 CPU minutes and the 200 ns free run about 14, 2.5 to 4 times the typical corner | Not fixed; ff stays open with its measured figures (see the datasheet) |
+| The two-run form at ff_n40C_1v89 needs more than its 30 CPU minutes | Tuning took 10 CPU minutes and the 200 ns free run 16, about 5 times the typical corner for the same simulated time | Not fixed; ff stays open with its measured figures (see the datasheet) |
 | The model answered the typical ten-cycle step 42 % of the step apart from the transistors (check run of lowrail.model_step on model/fit_typical.txt against run ten_cycles at tt) | The transistor loop takes the 452 ps error to 6 ps in 10 reference cycles, the model only to 189 ps | Left to the model; the loop bench prints step_error_pct from fits at the corner |
 
 ## Model fits
