@@ -592,7 +592,7 @@ def settle(runner, band, begin, first_ref, pump_on, state, handover=None, option
     settling_options, measured_options = options
     start_vctrl = state["xcore.vctrl"]
 
-    # settle; each run ends a quarter period before a reference edge, where the reference is low
+    # settle, ending each run a quarter period before a reference edge, where the reference is low
     stop = first_ref + SETTLING_CYCLES * REF_PERIOD - REF_PERIOD / 4
     names = [f"{prefix}closed"]
     table, state = runner.core(names[-1], band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
