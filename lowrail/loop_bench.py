@@ -103,7 +103,7 @@ TWO_RUN = {
 
 # Corners where the fits for the model comparison would take the bench past its 30 CPU minutes
 NO_COMPARISON = {
-    "ss_125C_1v71": "the two-run form took 19 CPU minutes and the model bench's fits about 12",
+    "ss_125C_1v71": "the two-run form took 17.8 CPU minutes and the model bench's fits about 12",
     "ff_n40C_1v89": "the two-run form alone takes more than 30 CPU minutes here",
 }
 
