@@ -56,16 +56,25 @@ where it lies above it.
 
 | Figure | tt, two-run | ss, two-run | ff, two-run | tt, closed |
 |---|---|---|---|---|
-| Band and vctrl for 400 MHz | 01, 1.0219 V | SSVCTRL | FFVCTRL | 01, 1.0219 V |
-| Largest phase error at the detector (ps) | 9.7 | SSERR | FFERR | 10.3 |
-| Peak-to-peak phase error (ps) | 3.0 | SSWAN | FFWAN | 17.3 |
-| Mean phase error (ps) | 8.3 | SSMEAN | FFMEAN | 2.9 |
-| Settling test change (ps), extensions | 1.6, 0 | SSSET | FFSET | -1.2, 2 |
-| Numerical cycle-to-cycle error (ps rms) | 0.04 | SSNUM | FFNUM | 0.48 |
-| Reference spur at ph0 (dBc) | -49.8 | SSSPUR | FFSPUR | -70.0 |
-| Spur reader floor (dBc) | -68.4 | SSFLOOR | FFFLOOR | -71.3 |
-| Supply power, every phase loaded by 20 fF (mW) | 6.78 | SSPOW | FFPOW | 6.76 |
-| CPU minutes | 16.2 | SSCPU | FFCPU | 41.3 |
+| Band and vctrl for 400 MHz | 01, 1.0219 V | 01, 1.1616 V | 01, 0.9263 V | 01, 1.0219 V |
+| Largest phase error at the detector (ps) | 9.7 | 6.2 | 9.3 | 10.3 |
+| Peak-to-peak phase error (ps) | 3.0 | 2.4 | 3.5 | 17.3 |
+| Mean phase error (ps) | 8.3 | 5.2 | 7.6 | 2.9 |
+| Settling test change (ps), extensions | 1.6, 0 | 1.2, 0 | 1.8, 0 | -1.2, 2 |
+| Numerical cycle-to-cycle error (ps rms) | 0.04 | 0.02 | 0.55 | 0.48 |
+| Reference spur at ph0 (dBc) | -46.5 | -57.3 | -47.1 | -70.0 |
+| Spur reader floor (dBc) | -64.6 | -56.4 | -57.6 | -71.3 |
+| Supply power, every phase loaded by 20 fF (mW) | 6.79 | 7.67 | 6.41 | 6.76 |
+| Model against transistors on the step (%) | 40.1 | not run | not run | not run |
+| CPU minutes | 31.5 | 17.8 | 51.3 | 41.3 |
+
+The typical two-run column includes the model comparison, whose fits took 13.0 of its 31.5 CPU minutes. The
+comparison runs lowrail.model_step on those fits from the ten cycles' vctrl and first phase error, and the
+model's error fell to 196 ps where the transistors' fell to 4 ps, so the model_agreement row is missed. It is
+not run at ss and ff, where the fits would take the bench to or past its 30 CPU minutes. The fast corner's
+bench stopped after all its simulations on a power window that the rounded stop time had passed, which has
+since been fixed, and its figures here were read from that run's tables with the fixed code. It needs 51.3
+CPU minutes, over the 30, because its transistor runs are about 5 times slower than at typical.
 
 In the two-run columns the phase error figures come from the settling run (behavioural oscillator and divider, every
 other block schematic) and the spur and power from the ten cycles on the schematic. The closed column is one recorded

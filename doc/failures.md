@@ -69,9 +69,9 @@ runs of the block's own bench unless the entry says otherwise.
 | A behavioural oscillator of B sources showed 5.2 ps rms cycle-to-cycle error of fb (scratch run at typical) | With bypass=1 the device currents on vctrl are reused between steps, so vctrl wandered | The behavioural runs use bypass=0. An XSPICE square oscillator gave 0.003 ps but keeps its phase inside the model, so a continued run restarted it and stopped on a time step too small |
 | Every start run needed true gmin stepping at ff_n40C_1v89 at vctrl 0.93 V, on the default solver and on KLU, at reltol 1e-3 and 2e-3 | Gmin stepping does not converge on the whole core at the fast, cold corner | The start run solves by source stepping (gminsteps=0), which needs no gmin stepping there, and the other option sets follow it in turn |
 | A behavioural run stopped on a time step too small at a reference edge (typical) | At a step limit of exactly 20 ps the reference's breakpoints fell on the step grid | The behavioural runs take a 19.7 ps step limit |
-| The two-run form at ss_125C_1v71 failed after its ten cycles: power window outside the run | The run's stop time is written with 9 digits, so the last point fell a fraction of a femtosecond short of the computed stop | Power and spur are read up to the run's own last point |
+| The two-run form at ss_125C_1v71, and later at ff_n40C_1v89, failed after its ten cycles: power window outside the run | The run's stop time is written with 9 digits, so the last point fell a fraction of a femtosecond short of the computed stop | Power and spur are read up to the run's own last point |
 | The two-run form at ff_n40C_1v89 needs more than its 30 CPU minutes | Tuning took 10 CPU minutes and the 200 ns free run 16, about 5 times the typical corner for the same simulated time | Not fixed; ff stays open with its measured figures (see the datasheet) |
-| The model answered the typical ten-cycle step 42 % of the step apart from the transistors (check run of lowrail.model_step on model/fit_typical.txt against run ten_cycles at tt) | The transistor loop takes the 452 ps error to 6 ps in 10 reference cycles, the model only to 189 ps | Left to the model; the loop bench prints step_error_pct from fits at the corner |
+| The model answered the typical ten-cycle step 42 % of the step apart from the transistors (check run of lowrail.model_step on model/fit_typical.txt against run ten_cycles at tt) | The transistor loop takes the 452 ps error to 6 ps in 10 reference cycles, the model only to 189 ps | Left to the model. The loop bench's own comparison at tt, on fits made at that corner, read 40.1 % (model 196 ps, transistors 4 ps after 10 cycles) |
 
 ## Model fits
 
