@@ -110,7 +110,6 @@ NO_COMPARISON = {
 # detector inputs, where the phase error is judged
 DETECTOR_REF = "xpfd.ref_retimed"
 DETECTOR_FB = "fb_retimed"
-FALLBACK_FB = "fb"
 
 
 class BenchError(RuntimeError):
@@ -281,14 +280,9 @@ def detector_nodes(core_text, pfd_text):
     if len(nodes) != len(pins):
         raise BenchError(f"xpfd has {len(nodes)} nodes and the detector {len(pins)} ports")
     fb_net = nodes[pins.index("fb")]
-    if fb_net == DETECTOR_FB:
-        return f"v(xcore.{DETECTOR_REF})", f"v(xcore.{DETECTOR_FB})"
-
-    # the retimed fb net is not in pll_core yet
-    if fb_net == FALLBACK_FB:
-        say(f"  NOTE: pll_core has no net {DETECTOR_FB} at the detector; reading its fb input at the port {FALLBACK_FB}")
-        return f"v(xcore.{DETECTOR_REF})", f"v({FALLBACK_FB})"
-    raise BenchError(f"the detector's fb input is net {fb_net}, neither {DETECTOR_FB} nor {FALLBACK_FB}")
+    if fb_net != DETECTOR_FB:
+        raise BenchError(f"the detector's fb input is net {fb_net}, not {DETECTOR_FB}")
+    return f"v(xcore.{DETECTOR_REF})", f"v(xcore.{DETECTOR_FB})"
 
 
 class Runner:

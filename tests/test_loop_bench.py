@@ -79,11 +79,10 @@ def test_detector_reads_the_retimed_fb():
     assert fb == "v(xcore.fb_retimed)"
 
 
-def test_detector_falls_back_to_the_port_and_says_so(capsys):
+def test_detector_refuses_the_buffered_port():
     pfd = (CASES / "pfd_short.spice").read_text()
-    _, fb = loop_bench.detector_nodes((CASES / "core_port.spice").read_text(), pfd)
-    assert fb == "v(fb)"
-    assert "NOTE" in capsys.readouterr().out
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.detector_nodes((CASES / "core_port.spice").read_text(), pfd)
 
 
 def test_detector_refuses_an_unknown_net_or_a_missing_instance():
@@ -100,7 +99,7 @@ def test_the_built_core_wires_a_known_detector_input():
     root = Path(loop_bench.__file__).resolve().parent.parent
     pfd = (root / "spice" / "pfd.spice").read_text()
     _, fb = loop_bench.detector_nodes((root / "spice" / "pll_core.spice").read_text(), pfd)
-    assert fb in ("v(xcore.fb_retimed)", "v(fb)")
+    assert fb == "v(xcore.fb_retimed)"
 
 
 # runs that continue one another
@@ -118,17 +117,18 @@ FIT = (1e8, 6e8, -2e8)
 
 def test_behavioural_core_replaces_the_oscillator_and_divider():
     root = Path(loop_bench.__file__).resolve().parent.parent
-    text = loop_bench.behavioural_core((root / "spice" / "pll_core.spice").read_text(), "fb", FIT, 1.8)
+    text = loop_bench.behavioural_core((root / "spice" / "pll_core.spice").read_text(), "fb_retimed", FIT, 1.8)
     lines = loop_bench.statement(text)
     names = [line.split()[0].lower() for line in lines if line.split()]
     assert " pll_core_behavioural " in lines[names.index(".subckt")]
     assert not {"xvco", "xdivider", "xswitch"} & set(names)
     assert {"xpfd", "xpump", "xfilter", "bosc_x", "bosc_y", "bdivided", "rdivided"} <= set(names)
-    assert "rdivided divided fb 50" in lines
+    assert "rdivided divided fb_retimed 50" in lines
     assert "bdivided divided vss v=0.9*(1+tanh(v(osc_y)/0.01))" in lines
     assert "rtie_ph0 ph0 vss 1meg" in lines and "rtie_clk_div2 clk_div2 vss 1meg" in lines
-    assert not any(line.startswith("rtie_fb ") for line in lines)
-    assert "cwire_fb fb vss 6f" in lines
+    assert "rtie_fb fb vss 1meg" in lines
+    assert not any(line.startswith("rtie_fb_retimed ") for line in lines)
+    assert "cwire_fb_retimed fb_retimed vss 6f" in lines
     assert any("(-200000000+600000000*v(vctrl)+100000000*v(vctrl)*v(vctrl))" in line for line in lines)
 
 
