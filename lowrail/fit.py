@@ -27,7 +27,9 @@ REF_PERIOD = 20e-9
 TAP_PERIOD = 2.5e-9
 EDGE = 150e-12
 SOURCE_OHMS = 50
-OPTIONS = "method=trap reltol=2e-3"
+# Gear, not trap, because at ff_n40C_1v89 trap took about 17 Newton iterations a time point on the regulator and
+# ring, three times gear's. On the ring at that corner gear read 0.4 % lower in frequency than trap.
+OPTIONS = "method=gear reltol=2e-3"
 
 BANDS = ["00", "01", "11"]
 ICP_CODES = ["00", "01", "10", "11"]
