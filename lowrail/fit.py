@@ -27,9 +27,11 @@ REF_PERIOD = 20e-9
 TAP_PERIOD = 2.5e-9
 EDGE = 150e-12
 SOURCE_OHMS = 50
-# Gear, not trap, because at ff_n40C_1v89 trap took about 17 Newton iterations a time point on the regulator and
-# ring, three times gear's. On the ring at that corner gear read 0.4 % lower in frequency than trap.
-OPTIONS = "method=gear reltol=2e-3"
+# Trap, except at the fast process corner, where trap took about 17 Newton iterations a time point on the regulator
+# and ring, three times gear's. On the ring at ff_n40C_1v89 gear read 0.4 % lower in frequency than trap, and at
+# typical gear ran more than twice as slowly as trap.
+OPTIONS = "reltol=2e-3"
+INTEGRATION = {"ff": "gear"}
 
 BANDS = ["00", "01", "11"]
 ICP_CODES = ["00", "01", "10", "11"]
@@ -180,7 +182,8 @@ def clock(name, node, vdd, delay, period_s, start_high=False):
 # runs
 
 class Runner:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, process="tt"):
+        self.method = INTEGRATION.get(process, "trap")
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
@@ -199,7 +202,7 @@ class Runner:
 
 vsupply vdd 0 {self.vdd}
 {body}
-.options {OPTIONS}
+.options method={self.method} {OPTIONS}
 
 .control
 set num_threads=1
@@ -830,12 +833,12 @@ def sustained_vreg(time, vreg, edges):
     raise WaveformError("the ring never settled into a sustained oscillation")
 
 
-def run_fits(names, folder, header, netlist, vdd):
+def run_fits(names, folder, header, netlist, vdd, process="tt"):
     """Run the named fits (any of FITS) at one corner and return their checked figures."""
     unknown = [name for name in names if name not in FITS]
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
-    runner = Runner(folder, header, netlist, vdd)
+    runner = Runner(folder, header, netlist, vdd, process)
     results, lowest = {}, []
     for name in names:
         if name == "detector":
@@ -903,6 +906,7 @@ def main():
     run.add_argument("netlist")
     run.add_argument("folder", help="run folder")
     run.add_argument("--vdd", type=float, required=True)
+    run.add_argument("--process", default="tt", help="process corner, which picks the integration method")
     run.add_argument("--corner", required=True)
     run.add_argument("--only", nargs="+", choices=FITS, help="run only these fits")
     run.add_argument("--output", help="fit file to write, after every fit")
@@ -916,7 +920,7 @@ def main():
         write_fit(args.destination, read_fit(args.source), args.corner, "lowrail.fit (make fit-typical)")
         say(f"wrote {args.destination}")
         return
-    values = run_fits(args.only or FITS, args.folder, args.header, args.netlist, args.vdd)
+    values = run_fits(args.only or FITS, args.folder, args.header, args.netlist, args.vdd, args.process)
     for name, value in values.items():
         say(f"{name} {value:.6g}")
     if args.output:

@@ -47,7 +47,7 @@ def main():
         say(f"  {cell}: {count} kit devices")
 
     # fit every block at this corner
-    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd)
+    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd, os.environ.get("SIGNOFF_PROCESS", "tt"))
     fit_path = folder / "fit.txt"
     fit.write_fit(fit_path, values, corner, "lowrail.model_bench")
     say(f"fit written to {fit_path}")
