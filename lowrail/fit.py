@@ -485,7 +485,8 @@ def fit_detector(runner):
     high = f"{vdd}"
 
     # Two reference cycles at the short reset and one at the long, then the divider is held in reset, fb stops and
-    # the held up pulse trips the guard. The reference leads fb at the detector by about 0.4 ns.
+    # the held up pulse trips the guard. The reference leads fb at the detector by about 0.4 ns. pump_en drops and
+    # guard_clr pulses just before the guard is enabled, so that a dn pulse left over from a fast fb cannot trip it.
     long_on, guard_on, stop = 42.5e-9, 62.5e-9, 76e-9
     body = f"""
 * tap from a 50 Ohm source through a kit buffer, loaded by the divider and switch
@@ -502,8 +503,10 @@ xreceiver ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 * controls
 vrst_n rst_n 0 {pwl([(0, 0), (2e-9, 0), (2.1e-9, vdd), (guard_on, vdd), (guard_on + 0.1e-9, 0)])}
 vswitch_rst_n switch_rst_n 0 {pwl([(0, 0), (2e-9, 0), (2.1e-9, vdd)])}
-vpump_en pump_en 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, vdd)])}
-vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0)])}
+vpump_en pump_en 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, vdd), (guard_on - 3e-9, vdd), (guard_on - 2.9e-9, 0),
+                           (guard_on - 1e-9, 0), (guard_on - 0.9e-9, vdd)])}
+vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0), (guard_on - 2e-9, 0), (guard_on - 1.9e-9, vdd),
+                             (guard_on - 1.5e-9, vdd), (guard_on - 1.4e-9, 0)])}
 vguard_en guard_en 0 {pwl([(0, 0), (guard_on, 0), (guard_on + 0.1e-9, vdd)])}
 vpfd_long pfd_long 0 {pwl([(0, 0), (long_on, 0), (long_on + 0.1e-9, vdd), (guard_on, vdd), (guard_on + 0.1e-9, 0)])}
 vpreset preset 0 {high}

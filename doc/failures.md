@@ -72,6 +72,7 @@ runs of the block's own bench unless the entry says otherwise.
 | ring_min_vreg read as 0.1 uV | Crossings of half of vreg were counted while vreg was still near 0 V | A ring edge must swing from below 30 % to above 70 % of vreg, and the first period no longer than twice the next one is taken |
 | Too few readings around vreg 0.925 V in band 00 at ss_125C_1v71 (model bench) | The slow band runs near 220 MHz there, so a 7 mV/ns ramp leaves only two periods within 40 mV of the point | The line at each point goes through the readings within 60 mV |
 | The regulator deck at ff_n40C_1v89 had not finished its first nanoseconds after 5 CPU minutes (model bench) | Under trap integration each time point there took about 17 Newton iterations (KLU did no better) | Gear integration at the fast process corner alone, three times faster there and 0.4 % lower in ring frequency than trap in a 12 ns comparison. At typical gear ran more than twice as slowly as trap, so the other corners keep trap |
+| The fits at ff_n40C_1v89 did not finish in time (model bench, stopped after 12 CPU minutes in the first ring deck) | Even under gear the regulator deck took 8.5 CPU minutes for 70 ns there, about seven times typical, so the set would need about an hour | Not fixed. The model bench is not measured at the fast corner |
 | C1 fitted as 57 pF against 122 pF | The linearised filter fit weighted the rows by 1 + s R1 C1, so the points near 100 MHz and up decided it | Each pass reweights the rows by the last pass's 1 / abs(1 + s R1 C1), and the response is read from 1 kHz to 100 MHz |
 
 ## Real-number model
