@@ -30,9 +30,14 @@ A few names need a note on how they are read:
   resistance.
 - reg_bandwidth is 1 / (2 pi tau), where tau is the time to 63 % of the 40 mV step in vreg averaged over each ring
   period.
-- ring_min_vreg is the mean vreg over the ring's first full period during the start, which is the lowest level at
-  which it ran while vreg rose.
+- ring_min_vreg is the lowest vreg, averaged over one ring period, at which any of the ring and start decks saw the
+  ring running. The regulator does not hold vreg below about 0.75 V, so this is an upper bound on the ring's own
+  limit, and at every corner run so far it is set by the bottom of the tuning ramps.
 - switch_delay is the tap to clk_out delay with select low.
+
+The decks use trap integration, except at the fast process corner, where trap needed about 17 Newton iterations a
+time point and gear was used instead. Even so, the set at ff_n40C_1v89 takes about an hour of CPU, so the model
+bench does not finish within its 30-minute limit there.
 
 A measurement that is missing, garbled or outside its plausible range stops the fit with an error, and no fit file is
 written.
