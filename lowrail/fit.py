@@ -27,7 +27,11 @@ REF_PERIOD = 20e-9
 TAP_PERIOD = 2.5e-9
 EDGE = 150e-12
 SOURCE_OHMS = 50
-OPTIONS = "method=trap reltol=2e-3"
+# Trap, except at the fast process corner, where trap took about 17 Newton iterations a time point on the regulator
+# and ring, three times gear's. On the ring at ff_n40C_1v89 gear read 0.4 % lower in frequency than trap, and at
+# typical gear ran more than twice as slowly as trap.
+OPTIONS = "reltol=2e-3"
+INTEGRATION = {"ff": "gear"}
 
 BANDS = ["00", "01", "11"]
 ICP_CODES = ["00", "01", "10", "11"]
@@ -178,7 +182,8 @@ def clock(name, node, vdd, delay, period_s, start_high=False):
 # runs
 
 class Runner:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, process="tt"):
+        self.method = INTEGRATION.get(process, "trap")
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
@@ -197,7 +202,7 @@ class Runner:
 
 vsupply vdd 0 {self.vdd}
 {body}
-.options {OPTIONS}
+.options method={self.method} {OPTIONS}
 
 .control
 set num_threads=1
@@ -480,7 +485,8 @@ def fit_detector(runner):
     high = f"{vdd}"
 
     # Two reference cycles at the short reset and one at the long, then the divider is held in reset, fb stops and
-    # the held up pulse trips the guard. The reference leads fb at the detector by about 0.4 ns.
+    # the held up pulse trips the guard. The reference leads fb at the detector by about 0.4 ns. pump_en drops and
+    # guard_clr pulses just before the guard is enabled, so that a dn pulse left over from a fast fb cannot trip it.
     long_on, guard_on, stop = 42.5e-9, 62.5e-9, 76e-9
     body = f"""
 * tap from a 50 Ohm source through a kit buffer, loaded by the divider and switch
@@ -497,8 +503,10 @@ xreceiver ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 * controls
 vrst_n rst_n 0 {pwl([(0, 0), (2e-9, 0), (2.1e-9, vdd), (guard_on, vdd), (guard_on + 0.1e-9, 0)])}
 vswitch_rst_n switch_rst_n 0 {pwl([(0, 0), (2e-9, 0), (2.1e-9, vdd)])}
-vpump_en pump_en 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, vdd)])}
-vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0)])}
+vpump_en pump_en 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, vdd), (guard_on - 3e-9, vdd), (guard_on - 2.9e-9, 0),
+                           (guard_on - 1e-9, 0), (guard_on - 0.9e-9, vdd)])}
+vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0), (guard_on - 2e-9, 0), (guard_on - 1.9e-9, vdd),
+                             (guard_on - 1.5e-9, vdd), (guard_on - 1.4e-9, 0)])}
 vguard_en guard_en 0 {pwl([(0, 0), (guard_on, 0), (guard_on + 0.1e-9, vdd)])}
 vpfd_long pfd_long 0 {pwl([(0, 0), (long_on, 0), (long_on + 0.1e-9, vdd), (guard_on, vdd), (guard_on + 0.1e-9, 0)])}
 vpreset preset 0 {high}
@@ -828,12 +836,12 @@ def sustained_vreg(time, vreg, edges):
     raise WaveformError("the ring never settled into a sustained oscillation")
 
 
-def run_fits(names, folder, header, netlist, vdd):
+def run_fits(names, folder, header, netlist, vdd, process="tt"):
     """Run the named fits (any of FITS) at one corner and return their checked figures."""
     unknown = [name for name in names if name not in FITS]
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
-    runner = Runner(folder, header, netlist, vdd)
+    runner = Runner(folder, header, netlist, vdd, process)
     results, lowest = {}, []
     for name in names:
         if name == "detector":
@@ -901,6 +909,7 @@ def main():
     run.add_argument("netlist")
     run.add_argument("folder", help="run folder")
     run.add_argument("--vdd", type=float, required=True)
+    run.add_argument("--process", default="tt", help="process corner, which picks the integration method")
     run.add_argument("--corner", required=True)
     run.add_argument("--only", nargs="+", choices=FITS, help="run only these fits")
     run.add_argument("--output", help="fit file to write, after every fit")
@@ -914,7 +923,7 @@ def main():
         write_fit(args.destination, read_fit(args.source), args.corner, "lowrail.fit (make fit-typical)")
         say(f"wrote {args.destination}")
         return
-    values = run_fits(args.only or FITS, args.folder, args.header, args.netlist, args.vdd)
+    values = run_fits(args.only or FITS, args.folder, args.header, args.netlist, args.vdd, args.process)
     for name, value in values.items():
         say(f"{name} {value:.6g}")
     if args.output:
