@@ -8,24 +8,30 @@ xmb0_p cap_on0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xmb1_n cap_on1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmb1_p cap_on1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* Start-up pulse, minimum logic on vdd.
-* The long PMOS charges 100 fF, so the kick lasts about 35 ns at typical.
+* Detect vreg, minimum logic on vdd.
+* The lvt device trips near its threshold, about 0.5 V, which is well below the
+* 0.80 V bottom of the window at every corner. The long PMOS draws about 1 uA.
+xmd_n vreg_low vreg vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd_p vreg_low vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmo_n vreg_ok vreg_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmo_p vreg_ok vreg_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xme_n reg_en_b reg_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xme_p reg_en_b reg_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmt_p start_delay reg_en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmt_n start_delay reg_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xct start_delay vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xmf_n start_delay_b start_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmf_p start_delay_b start_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* Differential kick on cell 0, minimum devices.
-* p0 is pulled down and p8 up, so the symmetric state is left in the sixteen-phase
-* direction. The devices that touch p0 and p8 are off in normal running and
-* add about 1 fF of junction there.
-xmk_n1 p0 start_delay_b kick_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmk_n2 kick_n reg_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmk_p1 kick_p reg_en_b vreg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmk_p2 p8 start_delay kick_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Hold while enabled and vreg is low, nor2 of vreg_ok and reg_en_b
+xmh_n1 kick vreg_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh_n2 kick reg_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh_p1 kick_s vreg_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmh_p2 kick reg_en_b kick_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* Start-up kick, two pull-downs at the front of the wave.
+* Pull p0 and p15 low while vreg rises, so the ring powers up in a sixteen-phase
+* snapshot (p0 to p7 low, p8 to p14 high) and leaves it in one direction when
+* vreg passes the detector. Both are NMOS with a full 1.8 V gate, so they win
+* against the cells while vreg is below 0.5 V. They are off in normal running
+* and add about 2 fF of junction on p0 and p15.
+xmk0 p0 kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk15 p15 kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cells, cell i takes cell i-1 and precharge from cell i-2.
 * The wrap is crossed, so cell 0 takes p15/p7 and cells 0 and 1 take
