@@ -31,10 +31,12 @@ lock: venv
 		--ref 'v(xcore.xpfd.ref_retimed)' --fb 'v(fb)' --vctrl 'v(xcore.vctrl)' --enable 'v(pump_en)' --level 0.9 \
 		--title "Closed loop on transistors, $(CORNER)"
 
-# ring tuning at every corner, with its plot
-TUNING_RUN = build/signoff/tuning/spec/ring
+# oscillator tuning at every corner, with its plot
+TUNING_RUN = build/signoff/tuning/spec/vco
+JOBS ?= 3
 tuning: venv
-	signoff sim signoff/pll.toml ring --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89 -j 3 --out build/signoff/tuning
+	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml vco --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89 \
+		-j $(JOBS) --out build/signoff/tuning
 	$(PYTHON) -m lowrail.tuning_plot doc/plots/tuning.png \
 		$(TUNING_RUN)/tt_025C_1v80/run.log $(TUNING_RUN)/ss_125C_1v71/run.log $(TUNING_RUN)/ff_n40C_1v89/run.log
 

@@ -1,4 +1,4 @@
-"""Tuning curves of the ring bench"""
+"""Tuning curves of the vco bench"""
 
 import argparse
 import re
@@ -13,7 +13,7 @@ POINT = re.compile(r"^f_b(\d\d)_v(\d{3})_mhz\s*=\s*(\S+)", re.M)
 
 
 def read_curves(log):
-    """{band: [(vreg, MHz), ...]} from the figures a ring bench run printed."""
+    """{band: [(vctrl, MHz), ...]} from the figures a vco bench run printed."""
     curves = {}
     for band, volts, value in POINT.findall(Path(log).read_text()):
         curves.setdefault(band, []).append((int(volts) / 100, float(value)))
@@ -23,9 +23,9 @@ def read_curves(log):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot frequency against vreg for each band and corner.")
+    parser = argparse.ArgumentParser(description="Plot frequency against vctrl for each band and corner.")
     parser.add_argument("png")
-    parser.add_argument("logs", nargs="+", help="run.log of the ring bench, one per corner folder")
+    parser.add_argument("logs", nargs="+", help="run.log of the vco bench, one per corner folder")
     arguments = parser.parse_args()
 
     # plot each corner and band
@@ -42,9 +42,9 @@ def main():
     # mark the targets
     for level in (320, 400, 480):
         axis.axhline(level, color="grey", linewidth=0.6)
-    axis.set_xlabel("vreg (V)")
+    axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("Ring tuning, schematic")
+    axis.set_title("Oscillator tuning through the regulator, schematic")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6, ncol=3)
     figure.tight_layout()

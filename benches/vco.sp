@@ -1,0 +1,142 @@
+oscillator tuning testbench
+
+.include spice/vco_core.spice
+
+.param vc=1.05 b1=0 b0=0
+
+* supply, and vctrl from a source through the preset's resistance and C2
+vsupply vdd 0 {vdd}
+vforce vforce 0 {vc}
+rforce vforce vctrl 500
+cfilter vctrl 0 2.5p
+
+* band and enable
+vband1 band1 0 {b1}
+vband0 band0 0 {b0}
+ven reg_en 0 {vdd}
+
+* regulator, ring, phase buffers, tap and dummies as built
+xvco vctrl band1 band0 reg_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ tap vdd 0 vco_core
+
+* phase loads, and the divider and switch on the tap
+cload0 ph0 0 20f
+cload1 ph1 0 20f
+cload2 ph2 0 20f
+cload3 ph3 0 20f
+cload4 ph4 0 20f
+cload5 ph5 0 20f
+cload6 ph6 0 20f
+cload7 ph7 0 20f
+cload8 ph8 0 20f
+cload9 ph9 0 20f
+cload10 ph10 0 20f
+cload11 ph11 0 20f
+cload12 ph12 0 20f
+cload13 ph13 0 20f
+cload14 ph14 0 20f
+cload15 ph15 0 20f
+ctap_load tap 0 10f
+
+* Start every point running, vreg at vctrl and the ring in a sixteen-phase
+* snapshot, so a point settles within a cycle or two.
+.ic v(xvco.vreg)={vc} v(xvco.ring0)={vc} v(xvco.ring1)={vc} v(xvco.ring2)={vc} v(xvco.ring3)={vc}
++ v(xvco.ring4)={vc} v(xvco.ring5)={vc} v(xvco.ring6)={vc} v(xvco.ring7)={vc} v(xvco.ring8)=0
++ v(xvco.ring9)=0 v(xvco.ring10)=0 v(xvco.ring11)=0 v(xvco.ring12)=0 v(xvco.ring13)=0
++ v(xvco.ring14)=0 v(xvco.ring15)=0
+
+.control
+set num_threads=1
+option method=trap
+let vdd_level = @vsupply[dc]
+set vdd_level = "$&vdd_level"
+
+* Sweep each band from the top of the window down. The first point's
+* frequency is guessed at 240 MHz, and a band's top at 0.8 of the band above.
+* Later points are extrapolated from the points before, and each window is
+* lengthened by a third, so a slow ring still shows its periods after settling.
+* Values that must outlive a run are kept in variables, since every run makes
+* a new plot.
+set f_top = 300e6
+foreach band 11 01 00
+  let code = $band
+  let bit1 = floor(code / 10)
+  let bit0 = code - 10 * bit1
+  let b1v = bit1 * $vdd_level
+  let b0v = bit0 * $vdd_level
+  set b1v = "$&b1v"
+  set b0v = "$&b0v"
+  set f_prev = 0
+  set f_prevprev = 0
+  foreach tag 130 105 080
+    let vcv = $tag / 100
+
+    * expected frequency
+    if $f_prev = 0
+      let f_expect = 0.8 * $f_top
+    else
+      if $f_prevprev = 0
+        let f_expect = 0.6 * $f_prev
+      else
+        let f_expect = 2 * $f_prev - $f_prevprev
+        if f_expect < 0.35 * $f_prev
+          let f_expect = 0.35 * $f_prev
+        end
+      end
+    end
+    let t_expect = 4 / (3 * f_expect)
+    let settle = 1.5 * t_expect
+    let stop = 6 * t_expect
+    let max_step = t_expect / 50
+    if max_step > 50e-12
+      let max_step = 50e-12
+    end
+
+    * run and read three periods after the settling time
+    echo "vco: band $band, vctrl $&vcv V, window $&stop s"
+    alterparam vc = $&vcv
+    alterparam b1 = $b1v
+    alterparam b0 = $b0v
+    reset
+    tran 10p $&stop 0 $&max_step
+    let vd = v(ph0) - v(ph8)
+    meas tran ta when vd=0 rise=1 td=$&settle
+    meas tran tb when vd=0 rise=4 td=$&settle
+    meas tran isupply avg i(vsupply) from=ta to=tb
+    let f = 3 / (tb - ta)
+    let f_mhz = f / 1e6
+    let i_ma = -1e3 * isupply
+    echo "f_b{$band}_v{$tag}_mhz = $&f_mhz"
+    echo "i_b{$band}_v{$tag}_ma = $&i_ma"
+    set f_b{$band}_v{$tag} = "$&f_mhz"
+    set f_v{$tag} = "$&f_mhz"
+    set f_prevprev = "$f_prev"
+    set f_prev = "$&f"
+  end
+  let f_top = $f_v130 * 1e6
+  set f_top = "$&f_top"
+
+  * gain, the steeper of the two halves of the window
+  let gain_low = ($f_v105 - $f_v080) / 250
+  let gain_high = ($f_v130 - $f_v105) / 250
+  let kvco = gain_low
+  if gain_high > gain_low
+    let kvco = gain_high
+  end
+  echo "kvco_b{$band}_ghz_per_v = $&kvco"
+end
+
+* Coverage and overlap. A band pair overlaps by the share that the lower band's
+* top (1.30 V) lies above the upper band's bottom (0.80 V), in percent.
+let cover_low_mhz = $f_b00_v080
+let cover_high_mhz = $f_b11_v130
+let overlap_00_01_pct = 100 * ($f_b00_v130 / $f_b01_v080 - 1)
+let overlap_01_11_pct = 100 * ($f_b01_v130 / $f_b11_v080 - 1)
+let overlap_min_pct = overlap_00_01_pct
+if overlap_01_11_pct < overlap_min_pct
+  let overlap_min_pct = overlap_01_11_pct
+end
+print cover_low_mhz cover_high_mhz overlap_00_01_pct overlap_01_11_pct overlap_min_pct
+.endc
+
+.end
