@@ -72,359 +72,120 @@ xtap15 y15 0 0 vdd_tap vdd_tap tap15 sky130_fd_sc_hd__clkbuf_2
 .control
 set num_threads=1
 option method=trap
+let vdd_level = @vdd[dc]
+set vdd_level = "$&vdd_level"
 
-* Measure band 00 at vreg 0.80 V
-echo "run band 00 vreg 0.80"
-alterparam vr=0.80
-alterparam b1=0
-alterparam b0=0
-reset
-tran 25p 24n 0 25p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=10n
-meas tran r2 when vd=0 rise=2 td=10n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b00_v080_mhz = 1e-6 / (r2 - r1)
-let i_b00_v080_ma = -1e3 * iring
-print f_b00_v080_mhz i_b00_v080_ma
-set f_b00_v080 = "$&f_b00_v080_mhz"
+* Sweep each band upwards from the bottom of the window. The first point's
+* period is a guess of 10 ns, and each later one is 1.2 times that of the
+* point before, which is slower, so every window holds its periods. Values
+* that must outlive a run are kept in variables, since every run makes a new
+* plot.
+set t_expect = 10e-9
+foreach band 00 01 11
+  let code = $band
+  let bit1 = floor(code / 10)
+  let bit0 = code - 10 * bit1
+  let b1v = bit1 * $vdd_level
+  let b0v = bit0 * $vdd_level
+  set b1v = "$&b1v"
+  set b0v = "$&b0v"
+  set t_band = $t_expect
+  foreach tag 080 100 105 110 130
+    let vrv = $tag / 100
+    let settle = 2.5 * $t_expect
+    let stop = 5.5 * $t_expect
+    let max_step = $t_expect / 50
+    if max_step > 25e-12
+      let max_step = 25e-12
+    end
 
-* Measure band 00 at vreg 1.05 V
-echo "run band 00 vreg 1.05"
-alterparam vr=1.05
-alterparam b1=0
-alterparam b0=0
-reset
-tran 25p 16n 0 25p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=8n
-meas tran r2 when vd=0 rise=2 td=8n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b00_v105_mhz = 1e-6 / (r2 - r1)
-let i_b00_v105_ma = -1e3 * iring
-print f_b00_v105_mhz i_b00_v105_ma
-set f_b00_v105 = "$&f_b00_v105_mhz"
+    * band 01 alone takes the points either side of 1.05 V
+    let wanted = 1
+    if $band <> 01
+      if $tag = 100
+        let wanted = 0
+      end
+      if $tag = 110
+        let wanted = 0
+      end
+    end
 
-* Measure band 00 at vreg 1.30 V
-echo "run band 00 vreg 1.30"
-alterparam vr=1.30
-alterparam b1=0
-alterparam b0=0
-reset
-tran 20p 13n 0 20p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=7.5n
-meas tran r2 when vd=0 rise=2 td=7.5n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b00_v130_mhz = 1e-6 / (r2 - r1)
-let i_b00_v130_ma = -1e3 * iring
-print f_b00_v130_mhz i_b00_v130_ma
-set f_b00_v130 = "$&f_b00_v130_mhz"
+    if wanted = 1
+      * run and read one period after the settling time
+      echo "run band $band vreg $&vrv"
+      alterparam vr = $&vrv
+      alterparam b1 = $b1v
+      alterparam b0 = $b0v
+      reset
+      tran 25p $&stop 0 $&max_step
+      let vd = v(p0) - v(p8)
+      meas tran r1 when vd=0 rise=1 td=$&settle
+      meas tran r2 when vd=0 rise=2 td=$&settle
+      meas tran iring avg i(vreg) from=r1 to=r2
+      let f_mhz = 1e-6 / (r2 - r1)
+      let i_ma = -1e3 * iring
+      echo "f_b{$band}_v{$tag}_mhz = $&f_mhz"
+      echo "i_b{$band}_v{$tag}_ma = $&i_ma"
+      set f_b{$band}_v{$tag} = "$&f_mhz"
+      let t_next = 1.2 * (r2 - r1)
+      set t_expect = "$&t_next"
+      if $tag = 080
+        set t_band = "$&t_next"
+      end
 
-* Measure band 01 at vreg 0.80 V
-echo "run band 01 vreg 0.80"
-alterparam vr=0.80
-alterparam b1=0
-alterparam b0=1.8
-reset
-tran 25p 24n 0 25p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=10n
-meas tran r2 when vd=0 rise=2 td=10n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b01_v080_mhz = 1e-6 / (r2 - r1)
-let i_b01_v080_ma = -1e3 * iring
-print f_b01_v080_mhz i_b01_v080_ma
-set f_b01_v080 = "$&f_b01_v080_mhz"
+      * buffers and spacing at the middle of band 01
+      if $band = 01
+        if $tag = 105
+          let pbuf = -v(vdd_buf) * i(vbuf)
+          meas tran pbufavg avg pbuf from=r1 to=r2
+          let p_buf_mw = 1e3 * pbufavg
+          let yhigh = v(y0) gt 0.9
+          meas tran yduty avg yhigh from=r1 to=r2
+          let duty_y0_pct = 100 * yduty
+          meas tran tp0 when v(p0)=0.525 rise=1 td=r1
+          meas tran ty0 when v(y0)=0.9 rise=1 td=tp0
+          let buf_delay_ps = 1e12 * (ty0 - tp0)
+          let i_ring_ma = i_ma
+          print i_ring_ma p_buf_mw duty_y0_pct buf_delay_ps
 
-* Measure band 01 at vreg 1.00 V
-echo "run band 01 vreg 1.00"
-alterparam vr=1.00
-alterparam b1=0
-alterparam b0=1.8
-reset
-tran 25p 16n 0 25p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=8n
-meas tran r2 when vd=0 rise=2 td=8n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b01_v100_mhz = 1e-6 / (r2 - r1)
-let i_b01_v100_ma = -1e3 * iring
-print f_b01_v100_mhz i_b01_v100_ma
-set f_b01_v100 = "$&f_b01_v100_mhz"
+          * Pair k crosses rising at k/16 of a period and falling at (k + 8)/16.
+          let period = r2 - r1
+          let early = r1 - period / 32
+          let ring_err = 0
+          foreach k 0 1 2 3 4 5 6 7
+            let k8 = $k + 8
+            meas tran tk when v(p$k)=v(p{$&k8}) rise=1 td=early
+            let e = abs(tk - r1 - $k * period / 16)
+            if e > ring_err
+              let ring_err = e
+            end
+            meas tran tk when v(p$k)=v(p{$&k8}) fall=1 td=early
+            let e = abs(tk - r1 - k8 * period / 16)
+            if e > ring_err
+              let ring_err = e
+            end
+          end
+          let ring_spacing_err_ps = 1e12 * ring_err
 
-* Measure band 01 at vreg 1.05 V
-echo "run band 01 vreg 1.05"
-alterparam vr=1.05
-alterparam b1=0
-alterparam b0=1.8
-reset
-tran 20p 20n 0 20p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=10n
-meas tran r2 when vd=0 rise=2 td=10n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b01_v105_mhz = 1e-6 / (r2 - r1)
-let i_b01_v105_ma = -1e3 * iring
-print f_b01_v105_mhz i_b01_v105_ma
-set f_b01_v105 = "$&f_b01_v105_mhz"
+          * buffer outputs, rising edges only
+          let buf_err = 0
+          foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+            meas tran tk when v(y$k)=0.9 rise=1 td=ty0
+            let e = abs(tk - ty0 - $k * period / 16)
+            if e > buf_err
+              let buf_err = e
+            end
+          end
+          let buf_spacing_err_ps = 1e12 * buf_err
+          print ring_spacing_err_ps buf_spacing_err_ps
+        end
+      end
+    end
+  end
 
-* Buffer power and y0 duty cycle
-let pbuf = -v(vdd_buf) * i(vbuf)
-meas tran pbufavg avg pbuf from=r1 to=r2
-let p_buf_mw = 1e3 * pbufavg
-let yhigh = v(y0) gt 0.9
-meas tran yduty avg yhigh from=r1 to=r2
-let duty_y0_pct = 100 * yduty
-meas tran tp0 when v(p0)=0.525 rise=1 td=r1
-meas tran ty0 when v(y0)=0.9 rise=1 td=tp0
-let buf_delay_ps = 1e12 * (ty0 - tp0)
-let i_ring_ma = i_b01_v105_ma
-print i_ring_ma p_buf_mw duty_y0_pct buf_delay_ps
-
-* Check node order and spacing, pair k crossing at k/16 of a period
-let period = r2 - r1
-let early = r1 - period / 32
-let ring_err = 0
-meas tran tk when v(p0)=v(p8) rise=1 td=early
-let e = abs(tk - r1 - 0 * period / 16)
-if e > ring_err
-  let ring_err = e
+  * the next band is faster, so its bottom point takes this band's bottom period
+  set t_expect = $t_band
 end
-meas tran tk when v(p1)=v(p9) rise=1 td=early
-let e = abs(tk - r1 - 1 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p2)=v(p10) rise=1 td=early
-let e = abs(tk - r1 - 2 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p3)=v(p11) rise=1 td=early
-let e = abs(tk - r1 - 3 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p4)=v(p12) rise=1 td=early
-let e = abs(tk - r1 - 4 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p5)=v(p13) rise=1 td=early
-let e = abs(tk - r1 - 5 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p6)=v(p14) rise=1 td=early
-let e = abs(tk - r1 - 6 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p7)=v(p15) rise=1 td=early
-let e = abs(tk - r1 - 7 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p0)=v(p8) fall=1 td=early
-let e = abs(tk - r1 - 8 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p1)=v(p9) fall=1 td=early
-let e = abs(tk - r1 - 9 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p2)=v(p10) fall=1 td=early
-let e = abs(tk - r1 - 10 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p3)=v(p11) fall=1 td=early
-let e = abs(tk - r1 - 11 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p4)=v(p12) fall=1 td=early
-let e = abs(tk - r1 - 12 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p5)=v(p13) fall=1 td=early
-let e = abs(tk - r1 - 13 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p6)=v(p14) fall=1 td=early
-let e = abs(tk - r1 - 14 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-meas tran tk when v(p7)=v(p15) fall=1 td=early
-let e = abs(tk - r1 - 15 * period / 16)
-if e > ring_err
-  let ring_err = e
-end
-let ring_spacing_err_ps = 1e12 * ring_err
-let buf_err = 0
-meas tran tk when v(y1)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 1 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y2)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 2 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y3)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 3 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y4)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 4 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y5)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 5 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y6)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 6 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y7)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 7 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y8)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 8 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y9)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 9 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y10)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 10 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y11)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 11 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y12)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 12 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y13)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 13 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y14)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 14 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-meas tran tk when v(y15)=0.9 rise=1 td=ty0
-let e = abs(tk - ty0 - 15 * period / 16)
-if e > buf_err
-  let buf_err = e
-end
-let buf_spacing_err_ps = 1e12 * buf_err
-print ring_spacing_err_ps buf_spacing_err_ps
-
-* Measure band 01 at vreg 1.10 V
-echo "run band 01 vreg 1.10"
-alterparam vr=1.10
-alterparam b1=0
-alterparam b0=1.8
-reset
-tran 25p 16n 0 25p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=8n
-meas tran r2 when vd=0 rise=2 td=8n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b01_v110_mhz = 1e-6 / (r2 - r1)
-let i_b01_v110_ma = -1e3 * iring
-print f_b01_v110_mhz i_b01_v110_ma
-set f_b01_v110 = "$&f_b01_v110_mhz"
-
-* Measure band 01 at vreg 1.30 V
-echo "run band 01 vreg 1.30"
-alterparam vr=1.30
-alterparam b1=0
-alterparam b0=1.8
-reset
-tran 20p 13n 0 20p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=7.5n
-meas tran r2 when vd=0 rise=2 td=7.5n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b01_v130_mhz = 1e-6 / (r2 - r1)
-let i_b01_v130_ma = -1e3 * iring
-print f_b01_v130_mhz i_b01_v130_ma
-set f_b01_v130 = "$&f_b01_v130_mhz"
-
-* Measure band 11 at vreg 0.80 V
-echo "run band 11 vreg 0.80"
-alterparam vr=0.80
-alterparam b1=1.8
-alterparam b0=1.8
-reset
-tran 25p 24n 0 25p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=10n
-meas tran r2 when vd=0 rise=2 td=10n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b11_v080_mhz = 1e-6 / (r2 - r1)
-let i_b11_v080_ma = -1e3 * iring
-print f_b11_v080_mhz i_b11_v080_ma
-set f_b11_v080 = "$&f_b11_v080_mhz"
-
-* Measure band 11 at vreg 1.05 V
-echo "run band 11 vreg 1.05"
-alterparam vr=1.05
-alterparam b1=1.8
-alterparam b0=1.8
-reset
-tran 25p 16n 0 25p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=8n
-meas tran r2 when vd=0 rise=2 td=8n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b11_v105_mhz = 1e-6 / (r2 - r1)
-let i_b11_v105_ma = -1e3 * iring
-print f_b11_v105_mhz i_b11_v105_ma
-set f_b11_v105 = "$&f_b11_v105_mhz"
-
-* Measure band 11 at vreg 1.30 V
-echo "run band 11 vreg 1.30"
-alterparam vr=1.30
-alterparam b1=1.8
-alterparam b0=1.8
-reset
-tran 20p 13n 0 20p
-let vd = v(p0) - v(p8)
-meas tran r1 when vd=0 rise=1 td=7.5n
-meas tran r2 when vd=0 rise=2 td=7.5n
-meas tran iring avg i(vreg) from=r1 to=r2
-let f_b11_v130_mhz = 1e-6 / (r2 - r1)
-let i_b11_v130_ma = -1e3 * iring
-print f_b11_v130_mhz i_b11_v130_ma
-set f_b11_v130 = "$&f_b11_v130_mhz"
 
 * Coverage, overlap, band step and gain
 let cover_low_mhz = $f_b00_v080
