@@ -1,0 +1,90 @@
+oscillator start-up testbench
+
+.include spice/vco_core.spice
+
+.param vc=1.05 rnokick=1e12 seed=0
+
+* supply, one source for the regulator, ring, buffers and divider
+vsupply vdd 0 {vdd}
+
+* control voltage held as the preset holds it, about 500 Ohm and C2
+vpreset vpreset 0 {vc}
+rpreset vpreset vctrl 500
+cfilter vctrl 0 2.5p
+
+* band 01, divider out of reset before the supply starts
+vband1 band1 0 0
+vband0 band0 0 {vdd}
+vrst rst_n 0 pwl(0 0 2n 0 2.2n {vdd})
+
+* reg_en from the controller, 200 ps edge through 200 Ohm
+ven en_src 0 pwl(0 0 10n 0 10.2n {vdd})
+ren en_src reg_en 200
+
+xvco vctrl band1 band0 reg_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ tap vdd 0 vco_core
+xdivider tap rst_n fb clk_div2 vdd 0 divider
+
+* phase loads, and estimates of the switch, detector and controller inputs
+cload0 ph0 0 20f
+cload1 ph1 0 20f
+cload2 ph2 0 20f
+cload3 ph3 0 20f
+cload4 ph4 0 20f
+cload5 ph5 0 20f
+cload6 ph6 0 20f
+cload7 ph7 0 20f
+cload8 ph8 0 20f
+cload9 ph9 0 20f
+cload10 ph10 0 20f
+cload11 ph11 0 20f
+cload12 ph12 0 20f
+cload13 ph13 0 20f
+cload14 ph14 0 20f
+cload15 ph15 0 20f
+ctap_switch tap 0 4f
+cfb fb 0 8f
+cdiv2 clk_div2 0 5f
+
+* Hold the ring's vreg detector node low in the run without the kick, so the
+* hold devices stay off. The resistor is 1 TOhm in the other runs.
+rnokick xvco.xring.vreg_low 0 {rnokick}
+
+* Every ring node and vreg start at 0 V. The seeded run lifts the even ring
+* nodes by 50 mV, toward the latched state in which ph k equals ph k+8.
+.ic v(xvco.vreg)=0 v(xvco.ring0)={seed} v(xvco.ring1)=0 v(xvco.ring2)={seed} v(xvco.ring3)=0
++ v(xvco.ring4)={seed} v(xvco.ring5)=0 v(xvco.ring6)={seed} v(xvco.ring7)=0 v(xvco.ring8)={seed}
++ v(xvco.ring9)=0 v(xvco.ring10)={seed} v(xvco.ring11)=0 v(xvco.ring12)={seed} v(xvco.ring13)=0
++ v(xvco.ring14)={seed} v(xvco.ring15)=0
+
+.control
+set num_threads=1
+option method=trap
+set wr_singlescale
+set wr_vecnames
+
+* Run each start until vreg is within 2 % of vctrl, then 60 ns more, so the
+* last two fb periods give the running current. A run whose vreg stops short
+* goes on to 1.5 us.
+let v_near = 0.98 * @vpreset[dc]
+set v_near = "$&v_near"
+set names = ( main nokick seeded )
+set holds = ( 1e12 10 1e12 )
+set seeds = ( 0 0 0.05 )
+foreach index 1 2 3
+  set run = $names[$index]
+  alterparam rnokick = $holds[$index]
+  alterparam seed = $seeds[$index]
+  reset
+  echo "startup: $run"
+  delete all
+  stop when v(xvco.vreg) > $v_near
+  tran 20p 1.5u 0 200p
+  let t_end = time[length(time) - 1] + 60n
+  delete all
+  stop when time > $&t_end
+  resume
+  wrdata startup_{$run}.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(fb) v(reg_en) i(vsupply) v(xvco.vreg)
+end
+.endc
+.end
