@@ -15,6 +15,7 @@ runs of the block's own bench unless the entry says otherwise.
 | Phase margin and bandwidth short at a 1 mA load | The gate pole and the loop gain both scale with load current | Mirror ratio of 8 and a fixed 48 uA sink in stage 2 |
 | Loop bandwidth spread of 25 to 36 MHz across corners | gm of the input pair falls with temperature | A triode PMOS sets the first-stage gain, and its resistance rises where gm falls |
 | 27.8 dB at 6 MHz at the slow corner, 1.30 V and 4 mA | The stage 3 cascode left saturation | Wider stage 3 devices with a lower gate bias (35.8 dB, still short of the mask) |
+| 13.9 mA of supply current at start-up, averaged over 10 ns, against 4.1 mA running (startup bench at tt before the soft start, design review F3) | Nothing limited the pass current once the tail bias had charged, so vreg rose from 20 % to 90 % in about 40 ns | A soft start of about 0.6 us pulls casc_n down to an lvt replica of the stage 3 cascode, which caps the pass current near 4 mA (4.7 mA peak against 4.1 mA running at tt) |
 
 ## charge_pump and loop_filter
 
@@ -52,6 +53,8 @@ runs of the block's own bench unless the entry says otherwise.
 | Band step of 18.6 % | The first band capacitors were too large | 46 fF and 40 fF, steps of 12.5 to 16 % |
 | Phase buffer duty cycle of 61 % | The cross-coupled PMOS (0.42/0.3) was too weak, so y fell 258 ps late | 0.6/0.15 PMOS, 3 um input pair and an equal-width output inverter, 52 to 54 % |
 | Kick device loaded p0 in normal running | Its series order left a conducting channel on p0 | The device touching p0 is the one that is off |
+| The start-up kick ended 21 to 55 ns after reg_en, before vreg reached 20 %, and moved the ring by 1.3 mV at most (design review F3) | It was timed from reg_en by a long PMOS charging 100 fF, while vreg waits about 280 ns for the regulator's tail bias | Two pull-downs hold p0 and p15 low while reg_en is high and vreg is below a 0.5 V detector, so the ring powers up in a sixteen-phase snapshot and is released by vreg |
+| The ring bench read no second crossing below about 170 MHz (design review F8) | Two crossings were read after a fixed 10 ns in a fixed 24 ns run | Each window is sized from the period of the slower point before it, and the vco bench extrapolates its periods the same way |
 
 ## Closed loop
 
