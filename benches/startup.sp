@@ -4,20 +4,20 @@ oscillator start-up testbench
 
 .param vc=1.05 rnokick=1e12 seed=0
 
-* supply, one source for the regulator, ring, buffers and divider
+* feed the regulator, ring, buffers and divider from one supply
 vsupply vdd 0 {vdd}
 
-* control voltage held as the preset holds it, about 500 Ohm and C2
+* hold vctrl as the preset does, through about 500 Ohm with C2
 vpreset vpreset 0 {vc}
 rpreset vpreset vctrl 500
 cfilter vctrl 0 2.5p
 
-* band 01, divider out of reset before the supply starts
+* select band 01, and release the divider's reset before reg_en
 vband1 band1 0 0
 vband0 band0 0 {vdd}
 vrst rst_n 0 pwl(0 0 2n 0 2.2n {vdd})
 
-* reg_en from the controller, 200 ps edge through 200 Ohm
+* raise reg_en with a 200 ps edge through 200 Ohm
 ven en_src 0 pwl(0 0 10n 0 10.2n {vdd})
 ren en_src reg_en 200
 
@@ -25,7 +25,7 @@ xvco vctrl band1 band0 reg_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 
 + tap vdd 0 vco_core
 xdivider tap rst_n fb clk_div2 vdd 0 divider
 
-* phase loads, and estimates of the switch, detector and controller inputs
+* load the phases, and the switch, detector and controller inputs by estimate
 cload0 ph0 0 20f
 cload1 ph1 0 20f
 cload2 ph2 0 20f

@@ -4,13 +4,13 @@ oscillator tuning testbench
 
 .param vc=1.05 b1=0 b0=0
 
-* supply, and vctrl from a source through the preset's resistance and C2
+* supply, and vctrl through the preset's resistance with C2
 vsupply vdd 0 {vdd}
 vforce vforce 0 {vc}
 rforce vforce vctrl 500
 cfilter vctrl 0 2.5p
 
-* band and enable
+* set the band and enable
 vband1 band1 0 {b1}
 vband0 band0 0 {b0}
 ven reg_en 0 {vdd}
@@ -19,7 +19,7 @@ ven reg_en 0 {vdd}
 xvco vctrl band1 band0 reg_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + tap vdd 0 vco_core
 
-* phase loads, and the divider and switch on the tap
+* load the phases, and the tap by the divider and switch
 cload0 ph0 0 20f
 cload1 ph1 0 20f
 cload2 ph2 0 20f
@@ -52,12 +52,12 @@ let vdd_level = @vsupply[dc]
 set vdd_level = "$&vdd_level"
 
 * Sweep each band from the top of the window down. The first point's
-* frequency is guessed at 240 MHz, and a band's top at 0.8 of the band above.
+* frequency is guessed at 320 MHz, and a band's top at 0.8 of the band above.
 * Later points are extrapolated from the points before, and each window is
 * lengthened by a third, so a slow ring still shows its periods after settling.
 * Values that must outlive a run are kept in variables, since every run makes
 * a new plot.
-set f_top = 300e6
+set f_top = 400e6
 foreach band 11 01 00
   let code = $band
   let bit1 = floor(code / 10)
@@ -71,7 +71,7 @@ foreach band 11 01 00
   foreach tag 130 105 080
     let vcv = $tag / 100
 
-    * expected frequency
+    * estimate the frequency
     if $f_prev = 0
       let f_expect = 0.8 * $f_top
     else
@@ -116,7 +116,7 @@ foreach band 11 01 00
   let f_top = $f_v130 * 1e6
   set f_top = "$&f_top"
 
-  * gain, the steeper of the two halves of the window
+  * take the gain from the steeper half of the window
   let gain_low = ($f_v105 - $f_v080) / 250
   let gain_high = ($f_v130 - $f_v105) / 250
   let kvco = gain_low
