@@ -63,14 +63,16 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 
-* Run each start until vreg is within 2 % of vctrl, then 60 ns more, so the
-* last two fb periods give the running current. A run whose vreg stops short
-* goes on to 1.5 us.
+* Run each start until vreg is within 2 % of vctrl, then 60 ns more for the
+* control runs and 150 ns for the main run, whose last two fb periods give the
+* running current once vreg has recovered from its overshoot. A run whose vreg
+* stops short goes on to 1.5 us.
 let v_near = 0.98 * @vpreset[dc]
 set v_near = "$&v_near"
 set names = ( main nokick seeded )
 set holds = ( 1e12 10 1e12 )
 set seeds = ( 0 0 0.05 )
+set tails = ( 150n 60n 60n )
 foreach index 1 2 3
   set run = $names[$index]
   alterparam rnokick = $holds[$index]
@@ -80,7 +82,7 @@ foreach index 1 2 3
   delete all
   stop when v(xvco.vreg) > $v_near
   tran 20p 1.5u 0 200p
-  let t_end = time[length(time) - 1] + 60n
+  let t_end = time[length(time) - 1] + $tails[$index]
   delete all
   stop when time > $&t_end
   resume

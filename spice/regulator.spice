@@ -48,21 +48,24 @@ xd9 startup en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * pass gate to vdd, pass device off
 xd8 gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Soft start, about 0.6 us from en.
-* The long PMOS charges 1 pF, and soft stays high until soft_end trips.
+* Soft start, about 1.2 us from en.
+* The long PMOS charges 2 pF, and soft stays high until soft_end trips. It must
+* outlast the vreg ramp at ff, where the PMOS is fastest and the ring takes most
+* of the capped current.
 xt1 soft_end en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt2 soft_end en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xct soft_end vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xct soft_end vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xt3 soft en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt4 soft soft_end vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt5 soft_mid en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xt6 soft soft_end soft_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * Limit the pass current while soft is high.
-* casc_n is pulled down to an lvt diode of 1/112 the stage 3 cascode, so that
-* cascode passes about 112 times 4.7 uA and the pass device 8 times that, near
-* 4 mA. vreg then charges at a bounded current whatever the amplifier asks.
-xsl casc_n casc_n soft_src vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* casc_n is pulled down to an lvt diode of 1/160 the stage 3 cascode, so that
+* cascode passes at most about 160 times 4.7 uA and the pass device 8 times that,
+* near 6 mA. vreg then charges at a bounded current whatever the amplifier asks.
+* A limit near 4 mA held vreg 17 mV short of vctrl at ff_n40C_1v89.
+xsl casc_n casc_n soft_src vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xss soft_src soft vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, 65 uA, set by the pair's noise

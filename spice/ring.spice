@@ -9,8 +9,8 @@ xmb1_n cap_on1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xmb1_p cap_on1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Detect vreg, minimum logic on vdd.
-* The lvt device trips near its threshold, about 0.5 V, which is well below the
-* 0.80 V bottom of the window at every corner. The long PMOS draws about 1 uA.
+* The lvt device trips near its threshold, about 0.5 V at tt, below the 0.80 V
+* bottom of the window. The long PMOS draws about 1 uA.
 xmd_n vreg_low vreg vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd_p vreg_low vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmo_n vreg_ok vreg_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -29,7 +29,7 @@ xmh_p2 kick reg_en_b kick_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as
 * snapshot (p0 to p7 low, p8 to p14 high) and leaves it in one direction when
 * vreg passes the detector. Both are NMOS with a full 1.8 V gate, so they win
 * against the cells while vreg is below 0.5 V. They are off in normal running
-* and add about 2 fF of junction on p0 and p15.
+* and add about 1.5 fF of junction and overlap on p0 and p15.
 xmk0 p0 kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmk15 p15 kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

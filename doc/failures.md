@@ -15,7 +15,9 @@ runs of the block's own bench unless the entry says otherwise.
 | Phase margin and bandwidth short at a 1 mA load | The gate pole and the loop gain both scale with load current | Mirror ratio of 8 and a fixed 48 uA sink in stage 2 |
 | Loop bandwidth spread of 25 to 36 MHz across corners | gm of the input pair falls with temperature | A triode PMOS sets the first-stage gain, and its resistance rises where gm falls |
 | 27.8 dB at 6 MHz at the slow corner, 1.30 V and 4 mA | The stage 3 cascode left saturation | Wider stage 3 devices with a lower gate bias (35.8 dB, still short of the mask) |
-| 13.9 mA of supply current at start-up, averaged over 10 ns, against 4.1 mA running (startup bench at tt before the soft start, design review F3) | Nothing limited the pass current once the tail bias had charged, so vreg rose from 20 % to 90 % in about 40 ns | A soft start of about 0.6 us pulls casc_n down to an lvt replica of the stage 3 cascode, which caps the pass current near 4 mA (4.7 mA peak against 4.1 mA running at tt) |
+| 13.9 mA of supply current at start-up, averaged over 10 ns, against 4.1 mA running (startup bench at tt before the soft start, design review F3) | Nothing limited the pass current once the tail bias had charged, so vreg rose from 20 % to 90 % in about 40 ns | A soft start of about 0.6 us pulls casc_n down to an lvt replica of the stage 3 cascode, which caps the pass current near 4 mA (4.7 mA peak against 4.2 mA running at tt) |
+| 13.6 mA peak against 5.2 mA running at ff_n40C_1v89 with that soft start | Its timer, a long PMOS charging 1 pF, ended at ff before vreg was charged, and the pass current was released into a 0.15 V step | A 2 pF timer, about 1.2 us at tt (5.2 mA peak against 4.9 mA at ff) |
+| vreg held 17 mV short of vctrl at ff_n40C_1v89 until the soft start ended | The 4 mA limit was barely above what the ring draws there at 1.05 V | A replica of 1/160 of the cascode, a limit near 6 mA |
 
 ## charge_pump and loop_filter
 
