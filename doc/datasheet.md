@@ -46,25 +46,81 @@ The fast corner is not measured yet, because its transistor loop runs past the b
 
 ![Lock transient at the typical corner](plots/lock_typical.png)
 
-## Oscillator (bench ring)
+## Oscillator (bench vco)
+
+The vco bench runs the regulator, the ring, the sixteen phase buffers with 20 fF each, the tap buffer and its
+dummies as they are wired in vco_core. vctrl comes from a source through 500 Ohm and 2.5 pF, as the preset holds it.
+Each band is swept at 1.30, 1.05 and 0.80 V. Every point starts running, with vreg at vctrl, and its frequency is read
+over three periods after a settling time, both sized from a period extrapolated from the points before it. Two
+adjacent bands overlap by the share by which the lower band at 1.30 V runs faster than the upper band at 0.80 V.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency, band 00 at 0.80 V (MHz) | 189.7 | 162.6 | 234.4 | at most 320 |
+| Highest frequency, band 11 at 1.30 V (MHz) | 688.9 | 538.7 | 855.2 | at least 480 |
+| Overlap of bands 00 and 01 / 01 and 11 (%) | 142.7 / 137.1 | 115.2 / 110.6 | 154.1 / 149.9 | at least 5 |
+| K_VCO, steeper half of the window, band 00 / 01 / 11 (GHz/V) | 0.72 / 0.81 / 0.91 | 0.52 / 0.59 / 0.66 | 0.94 / 1.04 / 1.15 | |
+| Supply current of vco_core, band 01 at 1.05 V (mA) | 3.78 | 3.23 | 4.55 | |
+
+K_VCO exceeds the plan's 1.0 GHz/V in bands 01 and 11 at ff_n40C_1v89.
+
+![Tuning curves](plots/tuning.png)
+
+The plot is made by `make tuning` from the vco bench at the three corners.
+
+## Ring (bench ring)
 
 The ring bench drives vreg from a source and loads every phase buffer with 20 fF and a tap-buffer input.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lowest frequency, band 00 at 0.80 V (MHz) | 182.6 | 156.0 | 225.4 |
-| Highest frequency, band 11 at 1.30 V (MHz) | 709.7 | 550.3 | 889.6 |
-| Band step 00 to 01 / 01 to 11 (%) | 15.0 / 14.3 | 16.0 / 15.6 | 13.4 / 12.5 |
-| K_VCO, band 01, 1.00 to 1.10 V (GHz/V) | 0.84 | 0.60 | 1.10 |
+| Lowest frequency, band 00 at 0.80 V (MHz) | 182.5 | 155.9 | 225.3 |
+| Highest frequency, band 11 at 1.30 V (MHz) | 707.9 | 549.3 | 888.5 |
+| Band step 00 to 01 / 01 to 11 (%) | 14.9 / 14.4 | 15.9 / 15.6 | 13.3 / 12.6 |
+| K_VCO, band 01, 1.00 to 1.10 V (GHz/V) | 0.84 | 0.60 | 1.09 |
 | Ring current, band 01 at 1.05 V (mA) | 2.48 | 2.12 | 3.04 |
-| Power of the sixteen phase buffers, band 01 at 1.05 V (mW) | 1.30 | 0.96 | 1.77 |
-| Duty cycle of ph0 (%) | 54.3 | 54.4 | 52.7 |
+| Power of the sixteen phase buffers, band 01 at 1.05 V (mW) | 1.29 | 0.96 | 1.78 |
+| Duty cycle of ph0 (%) | 53.2 | 54.2 | 53.1 |
 
-![Tuning curves](plots/tuning.png)
+## Start-up (bench startup)
 
-The plot is made by `make tuning`.
+The startup bench runs the regulator, ring, phase buffers, tap buffer and divider from reg_en, with vreg and every
+ring node at 0 V, band 01 and vctrl held at 1.05 V. After reg_en rises, vreg stays near 0 V for about 280 ns while the
+regulator's tail bias charges. It then rises in a ramp, because the soft start caps the pass current near 6 mA for
+about 1.2 us. The ring's kick holds p0 and p15 low until vreg passes about 0.5 V, so the ring leaves its power-up
+state as a sixteen-phase wave.
+
+The ring counts as started at the first ph0 cycle from which every cycle to the end of the run, and at least 16 of
+them, has ph0 to ph15 rising in order and ph k+8 falling within an eighth of a cycle of each rise of ph k. fb must
+then count exactly eight ph0 cycles in each of its periods. The supply current is averaged over 10 ns before its peak
+is taken, and its running value is the mean over the last two fb periods of a run that ends 150 ns after vreg comes
+within 2 % of vctrl.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Start time from reg_en (ns) | 400 | 400 | 352 | at most 1000 |
+| Peak supply current (mA) | 5.52 | 5.20 | 5.71 | |
+| Running supply current (mA) | 3.98 | 3.35 | 4.98 | |
+| Peak over running supply current | 1.39 | 1.55 | 1.15 | at most 2 (the project's row) |
+| ph0 frequency at the end of the run (MHz) | 435 | 347 | 542 | |
+| Control run, kick held off: start time (ns) | 397 | 402 | 360 | |
+| Control run, ring seeded toward ph k = ph k+8: start time (ns) | 400 | 400 | 352 | |
+
+vreg overshoots vctrl by about 20 mV at tt as the amplifier comes out of the limit, and is still 13 mV above it at the end
+of the run, so the running figures are read slightly above the settled point. Each corner took 8 to 20 minutes of
+CPU for the three runs, most of it in the ring's running cycles.
+
+With the kick held off, the ring still starts at each corner, within 8 ns of the start with the kick. It grows out of
+its common-mode state on some asymmetry of the netlist, which was not traced, so this control run does not show
+that the kick is needed. It shows that the kick does not delay the start. The seeded run starts within 0.1 ns of the main
+run, so the seed does not change the start. A scratch run at tt_025C_1v80 that started the ring at
+vreg 1.05 V in the latched state, with ph k equal to ph k+8, left that state within 2 ns, so that state does not hold
+at the running supply.
 
 ## Regulator (bench regulator)
+
+A soft start of about 1.2 us follows en. While it lasts, an lvt replica of the stage 3 cascode holds casc_n low, so the
+pass device carries about 6 mA at most. Its effect on the supply current is given under the startup bench.
 
 The regulator bench loads vreg with a resistor that draws 1, 2.5 or 4 mA at 0.80, 1.05 or 1.30 V, and 2 pF. Supply
 rejection is given at vctrl 1.05 V unless a row says otherwise.
