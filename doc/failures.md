@@ -18,6 +18,7 @@ runs of the block's own bench unless the entry says otherwise.
 | 13.9 mA of supply current at start-up, averaged over 10 ns, against 4.1 mA running (startup bench at tt before the soft start, design review F3) | Nothing limited the pass current once the tail bias had charged, so vreg rose from 20 % to 90 % in about 40 ns | A soft start of about 0.6 us pulls casc_n down to an lvt replica of the stage 3 cascode, which caps the pass current near 4 mA (4.7 mA peak against 4.2 mA running at tt) |
 | 13.6 mA peak against 5.2 mA running at ff_n40C_1v89 with that soft start | Its timer, a long PMOS charging 1 pF, ended at ff before vreg was charged, and the pass current was released into a 0.15 V step | A 2 pF timer, about 1.2 us at tt (5.2 mA peak against 4.9 mA at ff) |
 | vreg held 17 mV short of vctrl at ff_n40C_1v89 until the soft start ended | The 4 mA limit was barely above what the ring draws there at 1.05 V | A replica of 1/160 of the cascode, a limit near 6 mA |
+| Start-up current 2.10 times the running current at the ss_125C_1v71_rclow crossing, against at most 2 (third attempt at the soft start, unmet there) | The limit is a fixed current from the resistor-set bias, which rises with low resistors, while the running current is lowest at the slow, hot corner | Not fixed. A soft start that bounds the slope of vreg rather than the pass current would hold the ratio at every corner |
 
 ## charge_pump and loop_filter
 
