@@ -19,6 +19,7 @@ runs of the block's own bench unless the entry says otherwise.
 | 13.6 mA peak against 5.2 mA running at ff_n40C_1v89 with that soft start | Its timer, a long PMOS charging 1 pF, ended at ff before vreg was charged, and the pass current was released into a 0.15 V step | A 2 pF timer, about 1.2 us at tt (5.2 mA peak against 4.9 mA at ff) |
 | vreg held 17 mV short of vctrl at ff_n40C_1v89 until the soft start ended | The 4 mA limit was barely above what the ring draws there at 1.05 V | A replica of 1/160 of the cascode, a limit near 6 mA |
 | Start-up current 2.10 times the running current at the ss_125C_1v71_rclow crossing, against at most 2 (third attempt at the soft start, unmet there) | The limit is a fixed current from the resistor-set bias, which rises with low resistors, while the running current is lowest at the slow, hot corner | Not fixed. A soft start that bounds the slope of vreg rather than the pass current would hold the ratio at every corner |
+| vreg held 23 mV short of vctrl at the ff_125C_1v71 crossing until the soft start ended at about 1.35 us, then an overshoot to more than 1.2 V | The 6 mA limit is too low for the hot, fast ring, and the end of the soft start releases a saturated amplifier at once | Not fixed. The same change of the soft start to a bounded slope of vreg would remove both the stall and the release |
 
 ## charge_pump and loop_filter
 
