@@ -61,7 +61,7 @@ xt5 soft_mid en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 xt6 soft soft_end soft_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * Limit the pass current while soft is high.
-* casc_n is pulled down to an lvt diode of 1/160 the stage 3 cascode, so that
+* casc_n is pulled down to an lvt diode of 1/160 of the stage 3 cascode, so that
 * cascode passes at most about 160 times 4.7 uA and the pass device 8 times that,
 * near 6 mA. vreg then charges at a bounded current whatever the amplifier asks.
 * A limit near 4 mA held vreg 17 mV short of vctrl at ff_n40C_1v89.
