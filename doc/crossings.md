@@ -42,8 +42,9 @@ the slow, hot corner. At ff_125C_1v71 the limit is too low instead. vreg stays 2
 ends at about 1.35 us, and then overshoots to more than 1.2 V as the saturated amplifier is released. The run ended
 during that overshoot, so its running current (7.6 mA) is not a settled figure, and its peak of 8.4 mA is 1.8 times
 the 4.6 mA drawn before the release. Its figures were read from the main run's waveform with lowrail.startup,
-and its two control runs were stopped unfinished. The startup bench was not run at ff_n40C_1v89_rchigh for lack of
-time. Both start-up cases stand as open items, because a crossing of resistors and capacitors cannot be written as a
+and its two control runs were stopped unfinished. The startup bench at ff_n40C_1v89_rchigh was stopped unfinished
+after 15 minutes of CPU, before its main run had brought vreg within 2 % of vctrl, so it gives no figure. Its
+waveform was not read. Both start-up cases stand as open items, because a crossing of resistors and capacitors cannot be written as a
 row's `at` key.
 
 Each ring and vco run took 2 to 4.5 minutes of CPU, and each startup run of three starts 5.5 to 8 minutes where it
