@@ -44,8 +44,11 @@ during that overshoot, so its running current (7.6 mA) is not a settled figure, 
 the 4.6 mA drawn before the release. Its figures were read from the main run's waveform with lowrail.startup,
 and its two control runs were stopped unfinished. The startup bench at ff_n40C_1v89_rchigh was stopped unfinished
 after 15 minutes of CPU, before its main run had brought vreg within 2 % of vctrl, so it gives no figure. Its
-waveform was not read. Both start-up cases stand as open items, because a crossing of resistors and capacitors cannot be written as a
-row's `at` key.
+waveform was not read.
+
+The three start-up cases stand as open items and are not kept as rows with an `at` key. Two of them cross the
+resistors and capacitors, which `at` cannot express, and the fix they need is a change of the soft start, not a
+row.
 
 Each ring and vco run took 2 to 4.5 minutes of CPU, and each startup run of three starts 5.5 to 8 minutes where it
 finished.
