@@ -23,6 +23,11 @@ runs of the block's own bench unless the entry says otherwise.
 | Rejection at vctrl 1.30 V, first attempt: pass device 1500/0.45 with its mirror 187.5/0.45 (scratch ac run, fitted ring load) | 35.2 dB at 6 MHz at ss_125C_1v71 against 34.5, and the margin at 0.80 V fell to 52.5 degrees at tt | Not kept |
 | Rejection at vctrl 1.30 V, second attempt: pass device 1333/0.6 with its mirror 166.7/0.6 (scratch ac run, fitted ring load) | 35.8 dB at 6 MHz at ss_125C_1v71, and the margin at 0.80 V fell to 48.1 degrees at tt | Not kept |
 | Rejection at vctrl 1.30 V, third attempt: lag capacitor 8.9 pF instead of 11.8 pF (scratch ac run, fitted ring load) | 43.5 dB at 1 MHz and 34.6 dB at 6 MHz at ss_125C_1v71, margin 55.5 degrees at tt | Not kept. With the ring as load the top of the window reads 41.9, 37.9, 34.5 and 33.7 dB at 1, 2, 6 and 10 MHz at ss_125C_1v71 |
+| 13.9 mA of supply current at start-up, averaged over 10 ns, against 4.1 mA running (startup bench at tt before the soft start, design review F3) | Nothing limited the pass current once the tail bias had charged, so vreg rose from 20 % to 90 % in about 40 ns | A soft start of about 0.6 us pulls casc_n down to an lvt replica of the stage 3 cascode, which caps the pass current near 4 mA (4.7 mA peak against 4.2 mA running at tt) |
+| 13.6 mA peak against 5.2 mA running at ff_n40C_1v89 with that soft start | Its timer, a long PMOS charging 1 pF, ended at ff before vreg was charged, and the pass current was released into a 0.15 V step | A 2 pF timer, about 1.2 us at tt (5.2 mA peak against 4.9 mA at ff) |
+| vreg held 17 mV short of vctrl at ff_n40C_1v89 until the soft start ended | The 4 mA limit was barely above what the ring draws there at 1.05 V | A replica of 1/160 of the cascode, a limit near 6 mA |
+| Start-up current 2.10 times the running current at the ss_125C_1v71_rclow crossing, against at most 2 (third attempt at the soft start, unmet there) | The limit is a fixed current from the resistor-set bias, which rises with low resistors, while the running current is lowest at the slow, hot corner | Not fixed. A soft start that bounds the slope of vreg rather than the pass current would hold the ratio at every corner |
+| vreg held 23 mV short of vctrl at the ff_125C_1v71 crossing until the soft start ended at about 1.35 us, then an overshoot to more than 1.2 V | The 6 mA limit is too low for the hot, fast ring, and the end of the soft start releases a saturated amplifier at once | Not fixed. The same change of the soft start to a bounded slope of vreg would remove both the stall and the release |
 
 ## charge_pump and loop_filter
 
@@ -68,6 +73,8 @@ runs of the block's own bench unless the entry says otherwise.
 | Band step of 18.6 % | The first band capacitors were too large | 46 fF and 40 fF, steps of 12.5 to 16 % |
 | Phase buffer duty cycle of 61 % | The cross-coupled PMOS (0.42/0.3) was too weak, so y fell 258 ps late | 0.6/0.15 PMOS, 3 um input pair and an equal-width output inverter, 52 to 54 % |
 | Kick device loaded p0 in normal running | Its series order left a conducting channel on p0 | The device touching p0 is the one that is off |
+| The start-up kick ended 21 to 55 ns after reg_en, before vreg reached 20 %, and moved the ring by 1.3 mV at most (design review F3) | It was timed from reg_en by a long PMOS charging 100 fF, while vreg waits about 280 ns for the regulator's tail bias | Two pull-downs hold p0 and p15 low while reg_en is high and vreg is below a 0.5 V detector, so the ring powers up in a sixteen-phase snapshot and is released by vreg |
+| The ring bench read no second crossing below about 170 MHz (design review F8) | Two crossings were read after a fixed 10 ns in a fixed 24 ns run | Each window is sized from the period of the slower point before it, and the vco bench extrapolates its periods the same way |
 
 ## Closed loop
 
