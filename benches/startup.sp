@@ -23,7 +23,7 @@ ren en_src reg_en 200
 
 xvco vctrl band1 band0 reg_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + tap vdd 0 vco_core
-xdivider tap rst_n fb clk_div2 vdd 0 divider
+xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
 
 * load the phases, and the switch, detector and controller inputs by estimate
 cload0 ph0 0 20f
@@ -43,8 +43,9 @@ cload13 ph13 0 20f
 cload14 ph14 0 20f
 cload15 ph15 0 20f
 ctap_switch tap 0 4f
-cfb fb 0 8f
-cdiv2 clk_div2 0 5f
+cfb_retimed fb_retimed 0 6f
+cfb fb 0 20f
+cdiv2 clk_div2 0 20f
 
 * Hold the ring's vreg detector node low in the run without the kick, so the
 * hold devices stay off. The resistor is 1 TOhm in the other runs.

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -10,18 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
+from lowrail.netlist import LEVELS, NetlistError, kit_cell_text, subcircuits
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
 
-ROOT = Path(__file__).resolve().parent.parent
-LEVELS = [ROOT / "spice" / "vco_core.spice", ROOT / "spice" / "pll_core.spice"]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCH_KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2"]
 PHASES = " ".join(f"ph{k}" for k in range(16))
 PHASE_LOADS = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
 
 # detector inputs, named once so that a move of the fb retiming is one line here
 DETECTOR_REF = "xpfd.ref_retimed"
-DETECTOR_FB = "fb"
+DETECTOR_FB = "fb_retimed"
 
 REF_PERIOD = 20e-9
 TAP_PERIOD = 2.5e-9
@@ -130,36 +127,14 @@ def checked(name, value):
 
 # netlists
 
-def subcircuits(text):
-    """{name: lines} of every .subckt in a netlist."""
-    bodies, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name = words[1]
-            bodies[name] = [line]
-        elif name:
-            bodies[name].append(line)
-            if words and words[0].lower().startswith(".ends"):
-                name = None
-    return bodies
-
-
 def write_kit_cells(folder, netlist_text):
     """Write the kit standard cells that the levels and the fit decks use and the netlist lacks."""
-    wanted = set(BENCH_KIT_CELLS)
-    for level in LEVELS:
-        wanted |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", level.read_text()))
-    wanted -= set(subcircuits(netlist_text))
     try:
-        library = subcircuits(KIT_CELLS.read_text())
-    except OSError as error:
-        raise FitError(f"cannot read the kit's standard cells: {error}") from None
-    missing = wanted - set(library)
-    if missing:
-        raise FitError(f"the kit lacks {', '.join(sorted(missing))}")
+        text = kit_cell_text(BENCH_KIT_CELLS, subcircuits(netlist_text))
+    except NetlistError as error:
+        raise FitError(str(error)) from None
     path = Path(folder) / "fit_kit_cells.spice"
-    path.write_text("* kit cells used by the fit decks\n" + "\n".join("\n".join(library[name]) for name in sorted(wanted)) + "\n")
+    path.write_text("* kit cells used by the fit decks\n" + text + "\n")
     return path
 
 
@@ -519,18 +494,19 @@ vselect select 0 0
 vref_lost ref_lost 0 0
 
 * blocks as wired in the core, the filter held at its preset
-xpfd ref fb pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd 0 pfd
+xpfd ref fb_retimed pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd 0 pfd
 xpump up upb dn dnb vctrl icp1 icp0 trim2 trim1 trim0 vdd 0 charge_pump
 xfilter vctrl preset vdd 0 loop_filter
-xdivider tap rst_n fb clk_div2 vdd 0 divider
+xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
 xswitch tap ref select ref_lost switch_rst_n clk_out vdd 0 clock_switch
 cwire_up up 0 4f
 cwire_upb upb 0 4f
 cwire_dn dn 0 4f
 cwire_dnb dnb 0 4f
-cwire_fb fb 0 6f
+cwire_fb_retimed fb_retimed 0 6f
+cwire_fb fb 0 20f
 cclk_out clk_out 0 20f
-cdiv2 clk_div2 0 5f
+cdiv2 clk_div2 0 20f
 .ic v(vctrl)=1.05 v(xfilter.vc1)=1.05
 """
     saved = ["v(tap)", "v(ref)", f"v({DETECTOR_REF})", f"v({DETECTOR_FB})", "v(up)", "v(dn)", "v(guard)",
@@ -707,7 +683,8 @@ vzero zero 0 0
 * oscillator, every phase loaded by 20 fF, tap loaded by the divider and switch
 xvco vctrl band1 band0 reg_en {PHASES} tap vdd 0 vco_core
 {PHASE_LOADS}
-xdivider tap rst_n fb clk_div2 vdd 0 divider
+xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
+cwire_fb_retimed fb_retimed 0 6f
 xswitch tap zero zero zero rst_n clk_out vdd 0 clock_switch
 cclk_out clk_out 0 20f
 """

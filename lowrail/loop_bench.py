@@ -12,11 +12,9 @@ import numpy as np
 
 from lowrail.measure import (cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, step_error,
                              supply_power)
+from lowrail.netlist import LEVELS, NetlistError, kit_cell_text, subcircuits
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
 
-ROOT = Path(__file__).resolve().parent.parent
-LEVELS = [ROOT / "spice" / "vco_core.spice", ROOT / "spice" / "pll_core.spice"]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["pfd", "charge_pump", "loop_filter", "regulator", "ring", "phase_buffer", "divider", "clock_switch"]
 PHASES = " ".join(f"ph{k}" for k in range(16))
 PHASE_LOADS = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
@@ -142,21 +140,6 @@ def say(text):
     print(text, flush=True)
 
 
-def subcircuits(text):
-    """{name: lines} of every .subckt in a netlist."""
-    bodies, name = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name = words[1]
-            bodies[name] = [line]
-        elif name:
-            bodies[name].append(line)
-            if words and words[0].lower().startswith(".ends"):
-                name = None
-    return bodies
-
-
 def count_devices(bodies):
     """Kit devices in each listed cell, with its own and the kit's subcircuits expanded."""
 
@@ -185,20 +168,11 @@ def count_devices(bodies):
 
 def kit_cells(folder, netlist_cells):
     """Write the kit standard cells that the upper levels use and the netlist lacks."""
-    wanted = set()
-    for level in LEVELS:
-        wanted |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", level.read_text()))
-    wanted.add("sky130_fd_sc_hd__clkbuf_2")
-    wanted -= set(netlist_cells)
     try:
-        library = subcircuits(KIT_CELLS.read_text())
-    except OSError as error:
-        raise BenchError(f"cannot read the kit's standard cells: {error}") from None
-    missing = wanted - set(library)
-    if missing:
-        raise BenchError(f"the kit lacks {', '.join(sorted(missing))}")
+        text = kit_cell_text(["sky130_fd_sc_hd__clkbuf_2"], netlist_cells)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
     path = Path(folder) / "kit_cells.spice"
-    text = "\n".join("\n".join(library[name]) for name in sorted(wanted))
     path.write_text("* kit cells used by the upper levels\n" + without_hash(text) + "\n")
     return path
 

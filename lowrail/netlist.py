@@ -1,0 +1,44 @@
+"""Netlist helpers"""
+
+import os
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = [ROOT / "spice" / "vco_core.spice", ROOT / "spice" / "pll_core.spice"]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class NetlistError(RuntimeError):
+    """A netlist or kit library that cannot serve a deck."""
+
+
+def subcircuits(text):
+    """{name: lines} of every .subckt in a netlist."""
+    bodies, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1]
+            bodies[name] = [line]
+        elif name:
+            bodies[name].append(line)
+            if words and words[0].lower().startswith(".ends"):
+                name = None
+    return bodies
+
+
+def kit_cell_text(extra, have):
+    """Subcircuits of the kit standard cells that the upper levels and extra use, less those in have."""
+    wanted = set(extra)
+    for level in LEVELS:
+        wanted |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", level.read_text()))
+    wanted -= set(have)
+    try:
+        library = subcircuits(KIT_CELLS.read_text())
+    except OSError as error:
+        raise NetlistError(f"cannot read the kit's standard cells: {error}") from None
+    missing = wanted - set(library)
+    if missing:
+        raise NetlistError(f"the kit lacks {', '.join(sorted(missing))}")
+    return "\n".join("\n".join(library[name]) for name in sorted(wanted))
