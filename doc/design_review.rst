@@ -33,8 +33,9 @@ Plan review
      - high
      - Synchronous divider whose fb is retimed by one dfrtp_1 on the tap clock, and the same cell on the reference
        path ahead of the detector, so their clock-to-Q shifts cancel.
-     - Built in the divider and pfd cells. The divider bench prints fb_ps_per_mv and the pfd bench the reference
-       stage delay. The combined fb-against-ref figure waits for the supply bench (pending).
+     - Built in the divider and pfd cells. Row divider_supply_match holds the fb path against the reference path
+       within 0.2 ps/mV at every corner on the divider bench. The supply bench, which would feed the figure into
+       model.supply_dj_pp_ps, is not built yet (pending).
    * - R3
      - No bench fed supply_dj, so the figure could only come from budget numbers.
      - medium
@@ -52,46 +53,47 @@ Plan review
      - One missing reference edge trips the guard, the watchdog never fires, and lock stays high on an open loop.
      - high
      - pll_ctrl watches guard, drops lock and pump_en on a trip, and closes again without a band search.
-     - The guard latch is built, and row pfd_guard_time holds t_guard between 1.0 and 1.5 ns at every corner. The
-       logic cases are not built yet (pending).
+     - pll_ctrl watches guard. The logic bench's cases missing_edge, phase_step and drift_return pass on the typical
+       fit, and row pfd_guard_time holds t_guard between 1.0 and 1.5 ns at every corner.
    * - R6
      - From every node at 0 V the ring can latch with ph k equal to ph k+8, or run in a common-mode mode.
      - medium
      - A start-up provision in the ring breaks the symmetry on reg_en.
-     - The provision is built. Scratch runs from every node at 0 V started in the sixteen-phase mode at every
-       corner, but they also started with the provision removed, and the kick (21 to 55 ns) is shorter than the
-       regulator's 300 ns ramp, so these runs do not show that the provision is needed or sufficient. The startup
-       bench is not built yet (pending, row ring_startup).
+     - The startup bench starts regulator, ring, buffers and divider from reg_en with every node at 0 V at every
+       corner (row ring_startup). Its control run with the kick held off still starts, so the bench does not show
+       that the kick is needed (open item startup_control).
    * - R7
      - During band search the fast band's 0.9 ns pulses reach clk_out.
      - medium
-     - pll_ctrl holds clk_out on ref until the first lock.
-     - Not built yet (controller and model bench, pending).
+     - pll_ctrl holds clk_out on ref until the first lock, and again while the loop acquires after a guard trip.
+     - The logic bench checks every clk_out pulse in every case, and its bypass_states case switches bypass both
+       ways in every sequencer state. model.assert_failures counts the same checks at each corner's fit.
    * - R8
      - With bypass high and the reference stopped, the switch hangs at ref's last level.
      - medium
      - ref_lost clears the reference side's enable, and the controller then selects the PLL clock.
-     - ref_lost is built into clock_switch. The switch bench runs a stopped reference both low and high.
+     - ref_lost is built into clock_switch. The switch bench runs a stopped reference both low and high, and the
+       logic bench's ref_loss_bypass case runs the loss with bypass high around the model.
    * - R9
      - A preset through R1 alone needs 2.8 us to settle, so band search sees a wrong vctrl and the lock time
        budget is nearly spent.
      - medium
      - The preset ties both the C1 node and vctrl to the divider through about 500 Ohm.
-     - Built in loop_filter. The pump bench prints the preset settling time (152 to 340 ns to 5 mV).
-       model.lock_time_us is not built yet (pending).
+     - Built in loop_filter. The pump bench prints the preset settling time, and model.lock_time_us prints the
+       sequence's steps at each corner.
    * - R10
      - The transistor loop took 35 minutes a corner, and a 1 ns starting error tripped the guard.
      - medium
      - The loop bench starts at the measured vctrl for 400 MHz with a 0.5 ns phase error and guard_en low, and runs
        1.2 us.
-     - The loop bench prints cpu_minutes at every corner: 24.4 at tt_025C_1v80 and 21.1 at ss_125C_1v71. At
-       ff_n40C_1v89 the run does not finish within the bench's 50-minute limit (pending), and the two-run form
-       waits for the model.
+     - The loop bench prints cpu_minutes at every corner. The closed form needs more than 30 CPU minutes at every
+       corner, so CI runs the specification's two-run form (open item loop_cpu).
    * - R11
      - With C2 of 5.1 pF and a high K_VCO the margin falls to 44 degrees and peaking to 2.6 dB.
      - medium
      - C2 of 2.5 pF and icp[1:0] set from the band found.
-     - C2 and icp[1:0] are built. model.peaking_db and the printed margin are not built yet (pending).
+     - C2 and icp[1:0] are built, and the sequencer sets icp from the band. The model bench prints
+       model.peaking_db (stretch row, missed at 1.30 dB at tt) and the phase margin.
    * - R12
      - An interleaved ring placement leaves the i-2 wires 1 to 4 pitches long.
      - medium
@@ -115,30 +117,30 @@ Second reading
      - high
      - guard_clr is held from reset until the first closure.
      - The pfd bench shows the latch's operating point tripped at the typical and fast corners. The loop bench
-       holds guard_clr high until the pump starts, as the controller must. The rule is in the controller's
-       description, and the controller is not built yet (pending).
+       holds guard_clr high until the pump starts. pll_ctrl holds guard_clr from reset, and the logic bench's
+       guard_powerup case starts the model's latch tripped.
    * - long_loss
      - A 100 ms reference loss at 125 C leaks vctrl down until the ring stops, and with it the watchdog's clock.
      - high
      - Raise preset from the clk_div2 domain once a loss outlasts the holdover.
-     - The rule is in the controller's description. Not built yet (pending).
+     - The logic bench's long_loss case.
    * - regulator_psrr
      - A Miller-compensated regulator's rejection falls as f/GBW, about 26 dB at 2 MHz against 44 dB.
      - high
      - Make the pass gate follow vdd at high frequency.
      - A scratch run of a Miller version gave 17.7 dB at 6 MHz, so the case held. The regulator now drives the pass
-       gate from a PMOS diode that mirrors the pass device. Rows regulator_rejection_* are met at vctrl 1.05 V and
-       missed at 1.30 V between 1 and 10 MHz (pending).
+       gate from a PMOS diode that mirrors the pass device. Rows regulator_rejection_*, read with a load fitted to
+       the ring, are met at vctrl 1.05 V and missed at 1.30 V between 1 and 10 MHz (pending).
    * - loss_in_search
      - A reference loss during band search freezes a band that cannot reach 400 MHz.
      - high
      - Restart from the band search when the reference returns before the first lock.
-     - The rule is in the controller's description. Not built yet (pending).
+     - The logic bench's loss_in_search case.
    * - stutter_holdover
      - A stuttering reference loss after a guard trip pulls vreg down by about 100 mV.
      - medium
      - Keep the pump off for 2 us after a trip and close only after 8 present cycles.
-     - The rule is in the controller's description. Not built yet (pending).
+     - The logic bench's stutter case.
    * - ref_lost_pulse
      - ref_lost clears the reference enable just after ref returns, cutting a pulse to 0.3 ns.
      - medium
@@ -146,3 +148,78 @@ Second reading
      - ref_lost reaches the reference enable through a latch that is open only while ref is low, and a stopped-high
        ref is cleared from the pll side after two falling edges. The switch bench sweeps the return time across the
        clear, and row switch_pulse holds its shortest pulse.
+
+First transistor cut
+--------------------
+
+The first transistor cut was reviewed by reading its netlists, benches and loop waveforms and by short runs of
+single blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ff_n40C_1v89 KLU with bypass=1 hands back a false operating point, and the loop bench reads 200 MHz.
+     - high
+     - Each run starts from a short bypass-off operating point (source stepping first), a log with true gmin
+       stepping is refused, and every later run carries on from the last one's state with .ic on every node.
+     - The loop bench at every corner. It runs the two-run form there (open item loop_cpu).
+   * - F2
+     - The wander at typical read the simulator's error, before the loop had settled.
+     - high
+     - Lock is read once the means of the last two groups of eight cycles agree within 2 ps, and the measured cycles
+       run at options whose cycle-to-cycle error is below 1 ps.
+     - The loop bench prints the settling test and loop.numerical_jitter_ps at every corner.
+   * - F3
+     - The kick ended before vreg existed, and vreg started with about 10 mA of inrush.
+     - high
+     - The kick holds the ring in a sixteen-phase state until a detector sees vreg, and a soft start bounds the pass
+       current.
+     - The startup bench at every corner, with row startup_current. The kick-removed control still starts
+       (open item startup_control), and the soft start misses at two crossings (crossing_startup).
+   * - F4
+     - fb drove the controller from the retiming flop, adding delay and supply sensitivity that the reference
+       path lacks.
+     - medium
+     - The divider buffers fb for the controller, the detector reads fb_retimed, and ref_retimed carries the same
+       load.
+     - The divider bench with the core's loads, and row divider_supply_match. The supply bench is not built yet.
+   * - F5
+     - Pump mismatch was judged only at icp 01, and icp 11 read -2.6 % at 1.30 V at ss.
+     - medium
+     - The p cascode bias is switched with the icp code.
+     - Twelve rows pump_mismatch_icp* at every corner. Two crossings still miss (crossing_pump_mismatch).
+   * - F6
+     - The regulator's margin and rejection were judged on a resistor.
+     - high
+     - The regulator bench fits a load to the ring's admittance in its own run and checks it against the ring.
+     - Rows regulator_rejection_* and regulator_margin_* at every corner, and the crossing runs on the page
+       Crossings of the ranges. The top of the window and the 0.80 V margin at cold crossings stay open.
+   * - F7
+     - The spur figure was called a bound with no measured floor.
+     - medium
+     - The floor is measured on the free-running core with the same options.
+     - The loop bench prints loop.spur_floor_dbc beside loop.ref_spur_dbc, and calls the spur a bound only above
+       it.
+   * - F8
+     - The ring bench's fixed window failed on a slow ring.
+     - medium
+     - Windows are sized from the expected period.
+     - The ring and vco benches, and their runs at the ss_n40C_1v71 crossing (100.4 MHz in band 00).
+   * - F9
+     - The shifted averaging and the buffers' share of phase spacing are not measured.
+     - high
+     - The phases bench with a conventional wiring as comparison.
+     - Not built yet (pending, row phase_spacing).
+   * - F10
+     - CI took 50 minutes, 20 of them a time-out.
+     - medium
+     - The two-run form where the closed loop passes 30 CPU minutes.
+     - The loop bench's cpu_minutes. It still needs about 51 CPU minutes at ff_n40C_1v89 (open items loop_cpu and
+       ci_time).
