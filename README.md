@@ -8,50 +8,66 @@ frequency. Every analog block is a hand-written SPICE subcircuit on the PDK's de
 
 ```
  ref ─► ref flop ─► pfd ─► charge_pump ─► loop_filter ─► regulator ─► ring ─► phase_buffer x16 ─► ph[15:0]
-                     ▲ fb     up/dn           vctrl          vreg       ▲ band    │ ph0
+                     ▲ fb_retimed  up/dn      vctrl          vreg       ▲ band    │ ph0
                      │                                                  │         ▼
                      └──── divider (/8, retimed) ◄──────────────────────┼──── tap buffer ─► clock_switch ─► clk_out
-                                │ fb, clk_div2                          │                      ▲ ref, select
+                                │ fb, clk_div2 (buffered)               │                      ▲ ref, select
                                 ▼                                       │
-                           pll_ctrl (not built yet)
+                           pll_ctrl: sequencer, band search, lock detector, watchdog, registers
 ```
+
+pll_ctrl, the controller under `rtl/`, starts the regulator, picks the band, closes the loop and watches the
+reference. Its rules and registers are in `doc/operation.md`. Real-number models of every analog block under
+`model/` carry power-on, calibration and long runs, with values fitted to the transistor benches at each corner
+(`doc/model.md` and `doc/model_fit.md`).
 
 ## Results
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
-loads, simulated in ngspice. Nothing is drawn or extracted yet, and no figure comes from a model yet.
+loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
+corner. Nothing is drawn or extracted yet. Unless a row says otherwise, the figures come from the CI run of this
+commit (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`).
 
-| Row | Limit | Value | View | Run |
-|---|---|---|---|---|
-| lock_typical_error | at most 250 ps | 13.8 ps | schematic | loop bench, tt_025C_1v80 |
-| lock_typical_wander | at most 20 ps | 14.3 ps | schematic | loop bench, tt_025C_1v80 |
-| power | at most 14 mW | 6.79 mW | schematic | loop bench, tt_025C_1v80 |
-| ref_spur | at most -33 dBc | -68.1 dBc at tt, -72.8 dBc at ss, ff not measured | schematic | loop bench, tt_025C_1v80 and ss_125C_1v71 |
-| lock_corners_error | at most 250 ps | 13.8 ps at tt, 14.4 ps at ss, ff not measured | schematic | loop bench, tt_025C_1v80 and ss_125C_1v71 |
-| lock_corners_wander | at most 20 ps | 14.3 ps at tt, 7.6 ps at ss, ff not measured | schematic | loop bench, tt_025C_1v80 and ss_125C_1v71 |
-| static_phase_error (stretch) | at most 100 ps | -5.4 ps at tt, -9.7 ps at ss | schematic | loop bench, tt_025C_1v80 and ss_125C_1v71 |
-| switch_pulse | at least 1.0 ns | 1.24 ns (worst of three corners) | schematic | switch bench, every corner |
-| range_low, range_high, band_overlap | 320 MHz, 480 MHz, 5 % | not built (pending) | | |
-| ring_startup, phase_spacing, spur_expression | | not built (pending) | | |
-| lock_time, jitter (estimate), supply_dj, model_bench, model_agreement, peaking | | not built (pending) | | |
-| logic and flow rows | | not built (pending) | | |
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
+|---|---|---|---|---|---|---|
+| range_low | at most 320 MHz | 189.7 | 162.6 | 234.4 | schematic | vco |
+| range_high | at least 480 MHz | 688.9 | 538.7 | 855.2 | schematic | vco |
+| band_overlap | at least 5 % | 137.1 | 110.6 | 149.9 | schematic | vco |
+| ring_startup | at most 1000 ns | 400 | 400 | 352 | schematic | startup |
+| lock_time | at most 10 us | 4.28 | 4.28 | not measured (pending) | model | model |
+| model_bench | 0 failed assertions | 0 | 0 | not measured (pending) | model | model |
+| switch_pulse | at least 1.0 ns | 1.24 | 1.24 | 1.24 | schematic | switch |
+| lock_typical_error, lock_corners_error | at most 250 ps | 9.7 | 6.2 | 9.3 | schematic, behavioural oscillator | loop, settling run |
+| lock_typical_wander, lock_corners_wander | at most 20 ps | 3.0 | 2.4 | 3.5 | schematic, behavioural oscillator | loop, settling run |
+| ref_spur | at most -33 dBc | -46.5 | -57.3 | -47.1 | schematic | loop, ten cycles |
+| power | at most 14 mW | 6.79 | | | schematic | loop, ten cycles |
+| model_agreement | at most 20 % | 40.1 (pending) | not measured (pending) | not measured (pending) | model against schematic | loop |
+| logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 15, 0 | | | model | logic (no corners) |
+| static_phase_error (stretch) | within 100 ps | 8.3 | 5.2 | 7.6 | schematic, behavioural oscillator | loop, settling run |
+| peaking (stretch) | at most 1 dB | 1.30 | 1.29 | not measured | model | model |
+| jitter, supply_dj, spur_expression, phase_spacing | | not built (pending) | | | | |
+| flow rows | | not built (pending) | | | | |
 
-The loop bench took 24.4 and 24.7 minutes of CPU in two runs at tt_025C_1v80, and 21.1 at ss_125C_1v71. At ff_n40C_1v89 the transistor
-loop runs past the bench's 50-minute limit, so its rows are not measured there. The figures above come from
-`signoff sim signoff/pll.toml loop --corner CORNER` on the netlists of this commit, and CI repeats them.
+The project's own block rows in `signoff/pll.toml` hold the regulator's supply rejection and phase margin with a
+load fitted to the ring, the pump's up against down current at every icp code over the window, the detector's reset
+delay and guard time, the divider at 600 MHz, the fb path against the reference path per mV of supply, and the
+start-up current against the running current. All are met at the three corners except the regulator's rejection at
+vctrl 1.30 V from 2 to 10 MHz (34.5 dB at 6 MHz at ss_125C_1v71, against 44) and at 1 MHz at ss_125C_1v71, and the
+guard time at ss_125C_1v71 run at -40 C (1.634 ns against 1.5). The crossings of the ranges, run outside CI, are in
+`doc/crossings.md`.
 
-The ring bench shows every band and corner together covering 156 to 890 MHz with band steps of 12.5 to 16 %, but
-it drives vreg from a source, so it does not stand in for the vco bench (`make tuning`, plot in
-`doc/plots/tuning.png`). The project's own block rows, in `signoff/pll.toml`, hold the regulator's supply
-rejection and phase margin, the pump's up/down mismatch, the detector's reset delay and guard time, and the
-divider at 600 MHz at every corner. All are met except the regulator's rejection at vctrl 1.30 V between 1 and
-10 MHz (35.8 dB at 6 MHz at ss_125C_1v71, against 44 dB).
+The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
+needs more than 30 CPU minutes at each of them. The settling run has the transistor detector, pump, filter and
+regulator around a behavioural oscillator and divider fitted to that corner's tuning runs, and the lock figures
+come from it. Ten reference cycles on transistors alone, started in lock with fb 0.5 ns late, give the power, the
+spur and the check of the count and the correction's sign. The spur is read while the loop is still correcting,
+so it overstates the spur in lock. The loop bench prints the free ring's numerical cycle-to-cycle error and the
+spur reader's floor with the same options beside these figures. `make lock` runs the closed form at one corner
+outside CI. Its recorded run at tt_025C_1v80 gave a lock error of 10.3 ps, a wander of 17.3 ps, a static phase
+error of 2.9 ps and 6.76 mW in 41.3 CPU minutes.
 
-The noiseless runs show a cycle-to-cycle scatter of about 3 ps in the free-running period, which is numerical
-error at the loop bench's reltol of 2e-3, so part of the wander figure is numerical. The spur reader's own floor is
-below -100 dBc on a sampled synthetic clock (unit tests). The run's numerical error sets a higher floor that has
-not been measured, so the spur figures bound the spur from above. No random jitter is given: ngspice's devices are
-silent in transient, and the noise budget is not built yet.
+The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
+jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
@@ -77,16 +93,27 @@ To run the closed loop on transistors at the typical corner and redraw `doc/plot
 make lock
 ```
 
-Other targets: `make bench BENCH=pump CORNER=ss_125C_1v71` runs one bench at one corner, and `make behavioural` runs
-the behavioural loop that set the loop values.
+`make check` and `make lock` make the venv in `build/venv` themselves. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make bench BENCH=pump CORNER=ss_125C_1v71` | one bench at one corner |
+| `make tuning` | the vco bench at every corner, with `doc/plots/tuning.png` |
+| `make fit-typical` | the model bench's fits at the typical corner, written to `model/fit_typical.txt` |
+| `make crossings` | the block benches at four crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make synth-check` | pll_ctrl through Yosys, to show that it synthesises |
+| `make behavioural` | the behavioural loop that set the loop values |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | One subcircuit a file for the eight leaf cells, and `vco_core.spice` and `pll_core.spice`, which wire them |
-| `benches/` | ngspice decks of the block benches, and `dev/behavioural_loop.sp` |
-| `lowrail/` | The loop bench and its measurements (edges, phase error, power, spur) |
-| `tests/` | Unit tests of the measurements, with their inputs in `tests/cases/` |
+| `rtl/` | pll_ctrl, one module a file |
+| `model/` | Real-number models of the analog blocks, `pll_model.sv`, and the committed typical fit |
+| `tb/` | The logic's self-checking testbench and its reset test |
+| `benches/` | ngspice decks of the block benches, the crossing corners, and `dev/behavioural_loop.sp` |
+| `lowrail/` | The loop, model and logic benches, the fits, the loop model and the measurements |
+| `tests/` | Unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review, operation of the controller, design failures and plots |
+| `doc/` | Datasheet, design review, operation of the controller, model, crossings, design failures and plots |

@@ -1,11 +1,13 @@
 # lowrail-clock datasheet
 
 lowrail-clock takes a 50 MHz reference and delivers sixteen 400 MHz phases on a 1.8 V supply. This sheet gives the
-figures of the first transistor cut. Every figure here comes from the schematic: the transistor netlists of `spice/`
-with estimated wire loads, simulated in ngspice with the PDK's models at the named corner. The one exception is
-the loop's settling run, whose oscillator and divider are ngspice behavioural sources. None comes from an
-extracted layout or from the real-number model yet. Each table names the bench that made it, run as
-`signoff sim signoff/pll.toml BENCH --corner CORNER`.
+block figures of the transistor design. Every figure here comes from the schematic: the transistor netlists of
+`spice/` with estimated wire loads, simulated in ngspice with the PDK's models at the named corner. The one exception
+is the loop's settling run, whose oscillator and divider are ngspice behavioural sources. The real-number model's
+figures are in `doc/model.md` and the controller's in `doc/operation.md`. None comes from an extracted layout yet.
+Each table names the bench that made it, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` while that
+block was designed. A later change to another block can move a figure slightly, and the CI run's table
+(`build/signoff/pll/spec/table.md`) gives every row's figure for each commit.
 
 The corners are tt_025C_1v80 (typical), ss_125C_1v71 (slow, hot, low supply, high R and C) and ff_n40C_1v89 (fast,
 cold, high supply, low R and C). The block benches' figures at four crossings of these ranges are on the page
