@@ -38,9 +38,9 @@ VREG_POINTS = [0.80, 0.925, 1.05, 1.175, 1.30]
 
 # tuning ramps and regulator step
 # vctrl ramps up across the window and a little past its ends. LAG_MARGIN lets vreg reach the top point, since it
-# lags vctrl by about 25 mV on the ramp at typical.
+# lags vctrl on the ramp by about 25 mV at typical and 75 mV at ss_125C_1v71.
 RAMP_MARGIN = 0.02
-LAG_MARGIN = 0.05
+LAG_MARGIN = 0.12
 RAMP_RATE = 7e6
 LEAD = 20e-9
 SKIP = 6e-9
