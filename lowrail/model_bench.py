@@ -6,7 +6,10 @@ import sys
 from pathlib import Path
 
 from lowrail import fit
-from lowrail.loop_bench import BenchError, count_devices, subcircuits
+from lowrail.logic_bench import run_bench
+from lowrail.loop_bench import BenchError, count_devices
+from lowrail.loop_model import loop_figures
+from lowrail.netlist import subcircuits
 from lowrail.waveform import WaveformError
 
 
@@ -18,20 +21,6 @@ def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + children.ru_utime) / 60
-
-
-def loop_figures(fit_path):
-    """Peaking and phase margin of the fitted loop."""
-    from lowrail import loop_model
-
-    return loop_model.loop_figures(fit_path)
-
-
-def sequence_figures(fit_path, folder):
-    """Lock time and assertion failures of the self-checking bench around the model."""
-    from lowrail.logic_bench import run_bench
-
-    return run_bench(str(fit_path), str(folder), "model")
 
 
 def main():
@@ -61,19 +50,15 @@ def main():
         loop = loop_figures(fit_path)
         results["peaking_db"] = loop["peaking_db"]
         results["phase_margin_deg"] = loop["phase_margin_deg"]
-    except ImportError as error:
-        failed.append(f"the loop model is missing ({error})")
     except Exception as error:
         failed.append(f"the loop model failed: {error}")
     try:
-        sequence = sequence_figures(fit_path, folder / "logic")
+        sequence = run_bench(str(fit_path), str(folder / "logic"), "model")
         results["assert_failures"] = sequence["assert_failures"]
         if "lock_time_us" in sequence:
             results["lock_time_us"] = sequence["lock_time_us"]
         else:
             say("power-on never reached lock, so lock_time_us is not printed")
-    except ImportError as error:
-        failed.append(f"the self-checking bench is missing ({error})")
     except Exception as error:
         failed.append(f"the self-checking bench failed: {error}")
     results["cpu_minutes"] = cpu_minutes()
