@@ -25,8 +25,9 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
-corner. Nothing is drawn or extracted yet. Unless a note says otherwise, the figures come from the CI run of this
-commit (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`).
+corner. Nothing is drawn or extracted yet. Unless a note says otherwise, the figures come from the last full CI run,
+made on the same netlists as this commit (`signoff run signoff/pll.toml`, whose table is
+`build/signoff/pll/spec/table.md`).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
