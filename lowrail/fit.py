@@ -9,12 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lowrail.netlist import LEVELS, NetlistError, kit_cell_text, subcircuits
+from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, NetlistError, kit_cell_text, ring_start, subcircuits
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
 
 BENCH_KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2"]
-PHASES = " ".join(f"ph{k}" for k in range(16))
-PHASE_LOADS = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
 
 # detector inputs, named once so that a move of the fb retiming is one line here
 DETECTOR_REF = "xpfd.ref_retimed"
@@ -136,11 +134,6 @@ def write_kit_cells(folder, netlist_text):
     path = Path(folder) / "fit_kit_cells.spice"
     path.write_text("* kit cells used by the fit decks\n" + text + "\n")
     return path
-
-
-def ring_start(ring, volts):
-    """Initial conditions for a ring instance: nodes 0 to 7 high, 8 to 15 low."""
-    return " ".join(f"v({ring}.ring{k})={volts if k < 8 else 0}" for k in range(16))
 
 
 def pwl(points):

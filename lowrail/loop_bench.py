@@ -12,12 +12,10 @@ import numpy as np
 
 from lowrail.measure import (cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, step_error,
                              supply_power)
-from lowrail.netlist import LEVELS, NetlistError, kit_cell_text, subcircuits
+from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, NetlistError, kit_cell_text, ring_start, subcircuits
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
 
 CELLS = ["pfd", "charge_pump", "loop_filter", "regulator", "ring", "phase_buffer", "divider", "clock_switch"]
-PHASES = " ".join(f"ph{k}" for k in range(16))
-PHASE_LOADS = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
 
 TARGET_HZ = 400e6
 REF_HZ = 50e6
@@ -116,11 +114,6 @@ class BenchError(RuntimeError):
 
 class FalseStart(BenchError):
     """A run whose operating point came from true gmin stepping."""
-
-
-def ring_start(ring, volts):
-    """Initial conditions for a ring instance: nodes 0 to 7 high, 8 to 15 low."""
-    return " ".join(f"v({ring}.ring{k})={volts if k < 8 else 0}" for k in range(16))
 
 
 def preset(vctrl):

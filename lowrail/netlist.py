@@ -7,6 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / "vco_core.spice", ROOT / "spice" / "pll_core.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PHASES = " ".join(f"ph{k}" for k in range(16))
+PHASE_LOADS = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
 
 
 class NetlistError(RuntimeError):
@@ -42,3 +44,8 @@ def kit_cell_text(extra, have):
     if missing:
         raise NetlistError(f"the kit lacks {', '.join(sorted(missing))}")
     return "\n".join("\n".join(library[name]) for name in sorted(wanted))
+
+
+def ring_start(ring, volts):
+    """Initial conditions for a ring instance: nodes 0 to 7 high, 8 to 15 low."""
+    return " ".join(f"v({ring}.ring{k})={volts if k < 8 else 0}" for k in range(16))
