@@ -2,9 +2,12 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,11 +25,7 @@ REF_PERIOD = 20e-9
 TAP_PERIOD = 2.5e-9
 EDGE = 150e-12
 SOURCE_OHMS = 50
-# Trap, except at the fast process corner, where trap took about 17 Newton iterations a time point on the regulator
-# and ring, three times gear's. On the ring at ff_n40C_1v89 gear read 0.4 % lower in frequency than trap, and at
-# typical gear ran more than twice as slowly as trap.
-OPTIONS = "reltol=2e-3"
-INTEGRATION = {"ff": "gear"}
+OPTIONS = "method=trap reltol=2e-3"
 
 BANDS = ["00", "01", "11"]
 ICP_CODES = ["00", "01", "10", "11"]
@@ -47,8 +46,10 @@ REACH = 0.02
 EXPECTED_PERIOD = 2.5e-9
 READ_PERIODS = 6
 MIN_EDGES = 8
-HOLD = 40e-9
-STEP_HOLD = 30e-9
+# The regulator settles with a slow tail after the run starts (about 0.4 mV over 150 ns at typical) and after the
+# step (0.3 mV over 100 ns), which the loop's lock point feels: 1 mV of vreg is 0.2 % of frequency.
+HOLD = 120e-9
+STEP_HOLD = 60e-9
 STEP_AT = 1.05
 STEP_SIZE = 0.04
 
@@ -91,7 +92,8 @@ RANGES = {
 }
 
 LOWEST = "lowest_running_vreg"
-FITS = ["detector", "pump", "filter", "regulator", "ring_00", "ring_01", "ring_11", "start"]
+# longest first, so that fits run side by side end close together
+FITS = ["regulator", "start", "ring_00", "ring_01", "ring_11", "detector", "pump", "filter"]
 
 
 class FitError(RuntimeError):
@@ -150,8 +152,7 @@ def clock(name, node, vdd, delay, period_s, start_high=False):
 # runs
 
 class Runner:
-    def __init__(self, folder, header, netlist, vdd, process="tt"):
-        self.method = INTEGRATION.get(process, "trap")
+    def __init__(self, folder, header, netlist, vdd):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
@@ -159,6 +160,8 @@ class Runner:
         kit = write_kit_cells(self.folder, netlist_text)
         self.preamble = "\n".join(f".include {Path(path).resolve()}" for path in [header, kit, netlist, *LEVELS])
         self.runs = 0
+        self.cpu_seconds = 0.0
+        self.lock = threading.Lock()
 
     def run(self, name, body, control):
         """Run one deck in the folder and return its log text."""
@@ -170,7 +173,7 @@ class Runner:
 
 vsupply vdd 0 {self.vdd}
 {body}
-.options method={self.method} {OPTIONS}
+.options {OPTIONS}
 
 .control
 set num_threads=1
@@ -181,11 +184,19 @@ quit 0
 """)
         say(f"  running fit deck {name}")
         with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=self.folder)
+            child = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                                     cwd=self.folder)
+            # wait4 gives this run's own CPU time, also while other fits run beside it
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu_seconds += cpu
+        say(f"  fit deck {name} took {cpu / 60:.2f} CPU minutes")
         text = log.read_text(errors="replace")
         errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-        if done.returncode != 0 or errors:
-            raise FitError(f"ngspice failed in {name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
+        if child.returncode != 0 or errors:
+            raise FitError(f"ngspice failed in {name}: {(errors or ['exit ' + str(child.returncode)])[0].strip()}")
         return text
 
     def table(self, name, body, stop, step, saved):
@@ -806,27 +817,34 @@ def sustained_vreg(time, vreg, edges):
     raise WaveformError("the ring never settled into a sustained oscillation")
 
 
-def run_fits(names, folder, header, netlist, vdd, process="tt"):
-    """Run the named fits (any of FITS) at one corner and return their checked figures."""
+def run_fit(runner, name):
+    """One fit of FITS, as {figure: value}."""
+    if name == "detector":
+        return fit_detector(runner)
+    if name == "pump":
+        return fit_pump(runner)
+    if name == "filter":
+        return fit_filter(runner)
+    if name == "regulator":
+        return fit_regulator(runner)
+    if name == "start":
+        return fit_start(runner)
+    return fit_ring(runner, name.split("_")[1])
+
+
+def run_fits(names, folder, header, netlist, vdd, workers=1):
+    """Run the named fits (any of FITS) at one corner, up to workers of them at once, and return their checked
+    figures."""
     unknown = [name for name in names if name not in FITS]
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
-    runner = Runner(folder, header, netlist, vdd, process)
+    runner = Runner(folder, header, netlist, vdd)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(lambda name: run_fit(runner, name), names))
+    say(f"  {len(names)} fits took {runner.cpu_seconds / 60:.2f} CPU minutes in {runner.runs} decks")
     results, lowest = {}, []
-    for name in names:
-        if name == "detector":
-            found = fit_detector(runner)
-        elif name == "pump":
-            found = fit_pump(runner)
-        elif name == "filter":
-            found = fit_filter(runner)
-        elif name == "regulator":
-            found = fit_regulator(runner)
-        elif name == "start":
-            found = fit_start(runner)
-        else:
-            found = fit_ring(runner, name.split("_")[1])
-        for key, value in found.items():
+    for figures in found:
+        for key, value in figures.items():
             if key == LOWEST:
                 lowest.append(value)
             else:
@@ -839,13 +857,15 @@ def run_fits(names, folder, header, netlist, vdd, process="tt"):
     return results
 
 
-def write_fit(path, values, corner, by="lowrail.fit"):
+def write_fit(path, values, corner, by="lowrail.fit", note=None):
     """Write the fit file; every name must be present and in range."""
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise FitError(f"the fit lacks {', '.join(missing)}")
     lines = [f"# generated by {by} from the fit decks at {corner}; do not edit",
              "# SI units: s, A, V, ohm, F, Hz"]
+    if note:
+        lines.append(f"# {note}")
     lines += [f"{name} {checked(name, values[name]):.6g}" for name in NAMES]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
@@ -879,7 +899,6 @@ def main():
     run.add_argument("netlist")
     run.add_argument("folder", help="run folder")
     run.add_argument("--vdd", type=float, required=True)
-    run.add_argument("--process", default="tt", help="process corner, which picks the integration method")
     run.add_argument("--corner", required=True)
     run.add_argument("--only", nargs="+", choices=FITS, help="run only these fits")
     run.add_argument("--output", help="fit file to write, after every fit")
@@ -893,7 +912,7 @@ def main():
         write_fit(args.destination, read_fit(args.source), args.corner, "lowrail.fit (make fit-typical)")
         say(f"wrote {args.destination}")
         return
-    values = run_fits(args.only or FITS, args.folder, args.header, args.netlist, args.vdd, args.process)
+    values = run_fits(args.only or FITS, args.folder, args.header, args.netlist, args.vdd)
     for name, value in values.items():
         say(f"{name} {value:.6g}")
     if args.output:

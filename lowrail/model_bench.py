@@ -13,6 +13,10 @@ from lowrail.netlist import subcircuits
 from lowrail.waveform import WaveformError
 
 
+# fit decks run side by side, each on one thread
+FIT_WORKERS = 4
+
+
 def say(text):
     print(text, flush=True)
 
@@ -35,8 +39,8 @@ def main():
     for cell, count in count_devices(subcircuits(netlist.read_text())).items():
         say(f"  {cell}: {count} kit devices")
 
-    # fit every block at this corner
-    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd, os.environ.get("SIGNOFF_PROCESS", "tt"))
+    # fit every block at this corner, four decks at a time
+    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd, workers=FIT_WORKERS)
     fit_path = folder / "fit.txt"
     fit.write_fit(fit_path, values, corner, "lowrail.model_bench")
     say(f"fit written to {fit_path}")

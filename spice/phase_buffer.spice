@@ -18,4 +18,7 @@ xmo_p y xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * Matching inverter on x, so both sides of the latch see the same load
 xmd_n yd x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd_p yd x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Load on yd as y sees it, 20 fF and a buffer input, so the Miller charge on x matches xb's.
+* Unloaded, yd followed the slow x within femtoseconds and trap needed 4x the Newton iterations at ff, -40 C.
+xcyd yd vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ about 22 fF
 .ends

@@ -74,6 +74,7 @@ runs of the block's own bench unless the entry says otherwise.
 | Phase buffer duty cycle of 61 % | The cross-coupled PMOS (0.42/0.3) was too weak, so y fell 258 ps late | 0.6/0.15 PMOS, 3 um input pair and an equal-width output inverter, 52 to 54 % |
 | Kick device loaded p0 in normal running | Its series order left a conducting channel on p0 | The device touching p0 is the one that is off |
 | The start-up kick ended 21 to 55 ns after reg_en, before vreg reached 20 %, and moved the ring by 1.3 mV at most (design review F3) | It was timed from reg_en by a long PMOS charging 100 fF, while vreg waits about 280 ns for the regulator's tail bias | Two pull-downs hold p0 and p15 low while reg_en is high and vreg is below a 0.5 V detector, so the ring powers up in a sixteen-phase snapshot and is released by vreg |
+| Every deck holding the ring and its buffers ran five to seven times slower at ff_n40C_1v89 than at tt (model and loop benches) | The phase buffer's matching inverter drove nothing, so yd followed the slow latch node x within femtoseconds, and trap took about 16 Newton iterations a time point there. In a 10 ns run of ring and buffers at ff_n40C_1v89, 8860 iterations against 1162 at tt; removing the inverter gave 2104, so the ring itself was not the cause | yd carries a 22 fF MIM capacitor, as y carries its 20 fF phase load and a buffer input, which also gives x and xb the same Miller charge. The same run then took 2079 iterations; the ring's period moved by less than 0.1 % and the buffer delay by about 1 % (131 to 132 ps at ff, 171 to 173 ps at tt). Trap is again faster than gear at ff, so the fits use trap at every corner |
 | The ring bench read no second crossing below about 170 MHz (design review F8) | Two crossings were read after a fixed 10 ns in a fixed 24 ns run | Each window is sized from the period of the slower point before it, and the vco bench extrapolates its periods the same way |
 
 ## Closed loop
@@ -107,8 +108,8 @@ runs of the block's own bench unless the entry says otherwise.
 | The regulator never started in the start run | With uic every node began at 0 V and the regulator's bias stayed in its zero-current state | The run starts from an operating point with only vreg and the ring nodes held at 0 V |
 | ring_min_vreg read as 0.1 uV | Crossings of half of vreg were counted while vreg was still near 0 V | A ring edge must swing from below 30 % to above 70 % of vreg, and the first period no longer than twice the next one is taken |
 | Too few readings around vreg 0.925 V in band 00 at ss_125C_1v71 (model bench) | The slow band runs near 220 MHz there, so a 7 mV/ns ramp leaves only two periods within 40 mV of the point | The line at each point goes through the readings within 60 mV |
-| The regulator deck at ff_n40C_1v89 had not finished its first nanoseconds after 5 CPU minutes (model bench) | Under trap integration each time point there took about 17 Newton iterations (KLU did no better) | Gear integration at the fast process corner alone, three times faster there and 0.4 % lower in ring frequency than trap in a 12 ns comparison. At typical gear ran more than twice as slowly as trap, so the other corners keep trap |
-| The fits at ff_n40C_1v89 did not finish in time (model bench, stopped after 12 CPU minutes in the first ring deck) | Even under gear the regulator deck took 8.5 CPU minutes for 70 ns there, about seven times typical, so the set would need about an hour | Not fixed. The model bench is not measured at the fast corner |
+| The regulator deck at ff_n40C_1v89 had not finished its first nanoseconds after 5 CPU minutes (model bench) | Under trap integration each time point there took about 17 Newton iterations (KLU did no better) | Gear integration at the fast process corner alone, three times faster there and 0.4 % lower in ring frequency than trap in a 12 ns comparison. At typical gear ran more than twice as slowly as trap, so the other corners keep trap. Dropped once the cause was found in the phase buffer (ring and phase_buffer above) |
+| The fits at ff_n40C_1v89 did not finish in time (model bench, stopped after 12 CPU minutes in the first ring deck) | Even under gear the regulator deck took 8.5 CPU minutes for 70 ns there, about seven times typical, so the set would need about an hour | Fixed later at the cause, the phase buffer's unloaded yd (ring and phase_buffer above) |
 | C1 fitted as 57 pF against 122 pF | The linearised filter fit weighted the rows by 1 + s R1 C1, so the points near 100 MHz and up decided it | Each pass reweights the rows by the last pass's 1 / abs(1 + s R1 C1), and the response is read from 1 kHz to 100 MHz |
 
 ## Real-number model

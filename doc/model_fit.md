@@ -1,8 +1,8 @@
 # Model fits
 
 The real-number model takes every parameter from a fit file, and the fit file is measured on the transistor netlist
-at the corner in question. lowrail/fit.py writes short ngspice decks for this, runs them one after the other on a
-single thread, and reads the results back from the decks' waveform tables and printed values. Each deck includes the
+at the corner in question. lowrail/fit.py writes short ngspice decks for this, runs them (each ngspice run on one
+thread, the model bench four at a time), and reads the results back from the decks' waveform tables and printed values. Each deck includes the
 corner header and the netlist of every cell that signoff writes, the kit's standard cells that the upper levels use,
 and spice/vco_core.spice and spice/pll_core.spice.
 
@@ -13,7 +13,7 @@ and spice/vco_core.spice and spice/pll_core.spice.
 | detector | pfd, charge_pump, loop_filter at its preset, divider and clock_switch, wired as in pll_core, with a 400 MHz tap and a 50 MHz reference from 50 Ohm sources through kit buffers | tau_pfd, tau_pfd_long, t_guard, ref_delay, fb_delay, div_ratio, div2_ratio, switch_delay |
 | pump | charge_pump, switches driven through kit inverters, vctrl held by the bench, operating points | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
 | filter | loop_filter with the idle pump on vctrl, AC admittance from 1 kHz to 100 MHz, and a second copy settling at its preset from 0.80 V | r1, c1, c2, v_preset, r_preset |
-| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V and stepped to 1.09 V | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
+| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 120 ns and stepped to 1.09 V for 60 ns | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
 | ring_00, ring_01, ring_11 | vco_core in that band, vctrl ramped from 0.78 V to 1.37 V at 7 mV/ns | ring_vreg_K, ring_BAND_K |
 | start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising | reg_rise, ring_start, ring_min_vreg |
 
@@ -28,6 +28,9 @@ A few names need a note on how they are read:
 - t_guard runs from the rise of an up pulse that is held because the divider is kept in reset.
 - r_preset is the preset's time constant divided by the fitted C1 plus C2, so it includes the divider's own
   resistance.
+- reg_gain and reg_offset come from vreg averaged over the last six ring periods before the step and before the end.
+  The regulator settles with a slow tail (at typical about 0.4 mV over 150 ns after the run starts, and 0.3 mV over
+  100 ns after the step), so the holds are long: 1 mV of vreg moves the ring by about 0.2 %, which the loop feels.
 - reg_bandwidth is 1 / (2 pi tau), where tau is the time to 63 % of the 40 mV step in vreg averaged over each ring
   period.
 - ring_min_vreg is the lowest vreg, averaged over one ring period, at which any of the ring and start decks saw the
@@ -35,9 +38,7 @@ A few names need a note on how they are read:
   limit, and at every corner run so far it is set by the bottom of the tuning ramps.
 - switch_delay is the tap to clk_out delay with select low.
 
-The decks use trap integration, except at the fast process corner, where trap needed about 17 Newton iterations a
-time point and gear was used instead. Even so, the set at ff_n40C_1v89 takes about an hour of CPU, so the model
-bench does not finish within its 30-minute limit there.
+The decks use trap integration at every corner, with reltol 2e-3.
 
 A measurement that is missing, garbled or outside its plausible range stops the fit with an error, and no fit file is
 written.
@@ -52,8 +53,9 @@ fits on a header and netlist that signoff has written, use:
 build/venv/bin/python -m lowrail.fit run HEADER NETLIST FOLDER --vdd 1.8 --corner tt_025C_1v80 --only pump filter
 ```
 
-From Python, `lowrail.fit.run_fits(names, folder, header, netlist, vdd)` returns the checked figures of the named fits
-(detector, pump, filter, regulator, ring_00, ring_01, ring_11, start).
+From Python, `lowrail.fit.run_fits(names, folder, header, netlist, vdd, workers=1)` returns the checked figures of
+the named fits (regulator, start, ring_00, ring_01, ring_11, detector, pump, filter), running up to workers of them at
+once.
 
 model/fit_typical.txt is the typical fit that the logic bench uses. Regenerate it with `make fit-typical`, which runs
 the model bench at tt_025C_1v80 and copies its fit file after checking it, and commit it together with any circuit
