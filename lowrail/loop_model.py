@@ -81,10 +81,27 @@ def tuning(fit, band):
     return vreg, freq
 
 
+def parabola(vreg, freq, c, v):
+    """The parabola through table points c - 1, c and c + 1, at v."""
+    x, y = vreg[c - 1:c + 2], freq[c - 1:c + 2]
+    return (y[0] * (v - x[1]) * (v - x[2]) / ((x[0] - x[1]) * (x[0] - x[2]))
+            + y[1] * (v - x[0]) * (v - x[2]) / ((x[1] - x[0]) * (x[1] - x[2]))
+            + y[2] * (v - x[0]) * (v - x[1]) / ((x[2] - x[0]) * (x[2] - x[1])))
+
+
 def frequency_at(vreg, freq, v):
-    """Linear between table points, extended from the end segments, as in the ring model."""
-    k = int(np.clip(np.searchsorted(vreg, v) - 1, 0, len(vreg) - 2))
-    return freq[k] + (freq[k + 1] - freq[k]) * (v - vreg[k]) / (vreg[k + 1] - vreg[k])
+    """The ring model's tuning curve: inside the table, the two parabolas around v blended by position (one parabola
+    in the end segments); outside, the end segments extended as lines."""
+    last = len(vreg) - 2
+    k = int(np.clip(np.searchsorted(vreg, v) - 1, 0, last))
+    w = (v - vreg[k]) / (vreg[k + 1] - vreg[k])
+    if w < 0 or w > 1:
+        return freq[k] + (freq[k + 1] - freq[k]) * w
+    if k == 0:
+        return parabola(vreg, freq, 1, v)
+    if k == last:
+        return parabola(vreg, freq, last, v)
+    return (1 - w) * parabola(vreg, freq, k, v) + w * parabola(vreg, freq, k + 1, v)
 
 
 def search_band(fit):
@@ -101,9 +118,20 @@ def lock_point(fit, band):
         raise LoopError(f"band {band} does not tune upwards with vreg, so the loop's sign is wrong")
     if not freq[0] <= TARGET_HZ <= freq[-1]:
         raise LoopError(f"{TARGET_HZ / 1e6:.0f} MHz lies outside band {band} over its table")
-    k = int(np.clip(np.searchsorted(freq, TARGET_HZ) - 1, 0, len(freq) - 2))
-    slope = (freq[k + 1] - freq[k]) / (vreg[k + 1] - vreg[k])
-    return vreg[k] + (TARGET_HZ - freq[k]) / slope, slope
+    # bisection on the rising curve, then its slope there
+    low, high = vreg[0], vreg[-1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if frequency_at(vreg, freq, middle) < TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    point = (low + high) / 2
+    step = 1e-4
+    slope = (frequency_at(vreg, freq, point + step) - frequency_at(vreg, freq, point - step)) / (2 * step)
+    if slope <= 0:
+        raise LoopError(f"band {band} does not tune upwards at {point:.3f} V")
+    return point, slope
 
 
 def pump_current(fit, icp, vctrl):

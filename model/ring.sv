@@ -31,14 +31,34 @@ module ring (
     ready = 1'b1;
   end
 
-  // Frequency at v in one band, linear between table points and extended from the end segments.
+  // Parabola through table points c - 1, c and c + 1 of one band, at v.
+  function automatic real parabola(int row, int c, real v);
+    real x0, x1, x2;
+    x0 = table_vreg[c - 1];
+    x1 = table_vreg[c];
+    x2 = table_vreg[c + 1];
+    return table_freq[row][c - 1] * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
+         + table_freq[row][c] * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
+         + table_freq[row][c + 1] * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1));
+  endfunction
+
+  // Frequency at v in one band.
+  // Inside the table, the two parabolas through the points around v are blended by position, so the curve
+  // passes through every point and keeps the tuning's bend. Outside, the end segments are extended as lines.
   function automatic real tuning(int row, real v);
     int k;
+    real w;
     k = 0;
     while (k < 3 && v > table_vreg[k + 1])
       k++;
-    return table_freq[row][k] + (table_freq[row][k + 1] - table_freq[row][k])
-           * (v - table_vreg[k]) / (table_vreg[k + 1] - table_vreg[k]);
+    w = (v - table_vreg[k]) / (table_vreg[k + 1] - table_vreg[k]);
+    if (w < 0.0 || w > 1.0)
+      return table_freq[row][k] + (table_freq[row][k + 1] - table_freq[row][k]) * w;
+    if (k == 0)
+      return parabola(row, 1, v);
+    if (k == 3)
+      return parabola(row, 3, v);
+    return (1.0 - w) * parabola(row, k, v) + w * parabola(row, k + 1, v);
   endfunction
 
   // Present frequency, or 0 when the ring cannot run.

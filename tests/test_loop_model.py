@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lowrail.loop_model import (Loop, LoopError, error_transfer, figures, fitted_loop, jitter_transfer, lock_vctrl,
@@ -106,19 +107,43 @@ def test_unstable_loop_is_refused():
 
 
 # fitted loop
+def blended_segment(points, mhz):
+    """The ring model's curve between the second and third of four table points, as a cubic in v (numpy order)."""
+    before = np.polyfit(points[0:3], mhz[0:3], 2)
+    after = np.polyfit(points[1:4], mhz[1:4], 2)
+    share = np.array([1 / (points[2] - points[1]), -points[1] / (points[2] - points[1])])
+    return np.polyadd(np.polymul(np.polysub([1.0], share), before), np.polymul(share, after))
+
+
+def crossing_of(curve, low, high, mhz):
+    """The one v between low and high where a polynomial curve reads mhz."""
+    roots = [root.real for root in np.roots(np.polysub(curve, [mhz])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if low <= root <= high]
+    assert len(inside) == 1
+    return inside[0]
+
+
+# band 01 and 11 of the hand-made fit, 0.80 to 1.175 V
+CURVE_01 = blended_segment([0.800, 0.925, 1.050, 1.175], [225.0, 317.0, 423.0, 532.0])
+CURVE_11 = blended_segment([0.800, 0.925, 1.050, 1.175], [256.0, 361.0, 482.0, 606.0])
+
+
 def test_fitted_loop_reads_the_fit():
     loop, setting = fitted_loop(read_fit(FIT))
-    assert setting == {"band": "01", "icp": "01", "vctrl": pytest.approx(1.0269, abs=1e-3)}
+    point = crossing_of(CURVE_01, 0.925, 1.05, 400.0)
+    assert setting == {"band": "01", "icp": "01", "vctrl": pytest.approx(point + 0.004, abs=1e-6)}
     assert loop.icp == pytest.approx(40e-6, rel=5e-3)
-    assert loop.kvco == pytest.approx((423e6 - 317e6) / 0.125, rel=1e-9)
+    assert loop.kvco == pytest.approx(np.polyval(np.polyder(CURVE_01), point) * 1e6, rel=1e-6)
     assert loop.delay == pytest.approx(10e-9)
     assert loop.ratio == 8
 
 
 def test_lock_vctrl_from_the_table():
-    # 400 MHz lies between 317 MHz at 0.925 V and 423 MHz at 1.05 V in band 01, and vctrl is 4 mV above vreg
-    assert lock_vctrl(FIT) == ("01", pytest.approx(0.925 + 83 / 848 + 0.004, abs=1e-9))
-    assert lock_vctrl(FIT, "11") == ("11", pytest.approx(0.925 + 39 / 968 + 0.004, abs=1e-9))
+    # 400 MHz lies between 317 MHz at 0.925 V and 423 MHz at 1.05 V in band 01, and vctrl is 4 mV above vreg.
+    # The straight line there would give 1.0269 V in band 01 and 0.9693 V in band 11.
+    assert lock_vctrl(FIT) == ("01", pytest.approx(crossing_of(CURVE_01, 0.925, 1.05, 400.0) + 0.004, abs=1e-9))
+    assert lock_vctrl(FIT, "11") == ("11", pytest.approx(crossing_of(CURVE_11, 0.925, 1.05, 400.0) + 0.004, abs=1e-9))
+    assert abs(lock_vctrl(FIT)[1] - (0.925 + 83 / 106 * 0.125 + 0.004)) > 0.3e-3
 
 
 @pytest.mark.parametrize("preset, band", [(0.80, "11"), (1.18, "00"), (1.05, "01")])

@@ -125,6 +125,32 @@ def test_ring_frequency_from_table(tmp_path, vreg, band, mhz):
     assert found["measured_mhz"] == pytest.approx(mhz, rel=1e-5)
 
 
+def parabola_mhz(points, mhz, v):
+    """The parabola through three table points, at v."""
+    return float(np.polyval(np.polyfit(points, mhz, 2), v))
+
+
+# Between points the model blends the two parabolas around v by position, and uses one parabola in the end segments.
+# The blend's answer differs from straight lines by 0.12 to 1.7 MHz here, against a tolerance of 1e-9.
+TABLE_VREG = [0.800, 0.925, 1.050, 1.175, 1.300]
+TABLE_01 = [225.0, 317.0, 423.0, 532.0, 640.0]
+
+
+@pytest.mark.parametrize("vreg, expected", [
+    (1.1125, 0.5 * parabola_mhz(TABLE_VREG[1:4], TABLE_01[1:4], 1.1125)
+             + 0.5 * parabola_mhz(TABLE_VREG[2:5], TABLE_01[2:5], 1.1125)),
+    (1.02, 0.76 * parabola_mhz(TABLE_VREG[1:4], TABLE_01[1:4], 1.02)
+           + 0.24 * parabola_mhz(TABLE_VREG[0:3], TABLE_01[0:3], 1.02)),
+    (0.85, parabola_mhz(TABLE_VREG[0:3], TABLE_01[0:3], 0.85)),
+    (1.25, parabola_mhz(TABLE_VREG[2:5], TABLE_01[2:5], 1.25)),
+])
+def test_ring_frequency_between_points(tmp_path, vreg, expected):
+    linear = float(np.interp(vreg, TABLE_VREG, TABLE_01))
+    assert abs(expected - linear) > 0.1
+    found = figures(simulate("ring_frequency", tmp_path, f"+vreg={vreg}", "+band=01"))
+    assert found["reported_mhz"] == pytest.approx(expected, rel=1e-9)
+
+
 def test_ring_stops_below_its_minimum(tmp_path):
     found = figures(simulate("ring_frequency", tmp_path, "+vreg=0.4", "+band=11"))
     assert found["edges"] == 0

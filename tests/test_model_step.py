@@ -5,12 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowrail.loop_model import fitted_loop, read_fit
+from lowrail.loop_model import fitted_loop, frequency_at, read_fit
 from lowrail.model_step import ModelError, read_edges, step_errors
 
 CASES = Path(__file__).parent / "cases"
 FIT = CASES / "fit_handmade.txt"
-VCTRL = 1.026877
+VCTRL = 1.027405  # the hand-made fit's lock point, from its tuning curve
 START_ERROR = 0.5e-9
 REF_PERIOD = 20e-9
 
@@ -37,7 +37,7 @@ def first_correction(fit, vctrl, start_error):
         vc1 += through_r1 / fit["c1"] * step
         vreg += (fit["reg_gain"] * vc2 + fit["reg_offset"] - vreg) / tau_regulator * step
         if time >= ring_edge:
-            cycles += np.interp(vreg, vreg_points, freq_points) * step
+            cycles += frequency_at(vreg_points, freq_points, vreg) * step
         time += step
     return time + fit["fb_delay"] + fit["buffer_delay"] - REF_PERIOD
 

@@ -20,7 +20,7 @@ hand-made file for the model's own tests and is not fitted to any bench.
 | `charge_pump` | Sources the up current and sinks the down current of the icp code, interpolated over vctrl between 0.80, 1.05 and 1.30 V and held at the end values outside. trim scales the up current by trim_step for each step from 100. The current is set at each switch edge. | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
 | `loop_filter` | R1 in series with C1, and C2 on vctrl, solved exactly for the pump current held between edges. preset ties vctrl and the C1 node each to v_preset through r_preset. vctrl is refreshed at a tenth of the shortest time constant. | r1, c1, c2, r_preset, v_preset |
 | `regulator` | vreg follows reg_gain times vctrl plus reg_offset through one pole at reg_bandwidth, solved exactly for vctrl moving linearly between updates. A rising en starts a soft start, a pole that reaches 90 % at reg_rise, which ends once vreg is within 10 % of its final value. en low pulls vreg to 0 V through the reg_bandwidth pole. | reg_gain, reg_offset, reg_bandwidth, reg_rise |
-| `ring` | The frequency comes from the tuning table of the present band at the present vreg, linear between points and extended from the end segments. Band 10 runs as 01. The phase is integrated across every change of vreg or band, so no cycle is cut. The ring runs from ring_start after reg_en rises, and stops while vreg is below ring_min_vreg. ph0 follows the ring node after buffer_delay. | ring_vreg_K, ring_BAND_K, ring_start, ring_min_vreg, buffer_delay |
+| `ring` | The frequency comes from the tuning table of the present band at the present vreg. Between points it blends the two parabolas through the points around vreg by position (one parabola in the end segments), so the curve passes through every point and keeps the tuning's bend; outside the table the end segments are extended as lines. Straight lines between points read the typical band 01 0.06 % low near 400 MHz, enough to move the phase by 12 ps a reference cycle. Band 10 runs as 01. The phase is integrated across every change of vreg or band, so no cycle is cut. The ring runs from ring_start after reg_en rises, and stops while vreg is below ring_min_vreg. ph0 follows the ring node after buffer_delay. | ring_vreg_K, ring_BAND_K, ring_start, ring_min_vreg, buffer_delay |
 | `divider` | Divides ph0 by div_ratio into fb and by div2_ratio into clk_div2, each delayed by fb_delay from the tap edge. rst_n low clears both. | div_ratio, div2_ratio, fb_delay |
 | `clock_switch` | Each side has a two-flop synchroniser on its own falling edge. ref_lost clears the reference side and overrides select. The reference enable passes through a latch that is open only while ref is low, and a reference that stopped high is released after two falling edges of the PLL clock. clk_out is low in reset and follows its source after switch_delay. | switch_delay |
 
