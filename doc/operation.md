@@ -26,7 +26,7 @@ from a failing case found by reading the plan is marked with its case name.
 |---|---|---|
 | Reset | off | reg_en, pump_en and guard_en are low, preset is high, select is high (clk_out on ref), and guard_clr is held high. |
 | Soft start | soft_start | reg_en rises. The preset settles vctrl in about 0.3 us and vreg follows it. The sequencer waits 64 reference cycles (1.28 us). |
-| Band search | band_search | For each band from 00 to 11, the sequencer waits 4 reference cycles and then counts clk_div2 over 16 reference cycles at the preset vctrl. The band whose count is nearest 64 is kept. icp is then loaded for that band. If every count is off by more than 16 (25 %), cal_fail is set and the loop is never closed. |
+| Band search | band_search | For each band from 00 to 11, the sequencer waits 4 reference cycles and then counts clk_div2 over 16 reference cycles at the preset vctrl. The band whose count is nearest 64 is kept. icp is then loaded for that band. If the kept count lies below 48 or above 88, cal_fail is set and the loop is never closed. Over the window a band tunes from about half its preset frequency to about 1.4 times it, so a count of 48 needs 33 % more frequency and 88 needs 27 % less, both within reach. At ff_n40C_1v89 the slowest band counts about 81 at the preset, because the preset follows the supply and the ring is fast. |
 | Closure | close | Three reference cycles with the pump off, which holds the PFD in reset. preset opens on entry, guard_clr stays high for two cycles and then falls. |
 | Pull-in | pull_in | pump_en rises. The lock detector compares fb edges with reference cycles over 16-cycle windows. |
 | Lock | locked | Four windows in a row with exactly 16 fb edges raise lock and guard_en. clk_out then follows the bypass register. |
