@@ -6,13 +6,14 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from lowrail.measure import (cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, step_error,
                              supply_power)
-from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, NetlistError, kit_cell_text, ring_start, subcircuits
+from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, ROOT, NetlistError, kit_cell_text, ring_start, subcircuits
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
 
 CELLS = ["pfd", "charge_pump", "loop_filter", "regulator", "ring", "phase_buffer", "divider", "clock_switch"]
@@ -97,11 +98,11 @@ TWO_RUN = {
                     "well over an hour",
 }
 
-# Corners where the fits for the model comparison would take the bench past its 30 CPU minutes
-NO_COMPARISON = {
-    "ss_125C_1v71": "the two-run form took 17.8 CPU minutes and the model bench's fits about 12",
-    "ff_n40C_1v89": "the two-run form alone takes more than 30 CPU minutes here",
-}
+# The comparison's fits: those whose figures the step run uses, with the tuning of the loop's own band. The step
+# starts with the ring running and the regulator on, so the other bands' tables, ring_start, ring_min_vreg and
+# reg_rise do not act in it; they are taken from the committed typical fit to complete the file.
+STEP_FITS = ["detector", "pump", "filter", "regulator"]
+TYPICAL_FIT = ROOT / "model" / "fit_typical.txt"
 
 # detector inputs, where the phase error is judged
 DETECTOR_REF = "xpfd.ref_retimed"
@@ -789,21 +790,34 @@ def figures(runner, closed, free, ten=None):
     }
 
 
-def model_comparison(runner, corner, header, netlist, band, vctrl, errors):
-    """Largest difference between the model's and the transistors' phase error on the same step, in percent.
+def comparison_fits(runner, corner, header, netlist, band):
+    """The fits that the model's step run uses, at this corner, into the bench's own folder; the fit file's path.
 
-    The fits run at this corner into the bench's own folder, and the model starts from the transistor run's vctrl
-    and first phase error.
+    It runs beside the loop's own runs, from the moment the band is known.
     """
-    from lowrail import fit, model_step
+    from lowrail import fit
 
     folder = runner.folder / "model"
-    before = cpu_minutes()
-    values = fit.run_fits(fit.FITS, folder, header, netlist, runner.vdd)
+    values = fit.run_fits(STEP_FITS + [f"ring_{band}"], folder, header, netlist, runner.vdd)
+    typical = fit.read_fit(TYPICAL_FIT)
+    borrowed = [name for name in fit.NAMES if name not in values]
+    values.update({name: typical[name] for name in borrowed})
+    say(f"  comparison fits at {corner} written; not used by the step and taken from model/fit_typical.txt: "
+        f"{', '.join(borrowed)}")
     fit_path = folder / "fit.txt"
-    fit.write_fit(fit_path, values, corner, by="lowrail.loop_bench")
-    say(f"  fits at {corner} took {cpu_minutes() - before:.2f} CPU minutes")
-    model = model_step.step_errors(fit_path, band, ICP, TRIM, vctrl, float(errors[0]), len(errors), folder)
+    fit.write_fit(fit_path, values, corner, by="lowrail.loop_bench",
+                  note=f"{', '.join(borrowed)} from model/fit_typical.txt, not used by the step run")
+    return fit_path
+
+
+def model_comparison(fit_path, band, vctrl, errors):
+    """Largest difference between the model's and the transistors' phase error on the same step, in percent.
+
+    The model starts from the transistor run's vctrl and first phase error.
+    """
+    from lowrail import model_step
+
+    model = model_step.step_errors(fit_path, band, ICP, TRIM, vctrl, float(errors[0]), len(errors), fit_path.parent)
     say("  model phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in model) + " ps")
     return step_error(model, errors, START_ERROR) * 100
 
@@ -839,6 +853,10 @@ def main():
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], copy, kit, vdd, nodes)
     band, vctrl, slope, tuning = tune(runner)
     say(f"band {band}, vctrl {vctrl:.4f} V, slope {slope / 1e9:.3f} GHz/V")
+
+    # the model comparison's fits, beside the loop's runs
+    fits = ThreadPoolExecutor(max_workers=1)
+    comparison = fits.submit(comparison_fits, runner, corner, os.environ["SIGNOFF_HEADER"], netlist, band)
     form = os.environ.get("LOOP_FORM") or ("two-run" if corner in TWO_RUN else "closed")
     if form not in ("closed", "two-run"):
         raise BenchError(f"LOOP_FORM must be closed or two-run, not {form}")
@@ -860,13 +878,10 @@ def main():
 
     # model against transistors on the same 0.5 ns step
     step = closed if ten is None else ten
-    if corner in NO_COMPARISON:
-        say(f"no model comparison at {corner}: {NO_COMPARISON[corner]}")
-    else:
-        results["step_error_pct"] = model_comparison(runner, corner, os.environ["SIGNOFF_HEADER"], netlist, band,
-                                                     step["start_vctrl"], step["errors"])
-        say(f"figure step_error_pct against run{'s' if ten is None else ''} "
-            f"{', '.join(closed['runs']) if ten is None else 'ten_cycles'}, over {len(step['errors'])} reference edges")
+    results["step_error_pct"] = model_comparison(comparison.result(), band, step["start_vctrl"], step["errors"])
+    fits.shutdown()
+    say(f"figure step_error_pct against run{'s' if ten is None else ''} "
+        f"{', '.join(closed['runs']) if ten is None else 'ten_cycles'}, over {len(step['errors'])} reference edges")
     results["cpu_minutes"] = cpu_minutes()
     say(f"{runner.runs} ngspice runs")
     for name, value in results.items():
