@@ -50,6 +50,10 @@ MIN_EDGES = 8
 # step (0.3 mV over 100 ns), which the loop's lock point feels: 1 mV of vreg is 0.2 % of frequency.
 HOLD = 120e-9
 STEP_HOLD = 60e-9
+# The bandwidth comes from a small step first, since the loop moves vreg by a few mV: at ss_125C_1v71 a 10 mV step
+# read 20.2 MHz and a 5 mV step 20.3 MHz, where the 40 mV step read 16.4 MHz.
+SMALL_STEP = 0.01
+SMALL_HOLD = 40e-9
 STEP_AT = 1.05
 STEP_SIZE = 0.04
 
@@ -59,7 +63,8 @@ START_STEP = 200e-12
 MIN_SUPPLY = 0.05
 START_LIMIT = 2e-6
 START_LEVEL = 0.5
-START_PERIODS = 48
+# after vreg passes START_LEVEL; at ss_125C_1v71 vreg rises from 0.5 V to its level in about 150 ns
+START_PERIODS = 96
 SETTLED_SHARE = 0.10
 PERIOD_TOLERANCE = 0.05
 QUARTER_TOLERANCE = 0.05
@@ -726,36 +731,39 @@ def fit_ring(runner, band):
     return results
 
 
-def fit_regulator(runner):
-    """Regulator gain, offset and step response with the ring in band 01 as its load, and the buffer delay.
+def fit_regulator(runner, level=STEP_AT):
+    """Regulator gain, offset and small-step bandwidth with the ring in band 01 as its load, and the buffer delay.
 
-    vctrl holds at STEP_AT and then steps up, since the regulator sources current quickly but cannot sink it.
+    vctrl holds at level, steps up by SMALL_STEP for the bandwidth, and then up to level + STEP_SIZE for the gain,
+    since the regulator sources current quickly but cannot sink it.
     """
     vdd = runner.vdd
-    step, stop = HOLD, HOLD + STEP_HOLD
-    points = [(0, STEP_AT), (step, STEP_AT), (step + 0.1e-9, STEP_AT + STEP_SIZE), (stop, STEP_AT + STEP_SIZE)]
+    small, large = HOLD, HOLD + SMALL_HOLD
+    stop = large + STEP_HOLD
+    points = [(0, level), (small, level), (small + 0.1e-9, level + SMALL_STEP), (large, level + SMALL_STEP),
+              (large + 0.1e-9, level + STEP_SIZE), (stop, level + STEP_SIZE)]
     body = vco_body(runner, "01", forced(pwl(points))) + f"""vreg_en reg_en 0 {vdd}
-.ic v(xvco.vreg)={STEP_AT} {ring_start("xvco", STEP_AT)}
+.ic v(xvco.vreg)={level} {ring_start("xvco", level)}
 """
     saved = ["v(xvco.vreg)", "v(ph0)", "v(xvco.ring0)"]
     table = runner.table("regulator", body, stop, EXPECTED_PERIOD / 50, saved)
     time, vreg = table["time"], table["v(xvco.vreg)"]
     edges = window(crossings(time, table["v(ph0)"], vdd / 2), SKIP, stop)
 
-    # steady vreg at the two levels, averaged over ring periods to remove the ring's ripple
+    # steady vreg at each level, averaged over ring periods to remove the ring's ripple
     middles, means = period_means(time, vreg, edges)
     settled = READ_PERIODS * EXPECTED_PERIOD
-    before_readings = means[(middles > step - settled) & (middles < step)]
-    after_readings = means[middles > stop - settled]
-    if len(before_readings) < 3 or len(after_readings) < 3:
-        raise WaveformError("too few ring periods to read vreg before and after the step")
-    before, after = float(np.mean(before_readings)), float(np.mean(after_readings))
-    say(f"  vreg {before:.4f} V at vctrl {STEP_AT} V and {after:.4f} V at {STEP_AT + STEP_SIZE} V")
-    gain, offset = line_fit([STEP_AT, STEP_AT + STEP_SIZE], [before, after])
-    bandwidth = step_bandwidth(middles, means, step, before, after)
+    readings = [means[(middles > end - settled) & (middles < end)] for end in (small, large, stop)]
+    if any(len(reading) < 3 for reading in readings):
+        raise WaveformError("too few ring periods to read vreg at each level")
+    before, nudged, after = (float(np.mean(reading)) for reading in readings)
+    say(f"  vreg {before:.4f} V at vctrl {level:.4f} V, {nudged:.4f} V at {level + SMALL_STEP:.4f} V and "
+        f"{after:.4f} V at {level + STEP_SIZE:.4f} V")
+    gain, offset = line_fit([level, level + STEP_SIZE], [before, after])
+    bandwidth = step_bandwidth(middles, means, small, before, nudged)
 
-    # buffer delay before the step, ring node at half of vreg
-    delay = edge_delays(time, table["v(xvco.ring0)"], table["v(ph0)"], before / 2, vdd / 2, step - settled, step)
+    # buffer delay before the steps, ring node at half of vreg
+    delay = edge_delays(time, table["v(xvco.ring0)"], table["v(ph0)"], before / 2, vdd / 2, small - settled, small)
     return {"reg_gain": gain, "reg_offset": offset, "reg_bandwidth": bandwidth, "buffer_delay": delay}
 
 
@@ -817,7 +825,7 @@ def sustained_vreg(time, vreg, edges):
     raise WaveformError("the ring never settled into a sustained oscillation")
 
 
-def run_fit(runner, name):
+def run_fit(runner, name, regulator_at):
     """One fit of FITS, as {figure: value}."""
     if name == "detector":
         return fit_detector(runner)
@@ -826,21 +834,21 @@ def run_fit(runner, name):
     if name == "filter":
         return fit_filter(runner)
     if name == "regulator":
-        return fit_regulator(runner)
+        return fit_regulator(runner, regulator_at)
     if name == "start":
         return fit_start(runner)
     return fit_ring(runner, name.split("_")[1])
 
 
-def run_fits(names, folder, header, netlist, vdd, workers=1):
+def run_fits(names, folder, header, netlist, vdd, workers=1, regulator_at=STEP_AT):
     """Run the named fits (any of FITS) at one corner, up to workers of them at once, and return their checked
-    figures."""
+    figures. The regulator's static line goes through regulator_at and 40 mV above it."""
     unknown = [name for name in names if name not in FITS]
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
     runner = Runner(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(lambda name: run_fit(runner, name), names))
+        found = list(pool.map(lambda name: run_fit(runner, name, regulator_at), names))
     say(f"  {len(names)} fits took {runner.cpu_seconds / 60:.2f} CPU minutes in {runner.runs} decks")
     results, lowest = {}, []
     for figures in found:

@@ -94,8 +94,8 @@ TWO_RUN = {
                     "test, which held only after two extensions",
     "ss_125C_1v71": "the closed loop took about 32 CPU minutes to its first settling test, which failed by 3.6 ps "
                     "after 60 reference cycles",
-    "ff_n40C_1v89": "the tuning runs took 10 CPU minutes and the 200 ns free run 16, so the closed loop would need "
-                    "well over an hour",
+    "ff_n40C_1v89": "the 200 ns free run took 4.3 CPU minutes, 1.6 times typical, so the closed loop would need "
+                    "about an hour by that ratio (not run at this corner since the phase buffer's yd was loaded)",
 }
 
 # The comparison's fits: those whose figures the step run uses, with the tuning of the loop's own band. The step
@@ -711,11 +711,15 @@ def ten_cycles(runner, band, slope, free, settled):
     state = dict(free["state"])
     begin = free["stop"]
 
-    # control voltage of the settling run, moved for the measured options
-    vctrl = settled["vctrl"] + (TARGET_HZ - free["measured"]) / slope
-    move_control(state, vctrl - state["xcore.vctrl"])
+    # The transistors' own lock point: the free run's vctrl moved by the free run's frequency error. The settling
+    # run locks its behavioural oscillator, whose tuning differs from the transistors' by a few tenths of a percent,
+    # so its vctrl would start the transistors off frequency.
+    free_vctrl = state["xcore.vctrl"]
+    vctrl = free_vctrl + (TARGET_HZ - free["measured"]) / slope
+    move_control(state, vctrl - free_vctrl)
     static = float(np.mean(settled["errors"][-MEASURED_CYCLES:]))
-    say(f"  transistors from vctrl {vctrl:.4f} V, the settling run's lock moved by the free run's frequency error")
+    say(f"  transistors from vctrl {vctrl:.4f} V, the free run's {free_vctrl:.4f} V moved by its frequency error "
+        f"({free['measured'] / 1e6:.3f} MHz); the settling run locked at {settled['vctrl']:.4f} V")
     first_ref, pump_on = place(begin, free, TARGET_HZ, static + TEN_OFFSET)
     stop = first_ref + TEN_CYCLES * REF_PERIOD - REF_PERIOD / 4
     table, _ = runner.core("ten_cycles", band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
@@ -790,15 +794,16 @@ def figures(runner, closed, free, ten=None):
     }
 
 
-def comparison_fits(runner, corner, header, netlist, band):
+def comparison_fits(runner, corner, header, netlist, band, vctrl):
     """The fits that the model's step run uses, at this corner, into the bench's own folder; the fit file's path.
 
-    It runs beside the loop's own runs, from the moment the band is known.
+    It runs beside the loop's own runs, from the moment the band and vctrl are known. The regulator's static line
+    is read at the loop's vctrl and 40 mV above it, where the step runs.
     """
     from lowrail import fit
 
     folder = runner.folder / "model"
-    values = fit.run_fits(STEP_FITS + [f"ring_{band}"], folder, header, netlist, runner.vdd)
+    values = fit.run_fits(STEP_FITS + [f"ring_{band}"], folder, header, netlist, runner.vdd, regulator_at=vctrl)
     typical = fit.read_fit(TYPICAL_FIT)
     borrowed = [name for name in fit.NAMES if name not in values]
     values.update({name: typical[name] for name in borrowed})
@@ -856,7 +861,7 @@ def main():
 
     # the model comparison's fits, beside the loop's runs
     fits = ThreadPoolExecutor(max_workers=1)
-    comparison = fits.submit(comparison_fits, runner, corner, os.environ["SIGNOFF_HEADER"], netlist, band)
+    comparison = fits.submit(comparison_fits, runner, corner, os.environ["SIGNOFF_HEADER"], netlist, band, vctrl)
     form = os.environ.get("LOOP_FORM") or ("two-run" if corner in TWO_RUN else "closed")
     if form not in ("closed", "two-run"):
         raise BenchError(f"LOOP_FORM must be closed or two-run, not {form}")
