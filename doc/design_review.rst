@@ -221,5 +221,6 @@ single blocks.
      - CI took 50 minutes, 20 of them a time-out.
      - medium
      - The two-run form where the closed loop passes 30 CPU minutes.
-     - The loop bench's cpu_minutes. It still needs about 51 CPU minutes at ff_n40C_1v89 (open items loop_cpu and
-       ci_time).
+     - The loop bench's cpu_minutes. The fast corner's slowness came from the phase buffer's unloaded matching
+       output, now loaded (doc/failures.md). In the CI run at commit ac2e945 the loop bench took 24.8, 21.1 and 31.7
+       CPU minutes at tt, ss and ff, and CI took 46 minutes with no time-out (open items loop_cpu and ci_time).

@@ -25,34 +25,29 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
-corner. Nothing is drawn or extracted yet. Unless a note says otherwise, the figures come from the last full CI run,
-made on the same netlists as this commit (`signoff run signoff/pll.toml`, whose table is
-`build/signoff/pll/spec/table.md`).
+corner. Nothing is drawn or extracted yet. The figures come from the last full CI run (`.ci/run` on a fresh clone of
+commit ac2e945, 46 minutes on 8 cores, SIGNOFF OPEN with both planted faults caught), made on the same netlists as
+this commit (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
-| range_low | at most 320 MHz | 189.4 | 163.1 | 232.2 | schematic | vco |
-| range_high | at least 480 MHz | 688.9 | 538.4 | 858.4 | schematic | vco |
-| band_overlap | at least 5 % | 137.5 | 109.8 | 152.9 | schematic | vco |
+| range_low | at most 320 MHz | 189.4 | 163.1 | 232.1 | schematic | vco |
+| range_high | at least 480 MHz | 689.3 | 538.1 | 858.3 | schematic | vco |
+| band_overlap | at least 5 % | 137.7 | 109.7 | 153.1 | schematic | vco |
 | ring_startup | at most 1000 ns | 387.4 | 390.3 | 333.4 | schematic | startup |
 | switch_pulse | at least 1.0 ns | 1.244 | 1.238 | 1.238 | schematic | switch |
-| lock_typical_error, lock_corners_error | at most 250 ps | 23.0 | 26.0 | 24.1 | schematic, behavioural oscillator | loop, settling run |
-| lock_typical_wander, lock_corners_wander | at most 20 ps | 2.6 | 1.5 | 0.8 | schematic, behavioural oscillator | loop, settling run |
-| ref_spur | at most -33 dBc | -48.3 | -46.8 | -46.1 | schematic | loop, ten cycles |
-| power | at most 14 mW | 6.80 | | | schematic | loop, ten cycles |
-| static_phase_error (stretch) | within 100 ps | 22.0 | 25.3 | 23.8 | schematic, behavioural oscillator | loop, settling run |
-| model_agreement | at most 20 % | 46.3 (pending) | not printed (pending) | not printed (pending) | model against schematic | loop |
-| lock_time | at most 10 us | 4.28 | 4.28 (note 1) | not measured (pending) | model | model |
-| model_bench | 0 failed assertions | 0 | 0 (note 1) | not measured (pending) | model | model |
-| peaking (stretch) | at most 1 dB | 1.30 | 1.31 (note 1) | not measured | model | model |
+| lock_typical_error, lock_corners_error | at most 250 ps | 22.9 | 26.0 | 24.1 | schematic, behavioural oscillator | loop, settling run |
+| lock_typical_wander, lock_corners_wander | at most 20 ps | 3.2 | 1.5 | 0.8 | schematic, behavioural oscillator | loop, settling run |
+| ref_spur | at most -33 dBc | -51.7 | -44.7 | -54.9 | schematic | loop, ten cycles |
+| power | at most 14 mW | 7.30 | | | schematic | loop, ten cycles |
+| static_phase_error (stretch) | within 100 ps | 21.6 | 25.3 | 23.8 | schematic, behavioural oscillator | loop, settling run |
+| model_agreement | at most 20 % | 10.9 | 42.5 (pending) | 10.7 | model against schematic | loop, ten cycles |
+| lock_time | at most 10 us | 4.28 | 4.28 | 4.60 | model | model |
+| model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
+| peaking (stretch) | at most 1 dB | 1.29 | 1.27 | 1.38 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 15, 0 | | | model | logic (no corners) |
 | jitter, supply_dj, spur_expression, phase_spacing | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
-
-Note 1: in the CI run the model bench at ss_125C_1v71 stopped in its tuning fit, because vreg lagged the fit's
-vctrl ramp by 75 mV and never reached 1.30 V. The ramp was then lengthened, and `signoff sim signoff/pll.toml model
---corner ss_125C_1v71` on the next commit gave the figures shown. At ff_n40C_1v89 the fit decks run about seven
-times slower than at tt, and the model bench passes its 30-minute limit there.
 
 The project's own block rows in `signoff/pll.toml` hold the regulator's supply rejection and phase margin with a
 load fitted to the ring, the pump's up against down current at every icp code over the window, the detector's reset
@@ -65,15 +60,21 @@ guard time at ss_125C_1v71 run at -40 C (1.634 ns against 1.5). The crossings of
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
 needs more than 30 CPU minutes at each of them. The settling run has the transistor detector, pump, filter and
 regulator around a behavioural oscillator and divider fitted to that corner's tuning runs, and the lock figures
-come from it. Ten reference cycles on transistors alone, started in lock with fb 0.5 ns late, give the power, the
-spur and the check of the count and the correction's sign. The spur is read while the loop is still correcting,
-so it overstates the spur in lock. The loop bench prints the free ring's numerical cycle-to-cycle error and the
-spur reader's floor with the same options beside these figures. `make lock` runs the closed form at one corner
-outside CI. Its recorded run at tt_025C_1v80, on the netlists before the fb retiming moved to fb_retimed, gave a
-lock error of 10.3 ps, a wander of 17.3 ps, a static phase error of 2.9 ps and 6.76 mW in 41.3 CPU minutes. In the
-CI run the loop bench took 36.1, 19.2 and 49.4 CPU minutes at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, 13 of
-those at tt for the comparison's fits. The free ring's numerical cycle-to-cycle error with the measured options
-was 0.04, 0.02 and 0.56 ps, and the spur reader's floor -62.6, -67.3 and -64.2 dBc.
+come from it. Ten reference cycles on transistors alone, started at the transistors' own lock point with fb 0.5 ns
+late, give the power, the spur and the check of the count and the correction's sign. The spur is read while the
+loop is still correcting, so it overstates the spur in lock. The loop bench prints the numerical cycle-to-cycle
+error of the settling run's options and the spur reader's floor beside these figures. `make lock` runs the closed
+form at one corner outside CI. Its recorded run at tt_025C_1v80, on the netlists before the fb retiming moved to
+fb_retimed and before the phase buffer's matching output was loaded, gave a lock error of 10.3 ps, a wander of
+17.3 ps, a static phase error of 2.9 ps and 6.76 mW in 41.3 CPU minutes. In the CI run the loop bench took 24.8,
+21.1 and 31.7 CPU minutes at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, with the model comparison's fits running
+beside the loop's own runs. The numerical cycle-to-cycle error was 0.35, 0.03 and 0.42 ps, and the spur reader's
+floor -69.9, -67.5 and -59.0 dBc.
+
+The model comparison (model_agreement) runs the model's step on fits made at that corner from the ten cycles' vctrl
+and first phase error. It is met at tt_025C_1v80 and ff_n40C_1v89. At ss_125C_1v71 the transistors correct twice
+as fast as the model in the first cycle, because the detector's up pulse ends 63 ps after its dn pulse there and
+the first pulse carries about 1.23 times the model's charge; the model's detector has one reset delay for both.
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

@@ -129,6 +129,10 @@ The ring, vco and startup benches were run once at four crossings of the specifi
 schematic. The limits are those of the specification's rows range_low, range_high, band_overlap and ring_startup,
 and of the project's row startup_current.
 
+These runs predate the 22 fF load on the phase buffer's matching output (yd). In a 10 ns run of ring and buffers
+that load moved the ring's period by less than 0.1 % and the buffer delay by about 1 %, and it adds to the vco_core
+supply current; the crossings have not been rerun since.
+
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
 | ss_n40C_1v71 | ss | 1.71 | -40 | typical |

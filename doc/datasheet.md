@@ -44,7 +44,8 @@ more than its 30 CPU minutes at each of them. The settling run closes the transi
 an ngspice behavioural oscillator and divider, a quadratic through the tuning points with no regulator dynamics, from
 a 0.5 ns phase error. Its lock figures are read once the means of the last two groups of 8 reference cycles agree
 within 2 ps, and the run is extended by 8 cycles at a time, at most 4 times. Ten reference cycles on the whole
-transistor core then start from the settling run's vctrl with fb 0.5 ns late. They must show 8 ring cycles to each
+transistor core then start from the transistors' own lock point, the free run's vctrl moved by the free run's
+frequency error, with fb 0.5 ns late. They must show 8 ring cycles to each
 reference cycle and a correction towards the settled error. The spur and power are read over their last 8 cycles,
 while the loop is still correcting, so the spur overstates the one in lock.
 
@@ -59,25 +60,27 @@ where it lies above it.
 
 | Figure | tt, two-run | ss, two-run | ff, two-run | tt, closed |
 |---|---|---|---|---|
-| Band and vctrl for 400 MHz | 01, 1.0219 V | 01, 1.1616 V | 01, 0.9263 V | 01, 1.0219 V |
-| Largest phase error at the detector (ps) | 9.7 | 6.2 | 9.3 | 10.3 |
-| Peak-to-peak phase error (ps) | 3.0 | 2.4 | 3.5 | 17.3 |
-| Mean phase error (ps) | 8.3 | 5.2 | 7.6 | 2.9 |
-| Settling test change (ps), extensions | 1.6, 0 | 1.2, 0 | 1.8, 0 | -1.2, 2 |
-| Numerical cycle-to-cycle error (ps rms) | 0.04 | 0.02 | 0.55 | 0.48 |
-| Reference spur at ph0 (dBc) | -46.5 | -57.3 | -47.1 | -70.0 |
-| Spur reader floor (dBc) | -64.6 | -56.4 | -57.6 | -71.3 |
-| Supply power, every phase loaded by 20 fF (mW) | 6.79 | 7.67 | 6.41 | 6.76 |
-| Model against transistors on the step (%) | 40.1 | not run | not run | not run |
-| CPU minutes | 31.5 | 17.8 | 51.3 | 41.3 |
+| Band and vctrl for 400 MHz on transistors | 01, 1.0224 V | 01, 1.1639 V | 01, 0.9272 V | 01, 1.0219 V |
+| Largest phase error at the detector (ps) | 22.9 | 26.0 | 24.1 | 10.3 |
+| Peak-to-peak phase error (ps) | 3.2 | 1.5 | 0.8 | 17.3 |
+| Mean phase error (ps) | 21.6 | 25.3 | 23.8 | 2.9 |
+| Settling test change (ps), extensions | 1.7, 1 | 0.8, 0 | 0.4, 1 | -1.2, 2 |
+| Numerical cycle-to-cycle error (ps rms) | 0.35 | 0.03 | 0.42 | 0.48 |
+| Reference spur at ph0 (dBc) | -51.7 | -44.7 | -54.9 | -70.0 |
+| Spur reader floor (dBc) | -69.9 | -67.5 | -59.0 | -71.3 |
+| Supply power, every phase loaded by 20 fF (mW) | 7.30 | 8.19 | 6.93 | 6.76 |
+| Model against transistors on the step (%) | 10.9 | 42.5 | 10.7 | not run |
+| CPU minutes | 24.8 | 21.1 | 31.7 | 41.3 |
 
-The typical two-run column includes the model comparison, whose fits took 13.0 of its 31.5 CPU minutes. The
-comparison runs lowrail.model_step on those fits from the ten cycles' vctrl and first phase error, and the
-model's error fell to 196 ps where the transistors' fell to 4 ps, so the model_agreement row is missed. It is
-not run at ss and ff, where the fits would take the bench to or past its 30 CPU minutes. The fast corner's
-bench stopped after all its simulations on a power window that the rounded stop time had passed, which has
-since been fixed, and its figures here were read from that run's tables with the fixed code. It needs 51.3
-CPU minutes, over the 30, because its transistor runs are about 5 times slower than at typical.
+The two-run columns come from the CI run at commit ac2e945. Each includes the model comparison, whose fits (detector,
+pump, filter, regulator and the loop's band, at that corner) run beside the loop's own runs; the CPU minutes were
+measured while the other benches shared the machine, and a run's CPU time varies with that load: behavioural_closed
+at tt took 11.4 CPU minutes in CI and 4.2 in a run with fewer benches beside it. The comparison
+runs lowrail.model_step on those fits from the ten cycles' vctrl and first phase error. It is met at tt and ff. At
+ss the transistors' first correction is about twice the model's, because the detector's up pulse ends 63 ps after dn
+there and the first pulse carries about 1.23 times the model's charge, so the model_agreement row is missed there.
+The closed column is one recorded run at tt on the netlists before the fb retiming moved to fb_retimed and before the
+phase buffer's matching output was loaded (0.5 mW more in the two-run columns).
 
 In the two-run columns the phase error figures come from the settling run (behavioural oscillator and divider, every
 other block schematic) and the spur and power from the ten cycles on the schematic. The closed column is one recorded
@@ -106,6 +109,12 @@ adjacent bands overlap by the share by which the lower band at 1.30 V runs faste
 | Supply current of vco_core, band 01 at 1.05 V (mA) | 3.78 | 3.23 | 4.55 | |
 
 K_VCO exceeds the plan's 1.0 GHz/V in bands 01 and 11 at ff_n40C_1v89.
+
+This table and the ring's below come from runs made before the phase buffer's matching output (yd) was loaded with
+22 fF. That load moved the ring's period by less than 0.1 % in a 10 ns run of ring and buffers, and it adds to the
+buffers' power: the loop bench's supply power at tt went from 6.80 mW to 7.30 mW between the two CI runs. The CI run
+at commit ac2e945 read range_low 189.4, 163.1 and 232.1 MHz and range_high 689.3, 538.1 and 858.3 MHz at tt, ss and
+ff.
 
 ![Tuning curves](plots/tuning.png)
 
