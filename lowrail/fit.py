@@ -47,13 +47,14 @@ EXPECTED_PERIOD = 2.5e-9
 READ_PERIODS = 6
 MIN_EDGES = 8
 # The regulator settles with a slow tail after the run starts (about 0.4 mV over 150 ns at typical) and after the
-# step (0.3 mV over 100 ns), which the loop's lock point feels: 1 mV of vreg is 0.2 % of frequency.
-HOLD = 120e-9
-STEP_HOLD = 60e-9
+# step (0.3 mV over 100 ns), which the loop's lock point feels: 1 mV of vreg is 0.2 % of frequency. The holds before
+# the first step, after the small step and after the large one are long where the static line must hold to 0.1 mV
+# (the loop bench's comparison), and shorter for the model bench, whose lock and assertions do not need it.
 # The bandwidth comes from a small step first, since the loop moves vreg by a few mV: at ss_125C_1v71 a 10 mV step
 # read 20.2 MHz and a 5 mV step 20.3 MHz, where the 40 mV step read 16.4 MHz.
+STATIC_HOLDS = (120e-9, 40e-9, 60e-9)
+SHORT_HOLDS = (60e-9, 40e-9, 40e-9)
 SMALL_STEP = 0.01
-SMALL_HOLD = 40e-9
 STEP_AT = 1.05
 STEP_SIZE = 0.04
 
@@ -63,8 +64,8 @@ START_STEP = 200e-12
 MIN_SUPPLY = 0.05
 START_LIMIT = 2e-6
 START_LEVEL = 0.5
-# after vreg passes START_LEVEL; at ss_125C_1v71 vreg rises from 0.5 V to its level in about 150 ns
-START_PERIODS = 96
+NEAR_SHARE = 0.98
+START_PERIODS = 48
 SETTLED_SHARE = 0.10
 PERIOD_TOLERANCE = 0.05
 QUARTER_TOLERANCE = 0.05
@@ -731,15 +732,16 @@ def fit_ring(runner, band):
     return results
 
 
-def fit_regulator(runner, level=STEP_AT):
+def fit_regulator(runner, level=STEP_AT, holds=STATIC_HOLDS):
     """Regulator gain, offset and small-step bandwidth with the ring in band 01 as its load, and the buffer delay.
 
     vctrl holds at level, steps up by SMALL_STEP for the bandwidth, and then up to level + STEP_SIZE for the gain,
-    since the regulator sources current quickly but cannot sink it.
+    since the regulator sources current quickly but cannot sink it. holds are the three hold times.
     """
     vdd = runner.vdd
-    small, large = HOLD, HOLD + SMALL_HOLD
-    stop = large + STEP_HOLD
+    small = holds[0]
+    large = small + holds[1]
+    stop = large + holds[2]
     points = [(0, level), (small, level), (small + 0.1e-9, level + SMALL_STEP), (large, level + SMALL_STEP),
               (large + 0.1e-9, level + STEP_SIZE), (stop, level + STEP_SIZE)]
     body = vco_body(runner, "01", forced(pwl(points))) + f"""vreg_en reg_en 0 {vdd}
@@ -783,10 +785,16 @@ cwire vctrl 0 20f
     saved = ["v(xvco.vreg)", "v(ph0)", "v(ph4)", "v(reg_en)", "v(xvco.ring0)", "v(vctrl)"]
     path = runner.folder / "fit_start.txt"
     path.unlink(missing_ok=True)
-    # Run until vreg passes half its level, then START_PERIODS expected periods more, so that a slow start at a slow
-    # corner still gets its tail. A regulator that never starts runs to START_LIMIT and fails below.
+    # Run until vreg passes START_LEVEL, then until it is within 2 % of vctrl, then START_PERIODS expected periods
+    # more. At ss_125C_1v71 vreg takes about 150 ns from 0.5 V to its level. A regulator that never starts runs to
+    # START_LIMIT and fails below.
     control = f"""stop when v(xvco.vreg) > {START_LEVEL}
 tran 5p {START_LIMIT:.6g} 0 {START_STEP:.6g}
+let v_near = {NEAR_SHARE} * v(vctrl)[length(time) - 1]
+set v_near = "$&v_near"
+delete all
+stop when v(xvco.vreg) > $v_near
+resume
 let tail_end = time[length(time) - 1] + {START_PERIODS * EXPECTED_PERIOD:.6g}
 delete all
 stop when time > $&tail_end
@@ -825,7 +833,7 @@ def sustained_vreg(time, vreg, edges):
     raise WaveformError("the ring never settled into a sustained oscillation")
 
 
-def run_fit(runner, name, regulator_at):
+def run_fit(runner, name, regulator_at, regulator_holds):
     """One fit of FITS, as {figure: value}."""
     if name == "detector":
         return fit_detector(runner)
@@ -834,21 +842,21 @@ def run_fit(runner, name, regulator_at):
     if name == "filter":
         return fit_filter(runner)
     if name == "regulator":
-        return fit_regulator(runner, regulator_at)
+        return fit_regulator(runner, regulator_at, regulator_holds)
     if name == "start":
         return fit_start(runner)
     return fit_ring(runner, name.split("_")[1])
 
 
-def run_fits(names, folder, header, netlist, vdd, workers=1, regulator_at=STEP_AT):
+def run_fits(names, folder, header, netlist, vdd, workers=1, regulator_at=STEP_AT, regulator_holds=STATIC_HOLDS):
     """Run the named fits (any of FITS) at one corner, up to workers of them at once, and return their checked
-    figures. The regulator's static line goes through regulator_at and 40 mV above it."""
+    figures. The regulator's static line goes through regulator_at and 40 mV above it, with regulator_holds."""
     unknown = [name for name in names if name not in FITS]
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
     runner = Runner(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(lambda name: run_fit(runner, name, regulator_at), names))
+        found = list(pool.map(lambda name: run_fit(runner, name, regulator_at, regulator_holds), names))
     say(f"  {len(names)} fits took {runner.cpu_seconds / 60:.2f} CPU minutes in {runner.runs} decks")
     results, lowest = {}, []
     for figures in found:

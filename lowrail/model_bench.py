@@ -40,7 +40,8 @@ def main():
         say(f"  {cell}: {count} kit devices")
 
     # fit every block at this corner, four decks at a time
-    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd, workers=FIT_WORKERS)
+    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd, workers=FIT_WORKERS,
+                          regulator_holds=fit.SHORT_HOLDS)
     fit_path = folder / "fit.txt"
     fit.write_fit(fit_path, values, corner, "lowrail.model_bench")
     say(f"fit written to {fit_path}")

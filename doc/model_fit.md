@@ -13,9 +13,9 @@ and spice/vco_core.spice and spice/pll_core.spice.
 | detector | pfd, charge_pump, loop_filter at its preset, divider and clock_switch, wired as in pll_core, with a 400 MHz tap and a 50 MHz reference from 50 Ohm sources through kit buffers | tau_pfd, tau_pfd_long, t_guard, ref_delay, fb_delay, div_ratio, div2_ratio, switch_delay |
 | pump | charge_pump, switches driven through kit inverters, vctrl held by the bench, operating points | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
 | filter | loop_filter with the idle pump on vctrl, AC admittance from 1 kHz to 100 MHz, and a second copy settling at its preset from 0.80 V | r1, c1, c2, v_preset, r_preset |
-| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 120 ns, stepped by 10 mV for 40 ns and then to 1.09 V for 60 ns (the loop bench's comparison starts from the loop's own vctrl instead) | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
+| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 60 ns, stepped by 10 mV for 40 ns and then to 1.09 V for 40 ns (the loop bench's comparison starts from the loop's own vctrl instead and holds 120, 40 and 60 ns) | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
 | ring_00, ring_01, ring_11 | vco_core in that band, vctrl ramped from 0.78 V to 1.37 V at 7 mV/ns | ring_vreg_K, ring_BAND_K |
-| start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising | reg_rise, ring_start, ring_min_vreg |
+| start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising; the run goes on until vreg is within 2 % of vctrl and then 48 expected ring periods more | reg_rise, ring_start, ring_min_vreg |
 
 The tap in every vco_core deck drives the divider and the clock switch as built, and every phase carries 20 fF. The
 ramp decks take one reading per ph0 period (the frequency, and vreg averaged over that period) and fit a line through
@@ -31,7 +31,8 @@ A few names need a note on how they are read:
 - reg_gain and reg_offset come from vreg averaged over the last six ring periods before the first step and before the
   end.
   The regulator settles with a slow tail (at typical about 0.4 mV over 150 ns after the run starts, and 0.3 mV over
-  100 ns after the step), so the holds are long: 1 mV of vreg moves the ring by about 0.2 %, which the loop feels.
+  100 ns after the step). 1 mV of vreg moves the ring by about 0.2 %, which the loop's step feels, so the loop
+  bench's comparison holds long; the model bench's lock time and assertions do not need that, and it holds shorter.
 - reg_bandwidth is 1 / (2 pi tau), where tau is the time to 63 % of the 10 mV step in vreg averaged over each ring
   period. The loop moves vreg by a few mV, and the 40 mV step reads about 20 % lower (16.4 against 20.2 MHz at
   ss_125C_1v71), so the model's regulator is faster than the real one on large steps.
