@@ -27,7 +27,10 @@ Each figure names the run that made it. "Schematic" means the transistor netlist
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
 corner. Nothing is drawn or extracted yet. The figures come from the last full CI run (`.ci/run` on a fresh clone of
 commit ac2e945, 46 minutes on 8 cores, SIGNOFF OPEN with both planted faults caught), made on the same netlists as
-this commit (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`).
+this commit (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`). After that run the
+model bench's regulator fit was held shorter and its start fit stopped once vreg had settled; `signoff sim
+signoff/pll.toml model` on this commit then gave lock_time 4.28, 4.28 and 4.60 us, no failed assertion, and peaking
+1.29, 1.28 and 1.36 dB at tt, ss and ff.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
