@@ -62,15 +62,15 @@ The loop figures are from `python -m lowrail.loop_model model/fit_typical.txt`, 
 | Figure | Value |
 |---|---|
 | Band and icp chosen | 01 and 01 (39.83 uA) |
-| K_VCO from vctrl at 400 MHz | 0.840 GHz/V |
-| Lock vctrl | 1.0236 V |
-| Jitter transfer peaking | 1.30 dB |
-| Phase margin | 60.1 degrees |
-| Unity-gain frequency | 2.17 MHz |
-| Jitter transfer -3 dB bandwidth | 3.86 MHz |
-| Phase error after the first cycle | 398.1 ps |
-| Largest undershoot | -64.2 ps, 13 reference cycles after the step |
+| K_VCO from vctrl at 400 MHz | 0.831 GHz/V |
+| Lock vctrl | 1.0233 V |
+| Jitter transfer peaking | 1.29 dB |
+| Phase margin | 60.8 degrees |
+| Unity-gain frequency | 2.15 MHz |
+| Jitter transfer -3 dB bandwidth | 3.76 MHz |
+| Phase error after the first cycle | 395.5 ps |
+| Largest undershoot | -63.9 ps, 14 reference cycles after the step |
 | Phase error after 60 cycles | -4.8 ps |
 
-The s-domain loop with its half-period delay gives an undershoot of -73.4 ps on the same step, larger than the
+The s-domain loop with its half-period delay gives an undershoot of -72.4 ps on the same step, larger than the
 time-domain model's, so the peaking above errs on the high side of the model's own step.
