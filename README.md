@@ -75,9 +75,9 @@ beside the loop's own runs. The numerical cycle-to-cycle error was 0.35, 0.03 an
 floor -69.9, -67.5 and -59.0 dBc.
 
 The model comparison (model_agreement) runs the model's step on fits made at that corner from the ten cycles' vctrl
-and first phase error. It is met at tt_025C_1v80 and ff_n40C_1v89. At ss_125C_1v71 the transistors correct twice
-as fast as the model in the first cycle, because the detector's up pulse ends 63 ps after its dn pulse there and
-the first pulse carries about 1.23 times the model's charge; the model's detector has one reset delay for both.
+and first phase error. It is met at tt_025C_1v80 and ff_n40C_1v89. At ss_125C_1v71 the transistors correct about twice
+as fast as the model: the detector's 135 ps dn pulse reaches only 1.49 V at the pump and sinks almost no charge, so
+each large pulse carries Icp times the whole up pulse, about 1.4 times the model's charge (doc/failures.md).
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

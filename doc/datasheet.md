@@ -77,8 +77,9 @@ pump, filter, regulator and the loop's band, at that corner) run beside the loop
 measured while the other benches shared the machine, and a run's CPU time varies with that load: behavioural_closed
 at tt took 11.4 CPU minutes in CI and 4.2 in a run with fewer benches beside it. The comparison
 runs lowrail.model_step on those fits from the ten cycles' vctrl and first phase error. It is met at tt and ff. At
-ss the transistors' first correction is about twice the model's, because the detector's up pulse ends 63 ps after dn
-there and the first pulse carries about 1.23 times the model's charge, so the model_agreement row is missed there.
+ss the transistors correct about twice as fast as the model: the detector's 135 ps dn pulse reaches only 1.49 V at
+the pump and sinks almost no charge, so a large pulse carries about 1.4 times the model's charge, and the
+model_agreement row is missed there.
 The closed column is one recorded run at tt on the netlists before the fb retiming moved to fb_retimed and before the
 phase buffer's matching output was loaded (0.5 mW more in the two-run columns).
 

@@ -121,7 +121,8 @@ runs of the block's own bench unless the entry says otherwise.
 | The first phase correction of the step test came out 2.5 ps smaller than the filter, regulator and ring equations give (model step test, hand-made fit) | vctrl was refreshed at a tenth of the slower filter time constant outside preset, and the regulator held the stale value between refreshes | vctrl is refreshed at a tenth of the shortest time constant at all times, which leaves 0.24 ps |
 | model_agreement 46.3 % at tt in CI, 39.8 % in a later run: the model's phase error fell from 470 to 181 ps in ten reference cycles, the transistors' to 14 ps (loop bench) | The model's ring ran 0.37 % slow at the transistors' vctrl: straight lines between tuning points read 0.06 % low near 400 MHz, and the regulator's static line put vreg 0.8 mV low | Attempt 1: parabolas blended between tuning points (39.8 %). Attempt 2: regulator holds of 120 and 60 ns, and the comparison run at every corner on the fits the step uses: 26.5 % at tt, 25.9 % at ss |
 | model_agreement 26.5 % at tt after attempt 2, the model's ring still 0.13 % slower than the transistors' | The ten cycles started the transistors at the settling run's vctrl, where the behavioural oscillator, a parabola through three tuning runs, ran 0.25 % faster than the transistors, so the transistors were 0.13 % slow and not in lock | Attempt 3: the ten cycles start at the free run's vctrl moved by its own frequency error, and the comparison's regulator fit holds the loop's vctrl: 10.4 % at tt and 10.9 % at ff, but 43.0 % at ss |
-| model_agreement 43.0 % at ss after attempt 3: the transistors' first correction is 97 ps, the model's 47 ps | At ss the detector's up pulse ends 63 ps after dn (16.39 against 16.32 ns in a rerun of the ten cycles with up and dn saved), so the first pulse puts about 1.23 times the model's charge on vctrl (7.7 mV peak against 5.7 mV for the pump and filter alone given the ideal pulses). The model's detector has one reset delay for both. The regulator, one pole fitted on a 40 mV step (16.4 MHz), was also slower than on small steps | Attempt 4: the regulator's bandwidth from a 10 mV step (20.2 MHz at ss, 28.2 MHz at tt): 42.5 % at ss, 10.9 % at tt. Not met at ss. Separate up and dn reset delays in the detector's fit and model are the next step |
+| model_agreement 43.0 % at ss after attempt 3: the transistors' first correction is 97 ps, the model's 47 ps | At ss the detector's up pulse ends 63 ps after dn (16.39 against 16.32 ns in a rerun of the ten cycles with up and dn saved), so the first pulse puts about 1.23 times the model's charge on vctrl (7.7 mV peak against 5.7 mV for the pump and filter alone given the ideal pulses). The model's detector has one reset delay for both. The regulator, one pole fitted on a 40 mV step (16.4 MHz), was also slower than on small steps | Attempt 4: the regulator's bandwidth from a 10 mV step (20.2 MHz at ss, 28.2 MHz at tt): 42.5 % at ss, 10.9 % at tt. Not met at ss (next row) |
+| model_agreement still 42.5 % at ss after attempt 4 (CI run at ac2e945) | In the loop the first pulse put 99 mV ns of proportional area on vctrl (7.45 mV peak, 13.3 ns decay) against 70 mV ns for the pump and filter alone given ideal pulses, a ratio of 1.42, which is the up pulse's 0.64 ns over the 0.45 ns phase error: the detector's 135 ps dn pulse, which reaches only 1.49 V at the pump, sinks almost no charge, where the model's dn cancels the up pulse's reset tail. The model's step on that corner's fits with the pump current scaled by 1.23, 1.5 and 2 read 33.2, 23.1 and 8.9 % | Not mended. The circuit's fix is a longer detector reset delay, so that both pulses switch the pump fully at ss; it moves the pfd bench's tau_PFD row (165 to 203 ps at the corners, 278.5 ps at ss_n40C_1v71, against at most 300) |
 | The first fb high time after reset was three tap cycles instead of four (divider check) | Reset cleared the count to zero, so the first tap edge already counted one | Reset leaves the count one short of a wrap |
 
 ## controller
