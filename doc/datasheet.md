@@ -159,6 +159,10 @@ within 2 % of vctrl.
 | Control run, kick held off: start time (ns) | 397 | 402 | 360 | |
 | Control run, ring seeded toward ph k = ph k+8: start time (ns) | 400 | 400 | 352 | |
 
+This table comes from runs before the phase buffer's matching output was loaded. The startup bench in the CI run at
+commit ac2e945 read start times of 387.4, 390.3 and 333.4 ns, peak over running supply current of 1.23, 1.37 and
+1.06, and start times of 382.6, 392.5 and 341.4 ns with the kick held off, at tt, ss and ff.
+
 vreg overshoots vctrl by about 20 mV at tt as the amplifier comes out of the limit, and is still 13 mV above it at the end
 of the run, so the running figures are read slightly above the settled point. Each corner took 8 to 20 minutes of
 CPU for the three runs, most of it in the ring's running cycles.
