@@ -170,8 +170,7 @@ class Runner:
         self.lock = threading.Lock()
 
     def run(self, name, body, control):
-        """Run one deck in the folder and return its log text."""
-        self.runs += 1
+        """Run one deck in the folder and return its log text; fits running side by side share the counts."""
         deck = self.folder / f"fit_{name}.sp"
         log = self.folder / f"fit_{name}.log"
         deck.write_text(f"""* lowrail-clock fit, {name}
@@ -197,6 +196,7 @@ quit 0
             child.returncode = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
         with self.lock:
+            self.runs += 1
             self.cpu_seconds += cpu
         say(f"  fit deck {name} took {cpu / 60:.2f} CPU minutes")
         text = log.read_text(errors="replace")
