@@ -69,19 +69,20 @@ xpump_late pump_late_source pump_late control
 xfb_late tap_late_source count_late_source divider_reset_source fb_late vdd fb_flop
 xlate ref_late fb_late pump_late long_late enable_late clear_late up_late upb_late dn_late dnb_late guard_late vdd 0 pfd
 
-* pump switch gates
-cup_align up_align 0 5f
-cupb_align upb_align 0 5f
-cdn_align dn_align 0 5f
-cdnb_align dnb_align 0 5f
-cup_lead up_lead 0 5f
-cupb_lead upb_lead 0 5f
-cdn_lead dn_lead 0 5f
-cdnb_lead dnb_lead 0 5f
-cup_late up_late 0 5f
-cupb_late upb_late 0 5f
-cdn_late dn_late 0 5f
-cdnb_late dnb_late 0 5f
+* pump switch gates: the pump as built, with the wires that pll_core puts on each output
+* Each pump holds vctrl at 1.05 V through a source, at icp 01 and trim 100 as the loop runs.
+vpump_vctrl pump_vctrl 0 1.05
+vicp1 icp1 0 0
+.subckt pump_load up upb dn dnb vctrl icp1 vdd
+xpump up upb dn dnb vctrl icp1 vdd vdd 0 0 vdd 0 charge_pump
+cwire_up up 0 4f
+cwire_upb upb 0 4f
+cwire_dn dn 0 4f
+cwire_dnb dnb 0 4f
+.ends
+xload_align up_align upb_align dn_align dnb_align pump_vctrl icp1 vdd pump_load
+xload_lead up_lead upb_lead dn_lead dnb_lead pump_vctrl icp1 vdd pump_load
+xload_late up_late upb_late dn_late dnb_late pump_vctrl icp1 vdd pump_load
 
 .option method=trap
 
@@ -117,6 +118,10 @@ meas tran dn_width_s trig v(dn_align) val=$mid rise=1 td=25n targ v(dn_align) va
 meas tran up_long_width_s trig v(up_align) val=$mid rise=1 td=45n targ v(up_align) val=$mid fall=1 td=45n
 meas tran dn_long_width_s trig v(dn_align) val=$mid rise=1 td=45n targ v(dn_align) val=$mid fall=1 td=45n
 meas tran align_guard_max_v max v(guard_align) from=5n to=58n
+meas tran up_peak_v max v(up_align) from=30n to=32n
+meas tran dn_peak_v max v(dn_align) from=30n to=32n
+meas tran upb_dip_v min v(upb_align) from=30n to=32n
+meas tran dnb_dip_v min v(dnb_align) from=30n to=32n
 
 * 0.5 ns phase lead
 meas tran lead_input_s trig v(xlead.ref_retimed) val=$mid rise=1 td=25n targ v(fb_lead) val=$mid rise=1 td=25n
@@ -155,9 +160,11 @@ let lead_up_width_ps = lead_up_width_s*1e12
 let open_up_width_ns = open_up_width_s*1e9
 let t_guard_ns = t_guard_s*1e9
 let pfd_power_uw = -align_current_a*@vdd_align[dc]*1e6
+let supply = @vdd[dc]
+let pulse_swing = min(min(up_peak_v, dn_peak_v), min(supply-upb_dip_v, supply-dnb_dip_v))/supply
 print ref_stage_ps input_skew_ps ref_low_v
 print up_delay_ps dn_delay_ps up_dn_delay_diff_ps upb_skew_ps dnb_skew_ps
-print tau_pfd_ps tau_pfd_long_ps align_guard_max_v
+print tau_pfd_ps tau_pfd_long_ps align_guard_max_v pulse_swing
 print lead_input_ps lead_up_width_ps lead_guard_max_v
 print open_up_width_ns open_guard_max_v
 print t_guard_ns trip_up_max_v trip_dn_max_v guard_cleared_v powerup_guard_v

@@ -224,3 +224,28 @@ single blocks.
      - The loop bench's cpu_minutes. The fast corner's slowness came from the phase buffer's unloaded matching
        output, now loaded (doc/failures.md). In the CI run at commit ac2e945 the loop bench took 24.8, 21.1 and 31.7
        CPU minutes at tt, ss and ff, and CI took 46 minutes with no time-out (open items loop_cpu and ci_time).
+
+Found while building
+--------------------
+
+Cases found while tracing a figure of the loop bench, with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - pfd_load
+     - The pfd bench loaded the detector's outputs with 5 fF, where the pump's switch gates and wire are an
+       estimated 30 fF. With the pump as load, tau_PFD was 132 to 143 ps at the corners, below 150, and a
+       reset-width pulse reached 86 % of vdd at ss_125C_1v71. In the loop there the dn pulse sank almost no charge,
+       a dead zone that put model_agreement at 42.5 %.
+     - high
+     - The pfd bench loads each output with a charge pump as built and the core's wire, and the reset gate is
+       nand4_1, which widens the pulse until it switches the pump fully.
+     - Rows pfd_reset_delay and pfd_pulse_swing at every corner, the pfd runs at the crossings (doc/crossings.md),
+       and row model_agreement on the loop bench.

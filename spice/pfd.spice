@@ -34,8 +34,10 @@ xdn_hold dn_arm dn_lock vss vss vdd vdd dn_hold sky130_fd_sc_hd__nand2_1
 xdn_lock dn_hold reset_n vss vss vdd vdd dn_lock sky130_fd_sc_hd__nand2_1
 xdn_set dn_arm dn_hold reset_n vss vss vdd vdd dn_n sky130_fd_sc_hd__nand3_1
 
-* reset when both are set, nand4_2 to shorten tau_PFD
-xboth up_arm up_hold dn_arm dn_hold vss vss vdd vdd both_n sky130_fd_sc_hd__nand4_2
+* reset when both are set
+* nand4_1, not nand4_2: with the pump's switch gates as load, the nand4_2 reset left pulses of 132 to 143 ps
+* at the outputs, which reached only 86 % of vdd at ss_125C_1v71, so the dn switch there sank almost no charge.
+xboth up_arm up_hold dn_arm dn_hold vss vss vdd vdd both_n sky130_fd_sc_hd__nand4_1
 
 * long reset delay for spur runs
 * The RC (about 31 kOhm and 60 fF) gives about 1.5 ns of reset delay at the typical corner.
@@ -54,9 +56,11 @@ xhold_n long_reset pump_off guard_latch vss vss vdd vdd hold_n sky130_fd_sc_hd__
 xhold hold_n vss vss vdd vdd hold sky130_fd_sc_hd__inv_1
 xreset short_reset hold vss vss vdd vdd reset_n sky130_fd_sc_hd__nor2_1
 
-* up drivers, inv_2 at the pump switch gates
+* up drivers, inv_2 at the pump switch gates (an estimated 30 fF each with the wire)
 * The always-on pass gate stands in for one inverter delay, so upb and up switch together.
-* Its 0.65 um devices keep the up to upb skew under 20 ps at every corner.
+* Its 0.65 um devices keep the up to upb skew under 20 ps with light loads; with the pump as load it is
+* 35 to 60 ps at the corners, since the p devices pull the slower edges (pfd bench). Larger drivers shortened
+* the pulse at ss_125C_1v71 by loading the latch node up_n.
 xup_a up_n vss vss vdd vdd up_a sky130_fd_sc_hd__inv_1
 xup_b up_a vss vss vdd vdd up_b sky130_fd_sc_hd__inv_1
 xup_out up_b vss vss vdd vdd up sky130_fd_sc_hd__inv_2
@@ -75,14 +79,15 @@ xdnb_b dnb_a vss vss vdd vdd dnb_b sky130_fd_sc_hd__inv_1
 xdnb_out dnb_b vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 
 * pulse width discriminator
-* The RC (about 13 kOhm and 60 fF) sets t_guard near 1.2 ns at the typical corner. t_guard spans 1.00 ns at
-* ff, -40 C, 1.89 V to 1.50 ns at ss, -40 C, 1.71 V, the whole 1.0 to 1.5 ns window, so the length is trimmed to
-* split the two ends and must not move without rerunning both.
+* The RC (about 15 kOhm and 60 fF) sets t_guard near 1.24 ns at the typical corner, timed from the up output
+* with the pump as load. At l=14.8 it read 1.014 ns at ff_n40C_1v89 and 1.437 ns at ss_125C_1v71, so the length
+* is trimmed to split those two ends and must not move without rerunning both. Run at -40 C the slow corner
+* reads about 1.66 ns, beyond the window (open row pfd_guard_time_cold).
 * Both RC delays use a gate-oxide capacitor rather than MIM, because the kit's slow corner pairs high
 * resistance with thicker oxide and the two partly cancel. With MIM, t_guard spread over 0.9 to 1.7 ns.
 xactive up_n dn_n vss vss vdd vdd active sky130_fd_sc_hd__nand2_1
 xactive_n active vss vss vdd vdd active_n sky130_fd_sc_hd__inv_1
-xguard_r active_n active_rc vss sky130_fd_pr__res_high_po w=0.35 l=13.75
+xguard_r active_n active_rc vss sky130_fd_pr__res_high_po w=0.35 l=15
 xguard_c vss active_rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xactive_late active_rc vss vss vdd vdd active_late sky130_fd_sc_hd__inv_1
 xtrip active active_late guard_en vss vss vdd vdd trip_n sky130_fd_sc_hd__nand3_1

@@ -57,7 +57,7 @@ load fitted to the ring, the pump's up against down current at every icp code ov
 delay and guard time, the divider at 600 MHz, the fb path against the reference path per mV of supply, and the
 start-up current against the running current. All are met at the three corners except the regulator's rejection at
 vctrl 1.30 V from 2 to 10 MHz (34.5 dB at 6 MHz at ss_125C_1v71, against 44) and at 1 MHz at ss_125C_1v71, and the
-guard time at ss_125C_1v71 run at -40 C (1.634 ns against 1.5). The crossings of the ranges, run outside CI, are in
+guard time at ss_125C_1v71 run at -40 C (1.674 ns against 1.5). The crossings of the ranges, run outside CI, are in
 `doc/crossings.md`.
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
@@ -75,9 +75,9 @@ beside the loop's own runs. The numerical cycle-to-cycle error was 0.35, 0.03 an
 floor -69.9, -67.5 and -59.0 dBc.
 
 The model comparison (model_agreement) runs the model's step on fits made at that corner from the ten cycles' vctrl
-and first phase error. It is met at tt_025C_1v80 and ff_n40C_1v89. At ss_125C_1v71 the transistors correct about twice
-as fast as the model: the detector's 135 ps dn pulse reaches only 1.49 V at the pump and sinks almost no charge, so
-each large pulse carries Icp times the whole up pulse, about 1.4 times the model's charge (doc/failures.md).
+and first phase error. At ss_125C_1v71 it was missed (42.5 %) while the detector's 135 ps dn pulse reached only 1.49 V
+at the pump and sank almost no charge. The pfd bench now loads the detector with the pump as built, and the reset
+gate is nand4_1, so every pulse switches the pump fully (doc/failures.md).
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

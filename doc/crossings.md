@@ -27,8 +27,9 @@ at a time, and leaves each bench's tables and logs in `build/signoff/crossings/B
 crossing misses a row. You can run fewer benches with `make crossings CROSSING_BENCHES="pump pfd"`. The whole run
 takes about 50 minutes of CPU, most of it in the regulator bench.
 
-The pump, pfd and divider figures below come from `make crossings` on the netlists of this commit, and the regulator
-figures from the same `signoff sim` command run on its own. The switch figures come from a run before the detector,
+The pump and divider figures below come from `make crossings` before the detector's reset gate became nand4_1. The
+pump bench holds no detector, and the divider bench holds it idle in reset, where that gate is on none of the
+retimed paths. The pfd and regulator figures come from the same `signoff sim` command run on its own. The switch figures come from a run before the detector,
 divider, pump and regulator changes that the tables reflect, none of which the switch bench instantiates.
 
 ## Charge pump and loop filter (bench pump)
@@ -50,13 +51,22 @@ and control voltage to 2 % either way.
 
 ## Phase detector (bench pfd)
 
+The pfd bench loads each of up, upb, dn and dnb with a charge pump as built and the core's 4 fF wire. These figures
+come from `signoff sim benches/crossings.toml pfd --corner CROSSING` run on its own, after the reset gate became
+nand4_1 and the guard resistor 15 um long.
+
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|
-| Reset delay tau_PFD (ps) | 278.5 | 169.7 | 203.3 | 165.1 | 150 to 300 |
-| Guard trip time t_guard (ns) | 1.498 | 1.149 | 1.213 | 1.243 | 1.0 to 1.5 |
-| Long reset delay, pfd_long high (ps) | 1693 | 1678 | 1597 | 1410 |  |
+| Reset delay tau_PFD (ps) | 280.0 | 156.9 | 216.3 | 157.6 | 150 to 300 |
+| Smallest pulse swing at the pump's gates (share of vdd) | 1.012 | 0.995 | 1.005 | 0.991 | at least 0.95 |
+| Guard trip time t_guard (ns) | 1.523 (missed) | 1.144 | 1.204 | 1.284 | 1.0 to 1.5 |
+| Long reset delay, pfd_long high (ps) | 1691 | 1652 | 1596 | 1396 |  |
 | Reference flop stage delay (ps) | 360.9 | 241.3 | 353.8 | 204.6 |  |
-| Up / down delay from the detector inputs (ps) | 538.5 / 537.7 | 384.0 / 382.3 | 533.8 / 532.2 | 293.1 / 292.6 |  |
+| Up / down delay from the detector inputs (ps) | 561.3 / 555.4 | 431.2 / 427.9 | 574.9 / 565.7 | 314.3 / 313.0 |  |
+
+t_guard misses at ss_n40C_1v71, and the row pfd_guard_time_cold misses at ss_125C_1v71 run at -40 C (1.674 ns),
+where the resistors are high as well. Over the corners and crossings t_guard spans 1.02 to 1.67 ns, wider than the
+window, so one resistor length cannot meet both ends (open items pfd_guard_time_cold and crossing_guard_time).
 
 ## Divider (bench divider)
 
@@ -108,19 +118,20 @@ three corners, where the two agree within 0.9 dB at 6 MHz. That comparison was n
 
 | Row | Case | Figure |
 |---|---|---|
-| pfd_guard_time_cold | The pfd bench at -40 C at every corner | 1.280 ns at tt, 1.634 ns at ss with high passives (missed), 1.002 ns at ff |
+| pfd_guard_time_cold | The pfd bench at -40 C at every corner | 1.316 ns at tt, 1.674 ns at ss with high passives (missed), 1.020 ns at ff |
 
 ## Cases not mended
 
 | Case | Figure | Reason |
 |---|---|---|
 | Pump mismatch at icp 00, ff_125C_1v71 | +2.14 % at 0.80 V, +2.08 % at 1.05 V | Up exceeds down by about 0.75 uA at every code there, nearly the same at each control voltage. Lengthening the two off trim switches to 0.5 um moved icp 00 at 0.80 V only to +1.97 %, so their leakage is a small part, and the cause is not found |
+| Guard time at ss_n40C_1v71 | 1.523 ns against 1.5 | Timed from the up output with the pump as load, t_guard spans 1.02 to 1.67 ns over the corners and crossings, wider than its window; the resistor is trimmed to hold the three corners |
 | Pump mismatch at icp 11, 1.30 V, ss_125C_1v71_rclow | -2.33 % | Icp is 90.6 uA there, so the p cascode and the steering pfet run out of headroom |
 | Icp spread | 28.9 to 60.5 uA at icp 01 against 40 uA (-28 % to +51 %) | The beta multiplier's current goes as 1/(mu R^2). The corners pair slow devices with high resistance, which cancels, and the passive crossings add the two |
 | Regulator margin at 0.80 V | 39.7 degrees at ss_n40C_1v71, 44.7 degrees at ss_125C_1v71_rclow, and 54.3 and 47.6 degrees when tt and ss_125C_1v71 are run at -40 C | The ring draws only 0.42 to 0.81 mA there, and the pass gate's pole falls with the pass current. A fixed sink on vreg restored the margin but cost the 6 MHz rejection row |
 | Regulator rejection at 1.05 V, 6 MHz | 40.4 dB at ff_125C_1v71, 43.99 dB at ff_n40C_1v89_rchigh | The unity-gain frequency falls to 21 MHz at ff_125C_1v71 |
 | Regulator rejection at 1.30 V | 26.2 to 51.1 dB over the crossings (for example 27.1 dB at 6 MHz and 40.9 dB at 0.3 MHz at ff_125C_1v71) | The pass device has 0.41 V of headroom at 1.71 V and carries up to 6.1 mA of ring current |
-| pfd_guard_time_cold at ss with high passives | 1.634 ns | t_guard spans 1.00 to 1.63 ns over the corners and crossings, more than the 1.0 to 1.5 ns window |
+| pfd_guard_time_cold at ss with high passives | 1.674 ns | t_guard spans 1.02 to 1.67 ns over the corners and crossings, more than the 1.0 to 1.5 ns window |
 
 ## Ring, oscillator and start-up
 

@@ -43,7 +43,7 @@ In CI the bench runs the specification's two-run form at every corner, because t
 more than its 30 CPU minutes at each of them. The settling run closes the transistor detector, pump and filter around
 an ngspice behavioural oscillator and divider, a quadratic through the tuning points with no regulator dynamics, from
 a 0.5 ns phase error. Its lock figures are read once the means of the last two groups of 8 reference cycles agree
-within 2 ps, and the run is extended by 8 cycles at a time, at most 4 times. Ten reference cycles on the whole
+within 2 ps, and the run is extended by 8 cycles at a time, at most 6 times. Ten reference cycles on the whole
 transistor core then start from the transistors' own lock point, the free run's vctrl moved by the free run's
 frequency error, with fb 0.5 ns late. They must show 8 ring cycles to each
 reference cycle and a correction towards the settled error. The spur and power are read over their last 8 cycles,
@@ -76,10 +76,9 @@ The two-run columns come from the CI run at commit ac2e945. Each includes the mo
 pump, filter, regulator and the loop's band, at that corner) run beside the loop's own runs; the CPU minutes were
 measured while the other benches shared the machine, and a run's CPU time varies with that load: behavioural_closed
 at tt took 11.4 CPU minutes in CI and 4.2 in a run with fewer benches beside it. The comparison
-runs lowrail.model_step on those fits from the ten cycles' vctrl and first phase error. It is met at tt and ff. At
-ss the transistors correct about twice as fast as the model: the detector's 135 ps dn pulse reaches only 1.49 V at
-the pump and sinks almost no charge, so a large pulse carries about 1.4 times the model's charge, and the
-model_agreement row is missed there.
+runs lowrail.model_step on those fits from the ten cycles' vctrl and first phase error. At ss it was missed while the
+detector's 135 ps dn pulse reached only 1.49 V at the pump and sank almost no charge; the detector's reset gate is
+now nand4_1, so every pulse switches the pump fully (Phase detector, below).
 The closed column is one recorded run at tt on the netlists before the fb retiming moved to fb_retimed and before the
 phase buffer's matching output was loaded (0.5 mW more in the two-run columns).
 
@@ -237,13 +236,18 @@ constant. It draws current only while preset is high.
 
 ## Phase detector (bench pfd)
 
+The bench loads each of up, upb, dn and dnb with a charge pump as built and the core's 4 fF wire. Figures from
+`signoff sim signoff/pll.toml pfd` at each corner, on the schematic.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reset delay tau_PFD (ps) | 182.8 | 203.3 | 165.1 |
-| Long reset delay, pfd_long high (ps) | 1471 | 1905 | 1167 |
-| Up / down delay from the detector inputs (ps) | 388.5 / 387.3 | 533.8 / 532.2 | 293.1 / 292.6 |
+| Reset delay tau_PFD (ps) | 188.0 | 217.4 | 157.3 |
+| Smallest pulse swing at the pump's gates (share of vdd) | 1.009 | 1.006 | 0.991 |
+| Long reset delay, pfd_long high (ps) | 1464 | 1900 | 1154 |
+| Up / down delay from the detector inputs (ps) | 413.6 / 410.1 | 573.9 / 566.9 | 314.6 / 312.7 |
+| Largest skew of upb against up and dnb against dn (ps) | 46.5 | 60.5 | 36.5 |
 | Reference flop stage delay (ps) | 259.3 | 353.8 | 204.6 |
-| Guard trip time t_guard (ns) | 1.21 | 1.44 | 1.00 |
+| Guard trip time t_guard (ns) | 1.235 | 1.451 | 1.020 |
 
 The long reset pulses outlast t_guard, so guard_en must be low whenever pfd_long is high.
 

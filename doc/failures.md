@@ -54,7 +54,9 @@ runs of the block's own bench unless the entry says otherwise.
 | Detector stuck at the fast corner in the bench | The ref flop powered up with Q high, the first ref edge was lost, dn stayed high and tripped the guard | The bench lets ref fall once before its first rise and holds pump_en low at first, as the controller will |
 | t_guard spread of 0.91 to 1.66 ns | Resistor and MIM capacitor both rise at the slow corner | Gate-oxide capacitor, whose thicker oxide at the slow corner partly cancels the resistor |
 | t_guard of 1.537 ns at ss, -40 C, 1.71 V (crossing run) | The delay rises at the cold slow end, and the three corners with four crossings span 1.50 times, the whole window | The guard resistor is 13.75 um long, which reads 1.002 ns at ff_n40C_1v89 and 1.498 ns at that crossing |
-| t_guard of 1.634 ns at ss, -40 C, 1.71 V with high passives (run at the slow corner at -40 C) | The same spread with the resistor at its high corner | Not mended. A resistor length cannot meet both ends, and the delay needs less dependence on the poly |
+| tau_PFD of 132 to 143 ps at the three corners, below 150, once the pfd bench loaded each output with the pump as built instead of 5 fF; the pulse reached only 86 % of vdd at ss_125C_1v71 | The pump's switch gates and wire are an estimated 30 fF on each output, so the inv_2 drivers round a reset-width pulse into a triangle. In the loop at ss the 135 ps dn pulse reached 1.49 V and sank almost no charge, which put model_agreement at 42.5 % | inv_4 drivers (inv_1, inv_1, inv_4) kept the up pulse but the upb pulse, pulled up by an inv_1's p device into an inv_4, vanished at ss_125C_1v71. A tapered chain with inv_2 in the middle loaded the latch node up_n and shortened tau_PFD to 95 ps at tt. Two inverters in the short reset path gave 212 to 319 ps. The reset gate nand4_1 in place of nand4_2 gives 157 to 217 ps at the corners and 157 to 280 ps at the crossings, with a full swing everywhere (row pfd_pulse_swing) |
+| t_guard of 0.953 ns at ff_n40C_1v89 with the pump as load | The heavier load delays the up output, from which t_guard is timed, while the guard's own timer starts at the latch | The guard resistor is 15 um long; 14.8 um read 1.014 ns at ff_n40C_1v89 and 1.437 ns at ss_125C_1v71 |
+| t_guard of 1.634 ns at ss, -40 C, 1.71 V with high passives (run at the slow corner at -40 C), 1.674 ns since the pump loads the detector in the bench | The same spread with the resistor at its high corner | Not mended. A resistor length cannot meet both ends, and the delay needs less dependence on the poly |
 
 ## divider and clock_switch
 
@@ -88,7 +90,7 @@ runs of the block's own bench unless the entry says otherwise.
 | The free ring showed 2.6 ps rms of cycle-to-cycle period change with no noise in the run (scratch run at typical, reltol 2e-3, 50 ps step limit) | The step limit cuts through the ring's edges. reltol 1e-3 left 1.0 ps and 5e-4 left 0.3 ps at 1.6 times the cost | The measured cycles and the floor run use a 20 ps step limit, 0.51 ps at tt and 0.41 ps at ss in the floor run |
 | The ring ran 0.42 % (tt) and 0.57 % (ss) faster at the 20 ps step limit than at 50 ps | Numerical delay of the ring at the coarser step | At the hand-over to the measured options vctrl, vc1 and vreg move by the frequency difference that the free and floor runs measured |
 | The continued closed run at typical started 7.1 ns early instead of 0.5 ns late, and the loop slipped a cycle | wrnodev leaves out every node with '#' in its name, which the kit's standard cells use for their inner nets, so the divider's flops lost their state | The bench writes its own copy of the netlist with '#' replaced, and fails a run whose first phase error lies more than 1 ns from the placed one |
-| The settling test at ss_125C_1v71 failed by 3.6 ps after 60 reference cycles (1.2 us) | The phase error locks within 6 cycles and then drifts from -25 ps to -5 ps with a time constant near 0.5 us, as C1 and the regulator settle | The bench extends the run by 8 cycles at a time, at most 4 times |
+| The settling test at ss_125C_1v71 failed by 3.6 ps after 60 reference cycles (1.2 us) | The phase error locks within 6 cycles and then drifts from -25 ps to -5 ps with a time constant near 0.5 us, as C1 and the regulator settle | The bench extends the run by 8 cycles at a time, at most 4 times, and 6 times since the detector's reset gate became nand4_1, after which ss_125C_1v71 needed 3 extensions and tt_025C_1v80 2 |
 | The closed loop on transistors needs more than 30 CPU minutes at every corner: 41 at tt in a recorded run (31 to its first settling test), about 32 at ss to a first settling test that failed, and well over an hour at ff (tuning 10, 200 ns free run 16) | 12 CPU minutes per us at the settling options and 24 at the measured ones at tt, about 2.5 times that at ff | The specification's two-run form stands in at every corner in CI, and the closed form is kept as make lock |
 | A behavioural oscillator of B sources showed 5.2 ps rms cycle-to-cycle error of fb (scratch run at typical) | With bypass=1 the device currents on vctrl are reused between steps, so vctrl wandered | The behavioural runs use bypass=0. An XSPICE square oscillator gave 0.003 ps but keeps its phase inside the model, so a continued run restarted it and stopped on a time step too small |
 | Every start run needed true gmin stepping at ff_n40C_1v89 at vctrl 0.93 V, on the default solver and on KLU, at reltol 1e-3 and 2e-3 | Gmin stepping does not converge on the whole core at the fast, cold corner | The start run solves by source stepping (gminsteps=0), which needs no gmin stepping there, and the other option sets follow it in turn |
@@ -122,7 +124,8 @@ runs of the block's own bench unless the entry says otherwise.
 | model_agreement 46.3 % at tt in CI, 39.8 % in a later run: the model's phase error fell from 470 to 181 ps in ten reference cycles, the transistors' to 14 ps (loop bench) | The model's ring ran 0.37 % slow at the transistors' vctrl: straight lines between tuning points read 0.06 % low near 400 MHz, and the regulator's static line put vreg 0.8 mV low | Attempt 1: parabolas blended between tuning points (39.8 %). Attempt 2: regulator holds of 120 and 60 ns, and the comparison run at every corner on the fits the step uses: 26.5 % at tt, 25.9 % at ss |
 | model_agreement 26.5 % at tt after attempt 2, the model's ring still 0.13 % slower than the transistors' | The ten cycles started the transistors at the settling run's vctrl, where the behavioural oscillator, a parabola through three tuning runs, ran 0.25 % faster than the transistors, so the transistors were 0.13 % slow and not in lock | Attempt 3: the ten cycles start at the free run's vctrl moved by its own frequency error, and the comparison's regulator fit holds the loop's vctrl: 10.4 % at tt and 10.9 % at ff, but 43.0 % at ss |
 | model_agreement 43.0 % at ss after attempt 3: the transistors' first correction is 97 ps, the model's 47 ps | At ss the detector's up pulse ends 63 ps after dn (16.39 against 16.32 ns in a rerun of the ten cycles with up and dn saved), so the first pulse puts about 1.23 times the model's charge on vctrl (7.7 mV peak against 5.7 mV for the pump and filter alone given the ideal pulses). The model's detector has one reset delay for both. The regulator, one pole fitted on a 40 mV step (16.4 MHz), was also slower than on small steps | Attempt 4: the regulator's bandwidth from a 10 mV step (20.2 MHz at ss, 28.2 MHz at tt): 42.5 % at ss, 10.9 % at tt. Not met at ss (next row) |
-| model_agreement still 42.5 % at ss after attempt 4 (CI run at ac2e945) | In the loop the first pulse put 99 mV ns of proportional area on vctrl (7.45 mV peak, 13.3 ns decay) against 70 mV ns for the pump and filter alone given ideal pulses, a ratio of 1.42, which is the up pulse's 0.64 ns over the 0.45 ns phase error: the detector's 135 ps dn pulse, which reaches only 1.49 V at the pump, sinks almost no charge, where the model's dn cancels the up pulse's reset tail. The model's step on that corner's fits with the pump current scaled by 1.23, 1.5 and 2 read 33.2, 23.1 and 8.9 % | Not mended. The circuit's fix is a longer detector reset delay, so that both pulses switch the pump fully at ss; it moves the pfd bench's tau_PFD row (165 to 203 ps at the corners, 278.5 ps at ss_n40C_1v71, against at most 300) |
+| model_agreement still 42.5 % at ss after attempt 4 (CI run at ac2e945) | In the loop the first pulse put 99 mV ns of proportional area on vctrl (7.45 mV peak, 13.3 ns decay) against 70 mV ns for the pump and filter alone given ideal pulses, a ratio of 1.42, which is the up pulse's 0.64 ns over the 0.45 ns phase error: the detector's 135 ps dn pulse, which reaches only 1.49 V at the pump, sinks almost no charge, where the model's dn cancels the up pulse's reset tail. The model's step on that corner's fits with the pump current scaled by 1.23, 1.5 and 2 read 33.2, 23.1 and 8.9 % | Mended in the circuit (next row) |
+| model_agreement at ss, attempt 5 | As above: the dn pulse did not switch the pump | The pfd bench now loads the detector with the pump as built, which showed tau_PFD below its row at every corner, and the reset gate became nand4_1 (pfd above). With every pulse switching the pump fully, `signoff sim signoff/pll.toml loop` read 3.7 % at tt, 18.0 % at ss and 8.9 % at ff (the tt and ff runs before the guard resistor's last trim, which the loop bench does not enable) |
 | The first fb high time after reset was three tap cycles instead of four (divider check) | Reset cleared the count to zero, so the first tap edge already counted one | Reset leaves the count one short of a wrap |
 
 ## controller
