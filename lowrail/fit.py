@@ -2,9 +2,7 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lowrail import ngspice
 from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, NetlistError, kit_cell_text, ring_start, subcircuits
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
 
@@ -65,7 +64,7 @@ MIN_SUPPLY = 0.05
 START_LIMIT = 2e-6
 START_LEVEL = 0.5
 NEAR_SHARE = 0.98
-START_PERIODS = 48
+START_PERIODS = 16
 SETTLED_SHARE = 0.10
 PERIOD_TOLERANCE = 0.05
 QUARTER_TOLERANCE = 0.05
@@ -188,22 +187,14 @@ quit 0
 .end
 """)
         say(f"  running fit deck {name}")
-        with open(log, "w") as handle:
-            child = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
-                                     cwd=self.folder)
-            # wait4 gives this run's own CPU time, also while other fits run beside it
-            _, status, usage = os.wait4(child.pid, 0)
-            child.returncode = os.waitstatus_to_exitcode(status)
-        cpu = usage.ru_utime + usage.ru_stime
+        code, cpu, errors = ngspice.run(deck, log, self.folder)
         with self.lock:
             self.runs += 1
             self.cpu_seconds += cpu
         say(f"  fit deck {name} took {cpu / 60:.2f} CPU minutes")
-        text = log.read_text(errors="replace")
-        errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-        if child.returncode != 0 or errors:
-            raise FitError(f"ngspice failed in {name}: {(errors or ['exit ' + str(child.returncode)])[0].strip()}")
-        return text
+        if code != 0 or errors:
+            raise FitError(f"ngspice failed in {name}: {(errors or ['exit ' + str(code)])[0]}")
+        return log.read_text(errors="replace")
 
     def table(self, name, body, stop, step, saved):
         """Run one transient deck and read back the saved vectors."""

@@ -1,16 +1,17 @@
 """Closed-loop bench"""
 
+import copy
 import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from lowrail import ngspice
 from lowrail.measure import (cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, step_error,
                              supply_power)
 from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, ROOT, NetlistError, kit_cell_text, ring_start, subcircuits
@@ -43,7 +44,7 @@ PUMP_LEAD = 5e-9
 SETTLING_CYCLES = 44
 MEASURED_CYCLES = 16
 EXTENSION_CYCLES = 8
-MAX_EXTENSIONS = 4
+MAX_EXTENSIONS = 6
 
 # two-run form
 BEHAVIOURAL_FREE_CYCLES = 16
@@ -102,6 +103,8 @@ TWO_RUN = {
 # starts with the ring running and the regulator on, so the other bands' tables, ring_start, ring_min_vreg and
 # reg_rise do not act in it; they are taken from the committed typical fit to complete the file.
 STEP_FITS = ["detector", "pump", "filter", "regulator"]
+# two fit decks at a time, longest first, so that the fits end before the ten cycles do
+COMPARISON_WORKERS = 2
 TYPICAL_FIT = ROOT / "model" / "fit_typical.txt"
 
 # detector inputs, where the phase error is judged
@@ -257,7 +260,7 @@ class Runner:
     def __init__(self, folder, header, netlist, kit, vdd, nodes):
         self.folder = Path(folder)
         self.vdd = vdd
-        self.runs = 0
+        self.names = []
         self.ref_node, self.fb_node = nodes
         self.saved = ["v(ref_source)", self.ref_node, self.fb_node, "v(ph0)", "i(vsupply)", "v(xcore.vctrl)",
                       "v(xcore.xvco.vreg)", "v(pump_en)"]
@@ -268,7 +271,7 @@ class Runner:
 
     def run(self, name, body, stop, saved, options=SETTLING):
         """Run one transient deck and read back the saved vectors and the final state."""
-        self.runs += 1
+        self.names.append(name)
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         table = self.folder / f"{name}.txt"
@@ -297,19 +300,19 @@ quit 0
 .end
 """)
         say(f"  running {name}, {stop * 1e9:.1f} ns, {options.name} options ({options})")
-        before = cpu_minutes()
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=self.folder)
-        say(f"  {name} took {cpu_minutes() - before:.2f} CPU minutes")
-        text = log.read_text(errors="replace")
-        errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-        if done.returncode != 0 or errors:
-            raise BenchError(f"ngspice failed in {name}: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
-        check_start(text, name)
+        code, cpu, errors = ngspice.run(deck, log, self.folder)
+        say(f"  {name} took {cpu / 60:.2f} CPU minutes")
+        if code != 0 or errors:
+            raise BenchError(f"ngspice failed in {name}: {(errors or ['exit ' + str(code)])[0]}")
+        check_start(log.read_text(errors="replace"), name)
         result = read_table(table, saved)
         if result["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} stopped at {result['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
         return result, read_state(state)
+
+    def branch(self):
+        """A runner for runs beside this one's, with a preamble of its own; both list their runs in one place."""
+        return copy.copy(self)
 
     def controls(self, band):
         high, low = f"{self.vdd}", "0"
@@ -461,6 +464,22 @@ def ring_frequency(table, level, start, stop):
     return 1 / period(edges), edges
 
 
+def reference_path(runner, table, name):
+    """Delay from the reference source to the detector's ref input: from the first detector edge after a source
+    edge to the source edge before it, so that a flop that starts high is not read as a long path."""
+    level = runner.vdd / 2
+    source_edges = crossings(table["time"], table["v(ref_source)"], level)
+    ref_edges = crossings(table["time"], table[runner.ref_node], level)
+    if len(source_edges) > 0:
+        ref_edges = ref_edges[ref_edges > source_edges[0]]
+    if len(source_edges) == 0 or len(ref_edges) == 0:
+        raise BenchError(f"the reference did not reach the detector in run {name}")
+    ref_path = ref_edges[0] - source_edges[source_edges < ref_edges[0]][-1]
+    if not 0 < ref_path < 5e-9:
+        raise BenchError(f"a reference path delay of {ref_path * 1e9:.2f} ns is implausible")
+    return ref_path
+
+
 def free_run(runner, band, vctrl, state, floor_options=MEASURED):
     """Whole core with the pump off, and the numerical floor of the free ring with the given options.
 
@@ -480,14 +499,7 @@ def free_run(runner, band, vctrl, state, floor_options=MEASURED):
         raise BenchError(f"the whole core disagrees with the tuning run ({settled / 1e6:.1f} MHz, vreg {vreg:.3f} V "
                          f"at vctrl {vctrl:.3f} V); see the operating point in start.log")
 
-    # reference path delay
-    source_edges = crossings(table["time"], table["v(ref_source)"], level)
-    ref_edges = crossings(table["time"], table[runner.ref_node], level)
-    if len(source_edges) == 0 or len(ref_edges) == 0:
-        raise BenchError("the reference did not reach the detector in the free run")
-    ref_path = ref_edges[0] - source_edges[0]
-    if not 0 < ref_path < 5e-9:
-        raise BenchError(f"a reference path delay of {ref_path * 1e9:.2f} ns is implausible")
+    ref_path = reference_path(runner, table, "free")
 
     # numerical floor of the free ring, with the options of the measured cycles
     if floor_options is SETTLING:
@@ -665,8 +677,13 @@ def tuning_fit(tuning):
     return fit
 
 
-def behavioural_run(runner, band, tuning, free):
-    """Settling run of the two-run form: behavioural oscillator and divider, every other block transistors."""
+def behavioural_run(runner, band, tuning):
+    """Settling run of the two-run form: behavioural oscillator and divider, every other block transistors.
+
+    It needs only the tuning, so it runs beside the transistor core's start and free runs, on a branch of the
+    runner. Its reference path delay comes from its own free run, through the same transistor detector.
+    """
+    runner = runner.branch()
     level = runner.vdd / 2
     fit = tuning_fit(tuning)
     vctrl = float(np.interp(TARGET_HZ, tuning, TUNING_POINTS))
@@ -696,9 +713,11 @@ def behavioural_run(runner, band, tuning, free):
             f"cycle-to-cycle error {errors[node] * 1e12:.3f} ps rms")
     jitter = errors[runner.fb_node]
     check_numerical(jitter, options)
+    ref_path = reference_path(runner, result, "behavioural_free")
+    say(f"  reference path {ref_path * 1e12:.0f} ps in the behavioural core")
 
     # settle from a fresh start, first fb edge 25 ns in and the reference 0.5 ns ahead of it
-    first_ref = first_fb - START_ERROR - free["ref_path"]
+    first_ref = first_fb - START_ERROR - ref_path
     result = settle(runner, band, 0.0, first_ref, first_fb - PUMP_LEAD, state, options=(options, options),
                     core="pll_core_behavioural", prefix="behavioural_")
     result["jitter"] = jitter
@@ -803,7 +822,9 @@ def comparison_fits(runner, corner, header, netlist, band, vctrl):
     from lowrail import fit
 
     folder = runner.folder / "model"
-    values = fit.run_fits(STEP_FITS + [f"ring_{band}"], folder, header, netlist, runner.vdd, regulator_at=vctrl)
+    wanted = STEP_FITS + [f"ring_{band}"]
+    names = [name for name in fit.FITS if name in wanted]
+    values = fit.run_fits(names, folder, header, netlist, runner.vdd, workers=COMPARISON_WORKERS, regulator_at=vctrl)
     typical = fit.read_fit(TYPICAL_FIT)
     borrowed = [name for name in fit.NAMES if name not in values]
     values.update({name: typical[name] for name in borrowed})
@@ -859,19 +880,21 @@ def main():
     band, vctrl, slope, tuning = tune(runner)
     say(f"band {band}, vctrl {vctrl:.4f} V, slope {slope / 1e9:.3f} GHz/V")
 
-    # the model comparison's fits, beside the loop's runs
-    fits = ThreadPoolExecutor(max_workers=1)
-    comparison = fits.submit(comparison_fits, runner, corner, os.environ["SIGNOFF_HEADER"], netlist, band, vctrl)
+    # the model comparison's fits and the two-run form's settling run, beside the transistor core's runs
     form = os.environ.get("LOOP_FORM") or ("two-run" if corner in TWO_RUN else "closed")
     if form not in ("closed", "two-run"):
         raise BenchError(f"LOOP_FORM must be closed or two-run, not {form}")
+    beside = ThreadPoolExecutor(max_workers=2)
+    comparison = beside.submit(comparison_fits, runner, corner, os.environ["SIGNOFF_HEADER"], netlist, band, vctrl)
+    if form == "two-run":
+        say(f"two-run form at {corner}: {TWO_RUN.get(corner, 'asked for by LOOP_FORM')}")
+        settling_run = beside.submit(behavioural_run, runner, band, tuning)
     state = start_point(runner, band, vctrl)
     free = free_run(runner, band, vctrl, state, SETTLING if form == "two-run" else MEASURED)
 
     # close the loop on transistors, or use the two-run form where that takes too long
     if form == "two-run":
-        say(f"two-run form at {corner}: {TWO_RUN.get(corner, 'asked for by LOOP_FORM')}")
-        closed = behavioural_run(runner, band, tuning, free)
+        closed = settling_run.result()
         ten = ten_cycles(runner, band, slope, free, closed)
     else:
         closed = closed_loop(runner, band, slope, free)
@@ -884,11 +907,11 @@ def main():
     # model against transistors on the same 0.5 ns step
     step = closed if ten is None else ten
     results["step_error_pct"] = model_comparison(comparison.result(), band, step["start_vctrl"], step["errors"])
-    fits.shutdown()
+    beside.shutdown()
     say(f"figure step_error_pct against run{'s' if ten is None else ''} "
         f"{', '.join(closed['runs']) if ten is None else 'ten_cycles'}, over {len(step['errors'])} reference edges")
     results["cpu_minutes"] = cpu_minutes()
-    say(f"{runner.runs} ngspice runs")
+    say(f"{len(runner.names)} ngspice runs")
     for name, value in results.items():
         say(f"{name} = {value:.4g}")
 

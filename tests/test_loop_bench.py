@@ -174,3 +174,35 @@ def test_core_deck_sets_the_codes_that_the_model_is_given(monkeypatch):
     assert "vtrim2 trim2 0 1.8" in lines and "vtrim1 trim1 0 0" in lines and "vtrim0 trim0 0 0" in lines
     assert (loop_bench.ICP, loop_bench.TRIM) == ("01", "100")
     assert ".ic v(xcore.vctrl)=1" in lines
+
+
+class PathRunner:
+    vdd = 1.8
+    ref_node = "v(ref)"
+
+
+def test_reference_path_reads_the_known_delay():
+    time = np.arange(0, 100e-9, 2e-12)
+    table = {"time": time, "v(ref_source)": square(time, 20e-9, 20e-9), "v(ref)": square(time, 20.3e-9, 20e-9)}
+    assert loop_bench.reference_path(PathRunner, table, "case") == pytest.approx(0.3e-9, abs=3e-12)
+
+
+def test_reference_path_skips_a_flop_that_starts_high():
+    # the detector input is high from the start and first rises one cycle late, 0.3 ns after the second edge
+    time = np.arange(0, 100e-9, 2e-12)
+    late = square(time, 40.3e-9, 20e-9)
+    late[time < 30e-9] = 1.8
+    table = {"time": time, "v(ref_source)": square(time, 20e-9, 20e-9), "v(ref)": late}
+    assert loop_bench.reference_path(PathRunner, table, "case") == pytest.approx(0.3e-9, abs=3e-12)
+
+
+def test_reference_path_fails_without_a_detector_edge_or_on_a_long_delay():
+    time = np.arange(0, 100e-9, 2e-12)
+    source = square(time, 20e-9, 20e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reference_path(PathRunner, {"time": time, "v(ref_source)": source, "v(ref)": 0 * time}, "case")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reference_path(PathRunner, {"time": time, "v(ref_source)": 0 * time, "v(ref)": source}, "case")
+    slow = {"time": time, "v(ref_source)": source, "v(ref)": square(time, 26e-9, 20e-9)}
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.reference_path(PathRunner, slow, "case")

@@ -113,7 +113,7 @@ runs of the block's own bench unless the entry says otherwise.
 | The regulator deck at ff_n40C_1v89 had not finished its first nanoseconds after 5 CPU minutes (model bench) | Under trap integration each time point there took about 17 Newton iterations (KLU did no better) | Gear integration at the fast process corner alone, three times faster there and 0.4 % lower in ring frequency than trap in a 12 ns comparison. At typical gear ran more than twice as slowly as trap, so the other corners keep trap. Dropped once the cause was found in the phase buffer (ring and phase_buffer above) |
 | The fits at ff_n40C_1v89 did not finish in time (model bench, stopped after 12 CPU minutes in the first ring deck) | Even under gear the regulator deck took 8.5 CPU minutes for 70 ns there, about seven times typical, so the set would need about an hour | Fixed later at the cause, the phase buffer's unloaded yd (ring and phase_buffer above) |
 | reg_gain of 1.010, which put vreg 0.8 mV low at the loop's vctrl of 1.0214 V at tt (model comparison) | vreg was read 35 ns into the run and 25 ns after the step, inside the regulator's slow tail (at typical 0.4 mV over 150 ns after the start and 0.3 mV over 100 ns after the step) | Holds of 120 ns and 60 ns: 1.0498 V at 1.05 V and 1.0899 V at 1.09 V, a gain of 1.002. The loop bench's comparison holds its fit at the loop's own vctrl; the model bench, which does not need the static line to 0.1 mV, holds 60 and 40 ns to save time |
-| The start fit at ss_125C_1v71 failed: the ring was not in its sixteen-phase mode at the end of the run (model bench) | The run ended 120 ns after vreg passed 0.5 V, while vreg was still rising by 5 mV/ns, so the last periods were still shortening | The run goes on until vreg is within 2 % of vctrl, and then 48 expected ring periods more |
+| The start fit at ss_125C_1v71 failed: the ring was not in its sixteen-phase mode at the end of the run (model bench) | The run ended 120 ns after vreg passed 0.5 V, while vreg was still rising by 5 mV/ns, so the last periods were still shortening | The run goes on until vreg is within 2 % of vctrl, and then 16 expected ring periods more. It first went on 48 periods; cutting the ff_n40C_1v89 record at 16 moved reg_rise by 0.6 % and ring_start by 1.6 % and saves about 80 ns of running ring, the fault stage's longest deck |
 | C1 fitted as 57 pF against 122 pF | The linearised filter fit weighted the rows by 1 + s R1 C1, so the points near 100 MHz and up decided it | Each pass reweights the rows by the last pass's 1 / abs(1 + s R1 C1), and the response is read from 1 kHz to 100 MHz |
 
 ## Real-number model

@@ -15,7 +15,7 @@ and spice/vco_core.spice and spice/pll_core.spice.
 | filter | loop_filter with the idle pump on vctrl, AC admittance from 1 kHz to 100 MHz, and a second copy settling at its preset from 0.80 V | r1, c1, c2, v_preset, r_preset |
 | regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 60 ns, stepped by 10 mV for 40 ns and then to 1.09 V for 40 ns (the loop bench's comparison starts from the loop's own vctrl instead and holds 120, 40 and 60 ns) | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
 | ring_00, ring_01, ring_11 | vco_core in that band, vctrl ramped from 0.78 V to 1.37 V at 7 mV/ns | ring_vreg_K, ring_BAND_K |
-| start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising; the run goes on until vreg is within 2 % of vctrl and then 48 expected ring periods more | reg_rise, ring_start, ring_min_vreg |
+| start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising; the run goes on until vreg is within 2 % of vctrl and then 16 expected ring periods more | reg_rise, ring_start, ring_min_vreg |
 
 The tap in every vco_core deck drives the divider and the clock switch as built, and every phase carries 20 fF. The
 ramp decks take one reading per ph0 period (the frequency, and vreg averaged over that period) and fit a line through
