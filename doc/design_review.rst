@@ -222,8 +222,10 @@ single blocks.
      - medium
      - The two-run form where the closed loop passes 30 CPU minutes.
      - The loop bench's cpu_minutes. The fast corner's slowness came from the phase buffer's unloaded matching
-       output, now loaded (doc/failures.md). In the CI run at commit ac2e945 the loop bench took 24.8, 21.1 and 31.7
-       CPU minutes at tt, ss and ff, and CI took 46 minutes with no time-out (open items loop_cpu and ci_time).
+       output, now loaded (doc/failures.md). The settling run now runs beside the transistor core's free run. In
+       the CI run at commit da676a9 the loop bench took 24.7, 22.3 and 33.3 CPU minutes at tt, ss and ff, 8.4, 6.8
+       and 13.2 of them in the model comparison's fits, and CI took 39 minutes with no time-out (open items loop_cpu
+       and ci_time).
 
 Found while building
 --------------------
@@ -248,4 +250,5 @@ Cases found while tracing a figure of the loop bench, with the same columns.
      - The pfd bench loads each output with a charge pump as built and the core's wire, and the reset gate is
        nand4_1, which widens the pulse until it switches the pump fully.
      - Rows pfd_reset_delay and pfd_pulse_swing at every corner, the pfd runs at the crossings (doc/crossings.md),
-       and row model_agreement on the loop bench.
+       and row model_agreement on the loop bench (4.1, 18.0 and 16.5 % at tt, ss and ff in the CI run at commit
+       da676a9).

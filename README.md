@@ -26,11 +26,8 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
 corner. Nothing is drawn or extracted yet. The figures come from the last full CI run (`.ci/run` on a fresh clone of
-commit ac2e945, 46 minutes on 8 cores, SIGNOFF OPEN with both planted faults caught), made on the same netlists as
-this commit (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`). After that run the
-model bench's regulator fit was held shorter and its start fit stopped once vreg had settled; `signoff sim
-signoff/pll.toml model` on this commit then gave lock_time 4.28, 4.28 and 4.60 us, no failed assertion, and peaking
-1.29, 1.28 and 1.36 dB at tt, ss and ff.
+commit da676a9, 39 minutes on 8 cores, SIGNOFF OPEN with both planted faults caught), made on the same netlists and
+benches as this commit (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -39,45 +36,46 @@ signoff/pll.toml model` on this commit then gave lock_time 4.28, 4.28 and 4.60 u
 | band_overlap | at least 5 % | 137.7 | 109.7 | 153.1 | schematic | vco |
 | ring_startup | at most 1000 ns | 387.4 | 390.3 | 333.4 | schematic | startup |
 | switch_pulse | at least 1.0 ns | 1.244 | 1.238 | 1.238 | schematic | switch |
-| lock_typical_error, lock_corners_error | at most 250 ps | 22.9 | 26.0 | 24.1 | schematic, behavioural oscillator | loop, settling run |
-| lock_typical_wander, lock_corners_wander | at most 20 ps | 3.2 | 1.5 | 0.8 | schematic, behavioural oscillator | loop, settling run |
-| ref_spur | at most -33 dBc | -51.7 | -44.7 | -54.9 | schematic | loop, ten cycles |
+| lock_typical_error, lock_corners_error | at most 250 ps | 24.0 | 29.6 | 21.6 | schematic, behavioural oscillator | loop, settling run |
+| lock_typical_wander, lock_corners_wander | at most 20 ps | 3.6 | 2.6 | 1.2 | schematic, behavioural oscillator | loop, settling run |
+| ref_spur | at most -33 dBc | -52.4 | -66.5 | -54.6 | schematic | loop, ten cycles |
 | power | at most 14 mW | 7.30 | | | schematic | loop, ten cycles |
-| static_phase_error (stretch) | within 100 ps | 21.6 | 25.3 | 23.8 | schematic, behavioural oscillator | loop, settling run |
-| model_agreement | at most 20 % | 10.9 | 42.5 (pending) | 10.7 | model against schematic | loop, ten cycles |
-| lock_time | at most 10 us | 4.28 | 4.28 | 4.60 | model | model |
+| static_phase_error (stretch) | within 100 ps | 22.5 | 28.5 | 21.3 | schematic, behavioural oscillator | loop, settling run |
+| model_agreement | at most 20 % | 4.1 | 18.0 | 16.5 | model against schematic | loop, ten cycles |
+| lock_time | at most 10 us | 4.28 | 4.28 | 4.92 | model | model |
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
-| peaking (stretch) | at most 1 dB | 1.29 | 1.27 | 1.38 | model | model |
+| peaking (stretch) | at most 1 dB | 1.29 | 1.28 | 1.36 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 15, 0 | | | model | logic (no corners) |
 | jitter, supply_dj, spur_expression, phase_spacing | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
 
 The project's own block rows in `signoff/pll.toml` hold the regulator's supply rejection and phase margin with a
 load fitted to the ring, the pump's up against down current at every icp code over the window, the detector's reset
-delay and guard time, the divider at 600 MHz, the fb path against the reference path per mV of supply, and the
+delay, its pulse swing at the pump's gates and its guard time, the divider at 600 MHz, the fb path against the reference path per mV of supply, and the
 start-up current against the running current. All are met at the three corners except the regulator's rejection at
 vctrl 1.30 V from 2 to 10 MHz (34.5 dB at 6 MHz at ss_125C_1v71, against 44) and at 1 MHz at ss_125C_1v71, and the
 guard time at ss_125C_1v71 run at -40 C (1.674 ns against 1.5). The crossings of the ranges, run outside CI, are in
 `doc/crossings.md`.
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
-needs more than 30 CPU minutes at each of them. The settling run has the transistor detector, pump, filter and
-regulator around a behavioural oscillator and divider fitted to that corner's tuning runs, and the lock figures
-come from it. Ten reference cycles on transistors alone, started at the transistors' own lock point with fb 0.5 ns
+needs more than 30 CPU minutes at each of them. The settling run has the transistor detector, pump and filter
+around a behavioural oscillator and divider fitted to that corner's tuning runs, with no regulator dynamics, and the
+lock figures come from it. It runs beside the transistor core's start and free runs. Ten reference cycles on transistors alone, started at the transistors' own lock point with fb 0.5 ns
 late, give the power, the spur and the check of the count and the correction's sign. The spur is read while the
 loop is still correcting, so it overstates the spur in lock. The loop bench prints the numerical cycle-to-cycle
 error of the settling run's options and the spur reader's floor beside these figures. `make lock` runs the closed
 form at one corner outside CI. Its recorded run at tt_025C_1v80, on the netlists before the fb retiming moved to
 fb_retimed and before the phase buffer's matching output was loaded, gave a lock error of 10.3 ps, a wander of
-17.3 ps, a static phase error of 2.9 ps and 6.76 mW in 41.3 CPU minutes. In the CI run the loop bench took 24.8,
-21.1 and 31.7 CPU minutes at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, with the model comparison's fits running
-beside the loop's own runs. The numerical cycle-to-cycle error was 0.35, 0.03 and 0.42 ps, and the spur reader's
-floor -69.9, -67.5 and -59.0 dBc.
+17.3 ps, a static phase error of 2.9 ps and 6.76 mW in 41.3 CPU minutes. In the CI run the loop bench took 24.7,
+22.3 and 33.3 CPU minutes at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, of which the model comparison's fits,
+running beside the loop's own runs, took 8.4, 6.8 and 13.2. The numerical cycle-to-cycle error was 0.35, 0.03 and
+0.42 ps, and the spur reader's floor -70.3, -73.9 and -56.0 dBc. At ff_n40C_1v89 the spur lies only 1.4 dB above
+that floor.
 
 The model comparison (model_agreement) runs the model's step on fits made at that corner from the ten cycles' vctrl
 and first phase error. At ss_125C_1v71 it was missed (42.5 %) while the detector's 135 ps dn pulse reached only 1.49 V
 at the pump and sank almost no charge. The pfd bench now loads the detector with the pump as built, and the reset
-gate is nand4_1, so every pulse switches the pump fully (doc/failures.md).
+gate is nand4_1, so every pulse switches the pump fully; the CI run then read 4.1, 18.0 and 16.5 % (doc/failures.md).
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

@@ -60,25 +60,27 @@ where it lies above it.
 
 | Figure | tt, two-run | ss, two-run | ff, two-run | tt, closed |
 |---|---|---|---|---|
-| Band and vctrl for 400 MHz on transistors | 01, 1.0224 V | 01, 1.1639 V | 01, 0.9272 V | 01, 1.0219 V |
-| Largest phase error at the detector (ps) | 22.9 | 26.0 | 24.1 | 10.3 |
-| Peak-to-peak phase error (ps) | 3.2 | 1.5 | 0.8 | 17.3 |
-| Mean phase error (ps) | 21.6 | 25.3 | 23.8 | 2.9 |
-| Settling test change (ps), extensions | 1.7, 1 | 0.8, 0 | 0.4, 1 | -1.2, 2 |
+| Band and vctrl for 400 MHz on transistors | 01, 1.0214 V | 01, 1.1609 V | 01, 0.9272 V | 01, 1.0219 V |
+| Largest phase error at the detector (ps) | 24.0 | 29.6 | 21.6 | 10.3 |
+| Peak-to-peak phase error (ps) | 3.6 | 2.6 | 1.2 | 17.3 |
+| Mean phase error (ps) | 22.5 | 28.5 | 21.3 | 2.9 |
+| Settling test change (ps), extensions | 1.9, 2 | 1.4, 3 | 0.5, 3 | -1.2, 2 |
 | Numerical cycle-to-cycle error (ps rms) | 0.35 | 0.03 | 0.42 | 0.48 |
-| Reference spur at ph0 (dBc) | -51.7 | -44.7 | -54.9 | -70.0 |
-| Spur reader floor (dBc) | -69.9 | -67.5 | -59.0 | -71.3 |
-| Supply power, every phase loaded by 20 fF (mW) | 7.30 | 8.19 | 6.93 | 6.76 |
-| Model against transistors on the step (%) | 10.9 | 42.5 | 10.7 | not run |
-| CPU minutes | 24.8 | 21.1 | 31.7 | 41.3 |
+| Reference spur at ph0 (dBc) | -52.4 | -66.5 | -54.6 | -70.0 |
+| Spur reader floor (dBc) | -70.3 | -73.9 | -56.0 | -71.3 |
+| Supply power, every phase loaded by 20 fF (mW) | 7.30 | 8.22 | 6.94 | 6.76 |
+| Model against transistors on the step (%) | 4.1 | 18.0 | 16.5 | not run |
+| CPU minutes, of them the comparison's fits | 24.7, 8.4 | 22.3, 6.8 | 33.3, 13.2 | 41.3 |
 
-The two-run columns come from the CI run at commit ac2e945. Each includes the model comparison, whose fits (detector,
-pump, filter, regulator and the loop's band, at that corner) run beside the loop's own runs; the CPU minutes were
-measured while the other benches shared the machine, and a run's CPU time varies with that load: behavioural_closed
-at tt took 11.4 CPU minutes in CI and 4.2 in a run with fewer benches beside it. The comparison
-runs lowrail.model_step on those fits from the ten cycles' vctrl and first phase error. At ss it was missed while the
+The two-run columns come from the CI run at commit da676a9. Each includes the model comparison, whose fits (detector,
+pump, filter, regulator and the loop's band, at that corner) run two at a time beside the loop's own runs, and the
+settling run runs beside the transistor core's start and free runs. The CPU minutes were measured while the other
+benches shared the machine, and a run's CPU time varies with that load. Each run's own CPU time is in the bench's
+log (behavioural_closed took 3.9 to 4.0 CPU minutes at the three corners in CI). The comparison runs
+lowrail.model_step on those fits from the ten cycles' vctrl and first phase error. At ss it was missed while the
 detector's 135 ps dn pulse reached only 1.49 V at the pump and sank almost no charge; the detector's reset gate is
-now nand4_1, so every pulse switches the pump fully (Phase detector, below).
+now nand4_1, so every pulse switches the pump fully (Phase detector, below). At ff the spur lies only 1.4 dB above
+the reader's floor, so it bounds the spur at about -55 dBc and says little more.
 The closed column is one recorded run at tt on the netlists before the fb retiming moved to fb_retimed and before the
 phase buffer's matching output was loaded (0.5 mW more in the two-run columns).
 
@@ -112,8 +114,8 @@ K_VCO exceeds the plan's 1.0 GHz/V in bands 01 and 11 at ff_n40C_1v89.
 
 This table and the ring's below come from runs made before the phase buffer's matching output (yd) was loaded with
 22 fF. That load moved the ring's period by less than 0.1 % in a 10 ns run of ring and buffers, and it adds to the
-buffers' power: the loop bench's supply power at tt went from 6.80 mW to 7.30 mW between the two CI runs. The CI run
-at commit ac2e945 read range_low 189.4, 163.1 and 232.1 MHz and range_high 689.3, 538.1 and 858.3 MHz at tt, ss and
+buffers' power: the loop bench's supply power at tt went from 6.80 mW to 7.30 mW between two CI runs. The CI runs
+at commits ac2e945 and da676a9 both read range_low 189.4, 163.1 and 232.1 MHz and range_high 689.3, 538.1 and 858.3 MHz at tt, ss and
 ff.
 
 ![Tuning curves](plots/tuning.png)
@@ -158,8 +160,8 @@ within 2 % of vctrl.
 | Control run, kick held off: start time (ns) | 397 | 402 | 360 | |
 | Control run, ring seeded toward ph k = ph k+8: start time (ns) | 400 | 400 | 352 | |
 
-This table comes from runs before the phase buffer's matching output was loaded. The startup bench in the CI run at
-commit ac2e945 read start times of 387.4, 390.3 and 333.4 ns, peak over running supply current of 1.23, 1.37 and
+This table comes from runs before the phase buffer's matching output was loaded. The startup bench in the CI runs at
+commits ac2e945 and da676a9 read start times of 387.4, 390.3 and 333.4 ns, peak over running supply current of 1.23, 1.37 and
 1.06, and start times of 382.6, 392.5 and 341.4 ns with the kick held off, at tt, ss and ff.
 
 vreg overshoots vctrl by about 20 mV at tt as the amplifier comes out of the limit, and is still 13 mV above it at the end

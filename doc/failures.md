@@ -92,6 +92,7 @@ runs of the block's own bench unless the entry says otherwise.
 | The continued closed run at typical started 7.1 ns early instead of 0.5 ns late, and the loop slipped a cycle | wrnodev leaves out every node with '#' in its name, which the kit's standard cells use for their inner nets, so the divider's flops lost their state | The bench writes its own copy of the netlist with '#' replaced, and fails a run whose first phase error lies more than 1 ns from the placed one |
 | The settling test at ss_125C_1v71 failed by 3.6 ps after 60 reference cycles (1.2 us) | The phase error locks within 6 cycles and then drifts from -25 ps to -5 ps with a time constant near 0.5 us, as C1 and the regulator settle | The bench extends the run by 8 cycles at a time, at most 4 times, and 6 times since the detector's reset gate became nand4_1, after which ss_125C_1v71 needed 3 extensions and tt_025C_1v80 2 |
 | The closed loop on transistors needs more than 30 CPU minutes at every corner: 41 at tt in a recorded run (31 to its first settling test), about 32 at ss to a first settling test that failed, and well over an hour at ff (tuning 10, 200 ns free run 16) | 12 CPU minutes per us at the settling options and 24 at the measured ones at tt, about 2.5 times that at ff | The specification's two-run form stands in at every corner in CI, and the closed form is kept as make lock |
+| CI took 46 minutes on 8 cores against its aim (CI run at ac2e945), and the loop bench at ff_n40C_1v89 was the last bench to end | The loop bench ran its settling run only after the free run, and its model comparison's fits one at a time; the fault stage waited on the fast corner's 9.5-minute start fit | The settling run runs beside the start and free runs, the comparison's fits two at a time, and the start fit 16 periods past vreg's approach instead of 48. CI at commit da676a9 took 39 minutes (29 for the benches, 9 for the faults), still above the specification's aim of 30 (open item ci_time) |
 | A behavioural oscillator of B sources showed 5.2 ps rms cycle-to-cycle error of fb (scratch run at typical) | With bypass=1 the device currents on vctrl are reused between steps, so vctrl wandered | The behavioural runs use bypass=0. An XSPICE square oscillator gave 0.003 ps but keeps its phase inside the model, so a continued run restarted it and stopped on a time step too small |
 | Every start run needed true gmin stepping at ff_n40C_1v89 at vctrl 0.93 V, on the default solver and on KLU, at reltol 1e-3 and 2e-3 | Gmin stepping does not converge on the whole core at the fast, cold corner | The start run solves by source stepping (gminsteps=0), which needs no gmin stepping there, and the other option sets follow it in turn |
 | A behavioural run stopped on a time step too small at a reference edge (typical) | At a step limit of exactly 20 ps the reference's breakpoints fell on the step grid | The behavioural runs take a 19.7 ps step limit |
@@ -125,7 +126,7 @@ runs of the block's own bench unless the entry says otherwise.
 | model_agreement 26.5 % at tt after attempt 2, the model's ring still 0.13 % slower than the transistors' | The ten cycles started the transistors at the settling run's vctrl, where the behavioural oscillator, a parabola through three tuning runs, ran 0.25 % faster than the transistors, so the transistors were 0.13 % slow and not in lock | Attempt 3: the ten cycles start at the free run's vctrl moved by its own frequency error, and the comparison's regulator fit holds the loop's vctrl: 10.4 % at tt and 10.9 % at ff, but 43.0 % at ss |
 | model_agreement 43.0 % at ss after attempt 3: the transistors' first correction is 97 ps, the model's 47 ps | At ss the detector's up pulse ends 63 ps after dn (16.39 against 16.32 ns in a rerun of the ten cycles with up and dn saved), so the first pulse puts about 1.23 times the model's charge on vctrl (7.7 mV peak against 5.7 mV for the pump and filter alone given the ideal pulses). The model's detector has one reset delay for both. The regulator, one pole fitted on a 40 mV step (16.4 MHz), was also slower than on small steps | Attempt 4: the regulator's bandwidth from a 10 mV step (20.2 MHz at ss, 28.2 MHz at tt): 42.5 % at ss, 10.9 % at tt. Not met at ss (next row) |
 | model_agreement still 42.5 % at ss after attempt 4 (CI run at ac2e945) | In the loop the first pulse put 99 mV ns of proportional area on vctrl (7.45 mV peak, 13.3 ns decay) against 70 mV ns for the pump and filter alone given ideal pulses, a ratio of 1.42, which is the up pulse's 0.64 ns over the 0.45 ns phase error: the detector's 135 ps dn pulse, which reaches only 1.49 V at the pump, sinks almost no charge, where the model's dn cancels the up pulse's reset tail. The model's step on that corner's fits with the pump current scaled by 1.23, 1.5 and 2 read 33.2, 23.1 and 8.9 % | Mended in the circuit (next row) |
-| model_agreement at ss, attempt 5 | As above: the dn pulse did not switch the pump | The pfd bench now loads the detector with the pump as built, which showed tau_PFD below its row at every corner, and the reset gate became nand4_1 (pfd above). With every pulse switching the pump fully, `signoff sim signoff/pll.toml loop` read 3.7 % at tt, 18.0 % at ss and 8.9 % at ff (the tt and ff runs before the guard resistor's last trim, which the loop bench does not enable) |
+| model_agreement at ss, attempt 5 | As above: the dn pulse did not switch the pump | The pfd bench now loads the detector with the pump as built, which showed tau_PFD below its row at every corner, and the reset gate became nand4_1 (pfd above). With every pulse switching the pump fully, `signoff sim signoff/pll.toml loop` read 3.7 % at tt, 18.0 % at ss and 8.9 % at ff (the tt and ff runs before the guard resistor's last trim, which the loop bench does not enable), and the CI run at commit da676a9 4.1, 18.0 and 16.5 % |
 | The first fb high time after reset was three tap cycles instead of four (divider check) | Reset cleared the count to zero, so the first tap edge already counted one | Reset leaves the count one short of a wrap |
 
 ## controller

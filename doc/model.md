@@ -68,9 +68,9 @@ The loop figures are from `python -m lowrail.loop_model model/fit_typical.txt`, 
 | Phase margin | 60.8 degrees |
 | Unity-gain frequency | 2.15 MHz |
 | Jitter transfer -3 dB bandwidth | 3.76 MHz |
-| Phase error after the first cycle | 395.5 ps |
-| Largest undershoot | -63.9 ps, 14 reference cycles after the step |
-| Phase error after 60 cycles | -4.8 ps |
+| Phase error after the first cycle | 396.5 ps |
+| Largest undershoot | -61.4 ps, 14 reference cycles after the step |
+| Phase error after 60 cycles | -4.5 ps |
 
 The s-domain loop with its half-period delay gives an undershoot of -72.4 ps on the same step, larger than the
 time-domain model's, so the peaking above errs on the high side of the model's own step.
