@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -191,11 +192,19 @@ def run_reset_test(folder):
     return {"unknown_outputs": report["unknown"]}
 
 
+def cpu_minutes():
+    """CPU time of the bench itself and of its finished simulations."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + children.ru_utime) / 60
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     say(f"logic bench on {TYPICAL_FIT.relative_to(ROOT)}")
     figures = run_bench(TYPICAL_FIT, folder, "all")
     figures.update(run_reset_test(folder))
+    figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():
         say(f"{name} = {value:g}")
 

@@ -1,12 +1,11 @@
 """Model bench"""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
 from lowrail import fit
-from lowrail.logic_bench import run_bench
+from lowrail.logic_bench import cpu_minutes, run_bench
 from lowrail.loop_bench import BenchError, count_devices
 from lowrail.loop_model import loop_figures
 from lowrail.netlist import subcircuits
@@ -19,12 +18,6 @@ FIT_WORKERS = 4
 
 def say(text):
     print(text, flush=True)
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + children.ru_utime) / 60
 
 
 def main():
