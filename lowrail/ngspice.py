@@ -14,6 +14,7 @@ def run(deck, log, cwd):
         child = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT, cwd=cwd)
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
-    text = open(log, errors="replace").read()
+    with open(log, errors="replace") as handle:
+        text = handle.read()
     errors = [line.strip() for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
     return child.returncode, usage.ru_utime + usage.ru_stime, errors
