@@ -54,7 +54,7 @@ runs of the block's own bench unless the entry says otherwise.
 | Detector stuck at the fast corner in the bench | The ref flop powered up with Q high, the first ref edge was lost, dn stayed high and tripped the guard | The bench lets ref fall once before its first rise and holds pump_en low at first, as the controller will |
 | t_guard spread of 0.91 to 1.66 ns | Resistor and MIM capacitor both rise at the slow corner | Gate-oxide capacitor, whose thicker oxide at the slow corner partly cancels the resistor |
 | t_guard of 1.537 ns at ss, -40 C, 1.71 V (crossing run) | The delay rises at the cold slow end, and the three corners with four crossings span 1.50 times, the whole window | The guard resistor is 13.75 um long, which reads 1.002 ns at ff_n40C_1v89 and 1.498 ns at that crossing |
-| tau_PFD of 132 to 143 ps at the three corners, below 150, once the pfd bench loaded each output with the pump as built instead of 5 fF; the pulse reached only 86 % of vdd at ss_125C_1v71 | The pump's switch gates and wire are an estimated 30 fF on each output, so the inv_2 drivers round a reset-width pulse into a triangle. In the loop at ss the 135 ps dn pulse reached 1.49 V and sank almost no charge, which put model_agreement at 42.5 % | inv_4 drivers (inv_1, inv_1, inv_4) kept the up pulse but the upb pulse, pulled up by an inv_1's p device into an inv_4, vanished at ss_125C_1v71. A tapered chain with inv_2 in the middle loaded the latch node up_n and shortened tau_PFD to 95 ps at tt. Two inverters in the short reset path gave 212 to 319 ps. The reset gate nand4_1 in place of nand4_2 gives 157 to 217 ps at the corners and 157 to 280 ps at the crossings, with a full swing everywhere (row pfd_pulse_swing) |
+| tau_PFD of 132 to 143 ps at the three corners, below 150, once the pfd bench loaded each output with the pump as built instead of 5 fF; the pulse reached only 86 % of vdd at ss_125C_1v71 | The pump's switch gates and wire are an estimated 30 fF on each output, so the inv_2 drivers round a reset-width pulse into a triangle. In the loop at ss the 135 ps dn pulse reached 1.49 V and sank almost no charge, which put model_agreement at 42.5 % | inv_4 drivers (inv_1, inv_1, inv_4) kept the up pulse but the upb pulse, pulled up by an inv_1's p device into an inv_4, vanished at ss_125C_1v71. A tapered chain with inv_2 in the middle loaded the latch node up_n and shortened tau_PFD to 95 ps at tt. Two inverters in the short reset path gave 193 to 253 ps at the corners and 319 ps at ss run at -40 C. The reset gate nand4_1 in place of nand4_2 gives 157 to 217 ps at the corners and 157 to 280 ps at the crossings, with a full swing everywhere (row pfd_pulse_swing) |
 | t_guard of 0.953 ns at ff_n40C_1v89 with the pump as load | The heavier load delays the up output, from which t_guard is timed, while the guard's own timer starts at the latch | The guard resistor is 15 um long; 14.8 um read 1.014 ns at ff_n40C_1v89 and 1.437 ns at ss_125C_1v71 |
 | t_guard of 1.634 ns at ss, -40 C, 1.71 V with high passives (run at the slow corner at -40 C), 1.674 ns since the pump loads the detector in the bench | The same spread with the resistor at its high corner | Not mended. A resistor length cannot meet both ends, and the delay needs less dependence on the poly |
 
