@@ -79,7 +79,7 @@ xdnb_b dnb_a vss vss vdd vdd dnb_b sky130_fd_sc_hd__inv_1
 xdnb_out dnb_b vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 
 * pulse width discriminator
-* The RC (about 15 kOhm and 60 fF) sets t_guard near 1.24 ns at the typical corner, timed from the up output
+* The RC (about 14 kOhm and 60 fF) sets t_guard near 1.24 ns at the typical corner, timed from the up output
 * with the pump as load. At l=14.8 it read 1.014 ns at ff_n40C_1v89 and 1.437 ns at ss_125C_1v71, so the length
 * is trimmed to split those two ends and must not move without rerunning both. Run at -40 C the slow corner
 * reads about 1.66 ns, beyond the window (open row pfd_guard_time_cold).
