@@ -187,14 +187,14 @@ quit 0
 .end
 """)
         say(f"  running fit deck {name}")
-        code, cpu, errors = ngspice.run(deck, log, self.folder)
+        code, cpu, text = ngspice.run(deck, log, self.folder)
         with self.lock:
             self.runs += 1
             self.cpu_seconds += cpu
         say(f"  fit deck {name} took {cpu / 60:.2f} CPU minutes")
-        if code != 0 or errors:
-            raise FitError(f"ngspice failed in {name}: {(errors or ['exit ' + str(code)])[0]}")
-        return log.read_text(errors="replace")
+        if problem := ngspice.failure(code, text):
+            raise FitError(f"ngspice failed in {name}: {problem}")
+        return text
 
     def table(self, name, body, stop, step, saved):
         """Run one transient deck and read back the saved vectors."""

@@ -300,11 +300,11 @@ quit 0
 .end
 """)
         say(f"  running {name}, {stop * 1e9:.1f} ns, {options.name} options ({options})")
-        code, cpu, errors = ngspice.run(deck, log, self.folder)
+        code, cpu, text = ngspice.run(deck, log, self.folder)
         say(f"  {name} took {cpu / 60:.2f} CPU minutes")
-        if code != 0 or errors:
-            raise BenchError(f"ngspice failed in {name}: {(errors or ['exit ' + str(code)])[0]}")
-        check_start(log.read_text(errors="replace"), name)
+        if problem := ngspice.failure(code, text):
+            raise BenchError(f"ngspice failed in {name}: {problem}")
+        check_start(text, name)
         result = read_table(table, saved)
         if result["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} stopped at {result['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
