@@ -224,8 +224,9 @@ single blocks.
      - The loop bench's cpu_minutes. The fast corner's slowness came from the phase buffer's unloaded matching
        output, now loaded (doc/failures.md). The settling run now runs beside the transistor core's free run. In
        the CI run at commit da676a9 the loop bench took 24.7, 22.3 and 33.3 CPU minutes at tt, ss and ff, 8.4, 6.8
-       and 13.2 of them in the model comparison's fits, and CI took 39 minutes with no time-out (open items loop_cpu
-       and ci_time).
+       and 13.2 of them in the model comparison's fits, and CI took 39 minutes with no time-out. The CI run at
+       commit 9bdcfe1 gave the same figures in 51 minutes, with every bench 1.25 to 1.35 times slower (open items
+       loop_cpu and ci_time).
 
 Found while building
 --------------------

@@ -25,9 +25,11 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
-corner. Nothing is drawn or extracted yet. The figures come from the last full CI run (`.ci/run` on a fresh clone of
-commit da676a9, 39 minutes on 8 cores, SIGNOFF OPEN with both planted faults caught), made on the same netlists and
-benches as this commit (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`).
+corner. Nothing is drawn or extracted yet. The figures come from the CI runs (`.ci/run` on fresh clones) of commit
+da676a9 and of commit 9bdcfe1, made on the same netlists and benches as this commit, which gave the same figures.
+Both ended SIGNOFF OPEN with both planted faults caught, the first in 39 minutes on 8 cores and the second in 51, on
+a machine that ran the same benches 1.25 to 1.35 times slower (`signoff run signoff/pll.toml`, whose table is
+`build/signoff/pll/spec/table.md`).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -68,7 +70,7 @@ form at one corner outside CI. Its recorded run at tt_025C_1v80, on the netlists
 fb_retimed and before the phase buffer's matching output was loaded, gave a lock error of 10.3 ps, a wander of
 17.3 ps, a static phase error of 2.9 ps and 6.76 mW in 41.3 CPU minutes. In the CI run the loop bench took 24.7,
 22.3 and 33.3 CPU minutes at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, of which the model comparison's fits,
-running beside the loop's own runs, took 8.4, 6.8 and 13.2. The numerical cycle-to-cycle error was 0.35, 0.03 and
+running beside the loop's own runs, took 8.4, 6.8 and 13.2 (31.0, 27.7 and 44.6 in the slower CI run). The numerical cycle-to-cycle error was 0.35, 0.03 and
 0.42 ps, and the spur reader's floor -70.3, -73.9 and -56.0 dBc. At ff_n40C_1v89 the spur lies only 1.4 dB above
 that floor.
 

@@ -92,7 +92,7 @@ runs of the block's own bench unless the entry says otherwise.
 | The continued closed run at typical started 7.1 ns early instead of 0.5 ns late, and the loop slipped a cycle | wrnodev leaves out every node with '#' in its name, which the kit's standard cells use for their inner nets, so the divider's flops lost their state | The bench writes its own copy of the netlist with '#' replaced, and fails a run whose first phase error lies more than 1 ns from the placed one |
 | The settling test at ss_125C_1v71 failed by 3.6 ps after 60 reference cycles (1.2 us) | The phase error locks within 6 cycles and then drifts from -25 ps to -5 ps with a time constant near 0.5 us, as C1 and the regulator settle | The bench extends the run by 8 cycles at a time, at most 4 times, and 6 times since the detector's reset gate became nand4_1, after which ss_125C_1v71 needed 3 extensions and tt_025C_1v80 2 |
 | The closed loop on transistors needs more than 30 CPU minutes at every corner: 41 at tt in a recorded run (31 to its first settling test), about 32 at ss to a first settling test that failed, and well over an hour at ff (tuning 10, 200 ns free run 16) | 12 CPU minutes per us at the settling options and 24 at the measured ones at tt, about 2.5 times that at ff | The specification's two-run form stands in at every corner in CI, and the closed form is kept as make lock |
-| CI took 46 minutes on 8 cores against its aim (CI run at ac2e945), and the loop bench at ff_n40C_1v89 was the last bench to end | The loop bench ran its settling run only after the free run, and its model comparison's fits one at a time; the fault stage waited on the fast corner's 9.5-minute start fit | The settling run runs beside the start and free runs, the comparison's fits two at a time, and the start fit 16 periods past vreg's approach instead of 48. CI at commit da676a9 took 39 minutes (29 for the benches, 9 for the faults), still above the specification's aim of 30 (open item ci_time) |
+| CI took 46 minutes on 8 cores against its aim (CI run at ac2e945), and the loop bench at ff_n40C_1v89 was the last bench to end | The loop bench ran its settling run only after the free run, and its model comparison's fits one at a time; the fault stage waited on the fast corner's 9.5-minute start fit | The settling run runs beside the start and free runs, the comparison's fits two at a time, and the start fit 16 periods past vreg's approach instead of 48. CI at commit da676a9 took 39 minutes (29 for the benches, 9 for the faults), still above the specification's aim of 30. At commit 9bdcfe1, with the same figures, it took 51 minutes (39 for the benches, 11 for the faults) while the machine ran every bench 1.25 to 1.35 times slower, so the margin against 45 minutes does not hold (open item ci_time) |
 | A behavioural oscillator of B sources showed 5.2 ps rms cycle-to-cycle error of fb (scratch run at typical) | With bypass=1 the device currents on vctrl are reused between steps, so vctrl wandered | The behavioural runs use bypass=0. An XSPICE square oscillator gave 0.003 ps but keeps its phase inside the model, so a continued run restarted it and stopped on a time step too small |
 | Every start run needed true gmin stepping at ff_n40C_1v89 at vctrl 0.93 V, on the default solver and on KLU, at reltol 1e-3 and 2e-3 | Gmin stepping does not converge on the whole core at the fast, cold corner | The start run solves by source stepping (gminsteps=0), which needs no gmin stepping there, and the other option sets follow it in turn |
 | A behavioural run stopped on a time step too small at a reference edge (typical) | At a step limit of exactly 20 ps the reference's breakpoints fell on the step grid | The behavioural runs take a 19.7 ps step limit |
