@@ -609,22 +609,22 @@ def settle(runner, band, begin, first_ref, pump_on, state, handover=None, option
 
 
 def closed_loop(runner, band, slope, free):
-    """Continue the free run with the reference 0.5 ns ahead of fb and the pump on."""
+    """Continue the floor run with the reference 0.5 ns ahead of fb and the pump on, at the measured options."""
     check_numerical(free["jitter"], free["options"])
     state = dict(free["state"])
     begin = free["stop"]
 
     # move vctrl by the tuning slope where the core misses 400 MHz
-    frequency = free["settled"]
-    if abs(free["settled"] / TARGET_HZ - 1) > TUNING_TOLERANCE:
-        move_control(state, (TARGET_HZ - free["settled"]) / slope)
+    # Every cycle from the pump's start runs at the measured options, so the move is read from the floor run, which
+    # has them, and no change of options falls inside the cycles that the lock figures read.
+    frequency = free["measured"]
+    if abs(frequency / TARGET_HZ - 1) > TUNING_TOLERANCE:
+        move_control(state, (TARGET_HZ - frequency) / slope)
+        say(f"  moved vctrl by {(TARGET_HZ - frequency) / slope * 1e3:+.2f} mV for 400 MHz at the "
+            f"{free['options'].name} options")
         frequency = TARGET_HZ
-        say(f"  moved vctrl by {(TARGET_HZ - free['settled']) / slope * 1e3:+.2f} mV for 400 MHz")
-    handover = (free["settled"] - free["measured"]) / slope
-    say(f"  the {MEASURED.name} options run the ring {(free['measured'] / free['settled'] - 1) * 100:+.3f} % faster, "
-        f"so vctrl, vc1 and vreg move by {handover * 1e3:+.2f} mV at the hand-over")
     first_ref, pump_on = place(begin, free, frequency, START_ERROR)
-    return settle(runner, band, begin, first_ref, pump_on, state, handover)
+    return settle(runner, band, begin, first_ref, pump_on, state, options=(free["options"], free["options"]))
 
 
 def behavioural_core(core_text, fb_net, fit, vdd):
