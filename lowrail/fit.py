@@ -898,6 +898,39 @@ def read_fit(path):
     return values
 
 
+def window_fit(source, destination, count):
+    """Copy a fit with every ring frequency scaled so that the band search keeps the given count.
+
+    The band search counts clk_div2, half the ring frequency, over 16 reference periods at the preset vreg, and
+    keeps the band nearest 64. Scaling every band alike keeps the fastest band for a count below 64 and the slowest
+    above it. count may be fractional, since the controller reads a whole number of edges either side of it.
+    Returns the scale.
+    """
+    values = read_fit(source)
+    if not 0 < count < 256:
+        raise FitError(f"count {count} is not one the band search can keep")
+
+    # each band's count at the preset vreg
+    vreg = values["reg_gain"] * values["v_preset"] + values["reg_offset"]
+    volts = [values[f"ring_vreg_{k}"] for k in range(len(VREG_POINTS))]
+    if any(low >= high for low, high in zip(volts, volts[1:])):
+        raise FitError(f"{source}: the ring's vreg points do not rise")
+    hertz_to_count = 16 * REF_PERIOD / 2
+    counts = {band: hertz_to_count * float(np.interp(vreg, volts, [values[f"ring_{band}_{k}"] for k in range(len(volts))]))
+              for band in BANDS}
+
+    # scale so that the kept band lands on the count
+    scale = count / (max(counts.values()) if count <= 64 else min(counts.values()))
+    lines = [f"# ring frequencies of {Path(source).name} times {scale:.6g}, so that the band search keeps count {count:g}",
+             "# SI units: s, A, V, ohm, F, Hz"]
+    for name in NAMES:
+        value = values[name] * scale if re.fullmatch(r"ring_(00|01|11)_\d", name) else values[name]
+        lines.append(f"{name} {checked(name, value):.6g}")
+    Path(destination).parent.mkdir(parents=True, exist_ok=True)
+    Path(destination).write_text("\n".join(lines) + "\n")
+    return scale
+
+
 def main():
     parser = argparse.ArgumentParser(description="Fit the model's parameters at one corner, or copy a fit file")
     commands = parser.add_subparsers(dest="command", required=True)

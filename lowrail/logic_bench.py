@@ -7,19 +7,26 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lowrail import fit
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / line.strip() for line in (ROOT / "model" / "sources.f").read_text().split()]
 RTL_SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 LOGIC_TESTBENCH = ROOT / "tb" / "pll_logic_tb.sv"
 RESET_TESTBENCH = ROOT / "tb" / "pll_ctrl_reset_tb.sv"
+WATCHDOG_TESTBENCH = ROOT / "tb" / "ref_watchdog_tb.sv"
 TYPICAL_FIT = ROOT / "model" / "fit_typical.txt"
 
 CASES = [
     "power_on", "cal_fail", "ref_loss", "ref_loss_bypass", "loss_of_lock", "bypass_states", "reset_mid",
     "registers", "missing_edge", "phase_step", "drift_return", "guard_powerup", "loss_in_search", "stutter",
-    "long_loss",
+    "long_loss", "pull_in_loss", "pull_in_timeout",
 ]
-MODEL_CASES = ["power_on", "bypass_states", "ref_loss"]
+MODEL_CASES = ["power_on", "bypass_states", "ref_loss", "long_loss"]
+WATCHDOG_CASE = "watchdog_window"
+
+# counts at both ends of the band search's window, each reached by a fit with every ring frequency scaled
+WINDOW_COUNTS = (48, 88)
 
 # cal_fail runs on a ring slowed to this share of the fit, so that no band reaches 400 MHz at any vctrl
 SLOW_RING_CASES = {"cal_fail"}
@@ -101,6 +108,7 @@ def read_case(text, name):
         "failures": int(results[0].group(3)),
         "figures": {},
         "steps": [line for line in text.splitlines() if line.startswith("step ")],
+        "notes": [line for line in text.splitlines() if line.startswith(("note ", "timing "))],
         "misses": [line for line in text.splitlines() if line.startswith("fail ")],
     }
     if report["checks"] == 0:
@@ -128,13 +136,15 @@ def read_reset(text):
     return {"trials": trials, "checked": checked, "unknown": unknown}
 
 
-def run_bench(fit_path, folder, cases="all"):
+def run_bench(fit_path, folder, cases="all", window_ends=False):
     """Run the controller around the model on a fit, and return the figures.
 
-    cases is "all" (every logic case: failures and cases), "model" (the cases the model bench needs at a corner:
-    lock_time_us and assert_failures) or a list of case names. lock_time_us is left out when power-on never locks.
-    A case that runs but fails its checks counts in the failures. A case that does not build, run or report
-    raises BenchError once every case has been tried.
+    cases is "all" (every logic case and the watchdog over the window: failures and cases), "model" (the cases the
+    model bench needs at a corner: lock_time_us and assert_failures) or a list of case names. With window_ends,
+    every case but the slowed-ring ones runs again on two copies of the fit scaled to the ends of the band search's
+    window, each checking that the band search keeps its count. cases counts every run. lock_time_us comes from
+    power_on on fit_path and is left out when power-on never locks. A case that runs but fails its checks counts in
+    the failures. A case that does not build, run or report raises BenchError once every case has been tried.
     """
     fit_path = Path(fit_path)
     if not fit_path.is_file():
@@ -146,37 +156,71 @@ def run_bench(fit_path, folder, cases="all"):
     if unknown or not names:
         raise BenchError(f"no such logic case: {', '.join(unknown) or 'none given'}")
 
-    # build once, with the slowed ring for the calibration failure
+    # build once, with the slowed ring for the calibration failure and the fits at the window's ends
     image = compile_sources([*MODEL_SOURCES, *RTL_SOURCES, LOGIC_TESTBENCH], folder / "logic.vvp")
     slow_fit = slow_ring_fit(fit_path, folder) if SLOW_RING_CASES & set(names) else None
+    runs = [(name, slow_fit if name in SLOW_RING_CASES else fit_path, []) for name in names]
+    if window_ends:
+        for count in WINDOW_COUNTS:
+            window_path = folder / f"fit_count_{count}.txt"
+            try:
+                scale = fit.window_fit(fit_path, window_path, count)
+            except fit.FitError as error:
+                raise BenchError(f"no fit for count {count}: {error}") from None
+            say(f"{window_path.name}: ring frequencies times {scale:.4f}")
+            runs += [(name, window_path, [f"+kept={count}"]) for name in names if name not in SLOW_RING_CASES]
 
     # run every case, keeping its misses
-    failures, checks, broken, missed, figures = 0, 0, [], [], {}
-    for name in names:
-        fit = slow_fit if name in SLOW_RING_CASES else fit_path
-        say(f"case {name} on {fit.name}")
+    failures, checks, broken, missed, lock_time = 0, 0, [], [], None
+    for name, case_fit, extra in runs:
+        label = f"{name} on {case_fit.name}"
+        say(f"case {label}")
         try:
-            text = simulate(image, [f"+fit={fit.resolve()}", f"+case={name}"], folder / f"{name}.log")
+            text = simulate(image, [f"+fit={case_fit.resolve()}", f"+case={name}", *extra],
+                            folder / f"{name}.{case_fit.stem}.log")
             report = read_case(text, name)
         except BenchError as error:
             say(f"  could not run: {error}")
-            broken.append(name)
+            broken.append(label)
             continue
-        for line in report["steps"] + report["misses"]:
+        for line in report["steps"] + report["notes"] + report["misses"]:
             say(f"  {line}")
         checks += report["checks"]
         failures += report["failures"]
-        figures.update(report["figures"])
+        if case_fit == fit_path and "lock_time_us" in report["figures"]:
+            lock_time = report["figures"]["lock_time_us"]
         say(f"  {report['checks']} checks, {report['failures']} failed")
         if report["failures"]:
-            missed.append(f"{name} ({report['failures']})")
+            missed.append(f"{label} ({report['failures']})")
+
+    # the watchdog alone over every count of the window
+    count = len(runs)
+    if cases == "all":
+        count += 1
+        say(f"case {WATCHDOG_CASE}")
+        try:
+            watchdog = compile_sources([*RTL_SOURCES, WATCHDOG_TESTBENCH], folder / "watchdog.vvp")
+            text = simulate(watchdog, [], folder / f"{WATCHDOG_CASE}.log")
+            report = read_case(text, WATCHDOG_CASE)
+        except BenchError as error:
+            say(f"  could not run: {error}")
+            broken.append(WATCHDOG_CASE)
+        else:
+            for line in text.splitlines():
+                if line.startswith(("count", "fail ")):
+                    say(f"  {line}")
+            checks += report["checks"]
+            failures += report["failures"]
+            say(f"  {report['checks']} checks, {report['failures']} failed")
+            if report["failures"]:
+                missed.append(f"{WATCHDOG_CASE} ({report['failures']})")
     say(f"missed cases: {', '.join(missed) or 'none'}")
     if broken:
         raise BenchError(f"cases that did not run: {', '.join(broken)}")
 
-    results = {"failures": failures, "cases": len(names), "checks": checks}
-    if "lock_time_us" in figures:
-        results["lock_time_us"] = figures["lock_time_us"]
+    results = {"failures": failures, "cases": count, "checks": checks}
+    if lock_time is not None:
+        results["lock_time_us"] = lock_time
     if cases == "model":
         results["assert_failures"] = failures
     return results
@@ -202,7 +246,7 @@ def cpu_minutes():
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     say(f"logic bench on {TYPICAL_FIT.relative_to(ROOT)}")
-    figures = run_bench(TYPICAL_FIT, folder, "all")
+    figures = run_bench(TYPICAL_FIT, folder, "all", window_ends=True)
     figures.update(run_reset_test(folder))
     figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():

@@ -22,12 +22,13 @@ module pll_ctrl (
   output logic [2:0] trim,
   output logic       select,
   output logic       ref_lost,
+  output logic       ref_missing,
   output logic       lock
 );
 
   logic       ref_rst_n, div2_rst_n;
   logic [7:0] cycle_gray, fb_gray, cycle_gray_sync, fb_gray_sync, cycle_count, fb_count;
-  logic       gap, lost, hold_preset, present;
+  logic       gap, lost, park, hold_preset, present, select_seq;
   logic       guard_sync, lost_sync, hold_preset_sync, present_sync;
   logic       bypass, long_reset, override_enable, icp_load, search_enable, search_done, search_failed;
   logic       detect_enable, lock_matched, lock_missed, lock_lost;
@@ -45,7 +46,7 @@ module pll_ctrl (
   );
   ref_watchdog watchdog (
     .clk_div2(clk_div2), .rst_n(div2_rst_n), .ref_clk(ref_clk), .first_lock(first_lock),
-    .gap(gap), .lost(lost), .hold_preset(hold_preset), .ref_present(present), .ref_lost(ref_lost)
+    .gap(gap), .lost(lost), .park(park), .hold_preset(hold_preset), .ref_present(present), .ref_lost(ref_lost)
   );
 
   // cross into the reference domain
@@ -94,17 +95,22 @@ module pll_ctrl (
     .icp(icp), .trim(trim)
   );
 
-  // keep clk_out on ref until the first lock, and while the loop acquires again
+  // keep clk_out on ref until the first lock, while the loop acquires again and while the preset is held
   // A re-closure starts from any phase, and the pump's first pulse can push the ring past 500 MHz for a few ns.
+  // The preset ring can run faster still at the fast corner.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n)
-      select <= 1'b1;
+      select_seq <= 1'b1;
     else
-      select <= !first_lock || acquiring || bypass;
+      select_seq <= !first_lock || acquiring || preset_seq || bypass;
 
   // The watchdog acts from clk_div2 while ref is absent, so its flags gate the reference-domain outputs here.
-  assign pump_en = pump_run & ~gap;
-  assign lock    = lock_seq & ~lost;
-  assign preset  = preset_seq | hold_preset;
+  // park lowers ref_lost and raises select a few cycles before the holdover preset, so the switch holds clk_out
+  // low until the reference returns.
+  assign pump_en     = pump_run & ~gap;
+  assign lock        = lock_seq & ~lost;
+  assign preset      = preset_seq | hold_preset;
+  assign select      = select_seq | park;
+  assign ref_missing = lost;
 
 endmodule

@@ -4,7 +4,10 @@
 module pll_sequencer #(
   parameter int SETTLE_CYCLES   = 64,
   parameter int PUMP_OFF_CYCLES = 110,
-  parameter int PRESENT_CYCLES  = 4
+  parameter int PRESENT_CYCLES  = 4,
+  // Pull-in gives up after 20.5 us. The slowest pull-in in the model, from a kept count of 48, takes 2.6 us, and
+  // the margin covers a loop that slips a window or two on the way in.
+  parameter int PULL_IN_CYCLES  = 1024
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -52,7 +55,7 @@ module pll_sequencer #(
   } state_t;
 
   state_t     current, next;
-  logic [6:0] count, next_count;
+  logic [10:0] count, next_count;
   logic [2:0] present_run;
   logic [1:0] band_held, band_next;
   logic       present_ok, open_loop;
@@ -69,9 +72,9 @@ module pll_sequencer #(
       SOFT_START:
         if (lost_sync)
           next = WAIT_REF;
-        else if (count == 7'(SETTLE_CYCLES - 1) && override_enable)
+        else if (count == 11'(SETTLE_CYCLES - 1) && override_enable)
           next = CLOSE;
-        else if (count == 7'(SETTLE_CYCLES - 1))
+        else if (count == 11'(SETTLE_CYCLES - 1))
           next = BAND_SEARCH;
       BAND_SEARCH:
         if (lost_sync)
@@ -85,7 +88,7 @@ module pll_sequencer #(
           next = RECOVER;
         else if (lost_sync)
           next = WAIT_REF;
-        else if (count == 7'd2)
+        else if (count == 11'd2)
           next = PULL_IN;
       PULL_IN:
         if (lost_sync && first_lock)
@@ -96,13 +99,15 @@ module pll_sequencer #(
           next = RECOVER;
         else if (lock_matched)
           next = LOCKED;
+        else if (count == 11'(PULL_IN_CYCLES - 1))
+          next = CAL_FAIL;
       LOCKED:
         if (lost_sync || guard_sync)
           next = RECOVER;
         else if (lock_missed)
           next = PULL_IN;
       RECOVER:
-        if (count >= 7'(PUMP_OFF_CYCLES - 1) && present_ok && !lost_sync)
+        if (count >= 11'(PUMP_OFF_CYCLES - 1) && present_ok && !lost_sync)
           next = CLOSE;
       WAIT_REF:
         if (present_ok && !lost_sync && override_enable)
@@ -112,7 +117,7 @@ module pll_sequencer #(
       default:
         next = CAL_FAIL;
     endcase
-    next_count = next != current ? '0 : count == '1 ? count : count + 7'd1;
+    next_count = next != current ? '0 : count == '1 ? count : count + 11'd1;
   end
 
   // take a band only when the loop first closes from an open state
@@ -167,7 +172,7 @@ module pll_sequencer #(
       acquiring     <= next == CLOSE || next == PULL_IN;
       cal_fail      <= next == CAL_FAIL;
       guard_clr     <= next == OFF || next == SOFT_START || next == BAND_SEARCH || next == WAIT_REF ||
-                       next == CAL_FAIL || (next == CLOSE && next_count < 7'd2);
+                       next == CAL_FAIL || (next == CLOSE && next_count < 11'd2);
       search_enable <= next == BAND_SEARCH;
       detect_enable <= next == PULL_IN || next == LOCKED;
       band          <= band_next;

@@ -2,10 +2,10 @@
 `timescale 1ns/1fs
 
 module ref_watchdog #(
-  parameter int GAP_CYCLES      = 5,
-  parameter int LOST_CYCLES     = 10,
+  parameter int LEVEL_STAGES    = 8,
   parameter int RETURN_EDGES    = 8,
-  parameter int HOLDOVER_CYCLES = 420
+  parameter int HOLDOVER_CYCLES = 420,
+  parameter int PARK_CYCLES     = 4
 ) (
   input  logic clk_div2,
   input  logic rst_n,
@@ -13,66 +13,111 @@ module ref_watchdog #(
   input  logic first_lock,
   output logic gap,
   output logic lost,
+  output logic park,
   output logic hold_preset,
   output logic ref_present,
   output logic ref_lost
 );
 
-  logic       ref_sync, ref_last, ref_rise, first_lock_sync;
-  logic [3:0] silent, run;
-  logic [8:0] holdover;
-  logic       gap_event, lost_event, returned, lost_next;
+  logic                    ref_sync, ref_last, ref_rise, first_lock_sync;
+  logic [5:0]              since;
+  logic [3:0]              interval, previous;
+  logic [4:0]              two_periods;
+  logic [5:0]              lost_limit;
+  logic [3:0]              level_limit;
+  logic [3:0]              run;
+  logic [8:0]              holdover;
+  logic [LEVEL_STAGES-1:0] low_run, high_run;
+  logic                    low_clear, high_clear, trip, tripped, lost_event, returned, lost_next, park_next;
 
   // synchronise ref and the first-lock flag
   sync_bits ref_synchroniser (.clk(clk_div2), .rst_n(rst_n), .d(ref_clk), .q(ref_sync));
   sync_bits lock_synchroniser (.clk(clk_div2), .rst_n(rst_n), .d(first_lock), .q(first_lock_sync));
   assign ref_rise = ref_sync & ~ref_last;
 
-  // A rising edge is expected every four cycles, give or take one from the synchroniser. Five quiet cycles
-  // mean that one edge is missing, and ten mean that two are.
-  assign gap_event  = !ref_rise && silent == 4'(GAP_CYCLES - 1);
-  assign lost_event = !ref_rise && silent == 4'(LOST_CYCLES - 1);
-  assign returned   = run == 4'(RETURN_EDGES);
-  assign lost_next  = lost_event | (lost & !returned);
-
-  // time the quiet spells and the runs of edges
+  // measure the last two reference periods in clk_div2 cycles
   always_ff @(posedge clk_div2 or negedge rst_n)
     if (!rst_n) begin
       ref_last <= 1'b0;
-      silent   <= '0;
-      run      <= '0;
+      since    <= '0;
+      interval <= '1;
+      previous <= '1;
     end else begin
       ref_last <= ref_sync;
-      if (ref_rise)
-        silent <= '0;
-      else if (silent != '1)
-        silent <= silent + 4'd1;
-      if (gap_event)
-        run <= '0;
-      else if (ref_rise && !returned)
-        run <= run + 4'd1;
+      if (ref_rise) begin
+        since    <= '0;
+        previous <= interval;
+        interval <= since >= 6'd14 ? 4'd15 : 4'(since + 6'd1);
+      end else if (since != '1) begin
+        since <= since + 6'd1;
+      end
     end
+  assign two_periods = 5'(interval) + 5'(previous);
+
+  // set both limits from the measured period
+  // A level held for more than about one period trips the gate, and a silence of two and a half periods is a loss,
+  // so the gate falls before the second missing edge and one missing edge is never flagged, at any count.
+  assign level_limit = two_periods < 5'd5 ? 4'd2
+                     : two_periods > 5'(2 * LEVEL_STAGES + 1) ? 4'(LEVEL_STAGES)
+                     : 4'((two_periods - 5'd1) >> 1);
+  assign lost_limit  = 6'(two_periods) + 6'((two_periods + 5'd1) >> 2);
+
+  // count clk_div2 edges while ref holds one level
+  // Each chain is cleared at once by the opposite level, so the gate needs no synchroniser delay. The first stage
+  // takes a constant 1, so only the release of its clear can leave it undecided, and the second stage takes it a
+  // whole cycle later, as in reset_sync. The later stages take settled values.
+  assign low_clear  = ref_clk | ~rst_n;
+  assign high_clear = ~ref_clk | ~rst_n;
+  always_ff @(posedge clk_div2 or posedge low_clear)
+    if (low_clear)
+      low_run <= '0;
+    else
+      low_run <= {low_run[LEVEL_STAGES-2:0], 1'b1};
+  always_ff @(posedge clk_div2 or posedge high_clear)
+    if (high_clear)
+      high_run <= '0;
+    else
+      high_run <= {high_run[LEVEL_STAGES-2:0], 1'b1};
+  assign trip = low_run[level_limit - 4'd1] | high_run[level_limit - 4'd1];
+
+  // count returning edges and find a loss
+  assign returned   = run == 4'(RETURN_EDGES);
+  assign lost_event = !ref_rise && since >= lost_limit - 6'd1;
+  assign lost_next  = lost_event | (lost & !returned);
+  assign park_next  = lost_next && holdover >= 9'(HOLDOVER_CYCLES);
 
   // gate the pump, flag the loss and time the holdover
-  // The pump stays gated from reset until the reference has been seen, because a closed loop needs it.
+  // trip falls at once when ref changes level, so gap and tripped can catch it changing only when an edge comes
+  // a whole period late. gap then drives the pump gate alone, where either value is safe, and the logic reads
+  // tripped a cycle later, as the second stage of a synchroniser. The pump stays gated from reset until the
+  // reference has been seen, because a closed loop needs it.
   always_ff @(posedge clk_div2 or negedge rst_n)
     if (!rst_n) begin
       gap         <= 1'b1;
+      tripped     <= 1'b0;
+      run         <= '0;
       lost        <= 1'b0;
       ref_lost    <= 1'b0;
       holdover    <= '0;
+      park        <= 1'b0;
       hold_preset <= 1'b0;
       ref_present <= 1'b0;
     end else begin
-      if (gap_event)
+      tripped <= trip;
+      if (trip)
         gap <= 1'b1;
-      else if (returned)
+      else if (returned && !tripped)
         gap <= 1'b0;
+      if (tripped)
+        run <= '0;
+      else if (ref_rise && !returned)
+        run <= run + 4'd1;
       lost        <= lost_next;
-      ref_lost    <= lost_next & first_lock_sync;
-      holdover    <= lost_next ? holdover + 9'(holdover != 9'(HOLDOVER_CYCLES)) : '0;
-      hold_preset <= lost_next && holdover == 9'(HOLDOVER_CYCLES);
-      ref_present <= returned && !gap_event;
+      ref_lost    <= lost_next && first_lock_sync && !park_next;
+      holdover    <= !lost_next ? '0 : holdover + 9'(holdover < 9'(HOLDOVER_CYCLES + PARK_CYCLES));
+      park        <= park_next;
+      hold_preset <= lost_next && holdover >= 9'(HOLDOVER_CYCLES + PARK_CYCLES);
+      ref_present <= returned && !tripped;
     end
 
 endmodule

@@ -5,7 +5,7 @@ module pll_ctrl_reset_tb;
 
   localparam int INSTANCES = 16;
   localparam int TRIALS    = 8;
-  localparam int OUTPUTS   = 13;
+  localparam int OUTPUTS   = 14;
 
   int unknown_outputs = 0, checked = 0, finished = 0;
 
@@ -13,7 +13,7 @@ module pll_ctrl_reset_tb;
     logic       ref_clk = 1'b0, clk_div2 = 1'b0, fb = 1'b0, guard = 1'b0, rst_n = 1'b1, we = 1'b0;
     logic [3:0] addr = '0;
     logic [7:0] wdata = '0, rdata;
-    logic       reg_en, preset, pump_en, guard_en, guard_clr, pfd_long, select, ref_lost, lock;
+    logic       reg_en, preset, pump_en, guard_en, guard_clr, pfd_long, select, ref_lost, ref_missing, lock;
     logic [1:0] band, icp;
     logic [2:0] trim;
 
@@ -21,7 +21,8 @@ module pll_ctrl_reset_tb;
       .ref_clk(ref_clk), .clk_div2(clk_div2), .fb(fb), .guard(guard), .rst_n(rst_n),
       .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
       .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .guard_en(guard_en), .guard_clr(guard_clr),
-      .pfd_long(pfd_long), .band(band), .icp(icp), .trim(trim), .select(select), .ref_lost(ref_lost), .lock(lock)
+      .pfd_long(pfd_long), .band(band), .icp(icp), .trim(trim), .select(select), .ref_lost(ref_lost),
+      .ref_missing(ref_missing), .lock(lock)
     );
 
     int seed = 7919 * (copy + 1);
@@ -31,7 +32,8 @@ module pll_ctrl_reset_tb;
     function automatic int unknown;
       return $isunknown(rdata) + $isunknown(reg_en) + $isunknown(preset) + $isunknown(pump_en)
              + $isunknown(guard_en) + $isunknown(guard_clr) + $isunknown(pfd_long) + $isunknown(band)
-             + $isunknown(icp) + $isunknown(trim) + $isunknown(select) + $isunknown(ref_lost) + $isunknown(lock);
+             + $isunknown(icp) + $isunknown(trim) + $isunknown(select) + $isunknown(ref_lost) + $isunknown(ref_missing)
+             + $isunknown(lock);
     endfunction
 
     // Move every input at random for a number of steps.

@@ -11,6 +11,8 @@ module pll_logic_tb;
   localparam real HOLDOVER     = 2000.0;
   localparam real PUMP_OFF     = 2000.0;
   localparam real TIME_LIMIT   = 60000.0;
+  localparam int  PHASES       = 8;
+  localparam int  PULL_IN_LIMIT = 1024;
 
   localparam int OFF         = 0;
   localparam int SOFT_START  = 1;
@@ -33,16 +35,23 @@ module pll_logic_tb;
   logic       ref_clk = 1'b0, rst_n = 1'b1, we = 1'b0;
   logic [3:0] addr = '0;
   logic [7:0] wdata = '0, rdata;
-  logic       reg_en, preset, pump_en, guard_en, guard_clr, pfd_long, select, ref_lost, lock;
+  logic       reg_en, preset, pump_en, guard_en, guard_clr, pfd_long, select, ref_lost, ref_missing, lock;
   logic [1:0] band, icp;
   logic [2:0] trim;
   logic       ph0, clk_out, fb, clk_div2, guard;
 
+  // clk_div2 reaches the controller late by div2_shift, which moves its phase against ref
+  real  div2_shift = 0.0;
+  logic clk_div2_late = 1'b0;
+  always @(clk_div2)
+    clk_div2_late <= #(div2_shift) clk_div2;
+
   pll_ctrl controller (
-    .ref_clk(ref_clk), .clk_div2(clk_div2), .fb(fb), .guard(guard), .rst_n(rst_n),
+    .ref_clk(ref_clk), .clk_div2(clk_div2_late), .fb(fb), .guard(guard), .rst_n(rst_n),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .guard_en(guard_en), .guard_clr(guard_clr),
-    .pfd_long(pfd_long), .band(band), .icp(icp), .trim(trim), .select(select), .ref_lost(ref_lost), .lock(lock)
+    .pfd_long(pfd_long), .band(band), .icp(icp), .trim(trim), .select(select), .ref_lost(ref_lost),
+    .ref_missing(ref_missing), .lock(lock)
   );
   pll_model dut (
     .ref_clk(ref_clk), .reg_en(reg_en), .preset(preset), .pump_en(pump_en), .guard_en(guard_en),
@@ -115,7 +124,21 @@ module pll_logic_tb;
     end
   end
 
-  realtime last_rise;
+  // times of the watchdog's responses after the reference stops
+  realtime last_rise, gate_at, missing_at, switched_at, unlocked_at;
+  always @(negedge pump_en)
+    if (gate_at == 0.0)
+      gate_at = $realtime;
+  always @(posedge ref_missing)
+    if (missing_at == 0.0)
+      missing_at = $realtime;
+  always @(posedge ref_lost)
+    if (switched_at == 0.0)
+      switched_at = $realtime;
+  always @(negedge lock)
+    if (unlocked_at == 0.0)
+      unlocked_at = $realtime;
+
   task automatic stop_ref(input bit high);
     stop_high = high;
     if (high)
@@ -124,7 +147,16 @@ module pll_logic_tb;
       @(negedge ref_clk);
     last_rise = ref_rises[$];
     ref_run = 1'b0;
+    gate_at = 0.0;
+    missing_at = 0.0;
+    switched_at = 0.0;
+    unlocked_at = 0.0;
   endtask
+
+  // Delay of a recorded response after the last reference edge, or 1e9 when there was none.
+  function automatic real after_last(realtime at);
+    return at == 0.0 ? 1e9 : at - last_rise;
+  endfunction
 
   // register port on ref
   task automatic write_reg(input logic [3:0] where, input logic [7:0] value);
@@ -232,6 +264,10 @@ module pll_logic_tb;
     end else
       clk_out_edge = $realtime;
 
+  int clk_out_rises = 0;
+  always @(posedge clk_out)
+    clk_out_rises++;
+
   // clk_out frequency in a window
   bit      measuring = 1'b0;
   realtime clk_out_rise = 0.0;
@@ -277,13 +313,13 @@ module pll_logic_tb;
     if (!ref_run && rst_n === 1'b1)
       frozen_band_moves++;
 
-  // select follows bypass from the first lock on
+  // select follows bypass from the first lock on, and the holdover's park overrides it
   bit expected_select;
   always @(posedge ref_clk)
     if (rst_n === 1'b1) begin
-      expected_select = !controller.first_lock || controller.acquiring || controller.bypass;
+      expected_select = !controller.first_lock || controller.acquiring || controller.preset_seq || controller.bypass;
       #1;
-      if (select !== expected_select)
+      if (select !== (expected_select || controller.park))
         select_errors++;
     end
 
@@ -366,6 +402,7 @@ module pll_logic_tb;
   task automatic power_on_to_lock(input bit print_time);
     bit ok;
     real best;
+    int kept;
     power_up();
     #1;
     check(reg_en === 1'b0 && preset === 1'b1 && pump_en === 1'b0 && guard_en === 1'b0 && guard_clr === 1'b1
@@ -376,6 +413,11 @@ module pll_logic_tb;
       return;
     if (print_time)
       $display("figure lock_time_us %.4f", micro(first_lock_at - released));
+    $display("note kept count %0d, pull-in %.3f us", controller.search.best_count,
+             micro(first_lock_at - entered[PULL_IN]));
+    if ($value$plusargs("kept=%d", kept))
+      check(controller.search.best_count == kept, $sformatf("band search keeps count %0d, not %0d", kept,
+                                                            controller.search.best_count));
     check(visited[SOFT_START] && visited[BAND_SEARCH] && visited[CLOSE] && visited[PULL_IN],
           "steps soft_start, band_search, close and pull_in before lock");
     check(entered[BAND_SEARCH] - released >= 60 * REF_PERIOD, "settle time counted before the band search");
@@ -392,35 +434,39 @@ module pll_logic_tb;
           $sformatf("ring at %.2f MHz in lock", dut.freq_hz / 1e6));
   endtask
 
-  // Lose the reference in lock and check the watchdog's response.
-  task automatic lose_reference(input bit high);
+  // Lose the reference and check the watchdog's response, in lock or before the first lock.
+  // The pump must be gated between the first and second missing edge, and the loss flagged within 8 periods.
+  task automatic lose_reference(input bit high, input bit in_lock, input int phase);
     logic [1:0] held_band;
+    real gate, flag;
     held_band = band;
+    check(pump_en === 1'b1, $sformatf("pump on before the loss at phase %0d", phase));
     stop_ref(high);
-    fork
-      begin
-        wait (pump_en === 1'b0);
-        $display("note %.3f pump gated %.1f ns after the last edge", micro($realtime), $realtime - last_rise);
-        check($realtime <= last_rise + 2 * ref_period,
-              $sformatf("pump gated %.1f ns after the last edge", $realtime - last_rise));
-      end
-      begin
-        wait (ref_lost === 1'b1);
-        $display("note %.3f ref_lost raised %.1f ns after the last edge", micro($realtime), $realtime - last_rise);
-        check($realtime <= last_rise + 8 * ref_period,
-              $sformatf("ref_lost raised %.1f ns after the last edge", $realtime - last_rise));
-      end
-      begin
-        wait (lock === 1'b0);
-        $display("note %.3f lock cleared %.1f ns after the last edge", micro($realtime), $realtime - last_rise);
-        check($realtime <= last_rise + 8 * ref_period,
-              $sformatf("lock cleared %.1f ns after the last edge", $realtime - last_rise));
-      end
-      #(10 * ref_period);
-    join
-    check(pump_en === 1'b0 && ref_lost === 1'b1 && lock === 1'b0, "pump gated, ref_lost raised and lock cleared");
+    #(10 * ref_period);
+    gate = after_last(gate_at);
+    flag = after_last(missing_at);
+    $display("timing %0s phase %0d gate %.2f ns flag %.2f ns", in_lock ? "lock" : "pull_in", phase, gate, flag);
+    check(gate > (high ? 0.5 : 1.0) * ref_period && gate < 2 * ref_period,
+          $sformatf("phase %0d: pump gated %.2f ns after the last edge", phase, gate));
+    check(flag <= 8 * ref_period, $sformatf("phase %0d: ref_missing raised %.2f ns after the last edge", phase, flag));
+    if (in_lock) begin
+      check(after_last(switched_at) <= 8 * ref_period,
+            $sformatf("ref_lost raised %.2f ns after the last edge", after_last(switched_at)));
+      check(after_last(unlocked_at) <= 8 * ref_period,
+            $sformatf("lock cleared %.2f ns after the last edge", after_last(unlocked_at)));
+      check(pump_en === 1'b0 && ref_lost === 1'b1 && lock === 1'b0 && ref_missing === 1'b1,
+            "pump gated, ref_lost and ref_missing raised and lock cleared");
+    end else begin
+      check(switched_at == 0.0 && select === 1'b1, "clk_out kept on the stopped ref before the first lock");
+      check(pump_en === 1'b0 && ref_missing === 1'b1, "pump gated and ref_missing raised");
+    end
     check(band === held_band, "band frozen");
   endtask
+
+  // Period of clk_div2 at the ring's present frequency.
+  function automatic real div2_period;
+    return dut.freq_hz > 0.0 ? 2e9 / dut.freq_hz : 5.0;
+  endfunction
 
   // Check a closure after a trip or loss, with no new band search, up to the next lock.
   task automatic check_recovery(input int searches_before, input string what);
@@ -465,14 +511,21 @@ module pll_logic_tb;
       check_toggles();
     end else if (case_name == "ref_loss") begin
       power_on_to_lock(1'b0);
-      searches = search_entries;
-      fork
-        lose_reference(1'b0);
-        measure_holdover(HOLDOVER);
-      join
-      check(controller.state == LOCKED || controller.state == RECOVER, "no sequencer step without ref");
-      ref_run = 1'b1;
-      check_recovery(searches, "reference return");
+
+      // one loss at each clk_div2 phase, the first held for 2 us
+      for (int phase = 0; phase < PHASES; phase++) begin
+        searches = search_entries;
+        div2_shift = phase * div2_period() / PHASES;
+        #(4 * REF_PERIOD);
+        fork
+          lose_reference(1'b0, 1'b1, phase);
+          if (phase == 0)
+            measure_holdover(HOLDOVER);
+        join
+        check(controller.state == LOCKED || controller.state == RECOVER, "no sequencer step without ref");
+        ref_run = 1'b1;
+        check_recovery(searches, $sformatf("reference return at phase %0d", phase));
+      end
       read_reg(STATUS, value);
       check(value[2] === 1'b1 && value[1] === 1'b1, $sformatf("status %b keeps reference lost and loss of lock", value));
     end else if (case_name == "ref_loss_bypass") begin
@@ -481,7 +534,7 @@ module pll_logic_tb;
       write_reg(CONTROL, 8'h01);
       #500;
       check(select === 1'b1, "clk_out on ref with bypass");
-      lose_reference(1'b1);
+      lose_reference(1'b1, 1'b1, 0);
       #300;
       measure_holdover(HOLDOVER - 500);
       ref_run = 1'b1;
@@ -632,7 +685,7 @@ module pll_logic_tb;
       power_on_to_lock(1'b0);
       searches = search_entries;
       fork
-        lose_reference(1'b0);
+        lose_reference(1'b0, 1'b1, 0);
         measure_holdover(HOLDOVER);
       join
       ref_period = REF_PERIOD / 1.05;
@@ -673,6 +726,9 @@ module pll_logic_tb;
       searches = search_entries;
       stop_ref(1'b0);
       #1000;
+      $display("timing search flag %.2f ns", after_last(missing_at));
+      check(after_last(missing_at) <= 8 * ref_period,
+            $sformatf("ref_missing raised %.2f ns after the last edge", after_last(missing_at)));
       check(ref_lost === 1'b0 && select === 1'b1, "clk_out kept on the stopped ref before the first lock");
       ref_run = 1'b1;
       wait_state(WAIT_REF, 500, ok);
@@ -715,27 +771,71 @@ module pll_logic_tb;
         end
       join_any
       disable stuttering;
+
+      // The stutter may be cut off while the reference is stopped, so start it again.
+      ref_run = 1'b1;
       if (preset !== 1'b1)
         vreg_held = dut.vreg;
       check(vreg_held > vreg_before - 0.02 && vreg_held < vreg_before + 0.02,
             $sformatf("vreg moved %.1f mV before the holdover ended", (vreg_held - vreg_before) * 1e3));
       check(rises == 0 && controller.state == RECOVER, "pump kept off through the stutter");
       check_recovery(searches, "a stuttering reference");
+    end else if (case_name == "pull_in_loss") begin
+      // one loss in each pull-in, at each clk_div2 phase, while the ring is still near its preset frequency
+      power_up();
+      for (int phase = 0; phase < PHASES; phase++) begin
+        wait_state(PULL_IN, LOCK_LIMIT, ok);
+        check(ok, $sformatf("pull-in reached before the loss at phase %0d", phase));
+        div2_shift = phase * div2_period() / PHASES;
+        repeat (2) @(posedge ref_clk);
+        lose_reference(1'b0, 1'b0, phase);
+        check(controller.state == PULL_IN, "sequencer still in pull_in without ref");
+        ref_run = 1'b1;
+        wait_state(WAIT_REF, 500, ok);
+        check(ok, "sequencer waits for the reference after a loss in the pull-in");
+      end
+      wait_lock(LOCK_LIMIT, ok);
+      check(ok, "lock after the last loss");
+      read_reg(STATUS, value);
+      check(value[2] === 1'b1 && value[0] === 1'b1, $sformatf("status %b shows lock and the reference loss", value));
+    end else if (case_name == "pull_in_timeout") begin
+      // hold the pump off at the model, so that the loop can never pull in
+      force pump_en = 1'b0;
+      power_up();
+      wait_state(PULL_IN, LOCK_LIMIT, ok);
+      check(ok, "pull-in reached");
+      wait_state(CAL_FAIL, (PULL_IN_LIMIT + 10) * REF_PERIOD, ok);
+      release pump_en;
+      check(ok && $realtime - entered[PULL_IN] > (PULL_IN_LIMIT - 2) * REF_PERIOD,
+            $sformatf("pull-in given up after %.2f us", micro($realtime - entered[PULL_IN])));
+      #(4 * REF_PERIOD);
+      check(pump_en === 1'b0 && preset === 1'b1 && lock === 1'b0 && select === 1'b1,
+            "loop opened, clk_out kept on ref");
+      read_reg(STATUS, value);
+      check(value[3] === 1'b1 && value[0] === 1'b0, $sformatf("status %b shows cal_fail", value));
     end else if (case_name == "long_loss") begin
       power_on_to_lock(1'b0);
       searches = search_entries;
       fork
-        lose_reference(1'b0);
+        lose_reference(1'b0, 1'b1, 0);
         measure_holdover(HOLDOVER);
         begin
           wait (preset === 1'b1);
           check($realtime - last_rise >= HOLDOVER, $sformatf("preset raised %.0f ns after the last edge",
                                                              $realtime - last_rise));
+          check(select === 1'b1 && ref_lost === 1'b0, "clk_out parked before the preset rose");
         end
       join
-      #4000;
+
+      // clk_out stays low on the stopped ref while the preset ring runs
+      #20;
+      rises = clk_out_rises;
+      #3980;
+      check(clk_out_rises == rises && clk_out === 1'b0,
+            $sformatf("clk_out held low through the preset, %0d rises", clk_out_rises - rises));
       check(preset === 1'b1, "preset held through a long loss");
-      check(dut.freq_hz > 0.85 * TARGET_HZ, $sformatf("ring still running at %.1f MHz", dut.freq_hz / 1e6));
+      check(dut.freq_hz > 0.85 * preset_frequency(band == 2'b00 ? 0 : band == 2'b11 ? 2 : 1),
+            $sformatf("ring still running at %.1f MHz", dut.freq_hz / 1e6));
       ref_run = 1'b1;
       check_recovery(searches, "a long loss");
       check(preset === 1'b0, "preset opened on closure");

@@ -212,3 +212,47 @@ def test_reset_delay_passes_over_a_lone_dn_pulse():
     up = square(time, [10e-9], 0.5e-9) + square(time, [20e-9], 0.2e-9)
     dn = square(time, [10.3e-9], 0.2e-9) + square(time, [13e-9], 7.2e-9)
     assert fit.reset_delay(time, up, dn, 0.9, 5e-9, 30e-9) == pytest.approx(0.2e-9, abs=3e-12)
+
+
+def fit_values(path):
+    return {words[0]: float(words[1]) for words in (line.split() for line in Path(path).read_text().splitlines())
+            if len(words) == 2 and not words[0].startswith("#")}
+
+
+# hand-made fit at its preset vreg of 1.046 V: band 00 runs at 368.024 MHz and band 11 at 478.128 MHz
+SLOWEST_COUNT = 368.024e6 * 160e-9
+FASTEST_COUNT = 478.128e6 * 160e-9
+
+
+@pytest.mark.parametrize("count, kept", [(48, FASTEST_COUNT), (88, SLOWEST_COUNT)])
+def test_window_fit_puts_the_kept_band_on_the_count(tmp_path, count, kept):
+    scale = fit.window_fit(CASES / "fit_handmade.txt", tmp_path / "fit.txt", count)
+    assert scale == pytest.approx(count / kept, rel=1e-6)
+    before, after = fit_values(CASES / "fit_handmade.txt"), fit_values(tmp_path / "fit.txt")
+    assert before.keys() == after.keys()
+    for name in before:
+        factor = scale if name.startswith(("ring_00_", "ring_01_", "ring_11_")) else 1.0
+        assert after[name] == pytest.approx(before[name] * factor, rel=1e-5), name
+    assert fit.read_fit(tmp_path / "fit.txt")
+
+
+def test_window_fit_finds_the_fastest_band_wherever_it_sits(tmp_path):
+    text = (CASES / "fit_handmade.txt").read_text()
+    swapped = text.replace("ring_00_", "ring_xx_").replace("ring_11_", "ring_00_").replace("ring_xx_", "ring_11_")
+    source = tmp_path / "swapped.txt"
+    source.write_text(swapped)
+    assert fit.window_fit(source, tmp_path / "low.txt", 48) == pytest.approx(48 / FASTEST_COUNT, rel=1e-6)
+    assert fit.window_fit(source, tmp_path / "high.txt", 88) == pytest.approx(88 / SLOWEST_COUNT, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["fit_file_missing.txt", "fit_file_garbled.txt", "no_such_fit.txt"])
+def test_window_fit_refuses_a_bad_source(tmp_path, case):
+    with pytest.raises(fit.FitError):
+        fit.window_fit(CASES / case, tmp_path / "fit.txt", 48)
+    assert not (tmp_path / "fit.txt").exists()
+
+
+@pytest.mark.parametrize("count", [0, -48, 300, 250])
+def test_window_fit_refuses_a_count_out_of_reach(tmp_path, count):
+    with pytest.raises(fit.FitError):
+        fit.window_fit(CASES / "fit_handmade.txt", tmp_path / "fit.txt", count)
