@@ -55,11 +55,12 @@ module ref_watchdog #(
   assign two_periods = 5'(interval) + 5'(previous);
 
   // set both limits from the measured period
-  // A level held for more than about one period trips the gate, and a silence of two and a half periods is a loss,
-  // so the gate falls before the second missing edge and one missing edge is never flagged, at any count.
-  assign level_limit = two_periods < 5'd5 ? 4'd2
-                     : two_periods > 5'(2 * LEVEL_STAGES + 1) ? 4'(LEVEL_STAGES)
-                     : 4'((two_periods - 5'd1) >> 1);
+  // A level held for a little under a whole period trips the gate, which leaves room for a duty cycle up to 60 %
+  // and for the ring slowing while dn runs unchecked in pull-in. A silence of two and a half periods is a loss.
+  // So the gate falls before the second missing edge and one missing edge is never flagged, at any count.
+  assign level_limit = two_periods < 5'd4 ? 4'd2
+                     : two_periods > 5'(3 * LEVEL_STAGES - 2) ? 4'(LEVEL_STAGES)
+                     : 4'((6'(two_periods) + 6'd2) / 6'd3);
   assign lost_limit  = 6'(two_periods) + 6'((two_periods + 5'd1) >> 2);
 
   // count clk_div2 edges while ref holds one level

@@ -123,14 +123,14 @@ module ref_watchdog_tb;
                     false_losses, where));
   endtask
 
-  real gate_min [HIGHEST + 1], gate_max [HIGHEST + 1], flag_min [HIGHEST + 1], flag_max [HIGHEST + 1];
+  // extremes of one count's gate and flag times, stopped low and stopped high
+  real gate_min [2], gate_max [2], flag_min, flag_max;
 
-  // Keep the extremes of one count's gate and flag times.
-  function automatic void record(int count, real gate, real flag);
-    if (gate < gate_min[count]) gate_min[count] = gate;
-    if (gate > gate_max[count]) gate_max[count] = gate;
-    if (flag < flag_min[count]) flag_min[count] = flag;
-    if (flag > flag_max[count]) flag_max[count] = flag;
+  function automatic void record(bit high, real gate, real flag);
+    if (gate < gate_min[high]) gate_min[high] = gate;
+    if (gate > gate_max[high]) gate_max[high] = gate;
+    if (flag < flag_min) flag_min = flag;
+    if (flag > flag_max) flag_max = flag;
   endfunction
 
   initial begin
@@ -140,10 +140,10 @@ module ref_watchdog_tb;
 
     // every count the band search keeps, at every phase
     for (int count = LOWEST; count <= HIGHEST; count++) begin
-      gate_min[count] = 1e9;
-      gate_max[count] = 0.0;
-      flag_min[count] = 1e9;
-      flag_max[count] = 0.0;
+      gate_min = '{1e9, 1e9};
+      gate_max = '{0.0, 0.0};
+      flag_min = 1e9;
+      flag_max = 0.0;
       for (int phase = 0; phase < PHASES; phase++) begin
         start(count, phase);
         hold_present(count, "after reset");
@@ -153,7 +153,7 @@ module ref_watchdog_tb;
           reference(1, 1'b1, 1'b0, 1'b0);
           time_flags(10 * REF_PERIOD, gate, flag);
         join
-        record(count, gate, flag);
+        record(1'b0, gate, flag);
         check(gate > REF_PERIOD && gate < 2 * REF_PERIOD,
               $sformatf("count %0d phase %0d: stopped low, gate %.2f ns after the last edge", count, phase, gate));
         check(flag > 2 * REF_PERIOD && flag <= 8 * REF_PERIOD,
@@ -166,7 +166,7 @@ module ref_watchdog_tb;
           reference(1, 1'b0, 1'b1, 1'b0);
           time_flags(10 * REF_PERIOD, gate, flag);
         join
-        record(count, gate, flag);
+        record(1'b1, gate, flag);
         check(gate > REF_PERIOD / 2.0 && gate < 2 * REF_PERIOD,
               $sformatf("count %0d phase %0d: stopped high, gate %.2f ns after the last edge", count, phase, gate));
         check(flag > 2 * REF_PERIOD && flag <= 8 * REF_PERIOD,
@@ -190,8 +190,8 @@ module ref_watchdog_tb;
         check(flag > 1e8 && late_flag > 1e8, $sformatf("count %0d phase %0d: one missing edge flagged as a loss", count, phase));
         check(gap === 1'b0, $sformatf("count %0d phase %0d: gate open again after one missing edge", count, phase));
       end
-      $display("count %0d gate %.2f to %.2f ns, loss flag %.2f to %.2f ns after the last edge", count,
-               gate_min[count], gate_max[count], flag_min[count], flag_max[count]);
+      $display("count %0d gate %.2f to %.2f ns stopped low, %.2f to %.2f ns stopped high, loss flag %.2f to %.2f ns",
+               count, gate_min[0], gate_max[0], gate_min[1], gate_max[1], flag_min, flag_max);
     end
 
     // no loss flag with the reference present at counts outside the window, as in the band search
