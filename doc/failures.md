@@ -136,3 +136,7 @@ runs of the block's own bench unless the entry says otherwise.
 | cal_fail at ff_n40C_1v89 in the first model bench that finished there: power_on, bypass_states and ref_loss missed, 9 failed assertions | The slowest band counted about 81 at the preset, 27 % fast, against a limit of 16 counts either way. The preset divider follows the supply (1.087 V at 1.89 V), and band 00 runs at 507 MHz there | Counts from 48 to 88 are kept, which the window can pull to 400 MHz at every corner: the model bench at ff_n40C_1v89 then locked in 5.56 us with no failed assertion |
 | clk_out pulses of 0.990 ns in the logic bench's phase_step case (model, hand-made test fit) | After a guard trip the loop closes again from any phase, and the pump's first pulse pushed the ring past 500 MHz for a few ns while clk_out followed bypass 0 | select returns to ref while the loop acquires again (close and pull-in), as it does before the first lock |
 | The loop fell out of lock a few reference cycles after pfd_long was set in lock (logic bench, registers case, model, hand-made test fit) | The long detector reset of 1.5 ns outlasts t_guard, so the guard tripped on every reference cycle | guard_en is held low while pfd_long is set, and pfd_long reaches the detector only once guard_en is low |
+| The pump stayed gated with the reference present at band-search counts above 80, and a loop kept at count 83 hung in pull-in with no cal_fail (the watchdog alone in Icarus, and the logic bench on the typical fit with every ring frequency times 1.42) | The watchdog gated the pump after five quiet clk_div2 cycles, a fixed count made for 200 MHz. Above 250 MHz of clk_div2 a present reference arrives six cycles apart, and nothing limited the time spent in pull-in | The watchdog's limits follow the reference period measured in clk_div2 cycles, and pull-in gives up with cal_fail after 1024 reference cycles |
+| The pump was gated 47 to 52 ns after the last reference edge at a count of 48, past the second missing edge at 40 ns, and at 400 MHz only 35 to 40 ns depending on the phase of clk_div2 | Two synchroniser stages, the edge detector, the quiet count and a register all stood between the last edge and the gate, and at 150 MHz of clk_div2 that is more than a period | The gate comes from chains that count clk_div2 edges while ref holds one level, cleared at once by the opposite level, so no synchroniser delay is spent. The gate now falls 12.1 to 34.6 ns after the last edge over counts 48 to 88 and 16 phases (watchdog alone) |
+| clk_out pulses of 0.987 ns through recovery after a long loss with the fast-corner ring (logic bench, long_loss, typical fit times 1.38) | After the holdover, preset moved the ring to its band's preset frequency while select stayed on the PLL side, and select followed bypass again in recover | The watchdog parks clk_out low (ref_lost low, select high) four clk_div2 cycles before it raises preset, and the sequencer keeps select high while it holds the preset. long_loss runs in the model bench at every corner |
+| A reference lost during the band search or the pull-in changed no output until it returned | ref_lost is gated by the first lock, and the status bit lives in the reference domain | ref_missing, a new output from the clk_div2 domain, rises within 8 periods in every state |

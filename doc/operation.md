@@ -18,6 +18,7 @@ from a failing case found by reading the plan is marked with its case name.
 | reg_en, preset, pump_en, guard_en, guard_clr, pfd_long | output | macro controls |
 | band[1:0], icp[1:0], trim[2:0] | output | band, pump current and up-current trim |
 | select, ref_lost | output | clock switch controls |
+| ref_missing | output | reference loss flag from the clk_div2 domain, raised in every state |
 | lock | output | lock flag |
 
 ## Normal start-up
@@ -28,7 +29,7 @@ from a failing case found by reading the plan is marked with its case name.
 | Soft start | soft_start | reg_en rises. The preset settles vctrl in about 0.3 us and vreg follows it. The sequencer waits 64 reference cycles (1.28 us). |
 | Band search | band_search | For each band from 00 to 11, the sequencer waits 4 reference cycles and then counts clk_div2 over 16 reference cycles at the preset vctrl. The band whose count is nearest 64 is kept. icp is then loaded for that band. If the kept count lies below 48 or above 88, cal_fail is set and the loop is never closed. Over the window a band tunes from about half its preset frequency to about 1.4 times it, so a count of 48 needs 33 % more frequency and 88 needs 27 % less, both within reach. At ff_n40C_1v89 the slowest band counts about 81 at the preset, because the preset follows the supply and the ring is fast. |
 | Closure | close | Three reference cycles with the pump off, which holds the PFD in reset. preset opens on entry, guard_clr stays high for two cycles and then falls. |
-| Pull-in | pull_in | pump_en rises. The lock detector compares fb edges with reference cycles over 16-cycle windows. |
+| Pull-in | pull_in | pump_en rises. The lock detector compares fb edges with reference cycles over 16-cycle windows. If the loop has not locked after 1024 reference cycles (20.5 us), cal_fail is set and the loop is opened with the preset closed. The slowest pull-in in the model, from count 48, takes 2.6 us. |
 | Lock | locked | Four windows in a row with exactly 16 fb edges raise lock and guard_en. clk_out then follows the bypass register. |
 
 The band search loads icp from the band found, so that Icp times K_VCO stays near its nominal value:
@@ -55,9 +56,11 @@ power up tripped, which would hold the pump off through the first closure (case 
 
 select is high from reset until the first lock, whatever the bypass register holds, so that clk_out never carries
 the ring while it is calibrated or pulled in. After the first lock select follows the bypass register, except that
-it returns to ref while the loop acquires again (states close and pull_in). The first pump pulse after a re-closure
-starts from any phase and can push the ring above 500 MHz for a few nanoseconds, which would give pulses under
-1.0 ns on clk_out. During recovery, with the pump off, clk_out stays on the PLL.
+it returns to ref while the loop acquires again (states close and pull_in) and while the sequencer holds the preset
+(recovery from a long loss, and cal_fail). The first pump pulse after a re-closure starts from any phase and can push
+the ring above 500 MHz for a few nanoseconds, and the preset ring runs at the band's own preset frequency, which is up
+to 550 MHz at a count of 88. Either would give pulses under 1.0 ns on clk_out. During recovery from a trip or a short
+loss, with the pump off and the filter holding, clk_out stays on the PLL.
 
 ## Lock and loss of lock
 
@@ -80,37 +83,46 @@ soon as edges reappear would let a stuttering reference pull vreg down by about 
 
 ## Reference loss
 
-The watchdog synchronises ref into the clk_div2 domain and counts the clk_div2 cycles since the last rising edge.
-One edge is expected every four cycles, give or take one.
+The watchdog runs on clk_div2 and times the reference in units of its own period. It counts the clk_div2 cycles
+between the last three synchronised rising edges of ref (two periods, 6 at a count of 48 and 11 at 88) and sets
+both of its limits from that count, so it works at every count the band search keeps and follows the ring through
+pull-in.
 
-| Quiet clk_div2 cycles | Meaning | Action |
+The pump gate does not wait for the synchroniser, which would take two to three cycles and leave too little time at
+a count of 48. Two chains of eight flops count clk_div2 edges while ref stays low and while it stays high, and the
+opposite level of ref clears each chain at once. The pump is gated when ref holds one level for a little under a
+whole period instead of half of one. This leaves room for a reference duty cycle up to 60 %, and for the ring
+slowing while dn runs unchecked in pull-in.
+
+| Condition | Meaning | Action |
 |---|---|---|
-| 5 | one edge missing | The pump is gated (pump_en low). It stays gated until 8 edges in a row have been seen again. |
-| 10 | two edges missing | The loss is flagged. lock falls, ref_lost rises, and the holdover timer starts. |
-| 420 after the flag | the loss outlasts the 2 us holdover | preset rises. |
+| ref holds one level for k + 1 clk_div2 edges, where k is a third of the two-period count plus two, rounded down (2 to 8) | one edge missing | The pump is gated (pump_en low). It stays gated until 8 edges in a row have been seen again. |
+| no rising edge for the two-period count plus a quarter of it (about 2.5 periods) | two edges missing | The loss is flagged. ref_missing rises in every state. In lock, lock falls and ref_lost rises, and the holdover timer starts. |
+| 420 clk_div2 cycles after the flag | the loss outlasts the 2.1 us holdover | ref_lost falls and select rises, so the switch parks clk_out low. |
+| 4 clk_div2 cycles later | | preset rises. |
 
-The pump is gated before the second missing reference edge and the loss is flagged within 8 reference periods. The
-band and the rest of the sequencer sit still, because they run on ref. The ring holds its frequency on C1 and C2,
-and clk_out stays on the PLL, or leaves a stopped ref through ref_lost. The flags clear once 8 reference edges in a
-row have returned. The sequencer sees the loss when the reference returns, sets the sticky reference-lost status
-bit, and recovers as after a guard trip.
+In the logic bench the pump is gated between the first and second missing edge at every count from 48 to 88 and at
+each of 16 phases of clk_div2 against ref, and the loss is flagged within 8 reference periods (Results). The band and the rest of the sequencer sit
+still, because they run on ref. The ring holds its frequency on C1 and C2, and clk_out stays on the PLL, or leaves a
+stopped ref through ref_lost. The flags clear once 8 reference edges in a row have returned. The sequencer sees the
+loss when the reference returns, sets the sticky reference-lost status bit, and recovers as after a guard trip.
 
 A single missing edge gates the pump but is not flagged as a loss. In lock it trips the guard, and the controller
 handles it as a trip.
 
-When a loss outlasts the 2 us holdover, preset rises from the clk_div2 domain so that vctrl cannot leak away and
-stop the ring, which would also stop the watchdog's own clock. The sequencer holds preset when the reference
-returns, and it opens again when the loop closes (case long_loss). A stuttering reference that never gives 8 edges in a row keeps
-the loss flagged, so it raises preset after the same holdover.
+When a loss outlasts the holdover, preset rises from the clk_div2 domain so that vctrl cannot leak away and stop the
+ring, which would also stop the watchdog's own clock. The preset ring can run far from 400 MHz, so clk_out is
+parked first. ref_lost falls and select rises, the switch turns the PLL side off on the ring's falling edges, and
+the reference side stays off while ref is stopped, so clk_out stays low. Four clk_div2 cycles (eight ring cycles)
+later, preset rises. When the reference returns, clk_out takes it, because the sequencer holds the preset and select
+until the loop closes again (case long_loss). A stuttering reference that never gives 8 edges in a row keeps the
+loss flagged, so it raises preset after the same holdover.
 
-If the reference is lost before the first lock, the sequencer waits in wait_ref with the preset closed until the
-reference has been back for 8 edges, and then restarts the band search from band 00, because the frozen band may be
-one that cannot reach 400 MHz (case loss_in_search). Before the first lock ref_lost stays low, so clk_out stays on
-the stopped reference rather than taking the uncalibrated ring.
-
-A watchdog on clk_div2 depends on the ring's frequency. During the band search a band above about 500 MHz shortens
-the quiet spell to fewer reference periods, and the pump gate may then fire on every reference period. The pump is
-off during the band search, so this has no effect.
+If the reference is lost before the first lock, ref_missing rises within 8 periods as in lock, and the
+reference-lost status bit can be read once the reference is back. The sequencer waits in wait_ref with the preset
+closed until the reference has been back for 8 edges, and then restarts the band search from band 00, because the
+frozen band may be one that cannot reach 400 MHz (case loss_in_search). Before the first lock ref_lost stays low, so
+clk_out stays on the stopped reference rather than taking the uncalibrated ring.
 
 ## Registers
 
@@ -119,7 +131,7 @@ off during the band search, so this has no effect.
 | 0 | CONTROL | read, write | [0] bypass, [1] pfd_long | 0x00 |
 | 1 | BAND | read, write | [1:0] override band, [2] override enable | 0x00 |
 | 2 | PUMP | read, write | [1:0] icp, [4:2] trim | 0x11 (icp 01, trim 100) |
-| 3 | STATUS | read, write 1 to clear | [0] lock, [1] loss of lock (sticky), [2] reference lost (sticky), [3] cal_fail | 0x00 |
+| 3 | STATUS | read, write 1 to clear | [0] lock, [1] loss of lock (sticky), [2] reference lost (sticky, set in every state), [3] cal_fail (band out of reach or pull-in time-out) | 0x00 |
 | 4 | STATE | read only | [3:0] sequencer state, [5:4] band | 0x00 |
 
 Other addresses read 0 and ignore writes. The sequencer writes icp when the band search ends, and you can change it
@@ -149,11 +161,19 @@ each domain releases its reset through its own synchroniser (`rtl/reset_sync.sv`
 | clk_div2 | ref | loss flag, holdover preset request, reference present | two flops each |
 | guard (asynchronous) | ref | guard | two flops |
 | ref | clk_div2 | ref itself, first lock | two flops each |
+| ref (level) | clk_div2 | the watchdog's level chains | cleared at once by ref, as in a reset synchroniser |
 | fb | clk_div2 | fb | two flops |
 
-Three outputs combine a flop of each domain in one gate: pump_en (pump on, and not gated by the watchdog), lock
-(locked, and no loss flagged) and preset (the sequencer's preset, or the holdover request). The watchdog must act
-while ref is stopped, so these gates are where its flags reach the macro.
+Each level chain is a reset synchroniser whose reset is one level of ref. Its first stage takes a constant 1, so
+only the release of the clear can leave it undecided, and the second stage samples it a whole cycle later. The pump
+gate flop takes the chain's end as data, which can change under it only when a reference edge comes a whole period
+late. That flop drives only the pump gate, where either value is safe, and the rest of the watchdog reads the chain
+through a flop of its own, a cycle later.
+
+Four outputs combine a flop of each domain in one gate: pump_en (pump on, and not gated by the watchdog), lock
+(locked, and no loss flagged), preset (the sequencer's preset, or the holdover request) and select (the sequencer's
+select, or the park before the holdover preset). The watchdog must act while ref is stopped, so these gates are where
+its flags reach the macro. ref_missing comes straight from the watchdog's flop.
 
 ## Clock switch
 
@@ -165,8 +185,11 @@ the reference's return time across the moment that ref_lost clears the enable.
 
 ## Verification
 
-The logic bench (`signoff sim signoff/pll.toml logic`) closes pll_ctrl around the real-number model of `model/` on
-the committed typical fit and runs each case below in Icarus Verilog. Every case also checks, over its whole run,
+The logic bench (`signoff sim signoff/pll.toml logic`) closes pll_ctrl around the real-number model of `model/` and
+runs each case below in Icarus Verilog, on the committed typical fit and on two copies of it made by
+`fit.window_fit`. In those copies every ring frequency is scaled (by 0.6245 and 1.4977) so that the band search keeps
+count 48 and count 88, the two ends of its window, and power_on checks that it does. cal_fail runs once, on its own
+slowed fit. Each case on each fit counts as one case in logic.cases. Every case also checks, over its whole run,
 that no clk_out pulse is shorter than 1.0 ns, that select is high until the first lock and follows the rules above
 afterwards, that the pump is never on with the preset closed, that lock is high only in the locked state, that the
 pump closes only after 8 present reference cycles and stays off for 2 us after a trip, and that the band does not
@@ -176,7 +199,7 @@ move while the reference is absent. A case that fails is counted in logic.failur
 |---|---|
 | power_on | Reset to lock, with the steps in order, the settle time, the band nearest 64 counts, its icp and the lock time |
 | cal_fail | A fit whose ring runs at half the typical frequency: cal_fail set, loop never closed, clk_out kept on ref |
-| ref_loss | Reference stopped in lock for 2 us: pump gated, ref_lost and loss flagged in time, band frozen, clk_out within 5 % of 400 MHz for 2 us, lock again with no band search |
+| ref_loss | Reference stopped in lock, once at each of 8 phases of clk_div2 against ref (the controller's clk_div2 delayed by eighths of its period): pump gated between the first and second missing edge, ref_missing, ref_lost and lock low within 8 periods, band frozen, lock again with no band search. The first loss lasts 2 us with clk_out within 5 % of 400 MHz |
 | ref_loss_bypass | The same with bypass high and ref stopped high: clk_out moves to the PLL and back |
 | loss_of_lock | A 4 % reference frequency step in lock, which trips the guard: lock falls and returns, and the sticky bit is set and cleared. Then, with pump_en held low at the model so that the guard cannot trip, a step from 52 to 56 MHz: the lock detector alone drops lock and the loop locks again from pull_in |
 | bypass_states | bypass written both ways on entry to every state from power-on through a trip and back to lock |
@@ -186,9 +209,20 @@ move while the reference is absent. A case that fails is counted in logic.failur
 | phase_step | A 2 ns reference phase step in lock: a guard trip and lock again |
 | drift_return | Reference back after 2 us at 5 % higher frequency: lock again at 420 MHz with no band search |
 | guard_powerup | The guard latch tripped at power-up: cleared before the first closure |
-| loss_in_search | Reference lost during the band search: wait_ref, band search restarted from band 00, lock |
+| loss_in_search | Reference lost during the band search: ref_missing within 8 periods, clk_out kept on ref, wait_ref, band search restarted from band 00, lock, reference-lost status bit set |
 | stutter | A reference that stops for about 50 ns after every three cycles, 40 times, after a trip: the pump stays off, and vreg moves under 20 mV until the holdover ends and preset rises |
-| long_loss | Reference lost for 6 us: preset raised after the holdover, ring still running, preset opened on closure |
+| long_loss | Reference lost for 6 us: clk_out parked before preset rises after the holdover, clk_out held low until the reference returns, ring still running at its preset frequency, preset opened on closure |
+| pull_in_loss | Reference stopped two cycles into the pull-in, while the ring is still near its preset frequency, once at each of 8 clk_div2 phases: pump gated between the first and second missing edge, ref_missing within 8 periods, ref_lost low and clk_out on ref, band frozen, then wait_ref and a new band search. Lock after the last loss, with the reference-lost status bit set |
+| pull_in_timeout | pump_en held low at the model, so that the loop cannot lock: cal_fail after 1024 reference cycles of pull-in, loop opened, clk_out kept on ref |
+
+The watchdog is also run alone (`tb/ref_watchdog_tb.sv`, case watchdog_window) on ideal clocks at every count from
+48 to 88 and 16 phases of clk_div2 against ref. It checks that gap and the loss flag stay low with the reference
+present, that the gate falls between the first and second missing edge when ref stops low and before the second
+when it stops high, that the loss is flagged after 2 and within 8 periods, and that one missing edge gates the pump
+without a loss. At counts from 28 to 160, as the band search may see, a present reference raises no loss flag.
+
+The model bench runs power_on, bypass_states, ref_loss and long_loss on each corner's own fit, and counts their
+failed checks in model.assert_failures.
 
 The reset test (`tb/pll_ctrl_reset_tb.sv`, in the same bench) resets 16 copies of pll_ctrl 8 times each with every
 input moving at random from fixed seeds, including runs in which clk_div2 never toggles, and counts the outputs that
@@ -196,15 +230,54 @@ hold an x or z bit during and after reset (logic.unknown_outputs).
 
 ### Results
 
-These figures come from `signoff sim signoff/pll.toml logic` on the typical fit made at tt_025C_1v80 by
-`make fit-typical`, so they are model figures. Every case passed (logic.failures 0 of 362 checks, logic.cases 15).
+These figures come from `signoff sim signoff/pll.toml logic` at commit 84f695a, so they are model figures. The fits
+are the typical fit made at tt_025C_1v80 by `make fit-typical` and its two copies scaled to counts 48 and 88. Every
+case passed: logic.failures 0 of 8978 checks, logic.cases 50 (16 cases on each of the three fits, cal_fail and
+watchdog_window), logic.unknown_outputs 0. The bench took 2.96 CPU minutes and 3.2 minutes of wall time on one core.
 
-| Figure | Value |
-|---|---|
-| Reset release to lock (power_on) | 4.28 us |
-| Last reference edge to the pump gate (ref_loss) | 35.3 ns, before the second missing edge at 40 ns |
-| Last reference edge to ref_lost and to lock low (ref_loss) | 60.5 ns, within 8 periods (160 ns) |
-| Outputs unknown after reset (reset test, 128 trials, 4992 outputs checked) | 0 |
+| Figure | Typical | Count 48 | Count 88 |
+|---|---|---|---|
+| Count kept by the band search (power_on) | 67 | 48 | 88 |
+| Reset release to lock (power_on) | 4.28 us | 5.24 us | 4.60 us |
+| Pull-in, entry to lock (power_on) | 1.62 us | 2.58 us | 1.94 us |
+| Last reference edge to ref_missing in the band search (loss_in_search) | 65.3 ns | 61.4 ns | 54.1 ns |
+| Pull-in entry to cal_fail with the pump held off (pull_in_timeout) | 20.48 us | 20.48 us | 20.48 us |
 
-The lock time is set by the sequence itself (1.28 us of settling, three band measurements of 21 cycles, three cycles of
-closure and five 16-cycle lock windows), because the model's loop already matches the counts in the first window.
+The lock time is set by the sequence itself (1.28 us of settling, three band measurements of 21 cycles, three cycles
+of closure and five 16-cycle lock windows) when the model's loop matches the counts in the first window, as it does on
+the typical fit. From count 48 the pull-in takes three windows more.
+
+The next two tables give the time from the last reference edge to the pump gate (pump_en low) and to ref_missing, in
+ns, at each phase of clk_div2 against ref. The second missing edge comes at 40 ns, and 8 periods end at 160 ns. In lock
+the ring runs at 400 MHz on every fit, so the three columns differ only by the fit's delays. In pull-in the ring is
+still near its preset frequency, and dn runs unchecked until the gate falls.
+
+Reference stopped in lock (ref_loss):
+
+| Phase | Gate, typical | Gate, count 48 | Gate, count 88 | Flag, typical | Flag, count 48 | Flag, count 88 |
+|---|---|---|---|---|---|---|
+| 0/8 | 25.3 | 25.3 | 25.3 | 60.5 | 60.4 | 60.7 |
+| 1/8 | 25.9 | 25.9 | 25.9 | 61.2 | 61.0 | 61.5 |
+| 2/8 | 26.5 | 26.6 | 26.6 | 61.8 | 61.7 | 62.1 |
+| 3/8 | 27.1 | 27.2 | 27.2 | 62.5 | 62.3 | 62.7 |
+| 4/8 | 27.8 | 27.8 | 27.8 | 63.1 | 63.0 | 63.3 |
+| 5/8 | 28.4 | 28.4 | 28.4 | 63.7 | 63.6 | 63.9 |
+| 6/8 | 29.0 | 29.1 | 29.1 | 64.3 | 64.2 | 64.6 |
+| 7/8 | 29.6 | 29.7 | 29.7 | 65.0 | 64.8 | 65.2 |
+
+Reference stopped two cycles into the pull-in (pull_in_loss):
+
+| Phase | Gate, typical | Gate, count 48 | Gate, count 88 | Flag, typical | Flag, count 48 | Flag, count 88 |
+|---|---|---|---|---|---|---|
+| 0/8 | 27.3 | 24.7 | 27.3 | 61.0 | 57.2 | 71.2 |
+| 1/8 | 23.5 | 22.2 | 31.6 | 60.7 | 60.2 | 69.5 |
+| 2/8 | 23.4 | 25.7 | 27.9 | 60.9 | 58.4 | 72.3 |
+| 3/8 | 24.0 | 28.1 | 27.6 | 61.6 | 72.2 | 69.0 |
+| 4/8 | 24.7 | 28.9 | 28.3 | 62.5 | 74.7 | 73.5 |
+| 5/8 | 25.4 | 24.8 | 28.7 | 63.3 | 55.0 | 74.0 |
+| 6/8 | 30.7 | 30.9 | 29.2 | 70.0 | 76.6 | 67.2 |
+| 7/8 | 23.2 | 26.6 | 29.7 | 59.9 | 56.8 | 67.8 |
+
+The watchdog alone (watchdog_window, ideal clocks, counts 48 to 88 at 16 phases each) gates the pump 22.8 to 34.6 ns
+after the last edge when ref stops low and 12.1 to 25.7 ns when it stops high, and flags the loss 51.7 to 78.4 ns
+after it. The reset test checked 5376 outputs over 128 trials and found none unknown.
