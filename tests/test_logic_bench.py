@@ -91,3 +91,26 @@ def test_registers_case_runs_clean(tmp_path):
     assert figures["cases"] == 1
     assert figures["failures"] == 0
     assert figures["checks"] > 20
+
+
+def test_case_log_keeps_its_timing_notes():
+    text = (CASES / "logic_power_on.log").read_text().replace(
+        "result power_on", "timing lock phase 3 gate 27.15 ns flag 62.45 ns limit 3 of 8 cycles\nresult power_on")
+    report = logic_bench.read_case(text, "power_on")
+    assert report["notes"][-1].startswith("timing lock phase 3 gate 27.15")
+    assert report["failures"] == 0
+
+
+def test_bench_refuses_a_fit_it_cannot_scale_to_the_window(tmp_path):
+    fit = tmp_path / "short.txt"
+    fit.write_text("\n".join(line for line in FIT.read_text().splitlines() if not line.startswith("ring_11")))
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.run_bench(fit, tmp_path, ["registers"], window_ends=True)
+
+
+def test_bench_counts_a_case_once_on_each_fit(tmp_path):
+    figures = logic_bench.run_bench(FIT, tmp_path, ["registers"], window_ends=True)
+    assert figures["cases"] == 3
+    assert figures["failures"] == 0
+    assert {path.name for path in tmp_path.glob("registers.*.log")} == {
+        "registers.fit_handmade.log", "registers.fit_count_48.log", "registers.fit_count_88.log"}
