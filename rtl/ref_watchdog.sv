@@ -66,7 +66,8 @@ module ref_watchdog #(
   // count clk_div2 edges while ref holds one level
   // Each chain is cleared at once by the opposite level, so the gate needs no synchroniser delay. The first stage
   // takes a constant 1, so only the release of its clear can leave it undecided, and the second stage takes it a
-  // whole cycle later, as in reset_sync. The later stages take settled values.
+  // whole cycle later, as in reset_sync. The later stages take settled values. Timing must treat ref at these
+  // clears as asynchronous, with no recovery or removal check.
   assign low_clear  = ref_clk | ~rst_n;
   assign high_clear = ~ref_clk | ~rst_n;
   always_ff @(posedge clk_div2 or posedge low_clear)

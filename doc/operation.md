@@ -281,3 +281,7 @@ Reference stopped two cycles into the pull-in (pull_in_loss):
 The watchdog alone (watchdog_window, ideal clocks, counts 48 to 88 at 16 phases each) gates the pump 22.8 to 34.6 ns
 after the last edge when ref stops low and 12.1 to 25.7 ns when it stops high, and flags the loss 51.7 to 78.4 ns
 after it. The reset test checked 5376 outputs over 128 trials and found none unknown.
+
+The model bench ran power_on, bypass_states, ref_loss and long_loss on each corner's own fit with the same RTL (commit
+14e7956, model figures). No check failed at tt_025C_1v80, ss_125C_1v71 or ff_n40C_1v89 (model.assert_failures 0),
+and lock_time_us was 4.28 at each. The band search kept count 67, 57 and 81 at the three corners.
