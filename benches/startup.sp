@@ -2,7 +2,7 @@ oscillator start-up testbench
 
 .include spice/vco_core.spice
 
-.param vc=1.05 rnokick=1e12 seed=0
+.param vc=1.05 rnokick=1e12 en0=0 vstart=0 latch=0 offset=0
 
 * feed the regulator, ring, buffers and divider from one supply
 vsupply vdd 0 {vdd}
@@ -17,8 +17,8 @@ vband1 band1 0 0
 vband0 band0 0 {vdd}
 vrst rst_n 0 pwl(0 0 2n 0 2.2n {vdd})
 
-* raise reg_en with a 200 ps edge through 200 Ohm
-ven en_src 0 pwl(0 0 10n 0 10.2n {vdd})
+* raise reg_en with a 200 ps edge through 200 Ohm, or hold it high from the start
+ven en_src 0 pwl(0 {en0} 10n {en0} 10.2n {vdd})
 ren en_src reg_en 200
 
 xvco vctrl band1 band0 reg_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
@@ -51,12 +51,13 @@ cdiv2 clk_div2 0 20f
 * hold devices stay off. The resistor is 1 TOhm in the other runs.
 rnokick xvco.xring.vreg_low 0 {rnokick}
 
-* Every ring node and vreg start at 0 V. The seeded run lifts the even ring
-* nodes by 50 mV, toward the latched state in which ph k equals ph k+8.
-.ic v(xvco.vreg)=0 v(xvco.ring0)={seed} v(xvco.ring1)=0 v(xvco.ring2)={seed} v(xvco.ring3)=0
-+ v(xvco.ring4)={seed} v(xvco.ring5)=0 v(xvco.ring6)={seed} v(xvco.ring7)=0 v(xvco.ring8)={seed}
-+ v(xvco.ring9)=0 v(xvco.ring10)={seed} v(xvco.ring11)=0 v(xvco.ring12)={seed} v(xvco.ring13)=0
-+ v(xvco.ring14)={seed} v(xvco.ring15)=0
+* Every ring node and vreg start at 0 V in the main and nokick runs. The latched
+* run starts with vreg at vctrl and the ring in the state in which ph k equals
+* ph k+8 (even nodes high, odd nodes low), with ring8 1 mV below ring0.
+.ic v(xvco.vreg)={vstart} v(xvco.ring0)={latch} v(xvco.ring1)=0 v(xvco.ring2)={latch} v(xvco.ring3)=0
++ v(xvco.ring4)={latch} v(xvco.ring5)=0 v(xvco.ring6)={latch} v(xvco.ring7)=0 v(xvco.ring8)={latch - offset}
++ v(xvco.ring9)=0 v(xvco.ring10)={latch} v(xvco.ring11)=0 v(xvco.ring12)={latch} v(xvco.ring13)=0
++ v(xvco.ring14)={latch} v(xvco.ring15)=0
 
 .control
 set num_threads=1
@@ -64,20 +65,18 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 
-* Run each start until vreg is within 2 % of vctrl, then 60 ns more for the
-* control runs and 150 ns for the main run, whose last two fb periods give the
-* running current once vreg has recovered from its overshoot. A run whose vreg
-* stops short goes on to 1.5 us.
+* Run each start from reg_en until vreg is within 2 % of vctrl, then 60 ns more
+* for the nokick run and 150 ns for the main run, whose last two fb periods
+* give the running current once vreg has recovered from its overshoot. A run
+* whose vreg stops short goes on to 1.5 us.
 let v_near = 0.98 * @vpreset[dc]
 set v_near = "$&v_near"
-set names = ( main nokick seeded )
-set holds = ( 1e12 10 1e12 )
-set seeds = ( 0 0 0.05 )
-set tails = ( 150n 60n 60n )
-foreach index 1 2 3
+set names = ( main nokick )
+set holds = ( 1e12 10 )
+set tails = ( 150n 60n )
+foreach index 1 2
   set run = $names[$index]
   alterparam rnokick = $holds[$index]
-  alterparam seed = $seeds[$index]
   reset
   echo "startup: $run"
   delete all
@@ -89,5 +88,23 @@ foreach index 1 2 3
   resume
   wrdata startup_{$run}.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(fb) v(reg_en) i(vsupply) v(xvco.vreg)
 end
+
+* Start the latched run with reg_en already high, so the regulator's operating
+* point is its running one, and with the kick held off. A leave as late as
+* 150 ns still leaves 16 cycles of the slowest corner before the end.
+let vdd_level = @vsupply[dc]
+set vdd_level = "$&vdd_level"
+let vc_level = @vpreset[dc]
+set vc_level = "$&vc_level"
+alterparam rnokick = 10
+alterparam en0 = $vdd_level
+alterparam vstart = $vc_level
+alterparam latch = $vc_level
+alterparam offset = 1m
+reset
+delete all
+echo "startup: latched"
+tran 20p 200n 0 50p
+wrdata startup_latched.txt v(xvco.ring0) v(xvco.ring1) v(xvco.ring2) v(xvco.ring3) v(xvco.ring4) v(xvco.ring5) v(xvco.ring6) v(xvco.ring7) v(xvco.ring8) v(xvco.ring9) v(xvco.ring10) v(xvco.ring11) v(xvco.ring12) v(xvco.ring13) v(xvco.ring14) v(xvco.ring15) v(xvco.vreg) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 .endc
 .end

@@ -126,6 +126,76 @@ foreach band 11 01 00
   echo "kvco_b{$band}_ghz_per_v = $&kvco"
 end
 
+* Duty cycle near 400 MHz, in the band whose middle point lies nearest it.
+* Its vctrl comes from the quadratic through the band's three points.
+let gap = 1e9
+foreach band 11 01 00
+  if $band = 11
+    let f_080 = $f_b11_v080
+    let f_105 = $f_b11_v105
+    let f_130 = $f_b11_v130
+  end
+  if $band = 01
+    let f_080 = $f_b01_v080
+    let f_105 = $f_b01_v105
+    let f_130 = $f_b01_v130
+  end
+  if $band = 00
+    let f_080 = $f_b00_v080
+    let f_105 = $f_b00_v105
+    let f_130 = $f_b00_v130
+  end
+  if abs(f_105 - 400) < gap
+    let gap = abs(f_105 - 400)
+    let code = $band
+    let vc_400 = 0.80 * (400 - f_105) * (400 - f_130) / ((f_080 - f_105) * (f_080 - f_130))
+    let vc_400 = vc_400 + 1.05 * (400 - f_080) * (400 - f_130) / ((f_105 - f_080) * (f_105 - f_130))
+    let vc_400 = vc_400 + 1.30 * (400 - f_080) * (400 - f_105) / ((f_130 - f_080) * (f_130 - f_105))
+  end
+end
+let bit1 = floor(code / 10)
+let bit0 = code - 10 * bit1
+let b1v = bit1 * $vdd_level
+let b0v = bit0 * $vdd_level
+let mid = $vdd_level / 2
+set b1v = "$&b1v"
+set b0v = "$&b0v"
+set mid = "$&mid"
+set vc_400 = "$&vc_400"
+
+* Settle for four periods and read three, with a step limit of a hundredth of a period.
+echo "vco: duty cycle, vctrl $vc_400 V"
+alterparam vc = $vc_400
+alterparam b1 = $b1v
+alterparam b0 = $b0v
+reset
+tran 10p 30n 0 25p
+let vd = v(ph0) - v(ph8)
+meas tran ta when vd=0 rise=1 td=10n
+meas tran tb when vd=0 rise=4 td=10n
+let duty_mhz = 3e-6 / (tb - ta)
+let duty_vctrl = $vc_400
+
+* high time over three whole cycles of each phase
+let duty_pct = 50
+let duty_phase = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran r1 when v(ph$k)=$mid rise=1 td=10n > /dev/null
+  meas tran r2 when v(ph$k)=$mid rise=2 td=10n > /dev/null
+  meas tran r3 when v(ph$k)=$mid rise=3 td=10n > /dev/null
+  meas tran r4 when v(ph$k)=$mid rise=4 td=10n > /dev/null
+  meas tran f1 when v(ph$k)=$mid fall=1 td=$&r1 > /dev/null
+  meas tran f2 when v(ph$k)=$mid fall=2 td=$&r1 > /dev/null
+  meas tran f3 when v(ph$k)=$mid fall=3 td=$&r1 > /dev/null
+  let duty = 100 * (f1 + f2 + f3 - r1 - r2 - r3) / (r4 - r1)
+  echo "duty_ph{$k}_pct = $&duty"
+  if abs(duty - 50) > abs(duty_pct - 50)
+    let duty_pct = duty
+    let duty_phase = $k
+  end
+end
+print duty_pct duty_phase duty_mhz duty_vctrl
+
 * Coverage and overlap. A band pair overlaps by the share that the lower band's
 * top (1.30 V) lies above the upper band's bottom (0.80 V), in percent.
 let cover_low_mhz = $f_b00_v080

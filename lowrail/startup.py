@@ -12,12 +12,16 @@ PHASES = [f"v(ph{k})" for k in range(16)]
 FB = "v(fb)"
 ENABLE = "v(reg_en)"
 SUPPLY = "i(vsupply)"
-RUNS = {"main": "startup_main.txt", "nokick": "startup_nokick.txt", "seeded": "startup_seeded.txt"}
+RING = [f"v(xvco.ring{k})" for k in range(16)]
+REGULATED = "v(xvco.vreg)"
+RUNS = {"main": "startup_main.txt", "nokick": "startup_nokick.txt", "latched": "startup_latched.txt"}
 
 # a run must show this many good ring cycles after its start
 LEAST_CYCLES = 16
 # supply current is averaged over this window before its peak is taken
 AVERAGE_WINDOW = 10e-9
+# a ring that leaves the latched state must stay out of it this long before the run ends
+LEAST_OUT = 10e-9
 
 
 def good_cycle(start, stop, rising, falling):
@@ -132,6 +136,46 @@ def measure_run(path, vdd):
     return figures
 
 
+def latch_leave(time, nodes, vreg):
+    """Time from which the ring stays out of the latched state to the end of the run, or None if it ends latched.
+
+    The ring is out of that state while some pair of nodes k and k+8 differs by half of vreg or more. The run
+    must start in the latched state, and a leave must come at least LEAST_OUT before its end.
+    """
+    if len(nodes) != 16:
+        raise WaveformError(f"{len(nodes)} ring nodes given, 16 needed")
+    time = np.asarray(time, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    nodes = np.asarray(nodes, dtype=float)
+    if np.any(vreg <= 0):
+        raise WaveformError("vreg is not above 0 V throughout the run")
+
+    # largest split of a pair, against half of vreg
+    split = np.max(np.abs(nodes[:8] - nodes[8:]), axis=0) - vreg / 2
+    if split[0] >= 0:
+        raise WaveformError("the run does not start in the latched state")
+    if split[-1] < 0:
+        return None
+
+    # last entry into the state that lasts to the end
+    last = np.nonzero(split < 0)[0][-1]
+    share = -split[last] / (split[last + 1] - split[last])
+    leave = time[last] + share * (time[last + 1] - time[last])
+    if time[-1] - leave < LEAST_OUT:
+        raise WaveformError(f"the ring leaves the latched state {(time[-1] - leave) * 1e9:.3g} ns before the end "
+                            f"of the run, too late to tell")
+    return float(leave)
+
+
+def measure_latched(path, vdd):
+    """Leave time of the latched run (None if it stays latched) and whether it then runs in sixteen phases."""
+    table = read_table(path, RING + [REGULATED] + PHASES)
+    time = table["time"]
+    leave = latch_leave(time, [table[name] for name in RING], table[REGULATED])
+    start = sixteen_phase_start(time, [table[name] for name in PHASES], vdd / 2)
+    return {"leave": leave, "sixteen_phase": start is not None}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -151,13 +195,19 @@ def main():
         print(f"peak_to_running = {main_run['peak'] / main_run['running']:.4g}")
         print(f"running_mhz = {main_run['frequency'] / 1e6:.4g}")
 
-        # control runs: a start is printed when there is one
-        for name in ("nokick", "seeded"):
-            run = measure_run(folder / RUNS[name], vdd)
-            started = run["start"] is not None
-            print(f"{name}_started = {int(started)}")
-            if started:
-                print(f"{name}_start_time_ns = {(run['start'] - run['enable']) * 1e9:.4g}")
+        # control run without the kick: a start is printed when there is one
+        run = measure_run(folder / RUNS["nokick"], vdd)
+        started = run["start"] is not None
+        print(f"nokick_started = {int(started)}")
+        if started:
+            print(f"nokick_start_time_ns = {(run['start'] - run['enable']) * 1e9:.4g}")
+
+        # control run from the latched state, timed from the start of the run
+        run = measure_latched(folder / RUNS["latched"], vdd)
+        print(f"control_left_latch = {int(run['leave'] is not None)}")
+        if run["leave"] is not None:
+            print(f"control_leave_ns = {run['leave'] * 1e9:.4g}")
+        print(f"control_sixteen_phase = {int(run['sixteen_phase'])}")
     except WaveformError as error:
         sys.exit(f"startup: {error}")
 

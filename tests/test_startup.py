@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowrail.startup import (FB, PHASES, divide_ratio, measure_run, sixteen_phase_start, supply_current)
+from lowrail.startup import (FB, PHASES, REGULATED, RING, divide_ratio, latch_leave, measure_latched, measure_run,
+                             sixteen_phase_start, supply_current)
 from lowrail.waveform import WaveformError, crossings
 
 CASES = Path(__file__).parent / "cases"
@@ -172,3 +173,130 @@ def test_run_that_never_starts_has_no_start(tmp_path):
 def test_bad_files_fail(name):
     with pytest.raises(WaveformError):
         measure_run(CASES / name, 1.8)
+
+
+# leaving the latched state
+VREG = 1.05
+
+
+def latched_nodes(time, spans=(), vreg=VREG):
+    """Ring nodes held in the latched state (even high, odd low, ring8 1 mV under ring0) outside the spans.
+
+    Inside each (begin, end) span the nodes run as a sixteen-phase ring of swing vreg.
+    """
+    nodes = []
+    for k in range(16):
+        latched = np.full_like(time, 0.8 if k % 2 == 0 else 0.1)
+        if k == 8:
+            latched -= 1e-3
+        running = square(time, k * PERIOD / 16, vdd=vreg)
+        inside = np.zeros_like(time, dtype=bool)
+        for begin, end in spans:
+            inside |= (time >= begin) & (time < end)
+        nodes.append(np.where(inside, running, latched))
+    return nodes
+
+
+def test_ring_that_stays_latched_reads_none():
+    print("checking a ring that stays latched for 200 ns")
+    time = np.arange(0, 200e-9, STEP)
+    assert latch_leave(time, latched_nodes(time), np.full_like(time, VREG)) is None
+
+
+@pytest.mark.parametrize("leave", [30e-9, 60e-9])
+def test_leave_time_is_read(leave):
+    print(f"checking a ring that leaves at {leave * 1e9:.0f} ns")
+    time = np.arange(0, 200e-9, STEP)
+    nodes = latched_nodes(time, [(leave, 1.0)])
+    assert latch_leave(time, nodes, np.full_like(time, VREG)) == pytest.approx(leave, abs=2 * STEP)
+
+
+def test_growing_split_is_timed_at_half_vreg():
+    print("checking a pair split that grows from 1 mV with a 2 ns time constant")
+    time = np.arange(0, 100e-9, STEP)
+    growth = np.minimum(1e-3 * np.exp(time / 2e-9), VREG)
+    nodes = latched_nodes(time)
+    nodes[0] = 0.8 + growth / 2
+    nodes[8] = 0.8 - growth / 2
+    expected = 2e-9 * np.log(VREG / 2 / 1e-3)
+    assert latch_leave(time, nodes, np.full_like(time, VREG)) == pytest.approx(expected, abs=2 * STEP)
+
+
+def test_split_is_judged_against_the_vreg_of_its_sample():
+    time = np.arange(0, 100e-9, STEP)
+    growth = np.minimum(1e-3 * np.exp(time / 2e-9), 0.6)
+    nodes = latched_nodes(time)
+    nodes[0] = 0.8 + growth / 2
+    nodes[8] = 0.8 - growth / 2
+    vreg = np.where(time < 50e-9, 1.3, 1.05)
+    assert latch_leave(time, nodes, vreg) == pytest.approx(50e-9, abs=2 * STEP)
+
+
+def test_ring_that_falls_back_reads_none():
+    print("checking a ring that leaves at 40 ns and is latched again from 60 ns")
+    time = np.arange(0, 200e-9, STEP)
+    nodes = latched_nodes(time, [(40e-9, 60e-9)])
+    assert latch_leave(time, nodes, np.full_like(time, VREG)) is None
+
+
+@pytest.mark.parametrize("spans", [[(40e-9, 60e-9), (100e-9, 1.0)], [(100e-9, 1.0), (40e-9, 60e-9)]])
+def test_last_leave_counts(spans):
+    time = np.arange(0, 200e-9, STEP)
+    nodes = latched_nodes(time, spans)
+    assert latch_leave(time, nodes, np.full_like(time, VREG)) == pytest.approx(100e-9, abs=2 * STEP)
+
+
+def test_run_that_starts_running_fails():
+    time = np.arange(0, 100e-9, STEP)
+    with pytest.raises(WaveformError):
+        latch_leave(time, latched_nodes(time, [(0.0, 1.0)]), np.full_like(time, VREG))
+
+
+def test_leave_at_the_end_fails():
+    time = np.arange(0, 100e-9, STEP)
+    with pytest.raises(WaveformError):
+        latch_leave(time, latched_nodes(time, [(95e-9, 1.0)]), np.full_like(time, VREG))
+
+
+def test_run_without_vreg_fails():
+    time = np.arange(0, 100e-9, STEP)
+    with pytest.raises(WaveformError):
+        latch_leave(time, latched_nodes(time), np.zeros_like(time))
+
+
+def test_wrong_node_count_fails():
+    time = np.arange(0, 100e-9, STEP)
+    with pytest.raises(WaveformError):
+        latch_leave(time, latched_nodes(time)[:15], np.full_like(time, VREG))
+
+
+def write_latched_run(path, time, nodes, phases):
+    names = ["time", *RING, REGULATED, *PHASES]
+    columns = [time, *nodes, np.full_like(time, VREG), *phases]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def test_latched_run_from_file(tmp_path):
+    print("measuring a synthetic latched run that leaves at 40 ns")
+    time = np.arange(0, 200e-9, STEP)
+    write_latched_run(tmp_path / "run.txt", time, latched_nodes(time, [(40e-9, 1.0)]), ring_phases(time, 40e-9))
+    figures = measure_latched(tmp_path / "run.txt", 1.8)
+    assert figures["leave"] == pytest.approx(40e-9, abs=2 * STEP)
+    assert figures["sixteen_phase"]
+
+
+def test_latched_run_that_stays_from_file(tmp_path):
+    time = np.arange(0, 200e-9, STEP)
+    write_latched_run(tmp_path / "run.txt", time, latched_nodes(time), ring_phases(time, 20e-9, common=True))
+    figures = measure_latched(tmp_path / "run.txt", 1.8)
+    assert figures["leave"] is None
+    assert not figures["sixteen_phase"]
+
+
+@pytest.mark.parametrize("name", ["latched_garbled.txt", "latched_no_vreg.txt", "latched_absent.txt"])
+def test_bad_latched_files_fail(name):
+    with pytest.raises(WaveformError):
+        measure_latched(CASES / name, 1.8)
