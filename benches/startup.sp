@@ -2,7 +2,7 @@ oscillator start-up testbench
 
 .include spice/vco_core.spice
 
-.param vc=1.05 rnokick=1e12 en0=0 vstart=0 latch=0 offset=0
+.param vc=1.05 rnokick=1e12 en_start=0 vreg_start=0 latch_high=0 latch_offset=0
 
 * feed the regulator, ring, buffers and divider from one supply
 vsupply vdd 0 {vdd}
@@ -18,7 +18,7 @@ vband0 band0 0 {vdd}
 vrst rst_n 0 pwl(0 0 2n 0 2.2n {vdd})
 
 * raise reg_en with a 200 ps edge through 200 Ohm, or hold it high from the start
-ven en_src 0 pwl(0 {en0} 10n {en0} 10.2n {vdd})
+ven en_src 0 pwl(0 {en_start} 10n {en_start} 10.2n {vdd})
 ren en_src reg_en 200
 
 xvco vctrl band1 band0 reg_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
@@ -54,10 +54,10 @@ rnokick xvco.xring.vreg_low 0 {rnokick}
 * Every ring node and vreg start at 0 V in the main and nokick runs. The latched
 * run starts with vreg at vctrl and the ring in the state in which ph k equals
 * ph k+8 (even nodes high, odd nodes low), with ring8 1 mV below ring0.
-.ic v(xvco.vreg)={vstart} v(xvco.ring0)={latch} v(xvco.ring1)=0 v(xvco.ring2)={latch} v(xvco.ring3)=0
-+ v(xvco.ring4)={latch} v(xvco.ring5)=0 v(xvco.ring6)={latch} v(xvco.ring7)=0 v(xvco.ring8)={latch - offset}
-+ v(xvco.ring9)=0 v(xvco.ring10)={latch} v(xvco.ring11)=0 v(xvco.ring12)={latch} v(xvco.ring13)=0
-+ v(xvco.ring14)={latch} v(xvco.ring15)=0
+.ic v(xvco.vreg)={vreg_start} v(xvco.ring0)={latch_high} v(xvco.ring1)=0 v(xvco.ring2)={latch_high} v(xvco.ring3)=0
++ v(xvco.ring4)={latch_high} v(xvco.ring5)=0 v(xvco.ring6)={latch_high} v(xvco.ring7)=0 v(xvco.ring8)={latch_high - latch_offset}
++ v(xvco.ring9)=0 v(xvco.ring10)={latch_high} v(xvco.ring11)=0 v(xvco.ring12)={latch_high} v(xvco.ring13)=0
++ v(xvco.ring14)={latch_high} v(xvco.ring15)=0
 
 .control
 set num_threads=1
@@ -90,17 +90,18 @@ foreach index 1 2
 end
 
 * Start the latched run with reg_en already high, so the regulator's operating
-* point is its running one, and with the kick held off. A leave as late as
-* 150 ns still leaves 16 cycles of the slowest corner before the end.
+* point is its running one, and with the kick held off. A ring that leaves the
+* state as late as 150 ns still runs 16 cycles of the slowest corner before the
+* end.
 let vdd_level = @vsupply[dc]
 set vdd_level = "$&vdd_level"
 let vc_level = @vpreset[dc]
 set vc_level = "$&vc_level"
 alterparam rnokick = 10
-alterparam en0 = $vdd_level
-alterparam vstart = $vc_level
-alterparam latch = $vc_level
-alterparam offset = 1m
+alterparam en_start = $vdd_level
+alterparam vreg_start = $vc_level
+alterparam latch_high = $vc_level
+alterparam latch_offset = 1m
 reset
 delete all
 echo "startup: latched"
