@@ -126,48 +126,23 @@ foreach band 11 01 00
   echo "kvco_b{$band}_ghz_per_v = $&kvco"
 end
 
-* Duty cycle near 400 MHz, in the band whose middle point lies nearest it.
+* Duty cycle near 400 MHz in band 01, where the loop locks at every corner.
 * Its vctrl comes from the quadratic through the band's three points.
-let gap = 1e9
-foreach band 11 01 00
-  if $band = 11
-    let f_080 = $f_b11_v080
-    let f_105 = $f_b11_v105
-    let f_130 = $f_b11_v130
-  end
-  if $band = 01
-    let f_080 = $f_b01_v080
-    let f_105 = $f_b01_v105
-    let f_130 = $f_b01_v130
-  end
-  if $band = 00
-    let f_080 = $f_b00_v080
-    let f_105 = $f_b00_v105
-    let f_130 = $f_b00_v130
-  end
-  if abs(f_105 - 400) < gap
-    let gap = abs(f_105 - 400)
-    let code = $band
-    let vc_400 = 0.80 * (400 - f_105) * (400 - f_130) / ((f_080 - f_105) * (f_080 - f_130))
-    let vc_400 = vc_400 + 1.05 * (400 - f_080) * (400 - f_130) / ((f_105 - f_080) * (f_105 - f_130))
-    let vc_400 = vc_400 + 1.30 * (400 - f_080) * (400 - f_105) / ((f_130 - f_080) * (f_130 - f_105))
-  end
-end
-let bit1 = floor(code / 10)
-let bit0 = code - 10 * bit1
-let b1v = bit1 * $vdd_level
-let b0v = bit0 * $vdd_level
+let f_080 = $f_b01_v080
+let f_105 = $f_b01_v105
+let f_130 = $f_b01_v130
+let vc_400 = 0.80 * (400 - f_105) * (400 - f_130) / ((f_080 - f_105) * (f_080 - f_130))
+let vc_400 = vc_400 + 1.05 * (400 - f_080) * (400 - f_130) / ((f_105 - f_080) * (f_105 - f_130))
+let vc_400 = vc_400 + 1.30 * (400 - f_080) * (400 - f_105) / ((f_130 - f_080) * (f_130 - f_105))
 let mid = $vdd_level / 2
-set b1v = "$&b1v"
-set b0v = "$&b0v"
 set mid = "$&mid"
 set vc_400 = "$&vc_400"
 
 * Settle for four periods and read three, with a step limit of a hundredth of a period.
 echo "vco: duty cycle, vctrl $vc_400 V"
 alterparam vc = $vc_400
-alterparam b1 = $b1v
-alterparam b0 = $b0v
+alterparam b1 = 0
+alterparam b0 = $vdd_level
 reset
 tran 10p 30n 0 25p
 let vd = v(ph0) - v(ph8)
