@@ -197,7 +197,9 @@ while $case le $case_count
     alter @vstop[pwl] = [ 0 0 48n 0 48.1n $vnominal ]
     alter @vlost[pwl] = [ 0 0 58.8n 0 58.9n $vnominal ]
     set start = 58.8n
-    set stop_time = 72n
+
+    * Run one pll period past 72 ns, where ph0's measured duty cycle left exactly the four pulses a case needs.
+    set stop_time = 74.5n
     echo "switch: case $case, ref stopped low, ref_lost at 58.8 ns"
   end
   if $kind eq 3
