@@ -26,7 +26,8 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
 corner. Nothing is drawn or extracted yet. The figures come from the CI runs (`.ci/run` on fresh clones) of commit
-da676a9 and of commit 9bdcfe1, made on the same netlists and benches as this commit, which gave the same figures.
+da676a9 and of commit 9bdcfe1, made on the same netlists as this commit, which gave the same figures. The switch
+bench has changed since (below the table).
 Both ended SIGNOFF OPEN with both planted faults caught, the first in 39 minutes on 8 cores and the second in 51, on
 a machine that ran the same benches 1.25 to 1.35 times slower (`signoff run signoff/pll.toml`, whose table is
 `build/signoff/pll/spec/table.md`).
@@ -50,6 +51,10 @@ a machine that ran the same benches 1.25 to 1.35 times slower (`signoff run sign
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 15, 0 | | | model | logic (no corners) |
 | jitter, supply_dj, spur_expression, phase_spacing | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
+
+The switch bench now drives the switch with ph0's duty cycle, which it measures on the core in its own run, in
+place of a 50 % clock. At commit 1a3f144 (`signoff sim`, schematic) switch_pulse reads 1.174, 1.132 and
+1.193 ns at the three corners, and the startup and vco benches give the same row figures as the table.
 
 The project's own block rows in `signoff/pll.toml` hold the regulator's supply rejection and phase margin with a
 load fitted to the ring, the pump's up against down current at every icp code over the window, the detector's reset

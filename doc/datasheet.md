@@ -102,21 +102,27 @@ Each band is swept at 1.30, 1.05 and 0.80 V. Every point starts running, with vr
 over three periods after a settling time, both sized from a period extrapolated from the points before it. Two
 adjacent bands overlap by the share by which the lower band at 1.30 V runs faster than the upper band at 0.80 V.
 
+The bench then runs band 01, in which the loop locks at every corner, at the vctrl for 400 MHz from the quadratic
+through the band's three points. After four periods it reads the duty cycle of every phase over three cycles, at
+half of vdd, and prints the worst of ph0 to ph15.
+
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lowest frequency, band 00 at 0.80 V (MHz) | 189.7 | 162.6 | 234.4 | at most 320 |
-| Highest frequency, band 11 at 1.30 V (MHz) | 688.9 | 538.7 | 855.2 | at least 480 |
-| Overlap of bands 00 and 01 / 01 and 11 (%) | 142.7 / 137.1 | 115.2 / 110.6 | 154.1 / 149.9 | at least 5 |
-| K_VCO, steeper half of the window, band 00 / 01 / 11 (GHz/V) | 0.72 / 0.81 / 0.91 | 0.52 / 0.59 / 0.66 | 0.94 / 1.04 / 1.15 | |
-| Supply current of vco_core, band 01 at 1.05 V (mA) | 3.78 | 3.23 | 4.55 | |
+| Lowest frequency, band 00 at 0.80 V (MHz) | 189.4 | 163.1 | 232.1 | at most 320 |
+| Highest frequency, band 11 at 1.30 V (MHz) | 689.3 | 538.1 | 858.3 | at least 480 |
+| Overlap of bands 00 and 01 / 01 and 11 (%) | 143.0 / 137.7 | 114.4 / 109.7 | 157.6 / 153.1 | at least 5 |
+| K_VCO, steeper half of the window, band 00 / 01 / 11 (GHz/V) | 0.72 / 0.81 / 0.91 | 0.52 / 0.59 / 0.66 | 0.95 / 1.06 / 1.17 | |
+| Supply current of vco_core, band 01 at 1.05 V (mA) | 4.08 | 3.52 | 4.95 | |
+| Frequency and vctrl of the duty-cycle run, band 01 (MHz, V) | 399.9, 1.020 | 401.1, 1.164 | 398.6, 0.923 | |
+| Worst duty cycle of ph0 to ph15 (%) | 53.0 (ph7) | 54.3 (ph7) | 51.9 (ph7) | |
+| Duty cycle of ph0 (%) | 52.95 | 54.23 | 51.87 | |
 
-K_VCO exceeds the plan's 1.0 GHz/V in bands 01 and 11 at ff_n40C_1v89.
+K_VCO exceeds the plan's 1.0 GHz/V in bands 01 and 11 at ff_n40C_1v89. The duty cycle misses the plan's 50 % within
+1 % at every corner (open item duty_cycle), and every phase lies within 0.1 % of the worst one.
 
-This table and the ring's below come from runs made before the phase buffer's matching output (yd) was loaded with
-22 fF. That load moved the ring's period by less than 0.1 % in a 10 ns run of ring and buffers, and it adds to the
-buffers' power: the loop bench's supply power at tt went from 6.80 mW to 7.30 mW between two CI runs. The CI runs
-at commits ac2e945 and da676a9 both read range_low 189.4, 163.1 and 232.1 MHz and range_high 689.3, 538.1 and 858.3 MHz at tt, ss and
-ff.
+The table comes from `signoff sim signoff/pll.toml vco` at commit 1a3f144, on the schematic. The ring's table below
+comes from runs made before the phase buffer's matching output (yd) was loaded with 22 fF. That load moved the ring's
+period by less than 0.1 % in a 10 ns run of ring and buffers, and it adds to the buffers' power.
 
 ![Tuning curves](plots/tuning.png)
 
@@ -150,30 +156,38 @@ then count exactly eight ph0 cycles in each of its periods. The supply current i
 is taken, and its running value is the mean over the last two fb periods of a run that ends 150 ns after vreg comes
 within 2 % of vctrl.
 
+Two control runs follow the main run. The nokick run is the main run with the kick held off. The latched run starts
+with reg_en already high, so the regulator is at its running operating point, with vreg at vctrl and the kick held
+off. The ring starts in the state in which ph k equals ph k+8 (even ring nodes high, odd ones low), with ring8 1 mV
+below ring0. The ring is out of that state while some pair of ring nodes k and k+8 differs by half of vreg or more.
+Its leave time is the start of the last stretch out of the state, which must reach the end of the 200 ns run and
+last at least 10 ns. A run that does not start in the latched state, or leaves it too late to tell, fails the bench.
+
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Start time from reg_en (ns) | 400 | 400 | 352 | at most 1000 |
-| Peak supply current (mA) | 5.52 | 5.20 | 5.71 | |
-| Running supply current (mA) | 3.98 | 3.35 | 4.98 | |
-| Peak over running supply current | 1.39 | 1.55 | 1.15 | at most 2 (the project's row) |
-| ph0 frequency at the end of the run (MHz) | 435 | 347 | 542 | |
-| Control run, kick held off: start time (ns) | 397 | 402 | 360 | |
-| Control run, ring seeded toward ph k = ph k+8: start time (ns) | 400 | 400 | 352 | |
+| Start time from reg_en (ns) | 387.4 | 390.3 | 333.4 | at most 1000 |
+| Peak supply current (mA) | 5.54 | 5.26 | 5.98 | |
+| Running supply current (mA) | 4.49 | 3.84 | 5.66 | |
+| Peak over running supply current | 1.23 | 1.37 | 1.06 | at most 2 (the project's row) |
+| ph0 frequency at the end of the run (MHz) | 460 | 367 | 562 | |
+| Control run, kick held off: start time from reg_en (ns) | 382.6 | 392.5 | 341.4 | |
+| Control run from the latched state: leave time (ns) | 1.59 | 2.41 | 1.15 | |
+| Control run from the latched state: runs in sixteen phases by the end | yes | yes | yes | |
 
-This table comes from runs before the phase buffer's matching output was loaded. The startup bench in the CI runs at
-commits ac2e945 and da676a9 read start times of 387.4, 390.3 and 333.4 ns, peak over running supply current of 1.23, 1.37 and
-1.06, and start times of 382.6, 392.5 and 341.4 ns with the kick held off, at tt, ss and ff.
+The table comes from `signoff sim signoff/pll.toml startup` at commit 1a3f144, on the schematic. The three runs took
+4.7, 3.2 and 6.9 minutes of CPU at tt, ss and ff while other runs shared the machine, most of it in the ring's running
+cycles.
 
-vreg overshoots vctrl by about 20 mV at tt as the amplifier comes out of the limit, and is still 13 mV above it at the end
-of the run, so the running figures are read slightly above the settled point. Each corner took 8 to 20 minutes of
-CPU for the three runs, most of it in the ring's running cycles.
+In these runs vreg overshoots vctrl by 60, 76 and 25 mV at tt, ss and ff as the amplifier comes out of the limit,
+and is still 39, 47 and 21 mV above it at the end of the run, so the running figures are read above the settled
+point.
 
 With the kick held off, the ring still starts at each corner, within 8 ns of the start with the kick. It grows out of
 its common-mode state on some asymmetry of the netlist, which was not traced, so this control run does not show
-that the kick is needed. It shows that the kick does not delay the start. The seeded run starts within 0.1 ns of the main
-run, so the seed does not change the start. A scratch run at tt_025C_1v80 that started the ring at
-vreg 1.05 V in the latched state, with ph k equal to ph k+8, left that state within 2 ns, so that state does not hold
-at the running supply.
+that the kick is needed. It shows that the kick does not delay the start. Started in the latched state at the
+running vreg, the ring leaves it on its own within 2.5 ns at every corner. At tt the 1 mV split grows by about a
+factor of e every 0.2 ns. That state does not hold at the running supply, so this control run does not show that the
+kick is needed either (open item startup_control).
 
 ## Regulator (bench regulator)
 
@@ -264,7 +278,6 @@ The long reset pulses outlast t_guard, so guard_en must be low whenever pfd_long
 | fb path less ref path (ps/mV) | -0.002 | -0.033 | 0.016 |
 | fb_retimed to the buffered fb (ps) | 257.3 | 322.9 | 223.2 |
 | Divides by 8 at 600 MHz | yes | yes | yes |
-| Shortest clk_out pulse over every switch case (ns) | 1.24 | 1.24 | 1.24 |
 
 The retiming flop's Q (fb_retimed) drives only the detector and a clkbuf_1, whose output is the fb port to the
 controller, and the detector's ref_retimed carries a dummy of that buffer and the same wire. The divider bench drives
@@ -274,3 +287,27 @@ detector with an edge like the tap clock's (a clkbuf_2 into about 22 fF).
 clk_out is held low while rst_n is low. ref_lost moves clk_out to the PLL clock even with select still high. A
 returning reference pulse is either passed whole or blocked, because ref_lost reaches the reference enable through a
 latch that is open only while ref is low.
+
+The switch bench first runs the oscillator core as built in band 01, with its phases loaded as in the vco bench. It
+finds the vctrl for 400 MHz in three runs (1.05 V, then a step for an assumed 0.8 GHz/V, then a secant step) and
+reads ph0's duty cycle over three cycles of the last run. It then holds the core's supply, vctrl and reg_en at 0 V
+and drives pll at 400 MHz from a source with 60 ps edges through 200 Ohm and a clkbuf_2 tap buffer. The source's
+high time gives it ph0's duty cycle at half of vdd. Because the idle core stays in the deck, the bench takes about
+three times the CPU time it took with a fixed 50 % clock.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| ph0 duty cycle in the bench's core run (%) | 52.95 | 54.21 | 51.89 | |
+| Frequency and vctrl of that run (MHz, V) | 400.0, 1.020 | 399.8, 1.162 | 400.5, 0.924 | |
+| Duty cycle at the core's tap buffer / at the bench's pll (%) | 52.24 / 52.73 | 53.66 / 54.25 | 51.17 / 51.55 | |
+| Shortest clk_out pulse over every switch case (ns) | 1.174 | 1.132 | 1.193 | at least 1.0 |
+| Failed cases, runt pulses | 0, 0 | 0, 0 | 0, 0 | |
+| ref return delay from ref_lost at which the pulse stops passing (ps) | 203 | 203 | 109 | |
+| Latch margin on a blocked return (ps) | 420 | 255 | 315 | |
+| pll / ref to clk_out delay (ps) | 230 / 645 | 316 / 847 | 174 / 504 | |
+| CPU time (minutes) | 6.7 | 5.1 | 6.3 | |
+
+The table comes from `signoff sim signoff/pll.toml switch` at commit 1a3f144, on the schematic, with the CPU time
+measured while other runs shared the machine. The shortest pulse is now a low phase of pll, where the 50 % clock of
+the earlier runs gave 1.24 ns at every corner. The bench's pll is high a little longer than the core's own tap, so
+its low pulses are slightly shorter than the product's.

@@ -66,6 +66,7 @@ runs of the block's own bench unless the entry says otherwise.
 | Latch margin of 0.13 ns at the slow corner (scratch run) | clkdlybuf4s25_1 on the delayed ref was too short for the clear to settle | clkdlybuf4s50_1, 0.40 ns of margin |
 | fb delay 14 ps longer than intended | The bench loaded fb with both inputs of a nand2 | One input, as in the detector |
 | fb against ref path 0.215 ps/mV at ss, -40 C, 1.71 V (crossing run) | The bench drove the detector's ref flop from a lightly loaded buffer, so its clock edge was faster than the tap clock's | ref is loaded to the tap clock's 22 fF, and the worst difference over the corners and crossings is 0.091 ps/mV. Matching holds only while ref reaches the detector with an edge like the tap clock's |
+| The ref-stopped-low case failed on a runt at tt once the switch bench fed ph0's 53 % duty cycle | A clk_out falling edge came at 71.98 ns, so the run's end at 72 ns cut it between the 70 % and 50 % levels, and the level comparison counted a runt | The level comparison leaves out the run's last 0.5 ns. The case also runs to 74.5 ns, because the shorter pll low phase had left it exactly the four pulses a case needs |
 
 ## ring and phase_buffer
 
@@ -78,6 +79,8 @@ runs of the block's own bench unless the entry says otherwise.
 | The start-up kick ended 21 to 55 ns after reg_en, before vreg reached 20 %, and moved the ring by 1.3 mV at most (design review F3) | It was timed from reg_en by a long PMOS charging 100 fF, while vreg waits about 280 ns for the regulator's tail bias | Two pull-downs hold p0 and p15 low while reg_en is high and vreg is below a 0.5 V detector, so the ring powers up in a sixteen-phase snapshot and is released by vreg |
 | Every deck holding the ring and its buffers ran five to seven times slower at ff_n40C_1v89 than at tt (model and loop benches) | The phase buffer's matching inverter drove nothing, so yd followed the slow latch node x within femtoseconds, and trap took about 16 Newton iterations a time point there. In a 10 ns run of ring and buffers at ff_n40C_1v89, 8860 iterations against 1162 at tt; removing the inverter gave 2104, so the ring itself was not the cause | yd carries a 22 fF MIM capacitor, as y carries its 20 fF phase load and a buffer input, which also gives x and xb the same Miller charge. The same run then took 2079 iterations; the ring's period moved by less than 0.1 % and the buffer delay by about 1 % (131 to 132 ps at ff, 171 to 173 ps at tt). Trap is again faster than gear at ff, so the fits use trap at every corner |
 | The ring bench read no second crossing below about 170 MHz (design review F8) | Two crossings were read after a fixed 10 ns in a fixed 24 ns run | Each window is sized from the period of the slower point before it, and the vco bench extrapolates its periods the same way |
+| The startup bench's seeded control run could not fail, and started within 0.1 ns of the main run at every corner (design review G9) | Its 50 mV seed toward the latched state was set at t = 0, but vreg stays near 0 V for about 280 ns after reg_en, so the seed was gone before the ring had a supply | The control run starts in the latched state (ph k equal to ph k+8, ring8 1 mV below ring0) with reg_en high, vreg at vctrl and the kick held off, and lowrail.startup times the leave from the ring's own nodes, failing a run that does not start latched. The ring leaves the state on its own after 1.59, 2.41 and 1.15 ns at tt, ss and ff (startup bench at 1a3f144), so the latched state does not hold at the running supply |
+| Worst duty cycle of ph0 to ph15 at 400 MHz of 53.0, 54.3 and 51.9 % at tt, ss and ff against the plan's 50 % within 1 %, listed nowhere, while the switch bench fed the switch a 50 % clock and read 1.24 ns as its shortest pulse (design review G10) | The falling edge of every phase buffer's output comes 80 to 105 ps late (design review), and the buffers have not been sized for duty cycle | Not mended. The vco bench prints the worst duty cycle at 400 MHz in band 01 (vco.duty_pct), the miss stands in the pending list as duty_cycle until the buffers are sized with the phases bench, and the switch bench measures ph0's duty cycle on the core in its own run and gives its clock that high time. Its shortest pulse then reads 1.174, 1.132 and 1.193 ns at tt, ss and ff (vco and switch benches at 1a3f144) |
 
 ## Closed loop
 
