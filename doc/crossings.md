@@ -91,6 +91,10 @@ load, gave 0.215 ps/mV at ss_n40C_1v71.
 |---|---|---|---|---|---|
 | Shortest clk_out pulse over every switch case (ns) | 1.238 | 1.237 | 1.238 | 1.238 | at least 1.0 |
 
+These figures come from a 50 % pll clock. The switch bench now drives pll with ph0's duty cycle, which it measures on
+the core in its own run, and at commit 1a3f144 that shortened the shortest pulse by 70, 106 and 45 ps at tt, ss and
+ff (datasheet, Divider and clock switch). The bench has not been rerun at the crossings since.
+
 ## Regulator (bench regulator)
 
 The bench loads vreg with a conductance and capacitance fitted to the ring's admittance, which a copy of the ring
