@@ -60,8 +60,9 @@ Plan review
      - medium
      - A start-up provision in the ring breaks the symmetry on reg_en.
      - The startup bench starts regulator, ring, buffers and divider from reg_en with every node at 0 V at every
-       corner (row ring_startup). Its control run with the kick held off still starts, so the bench does not show
-       that the kick is needed (open item startup_control).
+       corner (row ring_startup). Its control run with the kick held off still starts, and started in the latched
+       state at the running vreg with the kick held off, the ring leaves that state within 2.5 ns at every corner, so
+       the bench does not show that the kick is needed (open item startup_control).
    * - R7
      - During band search the fast band's 0.9 ns pulses reach clk_out.
      - medium
