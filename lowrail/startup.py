@@ -150,14 +150,14 @@ def latch_leave(time, nodes, vreg):
     if np.any(vreg <= 0):
         raise WaveformError("vreg is not above 0 V throughout the run")
 
-    # largest split of a pair, against half of vreg
+    # compare the largest split of a pair with half of vreg
     split = np.max(np.abs(nodes[:8] - nodes[8:]), axis=0) - vreg / 2
     if split[0] >= 0:
         raise WaveformError("the run does not start in the latched state")
     if split[-1] < 0:
         return None
 
-    # last entry into the state that lasts to the end
+    # find the last exit from the latched state
     last = np.nonzero(split < 0)[0][-1]
     share = -split[last] / (split[last + 1] - split[last])
     leave = time[last] + share * (time[last + 1] - time[last])
