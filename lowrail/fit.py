@@ -45,6 +45,9 @@ REACH = 0.02
 EXPECTED_PERIOD = 2.5e-9
 READ_PERIODS = 6
 MIN_EDGES = 8
+# The tuning ramps take the 20 ps step limit of the loop bench's measured cycles. At 50 ps the ring ran 0.4 to 0.6 %
+# slower, which puts the model several mV of vctrl away from the transistors' lock point.
+RING_STEP = 20e-12
 # The regulator settles with a slow tail after the run starts (about 0.4 mV over 150 ns at typical) and after the
 # step (0.3 mV over 100 ns), which the loop's lock point feels: 1 mV of vreg is 0.2 % of frequency. The holds before
 # the first step, after the small step and after the large one are long where the static line must hold to 0.1 mV
@@ -56,6 +59,14 @@ SHORT_HOLDS = (60e-9, 40e-9, 40e-9)
 SMALL_STEP = 0.01
 STEP_AT = 1.05
 STEP_SIZE = 0.04
+
+# detector offset run
+# After a cycle placed at zero, one reference cycle is placed at each of these phase errors (fb late), around the
+# 21 to 29 ps at which the transistor loop locks at the three corners. vctrl is held at the window's middle.
+OFFSET_ERRORS = [-20e-12, 0.0, 20e-12, 40e-12, 60e-12, 80e-12]
+OFFSET_VCTRL = 1.05
+OFFSET_STEP = 10e-12
+FIRST_CYCLE = 10e-9
 
 # start-up run
 PRESET_TIME = 5e-9
@@ -75,7 +86,7 @@ FIT_PASSES = 6
 PRESET_START = 0.80
 PRESET_RUN = 600e-9
 
-NAMES = (["tau_pfd", "tau_pfd_long", "t_guard", "ref_delay", "fb_delay"]
+NAMES = (["tau_pfd", "tau_pfd_long", "pfd_offset", "t_guard", "ref_delay", "fb_delay"]
          + [f"icp_{side}_{code}_{volts:.2f}".replace(".", "v") for code in ICP_CODES for side in ("up", "dn")
             for volts in PUMP_VOLTS]
          + ["trim_step", "r1", "c1", "c2", "r_preset", "v_preset", "reg_gain", "reg_offset", "reg_bandwidth", "reg_rise"]
@@ -85,7 +96,8 @@ NAMES = (["tau_pfd", "tau_pfd_long", "t_guard", "ref_delay", "fb_delay"]
 
 # plausible range of every figure, in SI units
 RANGES = {
-    "tau_pfd": (10e-12, 2e-9), "tau_pfd_long": (0.1e-9, 10e-9), "t_guard": (10e-12, 20e-9),
+    "tau_pfd": (10e-12, 2e-9), "tau_pfd_long": (0.1e-9, 10e-9), "pfd_offset": (-150e-12, 150e-12),
+    "t_guard": (10e-12, 20e-9),
     "ref_delay": (20e-12, 3e-9), "fb_delay": (20e-12, 3e-9),
     "icp": (5e-6, 150e-6), "trim_step": (0.02, 0.3),
     "r1": (500, 20e3), "c1": (10e-12, 1e-9), "c2": (0.2e-12, 50e-12),
@@ -282,6 +294,22 @@ def reset_delay(time, up, dn, level, start, stop):
         dn_rise, dn_width = overlapping[0]
         widths.append(dn_width if dn_rise > up_rise else up_width)
     return float(np.mean(widths))
+
+
+def balance_error(errors, charges):
+    """Phase error at which the net charge is zero, by a line between the two readings that bracket it."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if len(errors) < 2 or len(errors) != len(charges):
+        raise FitError("the charge balance needs two readings or more, each with an error and a charge")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise FitError("a charge or phase error is not finite")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(charges) <= 0):
+        raise FitError("the net charge does not rise with the phase error")
+    if not charges[0] < 0 < charges[-1]:
+        raise FitError(f"the net charge keeps one sign from {errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
+    return float(np.interp(0.0, charges, errors))
 
 
 def edge_delays(time, source, target, source_level, target_level, start, stop, edge="rise"):
@@ -510,8 +538,8 @@ cclk_out clk_out 0 20f
 cdiv2 clk_div2 0 20f
 .ic v(vctrl)=1.05 v(xfilter.vc1)=1.05
 """
-    saved = ["v(tap)", "v(ref)", f"v({DETECTOR_REF})", f"v({DETECTOR_FB})", "v(up)", "v(dn)", "v(guard)",
-             "v(clk_out)", "v(clk_div2)"]
+    saved = ["v(tap)", "v(ref_source)", "v(ref)", f"v({DETECTOR_REF})", f"v({DETECTOR_FB})", "v(up)", "v(dn)",
+             "v(guard)", "v(clk_out)", "v(clk_div2)"]
     table = runner.table("detector", body, stop, 20e-12, saved)
     time = table["time"]
     up, dn = table["v(up)"], table["v(dn)"]
@@ -536,10 +564,96 @@ cdiv2 clk_div2 0 20f
     tap_period = period(window(crossings(time, table["v(tap)"], level), 25e-9, guard_on))
     fb_period = period(window(crossings(time, table[f"v({DETECTOR_FB})"], level), 5e-9, guard_on))
     div2_period = period(window(crossings(time, table["v(clk_div2)"], level), 25e-9, guard_on))
+
+    # charge balance on the same divider timing, from the reference source to the detector
+    first_fb = window(crossings(time, table[f"v({DETECTOR_FB})"], level), 5e-9, guard_on)[0]
+    ref_lag = edge_delays(time, table["v(ref_source)"], table[f"v({DETECTOR_REF})"], level, level, 25e-9, guard_on)
+    offset = detector_offset(runner, first_fb, fb_period, ref_lag)
     return {
-        "tau_pfd": tau, "tau_pfd_long": tau_long, "t_guard": t_guard, "ref_delay": ref_delay, "fb_delay": fb_delay,
+        "tau_pfd": tau, "tau_pfd_long": tau_long, "pfd_offset": offset, "t_guard": t_guard, "ref_delay": ref_delay,
+        "fb_delay": fb_delay,
         "div_ratio": fb_period / tap_period, "div2_ratio": div2_period / tap_period, "switch_delay": switch_delay,
     }
+
+
+def detector_offset(runner, first_fb, fb_period, ref_lag):
+    """Phase error, fb late, at which the detector and pump put no net charge on a held vctrl.
+
+    The run shares the detector deck's tap, divider and reset, so fb reaches the detector at the same times, and
+    each reference edge is placed ref_lag ahead of the detector input at its planned error.
+    """
+    vdd, level = runner.vdd, runner.vdd / 2
+    planned = [0.0] + OFFSET_ERRORS
+    first = first_fb + math.ceil((FIRST_CYCLE - first_fb) / fb_period) * fb_period
+    fb_edges = first + fb_period * np.arange(len(planned))
+
+    # reference falling once before its first rise, then one rise for each planned error
+    points = [(0, vdd), (1e-9, vdd), (1e-9 + EDGE, 0)]
+    for fb_edge, error in zip(fb_edges, planned):
+        rise = fb_edge - error - ref_lag
+        points += [(rise - EDGE / 2, 0), (rise + EDGE / 2, vdd), (rise + fb_period / 2 - EDGE / 2, vdd),
+                   (rise + fb_period / 2 + EDGE / 2, 0)]
+    stop = fb_edges[-1] + fb_period / 2
+    body = f"""
+* tap from a 50 Ohm source through a kit buffer, loaded by the divider and switch
+{clock("tap", "tap_pad", vdd, 0, TAP_PERIOD)}
+xtap_buffer tap_pad 0 0 vdd vdd tap sky130_fd_sc_hd__clkbuf_2
+ctap_wire tap 0 8f
+
+* reference from a 50 Ohm source through a pad receiver
+vref ref_source 0 {pwl(points)}
+rref ref_source ref_pad {SOURCE_OHMS}
+xreceiver ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
+
+* controls
+vrst_n rst_n 0 {pwl([(0, 0), (2e-9, 0), (2.1e-9, vdd)])}
+vpump_en pump_en 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, vdd)])}
+vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0)])}
+vguard_en guard_en 0 0
+vpfd_long pfd_long 0 0
+vicp1 icp1 0 0
+vicp0 icp0 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vselect select 0 0
+vref_lost ref_lost 0 0
+
+* blocks as wired in the core, vctrl held by the bench so that its current is the pump's
+xpfd ref fb_retimed pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd 0 pfd
+xpump up upb dn dnb vctrl icp1 icp0 trim2 trim1 trim0 vdd 0 charge_pump
+vhold vctrl 0 {OFFSET_VCTRL}
+xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
+xswitch tap ref select ref_lost rst_n clk_out vdd 0 clock_switch
+cwire_up up 0 4f
+cwire_upb upb 0 4f
+cwire_dn dn 0 4f
+cwire_dnb dnb 0 4f
+cwire_fb_retimed fb_retimed 0 6f
+cwire_fb fb 0 20f
+cclk_out clk_out 0 20f
+cdiv2 clk_div2 0 20f
+"""
+    saved = [f"v({DETECTOR_REF})", f"v({DETECTOR_FB})", "i(vhold)"]
+    table = runner.table("detector_offset", body, stop, OFFSET_STEP, saved)
+    time, current = table["time"], table["i(vhold)"]
+    ref_edges = crossings(time, table[f"v({DETECTOR_REF})"], level)
+    fb_found = crossings(time, table[f"v({DETECTOR_FB})"], level)
+
+    # phase error and net charge of each placed cycle, the warm-up cycle left out
+    errors, charges = [], []
+    for fb_edge in fb_edges[1:]:
+        near_ref = window(ref_edges, fb_edge - fb_period / 4, fb_edge + fb_period / 4)
+        near_fb = window(fb_found, fb_edge - fb_period / 4, fb_edge + fb_period / 4)
+        if len(near_ref) != 1 or len(near_fb) != 1:
+            raise WaveformError(f"{len(near_ref)} reference and {len(near_fb)} fb edges at the detector near "
+                                f"{fb_edge * 1e9:.2f} ns, one of each expected")
+        inside = (time >= fb_edge - fb_period / 4) & (time <= fb_edge + 3 * fb_period / 4)
+        errors.append(near_fb[0] - near_ref[0])
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    say("  detector offset run: " + ", ".join(f"{error * 1e12:.1f} ps {charge * 1e15:+.2f} fC"
+                                              for error, charge in zip(errors, charges)))
+    return balance_error(errors, charges)
 
 
 def pump_tag(side, code, volts):
@@ -706,7 +820,7 @@ def fit_ring(runner, band):
 .ic v(xvco.vreg)={bottom} {ring_start("xvco", bottom)}
 """
     saved = ["v(xvco.vreg)", "v(ph0)"]
-    table = runner.table(f"ring_{band}", body, stop, EXPECTED_PERIOD / 50, saved)
+    table = runner.table(f"ring_{band}", body, stop, RING_STEP, saved)
     time, vreg = table["time"], table["v(xvco.vreg)"]
     edges = window(crossings(time, table["v(ph0)"], vdd / 2), SKIP, stop)
     if len(edges) < MIN_EDGES:

@@ -14,11 +14,14 @@ module pfd (
 );
   import fit_file::*;
 
-  real tau_pfd, tau_pfd_long, t_guard, ref_delay;
+  real tau_pfd, tau_pfd_long, pfd_offset, t_guard, ref_delay;
 
   initial begin
     tau_pfd = ns(fit_value("tau_pfd"));
     tau_pfd_long = ns(fit_value("tau_pfd_long"));
+    pfd_offset = ns(fit_value("pfd_offset"));
+    if (pfd_offset >= tau_pfd)
+      $fatal(1, "pfd_offset must be shorter than tau_pfd");
     t_guard = ns(fit_value("t_guard"));
     ref_delay = ns(fit_value("ref_delay"));
   end
@@ -47,12 +50,17 @@ module pfd (
   end
 
   // reset both after the reset delay
+  // dn ends the reset delay after the later input edge and up ends pfd_offset before it, so the pulses balance with
+  // fb pfd_offset late, where the transistor detector and pump balance.
   logic both;
+  real reset_delay;
   assign both = up && dn;
   always @(posedge both) begin
-    #(pfd_long === 1'b1 ? tau_pfd_long : tau_pfd);
-    up_latch = 1'b0;
-    dn_latch = 1'b0;
+    reset_delay = pfd_long === 1'b1 ? tau_pfd_long : tau_pfd;
+    fork
+      #(reset_delay - pfd_offset) up_latch = 1'b0;
+      #(reset_delay) dn_latch = 1'b0;
+    join
   end
 
   // time a held pulse

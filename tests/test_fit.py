@@ -212,3 +212,29 @@ def test_reset_delay_passes_over_a_lone_dn_pulse():
     up = square(time, [10e-9], 0.5e-9) + square(time, [20e-9], 0.2e-9)
     dn = square(time, [10.3e-9], 0.2e-9) + square(time, [13e-9], 7.2e-9)
     assert fit.reset_delay(time, up, dn, 0.9, 5e-9, 30e-9) == pytest.approx(0.2e-9, abs=3e-12)
+
+
+
+def test_balance_error_of_a_known_line():
+    errors = np.array([-20, 0, 20, 40, 60]) * 1e-12
+    charges = 42e-6 * (errors - 23e-12)
+    assert fit.balance_error(errors, charges) == pytest.approx(23e-12, abs=0.01e-12)
+
+
+def test_balance_error_takes_readings_in_any_order():
+    errors = np.array([60, -20, 40, 0, 20]) * 1e-12
+    charges = np.where(errors > 0, 60e-6, 40e-6) * (errors + 10e-12)
+    assert fit.balance_error(errors, charges) == pytest.approx(-10e-12, abs=0.01e-12)
+    assert fit.balance_error(errors[::-1], charges[::-1]) == pytest.approx(-10e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([0, 20e-12, 40e-12], [1e-15, 2e-15, 3e-15]),
+    ([0, 20e-12, 40e-12], [-3e-15, -2e-15, -1e-15]),
+    ([0, 20e-12, 40e-12], [1e-15, -1e-15, -2e-15]),
+    ([0, 20e-12, 40e-12], [-1e-15, float("nan"), 1e-15]),
+    ([0, 20e-12], [-1e-15]),
+])
+def test_balance_error_refuses_readings_without_one_crossing(errors, charges):
+    with pytest.raises(fit.FitError):
+        fit.balance_error(errors, charges)

@@ -52,7 +52,7 @@ def fit():
 def test_charge_per_pulse(tmp_path, fit, lead, trim, long, up_amps):
     found = figures(simulate("pump_charge", tmp_path, f"+lead={lead}", f"+trim={trim}", f"+long={long}"))
     tau = fit["tau_pfd_long" if long else "tau_pfd"] * 1e9
-    assert found["up_width_ns"] == pytest.approx(tau + max(lead, 0), abs=1e-6)
+    assert found["up_width_ns"] == pytest.approx(tau - fit["pfd_offset"] * 1e9 + max(lead, 0), abs=1e-6)
     assert found["dn_width_ns"] == pytest.approx(tau + max(-lead, 0), abs=1e-6)
     expected = (up_amps * found["up_width_ns"] - 40e-6 * found["dn_width_ns"]) * 1e-9 * 1e15
     assert found["charge_fc"] == pytest.approx(expected, rel=2e-3)

@@ -26,12 +26,13 @@ def first_correction(fit, vctrl, start_error):
     tau_regulator = 1 / (2 * np.pi * fit["reg_bandwidth"])
     target = fit["reg_gain"] * vctrl + fit["reg_offset"]
 
-    # reference edge at 0, fb edge at start_error, both pulses end tau_pfd after fb
+    # reference edge at 0, fb edge at start_error, dn ends tau_pfd after fb and up pfd_offset before dn
     end = start_error + fit["tau_pfd"]
+    up_end = end - fit["pfd_offset"]
     ring_edge = start_error - fit["fb_delay"] - fit["buffer_delay"]
     vc2, vc1, vreg, cycles, time = vctrl, vctrl, target, 0.0, 0.0
     while cycles < 8:
-        current = (up if time < end else 0.0) - (down if start_error <= time < end else 0.0)
+        current = (up if time < up_end else 0.0) - (down if start_error <= time < end else 0.0)
         through_r1 = (vc2 - vc1) / fit["r1"]
         vc2 += (current - through_r1) / fit["c2"] * step
         vc1 += through_r1 / fit["c1"] * step
@@ -60,9 +61,27 @@ def test_first_correction_follows_the_equations(errors):
     assert errors[1] == pytest.approx(expected, abs=1e-12)
 
 
+def static_error(fit, vctrl):
+    """Phase error, fb late, at which the up and dn pulses carry equal charge."""
+    pump_volts = [0.80, 1.05, 1.30]
+    up = np.interp(vctrl, pump_volts, [fit[f"icp_up_01_{name}"] for name in ("0v80", "1v05", "1v30")])
+    down = np.interp(vctrl, pump_volts, [fit[f"icp_dn_01_{name}"] for name in ("0v80", "1v05", "1v30")])
+    return fit["tau_pfd"] * down / up - fit["tau_pfd"] + fit["pfd_offset"]
+
+
 def test_error_settles(errors):
-    assert np.all(np.abs(errors[40:]) < 0.05 * START_ERROR)
-    assert abs(errors[-1]) < abs(errors[40])
+    static = static_error(read_fit(FIT), VCTRL)
+    assert np.all(np.abs(errors[40:] - static) < 0.05 * START_ERROR)
+    assert abs(errors[-1] - static) < abs(errors[40] - static)
+
+
+def test_locks_with_fb_late_by_the_skew(tmp_path):
+    fit = read_fit(FIT)
+    static = static_error(fit, VCTRL)
+    errors = step_errors(FIT, "01", "01", "100", VCTRL, START_ERROR, 200, tmp_path)
+    print(f"static phase error {np.mean(errors[-20:]) * 1e12:.2f} ps, from the pulse widths {static * 1e12:.2f} ps")
+    assert static == pytest.approx(fit["pfd_offset"], abs=2e-12)
+    assert np.mean(errors[-20:]) == pytest.approx(static, abs=1e-12)
 
 
 def test_late_reference_is_corrected_the_other_way(tmp_path):
@@ -119,8 +138,11 @@ def laplace_step(loop, start_error, cycles):
 
 def test_undershoot_agrees_with_the_loop_model(errors):
     # The half-period delay of the s-domain loop acts later than the detector's own pulses, so its undershoot is larger.
-    loop, _ = fitted_loop(read_fit(FIT))
-    predicted = laplace_step(loop, START_ERROR, len(errors))
+    # The linear loop settles at zero, so it takes the step from the model's static phase error.
+    fit = read_fit(FIT)
+    loop, _ = fitted_loop(fit)
+    static = static_error(fit, VCTRL)
+    predicted = static + laplace_step(loop, START_ERROR - static, len(errors))
     print(f"undershoot {errors.min() * 1e12:.1f} ps in the model, {predicted.min() * 1e12:.1f} ps in the s-domain loop")
     assert errors.min() < 0
     assert errors.min() == pytest.approx(predicted.min(), rel=0.2)

@@ -16,7 +16,7 @@ hand-made file for the model's own tests and is not fitted to any bench.
 
 | Module | Behaviour | Fit values |
 |---|---|---|
-| `pfd` | The reference reaches the detector ref_delay after the pin. A rising ref or fb sets up or dn, and both clear tau_pfd after the later one (tau_pfd_long with pfd_long high). pump_en low holds both clear. A pulse held for t_guard with guard_en high sets the guard latch, which holds both clear until guard_clr. The latch starts unknown, as the transistor latch can power up either way, and the detector treats unknown as tripped. | tau_pfd, tau_pfd_long, t_guard, ref_delay |
+| `pfd` | The reference reaches the detector ref_delay after the pin. A rising ref or fb sets up or dn. dn clears tau_pfd after the later one (tau_pfd_long with pfd_long high), and up clears pfd_offset before dn, so the pulses balance with fb pfd_offset late as in the transistor detector and pump. pump_en low holds both clear. A pulse held for t_guard with guard_en high sets the guard latch, which holds both clear until guard_clr. The latch starts unknown, as the transistor latch can power up either way, and the detector treats unknown as tripped. | tau_pfd, tau_pfd_long, pfd_offset, t_guard, ref_delay |
 | `charge_pump` | Sources the up current and sinks the down current of the icp code, interpolated over vctrl between 0.80, 1.05 and 1.30 V and held at the end values outside. trim scales the up current by trim_step for each step from 100. The current is set at each switch edge. | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
 | `loop_filter` | R1 in series with C1, and C2 on vctrl, solved exactly for the pump current held between edges. preset ties vctrl and the C1 node each to v_preset through r_preset. vctrl is refreshed at a tenth of the shortest time constant. | r1, c1, c2, r_preset, v_preset |
 | `regulator` | vreg follows reg_gain times vctrl plus reg_offset through one pole at reg_bandwidth, solved exactly for vctrl moving linearly between updates. A rising en starts a soft start, a pole that reaches 90 % at reg_rise, which ends once vreg is within 10 % of its final value. en low pulls vreg to 0 V through the reg_bandwidth pole. | reg_gain, reg_offset, reg_bandwidth, reg_rise |

@@ -11,6 +11,7 @@ and spice/vco_core.spice and spice/pll_core.spice.
 | Deck | Circuit | Fit names |
 |---|---|---|
 | detector | pfd, charge_pump, loop_filter at its preset, divider and clock_switch, wired as in pll_core, with a 400 MHz tap and a 50 MHz reference from 50 Ohm sources through kit buffers | tau_pfd, tau_pfd_long, t_guard, ref_delay, fb_delay, div_ratio, div2_ratio, switch_delay |
+| detector_offset | The same blocks and sources with vctrl held at 1.05 V, and one reference cycle placed at each phase error from -20 to 80 ps in 20 ps steps after a cycle at zero | pfd_offset |
 | pump | charge_pump, switches driven through kit inverters, vctrl held by the bench, operating points | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
 | filter | loop_filter with the idle pump on vctrl, AC admittance from 1 kHz to 100 MHz, and a second copy settling at its preset from 0.80 V | r1, c1, c2, v_preset, r_preset |
 | regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 60 ns, stepped by 10 mV for 40 ns and then to 1.09 V for 40 ns (the loop bench's comparison starts from the loop's own vctrl instead and holds 120, 40 and 60 ns) | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
@@ -25,6 +26,11 @@ starts at the bottom of the window and only rises, because the regulator cannot 
 A few names need a note on how they are read:
 
 - tau_pfd is the width of the later of the up and dn pulses in a cycle, whichever comes first.
+- pfd_offset is the phase error at the detector's inputs, fb late, at which the pump puts no net charge on vctrl
+  over a reference cycle. It is read on a line between the two placed cycles whose charges bracket zero, and
+  detector_offset runs on the divider timing that the detector deck measured. The pulse widths at half the supply
+  do not give it, because the pump's charge does not follow the width of a short pulse. At ss_125C_1v71 the widths
+  put the balance 15 to 30 ps early while dn rises later, and the charge balances at 19 ps.
 - t_guard runs from the rise of an up pulse that is held because the divider is kept in reset.
 - r_preset is the preset's time constant divided by the fitted C1 plus C2, so it includes the divider's own
   resistance.
@@ -41,7 +47,8 @@ A few names need a note on how they are read:
   limit, and at every corner run so far it is set by the bottom of the tuning ramps.
 - switch_delay is the tap to clk_out delay with select low.
 
-The decks use trap integration at every corner, with reltol 2e-3.
+The decks use trap integration at every corner, with reltol 2e-3. The ring decks take a 20 ps step limit, as the
+loop bench's measured cycles do, because at 50 ps the ring ran 0.4 to 0.6 % slow.
 
 A measurement that is missing, garbled or outside its plausible range stops the fit with an error, and no fit file is
 written.
