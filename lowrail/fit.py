@@ -48,13 +48,15 @@ MIN_EDGES = 8
 # The tuning ramps take the 20 ps step limit of the loop bench's measured cycles. At 50 ps the ring ran 0.4 to 0.6 %
 # slower, which puts the model several mV of vctrl away from the transistors' lock point.
 RING_STEP = 20e-12
-# The regulator settles with a slow tail after the run starts (about 0.4 mV over 150 ns at typical) and after the
-# step (0.3 mV over 100 ns), which the loop's lock point feels: 1 mV of vreg is 0.2 % of frequency. The holds before
-# the first step, after the small step and after the large one are long where the static line must hold to 0.1 mV
-# (the loop bench's comparison), and shorter for the model bench, whose lock and assertions do not need it.
+# The regulator settles with a slow tail after the run starts (about 0.4 mV over 150 ns at typical and 1 mV over
+# 120 ns at ss_125C_1v71) and after the step (0.3 mV over 100 ns), which the loop's lock point feels: 1 mV of vreg
+# is 0.15 to 0.2 % of frequency. The holds before the first step, after the small step and after the large one are
+# long where the static line must hold to 0.1 mV (the loop bench's comparison), and shorter for the model bench,
+# whose lock and assertions do not need it. The comparison's first hold is about as long as the loop bench's core
+# runs before its pump starts, because a 120 ns hold read vreg 0.6 mV low at ss_125C_1v71.
 # The bandwidth comes from a small step first, since the loop moves vreg by a few mV: at ss_125C_1v71 a 10 mV step
 # read 20.2 MHz and a 5 mV step 20.3 MHz, where the 40 mV step read 16.4 MHz.
-STATIC_HOLDS = (120e-9, 40e-9, 60e-9)
+STATIC_HOLDS = (400e-9, 40e-9, 60e-9)
 SHORT_HOLDS = (60e-9, 40e-9, 40e-9)
 SMALL_STEP = 0.01
 STEP_AT = 1.05
