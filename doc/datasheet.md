@@ -94,6 +94,36 @@ the spur is below about -68 dBc.
 The plot is the recorded closed run, drawn by lowrail.lock_plot from its closed.txt. The 2 mV step in vctrl at
 0.89 us is the hand-over to the measured options.
 
+## Closed loop on transistors
+
+These are schematic runs of the loop bench's closed form (`make lock`, LOOP_FORM=closed), made by hand outside CI.
+Every cycle from the pump's start runs at the measured options (20 ps step limit, bypass=1 on KLU), and the lock
+figures are read over the last 16 reference cycles once the settling test holds. The model is compared over every
+settling cycle, from the run's start vctrl and first phase error. The model before the fix is the model at 9b5557a on
+the comparison fit that the run wrote. The model after the fix is the model at 145dafa on a refit at that corner of
+the detector, the band 01 tuning and the regulator at the loop's vctrl. The model's static phase error is the mean
+of its last 16 of 300 reference cycles.
+
+| Corner | Commit | Lock error (ps) | Wander (ps) | Static phase error, transistors (ps) | Static phase error, model before and after (ps) | Power (mW) | step_error_pct, model before and after (%) | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| ss_125C_1v71 | 9b5557a | 21.1 | 22.1 | 8.1 | 0.2, 19.1 | 8.17 | 98.3, 8.2 | 31.7 |
+| ff_n40C_1v89 | 9b5557a | 16.0 | 22.9 | 4.5 | -0.9, 12.0 | 6.91 | 31.4, 5.6 | 30.5 |
+| tt_025C_1v80 | 145dafa | running | | | | | | |
+
+The ss run settled after 92 reference cycles (four extensions) and the ff run after 60. Both benches stopped at their
+model comparison, because the model gained pfd_offset while they ran, so their figures were read from the runs' saved
+tables with the measurement code of 9b5557a. The CPU minutes include the comparison fits (4.5 at ss and 7.0 at ff).
+The transistors' static phase error carries about 20 ps of the simulator's own error, because bypass=1 moves the
+detector and pump's charge balance (Design failures, Real-number model), so the model keeps the balance found with
+bypass off.
+
+model_agreement holds for ten cycles too. From 457 ps at the lock point of the ss refit, the model after the fix reads
+457, 394, 306, 225, 159, 108, 68, 39, 17 and 1 ps against the transistors' 457, 378, 278, 184, 100, 44, -2, -34, -44
+and -50 ps in CI's ten cycles at ss_125C_1v71 (Review of the controller, the model and the two-run loop, finding
+G11), 14.6 % of the step. The model before the fix reads 11.3 % from its own lock point, and read 18.0 % in CI from the
+transistors' vctrl, where its ring ran about 0.09 % slow (398.06 against 398.40 MHz at 1.1609 V in the ss run's free
+run at the 50 ps step limit).
+
 ## Oscillator (bench vco)
 
 The vco bench runs the regulator, the ring, the sixteen phase buffers with 20 fF each, the tap buffer and its

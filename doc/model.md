@@ -62,15 +62,18 @@ The loop figures are from `python -m lowrail.loop_model model/fit_typical.txt`, 
 | Figure | Value |
 |---|---|
 | Band and icp chosen | 01 and 01 (39.83 uA) |
-| K_VCO from vctrl at 400 MHz | 0.831 GHz/V |
-| Lock vctrl | 1.0233 V |
-| Jitter transfer peaking | 1.29 dB |
-| Phase margin | 60.8 degrees |
-| Unity-gain frequency | 2.15 MHz |
-| Jitter transfer -3 dB bandwidth | 3.76 MHz |
-| Phase error after the first cycle | 396.5 ps |
-| Largest undershoot | -61.4 ps, 14 reference cycles after the step |
-| Phase error after 60 cycles | -4.5 ps |
+| K_VCO from vctrl at 400 MHz | 0.844 GHz/V |
+| Lock vctrl | 1.0211 V |
+| Jitter transfer peaking | 1.28 dB |
+| Phase margin | 60.7 degrees |
+| Unity-gain frequency | 2.18 MHz |
+| Jitter transfer -3 dB bandwidth | 3.83 MHz |
+| Phase error after the first cycle | 397.0 ps |
+| Largest undershoot | -46.5 ps, 13 reference cycles after the step |
+| Phase error after 60 cycles | 10.6 ps |
+| Static phase error, mean of cycles 285 to 300 | 14.6 ps |
 
-The s-domain loop with its half-period delay gives an undershoot of -72.4 ps on the same step, larger than the
-time-domain model's, so the peaking above errs on the high side of the model's own step.
+The model settles with fb late by pfd_offset (15.1 ps), less 0.4 ps because the pump's up current is 0.25 % larger than
+its down current at the lock vctrl. The s-domain loop with its half-period delay, started from that static error,
+gives an undershoot of -55.3 ps on the same step, larger than the time-domain model's, so the peaking above errs on
+the high side of the model's own step.
