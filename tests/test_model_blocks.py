@@ -59,6 +59,27 @@ def test_charge_per_pulse(tmp_path, fit, lead, trim, long, up_amps):
     assert abs(found["drop_mv"]) < 1e-3
 
 
+@pytest.mark.parametrize("offset", [-30e-12, 30e-12])
+def test_offset_ends_up_before_dn(tmp_path, offset):
+    fit_path = tmp_path / "fit_offset.txt"
+    fit_path.write_text("\n".join(f"pfd_offset {offset}" if line.startswith("pfd_offset ") else line
+                                   for line in FIT.read_text().splitlines()) + "\n")
+    tau = read_fit(FIT)["tau_pfd"] * 1e9
+    for lead in (0.5, -0.5):
+        found = figures(simulate("pump_charge", tmp_path, f"+lead={lead}", "+trim=100", "+long=0", fit=fit_path))
+        assert found["up_width_ns"] == pytest.approx(tau - offset * 1e9 + max(lead, 0), abs=1e-6)
+        assert found["dn_width_ns"] == pytest.approx(tau + max(-lead, 0), abs=1e-6)
+
+
+def test_offset_as_long_as_the_reset_stops_the_model(tmp_path):
+    fit_path = tmp_path / "fit_offset.txt"
+    tau = read_fit(FIT)["tau_pfd"]
+    fit_path.write_text("\n".join(f"pfd_offset {tau}" if line.startswith("pfd_offset ") else line
+                                   for line in FIT.read_text().splitlines()) + "\n")
+    with pytest.raises(RuntimeError, match="pfd_offset"):
+        simulate("pump_charge", tmp_path, "+lead=0.5", "+trim=100", "+long=0", fit=fit_path)
+
+
 def test_closed_loop_locks_at_the_table_vctrl(tmp_path):
     found = figures(simulate("closed_loop", tmp_path))
     assert found["lock_vctrl"] == pytest.approx(lock_vctrl(FIT)[1], abs=0.2e-3)
