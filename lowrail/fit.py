@@ -64,10 +64,12 @@ STEP_SIZE = 0.04
 
 # detector offset run
 # After a cycle placed at zero, one reference cycle is placed at each of these phase errors (fb late), around the
-# 21 to 29 ps at which the transistor loop locks at the three corners. vctrl is held at the window's middle.
+# 21 to 29 ps at which the two-run form's settling run locks at the three corners. The first cycle is left out,
+# because at ss_125C_1v71 it carried 0.13 fC more than the same lead later. vctrl is held at the window's middle.
 OFFSET_ERRORS = [-20e-12, 0.0, 20e-12, 40e-12, 60e-12, 80e-12]
 OFFSET_VCTRL = 1.05
-OFFSET_STEP = 10e-12
+# At ss_125C_1v71 a 20 ps step limit read the balance 0.4 ps from a 10 ps one, at half the cost.
+OFFSET_STEP = 20e-12
 FIRST_CYCLE = 10e-9
 
 # start-up run
