@@ -30,7 +30,9 @@ A few names need a note on how they are read:
   over a reference cycle. It is read on a line between the two placed cycles whose charges bracket zero, and
   detector_offset runs on the divider timing that the detector deck measured. The pulse widths at half the supply
   do not give it, because the pump's charge does not follow the width of a short pulse. At ss_125C_1v71 the widths
-  put the balance 15 to 30 ps early while dn rises later, and the charge balances at 19 ps.
+  put the balance at -15 to -32 ps while dn rises later and at +27 to +55 ps while up rises later, where the charge
+  balances at 19 ps. Within about 40 ps of the balance the charge rises by 65 to 67 uA per ps of lead there, 1.6
+  times Icp, which the model leaves out.
 - t_guard runs from the rise of an up pulse that is held because the divider is kept in reset.
 - r_preset is the preset's time constant divided by the fitted C1 plus C2, so it includes the divider's own
   resistance.
