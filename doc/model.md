@@ -70,10 +70,10 @@ The loop figures are from `python -m lowrail.loop_model model/fit_typical.txt`, 
 | Jitter transfer -3 dB bandwidth | 3.83 MHz |
 | Phase error after the first cycle | 397.0 ps |
 | Largest undershoot | -46.5 ps, 13 reference cycles after the step |
-| Phase error after 60 cycles | 10.6 ps |
+| Phase error after 60 cycles | 10.5 ps |
 | Static phase error, mean of cycles 285 to 300 | 14.6 ps |
 
-The model settles with fb late by pfd_offset (15.1 ps), less 0.4 ps because the pump's up current is 0.25 % larger than
+The model settles with fb late by pfd_offset (15.0 ps), less 0.4 ps because the pump's up current is 0.25 % larger than
 its down current at the lock vctrl. The s-domain loop with its half-period delay, started from that static error,
 gives an undershoot of -55.3 ps on the same step, larger than the time-domain model's, so the peaking above errs on
 the high side of the model's own step.
