@@ -101,18 +101,21 @@ Every cycle from the pump's start runs at the measured options (20 ps step limit
 figures are read over the last 16 reference cycles once the settling test holds. The model is compared over every
 settling cycle, from the run's start vctrl and first phase error. The model before the fix is the model at 9b5557a on
 the comparison fit that the run wrote. The model after the fix is the model at 145dafa on a refit at that corner of
-the detector, the band 01 tuning and the regulator at the loop's vctrl. The model's static phase error is the mean
+the detector, the band 01 tuning and the regulator at the loop's vctrl, which at tt are the run's own comparison
+decks. At tt the model before the fix runs on fits made with the fit code of 9b5557a at that corner. The model's static phase error is the mean
 of its last 16 of 300 reference cycles.
 
 | Corner | Commit | Lock error (ps) | Wander (ps) | Static phase error, transistors (ps) | Static phase error, model before and after (ps) | Power (mW) | step_error_pct, model before and after (%) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
 | ss_125C_1v71 | 9b5557a | 21.1 | 22.1 | 8.1 | 0.2, 19.1 | 8.17 | 98.3, 8.2 | 31.7 |
 | ff_n40C_1v89 | 9b5557a | 16.0 | 22.9 | 4.5 | -0.9, 12.0 | 6.91 | 31.4, 5.6 | 30.5 |
-| tt_025C_1v80 | 145dafa | running | | | | | | |
+| tt_025C_1v80 | 145dafa | 10.4 | 14.9 | 1.6 | -0.4, 14.6 | 7.27 | 45.8, 7.9 | 44.0 |
 
-The ss run settled after 92 reference cycles (four extensions) and the ff run after 60. Both benches stopped at their
-model comparison, because the model gained pfd_offset while they ran, so their figures were read from the runs' saved
-tables with the measurement code of 9b5557a. The CPU minutes include the comparison fits (4.5 at ss and 7.0 at ff).
+The ss run settled after 92 reference cycles (four extensions), the ff run after 60 and the tt run after 68 (one
+extension). The three benches stopped at their model comparison, at ss and ff because the model gained pfd_offset
+while they ran, and at tt because model/fit_typical.txt at 145dafa still lacked it. Their figures were read from the
+runs' saved tables with the measurement code of 9b5557a. The CPU minutes include the comparison fits (4.5 at ss, 7.0
+at ff and 13.3 at tt, where the fits held the regulator 400 ns and ran the detector offset deck).
 The transistors' static phase error carries about 20 ps of the simulator's own error, because bypass=1 moves the
 detector and pump's charge balance (Design failures, Real-number model), so the model keeps the balance found with
 bypass off.

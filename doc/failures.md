@@ -129,8 +129,8 @@ runs of the block's own bench unless the entry says otherwise.
 | model_agreement at ss, attempt 5 | As above: the dn pulse did not switch the pump | The pfd bench now loads the detector with the pump as built, which showed tau_PFD below its row at every corner, and the reset gate became nand4_1 (pfd above). With every pulse switching the pump fully, `signoff sim signoff/pll.toml loop` read 3.7 % at tt, 18.0 % at ss and 8.9 % at ff (the tt and ff runs before the guard resistor's last trim, which the loop bench does not enable), and the CI run at commit da676a9 4.1, 18.0 and 16.5 % |
 | The first fb high time after reset was three tap cycles instead of four (divider check) | Reset cleared the count to zero, so the first tap edge already counted one | Reset leaves the count one short of a wrap |
 | The model locked with fb 0.4 ps early, where the two-run form's settling run (transistor detector and pump) locked 21 to 29 ps late (design review G5) | The model cleared up and dn together, and its fit kept only the later pulse's width | The detector fit places six reference cycles from -20 to 80 ps and reads the phase error at which the pump's net charge on a held vctrl is zero (pfd_offset, 18.8 ps at ss_125C_1v71 and 12.9 ps at ff_n40C_1v89), and the model ends up that long before dn. Pulse widths at half the supply were tried first and put the balance at -15 to -32 ps with dn rising later and at +27 to +55 ps with up rising later at ss, because a short pulse's charge does not follow its width |
-| The closed form at the measured options locks with fb 8.1 ps (ss_125C_1v71) and 4.5 ps (ff_n40C_1v89) late, against the model's 19 and 13 ps (make lock at 9b5557a) | bypass=1 with KLU moves the detector and pump's charge balance. The same offset run at ss read -3.8 ps with those options and 18.5 ps with bypass=0 on KLU or with the default solver, each at a 20 ps step limit. The settling run of the two-run form runs with bypass off | Not mended in the model, which keeps the balance found with bypass off. The closed form's static phase error carries about 20 ps of the simulator's error until its runs take bypass=0 |
-| model_agreement 98.3 % at ss_125C_1v71 and 31.4 % at ff_n40C_1v89 on the closed form at the measured options (make lock at 9b5557a, model run again on its tables), and in CI's ten cycles at ss the transistors' first corrections 1.4 to 1.6 times the model's (design review G11) | The model's ring ran slow at the transistors' start vctrl. At ss it gave 397.47 MHz where the core ran 400.0 MHz, because the tuning was fitted at a 50 ps step limit and the closed form runs at 20 ps (0.63 %), and the regulator's static line was read 120 ns into its slow tail, 0.6 mV low (0.09 %). A 0.1 % offset moves fb by 20 ps a reference cycle. Short runs at ss cleared the other suspects. On a held vctrl the pump's charge rose 44.1 uA per ps of lead against 42.0 uA of Icp, 3.6 % more charge than Icp times width at a 450 ps step. After a 9 mV kick on vctrl the ring, through the transistor regulator, led by 95.3 ps at 20 ns against the model's 89.8 ps, and by 158.8 against 158.4 ps at 60 ns, with K_VCO 0.5715 GHz/V | The ring decks take a 20 ps step limit and the comparison's regulator holds 400 ns before its first step. At ss the model's lock vctrl moved from 1.1643 to 1.1598 V, where the transistors started at 1.1598 V, and step_error_pct over the whole settling fell to 8.2 % at ss and 5.6 % at ff. From 457 ps at that fit's lock point the model reads 14.6 % against CI's ten transistor cycles at ss |
+| The closed form at the measured options locks with fb 8.1 ps (ss_125C_1v71), 4.5 ps (ff_n40C_1v89) and 1.6 ps (tt_025C_1v80) late, against the model's 19.1, 12.0 and 14.6 ps (make lock at 9b5557a and 145dafa) | bypass=1 with KLU moves the detector and pump's charge balance. The same offset run at ss read -3.8 ps with those options and 18.5 ps with bypass=0 on KLU or with the default solver, each at a 20 ps step limit. The settling run of the two-run form runs with bypass off | Not mended in the model, which keeps the balance found with bypass off. The closed form's static phase error carries about 20 ps of the simulator's error until its runs take bypass=0 |
+| model_agreement 98.3 % at ss_125C_1v71, 31.4 % at ff_n40C_1v89 and 45.8 % at tt_025C_1v80 on the closed form at the measured options (make lock at 9b5557a and 145dafa, model at 9b5557a run again on their tables), and in CI's ten cycles at ss the transistors' first corrections 1.4 to 1.6 times the model's (design review G11) | The model's ring ran slow at the transistors' start vctrl. At ss it gave 397.47 MHz where the core ran 400.0 MHz, because the tuning was fitted at a 50 ps step limit and the closed form runs at 20 ps (0.63 %), and the regulator's static line was read 120 ns into its slow tail, 0.6 mV low (0.09 %). A 0.1 % offset moves fb by 20 ps a reference cycle. Short runs at ss cleared the other suspects. On a held vctrl the pump's charge rose 44.1 uA per ps of lead against 42.0 uA of Icp, 3.6 % more charge than Icp times width at a 450 ps step. After a 9 mV kick on vctrl the ring, through the transistor regulator, led by 95.3 ps at 20 ns against the model's 89.8 ps, and by 158.8 against 158.4 ps at 60 ns, with K_VCO 0.5715 GHz/V | The ring decks take a 20 ps step limit and the comparison's regulator holds 400 ns before its first step. At ss the model's lock vctrl moved from 1.1643 to 1.1598 V, where the transistors started at 1.1598 V, and step_error_pct over the whole settling fell to 8.2 % at ss, 5.6 % at ff and 7.9 % at tt. From 457 ps at that fit's lock point the model reads 14.6 % against CI's ten transistor cycles at ss |
 
 ## controller
 
