@@ -809,7 +809,7 @@ cclk_out clk_out 0 20f
 """
 
 
-def fit_ring(runner, band):
+def fit_ring(runner, band, step=RING_STEP):
     """Tuning of one band through the regulator, from every ph0 period of a run that ramps vctrl up the window.
 
     vreg is read over each period, so its lag behind vctrl does not enter the tuning. The run starts with vreg at the
@@ -824,7 +824,7 @@ def fit_ring(runner, band):
 .ic v(xvco.vreg)={bottom} {ring_start("xvco", bottom)}
 """
     saved = ["v(xvco.vreg)", "v(ph0)"]
-    table = runner.table(f"ring_{band}", body, stop, RING_STEP, saved)
+    table = runner.table(f"ring_{band}", body, stop, step, saved)
     time, vreg = table["time"], table["v(xvco.vreg)"]
     edges = window(crossings(time, table["v(ph0)"], vdd / 2), SKIP, stop)
     if len(edges) < MIN_EDGES:
@@ -942,7 +942,7 @@ def sustained_vreg(time, vreg, edges):
     raise WaveformError("the ring never settled into a sustained oscillation")
 
 
-def run_fit(runner, name, regulator_at, regulator_holds):
+def run_fit(runner, name, regulator_at, regulator_holds, ring_step=RING_STEP):
     """One fit of FITS, as {figure: value}."""
     if name == "detector":
         return fit_detector(runner)
@@ -954,18 +954,20 @@ def run_fit(runner, name, regulator_at, regulator_holds):
         return fit_regulator(runner, regulator_at, regulator_holds)
     if name == "start":
         return fit_start(runner)
-    return fit_ring(runner, name.split("_")[1])
+    return fit_ring(runner, name.split("_")[1], ring_step)
 
 
-def run_fits(names, folder, header, netlist, vdd, workers=1, regulator_at=STEP_AT, regulator_holds=STATIC_HOLDS):
+def run_fits(names, folder, header, netlist, vdd, workers=1, regulator_at=STEP_AT, regulator_holds=STATIC_HOLDS,
+             ring_step=RING_STEP):
     """Run the named fits (any of FITS) at one corner, up to workers of them at once, and return their checked
-    figures. The regulator's static line goes through regulator_at and 40 mV above it, with regulator_holds."""
+    figures. The regulator's static line goes through regulator_at and 40 mV above it, with regulator_holds, and the
+    tuning ramps take ring_step, which must be the step limit of the transistor runs that the model is compared with."""
     unknown = [name for name in names if name not in FITS]
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
     runner = Runner(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(lambda name: run_fit(runner, name, regulator_at, regulator_holds), names))
+        found = list(pool.map(lambda name: run_fit(runner, name, regulator_at, regulator_holds, ring_step), names))
     say(f"  {len(names)} fits took {runner.cpu_seconds / 60:.2f} CPU minutes in {runner.runs} decks")
     results, lowest = {}, []
     for figures in found:
