@@ -71,7 +71,8 @@ From Python, `lowrail.fit.run_fits(names, folder, header, netlist, vdd, workers=
 the named fits (regulator, start, ring_00, ring_01, ring_11, detector, pump, filter), running up to workers of them at
 once. Its ring_step (20 ps unless given) must be the step limit of the transistor runs that the model is compared
 with. Against cycles run at 50 ps, a tuning fitted at 20 ps puts the model about 0.5 % fast: at ss_125C_1v71 the
-ten cycles of the two-run form at 50 ps read step_error_pct 78.5 % at 97b9db1.
+ten cycles of the two-run form at 50 ps read step_error_pct 78.5 % at 97b9db1, and the model's step on the same
+fit with the band's tuning from the 50 ps ramp reads 10.4 % against those cycles.
 
 model/fit_typical.txt is the typical fit that the logic bench uses. Regenerate it with `make fit-typical`, which runs
 the model bench at tt_025C_1v80 and copies its fit file after checking it, and commit it together with any circuit
