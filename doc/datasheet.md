@@ -125,7 +125,11 @@ model_agreement holds for ten cycles too. From 457 ps at the lock point of the s
 and -50 ps in CI's ten cycles at ss_125C_1v71 (Review of the controller, the model and the two-run loop, finding
 G11), 14.6 % of the step. The model before the fix reads 11.3 % from its own lock point, and read 18.0 % in CI from the
 transistors' vctrl, where its ring ran about 0.09 % slow (398.06 against 398.40 MHz at 1.1609 V in the ss run's free
-run at the 50 ps step limit).
+run at the 50 ps step limit). A two-run loop bench at ss at 97b9db1 gave the same ten transistor cycles to within
+0.7 ps. Against them the model from the transistors' vctrl (1.1640 V) reads 10.4 % when the band's tuning is fitted at
+the ten cycles' own 50 ps step limit, and 78.5 % (the bench's own figure) with the tuning fitted at 20 ps, where the
+model runs about 0.5 % fast. The comparison's tuning must therefore take the step limit of the cycles it is compared
+with.
 
 ## Oscillator (bench vco)
 
