@@ -110,9 +110,11 @@ of its last 16 of 300 reference cycles.
 | ss_125C_1v71 | 9b5557a | 21.1 | 22.1 | 8.1 | 0.2, 19.1 | 8.17 | 98.3, 8.2 | 31.7 |
 | ff_n40C_1v89 | 9b5557a | 16.0 | 22.9 | 4.5 | -0.9, 12.0 | 6.91 | 31.4, 5.6 | 30.5 |
 | tt_025C_1v80 | 145dafa | 10.4 | 14.9 | 1.6 | -0.4, 14.6 | 7.27 | 45.8, 7.9 | 44.0 |
+| ss_125C_1v71 | 97b9db1 | 21.1 | 22.1 | 8.1 | 19.1 after | 8.17 | 7.8 after | 44.2 |
 
 The ss run settled after 92 reference cycles (four extensions), the ff run after 60 and the tt run after 68 (one
-extension). The three benches stopped at their model comparison, at ss and ff because the model gained pfd_offset
+extension). The second ss run, at 97b9db1, finished with its own figures. Its transistor figures equal the first
+run's, and its step_error_pct comes from the bench's own comparison fits (11.6 of its CPU minutes). The three benches stopped at their model comparison, at ss and ff because the model gained pfd_offset
 while they ran, and at tt because model/fit_typical.txt at 145dafa still lacked it. Their figures were read from the
 runs' saved tables with the measurement code of 9b5557a. The CPU minutes include the comparison fits (4.5 at ss, 7.0
 at ff and 13.3 at tt, where the fits held the regulator 400 ns and ran the detector offset deck).
