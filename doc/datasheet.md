@@ -102,8 +102,8 @@ figures are read over the last 16 reference cycles once the settling test holds.
 settling cycle, from the run's start vctrl and first phase error. The model before the fix is the model at 9b5557a on
 the comparison fit that the run wrote. The model after the fix is the model at 145dafa on a refit at that corner of
 the detector, the band 01 tuning and the regulator at the loop's vctrl, which at tt are the run's own comparison
-decks. At tt the model before the fix runs on fits made with the fit code of 9b5557a at that corner. The model's static phase error is the mean
-of its last 16 of 300 reference cycles.
+decks. At tt the model before the fix runs on fits made with the fit code of 9b5557a at that corner. The model's
+static phase error is the mean of its last 16 of 300 reference cycles.
 
 | Corner | Commit | Lock error (ps) | Wander (ps) | Static phase error, transistors (ps) | Static phase error, model before and after (ps) | Power (mW) | step_error_pct, model before and after (%) | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
@@ -114,24 +114,23 @@ of its last 16 of 300 reference cycles.
 
 The ss run settled after 92 reference cycles (four extensions), the ff run after 60 and the tt run after 68 (one
 extension). The second ss run, at 97b9db1, finished with its own figures. Its transistor figures equal the first
-run's, and its step_error_pct comes from the bench's own comparison fits (11.6 of its CPU minutes). The three benches stopped at their model comparison, at ss and ff because the model gained pfd_offset
-while they ran, and at tt because model/fit_typical.txt at 145dafa still lacked it. Their figures were read from the
-runs' saved tables with the measurement code of 9b5557a. The CPU minutes include the comparison fits (4.5 at ss, 7.0
-at ff and 13.3 at tt, where the fits held the regulator 400 ns and ran the detector offset deck).
-The transistors' static phase error carries about 20 ps of the simulator's own error, because bypass=1 moves the
-detector and pump's charge balance (Design failures, Real-number model), so the model keeps the balance found with
-bypass off.
+run's, and its step_error_pct comes from the bench's own comparison fits (11.6 of its CPU minutes). The runs at
+9b5557a and 145dafa stopped at their model comparison, at ss and ff because the model gained pfd_offset while they
+ran, and at tt because model/fit_typical.txt at 145dafa still lacked it. Their figures were read from the runs' saved
+tables with the measurement code of 9b5557a. The CPU minutes include the comparison fits (4.5 at ss, 7.0 at ff and
+13.3 at tt, where the fits held the regulator 400 ns and ran the detector offset deck). The transistors' static phase
+error carries about 20 ps of the simulator's own error, because bypass=1 moves the detector and pump's charge balance
+(Design failures, Real-number model), so the model keeps the balance found with bypass off.
 
 model_agreement holds for ten cycles too. From 457 ps at the lock point of the ss refit, the model after the fix reads
 457, 394, 306, 225, 159, 108, 68, 39, 17 and 1 ps against the transistors' 457, 378, 278, 184, 100, 44, -2, -34, -44
-and -50 ps in CI's ten cycles at ss_125C_1v71 (Review of the controller, the model and the two-run loop, finding
-G11), 14.6 % of the step. The model before the fix reads 11.3 % from its own lock point, and read 18.0 % in CI from the
+and -50 ps in CI's ten cycles at ss_125C_1v71 (Review of the controller, the model and the two-run loop, finding G11),
+14.6 % of the step. The model before the fix reads 11.3 % from its own lock point, and read 18.0 % in CI from the
 transistors' vctrl, where its ring ran about 0.09 % slow (398.06 against 398.40 MHz at 1.1609 V in the ss run's free
-run at the 50 ps step limit). A two-run loop bench at ss at 97b9db1 gave the same ten transistor cycles to within
-0.7 ps. Against them the model from the transistors' vctrl (1.1640 V) reads 10.4 % when the band's tuning is fitted at
-the ten cycles' own 50 ps step limit, and 78.5 % (the bench's own figure) with the tuning fitted at 20 ps, where the
-model runs about 0.5 % fast. The comparison's tuning must therefore take the step limit of the cycles it is compared
-with.
+run at the 50 ps step limit). A two-run loop bench at ss at 97b9db1 gave the same ten transistor cycles to within 0.7
+ps. Against them the model from the transistors' vctrl (1.1640 V) reads 10.4 % when the band's tuning is fitted at the
+ten cycles' own 50 ps step limit, and 78.5 % (the bench's own figure) with the tuning fitted at 20 ps, where the model
+runs about 0.5 % fast. The comparison's tuning must therefore take the step limit of the cycles it is compared with.
 
 ## Oscillator (bench vco)
 
