@@ -256,3 +256,28 @@ def test_window_fit_refuses_a_bad_source(tmp_path, case):
 def test_window_fit_refuses_a_count_out_of_reach(tmp_path, count):
     with pytest.raises(fit.FitError):
         fit.window_fit(CASES / "fit_handmade.txt", tmp_path / "fit.txt", count)
+
+
+def test_balance_error_of_a_known_line():
+    errors = np.array([-20, 0, 20, 40, 60]) * 1e-12
+    charges = 42e-6 * (errors - 23e-12)
+    assert fit.balance_error(errors, charges) == pytest.approx(23e-12, abs=0.01e-12)
+
+
+def test_balance_error_takes_readings_in_any_order():
+    errors = np.array([60, -20, 40, 0, 20]) * 1e-12
+    charges = np.where(errors > 0, 60e-6, 40e-6) * (errors + 10e-12)
+    assert fit.balance_error(errors, charges) == pytest.approx(-10e-12, abs=0.01e-12)
+    assert fit.balance_error(errors[::-1], charges[::-1]) == pytest.approx(-10e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([0, 20e-12, 40e-12], [1e-15, 2e-15, 3e-15]),
+    ([0, 20e-12, 40e-12], [-3e-15, -2e-15, -1e-15]),
+    ([0, 20e-12, 40e-12], [1e-15, -1e-15, -2e-15]),
+    ([0, 20e-12, 40e-12], [-1e-15, float("nan"), 1e-15]),
+    ([0, 20e-12], [-1e-15]),
+])
+def test_balance_error_refuses_readings_without_one_crossing(errors, charges):
+    with pytest.raises(fit.FitError):
+        fit.balance_error(errors, charges)

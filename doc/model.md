@@ -16,7 +16,7 @@ hand-made file for the model's own tests and is not fitted to any bench.
 
 | Module | Behaviour | Fit values |
 |---|---|---|
-| `pfd` | The reference reaches the detector ref_delay after the pin. A rising ref or fb sets up or dn, and both clear tau_pfd after the later one (tau_pfd_long with pfd_long high). pump_en low holds both clear. A pulse held for t_guard with guard_en high sets the guard latch, which holds both clear until guard_clr. The latch starts unknown, as the transistor latch can power up either way, and the detector treats unknown as tripped. | tau_pfd, tau_pfd_long, t_guard, ref_delay |
+| `pfd` | The reference reaches the detector ref_delay after the pin. A rising ref or fb sets up or dn. dn clears tau_pfd after the later one (tau_pfd_long with pfd_long high), and up clears pfd_offset before dn, so the pulses balance with fb pfd_offset late as in the transistor detector and pump. pump_en low holds both clear. A pulse held for t_guard with guard_en high sets the guard latch, which holds both clear until guard_clr. The latch starts unknown, as the transistor latch can power up either way, and the detector treats unknown as tripped. | tau_pfd, tau_pfd_long, pfd_offset, t_guard, ref_delay |
 | `charge_pump` | Sources the up current and sinks the down current of the icp code, interpolated over vctrl between 0.80, 1.05 and 1.30 V and held at the end values outside. trim scales the up current by trim_step for each step from 100. The current is set at each switch edge. | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
 | `loop_filter` | R1 in series with C1, and C2 on vctrl, solved exactly for the pump current held between edges. preset ties vctrl and the C1 node each to v_preset through r_preset. vctrl is refreshed at a tenth of the shortest time constant. | r1, c1, c2, r_preset, v_preset |
 | `regulator` | vreg follows reg_gain times vctrl plus reg_offset through one pole at reg_bandwidth, solved exactly for vctrl moving linearly between updates. A rising en starts a soft start, a pole that reaches 90 % at reg_rise, which ends once vreg is within 10 % of its final value. en low pulls vreg to 0 V through the reg_bandwidth pole. | reg_gain, reg_offset, reg_bandwidth, reg_rise |
@@ -62,15 +62,18 @@ The loop figures are from `python -m lowrail.loop_model model/fit_typical.txt`, 
 | Figure | Value |
 |---|---|
 | Band and icp chosen | 01 and 01 (39.83 uA) |
-| K_VCO from vctrl at 400 MHz | 0.831 GHz/V |
-| Lock vctrl | 1.0233 V |
-| Jitter transfer peaking | 1.29 dB |
-| Phase margin | 60.8 degrees |
-| Unity-gain frequency | 2.15 MHz |
-| Jitter transfer -3 dB bandwidth | 3.76 MHz |
-| Phase error after the first cycle | 396.5 ps |
-| Largest undershoot | -61.4 ps, 14 reference cycles after the step |
-| Phase error after 60 cycles | -4.5 ps |
+| K_VCO from vctrl at 400 MHz | 0.844 GHz/V |
+| Lock vctrl | 1.0211 V |
+| Jitter transfer peaking | 1.28 dB |
+| Phase margin | 60.7 degrees |
+| Unity-gain frequency | 2.18 MHz |
+| Jitter transfer -3 dB bandwidth | 3.83 MHz |
+| Phase error after the first cycle | 397.0 ps |
+| Largest undershoot | -46.5 ps, 13 reference cycles after the step |
+| Phase error after 60 cycles | 10.5 ps |
+| Static phase error, mean of cycles 285 to 300 | 14.6 ps |
 
-The s-domain loop with its half-period delay gives an undershoot of -72.4 ps on the same step, larger than the
-time-domain model's, so the peaking above errs on the high side of the model's own step.
+The model settles with fb late by pfd_offset (15.0 ps), less 0.4 ps because the pump's up current is 0.25 % larger than
+its down current at the lock vctrl. The s-domain loop with its half-period delay, started from that static error,
+gives an undershoot of -55.3 ps on the same step, larger than the time-domain model's, so the peaking above errs on
+the high side of the model's own step.

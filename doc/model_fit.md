@@ -11,9 +11,10 @@ and spice/vco_core.spice and spice/pll_core.spice.
 | Deck | Circuit | Fit names |
 |---|---|---|
 | detector | pfd, charge_pump, loop_filter at its preset, divider and clock_switch, wired as in pll_core, with a 400 MHz tap and a 50 MHz reference from 50 Ohm sources through kit buffers | tau_pfd, tau_pfd_long, t_guard, ref_delay, fb_delay, div_ratio, div2_ratio, switch_delay |
+| detector_offset | The same blocks and sources with vctrl held at 1.05 V, and one reference cycle placed at each phase error from -20 to 80 ps in 20 ps steps after a cycle at zero | pfd_offset |
 | pump | charge_pump, switches driven through kit inverters, vctrl held by the bench, operating points | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
 | filter | loop_filter with the idle pump on vctrl, AC admittance from 1 kHz to 100 MHz, and a second copy settling at its preset from 0.80 V | r1, c1, c2, v_preset, r_preset |
-| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 60 ns, stepped by 10 mV for 40 ns and then to 1.09 V for 40 ns (the loop bench's comparison starts from the loop's own vctrl instead and holds 120, 40 and 60 ns) | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
+| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 60 ns, stepped by 10 mV for 40 ns and then to 1.09 V for 40 ns (the loop bench's comparison starts from the loop's own vctrl instead and holds 400, 40 and 60 ns) | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
 | ring_00, ring_01, ring_11 | vco_core in that band, vctrl ramped from 0.78 V to 1.37 V at 7 mV/ns | ring_vreg_K, ring_BAND_K |
 | start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising; the run goes on until vreg is within 2 % of vctrl and then 16 expected ring periods more | reg_rise, ring_start, ring_min_vreg |
 
@@ -25,14 +26,23 @@ starts at the bottom of the window and only rises, because the regulator cannot 
 A few names need a note on how they are read:
 
 - tau_pfd is the width of the later of the up and dn pulses in a cycle, whichever comes first.
+- pfd_offset is the phase error at the detector's inputs, fb late, at which the pump puts no net charge on vctrl
+  over a reference cycle. It is read on a line between the two placed cycles whose charges bracket zero, and
+  detector_offset runs on the divider timing that the detector deck measured. The pulse widths at half the supply
+  do not give it, because the pump's charge does not follow the width of a short pulse. At ss_125C_1v71 the widths
+  put the balance at -15 to -32 ps while dn rises later and at +27 to +55 ps while up rises later, where the charge
+  balances at 19 ps. Within about 40 ps of the balance the charge rises by 65 to 67 uA per ps of lead there, 1.6
+  times Icp, which the model leaves out.
 - t_guard runs from the rise of an up pulse that is held because the divider is kept in reset.
 - r_preset is the preset's time constant divided by the fitted C1 plus C2, so it includes the divider's own
   resistance.
 - reg_gain and reg_offset come from vreg averaged over the last six ring periods before the first step and before the
   end.
-  The regulator settles with a slow tail (at typical about 0.4 mV over 150 ns after the run starts, and 0.3 mV over
-  100 ns after the step). 1 mV of vreg moves the ring by about 0.2 %, which the loop's step feels, so the loop
-  bench's comparison holds long; the model bench's lock time and assertions do not need that, and it holds shorter.
+  The regulator settles with a slow tail (at typical about 0.4 mV over 150 ns after the run starts, at ss_125C_1v71
+  about 1 mV over 120 ns, and 0.3 mV over 100 ns after the step). 1 mV of vreg moves the ring by 0.15 to 0.2 %,
+  which the loop's step feels, so the loop bench's comparison holds about as long as its core runs before the pump
+  starts. At ss_125C_1v71 a 120 ns hold read vreg 0.6 mV low against a 400 ns hold. The model bench's lock time and
+  assertions do not need that, and it holds shorter.
 - reg_bandwidth is 1 / (2 pi tau), where tau is the time to 63 % of the 10 mV step in vreg averaged over each ring
   period. The loop moves vreg by a few mV, and the 40 mV step reads about 20 % lower (16.4 against 20.2 MHz at
   ss_125C_1v71), so the model's regulator is faster than the real one on large steps.
@@ -41,7 +51,8 @@ A few names need a note on how they are read:
   limit, and at every corner run so far it is set by the bottom of the tuning ramps.
 - switch_delay is the tap to clk_out delay with select low.
 
-The decks use trap integration at every corner, with reltol 2e-3.
+The decks use trap integration at every corner, with reltol 2e-3. The ring decks take a 20 ps step limit, as the
+loop bench's measured cycles do, because at 50 ps the ring ran 0.4 to 0.6 % slow.
 
 A measurement that is missing, garbled or outside its plausible range stops the fit with an error, and no fit file is
 written.
@@ -58,7 +69,10 @@ build/venv/bin/python -m lowrail.fit run HEADER NETLIST FOLDER --vdd 1.8 --corne
 
 From Python, `lowrail.fit.run_fits(names, folder, header, netlist, vdd, workers=1)` returns the checked figures of
 the named fits (regulator, start, ring_00, ring_01, ring_11, detector, pump, filter), running up to workers of them at
-once.
+once. Its ring_step (20 ps unless given) must be the step limit of the transistor runs that the model is compared
+with. Against cycles run at 50 ps, a tuning fitted at 20 ps puts the model about 0.5 % fast: at ss_125C_1v71 the
+ten cycles of the two-run form at 50 ps read step_error_pct 78.5 % at 97b9db1, and the model's step on the same
+fit with the band's tuning from the 50 ps ramp reads 10.4 % against those cycles.
 
 model/fit_typical.txt is the typical fit that the logic bench uses. Regenerate it with `make fit-typical`, which runs
 the model bench at tt_025C_1v80 and copies its fit file after checking it, and commit it together with any circuit
