@@ -254,3 +254,53 @@ Cases found while tracing a figure of the loop bench, with the same columns.
      - Rows pfd_reset_delay and pfd_pulse_swing at every corner, the pfd runs at the crossings (doc/crossings.md),
        and row model_agreement on the loop bench (4.1, 18.0 and 16.5 % at tt, ss and ff in the CI run at commit
        da676a9).
+
+Controller, model and two-run loop
+----------------------------------
+
+The controller, the real-number models and their fits, the two-run loop bench and the start-up bench were reviewed by
+reading them, by the watchdog alone in Icarus over counts 48 to 88, by the logic bench on scaled fits, by the model's
+step on varied fits, and by short ngspice runs of the ring from the latched state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Above a band-search count of 80 the watchdog gated a present reference, so a band kept at 83 to 88 entered
+       pull-in with the pump gated for good and raised no cal_fail.
+     - high
+     - The watchdog's limits follow the reference period measured in clk_div2 cycles over the last two periods,
+       and pull-in gives up with cal_fail after 1024 reference cycles.
+     - The logic bench's case watchdog_window (the watchdog alone at counts 48 to 88, 16 phases each, gap low with
+       the reference present), every case on the fits scaled to counts 48 and 88, and pull_in_timeout. The logic
+       bench passed with 0 failures in 50 cases (commit 99f3e38, model).
+   * - G2
+     - The pump was gated 35 to 52 ns after the last reference edge, past the second missing edge at a count of 48
+       and at some phases at 400 MHz.
+     - medium
+     - The gate comes from two chains that count clk_div2 edges while ref holds one level, cleared at once by the
+       opposite level, so no synchroniser delay is spent before it.
+     - ref_loss at 8 phases of clk_div2 against ref and pull_in_loss at 8 phases, each on the typical fit and at
+       counts 48 and 88, checking the gate before the second missing edge and the loss flag within 8 periods. The
+       gate fell 22.2 to 31.6 ns after the last edge (doc/operation.md, Results). The planted bug watchdog_late
+       moves the gate one missing edge late and is caught by the logic bench.
+   * - G3
+     - After a loss that outlasted the holdover, clk_out carried the preset ring, 0.987 ns pulses at the fast
+       corner's ring.
+     - medium
+     - The watchdog parks clk_out low four clk_div2 cycles before it raises preset, and select stays on ref while
+       the sequencer holds the preset.
+     - long_loss in the logic bench on three fits and in the model bench at every corner (0 failed assertions at
+       tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, commit 14e7956, model).
+   * - G4
+     - A reference lost before the first lock was flagged nowhere until it returned.
+     - low
+     - A new output, ref_missing, from the clk_div2 domain, in every state. The reference-lost status bit is set
+       from it once the reference returns.
+     - loss_in_search and pull_in_loss check ref_missing within 8 periods and the status bit after the return.
