@@ -14,10 +14,9 @@ import numpy as np
 from lowrail import ngspice
 from lowrail.measure import (cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, step_error,
                              supply_power)
-from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, ROOT, NetlistError, kit_cell_text, ring_start, subcircuits
+from lowrail.netlist import (CELLS, LEVELS, PHASE_LOADS, PHASES, ROOT, NetlistError, count_devices, kit_cell_text,
+                             ring_start, subcircuits)
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
-
-CELLS = ["pfd", "charge_pump", "loop_filter", "regulator", "ring", "phase_buffer", "divider", "clock_switch"]
 
 TARGET_HZ = 400e6
 REF_HZ = 50e6
@@ -135,32 +134,6 @@ def cpu_minutes():
 
 def say(text):
     print(text, flush=True)
-
-
-def count_devices(bodies):
-    """Kit devices in each listed cell, with its own and the kit's subcircuits expanded."""
-
-    def children(cell):
-        names = []
-        for line in bodies[cell][1:]:
-            words = line.split()
-            if words and words[0][0].lower() == "x":
-                names.append(next(word for word in reversed(words) if "=" not in word))
-        return names
-
-    def expand(cell, depth=0):
-        if depth > 10:
-            raise BenchError(f"subcircuit {cell} nests too deep")
-        return sum(expand(child, depth + 1) if child in bodies else 1 for child in children(cell))
-
-    counts = {}
-    for cell in CELLS:
-        if cell not in bodies:
-            raise BenchError(f"the netlist has no subcircuit {cell}")
-        counts[cell] = expand(cell)
-        if counts[cell] == 0:
-            raise BenchError(f"subcircuit {cell} holds no device")
-    return counts
 
 
 def kit_cells(folder, netlist_cells):
@@ -867,7 +840,11 @@ def main():
     # show that every cell is transistors
     text = netlist.read_text()
     bodies = subcircuits(text)
-    for cell, count in count_devices(bodies).items():
+    try:
+        counts = count_devices(bodies, CELLS)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    for cell, count in counts.items():
         say(f"  {cell}: {count} kit devices")
     kit = kit_cells(folder, bodies)
     nodes = detector_nodes(LEVELS[1].read_text(), "\n".join(bodies["pfd"]))

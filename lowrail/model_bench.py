@@ -6,14 +6,17 @@ from pathlib import Path
 
 from lowrail import fit
 from lowrail.logic_bench import cpu_minutes, run_bench
-from lowrail.loop_bench import BenchError, count_devices
 from lowrail.loop_model import loop_figures
-from lowrail.netlist import subcircuits
+from lowrail.netlist import CELLS, NetlistError, count_devices, subcircuits
 from lowrail.waveform import WaveformError
 
 
 # fit decks run side by side, each on one thread
 FIT_WORKERS = 4
+
+
+class BenchError(RuntimeError):
+    """A part of the model bench that failed."""
 
 
 def say(text):
@@ -29,7 +32,7 @@ def main():
     say(f"model bench at {corner}, vdd {vdd} V")
 
     # show that every cell is transistors
-    for cell, count in count_devices(subcircuits(netlist.read_text())).items():
+    for cell, count in count_devices(subcircuits(netlist.read_text()), CELLS).items():
         say(f"  {cell}: {count} kit devices")
 
     # fit every block at this corner, four decks at a time
@@ -71,6 +74,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, fit.FitError, WaveformError, KeyError) as error:
+    except (BenchError, NetlistError, fit.FitError, WaveformError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

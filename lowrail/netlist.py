@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / "vco_core.spice", ROOT / "spice" / "pll_core.spice"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = ["pfd", "charge_pump", "loop_filter", "regulator", "ring", "phase_buffer", "divider", "clock_switch"]
 PHASES = " ".join(f"ph{k}" for k in range(16))
 PHASE_LOADS = "\n".join(f"cload{k} ph{k} 0 20f" for k in range(16))
 
@@ -28,6 +29,32 @@ def subcircuits(text):
             if words and words[0].lower().startswith(".ends"):
                 name = None
     return bodies
+
+
+def count_devices(bodies, cells):
+    """Kit devices in each of cells, with its own and the kit's subcircuits expanded."""
+
+    def children(cell):
+        names = []
+        for line in bodies[cell][1:]:
+            words = line.split()
+            if words and words[0][0].lower() == "x":
+                names.append(next(word for word in reversed(words) if "=" not in word))
+        return names
+
+    def expand(cell, depth=0):
+        if depth > 10:
+            raise NetlistError(f"subcircuit {cell} nests too deep")
+        return sum(expand(child, depth + 1) if child in bodies else 1 for child in children(cell))
+
+    counts = {}
+    for cell in cells:
+        if cell not in bodies:
+            raise NetlistError(f"the netlist has no subcircuit {cell}")
+        counts[cell] = expand(cell)
+        if counts[cell] == 0:
+            raise NetlistError(f"subcircuit {cell} holds no device")
+    return counts
 
 
 def kit_cell_text(extra, have):

@@ -7,25 +7,23 @@ import pytest
 
 from lowrail import loop_bench
 from lowrail.measure import loop_phase_errors
+from lowrail.netlist import NetlistError, count_devices, subcircuits
 from lowrail.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
 
 
-def test_device_count_expands_own_and_kit_subcircuits(monkeypatch):
-    monkeypatch.setattr(loop_bench, "CELLS", ["leaf", "pair"])
-    bodies = loop_bench.subcircuits((CASES / "netlist_good.spice").read_text())
-    assert loop_bench.count_devices(bodies) == {"leaf": 2, "pair": 6}
+def test_device_count_expands_own_and_kit_subcircuits():
+    bodies = subcircuits((CASES / "netlist_good.spice").read_text())
+    assert count_devices(bodies, ["leaf", "pair"]) == {"leaf": 2, "pair": 6}
 
 
-def test_device_count_refuses_an_empty_or_missing_cell(monkeypatch):
-    monkeypatch.setattr(loop_bench, "CELLS", ["pair"])
-    bodies = loop_bench.subcircuits((CASES / "netlist_placeholder.spice").read_text())
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.count_devices(bodies)
-    monkeypatch.setattr(loop_bench, "CELLS", ["pfd"])
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.count_devices(bodies)
+def test_device_count_refuses_an_empty_or_missing_cell():
+    bodies = subcircuits((CASES / "netlist_placeholder.spice").read_text())
+    with pytest.raises(NetlistError):
+        count_devices(bodies, ["pair"])
+    with pytest.raises(NetlistError):
+        count_devices(bodies, ["pfd"])
 
 
 def square(time, start, period, level=1.8):
