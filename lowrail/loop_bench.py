@@ -8,6 +8,7 @@ import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -49,6 +50,14 @@ MAX_EXTENSIONS = 6
 BEHAVIOURAL_FREE_CYCLES = 16
 TEN_CYCLES = 10
 TEN_OFFSET = START_ERROR
+DIRECTIONS = {"late": 1, "early": -1}
+MODEL_STEP_CYCLES = 80
+
+# ring load of the settling run's regulator, read on tones as the regulator bench reads it
+LOAD_TONES = [10e6, 30e6, 70e6]
+LOAD_AMPLITUDE = 10e-3
+LOAD_SKIP = 10e-9
+LOAD_RUN = 110e-9
 
 # settling and numerical limits
 PLACEMENT_LIMIT = 1e-9
@@ -62,15 +71,20 @@ class Options:
 
     def __init__(self, name, reltol, max_step, bypass=1, solver="klu", method="trap", extra=""):
         self.name, self.reltol, self.max_step = name, reltol, max_step
+        self.bypass, self.solver, self.method, self.extra = bypass, solver, method, extra
         self.line = " ".join(f"method={method} bypass={bypass} reltol={reltol:g} {solver} {extra}".split())
+
+    def tightened(self):
+        """The same options with half the step limit and bypass off, for a bound on their numerical error."""
+        return Options(f"{self.name}, tightened", self.reltol, self.max_step / 2, bypass=0, solver=self.solver,
+                       method=self.method, extra=self.extra)
 
     def __str__(self):
         return f"{self.line}, step limit {self.max_step * 1e12:g} ps"
 
 
-# The measured cycles and the floor run take a 20 ps step limit, because at 50 ps a noiseless free ring showed
-# 2.6 to 3.1 ps rms of cycle-to-cycle error. The settling runs keep 50 ps to save time, and the hand-over
-# between the two moves vctrl by the frequency difference that the free runs measured.
+# Every cycle with the pump on and the floor run take a 20 ps step limit, because at 50 ps a noiseless free ring
+# showed 2.6 to 3.1 ps rms of cycle-to-cycle error. Only the free run, which the floor run continues, keeps 50 ps.
 SETTLING = Options("settling", 2e-3, 50e-12)
 MEASURED = Options("measured", 2e-3, 20e-12)
 
@@ -86,6 +100,7 @@ STARTS = [Options("start", 1e-3, 50e-12, bypass=0, solver="", extra="gminsteps=0
 # oscillator's edges by 5 ps. Their step limit sits off the 20 ps grid, because at exactly 20 ps a reference edge
 # breakpoint stopped a run on a time step too small.
 BEHAVIOURAL = Options("behavioural", 2e-3, 19.7e-12, bypass=0, solver="")
+LOAD = Options("load", 2e-3, 20e-12, bypass=0)
 
 # Corners where the closed loop on transistors needs more than its 30 CPU minutes, so the specification's two-run
 # form stands in. The closed form still runs there with LOOP_FORM=closed (make lock).
@@ -312,14 +327,15 @@ ctap_load tap 0 10f
 
 .ic v(xvco.vreg)={points[0]} {ring_start("xvco", points[0])}
 """
-        table, _ = self.run(f"tune_{band}", body, SEGMENT * len(points), ["v(ph0)", "v(vctrl)"])
+        table, _ = self.run(f"tune_{band}", body, SEGMENT * len(points), ["v(ph0)", "v(vctrl)", "v(xvco.vreg)"])
         edges = crossings(table["time"], table["v(ph0)"], self.vdd / 2)
-        frequencies = []
+        frequencies, vregs = [], []
         for index, volts in enumerate(points):
-            segment = window(edges, (index + 1) * SEGMENT - 50e-9, (index + 1) * SEGMENT)
-            frequencies.append(1 / period(segment))
-            say(f"  band {band} vctrl {volts:.3f} V: {frequencies[-1] / 1e6:.2f} MHz")
-        return np.array(frequencies)
+            start, stop = (index + 1) * SEGMENT - 50e-9, (index + 1) * SEGMENT
+            frequencies.append(1 / period(window(edges, start, stop)))
+            vregs.append(time_mean(table["time"], table["v(xvco.vreg)"], start, stop))
+            say(f"  band {band} vctrl {volts:.3f} V: {frequencies[-1] / 1e6:.2f} MHz, vreg {vregs[-1]:.4f} V")
+        return np.array(frequencies), np.array(vregs)
 
     def core(self, name, band, stop, ref_delay, state, pump="off", reset="high", options=SETTLING, core="pll_core"):
         """The whole core from node voltages, either preset ones or the last point of an earlier run.
@@ -372,16 +388,61 @@ xcore {self.core_nodes} {core}
         body += "\n* initial node voltages\n"
         body += "\n".join(f".ic v({node})={volts:.9g}" for node, volts in state.items() if node not in driven)
         body += "\n"
-        saved = self.saved if core == "pll_core" else [name for name in self.saved if "xvco" not in name]
+        saved = self.saved if core == "pll_core" else [name.replace(".xvco.", ".") for name in self.saved]
         return self.run(name, body, stop, saved, options)
 
 
+def samples(time, value, start, stop):
+    """Points of a waveform between start and stop, with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(value) != len(time) or start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError(f"the window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a waveform value is not finite")
+    return times, values
+
+
+def time_mean(time, value, start, stop):
+    """Mean of a waveform over time between start and stop."""
+    times, values = samples(time, value, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def admittance(time, volts, current, frequency, start, stop):
+    """Conductance and capacitance of a load at one tone of its supply, from whole tone cycles between start and stop.
+
+    The current is correlated with the tone's sine and cosine, as the regulator bench does in ngspice.
+    """
+    times, voltage = samples(time, volts, start, stop)
+    _, drawn = samples(time, current, start, stop)
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise BenchError(f"the window holds {cycles:.3f} cycles of the {frequency / 1e6:g} MHz tone, not a whole number")
+    angle = 2 * math.pi * frequency * (times - start)
+    voltage_cos = np.trapezoid(voltage * np.cos(angle), times)
+    voltage_sin = np.trapezoid(voltage * np.sin(angle), times)
+    current_cos = np.trapezoid(drawn * np.cos(angle), times)
+    current_sin = np.trapezoid(drawn * np.sin(angle), times)
+    norm = voltage_cos**2 + voltage_sin**2
+    amplitude = 2 * math.sqrt(norm) / (stop - start)
+    if amplitude < LOAD_AMPLITUDE / 10:
+        raise BenchError(f"the supply carries {amplitude * 1e3:.3g} mV of the {frequency / 1e6:g} MHz tone, too little "
+                         "to read the load")
+    conductance = (current_cos * voltage_cos + current_sin * voltage_sin) / norm
+    capacitance = (current_cos * voltage_sin - current_sin * voltage_cos) / norm / (2 * math.pi * frequency)
+    return float(conductance), float(capacitance)
+
+
 def tune(runner):
-    """Find the band and the control voltage for 400 MHz."""
+    """Find the band and the control voltage for 400 MHz, with the tuning and the mean vreg at each point."""
     band, seen = "01", set()
     while band not in seen:
         seen.add(band)
-        frequencies = runner.tuning(band, TUNING_POINTS)
+        frequencies, vregs = runner.tuning(band, TUNING_POINTS)
         if np.any(np.diff(frequencies) <= 0):
             raise BenchError(f"band {band} does not tune upwards with vctrl")
         if TARGET_HZ < frequencies[0]:
@@ -392,7 +453,7 @@ def tune(runner):
             vctrl = float(np.interp(TARGET_HZ, frequencies, TUNING_POINTS))
             index = min(np.searchsorted(frequencies, TARGET_HZ), len(TUNING_POINTS) - 1)
             slope = (frequencies[index] - frequencies[index - 1]) / (TUNING_POINTS[index] - TUNING_POINTS[index - 1])
-            return band, vctrl, slope, frequencies
+            return band, vctrl, slope, frequencies, vregs
         position = BANDS.index(band) + step
         if not 0 <= position < len(BANDS):
             break
@@ -453,12 +514,8 @@ def reference_path(runner, table, name):
     return ref_path
 
 
-def free_run(runner, band, vctrl, state, floor_options=MEASURED):
-    """Whole core with the pump off, and the numerical floor of the free ring with the given options.
-
-    With the settling options the floor is read from the free run's own last cycles, and otherwise from a floor
-    run that continues it.
-    """
+def free_run(runner, band, vctrl, state):
+    """Whole core with the pump off, then a floor run that continues it at the measured options."""
     level = runner.vdd / 2
     table, state = runner.core("free", band, FREE_RUN - START_RUN, FIRST_REF - START_RUN, state,
                                reset=RESET_RELEASE - START_RUN)
@@ -475,14 +532,12 @@ def free_run(runner, band, vctrl, state, floor_options=MEASURED):
     ref_path = reference_path(runner, table, "free")
 
     # numerical floor of the free ring, with the options of the measured cycles
-    if floor_options is SETTLING:
-        stop = FREE_RUN
-    else:
-        cycles = FLOOR_SKIP_CYCLES + FLOOR_CYCLES
-        table, state = runner.core("floor", band, cycles * REF_PERIOD, (FIRST_REF - FREE_RUN) % REF_PERIOD, state,
-                                   options=floor_options)
-        table = shifted(table, FREE_RUN)
-        stop = FREE_RUN + cycles * REF_PERIOD
+    floor_options = MEASURED
+    cycles = FLOOR_SKIP_CYCLES + FLOOR_CYCLES
+    table, state = runner.core("floor", band, cycles * REF_PERIOD, (FIRST_REF - FREE_RUN) % REF_PERIOD, state,
+                               options=floor_options)
+    table = shifted(table, FREE_RUN)
+    stop = FREE_RUN + cycles * REF_PERIOD
     measured, edges = ring_frequency(table, level, stop - FLOOR_CYCLES * REF_PERIOD, stop)
     jitter = cycle_to_cycle(edges)
     floor = spur_dbc(edges, REF_HZ)
@@ -532,24 +587,21 @@ def place(begin, free, frequency, error):
     return first_ref, first_fb - PUMP_LEAD
 
 
-def settle(runner, band, begin, first_ref, pump_on, state, handover=None, options=(SETTLING, MEASURED),
-           core="pll_core", prefix=""):
-    """Close the loop from a state, hand over to the measured options, and go on until the settling test holds."""
+def settle(runner, band, begin, first_ref, pump_on, state, options, core="pll_core", prefix=""):
+    """Close the loop from a state and go on until the settling test holds, every run at the same options."""
     level = runner.vdd / 2
-    settling_options, measured_options = options
     start_vctrl = state["xcore.vctrl"]
 
     # settle, ending each run a quarter period before a reference edge, where the reference is low
     stop = first_ref + SETTLING_CYCLES * REF_PERIOD - REF_PERIOD / 4
     names = [f"{prefix}closed"]
     table, state = runner.core(names[-1], band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
-                               options=settling_options, core=core)
+                               options=options, core=core)
     tables = [shifted(table, begin)]
-    if handover:
-        move_control(state, handover)
+    starts = [(stop, dict(state))]
     names.append(f"{prefix}measured")
     table, state = runner.core(names[-1], band, MEASURED_CYCLES * REF_PERIOD, REF_PERIOD / 4, state, pump="on",
-                               options=measured_options, core=core)
+                               options=options, core=core)
     tables.append(shifted(table, stop))
     stop += MEASURED_CYCLES * REF_PERIOD
 
@@ -570,15 +622,55 @@ def settle(runner, band, begin, first_ref, pump_on, state, handover=None, option
             raise BenchError(f"the loop had not settled after {MAX_EXTENSIONS} extensions of {EXTENSION_CYCLES} "
                              "reference cycles")
         names.append(f"{prefix}extension_{extension + 1}")
+        starts.append((stop, dict(state)))
         table, state = runner.core(names[-1], band, EXTENSION_CYCLES * REF_PERIOD, REF_PERIOD / 4, state,
-                                   pump="on", options=measured_options, core=core)
+                                   pump="on", options=options, core=core)
         tables.append(shifted(table, stop))
         stop += EXTENSION_CYCLES * REF_PERIOD
     say(f"  phase error at the first reference edge with the pump on: {errors[0] * 1e12:.0f} ps")
     check_placement(errors[0], START_ERROR)
+    say(f"  every run from the pump's start at the {options.name} options ({options}), so no change of options "
+        "falls inside the cycles that the lock figures read")
     return {"table": combined, "edges": edges, "errors": errors, "stop": stop, "begin": begin,
             "vctrl": float(combined["v(xcore.vctrl)"][-1]), "start_vctrl": start_vctrl, "extensions": extension,
-            "change": test["change"], "runs": names}
+            "change": test["change"], "runs": names, "starts": starts, "options": options, "core": core,
+            "prefix": prefix}
+
+
+def run_start(starts, time):
+    """The latest of the runs' (start, state) pairs that starts no later than time."""
+    earlier = [pair for pair in starts if pair[0] <= time * (1 + 1e-12)]
+    if not earlier:
+        raise BenchError(f"no run starts by {time * 1e9:.3f} ns")
+    return max(earlier, key=lambda pair: pair[0])
+
+
+def bound_figures(original, tightened):
+    """Change of the static phase error and the wander from one run of phase errors to another of the same cycles."""
+    if len(original) != len(tightened):
+        raise WaveformError(f"{len(original)} phase errors against {len(tightened)} in the tightened run")
+    first, second = lock_figures(original), lock_figures(tightened)
+    difference = np.asarray(tightened, dtype=float) - np.asarray(original, dtype=float)
+    return {"static": second["mean"] - first["mean"], "wander": second["wander"] - first["wander"],
+            "largest": float(np.max(np.abs(difference)))}
+
+
+def numerical_bound(runner, band, closed):
+    """Rerun the cycles that the lock figures read from the same state, with half the step limit and bypass off."""
+    level = runner.vdd / 2
+    stop = closed["stop"]
+    begin, state = run_start(closed["starts"], stop - MEASURED_CYCLES * REF_PERIOD)
+    options = closed["options"].tightened()
+    table, _ = runner.core(f"{closed['prefix']}bound", band, stop - begin, REF_PERIOD / 4, state, pump="on",
+                           options=options, core=closed["core"])
+    table = shifted(table, begin)
+    _, errors = loop_phase_errors(table, runner.ref_node, runner.fb_node, level, REF_PERIOD, begin, stop)
+    original = closed["errors"][-MEASURED_CYCLES:]
+    bound = bound_figures(original, errors[-MEASURED_CYCLES:])
+    say(f"  last {MEASURED_CYCLES} cycles rerun from {begin * 1e9:.1f} ns at the {options.name} options ({options}): "
+        f"static phase error {bound['static'] * 1e12:+.2f} ps, wander {bound['wander'] * 1e12:+.2f} ps, "
+        f"largest change at one edge {bound['largest'] * 1e12:.2f} ps")
+    return bound
 
 
 def closed_loop(runner, band, slope, free):
@@ -597,15 +689,16 @@ def closed_loop(runner, band, slope, free):
             f"{free['options'].name} options")
         frequency = TARGET_HZ
     first_ref, pump_on = place(begin, free, frequency, START_ERROR)
-    return settle(runner, band, begin, first_ref, pump_on, state, options=(free["options"], free["options"]))
+    return settle(runner, band, begin, first_ref, pump_on, state, free["options"])
 
 
-def behavioural_core(core_text, fb_net, fit, vdd):
-    """pll_core with the oscillator, buffers and divider replaced by ngspice behavioural sources.
+def behavioural_core(core_text, fb_net, fit, vdd, load):
+    """pll_core with the ring, buffers and divider replaced by ngspice behavioural sources, and the regulator kept.
 
-    The oscillator runs at an eighth of the fitted tuning curve, so it stands for the ring and the divider. Its phase
-    is a quadrature pair of nodes whose amplitude is held near 1, so a continued run carries it over. Outputs of the
-    removed blocks are tied low through 1 MOhm.
+    The regulator drives the ring load fitted at this corner, and the oscillator runs from its vreg at an eighth of the
+    fitted tuning curve, so it stands for the ring and the divider. Its phase is a quadrature pair of nodes whose
+    amplitude is held near 1, so a continued run carries it over. Outputs of the removed blocks are tied low through
+    1 MOhm.
     """
     removed = {"xvco", "xdivider", "xswitch"}
     kept, used = [], set()
@@ -623,12 +716,21 @@ def behavioural_core(core_text, fb_net, fit, vdd):
     core_ports = ports(core_text, "pll_core")
     lines = [line for line in kept[:-1] if not (line[:1].lower() == "c" and line.split()[1] not in used | {fb_net})]
 
+    # regulator and the ring's load on it
+    offset = load["vreg"] - load["current"] / load["conductance"]
+    lines += ["",
+              "* regulator as built, loaded by the ring load fitted at this corner",
+              "xregulator vctrl vreg reg_en vdd vss regulator",
+              f"bring_load vreg vss i={load['conductance']:.9g}*(v(vreg)-{offset:.9g})",
+              f"cring_load vreg vss {load['capacitance']:.9g}"]
+    used |= {"vctrl", "reg_en", "vdd", "vss"}
+
     # oscillator divided by 8
     square, linear, constant = fit
-    omega = f"({2 * math.pi / 8:.9g}*({constant:.9g}+{linear:.9g}*v(vctrl)+{square:.9g}*v(vctrl)*v(vctrl)))"
+    omega = f"({2 * math.pi / 8:.9g}*({constant:.9g}+{linear:.9g}*v(vreg)+{square:.9g}*v(vreg)*v(vreg)))"
     radius = "(1-v(osc_x)*v(osc_x)-v(osc_y)*v(osc_y))"
     lines += ["",
-              "* behavioural oscillator and divider, fitted to the tuning runs",
+              "* behavioural oscillator and divider, fitted to the tuning runs against vreg",
               "cosc_x osc_x vss 1p",
               "cosc_y osc_y vss 1p",
               f"bosc_x vss osc_x i=1p*(-{omega}*v(osc_y)+1e8*v(osc_x)*{radius})",
@@ -641,16 +743,79 @@ def behavioural_core(core_text, fb_net, fit, vdd):
     return "\n".join(lines + [".ends pll_core_behavioural", ""])
 
 
-def tuning_fit(tuning):
+def ring_alone(vco_text, regulator_text):
+    """vco_core without its regulator, as vco_ring, with the regulator's output net as its last port."""
+    output_port = ports(regulator_text, "regulator").index("vreg")
+    lines, supply = [], None
+    for line in statement(vco_text):
+        words = line.split()
+        if words and words[0].lower() == "xregulator":
+            supply = words[1 + output_port]
+            continue
+        if words and words[0].lower() == ".subckt" and words[1] == "vco_core":
+            line = " ".join([".subckt vco_ring", *words[2:]])
+        if words and words[0].lower() == ".ends":
+            line = ".ends vco_ring"
+        lines.append(line)
+    if supply is None:
+        raise BenchError("vco_core has no regulator instance xregulator")
+    lines[[line.split()[:1] for line in lines].index([".subckt"])] += f" {supply}"
+    return "\n".join(lines) + "\n"
+
+
+def ring_load(runner, band, vreg):
+    """Mean current, conductance and capacitance of the ring, buffers and tap on a supply at vreg, in the loop's band.
+
+    The supply carries three small tones. 10 MHz sets the conductance and capacitance, and 30 and 70 MHz check them.
+    """
+    runner = runner.branch()
+    path = runner.folder / "ring_alone.spice"
+    path.write_text("* oscillator without its regulator\n"
+                    + ring_alone(LEVELS[0].read_text(), runner.regulator_text))
+    runner.preamble += f"\n.include {path}"
+    amplitude = f"{LOAD_AMPLITUDE:g}"
+    body = f"""
+* ring supply at the loop's vreg, with three tones
+vtone1 tone1 0 dc {vreg:.6g} sin({vreg:.6g} {amplitude} {LOAD_TONES[0]:g} 0)
+vtone2 tone2 tone1 dc 0 sin(0 {amplitude} {LOAD_TONES[1]:g} 0)
+vtone3 ring_supply tone2 dc 0 sin(0 {amplitude} {LOAD_TONES[2]:g} 0)
+{runner.controls(band)}
+
+* oscillator without its regulator, every phase loaded by 20 fF, tap loaded by an estimate of the divider and switch
+xring 0 band1 band0 reg_en {PHASES} tap vdd 0 ring_supply vco_ring
+{PHASE_LOADS}
+ctap_load tap 0 10f
+
+.ic {ring_start("xring", vreg)}
+"""
+    table, _ = runner.run("ring_load", body, LOAD_RUN, ["i(vtone3)", "v(ring_supply)", "v(ph0)"], options=LOAD)
+    time = table["time"]
+    frequency, _ = ring_frequency(table, runner.vdd / 2, LOAD_SKIP, LOAD_RUN)
+    current = -table["i(vtone3)"]
+    mean = time_mean(time, current, LOAD_SKIP, LOAD_RUN)
+    tones = {tone: admittance(time, table["v(ring_supply)"], current, tone, LOAD_SKIP, LOAD_RUN) for tone in LOAD_TONES}
+    for tone, (conductance, capacitance) in tones.items():
+        say(f"  ring load at {tone / 1e6:g} MHz: {conductance * 1e3:.3f} mS, {capacitance * 1e12:.2f} pF")
+    conductance, capacitance = tones[LOAD_TONES[0]]
+    gap = max(abs(tones[tone][0] / conductance - 1) for tone in LOAD_TONES[1:])
+    say(f"  ring at vreg {vreg:.4f} V in band {band}: {frequency / 1e6:.2f} MHz, {mean * 1e3:.3f} mA; "
+        f"the conductance at 30 and 70 MHz lies within {gap * 100:.1f} % of the 10 MHz one")
+    if not (mean > 0 and conductance > 0 and capacitance > 0):
+        raise BenchError(f"the ring load is not a load: {mean * 1e3:.3f} mA, {conductance * 1e3:.3f} mS, "
+                         f"{capacitance * 1e12:.2f} pF")
+    return {"current": mean, "conductance": conductance, "capacitance": capacitance, "vreg": vreg}
+
+
+def tuning_fit(points, tuning):
     """Quadratic through the tuning points, refused unless it rises over the control window."""
-    fit = np.polyfit(TUNING_POINTS, tuning, 2)
+    fit = np.polyfit(points, tuning, 2)
     frequencies = np.polyval(fit, np.arange(0.6, 1.5001, 0.05))
     if np.any(np.diff(frequencies) <= 0) or np.any(frequencies <= 0):
         raise BenchError("the quadratic through the tuning points does not rise over 0.6 to 1.5 V")
     return fit
 
 
-def behavioural_run(runner, band, tuning):
+def behavioural_run(runner, band, tuning, vregs):
     """Settling run of the two-run form: behavioural oscillator and divider, every other block transistors.
 
     It needs only the tuning, so it runs beside the transistor core's start and free runs, on a branch of the
@@ -658,15 +823,25 @@ def behavioural_run(runner, band, tuning):
     """
     runner = runner.branch()
     level = runner.vdd / 2
-    fit = tuning_fit(tuning)
     vctrl = float(np.interp(TARGET_HZ, tuning, TUNING_POINTS))
+    vreg = float(np.interp(TARGET_HZ, tuning, vregs))
+
+    # fit the ring load on the regulator and the tuning against vreg
+    load = ring_load(runner, band, vreg)
+    fit = tuning_fit(vregs, tuning)
+    say(f"  behavioural oscillator: {', '.join(f'{f / 1e6:.2f}' for f in tuning)} MHz at vreg "
+        f"{', '.join(f'{v:.4f}' for v in vregs)} V, a quadratic through them, driven by the regulator's vreg")
+
+    # write the core and show its regulator
     fb_net = runner.fb_node[2:-1].removeprefix("xcore.")
     path = runner.folder / "behavioural_core.spice"
-    path.write_text("* core with a behavioural oscillator and divider\n"
-                    + behavioural_core(LEVELS[1].read_text(), fb_net, fit, runner.vdd))
+    text = behavioural_core(LEVELS[1].read_text(), fb_net, fit, runner.vdd, load)
+    path.write_text("* core with a behavioural oscillator and divider\n" + text)
     runner.preamble += f"\n.include {path}"
-    say(f"  behavioural oscillator: {', '.join(f'{f / 1e6:.2f}' for f in tuning)} MHz at "
-        f"{', '.join(f'{v:.2f}' for v in TUNING_POINTS)} V, a quadratic through them, no regulator dynamics")
+    say(f"  settling core {path.name}, regulator and its load:")
+    for line in text.splitlines():
+        if line.split()[:1] and line.split()[0].lower() in ("xregulator", "bring_load", "cring_load"):
+            say(f"    {line}")
 
     # numerical floor of the oscillator with the pump off, and of the reference path beside it
     first_fb = 25e-9
@@ -678,112 +853,165 @@ def behavioural_run(runner, band, tuning):
     # the run on a time step too small.
     result, _ = runner.core("behavioural_free", band, BEHAVIOURAL_FREE_CYCLES * REF_PERIOD,
                             first_fb - REF_PERIOD / 4, state, options=options, core="pll_core_behavioural")
+    say(f"  vreg {result['v(xcore.vreg)'][-1]:.4f} V at the end of the free run, vctrl {vctrl:.4f} V")
     errors = {}
     for node in (runner.fb_node, runner.ref_node):
         edges = window(crossings(result["time"], result[node], level), 2 * REF_PERIOD, result["time"][-1])
         errors[node] = cycle_to_cycle(edges)
         say(f"  {node} over {len(edges)} edges with the {options.name} options: "
             f"cycle-to-cycle error {errors[node] * 1e12:.3f} ps rms")
-    jitter = errors[runner.fb_node]
-    check_numerical(jitter, options)
+    check_numerical(errors[runner.fb_node], options)
     ref_path = reference_path(runner, result, "behavioural_free")
     say(f"  reference path {ref_path * 1e12:.0f} ps in the behavioural core")
 
     # settle from a fresh start, first fb edge 25 ns in and the reference 0.5 ns ahead of it
     first_ref = first_fb - START_ERROR - ref_path
-    result = settle(runner, band, 0.0, first_ref, first_fb - PUMP_LEAD, state, options=(options, options),
-                    core="pll_core_behavioural", prefix="behavioural_")
-    result["jitter"] = jitter
-    return result
+    settled = settle(runner, band, 0.0, first_ref, first_fb - PUMP_LEAD, state, options,
+                     core="pll_core_behavioural", prefix="behavioural_")
+    settled["bound"] = numerical_bound(runner, band, settled)
+    return settled
 
 
-def ten_cycles(runner, band, slope, free, settled):
-    """Transistors alone, started in lock from the settling run, with fb a little late."""
+def ten_cycles(runner, band, slope, free, settled, side):
+    """Transistors alone, started in lock from the floor run, with fb 0.5 ns late or early."""
+    runner = runner.branch()
     level = runner.vdd / 2
+    direction = DIRECTIONS[side]
     state = dict(free["state"])
     begin = free["stop"]
 
-    # The transistors' own lock point: the free run's vctrl moved by the free run's frequency error. The settling
-    # run locks its behavioural oscillator, whose tuning differs from the transistors' by a few tenths of a percent,
-    # so its vctrl would start the transistors off frequency.
+    # The transistors' own lock point: the floor run's vctrl moved by its frequency error. The settling run locks
+    # its behavioural oscillator, whose tuning differs from the transistors' by a few tenths of a percent, so its
+    # vctrl would start the transistors off frequency.
     free_vctrl = state["xcore.vctrl"]
     vctrl = free_vctrl + (TARGET_HZ - free["measured"]) / slope
     move_control(state, vctrl - free_vctrl)
     static = float(np.mean(settled["errors"][-MEASURED_CYCLES:]))
-    say(f"  transistors from vctrl {vctrl:.4f} V, the free run's {free_vctrl:.4f} V moved by its frequency error "
-        f"({free['measured'] / 1e6:.3f} MHz); the settling run locked at {settled['vctrl']:.4f} V")
-    first_ref, pump_on = place(begin, free, TARGET_HZ, static + TEN_OFFSET)
+    say(f"  {side}: transistors from vctrl {vctrl:.4f} V, the floor run's {free_vctrl:.4f} V moved by its frequency "
+        f"error ({free['measured'] / 1e6:.3f} MHz); the settling run locked at {settled['vctrl']:.4f} V")
+    placed = static + direction * TEN_OFFSET
+    first_ref, pump_on = place(begin, free, TARGET_HZ, placed)
     stop = first_ref + TEN_CYCLES * REF_PERIOD - REF_PERIOD / 4
-    table, _ = runner.core("ten_cycles", band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
+    name = f"ten_cycles_{side}"
+    table, _ = runner.core(name, band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
                            options=free["options"])
     table = shifted(table, begin)
     edges, errors = loop_phase_errors(table, runner.ref_node, runner.fb_node, level, REF_PERIOD,
                                       first_ref - REF_PERIOD / 4, stop)
-    say("  phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in errors) + " ps")
-    check_placement(errors[0], static + TEN_OFFSET)
+    say(f"  {side}: phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in errors)
+        + " ps")
+    check_placement(errors[0], placed)
 
     # count one fb edge to each reference edge and 8 ring cycles to each fb cycle
     fb_edges = window(crossings(table["time"], table[runner.fb_node], level), first_ref - REF_PERIOD / 4, stop)
     ph0 = crossings(table["time"], table["v(ph0)"], level)
     counts = [len(window(ph0, start, end)) for start, end in zip(fb_edges, fb_edges[1:])]
-    say(f"  {len(edges)} reference edges, {len(fb_edges)} fb edges, ph0 cycles in each fb cycle: {counts}")
-    if len(edges) != TEN_CYCLES or len(fb_edges) != TEN_CYCLES or any(count != 8 for count in counts):
-        raise BenchError("the transistor core does not count 8 ring cycles to each reference cycle")
+    say(f"  {side}: {len(edges)} reference edges, {len(fb_edges)} fb edges, ph0 cycles in each fb cycle: {counts}")
+    check_count(len(edges), len(fb_edges), counts)
 
     # check that vctrl moves fb back towards the settled error
     start_offset = errors[0] - static
     end_offset = errors[-1] - static
     time, control = table["time"], table["v(xcore.vctrl)"]
-    rise = float(np.interp(edges[-1], time, control) - np.interp(edges[0], time, control))
-    say(f"  offset from the settled error {start_offset * 1e12:+.1f} ps at the first edge, "
-        f"{end_offset * 1e12:+.1f} ps at the last; vctrl moved {rise * 1e3:+.2f} mV")
-    if abs(start_offset) < TEN_OFFSET / 2:
-        raise BenchError("the ten cycles did not start with a clear offset, so the correction's sign is undecided")
-    if rise * start_offset <= 0 or abs(end_offset) >= abs(start_offset):
-        raise BenchError("the transistor loop's correction has the wrong sign")
-    return {"table": table, "stop": stop, "errors": errors, "start_vctrl": vctrl}
+    move = float(np.interp(edges[-1], time, control) - np.interp(edges[0], time, control))
+    say(f"  {side}: offset from the settled error {start_offset * 1e12:+.1f} ps at the first edge, "
+        f"{end_offset * 1e12:+.1f} ps at the last; vctrl moved {move * 1e3:+.2f} mV")
+    check_correction(side, start_offset, end_offset, move)
+    return {"table": table, "stop": stop, "errors": errors, "start_vctrl": vctrl, "name": name}
 
 
-def figures(runner, closed, free, ten=None):
-    """The bench's figures, each from its run, with the numerical floor beside them."""
+def check_count(ref_count, fb_count, ring_counts):
+    """Refuse ten cycles without one fb edge to each reference edge and 8 ring cycles to each fb cycle."""
+    if ref_count != TEN_CYCLES or fb_count != TEN_CYCLES or len(ring_counts) != TEN_CYCLES - 1 \
+            or any(count != 8 for count in ring_counts):
+        raise BenchError(f"the transistor core does not count 8 ring cycles to each reference cycle ({ref_count} "
+                         f"reference edges, {fb_count} fb edges, ring cycles {list(ring_counts)})")
+
+
+def check_correction(side, start_offset, end_offset, control_move):
+    """Refuse ten cycles that did not start on their own side of lock, or whose correction has the wrong sign.
+
+    With fb late the pump must raise vctrl, and with fb early lower it, and either way the offset must shrink.
+    """
+    direction = DIRECTIONS[side]
+    values = (start_offset, end_offset, control_move)
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"with fb {side}, an offset or the vctrl move is not finite")
+    if direction * start_offset < TEN_OFFSET / 2:
+        raise BenchError(f"with fb {side}, the ten cycles started {start_offset * 1e12:+.0f} ps from the settled "
+                         "error, so the correction's sign is undecided")
+    if direction * control_move <= 0:
+        raise BenchError(f"with fb {side}, vctrl moved {control_move * 1e3:+.2f} mV; it must "
+                         f"{'rise' if direction > 0 else 'fall'}, so the correction has the wrong sign")
+    if abs(end_offset) >= abs(start_offset):
+        raise BenchError(f"with fb {side}, the offset went from {start_offset * 1e12:+.1f} to "
+                         f"{end_offset * 1e12:+.1f} ps and did not shrink")
+
+
+def worse(values):
+    """Name and value of the largest of several figures."""
+    if not values:
+        raise BenchError("no figure to choose from")
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"figure {name} is {value!r}, not a finite number")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def figures(runner, closed, free, tens=None):
+    """The bench's figures, each from its run, with the numerical floor and bounds beside them."""
     vdd = runner.vdd
     errors = closed["errors"][-MEASURED_CYCLES:]
     lock = lock_figures(errors)
+    bound = closed["bound"]
     say(f"figures lock_error_ps, lock_wander_ps and static_phase_error_ps from runs {', '.join(closed['runs'])}, "
-        f"over the last {MEASURED_CYCLES} reference cycles")
-    if ten is None:
-        table, stop, cycles = closed["table"], closed["stop"], MEASURED_CYCLES
+        f"over the last {MEASURED_CYCLES} reference cycles; numerical_bound_static_ps and numerical_bound_wander_ps "
+        f"from run {closed['prefix']}bound, the same cycles at half the step limit with bypass off")
+    results = {
+        "lock_error_ps": lock["error"] * 1e12,
+        "lock_wander_ps": lock["wander"] * 1e12,
+        "static_phase_error_ps": lock["mean"] * 1e12,
+        "numerical_bound_static_ps": bound["static"] * 1e12,
+        "numerical_bound_wander_ps": bound["wander"] * 1e12,
+        "settle_change_ps": closed["change"] * 1e12,
+        "extensions": closed["extensions"],
+    }
+
+    # spur and power from the runs that the form gives
+    if tens is None:
+        runs = {"closed": (closed["table"], closed["stop"], MEASURED_CYCLES)}
         source = "the same runs"
-        numerical = "numerical_jitter_ps and spur_floor_dbc from run floor"
     else:
-        table, stop, cycles = ten["table"], ten["stop"], FLOOR_CYCLES
-        source = ("run ten_cycles, on transistors alone while the loop corrects its 0.5 ns step, so the spur "
-                  "overstates the one in lock")
-        numerical = ("numerical_jitter_ps from run behavioural_free, spur_floor_dbc from run free "
-                     f"({free['jitter'] * 1e12:.2f} ps rms of cycle-to-cycle error there)")
-    stop = min(stop, float(table["time"][-1]))
-    start = stop - cycles * REF_PERIOD
-    power = supply_power(table["time"], table["i(vsupply)"], vdd, start, stop)
-    ph0 = window(crossings(table["time"], table["v(ph0)"], vdd / 2), start, stop)
-    spur = spur_dbc(ph0, REF_HZ)
-    say(f"figures ref_spur_dbc and power_mw from {source}, over the last {cycles} reference cycles; "
-        f"{numerical}, with the pump off over {FLOOR_CYCLES}")
+        runs = {ten["name"]: (ten["table"], ten["stop"], FLOOR_CYCLES) for ten in tens.values()}
+        source = ("runs " + " and ".join(runs) + ", the worse of the two, on transistors alone while the loop "
+                  "corrects its 0.5 ns step, so the spur overstates the one in lock")
+    spurs, powers = {}, {}
+    for name, (table, stop, cycles) in runs.items():
+        stop = min(stop, float(table["time"][-1]))
+        start = stop - cycles * REF_PERIOD
+        powers[name] = supply_power(table["time"], table["i(vsupply)"], vdd, start, stop) * 1e3
+        ph0 = window(crossings(table["time"], table["v(ph0)"], vdd / 2), start, stop)
+        spurs[name] = spur_dbc(ph0, REF_HZ)
+        say(f"  {name}: spur {spurs[name]:.1f} dBc and power {powers[name]:.3f} mW over the last {cycles} "
+            "reference cycles")
+    _, spur = worse(spurs)
+    _, power = worse(powers)
+    say(f"figures ref_spur_dbc and power_mw from {source}; numerical_jitter_ps and spur_floor_dbc from run floor, "
+        f"the transistor ring with the pump off over {FLOOR_CYCLES} reference cycles at the {free['options'].name} "
+        f"options ({free['options']})")
     if spur > free["floor"]:
         say(f"  the spur lies {spur - free['floor']:.1f} dB above the numerical floor, so it bounds the reference spur")
     else:
         say(f"  the spur lies at or below the numerical floor ({free['floor']:.1f} dBc), so it is no bound: "
             "the reference spur is hidden by the simulator's own error")
-    return {
-        "lock_error_ps": lock["error"] * 1e12,
-        "lock_wander_ps": lock["wander"] * 1e12,
-        "static_phase_error_ps": lock["mean"] * 1e12,
-        "settle_change_ps": closed["change"] * 1e12,
-        "extensions": closed["extensions"],
-        "numerical_jitter_ps": closed.get("jitter", free["jitter"]) * 1e12,
-        "power_mw": power * 1e3,
+    results.update({
+        "numerical_jitter_ps": free["jitter"] * 1e12,
+        "power_mw": power,
         "ref_spur_dbc": spur,
         "spur_floor_dbc": free["floor"],
-    }
+    })
+    return results
 
 
 def comparison_fits(runner, corner, header, netlist, band, vctrl):
@@ -809,16 +1037,21 @@ def comparison_fits(runner, corner, header, netlist, band, vctrl):
     return fit_path
 
 
-def model_comparison(fit_path, band, vctrl, errors):
-    """Largest difference between the model's and the transistors' phase error on the same step, in percent.
+def model_comparison(fit_path, band, vctrl, errors, name, cycles=None):
+    """Largest difference between the model's and a run's phase error on the same step, in percent, and the model's
+    phase errors.
 
-    The model starts from the transistor run's vctrl and first phase error.
+    The model starts from the run's vctrl and first phase error, and runs for cycles reference edges (the run's own
+    count if none is given), of which the run's count is compared.
     """
     from lowrail import model_step
 
-    model = model_step.step_errors(fit_path, band, ICP, TRIM, vctrl, float(errors[0]), len(errors), fit_path.parent)
-    say("  model phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in model) + " ps")
-    return step_error(model, errors, START_ERROR) * 100
+    cycles = cycles or len(errors)
+    model = model_step.step_errors(fit_path, band, ICP, TRIM, vctrl, float(errors[0]), cycles,
+                                   fit_path.parent / f"step_{name}")
+    say(f"  model against {name}, phase error at each reference edge: "
+        + " ".join(f"{error * 1e12:.1f}" for error in model) + " ps")
+    return step_error(model[:len(errors)], errors, START_ERROR) * 100, model
 
 
 def write_closed(path, runner, closed):
@@ -831,6 +1064,7 @@ def write_closed(path, runner, closed):
 
 
 def main():
+    began = monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -854,7 +1088,8 @@ def main():
     copy = folder / "netlist.spice"
     copy.write_text(without_hash(text))
     runner = Runner(folder, os.environ["SIGNOFF_HEADER"], copy, kit, vdd, nodes)
-    band, vctrl, slope, tuning = tune(runner)
+    runner.regulator_text = "\n".join(bodies["regulator"])
+    band, vctrl, slope, tuning, vregs = tune(runner)
     say(f"band {band}, vctrl {vctrl:.4f} V, slope {slope / 1e9:.3f} GHz/V")
 
     # the model comparison's fits and the two-run form's settling run, beside the transistor core's runs
@@ -865,29 +1100,54 @@ def main():
     comparison = beside.submit(comparison_fits, runner, corner, os.environ["SIGNOFF_HEADER"], netlist, band, vctrl)
     if form == "two-run":
         say(f"two-run form at {corner}: {TWO_RUN.get(corner, 'asked for by LOOP_FORM')}")
-        settling_run = beside.submit(behavioural_run, runner, band, tuning)
+        settling_run = beside.submit(behavioural_run, runner, band, tuning, vregs)
     state = start_point(runner, band, vctrl)
-    free = free_run(runner, band, vctrl, state, SETTLING if form == "two-run" else MEASURED)
+    free = free_run(runner, band, vctrl, state)
+    check_numerical(free["jitter"], free["options"])
 
     # close the loop on transistors, or use the two-run form where that takes too long
     if form == "two-run":
         closed = settling_run.result()
-        ten = ten_cycles(runner, band, slope, free, closed)
+        with ThreadPoolExecutor(max_workers=len(DIRECTIONS)) as pair:
+            runs = {side: pair.submit(ten_cycles, runner, band, slope, free, closed, side) for side in DIRECTIONS}
+            tens = {side: run.result() for side, run in runs.items()}
     else:
         closed = closed_loop(runner, band, slope, free)
-        ten = None
+        closed["bound"] = numerical_bound(runner, band, closed)
+        tens = None
     write_closed(folder / "closed.txt", runner, closed)
 
     # report
-    results = figures(runner, closed, free, ten)
+    results = figures(runner, closed, free, tens)
 
-    # model against transistors on the same 0.5 ns step
-    step = closed if ten is None else ten
-    results["step_error_pct"] = model_comparison(comparison.result(), band, step["start_vctrl"], step["errors"])
+    # model against transistors on the same 0.5 ns step, each direction in the two-run form
+    fit_path = comparison.result()
     beside.shutdown()
-    say(f"figure step_error_pct against run{'s' if ten is None else ''} "
-        f"{', '.join(closed['runs']) if ten is None else 'ten_cycles'}, over {len(step['errors'])} reference edges")
+    if tens is None:
+        results["step_error_pct"], _ = model_comparison(fit_path, band, closed["start_vctrl"], closed["errors"],
+                                                        "closed")
+        say(f"figure step_error_pct against runs {', '.join(closed['runs'])}, over {len(closed['errors'])} "
+            "reference edges")
+    else:
+        for side, ten in tens.items():
+            results[f"step_error_pct_{side}"], _ = model_comparison(fit_path, band, ten["start_vctrl"], ten["errors"],
+                                                                    ten["name"])
+        worst, results["step_error_pct"] = worse({f"step_error_pct_{side}": results[f"step_error_pct_{side}"]
+                                                  for side in tens})
+        say(f"figure step_error_pct is {worst}, against run{'s' if len(tens) > 1 else ''} "
+            f"{', '.join(ten['name'] for ten in tens.values())}, over {TEN_CYCLES} reference edges each")
+
+    # model against the whole settling run, and the model's own static phase error
+    settling_cycles = max(MODEL_STEP_CYCLES, len(closed["errors"]))
+    results["step_error_pct_settling"], model = model_comparison(fit_path, band, closed["start_vctrl"],
+                                                                 closed["errors"], "settling", settling_cycles)
+    results["static_phase_error_model_ps"] = float(np.mean(model[-MEASURED_CYCLES:])) * 1e12
+    say(f"figures step_error_pct_settling against runs {', '.join(closed['runs'])} over {len(closed['errors'])} "
+        f"reference edges, and static_phase_error_model_ps over the last {MEASURED_CYCLES} of a {settling_cycles}-cycle "
+        "model step; both are printed only")
+
     results["cpu_minutes"] = cpu_minutes()
+    results["wall_minutes"] = (monotonic() - began) / 60
     say(f"{len(runner.names)} ngspice runs")
     for name, value in results.items():
         say(f"{name} = {value:.4g}")

@@ -113,9 +113,12 @@ def test_joined_runs_drop_the_repeated_point():
 FIT = (1e8, 6e8, -2e8)
 
 
+LOAD = {"current": 2.5e-3, "conductance": 4e-3, "capacitance": 30e-12, "vreg": 1.05}
+
+
 def test_behavioural_core_replaces_the_oscillator_and_divider():
     root = Path(loop_bench.__file__).resolve().parent.parent
-    text = loop_bench.behavioural_core((root / "spice" / "pll_core.spice").read_text(), "fb_retimed", FIT, 1.8)
+    text = loop_bench.behavioural_core((root / "spice" / "pll_core.spice").read_text(), "fb_retimed", FIT, 1.8, LOAD)
     lines = loop_bench.statement(text)
     names = [line.split()[0].lower() for line in lines if line.split()]
     assert " pll_core_behavioural " in lines[names.index(".subckt")]
@@ -127,20 +130,37 @@ def test_behavioural_core_replaces_the_oscillator_and_divider():
     assert "rtie_fb fb vss 1meg" in lines
     assert not any(line.startswith("rtie_fb_retimed ") for line in lines)
     assert "cwire_fb_retimed fb_retimed vss 6f" in lines
-    assert any("(-200000000+600000000*v(vctrl)+100000000*v(vctrl)*v(vctrl))" in line for line in lines)
+    assert any("(-200000000+600000000*v(vreg)+100000000*v(vreg)*v(vreg))" in line for line in lines)
+
+
+def test_behavioural_core_keeps_the_regulator_on_the_fitted_ring_load():
+    root = Path(loop_bench.__file__).resolve().parent.parent
+    text = loop_bench.behavioural_core((root / "spice" / "pll_core.spice").read_text(), "fb_retimed", FIT, 1.8, LOAD)
+    lines = loop_bench.statement(text)
+    assert "xregulator vctrl vreg reg_en vdd vss regulator" in lines
+    assert "cring_load vreg vss 3e-11" in lines
+    assert not any(line.startswith("rtie_reg_en ") for line in lines)
+
+    # the load draws its mean current at the fitted vreg, 0.625 V below which it draws none
+    load = next(line for line in lines if line.startswith("bring_load "))
+    assert load == "bring_load vreg vss i=0.004*(v(vreg)-0.425)"
+    for line in lines:
+        if line.startswith(("bosc_x", "bosc_y")):
+            assert "v(vctrl)" not in line
 
 
 def test_behavioural_core_ties_the_port_fb_when_the_detector_reads_the_retimed_net():
-    text = loop_bench.behavioural_core((CASES / "core_retimed.spice").read_text(), "fb_retimed", FIT, 1.8)
+    text = loop_bench.behavioural_core((CASES / "core_retimed.spice").read_text(), "fb_retimed", FIT, 1.8, LOAD)
     assert "rdivided divided fb_retimed 50" in text
     assert "rtie_fb fb vss 1meg" in text
 
 
 def test_tuning_fit_goes_through_the_points():
-    fit = loop_bench.tuning_fit(np.array([300e6, 420e6, 540e6]))
-    assert np.polyval(fit, loop_bench.TUNING_POINTS) == pytest.approx([300e6, 420e6, 540e6], rel=1e-9)
+    vregs = [0.91, 1.06, 1.21]
+    fit = loop_bench.tuning_fit(vregs, np.array([300e6, 420e6, 540e6]))
+    assert np.polyval(fit, vregs) == pytest.approx([300e6, 420e6, 540e6], rel=1e-9)
     with pytest.raises(loop_bench.BenchError):
-        loop_bench.tuning_fit(np.array([540e6, 420e6, 300e6]))
+        loop_bench.tuning_fit(vregs, np.array([540e6, 420e6, 300e6]))
 
 
 def test_netlist_loses_hash_in_net_names():
@@ -204,3 +224,171 @@ def test_reference_path_fails_without_a_detector_edge_or_on_a_long_delay():
     slow = {"time": time, "v(ref_source)": source, "v(ref)": square(time, 26e-9, 20e-9)}
     with pytest.raises(loop_bench.BenchError):
         loop_bench.reference_path(PathRunner, slow, "case")
+
+
+# ring load of the settling run's regulator
+def tones(time, amplitudes=(10e-3, 10e-3, 10e-3)):
+    """A 1.05 V supply with tones at 10, 30 and 70 MHz, and its slope."""
+    volts = 1.05 + sum(amplitude * np.sin(2 * np.pi * tone * time)
+                       for amplitude, tone in zip(amplitudes, loop_bench.LOAD_TONES))
+    slope = sum(amplitude * 2 * np.pi * tone * np.cos(2 * np.pi * tone * time)
+                for amplitude, tone in zip(amplitudes, loop_bench.LOAD_TONES))
+    return volts, slope
+
+
+def test_admittance_reads_a_known_load():
+    time = np.linspace(0, 110e-9, 22001)
+    volts, slope = tones(time)
+    current = 2.5e-3 + 4e-3 * (volts - 1.05) + 30e-12 * slope
+    for tone in loop_bench.LOAD_TONES:
+        conductance, capacitance = loop_bench.admittance(time, volts, current, tone, 10e-9, 110e-9)
+        assert conductance == pytest.approx(4e-3, rel=0.01)
+        assert capacitance == pytest.approx(30e-12, rel=0.01)
+
+    # a source that feeds the supply reads as a negative conductance
+    conductance, _ = loop_bench.admittance(time, volts, -current, 10e6, 10e-9, 110e-9)
+    assert conductance == pytest.approx(-4e-3, rel=0.01)
+
+
+def test_admittance_tells_capacitance_from_inductance():
+    time = np.linspace(0, 110e-9, 22001)
+    volts, slope = tones(time)
+    _, capacitance = loop_bench.admittance(time, volts, 2.5e-3 - 30e-12 * slope, 10e6, 10e-9, 110e-9)
+    assert capacitance == pytest.approx(-30e-12, rel=0.01)
+
+
+def test_admittance_refuses_a_bad_window_or_input():
+    time = np.linspace(0, 110e-9, 22001)
+    volts, slope = tones(time)
+    current = 2.5e-3 + 4e-3 * (volts - 1.05)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.admittance(time, volts, current, 10e6, 10e-9, 105e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.admittance(time, volts, current, 10e6, 10e-9, 210e-9)
+    flat, _ = tones(time, (0, 0, 0))
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.admittance(time, flat, current, 10e6, 10e-9, 110e-9)
+    broken = current.copy()
+    broken[5000] = np.nan
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.admittance(time, volts, broken, 10e6, 10e-9, 110e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.admittance(time, volts, current[:-1], 10e6, 10e-9, 110e-9)
+
+
+def test_time_mean_weights_by_time():
+    # 1 V for 1 ns on two points, then 3 V for 3 ns on many
+    time = np.concatenate(([0.0, 1e-9], np.linspace(1.001e-9, 4e-9, 300)))
+    value = np.concatenate(([1.0, 1.0], np.full(300, 3.0)))
+    assert loop_bench.time_mean(time, value, 0, 4e-9) == pytest.approx(2.5, rel=1e-3)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.time_mean(time, value, 0, 5e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.time_mean(time, value, 2e-9, 1e-9)
+
+
+def test_ring_alone_drops_the_regulator_and_takes_vreg_as_a_port():
+    root = Path(loop_bench.__file__).resolve().parent.parent
+    regulator = (root / "spice" / "regulator.spice").read_text()
+    text = loop_bench.ring_alone((root / "spice" / "vco_core.spice").read_text(), regulator)
+    lines = loop_bench.statement(text)
+    names = [line.split()[0].lower() for line in lines if line.split()]
+    assert "xregulator" not in names
+    header = lines[names.index(".subckt")].split()
+    assert header[1] == "vco_ring" and header[-1] == "vreg"
+    assert "cwire_vreg vreg vss 60f" in lines
+    assert lines[-1] == ".ends vco_ring"
+
+
+def test_ring_alone_refuses_a_core_without_its_regulator():
+    root = Path(loop_bench.__file__).resolve().parent.parent
+    regulator = (root / "spice" / "regulator.spice").read_text()
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.ring_alone((CASES / "vco_no_regulator.spice").read_text(), regulator)
+
+
+# ten transistor cycles in both directions
+def test_correction_passes_when_late_raises_vctrl_and_early_lowers_it():
+    loop_bench.check_correction("late", 480e-12, 60e-12, 4e-3)
+    loop_bench.check_correction("early", -480e-12, -60e-12, -4e-3)
+    loop_bench.check_correction("early", -480e-12, 20e-12, -4e-3)
+
+
+@pytest.mark.parametrize("side, start, end, move", [
+    ("late", 480e-12, 60e-12, -4e-3),     # vctrl falls with fb late
+    ("early", -480e-12, -60e-12, 4e-3),   # vctrl rises with fb early
+    ("late", 480e-12, 500e-12, 4e-3),     # the offset grows
+    ("early", -480e-12, -500e-12, -4e-3),
+    ("early", -480e-12, 480e-12, -4e-3),  # overshoots to the same size
+    ("late", -480e-12, -60e-12, -4e-3),   # started on the other side
+    ("early", 480e-12, 60e-12, 4e-3),
+    ("late", 200e-12, 60e-12, 4e-3),      # too close to lock to decide
+    ("early", -480e-12, -60e-12, 0.0),    # vctrl did not move
+    ("late", 480e-12, float("nan"), 4e-3),
+])
+def test_correction_fails_each_wrong_way(side, start, end, move):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.check_correction(side, start, end, move)
+
+
+def test_correction_refuses_an_unknown_side():
+    with pytest.raises(KeyError):
+        loop_bench.check_correction("sideways", 480e-12, 60e-12, 4e-3)
+
+
+def test_count_check():
+    loop_bench.check_count(10, 10, [8] * 9)
+    for case in [(9, 10, [8] * 9), (10, 11, [8] * 9), (10, 10, [8] * 8 + [7]), (10, 10, [8] * 8)]:
+        with pytest.raises(loop_bench.BenchError):
+            loop_bench.check_count(*case)
+
+
+def test_worse_picks_the_largest_in_either_order():
+    assert loop_bench.worse({"step_error_pct_late": 6.5, "step_error_pct_early": 12.0}) == ("step_error_pct_early", 12.0)
+    assert loop_bench.worse({"step_error_pct_early": 12.0, "step_error_pct_late": 6.5}) == ("step_error_pct_early", 12.0)
+    assert loop_bench.worse({"late": 14.0, "early": 3.0}) == ("late", 14.0)
+    assert loop_bench.worse({"early": 3.0, "late": 14.0}) == ("late", 14.0)
+    assert loop_bench.worse({"late": -61.0, "early": -45.5}) == ("early", -45.5)
+    assert loop_bench.worse({"early": -45.5, "late": -61.0}) == ("early", -45.5)
+
+
+@pytest.mark.parametrize("values", [{}, {"late": 6.5, "early": float("nan")}, {"late": None, "early": 3.0},
+                                    {"late": "6.5"}, {"late": float("inf")}])
+def test_worse_refuses_a_missing_or_garbled_figure(values):
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.worse(values)
+
+
+# numerical bound of the locked loop
+def test_bound_reads_the_change_of_mean_and_wander():
+    original = np.array([10.0, 12.0, 8.0, 10.0]) * 1e-12
+    tightened = np.array([13.0, 16.0, 10.0, 13.0]) * 1e-12
+    bound = loop_bench.bound_figures(original, tightened)
+    assert bound["static"] == pytest.approx(3e-12)
+    assert bound["wander"] == pytest.approx(2e-12)
+    assert bound["largest"] == pytest.approx(4e-12)
+    reverse = loop_bench.bound_figures(tightened, original)
+    assert reverse["static"] == pytest.approx(-3e-12)
+    assert reverse["wander"] == pytest.approx(-2e-12)
+    with pytest.raises(WaveformError):
+        loop_bench.bound_figures(original, tightened[:3])
+    with pytest.raises(WaveformError):
+        loop_bench.bound_figures([], [])
+
+
+def test_bound_starts_from_the_latest_run_before_the_cycles():
+    starts = [(900e-9, {"a": 1.0}), (1220e-9, {"a": 2.0}), (1380e-9, {"a": 3.0})]
+    assert loop_bench.run_start(starts, 1300e-9)[1] == {"a": 2.0}
+    assert loop_bench.run_start(list(reversed(starts)), 1300e-9)[1] == {"a": 2.0}
+    assert loop_bench.run_start(starts, 1220e-9)[1] == {"a": 2.0}
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.run_start(starts, 800e-9)
+
+
+def test_tightened_options_halve_the_step_and_turn_bypass_off():
+    tight = loop_bench.MEASURED.tightened()
+    assert tight.max_step == pytest.approx(10e-12)
+    assert "bypass=0" in tight.line and "klu" in tight.line and "reltol=0.002" in tight.line
+    tight = loop_bench.BEHAVIOURAL.tightened()
+    assert tight.max_step == pytest.approx(9.85e-12)
+    assert "klu" not in tight.line
