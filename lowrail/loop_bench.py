@@ -52,6 +52,8 @@ TEN_CYCLES = 10
 TEN_OFFSET = START_ERROR
 DIRECTIONS = {"late": 1, "early": -1}
 MODEL_STEP_CYCLES = 80
+MODEL_LOCK_TRIALS = 4
+MODEL_LOCK_DRIFT = 0.5e-12
 
 # ring load of the settling run's regulator, read on tones as the regulator bench reads it
 LOAD_TONES = [10e6, 30e6, 70e6]
@@ -124,6 +126,7 @@ TYPICAL_FIT = ROOT / "model" / "fit_typical.txt"
 # detector inputs, where the phase error is judged
 DETECTOR_REF = "xpfd.ref_retimed"
 DETECTOR_FB = "fb_retimed"
+FILTER_NODE = "v(xcore.xfilter.vc1)"
 
 
 class BenchError(RuntimeError):
@@ -148,7 +151,8 @@ def cpu_minutes():
 
 
 def say(text):
-    print(text, flush=True)
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()
 
 
 def kit_cells(folder, netlist_cells):
@@ -251,7 +255,7 @@ class Runner:
         self.names = []
         self.ref_node, self.fb_node = nodes
         self.saved = ["v(ref_source)", self.ref_node, self.fb_node, "v(ph0)", "i(vsupply)", "v(xcore.vctrl)",
-                      "v(xcore.xvco.vreg)", "v(pump_en)"]
+                      "v(xcore.xvco.vreg)", "v(pump_en)", FILTER_NODE]
         self.preamble = "\n".join(f".include {path}" for path in [header, kit, netlist, *LEVELS])
 
         core_ports = ports(LEVELS[1].read_text(), "pll_core")
@@ -909,13 +913,14 @@ def ten_cycles(runner, band, slope, free, settled, side):
     say(f"  {side}: {len(edges)} reference edges, {len(fb_edges)} fb edges, ph0 cycles in each fb cycle: {counts}")
     check_count(len(edges), len(fb_edges), counts)
 
-    # check that vctrl moves fb back towards the settled error
+    # check that the pump moves fb back towards the settled error
+    # The move is read on the C1 node between quiet points, because vctrl read at a reference edge carries the
+    # R1 step of whichever pulse is on at that moment.
     start_offset = errors[0] - static
     end_offset = errors[-1] - static
-    time, control = table["time"], table["v(xcore.vctrl)"]
-    move = float(np.interp(edges[-1], time, control) - np.interp(edges[0], time, control))
+    move = float(table[FILTER_NODE][-1] - np.interp(first_ref - REF_PERIOD / 4, table["time"], table[FILTER_NODE]))
     say(f"  {side}: offset from the settled error {start_offset * 1e12:+.1f} ps at the first edge, "
-        f"{end_offset * 1e12:+.1f} ps at the last; vctrl moved {move * 1e3:+.2f} mV")
+        f"{end_offset * 1e12:+.1f} ps at the last; the C1 node moved {move * 1e3:+.3f} mV")
     check_correction(side, start_offset, end_offset, move)
     return {"table": table, "stop": stop, "errors": errors, "start_vctrl": vctrl, "name": name}
 
@@ -941,7 +946,7 @@ def check_correction(side, start_offset, end_offset, control_move):
         raise BenchError(f"with fb {side}, the ten cycles started {start_offset * 1e12:+.0f} ps from the settled "
                          "error, so the correction's sign is undecided")
     if direction * control_move <= 0:
-        raise BenchError(f"with fb {side}, vctrl moved {control_move * 1e3:+.2f} mV; it must "
+        raise BenchError(f"with fb {side}, the control voltage moved {control_move * 1e3:+.3f} mV; it must "
                          f"{'rise' if direction > 0 else 'fall'}, so the correction has the wrong sign")
     if abs(end_offset) >= abs(start_offset):
         raise BenchError(f"with fb {side}, the offset went from {start_offset * 1e12:+.1f} to "
@@ -1037,11 +1042,29 @@ def comparison_fits(runner, corner, header, netlist, band, vctrl):
     return fit_path
 
 
+def model_lock(fit_path, band, vctrl, slope, folder):
+    """The control voltage at which the model's fb period equals the reference period, found from vctrl.
+
+    Each trial starts the model in lock, fb on the reference, and reads the drift of fb over one reference cycle,
+    since the pump sinks or sources next to nothing at a zero error.
+    """
+    from lowrail import model_step
+
+    for trial in range(1, MODEL_LOCK_TRIALS + 1):
+        errors = model_step.step_errors(fit_path, band, ICP, TRIM, vctrl, 0.0, 2, folder / f"lock_{trial}")
+        drift = float(errors[1] - errors[0])
+        say(f"  model at vctrl {vctrl:.5f} V: fb drifts {drift * 1e12:+.2f} ps in one reference cycle")
+        if abs(drift) < MODEL_LOCK_DRIFT:
+            return vctrl
+        vctrl += drift / REF_PERIOD * TARGET_HZ / slope
+    raise BenchError(f"the model's fb still drifts {drift * 1e12:+.2f} ps a cycle after {MODEL_LOCK_TRIALS} trials")
+
+
 def model_comparison(fit_path, band, vctrl, errors, name, cycles=None):
     """Largest difference between the model's and a run's phase error on the same step, in percent, and the model's
     phase errors.
 
-    The model starts from the run's vctrl and first phase error, and runs for cycles reference edges (the run's own
+    The model starts at vctrl with the run's first phase error, and runs for cycles reference edges (the run's own
     count if none is given), of which the run's count is compared.
     """
     from lowrail import model_step
@@ -1121,16 +1144,21 @@ def main():
     results = figures(runner, closed, free, tens)
 
     # model against transistors on the same 0.5 ns step, each direction in the two-run form
+    # The model starts at its own lock point rather than the transistors' vctrl. Its ring was fitted at other
+    # options, and a tuning a few tenths of a percent apart would add a drift of tens of ps a cycle to the step.
     fit_path = comparison.result()
     beside.shutdown()
+    model_vctrl = model_lock(fit_path, band, vctrl, slope, fit_path.parent)
+    say(f"  the model locks at vctrl {model_vctrl:.5f} V, the tuning run at {vctrl:.5f} V")
     if tens is None:
-        results["step_error_pct"], _ = model_comparison(fit_path, band, closed["start_vctrl"], closed["errors"],
-                                                        "closed")
+        say(f"  the closed run started at vctrl {closed['start_vctrl']:.5f} V")
+        results["step_error_pct"], _ = model_comparison(fit_path, band, model_vctrl, closed["errors"], "closed")
         say(f"figure step_error_pct against runs {', '.join(closed['runs'])}, over {len(closed['errors'])} "
             "reference edges")
     else:
         for side, ten in tens.items():
-            results[f"step_error_pct_{side}"], _ = model_comparison(fit_path, band, ten["start_vctrl"], ten["errors"],
+            say(f"  {ten['name']} started at vctrl {ten['start_vctrl']:.5f} V")
+            results[f"step_error_pct_{side}"], _ = model_comparison(fit_path, band, model_vctrl, ten["errors"],
                                                                     ten["name"])
         worst, results["step_error_pct"] = worse({f"step_error_pct_{side}": results[f"step_error_pct_{side}"]
                                                   for side in tens})
@@ -1139,8 +1167,8 @@ def main():
 
     # model against the whole settling run, and the model's own static phase error
     settling_cycles = max(MODEL_STEP_CYCLES, len(closed["errors"]))
-    results["step_error_pct_settling"], model = model_comparison(fit_path, band, closed["start_vctrl"],
-                                                                 closed["errors"], "settling", settling_cycles)
+    results["step_error_pct_settling"], model = model_comparison(fit_path, band, model_vctrl, closed["errors"],
+                                                                 "settling", settling_cycles)
     results["static_phase_error_model_ps"] = float(np.mean(model[-MEASURED_CYCLES:])) * 1e12
     say(f"figures step_error_pct_settling against runs {', '.join(closed['runs'])} over {len(closed['errors'])} "
         f"reference edges, and static_phase_error_model_ps over the last {MEASURED_CYCLES} of a {settling_cycles}-cycle "

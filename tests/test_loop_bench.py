@@ -392,3 +392,38 @@ def test_tightened_options_halve_the_step_and_turn_bypass_off():
     tight = loop_bench.BEHAVIOURAL.tightened()
     assert tight.max_step == pytest.approx(9.85e-12)
     assert "klu" not in tight.line
+
+
+# the model's own lock point
+class FakeModel:
+    """A model whose fb drifts 50 ps a cycle for each mV that vctrl lies below its lock point."""
+
+    def __init__(self, lock, gain=50e-12 / 1e-3):
+        self.lock, self.gain, self.calls = lock, gain, []
+
+    def step_errors(self, fit_path, band, icp, trim, vctrl, start_error, cycles, folder):
+        self.calls.append(vctrl)
+        return np.array([start_error, start_error + self.gain * (self.lock - vctrl)])
+
+
+def test_model_lock_moves_vctrl_up_for_a_slow_model_and_down_for_a_fast_one(monkeypatch, tmp_path):
+    from lowrail import model_step
+
+    # 50 ps a cycle is 0.25 % at 400 MHz, so the slope is 1 GHz/V
+    for lock in (1.0246, 1.0182):
+        fake = FakeModel(lock)
+        monkeypatch.setattr(model_step, "step_errors", fake.step_errors)
+        found = loop_bench.model_lock(tmp_path / "fit.txt", "01", 1.0214, 1e9, tmp_path)
+        assert found == pytest.approx(lock, abs=0.02e-3)
+        assert len(fake.calls) <= 3
+
+
+def test_model_lock_fails_when_the_drift_does_not_close(monkeypatch, tmp_path):
+    from lowrail import model_step
+
+    # a model that speeds up as vctrl falls never closes
+    fake = FakeModel(1.0246, gain=-50e-12 / 1e-3)
+    monkeypatch.setattr(model_step, "step_errors", fake.step_errors)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.model_lock(tmp_path / "fit.txt", "01", 1.0214, 1e9, tmp_path)
+    assert len(fake.calls) == loop_bench.MODEL_LOCK_TRIALS
