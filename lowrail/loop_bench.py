@@ -857,7 +857,6 @@ def behavioural_run(runner, band, tuning, vregs):
     # the run on a time step too small.
     result, _ = runner.core("behavioural_free", band, BEHAVIOURAL_FREE_CYCLES * REF_PERIOD,
                             first_fb - REF_PERIOD / 4, state, options=options, core="pll_core_behavioural")
-    say(f"  vreg {result['v(xcore.vreg)'][-1]:.4f} V at the end of the free run, vctrl {vctrl:.4f} V")
     errors = {}
     for node in (runner.fb_node, runner.ref_node):
         edges = window(crossings(result["time"], result[node], level), 2 * REF_PERIOD, result["time"][-1])
@@ -867,6 +866,17 @@ def behavioural_run(runner, band, tuning, vregs):
     check_numerical(errors[runner.fb_node], options)
     ref_path = reference_path(runner, result, "behavioural_free")
     say(f"  reference path {ref_path * 1e12:.0f} ps in the behavioural core")
+
+    # move vctrl by the tuning slope where the free run misses 400 MHz
+    # The tuning runs read vreg on the regulator's slow tail, 1 to 2 mV above where it settles, so their vctrl
+    # for 400 MHz starts this core a few tenths of a percent slow.
+    fb_edges = window(crossings(result["time"], result[runner.fb_node], level), 2 * REF_PERIOD, result["time"][-1])
+    frequency = 8 / period(fb_edges)
+    vreg_end = float(result["v(xcore.vreg)"][-1])
+    move = (TARGET_HZ - frequency) / np.polyval(np.polyder(fit), vreg_end)
+    state = dict(state, **{node: state[node] + move for node in ("xcore.vctrl", "xcore.xfilter.vc1")})
+    say(f"  behavioural core at {frequency / 1e6:.3f} MHz, vreg {vreg_end:.4f} V; vctrl moved by {move * 1e3:+.2f} mV "
+        "for 400 MHz")
 
     # settle from a fresh start, first fb edge 25 ns in and the reference 0.5 ns ahead of it
     first_ref = first_fb - START_ERROR - ref_path
