@@ -602,12 +602,16 @@ def settle(runner, band, begin, first_ref, pump_on, state, options, core="pll_co
     table, state = runner.core(names[-1], band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
                                options=options, core=core)
     tables = [shifted(table, begin)]
-    starts = [(stop, dict(state))]
-    names.append(f"{prefix}measured")
-    table, state = runner.core(names[-1], band, MEASURED_CYCLES * REF_PERIOD, REF_PERIOD / 4, state, pump="on",
-                               options=options, core=core)
-    tables.append(shifted(table, stop))
-    stop += MEASURED_CYCLES * REF_PERIOD
+
+    # run the measured cycles in parts as long as an extension, so that the last 16 cycles always start a run
+    starts = []
+    for part in range(1, MEASURED_CYCLES // EXTENSION_CYCLES + 1):
+        names.append(f"{prefix}measured_{part}")
+        starts.append((stop, dict(state)))
+        table, state = runner.core(names[-1], band, EXTENSION_CYCLES * REF_PERIOD, REF_PERIOD / 4, state,
+                                   pump="on", options=options, core=core)
+        tables.append(shifted(table, stop))
+        stop += EXTENSION_CYCLES * REF_PERIOD
 
     # go on until the settling test holds
     for extension in range(MAX_EXTENSIONS + 1):
@@ -810,6 +814,15 @@ ctap_load tap 0 10f
     return {"current": mean, "conductance": conductance, "capacitance": capacitance, "vreg": vreg}
 
 
+def lock_move(frequency, fit, vreg):
+    """Change of vctrl that takes an oscillator on the fitted tuning from frequency to 400 MHz, the regulator's gain
+    taken as 1."""
+    slope = float(np.polyval(np.polyder(fit), vreg))
+    if not (math.isfinite(frequency) and frequency > 0 and slope > 0):
+        raise BenchError(f"no vctrl move from {frequency / 1e6:.3f} MHz on a tuning slope of {slope / 1e9:.3f} GHz/V")
+    return (TARGET_HZ - frequency) / slope
+
+
 def tuning_fit(points, tuning):
     """Quadratic through the tuning points, refused unless it rises over the control window."""
     fit = np.polyfit(points, tuning, 2)
@@ -868,12 +881,12 @@ def behavioural_run(runner, band, tuning, vregs):
     say(f"  reference path {ref_path * 1e12:.0f} ps in the behavioural core")
 
     # move vctrl by the tuning slope where the free run misses 400 MHz
-    # The tuning runs read vreg on the regulator's slow tail, 1 to 2 mV above where it settles, so their vctrl
+    # The tuning runs read vreg 1 to 2 mV above where the regulator settles on the fitted load, so their vctrl
     # for 400 MHz starts this core a few tenths of a percent slow.
     fb_edges = window(crossings(result["time"], result[runner.fb_node], level), 2 * REF_PERIOD, result["time"][-1])
     frequency = 8 / period(fb_edges)
     vreg_end = float(result["v(xcore.vreg)"][-1])
-    move = (TARGET_HZ - frequency) / np.polyval(np.polyder(fit), vreg_end)
+    move = lock_move(frequency, fit, vreg_end)
     state = dict(state, **{node: state[node] + move for node in ("xcore.vctrl", "xcore.xfilter.vc1")})
     say(f"  behavioural core at {frequency / 1e6:.3f} MHz, vreg {vreg_end:.4f} V; vctrl moved by {move * 1e3:+.2f} mV "
         "for 400 MHz")

@@ -163,6 +163,16 @@ def test_tuning_fit_goes_through_the_points():
         loop_bench.tuning_fit(vregs, np.array([540e6, 420e6, 300e6]))
 
 
+def test_lock_move_raises_a_slow_core_and_lowers_a_fast_one():
+    fit = np.polyfit([0.9, 1.05, 1.2], [300e6, 420e6, 540e6], 2)
+    assert loop_bench.lock_move(399.2e6, fit, 1.02) == pytest.approx(1e-3, rel=1e-6)
+    assert loop_bench.lock_move(401.6e6, fit, 1.02) == pytest.approx(-2e-3, rel=1e-6)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.lock_move(float("nan"), fit, 1.02)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.lock_move(399.2e6, -fit, 1.02)
+
+
 def test_netlist_loses_hash_in_net_names():
     line = "X0 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
     assert loop_bench.without_hash(line) == "X0 a_27_47_h A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u"
