@@ -26,7 +26,7 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
 corner. Nothing is drawn or extracted yet. The figures come from the CI runs (`.ci/run` on fresh clones) of commit
-da676a9 and of commit 9bdcfe1, made on the same netlists and benches as this commit, which gave the same figures.
+da676a9 and of commit 9bdcfe1, made on the same netlists and, except the loop bench, the same benches as this commit, which gave the same figures.
 Both ended SIGNOFF OPEN with both planted faults caught, the first in 39 minutes on 8 cores and the second in 51, on
 a machine that ran the same benches 1.25 to 1.35 times slower (`signoff run signoff/pll.toml`, whose table is
 `build/signoff/pll/spec/table.md`).
@@ -60,24 +60,55 @@ guard time at ss_125C_1v71 run at -40 C (1.674 ns against 1.5). The crossings of
 `doc/crossings.md`.
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
-needs more than 30 CPU minutes at each of them. The settling run has the transistor detector, pump and filter
-around a behavioural oscillator and divider fitted to that corner's tuning runs, with no regulator dynamics, and the
-lock figures come from it. It runs beside the transistor core's start and free runs. Ten reference cycles on transistors alone, started at the transistors' own lock point with fb 0.5 ns
-late, give the power, the spur and the check of the count and the correction's sign. The spur is read while the
-loop is still correcting, so it overstates the spur in lock. The loop bench prints the numerical cycle-to-cycle
-error of the settling run's options and the spur reader's floor beside these figures. `make lock` runs the closed
-form at one corner outside CI. Its recorded run at tt_025C_1v80, on the netlists before the fb retiming moved to
-fb_retimed and before the phase buffer's matching output was loaded, gave a lock error of 10.3 ps, a wander of
-17.3 ps, a static phase error of 2.9 ps and 6.76 mW in 41.3 CPU minutes. In the CI run the loop bench took 24.7,
-22.3 and 33.3 CPU minutes at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89, of which the model comparison's fits,
-running beside the loop's own runs, took 8.4, 6.8 and 13.2 (31.0, 27.7 and 44.6 in the slower CI run). The numerical cycle-to-cycle error was 0.35, 0.03 and
-0.42 ps, and the spur reader's floor -70.3, -73.9 and -56.0 dBc. At ff_n40C_1v89 the spur lies only 1.4 dB above
-that floor.
+needs more than 30 CPU minutes at each of them. The settling run keeps the transistor detector, pump, filter and
+regulator, and replaces the ring, phase buffers and divider with a behavioural oscillator and divider. The regulator
+drives a linear model of the ring load (mean current, and conductance and capacitance at 10 MHz), which the bench
+measures in its own ring_load run at the loop's vreg and band, the way the regulator bench fits it. The oscillator
+follows vreg through a quadratic fitted to the tuning runs against their mean vreg, and the run starts at the vctrl
+where this core runs at 400 MHz. Every cycle from the pump's start runs at one set of options, and the lock figures
+come from the last 16 cycles once the settling test holds. The bench then reruns those 16 cycles from the same state
+with half the step limit and bypass off, and prints the change in static phase error and wander as
+numerical_bound_static_ps and numerical_bound_wander_ps. The closed form does the same, but it has not been run
+since this was added.
 
-The model comparison (model_agreement) runs the model's step on fits made at that corner from the ten cycles' vctrl
-and first phase error. At ss_125C_1v71 it was missed (42.5 %) while the detector's 135 ps dn pulse reached only 1.49 V
-at the pump and sank almost no charge. The pfd bench now loads the detector with the pump as built, and the reset
-gate is nand4_1, so every pulse switches the pump fully; the CI run then read 4.1, 18.0 and 16.5 % (doc/failures.md).
+The transistor core runs free with the pump off and then continues in a floor run at the measured options (20 ps
+step limit), which gives numerical_jitter_ps (it must stay below 1 ps rms) and the spur reader's floor. Two ten-cycle
+runs on transistors alone continue side by side from the floor run's state, one with fb 0.5 ns late and one with fb
+0.5 ns early, both at the measured options. Each must count 8 ring cycles to each of its ten reference cycles, and
+its C1 node must rise when fb is late and fall when fb is early while the offset shrinks. The spur and power are the
+worse of the two runs over their last 8 cycles. They are read while the loop is still correcting, so the spur
+overstates the one in lock.
+
+The model comparison runs the model's step on fits made at that corner (detector, pump, filter, regulator and the
+loop's band). The model starts at its own lock point, found in short trial runs where fb must drift less than 0.5 ps
+in a reference cycle, with each transistor run's first phase error. step_error_pct is the worse of
+step_error_pct_late and step_error_pct_early and feeds model_agreement. The bench also prints
+step_error_pct_settling, the model against the whole settling run, and static_phase_error_model_ps, the mean of the
+last 16 cycles of an 80-cycle model step. Neither gates anything. `make lock` runs the closed form at one corner
+outside CI.
+
+The loop rows of the results table come from the earlier form of this bench. The bench as described here gave
+these figures in `signoff sim signoff/pll.toml loop` runs on commit 68635d4 (schematic, with the behavioural
+oscillator in the settling run). The spur is the worse of the two ten-cycle runs, and numerical
+scatter between ten-cycle runs reached 10.5 ps at one edge at tt (`doc/datasheet.md`).
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
+|---|---|---|---|---|
+| lock_error_ps | 23.9 | 29.4 | 21.6 | settling |
+| lock_wander_ps | 2.0 | 3.4 | 3.7 | settling |
+| static_phase_error_ps | 23.1 | 27.7 | 20.2 | settling |
+| static_phase_error_model_ps | -2.3 | -4.7 | -1.3 | model step |
+| numerical_bound_static_ps | -0.02 | 0.64 | -1.87 | settling, rerun |
+| numerical_bound_wander_ps | -0.96 | -0.26 | -1.29 | settling, rerun |
+| ref_spur_dbc | -49.5 | -55.3 | -44.8 | ten cycles |
+| spur_floor_dbc | -69.1 | -74.6 | -67.4 | floor |
+| numerical_jitter_ps | 0.40 | 0.21 | 0.52 | floor |
+| power_mw | 7.27 | 8.17 | 6.91 | ten cycles |
+| step_error_pct_late | 6.6 | 7.3 | 5.1 | ten cycles, model |
+| step_error_pct_early | 4.2 | 2.4 | 10.4 | ten cycles, model |
+| step_error_pct | 6.6 | 7.3 | 10.4 | ten cycles, model |
+| step_error_pct_settling | 9.1 | 11.5 | 9.0 | settling, model |
+| cpu_minutes | 31.0 | 25.5 | 37.3 | whole bench |
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

@@ -40,54 +40,55 @@ every later run from the last point of the one before, with .ic on every node. A
 stepping is refused, because KLU with bypass on handed back a false operating point after it at the fast corner.
 
 In CI the bench runs the specification's two-run form at every corner, because the closed loop on transistors needs
-more than its 30 CPU minutes at each of them. The settling run closes the transistor detector, pump and filter around
-an ngspice behavioural oscillator and divider, a quadratic through the tuning points with no regulator dynamics, from
-a 0.5 ns phase error. Its lock figures are read once the means of the last two groups of 8 reference cycles agree
-within 2 ps, and the run is extended by 8 cycles at a time, at most 6 times. Ten reference cycles on the whole
-transistor core then start from the transistors' own lock point, the free run's vctrl moved by the free run's
-frequency error, with fb 0.5 ns late. They must show 8 ring cycles to each
-reference cycle and a correction towards the settled error. The spur and power are read over their last 8 cycles,
-while the loop is still correcting, so the spur overstates the one in lock.
+more than its 30 CPU minutes at each of them. The settling run closes the transistor detector, pump, filter and
+regulator around an ngspice behavioural oscillator and divider, from a 0.5 ns phase error. The regulator drives a
+linear model of the ring load (mean current, and conductance and capacitance at 10 MHz) measured by the bench in its
+own ring_load run, and the oscillator follows vreg through a quadratic fitted to the tuning points against their mean
+vreg. Its lock figures are read once the means of the last two groups of 8 reference cycles agree within 2 ps, and
+the run is extended by 8 cycles at a time, at most 6 times. Two ten-cycle runs on the whole transistor core then
+continue side by side from the floor run's state at the transistors' own lock point, one with fb 0.5 ns late and one
+with fb 0.5 ns early, at the 20 ps step limit. Each must show 8 ring cycles to each reference cycle, a C1 node that
+rises with fb late and falls with fb early, and a shrinking offset. The spur and power are the worse of the two over
+their last 8 cycles, read while the loop is still correcting, so the spur overstates the one in lock.
 
-The closed form still runs with `make lock` (LOOP_FORM=closed). It settles at 50 ps step limit, hands over to a 20 ps
-step limit for the last 16 measured cycles and any extensions, and moves vctrl, vc1 and vreg at the hand-over by the
-frequency difference between the two that the free runs measured.
+The closed form still runs with `make lock` (LOOP_FORM=closed). Every cycle from the pump's start runs at the 20 ps
+step limit, from vctrl moved by the floor run's frequency error.
 
 The numerical floor is printed beside the figures. numerical_jitter_ps is the cycle-to-cycle period error of the
-free-running oscillator with the options of the measured cycles, and must be below 1 ps. spur_floor_dbc is the spur
-reader's figure on the free-running core with the pump off, over 8 reference cycles, and a spur is called a bound only
-where it lies above it.
+free-running transistor core in the floor run, with the pump off and the options of the measured cycles, and must be
+below 1 ps. spur_floor_dbc is the spur reader's figure on the same run, and a spur is called a bound only where it
+lies above it. numerical_bound_static_ps and numerical_bound_wander_ps are the changes of the lock figures when the
+last 16 cycles of the settling run (or the closed run) are rerun from the same state with half the step limit and
+bypass off.
 
-| Figure | tt, two-run | ss, two-run | ff, two-run | tt, closed |
-|---|---|---|---|---|
-| Band and vctrl for 400 MHz on transistors | 01, 1.0214 V | 01, 1.1609 V | 01, 0.9272 V | 01, 1.0219 V |
-| Largest phase error at the detector (ps) | 24.0 | 29.6 | 21.6 | 10.3 |
-| Peak-to-peak phase error (ps) | 3.6 | 2.6 | 1.2 | 17.3 |
-| Mean phase error (ps) | 22.5 | 28.5 | 21.3 | 2.9 |
-| Settling test change (ps), extensions | 1.9, 2 | 1.4, 3 | 0.5, 3 | -1.2, 2 |
-| Numerical cycle-to-cycle error (ps rms) | 0.35 | 0.03 | 0.42 | 0.48 |
-| Reference spur at ph0 (dBc) | -52.4 | -66.5 | -54.6 | -70.0 |
-| Spur reader floor (dBc) | -70.3 | -73.9 | -56.0 | -71.3 |
-| Supply power, every phase loaded by 20 fF (mW) | 7.30 | 8.22 | 6.94 | 6.76 |
-| Model against transistors on the step (%) | 4.1 | 18.0 | 16.5 | not run |
-| CPU minutes, of them the comparison's fits | 24.7, 8.4 | 22.3, 6.8 | 33.3, 13.2 | 41.3 |
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Band and vctrl for 400 MHz on transistors | 01, 1.0214 V | 01, 1.1609 V | 01, 0.9272 V |
+| Ring load on the regulator at the loop's vreg (mA, mS, pF) | 2.29, 7.91, 2.07 | 2.93, 7.46, 2.06 | 1.92, 8.43, 2.09 |
+| Largest phase error at the detector (ps) | 23.9 | 29.4 | 21.6 |
+| Peak-to-peak phase error (ps) | 2.0 | 3.4 | 3.7 |
+| Mean phase error (ps) | 23.1 | 27.7 | 20.2 |
+| Mean phase error of the model, 80-cycle step (ps) | -2.3 | -4.7 | -1.3 |
+| Settling test change (ps), extensions | 1.0, 1 | 1.8, 0 | 2.0, 1 |
+| Change of mean and peak-to-peak error at half the step limit, bypass off (ps) | -0.02, -0.96 | 0.64, -0.26 | -1.87, -1.29 |
+| Numerical cycle-to-cycle error of the transistor core (ps rms) | 0.40 | 0.21 | 0.52 |
+| Reference spur at ph0 (dBc) | -49.5 | -55.3 | -44.8 |
+| Spur reader floor (dBc) | -69.1 | -74.6 | -67.4 |
+| Supply power, every phase loaded by 20 fF (mW) | 7.27 | 8.17 | 6.91 |
+| Model against transistors, fb late and fb early (%) | 6.6, 4.2 | 7.3, 2.4 | 5.1, 10.4 |
+| Model against the whole settling run (%) | 9.1 | 11.5 | 9.0 |
+| CPU minutes, wall minutes | 31.0, 16.2 | 25.5, 12.0 | 37.3, 17.5 |
 
-The two-run columns come from the CI run at commit da676a9. Each includes the model comparison, whose fits (detector,
-pump, filter, regulator and the loop's band, at that corner) run two at a time beside the loop's own runs, and the
-settling run runs beside the transistor core's start and free runs. The CPU minutes were measured while the other
-benches shared the machine, and a run's CPU time varies with that load. Each run's own CPU time is in the bench's
-log (behavioural_closed took 3.9 to 4.0 CPU minutes at the three corners in CI). The comparison runs
-lowrail.model_step on those fits from the ten cycles' vctrl and first phase error. At ss it was missed while the
-detector's 135 ps dn pulse reached only 1.49 V at the pump and sank almost no charge; the detector's reset gate is
-now nand4_1, so every pulse switches the pump fully (Phase detector, below). At ff the spur lies only 1.4 dB above
-the reader's floor, so it bounds the spur at about -55 dBc and says little more.
-The closed column is one recorded run at tt on the netlists before the fb retiming moved to fb_retimed and before the
-phase buffer's matching output was loaded (0.5 mW more in the two-run columns).
+The columns come from `signoff sim signoff/pll.toml loop` at each corner on commit 68635d4, the phase error figures
+from the settling run (behavioural oscillator and divider, every other block schematic) and the spur and power from
+the ten cycles on the schematic. The tt and ff runs ran side by side and beside other work, and the ss run alone
+beside other work, so their CPU minutes carry that load. Each run's own CPU time is in the bench's log. At tt two
+runs whose reference placement differed by 0.05 ps gave ten-cycle phase errors up to 10.5 ps apart at one edge, so
+the model comparison on the ten cycles carries about 2 % of numerical scatter that no figure bounds yet.
 
-In the two-run columns the phase error figures come from the settling run (behavioural oscillator and divider, every
-other block schematic) and the spur and power from the ten cycles on the schematic. The closed column is one recorded
-run of the schematic alone. In that run the spur lies only 1.2 dB above the floor, so it says little more than that
-the spur is below about -68 dBc.
+One recorded run of the closed form at tt, on the netlists before the fb retiming moved to fb_retimed and before the
+phase buffer's matching output was loaded, gave a lock error of 10.3 ps, a wander of 17.3 ps, a mean phase error of
+2.9 ps, a spur of -70.0 dBc on a floor of -71.3 dBc and 6.76 mW in 41.3 CPU minutes. It predates the numerical bound.
 
 ![Lock transient at the typical corner](plots/lock_typical.png)
 

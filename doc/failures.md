@@ -88,7 +88,7 @@ runs of the block's own bench unless the entry says otherwise.
 | KLU with bypass=1 returned a false operating point at ff_n40C_1v89: logic nodes at mid-rail, vreg sagged to 0.63 V and the free run read 200 MHz (CI of the first cut) | True gmin stepping after dynamic gmin stepping failed | Every run of the loop bench now starts from .ic on every node, taken from a short start run on the default solver with bypass off, and "true gmin stepping" in any log fails the bench |
 | KLU with bypass=0 at reltol 2e-3 also fell back to true gmin stepping at ff_n40C_1v89 (scratch start run) | The same convergence trouble, with bypass off alone | The start run uses the default solver, which took dynamic gmin stepping at all three corners |
 | The free ring showed 2.6 ps rms of cycle-to-cycle period change with no noise in the run (scratch run at typical, reltol 2e-3, 50 ps step limit) | The step limit cuts through the ring's edges. reltol 1e-3 left 1.0 ps and 5e-4 left 0.3 ps at 1.6 times the cost | The measured cycles and the floor run use a 20 ps step limit, 0.51 ps at tt and 0.41 ps at ss in the floor run |
-| The ring ran 0.42 % (tt) and 0.57 % (ss) faster at the 20 ps step limit than at 50 ps | Numerical delay of the ring at the coarser step | At the hand-over to the measured options vctrl, vc1 and vreg move by the frequency difference that the free and floor runs measured |
+| The ring ran 0.42 % (tt) and 0.57 % (ss) faster at the 20 ps step limit than at 50 ps | Numerical delay of the ring at the coarser step | At first vctrl, vc1 and vreg moved by the frequency difference at a hand-over to the measured options, which put a jump of 12 to 15 ps inside the closed form's lock figures. Every cycle from the pump's start now runs at the measured options, from vctrl moved by the floor run's own frequency error, and the two-run form's ten cycles do the same |
 | The continued closed run at typical started 7.1 ns early instead of 0.5 ns late, and the loop slipped a cycle | wrnodev leaves out every node with '#' in its name, which the kit's standard cells use for their inner nets, so the divider's flops lost their state | The bench writes its own copy of the netlist with '#' replaced, and fails a run whose first phase error lies more than 1 ns from the placed one |
 | The settling test at ss_125C_1v71 failed by 3.6 ps after 60 reference cycles (1.2 us) | The phase error locks within 6 cycles and then drifts from -25 ps to -5 ps with a time constant near 0.5 us, as C1 and the regulator settle | The bench extends the run by 8 cycles at a time, at most 4 times, and 6 times since the detector's reset gate became nand4_1, after which ss_125C_1v71 needed 3 extensions and tt_025C_1v80 2 |
 | The closed loop on transistors needs more than 30 CPU minutes at every corner: 41 at tt in a recorded run (31 to its first settling test), about 32 at ss to a first settling test that failed, and well over an hour at ff (tuning 10, 200 ns free run 16) | 12 CPU minutes per us at the settling options and 24 at the measured ones at tt, about 2.5 times that at ff | The specification's two-run form stands in at every corner in CI, and the closed form is kept as make lock |
@@ -99,6 +99,9 @@ runs of the block's own bench unless the entry says otherwise.
 | The two-run form at ss_125C_1v71, and later at ff_n40C_1v89, failed after its ten cycles: power window outside the run | The run's stop time is written with 9 digits, so the last point fell a fraction of a femtosecond short of the computed stop | Power and spur are read up to the run's own last point |
 | The two-run form at ff_n40C_1v89 needs more than its 30 CPU minutes | Tuning took 10 CPU minutes and the 200 ns free run 16, about 5 times the typical corner for the same simulated time | Not fixed; ff stays open with its measured figures (see the datasheet) |
 | The model answered the typical ten-cycle step 42 % of the step apart from the transistors (check run of lowrail.model_step on model/fit_typical.txt against run ten_cycles at tt) | The transistor loop takes the 452 ps error to 6 ps in 10 reference cycles, the model only to 189 ps | Left to the model. The loop bench's own comparison at tt, on fits made at that corner, read 40.1 % (model 196 ps, transistors 4 ps after 10 cycles) |
+| With fb early, the ten cycles read vctrl 3.07 mV higher at their last reference edge than at their first, and the sign check failed (loop bench at tt, first run of both directions) | vctrl read at a reference edge carries the R1 step of whichever pulse is on. With fb early the first edge falls inside a dn pulse and the last, after the overshoot, at the start of an up pulse | The move is read on the C1 node, from a quarter period before the first reference edge to the run's end, where no pulse is on: -0.47 mV with fb early and +0.43 mV with fb late at tt |
+| step_error_pct_early read 42.9 % at tt once the ten cycles ran at the 20 ps step limit (loop bench, check of lowrail.model_step on that run's fits) | The ring runs about 0.4 % faster at the 20 ps step limit than at 50 ps (floor run 400.65 MHz, free run 399.10 MHz at tt), while the comparison's ring fit runs at a 50 ps limit. Started at the transistors' vctrl, the model drifted 49.8 ps a reference cycle | The model starts at its own lock point, found in trial runs until fb drifts less than 0.5 ps a cycle (1.0226 V against the transistors' 1.0208 V at tt): 4.5 % late and 6.0 % early |
+| With the regulator in the settling run, its first correction was 55 ps where vreg's excursion gave 101 ps, and step_error_pct_settling read 30.8 % at tt (loop bench) | The tuning runs read vreg 1.7 mV above where the regulator settles on the fitted load, so their vctrl for 400 MHz left the behavioural core at 399.07 MHz, 46 ps of drift a cycle | The settling run starts at vctrl moved by the behavioural free run's frequency error (+1.11 mV at tt): 9.1 % |
 
 ## Model fits
 
