@@ -304,3 +304,70 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
      - A new output, ref_missing, from the clk_div2 domain, in every state. The reference-lost status bit is set
        from it once the reference returns.
      - loss_in_search and pull_in_loss check ref_missing within 8 periods and the status bit after the return.
+   * - G5
+     - The model had no detector offset, and locked 0.4 ps early where the transistors lock 21 to 29 ps late,
+       which spent about a third of the agreement limit at ss_125C_1v71.
+     - medium
+     - The detector fit reads the phase error at which the pump's net charge on a held vctrl is zero
+       (pfd_offset), and the model ends up that long before dn.
+     - The loop bench prints static_phase_error_model_ps beside static_phase_error_ps at every corner, and row
+       model_agreement. The fit's balance reader has unit tests on known lines in either order.
+   * - G6
+     - The settling run dropped the regulator, so every corner's lock came from a loop 5 to 7 degrees better damped
+       than the product.
+     - medium
+     - The settling run keeps the transistor regulator, loaded by a ring load that the loop bench fits at that
+       corner in its own ring_load run, and the behavioural oscillator follows vreg.
+     - The loop bench's settling run at every corner, whose netlist and log show the regulator and the fitted
+       load, and rows lock_corners_error and lock_corners_wander.
+   * - G7
+     - The ten transistor cycles checked one direction, and any correction passed.
+     - medium
+     - A second ten-cycle run with fb 0.5 ns early, side by side with the late one. Each must count 8 ring cycles to
+       a reference cycle, and its C1 node must rise when fb is late and fall when fb is early while the offset
+       shrinks.
+     - loop.step_error_pct_late and loop.step_error_pct_early at every corner, the worse in model_agreement. The
+       sign check has unit tests that fail in each direction.
+   * - G8
+     - The ten cycles ran at the 50 ps step options, whose noiseless ring error is about 3 ps, and the printed floor
+       was the behavioural oscillator's.
+     - medium
+     - Both ten-cycle runs and the floor run take the measured options (20 ps step limit), and numerical_jitter_ps
+       and spur_floor_dbc come from the transistor ring's floor run.
+     - The loop bench's figures numerical_jitter_ps (refused at 1 ps or more) and spur_floor_dbc beside ref_spur_dbc
+       and power_mw at every corner. The scatter between ten-cycle runs is not bounded yet (open item
+       ten_cycles_bound).
+   * - G9
+     - The seeded start-up control could not fail, because its seed was gone before vreg existed.
+     - low
+     - The control run starts in the latched state (ph k equal to ph k+8, 1 mV apart) at the running vreg with the
+       kick held off, and the bench times its leave from the ring's own nodes.
+     - The startup bench's control_left_latch and control_leave_ns at every corner. The ring leaves the state on its
+       own in 1.2 to 2.4 ns (commit 1a3f144, schematic), so neither control shows the kick is needed (open item
+       startup_control).
+   * - G10
+     - The phase buffers' duty cycle was 53 to 54 %, listed nowhere, and the switch bench fed a 50 % clock.
+     - low
+     - Not mended in the buffers yet. The vco bench prints the worst duty cycle at 400 MHz, and the switch bench
+       measures ph0's duty cycle on the core in its own run and feeds its clock that high time.
+     - vco.duty_pct at every corner (open item duty_cycle) and row switch_pulse, 1.132 to 1.193 ns with the measured
+       duty cycle (commit 1a3f144, schematic).
+   * - G11
+     - At ss_125C_1v71 the transistors' first corrections were 1.4 to 1.6 times the model's, hidden by a ten-cycle
+       window.
+     - high
+     - The cause was a slow model ring at the transistors' start vctrl (397.5 MHz against 400.0), from tuning fitted
+       at a 50 ps step and a regulator line read in its slow tail. The ring fits take the 20 ps step and the
+       comparison's regulator holds 400 ns. Pump charge, K_VCO and the regulator's pole were measured and cleared.
+     - Row model_agreement at every corner on both ten-cycle directions, step_error_pct_settling on the whole
+       settling run, and the closed form at three corners compared with the model over its whole settling
+       (doc/datasheet.md, Closed loop on transistors).
+   * - G12
+     - The closed form changed simulator options about 44 cycles in, which moved the phase error by 12 to 15 ps
+       inside the cycles that the lock figures read, and the floor left the pump out.
+     - medium
+     - Every cycle from the pump's start runs at one set of options, and the last 16 measured cycles are run again
+       from the same state with half the step limit and bypass off.
+     - numerical_bound_static_ps and numerical_bound_wander_ps beside the lock figures at every corner. Runs of the
+       detector's balance showed that bypass=1 moves the closed form's static phase error by about 20 ps
+       (doc/failures.md).
