@@ -102,6 +102,7 @@ runs of the block's own bench unless the entry says otherwise.
 | With fb early, the ten cycles read vctrl 3.07 mV higher at their last reference edge than at their first, and the sign check failed (loop bench at tt, first run of both directions) | vctrl read at a reference edge carries the R1 step of whichever pulse is on. With fb early the first edge falls inside a dn pulse and the last, after the overshoot, at the start of an up pulse | The move is read on the C1 node, from a quarter period before the first reference edge to the run's end, where no pulse is on: -0.47 mV with fb early and +0.43 mV with fb late at tt |
 | step_error_pct_early read 42.9 % at tt once the ten cycles ran at the 20 ps step limit (loop bench, check of lowrail.model_step on that run's fits) | The ring runs about 0.4 % faster at the 20 ps step limit than at 50 ps (floor run 400.65 MHz, free run 399.10 MHz at tt), while the comparison's ring fit runs at a 50 ps limit. Started at the transistors' vctrl, the model drifted 49.8 ps a reference cycle | The model starts at its own lock point, found in trial runs until fb drifts less than 0.5 ps a cycle (1.0226 V against the transistors' 1.0208 V at tt): 4.5 % late and 6.0 % early |
 | With the regulator in the settling run, its first correction was 55 ps where vreg's excursion gave 101 ps, and step_error_pct_settling read 30.8 % at tt (loop bench) | The tuning runs read vreg 1.7 mV above where the regulator settles on the fitted load, so their vctrl for 400 MHz left the behavioural core at 399.07 MHz, 46 ps of drift a cycle | The settling run starts at vctrl moved by the behavioural free run's frequency error (+1.11 mV at tt): 9.1 % |
+| The closed form at tt, with every cycle from the pump's start at the measured options, had not settled after 6 extensions (108 reference cycles, about 42 CPU minutes): the means of successive groups of 8 cycles read 10.0, -2.9, 5.7, 2.7, 8.5, 15.0, 12.9 and 16.9 ps, and single cycles moved by up to 15 ps (`signoff sim` with LOOP_FORM=closed on commit 588b328) | Not found. The group means still climb toward the transistors' static phase error of about 20 to 28 ps, as C1 and the regulator settle, and the cycle-to-cycle scatter with the pump on is far above the 0.4 ps that the floor run shows with the pump off. Two ten-cycle runs whose reference placement differed by 0.05 ps also moved apart by up to 10.5 ps at one edge | Not fixed. The closed form stays outside CI, and its numerical bound could not be read because the run stopped before it |
 
 ## Model fits
 
