@@ -68,8 +68,8 @@ follows vreg through a quadratic fitted to the tuning runs against their mean vr
 where this core runs at 400 MHz. Every cycle from the pump's start runs at one set of options, and the lock figures
 come from the last 16 cycles once the settling test holds. The bench then reruns those 16 cycles from the same state
 with half the step limit and bypass off, and prints the change in static phase error and wander as
-numerical_bound_static_ps and numerical_bound_wander_ps. The closed form does the same, but it has not been run
-since this was added.
+numerical_bound_static_ps and numerical_bound_wander_ps. The closed form does the same, but at tt it did not settle
+within its six extensions at the measured options, so it stopped before the bound (`doc/failures.md`).
 
 The transistor core runs free with the pump off and then continues in a floor run at the measured options (20 ps
 step limit), which gives numerical_jitter_ps (it must stay below 1 ps rms) and the spur reader's floor. Two ten-cycle

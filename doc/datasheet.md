@@ -52,7 +52,8 @@ rises with fb late and falls with fb early, and a shrinking offset. The spur and
 their last 8 cycles, read while the loop is still correcting, so the spur overstates the one in lock.
 
 The closed form still runs with `make lock` (LOOP_FORM=closed). Every cycle from the pump's start runs at the 20 ps
-step limit, from vctrl moved by the floor run's frequency error.
+step limit, from vctrl moved by the floor run's frequency error. Run that way at tt on commit 588b328, it had not
+settled after six extensions (108 reference cycles), so it gave no lock figures.
 
 The numerical floor is printed beside the figures. numerical_jitter_ps is the cycle-to-cycle period error of the
 free-running transistor core in the floor run, with the pump off and the options of the measured cycles, and must be
