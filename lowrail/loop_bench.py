@@ -107,12 +107,12 @@ LOAD = Options("load", 2e-3, 20e-12, bypass=0)
 # Corners where the closed loop on transistors needs more than its 30 CPU minutes, so the specification's two-run
 # form stands in. The closed form still runs there with LOOP_FORM=closed (make lock).
 TWO_RUN = {
-    "tt_025C_1v80": "the closed loop took 41 CPU minutes in a recorded run, 31 of them before its first settling "
-                    "test, which held only after two extensions",
-    "ss_125C_1v71": "the closed loop took about 32 CPU minutes to its first settling test, which failed by 3.6 ps "
-                    "after 60 reference cycles",
-    "ff_n40C_1v89": "the 200 ns free run took 4.3 CPU minutes, 1.6 times typical, so the closed loop would need "
-                    "about an hour by that ratio (not run at this corner since the phase buffer's yd was loaded)",
+    "tt_025C_1v80": "the closed form at the measured options took 44.0 CPU minutes in one recorded run, and another "
+                    "had not settled after 108 reference cycles",
+    "ss_125C_1v71": "the closed form at the measured options took 31.7 CPU minutes and settled after 92 reference "
+                    "cycles, with comparison fits lighter than the bench's own",
+    "ff_n40C_1v89": "the closed form at the measured options took 30.5 CPU minutes and settled after 60 reference "
+                    "cycles, with comparison fits lighter than the bench's own",
 }
 
 # The comparison's fits: those whose figures the step run uses, with the tuning of the loop's own band. The step

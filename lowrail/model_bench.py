@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from lowrail import fit
-from lowrail.logic_bench import cpu_minutes, run_bench
+from lowrail.logic_run import cpu_minutes, run_bench
 from lowrail.loop_model import loop_figures
 from lowrail.netlist import CELLS, NetlistError, count_devices, subcircuits
 from lowrail.waveform import WaveformError

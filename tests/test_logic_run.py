@@ -4,14 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from lowrail import logic_bench
+from lowrail import logic_run
 
 CASES = Path(__file__).parent / "cases"
 FIT = CASES / "fit_handmade.txt"
 
 
 def test_case_log_gives_its_figures():
-    report = logic_bench.read_case((CASES / "logic_power_on.log").read_text(), "power_on")
+    report = logic_run.read_case((CASES / "logic_power_on.log").read_text(), "power_on")
     assert report["checks"] == 18
     assert report["failures"] == 0
     assert report["figures"] == {"lock_time_us": pytest.approx(4.28)}
@@ -21,7 +21,7 @@ def test_case_log_gives_its_figures():
 
 
 def test_case_log_keeps_its_misses():
-    report = logic_bench.read_case((CASES / "logic_missed.log").read_text(), "power_on")
+    report = logic_run.read_case((CASES / "logic_missed.log").read_text(), "power_on")
     assert report["failures"] == 2
     assert len(report["misses"]) == 2
     assert "lock held" in report["misses"][1]
@@ -29,36 +29,36 @@ def test_case_log_keeps_its_misses():
 
 @pytest.mark.parametrize("log", ["logic_truncated.log", "logic_garbled.log", "logic_other_case.log"])
 def test_case_log_that_is_cut_garbled_or_for_another_case_fails(log):
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.read_case((CASES / log).read_text(), "power_on")
+    with pytest.raises(logic_run.BenchError):
+        logic_run.read_case((CASES / log).read_text(), "power_on")
 
 
 def test_case_log_refuses_an_empty_text_and_a_bad_figure():
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.read_case("", "power_on")
+    with pytest.raises(logic_run.BenchError):
+        logic_run.read_case("", "power_on")
     text = (CASES / "logic_power_on.log").read_text().replace("lock_time_us 4.2800", "lock_time_us soon")
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.read_case(text, "power_on")
+    with pytest.raises(logic_run.BenchError):
+        logic_run.read_case(text, "power_on")
 
 
 def test_reset_log_gives_its_counts():
-    assert logic_bench.read_reset((CASES / "logic_reset.log").read_text()) == {
+    assert logic_run.read_reset((CASES / "logic_reset.log").read_text()) == {
         "trials": 128, "checked": 4992, "unknown": 0}
     text = (CASES / "logic_reset.log").read_text().replace("unknown 0", "unknown 7")
-    assert logic_bench.read_reset(text)["unknown"] == 7
+    assert logic_run.read_reset(text)["unknown"] == 7
 
 
 def test_reset_log_that_is_missing_or_garbled_fails():
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.read_reset((CASES / "logic_reset_garbled.log").read_text())
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.read_reset("")
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.read_reset("reset trials 0 outputs checked 0 unknown 0\n")
+    with pytest.raises(logic_run.BenchError):
+        logic_run.read_reset((CASES / "logic_reset_garbled.log").read_text())
+    with pytest.raises(logic_run.BenchError):
+        logic_run.read_reset("")
+    with pytest.raises(logic_run.BenchError):
+        logic_run.read_reset("reset trials 0 outputs checked 0 unknown 0\n")
 
 
 def test_slow_ring_fit_halves_every_ring_frequency_and_nothing_else(tmp_path):
-    slow = logic_bench.slow_ring_fit(FIT, tmp_path)
+    slow = logic_run.slow_ring_fit(FIT, tmp_path)
 
     def values(path):
         return {words[0]: float(words[1]) for words in (line.split() for line in path.read_text().splitlines())
@@ -67,7 +67,7 @@ def test_slow_ring_fit_halves_every_ring_frequency_and_nothing_else(tmp_path):
     before, after = values(FIT), values(slow)
     assert before.keys() == after.keys()
     for name in before:
-        scale = logic_bench.SLOW_RING_SCALE if logic_bench.RING_LINE.match(name) else 1.0
+        scale = logic_run.SLOW_RING_SCALE if logic_run.RING_LINE.match(name) else 1.0
         assert after[name] == pytest.approx(before[name] * scale, rel=1e-5), name
     assert after["ring_11_4"] < 400e6
 
@@ -75,19 +75,19 @@ def test_slow_ring_fit_halves_every_ring_frequency_and_nothing_else(tmp_path):
 def test_slow_ring_fit_refuses_a_fit_without_its_table(tmp_path):
     fit = tmp_path / "short.txt"
     fit.write_text("\n".join(line for line in FIT.read_text().splitlines() if not line.startswith("ring_01")))
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.slow_ring_fit(fit, tmp_path)
+    with pytest.raises(logic_run.BenchError):
+        logic_run.slow_ring_fit(fit, tmp_path)
 
 
 def test_bench_refuses_a_missing_fit_and_an_unknown_case(tmp_path):
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.run_bench(tmp_path / "nothing.txt", tmp_path, "all")
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.run_bench(FIT, tmp_path, ["no_such_case"])
+    with pytest.raises(logic_run.BenchError):
+        logic_run.run_bench(tmp_path / "nothing.txt", tmp_path, "all")
+    with pytest.raises(logic_run.BenchError):
+        logic_run.run_bench(FIT, tmp_path, ["no_such_case"])
 
 
 def test_registers_case_runs_clean(tmp_path):
-    figures = logic_bench.run_bench(FIT, tmp_path, ["registers"])
+    figures = logic_run.run_bench(FIT, tmp_path, ["registers"])
     assert figures["cases"] == 1
     assert figures["failures"] == 0
     assert figures["checks"] > 20
@@ -96,7 +96,7 @@ def test_registers_case_runs_clean(tmp_path):
 def test_case_log_keeps_its_timing_notes():
     text = (CASES / "logic_power_on.log").read_text().replace(
         "result power_on", "timing lock phase 3 gate 27.15 ns flag 62.45 ns limit 3 of 8 cycles\nresult power_on")
-    report = logic_bench.read_case(text, "power_on")
+    report = logic_run.read_case(text, "power_on")
     assert report["notes"][-1].startswith("timing lock phase 3 gate 27.15")
     assert report["failures"] == 0
 
@@ -104,12 +104,12 @@ def test_case_log_keeps_its_timing_notes():
 def test_bench_refuses_a_fit_it_cannot_scale_to_the_window(tmp_path):
     fit = tmp_path / "short.txt"
     fit.write_text("\n".join(line for line in FIT.read_text().splitlines() if not line.startswith("ring_11")))
-    with pytest.raises(logic_bench.BenchError):
-        logic_bench.run_bench(fit, tmp_path, ["registers"], window_ends=True)
+    with pytest.raises(logic_run.BenchError):
+        logic_run.run_bench(fit, tmp_path, ["registers"], window_ends=True)
 
 
 def test_bench_counts_a_case_once_on_each_fit(tmp_path):
-    figures = logic_bench.run_bench(FIT, tmp_path, ["registers"], window_ends=True)
+    figures = logic_run.run_bench(FIT, tmp_path, ["registers"], window_ends=True)
     assert figures["cases"] == 3
     assert figures["failures"] == 0
     assert {path.name for path in tmp_path.glob("registers.*.log")} == {
