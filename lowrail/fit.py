@@ -20,6 +20,16 @@ BENCH_KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2"]
 DETECTOR_REF = "xpfd.ref_retimed"
 DETECTOR_FB = "fb_retimed"
 
+# wire estimates on the detector, pump and divider nets, as in the core
+CORE_WIRES = """cwire_up up 0 4f
+cwire_upb upb 0 4f
+cwire_dn dn 0 4f
+cwire_dnb dnb 0 4f
+cwire_fb_retimed fb_retimed 0 6f
+cwire_fb fb 0 20f
+cclk_out clk_out 0 20f
+cdiv2 clk_div2 0 20f"""
+
 REF_PERIOD = 20e-9
 TAP_PERIOD = 2.5e-9
 EDGE = 150e-12
@@ -532,14 +542,7 @@ xpump up upb dn dnb vctrl icp1 icp0 trim2 trim1 trim0 vdd 0 charge_pump
 xfilter vctrl preset vdd 0 loop_filter
 xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
 xswitch tap ref select ref_lost switch_rst_n clk_out vdd 0 clock_switch
-cwire_up up 0 4f
-cwire_upb upb 0 4f
-cwire_dn dn 0 4f
-cwire_dnb dnb 0 4f
-cwire_fb_retimed fb_retimed 0 6f
-cwire_fb fb 0 20f
-cclk_out clk_out 0 20f
-cdiv2 clk_div2 0 20f
+{CORE_WIRES}
 .ic v(vctrl)=1.05 v(xfilter.vc1)=1.05
 """
     saved = ["v(tap)", "v(ref_source)", "v(ref)", f"v({DETECTOR_REF})", f"v({DETECTOR_FB})", "v(up)", "v(dn)",
@@ -629,14 +632,7 @@ xpump up upb dn dnb vctrl icp1 icp0 trim2 trim1 trim0 vdd 0 charge_pump
 vhold vctrl 0 {OFFSET_VCTRL}
 xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
 xswitch tap ref select ref_lost rst_n clk_out vdd 0 clock_switch
-cwire_up up 0 4f
-cwire_upb upb 0 4f
-cwire_dn dn 0 4f
-cwire_dnb dnb 0 4f
-cwire_fb_retimed fb_retimed 0 6f
-cwire_fb fb 0 20f
-cclk_out clk_out 0 20f
-cdiv2 clk_div2 0 20f
+{CORE_WIRES}
 """
     saved = [f"v({DETECTOR_REF})", f"v({DETECTOR_FB})", "i(vhold)"]
     table = runner.table("detector_offset", body, stop, OFFSET_STEP, saved)
