@@ -122,8 +122,9 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 
 ## Running it
 
-You need ngspice, the sky130A PDK under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`, the project's
-sign-off command. signoff runs every bench at the typical, slow and fast corners and judges each figure against the
+You need ngspice, Icarus Verilog 13 or later (iverilog and vvp, because version 12 rejects the models), the sky130A
+PDK under `$PDK_ROOT`, GNU make, git, Python 3 with venv, and `signoff`, the project's sign-off command. `.ci/run`
+checks each of them first and names any that is missing or too old. signoff runs every bench at the typical, slow and fast corners and judges each figure against the
 specification's limits in `signoff/pll.limits.toml`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
