@@ -311,7 +311,9 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
      - The detector fit reads the phase error at which the pump's net charge on a held vctrl is zero
        (pfd_offset), and the model ends up that long before dn.
      - The loop bench prints static_phase_error_model_ps beside static_phase_error_ps at every corner, and row
-       model_agreement. The fit's balance reader has unit tests on known lines in either order.
+       model_agreement. The fit's balance reader has unit tests on known lines in either order. In the CI run of
+       commit f9e8748 the model's 80-cycle step read 12.6, 13.4 and 9.5 ps against the settling run's 23.1, 27.7
+       and 20.2 ps at tt, ss and ff, and over 300 cycles the model settled 14.6, 19.1 and 12.0 ps late.
    * - G6
      - The settling run dropped the regulator, so every corner's lock came from a loop 5 to 7 degrees better damped
        than the product.
@@ -319,7 +321,8 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
      - The settling run keeps the transistor regulator, loaded by a ring load that the loop bench fits at that
        corner in its own ring_load run, and the behavioural oscillator follows vreg.
      - The loop bench's settling run at every corner, whose netlist and log show the regulator and the fitted
-       load, and rows lock_corners_error and lock_corners_wander.
+       load, and rows lock_corners_error and lock_corners_wander (29.4 ps and 3.7 ps at worst in the CI run of
+       commit f9e8748, schematic with the behavioural oscillator).
    * - G7
      - The ten transistor cycles checked one direction, and any correction passed.
      - medium
@@ -327,7 +330,9 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
        a reference cycle, and its C1 node must rise when fb is late and fall when fb is early while the offset
        shrinks.
      - loop.step_error_pct_late and loop.step_error_pct_early at every corner, the worse in model_agreement. The
-       sign check has unit tests that fail in each direction.
+       sign check has unit tests that fail in each direction. In the CI run of commit f9e8748 both directions
+       counted 8 ring cycles a reference cycle with the right sign at every corner, and read 5.5 and 2.7, 8.3 and
+       1.8, and 5.0 and 11.5 % at tt, ss and ff.
    * - G8
      - The ten cycles ran at the 50 ps step options, whose noiseless ring error is about 3 ps, and the printed floor
        was the behavioural oscillator's.
@@ -335,7 +340,8 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
      - Both ten-cycle runs and the floor run take the measured options (20 ps step limit), and numerical_jitter_ps
        and spur_floor_dbc come from the transistor ring's floor run.
      - The loop bench's figures numerical_jitter_ps (refused at 1 ps or more) and spur_floor_dbc beside ref_spur_dbc
-       and power_mw at every corner. The scatter between ten-cycle runs is not bounded yet (open item
+       and power_mw at every corner: 0.40, 0.21 and 0.52 ps rms and floors of -69.1, -74.6 and -67.4 dBc in the CI
+       run of commit f9e8748. The scatter between ten-cycle runs is not bounded yet (open item
        ten_cycles_bound).
    * - G9
      - The seeded start-up control could not fail, because its seed was gone before vreg existed.
@@ -359,15 +365,17 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
      - The cause was a slow model ring at the transistors' start vctrl (397.5 MHz against 400.0), from tuning fitted
        at a 50 ps step and a regulator line read in its slow tail. The ring fits take the 20 ps step and the
        comparison's regulator holds 400 ns. Pump charge, K_VCO and the regulator's pole were measured and cleared.
-     - Row model_agreement at every corner on both ten-cycle directions, step_error_pct_settling on the whole
-       settling run, and the closed form at three corners compared with the model over its whole settling
-       (doc/datasheet.md, Closed loop on transistors).
+     - Row model_agreement at every corner on both ten-cycle directions (5.5, 8.3 and 11.5 % at tt, ss and ff in
+       the CI run of commit f9e8748), step_error_pct_settling on the whole settling run (6.9, 8.6 and 7.3 %), and
+       the closed form at three corners compared with the model over its whole settling, 7.9, 8.2 and 5.6 % after
+       the fix against 45.8, 98.3 and 31.4 % before (doc/datasheet.md, Closed loop on transistors).
    * - G12
      - The closed form changed simulator options about 44 cycles in, which moved the phase error by 12 to 15 ps
        inside the cycles that the lock figures read, and the floor left the pump out.
      - medium
      - Every cycle from the pump's start runs at one set of options, and the last 16 measured cycles are run again
        from the same state with half the step limit and bypass off.
-     - numerical_bound_static_ps and numerical_bound_wander_ps beside the lock figures at every corner. Runs of the
-       detector's balance showed that bypass=1 moves the closed form's static phase error by about 20 ps
-       (doc/failures.md).
+     - numerical_bound_static_ps and numerical_bound_wander_ps beside the lock figures at every corner (at most 1.87
+       and 1.29 ps in the CI run of commit f9e8748). Runs of the detector's balance showed that bypass=1 moves the
+       closed form's static phase error by about 20 ps (doc/failures.md), and one of the two closed runs at tt did not
+       settle within 108 cycles (open item closed_form_settling).

@@ -25,12 +25,10 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
-corner. Nothing is drawn or extracted yet. The figures come from the CI runs (`.ci/run` on fresh clones) of commit
-da676a9 and of commit 9bdcfe1, made on the same netlists as this commit, which gave the same figures. The loop and
-switch benches have changed since (below the table).
-Both ended SIGNOFF OPEN with both planted faults caught, the first in 39 minutes on 8 cores and the second in 51, on
-a machine that ran the same benches 1.25 to 1.35 times slower (`signoff run signoff/pll.toml`, whose table is
-`build/signoff/pll/spec/table.md`).
+corner. Nothing is drawn or extracted yet. The figures come from one CI run (`.ci/run` on a fresh clone with an
+empty HOME) of commit f9e8748, which ended SIGNOFF OPEN with both planted faults caught in 37.7 minutes on 8 cores
+(30.0 for the benches, 6.7 for the faults, `signoff run signoff/pll.toml`, whose table is
+`build/signoff/pll/spec/table.md`). Later commits change only documents and the pending list.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -38,23 +36,19 @@ a machine that ran the same benches 1.25 to 1.35 times slower (`signoff run sign
 | range_high | at least 480 MHz | 689.3 | 538.1 | 858.3 | schematic | vco |
 | band_overlap | at least 5 % | 137.7 | 109.7 | 153.1 | schematic | vco |
 | ring_startup | at most 1000 ns | 387.4 | 390.3 | 333.4 | schematic | startup |
-| switch_pulse | at least 1.0 ns | 1.244 | 1.238 | 1.238 | schematic | switch |
-| lock_typical_error, lock_corners_error | at most 250 ps | 24.0 | 29.6 | 21.6 | schematic, behavioural oscillator | loop, settling run |
-| lock_typical_wander, lock_corners_wander | at most 20 ps | 3.6 | 2.6 | 1.2 | schematic, behavioural oscillator | loop, settling run |
-| ref_spur | at most -33 dBc | -52.4 | -66.5 | -54.6 | schematic | loop, ten cycles |
-| power | at most 14 mW | 7.30 | | | schematic | loop, ten cycles |
-| static_phase_error (stretch) | within 100 ps | 22.5 | 28.5 | 21.3 | schematic, behavioural oscillator | loop, settling run |
-| model_agreement | at most 20 % | 4.1 | 18.0 | 16.5 | model against schematic | loop, ten cycles |
-| lock_time | at most 10 us | 4.28 | 4.28 | 4.92 | model | model |
+| switch_pulse | at least 1.0 ns | 1.174 | 1.132 | 1.193 | schematic, clock at ph0's measured duty cycle | switch |
+| lock_typical_error, lock_corners_error | at most 250 ps | 23.9 | 29.4 | 21.6 | schematic, behavioural oscillator | loop, settling run |
+| lock_typical_wander, lock_corners_wander | at most 20 ps | 2.0 | 3.4 | 3.7 | schematic, behavioural oscillator | loop, settling run |
+| ref_spur | at most -33 dBc | -49.5 | -55.3 | -44.8 | schematic | loop, ten cycles |
+| power | at most 14 mW | 7.27 | | | schematic | loop, ten cycles |
+| static_phase_error (stretch) | within 100 ps | 23.1 | 27.7 | 20.2 | schematic, behavioural oscillator | loop, settling run |
+| model_agreement | at most 20 % | 5.5 | 8.3 | 11.5 | model against schematic | loop, ten cycles both ways |
+| lock_time | at most 10 us | 4.28 | 4.28 | 4.28 | model | model |
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
-| peaking (stretch) | at most 1 dB | 1.29 | 1.28 | 1.36 | model | model |
-| logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 15, 0 | | | model | logic (no corners) |
+| peaking (stretch) | at most 1 dB | 1.28 | 1.27 | 1.36 | model | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 50, 0 | | | model | logic (no corners) |
 | jitter, supply_dj, spur_expression, phase_spacing | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
-
-The switch bench now drives the switch with ph0's duty cycle, which it measures on the core in its own run, in
-place of a 50 % clock. At commit 1a3f144 (`signoff sim`, schematic) switch_pulse reads 1.174, 1.132 and
-1.193 ns at the three corners, and the startup and vco benches give the same row figures as the table.
 
 The project's own block rows in `signoff/pll.toml` hold the regulator's supply rejection and phase margin with a
 load fitted to the ring, the pump's up against down current at every icp code over the window, the detector's reset
@@ -89,31 +83,34 @@ loop's band). The model starts at its own lock point, found in short trial runs 
 in a reference cycle, with each transistor run's first phase error. step_error_pct is the worse of
 step_error_pct_late and step_error_pct_early and feeds model_agreement. The bench also prints
 step_error_pct_settling, the model against the whole settling run, and static_phase_error_model_ps, the mean of the
-last 16 cycles of an 80-cycle model step. Neither gates anything. `make lock` runs the closed form at one corner
-outside CI.
+last 16 cycles of an 80-cycle model step. Neither gates anything. The model's step still rises by about 0.2 ps a
+cycle at its 80th cycle at ss, so that figure reads low; over 300 cycles the model settled 19.1, 12.0 and 14.6 ps late at
+ss, ff and tt (`doc/datasheet.md`). `make lock` runs the closed form at one corner outside CI. Its recorded runs at
+the three corners, with the model compared over the whole settling, are in the datasheet's section on the closed
+loop on transistors. Each took more than 30 CPU minutes, so CI keeps the two-run form at every corner.
 
-The loop rows of the results table come from the earlier form of this bench. The bench as described here gave
-these figures in `signoff sim signoff/pll.toml loop` runs on commit 68635d4 (schematic, with the behavioural
-oscillator in the settling run). The spur is the worse of the two ten-cycle runs, and numerical
-scatter between ten-cycle runs reached 10.5 ps at one edge at tt (`doc/datasheet.md`).
+The loop bench printed these figures in the same CI run (schematic, with the behavioural oscillator in the settling
+run). The spur is the worse of the two ten-cycle runs. Numerical scatter between ten-cycle runs reached 10.5 ps at
+one edge at tt in two runs outside CI (`doc/datasheet.md`), and no figure bounds it yet.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|
 | lock_error_ps | 23.9 | 29.4 | 21.6 | settling |
 | lock_wander_ps | 2.0 | 3.4 | 3.7 | settling |
 | static_phase_error_ps | 23.1 | 27.7 | 20.2 | settling |
-| static_phase_error_model_ps | -2.3 | -4.7 | -1.3 | model step |
+| static_phase_error_model_ps | 12.6 | 13.4 | 9.5 | model step |
 | numerical_bound_static_ps | -0.02 | 0.64 | -1.87 | settling, rerun |
 | numerical_bound_wander_ps | -0.96 | -0.26 | -1.29 | settling, rerun |
 | ref_spur_dbc | -49.5 | -55.3 | -44.8 | ten cycles |
 | spur_floor_dbc | -69.1 | -74.6 | -67.4 | floor |
 | numerical_jitter_ps | 0.40 | 0.21 | 0.52 | floor |
 | power_mw | 7.27 | 8.17 | 6.91 | ten cycles |
-| step_error_pct_late | 6.6 | 7.3 | 5.1 | ten cycles, model |
-| step_error_pct_early | 4.2 | 2.4 | 10.4 | ten cycles, model |
-| step_error_pct | 6.6 | 7.3 | 10.4 | ten cycles, model |
-| step_error_pct_settling | 9.1 | 11.5 | 9.0 | settling, model |
-| cpu_minutes | 31.0 | 25.5 | 37.3 | whole bench |
+| step_error_pct_late | 5.5 | 8.3 | 5.0 | ten cycles, model |
+| step_error_pct_early | 2.7 | 1.8 | 11.5 | ten cycles, model |
+| step_error_pct | 5.5 | 8.3 | 11.5 | ten cycles, model |
+| step_error_pct_settling | 6.9 | 8.6 | 7.3 | settling, model |
+| cpu_minutes | 32.9 | 29.9 | 40.0 | whole bench |
+| wall_minutes | 19.2 | 18.3 | 20.1 | whole bench |
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

@@ -69,23 +69,23 @@ bypass off.
 | Largest phase error at the detector (ps) | 23.9 | 29.4 | 21.6 |
 | Peak-to-peak phase error (ps) | 2.0 | 3.4 | 3.7 |
 | Mean phase error (ps) | 23.1 | 27.7 | 20.2 |
-| Mean phase error of the model, 80-cycle step (ps) | -2.3 | -4.7 | -1.3 |
+| Mean phase error of the model, 80-cycle step (ps) | 12.6 | 13.4 | 9.5 |
 | Settling test change (ps), extensions | 1.0, 1 | 1.8, 0 | 2.0, 1 |
 | Change of mean and peak-to-peak error at half the step limit, bypass off (ps) | -0.02, -0.96 | 0.64, -0.26 | -1.87, -1.29 |
 | Numerical cycle-to-cycle error of the transistor core (ps rms) | 0.40 | 0.21 | 0.52 |
 | Reference spur at ph0 (dBc) | -49.5 | -55.3 | -44.8 |
 | Spur reader floor (dBc) | -69.1 | -74.6 | -67.4 |
 | Supply power, every phase loaded by 20 fF (mW) | 7.27 | 8.17 | 6.91 |
-| Model against transistors, fb late and fb early (%) | 6.6, 4.2 | 7.3, 2.4 | 5.1, 10.4 |
-| Model against the whole settling run (%) | 9.1 | 11.5 | 9.0 |
-| CPU minutes, wall minutes | 31.0, 16.2 | 25.5, 12.0 | 37.3, 17.5 |
+| Model against transistors, fb late and fb early (%) | 5.5, 2.7 | 8.3, 1.8 | 5.0, 11.5 |
+| Model against the whole settling run (%) | 6.9 | 8.6 | 7.3 |
+| CPU minutes, wall minutes | 32.9, 19.2 | 29.9, 18.3 | 40.0, 20.1 |
 
-The columns come from `signoff sim signoff/pll.toml loop` at each corner on commit 68635d4, the phase error figures
-from the settling run (behavioural oscillator and divider, every other block schematic) and the spur and power from
-the ten cycles on the schematic. The tt and ff runs ran side by side and beside other work, and the ss run alone
-beside other work, so their CPU minutes carry that load. Each run's own CPU time is in the bench's log. At tt two
-runs whose reference placement differed by 0.05 ps gave ten-cycle phase errors up to 10.5 ps apart at one edge, so
-the model comparison on the ten cycles carries about 2 % of numerical scatter that no figure bounds yet.
+The columns come from the CI run of commit f9e8748 (`.ci/run` on a fresh clone), with the three corners' loop benches
+running side by side beside the other benches. The phase error figures come from the settling run (behavioural
+oscillator and divider, every other block schematic) and the spur and power from the ten cycles on the schematic.
+At tt two runs whose reference placement differed by 0.05 ps gave ten-cycle phase errors up to
+10.5 ps apart at one edge, so the model comparison on the ten cycles carries about 2 % of numerical scatter that no
+figure bounds yet.
 
 One recorded run of the closed form at tt, on the netlists before the fb retiming moved to fb_retimed and before the
 phase buffer's matching output was loaded, gave a lock error of 10.3 ps, a wander of 17.3 ps, a mean phase error of
