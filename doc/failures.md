@@ -105,6 +105,10 @@ runs of the block's own bench unless the entry says otherwise.
 | With fb early, the ten cycles read vctrl 3.07 mV higher at their last reference edge than at their first, and the sign check failed (loop bench at tt, first run of both directions) | vctrl read at a reference edge carries the R1 step of whichever pulse is on. With fb early the first edge falls inside a dn pulse and the last, after the overshoot, at the start of an up pulse | The move is read on the C1 node, from a quarter period before the first reference edge to the run's end, where no pulse is on: -0.47 mV with fb early and +0.43 mV with fb late at tt |
 | step_error_pct_early read 42.9 % at tt once the ten cycles ran at the 20 ps step limit (loop bench, check of lowrail.model_step on that run's fits) | The ring runs about 0.4 % faster at the 20 ps step limit than at 50 ps (floor run 400.65 MHz, free run 399.10 MHz at tt), while the comparison's ring fit runs at a 50 ps limit. Started at the transistors' vctrl, the model drifted 49.8 ps a reference cycle | The model starts at its own lock point, found in trial runs until fb drifts less than 0.5 ps a cycle (1.0226 V against the transistors' 1.0208 V at tt): 4.5 % late and 6.0 % early |
 | With the regulator in the settling run, its first correction was 55 ps where vreg's excursion gave 101 ps, and step_error_pct_settling read 30.8 % at tt (loop bench) | The tuning runs read vreg 1.7 mV above where the regulator settles on the fitted load, so their vctrl for 400 MHz left the behavioural core at 399.07 MHz, 46 ps of drift a cycle | The settling run starts at vctrl moved by the behavioural free run's frequency error (+1.11 mV at tt): 9.1 % |
+| The settling run's lock figures came from a loop 5 to 7 degrees better damped than the product, by hand (design review G6) | The behavioural core removed the oscillator whole, regulator included, so vctrl set the frequency with no delay and no one-sided slew | The settling run keeps the transistor regulator, loaded by the ring load that the bench fits in its own ring_load run at that corner, and the behavioural oscillator follows vreg. In the CI run of f9e8748 the settling run locked with a largest error of 23.9, 29.4 and 21.6 ps at tt, ss and ff |
+| A weak or dead down path passed the ten transistor cycles (design review G7) | fb always started 0.5 ns late, so only the up switch corrected, and the sign test passed on any rise with any shrinkage | A second ten-cycle run with fb 0.5 ns early runs beside the late one. Each checks the count and a C1 node that moves the right way while the offset shrinks, and each is compared with the model. In the CI run of f9e8748 both held at every corner |
+| The ten cycles ran at the 50 ps step options, whose noiseless ring shows about 3 ps rms of cycle-to-cycle error, and the floor beside the spur was the behavioural oscillator's (design review G8) | The two-run form used the settling options for the transistor runs to save time | The floor run and both ten-cycle runs take the measured options (20 ps step limit), and numerical_jitter_ps and spur_floor_dbc come from the transistor floor run: 0.40, 0.21 and 0.52 ps rms in the CI run of f9e8748 |
+| The closed form's phase error jumped by 12 to 15 ps about 44 cycles in, inside the cycles that its lock figures read (design review G12) | The run changed from the 50 ps to the 20 ps step options there and moved vctrl by the ring's numerical frequency shift | Every cycle from the pump's start runs at one set of options, with the move to 400 MHz read from the floor run before the pump starts, and the last 16 measured cycles are run again with half the step limit and bypass off. The changes are printed as numerical_bound_static_ps and numerical_bound_wander_ps (at most 1.87 and 1.29 ps in the CI run of f9e8748) |
 | The closed form at tt, with every cycle from the pump's start at the measured options, had not settled after 6 extensions (108 reference cycles, about 42 CPU minutes): the means of successive groups of 8 cycles read 10.0, -2.9, 5.7, 2.7, 8.5, 15.0, 12.9 and 16.9 ps, and single cycles moved by up to 15 ps (`signoff sim` with LOOP_FORM=closed on commit 588b328) | Not found. The group means still climb toward the transistors' static phase error of about 20 to 28 ps, as C1 and the regulator settle, and the cycle-to-cycle scatter with the pump on is far above the 0.4 ps that the floor run shows with the pump off. Two ten-cycle runs whose reference placement differed by 0.05 ps also moved apart by up to 10.5 ps at one edge | Not fixed. The closed form stays outside CI, and its numerical bound could not be read because the run stopped before it |
 
 ## Model fits
