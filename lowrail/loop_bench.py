@@ -13,8 +13,8 @@ from time import monotonic
 import numpy as np
 
 from lowrail import ngspice
-from lowrail.measure import (cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc, step_error,
-                             supply_power)
+from lowrail.measure import (admittance, cycle_to_cycle, lock_figures, loop_phase_errors, settling, spur_dbc,
+                             step_error, supply_power, time_mean)
 from lowrail.netlist import (CELLS, LEVELS, PHASE_LOADS, PHASES, ROOT, NetlistError, count_devices, kit_cell_text,
                              ring_start, subcircuits)
 from lowrail.waveform import WaveformError, crossings, period, read_table, window
@@ -396,51 +396,6 @@ xcore {self.core_nodes} {core}
         return self.run(name, body, stop, saved, options)
 
 
-def samples(time, value, start, stop):
-    """Points of a waveform between start and stop, with the ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if len(time) < 2 or len(value) != len(time) or start < time[0] or stop > time[-1] or stop <= start:
-        raise BenchError(f"the window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the run")
-    inside = (time > start) & (time < stop)
-    times = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
-    if not np.all(np.isfinite(values)):
-        raise BenchError("a waveform value is not finite")
-    return times, values
-
-
-def time_mean(time, value, start, stop):
-    """Mean of a waveform over time between start and stop."""
-    times, values = samples(time, value, start, stop)
-    return float(np.trapezoid(values, times) / (stop - start))
-
-
-def admittance(time, volts, current, frequency, start, stop):
-    """Conductance and capacitance of a load at one tone of its supply, from whole tone cycles between start and stop.
-
-    The current is correlated with the tone's sine and cosine, as the regulator bench does in ngspice.
-    """
-    times, voltage = samples(time, volts, start, stop)
-    _, drawn = samples(time, current, start, stop)
-    cycles = (stop - start) * frequency
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise BenchError(f"the window holds {cycles:.3f} cycles of the {frequency / 1e6:g} MHz tone, not a whole number")
-    angle = 2 * math.pi * frequency * (times - start)
-    voltage_cos = np.trapezoid(voltage * np.cos(angle), times)
-    voltage_sin = np.trapezoid(voltage * np.sin(angle), times)
-    current_cos = np.trapezoid(drawn * np.cos(angle), times)
-    current_sin = np.trapezoid(drawn * np.sin(angle), times)
-    norm = voltage_cos**2 + voltage_sin**2
-    amplitude = 2 * math.sqrt(norm) / (stop - start)
-    if amplitude < LOAD_AMPLITUDE / 10:
-        raise BenchError(f"the supply carries {amplitude * 1e3:.3g} mV of the {frequency / 1e6:g} MHz tone, too little "
-                         "to read the load")
-    conductance = (current_cos * voltage_cos + current_sin * voltage_sin) / norm
-    capacitance = (current_cos * voltage_sin - current_sin * voltage_cos) / norm / (2 * math.pi * frequency)
-    return float(conductance), float(capacitance)
-
-
 def tune(runner):
     """Find the band and the control voltage for 400 MHz, with the tuning and the mean vreg at each point."""
     band, seen = "01", set()
@@ -603,15 +558,21 @@ def settle(runner, band, begin, first_ref, pump_on, state, options, core="pll_co
                                options=options, core=core)
     tables = [shifted(table, begin)]
 
-    # run the measured cycles in parts as long as an extension, so that the last 16 cycles always start a run
+    # carry on by one extension's cycles, keeping where each run starts for the numerical bound
     starts = []
-    for part in range(1, MEASURED_CYCLES // EXTENSION_CYCLES + 1):
-        names.append(f"{prefix}measured_{part}")
+
+    def carry_on(name):
+        nonlocal stop, state
+        names.append(name)
         starts.append((stop, dict(state)))
-        table, state = runner.core(names[-1], band, EXTENSION_CYCLES * REF_PERIOD, REF_PERIOD / 4, state,
-                                   pump="on", options=options, core=core)
+        table, state = runner.core(name, band, EXTENSION_CYCLES * REF_PERIOD, REF_PERIOD / 4, state, pump="on",
+                                   options=options, core=core)
         tables.append(shifted(table, stop))
         stop += EXTENSION_CYCLES * REF_PERIOD
+
+    # run the measured cycles in parts as long as an extension, so that the last 16 cycles always start a run
+    for part in range(1, MEASURED_CYCLES // EXTENSION_CYCLES + 1):
+        carry_on(f"{prefix}measured_{part}")
 
     # go on until the settling test holds
     for extension in range(MAX_EXTENSIONS + 1):
@@ -629,12 +590,7 @@ def settle(runner, band, begin, first_ref, pump_on, state, options, core="pll_co
         if extension == MAX_EXTENSIONS:
             raise BenchError(f"the loop had not settled after {MAX_EXTENSIONS} extensions of {EXTENSION_CYCLES} "
                              "reference cycles")
-        names.append(f"{prefix}extension_{extension + 1}")
-        starts.append((stop, dict(state)))
-        table, state = runner.core(names[-1], band, EXTENSION_CYCLES * REF_PERIOD, REF_PERIOD / 4, state,
-                                   pump="on", options=options, core=core)
-        tables.append(shifted(table, stop))
-        stop += EXTENSION_CYCLES * REF_PERIOD
+        carry_on(f"{prefix}extension_{extension + 1}")
     say(f"  phase error at the first reference edge with the pump on: {errors[0] * 1e12:.0f} ps")
     check_placement(errors[0], START_ERROR)
     say(f"  every run from the pump's start at the {options.name} options ({options}), so no change of options "
@@ -801,7 +757,8 @@ ctap_load tap 0 10f
     frequency, _ = ring_frequency(table, runner.vdd / 2, LOAD_SKIP, LOAD_RUN)
     current = -table["i(vtone3)"]
     mean = time_mean(time, current, LOAD_SKIP, LOAD_RUN)
-    tones = {tone: admittance(time, table["v(ring_supply)"], current, tone, LOAD_SKIP, LOAD_RUN) for tone in LOAD_TONES}
+    tones = {tone: admittance(time, table["v(ring_supply)"], current, tone, LOAD_SKIP, LOAD_RUN, LOAD_AMPLITUDE / 10)
+             for tone in LOAD_TONES}
     for tone, (conductance, capacitance) in tones.items():
         say(f"  ring load at {tone / 1e6:g} MHz: {conductance * 1e3:.3f} mS, {capacitance * 1e12:.2f} pF")
     conductance, capacitance = tones[LOAD_TONES[0]]

@@ -39,22 +39,58 @@ def lock_figures(errors):
     }
 
 
+def samples(time, value, start, stop):
+    """Points of a waveform between start and stop, with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(value) != len(time) or start < time[0] or stop > time[-1] or stop <= start:
+        raise WaveformError(f"the window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    if not np.all(np.isfinite(values)):
+        raise WaveformError("a waveform value is not finite")
+    return times, values
+
+
+def time_mean(time, value, start, stop):
+    """Mean of a waveform over time between start and stop."""
+    times, values = samples(time, value, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def admittance(time, volts, current, frequency, start, stop, least_amplitude):
+    """Conductance and capacitance of a load at one tone of its supply, from whole tone cycles between start and stop.
+
+    The current is correlated with the tone's sine and cosine, as the regulator bench does in ngspice. A tone
+    under least_amplitude is refused.
+    """
+    times, voltage = samples(time, volts, start, stop)
+    _, drawn = samples(time, current, start, stop)
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise WaveformError(f"the window holds {cycles:.3f} cycles of the {frequency / 1e6:g} MHz tone, not a whole number")
+    angle = 2 * math.pi * frequency * (times - start)
+    voltage_cos = np.trapezoid(voltage * np.cos(angle), times)
+    voltage_sin = np.trapezoid(voltage * np.sin(angle), times)
+    current_cos = np.trapezoid(drawn * np.cos(angle), times)
+    current_sin = np.trapezoid(drawn * np.sin(angle), times)
+    norm = voltage_cos**2 + voltage_sin**2
+    amplitude = 2 * math.sqrt(norm) / (stop - start)
+    if amplitude < least_amplitude:
+        raise WaveformError(f"the supply carries {amplitude * 1e3:.3g} mV of the {frequency / 1e6:g} MHz tone, too little "
+                         "to read the load")
+    conductance = (current_cos * voltage_cos + current_sin * voltage_sin) / norm
+    capacitance = (current_cos * voltage_sin - current_sin * voltage_cos) / norm / (2 * math.pi * frequency)
+    return float(conductance), float(capacitance)
+
+
 def supply_power(time, current, volts, start, stop):
     """Mean power delivered by a supply source between start and stop.
 
     ngspice gives a source's current flowing into its positive node, so a supply that feeds a circuit reads negative.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise WaveformError(f"power window {start:g} to {stop:g} s lies outside the run")
-
-    # integrate over the window, with its ends interpolated
-    inside = (time > start) & (time < stop)
-    edges_time = np.concatenate(([start], time[inside], [stop]))
-    edges_current = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    charge = np.trapezoid(edges_current, edges_time)
-    power = -volts * charge / (stop - start)
+    power = -volts * time_mean(time, current, start, stop)
     if power <= 0:
         raise WaveformError("the supply delivers no power; check the source's sign")
     return float(power)

@@ -237,66 +237,6 @@ def test_reference_path_fails_without_a_detector_edge_or_on_a_long_delay():
 
 
 # ring load of the settling run's regulator
-def tones(time, amplitudes=(10e-3, 10e-3, 10e-3)):
-    """A 1.05 V supply with tones at 10, 30 and 70 MHz, and its slope."""
-    volts = 1.05 + sum(amplitude * np.sin(2 * np.pi * tone * time)
-                       for amplitude, tone in zip(amplitudes, loop_bench.LOAD_TONES))
-    slope = sum(amplitude * 2 * np.pi * tone * np.cos(2 * np.pi * tone * time)
-                for amplitude, tone in zip(amplitudes, loop_bench.LOAD_TONES))
-    return volts, slope
-
-
-def test_admittance_reads_a_known_load():
-    time = np.linspace(0, 110e-9, 22001)
-    volts, slope = tones(time)
-    current = 2.5e-3 + 4e-3 * (volts - 1.05) + 30e-12 * slope
-    for tone in loop_bench.LOAD_TONES:
-        conductance, capacitance = loop_bench.admittance(time, volts, current, tone, 10e-9, 110e-9)
-        assert conductance == pytest.approx(4e-3, rel=0.01)
-        assert capacitance == pytest.approx(30e-12, rel=0.01)
-
-    # a source that feeds the supply reads as a negative conductance
-    conductance, _ = loop_bench.admittance(time, volts, -current, 10e6, 10e-9, 110e-9)
-    assert conductance == pytest.approx(-4e-3, rel=0.01)
-
-
-def test_admittance_tells_capacitance_from_inductance():
-    time = np.linspace(0, 110e-9, 22001)
-    volts, slope = tones(time)
-    _, capacitance = loop_bench.admittance(time, volts, 2.5e-3 - 30e-12 * slope, 10e6, 10e-9, 110e-9)
-    assert capacitance == pytest.approx(-30e-12, rel=0.01)
-
-
-def test_admittance_refuses_a_bad_window_or_input():
-    time = np.linspace(0, 110e-9, 22001)
-    volts, slope = tones(time)
-    current = 2.5e-3 + 4e-3 * (volts - 1.05)
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.admittance(time, volts, current, 10e6, 10e-9, 105e-9)
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.admittance(time, volts, current, 10e6, 10e-9, 210e-9)
-    flat, _ = tones(time, (0, 0, 0))
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.admittance(time, flat, current, 10e6, 10e-9, 110e-9)
-    broken = current.copy()
-    broken[5000] = np.nan
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.admittance(time, volts, broken, 10e6, 10e-9, 110e-9)
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.admittance(time, volts, current[:-1], 10e6, 10e-9, 110e-9)
-
-
-def test_time_mean_weights_by_time():
-    # 1 V for 1 ns on two points, then 3 V for 3 ns on many
-    time = np.concatenate(([0.0, 1e-9], np.linspace(1.001e-9, 4e-9, 300)))
-    value = np.concatenate(([1.0, 1.0], np.full(300, 3.0)))
-    assert loop_bench.time_mean(time, value, 0, 4e-9) == pytest.approx(2.5, rel=1e-3)
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.time_mean(time, value, 0, 5e-9)
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.time_mean(time, value, 2e-9, 1e-9)
-
-
 def test_ring_alone_drops_the_regulator_and_takes_vreg_as_a_port():
     root = Path(loop_bench.__file__).resolve().parent.parent
     regulator = (root / "spice" / "regulator.spice").read_text()

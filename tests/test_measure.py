@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowrail.measure import (cycle_to_cycle, lock_figures, phase_errors, settling, spur_dbc, step_error,
-                             supply_power)
+from lowrail.measure import (admittance, cycle_to_cycle, lock_figures, phase_errors, settling, spur_dbc,
+                             step_error, supply_power, time_mean)
 from lowrail.waveform import WaveformError, crossings, period, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -227,3 +227,68 @@ def test_step_error_refuses_unequal_or_garbled_runs():
         step_error([0.0, np.nan], [0.0, 0.0], 0.5e-9)
     with pytest.raises(WaveformError):
         step_error([0.0], [0.0], 0.0)
+
+
+# supply tones of the ring load reading, and the least amplitude read
+LOAD_TONES = [10e6, 30e6, 70e6]
+LEAST_AMPLITUDE = 1e-3
+
+
+def tones(time, amplitudes=(10e-3, 10e-3, 10e-3)):
+    """A 1.05 V supply with tones at 10, 30 and 70 MHz, and its slope."""
+    volts = 1.05 + sum(amplitude * np.sin(2 * np.pi * tone * time)
+                       for amplitude, tone in zip(amplitudes, LOAD_TONES))
+    slope = sum(amplitude * 2 * np.pi * tone * np.cos(2 * np.pi * tone * time)
+                for amplitude, tone in zip(amplitudes, LOAD_TONES))
+    return volts, slope
+
+
+def test_admittance_reads_a_known_load():
+    time = np.linspace(0, 110e-9, 22001)
+    volts, slope = tones(time)
+    current = 2.5e-3 + 4e-3 * (volts - 1.05) + 30e-12 * slope
+    for tone in LOAD_TONES:
+        conductance, capacitance = admittance(time, volts, current, tone, 10e-9, 110e-9, LEAST_AMPLITUDE)
+        assert conductance == pytest.approx(4e-3, rel=0.01)
+        assert capacitance == pytest.approx(30e-12, rel=0.01)
+
+    # a source that feeds the supply reads as a negative conductance
+    conductance, _ = admittance(time, volts, -current, 10e6, 10e-9, 110e-9, LEAST_AMPLITUDE)
+    assert conductance == pytest.approx(-4e-3, rel=0.01)
+
+
+def test_admittance_tells_capacitance_from_inductance():
+    time = np.linspace(0, 110e-9, 22001)
+    volts, slope = tones(time)
+    _, capacitance = admittance(time, volts, 2.5e-3 - 30e-12 * slope, 10e6, 10e-9, 110e-9, LEAST_AMPLITUDE)
+    assert capacitance == pytest.approx(-30e-12, rel=0.01)
+
+
+def test_admittance_refuses_a_bad_window_or_input():
+    time = np.linspace(0, 110e-9, 22001)
+    volts, slope = tones(time)
+    current = 2.5e-3 + 4e-3 * (volts - 1.05)
+    with pytest.raises(WaveformError):
+        admittance(time, volts, current, 10e6, 10e-9, 105e-9, LEAST_AMPLITUDE)
+    with pytest.raises(WaveformError):
+        admittance(time, volts, current, 10e6, 10e-9, 210e-9, LEAST_AMPLITUDE)
+    flat, _ = tones(time, (0, 0, 0))
+    with pytest.raises(WaveformError):
+        admittance(time, flat, current, 10e6, 10e-9, 110e-9, LEAST_AMPLITUDE)
+    broken = current.copy()
+    broken[5000] = np.nan
+    with pytest.raises(WaveformError):
+        admittance(time, volts, broken, 10e6, 10e-9, 110e-9, LEAST_AMPLITUDE)
+    with pytest.raises(WaveformError):
+        admittance(time, volts, current[:-1], 10e6, 10e-9, 110e-9, LEAST_AMPLITUDE)
+
+
+def test_time_mean_weights_by_time():
+    # 1 V for 1 ns on two points, then 3 V for 3 ns on many
+    time = np.concatenate(([0.0, 1e-9], np.linspace(1.001e-9, 4e-9, 300)))
+    value = np.concatenate(([1.0, 1.0], np.full(300, 3.0)))
+    assert time_mean(time, value, 0, 4e-9) == pytest.approx(2.5, rel=1e-3)
+    with pytest.raises(WaveformError):
+        time_mean(time, value, 0, 5e-9)
+    with pytest.raises(WaveformError):
+        time_mean(time, value, 2e-9, 1e-9)
