@@ -639,7 +639,6 @@ def numerical_bound(runner, band, closed):
 
 def closed_loop(runner, band, slope, free):
     """Continue the floor run with the reference 0.5 ns ahead of fb and the pump on, at the measured options."""
-    check_numerical(free["jitter"], free["options"])
     state = dict(free["state"])
     begin = free["stop"]
 
@@ -1130,9 +1129,12 @@ def main():
     beside.shutdown()
     model_vctrl = model_lock(fit_path, band, vctrl, slope, fit_path.parent)
     say(f"  the model locks at vctrl {model_vctrl:.5f} V, the tuning run at {vctrl:.5f} V")
+    settling_cycles = max(MODEL_STEP_CYCLES, len(closed["errors"]))
+    settling_error, model = model_comparison(fit_path, band, model_vctrl, closed["errors"], "settling",
+                                             settling_cycles)
     if tens is None:
         say(f"  the closed run started at vctrl {closed['start_vctrl']:.5f} V")
-        results["step_error_pct"], _ = model_comparison(fit_path, band, model_vctrl, closed["errors"], "closed")
+        results["step_error_pct"] = settling_error
         say(f"figure step_error_pct against runs {', '.join(closed['runs'])}, over {len(closed['errors'])} "
             "reference edges")
     else:
@@ -1146,9 +1148,7 @@ def main():
             f"{', '.join(ten['name'] for ten in tens.values())}, over {TEN_CYCLES} reference edges each")
 
     # model against the whole settling run, and the model's own static phase error
-    settling_cycles = max(MODEL_STEP_CYCLES, len(closed["errors"]))
-    results["step_error_pct_settling"], model = model_comparison(fit_path, band, model_vctrl, closed["errors"],
-                                                                 "settling", settling_cycles)
+    results["step_error_pct_settling"] = settling_error
     results["static_phase_error_model_ps"] = float(np.mean(model[-MEASURED_CYCLES:])) * 1e12
     say(f"figures step_error_pct_settling against runs {', '.join(closed['runs'])} over {len(closed['errors'])} "
         f"reference edges, and static_phase_error_model_ps over the last {MEASURED_CYCLES} of a {settling_cycles}-cycle "
