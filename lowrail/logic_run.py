@@ -29,7 +29,6 @@ WINDOW_COUNTS = (48, 88)
 # cal_fail runs on a ring slowed to this share of the fit, so that no band reaches 400 MHz at any vctrl
 SLOW_RING_CASES = {"cal_fail"}
 SLOW_RING_SCALE = 0.5
-RING_LINE = re.compile(r"ring_(00|01|11)_[0-4]$")
 
 RESULT_LINE = re.compile(r"result (\S+) checks (\d+) failures (\d+)$")
 FIGURE_LINE = re.compile(r"figure (\S+) (\S+)$")
@@ -74,23 +73,11 @@ def simulate(image, arguments, log):
 
 def slow_ring_fit(fit_path, folder):
     """A copy of a fit with every ring frequency scaled by SLOW_RING_SCALE, written into folder."""
-    lines = [f"# Written by lowrail.logic_run from {Path(fit_path).name}: ring frequencies times {SLOW_RING_SCALE}"]
-    scaled = 0
-    for line in Path(fit_path).read_text().splitlines():
-        words = line.split()
-        if words and RING_LINE.match(words[0]):
-            try:
-                value = float(words[1])
-            except (IndexError, ValueError):
-                raise BenchError(f"garbled ring line in {fit_path}: {line!r}") from None
-            lines.append(f"{words[0]} {value * SLOW_RING_SCALE:.6g}")
-            scaled += 1
-        else:
-            lines.append(line)
-    if scaled != 15:
-        raise BenchError(f"{fit_path} holds {scaled} ring frequencies, not 15")
     path = Path(folder) / "fit_slow_ring.txt"
-    path.write_text("\n".join(lines) + "\n")
+    try:
+        fit.scaled_fit(fit_path, path, SLOW_RING_SCALE, "so that no band reaches 400 MHz, for the cal_fail case")
+    except fit.FitError as error:
+        raise BenchError(str(error)) from None
     return path
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lowrail import logic_run
+from lowrail import fit, logic_run
 
 CASES = Path(__file__).parent / "cases"
 FIT = CASES / "fit_handmade.txt"
@@ -67,7 +67,7 @@ def test_slow_ring_fit_halves_every_ring_frequency_and_nothing_else(tmp_path):
     before, after = values(FIT), values(slow)
     assert before.keys() == after.keys()
     for name in before:
-        scale = logic_run.SLOW_RING_SCALE if logic_run.RING_LINE.match(name) else 1.0
+        scale = logic_run.SLOW_RING_SCALE if fit.RING_FREQUENCY.fullmatch(name) else 1.0
         assert after[name] == pytest.approx(before[name] * scale, rel=1e-5), name
     assert after["ring_11_4"] < 400e6
 
