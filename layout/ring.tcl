@@ -1,0 +1,322 @@
+# Ring layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+
+# Read device sizes from the schematic
+# Every width and length below comes from these files, so a size is changed in the schematic alone.
+proc read_sizes {path} {
+    set sizes [dict create]
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^(x\S+)\s.*\s(sky130_fd_pr__\S+)\s+(.*)$} $line -> name model params]} {
+            set entry [dict create model $model]
+            foreach key {w l} {
+                if {[regexp "(?:^|\\s)$key=(\[0-9.\]+)" $params -> value]} {
+                    dict set entry $key $value
+                }
+            }
+            dict set sizes $name $entry
+        }
+    }
+    close $handle
+    return $sizes
+}
+set sizes [dict merge [read_sizes $root/spice/ring_cell.spice] [read_sizes $root/spice/ring.spice]]
+
+# Fingers of each device, the only layout choice of size
+set fingers {
+    xmn_p 4 xmn_n 4 xmp_p 6 xmp_n 6 xmq_p 4 xmq_n 4
+    xmx_np 2 xmx_nn 2 xmx_pp 3 xmx_pn 3
+    xms0_p 2 xms1_p 2 xms0_n 2 xms1_n 2
+}
+
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc um {v} { return [format "%.3fum" [grid $v]] }
+proc bx {x0 y0 x1 y1} { box values [um $x0] [um $y0] [um $x1] [um $y1] }
+proc rect {layer x0 y0 x1 y1} {
+    bx [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+# Vias centred on a point
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+}
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.17}] [expr {$x + 0.21}] [expr {$y + 0.17}]
+}
+
+# Tracks and wires
+proc hwire {layer y x0 x1 {width 0.36}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+}
+proc vwire {layer x y0 y1 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+# Measure a layer's extent in the edit cell, in um
+proc extent {layer} {
+    box values -1000um -1000um 1000um 1000um
+    select clear
+    select area $layer
+    set b [select bbox]
+    select clear
+    return [lmap v $b {expr {$v * 0.005}}]
+}
+
+# Draw one device cell with the kit's generator
+# Gate contacts are drawn on one side only, so that the source and drain
+# stripes can leave on the other. Below 0.26 um the generator staggers the
+# contacts of a multi-finger device, so the contacts are kept in one row and
+# joined by poly and li, because every finger has the same gate.
+set defs [dict create]
+proc mosdef {model w l nf} {
+    global defs
+    set key "$model $w $l $nf"
+    if {[dict exists $defs $key]} { return [dict get $defs $key] }
+    set name [format "ring_dev%d" [dict size $defs]]
+    load $name
+    box values 0 0 0 0
+    set params [list w $w l $l nf $nf guard 0 topc 1 botc 0]
+    if {$nf > 1 && $l < 0.26} { lappend params min_allc 0 }
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] $params]
+
+    set gate [extent [expr {[string match *pfet* $model] ? "pfet,pfetlvt" : "nfet,nfetlvt"}]]
+    set pads [extent pc]
+    if {$nf > 1 && $l < 0.26} {
+        lassign $pads x0 y0 x1 y1
+        rect poly [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]
+        rect li [expr {$x0 - 0.08}] $y0 [expr {$x1 + 0.08}] $y1
+    }
+    set pitch [expr {(($nf > 1 && $l < 0.185) ? 0.185 : $l) + 0.29}]
+    set info [dict create name $name nf $nf pitch $pitch \
+        y0 [lindex $gate 1] y1 [lindex $gate 3] \
+        pad [expr {([lindex $pads 1] + [lindex $pads 3]) / 2.0}] \
+        padx0 [lindex $pads 0] padx1 [lindex $pads 2]]
+    save $name
+    load $::current
+    dict set defs $key $info
+    return $info
+}
+
+proc capdef {w} {
+    global defs
+    set key "cap $w"
+    if {[dict exists $defs $key]} { return [dict get $defs $key] }
+    set name [format "ring_dev%d" [dict size $defs]]
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
+    set info [dict create name $name cap [extent mimcap] plate [extent m3]]
+    save $name
+    load $::current
+    dict set defs $key $info
+    return $info
+}
+
+# Place a device and wire it to its tracks
+# An n device has its gate contacts on top and its stripes going down to the
+# tracks below, a p device is flipped so that the gate is below and the stripes
+# go up. edge is the gate edge nearest the gate channel, x the centre, and
+# gatex the offset of the gate stub from the centre.
+# Drains take the even contacts. flip mirrors the device, so a neighbour can
+# share its source contact.
+proc mos {inst sizekey fingers x edge kind drain source gate gatex sdtracks gatetracks {flip 0}} {
+    global sizes
+    set model [dict get $sizes $sizekey model]
+    set w [dict get $sizes $sizekey w]
+    set l [dict get $sizes $sizekey l]
+    set info [mosdef $model [expr {double($w) / $fingers}] $l $fingers]
+    set name [dict get $info name]
+    set nf [dict get $info nf]
+    set pitch [dict get $info pitch]
+
+    # place the cell
+    set transform [expr {$kind eq "n" ? ($flip ? "h" : "") : ($flip ? "180" : "v")}]
+    if {$kind eq "n"} {
+        set y [expr {$edge - [dict get $info y1]}]
+        set gy0 [expr {$edge - ([dict get $info y1] - [dict get $info y0])}]
+        set gy1 $edge
+        set pady [expr {$y + [dict get $info pad]}]
+    } else {
+        set y [expr {$edge + [dict get $info y1]}]
+        set gy0 $edge
+        set gy1 [expr {$edge + ([dict get $info y1] - [dict get $info y0])}]
+        set pady [expr {$y - [dict get $info pad]}]
+    }
+    box values 0 0 0 0
+    if {$transform eq ""} {
+        getcell $name child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $name child 0 0 parent [um $x] [um $y] $transform
+    }
+    identify $inst
+
+    # stripes to the source and drain tracks
+    set sign [expr {$flip ? -1 : 1}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$x + $sign * ($j - $nf / 2.0) * $pitch}]
+        set net [expr {$j % 2 == 0 ? $drain : $source}]
+        set ty [dict get $sdtracks $net]
+        if {$kind eq "n"} {
+            vwire m1 $cx [expr {$ty - 0.13}] [expr {$gy0 + 0.3}] 0.23
+        } else {
+            vwire m1 $cx [expr {$gy1 - 0.3}] [expr {$ty + 0.13}] 0.23
+        }
+        via1 $cx $ty
+    }
+
+    # gate strap and stub to the gate track
+    set padx0 [expr {$x + $sign * [dict get $info padx0]}]
+    set padx1 [expr {$x + $sign * [dict get $info padx1]}]
+    rect m1 [expr {$padx0 - 0.06}] [expr {$pady - 0.115}] [expr {$padx1 + 0.06}] [expr {$pady + 0.115}]
+    set gx [expr {$x + $gatex}]
+    set ty [dict get $gatetracks $gate]
+    vwire m1 $gx $pady $ty 0.23
+    via1 $gx $ty
+    return [list $gy0 $gy1]
+}
+
+# Substrate and well taps, a vertical strip with a stripe to its track
+proc tap {kind x y0 y1 track} {
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    rect $contact [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rect li [expr {$x - 0.085}] [expr {$y0 - 0.08}] [expr {$x + 0.085}] [expr {$y1 + 0.08}]
+    rect $diff [expr {$x - 0.085}] [expr {$y0 - 0.12}] [expr {$x + 0.085}] [expr {$y1 + 0.12}]
+    rect mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    if {$track < $y0} {
+        vwire m1 $x [expr {$track - 0.13}] [expr {$y1 + 0.06}] 0.23
+    } else {
+        vwire m1 $x [expr {$y0 - 0.06}] [expr {$track + 0.13}] 0.23
+    }
+    via1 $x $track
+}
+
+# Delay cell
+# Tracks: below the n row (sd), between the rows (gate) and above the p row (top)
+set cell_width 33.2
+set below {vss 0.8 vdd 1.4 vreg 2.0 bot0_p 2.6 bot1_p 3.2 bot0_n 3.8 bot1_n 4.4 out_p 5.0 out_n 5.6}
+set gates {cap_on0 12.2 cap_on1 12.8 in_p 13.4 in_n 14.0 pre_p 14.6 pre_n 15.2 out_p 15.8 out_n 16.4}
+set above {vreg 23.0 out_p 23.6 out_n 24.2}
+set n_edge 10.9
+set p_edge 17.4
+set column {3.4 7.17 10.3 13.75 16.88 20.645}
+lassign $column c1 c2 c3 c4 c5 c6
+set lane {out_p 31.0 out_n 31.8 vreg 32.6}
+
+set current ring_cell
+load ring_cell
+box values 0 0 0 0
+
+# tracks
+foreach {net y} $below {
+    switch -glob $net {
+        out_* { hwire m2 $y 1.9 [expr {[dict get $lane $net] + 0.2}] }
+        bot* { hwire m2 $y 0.8 30.2 }
+        default { hwire m2 $y 0 $cell_width }
+    }
+}
+foreach {net y} $gates {
+    switch $net {
+        pre_p { hwire m2 $y 0 [expr {$c4 + 1.0}] }
+        pre_n { hwire m2 $y 0 [expr {$c3 + 1.0}] }
+        out_p { hwire m2 $y [expr {$c5 - 1.0}] $cell_width }
+        out_n { hwire m2 $y [expr {$c2 - 1.0}] $cell_width }
+        default { hwire m2 $y 0 $cell_width }
+    }
+}
+foreach {net y} $above {
+    if {$net eq "vreg"} {
+        hwire m2 $y 0 $cell_width
+    } else {
+        hwire m2 $y 1.0 [expr {[dict get $lane $net] + 0.2}]
+    }
+}
+
+# n row: main and cross-coupled devices, band switches, open-plate holds
+global fingers
+mos mn_p xmn_p [dict get $fingers xmn_p] $c1 $n_edge n out_p vss in_n 0 $below $gates
+mos mx_np xmx_np [dict get $fingers xmx_np] $c2 $n_edge n out_p vss out_n 0 $below $gates
+mos ms0_p xms0_p [dict get $fingers xms0_p] 9.4 $n_edge n bot0_p vss cap_on0 0 $below $gates
+mos ms1_p xms1_p [dict get $fingers xms1_p] 11.0 $n_edge n bot1_p vss cap_on1 0 $below $gates
+mos ms0_n xms0_n [dict get $fingers xms0_n] 12.6 $n_edge n bot0_n vss cap_on0 0 $below $gates
+mos ms1_n xms1_n [dict get $fingers xms1_n] 14.2 $n_edge n bot1_n vss cap_on1 0 $below $gates
+mos mx_nn xmx_nn [dict get $fingers xmx_nn] $c5 $n_edge n out_n vss out_p 0 $below $gates
+mos mn_n xmn_n [dict get $fingers xmn_n] $c6 $n_edge n out_n vss in_p 0 $below $gates
+
+# holds in pairs that share the vreg contact
+mos mh0_p xmh0_p 1 24.4 $n_edge n bot0_p vreg cap_on0 0 $below $gates
+mos mh1_p xmh1_p 1 25.69 $n_edge n bot1_p vreg cap_on1 0 $below $gates 1
+mos mh0_n xmh0_n 1 27.77 $n_edge n bot0_n vreg cap_on0 0 $below $gates
+mos mh1_n xmh1_n 1 29.06 $n_edge n bot1_n vreg cap_on1 0 $below $gates 1
+
+# p row: main, precharge and cross-coupled devices
+mos mp_p xmp_p [dict get $fingers xmp_p] $c1 $p_edge p out_p vreg in_n 0 $above $gates
+mos mx_pp xmx_pp [dict get $fingers xmx_pp] $c2 $p_edge p out_p vreg out_n 0 $above $gates
+mos mq_p xmq_p [dict get $fingers xmq_p] $c3 $p_edge p out_p vreg pre_n 0 $above $gates
+mos mq_n xmq_n [dict get $fingers xmq_n] $c4 $p_edge p out_n vreg pre_p 0 $above $gates
+mos mx_pn xmx_pn [dict get $fingers xmx_pn] $c5 $p_edge p out_n vreg out_p 0 $above $gates
+mos mp_n xmp_n [dict get $fingers xmp_n] $c6 $p_edge p out_n vreg in_p 0 $above $gates
+
+# wells and taps
+rect nwell 0.2 16.9 23.7 22.6
+tap n 0.7 17.6 21.9 23.0
+tap n 23.3 17.6 21.9 23.0
+rect nwell 22.6 9.9 30.3 11.6
+tap n 23.2 10.3 10.8 1.4
+tap p 0.7 6.6 10.6 0.8
+tap p 8.35 7.2 10.6 0.8
+tap p 15.5 7.2 10.6 0.8
+
+# band capacitors in a row above the p tracks
+# The top plate is taken down on metal4 to the output track, and the bottom
+# plate on metal3 to its track below the n row.
+set cap_bottom 26.0
+set plate_left 0.8
+foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p c0_n xc0_n out_n bot0_n c1_n xc1_n out_n bot1_n} {
+    set info [capdef [dict get $sizes $sizekey w]]
+    lassign [dict get $info plate] px0 py0 px1 py1
+    lassign [dict get $info cap] cx0 cy0 cx1 cy1
+    set x [expr {$plate_left - $px0}]
+    set y [expr {$cap_bottom - $cy0}]
+    box values 0 0 0 0
+    getcell [dict get $info name] child 0 0 parent [um $x] [um $y]
+    identify $inst
+
+    set drop [expr {$plate_left + 0.3}]
+    vwire m3 $drop [dict get $below $bot] [expr {$y + $py0 + 0.3}]
+    via2 $drop [dict get $below $bot]
+
+    set top_x [expr {$x + ($cx0 + $cx1) / 2.0}]
+    set top_y [dict get $above $out]
+    vwire m4 $top_x $top_y [expr {$y + ($cy0 + $cy1) / 2.0}] 0.6
+    via3 $top_x $top_y
+    via2 $top_x $top_y
+    rect m3 [expr {$top_x - 0.35}] [expr {$top_y - 0.2}] [expr {$top_x + 0.35}] [expr {$top_y + 0.2}]
+
+    set plate_left [expr {$x + $px1 + 1.4}]
+}
+
+# outputs and vreg joined across the channels
+foreach {net x} $lane {
+    set ys [list [dict get $below $net] [dict get $above $net]]
+    if {[dict exists $gates $net]} { lappend ys [dict get $gates $net] }
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via2 $x $y }
+}
+save ring_cell
