@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check crossings clean
+.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check crossings layout clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -74,5 +74,15 @@ crossings: venv
 			--corner $(CROSSINGS) -j 2 --out build/signoff/crossings/$$bench || status=1; \
 	done; exit $$status
 
+# ring layout from the kit's device generators, as build/layout/ring.gds
+# Magic exits 0 after a failed Tcl command, so the script's own end marker decides
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring.tcl \
+		< /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep -q "^ring layout written" build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
+	@test -s build/layout/ring.gds
+
 clean:
-	rm -rf build/signoff build/behavioural
+	rm -rf build/signoff build/behavioural build/layout

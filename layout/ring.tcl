@@ -320,3 +320,188 @@ foreach {net x} $lane {
     foreach y $ys { via2 $x $y }
 }
 save ring_cell
+
+# Ring
+# Cells 0 to 3 run left to right in the upper row and 4 to 7 right to left in
+# the lower row, mirrored, at one pitch both ways. Each cell passes its input
+# through to its right edge, where the next cell takes it as precharge, so
+# every i-1 wire spans one pitch and every i-2 wire two.
+set pitch 38.0
+set current ring
+load ring
+box values 0 0 0 0
+set right_link [expr {3 * $pitch + $cell_width}]
+
+foreach {index column row} {0 0 1 1 1 1 2 2 1 3 3 1 4 3 0 5 2 0 6 1 0 7 0 0} {
+    set y [expr {$row * $pitch}]
+    box values 0 0 0 0
+    if {$row} {
+        getcell ring_cell child 0 0 parent [um [expr {$column * $pitch}]] [um $y]
+    } else {
+        getcell ring_cell child 0 0 parent [um [expr {$column * $pitch + $cell_width}]] [um $y] h
+    }
+    identify cell$index
+}
+
+# Join two pins through a metal3 jog at x
+proc link {x_from y_from x_to y_to x} {
+    hwire m2 $y_from [expr {min($x_from, $x) - 0.14}] [expr {max($x_from, $x) + 0.14}]
+    via2 $x $y_from
+    vwire m3 $x $y_from $y_to
+    via2 $x $y_to
+    hwire m2 $y_to [expr {min($x_to, $x) - 0.14}] [expr {max($x_to, $x) + 0.14}]
+}
+
+# Output of one cell to input of the next, input through to precharge
+proc pass {x_from y_from x_to y_to direction} {
+    global gates
+    set offset 0.6
+    foreach {from to} {in_p pre_p in_n pre_n out_p in_p out_n in_n} {
+        link $x_from [expr {$y_from + [dict get $gates $from]}] $x_to [expr {$y_to + [dict get $gates $to]}] \
+            [expr {$x_from + $direction * $offset}]
+        set offset [expr {$offset + 0.8}]
+    }
+}
+foreach column {0 1 2} {
+    pass [expr {$column * $pitch + $cell_width}] $pitch [expr {($column + 1) * $pitch}] $pitch 1
+    pass [expr {($column + 1) * $pitch}] 0 [expr {$column * $pitch + $cell_width}] 0 -1
+}
+pass $right_link $pitch $right_link 0 1
+
+# The wrap from cell 7 to cell 0 is crossed
+set offset 0.6
+foreach {from to} {in_n pre_p in_p pre_n out_n in_p out_p in_n} {
+    link 0 [dict get $gates $from] 0 [expr {$pitch + [dict get $gates $to]}] [expr {-$offset}]
+    set offset [expr {$offset + 0.8}]
+}
+
+# Phase labels where each output leaves its cell
+proc pin {name layer x y} {
+    bx [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    port make
+}
+foreach {index x y direction} [list 0 $cell_width $pitch 1 1 [expr {$pitch + $cell_width}] $pitch 1 \
+        2 [expr {2 * $pitch + $cell_width}] $pitch 1 3 $right_link $pitch 1 \
+        4 [expr {3 * $pitch}] 0 -1 5 [expr {2 * $pitch}] 0 -1 6 $pitch 0 -1 7 0 0 -1] {
+    pin p$index m2 [expr {$x + 0.3 * $direction}] [expr {$y + [dict get $gates out_p]}]
+    pin p[expr {$index + 8}] m2 [expr {$x + 0.3 * $direction}] [expr {$y + [dict get $gates out_n]}]
+}
+
+# Supply and band rails along both rows, strapped at the left
+set rail_left -8.4
+set rail_right [expr {$right_link + 3.6}]
+set rails {vss {0.8} vdd {1.4} vreg {2.0 23.0} cap_on0 {12.2} cap_on1 {12.8}}
+set straps {vss -4.0 vdd -4.8 vreg -5.6 cap_on0 -6.4 cap_on1 -7.2}
+foreach row {0 1} {
+    foreach {net ys} $rails {
+        foreach y $ys {
+            hwire m2 [expr {$row * $pitch + $y}] $rail_left $rail_right
+            via2 [dict get $straps $net] [expr {$row * $pitch + $y}]
+        }
+    }
+}
+
+# Start-up and band decode, below the lower row
+# Tracks as in the cell: sd below the n row, gates between, top above the p row.
+set base -22.0
+proc shift {tracks} {
+    global base
+    set shifted {}
+    foreach {net y} $tracks { lappend shifted $net [expr {$base + $y}] }
+    return $shifted
+}
+set s_below [shift {vss 0.8 vreg_low 1.4 vreg_ok 2.0 reg_en_b 2.6 kick 3.2 cap_on0 3.8 cap_on1 4.4}]
+set s_gates [shift {band0 7.8 band1 8.4 vreg 9.0 vreg_low 9.6 reg_en 10.2 vreg_ok 10.8 reg_en_b 11.4 vss 12.0}]
+set s_above [shift {vdd 15.4 cap_on0 16.0 cap_on1 16.6 vreg_low 17.2 vreg_ok 17.8 reg_en_b 18.4 kick 19.0 kick_s 19.6}]
+set s_n_edge [expr {$base + 6.6}]
+set s_p_edge [expr {$base + 13.0}]
+set s_links {vreg_low 20.0 vreg_ok 20.8 reg_en_b 21.6}
+set s_right 22.0
+
+# tracks, the strapped nets reaching the straps and the kick line beyond
+foreach channel [list $s_below $s_gates $s_above] {
+    foreach {net y} $channel {
+        set x0 [expr {[dict exists $straps $net] ? $rail_left : 0.0}]
+        if {$net eq "kick"} { set x0 -8.8 }
+        hwire m2 $y $x0 $s_right
+    }
+}
+
+# inverter pairs share a gate stub
+set decode {
+    1.4 xmb0_n xmb0_p cap_on0 vss cap_on0 vdd band0
+    2.8 xmb1_n xmb1_p cap_on1 vss cap_on1 vdd band1
+    4.2 xmo_n xmo_p vreg_ok vss vreg_ok vdd vreg_low
+    5.6 xme_n xme_p reg_en_b vss reg_en_b vdd reg_en
+}
+foreach {x n_name p_name n_drain n_source p_drain p_source gate} $decode {
+    mos [string range $n_name 1 end] $n_name 1 $x $s_n_edge n $n_drain $n_source $gate 0 $s_below $s_gates
+    mos [string range $p_name 1 end] $p_name 1 $x $s_p_edge p $p_drain $p_source $gate 0 $s_above $s_gates
+}
+
+# nor2 of vreg_ok and reg_en_b, parallel n and series p
+mos mh_n1 xmh_n1 1 7.0 $s_n_edge n kick vss vreg_ok 0 $s_below $s_gates
+mos mh_p1 xmh_p1 1 7.0 $s_p_edge p kick_s vdd vreg_ok 0 $s_above $s_gates
+mos mh_n2 xmh_n2 1 8.4 $s_n_edge n kick vss reg_en_b 0 $s_below $s_gates
+mos mh_p2 xmh_p2 1 8.4 $s_p_edge p kick kick_s reg_en_b 0 $s_above $s_gates
+
+# vreg detector, a long weak p load on an lvt n
+mos md_n xmd_n 1 10.2 $s_n_edge n vreg_low vss vreg 0 $s_below $s_gates
+mos md_p xmd_p 1 14.8 $s_p_edge p vreg_low vdd vss 0 $s_above $s_gates
+
+rect nwell -0.3 [expr {$base + 12.5}] 19.9 [expr {$base + 15.0}]
+tap n 0.3 [expr {$base + 13.2}] [expr {$base + 14.5}] [dict get $s_above vdd]
+tap n 19.5 [expr {$base + 13.2}] [expr {$base + 14.5}] [dict get $s_above vdd]
+tap p 0.3 [expr {$base + 5.8}] [expr {$base + 6.4}] [dict get $s_below vss]
+
+# join the decode's channels
+foreach {net x} $s_links {
+    set ys [list [dict get $s_below $net] [dict get $s_gates $net] [dict get $s_above $net]]
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via2 $x $y }
+}
+
+# straps from the decode to both rows
+foreach {net x} $straps {
+    set ys {}
+    foreach channel [list $s_below $s_gates $s_above] {
+        if {[dict exists $channel $net]} { lappend ys [dict get $channel $net] }
+    }
+    foreach y $ys { via2 $x $y }
+    foreach y [dict get $rails $net] { lappend ys [expr {$pitch + $y}] }
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# Start-up kick on p0 and p15, between the rows
+# Each pull-down sits under the upper row, its source on that row's vss rail,
+# its drain on a short stub to the phase's jog. Their body is tied through
+# the cells' taps, a few um away, because a tap here would crowd the cells'
+# own vias on the rail.
+set kick_line 34.5
+set kick_drain 38.1
+set kick_edge 35.6
+set upper_vss [expr {$pitch + [dict get $rails vss]}]
+hwire m2 $kick_line -8.8 [expr {$cell_width + 4.0}]
+vwire m3 -8.6 [dict get $s_below kick] $kick_line
+foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 -8.6 $y }
+
+foreach {inst sizekey net x jog} [list mk15 xmk15 p15 1.5 -2.2 mk0 xmk0 p0 [expr {$cell_width + 3.4}] [expr {$cell_width + 2.2}]] {
+    mos $inst $sizekey 1 $x $kick_edge p $net vss kick 0 [list $net $kick_drain vss $upper_vss] [list kick $kick_line]
+    hwire m2 $kick_drain [expr {min($x, $jog) - 0.14}] [expr {max($x, $jog)}]
+    via2 $jog $kick_drain
+}
+vwire m3 [expr {$cell_width + 2.2}] $kick_drain [expr {$pitch + [dict get $gates in_p]}]
+
+# Supply, band and enable labels
+pin vss m2 [expr {$rail_left + 0.2}] [dict get $rails vss]
+pin vdd m2 [expr {$rail_left + 0.2}] [dict get $rails vdd]
+pin vreg m2 [expr {$rail_left + 0.2}] [lindex [dict get $rails vreg] 0]
+pin band0 m2 [expr {$s_right - 0.2}] [dict get $s_gates band0]
+pin band1 m2 [expr {$s_right - 0.2}] [dict get $s_gates band1]
+pin reg_en m2 [expr {$s_right - 0.2}] [dict get $s_gates reg_en]
+
+save ring
+gds write ring.gds
+puts "ring layout written"
+quit -noprompt
