@@ -178,6 +178,7 @@ proc mos {inst sizekey fingers x edge kind drain source gate gatex sdtracks gate
             vwire m1 $cx [expr {$gy1 - 0.3}] [expr {$ty + 0.13}] 0.23
         }
         via1 $cx $ty
+        reach $ty $cx
     }
 
     # gate strap and stub to the gate track
@@ -188,7 +189,24 @@ proc mos {inst sizekey fingers x edge kind drain source gate gatex sdtracks gate
     set ty [dict get $gatetracks $gate]
     vwire m1 $gx $pady $ty 0.23
     via1 $gx $ty
+    reach $ty $gx
     return [list $gy0 $gy1]
+}
+
+# Points that a track must reach, by the track's height
+set reached [dict create]
+proc reach {y x} {
+    global reached
+    dict lappend reached [format %.3f $y] $x
+}
+
+# Draw a track over its points, or out to a cell edge
+proc track {y {from ""} {to ""}} {
+    global reached
+    set xs [dict get $reached [format %.3f $y]]
+    if {$from eq ""} { set from [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] }
+    if {$to eq ""} { set to [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] }
+    hwire m2 $y $from $to
 }
 
 # Substrate and well taps, a vertical strip with a stripe to its track
@@ -209,7 +227,7 @@ proc tap {kind x y0 y1 track} {
 
 # Delay cell
 # Tracks: below the n row (sd), between the rows (gate) and above the p row (top)
-set cell_width 33.2
+set cell_width 31.5
 set below {vss 0.8 vdd 1.4 vreg 2.0 bot0_p 2.6 bot1_p 3.2 bot0_n 3.8 bot1_n 4.4 out_p 5.0 out_n 5.6}
 set gates {cap_on0 12.2 cap_on1 12.8 in_p 13.4 in_n 14.0 pre_p 14.6 pre_n 15.2 out_p 15.8 out_n 16.4}
 set above {vreg 23.0 out_p 23.6 out_n 24.2}
@@ -217,36 +235,11 @@ set n_edge 10.9
 set p_edge 17.4
 set column {3.4 7.17 10.3 13.75 16.88 20.645}
 lassign $column c1 c2 c3 c4 c5 c6
-set lane {out_p 31.0 out_n 31.8 vreg 32.6}
+set vreg_link 30.9
 
 set current ring_cell
 load ring_cell
 box values 0 0 0 0
-
-# tracks
-foreach {net y} $below {
-    switch -glob $net {
-        out_* { hwire m2 $y 1.9 [expr {[dict get $lane $net] + 0.2}] }
-        bot* { hwire m2 $y 0.8 30.2 }
-        default { hwire m2 $y 0 $cell_width }
-    }
-}
-foreach {net y} $gates {
-    switch $net {
-        pre_p { hwire m2 $y 0 [expr {$c4 + 1.0}] }
-        pre_n { hwire m2 $y 0 [expr {$c3 + 1.0}] }
-        out_p { hwire m2 $y [expr {$c5 - 1.0}] $cell_width }
-        out_n { hwire m2 $y [expr {$c2 - 1.0}] $cell_width }
-        default { hwire m2 $y 0 $cell_width }
-    }
-}
-foreach {net y} $above {
-    if {$net eq "vreg"} {
-        hwire m2 $y 0 $cell_width
-    } else {
-        hwire m2 $y 1.0 [expr {[dict get $lane $net] + 0.2}]
-    }
-}
 
 # n row: main and cross-coupled devices, band switches, open-plate holds
 global fingers
@@ -301,6 +294,7 @@ foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p 
     set drop [expr {$plate_left + 0.3}]
     vwire m3 $drop [dict get $below $bot] [expr {$y + $py0 + 0.3}]
     via2 $drop [dict get $below $bot]
+    reach [dict get $below $bot] $drop
 
     set top_x [expr {$x + ($cx0 + $cx1) / 2.0}]
     set top_y [dict get $above $out]
@@ -308,17 +302,33 @@ foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p 
     via3 $top_x $top_y
     via2 $top_x $top_y
     rect m3 [expr {$top_x - 0.35}] [expr {$top_y - 0.2}] [expr {$top_x + 0.35}] [expr {$top_y + 0.2}]
+    reach $top_y $top_x
+    if {![info exists link_x($out)]} { set link_x($out) $top_x }
 
     set plate_left [expr {$x + $px1 + 1.4}]
 }
 
-# outputs and vreg joined across the channels
-foreach {net x} $lane {
-    set ys [list [dict get $below $net] [dict get $above $net]]
-    if {[dict exists $gates $net]} { lappend ys [dict get $gates $net] }
+# outputs joined across the channels under their first top plate, and vreg
+# The metal3 link shares the top plate's stack, which keeps the tracks below
+# and above the rows short.
+foreach net {out_p out_n} {
+    set x $link_x($net)
+    set ys [list [dict get $below $net] [dict get $gates $net] [dict get $above $net]]
     vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    foreach y $ys { via2 $x $y }
+    foreach y $ys { via2 $x $y; reach $y $x }
 }
+vwire m3 $vreg_link [dict get $below vreg] [dict get $above vreg]
+via2 $vreg_link [dict get $below vreg]
+via2 $vreg_link [dict get $above vreg]
+
+# tracks
+foreach net {vss vdd vreg} { hwire m2 [dict get $below $net] 0 $cell_width }
+foreach net {bot0_p bot1_p bot0_n bot1_n out_p out_n} { track [dict get $below $net] }
+foreach net {cap_on0 cap_on1 in_p in_n} { hwire m2 [dict get $gates $net] 0 $cell_width }
+foreach net {pre_p pre_n} { track [dict get $gates $net] 0 }
+foreach net {out_p out_n} { track [dict get $gates $net] "" $cell_width }
+hwire m2 [dict get $above vreg] 0 $cell_width
+foreach net {out_p out_n} { track [dict get $above $net] }
 save ring_cell
 
 # Ring
@@ -326,7 +336,7 @@ save ring_cell
 # the lower row, mirrored, at one pitch both ways. Each cell passes its input
 # through to its right edge, where the next cell takes it as precharge, so
 # every i-1 wire spans one pitch and every i-2 wire two.
-set pitch 38.0
+set pitch 36.0
 set current ring
 load ring
 box values 0 0 0 0
@@ -478,9 +488,9 @@ foreach {net x} $straps {
 # its drain on a short stub to the phase's jog. Their body is tied through
 # the cells' taps, a few um away, because a tap here would crowd the cells'
 # own vias on the rail.
-set kick_line 34.5
-set kick_drain 38.1
-set kick_edge 35.6
+set kick_line [expr {$pitch - 3.5}]
+set kick_drain [expr {$pitch + 0.1}]
+set kick_edge [expr {$pitch - 2.4}]
 set upper_vss [expr {$pitch + [dict get $rails vss]}]
 hwire m2 $kick_line -8.8 [expr {$cell_width + 4.0}]
 vwire m3 -8.6 [dict get $s_below kick] $kick_line
