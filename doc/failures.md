@@ -82,6 +82,21 @@ runs of the block's own bench unless the entry says otherwise.
 | The startup bench's seeded control run could not fail, and started within 0.1 ns of the main run at every corner (design review G9) | Its 50 mV seed toward the latched state was set at t = 0, but vreg stays near 0 V for about 280 ns after reg_en, so the seed was gone before the ring had a supply | The control run starts in the latched state (ph k equal to ph k+8, ring8 1 mV below ring0) with reg_en high, vreg at vctrl and the kick held off, and lowrail.startup times the leave from the ring's own nodes, failing a run that does not start latched. The ring leaves the state on its own after 1.59, 2.41 and 1.15 ns at tt, ss and ff (startup bench at 1a3f144), so the latched state does not hold at the running supply |
 | Worst duty cycle of ph0 to ph15 at 400 MHz of 53.0, 54.3 and 51.9 % at tt, ss and ff against the plan's 50 % within 1 %, listed nowhere, while the switch bench fed the switch a 50 % clock and read 1.24 ns as its shortest pulse (design review G10) | The falling edge of every phase buffer's output comes 80 to 105 ps late (design review), and the buffers have not been sized for duty cycle | Not mended. The vco bench prints the worst duty cycle at 400 MHz in band 01 (vco.duty_pct), the miss stands in the pending list as duty_cycle until the buffers are sized with the phases bench, and the switch bench measures ph0's duty cycle on the core in its own run and gives its clock that high time. Its shortest pulse then reads 1.174, 1.132 and 1.193 ns at tt, ss and ff (vco and switch benches at 1a3f144) |
 
+## ring layout
+
+Figures are from Magic's full DRC, the kit's KLayout deck and netgen on build/layout/ring.gds, run through signoff/ring.toml,
+unless the entry says otherwise.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The n devices of the main inverters extracted at 4 fingers of 4 um against 18 um in the schematic (netgen on the delay cell) | The finger width was taken as 18 / 4 in Tcl, which divides integers | The width is divided as a double |
+| Via1 spacing errors on the out_n gate track (Magic) | The gate stubs of a paired n and p device stood on finger centres of different pitch, 0.295 um apart | Every gate stub stands at its device's centre, so a pair shares one via |
+| 27 capm.11 errors between the band capacitors (Magic) | Bottom plates 0.8 um apart leave a MIM capacitor within 1.34 um of its neighbour's metal3 | Plates 1.4 um apart |
+| Metal3 under its minimum area at each top-plate via stack (Magic) | The via2 and via3 landings alone cover 0.14 um2 | A metal3 pad of 0.28 um2 at each stack |
+| A via1 partly overlapping the delay cell's own via on the upper vss rail (Magic) | The kick devices' body taps dropped their stripe onto the rail where the cell's source stripe lands | No tap beside the kick devices. Their body is the substrate, tied by the delay cells' taps a few um away |
+| LU.3, p diffusion more than 15 um from an n tap (Magic) | The 8 um detector load had a well tap at one end only | A second tap at its other end |
+| The extracted ring ran at 285.2 MHz against 400.1 MHz on the schematic in band 01 at vreg 1.02 V, tt (ring_band01 deck), with 1676 fF of wiring | Each output crossed the whole cell three times, on the tracks below, between and above the rows, to a metal3 link at the cell's right edge | The link stands under the output's first top plate and every track ends at its last via. Wiring fell to 1507 fF and the ring to 302.6 MHz against 400.1 MHz. The rest is the cell-wide input and output tracks that the folded placement needs |
+
 ## Closed loop
 
 | Failure | Cause | Fix |
