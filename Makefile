@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check crossings layout clean
+.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check crossings layout layout-plot clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -83,6 +83,10 @@ layout:
 		< /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@grep -q "^ring layout written" build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
 	@test -s build/layout/ring.gds
+
+# plot of the ring layout, through KLayout's Python module
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ring.gds doc/plots/ring_layout.png
 
 clean:
 	rm -rf build/signoff build/behavioural build/layout

@@ -1,4 +1,6 @@
 ring frequency in band 01 at the typical lock supply
+* The phase buffers that load the ring stay schematic, as in the loop.
+.include spice/phase_buffer.spice
 
 * Supplies, ring fed through 1 Ohm at the vreg of 400 MHz at tt
 .param vr=1.02
