@@ -113,14 +113,14 @@ proc mosdef {model w l nf} {
     return $info
 }
 
-proc capdef {w} {
+proc capdef {w l} {
     global defs
-    set key "cap $w"
+    set key "cap $w $l"
     if {[dict exists $defs $key]} { return [dict get $defs $key] }
     set name [format "ring_dev%d" [dict size $defs]]
     load $name
     box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
     set info [dict create name $name cap [extent mimcap] plate [extent m3]]
     save $name
     load $::current
@@ -242,7 +242,6 @@ load ring_cell
 box values 0 0 0 0
 
 # n row: main and cross-coupled devices, band switches, open-plate holds
-global fingers
 mos mn_p xmn_p [dict get $fingers xmn_p] $c1 $n_edge n out_p vss in_n 0 $below $gates
 mos mx_np xmx_np [dict get $fingers xmx_np] $c2 $n_edge n out_p vss out_n 0 $below $gates
 mos ms0_p xms0_p [dict get $fingers xms0_p] 9.4 $n_edge n bot0_p vss cap_on0 0 $below $gates
@@ -253,10 +252,11 @@ mos mx_nn xmx_nn [dict get $fingers xmx_nn] $c5 $n_edge n out_n vss out_p 0 $bel
 mos mn_n xmn_n [dict get $fingers xmn_n] $c6 $n_edge n out_n vss in_p 0 $below $gates
 
 # holds in pairs that share the vreg contact
+set hold_pitch [expr {[dict get $sizes xmh0_p l] + 0.29}]
 mos mh0_p xmh0_p 1 24.4 $n_edge n bot0_p vreg cap_on0 0 $below $gates
-mos mh1_p xmh1_p 1 25.69 $n_edge n bot1_p vreg cap_on1 0 $below $gates 1
+mos mh1_p xmh1_p 1 [expr {24.4 + $hold_pitch}] $n_edge n bot1_p vreg cap_on1 0 $below $gates 1
 mos mh0_n xmh0_n 1 27.77 $n_edge n bot0_n vreg cap_on0 0 $below $gates
-mos mh1_n xmh1_n 1 29.06 $n_edge n bot1_n vreg cap_on1 0 $below $gates 1
+mos mh1_n xmh1_n 1 [expr {27.77 + $hold_pitch}] $n_edge n bot1_n vreg cap_on1 0 $below $gates 1
 
 # p row: main, precharge and cross-coupled devices
 mos mp_p xmp_p [dict get $fingers xmp_p] $c1 $p_edge p out_p vreg in_n 0 $above $gates
@@ -282,7 +282,7 @@ tap p 15.5 7.2 10.6 0.8
 set cap_bottom 26.0
 set plate_left 0.8
 foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p c0_n xc0_n out_n bot0_n c1_n xc1_n out_n bot1_n} {
-    set info [capdef [dict get $sizes $sizekey w]]
+    set info [capdef [dict get $sizes $sizekey w] [dict get $sizes $sizekey l]]
     lassign [dict get $info plate] px0 py0 px1 py1
     lassign [dict get $info cap] cx0 cy0 cx1 cy1
     set x [expr {$plate_left - $px0}]

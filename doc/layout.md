@@ -3,7 +3,8 @@
 The ring is the one drawn block of lowrail-clock. layout/ring.tcl draws it in Magic from the kit's device generators
 (the sky130:: procedures of sky130A.tcl), and you build it with `make layout`, which writes build/layout/ring.gds and
 the .mag files beside it. The script reads every width and length from spice/ring_cell.spice and spice/ring.spice, so a
-size is changed in the schematic alone. The only size it chooses is the number of fingers of the wide devices.
+size is edited in the schematic alone. The only size it chooses is the number of fingers of the wide devices. The
+placement is fixed, so a change large enough to crowd a neighbour shows up as a DRC error.
 
 ![Ring layout](plots/ring_layout.png)
 
