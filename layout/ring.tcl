@@ -229,7 +229,10 @@ proc tap {kind x y0 y1 track} {
 # Tracks: below the n row (sd), between the rows (gate) and above the p row (top)
 set cell_width 31.5
 set below {vss 0.8 vdd 1.4 vreg 2.0 bot0_p 2.6 bot1_p 3.2 bot0_n 3.8 bot1_n 4.4 out_p 5.0 out_n 5.6}
-set gates {cap_on0 12.2 cap_on1 12.8 in_p 13.4 in_n 14.0 pre_p 14.6 pre_n 15.2 out_p 15.8 out_n 16.4}
+# Neighbouring gate tracks carry phases 22.5 degrees apart, or a band line
+# between the halves, because a track beside its complement would see twice its
+# coupling.
+set gates {cap_on0 12.2 out_p 12.8 in_p 13.4 pre_p 14.0 cap_on1 14.6 pre_n 15.2 in_n 15.8 out_n 16.4}
 set above {vreg 23.0 out_p 23.6 out_n 24.2}
 set n_edge 10.9
 set p_edge 17.4
@@ -401,7 +404,9 @@ foreach {index x y direction} [list 0 $cell_width $pitch 1 1 [expr {$pitch + $ce
 # Supply and band rails along both rows, strapped at the left
 set rail_left -8.4
 set rail_right [expr {$right_link + 3.6}]
-set rails {vss {0.8} vdd {1.4} vreg {2.0 23.0} cap_on0 {12.2} cap_on1 {12.8}}
+set rails [list vss [dict get $below vss] vdd [dict get $below vdd] \
+    vreg [list [dict get $below vreg] [dict get $above vreg]] \
+    cap_on0 [dict get $gates cap_on0] cap_on1 [dict get $gates cap_on1]]
 set straps {vss -4.0 vdd -4.8 vreg -5.6 cap_on0 -6.4 cap_on1 -7.2}
 foreach row {0 1} {
     foreach {net ys} $rails {
