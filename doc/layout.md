@@ -16,7 +16,8 @@ The plot is drawn from build/layout/ring.gds with the kit's layer colours by
 ring_cell is drawn once and placed eight times. Its n devices stand in a row with their gate contacts on top and their
 source and drain stripes going down to a channel of metal2 tracks. The p devices stand in a row above, turned over, with
 their stripes going up to a second channel. The gate tracks run between the two rows, and each n and p device that
-shares a gate shares one stub. The band capacitors stand in a row above the p tracks. Each top plate comes down on
+shares a gate shares one stub. The gate tracks are ordered so that neighbours carry phases 22.5 degrees apart, or a band
+line between the two halves. The band capacitors stand in a row above the p tracks. Each top plate comes down on
 metal4 to its output track, and each bottom plate on metal3 to its track below the n row.
 
 | Device | Schematic size (W/L, um) | Fingers |
@@ -56,13 +57,14 @@ band 01, where the schematic runs at 400 MHz at tt.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Frequency, extracted (MHz) | 302.6 | 243.2 | 381.7 |
+| Frequency, extracted (MHz) | 315.7 | 253.1 | 398.8 |
 | Frequency, schematic (MHz) | 400.1 | 318.3 | 505.0 |
-| Extracted against schematic | 0.756 | 0.764 | 0.756 |
+| Extracted against schematic | 0.789 | 0.795 | 0.790 |
 
-These are ring_band01 runs of `signoff sim` on the layout of commit 1f0533c. The same layout gives an area of
-13404 um2 and 1507 fF of wiring capacitance (signoff pex). Each phase node carries 54 to 64 fF of it. The outputs of
-cells 2, 3, 6 and 7 carry the most, because they also run along a vertical link of one pitch.
+The extracted figures are from `signoff run signoff/ring.toml` on commit fd09887, and the schematic figures from
+ring_band01 runs of `signoff sim --schematic`. The same layout gives an area of 13404 um2 and 1504 fF of wiring
+capacitance (signoff pex). Each phase node carries 53 to 65 fF of it. The outputs of cells 2, 3, 6 and 7 carry the most,
+because they also run along a vertical link of one pitch.
 
 The planted layout bug tests/faults/ring_layout_wrap_precharge.patch wires the wrap's precharge pair straight, and the
 lvs check must fail on it.
