@@ -1,0 +1,522 @@
+# Ring layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+
+# Read device sizes from the schematic
+# Every width and length below comes from these files, so a size is changed in the schematic alone.
+proc read_sizes {path} {
+    set sizes [dict create]
+    set handle [open $path]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^(x\S+)\s.*\s(sky130_fd_pr__\S+)\s+(.*)$} $line -> name model params]} {
+            set entry [dict create model $model]
+            foreach key {w l} {
+                if {[regexp "(?:^|\\s)$key=(\[0-9.\]+)" $params -> value]} {
+                    dict set entry $key $value
+                }
+            }
+            dict set sizes $name $entry
+        }
+    }
+    close $handle
+    return $sizes
+}
+set sizes [dict merge [read_sizes $root/spice/ring_cell.spice] [read_sizes $root/spice/ring.spice]]
+
+# Fingers of each device, the only layout choice of size
+set fingers {
+    xmn_p 4 xmn_n 4 xmp_p 6 xmp_n 6 xmq_p 4 xmq_n 4
+    xmx_np 2 xmx_nn 2 xmx_pp 3 xmx_pn 3
+    xms0_p 2 xms1_p 2 xms0_n 2 xms1_n 2
+}
+
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc um {v} { return [format "%.3fum" [grid $v]] }
+proc bx {x0 y0 x1 y1} { box values [um $x0] [um $y0] [um $x1] [um $y1] }
+proc rect {layer x0 y0 x1 y1} {
+    bx [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+# Vias centred on a point
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+}
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.17}] [expr {$x + 0.21}] [expr {$y + 0.17}]
+}
+
+# Tracks and wires
+proc hwire {layer y x0 x1 {width 0.36}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+}
+proc vwire {layer x y0 y1 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+# Measure a layer's extent in the edit cell, in um
+proc extent {layer} {
+    box values -1000um -1000um 1000um 1000um
+    select clear
+    select area $layer
+    set b [select bbox]
+    select clear
+    return [lmap v $b {expr {$v * 0.005}}]
+}
+
+# Draw one device cell with the kit's generator
+# Gate contacts are drawn on one side only, so that the source and drain
+# stripes can leave on the other. Below 0.26 um the generator staggers the
+# contacts of a multi-finger device, so the contacts are kept in one row and
+# joined by poly and li, because every finger has the same gate.
+set defs [dict create]
+proc mosdef {model w l nf} {
+    global defs
+    set key "$model $w $l $nf"
+    if {[dict exists $defs $key]} { return [dict get $defs $key] }
+    set name [format "ring_dev%d" [dict size $defs]]
+    load $name
+    box values 0 0 0 0
+    set params [list w $w l $l nf $nf guard 0 topc 1 botc 0]
+    if {$nf > 1 && $l < 0.26} { lappend params min_allc 0 }
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] $params]
+
+    set gate [extent [expr {[string match *pfet* $model] ? "pfet,pfetlvt" : "nfet,nfetlvt"}]]
+    set pads [extent pc]
+    if {$nf > 1 && $l < 0.26} {
+        lassign $pads x0 y0 x1 y1
+        rect poly [expr {$x0 - 0.08}] [expr {$y0 - 0.08}] [expr {$x1 + 0.08}] [expr {$y1 + 0.08}]
+        rect li [expr {$x0 - 0.08}] $y0 [expr {$x1 + 0.08}] $y1
+    }
+    set pitch [expr {(($nf > 1 && $l < 0.185) ? 0.185 : $l) + 0.29}]
+    set info [dict create name $name nf $nf pitch $pitch \
+        y0 [lindex $gate 1] y1 [lindex $gate 3] \
+        pad [expr {([lindex $pads 1] + [lindex $pads 3]) / 2.0}] \
+        padx0 [lindex $pads 0] padx1 [lindex $pads 2]]
+    save $name
+    load $::current
+    dict set defs $key $info
+    return $info
+}
+
+proc capdef {w l} {
+    global defs
+    set key "cap $w $l"
+    if {[dict exists $defs $key]} { return [dict get $defs $key] }
+    set name [format "ring_dev%d" [dict size $defs]]
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    set info [dict create name $name cap [extent mimcap] plate [extent m3]]
+    save $name
+    load $::current
+    dict set defs $key $info
+    return $info
+}
+
+# Place a device and wire it to its tracks
+# An n device has its gate contacts on top and its stripes going down to the
+# tracks below, a p device is flipped so that the gate is below and the stripes
+# go up. edge is the gate edge nearest the gate channel, x the centre, and
+# gatex the offset of the gate stub from the centre.
+# Drains take the even contacts. flip mirrors the device, so a neighbour can
+# share its source contact.
+proc mos {inst sizekey fingers x edge kind drain source gate gatex sdtracks gatetracks {flip 0}} {
+    global sizes
+    set model [dict get $sizes $sizekey model]
+    set w [dict get $sizes $sizekey w]
+    set l [dict get $sizes $sizekey l]
+    set info [mosdef $model [expr {double($w) / $fingers}] $l $fingers]
+    set name [dict get $info name]
+    set nf [dict get $info nf]
+    set pitch [dict get $info pitch]
+
+    # place the cell
+    set transform [expr {$kind eq "n" ? ($flip ? "h" : "") : ($flip ? "180" : "v")}]
+    if {$kind eq "n"} {
+        set y [expr {$edge - [dict get $info y1]}]
+        set gy0 [expr {$edge - ([dict get $info y1] - [dict get $info y0])}]
+        set gy1 $edge
+        set pady [expr {$y + [dict get $info pad]}]
+    } else {
+        set y [expr {$edge + [dict get $info y1]}]
+        set gy0 $edge
+        set gy1 [expr {$edge + ([dict get $info y1] - [dict get $info y0])}]
+        set pady [expr {$y - [dict get $info pad]}]
+    }
+    box values 0 0 0 0
+    if {$transform eq ""} {
+        getcell $name child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $name child 0 0 parent [um $x] [um $y] $transform
+    }
+    identify $inst
+
+    # stripes to the source and drain tracks
+    set sign [expr {$flip ? -1 : 1}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$x + $sign * ($j - $nf / 2.0) * $pitch}]
+        set net [expr {$j % 2 == 0 ? $drain : $source}]
+        set ty [dict get $sdtracks $net]
+        if {$kind eq "n"} {
+            vwire m1 $cx [expr {$ty - 0.13}] [expr {$gy0 + 0.3}] 0.23
+        } else {
+            vwire m1 $cx [expr {$gy1 - 0.3}] [expr {$ty + 0.13}] 0.23
+        }
+        via1 $cx $ty
+        reach $ty $cx
+    }
+
+    # gate strap and stub to the gate track
+    set padx0 [expr {$x + $sign * [dict get $info padx0]}]
+    set padx1 [expr {$x + $sign * [dict get $info padx1]}]
+    rect m1 [expr {$padx0 - 0.06}] [expr {$pady - 0.115}] [expr {$padx1 + 0.06}] [expr {$pady + 0.115}]
+    set gx [expr {$x + $gatex}]
+    set ty [dict get $gatetracks $gate]
+    vwire m1 $gx $pady $ty 0.23
+    via1 $gx $ty
+    reach $ty $gx
+    return [list $gy0 $gy1]
+}
+
+# Points that a track must reach, by the track's height
+set reached [dict create]
+proc reach {y x} {
+    global reached
+    dict lappend reached [format %.3f $y] $x
+}
+
+# Draw a track over its points, or out to a cell edge
+proc track {y {from ""} {to ""}} {
+    global reached
+    set xs [dict get $reached [format %.3f $y]]
+    if {$from eq ""} { set from [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] }
+    if {$to eq ""} { set to [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] }
+    hwire m2 $y $from $to
+}
+
+# Substrate and well taps, a vertical strip with a stripe to its track
+proc tap {kind x y0 y1 track} {
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    rect $contact [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    rect li [expr {$x - 0.085}] [expr {$y0 - 0.08}] [expr {$x + 0.085}] [expr {$y1 + 0.08}]
+    rect $diff [expr {$x - 0.085}] [expr {$y0 - 0.12}] [expr {$x + 0.085}] [expr {$y1 + 0.12}]
+    rect mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    if {$track < $y0} {
+        vwire m1 $x [expr {$track - 0.13}] [expr {$y1 + 0.06}] 0.23
+    } else {
+        vwire m1 $x [expr {$y0 - 0.06}] [expr {$track + 0.13}] 0.23
+    }
+    via1 $x $track
+}
+
+# Delay cell
+# Tracks: below the n row (sd), between the rows (gate) and above the p row (top)
+set cell_width 31.5
+set below {vss 0.8 vdd 1.4 vreg 2.0 bot0_p 2.6 bot1_p 3.2 bot0_n 3.8 bot1_n 4.4 out_p 5.0 out_n 5.6}
+# Neighbouring gate tracks carry phases 22.5 degrees apart, or a band line
+# between the halves, because a track beside its complement would see twice its
+# coupling.
+set gates {cap_on0 12.2 out_p 12.8 in_p 13.4 pre_p 14.0 cap_on1 14.6 pre_n 15.2 in_n 15.8 out_n 16.4}
+set above {vreg 23.0 out_p 23.6 out_n 24.2}
+set n_edge 10.9
+set p_edge 17.4
+set column {3.4 7.17 10.3 13.75 16.88 20.645}
+lassign $column c1 c2 c3 c4 c5 c6
+set vreg_link 30.9
+
+set current ring_cell
+load ring_cell
+box values 0 0 0 0
+
+# n row: main and cross-coupled devices, band switches, open-plate holds
+mos mn_p xmn_p [dict get $fingers xmn_p] $c1 $n_edge n out_p vss in_n 0 $below $gates
+mos mx_np xmx_np [dict get $fingers xmx_np] $c2 $n_edge n out_p vss out_n 0 $below $gates
+mos ms0_p xms0_p [dict get $fingers xms0_p] 9.4 $n_edge n bot0_p vss cap_on0 0 $below $gates
+mos ms1_p xms1_p [dict get $fingers xms1_p] 11.0 $n_edge n bot1_p vss cap_on1 0 $below $gates
+mos ms0_n xms0_n [dict get $fingers xms0_n] 12.6 $n_edge n bot0_n vss cap_on0 0 $below $gates
+mos ms1_n xms1_n [dict get $fingers xms1_n] 14.2 $n_edge n bot1_n vss cap_on1 0 $below $gates
+mos mx_nn xmx_nn [dict get $fingers xmx_nn] $c5 $n_edge n out_n vss out_p 0 $below $gates
+mos mn_n xmn_n [dict get $fingers xmn_n] $c6 $n_edge n out_n vss in_p 0 $below $gates
+
+# holds in pairs that share the vreg contact
+set hold_pitch [expr {[dict get $sizes xmh0_p l] + 0.29}]
+mos mh0_p xmh0_p 1 24.4 $n_edge n bot0_p vreg cap_on0 0 $below $gates
+mos mh1_p xmh1_p 1 [expr {24.4 + $hold_pitch}] $n_edge n bot1_p vreg cap_on1 0 $below $gates 1
+mos mh0_n xmh0_n 1 27.77 $n_edge n bot0_n vreg cap_on0 0 $below $gates
+mos mh1_n xmh1_n 1 [expr {27.77 + $hold_pitch}] $n_edge n bot1_n vreg cap_on1 0 $below $gates 1
+
+# p row: main, precharge and cross-coupled devices
+mos mp_p xmp_p [dict get $fingers xmp_p] $c1 $p_edge p out_p vreg in_n 0 $above $gates
+mos mx_pp xmx_pp [dict get $fingers xmx_pp] $c2 $p_edge p out_p vreg out_n 0 $above $gates
+mos mq_p xmq_p [dict get $fingers xmq_p] $c3 $p_edge p out_p vreg pre_n 0 $above $gates
+mos mq_n xmq_n [dict get $fingers xmq_n] $c4 $p_edge p out_n vreg pre_p 0 $above $gates
+mos mx_pn xmx_pn [dict get $fingers xmx_pn] $c5 $p_edge p out_n vreg out_p 0 $above $gates
+mos mp_n xmp_n [dict get $fingers xmp_n] $c6 $p_edge p out_n vreg in_p 0 $above $gates
+
+# wells and taps
+rect nwell 0.2 16.9 23.7 22.6
+tap n 0.7 17.6 21.9 23.0
+tap n 23.3 17.6 21.9 23.0
+rect nwell 22.6 9.9 30.3 11.6
+tap n 23.2 10.3 10.8 1.4
+tap p 0.7 6.6 10.6 0.8
+tap p 8.35 7.2 10.6 0.8
+tap p 15.5 7.2 10.6 0.8
+
+# band capacitors in a row above the p tracks
+# The top plate is taken down on metal4 to the output track, and the bottom
+# plate on metal3 to its track below the n row.
+set cap_bottom 26.0
+set plate_left 0.8
+foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p c0_n xc0_n out_n bot0_n c1_n xc1_n out_n bot1_n} {
+    set info [capdef [dict get $sizes $sizekey w] [dict get $sizes $sizekey l]]
+    lassign [dict get $info plate] px0 py0 px1 py1
+    lassign [dict get $info cap] cx0 cy0 cx1 cy1
+    set x [expr {$plate_left - $px0}]
+    set y [expr {$cap_bottom - $cy0}]
+    box values 0 0 0 0
+    getcell [dict get $info name] child 0 0 parent [um $x] [um $y]
+    identify $inst
+
+    set drop [expr {$plate_left + 0.3}]
+    vwire m3 $drop [dict get $below $bot] [expr {$y + $py0 + 0.3}]
+    via2 $drop [dict get $below $bot]
+    reach [dict get $below $bot] $drop
+
+    set top_x [expr {$x + ($cx0 + $cx1) / 2.0}]
+    set top_y [dict get $above $out]
+    vwire m4 $top_x $top_y [expr {$y + ($cy0 + $cy1) / 2.0}] 0.6
+    via3 $top_x $top_y
+    via2 $top_x $top_y
+    rect m3 [expr {$top_x - 0.35}] [expr {$top_y - 0.2}] [expr {$top_x + 0.35}] [expr {$top_y + 0.2}]
+    reach $top_y $top_x
+    if {![info exists link_x($out)]} { set link_x($out) $top_x }
+
+    set plate_left [expr {$x + $px1 + 1.4}]
+}
+
+# outputs joined across the channels under their first top plate, and vreg
+# The metal3 link shares the top plate's stack, which keeps the tracks below
+# and above the rows short.
+foreach net {out_p out_n} {
+    set x $link_x($net)
+    set ys [list [dict get $below $net] [dict get $gates $net] [dict get $above $net]]
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via2 $x $y; reach $y $x }
+}
+vwire m3 $vreg_link [dict get $below vreg] [dict get $above vreg]
+via2 $vreg_link [dict get $below vreg]
+via2 $vreg_link [dict get $above vreg]
+
+# tracks
+foreach net {vss vdd vreg} { hwire m2 [dict get $below $net] 0 $cell_width }
+foreach net {bot0_p bot1_p bot0_n bot1_n out_p out_n} { track [dict get $below $net] }
+foreach net {cap_on0 cap_on1 in_p in_n} { hwire m2 [dict get $gates $net] 0 $cell_width }
+foreach net {pre_p pre_n} { track [dict get $gates $net] 0 }
+foreach net {out_p out_n} { track [dict get $gates $net] "" $cell_width }
+hwire m2 [dict get $above vreg] 0 $cell_width
+foreach net {out_p out_n} { track [dict get $above $net] }
+save ring_cell
+
+# Ring
+# Cells 0 to 3 run left to right in the upper row and 4 to 7 right to left in
+# the lower row, mirrored, at one pitch both ways. Each cell passes its input
+# through to its right edge, where the next cell takes it as precharge, so
+# every i-1 wire spans one pitch and every i-2 wire two.
+set pitch 36.0
+set current ring
+load ring
+box values 0 0 0 0
+set right_link [expr {3 * $pitch + $cell_width}]
+
+foreach {index column row} {0 0 1 1 1 1 2 2 1 3 3 1 4 3 0 5 2 0 6 1 0 7 0 0} {
+    set y [expr {$row * $pitch}]
+    box values 0 0 0 0
+    if {$row} {
+        getcell ring_cell child 0 0 parent [um [expr {$column * $pitch}]] [um $y]
+    } else {
+        getcell ring_cell child 0 0 parent [um [expr {$column * $pitch + $cell_width}]] [um $y] h
+    }
+    identify cell$index
+}
+
+# Join two pins through a metal3 jog at x
+proc link {x_from y_from x_to y_to x} {
+    hwire m2 $y_from [expr {min($x_from, $x) - 0.14}] [expr {max($x_from, $x) + 0.14}]
+    via2 $x $y_from
+    vwire m3 $x $y_from $y_to
+    via2 $x $y_to
+    hwire m2 $y_to [expr {min($x_to, $x) - 0.14}] [expr {max($x_to, $x) + 0.14}]
+}
+
+# Output of one cell to input of the next, input through to precharge
+proc pass {x_from y_from x_to y_to direction} {
+    global gates
+    set offset 0.6
+    foreach {from to} {in_p pre_p in_n pre_n out_p in_p out_n in_n} {
+        link $x_from [expr {$y_from + [dict get $gates $from]}] $x_to [expr {$y_to + [dict get $gates $to]}] \
+            [expr {$x_from + $direction * $offset}]
+        set offset [expr {$offset + 0.8}]
+    }
+}
+foreach column {0 1 2} {
+    pass [expr {$column * $pitch + $cell_width}] $pitch [expr {($column + 1) * $pitch}] $pitch 1
+    pass [expr {($column + 1) * $pitch}] 0 [expr {$column * $pitch + $cell_width}] 0 -1
+}
+pass $right_link $pitch $right_link 0 1
+
+# The wrap from cell 7 to cell 0 is crossed
+set offset 0.6
+foreach {from to} {in_n pre_p in_p pre_n out_n in_p out_p in_n} {
+    link 0 [dict get $gates $from] 0 [expr {$pitch + [dict get $gates $to]}] [expr {-$offset}]
+    set offset [expr {$offset + 0.8}]
+}
+
+# Phase labels where each output leaves its cell
+proc pin {name layer x y} {
+    bx [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    port make
+}
+foreach {index x y direction} [list 0 $cell_width $pitch 1 1 [expr {$pitch + $cell_width}] $pitch 1 \
+        2 [expr {2 * $pitch + $cell_width}] $pitch 1 3 $right_link $pitch 1 \
+        4 [expr {3 * $pitch}] 0 -1 5 [expr {2 * $pitch}] 0 -1 6 $pitch 0 -1 7 0 0 -1] {
+    pin p$index m2 [expr {$x + 0.3 * $direction}] [expr {$y + [dict get $gates out_p]}]
+    pin p[expr {$index + 8}] m2 [expr {$x + 0.3 * $direction}] [expr {$y + [dict get $gates out_n]}]
+}
+
+# Supply and band rails along both rows, strapped at the left
+set rail_left -8.4
+set rail_right [expr {$right_link + 3.6}]
+set rails [list vss [dict get $below vss] vdd [dict get $below vdd] \
+    vreg [list [dict get $below vreg] [dict get $above vreg]] \
+    cap_on0 [dict get $gates cap_on0] cap_on1 [dict get $gates cap_on1]]
+set straps {vss -4.0 vdd -4.8 vreg -5.6 cap_on0 -6.4 cap_on1 -7.2}
+foreach row {0 1} {
+    foreach {net ys} $rails {
+        foreach y $ys {
+            hwire m2 [expr {$row * $pitch + $y}] $rail_left $rail_right
+            via2 [dict get $straps $net] [expr {$row * $pitch + $y}]
+        }
+    }
+}
+
+# Start-up and band decode, below the lower row
+# Tracks as in the cell: sd below the n row, gates between, top above the p row.
+set base -22.0
+proc shift {tracks} {
+    global base
+    set shifted {}
+    foreach {net y} $tracks { lappend shifted $net [expr {$base + $y}] }
+    return $shifted
+}
+set s_below [shift {vss 0.8 vreg_low 1.4 vreg_ok 2.0 reg_en_b 2.6 kick 3.2 cap_on0 3.8 cap_on1 4.4}]
+set s_gates [shift {band0 7.8 band1 8.4 vreg 9.0 vreg_low 9.6 reg_en 10.2 vreg_ok 10.8 reg_en_b 11.4 vss 12.0}]
+set s_above [shift {vdd 15.4 cap_on0 16.0 cap_on1 16.6 vreg_low 17.2 vreg_ok 17.8 reg_en_b 18.4 kick 19.0 kick_s 19.6}]
+set s_n_edge [expr {$base + 6.6}]
+set s_p_edge [expr {$base + 13.0}]
+set s_links {vreg_low 20.0 vreg_ok 20.8 reg_en_b 21.6}
+set s_right 22.0
+
+# tracks, the strapped nets reaching the straps and the kick line beyond
+foreach channel [list $s_below $s_gates $s_above] {
+    foreach {net y} $channel {
+        set x0 [expr {[dict exists $straps $net] ? $rail_left : 0.0}]
+        if {$net eq "kick"} { set x0 -8.8 }
+        hwire m2 $y $x0 $s_right
+    }
+}
+
+# inverter pairs share a gate stub
+set decode {
+    1.4 xmb0_n xmb0_p cap_on0 vss cap_on0 vdd band0
+    2.8 xmb1_n xmb1_p cap_on1 vss cap_on1 vdd band1
+    4.2 xmo_n xmo_p vreg_ok vss vreg_ok vdd vreg_low
+    5.6 xme_n xme_p reg_en_b vss reg_en_b vdd reg_en
+}
+foreach {x n_name p_name n_drain n_source p_drain p_source gate} $decode {
+    mos [string range $n_name 1 end] $n_name 1 $x $s_n_edge n $n_drain $n_source $gate 0 $s_below $s_gates
+    mos [string range $p_name 1 end] $p_name 1 $x $s_p_edge p $p_drain $p_source $gate 0 $s_above $s_gates
+}
+
+# nor2 of vreg_ok and reg_en_b, parallel n and series p
+mos mh_n1 xmh_n1 1 7.0 $s_n_edge n kick vss vreg_ok 0 $s_below $s_gates
+mos mh_p1 xmh_p1 1 7.0 $s_p_edge p kick_s vdd vreg_ok 0 $s_above $s_gates
+mos mh_n2 xmh_n2 1 8.4 $s_n_edge n kick vss reg_en_b 0 $s_below $s_gates
+mos mh_p2 xmh_p2 1 8.4 $s_p_edge p kick kick_s reg_en_b 0 $s_above $s_gates
+
+# vreg detector, a long weak p load on an lvt n
+mos md_n xmd_n 1 10.2 $s_n_edge n vreg_low vss vreg 0 $s_below $s_gates
+mos md_p xmd_p 1 14.8 $s_p_edge p vreg_low vdd vss 0 $s_above $s_gates
+
+rect nwell -0.3 [expr {$base + 12.5}] 19.9 [expr {$base + 15.0}]
+tap n 0.3 [expr {$base + 13.2}] [expr {$base + 14.5}] [dict get $s_above vdd]
+tap n 19.5 [expr {$base + 13.2}] [expr {$base + 14.5}] [dict get $s_above vdd]
+tap p 0.3 [expr {$base + 5.8}] [expr {$base + 6.4}] [dict get $s_below vss]
+
+# join the decode's channels
+foreach {net x} $s_links {
+    set ys [list [dict get $s_below $net] [dict get $s_gates $net] [dict get $s_above $net]]
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { via2 $x $y }
+}
+
+# straps from the decode to both rows
+foreach {net x} $straps {
+    set ys {}
+    foreach channel [list $s_below $s_gates $s_above] {
+        if {[dict exists $channel $net]} { lappend ys [dict get $channel $net] }
+    }
+    foreach y $ys { via2 $x $y }
+    foreach y [dict get $rails $net] { lappend ys [expr {$pitch + $y}] }
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# Start-up kick on p0 and p15, between the rows
+# Each pull-down sits under the upper row, its source on that row's vss rail,
+# its drain on a short stub to the phase's jog. Their body is tied through
+# the cells' taps, a few um away, because a tap here would crowd the cells'
+# own vias on the rail.
+set kick_line [expr {$pitch - 3.5}]
+set kick_drain [expr {$pitch + 0.1}]
+set kick_edge [expr {$pitch - 2.4}]
+set upper_vss [expr {$pitch + [dict get $rails vss]}]
+hwire m2 $kick_line -8.8 [expr {$cell_width + 4.0}]
+vwire m3 -8.6 [dict get $s_below kick] $kick_line
+foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 -8.6 $y }
+
+foreach {inst sizekey net x jog} [list mk15 xmk15 p15 1.5 -2.2 mk0 xmk0 p0 [expr {$cell_width + 3.4}] [expr {$cell_width + 2.2}]] {
+    mos $inst $sizekey 1 $x $kick_edge p $net vss kick 0 [list $net $kick_drain vss $upper_vss] [list kick $kick_line]
+    hwire m2 $kick_drain [expr {min($x, $jog) - 0.14}] [expr {max($x, $jog)}]
+    via2 $jog $kick_drain
+}
+vwire m3 [expr {$cell_width + 2.2}] $kick_drain [expr {$pitch + [dict get $gates in_p]}]
+
+# Supply, band and enable labels
+pin vss m2 [expr {$rail_left + 0.2}] [dict get $rails vss]
+pin vdd m2 [expr {$rail_left + 0.2}] [dict get $rails vdd]
+pin vreg m2 [expr {$rail_left + 0.2}] [lindex [dict get $rails vreg] 0]
+pin band0 m2 [expr {$s_right - 0.2}] [dict get $s_gates band0]
+pin band1 m2 [expr {$s_right - 0.2}] [dict get $s_gates band1]
+pin reg_en m2 [expr {$s_right - 0.2}] [dict get $s_gates reg_en]
+
+save ring
+gds write ring.gds
+puts "ring layout written"
+quit -noprompt
