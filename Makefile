@@ -19,14 +19,18 @@ $(VENV)/.installed:
 test: venv
 	$(PYTHON) -m pytest -q
 
-# unit tests, then every bench at every corner
-check: test
-	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/pll.toml
+# unit tests, the ring layout, then every bench at every corner and the ring's own sign-off
+# Both configurations run even if the first fails, and either failure fails the target.
+check: test layout
+	@status=0; \
+	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/pll.toml || status=1; \
+	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/ring.toml || status=1; \
+	exit $$status
 
 # closed loop on transistors at one corner, with its plot
 # CI runs the two-run form, because the closed form needs more than its 30 CPU minutes at every corner.
 # signoff sim exits non-zero while a row of the bench is not measured, so the plot step decides
-lock: venv
+lock: venv layout
 	-LOOP_FORM=closed PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) -m lowrail.lock_plot $(LOOP_RUN)/closed.txt doc/plots/lock_typical.png \
 		--ref ref --fb fb --vctrl vctrl --enable pump_en --level 0.9 \
@@ -35,7 +39,7 @@ lock: venv
 # oscillator tuning at every corner, with its plot
 TUNING_RUN = build/signoff/tuning/spec/vco
 JOBS ?= 3
-tuning: venv
+tuning: venv layout
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml vco --corner tt_025C_1v80,ss_125C_1v71,ff_n40C_1v89 \
 		-j $(JOBS) --out build/signoff/tuning
 	$(PYTHON) -m lowrail.tuning_plot doc/plots/tuning.png \
@@ -50,13 +54,13 @@ behavioural: venv
 # committed typical fit, from the model bench's fit decks
 # signoff sim exits non-zero while a row of the bench is not measured, so the copy step checks the fit itself
 FIT_RUN = build/signoff/fit-typical
-fit-typical: venv
+fit-typical: venv layout
 	rm -rf $(FIT_RUN)
 	-PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml model --corner tt_025C_1v80 --out $(FIT_RUN)
 	$(PYTHON) -m lowrail.fit copy $(FIT_RUN)/spec/model/tt_025C_1v80/fit.txt model/fit_typical.txt --corner tt_025C_1v80
 
 # one bench at one corner while designing
-bench: venv
+bench: venv layout
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml $(BENCH) --corner $(CORNER)
 
 # controller through Yosys, to show that the RTL synthesises
@@ -67,7 +71,7 @@ synth-check:
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS = ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 CROSSING_BENCHES = pump pfd divider switch regulator
-crossings: venv
+crossings: venv layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench"; \
 		PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim benches/crossings.toml $$bench \
