@@ -97,6 +97,7 @@ unless the entry says otherwise.
 | LU.3, p diffusion more than 15 um from an n tap (Magic) | The 8 um detector load had a well tap at one end only | A second tap at its other end |
 | The extracted ring ran at 285.2 MHz against 400.1 MHz on the schematic in band 01 at vreg 1.02 V, tt (ring_band01 deck), with 1676 fF of wiring | Each output crossed the whole cell three times, on the tracks below, between and above the rows, to a metal3 link at the cell's right edge | The link stands under the output's first top plate and every track ends at its last via. Wiring fell to 1507 fF and the ring to 302.6 MHz against 400.1 MHz. The rest is the cell-wide input and output tracks that the folded placement needs |
 | The extracted ring still ran at 302.6 MHz, 0.756 of the schematic, at tt | The gate tracks held each phase beside its complement (in_p by in_n, pre_p by pre_n, out_p by out_n), so each coupling counted twice | The tracks are ordered cap_on0, out_p, in_p, pre_p, cap_on1, pre_n, in_n, out_n, so that neighbours are 22.5 degrees apart or a band line. The ring runs at 315.7, 253.1 and 398.8 MHz at tt, ss and ff, 0.79 of the schematic (signoff run signoff/ring.toml at fd09887) |
+| With the extracted ring in every bench, range_high read 423.8 MHz at ss_125C_1v71 against 480 (vco bench, ring at fd09887) | The drawing adds 53 to 65 fF on each ring node, and in band 11 the ring's own load is small enough that the ring kept only 0.79 of its schematic frequency | The ring's NMOS, main and cross-coupled, go from L 0.30 to the 0.15 um minimum. The extracted ring reads 536.0 MHz at ss and 679.5 MHz at tt in band 11 at vctrl 1.30 V (vco bench at 7f4ef4c), close to the schematic's 538.1 and 689.3 before the change. Flicker noise of the NMOS rises by about 2 in power, against a jitter limit with ample room in the plan's budget |
 
 ## Closed loop
 
