@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check crossings clean
+.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check crossings phases-compare clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -73,6 +73,14 @@ crossings: venv
 		PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim benches/crossings.toml $$bench \
 			--corner $(CROSSINGS) -j 2 --out build/signoff/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# phase spacing of the ring against a conventional wiring of its cells, 20 mismatch samples each, outside CI
+# signoff sim exits non-zero while the spacing row is missed, so the summary step decides
+COMPARE_RUN = build/signoff/phases-compare
+phases-compare: venv
+	-PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim benches/phases_compare.toml phases phases_conventional \
+		--corner tt_025C_1v80 -j 4 --out $(COMPARE_RUN)
+	$(PYTHON) -m lowrail.phases summary $(COMPARE_RUN)/spec
 
 clean:
 	rm -rf build/signoff build/behavioural

@@ -154,7 +154,84 @@ def measure(path, vdd):
     return figures
 
 
+def read_figures(path):
+    """The "name = number" lines of a log."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
+    figures = {}
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            continue
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise WaveformError(f"{path}: {line!r} is not a number") from None
+    return figures
+
+
+SUMMARY = ["spacing_error_ps", "ring_spacing_error_ps", "buffer_delay_sigma_ps", "duty_worst_pct"]
+
+
+def summarise(folder, least_samples=2):
+    """Mean, sigma and worst of each bench's figures over the mismatch samples under a signoff spec folder.
+
+    The buffers' delay sigma is pooled as the rms of each sample's sigma over its sixteen buffers, and the
+    worst duty cycle is the one farthest from 50 %. A run with no mismatch, where there is one, is given as
+    the floor.
+    """
+    folder = Path(folder)
+    benches = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not benches:
+        raise WaveformError(f"{folder} holds no bench runs")
+    summary = {}
+    for bench in benches:
+        runs = [read_figures(path / "post.log") for path in sorted(bench.glob("*_sample_*"))]
+        if len(runs) < least_samples:
+            raise WaveformError(f"{bench.name}: {len(runs)} samples, {least_samples} needed")
+        result = {"samples": len(runs)}
+        for name in SUMMARY:
+            values = np.array([run[name] if name in run else np.nan for run in runs])
+            if np.any(np.isnan(values)):
+                raise WaveformError(f"{bench.name}: a sample printed no {name}")
+            if name == "buffer_delay_sigma_ps":
+                result[name] = {"pooled": float(np.sqrt(np.mean(values**2)))}
+            elif name == "duty_worst_pct":
+                result[name] = {"mean": float(np.mean(values)), "worst": worst_duty(list(values))[0]}
+            else:
+                result[name] = {"mean": float(np.mean(values)), "sigma": float(np.std(values, ddof=1)),
+                                "worst": float(np.max(values))}
+        nominal = [path for path in bench.iterdir() if path.is_dir() and "_sample_" not in path.name]
+        if nominal:
+            floor = read_figures(nominal[0] / "post.log")
+            result["floor"] = {name: floor[name] for name in ("spacing_error_ps", "ring_spacing_error_ps")}
+        summary[bench.name] = result
+    return summary
+
+
+def print_summary(summary):
+    for bench, result in summary.items():
+        print(f"{bench}: {result['samples']} samples")
+        for name in SUMMARY:
+            words = ", ".join(f"{key} {value:.3g}" for key, value in result[name].items())
+            print(f"  {name}: {words}")
+        if "floor" in result:
+            words = ", ".join(f"{key} {value:.3g}" for key, value in result["floor"].items())
+            print(f"  no mismatch: {words}")
+
+
 def main():
+    if sys.argv[1:2] == ["summary"]:
+        if len(sys.argv) != 3:
+            sys.exit("usage: python -m lowrail.phases summary SPEC_FOLDER")
+        try:
+            print_summary(summarise(sys.argv[2]))
+        except WaveformError as error:
+            sys.exit(f"phases: {error}")
+        return
+
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])

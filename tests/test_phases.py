@@ -182,3 +182,61 @@ def test_main_needs_the_supply(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(SystemExit):
         phases.main()
+
+
+# summary over the samples
+def write_sample(folder, spacing, ring, sigma, duty):
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"spacing_error_ps = {spacing}\nring_spacing_error_ps = {ring}\n"
+                                     f"buffer_delay_sigma_ps = {sigma}\nduty_worst_pct = {duty}\n")
+
+
+def test_summary_of_three_samples(tmp_path):
+    print("checking the summary of three samples")
+    bench = tmp_path / "phases"
+    write_sample(bench / "tt_sample_1", 4.0, 1.0, 3.0, 53.0)
+    write_sample(bench / "tt_sample_2", 6.0, 2.0, 4.0, 48.0)
+    write_sample(bench / "tt_sample_3", 8.0, 3.0, 0.0, 52.0)
+    write_sample(bench / "tt", 0.5, 0.2, 0.1, 50.5)
+    result = phases.summarise(tmp_path)["phases"]
+    assert result["samples"] == 3
+    assert result["spacing_error_ps"]["mean"] == pytest.approx(6.0)
+    assert result["spacing_error_ps"]["sigma"] == pytest.approx(2.0)
+    assert result["spacing_error_ps"]["worst"] == pytest.approx(8.0)
+    assert result["buffer_delay_sigma_ps"]["pooled"] == pytest.approx(np.sqrt(25 / 3))
+    assert result["duty_worst_pct"]["worst"] == pytest.approx(53.0)
+    assert result["floor"]["spacing_error_ps"] == pytest.approx(0.5)
+
+
+def test_summary_worst_duty_in_either_order(tmp_path):
+    write_sample(tmp_path / "phases" / "tt_sample_1", 4.0, 1.0, 3.0, 46.0)
+    write_sample(tmp_path / "phases" / "tt_sample_2", 4.0, 1.0, 3.0, 53.0)
+    assert phases.summarise(tmp_path)["phases"]["duty_worst_pct"]["worst"] == pytest.approx(46.0)
+    write_sample(tmp_path / "other" / "tt_sample_1", 4.0, 1.0, 3.0, 53.0)
+    write_sample(tmp_path / "other" / "tt_sample_2", 4.0, 1.0, 3.0, 46.0)
+    assert phases.summarise(tmp_path)["other"]["duty_worst_pct"]["worst"] == pytest.approx(46.0)
+
+
+def test_summary_of_a_sample_without_a_figure_fails(tmp_path):
+    write_sample(tmp_path / "phases" / "tt_sample_1", 4.0, 1.0, 3.0, 53.0)
+    folder = tmp_path / "phases" / "tt_sample_2"
+    folder.mkdir()
+    (folder / "post.log").write_text("spacing_error_ps = 4\n")
+    with pytest.raises(WaveformError, match="printed no"):
+        phases.summarise(tmp_path)
+
+
+def test_summary_of_a_garbled_or_missing_log_fails(tmp_path):
+    write_sample(tmp_path / "phases" / "tt_sample_1", 4.0, 1.0, 3.0, 53.0)
+    folder = tmp_path / "phases" / "tt_sample_2"
+    folder.mkdir()
+    with pytest.raises(WaveformError, match="cannot read"):
+        phases.summarise(tmp_path)
+    (folder / "post.log").write_text("spacing_error_ps = 4 ps\n")
+    with pytest.raises(WaveformError, match="not a number"):
+        phases.summarise(tmp_path)
+
+
+def test_summary_of_an_empty_folder_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no bench runs"):
+        phases.summarise(tmp_path)
