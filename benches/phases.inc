@@ -1,4 +1,4 @@
-* Body of the phases testbench, shared by both wirings of the ring
+* phases testbench body, shared by both wirings of the ring
 
 .param vc=1.05
 
@@ -150,9 +150,10 @@ let phases_mhz = 10e-6 / (tb - ta)
 let phases_vctrl = $vc_now
 let phases_supply_ma = -1e3 * isupply
 print phases_mhz phases_vctrl phases_supply_ma
-* one device's mismatch in the ring and in a buffer, to show that both wirings draw alike
-let mismatch_ring_mv = 1e3 * @m.xring.xcell7.xmn_n.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let mismatch_buffer_mv = 1e3 * @m.xbuffer15.xmi_b.msky130_fd_pr__nfet_01v8_lvt[delvto]
-print mismatch_ring_mv mismatch_buffer_mv
+* Print one ring device's and one buffer device's threshold shift.
+* A sample's mismatch draw lands in it, so equal values show that both wirings drew alike.
+let ring_delvto_mv = 1e3 * @m.xring.xcell7.xmn_n.msky130_fd_pr__nfet_01v8_lvt[delvto]
+let buffer_delvto_mv = 1e3 * @m.xbuffer15.xmi_b.msky130_fd_pr__nfet_01v8_lvt[delvto]
+print ring_delvto_mv buffer_delvto_mv
 wrdata phases.txt v(ring0) v(ring1) v(ring2) v(ring3) v(ring4) v(ring5) v(ring6) v(ring7) v(ring8) v(ring9) v(ring10) v(ring11) v(ring12) v(ring13) v(ring14) v(ring15) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) i(vsupply)
 .endc

@@ -3,15 +3,16 @@
 
 * Input pair, lvt at minimum length.
 * It sets the rising edge of y at 0.22 ps per mV of its threshold, because it trips where the ring node
-* slows near the top of its swing. 16 um brings the threshold sigma to 3.5 mV (0.8 ps). A longer or
-* standard-Vt device trips later and loses more in slope than it gains in area.
-xmi_a xb a vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmi_b x ab vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* slows near the top of its swing. 12 um brings the threshold sigma to 4.1 mV (0.9 ps). 16 um gave
+* 0.8 ps but loaded the ring so that band 11 reached only 474 MHz at ss. A longer or standard-Vt
+* device trips later and loses more in slope than it gains in area.
+xmi_a xb a vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmi_b x ab vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* Cross-coupled loads, an eighth of the input width so the pair still wins.
+* Cross-coupled loads, about a ninth of the input width so the pair still wins.
 * Their pull-up makes the falling edge of y, so they are kept short for the duty cycle.
-xml_a xb x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml_b x xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xml_a xb x vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xml_b x xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * Output inverter for 20 fF and a tap buffer input.
 * The PMOS threshold moves the rising edge by 0.08 ps/mV, so 4 um (7.6 mV). The NMOS is
