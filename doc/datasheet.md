@@ -182,6 +182,103 @@ The ring bench drives vreg from a source and loads every phase buffer with 20 fF
 | Power of the sixteen phase buffers, band 01 at 1.05 V (mW) | 1.29 | 0.96 | 1.78 |
 | Duty cycle of ph0 (%) | 53.2 | 54.2 | 53.1 |
 
+## Phase spacing (bench phases)
+
+The phases bench runs the regulator, the ring and the sixteen phase buffers as vco_core wires them, with 20 fF, a
+tap-buffer input and the core's wire estimates on every phase, in band 01. The deck finds the vctrl for 400 MHz in
+three 16 ns runs by secant steps, then runs 18 expected periods at a step limit of 1/200 of the period and keeps the
+last 14. `lowrail.phases` reads every phase's rising edge at half of vdd and takes its delay after ph0 as a share of
+its own cycle, over at least ten whole cycles, so the slow drift of the regulator does not tilt the late phases. It
+prints the following figures.
+
+| Figure | Meaning |
+|---|---|
+| spacing_error_ps | Worst adjacent spacing of ph0 to ph15 (and ph15 to the next ph0) against a sixteenth of the period |
+| ring_spacing_error_ps | The same at the ring nodes, from the crossings of node k with node k+8 (rising for phase k, falling for phase k+8) |
+| buffer_delay_sigma_ps | Sigma over the sixteen buffers of the delay from the ring crossing to the rising edge of y |
+| duty_worst_pct | Duty cycle itself of the phase farthest from 50 % |
+| spacing_scatter_ps | Largest cycle-to-cycle sigma of one spacing, which is the simulator's own error in a run with no noise |
+
+The phase_spacing row runs 20 mismatch samples at tt_025C_1v80 alone. Each sample's deck sets the kit's
+MC_MM_SWITCH to 1 and `.option seed` to the sample number, so every device draws its own threshold shift. The
+phase_spacing_nominal row runs the same deck with no mismatch at every corner against the plan's 1.5 ps systematic
+share, and it also holds the numerical floor.
+
+### Averaging against a conventional wiring
+
+`make phases-compare` runs the same deck body on spice/ring_conventional.spice, the same cells in the same instance
+order with each cell's precharge taken from cell i-1, on the same 20 seeds. One ring device's and one buffer device's
+threshold shift (ring_delvto_mv, buffer_delvto_mv) are equal in both wirings in every sample. All figures are
+schematic, at tt_025C_1v80.
+
+| Figure | Built ring, first buffers | Conventional, first buffers | Built ring, matched buffers | Conventional, matched buffers |
+|---|---|---|---|---|
+| Spacing error at the buffers, mean / sigma / worst (ps) | 8.65 / 1.69 / 10.9 | 7.12 / 1.40 / 8.89 | 3.85 / 0.74 / 5.30 | 3.28 / 0.73 / 4.53 |
+| Spacing error at the ring nodes, mean / sigma / worst (ps) | 1.69 / 0.38 / 2.31 | 1.38 / 0.33 / 1.97 | 1.60 / 0.37 / 2.17 | 1.32 / 0.31 / 1.84 |
+| No mismatch, buffers / ring nodes (ps) | 0.70 / 0.43 | 0.63 / 0.37 | 0.56 / 0.38 | 0.50 / 0.33 |
+| Buffer delay sigma, rms over the samples (ps) | 3.01 | 2.46 | 1.23 | 1.06 |
+| Worst duty cycle, mean / worst over the samples (%) | 53.5 / 54.0 | 53.4 / 53.9 | 54.1 / 54.4 | 54.1 / 54.3 |
+| vctrl for 400 MHz, no mismatch (V) | 1.020 | 1.065 | 1.067 | 1.115 |
+| Supply current of the bench, no mismatch (mA) | 3.76 | 3.63 | 4.91 | 4.77 |
+| CPU seconds per sample, mean | 37 | 41 | 41 | 41 |
+
+The first buffers are those of commit 8e7a692 and the matched buffers those of 828daab. At 8e7a692 the built ring's
+column comes from `signoff sim benches/phases_compare.toml phases --corner tt_025C_1v80`, and the conventional
+column from the same command for phases_conventional at fc14db7, which changed only the comparison's configuration.
+At 828daab the two columns come from `signoff sim signoff/pll.toml phases --corner tt_025C_1v80` and `signoff sim
+benches/phases_compare.toml phases_conventional --corner tt_025C_1v80`, the two halves of `make phases-compare`.
+
+The shifted averaging gives no gain in adjacent spacing. The conventional wiring is better by about 18 % at the ring
+nodes with either buffer. A cell's own threshold offset lands in full on its own spacing, and the averaging only
+shares the errors of the cells before it. With no mismatch and a 10 mV threshold step on one main NMOS, the step's
+spacing moved by 2.43 ps in the built ring and 2.04 ps in the conventional one, and the next spacing by -0.41 and
+-0.07 ps, so the precharge path carries a weight of about 0.17. Spacing errors that follow e(i) = d(i) - w e(i-1)
+have 1/(1 - w^2) times the variance of the offsets d, so more weight on the i-2 path can only add to the error. A
+precharge PMOS as wide as the main one (weight about 0.24) moved the step's spacing by 2.83 ps. The built ring also
+runs at 45 to 48 mV less vctrl for 400 MHz, where every threshold counts for more. The page Design failures lists
+both ring attempts.
+
+The numerical floor is small beside these figures. A no-mismatch run of the built ring with the buffers of 5e1be84
+read 0.508 ps at the buffers and 0.354 ps at the ring nodes with the step limit at 1/200 of the period, and 0.520
+and 0.355 ps at 1/400. The no-mismatch figure is therefore systematic. Its worst spacing is ph14 to ph15, where the
+start-up kick loads p15. spacing_scatter_ps is 0.02 to 0.2 ps, so a spacing averaged over twelve cycles carries less
+than 0.06 ps of it. The phase_spacing_nominal row read 0.47 ps at ss_125C_1v71 and 0.48 ps at ff_n40C_1v89 with the
+buffers of 5e1be84.
+
+### Buffers' share
+
+The first buffers had a delay sigma of 3.0 ps against the plan's 0.5 ps, and they made most of the spacing error.
+A 10 mV threshold step on each device of single buffers, with no mismatch, gave each device's weight. The input
+pair trips near the top of the ring's swing, where the node moves about 3 mV/ps, so the 3/0.15 lvt pair's 8.1 mV
+sigma gave 2.7 ps, and the output PMOS gave 1.2 ps. A wider pair trips earlier and matches better. A 16/0.15 pair
+with 2/0.15 loads and a 6/4 um output inverter gave 1.10 ps over the 20 samples and 4.98 ps at worst (5e1be84), but
+its load cut band 11 at ss to 474 MHz, below range_high. The matched buffer of 828daab has a 12/0.15 pair, 1.4/0.15
+loads and the same inverter. Its predicted sigma of 1.20 ps agrees with the 1.23 ps of the samples, and the row is
+met on the schematic with 5.30 ps at worst, 0.7 ps from its limit.
+
+The plan's 0.5 ps is not reached. A wider pair goes no lower than 0.22 ps/mV, so the pair alone would need about
+60 um per side on every ring node for 0.4 ps, and the output PMOS still gives 0.58 ps. The duty cycle stays near
+54 %, because the falling edge of y waits for the latch's PMOS to pull xb up. A weaker latch moved the trip point
+little and put the duty cycle at 61 to 78 %.
+
+The matched buffer loads each ring node with two 12 um input gates in place of two 3 um ones. The ring needs 47 to 50 mV
+more vctrl for 400 MHz at tt and 63 mV more at ss, and vco_core draws 0.59 mA more at tt in band 01 at 1.05 V. The
+vco bench before (8e7a692) and after (828daab) the change gave the following figures. The ss figures before are
+those of the oscillator table above.
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| Lowest frequency, band 00 at 0.80 V (MHz) | 189.4 | 172.3 | 163.1 | 150.5 |
+| Highest frequency, band 11 at 1.30 V (MHz) | 689.3 | 626.8 | 538.1 | 493.3 |
+| Overlap of bands 00 and 01 / 01 and 11 (%) | 143.0 / 137.7 | 150.3 / 145.8 | 114.4 / 109.7 | 119.1 / 115.7 |
+| K_VCO, band 00 / 01 / 11 (GHz/V) | 0.72 / 0.81 / 0.91 | 0.67 / 0.75 / 0.83 | 0.52 / 0.59 / 0.66 | 0.48 / 0.54 / 0.61 |
+| Supply current of vco_core, band 01 at 1.05 V (mA) | 4.08 | 4.67 | 3.52 | 4.00 |
+| vctrl of the duty-cycle run, band 01 (V) | 1.020 | 1.070 | 1.164 | 1.227 |
+| Worst duty cycle of ph0 to ph15 (%) | 53.04 | 53.86 | 54.3 | 54.91 |
+
+range_high keeps 2.8 % of margin at ss, and K_VCO falls by 7 to 9 %. The vco bench was not run at ff_n40C_1v89
+after the change.
+
 ## Start-up (bench startup)
 
 The startup bench runs the regulator, ring, phase buffers, tap buffer and divider from reg_en, with vreg and every
