@@ -83,10 +83,10 @@ runs of the block's own bench unless the entry says otherwise.
 | Worst duty cycle of ph0 to ph15 at 400 MHz of 53.0, 54.3 and 51.9 % at tt, ss and ff against the plan's 50 % within 1 %, listed nowhere, while the switch bench fed the switch a 50 % clock and read 1.24 ns as its shortest pulse (design review G10) | The falling edge of every phase buffer's output comes 80 to 105 ps late (design review), and the buffers have not been sized for duty cycle | Not mended. The vco bench prints the worst duty cycle at 400 MHz in band 01 (vco.duty_pct), the miss stands in the pending list as duty_cycle until the buffers are sized with the phases bench, and the switch bench measures ph0's duty cycle on the core in its own run and gives its clock that high time. Its shortest pulse then reads 1.174, 1.132 and 1.193 ns at tt, ss and ff (vco and switch benches at 1a3f144) |
 | The phases bench's first search for the vctrl of 400 MHz ended at 347 to 419 MHz | Every run started with vreg forced to a level by .ic, and the regulator, let go from an operating point with the ring's static load, overshot by 50 mV and was still 12 mV out after 100 ns | vreg is left free at the operating point and only the ring starts in its snapshot. vreg then stays within 2 mV of its final level, the period drifts by about 0.3 ps a cycle, and three 16 ns search runs land within 0.2 % of 400 MHz |
 | Phase spacing error at the buffer outputs of 8.65 ps mean and 10.9 ps worst over 20 samples against 6 ps, where the ring nodes gave 1.69 and 2.31 ps (phases bench at tt, 8e7a692) | The buffers' delay sigma was 3.0 ps against the plan's 0.5 ps. The 3/0.15 lvt input pair trips near the top of the ring's swing, where the node moves about 3 mV/ps, so its 8.1 mV threshold sigma gave 2.7 ps, and the 2/0.15 output PMOS 1.2 ps (a 10 mV threshold step on each device of single buffers, no mismatch) | The same step on sixteen sizings of the buffer. A wider input pair trips earlier and matches better, but only down to 0.22 ps/mV; a weaker latch moves the trip point little and slows the falling edge of y (61 to 78 % duty); a longer or standard-Vt input trips later. The 16/0.15 pair with 2/0.15 loads and a 6/4 output inverter gives 1.06 ps and keeps the duty cycle at 53.1 %. Over the 20 samples (make phases-compare at 5e1be84) the buffers' delay sigma is 1.10 ps and the worst spacing 4.98 ps, so the row is met on the schematic, but the plan's 0.5 ps is not. The ring needs 69 mV more vctrl for 400 MHz at tt, and the bench draws 1.56 mA more (next row) |
-| Band 11 reached only 474.2 MHz at 1.30 V at ss_125C_1v71 against the 480 MHz of range_high, after the phase buffer's input pair grew to 16 um (vco bench at 5e1be84, 538.1 MHz before) | Every ring node carries two buffer input gates, and the 16 um pair added about 12 % to the ring's load | A 12/0.15 pair with 1.4/0.15 loads and the same output inverter (828daab): 493.3 MHz at ss, a predicted delay sigma of 1.20 ps and 1.23 ps over the 20 samples, worst spacing 5.30 ps against 6. The worst duty cycle rose to 54.4 % at tt |
-| The shifted-averaging ring showed no gain over the conventional wiring of the same cells: at the ring nodes 1.69 ps mean and 2.31 ps worst against 1.38 and 1.97 ps, with the same 20 seeds (phases_compare at 8e7a692) | A cell's own offset lands in full on its own spacing, and the averaging only shares the error of the cells before it. A 10 mV threshold step on one main NMOS moved its spacing by 2.43 ps in the built ring and 2.04 ps in the conventional one, and the next spacing by -0.41 and -0.07 ps, so the precharge path carries a weight of about 0.17. With spacing errors that follow e(i) = d(i) - w e(i-1), independent offsets d give a variance 1/(1 - w^2) times larger, so a stronger precharge can only add to the adjacent error. The built ring also runs at 45 mV less vreg for 400 MHz, which gives every threshold more weight | Not mended (next two rows). The ring keeps its wiring and sizes, and the averaging claim stands unproven for adjacent spacing |
+| Band 11 reached only 474.2 MHz at 1.30 V at ss_125C_1v71 against the 480 MHz of range_high, after the phase buffer's input pair grew to 16 um (vco bench at 5e1be84, 538.1 MHz before) | Every ring node carries two buffer input gates, and the 16 um pair cut the top of band 11 by 12 % | A 12/0.15 pair with 1.4/0.15 loads and the same output inverter (828daab): 493.3 MHz at ss, a predicted delay sigma of 1.20 ps and 1.23 ps over the 20 samples, worst spacing 5.30 ps against 6. The worst duty cycle rose to 54.4 % at tt |
+| The shifted-averaging ring showed no gain over the conventional wiring of the same cells: at the ring nodes 1.69 ps mean and 2.31 ps worst against 1.38 and 1.97 ps, with the same 20 seeds (phases bench and its conventional comparison at 8e7a692 and fc14db7) | A cell's own offset lands in full on its own spacing, and the averaging only shares the error of the cells before it. A 10 mV threshold step on one main NMOS moved its spacing by 2.43 ps in the built ring and 2.04 ps in the conventional one, and the next spacing by -0.41 and -0.07 ps, so the precharge path carries a weight of about 0.17. With spacing errors that follow e(i) = d(i) - w e(i-1), independent offsets d give a variance 1/(1 - w^2) times larger, so a stronger precharge can only add to the adjacent error. The built ring also runs at 45 mV less vctrl for 400 MHz, which gives every threshold more weight | Not mended (next two rows). The ring keeps its wiring and sizes, and the averaging claim stands unproven for adjacent spacing |
 | Ring attempt 1: precharge PMOS as wide as the main PMOS (28.5 um), to give the i-2 path more weight | As above | Worse: the same 10 mV step moved its spacing by 2.83 ps and the next two by -0.69 and +0.58 ps (weight about 0.24), and 400 MHz needed 0.956 V of vctrl. Not kept (single-step runs without mismatch, buffers of 8e7a692) |
-| Ring attempt 2: a full inverter from cell i-2 (28.5 um precharge PMOS and an 18 um NMOS from pre), an even average of both edges | As above | The ring ran too fast for band 01: the search asked for 0.75 V of vctrl, at the bottom of the window, and that run did not hold ten whole cycles in the sixteen-phase mode. Not kept |
+| Ring attempt 2: a full inverter from cell i-2 (28.5 um precharge PMOS and an 18 um NMOS from pre), an even average of both edges | As above | The ring ran too fast for band 01: 671 MHz at 1.05 V of vctrl, and at the 0.75 V that the search then asked for, below the window, it showed fewer than four periods in 12 ns. Not kept |
 
 ## Closed loop
 
