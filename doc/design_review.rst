@@ -216,8 +216,10 @@ single blocks.
    * - F9
      - The shifted averaging and the buffers' share of phase spacing are not measured.
      - high
-     - The phases bench with a conventional wiring as comparison.
-     - Not built yet (pending, row phase_spacing).
+     - The phases bench with a conventional wiring as comparison, and the buffers sized for matching.
+     - phases.spacing_error_ps, 5.30 ps at worst over 20 samples at tt on the schematic (commit 828daab), and make
+       phases-compare. The averaging shows no gain over the conventional wiring (open item ring_averaging), and the
+       buffers' delay sigma is 1.23 ps against 0.5 (open item buffer_delay). The extracted ring is not in yet.
    * - F10
      - CI took 50 minutes, 20 of them a time-out.
      - medium
@@ -357,7 +359,8 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
      - Not mended in the buffers yet. The vco bench prints the worst duty cycle at 400 MHz, and the switch bench
        measures ph0's duty cycle on the core in its own run and feeds its clock that high time.
      - vco.duty_pct at every corner (open item duty_cycle) and row switch_pulse, 1.132 to 1.193 ns with the measured
-       duty cycle (commit 1a3f144, schematic).
+       duty cycle (commit 1a3f144, schematic). The phases bench prints duty_worst_pct, 54.4 % at worst over 20
+       samples at tt after the buffers were sized for matching (commit 828daab).
    * - G11
      - At ss_125C_1v71 the transistors' first corrections were 1.4 to 1.6 times the model's, hidden by a ten-cycle
        window.

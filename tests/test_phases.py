@@ -208,6 +208,17 @@ def test_summary_of_three_samples(tmp_path):
     assert result["floor"]["spacing_error_ps"] == pytest.approx(0.5)
 
 
+def test_summary_worst_spacing_in_either_order(tmp_path):
+    write_sample(tmp_path / "phases" / "tt_sample_1", 7.0, 1.0, 3.0, 53.0)
+    write_sample(tmp_path / "phases" / "tt_sample_2", 3.0, 2.5, 3.0, 53.0)
+    write_sample(tmp_path / "other" / "tt_sample_1", 3.0, 2.5, 3.0, 53.0)
+    write_sample(tmp_path / "other" / "tt_sample_2", 7.0, 1.0, 3.0, 53.0)
+    for bench in ("phases", "other"):
+        result = phases.summarise(tmp_path)[bench]
+        assert result["spacing_error_ps"]["worst"] == pytest.approx(7.0)
+        assert result["ring_spacing_error_ps"]["worst"] == pytest.approx(2.5)
+
+
 def test_summary_worst_duty_in_either_order(tmp_path):
     write_sample(tmp_path / "phases" / "tt_sample_1", 4.0, 1.0, 3.0, 46.0)
     write_sample(tmp_path / "phases" / "tt_sample_2", 4.0, 1.0, 3.0, 53.0)

@@ -28,7 +28,9 @@ loads, simulated in ngspice. "Model" means the real-number models in Icarus Veri
 corner. Nothing is drawn or extracted yet. The figures come from one CI run (`.ci/run` on a fresh clone with an
 empty HOME) of commit f9e8748, which ended SIGNOFF OPEN with both planted faults caught in 37.7 minutes on 8 cores
 (30.0 for the benches, 6.7 for the faults, `signoff run signoff/pll.toml`, whose table is
-`build/signoff/pll/spec/table.md`). Later commits change only documents and the pending list.
+`build/signoff/pll/spec/table.md`). Later commits added the phases bench and resized the phase buffers (828daab),
+which moves the vco figures. The datasheet's phase spacing section gives them at tt and ss after the change, and the
+phase_spacing row below comes from the phases bench at that commit, not from the CI run.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -47,7 +49,9 @@ empty HOME) of commit f9e8748, which ended SIGNOFF OPEN with both planted faults
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
 | peaking (stretch) | at most 1 dB | 1.28 | 1.27 | 1.36 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 50, 0 | | | model | logic (no corners) |
-| jitter, supply_dj, spur_expression, phase_spacing | | not built (pending) | | | | |
+| phase_spacing | at most 6 ps, 20 samples | 5.30 (worst sample) | | | schematic, mismatch | phases |
+| phase_spacing_nominal (own row) | at most 1.5 ps | 0.56 | 0.51 | 0.55 | schematic | phases |
+| jitter, supply_dj, spur_expression | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
 
 The project's own block rows in `signoff/pll.toml` hold the regulator's supply rejection and phase margin with a
@@ -148,6 +152,7 @@ make lock
 | `make tuning` | the vco bench at every corner, with `doc/plots/tuning.png` |
 | `make fit-typical` | the model bench's fits at the typical corner, written to `model/fit_typical.txt` |
 | `make crossings` | the block benches at four crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make phases-compare` | the phases bench on the ring and on a conventional wiring of its cells, 20 samples each, outside CI |
 | `make synth-check` | pll_ctrl through Yosys, to show that it synthesises |
 | `make behavioural` | the behavioural loop that set the loop values |
 
