@@ -243,8 +243,8 @@ read 0.508 ps at the buffers and 0.354 ps at the ring nodes with the step limit 
 and 0.355 ps at 1/400. The no-mismatch figure is therefore systematic. Its worst spacing is ph14 to ph15, where the
 start-up kick loads p15. spacing_scatter_ps is 0.02 to 0.2 ps, so a spacing averaged over twelve cycles carries less
 than 0.06 ps of it. With the matched buffers the phase_spacing_nominal row reads 0.56, 0.51 and 0.55 ps at tt, ss
-and ff (`signoff sim signoff/pll.toml phases --samples 0` at 828daab), and the worst duty cycle with no mismatch is
-53.9, 54.9 and 53.0 %.
+and ff at 828daab (tt from the 20-sample run, ss and ff from `signoff sim signoff/pll.toml phases --corner
+ss_125C_1v71,ff_n40C_1v89 --samples 0`), and the worst duty cycle with no mismatch is 53.9, 54.9 and 53.0 %.
 
 ### Buffers' share
 
