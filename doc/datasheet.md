@@ -264,21 +264,21 @@ little and put the duty cycle at 61 to 78 %.
 
 The matched buffer loads each ring node with two 12 um input gates in place of two 3 um ones. The ring needs 47 to 50 mV
 more vctrl for 400 MHz at tt and 63 mV more at ss, and vco_core draws 0.59 mA more at tt in band 01 at 1.05 V. The
-vco bench before (8e7a692) and after (828daab) the change gave the following figures. The ss figures before are
-those of the oscillator table above.
+vco bench before (8e7a692) and after (828daab) the change gave the following figures.
 
-| Figure | tt before | tt after | ss before | ss after |
-|---|---|---|---|---|
-| Lowest frequency, band 00 at 0.80 V (MHz) | 189.4 | 172.3 | 163.1 | 150.5 |
-| Highest frequency, band 11 at 1.30 V (MHz) | 689.3 | 626.8 | 538.1 | 493.3 |
-| Overlap of bands 00 and 01 / 01 and 11 (%) | 143.0 / 137.7 | 150.3 / 145.8 | 114.4 / 109.7 | 119.1 / 115.7 |
-| K_VCO, band 00 / 01 / 11 (GHz/V) | 0.72 / 0.81 / 0.91 | 0.67 / 0.75 / 0.83 | 0.52 / 0.59 / 0.66 | 0.48 / 0.54 / 0.61 |
-| Supply current of vco_core, band 01 at 1.05 V (mA) | 4.08 | 4.67 | 3.52 | 4.00 |
-| vctrl of the duty-cycle run, band 01 (V) | 1.020 | 1.070 | 1.164 | 1.227 |
-| Worst duty cycle of ph0 to ph15 (%) | 53.04 | 53.86 | 54.3 | 54.91 |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Lowest frequency, band 00 at 0.80 V (MHz) | 189.4 | 172.3 | 163.1 | 150.5 | 232.1 | 208.1 |
+| Highest frequency, band 11 at 1.30 V (MHz) | 689.3 | 626.8 | 538.1 | 493.3 | 858.3 | 776.6 |
+| Overlap of bands 00 and 01 / 01 and 11 (%) | 143.0 / 137.7 | 150.3 / 145.8 | 114.4 / 109.7 | 119.1 / 115.7 | 157.6 / 153.1 | 167.9 / 164.2 |
+| K_VCO, band 00 / 01 / 11 (GHz/V) | 0.72 / 0.81 / 0.91 | 0.67 / 0.75 / 0.83 | 0.52 / 0.59 / 0.66 | 0.48 / 0.54 / 0.61 | 0.95 / 1.06 / 1.17 | 0.88 / 0.98 / 1.07 |
+| Supply current of vco_core, band 01 at 1.05 V (mA) | 4.08 | 4.67 | 3.52 | 4.00 | 4.95 | 5.72 |
+| vctrl of the duty-cycle run, band 01 (V) | 1.020 | 1.070 | 1.164 | 1.227 | 0.923 | 0.965 |
+| Worst duty cycle of ph0 to ph15 (%) | 53.04 | 53.86 | 54.3 | 54.91 | 51.9 | 52.99 |
 
-range_high keeps 2.8 % of margin at ss, and K_VCO falls by 7 to 9 %. The vco bench was not run at ff_n40C_1v89
-after the change.
+range_high keeps 2.8 % of margin at ss, and K_VCO falls by 7 to 9 %, which brings band 01 at ff_n40C_1v89 under
+the plan's 1.0 GHz/V. The before columns of ss and ff are those of the oscillator table above (commit 1a3f144, the
+same buffers as 8e7a692), and the after columns come from `signoff sim signoff/pll.toml vco` at each corner.
 
 ## Start-up (bench startup)
 
