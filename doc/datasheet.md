@@ -278,7 +278,9 @@ vco bench before (8e7a692) and after (828daab) the change gave the following fig
 
 range_high keeps 2.8 % of margin at ss, and K_VCO falls by 7 to 9 %, which brings band 01 at ff_n40C_1v89 under
 the plan's 1.0 GHz/V. The before columns of ss and ff are those of the oscillator table above (commit 1a3f144, the
-same buffers as 8e7a692), and the after columns come from `signoff sim signoff/pll.toml vco` at each corner.
+same buffers as 8e7a692), and the after columns come from `signoff sim signoff/pll.toml vco` at each corner. The
+switch bench at ss_125C_1v71, fed ph0's duty cycle of 54.8 %, reads 1.118 ns as its shortest pulse after the change
+(1.132 ns before).
 
 ## Start-up (bench startup)
 
