@@ -71,6 +71,17 @@ def spacing_errors(offsets, cycle):
     return spacing - cycle / 16
 
 
+def offset_errors(offsets, cycle):
+    """Error of each phase's mean offset from k/16 of the period, with the common shift of all sixteen removed.
+
+    This is the accumulated error that an averaging ring spreads over its neighbours, where the adjacent
+    spacing error is the local one.
+    """
+    mean = np.mean(offsets, axis=0)
+    errors = mean - np.arange(16) * cycle / 16
+    return errors - np.mean(errors)
+
+
 def spacing_scatter(offsets):
     """Largest standard deviation over the cycles of one adjacent spacing within the cycle.
 
@@ -133,6 +144,7 @@ def measure(path, vdd):
     figures["spacing_error_ps"] = 1e12 * float(np.max(np.abs(errors)))
     figures["spacing_worst_phase"] = int(np.argmax(np.abs(errors)))
     figures["spacing_scatter_ps"] = 1e12 * spacing_scatter(offsets)
+    figures["offset_error_ps"] = 1e12 * float(np.max(np.abs(offset_errors(offsets, cycle))))
     figures["phases_cycles"] = len(offsets)
     figures["phases_period_ps"] = 1e12 * cycle
 
@@ -141,6 +153,7 @@ def measure(path, vdd):
     ring_errors = spacing_errors(ring_offsets, ring_cycle)
     figures["ring_spacing_error_ps"] = 1e12 * float(np.max(np.abs(ring_errors)))
     figures["ring_spacing_scatter_ps"] = 1e12 * spacing_scatter(ring_offsets)
+    figures["ring_offset_error_ps"] = 1e12 * float(np.max(np.abs(offset_errors(ring_offsets, ring_cycle))))
 
     # buffers' own delay, ring phase k to buffered phase k
     delays = np.array(buffer_delays(ring_edges(table), buffer_edges(table, vdd / 2), cycle))
@@ -172,7 +185,8 @@ def read_figures(path):
     return figures
 
 
-SUMMARY = ["spacing_error_ps", "ring_spacing_error_ps", "buffer_delay_sigma_ps", "duty_worst_pct"]
+SUMMARY = ["spacing_error_ps", "ring_spacing_error_ps", "offset_error_ps", "ring_offset_error_ps",
+           "buffer_delay_sigma_ps", "duty_worst_pct"]
 
 
 def summarise(folder, least_samples=2):

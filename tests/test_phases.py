@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from lowrail import phases
-from lowrail.phases import (PHASES, RING, SUPPLY, buffer_delays, duty_cycles, measure, phase_offsets, ring_edges,
-                            spacing_errors, worst_duty)
+from lowrail.phases import (PHASES, RING, SUPPLY, buffer_delays, duty_cycles, measure, offset_errors, phase_offsets,
+                            ring_edges, spacing_errors, worst_duty)
 from lowrail.waveform import WaveformError, crossings
 
 CASES = Path(__file__).parent / "cases"
@@ -66,6 +66,30 @@ def test_one_late_phase_gives_its_delay_twice_with_opposite_signs():
     assert errors[2] == pytest.approx(4e-12, abs=0.05e-12)
     assert errors[3] == pytest.approx(-4e-12, abs=0.05e-12)
     assert np.max(np.abs(np.delete(errors, [2, 3]))) < 0.05e-12
+
+
+def test_one_late_phase_gives_its_offset_less_the_common_shift():
+    print("checking the phase offset error of phase 3 late by 4 ps")
+    time = np.arange(0, 14 * PERIOD, STEP)
+    edges = [crossings(time, wave, VDD / 2, "rise") for wave in sixteen(time, {3: 4e-12})]
+    errors = offset_errors(*phase_offsets(edges))
+    assert errors[3] == pytest.approx(4e-12 * 15 / 16, abs=0.05e-12)
+    assert errors[0] == pytest.approx(-4e-12 / 16, abs=0.05e-12)
+    assert np.sum(errors) == pytest.approx(0, abs=1e-15)
+
+
+def test_spread_error_gives_a_larger_offset_than_spacing():
+    print("checking four phases late by 2 ps together, and the worst offset in either order")
+    time = np.arange(0, 14 * PERIOD, STEP)
+    shifts = {k: 2e-12 for k in range(4, 8)}
+    edges = [crossings(time, wave, VDD / 2, "rise") for wave in sixteen(time, shifts)]
+    offsets, cycle = phase_offsets(edges)
+    assert np.max(np.abs(spacing_errors(offsets, cycle))) == pytest.approx(2e-12, abs=0.05e-12)
+    assert np.max(np.abs(offset_errors(offsets, cycle))) == pytest.approx(1.5e-12, abs=0.05e-12)
+    for first, second in ((1e-12, 3e-12), (3e-12, 1e-12)):
+        edges = [crossings(time, wave, VDD / 2, "rise") for wave in sixteen(time, {2: first, 9: -second})]
+        errors = offset_errors(*phase_offsets(edges))
+        assert np.max(np.abs(errors)) == pytest.approx(2.875e-12, abs=0.05e-12)
 
 
 def test_wrap_spacing_is_read_from_phase_15_to_the_next_phase_0():
@@ -159,6 +183,8 @@ def test_measure_reads_a_written_run(tmp_path):
     figures = measure(path, VDD)
     assert figures["spacing_error_ps"] == pytest.approx(3, abs=0.05)
     assert figures["ring_spacing_error_ps"] < 0.05
+    assert figures["offset_error_ps"] == pytest.approx(3 * 15 / 16, abs=0.05)
+    assert figures["ring_offset_error_ps"] < 0.05
     assert figures["buffer_delay_ps"] == pytest.approx(170 + 3 / 16, abs=0.05)
     assert figures["duty_worst_pct"] == pytest.approx(52, abs=0.02)
 
@@ -188,6 +214,7 @@ def test_main_needs_the_supply(monkeypatch):
 def write_sample(folder, spacing, ring, sigma, duty):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text(f"spacing_error_ps = {spacing}\nring_spacing_error_ps = {ring}\n"
+                                     f"offset_error_ps = {spacing / 2}\nring_offset_error_ps = {ring / 2}\n"
                                      f"buffer_delay_sigma_ps = {sigma}\nduty_worst_pct = {duty}\n")
 
 
