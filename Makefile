@@ -20,11 +20,14 @@ test: venv
 	$(PYTHON) -m pytest -q
 
 # unit tests, the ring layout, then every bench at every corner and the ring's own sign-off
-# Both configurations run even if the first fails, and either failure fails the target.
+# The ring's sign-off is short and runs beside the core's, with its report printed after it. Either failure fails
+# the target.
 check: test layout
 	@status=0; \
+	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/ring.toml > build/layout/signoff.log 2>&1 & ring=$$!; \
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/pll.toml || status=1; \
-	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/ring.toml || status=1; \
+	wait $$ring || status=1; \
+	echo; echo "signoff run signoff/ring.toml:"; cat build/layout/signoff.log; \
 	exit $$status
 
 # closed loop on transistors at one corner, with its plot
