@@ -780,11 +780,15 @@ def lock_move(frequency, fit, vreg):
 
 
 def tuning_fit(points, tuning):
-    """Quadratic through the tuning points, refused unless it rises over the control window."""
+    """Quadratic through the tuning points, refused unless it rises over the control window.
+
+    The window is 0.80 to 1.30 V, and 0.1 V beyond each end leaves room for vreg's excursions in the settling run.
+    The fast corner's ring stops near 0.6 V, so a wider span would refuse a sound fit.
+    """
     fit = np.polyfit(points, tuning, 2)
-    frequencies = np.polyval(fit, np.arange(0.6, 1.5001, 0.05))
+    frequencies = np.polyval(fit, np.arange(0.7, 1.4001, 0.05))
     if np.any(np.diff(frequencies) <= 0) or np.any(frequencies <= 0):
-        raise BenchError("the quadratic through the tuning points does not rise over 0.6 to 1.5 V")
+        raise BenchError("the quadratic through the tuning points does not rise over 0.7 to 1.4 V")
     return fit
 
 

@@ -163,6 +163,15 @@ def test_tuning_fit_goes_through_the_points():
         loop_bench.tuning_fit(vregs, np.array([540e6, 420e6, 300e6]))
 
 
+def test_tuning_fit_takes_a_ring_that_stops_below_the_window_and_refuses_one_that_stops_inside():
+    print("checking tuning lines that reach zero at 0.62 V and at 0.75 V")
+    vregs = np.array([0.90, 1.05, 1.20])
+    fit = loop_bench.tuning_fit(vregs, 1.16e9 * (vregs - 0.62))
+    assert np.polyval(fit, 1.05) == pytest.approx(1.16e9 * 0.43, rel=1e-9)
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.tuning_fit(vregs, 1.16e9 * (vregs - 0.75))
+
+
 def test_lock_move_raises_a_slow_core_and_lowers_a_fast_one():
     fit = np.polyfit([0.9, 1.05, 1.2], [300e6, 420e6, 540e6], 2)
     assert loop_bench.lock_move(399.2e6, fit, 1.02) == pytest.approx(1e-3, rel=1e-6)

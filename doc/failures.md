@@ -128,6 +128,7 @@ unless the entry says otherwise.
 | With fb early, the ten cycles read vctrl 3.07 mV higher at their last reference edge than at their first, and the sign check failed (loop bench at tt, first run of both directions) | vctrl read at a reference edge carries the R1 step of whichever pulse is on. With fb early the first edge falls inside a dn pulse and the last, after the overshoot, at the start of an up pulse | The move is read on the C1 node, from a quarter period before the first reference edge to the run's end, where no pulse is on: -0.47 mV with fb early and +0.43 mV with fb late at tt |
 | step_error_pct_early read 42.9 % at tt once the ten cycles ran at the 20 ps step limit (loop bench, check of lowrail.model_step on that run's fits) | The ring runs about 0.4 % faster at the 20 ps step limit than at 50 ps (floor run 400.65 MHz, free run 399.10 MHz at tt), while the comparison's ring fit runs at a 50 ps limit. Started at the transistors' vctrl, the model drifted 49.8 ps a reference cycle | The model starts at its own lock point, found in trial runs until fb drifts less than 0.5 ps a cycle (1.0226 V against the transistors' 1.0208 V at tt): 4.5 % late and 6.0 % early |
 | With the regulator in the settling run, its first correction was 55 ps where vreg's excursion gave 101 ps, and step_error_pct_settling read 30.8 % at tt (loop bench) | The tuning runs read vreg 1.7 mV above where the regulator settles on the fitted load, so their vctrl for 400 MHz left the behavioural core at 399.07 MHz, 46 ps of drift a cycle | The settling run starts at vctrl moved by the behavioural free run's frequency error (+1.11 mV at tt): 9.1 % |
+| The loop bench at ff_n40C_1v89 stopped: the quadratic through the tuning points does not rise over 0.6 to 1.5 V (extracted ring, commit a02e4d1) | With the ring's NMOS at 0.15 um the fast corner's tuning line in band 01 reaches zero near 0.6 V, and the bench's sanity span reached 0.2 V below the control window | The fit must rise over 0.7 to 1.4 V, the window with 0.1 V beyond each end |
 | The settling run's lock figures came from a loop 5 to 7 degrees better damped than the product, by hand (design review G6) | The behavioural core removed the oscillator whole, regulator included, so vctrl set the frequency with no delay and no one-sided slew | The settling run keeps the transistor regulator, loaded by the ring load that the bench fits in its own ring_load run at that corner, and the behavioural oscillator follows vreg. In the CI run of f9e8748 the settling run locked with a largest error of 23.9, 29.4 and 21.6 ps at tt, ss and ff |
 | A weak or dead down path passed the ten transistor cycles (design review G7) | fb always started 0.5 ns late, so only the up switch corrected, and the sign test passed on any rise with any shrinkage | A second ten-cycle run with fb 0.5 ns early runs beside the late one. Each checks the count and a C1 node that moves the right way while the offset shrinks, and each is compared with the model. In the CI run of f9e8748 both held at every corner |
 | The ten cycles ran at the 50 ps step options, whose noiseless ring shows about 3 ps rms of cycle-to-cycle error, and the floor beside the spur was the behavioural oscillator's (design review G8) | The two-run form used the settling options for the transistor runs to save time | The floor run and both ten-cycle runs take the measured options (20 ps step limit), and numerical_jitter_ps and spur_floor_dbc come from the transistor floor run: 0.40, 0.21 and 0.52 ps rms in the CI run of f9e8748 |
