@@ -229,10 +229,10 @@ proc tap {kind x y0 y1 track} {
 # Tracks: below the n row (sd), between the rows (gate) and above the p row (top)
 set cell_width 31.5
 set below {vss 0.8 vdd 1.4 vreg 2.0 bot0_p 2.6 bot1_p 3.2 bot0_n 3.8 bot1_n 4.4 out_p 5.0 out_n 5.6}
-# Neighbouring gate tracks carry phases 22.5 degrees apart, or a band line
+# Neighbouring gate tracks carry phases 22.5 degrees apart, or the band lines
 # between the halves, because a track beside its complement would see twice its
-# coupling.
-set gates {cap_on0 12.2 out_p 12.8 in_p 13.4 pre_p 14.0 cap_on1 14.6 pre_n 15.2 in_n 15.8 out_n 16.4}
+# coupling. The order is mirrored about the band lines.
+set gates {out_p 12.2 in_p 12.8 pre_p 13.4 cap_on0 14.0 cap_on1 14.6 pre_n 15.2 in_n 15.8 out_n 16.4}
 set above {vreg 23.0 out_p 23.6 out_n 24.2}
 set n_edge 10.9
 set p_edge 17.4
@@ -260,6 +260,13 @@ mos mh0_p xmh0_p 1 24.4 $n_edge n bot0_p vreg cap_on0 0 $below $gates
 mos mh1_p xmh1_p 1 [expr {24.4 + $hold_pitch}] $n_edge n bot1_p vreg cap_on1 0 $below $gates 1
 mos mh0_n xmh0_n 1 27.77 $n_edge n bot0_n vreg cap_on0 0 $below $gates
 mos mh1_n xmh1_n 1 [expr {27.77 + $hold_pitch}] $n_edge n bot1_n vreg cap_on1 0 $below $gates 1
+
+# band stubs on through the n half of the gate tracks
+# The band stubs rise from the n row and would otherwise cross only the out_p,
+# in_p and pre_p tracks, about 1.5 fF more on each p phase than on its
+# complement. Open metal1 extensions make the crossings the same on both halves.
+set cap_stubs [list 9.4 11.0 12.6 14.2 24.4 [expr {24.4 + $hold_pitch}] 27.77 [expr {27.77 + $hold_pitch}]]
+foreach x $cap_stubs { vwire m1 $x [dict get $gates cap_on0] 16.7 0.23 }
 
 # p row: main, precharge and cross-coupled devices
 mos mp_p xmp_p [dict get $fingers xmp_p] $c1 $p_edge p out_p vreg in_n 0 $above $gates
@@ -311,9 +318,11 @@ foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p 
     set plate_left [expr {$x + $px1 + 1.4}]
 }
 
-# outputs joined across the channels under their first top plate, and vreg
-# The metal3 link shares the top plate's stack, which keeps the tracks below
-# and above the rows short.
+# outputs joined across the channels, and vreg
+# The out_n link shares its first top plate's stack, which keeps the tracks
+# below and above the rows short. The out_p link stands at the gate stub of
+# out_n instead, so that the out_p and out_n gate tracks start together.
+set link_x(out_p) $c2
 foreach net {out_p out_n} {
     set x $link_x($net)
     set ys [list [dict get $below $net] [dict get $gates $net] [dict get $above $net]]
@@ -328,8 +337,18 @@ via2 $vreg_link [dict get $above vreg]
 foreach net {vss vdd vreg} { hwire m2 [dict get $below $net] 0 $cell_width }
 foreach net {bot0_p bot1_p bot0_n bot1_n out_p out_n} { track [dict get $below $net] }
 foreach net {cap_on0 cap_on1 in_p in_n} { hwire m2 [dict get $gates $net] 0 $cell_width }
-foreach net {pre_p pre_n} { track [dict get $gates $net] 0 }
-foreach net {out_p out_n} { track [dict get $gates $net] "" $cell_width }
+
+# run both phases of a pair over the same length
+proc span {nets} {
+    global reached gates
+    set xs {}
+    foreach net $nets { lappend xs {*}[dict get $reached [format %.3f [dict get $gates $net]]] }
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+}
+lassign [span {pre_p pre_n}] -> pre_end
+lassign [span {out_p out_n}] out_start
+foreach net {pre_p pre_n} { track [dict get $gates $net] 0 $pre_end }
+foreach net {out_p out_n} { track [dict get $gates $net] $out_start $cell_width }
 hwire m2 [dict get $above vreg] 0 $cell_width
 foreach net {out_p out_n} { track [dict get $above $net] }
 save ring_cell
@@ -366,26 +385,44 @@ proc link {x_from y_from x_to y_to x} {
 }
 
 # Output of one cell to input of the next, input through to precharge
-proc pass {x_from y_from x_to y_to direction} {
-    global gates
-    set offset 0.6
-    foreach {from to} {in_p pre_p in_n pre_n out_p in_p out_n in_n} {
-        link $x_from [expr {$y_from + [dict get $gates $from]}] $x_to [expr {$y_to + [dict get $gates $to]}] \
-            [expr {$x_from + $direction * $offset}]
-        set offset [expr {$offset + 0.8}]
+# Every gap has the same four jogs, and each phase stands beside the phase
+# 22.5 degrees from it, with its complement 1.7 um away.
+set links {in_p pre_p 0.6 out_p in_p 1.4 in_n pre_n 3.1 out_n in_n 3.9}
+proc pass {x_from y_from x_to y_to direction {stub 0} {trims {}}} {
+    global gates links
+    foreach {from to offset} $links {
+        set x [expr {$x_from + $direction * $offset}]
+        set y0 [expr {$y_from + [dict get $gates $from]}]
+        set y1 [expr {$y_to + [dict get $gates $to]}]
+        link $x_from $y0 $x_to $y1 $x
+        if {$stub == 0} continue
+        set length $stub
+        if {[dict exists $trims $from]} {
+            set length [expr {$stub - ($stub > 0 ? 1 : -1) * [dict get $trims $from]}]
+        }
+        vwire m3 $x [expr {min($y0, $y1)}] [expr {min($y0, $y1) + $length}]
     }
 }
+
+# The jogs between the rows, after cells 3 and 7, run a whole pitch. The jogs
+# after cells 1 and 5 get open metal3 stubs of one pitch, up from the upper row
+# and down from the lower, so every phase has exactly one such wire.
+# The kick pull-down and its riser put about 1.5 fF more on p0, so the stub of
+# p0 is that much shorter.
+set kick_trim 9.0
 foreach column {0 1 2} {
-    pass [expr {$column * $pitch + $cell_width}] $pitch [expr {($column + 1) * $pitch}] $pitch 1
-    pass [expr {($column + 1) * $pitch}] 0 [expr {$column * $pitch + $cell_width}] 0 -1
+    set stub [expr {$column == 1 ? $pitch : 0}]
+    pass [expr {$column * $pitch + $cell_width}] $pitch [expr {($column + 1) * $pitch}] $pitch 1 $stub \
+        [list in_p $kick_trim]
+    set stub [expr {$column == 1 ? -$pitch : 0}]
+    pass [expr {($column + 1) * $pitch}] 0 [expr {$column * $pitch + $cell_width}] 0 -1 $stub
 }
 pass $right_link $pitch $right_link 0 1
 
 # The wrap from cell 7 to cell 0 is crossed
-set offset 0.6
-foreach {from to} {in_n pre_p in_p pre_n out_n in_p out_p in_n} {
+foreach {from to offset} {in_p pre_n 0.6 out_p in_n 1.4 in_n pre_p 3.1 out_n in_p 3.9} {
     link 0 [dict get $gates $from] 0 [expr {$pitch + [dict get $gates $to]}] [expr {-$offset}]
-    set offset [expr {$offset + 0.8}]
+    set wrap_x($from) [expr {-$offset}]
 }
 
 # Phase labels where each output leaves its cell
@@ -402,12 +439,18 @@ foreach {index x y direction} [list 0 $cell_width $pitch 1 1 [expr {$pitch + $ce
 }
 
 # Supply and band rails along both rows, strapped at the left
-set rail_left -8.4
-set rail_right [expr {$right_link + 3.6}]
-set rails [list vss [dict get $below vss] vdd [dict get $below vdd] \
+set outer_link 3.9
+set rail_left [expr {-$outer_link - 7.4}]
+set rail_right [expr {$right_link + $outer_link + 0.6}]
+set rails [list vdd [dict get $below vdd] \
+    vss [dict get $below vss] \
     vreg [list [dict get $below vreg] [dict get $above vreg]] \
     cap_on0 [dict get $gates cap_on0] cap_on1 [dict get $gates cap_on1]]
-set straps {vss -4.0 vdd -4.8 vreg -5.6 cap_on0 -6.4 cap_on1 -7.2}
+set straps {}
+foreach {net step} {vss 1.0 vdd 1.8 vreg 2.6 cap_on0 3.4 cap_on1 4.2} {
+    lappend straps $net [expr {-$outer_link - 2.0 - $step}]
+}
+set kick_left [expr {$rail_left - 0.4}]
 foreach row {0 1} {
     foreach {net ys} $rails {
         foreach y $ys {
@@ -438,7 +481,7 @@ set s_right 22.0
 foreach channel [list $s_below $s_gates $s_above] {
     foreach {net y} $channel {
         set x0 [expr {[dict exists $straps $net] ? $rail_left : 0.0}]
-        if {$net eq "kick"} { set x0 -8.8 }
+        if {$net eq "kick"} { set x0 $kick_left }
         hwire m2 $y $x0 $s_right
     }
 }
@@ -496,20 +539,25 @@ foreach {net x} $straps {
 set kick_line [expr {$pitch - 3.5}]
 set kick_drain [expr {$pitch + 0.1}]
 set kick_edge [expr {$pitch - 2.4}]
-set upper_vss [expr {$pitch + [dict get $rails vss]}]
-hwire m2 $kick_line -8.8 [expr {$cell_width + 4.0}]
-vwire m3 -8.6 [dict get $s_below kick] $kick_line
-foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 -8.6 $y }
+set upper_vss [expr {$pitch + [dict get $below vss]}]
+hwire m2 $kick_line $kick_left [expr {$cell_width + 4.0}]
+vwire m3 [expr {$kick_left + 0.2}] [dict get $s_below kick] $kick_line
+foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 [expr {$kick_left + 0.2}] $y }
 
-foreach {inst sizekey net x jog} [list mk15 xmk15 p15 1.5 -2.2 mk0 xmk0 p0 [expr {$cell_width + 3.4}] [expr {$cell_width + 2.2}]] {
+set riser 2.2
+foreach {inst sizekey net x jog} [list mk15 xmk15 p15 [expr {$wrap_x(out_n) + 0.5}] $wrap_x(out_n) mk0 xmk0 p0 $riser $riser] {
     mos $inst $sizekey 1 $x $kick_edge p $net vss kick 0 [list $net $kick_drain vss $upper_vss] [list kick $kick_line]
-    hwire m2 $kick_drain [expr {min($x, $jog) - 0.14}] [expr {max($x, $jog)}]
+    hwire m2 $kick_drain [expr {min($x, $jog) - 0.14}] [expr {max($x, $jog) + 0.14}]
     via2 $jog $kick_drain
 }
-vwire m3 [expr {$cell_width + 2.2}] $kick_drain [expr {$pitch + [dict get $gates in_p]}]
+
+# p0 rises to the output track below the upper row's cell 0
+set p0_track [expr {$pitch + [dict get $below out_p]}]
+vwire m3 $riser $kick_drain $p0_track
+via2 $riser $p0_track
 
 # Supply, band and enable labels
-pin vss m2 [expr {$rail_left + 0.2}] [dict get $rails vss]
+pin vss m2 [expr {$rail_left + 0.2}] [dict get $below vss]
 pin vdd m2 [expr {$rail_left + 0.2}] [dict get $rails vdd]
 pin vreg m2 [expr {$rail_left + 0.2}] [lindex [dict get $rails vreg] 0]
 pin band0 m2 [expr {$s_right - 0.2}] [dict get $s_gates band0]
