@@ -386,8 +386,8 @@ proc link {x_from y_from x_to y_to x} {
 
 # Output of one cell to input of the next, input through to precharge
 # Every gap has the same four jogs, and each phase stands beside the phase
-# 22.5 degrees from it, with its complement 1.7 um away.
-set links {in_p pre_p 0.6 out_p in_p 1.4 in_n pre_n 3.1 out_n in_n 3.9}
+# 22.5 degrees from it, 1.1 um apart.
+set links {in_p pre_p 0.6 out_p in_p 1.7 in_n pre_n 2.8 out_n in_n 3.9}
 proc pass {x_from y_from x_to y_to direction {stub 0} {trims {}}} {
     global gates links
     foreach {from to offset} $links {
