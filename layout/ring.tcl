@@ -335,7 +335,17 @@ via2 $vreg_link [dict get $above vreg]
 
 # tracks
 foreach net {vss vdd vreg} { hwire m2 [dict get $below $net] 0 $cell_width }
-foreach net {bot0_p bot1_p bot0_n bot1_n out_p out_n} { track [dict get $below $net] }
+foreach net {bot0_p bot1_p bot0_n bot1_n out_p} { track [dict get $below $net] }
+
+# out_n and pre_n run on past their last via
+# In ring_cell alone out_n and pre_n carry 0.4 fF less each than out_p and
+# pre_p, because the n half has fewer taps and crossings. These open ends were
+# sized with the phases bench, which balanced at about 0.9 fF more on each n
+# phase.
+set out_n_extra 3.0
+set pre_n_extra 1.5
+set xs [dict get $reached [format %.3f [dict get $below out_n]]]
+track [dict get $below out_n] [expr {[tcl::mathfunc::min {*}$xs] - 0.3 - $out_n_extra}]
 foreach net {cap_on0 cap_on1 in_p in_n} { hwire m2 [dict get $gates $net] 0 $cell_width }
 
 # run both phases of a pair over the same length
@@ -347,7 +357,8 @@ proc span {nets} {
 }
 lassign [span {pre_p pre_n}] -> pre_end
 lassign [span {out_p out_n}] out_start
-foreach net {pre_p pre_n} { track [dict get $gates $net] 0 $pre_end }
+track [dict get $gates pre_p] 0 $pre_end
+track [dict get $gates pre_n] 0 [expr {$pre_end + $pre_n_extra}]
 foreach net {out_p out_n} { track [dict get $gates $net] $out_start $cell_width }
 hwire m2 [dict get $above vreg] 0 $cell_width
 foreach net {out_p out_n} { track [dict get $above $net] }
@@ -385,9 +396,11 @@ proc link {x_from y_from x_to y_to x} {
 }
 
 # Output of one cell to input of the next, input through to precharge
-# Every gap has the same four jogs, and each phase stands beside the phase
-# 22.5 degrees from it, 1.1 um apart.
-set links {in_p pre_p 0.6 out_p in_p 1.7 in_n pre_n 2.8 out_n in_n 3.9}
+# Every gap has the same four jogs. Each phase stands beside its complement,
+# whose coupling is the same for both, and the pair that switches the same way
+# 22.5 degrees apart stands 1.6 um apart, so that neither is helped or held more
+# than the other.
+set links {in_n pre_n 0.6 in_p pre_p 1.45 out_p in_p 3.05 out_n in_n 3.9}
 proc pass {x_from y_from x_to y_to direction {stub 0} {trims {}}} {
     global gates links
     foreach {from to offset} $links {
@@ -408,22 +421,28 @@ proc pass {x_from y_from x_to y_to direction {stub 0} {trims {}}} {
 # after cells 1 and 5 get open metal3 stubs of one pitch, up from the upper row
 # and down from the lower, so every phase has exactly one such wire.
 # The kick pull-down and its riser put about 1.5 fF more on p0, so the stub of
-# p0 is that much shorter.
-set kick_trim 9.0
+# p0 is 11 um shorter. That leaves the stub of p8, its complement, without a
+# neighbour at its end, so p8's stub is 12 um longer. Both were set with the
+# phases bench.
+set trims {in_p 11.0 in_n -12.0}
 foreach column {0 1 2} {
     set stub [expr {$column == 1 ? $pitch : 0}]
-    pass [expr {$column * $pitch + $cell_width}] $pitch [expr {($column + 1) * $pitch}] $pitch 1 $stub \
-        [list in_p $kick_trim]
+    pass [expr {$column * $pitch + $cell_width}] $pitch [expr {($column + 1) * $pitch}] $pitch 1 $stub $trims
     set stub [expr {$column == 1 ? -$pitch : 0}]
     pass [expr {($column + 1) * $pitch}] 0 [expr {$column * $pitch + $cell_width}] 0 -1 $stub
 }
 pass $right_link $pitch $right_link 0 1
 
 # The wrap from cell 7 to cell 0 is crossed
-foreach {from to offset} {in_p pre_n 0.6 out_p in_n 1.4 in_n pre_p 3.1 out_n in_p 3.9} {
-    link 0 [dict get $gates $from] 0 [expr {$pitch + [dict get $gates $to]}] [expr {-$offset}]
-    set wrap_x($from) [expr {-$offset}]
+# Its jogs keep the order of the other gaps. The jog of p14 runs on 4 um below
+# the lower row's gate tracks, because p14 had the lightest wire of the wrap.
+foreach {from to offset} $links {
+    set to [string map {_p _n _n _p} $to]
+    set x [expr {-$offset}]
+    link 0 [dict get $gates $from] 0 [expr {$pitch + [dict get $gates $to]}] $x
+    set wrap_x($from) $x
 }
+vwire m3 $wrap_x(in_n) [expr {[dict get $gates in_n] - 4.0}] [dict get $gates in_n]
 
 # Phase labels where each output leaves its cell
 proc pin {name layer x y} {
