@@ -98,6 +98,13 @@ unless the entry says otherwise.
 | The extracted ring ran at 285.2 MHz against 400.1 MHz on the schematic in band 01 at vreg 1.02 V, tt (ring_band01 deck), with 1676 fF of wiring | Each output crossed the whole cell three times, on the tracks below, between and above the rows, to a metal3 link at the cell's right edge | The link stands under the output's first top plate and every track ends at its last via. Wiring fell to 1507 fF and the ring to 302.6 MHz against 400.1 MHz. The rest is the cell-wide input and output tracks that the folded placement needs |
 | The extracted ring still ran at 302.6 MHz, 0.756 of the schematic, at tt | The gate tracks held each phase beside its complement (in_p by in_n, pre_p by pre_n, out_p by out_n), so each coupling counted twice | The tracks are ordered cap_on0, out_p, in_p, pre_p, cap_on1, pre_n, in_n, out_n, so that neighbours are 22.5 degrees apart or a band line. The ring runs at 315.7, 253.1 and 398.8 MHz at tt, ss and ff, 0.79 of the schematic (signoff run signoff/ring.toml at fd09887) |
 | With the extracted ring in every bench, range_high read 423.8 MHz at ss_125C_1v71 against 480 (vco bench, ring at fd09887) | The drawing adds 53 to 65 fF on each ring node, and in band 11 the ring's own load is small enough that the ring kept only 0.79 of its schematic frequency | The ring's NMOS, main and cross-coupled, go from L 0.30 to the 0.15 um minimum. The extracted ring reads 536.0 MHz at ss and 679.5 MHz at tt in band 11 at vctrl 1.30 V (vco bench at 7f4ef4c), close to the schematic's 538.1 and 689.3 before the change. Flicker noise of the NMOS rises by about 2 in power, against a jitter limit with ample room in the plan's budget |
+| With no mismatch, the phases bench on the extracted ring read an adjacent spacing error of 4.44 ps at the ring nodes and 4.34 ps at the buffer outputs at tt, against a systematic budget of 1.5 ps (phases bench, `--samples 0`, layout of a02e4d1) | The phases carried 53.2 to 64.7 fF of wiring. The jogs after cells 3 and 7 cross between the rows, a pitch of metal3 0.8 um from their complements, so p2, p3, p6, p7, p10, p11, p14 and p15 carried 5 to 7 fF more than the rest. Each p phase also carried about 4 fF more than its complement, because cap_on0 ran beside out_p and the out and pre gate tracks of the two halves differed in length | Attempt 1 (scratch layout): every gap takes the same four jogs, and the jogs after cells 1 and 5 get open metal3 stubs of one pitch, so every phase has exactly one wire of a pitch. 58.6 to 65.5 fF, and 1.52 ps at the ring nodes and 2.54 ps at the buffers at tt (same bench, as are the rows below) |
+| 1.52 and 2.54 ps after attempt 1 | The p phases still carried 4.4 fF more, so buffers 0 to 7 ran 0.9 ps slower than buffers 8 to 15. The kick pull-downs added 2.2 fF to p0, through a 13 um riser, and 2.4 fF to p15, partly from the vss strap 1 um from its wrap jog | Attempt 2 (scratch layout): the gate tracks run out_p, in_p, pre_p, cap_on0, cap_on1, pre_n, in_n, out_n, the out_p link stands at the out_n gate stub so that both output gate tracks start together, the pre tracks end together, the p0 kick rises 5 um to the out_p track of cell 0, the p15 kick stands under the wrap, and the straps stand 3 um from the wrap. 59.4 to 63.0 fF, 1.24 and 2.07 ps |
+| 1.24 and 2.07 ps after attempt 2, with buffer 0 1.4 ps slow | The band stubs rise from the n row, so they crossed only the p half's gate tracks, about 1.5 fF on each p phase. The kick still left p0 1.5 fF heavier than p1 | Attempt 3 (commit 4de2ff7): the band stubs run on through the n half as open metal1 (1.25 and 1.98 ps alone), and the stub of p0 is 9 um shorter. 60.3 to 61.9 fF, 1.03 and 1.54 ps |
+| 1.03 and 1.54 ps after attempt 3 | The first half of the ring alternated by about 0.7 ps and the odd buffers by 0.9 ps. The jogs of phases that switch the same way stood 0.8 um apart, and 1.7 um from the out_p jog of every odd cell stood the in_n jog, a phase that falls 22.5 degrees before out_p rises and slows it | Attempt 4 (commit 9ed70c7): jogs 1.1 um apart, except in the wrap, which kept 0.8 and 1.7 um. 59.5 to 61.9 fF, 0.98 and 1.28 ps at tt, 0.93 and 1.21 ps at ss, 1.02 and 1.33 ps at ff |
+| 0.98 and 1.28 ps after attempt 4 | The neighbour of the opposite phase was only farther away | Attempt 5 (scratch layout): the jogs stand in_n, in_p, out_p, out_n at 0.6, 1.45, 3.05 and 3.9 um, so each phase has its complement beside it, whose coupling is the same for both, and the pair that switches the same way stands 1.6 um apart. 0.97 and 1.16 ps. The same order at 0.6, 1.3, 3.2 and 3.9 um gave 0.98 and 1.30 ps |
+| 0.97 and 1.16 ps after attempt 5, with buffers 0 to 7 0.8 ps slower than buffers 8 to 15 | In ring_cell alone out_n and pre_n carry 0.4 fF less each than out_p and pre_p, because the n half has fewer taps and crossings | Attempt 6 (scratch layout): out_n's track below the n row runs 3 um past its last via and pre_n's gate track 1.5 um, the stub of p0 is 11 um shorter and that of p8 6 um longer. 0.78 and 0.93 ps. Open ends of 8 and 3 um gave 0.65 and 0.92 ps but a mean of 61.9 fF, 5.3 % above the 58.8 fF of a02e4d1 |
+| 0.78 and 0.93 ps after attempt 6, worst at the falling edge of cell 0 and at p14 and p15 | The shorter stub of p0 leaves the end of p8's stub, its complement, alone, and p14 had the lightest jog of the wrap | Attempt 7 (commit 1d751f3): p8's stub 12 um longer and p14's wrap jog 4 um longer. 60.8 to 62.1 fF, mean 61.4 fF (4.4 % above a02e4d1), and 0.73 and 0.78 ps at tt, 0.62 and 0.67 ps at ss, 0.78 and 0.91 ps at ff. The schematic reads 0.60 and 0.95 ps at tt. `signoff run signoff/ring.toml` passed, with ring_band01 at 388.5, 309.7 and 496.5 MHz at tt, ss and ff |
 
 ## Closed loop
 

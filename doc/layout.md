@@ -16,16 +16,20 @@ The plot is drawn from build/layout/ring.gds with the kit's layer colours by
 ring_cell is drawn once and placed eight times. Its n devices stand in a row with their gate contacts on top and their
 source and drain stripes going down to a channel of metal2 tracks. The p devices stand in a row above, turned over, with
 their stripes going up to a second channel. The gate tracks run between the two rows, and each n and p device that
-shares a gate shares one stub. The gate tracks are ordered so that neighbours carry phases 22.5 degrees apart, or a band
-line between the two halves. The band capacitors stand in a row above the p tracks. Each top plate comes down on
-metal4 to its output track, and each bottom plate on metal3 to its track below the n row.
+shares a gate shares one stub. The gate tracks run out_p, in_p, pre_p, cap_on0, cap_on1, pre_n, in_n and out_n from the
+n row up, so that neighbours carry phases 22.5 degrees apart, or a band line between the two halves, and each phase of a
+pair has the same neighbours. The band stubs rise from the n row, and they run on as open metal1 through the n half of
+the gate tracks, so that both halves are crossed alike. The band capacitors stand in a row above the p tracks. Each top
+plate comes down on metal4 to its output track, and each bottom plate on metal3 to its track below the n row. The out_n
+link stands under its first top plate, and the out_p link under the out_n gate stub, so that the two output gate tracks
+start together. The pre tracks also end together.
 
 | Device | Schematic size (W/L, um) | Fingers |
 |---|---|---|
-| Main n, xmn_p and xmn_n | 18/0.30 | 4 |
+| Main n, xmn_p and xmn_n | 18/0.15 | 4 |
 | Main p, xmp_p and xmp_n | 28.5/0.35 | 6 |
 | Precharge p, xmq_p and xmq_n | 14/0.35 | 4 |
-| Cross-coupled n, xmx_np and xmx_nn | 6.8/0.30 | 2 |
+| Cross-coupled n, xmx_np and xmx_nn | 6.8/0.15 | 2 |
 | Cross-coupled p, xmx_pp and xmx_pn | 10.5/0.35 | 3 |
 | Band switches, xms0 and xms1 | 6/0.15 | 2 |
 | Open-plate holds, xmh0 and xmh1 | 0.42/1 | 1 |
@@ -40,12 +44,27 @@ reaches back two cells without a wire over its neighbour.
 ## Ring
 
 The cells are folded as 0 1 2 3 over 7 6 5 4 at a pitch of 36 um both ways, and the lower row is mirrored, so that every
-i-1 wire crosses one pitch and every i-2 wire two. A short metal3 jog in each gap moves an output to the next cell's input
-track and a passed input to its precharge track. The wrap from cell 7 to cell 0 is crossed on the left side. The supply
-and band rails run along both rows and are strapped together at the left.
+i-1 wire crosses one pitch and every i-2 wire two. Four metal3 jogs in each gap move the outputs to the next cell's input
+tracks and the passed inputs to its precharge tracks. They stand in the same order in every gap (in_n, in_p, out_p and
+out_n of the cell before it, at 0.6, 1.45, 3.05 and 3.9 um from its edge), so that each phase has its complement beside
+it and the pair that switches the same way stands 1.6 um apart. The jogs after cells 3 and 7 run a whole pitch between
+the rows, the wrap from cell 7 to cell 0 crossed on the left side. The jogs after cells 1 and 5 get open metal3 stubs of
+one pitch, up from the upper row and down from the lower, so that every phase has exactly one wire of a pitch. The supply
+and band rails run along both rows and are strapped together at the left, 3 um from the wrap.
+
+A few open ends balance what the placement adds to single phases. They were sized with the phases bench.
+
+| Open end | Length | Reason |
+|---|---|---|
+| Stub of p0 | 11 um shorter | The kick pull-down and its riser add about 1.5 fF to p0 |
+| Stub of p8 | 12 um longer | The shorter stub of p0, its complement, leaves the end of p8's stub alone |
+| Wrap jog of p14 | 4 um below the lower row's gate tracks | p14 had the lightest wire of the wrap |
+| out_n track below the n row | 3 um past its last via | The n half has fewer taps and crossings than the p half |
+| pre_n gate track | 1.5 um past its last via | As for out_n |
 
 The start-up detector, its nor2 and the band decode stand below the lower row. The two kick pull-downs stand between the
-rows, next to the jogs that carry p0 and p15. The phases (p0 to p15), vreg, vdd, vss, band0, band1 and reg_en are
+rows. The one on p15 sits under the wrap, beside its jog, and the one on p0 under cell 0, with a 5 um riser to the out_p
+track of that cell. The phases (p0 to p15), vreg, vdd, vss, band0, band1 and reg_en are
 labelled on metal2 in the top cell.
 
 ## Checks and figures
@@ -53,18 +72,50 @@ labelled on metal2 in the top cell.
 `signoff run signoff/ring.toml` runs the kit's KLayout deck and Magic's full rules, matches the flattened extraction with
 netgen, extracts the capacitance and runs the ring_band01 bench on the extracted ring at the three corners. The bench
 loads the ring with the sixteen schematic phase buffers, each with 20 fF and a tap buffer, and feeds vreg 1.02 V in
-band 01, where the schematic runs at 400 MHz at tt.
+band 01.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Frequency, extracted (MHz) | 315.7 | 253.1 | 398.8 |
-| Frequency, schematic (MHz) | 400.1 | 318.3 | 505.0 |
-| Extracted against schematic | 0.789 | 0.795 | 0.790 |
+| Frequency, extracted (MHz) | 388.5 | 309.7 | 496.5 |
+| Frequency, schematic (MHz) | 516.2 | 399.5 | 686.9 |
+| Extracted against schematic | 0.753 | 0.775 | 0.723 |
 
-The extracted figures are from `signoff run signoff/ring.toml` on commit fd09887, and the schematic figures from
-ring_band01 runs of `signoff sim --schematic`. The same layout gives an area of 13404 um2 and 1504 fF of wiring
-capacitance (signoff pex). Each phase node carries 53 to 65 fF of it. The outputs of cells 2, 3, 6 and 7 carry the most,
-because they also run along a vertical link of one pitch.
+The extracted figures are from `signoff run signoff/ring.toml` on commit 1d751f3, which passed every check and caught
+the layout fault, and the schematic figures from ring_band01 runs of `signoff sim --schematic`. The layout covers 19151 um2 and
+carries 1574 fF of wiring capacitance (signoff pex). The stubs above the upper row make most of the growth from 13404 um2.
+
+### Wiring on each phase
+
+Each phase carries the same wiring within about 1.3 fF. The figures below sum every capacitor on the node in the
+netlist of `signoff extract signoff/ring.toml ring`, to ground and to other nets alike, on commit 1d751f3 and, as before,
+on commit a02e4d1, where the jogs after cells 3 and 7 alone ran a pitch. The mean has grown from 58.8 to 61.4 fF
+(4.4 %).
+
+| Cell | p (out_p), before (fF) | p, now (fF) | p+8 (out_n), before (fF) | p+8, now (fF) |
+|---|---|---|---|---|
+| 0 | 59.8 | 61.3 | 53.2 | 61.4 |
+| 1 | 57.6 | 61.2 | 53.2 | 60.8 |
+| 2 | 62.9 | 61.3 | 60.3 | 61.0 |
+| 3 | 64.7 | 61.6 | 58.8 | 61.2 |
+| 4 | 57.6 | 61.4 | 53.2 | 61.2 |
+| 5 | 57.6 | 61.4 | 53.2 | 61.0 |
+| 6 | 64.0 | 61.9 | 59.3 | 61.3 |
+| 7 | 62.8 | 62.1 | 62.9 | 61.9 |
+
+### Phase spacing
+
+The phases bench with no mismatch, on the extracted ring at 400 MHz, gives the largest adjacent spacing error at the
+ring nodes (differential crossings) and at the buffer outputs. The figures below are from runs of
+`signoff sim signoff/pll.toml phases --samples 0` on the layout of commit 1d751f3.
+
+| Corner | Ring nodes (ps) | Buffer outputs (ps) |
+|---|---|---|
+| tt_025C_1v80 | 0.73 | 0.78 |
+| ss_125C_1v71 | 0.62 | 0.67 |
+| ff_n40C_1v89 | 0.78 | 0.91 |
+
+The layout of commit a02e4d1 read 4.44 and 4.34 ps at tt. The schematic ring reads 0.60 and 0.95 ps at tt on the same
+bench, set by the two kick pull-downs on p0 and p15, so the drawing adds little to the schematic's own error.
 
 The planted layout bug tests/faults/ring_layout_wrap_precharge.patch wires the wrap's precharge pair straight, and the
 lvs check must fail on it.
