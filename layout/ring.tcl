@@ -458,11 +458,10 @@ foreach {index x y direction} [list 0 $cell_width $pitch 1 1 [expr {$pitch + $ce
 }
 
 # Supply and band rails along both rows, strapped at the left
-set outer_link 3.9
+set outer_link [tcl::mathfunc::max {*}[lmap {from to offset} $links {set offset}]]
 set rail_left [expr {-$outer_link - 7.4}]
 set rail_right [expr {$right_link + $outer_link + 0.6}]
-set rails [list vdd [dict get $below vdd] \
-    vss [dict get $below vss] \
+set rails [list vss [dict get $below vss] vdd [dict get $below vdd] \
     vreg [list [dict get $below vreg] [dict get $above vreg]] \
     cap_on0 [dict get $gates cap_on0] cap_on1 [dict get $gates cap_on1]]
 set straps {}
@@ -551,14 +550,15 @@ foreach {net x} $straps {
 }
 
 # Start-up kick on p0 and p15, between the rows
-# Each pull-down sits under the upper row, its source on that row's vss rail,
-# its drain on a short stub to the phase's jog. Their body is tied through
-# the cells' taps, a few um away, because a tap here would crowd the cells'
-# own vias on the rail.
+# Each pull-down sits under the upper row, its source on that row's vss rail.
+# The p15 drain takes a short stub to the wrap jog beside it, and the p0 drain
+# rises 5 um to the out_p track of cell 0, the shortest way onto p0. Their body
+# is tied through the cells' taps, a few um away, because a tap here would
+# crowd the cells' own vias on the rail.
 set kick_line [expr {$pitch - 3.5}]
 set kick_drain [expr {$pitch + 0.1}]
 set kick_edge [expr {$pitch - 2.4}]
-set upper_vss [expr {$pitch + [dict get $below vss]}]
+set upper_vss [expr {$pitch + [dict get $rails vss]}]
 hwire m2 $kick_line $kick_left [expr {$cell_width + 4.0}]
 vwire m3 [expr {$kick_left + 0.2}] [dict get $s_below kick] $kick_line
 foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 [expr {$kick_left + 0.2}] $y }
@@ -576,7 +576,7 @@ vwire m3 $riser $kick_drain $p0_track
 via2 $riser $p0_track
 
 # Supply, band and enable labels
-pin vss m2 [expr {$rail_left + 0.2}] [dict get $below vss]
+pin vss m2 [expr {$rail_left + 0.2}] [dict get $rails vss]
 pin vdd m2 [expr {$rail_left + 0.2}] [dict get $rails vdd]
 pin vreg m2 [expr {$rail_left + 0.2}] [lindex [dict get $rails vreg] 0]
 pin band0 m2 [expr {$s_right - 0.2}] [dict get $s_gates band0]
