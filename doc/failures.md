@@ -104,7 +104,7 @@ unless the entry says otherwise.
 | 1.03 and 1.54 ps after attempt 3 | The first half of the ring alternated by about 0.7 ps and the odd buffers by 0.9 ps. The jogs of phases that switch the same way stood 0.8 um apart, and 1.7 um from the out_p jog of every odd cell stood the in_n jog, a phase that falls 22.5 degrees before out_p rises and slows it | Attempt 4 (commit 9ed70c7): jogs 1.1 um apart, except in the wrap, which kept 0.8 and 1.7 um. 59.5 to 61.9 fF, 0.98 and 1.28 ps at tt, 0.93 and 1.21 ps at ss, 1.02 and 1.33 ps at ff |
 | 0.98 and 1.28 ps after attempt 4 | The neighbour of the opposite phase was only farther away | Attempt 5 (scratch layout): the jogs stand in_n, in_p, out_p, out_n at 0.6, 1.45, 3.05 and 3.9 um, so each phase has its complement beside it, whose coupling is the same for both, and the pair that switches the same way stands 1.6 um apart. 0.97 and 1.16 ps. The same order at 0.6, 1.3, 3.2 and 3.9 um gave 0.98 and 1.30 ps |
 | 0.97 and 1.16 ps after attempt 5, with buffers 0 to 7 0.8 ps slower than buffers 8 to 15 | In ring_cell alone out_n and pre_n carry 0.4 fF less each than out_p and pre_p, because the n half has fewer taps and crossings | Attempt 6 (scratch layout): out_n's track below the n row runs 3 um past its last via and pre_n's gate track 1.5 um, the stub of p0 is 11 um shorter and that of p8 6 um longer. 0.78 and 0.93 ps. Open ends of 8 and 3 um gave 0.65 and 0.92 ps but a mean of 61.9 fF, 5.3 % above the 58.8 fF of a02e4d1 |
-| 0.78 and 0.93 ps after attempt 6, worst at the falling edge of cell 0 and at p14 and p15 | The shorter stub of p0 leaves the end of p8's stub, its complement, alone, and p14 had the lightest jog of the wrap | Attempt 7 (commit 1d751f3): p8's stub 12 um longer and p14's wrap jog 4 um longer. 60.8 to 62.1 fF, mean 61.4 fF (4.4 % above a02e4d1), and 0.73 and 0.78 ps at tt, 0.62 and 0.67 ps at ss, 0.78 and 0.91 ps at ff. The schematic reads 0.60 and 0.95 ps at tt. `signoff run signoff/ring.toml` passed, with ring_band01 at 388.5, 309.7 and 496.5 MHz at tt, ss and ff |
+| 0.78 and 0.93 ps after attempt 6, worst at the falling edge of cell 0 and at p14 and p15 | The shorter stub of p0 leaves the end of p8's stub, its complement, alone, and p14 had the lightest jog of the wrap | Attempt 7 (commit 1d751f3): p8's stub 12 um longer and p14's wrap jog 4 um longer. 60.8 to 62.1 fF, mean 61.4 fF (4.4 % above a02e4d1), and 0.73 and 0.78 ps at tt, 0.62 and 0.67 ps at ss, 0.78 and 0.91 ps at ff. The schematic reads 0.60 and 0.95 ps at tt. `signoff run signoff/ring.toml` passed, with ring_band01 at 388.5, 309.7 and 496.5 MHz at tt, ss and ff, and the vco bench reads range_high 530.4 MHz at ss against 480 (536.0 before) |
 
 ## Closed loop
 
