@@ -2,7 +2,7 @@
 .subckt ring_cell in_p in_n pre_p pre_n out_p out_n cap_on0 cap_on1 vreg vdd vss
 
 * Main inverters from cell i-1, lvt for headroom at vreg 0.8 V.
-* The NMOS is at the 0.15 um minimum, because the drawn ring carries 53 to 65 fF of
+* The NMOS is at the 0.15 um minimum, because the drawn ring carries about 60 fF of
 * wiring on each node and at L 0.30 reached only 424 MHz at ss. The kit allows no
 * shorter lvt PMOS than 0.35 um.
 xmn_p out_p in_n vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
