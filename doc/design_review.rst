@@ -99,7 +99,12 @@ Plan review
      - An interleaved ring placement leaves the i-2 wires 1 to 4 pitches long.
      - medium
      - Fold the ring as 0 1 2 3 over 7 6 5 4 with equal pitches.
-     - Not built yet (ring layout and phases row, pending).
+     - layout/ring.tcl folds the cells at 36 um both ways, and every gap carries the same jogs, so each of the
+       sixteen ring nodes carries 60.8 to 62.1 fF of wiring (signoff extract, doc/layout.md). The phases bench on
+       the extracted ring reads 0.73 ps at the ring nodes and 0.78 ps at the buffers with no mismatch at tt
+       (project row phase_spacing_nominal at every corner), against 4.44 and 4.34 ps for the first drawing, and
+       the row phase_spacing judges the extracted ring over 20 samples. signoff/ring.toml holds DRC, LVS and the
+       layout fault.
 
 Second reading
 --------------
