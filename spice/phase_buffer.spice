@@ -2,15 +2,16 @@
 .subckt phase_buffer a ab y vdd vss
 
 * Tail, gate on vss
-* About 150 uA at tt. The current follows the corner, which moves the edges' speed but never the
-* point where the pair changes sides. 8 um gave 0.08 ps more delay sigma through the slower x.
+* About 270 uA at tt while the diode side conducts, and almost none while x's side does. The current
+* follows the corner, which moves the edges' speed but never the point where the pair changes sides.
+* 8 um gave 0.08 ps more delay sigma through the slower x.
 xmt tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Input pair, standard Vt, bodies on the tail
 * A PMOS pair keeps its headroom at the ring's common mode of 0.4 to 0.65 V, where an NMOS pair has none.
 * It changes sides at the crossing of a and ab, where their difference moves at about 11.6 mV/ps, so the
-* threshold enters at about 0.03 to 0.07 ps/mV. 14 um loads each ring node about as much as the 12 um lvt
-* NMOS of the single-ended buffer did (400.3 against 401.1 MHz at the same vctrl).
+* thresholds weigh 0.045 and 0.085 ps/mV. 14 um loads each ring node about as much as the 12 um lvt
+* NMOS of the single-ended buffer did (399.8 against 401.1 MHz at the same vctrl).
 xmp_a x a tail tail sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmp_b d ab tail tail sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
@@ -22,7 +23,7 @@ xmn_d d d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 xmn_x x d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * First inverter
-* Its PMOS sets the rising edge of y from the falling x, at about 0.03 ps/mV, so it is wider than x's
+* Its PMOS sets the rising edge of y from the falling x, at 0.048 ps/mV, so it is wider than x's
 * speed alone asks for.
 xmi1_n z x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmi1_p z x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -283,6 +283,75 @@ same buffers as 8e7a692), and the after columns come from `signoff sim signoff/p
 switch bench at ss_125C_1v71, fed ph0's duty cycle of 54.8 %, reads 1.118 ns as its shortest pulse after the change
 (1.132 ns before).
 
+### Differential buffer
+
+The single-ended buffer trips on the slow top of each ring node's own swing. On the drawn ring, extracted, it reads
+every node's wiring as delay as well as its own threshold. Its delay sigma over the sixteen buffers is 1.42 ps with no
+mismatch, and the phase_spacing row misses at 7.79 ps (phases bench at d2ed7b4, the buffer of 828daab). The present
+buffer decides at the crossing of a and ab, where their difference moves at about 11.6 mV/ps at tt.
+
+| Device | Type | W/L (um) | Role and reason |
+|---|---|---|---|
+| xmt | pfet_01v8 | 12/0.5 | Tail with its gate on vss. It carries about 270 uA at tt while the diode side conducts and almost none while x's side does, because x then has no path to vss. A wider tail speeds x, which lowers every later device's weight |
+| xmp_a, xmp_b | pfet_01v8 | 14/0.15 | Input pair, bodies on the tail. A PMOS pair has headroom at the ring's common mode of 0.4 to 0.65 V |
+| xmn_d, xmn_x | nfet_01v8 | 2/0.5, 4/0.5 | Mirror. The output device is twice the diode, so x falls faster and the output device counts half as much |
+| xmi1_n, xmi1_p | nfet, pfet_01v8 | 3/0.15, 6/0.15 | First inverter. Its PMOS sets the rising edge of y from the falling x |
+| xmi2_n, xmi2_p | nfet, pfet_01v8 | 3/0.15, 5/0.15 | Second inverter |
+| xmo_n, xmo_p | nfet, pfet_01v8 | 4/0.15, 6/0.15 | Output inverter for 20 fF and a tap buffer input |
+
+y rises as x falls, that is, while the mirror turns on, fed by the pair. The opposite edge waits for the mirror to
+let go, so it sets only the falling edge of y and the duty cycle. Note that the tail current follows the corner. It
+moves the edges' speed and the power, but not the point at which the pair changes sides.
+
+Each candidate was judged first by a 10 mV threshold step on each device of buffer 0, with no mismatch, on the drawn
+ring at tt with vctrl held at 1.07 V (scratch runs of the phases deck at 14 periods). The step gives each device's
+weight, and the predicted delay sigma is the root sum of each weight times its device's threshold sigma from the
+kit's matching constants. The ring's frequency at that vctrl measures the buffers' load on the ring.
+
+| Buffer | Frequency at 1.07 V (MHz) | Delay (ps) | Predicted delay sigma (ps) | Worst duty (%) | Bench supply (mA) |
+|---|---|---|---|---|---|
+| Single-ended, 828daab | 401.1 | 133.9 | 1.20 | 54.0 | 5.41 |
+| Pair 12/0.15, 1:1 mirror 2/0.5, tail 8/0.5 | 407.3 | 165.8 | 0.82 | 49.0 | 6.63 |
+| As above, 1:2 mirror | 406.6 | 135.7 | 0.55 | 52.3 | 6.83 |
+| Pair 14/0.15, 1:2 mirror, tail 8/0.5 | 400.2 | 162.4 | 0.68 | 52.2 | 7.08 |
+| Pair 14/0.15, 1:2 mirror, tail 12/0.5 (present) | 399.8 | 155.9 | 0.60 | 51.2 | 7.56 |
+
+The single-ended buffer's prediction is the schematic step test of 828daab. The second and third rows were run
+without drain and source areas, which lowers their predictions by about 0.2 ps. In the present buffer the weights
+are 0.045 and 0.085 ps/mV on the pair, 0.050 and 0.129 ps/mV on the mirror and 0.048 ps/mV on the first inverter's
+PMOS, and every other device less than 0.01 ps/mV. The page Design failures lists the other attempts.
+
+Each ring node carries two pair gates, as it carried two input gates before. A ramp of 1.1 V in 200 ps on a node,
+with its complement falling, draws 34.7 fF from the node into both buffers against 37.9 fF for the single-ended
+buffer (scratch run at tt). In the ring the new buffers run 0.3 % slower at the same vctrl.
+
+The phases bench gave the following figures for both buffers on the drawn ring, extracted, with schematic buffers.
+The samples are the row's 20 at tt_025C_1v80, and the no-mismatch figures at ss and ff come from `--samples 0`.
+
+| Figure | Single-ended (d2ed7b4) | Differential (c84c7e8) |
+|---|---|---|
+| Spacing error at the buffers, mean / sigma / worst over the samples (ps) | 5.86 / 1.09 / 7.79 | 5.97 / 0.94 / 7.15 |
+| Spacing error at the ring nodes, mean / sigma / worst (ps) | 4.59 / 0.61 / 6.14 | 4.53 / 0.59 / 5.94 |
+| Buffer delay sigma, rms over the samples / no mismatch (ps) | 1.93 / 1.42 | 0.84 / 0.13 |
+| Worst duty cycle, mean / worst over the samples (%) | 54.2 / 54.4 | 51.3 / 51.5 |
+| No mismatch at tt, buffers / ring nodes (ps) | 3.76 / 4.07 | 4.36 / 4.08 |
+| No mismatch at ss / ff, buffers (ps) | | 4.23 / 3.99 |
+| spacing_scatter_ps, over the samples (ps) | 0.15 to 0.22 | 0.47 to 0.62 |
+| vctrl for 400 MHz, no mismatch (V) | 1.070 | 1.071 |
+| Supply current of the bench, no mismatch (mA) | 5.41 | 7.58 |
+
+The differential buffer cuts the delay sigma to 0.84 ps, of which 0.13 ps is systematic, against 0.60 ps predicted.
+The plan's 0.5 ps is not reached (open item buffer_delay). The spacing at the buffers hardly moves, because the drawn
+ring's own nodes carry about 4.1 ps of systematic error, and the phase_spacing row still misses at 7.15 ps. The new
+buffer's edges carry more of the simulator's cycle-to-cycle error, 0.47 to 0.62 ps, and 1.18 ps at ff with no
+mismatch, so a spacing averaged over twelve cycles holds up to about 0.18 ps of it at tt and 0.34 ps at ff.
+
+The bench draws 2.2 mA more than with the single-ended buffer, about 140 uA for each buffer at tt. The vco bench (c84c7e8, extracted
+ring) reads range_high as 498.4 MHz at ss_125C_1v71, 3.8 % over the 480 MHz limit, and 627.6 MHz at tt. The worst
+duty cycle at 400 MHz in band 01 is 51.19 % at tt and 50.92 % at ss, and 51.04 % at ff with no mismatch in the
+phases bench. The switch bench at ss_125C_1v71, fed ph0's duty cycle of 50.86 %, reads 1.216 ns as its shortest
+pulse.
+
 ## Start-up (bench startup)
 
 The startup bench runs the regulator, ring, phase buffers, tap buffer and divider from reg_en, with vreg and every
