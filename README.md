@@ -25,12 +25,14 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
-corner. Nothing is drawn or extracted yet. The figures come from one CI run (`.ci/run` on a fresh clone with an
-empty HOME) of commit f9e8748, which ended SIGNOFF OPEN with both planted faults caught in 37.7 minutes on 8 cores
-(30.0 for the benches, 6.7 for the faults, `signoff run signoff/pll.toml`, whose table is
-`build/signoff/pll/spec/table.md`). Later commits added the phases bench and resized the phase buffers (828daab),
-which moves the vco figures. The datasheet's phase spacing section gives them at tt and ss after the change, and the
-phase_spacing row below comes from the phases bench at that commit, not from the CI run.
+corner. The figures come from one CI run of commit f9e8748, made before the ring was drawn (`.ci/run` on a fresh
+clone with an empty HOME), which ended SIGNOFF OPEN with both planted faults caught in 37.7 minutes on 8 cores (30.0
+for the benches, 6.7 for the faults, `signoff run signoff/pll.toml`, whose table is
+`build/signoff/pll/spec/table.md`). Later commits added the phases bench, resized the phase buffers (828daab), moved
+every bench of the core onto the drawn ring, extracted, and replaced the phase buffer with a differential one
+(c84c7e8), which moves the vco figures. The datasheet's phase spacing section gives them at tt and ss after each
+change. The two phase spacing rows below come from the phases bench at c84c7e8 on the extracted ring, not from the CI
+run.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -49,8 +51,8 @@ phase_spacing row below comes from the phases bench at that commit, not from the
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
 | peaking (stretch) | at most 1 dB | 1.28 | 1.27 | 1.36 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 50, 0 | | | model | logic (no corners) |
-| phase_spacing | at most 6 ps, 20 samples | 5.30 (worst sample) | | | schematic, mismatch | phases |
-| phase_spacing_nominal (own row) | at most 1.5 ps | 0.56 | 0.51 | 0.55 | schematic | phases |
+| phase_spacing | at most 6 ps, 20 samples | 7.15 (worst sample) | | | extracted ring, schematic buffers, mismatch | phases |
+| phase_spacing_nominal (own row) | at most 1.5 ps | 4.36 | 4.23 | 3.99 | extracted ring, schematic buffers | phases |
 | jitter, supply_dj, spur_expression | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
 

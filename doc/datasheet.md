@@ -316,10 +316,15 @@ kit's matching constants. The ring's frequency at that vctrl measures the buffer
 | Pair 14/0.15, 1:2 mirror, tail 8/0.5 | 400.2 | 162.4 | 0.68 | 52.2 | 7.08 |
 | Pair 14/0.15, 1:2 mirror, tail 12/0.5 (present) | 399.8 | 155.9 | 0.60 | 51.2 | 7.56 |
 
-The single-ended buffer's prediction is the schematic step test of 828daab. The second and third rows were run
-without drain and source areas, which lowers their predictions by about 0.2 ps. In the present buffer the weights
-are 0.045 and 0.085 ps/mV on the pair, 0.050 and 0.129 ps/mV on the mirror and 0.048 ps/mV on the first inverter's
-PMOS, and every other device less than 0.01 ps/mV. The page Design failures lists the other attempts.
+The single-ended buffer's prediction is the schematic step test of 828daab. The others count the pair, the mirror,
+both devices of the first inverter and the second inverter's PMOS. The second and third rows were run without drain
+and source areas, which lowers their predictions by about 0.2 ps. In the present buffer the weights are 0.045 and
+0.085 ps/mV on the pair, 0.050 and 0.129 ps/mV on the mirror and 0.048 ps/mV on the first inverter's PMOS. The
+second inverter's NMOS and the output PMOS add 0.037 and 0.038 ps/mV and bring the prediction to 0.67 ps, and the
+tail and the other devices weigh less than 0.012 ps/mV. Each weight carries about 0.015 ps/mV of the simulator's
+error, because the spacing scatter of 0.5 ps leaves about 0.15 ps on a delay averaged over twelve cycles. A wider
+second inverter NMOS (5 um) and output PMOS (8 um) predicted 0.64 ps at 52.1 %, too small a gain to keep. The page
+Design failures lists the other attempts.
 
 Each ring node carries two pair gates, as it carried two input gates before. A ramp of 1.1 V in 200 ps on a node,
 with its complement falling, draws 34.7 fF from the node into both buffers against 37.9 fF for the single-ended
@@ -340,7 +345,7 @@ The samples are the row's 20 at tt_025C_1v80, and the no-mismatch figures at ss 
 | vctrl for 400 MHz, no mismatch (V) | 1.070 | 1.071 |
 | Supply current of the bench, no mismatch (mA) | 5.41 | 7.58 |
 
-The differential buffer cuts the delay sigma to 0.84 ps, of which 0.13 ps is systematic, against 0.60 ps predicted.
+The differential buffer cuts the delay sigma to 0.84 ps, of which 0.13 ps is systematic, against 0.67 ps predicted.
 The plan's 0.5 ps is not reached (open item buffer_delay). The spacing at the buffers hardly moves, because the drawn
 ring's own nodes carry about 4.1 ps of systematic error, and the phase_spacing row still misses at 7.15 ps. The new
 buffer's edges carry more of the simulator's cycle-to-cycle error, 0.47 to 0.62 ps, and 1.18 ps at ff with no

@@ -91,7 +91,7 @@ runs of the block's own bench unless the entry says otherwise.
 | Differential buffer, first cut: PMOS pair with an NMOS mirror, y rising as x rises, delay 239 ps, 0.23 ps/mV on each mirror device and 0.28 ps/mV on the first inverter's NMOS | x rises only when the mirror lets go, which waits for the diode node to discharge through itself | The inputs are swapped, so y rises as x falls while the mirror turns on, fed by the pair. Mirror weight 0.14 to 0.19 ps/mV |
 | Differential buffer with a 1:1 mirror (2/0.5 on both sides): predicted delay sigma 0.82 ps, 0.19 ps/mV on the mirror's output device | That device's current counts for the whole fall of x | The output device is twice the diode (4/0.5), which gives 0.10 ps/mV. A 1:3 mirror put the duty cycle at 55.5 %, a 1:1.5 mirror gave 0.62 ps. A 1 um mirror, a 0.3 um mirror and a 6/0.3 pair were all worse |
 | Output inverter skewed for duty cycle (6/4 um, then with a 2/6 um second inverter): 50.95 % but a predicted 0.81 ps | The output PMOS then sets the rising edge at 0.06 ps/mV, and the slower edges moved the front end's weights up too | Equal output inverter (4/6 um). The duty cycle is left to the tail current |
-| The step test read 0.46 ps for the 14 um pair, which rose to 0.68 ps once the devices carried their drain and source areas | The scratch decks had left out ad, as, pd and ps, and the pair's drains load x and the mirror's diode | Every candidate was re-run with its areas. A 12/0.5 tail in place of 8/0.5 speeds x and gives 0.60 ps and 51.2 % |
+| The step test read 0.46 ps for the 14 um pair, which rose to 0.68 ps once the devices carried their drain and source areas | The scratch decks had left out ad, as, pd and ps, and the pair's drains load x and the mirror's diode | Every later candidate carries its areas. A 12/0.5 tail in place of 8/0.5 speeds x and gives 0.60 ps over the same devices (0.67 ps over all of them) and 51.2 %. Over the 20 samples its delay sigma is 0.84 ps, so about 0.5 ps in quadrature is not found by the step test (phases bench at c84c7e8) |
 
 ## ring layout
 
