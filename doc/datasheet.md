@@ -351,11 +351,11 @@ ring's own nodes carry about 4.1 ps of systematic error, and the phase_spacing r
 buffer's edges carry more of the simulator's cycle-to-cycle error, 0.47 to 0.62 ps, and 1.18 ps at ff with no
 mismatch, so a spacing averaged over twelve cycles holds up to about 0.18 ps of it at tt and 0.34 ps at ff.
 
-The bench draws 2.2 mA more than with the single-ended buffer, about 140 uA for each buffer at tt. The vco bench (c84c7e8, extracted
-ring) reads range_high as 498.4 MHz at ss_125C_1v71, 3.8 % over the 480 MHz limit, and 627.6 MHz at tt. At ff_n40C_1v89 it
-reads 782.0 MHz, and K_VCO is 0.923, 0.996 and 1.067 GHz/V in bands 00, 01 and 11. The worst duty cycle at 400 MHz in
-band 01 is 51.19, 50.92 and 50.98 % at tt, ss and ff. The switch bench at ss_125C_1v71, fed ph0's duty cycle of 50.86 %, reads 1.216 ns as its shortest
-pulse.
+The bench draws 2.2 mA more than with the single-ended buffer, about 140 uA for each buffer at tt. The vco bench
+(c84c7e8, extracted ring) reads range_high as 498.4 MHz at ss_125C_1v71, 3.8 % over the 480 MHz limit, and 627.6 MHz
+at tt. At ff_n40C_1v89 it reads 782.0 MHz, and K_VCO is 0.923, 0.996 and 1.067 GHz/V in bands 00, 01 and 11. The
+worst duty cycle at 400 MHz in band 01 is 51.19, 50.92 and 50.98 % at tt, ss and ff. The switch bench at
+ss_125C_1v71, fed ph0's duty cycle of 50.86 %, reads 1.216 ns as its shortest pulse.
 
 ## Start-up (bench startup)
 
