@@ -229,6 +229,17 @@ column from the same command for phases_conventional at fc14db7, which changed o
 At 828daab the two columns come from `signoff sim signoff/pll.toml phases --corner tt_025C_1v80` and `signoff sim
 benches/phases_compare.toml phases_conventional --corner tt_025C_1v80`, the two halves of `make phases-compare`.
 
+After the ring's NMOS went to 0.15 um, `make phases-compare` was run again on the schematic with the buffers of 828daab (commit 04271ea, which added the phase offset figure). It prints offset_error_ps and ring_offset_error_ps beside the spacing: the largest offset of any phase from k/16 of the period, once the common shift of all sixteen is removed, which is the accumulated error that averaging is meant to spread.
+
+| Figure, mean / sigma / worst over 20 samples (ps) | Built ring | Conventional |
+|---|---|---|
+| Spacing error at the ring nodes | 2.65 / 0.63 / 3.89 | 2.29 / 0.58 / 3.26 |
+| Phase offset error at the ring nodes | 2.78 / 0.68 / 3.98 | 2.45 / 0.59 / 3.44 |
+| Spacing error at the buffers | 5.52 / 0.98 / 6.87 | 4.78 / 0.88 / 6.08 |
+| No mismatch, buffers / ring nodes | 0.74 / 0.52 | 0.69 / 0.48 |
+
+The conventional wiring is better on the offsets too, so the averaging gives no gain on either figure. A third ring attempt, a pre-discharge NMOS from cell i-2, was worse still (Design failures).
+
 The shifted averaging gives no gain in adjacent spacing. The conventional wiring is better by about 18 % at the ring
 nodes with either buffer. A cell's own threshold offset lands in full on its own spacing, and the averaging only
 shares the errors of the cells before it. With no mismatch and a 10 mV threshold step on one main NMOS, the step's

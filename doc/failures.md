@@ -87,6 +87,7 @@ runs of the block's own bench unless the entry says otherwise.
 | The shifted-averaging ring showed no gain over the conventional wiring of the same cells: at the ring nodes 1.69 ps mean and 2.31 ps worst against 1.38 and 1.97 ps, with the same 20 seeds (phases bench and its conventional comparison at 8e7a692 and fc14db7) | A cell's own offset lands in full on its own spacing, and the averaging only shares the error of the cells before it. A 10 mV threshold step on one main NMOS moved its spacing by 2.43 ps in the built ring and 2.04 ps in the conventional one, and the next spacing by -0.41 and -0.07 ps, so the precharge path carries a weight of about 0.17. With spacing errors that follow e(i) = d(i) - w e(i-1), independent offsets d give a variance 1/(1 - w^2) times larger, so a stronger precharge can only add to the adjacent error. The built ring also runs at 45 mV less vctrl for 400 MHz, which gives every threshold more weight | Not mended (next two rows). The ring keeps its wiring and sizes, and the averaging claim stands unproven for adjacent spacing |
 | Ring attempt 1: precharge PMOS as wide as the main PMOS (28.5 um), to give the i-2 path more weight | As above | Worse: the same 10 mV step moved its spacing by 2.83 ps and the next two by -0.69 and +0.58 ps (weight about 0.24), and 400 MHz needed 0.956 V of vctrl. Not kept (single-step runs without mismatch, buffers of 8e7a692) |
 | Ring attempt 2: a full inverter from cell i-2 (28.5 um precharge PMOS and an 18 um NMOS from pre), an even average of both edges | As above | The ring ran too fast for band 01: 671 MHz at 1.05 V of vctrl, and at the 0.75 V that the search then asked for, below the window, it showed fewer than four periods in 12 ns. Not kept |
+| Ring attempt 3: a pre-discharge NMOS from cell i-2 on each output (9/0.15 um, half the main NMOS), so both edges take the i-2 path, on the ring with its NMOS at 0.15 um (scratch copy of a02e4d1 with the 12 um buffer, `signoff sim benches/phases_compare.toml phases phases_conventional --schematic`, 20 samples at tt) | As above | Worse: the ring nodes read 3.78 ps mean and 6.03 ps worst against 2.31 and 3.36 ps for the conventional wiring of the same cell, and the largest phase offset 3.54 and 5.64 ps against 2.30 and 3.79 ps. The first search asked for 0.78 V, where the ring stops, so the search started at 0.92 V. Not kept |
 | On the drawn ring, extracted, the single-ended buffer of 828daab gave a worst spacing of 7.79 ps over the 20 samples at tt against 6, a pooled delay sigma of 1.93 ps and 1.42 ps with no mismatch (phases bench at d2ed7b4) | Its input trips on the slow top of each node's own swing, so it reads every difference in a node's wiring as delay, on top of the 0.22 ps/mV of its threshold | A buffer that decides at the crossing of a and ab (next rows) |
 | Differential buffer, first cut: PMOS pair with an NMOS mirror, y rising as x rises, delay 239 ps, 0.23 ps/mV on each mirror device and 0.28 ps/mV on the first inverter's NMOS | x rises only when the mirror lets go, which waits for the diode node to discharge through itself | The inputs are swapped, so y rises as x falls while the mirror turns on, fed by the pair. Mirror weight 0.14 to 0.19 ps/mV |
 | Differential buffer with a 1:1 mirror (2/0.5 on both sides): predicted delay sigma 0.82 ps, 0.19 ps/mV on the mirror's output device | That device's current counts for the whole fall of x | The output device is twice the diode (4/0.5), which gives 0.10 ps/mV. A 1:3 mirror put the duty cycle at 55.5 %, a 1:1.5 mirror gave 0.62 ps. A 1 um mirror, a 0.3 um mirror and a 6/0.3 pair were all worse |
