@@ -1,8 +1,8 @@
-ring frequency in band 01 at the typical lock supply
+ring frequency in band 01 at a fixed vreg
 * The phase buffers that load the ring stay schematic, as in the loop.
 .include spice/phase_buffer.spice
 
-* Supplies, ring fed through 1 Ohm at the vreg of 400 MHz at tt
+* Supplies, ring fed through 1 Ohm at 1.02 V, near the lock supply at tt
 .param vr=1.02
 vdd vdd 0 {vdd}
 vbuf vdd_buf 0 {vdd}
