@@ -68,9 +68,26 @@ xdummy14 ph14 0 0 vdd vdd dummy14 sky130_fd_sc_hd__clkbuf_2
 xdummy15 ph15 0 0 vdd vdd dummy15 sky130_fd_sc_hd__clkbuf_2
 ctap_load tap 0 10f
 
-* estimated routes from the regulator to the ring and from the tap buffer, as in vco_core
+* estimated wire loads of the core, as in vco_core
+* The drawn ring carries about 61 fF on each node, not 2 fF (open item ring_layout).
 cwire_vreg vreg 0 60f
 cwire_tap tap 0 8f
+cwire_ring0 ring0 0 2f
+cwire_ring1 ring1 0 2f
+cwire_ring2 ring2 0 2f
+cwire_ring3 ring3 0 2f
+cwire_ring4 ring4 0 2f
+cwire_ring5 ring5 0 2f
+cwire_ring6 ring6 0 2f
+cwire_ring7 ring7 0 2f
+cwire_ring8 ring8 0 2f
+cwire_ring9 ring9 0 2f
+cwire_ring10 ring10 0 2f
+cwire_ring11 ring11 0 2f
+cwire_ring12 ring12 0 2f
+cwire_ring13 ring13 0 2f
+cwire_ring14 ring14 0 2f
+cwire_ring15 ring15 0 2f
 
 * Start every run in a sixteen-phase snapshot.
 * vreg is left free, because the regulator forced to a level at the operating
@@ -136,7 +153,7 @@ let phases_supply_ma = -1e3 * isupply
 print phases_mhz phases_vctrl phases_supply_ma
 * Print one buffer device's threshold shift, so that runs can be compared draw for draw.
 * The drawn ring is flat and renumbered, so no ring device is probed by its schematic name.
-let buffer_delvto_mv = 1e3 * @m.xbuffer15.xmp_b.msky130_fd_pr__pfet_01v8[delvto]
+let buffer_delvto_mv = 1e3 * @m.xbuffer15.xmi_b.msky130_fd_pr__nfet_01v8_lvt[delvto]
 print buffer_delvto_mv
 wrdata phases.txt v(ring0) v(ring1) v(ring2) v(ring3) v(ring4) v(ring5) v(ring6) v(ring7) v(ring8) v(ring9) v(ring10) v(ring11) v(ring12) v(ring13) v(ring14) v(ring15) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) i(vsupply)
 .endc

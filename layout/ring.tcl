@@ -563,7 +563,7 @@ hwire m2 $kick_line $kick_left [expr {$cell_width + 4.0}]
 vwire m3 [expr {$kick_left + 0.2}] [dict get $s_below kick] $kick_line
 foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 [expr {$kick_left + 0.2}] $y }
 
-set riser 2.2
+set riser 1.9
 foreach {inst sizekey net x jog} [list mk15 xmk15 p15 [expr {$wrap_x(out_n) + 0.5}] $wrap_x(out_n) mk0 xmk0 p0 $riser $riser] {
     mos $inst $sizekey 1 $x $kick_edge p $net vss kick 0 [list $net $kick_drain vss $upper_vss] [list kick $kick_line]
     hwire m2 $kick_drain [expr {min($x, $jog) - 0.14}] [expr {max($x, $jog) + 0.14}]

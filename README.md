@@ -125,11 +125,12 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 
 ## Running it
 
-You need ngspice, Icarus Verilog 13 or later (iverilog and vvp, because version 12 rejects the models), the sky130A
-PDK under `$PDK_ROOT`, GNU make, git, Python 3 with venv, and `signoff`, the project's sign-off command. `.ci/run`
-checks each of them first and names any that is missing or too old. signoff runs every bench at the typical, slow and fast corners and judges each figure against the
-specification's limits in `signoff/pll.limits.toml`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list.
+You need ngspice, Icarus Verilog 13 or later (iverilog and vvp, because version 12 rejects the models), Magic and
+Netgen, the sky130A PDK under `$PDK_ROOT`, GNU make, git, Python 3 with venv, and `signoff`, the project's sign-off
+command. `.ci/run` checks each of them first and names any that is missing or too old. signoff runs every bench at
+the typical, slow and fast corners and judges each figure against the specification's limits in
+`signoff/pll.limits.toml`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 The test command, which CI runs, is:
 
@@ -137,8 +138,10 @@ The test command, which CI runs, is:
 make check
 ```
 
-It runs the unit tests of the project's own measurements and then `signoff run signoff/pll.toml` over every bench
-and corner. `.ci/run` installs the Python packages into `build/venv` first.
+It runs the unit tests of the project's own measurements, draws the ring (`make layout`), and then runs
+`signoff run signoff/pll.toml` over every bench and corner and, beside it, `signoff run signoff/ring.toml`, which
+holds the drawn ring to DRC, LVS, its own row and the layout fault. `.ci/run` installs the Python packages into
+`build/venv` first.
 
 To run the closed loop on transistors at the typical corner and redraw `doc/plots/lock_typical.png`, use:
 
@@ -154,7 +157,9 @@ make lock
 | `make tuning` | the vco bench at every corner, with `doc/plots/tuning.png` |
 | `make fit-typical` | the model bench's fits at the typical corner, written to `model/fit_typical.txt` |
 | `make crossings` | the block benches at four crossings of the ranges, outside CI (`doc/crossings.md`) |
-| `make phases-compare` | the phases bench on the ring and on a conventional wiring of its cells, 20 samples each, outside CI |
+| `make phases-compare` | the phases bench on the ring and on a conventional wiring of its cells, 20 samples each, both on the schematic, outside CI |
+| `make layout` | the ring's layout from `layout/ring.tcl`, as `build/layout/ring.gds` |
+| `make layout-plot` | the layout plot `doc/plots/ring_layout.png` |
 | `make synth-check` | pll_ctrl through Yosys, to show that it synthesises |
 | `make behavioural` | the behavioural loop that set the loop values |
 
@@ -163,11 +168,12 @@ make lock
 | Path | Contents |
 |---|---|
 | `spice/` | One subcircuit a file for the eight leaf cells, and `vco_core.spice` and `pll_core.spice`, which wire them |
+| `layout/` | The Magic Tcl script that draws the ring, and its plot script |
 | `rtl/` | pll_ctrl, one module a file |
 | `model/` | Real-number models of the analog blocks, `pll_model.sv`, and the committed typical fit |
 | `tb/` | The logic's self-checking testbench and its reset test |
 | `benches/` | ngspice decks of the block benches, the crossing corners, and `dev/behavioural_loop.sp` |
 | `lowrail/` | The loop, model and logic benches, the fits, the loop model and the measurements |
 | `tests/` | Unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review, operation of the controller, model, crossings, design failures and plots |
+| `signoff/` | The configurations of the core and of the drawn ring, the locked limits and the pending list |
+| `doc/` | Datasheet, design review, operation of the controller, model, crossings, ring layout, design failures and plots |

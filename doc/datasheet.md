@@ -344,21 +344,25 @@ buffer (scratch run at tt). In the ring the new buffers run 0.3 % slower at the 
 The phases bench gave the following figures for both buffers on the drawn ring, extracted, with schematic buffers.
 The samples are the row's 20 at tt_025C_1v80, and the no-mismatch figures at ss and ff come from `--samples 0`.
 
-| Figure | Single-ended (d2ed7b4) | Differential (c84c7e8) |
-|---|---|---|
-| Spacing error at the buffers, mean / sigma / worst over the samples (ps) | 5.86 / 1.09 / 7.79 | 5.97 / 0.94 / 7.15 |
-| Spacing error at the ring nodes, mean / sigma / worst (ps) | 4.59 / 0.61 / 6.14 | 4.53 / 0.59 / 5.94 |
-| Buffer delay sigma, rms over the samples / no mismatch (ps) | 1.93 / 1.42 | 0.84 / 0.13 |
-| Worst duty cycle, mean / worst over the samples (%) | 54.2 / 54.4 | 51.3 / 51.5 |
-| No mismatch at tt, buffers / ring nodes (ps) | 3.76 / 4.07 | 4.36 / 4.08 |
-| No mismatch at ss / ff, buffers (ps) | | 4.23 / 3.99 |
-| spacing_scatter_ps, over the samples (ps) | 0.15 to 0.22 | 0.47 to 0.62 |
-| vctrl for 400 MHz, no mismatch (V) | 1.070 | 1.071 |
-| Supply current of the bench, no mismatch (mA) | 5.41 | 7.58 |
+| Figure | Single-ended (d2ed7b4) | Differential (c84c7e8) | Differential, equalised drawing (7c755f6) |
+|---|---|---|---|
+| Spacing error at the buffers, mean / sigma / worst over the samples (ps) | 5.86 / 1.09 / 7.79 | 5.97 / 0.94 / 7.15 | 3.52 / 0.81 / 5.26 |
+| Spacing error at the ring nodes, mean / sigma / worst (ps) | 4.59 / 0.61 / 6.14 | 4.53 / 0.59 / 5.94 | 2.07 / 0.50 / 3.05 |
+| Buffer delay sigma, rms over the samples / no mismatch (ps) | 1.93 / 1.42 | 0.84 / 0.13 | 0.83 / |
+| Worst duty cycle, mean / worst over the samples (%) | 54.2 / 54.4 | 51.3 / 51.5 | 51.3 / 51.4 |
+| No mismatch at tt, buffers / ring nodes (ps) | 3.76 / 4.07 | 4.36 / 4.08 | 0.89 / 0.66 |
+| No mismatch at ss / ff, buffers (ps) | | 4.23 / 3.99 | 0.77 / 1.88 |
+| spacing_scatter_ps, over the samples (ps) | 0.15 to 0.22 | 0.47 to 0.62 | |
+| vctrl for 400 MHz, no mismatch (V) | 1.070 | 1.071 | 1.073 |
+| Supply current of the bench, no mismatch (mA) | 5.41 | 7.58 | 7.60 |
 
 The differential buffer cuts the delay sigma to 0.84 ps, of which 0.13 ps is systematic, against 0.67 ps predicted.
-The plan's 0.5 ps is not reached (open item buffer_delay). The spacing at the buffers hardly moves, because the drawn
-ring's own nodes carry about 4.1 ps of systematic error, and the phase_spacing row still misses at 7.15 ps. The new
+The plan's 0.5 ps is not reached (open item buffer_delay). On the first drawing the spacing at the buffers hardly
+moved, because that drawing's nodes carried about 4.1 ps of systematic error. With every node given the same wiring
+(page Ring layout) the same buffer meets the phase_spacing row at 5.26 ps at worst over the 20 samples, and the
+ring nodes read 0.66 ps with no mismatch. The last column comes from `signoff sim signoff/pll.toml phases --corner
+tt_025C_1v80 --samples 20` and, for ss and ff, from `--samples 0`. At ff the buffers alone spread by 0.61 ps sigma
+with no mismatch, which puts the nominal row at 1.88 ps against its 1.5 (open item phase_spacing_nominal). The new
 buffer's edges carry more of the simulator's cycle-to-cycle error, 0.47 to 0.62 ps, and 1.18 ps at ff with no
 mismatch, so a spacing averaged over twelve cycles holds up to about 0.18 ps of it at tt and 0.34 ps at ff.
 

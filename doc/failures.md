@@ -93,6 +93,8 @@ runs of the block's own bench unless the entry says otherwise.
 | Differential buffer with a 1:1 mirror (2/0.5 on both sides): predicted delay sigma 0.82 ps, 0.19 ps/mV on the mirror's output device | That device's current counts for the whole fall of x | The output device is twice the diode (4/0.5), which gives 0.10 ps/mV. A 1:3 mirror put the duty cycle at 55.5 %, a 1:1.5 mirror gave 0.62 ps. A 1 um mirror, a 0.3 um mirror and a 6/0.3 pair were all worse |
 | Output inverter skewed for duty cycle (6/4 um, then with a 2/6 um second inverter): 50.95 % but a predicted 0.81 ps | The output PMOS then sets the rising edge at 0.06 ps/mV, and the slower edges moved the front end's weights up too | Equal output inverter (4/6 um). The duty cycle is left to the tail current |
 | The step test read 0.46 ps for the 14 um pair, which rose to 0.68 ps once the devices carried their drain and source areas | The scratch decks had left out ad, as, pd and ps, and the pair's drains load x and the mirror's diode | Every later candidate carries its areas. A 12/0.5 tail in place of 8/0.5 speeds x and gives 0.60 ps over the same devices (0.67 ps over all of them) and 51.2 %. Over the 20 samples its delay sigma is 0.84 ps, so about 0.5 ps in quadrature is not found by the step test (phases bench at c84c7e8) |
+| The differential phase buffer (c84c7e8), which met phase_spacing at 5.26 ps on the equalised drawing, took loop.power_mw to 14.12 mW at tt against 14, and the loop bench's free ring showed 1.52 and 2.35 ps rms of numerical cycle-to-cycle error at ss and ff against its 1 ps bound, so neither corner's loop figures were read (CI of 85d0bf9) | Its tail draws about 270 uA in each of sixteen buffers, and its slower internal edge takes more of the simulator's step error into fb | Not kept. The buffer of 828daab stands, and buffer_delay and duty_cycle stay open |
+| With the extracted ring in every bench and the ring's NMOS at 0.15 um, the regulator's supply rejection at vctrl 1.30 V missed at ss_125C_1v71 at 0.3 MHz (43.06 dB against 44) and 20 MHz (29.95 dB against 30), both met before (regulator bench with the buffer of 828daab on the equalised drawing) | The shorter NMOS lets the ring draw more current at the top of the window, which the pass device carries with 0.41 V of headroom at 1.71 V. The shorter NMOS also doubled the ring's own random spacing error (phases-compare at 04271ea) | The ring's NMOS went back to 0.30 um and the core's benches back to the schematic ring, so every row met before holds. The ring and the regulator must be resized together before the extracted ring goes in (open item ring_layout) |
 
 ## ring layout
 
@@ -117,6 +119,7 @@ unless the entry says otherwise.
 | 0.98 and 1.28 ps after attempt 4 | The neighbour of the opposite phase was only farther away | Attempt 5 (scratch layout): the jogs stand in_n, in_p, out_p, out_n at 0.6, 1.45, 3.05 and 3.9 um, so each phase has its complement beside it, whose coupling is the same for both, and the pair that switches the same way stands 1.6 um apart. 0.97 and 1.16 ps. The same order at 0.6, 1.3, 3.2 and 3.9 um gave 0.98 and 1.30 ps |
 | 0.97 and 1.16 ps after attempt 5, with buffers 0 to 7 0.8 ps slower than buffers 8 to 15 | In ring_cell alone out_n and pre_n carry 0.4 fF less each than out_p and pre_p, because the n half has fewer taps and crossings | Attempt 6 (scratch layout): out_n's track below the n row runs 3 um past its last via and pre_n's gate track 1.5 um, the stub of p0 is 11 um shorter and that of p8 6 um longer. 0.78 and 0.93 ps. Open ends of 8 and 3 um gave 0.65 and 0.92 ps but a mean of 61.9 fF, 5.3 % above the 58.8 fF of a02e4d1 |
 | 0.78 and 0.93 ps after attempt 6, worst at the falling edge of cell 0 and at p14 and p15 | The shorter stub of p0 leaves the end of p8's stub, its complement, alone, and p14 had the lightest jog of the wrap | Attempt 7 (commit 1d751f3): p8's stub 12 um longer and p14's wrap jog 4 um longer. 60.8 to 62.1 fF, mean 61.4 fF (4.4 % above a02e4d1), and 0.73 and 0.78 ps at tt, 0.62 and 0.67 ps at ss, 0.78 and 0.91 ps at ff. The schematic reads 0.60 and 0.95 ps at tt. `signoff run signoff/ring.toml` passed, with ring_band01 at 388.5, 309.7 and 496.5 MHz at tt, ss and ff, and the vco bench reads range_high 530.4 MHz at ss against 480 (536.0 before) |
+| Metal1 spacing errors (0.03 um) between the p0 kick pull-down's drain riser and cell 0's first via once the ring's NMOS went back to 0.30 um (Magic and KLayout, commit 85d0bf9 with L 0.30) | The riser stood at a fixed x while the cell's devices moved with the gate length | The riser stands 0.3 um further left |
 
 ## Closed loop
 
