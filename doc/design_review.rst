@@ -100,11 +100,11 @@ Plan review
      - medium
      - Fold the ring as 0 1 2 3 over 7 6 5 4 with equal pitches.
      - layout/ring.tcl folds the cells at 36 um both ways, and every gap carries the same jogs, so each of the
-       sixteen ring nodes carries 60.8 to 62.1 fF of wiring (signoff extract, doc/layout.md). The phases bench on
-       the extracted ring reads 0.73 ps at the ring nodes and 0.78 ps at the buffers with no mismatch at tt
-       (project row phase_spacing_nominal at every corner), against 4.44 and 4.34 ps for the first drawing, and
-       the row phase_spacing judges the extracted ring over 20 samples. signoff/ring.toml holds DRC, LVS and the
-       layout fault.
+       sixteen ring nodes carries 60.8 to 62.1 fF of wiring (signoff extract at 1d751f3, doc/layout.md). The
+       phases bench with the extracted ring in a working copy read 0.73 ps at the ring nodes and 0.78 ps at the
+       buffers with no mismatch at tt, against 4.44 and 4.34 ps for the first drawing. signoff/ring.toml holds
+       DRC, LVS, the ring's own row and the layout fault in CI. The core's benches, and so the phases row, still
+       run the schematic ring (open item ring_layout).
 
 Second reading
 --------------

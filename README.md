@@ -24,35 +24,40 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 ## Results
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
-loads, simulated in ngspice. "Model" means the real-number models in Icarus Verilog with values fitted at that
-corner. The figures come from one CI run of commit f9e8748, made before the ring was drawn (`.ci/run` on a fresh
-clone with an empty HOME), which ended SIGNOFF OPEN with both planted faults caught in 37.7 minutes on 8 cores (30.0
-for the benches, 6.7 for the faults, `signoff run signoff/pll.toml`, whose table is
-`build/signoff/pll/spec/table.md`). Later commits added the phases bench, resized the phase buffers (828daab), moved
-every bench of the core onto the drawn ring, extracted, and replaced the phase buffer with a differential one
-(c84c7e8), which moves the vco figures. The datasheet's phase spacing section gives them at tt and ss after each
-change. The two phase spacing rows below come from the phases bench at c84c7e8 on the extracted ring, not from the CI
-run.
+loads, simulated in ngspice. "Extracted" means a drawn layout, extracted by signoff (capacitance only). "Model" means
+the real-number models in Icarus Verilog with values fitted at that corner. The views in the two configurations are:
+
+| Block | signoff/pll.toml (every bench of the core) | signoff/ring.toml |
+|---|---|---|
+| ring | schematic, with 2 fF of estimated wiring on each node (the drawing carries about 61 fF, open item ring_layout) | extracted from `layout/ring.tcl` |
+| phase_buffer | schematic, with estimated wire loads | schematic, as the ring's load |
+| pfd, charge_pump, loop_filter, regulator, divider, clock_switch | schematic, with estimated wire loads | not used |
+| pll_ctrl | RTL around the real-number models (logic and model benches) | not used |
+
+The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit ccc2582, which ended
+SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 30.7 minutes on 8 cores, with all three planted faults caught (`signoff run signoff/pll.toml`, whose table is
+`build/signoff/pll/spec/table.md`, and `signoff run signoff/ring.toml`).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
-| range_low | at most 320 MHz | 189.4 | 163.1 | 232.1 | schematic | vco |
-| range_high | at least 480 MHz | 689.3 | 538.1 | 858.3 | schematic | vco |
-| band_overlap | at least 5 % | 137.7 | 109.7 | 153.1 | schematic | vco |
-| ring_startup | at most 1000 ns | 387.4 | 390.3 | 333.4 | schematic | startup |
-| switch_pulse | at least 1.0 ns | 1.174 | 1.132 | 1.193 | schematic, clock at ph0's measured duty cycle | switch |
-| lock_typical_error, lock_corners_error | at most 250 ps | 23.9 | 29.4 | 21.6 | schematic, behavioural oscillator | loop, settling run |
-| lock_typical_wander, lock_corners_wander | at most 20 ps | 2.0 | 3.4 | 3.7 | schematic, behavioural oscillator | loop, settling run |
-| ref_spur | at most -33 dBc | -49.5 | -55.3 | -44.8 | schematic | loop, ten cycles |
-| power | at most 14 mW | 7.27 | | | schematic | loop, ten cycles |
-| static_phase_error (stretch) | within 100 ps | 23.1 | 27.7 | 20.2 | schematic, behavioural oscillator | loop, settling run |
-| model_agreement | at most 20 % | 5.5 | 8.3 | 11.5 | model against schematic | loop, ten cycles both ways |
-| lock_time | at most 10 us | 4.28 | 4.28 | 4.28 | model | model |
+| range_low | at most 320 MHz | 172.3 | 150.5 | 208.1 | schematic | vco |
+| range_high | at least 480 MHz | 626.8 | 493.3 | 776.6 | schematic | vco |
+| band_overlap | at least 5 % | 145.8 | 115.7 | 164.2 | schematic | vco |
+| ring_startup | at most 1000 ns | 380.3 | 381.6 | 329.8 | schematic | startup |
+| switch_pulse | at least 1.0 ns | 1.150 | 1.118 | 1.168 | schematic, clock at ph0's measured duty cycle | switch |
+| lock_typical_error, lock_corners_error | at most 250 ps | 17.4 | 29.4 | 21.7 | schematic, behavioural oscillator | loop, settling run |
+| lock_typical_wander, lock_corners_wander | at most 20 ps | 2.9 | 3.2 | 2.3 | schematic, behavioural oscillator | loop, settling run |
+| ref_spur | at most -33 dBc | -49.6 | -54.1 | -45.5 | schematic | loop, ten cycles |
+| power | at most 14 mW | 9.35 |  |  | schematic | loop, ten cycles |
+| static_phase_error (stretch) | within 100 ps | 16.1 | 27.8 | 21.0 | schematic, behavioural oscillator | loop, settling run |
+| model_agreement | at most 20 % | 4.8 | 7.0 | 12.9 | model against schematic | loop, ten cycles both ways |
+| phase_spacing | at most 6 ps, 20 samples | 5.30 (worst of 20) |  |  | schematic, mismatch | phases |
+| phase_spacing_nominal (own row) | at most 1.5 ps | 0.56 | 0.51 | 0.55 | schematic | phases |
+| lock_time | at most 10 us | 4.28 | 4.60 | 4.28 | model | model |
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
-| peaking (stretch) | at most 1 dB | 1.28 | 1.27 | 1.36 | model | model |
+| peaking (stretch) | at most 1 dB | 1.34 | 1.35 | 1.41 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 50, 0 | | | model | logic (no corners) |
-| phase_spacing | at most 6 ps, 20 samples | 7.15 (worst sample) | | | extracted ring, schematic buffers, mismatch | phases |
-| phase_spacing_nominal (own row) | at most 1.5 ps | 4.36 | 4.23 | 3.99 | extracted ring, schematic buffers | phases |
+| ring_band01 (signoff/ring.toml) | 210 to 400 MHz | 288.7 | 233.1 | 362.4 | extracted ring, schematic buffers | ring_band01 |
 | jitter, supply_dj, spur_expression | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
 
@@ -60,9 +65,17 @@ The project's own block rows in `signoff/pll.toml` hold the regulator's supply r
 load fitted to the ring, the pump's up against down current at every icp code over the window, the detector's reset
 delay, its pulse swing at the pump's gates and its guard time, the divider at 600 MHz, the fb path against the reference path per mV of supply, and the
 start-up current against the running current. All are met at the three corners except the regulator's rejection at
-vctrl 1.30 V from 2 to 10 MHz (34.5 dB at 6 MHz at ss_125C_1v71, against 44) and at 1 MHz at ss_125C_1v71, and the
+vctrl 1.30 V from 2 to 10 MHz (34.4 dB at 6 MHz at ss_125C_1v71, against 44) and at 1 MHz at ss_125C_1v71, and the
 guard time at ss_125C_1v71 run at -40 C (1.674 ns against 1.5). The crossings of the ranges, run outside CI, are in
 `doc/crossings.md`.
+
+The ring is drawn (`doc/layout.md`), and `signoff run signoff/ring.toml` passed DRC, LVS, its row and its layout
+fault in the same CI run, with an area of 19151 um2 and 1569 fF of wiring. Its sixteen nodes carry about 61 fF each,
+where the core's benches still give the schematic ring 2 fF. With the extracted ring in every bench, the top of band
+11 at ss fell to 424 to 430 MHz against range_high's 480, and the ring's NMOS at 0.15 um, which restored it, cost the
+regulator's top rejection at ss at 0.3 and 20 MHz. The figures above therefore read the ring about a quarter fast,
+and the open item ring_layout holds that. The phases row is met on the schematic ring at 5.30 ps, and a differential
+phase buffer met it on the extracted ring at 5.26 ps but put the power row at 14.12 mW (`doc/datasheet.md`).
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
 needs more than 30 CPU minutes at each of them. The settling run keeps the transistor detector, pump, filter and
@@ -101,22 +114,22 @@ one edge at tt in two runs outside CI (`doc/datasheet.md`), and no figure bounds
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|
-| lock_error_ps | 23.9 | 29.4 | 21.6 | settling |
-| lock_wander_ps | 2.0 | 3.4 | 3.7 | settling |
-| static_phase_error_ps | 23.1 | 27.7 | 20.2 | settling |
-| static_phase_error_model_ps | 12.6 | 13.4 | 9.5 | model step |
-| numerical_bound_static_ps | -0.02 | 0.64 | -1.87 | settling, rerun |
-| numerical_bound_wander_ps | -0.96 | -0.26 | -1.29 | settling, rerun |
-| ref_spur_dbc | -49.5 | -55.3 | -44.8 | ten cycles |
-| spur_floor_dbc | -69.1 | -74.6 | -67.4 | floor |
-| numerical_jitter_ps | 0.40 | 0.21 | 0.52 | floor |
-| power_mw | 7.27 | 8.17 | 6.91 | ten cycles |
-| step_error_pct_late | 5.5 | 8.3 | 5.0 | ten cycles, model |
-| step_error_pct_early | 2.7 | 1.8 | 11.5 | ten cycles, model |
-| step_error_pct | 5.5 | 8.3 | 11.5 | ten cycles, model |
-| step_error_pct_settling | 6.9 | 8.6 | 7.3 | settling, model |
-| cpu_minutes | 32.9 | 29.9 | 40.0 | whole bench |
-| wall_minutes | 19.2 | 18.3 | 20.1 | whole bench |
+| lock_error_ps | 17.4 | 29.4 | 21.7 | settling |
+| lock_wander_ps | 2.9 | 3.2 | 2.3 | settling |
+| static_phase_error_ps | 16.1 | 27.8 | 21.0 | settling |
+| static_phase_error_model_ps | 12.7 | 13.4 | 9.6 | model step |
+| numerical_bound_static_ps | 1.27 | 0.55 | -2.43 | settling, rerun |
+| numerical_bound_wander_ps | -0.41 | -0.41 | 1.90 | settling, rerun |
+| ref_spur_dbc | -49.6 | -54.1 | -45.5 | ten cycles |
+| spur_floor_dbc | -64.8 | -66.9 | -62.4 | floor |
+| numerical_jitter_ps | 0.31 | 0.25 | 0.53 | floor |
+| power_mw | 9.35 | 9.01 | 9.03 | ten cycles |
+| step_error_pct_late | 1.5 | 7.0 | 2.9 | ten cycles, model |
+| step_error_pct_early | 4.8 | 3.4 | 12.9 | ten cycles, model |
+| step_error_pct | 4.8 | 7.0 | 12.9 | ten cycles, model |
+| step_error_pct_settling | 5.9 | 8.7 | 6.6 | settling, model |
+| cpu_minutes | 24.7 | 23.6 | 32.7 | whole bench |
+| wall_minutes | 15.5 | 15.4 | 18.4 | whole bench |
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

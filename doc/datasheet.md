@@ -298,8 +298,10 @@ switch bench at ss_125C_1v71, fed ph0's duty cycle of 54.8 %, reads 1.118 ns as 
 
 The single-ended buffer trips on the slow top of each ring node's own swing. On the drawn ring, extracted, it reads
 every node's wiring as delay as well as its own threshold. Its delay sigma over the sixteen buffers is 1.42 ps with no
-mismatch, and the phase_spacing row misses at 7.79 ps (phases bench at d2ed7b4, the buffer of 828daab). The present
-buffer decides at the crossing of a and ab, where their difference moves at about 11.6 mV/ps at tt.
+mismatch, and the phase_spacing row misses at 7.79 ps (phases bench at d2ed7b4, the buffer of 828daab). The
+differential buffer below decides at the crossing of a and ab, where their difference moves at about 11.6 mV/ps at tt.
+It was tried and not kept, because of its power and of the loop bench's numerical floor (end of this section), so the
+buffer of 828daab stands.
 
 | Device | Type | W/L (um) | Role and reason |
 |---|---|---|---|
@@ -325,7 +327,7 @@ kit's matching constants. The ring's frequency at that vctrl measures the buffer
 | Pair 12/0.15, 1:1 mirror 2/0.5, tail 8/0.5 | 407.3 | 165.8 | 0.82 | 49.0 | 6.63 |
 | As above, 1:2 mirror | 406.6 | 135.7 | 0.55 | 52.3 | 6.83 |
 | Pair 14/0.15, 1:2 mirror, tail 8/0.5 | 400.2 | 162.4 | 0.68 | 52.2 | 7.08 |
-| Pair 14/0.15, 1:2 mirror, tail 12/0.5 (present) | 399.8 | 155.9 | 0.60 | 51.2 | 7.56 |
+| Pair 14/0.15, 1:2 mirror, tail 12/0.5 (last candidate) | 399.8 | 155.9 | 0.60 | 51.2 | 7.56 |
 
 The single-ended buffer's prediction is the schematic step test of 828daab. The others count the pair, the mirror,
 both devices of the first inverter and the second inverter's PMOS. The second and third rows were run without drain
@@ -348,11 +350,11 @@ The samples are the row's 20 at tt_025C_1v80, and the no-mismatch figures at ss 
 |---|---|---|---|
 | Spacing error at the buffers, mean / sigma / worst over the samples (ps) | 5.86 / 1.09 / 7.79 | 5.97 / 0.94 / 7.15 | 3.52 / 0.81 / 5.26 |
 | Spacing error at the ring nodes, mean / sigma / worst (ps) | 4.59 / 0.61 / 6.14 | 4.53 / 0.59 / 5.94 | 2.07 / 0.50 / 3.05 |
-| Buffer delay sigma, rms over the samples / no mismatch (ps) | 1.93 / 1.42 | 0.84 / 0.13 | 0.83 / |
+| Buffer delay sigma, rms over the samples / no mismatch (ps) | 1.93 / 1.42 | 0.84 / 0.13 | 0.83 / 0.09 |
 | Worst duty cycle, mean / worst over the samples (%) | 54.2 / 54.4 | 51.3 / 51.5 | 51.3 / 51.4 |
 | No mismatch at tt, buffers / ring nodes (ps) | 3.76 / 4.07 | 4.36 / 4.08 | 0.89 / 0.66 |
 | No mismatch at ss / ff, buffers (ps) | | 4.23 / 3.99 | 0.77 / 1.88 |
-| spacing_scatter_ps, over the samples (ps) | 0.15 to 0.22 | 0.47 to 0.62 | |
+| spacing_scatter_ps, over the samples (ps) | 0.15 to 0.22 | 0.47 to 0.62 | 0.02 to 0.67 |
 | vctrl for 400 MHz, no mismatch (V) | 1.070 | 1.071 | 1.073 |
 | Supply current of the bench, no mismatch (mA) | 5.41 | 7.58 | 7.60 |
 
@@ -361,7 +363,8 @@ The plan's 0.5 ps is not reached (open item buffer_delay). On the first drawing 
 moved, because that drawing's nodes carried about 4.1 ps of systematic error. With every node given the same wiring
 (page Ring layout) the same buffer meets the phase_spacing row at 5.26 ps at worst over the 20 samples, and the
 ring nodes read 0.66 ps with no mismatch. The last column comes from `signoff sim signoff/pll.toml phases --corner
-tt_025C_1v80 --samples 20` and, for ss and ff, from `--samples 0`. At ff the buffers alone spread by 0.61 ps sigma
+tt_025C_1v80 --samples 20` at 7c755f6 and, for ss and ff, from `--samples 0`, and CI at 85d0bf9 gave the same
+figures. At ff the buffers alone spread by 0.61 ps sigma
 with no mismatch, which puts the nominal row at 1.88 ps against its 1.5 (open item phase_spacing_nominal). The new
 buffer's edges carry more of the simulator's cycle-to-cycle error, 0.47 to 0.62 ps, and 1.18 ps at ff with no
 mismatch, so a spacing averaged over twelve cycles holds up to about 0.18 ps of it at tt and 0.34 ps at ff.
@@ -371,6 +374,8 @@ The bench draws 2.2 mA more than with the single-ended buffer, about 140 uA for 
 at tt. At ff_n40C_1v89 it reads 782.0 MHz, and K_VCO is 0.923, 0.996 and 1.067 GHz/V in bands 00, 01 and 11. The
 worst duty cycle at 400 MHz in band 01 is 51.19, 50.92 and 50.98 % at tt, ss and ff. The switch bench at
 ss_125C_1v71, fed ph0's duty cycle of 50.86 %, reads 1.216 ns as its shortest pulse.
+
+The differential buffer was not kept. In the CI run of 85d0bf9, with the drawn ring, extracted, in every bench, loop.power_mw read 14.12 mW at tt against the 14 mW limit, and the loop bench stopped at ss and ff because the noiseless free ring showed 1.52 and 2.35 ps rms of cycle-to-cycle error with the measured options, against the bench's own bound of 1 ps. The buffer draws about 270 uA in its tail while the diode side conducts, and its slower internal edge carries more of the simulator's step error into fb. The phases row is therefore judged with the buffer of 828daab on the schematic ring, where it reads 5.30 ps at worst at 828daab (open items ring_layout and buffer_delay).
 
 ## Start-up (bench startup)
 

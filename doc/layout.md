@@ -26,10 +26,10 @@ start together. The pre tracks also end together.
 
 | Device | Schematic size (W/L, um) | Fingers |
 |---|---|---|
-| Main n, xmn_p and xmn_n | 18/0.15 | 4 |
+| Main n, xmn_p and xmn_n | 18/0.30 | 4 |
 | Main p, xmp_p and xmp_n | 28.5/0.35 | 6 |
 | Precharge p, xmq_p and xmq_n | 14/0.35 | 4 |
-| Cross-coupled n, xmx_np and xmx_nn | 6.8/0.15 | 2 |
+| Cross-coupled n, xmx_np and xmx_nn | 6.8/0.30 | 2 |
 | Cross-coupled p, xmx_pp and xmx_pn | 10.5/0.35 | 3 |
 | Band switches, xms0 and xms1 | 6/0.15 | 2 |
 | Open-plate holds, xmh0 and xmh1 | 0.42/1 | 1 |
@@ -76,20 +76,23 @@ band 01.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Frequency, extracted (MHz) | 388.5 | 309.7 | 496.5 |
-| Frequency, schematic (MHz) | 516.2 | 399.5 | 686.9 |
-| Extracted against schematic | 0.753 | 0.775 | 0.723 |
+| Frequency, extracted (MHz) | 288.7 | 233.1 | 362.4 |
 
-The extracted figures are from `signoff run signoff/ring.toml` on commit 1d751f3, which passed every check and caught
-the layout fault, and the schematic figures from ring_band01 runs of `signoff sim --schematic`. The layout covers 19151 um2 and
-carries 1574 fF of wiring capacitance (signoff pex). The stubs above the upper row make most of the growth from 13404 um2.
+These are `signoff sim signoff/ring.toml ring_band01` runs on commit ccc2582, with the ring's NMOS at 0.30 um and the
+phase buffers of 828daab, and the row's window of 210 to 400 MHz leaves about 10 % beyond each end. The drawing covers
+about 19150 um2 (signoff pex reports the exact figure as ring.area_um2). While the ring's NMOS stood at 0.15 um (commit
+1d751f3, with lighter buffers), the same bench read 388.5, 309.7 and 496.5 MHz, against 516.2, 399.5 and 686.9 MHz on
+the schematic, so the drawing's wiring costs the ring about a quarter of its schematic frequency. The core's benches
+still run the schematic ring (open item ring_layout), because on the extracted ring the top of band 11 at ss falls
+below range_high with the NMOS at 0.30 um, and with the NMOS at 0.15 um the regulator's rejection at the top of the
+window misses at ss.
 
 ### Wiring on each phase
 
 Each phase carries the same wiring within about 1.3 fF. The figures below sum every capacitor on the node in the
 netlist of `signoff extract signoff/ring.toml ring`, to ground and to other nets alike, on commit 1d751f3 and, as before,
-on commit a02e4d1, where the jogs after cells 3 and 7 alone ran a pitch. The mean has grown from 58.8 to 61.4 fF
-(4.4 %).
+on commit a02e4d1, where the jogs after cells 3 and 7 alone ran a pitch, both with the ring's NMOS at 0.15 um. The
+mean has grown from 58.8 to 61.4 fF (4.4 %).
 
 | Cell | p (out_p), before (fF) | p, now (fF) | p+8 (out_n), before (fF) | p+8, now (fF) |
 |---|---|---|---|---|
@@ -106,7 +109,8 @@ on commit a02e4d1, where the jogs after cells 3 and 7 alone ran a pitch. The mea
 
 The phases bench with no mismatch, on the extracted ring at 400 MHz, gives the largest adjacent spacing error at the
 ring nodes (differential crossings) and at the buffer outputs. The figures below are from runs of
-`signoff sim signoff/pll.toml phases --samples 0` on the layout of commit 1d751f3.
+`signoff sim signoff/pll.toml phases --samples 0` on the layout of commit 1d751f3 (NMOS at 0.15 um, the first phase
+buffers with a 3 um input pair), with the ring's layout key set in a working copy of signoff/pll.toml.
 
 | Corner | Ring nodes (ps) | Buffer outputs (ps) |
 |---|---|---|
