@@ -69,25 +69,8 @@ xdummy15 ph15 0 0 vdd vdd dummy15 sky130_fd_sc_hd__clkbuf_2
 ctap_load tap 0 10f
 
 * estimated wire loads of the core, as in vco_core
-* The drawn ring carries about 61 fF on each node, not 2 fF (open item ring_layout).
 cwire_vreg vreg 0 60f
 cwire_tap tap 0 8f
-cwire_ring0 ring0 0 2f
-cwire_ring1 ring1 0 2f
-cwire_ring2 ring2 0 2f
-cwire_ring3 ring3 0 2f
-cwire_ring4 ring4 0 2f
-cwire_ring5 ring5 0 2f
-cwire_ring6 ring6 0 2f
-cwire_ring7 ring7 0 2f
-cwire_ring8 ring8 0 2f
-cwire_ring9 ring9 0 2f
-cwire_ring10 ring10 0 2f
-cwire_ring11 ring11 0 2f
-cwire_ring12 ring12 0 2f
-cwire_ring13 ring13 0 2f
-cwire_ring14 ring14 0 2f
-cwire_ring15 ring15 0 2f
 
 * Start every run in a sixteen-phase snapshot.
 * vreg is left free, because the regulator forced to a level at the operating

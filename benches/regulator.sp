@@ -71,23 +71,6 @@ xdummy15 ph15 vss vss vdd_copy vdd_copy dummy15 sky130_fd_sc_hd__clkbuf_2
 * wire loads as in vco_core
 cwire_vreg ring_supply vss 60f
 cwire_tap tap vss 8f
-* The drawn ring carries about 61 fF on each node, not 2 fF (open item ring_layout).
-cwire_ring0 ring0 vss 2f
-cwire_ring1 ring1 vss 2f
-cwire_ring2 ring2 vss 2f
-cwire_ring3 ring3 vss 2f
-cwire_ring4 ring4 vss 2f
-cwire_ring5 ring5 vss 2f
-cwire_ring6 ring6 vss 2f
-cwire_ring7 ring7 vss 2f
-cwire_ring8 ring8 vss 2f
-cwire_ring9 ring9 vss 2f
-cwire_ring10 ring10 vss 2f
-cwire_ring11 ring11 vss 2f
-cwire_ring12 ring12 vss 2f
-cwire_ring13 ring13 vss 2f
-cwire_ring14 ring14 vss 2f
-cwire_ring15 ring15 vss 2f
 * phase loads
 cph0 ph0 vss 20f
 cph1 ph1 vss 20f
