@@ -85,10 +85,11 @@ class Options:
         return f"{self.line}, step limit {self.max_step * 1e12:g} ps"
 
 
-# Every cycle with the pump on and the floor run take a 20 ps step limit, because at 50 ps a noiseless free ring
-# showed 2.6 to 3.1 ps rms of cycle-to-cycle error. Only the free run, which the floor run continues, keeps 50 ps.
+# Every cycle with the pump on and the floor run take a 10 ps step limit. A noiseless free ring showed 2.6 to 3.1 ps
+# rms of cycle-to-cycle error at 50 ps, and with the differential phase buffers 1.85 ps at 20 ps (0.22 ps at 10 ps,
+# ss_125C_1v71). Only the free run, which the floor run continues, keeps 50 ps.
 SETTLING = Options("settling", 2e-3, 50e-12)
-MEASURED = Options("measured", 2e-3, 20e-12)
+MEASURED = Options("measured", 2e-3, 10e-12)
 
 # start runs, tried in turn until one needs no true gmin stepping
 # Source stepping comes first, because gmin stepping ended in true gmin stepping at ff_n40C_1v89 on either solver.
@@ -134,7 +135,7 @@ class BenchError(RuntimeError):
 
 
 class FalseStart(BenchError):
-    """A run whose operating point came from true gmin stepping."""
+    """A run whose operating point came from true gmin stepping or left its preset."""
 
 
 def preset(vctrl):
@@ -205,6 +206,18 @@ def check_start(log_text, name):
     if re.search(r"true gmin stepping", log_text, re.I):
         raise FalseStart(f"{name} started from true gmin stepping, which gave a false operating point on KLU "
                          "at ff_n40C_1v89; see its log")
+
+
+def check_preset(state, vctrl, name):
+    """Refuse an operating point whose control voltage or vreg left the preset.
+
+    At ff_n40C_1v89 source stepping failed in a start run, which then went on from vctrl 0.18 V where 0.96 V was set.
+    """
+    for node in ("xcore.vctrl", "xcore.xvco.vreg"):
+        if node not in state:
+            raise BenchError(f"the operating point of {name} holds no {node}")
+        if abs(state[node] - vctrl) > SANE_OFFSET:
+            raise FalseStart(f"{name} put {node} at {state[node]:.3f} V where {vctrl:.3f} V was preset")
 
 
 def statement(text):
@@ -437,18 +450,20 @@ def start_point(runner, band, vctrl):
     """Operating point of the whole core with bypass off.
 
     KLU with bypass on settled on a false operating point at ff_n40C_1v89, so the later runs start from this one.
-    Each start run that needs true gmin stepping is refused, and the next set of options is tried.
+    Each start run that needs true gmin stepping or leaves the preset is refused, and the next set of options is
+    tried.
     """
     for attempt, options in enumerate(STARTS, start=1):
         try:
             _, state = runner.core(f"start_{attempt}", band, START_RUN, FIRST_REF, preset(vctrl), reset="low",
                                    options=options)
+            check_preset(state, vctrl, f"start_{attempt}")
         except FalseStart as error:
             say(f"  {error}")
             continue
         say(f"  operating point from run start_{attempt}: {len(state)} nodes")
         return state
-    raise BenchError(f"every one of the {len(STARTS)} start runs needed true gmin stepping")
+    raise BenchError(f"every one of the {len(STARTS)} start runs needed true gmin stepping or left the preset")
 
 
 def ring_frequency(table, level, start, stop):

@@ -195,6 +195,19 @@ def test_placement_check_catches_a_lost_state():
         loop_bench.check_placement(1.8e-9, 0.5e-9)
 
 
+def test_start_that_left_its_preset_is_refused():
+    state = {"xcore.vctrl": 0.9625, "xcore.xvco.vreg": 0.9610}
+    loop_bench.check_preset(state, 0.9624, "start_1")
+    with pytest.raises(loop_bench.FalseStart):
+        loop_bench.check_preset({"xcore.vctrl": 0.1828, "xcore.xvco.vreg": 0.1857}, 0.9624, "start_1")
+    with pytest.raises(loop_bench.FalseStart):
+        loop_bench.check_preset({"xcore.vctrl": 0.9624, "xcore.xvco.vreg": 1.02}, 0.9624, "start_1")
+    with pytest.raises(loop_bench.FalseStart):
+        loop_bench.check_preset({"xcore.vctrl": 0.9624, "xcore.xvco.vreg": 0.90}, 0.9624, "start_1")
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.check_preset({"xcore.vctrl": 0.9624}, 0.9624, "start_1")
+
+
 def test_false_start_is_its_own_error():
     with pytest.raises(loop_bench.FalseStart):
         loop_bench.check_start((CASES / "gmin_true.log").read_text(), "start_1")
@@ -346,7 +359,7 @@ def test_bound_starts_from_the_latest_run_before_the_cycles():
 
 def test_tightened_options_halve_the_step_and_turn_bypass_off():
     tight = loop_bench.MEASURED.tightened()
-    assert tight.max_step == pytest.approx(10e-12)
+    assert tight.max_step == pytest.approx(5e-12)
     assert "bypass=0" in tight.line and "klu" in tight.line and "reltol=0.002" in tight.line
     tight = loop_bench.BEHAVIOURAL.tightened()
     assert tight.max_step == pytest.approx(9.85e-12)
