@@ -136,7 +136,7 @@ let phases_supply_ma = -1e3 * isupply
 print phases_mhz phases_vctrl phases_supply_ma
 * Print one buffer device's threshold shift, so that runs can be compared draw for draw.
 * The drawn ring is flat and renumbered, so no ring device is probed by its schematic name.
-let buffer_delvto_mv = 1e3 * @m.xbuffer15.xmi_b.msky130_fd_pr__nfet_01v8_lvt[delvto]
+let buffer_delvto_mv = 1e3 * @m.xbuffer15.xmp_b.msky130_fd_pr__pfet_01v8[delvto]
 print buffer_delvto_mv
 wrdata phases.txt v(ring0) v(ring1) v(ring2) v(ring3) v(ring4) v(ring5) v(ring6) v(ring7) v(ring8) v(ring9) v(ring10) v(ring11) v(ring12) v(ring13) v(ring14) v(ring15) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) i(vsupply)
 .endc

@@ -362,6 +362,7 @@ track [dict get $gates pre_n] 0 [expr {$pre_end + $pre_n_extra}]
 foreach net {out_p out_n} { track [dict get $gates $net] $out_start $cell_width }
 hwire m2 [dict get $above vreg] 0 $cell_width
 foreach net {out_p out_n} { track [dict get $above $net] }
+set out_p_first [tcl::mathfunc::min {*}[dict get $reached [format %.3f [dict get $below out_p]]]]
 save ring_cell
 
 # Ring
@@ -563,7 +564,8 @@ hwire m2 $kick_line $kick_left [expr {$cell_width + 4.0}]
 vwire m3 [expr {$kick_left + 0.2}] [dict get $s_below kick] $kick_line
 foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 [expr {$kick_left + 0.2}] $y }
 
-set riser 1.9
+# The riser stands left of cell 0's first out_p via, whatever the devices' lengths
+set riser [expr {$out_p_first - 0.6}]
 foreach {inst sizekey net x jog} [list mk15 xmk15 p15 [expr {$wrap_x(out_n) + 0.5}] $wrap_x(out_n) mk0 xmk0 p0 $riser $riser] {
     mos $inst $sizekey 1 $x $kick_edge p $net vss kick 0 [list $net $kick_drain vss $upper_vss] [list kick $kick_line]
     hwire m2 $kick_drain [expr {min($x, $jog) - 0.14}] [expr {max($x, $jog) + 0.14}]
@@ -574,6 +576,7 @@ foreach {inst sizekey net x jog} [list mk15 xmk15 p15 [expr {$wrap_x(out_n) + 0.
 set p0_track [expr {$pitch + [dict get $below out_p]}]
 vwire m3 $riser $kick_drain $p0_track
 via2 $riser $p0_track
+hwire m2 $p0_track [expr {$riser - 0.14}] $out_p_first
 
 # Supply, band and enable labels
 pin vss m2 [expr {$rail_left + 0.2}] [dict get $rails vss]
