@@ -103,8 +103,10 @@ Plan review
        sixteen ring nodes carries 60.8 to 62.1 fF of wiring (signoff extract at 1d751f3, doc/layout.md). The
        phases bench with the extracted ring in a working copy read 0.73 ps at the ring nodes and 0.78 ps at the
        buffers with no mismatch at tt, against 4.44 and 4.34 ps for the first drawing. signoff/ring.toml holds
-       DRC, LVS, the ring's own row and the layout fault in CI. The core's benches, and so the phases row, still
-       run the schematic ring (open item ring_layout).
+       DRC, LVS, the ring's own row and the layout fault in CI. Every bench of the core that holds the ring
+       (vco, startup, phases, regulator, switch, model fits and loop) simulates it extracted, and the drawing's
+       60 fF on each node is met by the ring's NMOS at 0.2 um and a lighter cross-coupled pair (range_high
+       510.2 MHz at ss, commit 5a8de22).
 
 Second reading
 --------------
@@ -223,13 +225,12 @@ single blocks.
      - high
      - The phases bench prints the spacing at the ring nodes and at the buffers apart, with the buffers' delay
        sigma, and make phases-compare runs the same deck on a conventional wiring of the same cells on the same
-       seeds. The buffers were sized for matching (828daab). A differential buffer that decides at the crossing of
-       ring node k and k+8 was tried and not kept, because it cost the power row and the loop's numerical floor.
-     - Row phase_spacing, 20 samples at tt, on the schematic ring with the buffers of 828daab (the drawn ring is
-       not in the core's benches yet, open item ring_layout). On the drawn ring, extracted, the differential
-       buffer met it at 5.26 ps at worst (CI of 85d0bf9). The buffers' delay sigma is 1.23 ps against the plan's
-       0.5 (open item buffer_delay). make phases-compare shows no gain from the averaging on adjacent spacing or
-       on phase offset, and three recorded ring attempts did not change that (open item ring_averaging, datasheet
+       seeds. The buffers were sized for matching (828daab), and then replaced by a differential buffer that
+       decides at the crossing of ring node k and k+8, because the single-ended one read 9.03 ps on the drawn ring.
+     - Row phase_spacing, 20 samples at tt, on the extracted ring with schematic differential buffers: 5.73
+       ps at worst (phases bench at 5a8de22). The buffers' delay sigma is 0.93 ps against the plan's 0.5
+       (open item buffer_delay). make phases-compare shows no gain from the averaging on adjacent spacing
+       (2.22 ps mean at the ring nodes against 1.82 ps for the conventional wiring at 5a8de22), and three recorded ring attempts did not change that (open item ring_averaging, datasheet
        and doc/failures.md).
    * - F10
      - CI took 50 minutes, 20 of them a time-out.

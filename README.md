@@ -29,37 +29,40 @@ the real-number models in Icarus Verilog with values fitted at that corner. The 
 
 | Block | signoff/pll.toml (every bench of the core) | signoff/ring.toml |
 |---|---|---|
-| ring | schematic, with 2 fF of estimated wiring on each node (the drawing carries about 61 fF, open item ring_layout) | extracted from `layout/ring.tcl` |
+| ring | extracted from `layout/ring.tcl` (capacitance only, about 60 fF of wiring on each node) | extracted from `layout/ring.tcl` |
 | phase_buffer | schematic, with estimated wire loads | schematic, as the ring's load |
 | pfd, charge_pump, loop_filter, regulator, divider, clock_switch | schematic, with estimated wire loads | not used |
 | pll_ctrl | RTL around the real-number models (logic and model benches) | not used |
 
-The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit ccc2582, which ended
-SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 30.7 minutes on 8 cores, with all three planted faults caught (`signoff run signoff/pll.toml`, whose table is
-`build/signoff/pll/spec/table.md`, and `signoff run signoff/ring.toml`).
+The figures come from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs of each bench at each corner on
+commit 5a8de22, and `signoff run signoff/ring.toml` on the same commit, which passed DRC, LVS and the layout fault.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
-| range_low | at most 320 MHz | 172.3 | 150.5 | 208.1 | schematic | vco |
-| range_high | at least 480 MHz | 626.8 | 493.3 | 776.6 | schematic | vco |
-| band_overlap | at least 5 % | 145.8 | 115.7 | 164.2 | schematic | vco |
-| ring_startup | at most 1000 ns | 380.3 | 381.6 | 329.8 | schematic | startup |
-| switch_pulse | at least 1.0 ns | 1.150 | 1.118 | 1.168 | schematic, clock at ph0's measured duty cycle | switch |
-| lock_typical_error, lock_corners_error | at most 250 ps | 17.4 | 29.4 | 21.7 | schematic, behavioural oscillator | loop, settling run |
-| lock_typical_wander, lock_corners_wander | at most 20 ps | 2.9 | 3.2 | 2.3 | schematic, behavioural oscillator | loop, settling run |
-| ref_spur | at most -33 dBc | -49.6 | -54.1 | -45.5 | schematic | loop, ten cycles |
-| power | at most 14 mW | 9.35 |  |  | schematic | loop, ten cycles |
-| static_phase_error (stretch) | within 100 ps | 16.1 | 27.8 | 21.0 | schematic, behavioural oscillator | loop, settling run |
-| model_agreement | at most 20 % | 4.8 | 7.0 | 12.9 | model against schematic | loop, ten cycles both ways |
-| phase_spacing | at most 6 ps, 20 samples | 5.30 (worst of 20) |  |  | schematic, mismatch | phases |
-| phase_spacing_nominal (own row) | at most 1.5 ps | 0.56 | 0.51 | 0.55 | schematic | phases |
+| range_low | at most 320 MHz | 168.7 | 144.9 | 208.6 | extracted ring | vco |
+| range_high | at least 480 MHz | 647.0 | 510.2 | 802.1 | extracted ring | vco |
+| band_overlap | at least 5 % | 180.1 | 149.2 | 193.0 | extracted ring | vco |
+| ring_startup | at most 1000 ns | 378.5 | 377.5 | 338.2 | extracted ring | startup |
+| switch_pulse | at least 1.0 ns | 1.226 | 1.227 | 1.223 | extracted ring, clock at ph0's measured duty cycle | switch |
+| lock_typical_error, lock_corners_error | at most 250 ps | 19.1 | 30.6 | 21.8 | schematic, behavioural oscillator | loop, settling run |
+| lock_typical_wander, lock_corners_wander | at most 20 ps | 2.6 | 3.3 | 1.4 | schematic, behavioural oscillator | loop, settling run |
+| ref_spur | at most -33 dBc | -51.4 | -54.5 | -45.3 | extracted ring | loop, ten cycles |
+| power | at most 14 mW | 13.37 |  |  | extracted ring | loop, ten cycles |
+| static_phase_error (stretch) | within 100 ps | 18.1 | 29.3 | 21.4 | schematic, behavioural oscillator | loop, settling run |
+| model_agreement | at most 20 % | 3.3 | 5.3 | 14.1 | model against extracted ring | loop, ten cycles both ways |
+| phase_spacing | at most 6 ps, 20 samples | 5.73 (worst of 20) |  |  | extracted ring, schematic buffers, mismatch | phases |
+| phase_spacing_nominal (own row) | at most 1.5 ps | 0.88 | 0.97 | 1.47 | extracted ring | phases |
 | lock_time | at most 10 us | 4.28 | 4.60 | 4.28 | model | model |
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
-| peaking (stretch) | at most 1 dB | 1.34 | 1.35 | 1.41 | model | model |
+| peaking (stretch) | at most 1 dB | 1.26 | 1.25 | 1.35 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 50, 0 | | | model | logic (no corners) |
-| ring_band01 (signoff/ring.toml) | 210 to 400 MHz | 288.7 | 233.1 | 362.4 | extracted ring, schematic buffers | ring_band01 |
+| ring_band01 (signoff/ring.toml) | 260 to 505 MHz | 364.5 | 291.6 | 459.9 | extracted ring, schematic buffers | ring_band01 |
 | jitter, supply_dj, spur_expression | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
+
+"Extracted ring" means the ring extracted from the drawing, with every other block schematic. The settling run
+replaces the ring, its buffers and the divider with a behavioural oscillator fitted to the extracted ring's tuning.
+The logic rows come from the logic bench, which these changes do not touch, as last run in CI at ccc2582.
 
 The project's own block rows in `signoff/pll.toml` hold the regulator's supply rejection and phase margin with a
 load fitted to the ring, the pump's up against down current at every icp code over the window, the detector's reset
@@ -69,13 +72,11 @@ vctrl 1.30 V from 2 to 10 MHz (34.4 dB at 6 MHz at ss_125C_1v71, against 44) and
 guard time at ss_125C_1v71 run at -40 C (1.674 ns against 1.5). The crossings of the ranges, run outside CI, are in
 `doc/crossings.md`.
 
-The ring is drawn (`doc/layout.md`), and `signoff run signoff/ring.toml` passed DRC, LVS, its row and its layout
-fault in the same CI run, with an area of 19151 um2 and 1569 fF of wiring. Its sixteen nodes carry about 61 fF each,
-where the core's benches still give the schematic ring 2 fF. With the extracted ring in every bench, the top of band
-11 at ss fell to 424 to 430 MHz against range_high's 480, and the ring's NMOS at 0.15 um, which restored it, cost the
-regulator's top rejection at ss at 0.3 and 20 MHz. The figures above therefore read the ring about a quarter fast,
-and the open item ring_layout holds that. The phases row is met on the schematic ring at 5.30 ps, and a differential
-phase buffer met it on the extracted ring at 5.26 ps but put the power row at 14.12 mW (`doc/datasheet.md`).
+The ring is drawn (`doc/layout.md`), and every bench of the core simulates it extracted, with the phase buffers
+schematic. Its sixteen nodes carry 59.7 to 61.0 fF of wiring each, 1561 fF in all, on 19151 um2. To keep band 11
+above 480 MHz at ss on that load, the ring's main NMOS is 0.2 um long and its cross-coupled pair is half the size it
+had on the schematic ring, and the phase buffers are differential, deciding at the crossing of ring node k and k+8,
+because the single-ended buffer read every node's wiring as delay (`doc/datasheet.md`, `doc/failures.md`).
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
 needs more than 30 CPU minutes at each of them. The settling run keeps the transistor detector, pump, filter and
@@ -89,7 +90,7 @@ with half the step limit and bypass off, and prints the change in static phase e
 numerical_bound_static_ps and numerical_bound_wander_ps. The closed form does the same, but at tt it did not settle
 within its six extensions at the measured options, so it stopped before the bound (`doc/failures.md`).
 
-The transistor core runs free with the pump off and then continues in a floor run at the measured options (20 ps
+The transistor core runs free with the pump off and then continues in a floor run at the measured options (10 ps
 step limit), which gives numerical_jitter_ps (it must stay below 1 ps rms) and the spur reader's floor. Two ten-cycle
 runs on transistors alone continue side by side from the floor run's state, one with fb 0.5 ns late and one with fb
 0.5 ns early, both at the measured options. Each must count 8 ring cycles to each of its ten reference cycles, and
@@ -108,28 +109,32 @@ ss, ff and tt (`doc/datasheet.md`). `make lock` runs the closed form at one corn
 the three corners, with the model compared over the whole settling, are in the datasheet's section on the closed
 loop on transistors. Each took more than 30 CPU minutes, so CI keeps the two-run form at every corner.
 
-The loop bench printed these figures in the same CI run (schematic, with the behavioural oscillator in the settling
-run). The spur is the worse of the two ten-cycle runs. Numerical scatter between ten-cycle runs reached 10.5 ps at
-one edge at tt in two runs outside CI (`doc/datasheet.md`), and no figure bounds it yet.
+The loop bench printed these figures in its runs at 5a8de22 (extracted ring, with the behavioural oscillator in the
+settling run). The three corners ran side by side with other benches on 8 cores, so the CPU and wall minutes are
+those of a loaded machine. The spur is the worse of the two ten-cycle runs. Numerical scatter between ten-cycle runs
+reached 10.5 ps at one edge at tt in two runs outside CI (`doc/datasheet.md`), and no figure bounds it yet.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|
-| lock_error_ps | 17.4 | 29.4 | 21.7 | settling |
-| lock_wander_ps | 2.9 | 3.2 | 2.3 | settling |
-| static_phase_error_ps | 16.1 | 27.8 | 21.0 | settling |
-| static_phase_error_model_ps | 12.7 | 13.4 | 9.6 | model step |
-| numerical_bound_static_ps | 1.27 | 0.55 | -2.43 | settling, rerun |
-| numerical_bound_wander_ps | -0.41 | -0.41 | 1.90 | settling, rerun |
-| ref_spur_dbc | -49.6 | -54.1 | -45.5 | ten cycles |
-| spur_floor_dbc | -64.8 | -66.9 | -62.4 | floor |
-| numerical_jitter_ps | 0.31 | 0.25 | 0.53 | floor |
-| power_mw | 9.35 | 9.01 | 9.03 | ten cycles |
-| step_error_pct_late | 1.5 | 7.0 | 2.9 | ten cycles, model |
-| step_error_pct_early | 4.8 | 3.4 | 12.9 | ten cycles, model |
-| step_error_pct | 4.8 | 7.0 | 12.9 | ten cycles, model |
-| step_error_pct_settling | 5.9 | 8.7 | 6.6 | settling, model |
-| cpu_minutes | 24.7 | 23.6 | 32.7 | whole bench |
-| wall_minutes | 15.5 | 15.4 | 18.4 | whole bench |
+| lock_error_ps | 19.1 | 30.6 | 21.8 | settling |
+| lock_wander_ps | 2.6 | 3.3 | 1.4 | settling |
+| static_phase_error_ps | 18.1 | 29.3 | 21.4 | settling |
+| static_phase_error_model_ps | 12.7 | 14.0 | 9.6 | model step |
+| numerical_bound_static_ps | 0.91 | 1.09 | -2.68 | settling, rerun |
+| numerical_bound_wander_ps | -0.69 | 0.62 | 3.78 | settling, rerun |
+| ref_spur_dbc | -51.4 | -54.5 | -45.3 | ten cycles |
+| spur_floor_dbc | -62.0 | -81.6 | -60.1 | floor |
+| numerical_jitter_ps | 0.89 | 0.21 | 0.98 | floor |
+| power_mw | 13.37 | 12.44 | 16.34 | ten cycles |
+| step_error_pct_late | 3.3 | 5.3 | 3.5 | ten cycles, model |
+| step_error_pct_early | 2.6 | 2.4 | 14.1 | ten cycles, model |
+| step_error_pct | 3.3 | 5.3 | 14.1 | ten cycles, model |
+| step_error_pct_settling | 6.2 | 8.7 | 7.2 | settling, model |
+| cpu_minutes | 50.5 | 45.6 | 58.0 | whole bench |
+| wall_minutes | 26.0 | 24.5 | 28.9 | whole bench |
+
+The measured cycles run at a 10 ps step limit. At ff the free ring's numerical cycle-to-cycle error of 0.98 ps lies
+just inside the bench's 1 ps bound.
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

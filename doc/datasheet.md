@@ -1,10 +1,12 @@
 # lowrail-clock datasheet
 
 lowrail-clock takes a 50 MHz reference and delivers sixteen 400 MHz phases on a 1.8 V supply. This sheet gives the
-block figures of the transistor design. Every figure here comes from the schematic: the transistor netlists of
-`spice/` with estimated wire loads, simulated in ngspice with the PDK's models at the named corner. The one exception
-is the loop's settling run, whose oscillator and divider are ngspice behavioural sources. The real-number model's
-figures are in `doc/model.md` and the controller's in `doc/operation.md`. None comes from an extracted layout yet.
+block figures of the transistor design. The figures come from the transistor netlists of `spice/` with estimated wire
+loads, simulated in ngspice with the PDK's models at the named corner. The loop's settling run is the exception, whose
+oscillator and divider are ngspice behavioural sources. The real-number model's
+figures are in `doc/model.md` and the controller's in `doc/operation.md`. From commit 5a8de22 the ring in every
+bench of the core is the drawn one, extracted (capacitance only), and the section on the drawn ring in the core
+gives its figures. Tables that name an earlier commit come from the schematic ring.
 Each table names the bench that made it, run as `signoff sim signoff/pll.toml BENCH --corner CORNER` while that
 block was designed. A later change to another block can move a figure slightly, and the CI run's table
 (`build/signoff/pll/spec/table.md`) gives every row's figure for each commit.
@@ -37,7 +39,9 @@ guard_clr high until the loop is first closed.
 The loop bench finds the band and the vctrl for 400 MHz from three 150 ns tuning segments of the oscillator. It then
 finds the whole core's operating point in a 0.1 ns start run with bypass off, solved by source stepping, and starts
 every later run from the last point of the one before, with .ic on every node. A run whose log shows true gmin
-stepping is refused, because KLU with bypass on handed back a false operating point after it at the fast corner.
+stepping is refused, because KLU with bypass on handed back a false operating point after it at the fast corner. So is
+a start run whose vctrl or vreg ends more than 30 mV from the preset, as one did at ff_n40C_1v89 after its source
+stepping failed, and the next set of start options is tried.
 
 In CI the bench runs the specification's two-run form at every corner, because the closed loop on transistors needs
 more than its 30 CPU minutes at each of them. The settling run closes the transistor detector, pump, filter and
@@ -47,7 +51,8 @@ own ring_load run, and the oscillator follows vreg through a quadratic fitted to
 vreg. Its lock figures are read once the means of the last two groups of 8 reference cycles agree within 2 ps, and
 the run is extended by 8 cycles at a time, at most 6 times. Two ten-cycle runs on the whole transistor core then
 continue side by side from the floor run's state at the transistors' own lock point, one with fb 0.5 ns late and one
-with fb 0.5 ns early, at the 20 ps step limit. Each must show 8 ring cycles to each reference cycle, a C1 node that
+with fb 0.5 ns early, at the 10 ps step limit (20 ps before commit 818ec1b, where the differential phase buffers
+left 1.85 ps of numerical cycle-to-cycle error on the free ring at ss). Each must show 8 ring cycles to each reference cycle, a C1 node that
 rises with fb late and falls with fb early, and a shrinking offset. The spur and power are the worse of the two over
 their last 8 cycles, read while the loop is still correcting, so the spur overstates the one in lock.
 
@@ -240,8 +245,21 @@ After the ring's NMOS went to 0.15 um, `make phases-compare` was run again on th
 
 The conventional wiring is better on the offsets too, so the averaging gives no gain on either figure. A third ring attempt, a pre-discharge NMOS from cell i-2, was worse still (Design failures).
 
+`make phases-compare` was run again at 5a8de22, with the ring's NMOS at 0.2 um, the lighter cross-coupled pair and
+the differential buffers, on the schematic (no wiring on the ring nodes).
+
+| Figure, mean / sigma / worst over 20 samples (ps) | Built ring | Conventional |
+|---|---|---|
+| Spacing error at the buffers | 3.80 / 1.01 / 5.61 | 3.28 / 0.92 / 5.28 |
+| Spacing error at the ring nodes | 2.22 / 0.54 / 2.96 | 1.82 / 0.46 / 2.68 |
+| Phase offset error at the ring nodes | 2.35 / 0.59 / 3.40 | 2.01 / 0.48 / 2.72 |
+| No mismatch, buffers / ring nodes | 0.68 / 0.53 | 0.58 / 0.46 |
+| Buffer delay sigma, pooled | 0.83 | 0.78 |
+| Worst duty cycle, mean / worst (%) | 51.1 / 51.2 | 51.0 / 51.1 |
+| vctrl for 400 MHz, no mismatch (V) | 0.952 | 0.992 |
+
 The shifted averaging gives no gain in adjacent spacing. The conventional wiring is better by about 18 % at the ring
-nodes with either buffer. A cell's own threshold offset lands in full on its own spacing, and the averaging only
+nodes with every buffer and cell tried. A cell's own threshold offset lands in full on its own spacing, and the averaging only
 shares the errors of the cells before it. With no mismatch and a 10 mV threshold step on one main NMOS, the step's
 spacing moved by 2.43 ps in the built ring and 2.04 ps in the conventional one, and the next spacing by -0.41 and
 -0.07 ps, so the precharge path carries a weight of about 0.17. Spacing errors that follow e(i) = d(i) - w e(i-1)
@@ -300,12 +318,12 @@ The single-ended buffer trips on the slow top of each ring node's own swing. On 
 every node's wiring as delay as well as its own threshold. Its delay sigma over the sixteen buffers is 1.42 ps with no
 mismatch, and the phase_spacing row misses at 7.79 ps (phases bench at d2ed7b4, the buffer of 828daab). The
 differential buffer below decides at the crossing of a and ab, where their difference moves at about 11.6 mV/ps at tt.
-It was tried and not kept, because of its power and of the loop bench's numerical floor (end of this section), so the
-buffer of 828daab stands.
+It was first tried and not kept, because of its power and of the loop bench's numerical floor, and it is the buffer
+of the core from commit 5a8de22 with a 14/0.5 tail (end of this section).
 
 | Device | Type | W/L (um) | Role and reason |
 |---|---|---|---|
-| xmt | pfet_01v8 | 12/0.5 | Tail with its gate on vss. It carries about 270 uA at tt while the diode side conducts and almost none while x's side does, because x then has no path to vss. A wider tail speeds x, which lowers every later device's weight |
+| xmt | pfet_01v8 | 12/0.5 (14/0.5 from 5a8de22) | Tail with its gate on vss. It carries about 270 uA at tt while the diode side conducts and almost none while x's side does, because x then has no path to vss. A wider tail speeds x, which lowers every later device's weight |
 | xmp_a, xmp_b | pfet_01v8 | 14/0.15 | Input pair, bodies on the tail. A PMOS pair has headroom at the ring's common mode of 0.4 to 0.65 V |
 | xmn_d, xmn_x | nfet_01v8 | 2/0.5, 4/0.5 | Mirror. The output device is twice the diode, so x falls faster and the output device counts half as much |
 | xmi1_n, xmi1_p | nfet, pfet_01v8 | 3/0.15, 6/0.15 | First inverter. Its PMOS sets the rising edge of y from the falling x |
@@ -375,7 +393,36 @@ at tt. At ff_n40C_1v89 it reads 782.0 MHz, and K_VCO is 0.923, 0.996 and 1.067 G
 worst duty cycle at 400 MHz in band 01 is 51.19, 50.92 and 50.98 % at tt, ss and ff. The switch bench at
 ss_125C_1v71, fed ph0's duty cycle of 50.86 %, reads 1.216 ns as its shortest pulse.
 
-The differential buffer was not kept. In the CI run of 85d0bf9, with the drawn ring, extracted, in every bench, loop.power_mw read 14.12 mW at tt against the 14 mW limit, and the loop bench stopped at ss and ff because the noiseless free ring showed 1.52 and 2.35 ps rms of cycle-to-cycle error with the measured options, against the bench's own bound of 1 ps. The buffer draws about 270 uA in its tail while the diode side conducts, and its slower internal edge carries more of the simulator's step error into fb. The phases row is therefore judged with the buffer of 828daab on the schematic ring, where it reads 5.30 ps at worst at 828daab (open items ring_layout and buffer_delay).
+The differential buffer was not kept at first. In the CI run of 85d0bf9, with the drawn ring, extracted, in every
+bench, loop.power_mw read 14.12 mW at tt against the 14 mW limit, and the loop bench stopped at ss and ff because the
+noiseless free ring showed 1.52 and 2.35 ps rms of cycle-to-cycle error with the measured options, against the
+bench's own bound of 1 ps.
+
+### The drawn ring in the core
+
+From commit 5a8de22 every bench of the core simulates the drawn ring, extracted, with this differential buffer and a
+14/0.5 tail. The ring's main NMOS is 0.2 um long and its cross-coupled pair is halved, which keeps band 11 above
+480 MHz at ss on the drawing's 60 fF a node (page Design failures). The loop bench's measured cycles run at a 10 ps
+step limit, where its free ring shows 0.89, 0.21 and 0.98 ps rms of numerical cycle-to-cycle error at tt, ss and ff.
+The phases bench gives the following figures, from `signoff sim signoff/pll.toml phases --corner tt_025C_1v80`
+(the row's 20 samples) and, for ss and ff, `--samples 0`, all at 5a8de22.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Spacing error at the buffers, mean / sigma / worst over the samples (ps) | 3.89 / 1.14 / 5.73 | | |
+| Spacing error at the ring nodes, mean / sigma / worst (ps) | 1.99 / 0.47 / 3.15 | | |
+| Buffer delay sigma, rms over the samples (ps) | 0.93 | | |
+| Worst duty cycle, mean / worst over the samples (%) | 51.0 / 51.1 | | |
+| No mismatch, buffers (ps) | 0.88 | 0.97 | 1.47 |
+
+The row is met at 5.73 ps, 0.27 ps inside its limit. The buffers' delay sigma of 0.93 ps misses the plan's 0.5 ps
+(open item buffer_delay), and the worst duty cycle of 51.1 % lies just outside the plan's 50 % within 1 % (open item
+duty_cycle). With no mismatch the vco bench reads the worst duty cycle at 400 MHz in band 01 as 50.9, 50.6 and
+50.8 % at tt, ss and ff.
+
+The tail of 14 um against 12 um took the no-mismatch spacing at tt from 1.17 to 0.88 ps and the worst duty cycle over
+the samples from 51.3 to 51.1 %, while the delay sigma stayed at 0.90 ps (scratch runs of the same bench). The loop
+bench reads the power at tt as 13.37 mW with these buffers.
 
 ## Start-up (bench startup)
 

@@ -94,7 +94,11 @@ runs of the block's own bench unless the entry says otherwise.
 | Output inverter skewed for duty cycle (6/4 um, then with a 2/6 um second inverter): 50.95 % but a predicted 0.81 ps | The output PMOS then sets the rising edge at 0.06 ps/mV, and the slower edges moved the front end's weights up too | Equal output inverter (4/6 um). The duty cycle is left to the tail current |
 | The step test read 0.46 ps for the 14 um pair, which rose to 0.68 ps once the devices carried their drain and source areas | The scratch decks had left out ad, as, pd and ps, and the pair's drains load x and the mirror's diode | Every later candidate carries its areas. A 12/0.5 tail in place of 8/0.5 speeds x and gives 0.60 ps over the same devices (0.67 ps over all of them) and 51.2 %. Over the 20 samples its delay sigma is 0.84 ps, so about 0.5 ps in quadrature is not found by the step test (phases bench at c84c7e8) |
 | The differential phase buffer (c84c7e8), which met phase_spacing at 5.26 ps on the equalised drawing, took loop.power_mw to 14.12 mW at tt against 14, and the loop bench's free ring showed 1.52 and 2.35 ps rms of numerical cycle-to-cycle error at ss and ff against its 1 ps bound, so neither corner's loop figures were read (CI of 85d0bf9) | Its tail draws about 270 uA in each of sixteen buffers, and its slower internal edge takes more of the simulator's step error into fb | Not kept. The buffer of 828daab stands, and buffer_delay and duty_cycle stay open |
-| With the extracted ring in every bench and the ring's NMOS at 0.15 um, the regulator's supply rejection at vctrl 1.30 V missed at ss_125C_1v71 at 0.3 MHz (43.06 dB against 44) and 20 MHz (29.95 dB against 30), both met before (regulator bench with the buffer of 828daab on the equalised drawing) | The shorter NMOS lets the ring draw more current at the top of the window, which the pass device carries with 0.41 V of headroom at 1.71 V. The shorter NMOS also doubled the ring's own random spacing error (phases-compare at 04271ea) | The ring's NMOS went back to 0.30 um and the core's benches back to the schematic ring, so every row met before holds. The ring and the regulator must be resized together before the extracted ring goes in (open item ring_layout) |
+| With the extracted ring in every bench and the ring's NMOS at 0.15 um, the regulator's supply rejection at vctrl 1.30 V missed at ss_125C_1v71 at 0.3 MHz (43.06 dB against 44) and 20 MHz (29.95 dB against 30), both met before (regulator bench with the buffer of 828daab on the equalised drawing) | The shorter NMOS lets the ring draw more current at the top of the window, which the pass device carries with 0.41 V of headroom at 1.71 V. The shorter NMOS also doubled the ring's own random spacing error (phases-compare at 04271ea) | The ring's NMOS went back to 0.30 um and the core's benches back to the schematic ring, so every row met before holds. A cell with 0.2 um NMOS and a lighter cross-coupled pair later kept both rows with the regulator unchanged (next rows) |
+| With the extracted ring in every bench and the ring's NMOS at 0.30 um, range_high read 424 to 430 MHz at ss_125C_1v71 against 480 | The drawing puts about 61 fF on each node. The ring's own load in band 11 is about 365 fF a node, so wider devices only approach the schematic's 493 MHz, never pass it | Six cells, each drawn, extracted and run on the vco and regulator benches at ss_125C_1v71 (next rows). Kept: main NMOS at 18/0.2 um and the cross-coupled pair halved (3.4/0.3 and 5.25/0.35 um). Band 11 reads 507.4 MHz at 1.30 V at ss, the regulator's rows read as before (top of the window 46.9 dB at 0.3 MHz and 33.0 dB at 20 MHz), and the vco bench at ff reads 202.9 MHz at the bottom of band 00 |
+| Cell attempts with the extracted ring at ss_125C_1v71 (vco and regulator benches, buffer of 828daab) | Cross-coupled pair halved at L 0.30: 438.5 MHz. Main NMOS at 0.15 um, pair as built: 498.3 MHz and 43.7 dB at 0.3 MHz at the top. Main and cross NMOS at 0.15 um: 492.8 MHz. Main NMOS 36/0.15 um: 551.1 MHz at 7.9 mA. Main NMOS 18/0.15 um with the pair halved: 562.6 MHz but 44.8 dB at 0.3 MHz, 0.8 dB over its row, and 9.9 ps of phase spacing on the phases bench | The cell with its main NMOS at 0.2 um and the pair halved (row above) |
+| On that cell the single-ended buffer of 828daab missed phase_spacing at 9.03 ps over the 20 samples at tt, with 1.70 ps and no mismatch (phases bench, extracted ring) | Its delay sigma rose to 1.9 ps on the slower edges of the drawn ring, as in the row for d2ed7b4 above | The differential buffer of c84c7e8. With its 12/0.5 tail the row read 6.39 ps (one sample of 20 over), 1.17 ps with no mismatch, and the bench drew 6.97 mA |
+| 6.39 ps with the differential buffer's 12/0.5 tail | Its delay sigma is 0.90 ps over the 20 samples, and the worst sample put 2.9 and 2.2 ps of buffer delay error on either side of one spacing. The systematic pattern added 0.76 ps there | A 14/0.5 tail: 5.73 ps worst, 0.88 ps with no mismatch, worst duty cycle 51.1 %, and the bench draws 7.15 mA. Widening the mirror and the first two inverters by 1.5 instead gave 6.79 ps and 1.68 ps with no mismatch |
 
 ## ring layout
 
@@ -120,6 +124,7 @@ unless the entry says otherwise.
 | 0.97 and 1.16 ps after attempt 5, with buffers 0 to 7 0.8 ps slower than buffers 8 to 15 | In ring_cell alone out_n and pre_n carry 0.4 fF less each than out_p and pre_p, because the n half has fewer taps and crossings | Attempt 6 (scratch layout): out_n's track below the n row runs 3 um past its last via and pre_n's gate track 1.5 um, the stub of p0 is 11 um shorter and that of p8 6 um longer. 0.78 and 0.93 ps. Open ends of 8 and 3 um gave 0.65 and 0.92 ps but a mean of 61.9 fF, 5.3 % above the 58.8 fF of a02e4d1 |
 | 0.78 and 0.93 ps after attempt 6, worst at the falling edge of cell 0 and at p14 and p15 | The shorter stub of p0 leaves the end of p8's stub, its complement, alone, and p14 had the lightest jog of the wrap | Attempt 7 (commit 1d751f3): p8's stub 12 um longer and p14's wrap jog 4 um longer. 60.8 to 62.1 fF, mean 61.4 fF (4.4 % above a02e4d1), and 0.73 and 0.78 ps at tt, 0.62 and 0.67 ps at ss, 0.78 and 0.91 ps at ff. The schematic reads 0.60 and 0.95 ps at tt. `signoff run signoff/ring.toml` passed, with ring_band01 at 388.5, 309.7 and 496.5 MHz at tt, ss and ff, and the vco bench reads range_high 530.4 MHz at ss against 480 (536.0 before) |
 | Metal1 spacing errors (0.03 um) between the p0 kick pull-down's drain riser and cell 0's first via once the ring's NMOS went back to 0.30 um (Magic and KLayout, commit 85d0bf9 with L 0.30) | The riser stood at a fixed x while the cell's devices moved with the gate length | The riser stands 0.3 um further left |
+| LVS left p0's kick pull-down open and Magic found metal2 spacing errors at the riser once the ring's NMOS went to 0.2 um | The riser still stood at a fixed x, and cell 0's first out_p via had moved 0.2 um right with the shorter fingers | The riser stands 0.6 um left of cell 0's first out_p via, read from the cell as drawn, and a metal2 piece joins it to the track |
 
 ## Closed loop
 
@@ -145,6 +150,8 @@ unless the entry says otherwise.
 | step_error_pct_early read 42.9 % at tt once the ten cycles ran at the 20 ps step limit (loop bench, check of lowrail.model_step on that run's fits) | The ring runs about 0.4 % faster at the 20 ps step limit than at 50 ps (floor run 400.65 MHz, free run 399.10 MHz at tt), while the comparison's ring fit runs at a 50 ps limit. Started at the transistors' vctrl, the model drifted 49.8 ps a reference cycle | The model starts at its own lock point, found in trial runs until fb drifts less than 0.5 ps a cycle (1.0226 V against the transistors' 1.0208 V at tt): 4.5 % late and 6.0 % early |
 | With the regulator in the settling run, its first correction was 55 ps where vreg's excursion gave 101 ps, and step_error_pct_settling read 30.8 % at tt (loop bench) | The tuning runs read vreg 1.7 mV above where the regulator settles on the fitted load, so their vctrl for 400 MHz left the behavioural core at 399.07 MHz, 46 ps of drift a cycle | The settling run starts at vctrl moved by the behavioural free run's frequency error (+1.11 mV at tt): 9.1 % |
 | The loop bench at ff_n40C_1v89 stopped: the quadratic through the tuning points does not rise over 0.6 to 1.5 V (extracted ring, commit a02e4d1) | With the ring's NMOS at 0.15 um the fast corner's tuning line in band 01 reaches zero near 0.6 V, and the bench's sanity span reached 0.2 V below the control window | The fit must rise over 0.7 to 1.4 V, the window with 0.1 V beyond each end |
+| With the differential phase buffers the noiseless free ring showed 1.85 ps rms of cycle-to-cycle error at ss_125C_1v71 at the 20 ps step limit, against the bench's 1 ps bound (loop bench, extracted ring) | The buffers' slower inner node takes more of the step error into ph0 | The measured options take a 10 ps step limit. The same floor run read 0.22 ps at 10 ps, and 1.09 ps at reltol 1e-3 with 20 ps (scratch reruns of the bench's floor deck) |
+| The loop bench at ff_n40C_1v89 stopped with "0 edges are too few for a period" in its free run | Source stepping failed in the first start run, and ngspice went on from an operating point with vctrl at 0.18 V where 0.96 V was preset | A start run whose vctrl or vreg lies more than 30 mV from the preset is refused, and the next set of start options is tried |
 | The settling run's lock figures came from a loop 5 to 7 degrees better damped than the product, by hand (design review G6) | The behavioural core removed the oscillator whole, regulator included, so vctrl set the frequency with no delay and no one-sided slew | The settling run keeps the transistor regulator, loaded by the ring load that the bench fits in its own ring_load run at that corner, and the behavioural oscillator follows vreg. In the CI run of f9e8748 the settling run locked with a largest error of 23.9, 29.4 and 21.6 ps at tt, ss and ff |
 | A weak or dead down path passed the ten transistor cycles (design review G7) | fb always started 0.5 ns late, so only the up switch corrected, and the sign test passed on any rise with any shrinkage | A second ten-cycle run with fb 0.5 ns early runs beside the late one. Each checks the count and a C1 node that moves the right way while the offset shrinks, and each is compared with the model. In the CI run of f9e8748 both held at every corner |
 | The ten cycles ran at the 50 ps step options, whose noiseless ring shows about 3 ps rms of cycle-to-cycle error, and the floor beside the spur was the behavioural oscillator's (design review G8) | The two-run form used the settling options for the transistor runs to save time | The floor run and both ten-cycle runs take the measured options (20 ps step limit), and numerical_jitter_ps and spur_floor_dbc come from the transistor floor run: 0.40, 0.21 and 0.52 ps rms in the CI run of f9e8748 |

@@ -64,7 +64,7 @@ A few open ends balance what the placement adds to single phases. They were size
 
 The start-up detector, its nor2 and the band decode stand below the lower row. The two kick pull-downs stand between the
 rows. The one on p15 sits under the wrap, beside its jog, and the one on p0 under cell 0, with a 5 um riser to the out_p
-track of that cell. The phases (p0 to p15), vreg, vdd, vss, band0, band1 and reg_en are
+track of that cell. The riser stands 0.6 um left of that track's first via, wherever the device lengths put it. The phases (p0 to p15), vreg, vdd, vss, band0, band1 and reg_en are
 labelled on metal2 in the top cell.
 
 ## Checks and figures
@@ -76,16 +76,18 @@ band 01.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Frequency, extracted (MHz) | 288.7 | 233.1 | 362.4 |
+| Frequency, extracted (MHz) | 364.5 | 291.6 | 459.9 |
 
-These are `signoff sim signoff/ring.toml ring_band01` runs on commit ccc2582, with the ring's NMOS at 0.30 um and the
-phase buffers of 828daab, and the row's window of 210 to 400 MHz leaves about 10 % beyond each end. The drawing covers
-about 19150 um2 (signoff pex reports the exact figure as ring.area_um2). While the ring's NMOS stood at 0.15 um (commit
-1d751f3, with lighter buffers), the same bench read 388.5, 309.7 and 496.5 MHz, against 516.2, 399.5 and 686.9 MHz on
-the schematic, so the drawing's wiring costs the ring about a quarter of its schematic frequency. The core's benches
-still run the schematic ring (open item ring_layout), because on the extracted ring the top of band 11 at ss falls
-below range_high with the NMOS at 0.30 um, and with the NMOS at 0.15 um the regulator's rejection at the top of the
-window misses at ss.
+These come from `signoff run signoff/ring.toml` on commit 5a8de22, with the ring's main NMOS at 0.2 um, its
+cross-coupled pair at 3.4/0.3 and 5.25/0.35 um and the differential phase buffers. The row's window of 260 to 505 MHz
+leaves about 10 % beyond each end. The drawing covers 19151 um2 (signoff pex reports it as ring.area_um2). With the
+ring's NMOS at 0.30 um and the single-ended buffers of 828daab the same bench read 288.7, 233.1 and 362.4 MHz
+(commit ccc2582).
+
+The core's benches in signoff/pll.toml simulate this extracted ring, with the phase buffers schematic. With the NMOS
+at 0.30 um the top of band 11 at ss fell to 424 to 430 MHz on the extracted ring, and with the NMOS at 0.15 um the
+regulator's rejection at the top of the window missed at ss, which is why the cell now has 0.2 um NMOS and a lighter
+cross-coupled pair (`doc/failures.md`).
 
 ### Wiring on each phase
 
@@ -94,7 +96,11 @@ netlist of `signoff extract signoff/ring.toml ring`, to ground and to other nets
 on commit a02e4d1, where the jogs after cells 3 and 7 alone ran a pitch, both with the ring's NMOS at 0.15 um. The
 mean has grown from 58.8 to 61.4 fF (4.4 %).
 
-| Cell | p (out_p), before (fF) | p, now (fF) | p+8 (out_n), before (fF) | p+8, now (fF) |
+With the ring's NMOS at 0.2 um and the lighter cross-coupled pair (commit 5a8de22) the sixteen phases carry 59.7 to
+61.0 fF, with a mean of 60.3 fF, and the whole drawing 1561 fF (`signoff extract signoff/ring.toml ring`). The
+table keeps the figures of the two earlier drawings.
+
+| Cell | p (out_p), a02e4d1 (fF) | p, 1d751f3 (fF) | p+8 (out_n), a02e4d1 (fF) | p+8, 1d751f3 (fF) |
 |---|---|---|---|---|
 | 0 | 59.8 | 61.3 | 53.2 | 61.4 |
 | 1 | 57.6 | 61.2 | 53.2 | 60.8 |
@@ -117,6 +123,10 @@ buffers with a 3 um input pair), with the ring's layout key set in a working cop
 | tt_025C_1v80 | 0.73 | 0.78 |
 | ss_125C_1v71 | 0.62 | 0.67 |
 | ff_n40C_1v89 | 0.78 | 0.91 |
+
+On commit 5a8de22, with the ring's NMOS at 0.2 um, the lighter cross-coupled pair and the differential buffers, the
+same bench reads 0.97 ps at ss and 1.47 ps at ff at the buffer outputs (phase_spacing_nominal, limit 1.5 ps). The
+open-end lengths and stub trims above were set while the NMOS stood at 0.15 um and have not been set again since.
 
 The layout of commit a02e4d1 read 4.44 and 4.34 ps at tt. The schematic ring reads 0.60 and 0.95 ps at tt on the same
 bench, set by the two kick pull-downs on p0 and p15, so the drawing adds little to the schematic's own error.
