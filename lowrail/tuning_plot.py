@@ -44,7 +44,7 @@ def main():
         axis.axhline(level, color="grey", linewidth=0.6)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("Oscillator tuning through the regulator, schematic")
+    axis.set_title("Oscillator tuning through the regulator, extracted ring")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6, ncol=3)
     figure.tight_layout()

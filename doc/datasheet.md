@@ -171,7 +171,8 @@ period by less than 0.1 % in a 10 ns run of ring and buffers, and it adds to the
 
 ![Tuning curves](plots/tuning.png)
 
-The plot is made by `make tuning` from the vco bench at the three corners.
+The plot is made by `make tuning` from the vco bench at the three corners, on the extracted ring (drawn from the vco
+runs at 5a8de22).
 
 ## Ring (bench ring)
 
