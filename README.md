@@ -34,8 +34,10 @@ the real-number models in Icarus Verilog with values fitted at that corner. The 
 | pfd, charge_pump, loop_filter, regulator, divider, clock_switch | schematic, with estimated wire loads | not used |
 | pll_ctrl | RTL around the real-number models (logic and model benches) | not used |
 
-The figures come from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs of each bench at each corner on
-commit 5a8de22, and `signoff run signoff/ring.toml` on the same commit, which passed DRC, LVS and the layout fault.
+The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit f93758b, which ended
+SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 65.8 minutes on 8 cores, with all three planted faults
+caught (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`, and `signoff run
+signoff/ring.toml`). Its code is that of commit 5a8de22.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -46,10 +48,10 @@ commit 5a8de22, and `signoff run signoff/ring.toml` on the same commit, which pa
 | switch_pulse | at least 1.0 ns | 1.226 | 1.227 | 1.223 | extracted ring, clock at ph0's measured duty cycle | switch |
 | lock_typical_error, lock_corners_error | at most 250 ps | 19.1 | 30.6 | 21.8 | schematic, behavioural oscillator | loop, settling run |
 | lock_typical_wander, lock_corners_wander | at most 20 ps | 2.6 | 3.3 | 1.4 | schematic, behavioural oscillator | loop, settling run |
-| ref_spur | at most -33 dBc | -51.4 | -54.5 | -45.3 | extracted ring | loop, ten cycles |
+| ref_spur | at most -33 dBc | -54.5 | -54.5 | -45.3 | extracted ring | loop, ten cycles |
 | power | at most 14 mW | 13.37 |  |  | extracted ring | loop, ten cycles |
 | static_phase_error (stretch) | within 100 ps | 18.1 | 29.3 | 21.4 | schematic, behavioural oscillator | loop, settling run |
-| model_agreement | at most 20 % | 3.3 | 5.3 | 14.1 | model against extracted ring | loop, ten cycles both ways |
+| model_agreement | at most 20 % | 3.6 | 5.3 | 14.1 | model against extracted ring | loop, ten cycles both ways |
 | phase_spacing | at most 6 ps, 20 samples | 5.73 (worst of 20) |  |  | extracted ring, schematic buffers, mismatch | phases |
 | phase_spacing_nominal (own row) | at most 1.5 ps | 0.88 | 0.97 | 1.47 | extracted ring | phases |
 | lock_time | at most 10 us | 4.28 | 4.60 | 4.28 | model | model |
@@ -62,7 +64,6 @@ commit 5a8de22, and `signoff run signoff/ring.toml` on the same commit, which pa
 
 "Extracted ring" means the ring extracted from the drawing, with every other block schematic. The settling run
 replaces the ring, its buffers and the divider with a behavioural oscillator fitted to the extracted ring's tuning.
-The logic rows come from the logic bench, which these changes do not touch, as last run in CI at ccc2582.
 
 The project's own block rows in `signoff/pll.toml` hold the regulator's supply rejection and phase margin with a
 load fitted to the ring, the pump's up against down current at every icp code over the window, the detector's reset
@@ -109,9 +110,8 @@ ss, ff and tt (`doc/datasheet.md`). `make lock` runs the closed form at one corn
 the three corners, with the model compared over the whole settling, are in the datasheet's section on the closed
 loop on transistors. Each took more than 30 CPU minutes, so CI keeps the two-run form at every corner.
 
-The loop bench printed these figures in its runs at 5a8de22 (extracted ring, with the behavioural oscillator in the
-settling run). The three corners ran side by side with other benches on 8 cores, so the CPU and wall minutes are
-those of a loaded machine. The spur is the worse of the two ten-cycle runs. Numerical scatter between ten-cycle runs
+The loop bench printed these figures in the same CI run (extracted ring, with the behavioural oscillator in the
+settling run). The spur is the worse of the two ten-cycle runs. Numerical scatter between ten-cycle runs
 reached 10.5 ps at one edge at tt in two runs outside CI (`doc/datasheet.md`), and no figure bounds it yet.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
@@ -122,19 +122,21 @@ reached 10.5 ps at one edge at tt in two runs outside CI (`doc/datasheet.md`), a
 | static_phase_error_model_ps | 12.7 | 14.0 | 9.6 | model step |
 | numerical_bound_static_ps | 0.91 | 1.09 | -2.68 | settling, rerun |
 | numerical_bound_wander_ps | -0.69 | 0.62 | 3.78 | settling, rerun |
-| ref_spur_dbc | -51.4 | -54.5 | -45.3 | ten cycles |
+| ref_spur_dbc | -54.5 | -54.5 | -45.3 | ten cycles |
 | spur_floor_dbc | -62.0 | -81.6 | -60.1 | floor |
 | numerical_jitter_ps | 0.89 | 0.21 | 0.98 | floor |
 | power_mw | 13.37 | 12.44 | 16.34 | ten cycles |
-| step_error_pct_late | 3.3 | 5.3 | 3.5 | ten cycles, model |
-| step_error_pct_early | 2.6 | 2.4 | 14.1 | ten cycles, model |
-| step_error_pct | 3.3 | 5.3 | 14.1 | ten cycles, model |
+| step_error_pct_late | 3.6 | 5.3 | 3.5 | ten cycles, model |
+| step_error_pct_early | 3.2 | 2.4 | 14.1 | ten cycles, model |
+| step_error_pct | 3.6 | 5.3 | 14.1 | ten cycles, model |
 | step_error_pct_settling | 6.2 | 8.7 | 7.2 | settling, model |
-| cpu_minutes | 50.5 | 45.6 | 58.0 | whole bench |
-| wall_minutes | 26.0 | 24.5 | 28.9 | whole bench |
+| cpu_minutes | 61.2 | 54.4 | 68.0 | whole bench |
+| wall_minutes | 38.0 | 34.5 | 39.9 | whole bench |
 
 The measured cycles run at a 10 ps step limit. At ff the free ring's numerical cycle-to-cycle error of 0.98 ps lies
-just inside the bench's 1 ps bound.
+just inside the bench's 1 ps bound. The ten-cycle runs are not exactly repeatable: the same code run outside CI
+(`signoff sim` at 5a8de22) read the spur at tt as -51.4 dBc and step_error_pct at tt as 3.3 %, while every figure of
+the settling and floor runs agreed.
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.

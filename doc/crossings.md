@@ -5,6 +5,9 @@ The three corners that signoff judges pair slow devices with high passives, a ho
 ranges allow other pairings, and a block can fail at one of them while every corner passes. The block benches are
 therefore run once more at four crossings of the ranges. Every figure on this page comes from the schematic (the
 netlists of `spice/` with estimated wire loads) simulated in ngspice, and none from a model or an extracted layout.
+These runs predate commit 5a8de22, which put the drawn ring, extracted, into the core's benches with its NMOS at 0.2 um,
+a lighter cross-coupled pair and differential phase buffers. The ring, vco, regulator and switch figures below are
+therefore those of the schematic ring and the single-ended buffers, and have not been run again.
 
 | Crossing | Process | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
