@@ -18,7 +18,8 @@ TYPICAL_FIT = ROOT / "model" / "fit_typical.txt"
 CASES = [
     "power_on", "cal_fail", "ref_loss", "ref_loss_bypass", "loss_of_lock", "bypass_states", "reset_mid",
     "registers", "missing_edge", "phase_step", "drift_return", "guard_powerup", "loss_in_search", "stutter",
-    "long_loss", "pull_in_loss", "pull_in_timeout",
+    "long_loss", "pull_in_loss", "pull_in_timeout", "second_loss", "timeout_loss", "reacquire_loss", "return_sweep",
+    "no_reference",
 ]
 MODEL_CASES = ["power_on", "bypass_states", "ref_loss", "long_loss"]
 WATCHDOG_CASE = "watchdog_window"

@@ -5,7 +5,10 @@ module ctrl_registers (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [3:0] addr,
+  // Bits 7:5 are reserved in every register, and writes to them are ignored.
+  /* verilator lint_off UNUSEDSIGNAL */
   input  logic [7:0] wdata,
+  /* verilator lint_on UNUSEDSIGNAL */
   input  logic       we,
   output logic [7:0] rdata,
   input  logic       lock,

@@ -32,7 +32,7 @@ module pll_ctrl (
   logic       guard_sync, lost_sync, hold_preset_sync, present_sync;
   logic       bypass, long_reset, override_enable, icp_load, search_enable, search_done, search_failed;
   logic       detect_enable, lock_matched, lock_missed, lock_lost;
-  logic       preset_seq, pump_run, lock_seq, first_lock, acquiring, cal_fail;
+  logic       preset_seq, pump_run, lock_seq, usable, preset_ack, cal_fail;
   logic [1:0] override_band, search_band, icp_value;
   logic [3:0] state;
 
@@ -45,7 +45,7 @@ module pll_ctrl (
     .clk_div2(clk_div2), .rst_n(div2_rst_n), .fb(fb), .cycle_gray(cycle_gray), .fb_gray(fb_gray)
   );
   ref_watchdog watchdog (
-    .clk_div2(clk_div2), .rst_n(div2_rst_n), .ref_clk(ref_clk), .first_lock(first_lock),
+    .clk_div2(clk_div2), .rst_n(div2_rst_n), .ref_clk(ref_clk), .usable(usable), .preset_ack(preset_ack),
     .gap(gap), .lost(lost), .park(park), .hold_preset(hold_preset), .ref_present(present), .ref_lost(ref_lost)
   );
 
@@ -83,7 +83,7 @@ module pll_ctrl (
     .search_band(search_band), .search_done(search_done), .search_failed(search_failed),
     .lock_matched(lock_matched), .lock_missed(lock_missed),
     .state(state), .reg_en(reg_en), .preset(preset_seq), .pump_run(pump_run), .guard_en(guard_en),
-    .guard_clr(guard_clr), .pfd_long(pfd_long), .lock(lock_seq), .first_lock(first_lock), .acquiring(acquiring), .cal_fail(cal_fail),
+    .guard_clr(guard_clr), .pfd_long(pfd_long), .lock(lock_seq), .usable(usable), .cal_fail(cal_fail),
     .search_enable(search_enable), .detect_enable(detect_enable), .band(band),
     .icp_load(icp_load), .icp_value(icp_value), .lock_lost(lock_lost)
   );
@@ -95,18 +95,21 @@ module pll_ctrl (
     .icp(icp), .trim(trim)
   );
 
-  // keep clk_out on ref until the first lock, while the loop acquires again and while the preset is held
+  // keep clk_out on ref unless the loop is usable, and acknowledge the preset once select is up
   // A re-closure starts from any phase, and the pump's first pulse can push the ring past 500 MHz for a few ns.
   // The preset ring can run faster still at the fast corner.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n)
+    if (!ref_rst_n) begin
       select_seq <= 1'b1;
-    else
-      select_seq <= !first_lock || acquiring || preset_seq || bypass;
+      preset_ack <= 1'b0;
+    end else begin
+      select_seq <= !usable || bypass;
+      preset_ack <= preset_seq && select_seq;
+    end
 
   // The watchdog acts from clk_div2 while ref is absent, so its flags gate the reference-domain outputs here.
-  // park lowers ref_lost and raises select a few cycles before the holdover preset, so the switch holds clk_out
-  // low until the reference returns.
+  // park lowers ref_lost and raises select a few cycles before the holdover preset, and both stay up until
+  // preset_ack, so the switch holds clk_out low until the reference returns and select_seq has taken over.
   assign pump_en     = pump_run & ~gap;
   assign lock        = lock_seq & ~lost;
   assign preset      = preset_seq | hold_preset;

@@ -31,8 +31,7 @@ module pll_sequencer #(
   output logic       guard_clr,
   output logic       pfd_long,
   output logic       lock,
-  output logic       first_lock,
-  output logic       acquiring,
+  output logic       usable,
   output logic       cal_fail,
   output logic       search_enable,
   output logic       detect_enable,
@@ -58,7 +57,7 @@ module pll_sequencer #(
   logic [10:0] count, next_count;
   logic [2:0] present_run;
   logic [1:0] band_held, band_next;
-  logic       present_ok, open_loop;
+  logic       present_ok, open_loop, preset_next, first_lock;
 
   assign state      = current;
   assign present_ok = present_run == 3'(PRESENT_CYCLES);
@@ -132,6 +131,10 @@ module pll_sequencer #(
     else
       band_next = band_held;
 
+  // keep the preset where it is held, and take the holdover's request in recover
+  assign preset_next = next == OFF || next == SOFT_START || next == BAND_SEARCH || next == WAIT_REF ||
+                       next == CAL_FAIL || (next == RECOVER && (preset || hold_preset_sync));
+
   // register the state and every output
   // The long detector reset outlasts t_guard, so pfd_long rises only once guard_en is low, and guard_en returns
   // one cycle after pfd_long clears.
@@ -148,7 +151,7 @@ module pll_sequencer #(
       pfd_long      <= 1'b0;
       lock          <= 1'b0;
       first_lock    <= 1'b0;
-      acquiring     <= 1'b0;
+      usable        <= 1'b0;
       cal_fail      <= 1'b0;
       search_enable <= 1'b0;
       detect_enable <= 1'b0;
@@ -162,14 +165,13 @@ module pll_sequencer #(
       count         <= next_count;
       present_run   <= !present_sync ? '0 : present_ok ? present_run : present_run + 3'd1;
       reg_en        <= next != OFF;
-      preset        <= next == OFF || next == SOFT_START || next == BAND_SEARCH || next == WAIT_REF ||
-                       next == CAL_FAIL || (next == RECOVER && (preset || hold_preset_sync));
+      preset        <= preset_next;
       pump_run      <= next == PULL_IN || next == LOCKED;
       guard_en      <= next == LOCKED && !long_reset && !pfd_long;
       pfd_long      <= long_reset && !guard_en;
       lock          <= next == LOCKED;
       first_lock    <= first_lock || next == LOCKED;
-      acquiring     <= next == CLOSE || next == PULL_IN;
+      usable        <= next == LOCKED || (usable && next == RECOVER && !preset_next);
       cal_fail      <= next == CAL_FAIL;
       guard_clr     <= next == OFF || next == SOFT_START || next == BAND_SEARCH || next == WAIT_REF ||
                        next == CAL_FAIL || (next == CLOSE && next_count < 11'd2);

@@ -10,7 +10,8 @@ module ref_watchdog #(
   input  logic clk_div2,
   input  logic rst_n,
   input  logic ref_clk,
-  input  logic first_lock,
+  input  logic usable,
+  input  logic preset_ack,
   output logic gap,
   output logic lost,
   output logic park,
@@ -19,20 +20,26 @@ module ref_watchdog #(
   output logic ref_lost
 );
 
-  logic                    ref_sync, ref_last, ref_rise, first_lock_sync;
+  localparam int LIMIT_BITS = $clog2(LEVEL_STAGES + 1);
+  localparam int TAP_BITS   = $clog2(LEVEL_STAGES);
+
+  logic                    ref_sync, ref_last, ref_rise, usable_sync, ack_sync;
   logic [5:0]              since;
   logic [3:0]              interval, previous;
   logic [4:0]              two_periods;
   logic [5:0]              lost_limit;
-  logic [3:0]              level_limit;
+  logic [LIMIT_BITS-1:0]   level_limit;
+  logic [TAP_BITS-1:0]     level_tap;
   logic [3:0]              run;
   logic [8:0]              holdover;
   logic [LEVEL_STAGES-1:0] low_run, high_run;
-  logic                    low_clear, high_clear, trip, tripped, lost_event, returned, lost_next, park_next;
+  logic                    low_clear, high_clear, trip, tripped, lost_event, returned, lost_next, park_next, park_done;
 
-  // synchronise ref and the first-lock flag
+  // synchronise ref and the sequencer's flags
   sync_bits ref_synchroniser (.clk(clk_div2), .rst_n(rst_n), .d(ref_clk), .q(ref_sync));
-  sync_bits lock_synchroniser (.clk(clk_div2), .rst_n(rst_n), .d(first_lock), .q(first_lock_sync));
+  sync_bits #(.WIDTH(2)) flag_synchroniser (
+    .clk(clk_div2), .rst_n(rst_n), .d({usable, preset_ack}), .q({usable_sync, ack_sync})
+  );
   assign ref_rise = ref_sync & ~ref_last;
 
   // measure the last two reference periods in clk_div2 cycles
@@ -58,9 +65,9 @@ module ref_watchdog #(
   // A level held for a little under a whole period trips the gate, which leaves room for a duty cycle up to 60 %
   // and for the ring slowing while dn runs unchecked in pull-in. A silence of two and a half periods is a loss.
   // So the gate falls before the second missing edge and one missing edge is never flagged, at any count.
-  assign level_limit = two_periods < 5'd4 ? 4'd2
-                     : two_periods > 5'(3 * LEVEL_STAGES - 2) ? 4'(LEVEL_STAGES)
-                     : 4'((6'(two_periods) + 6'd2) / 6'd3);
+  assign level_limit = two_periods < 5'd4 ? LIMIT_BITS'(2)
+                     : two_periods > 5'(3 * LEVEL_STAGES - 2) ? LIMIT_BITS'(LEVEL_STAGES)
+                     : LIMIT_BITS'((6'(two_periods) + 6'd2) / 6'd3);
   assign lost_limit  = 6'(two_periods) + 6'((two_periods + 5'd1) >> 2);
 
   // count clk_div2 edges while ref holds one level
@@ -80,13 +87,21 @@ module ref_watchdog #(
       high_run <= '0;
     else
       high_run <= {high_run[LEVEL_STAGES-2:0], 1'b1};
-  assign trip = low_run[level_limit - 4'd1] | high_run[level_limit - 4'd1];
+  // tap each chain at the limit less one, which lies between 1 and LEVEL_STAGES - 1
+  assign level_tap = TAP_BITS'(level_limit - LIMIT_BITS'(1));
+  assign trip      = low_run[level_tap] | high_run[level_tap];
 
   // count returning edges and find a loss
   assign returned   = run == 4'(RETURN_EDGES);
   assign lost_event = !ref_rise && since >= lost_limit - 6'd1;
   assign lost_next  = lost_event | (lost & !returned);
-  assign park_next  = lost_next && holdover >= 9'(HOLDOVER_CYCLES);
+
+  // hold park and the preset request from the end of the holdover until the sequencer acknowledges its own preset
+  // A reference that returns near the end of the holdover then cannot cut the request shorter than the sequencer's
+  // synchroniser, nor let select fall before the sequencer holds it. The reference is reported present only once
+  // park is released, so the sequencer cannot close the loop while the request is pending.
+  assign park_done  = ack_sync && !lost_next;
+  assign park_next  = (lost_next && holdover >= 9'(HOLDOVER_CYCLES)) || (park && !park_done);
 
   // gate the pump, flag the loss and time the holdover
   // trip falls at once when ref changes level, so gap and tripped can catch it changing only when an edge comes
@@ -115,11 +130,11 @@ module ref_watchdog #(
       else if (ref_rise && !returned)
         run <= run + 4'd1;
       lost        <= lost_next;
-      ref_lost    <= lost_next && first_lock_sync && !park_next;
-      holdover    <= !lost_next ? '0 : holdover + 9'(holdover < 9'(HOLDOVER_CYCLES + PARK_CYCLES));
+      ref_lost    <= lost_next && usable_sync && !park_next;
+      holdover    <= !(lost_next || park_next) ? '0 : holdover + 9'(holdover < 9'(HOLDOVER_CYCLES + PARK_CYCLES));
       park        <= park_next;
-      hold_preset <= lost_next && holdover >= 9'(HOLDOVER_CYCLES + PARK_CYCLES);
-      ref_present <= returned && !tripped;
+      hold_preset <= park_next && holdover >= 9'(HOLDOVER_CYCLES + PARK_CYCLES);
+      ref_present <= returned && !tripped && !park_next;
     end
 
 endmodule

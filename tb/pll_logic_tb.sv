@@ -11,6 +11,11 @@ module pll_logic_tb;
   localparam real HOLDOVER     = 2000.0;
   localparam real PUMP_OFF     = 2000.0;
   localparam real TIME_LIMIT   = 60000.0;
+  localparam real SWEEP_LIMIT  = 250000.0;
+  localparam real NO_REF_TIME  = 20000.0;
+  localparam int  RETURN_FIRST = 1900;
+  localparam int  RETURN_LAST  = 2020;
+  localparam int  RETURN_STEP  = 5;
   localparam int  PHASES       = 8;
   localparam int  PULL_IN_LIMIT = 1024;
 
@@ -296,6 +301,48 @@ module pll_logic_tb;
           $sformatf("clk_out within 5 %% of 400 MHz for %.0f ns: %0d periods, %0d outside", span, periods, off_periods));
   endtask
 
+  // clk_out periods while the switch passes the PLL side
+  // They are held to 5 % of 400 MHz only while the reference runs at 50 MHz, because two cases step it on purpose.
+  realtime pll_side_rise = 0.0;
+  int      pll_side_periods = 0, pll_side_off = 0;
+  real     pll_side_hz, pll_side_worst = 0.0;
+  always @(negedge dut.output_switch.pll_on)
+    pll_side_rise = 0.0;
+  always @(posedge clk_out) begin
+    if (dut.output_switch.pll_on === 1'b1 && pll_side_rise > 0.0 && ref_period == REF_PERIOD) begin
+      pll_side_hz = 1e9 / ($realtime - pll_side_rise);
+      pll_side_periods++;
+      if ((pll_side_hz > TARGET_HZ ? pll_side_hz / TARGET_HZ - 1.0 : 1.0 - pll_side_hz / TARGET_HZ) > pll_side_worst)
+        pll_side_worst = pll_side_hz > TARGET_HZ ? pll_side_hz / TARGET_HZ - 1.0 : 1.0 - pll_side_hz / TARGET_HZ;
+      if (pll_side_hz < 0.95 * TARGET_HZ || pll_side_hz > 1.05 * TARGET_HZ) begin
+        pll_side_off++;
+        if (pll_side_off <= 5)
+          $display("fail %.3f %s: clk_out at %.1f MHz on the PLL side", micro($realtime), case_name, pll_side_hz / 1e6);
+      end
+    end
+    pll_side_rise = dut.output_switch.pll_on === 1'b1 ? $realtime : 0.0;
+  end
+
+  // preset opens only as the loop closes
+  int preset_rises = 0, early_opens = 0, closing_opens = 0;
+  always @(posedge preset)
+    if (rst_n === 1'b1)
+      preset_rises++;
+  always @(negedge preset)
+    if (rst_n === 1'b1) begin
+      #0.1;
+      if (controller.state == CLOSE)
+        closing_opens++;
+      else begin
+        early_opens++;
+        $display("fail %.3f %s: preset opened in %s", micro($realtime), case_name, state_name(controller.state));
+      end
+    end
+
+  int div2_rises = 0;
+  always @(posedge clk_div2)
+    div2_rises++;
+
   // rules that hold in every case
   int early_selects = 0, pump_with_preset = 0, lock_outside = 0, select_errors = 0, frozen_band_moves = 0;
   always @(select or first_lock_seen or rst_n)
@@ -313,11 +360,11 @@ module pll_logic_tb;
     if (!ref_run && rst_n === 1'b1)
       frozen_band_moves++;
 
-  // select follows bypass from the first lock on, and the holdover's park overrides it
+  // select follows bypass while the loop is usable, and the holdover's park overrides it
   bit expected_select;
   always @(posedge ref_clk)
     if (rst_n === 1'b1) begin
-      expected_select = !controller.first_lock || controller.acquiring || controller.preset_seq || controller.bypass;
+      expected_select = !controller.usable || controller.bypass;
       #1;
       if (select !== (expected_select || controller.park))
         select_errors++;
@@ -484,7 +531,7 @@ module pll_logic_tb;
   initial begin
     bit ok;
     logic [7:0] value;
-    int searches, rises;
+    int searches, rises, opens;
     real vreg_before, vreg_held;
     logic [1:0] held_band;
 
@@ -840,6 +887,106 @@ module pll_logic_tb;
       ref_run = 1'b1;
       check_recovery(searches, "a long loss");
       check(preset === 1'b0, "preset opened on closure");
+    end else if (case_name == "second_loss") begin
+      // a loss past the holdover, then a second one 600 ns into the recovery while the preset is held
+      power_on_to_lock(1'b0);
+      searches = search_entries;
+      stop_ref(1'b0);
+      wait (preset === 1'b1);
+      #500;
+      ref_run = 1'b1;
+      wait_state(RECOVER, 1000, ok);
+      check(ok, "recovery after the first loss");
+      #600;
+      check(preset === 1'b1 && controller.state == RECOVER, "preset held 600 ns into the recovery");
+      stop_ref(1'b0);
+      rises = clk_out_rises;
+      #(HOLDOVER + 500);
+      check(ref_lost === 1'b0 && select === 1'b1, "clk_out kept off the preset ring through the second loss");
+      check(clk_out_rises == rises, $sformatf("clk_out held low through the second loss, %0d rises",
+                                              clk_out_rises - rises));
+      ref_run = 1'b1;
+      check_recovery(searches, "a second loss in the recovery");
+    end else if (case_name == "timeout_loss") begin
+      // hold the pump off at the model and step the reference, so that the loop leaves lock and times out
+      power_on_to_lock(1'b0);
+      force pump_en = 1'b0;
+      @(posedge ref_clk);
+      ref_period = REF_PERIOD / 1.12;
+      wait_state(PULL_IN, 1000, ok);
+      check(ok, "pull-in after a count mismatch");
+      wait_state(CAL_FAIL, (PULL_IN_LIMIT + 10) * REF_PERIOD, ok);
+      check(ok, "pull-in given up with cal_fail");
+      ref_period = REF_PERIOD;
+      release pump_en;
+      #(8 * REF_PERIOD);
+      check(select === 1'b1 && preset === 1'b1 && pump_en === 1'b0, "loop open, preset held and clk_out on ref");
+      stop_ref(1'b0);
+      rises = clk_out_rises;
+      #(HOLDOVER + 1000);
+      check(ref_lost === 1'b0 && select === 1'b1, "clk_out kept off the preset ring after the time-out");
+      check(clk_out_rises == rises, $sformatf("clk_out held low through the loss, %0d rises", clk_out_rises - rises));
+      ref_run = 1'b1;
+      #(20 * REF_PERIOD);
+      check(controller.state == CAL_FAIL && select === 1'b1 && lock === 1'b0, "cal_fail held after the return");
+    end else if (case_name == "reacquire_loss") begin
+      // a guard trip, then a loss two cycles into the pull-in that follows it
+      power_on_to_lock(1'b0);
+      searches = search_entries;
+      @(posedge ref_clk);
+      shift_pending = 2.0;
+      wait_state(RECOVER, 500, ok);
+      check(ok, "guard trip after a 2 ns phase step");
+      wait_state(PULL_IN, PUMP_OFF + 2000, ok);
+      check(ok, "loop closed again after the trip");
+      repeat (2) @(posedge ref_clk);
+      stop_ref(1'b0);
+      rises = clk_out_rises;
+      #1000;
+      check(ref_lost === 1'b0 && select === 1'b1, "clk_out kept off the pulling-in ring during the loss");
+      check(clk_out_rises == rises, $sformatf("clk_out held low through the loss, %0d rises", clk_out_rises - rises));
+      ref_run = 1'b1;
+      wait_state(RECOVER, 500, ok);
+      #(10 * REF_PERIOD);
+      check(ok && select === 1'b1, "clk_out kept on ref while a loop that had not locked recovers");
+      check_recovery(searches, "a loss in the pull-in after a trip");
+    end else if (case_name == "return_sweep") begin
+      // the reference returns across the end of the holdover, where park and the preset rise
+      power_on_to_lock(1'b0);
+      for (int delay = RETURN_FIRST; delay <= RETURN_LAST; delay += RETURN_STEP) begin
+        searches = search_entries;
+        rises = preset_rises;
+        opens = closing_opens;
+        stop_ref(1'b0);
+        wait (ref_missing === 1'b1);
+        #(delay);
+        ref_run = 1'b1;
+        check_recovery(searches, $sformatf("a return %0d ns after the loss flag", delay));
+        $display("note return %0d ns after the loss flag: preset %0s", delay,
+                 preset_rises == rises ? "not raised" : closing_opens > opens ? "held to the closure" : "dropped");
+        check(preset_rises - rises <= 1, $sformatf("preset raised at most once for a return after %0d ns", delay));
+        #(10 * REF_PERIOD);
+      end
+    end else if (case_name == "no_reference") begin
+      // no reference from reset, which leaves the controller with no running clock
+      ref_run = 1'b0;
+      power_up();
+      rises = clk_out_rises;
+      #(NO_REF_TIME);
+      check(reg_en === 1'b0 && preset === 1'b1 && pump_en === 1'b0 && guard_en === 1'b0 && guard_clr === 1'b1
+            && select === 1'b1 && lock === 1'b0 && ref_lost === 1'b0, "reset state held with no reference");
+      check($isunknown(rdata) + $isunknown(reg_en) + $isunknown(preset) + $isunknown(pump_en) + $isunknown(guard_en)
+            + $isunknown(guard_clr) + $isunknown(pfd_long) + $isunknown(band) + $isunknown(icp) + $isunknown(trim)
+            + $isunknown(select) + $isunknown(ref_lost) + $isunknown(ref_missing) + $isunknown(lock) == 0,
+            "no output unknown with no reference");
+      check(ref_missing === 1'b0 && div2_rises == 0, "ring stopped and ref_missing low with no reference");
+      check(clk_out_rises == rises && clk_out === 1'b0, "clk_out held low with no reference");
+      ref_run = 1'b1;
+      released = $realtime;
+      wait_lock(LOCK_LIMIT, ok);
+      check(ok, "lock within 10 us of the reference's start");
+      if (ok)
+        $display("note lock %.3f us after the reference's start", micro(first_lock_at - released));
     end else
       $fatal(1, "unknown case %s", case_name);
 
@@ -852,12 +999,19 @@ module pll_logic_tb;
     check(unsteady_closures == 0, "pump closes only after 8 present reference cycles");
     check(early_closures == 0, "pump off for 2 us after a guard trip");
     check(frozen_band_moves == 0, "band frozen while the reference is absent");
+    check(pll_side_off == 0, $sformatf("clk_out within 5 %% of 400 MHz on the PLL side (%0d periods, worst %.2f %%)",
+                                       pll_side_periods, 100.0 * pll_side_worst));
+    check(early_opens == 0, "preset opened only on closure");
+    $display("note clk_out on the PLL side for %0d periods, worst %.2f %% from 400 MHz", pll_side_periods,
+             100.0 * pll_side_worst);
     $display("result %s checks %0d failures %0d", case_name, checks, failures);
     $finish;
   end
 
   initial begin
-    #(TIME_LIMIT);
+    string name;
+    void'($value$plusargs("case=%s", name));
+    #(name == "return_sweep" ? SWEEP_LIMIT : TIME_LIMIT);
     check(1'b0, "time limit reached");
     $display("result %s checks %0d failures %0d", case_name, checks, failures);
     $finish;

@@ -17,7 +17,7 @@ module ref_watchdog_tb;
   logic gap, lost, park, hold_preset, ref_present, ref_lost;
 
   ref_watchdog watchdog (
-    .clk_div2(clk_div2), .rst_n(rst_n), .ref_clk(ref_clk), .first_lock(1'b1),
+    .clk_div2(clk_div2), .rst_n(rst_n), .ref_clk(ref_clk), .usable(1'b1), .preset_ack(hold_preset),
     .gap(gap), .lost(lost), .park(park), .hold_preset(hold_preset), .ref_present(ref_present), .ref_lost(ref_lost)
   );
 
