@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test check lock tuning behavioural bench fit-typical synth-check crossings phases-compare layout layout-plot clean
+.PHONY: venv test lint check lock tuning behavioural bench fit-typical synth-check crossings phases-compare layout layout-plot clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -19,10 +19,16 @@ $(VENV)/.installed:
 test: venv
 	$(PYTHON) -m pytest -q
 
-# unit tests, the ring layout, then every bench at every corner and the ring's own sign-off
+# Verilator's lint over the controller
+# Every lint_off comment in rtl/ must have a comment line above it that gives the reason.
+lint:
+	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
+	@awk 'FNR == 1 { above = "" } /verilator lint_off/ && above !~ /^[ \t]*\/\/ *[^ ]/ { print FILENAME ":" FNR ": lint waiver with no reason above it"; bad = 1 } { above = $$0 } END { exit bad }' rtl/*.sv
+
+# lint, unit tests, the ring layout, then every bench at every corner and the ring's own sign-off
 # The ring's sign-off is short and runs beside the core's, with its report printed after it. Either failure fails
 # the target.
-check: test layout
+check: lint test layout
 	@status=0; \
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/ring.toml > build/layout/signoff.log 2>&1 & ring=$$!; \
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/pll.toml || status=1; \
