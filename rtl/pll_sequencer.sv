@@ -137,7 +137,8 @@ module pll_sequencer #(
 
   // register the state and every output
   // The long detector reset outlasts t_guard, so pfd_long rises only once guard_en is low, and guard_en returns
-  // one cycle after pfd_long clears.
+  // one cycle after pfd_long clears. The loop stays usable through a recovery from lock, where the pump is off and
+  // the filter holds the ring, until the preset is taken.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       current       <= OFF;
