@@ -54,13 +54,26 @@ power up tripped, which would hold the pump off through the first closure (case 
 
 ## Clock output
 
-select is high from reset until the first lock, whatever the bypass register holds, so that clk_out never carries
-the ring while it is calibrated or pulled in. After the first lock select follows the bypass register, except that
-it returns to ref while the loop acquires again (states close and pull_in) and while the sequencer holds the preset
-(recovery from a long loss, and cal_fail). The first pump pulse after a re-closure starts from any phase and can push
-the ring above 500 MHz for a few nanoseconds, and the preset ring runs at the band's own preset frequency, which is up
-to 550 MHz at a count of 88. Either would give pulses under 1.0 ns on clk_out. During recovery from a trip or a short
-loss, with the pump off and the filter holding, clk_out stays on the PLL.
+clk_out carries the ring only while the loop is usable, which the sequencer flags with its usable bit:
+
+| State | usable |
+|---|---|
+| off, soft_start, band_search, wait_ref, cal_fail | low |
+| close, pull_in (first acquisition, and every acquisition after a trip, a loss or a missed lock window) | low |
+| locked | high |
+| recover entered from locked, while the preset stays open | high (the pump is off and the filter holds the ring) |
+| recover with the preset held, or entered from close or pull_in | low |
+
+While usable is high, select follows the bypass register. While it is low, select is high and clk_out stays on
+ref, whatever the bypass register holds. The first pump pulse after a re-closure starts from any phase and can push
+the ring above 500 MHz for a few nanoseconds, a loop that lost its reference in pull-in may still be far from
+400 MHz, and the preset ring runs at the band's own preset frequency, which is up to 550 MHz at a count of 88. Each
+of these would give clk_out pulses under 1.0 ns or more than 5 % from 400 MHz.
+
+ref_lost, which moves clk_out to the PLL side of a stopped reference, is gated by the same bit, taken into the
+clk_div2 domain through two flops. A loss while the loop is not usable leaves clk_out on the stopped reference, so
+clk_out stays low until the reference returns (cases second_loss, timeout_loss and reacquire_loss, design review
+H6).
 
 ## Lock and loss of lock
 
@@ -97,9 +110,10 @@ slowing while dn runs unchecked in pull-in.
 | Condition | Meaning | Action |
 |---|---|---|
 | ref holds one level for k + 1 clk_div2 edges, where k is a third of the two-period count plus two, rounded down (2 to 8) | one edge missing | The pump is gated (pump_en low). It stays gated until 8 edges in a row have been seen again. |
-| no rising edge for the two-period count plus a quarter of it (about 2.5 periods) | two edges missing | The loss is flagged. ref_missing rises in every state. In lock, lock falls and ref_lost rises, and the holdover timer starts. |
-| 420 clk_div2 cycles after the flag | the loss outlasts the 2.1 us holdover | ref_lost falls and select rises, so the switch parks clk_out low. |
-| 4 clk_div2 cycles later | | preset rises. |
+| no rising edge for the two-period count plus a quarter of it (about 2.5 periods) | two edges missing | The loss is flagged. ref_missing rises in every state. lock falls, ref_lost rises while the loop is usable, and the holdover timer starts. |
+| 420 clk_div2 cycles after the flag, with the loss still flagged | the loss outlasts the 2.1 us holdover | park rises: ref_lost falls and select rises, so the switch parks clk_out low. |
+| 4 clk_div2 cycles later | | The watchdog's preset request (hold_preset) rises, and preset with it. |
+| preset_ack, synchronised, with the loss cleared | the sequencer holds the preset and select itself | park and hold_preset fall. |
 
 In the logic bench the pump is gated between the first and second missing edge at every count from 48 to 88 and at
 each of 16 phases of clk_div2 against ref, and the loss is flagged within 8 reference periods (Results). The band and the rest of the sequencer sit
@@ -114,15 +128,37 @@ When a loss outlasts the holdover, preset rises from the clk_div2 domain so that
 ring, which would also stop the watchdog's own clock. The preset ring can run far from 400 MHz, so clk_out is
 parked first. ref_lost falls and select rises, the switch turns the PLL side off on the ring's falling edges, and
 the reference side stays off while ref is stopped, so clk_out stays low. Four clk_div2 cycles (eight ring cycles)
-later, preset rises. When the reference returns, clk_out takes it, because the sequencer holds the preset and select
-until the loop closes again (case long_loss). A stuttering reference that never gives 8 edges in a row keeps the
-loss flagged, so it raises preset after the same holdover.
+later, preset rises. A stuttering reference that never gives 8 edges in a row keeps the loss flagged, so it raises
+preset after the same holdover.
+
+The hand-over of the preset to the sequencer is a request and an acknowledgement across the two domains. Once park
+has risen, hold_preset follows it four cycles later even if the reference has returned in between, and both stay
+high until the watchdog sees preset_ack. The sequencer takes hold_preset in recover and holds the preset until the
+loop closes again. preset_ack is a flop on ref that rises once the sequencer holds both the preset and select, so
+select and preset stay high without a gap from park to the closure. While park is pending the watchdog reports the
+reference as absent, so the sequencer cannot close the loop before it has taken the preset. A reference that returns
+near the end of the holdover therefore either clears the loss before park rises, and the loop recovers without the
+preset with clk_out on the PLL, or the preset is taken and held to the closure with clk_out on ref (cases long_loss
+and return_sweep, design review H7). When the reference returns, clk_out takes it.
 
 If the reference is lost before the first lock, ref_missing rises within 8 periods as in lock, and the
 reference-lost status bit can be read once the reference is back. The sequencer waits in wait_ref with the preset
 closed until the reference has been back for 8 edges, and then restarts the band search from band 00, because the
 frozen band may be one that cannot reach 400 MHz (case loss_in_search). Before the first lock ref_lost stays low, so
 clk_out stays on the stopped reference rather than taking the uncalibrated ring.
+
+## Reference absent from reset
+
+A reference that is absent from reset is not flagged, and cannot be. The controller has no clock of its own. The
+reference domain leaves reset on reference edges, and clk_div2 comes from the ring, which runs only once the
+sequencer on ref raises reg_en. With no reference the controller therefore holds its reset state: reg_en, pump_en,
+guard_en and lock low, preset and select high, clk_out low, and ref_missing low. The register port runs on ref, so it
+cannot be read either. A timer of the watchdog's own would need the ring, and starting the ring before the
+reference would spend its power with nothing to lock to.
+
+You can detect the case from lock. lock rises within 10 us of the release of reset when the reference is present, so
+a lock still low after that time means that the reference or the ring is missing. Once the reference starts, the
+controller runs the normal start-up from the soft start (case no_reference).
 
 ## Registers
 
@@ -158,9 +194,9 @@ each domain releases its reset through its own synchroniser (`rtl/reset_sync.sv`
 | From | To | Signals | Scheme |
 |---|---|---|---|
 | clk_div2 | ref | clk_div2 cycle count, fb count (8 bits each) | Gray code, two flops per bit. The skew across each bus must stay under one clk_div2 period. |
-| clk_div2 | ref | loss flag, holdover preset request, reference present | two flops each |
+| clk_div2 | ref | loss flag, holdover preset request (hold_preset), reference present | two flops each |
 | guard (asynchronous) | ref | guard | two flops |
-| ref | clk_div2 | ref itself, first lock | two flops each |
+| ref | clk_div2 | ref itself, usable, preset_ack | two flops each |
 | ref (level) | clk_div2 | the watchdog's level chains | cleared at once by ref, as in a reset synchroniser |
 | fb | clk_div2 | fb | two flops |
 
@@ -170,6 +206,10 @@ gate flop takes the chain's end as data, which can change under it only when a r
 late. That flop drives only the pump gate, where either value is safe, and the rest of the watchdog reads the chain
 through a flop of its own, a cycle later.
 
+hold_preset and preset_ack form a four-phase handshake. hold_preset stays high until preset_ack has been seen, and
+preset_ack stays high until the loop closes, which the sequencer does only after the watchdog has lowered
+hold_preset and reported the reference present.
+
 Four outputs combine a flop of each domain in one gate: pump_en (pump on, and not gated by the watchdog), lock
 (locked, and no loss flagged), preset (the sequencer's preset, or the holdover request) and select (the sequencer's
 select, or the park before the holdover preset). The watchdog must act while ref is stopped, so these gates are where
@@ -178,22 +218,25 @@ its flags reach the macro. ref_missing comes straight from the watchdog's flop.
 ## Clock switch
 
 clk_out is held low while rst_n is low. After reset the side that select names takes over on its own second falling
-edge. ref_lost moves clk_out to the PLL clock even while select is still high. ref_lost reaches the reference side's
-enable through a latch that is open only while ref is low, so a returning ref pulse is either passed whole or
-blocked. A ref that stopped high is released from the pll side after two pll falling edges. The switch bench sweeps
-the reference's return time across the moment that ref_lost clears the enable.
+edge. ref_lost moves clk_out to the PLL clock even while select is still high, which the controller allows only while
+the loop is usable (Clock output). ref_lost reaches the reference side's enable through a latch that is open only
+while ref is low, so a returning ref pulse is either passed whole or blocked. A ref that stopped high is released
+from the pll side after two pll falling edges. The switch bench sweeps the reference's return time across the moment
+that ref_lost clears the enable.
 
 ## Verification
 
 The logic bench (`signoff sim signoff/pll.toml logic`) closes pll_ctrl around the real-number model of `model/` and
 runs each case below in Icarus Verilog, on the committed typical fit and on two copies of it made by
-`fit.window_fit`. In those copies every ring frequency is scaled (by 0.6245 and 1.4977) so that the band search keeps
+`fit.window_fit`. In those copies every ring frequency is scaled (by 0.6207 and 1.4926) so that the band search keeps
 count 48 and count 88, the two ends of its window, and power_on checks that it does. cal_fail runs once, on its own
 slowed fit. Each case on each fit counts as one case in logic.cases. Every case also checks, over its whole run,
-that no clk_out pulse is shorter than 1.0 ns, that select is high until the first lock and follows the rules above
-afterwards, that the pump is never on with the preset closed, that lock is high only in the locked state, that the
-pump closes only after 8 present reference cycles and stays off for 2 us after a trip, and that the band does not
-move while the reference is absent. A case that fails is counted in logic.failures and listed by the bench.
+that no clk_out pulse is shorter than 1.0 ns, that every clk_out period lies within 5 % of 400 MHz while the switch
+passes the PLL side and the reference runs at 50 MHz, that select is high until the first lock and follows the rules
+above afterwards, that preset opens only as the loop closes, that the pump is never on with the preset closed, that
+lock is high only in the locked state, that the pump closes only after 8 present reference cycles and stays off for
+2 us after a trip, and that the band does not move while the reference is absent. A case that fails is counted in
+logic.failures and listed by the bench.
 
 | Case | What it does |
 |---|---|
@@ -214,6 +257,11 @@ move while the reference is absent. A case that fails is counted in logic.failur
 | long_loss | Reference lost for 6 us: clk_out parked before preset rises after the holdover, clk_out held low until the reference returns, ring still running at its preset frequency, preset opened on closure |
 | pull_in_loss | Reference stopped two cycles into the pull-in, while the ring is still near its preset frequency, once at each of 8 clk_div2 phases: pump gated between the first and second missing edge, ref_missing within 8 periods, ref_lost low and clk_out on ref, band frozen, then wait_ref and a new band search. Lock after the last loss, with the reference-lost status bit set |
 | pull_in_timeout | pump_en held low at the model, so that the loop cannot lock: cal_fail after 1024 reference cycles of pull-in, loop opened, clk_out kept on ref |
+| second_loss | A loss past the holdover, then a second loss of 2.5 us starting 600 ns into the recovery with the preset held: ref_lost low, select high and clk_out held low through the second loss, lock again with no band search |
+| timeout_loss | After lock, pump_en held low at the model and the reference stepped to 56 MHz: pull-in, cal_fail after 1024 cycles, then a loss of 3 us: ref_lost low, select high and clk_out held low, cal_fail kept after the return |
+| reacquire_loss | A guard trip from a 2 ns phase step, then a loss of 1 us two cycles into the pull-in that follows: ref_lost low and clk_out held low during the loss, clk_out on ref through the recovery that follows, lock again with no band search |
+| return_sweep | The reference lost in lock and returned 1900 to 2020 ns after the loss flag in 5 ns steps (25 returns), across the rise of park at 2100 ns: the preset is either not raised or held to the closure, preset rises at most once, lock again with no band search |
+| no_reference | No reference for 20 us from reset: reset state held with no output unknown, ring and clk_out stopped, ref_missing low, then lock within 10 us of the reference's start |
 
 The watchdog is also run alone (`tb/ref_watchdog_tb.sv`, case watchdog_window) on ideal clocks at every count from
 48 to 88 and 16 phases of clk_div2 against ref. It checks that gap and the loss flag stay low with the reference
@@ -224,24 +272,37 @@ without a loss. At counts from 28 to 160, as the band search may see, a present 
 The model bench runs power_on, bypass_states, ref_loss and long_loss on each corner's own fit, and counts their
 failed checks in model.assert_failures.
 
+`make lint`, the first step of `make check`, runs Verilator's lint (`verilator --lint-only -Wall`) over `rtl/` with
+pll_ctrl on top and fails on any warning. A warning may be waived only by a `verilator lint_off` comment in the RTL
+with a comment line above it that gives the reason, and the target fails on a waiver without one. The only waiver is
+for bits 7:5 of wdata, which are reserved in every register.
+
 The reset test (`tb/pll_ctrl_reset_tb.sv`, in the same bench) resets 16 copies of pll_ctrl 8 times each with every
 input moving at random from fixed seeds, including runs in which clk_div2 never toggles, and counts the outputs that
 hold an x or z bit during and after reset (logic.unknown_outputs).
 
 ### Results
 
-These figures come from `signoff sim signoff/pll.toml logic` at commit 84f695a, so they are model figures. The fits
-are the typical fit made at tt_025C_1v80 by `make fit-typical` and its two copies scaled to counts 48 and 88. Every
-case passed: logic.failures 0 of 8978 checks, logic.cases 50 (16 cases on each of the three fits, cal_fail and
-watchdog_window), logic.unknown_outputs 0. The bench took 2.96 CPU minutes and 3.2 minutes of wall time on one core.
+These figures come from `signoff sim signoff/pll.toml logic --corner tt_025C_1v80` at commit ef9806c, so they are
+model figures. The fits are the typical fit made at tt_025C_1v80 by `make fit-typical` and its two copies scaled to
+counts 48 and 88. Every case passed: logic.failures 0 of 9720 checks, logic.cases 65 (21 cases on each of the three
+fits, cal_fail and watchdog_window), logic.unknown_outputs 0. The bench took 6.29 CPU minutes on one core.
 
 | Figure | Typical | Count 48 | Count 88 |
 |---|---|---|---|
-| Count kept by the band search (power_on) | 67 | 48 | 88 |
+| Count kept by the band search (power_on) | 68 | 48 | 88 |
 | Reset release to lock (power_on) | 4.28 us | 5.24 us | 4.60 us |
 | Pull-in, entry to lock (power_on) | 1.62 us | 2.58 us | 1.94 us |
-| Last reference edge to ref_missing in the band search (loss_in_search) | 65.3 ns | 61.4 ns | 54.1 ns |
+| Reference start to lock with no reference from reset (no_reference) | 4.28 us | 5.24 us | 4.60 us |
+| Last reference edge to ref_missing in the band search (loss_in_search) | 65.7 ns | 64.3 ns | 53.9 ns |
 | Pull-in entry to cal_fail with the pump held off (pull_in_timeout) | 20.48 us | 20.48 us | 20.48 us |
+| Worst clk_out period on the PLL side, from 400 MHz (return_sweep) | 1.74 % | 0.85 % | 2.89 % |
+| Returns in return_sweep with the preset not raised, and held to the closure | 1900 to 1945 ns, 1950 to 2020 ns | the same | the same |
+
+In second_loss, timeout_loss and reacquire_loss clk_out made no rising edge while the reference was stopped, on
+every fit. The worst clk_out period on the PLL side over those three cases was 1.71, 0.84 and 2.78 % from 400 MHz
+on the three fits, and no case gave a clk_out pulse under 1.0 ns. Over every case the worst was 3.99, 4.00 and
+4.75 %, each in loss_of_lock, which steps the reference and returns it to 50 MHz while the loop pulls in.
 
 The lock time is set by the sequence itself (1.28 us of settling, three band measurements of 21 cycles, three cycles
 of closure and five 16-cycle lock windows) when the model's loop matches the counts in the first window, as it does on
@@ -256,27 +317,27 @@ Reference stopped in lock (ref_loss):
 
 | Phase | Gate, typical | Gate, count 48 | Gate, count 88 | Flag, typical | Flag, count 48 | Flag, count 88 |
 |---|---|---|---|---|---|---|
-| 0/8 | 25.3 | 25.3 | 25.3 | 60.5 | 60.4 | 60.7 |
-| 1/8 | 25.9 | 25.9 | 25.9 | 61.2 | 61.0 | 61.5 |
-| 2/8 | 26.5 | 26.6 | 26.6 | 61.8 | 61.7 | 62.1 |
-| 3/8 | 27.1 | 27.2 | 27.2 | 62.5 | 62.3 | 62.7 |
+| 0/8 | 25.3 | 25.3 | 25.3 | 60.6 | 60.4 | 60.8 |
+| 1/8 | 25.9 | 25.9 | 26.0 | 61.2 | 61.1 | 61.5 |
+| 2/8 | 26.5 | 26.6 | 26.6 | 61.9 | 61.7 | 62.1 |
+| 3/8 | 27.2 | 27.2 | 27.2 | 62.5 | 62.3 | 62.7 |
 | 4/8 | 27.8 | 27.8 | 27.8 | 63.1 | 63.0 | 63.3 |
-| 5/8 | 28.4 | 28.4 | 28.4 | 63.7 | 63.6 | 63.9 |
+| 5/8 | 28.4 | 28.4 | 28.4 | 63.7 | 63.6 | 64.0 |
 | 6/8 | 29.0 | 29.1 | 29.1 | 64.3 | 64.2 | 64.6 |
-| 7/8 | 29.6 | 29.7 | 29.7 | 65.0 | 64.8 | 65.2 |
+| 7/8 | 29.7 | 29.7 | 29.7 | 65.0 | 64.8 | 65.2 |
 
 Reference stopped two cycles into the pull-in (pull_in_loss):
 
 | Phase | Gate, typical | Gate, count 48 | Gate, count 88 | Flag, typical | Flag, count 48 | Flag, count 88 |
 |---|---|---|---|---|---|---|
-| 0/8 | 27.3 | 24.7 | 27.3 | 61.0 | 57.2 | 71.2 |
-| 1/8 | 23.5 | 22.2 | 31.6 | 60.7 | 60.2 | 69.5 |
-| 2/8 | 23.4 | 25.7 | 27.9 | 60.9 | 58.4 | 72.3 |
-| 3/8 | 24.0 | 28.1 | 27.6 | 61.6 | 72.2 | 69.0 |
-| 4/8 | 24.7 | 28.9 | 28.3 | 62.5 | 74.7 | 73.5 |
-| 5/8 | 25.4 | 24.8 | 28.7 | 63.3 | 55.0 | 74.0 |
-| 6/8 | 30.7 | 30.9 | 29.2 | 70.0 | 76.6 | 67.2 |
-| 7/8 | 23.2 | 26.6 | 29.7 | 59.9 | 56.8 | 67.8 |
+| 0/8 | 28.5 | 33.0 | 31.7 | 68.5 | 73.3 | 72.8 |
+| 1/8 | 24.7 | 24.7 | 31.8 | 59.0 | 55.9 | 69.6 |
+| 2/8 | 24.6 | 27.3 | 27.4 | 59.2 | 60.0 | 68.6 |
+| 3/8 | 25.3 | 23.8 | 32.5 | 60.0 | 53.9 | 70.8 |
+| 4/8 | 26.0 | 30.2 | 28.5 | 65.6 | 75.9 | 73.5 |
+| 5/8 | 26.7 | 26.0 | 28.4 | 66.4 | 56.1 | 70.3 |
+| 6/8 | 27.4 | 25.8 | 29.1 | 67.2 | 58.0 | 74.7 |
+| 7/8 | 28.0 | 27.7 | 29.4 | 68.0 | 70.7 | 75.3 |
 
 The watchdog alone (watchdog_window, ideal clocks, counts 48 to 88 at 16 phases each) gates the pump 22.8 to 34.6 ns
 after the last edge when ref stops low and 12.1 to 25.7 ns when it stops high, and flags the loss 51.7 to 78.4 ns
