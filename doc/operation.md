@@ -343,6 +343,8 @@ The watchdog alone (watchdog_window, ideal clocks, counts 48 to 88 at 16 phases 
 after the last edge when ref stops low and 12.1 to 25.7 ns when it stops high, and flags the loss 51.7 to 78.4 ns
 after it. The reset test checked 5376 outputs over 128 trials and found none unknown.
 
-The model bench ran power_on, bypass_states, ref_loss and long_loss on each corner's own fit with the same RTL (commit
-14e7956, model figures). No check failed at tt_025C_1v80, ss_125C_1v71 or ff_n40C_1v89 (model.assert_failures 0),
-and lock_time_us was 4.28 at each. The band search kept count 67, 57 and 81 at the three corners.
+The model bench ran power_on, bypass_states, ref_loss and long_loss on the fit that it made at tt_025C_1v80 from the
+extracted ring and the other blocks' schematics (`signoff sim signoff/pll.toml model --corner tt_025C_1v80` at
+commit 4d89083, whose RTL is that of ef9806c, model figures). No check of the 194 failed (model.assert_failures 0),
+lock_time_us was 4.28, and the band search kept count 63. It was not run again at ss_125C_1v71 or ff_n40C_1v89 with
+this RTL. With the RTL of 14e7956 it had no failed check at the three corners, with lock_time_us 4.28 at each.
