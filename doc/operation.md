@@ -260,7 +260,7 @@ logic.failures and listed by the bench.
 | second_loss | A loss past the holdover, then a second loss of 2.5 us starting 600 ns into the recovery with the preset held: ref_lost low, select high and clk_out held low through the second loss, lock again with no band search |
 | timeout_loss | After lock, pump_en held low at the model and the reference stepped to 56 MHz: pull-in, cal_fail after 1024 cycles, then a loss of 3 us: ref_lost low, select high and clk_out held low, cal_fail kept after the return |
 | reacquire_loss | A guard trip from a 2 ns phase step, then a loss of 1 us two cycles into the pull-in that follows: ref_lost low and clk_out held low during the loss, clk_out on ref through the recovery that follows, lock again with no band search |
-| return_sweep | The reference lost in lock and returned 1900 to 2020 ns after the loss flag in 5 ns steps (25 returns), across the rise of park at 2100 ns: the preset is either not raised or held to the closure, preset rises at most once, lock again with no band search |
+| return_sweep | The reference lost in lock and returned 1940 to 2020 ns after the loss flag in 5 ns steps (17 returns), across the rise of park 2100 ns after the flag: the preset is either not raised or held to the closure, preset rises at most once, lock again with no band search |
 | no_reference | No reference for 20 us from reset: reset state held with no output unknown, ring and clk_out stopped, ref_missing low, then lock within 10 us of the reference's start |
 
 The watchdog is also run alone (`tb/ref_watchdog_tb.sv`, case watchdog_window) on ideal clocks at every count from
