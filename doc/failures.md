@@ -201,7 +201,7 @@ unless the entry says otherwise.
 | The pump was gated 47 to 52 ns after the last reference edge at a count of 48, past the second missing edge at 40 ns, and at 400 MHz only 35 to 40 ns depending on the phase of clk_div2 | Two synchroniser stages, the edge detector, the quiet count and a register all stood between the last edge and the gate, and at 150 MHz of clk_div2 that is more than a period | The gate comes from chains that count clk_div2 edges while ref holds one level, cleared at once by the opposite level, so no synchroniser delay is spent. The gate now falls 12.1 to 34.6 ns after the last edge over counts 48 to 88 and 16 phases (watchdog alone) |
 | clk_out pulses of 0.987 ns through recovery after a long loss with the fast-corner ring (logic bench, long_loss, typical fit times 1.38) | After the holdover, preset moved the ring to its band's preset frequency while select stayed on the PLL side, and select followed bypass again in recover | The watchdog parks clk_out low (ref_lost low, select high) four clk_div2 cycles before it raises preset, and the sequencer keeps select high while it holds the preset. long_loss runs in the model bench at every corner |
 | A reference lost during the band search or the pull-in changed no output until it returned | ref_lost is gated by the first lock, and the status bit lives in the reference domain | ref_missing, a new output from the clk_div2 domain, rises within 8 periods in every state |
-| A second loss moved clk_out to a ring that was not locked (design review H6). With the RTL of 583cc74 under the logic bench of ef9806c (its select rule written in that RTL's signals), the new cases put clk_out on the preset ring through a second loss in recover and through a loss after the pull-in time-out, at 423.0 MHz on the typical fit, 300.0 MHz at count 48 and 550.0 MHz at count 88 with 0.909 ns pulses (second_loss, timeout_loss), and on the pulling-in ring through a loss two cycles into a re-acquisition (reacquire_loss, 386 to 389 clk_out rises while the stopped reference should have held it low). Each of the three cases failed on each of the three fits | ref_lost was gated only by the synchronised first lock and overrides select in the switch, and in recover select followed bypass whatever the loop had been doing before | The sequencer keeps a usable bit (locked, or in a recovery from lock with the preset open), synchronised into clk_div2. It gates ref_lost, and select is high whenever it is low. The three cases pass on every fit (logic bench at ef9806c) |
-| A reference returning near the end of the holdover raced the preset (design review H7). With the RTL of 583cc74 under the same bench, returns 1970 to 1980 ns after the loss flag left a preset pulse that the sequencer missed, and from 1985 ns the preset opened in recover and rose again. At count 88 clk_out on the PLL side ran at up to 35.9 % from 400 MHz with pulses down to 0.919 ns (return_sweep, failed on each of the three fits) | hold_preset rose at holdover count 424 and fell with the loss flag, which could be shorter than the sequencer's two-flop synchroniser, and park fell with it, about 46 ns before the sequencer raised select | park and hold_preset stay high from the end of the holdover until the sequencer's preset_ack, a flop that rises once the sequencer holds both the preset and select, and the watchdog reports the reference absent while park is pending. In return_sweep the preset is now either not raised (returns up to 1945 ns) or held to the closure (from 1950 ns), with clk_out within 5 % of 400 MHz on the PLL side (logic bench at ef9806c). The planted fault holdover_no_handshake, which releases park without the acknowledgement, fails return_sweep on every fit |
+| A second loss moved clk_out to a ring that was not locked (design review H6). With the RTL of 583cc74 under the logic bench of 89867c4 (its select rule written in that RTL's signals), the new cases put clk_out on the preset ring through a second loss in recover and through a loss after the pull-in time-out, at 423.0 MHz on the typical fit, 300.0 MHz at count 48 and 550.0 MHz at count 88 with 0.909 ns pulses (second_loss, timeout_loss), and on the pulling-in ring through a loss two cycles into a re-acquisition (reacquire_loss, 386 to 389 clk_out rises while the stopped reference should have held it low). Each of the three cases failed on each of the three fits | ref_lost was gated only by the synchronised first lock and overrides select in the switch, and in recover select followed bypass whatever the loop had been doing before | The sequencer keeps a usable bit (locked, or in a recovery from lock with the preset open), synchronised into clk_div2. It gates ref_lost, and select is high whenever it is low. The three cases pass on every fit (logic bench at 89867c4) |
+| A reference returning near the end of the holdover raced the preset (design review H7). With the RTL of 583cc74 under the same bench, returns 1970 to 1980 ns after the loss flag left a preset pulse that the sequencer missed, and from 1985 ns the preset opened in recover and rose again. At count 88 clk_out on the PLL side ran at up to 35.9 % from 400 MHz with pulses down to 0.919 ns (return_sweep, failed on each of the three fits) | hold_preset rose at holdover count 424 and fell with the loss flag, which could be shorter than the sequencer's two-flop synchroniser, and park fell with it, about 46 ns before the sequencer raised select | park and hold_preset stay high from the end of the holdover until the sequencer's preset_ack, a flop that rises once the sequencer holds both the preset and select, and the watchdog reports the reference absent while park is pending. In return_sweep the preset is now either not raised (returns at 1940 and 1945 ns) or held to the closure (from 1950 ns), with clk_out within 5 % of 400 MHz on the PLL side (logic bench at 89867c4). The planted fault holdover_no_handshake, which releases park without the acknowledgement, fails return_sweep on every fit |
 | A reference absent from reset is not flagged (design review H8) | The controller has no clock without the reference: the reference domain leaves reset on reference edges, and the ring that makes clk_div2 starts only once the sequencer raises reg_en | Not mended. The operation guide says so and gives lock as the sign, and the no_reference case checks that the controller holds its reset state with no output unknown and locks once the reference starts |
 | Verilator's lint found the level chains indexed with a 4-bit value and bits 7:5 of wdata unused | The chain index was the 4-bit level limit less one, a width that did not follow LEVEL_STAGES, so a limit of 0 would index outside the chain | The index is its own signal of $clog2(LEVEL_STAGES) bits and the limit's width follows LEVEL_STAGES. Bits 7:5 of wdata are reserved in every register, so they carry a waiver with that reason |

@@ -283,10 +283,10 @@ hold an x or z bit during and after reset (logic.unknown_outputs).
 
 ### Results
 
-These figures come from `signoff sim signoff/pll.toml logic --corner tt_025C_1v80` at commit ef9806c, so they are
+These figures come from `signoff sim signoff/pll.toml logic --corner tt_025C_1v80` at commit 89867c4, so they are
 model figures. The fits are the typical fit made at tt_025C_1v80 by `make fit-typical` and its two copies scaled to
-counts 48 and 88. Every case passed: logic.failures 0 of 9720 checks, logic.cases 65 (21 cases on each of the three
-fits, cal_fail and watchdog_window), logic.unknown_outputs 0. The bench took 6.29 CPU minutes on one core.
+counts 48 and 88. Every case passed: logic.failures 0 of 9624 checks, logic.cases 65 (21 cases on each of the three
+fits, cal_fail and watchdog_window), logic.unknown_outputs 0. The bench took 5.92 CPU minutes and 6.4 minutes of wall time on one core.
 
 | Figure | Typical | Count 48 | Count 88 |
 |---|---|---|---|
@@ -296,8 +296,8 @@ fits, cal_fail and watchdog_window), logic.unknown_outputs 0. The bench took 6.2
 | Reference start to lock with no reference from reset (no_reference) | 4.28 us | 5.24 us | 4.60 us |
 | Last reference edge to ref_missing in the band search (loss_in_search) | 65.7 ns | 64.3 ns | 53.9 ns |
 | Pull-in entry to cal_fail with the pump held off (pull_in_timeout) | 20.48 us | 20.48 us | 20.48 us |
-| Worst clk_out period on the PLL side, from 400 MHz (return_sweep) | 1.74 % | 0.85 % | 2.89 % |
-| Returns in return_sweep with the preset not raised, and held to the closure | 1900 to 1945 ns, 1950 to 2020 ns | the same | the same |
+| Worst clk_out period on the PLL side, from 400 MHz (return_sweep) | 1.74 % | 0.85 % | 2.86 % |
+| Returns in return_sweep with the preset not raised, and held to the closure | 1940 to 1945 ns, 1950 to 2020 ns | the same | the same |
 
 In second_loss, timeout_loss and reacquire_loss clk_out made no rising edge while the reference was stopped, on
 every fit. The worst clk_out period on the PLL side over those three cases was 1.71, 0.84 and 2.78 % from 400 MHz
@@ -345,6 +345,6 @@ after it. The reset test checked 5376 outputs over 128 trials and found none unk
 
 The model bench ran power_on, bypass_states, ref_loss and long_loss on the fit that it made at tt_025C_1v80 from the
 extracted ring and the other blocks' schematics (`signoff sim signoff/pll.toml model --corner tt_025C_1v80` at
-commit 4d89083, whose RTL is that of ef9806c, model figures). No check of the 194 failed (model.assert_failures 0),
+commit 4d89083, whose RTL is that of 89867c4, model figures). No check of the 194 failed (model.assert_failures 0),
 lock_time_us was 4.28, and the band search kept count 63. It was not run again at ss_125C_1v71 or ff_n40C_1v89 with
 this RTL. With the RTL of 14e7956 it had no failed check at the three corners, with lock_time_us 4.28 at each.
