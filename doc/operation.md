@@ -286,7 +286,8 @@ hold an x or z bit during and after reset (logic.unknown_outputs).
 These figures come from `signoff sim signoff/pll.toml logic --corner tt_025C_1v80` at commit 89867c4, so they are
 model figures. The fits are the typical fit made at tt_025C_1v80 by `make fit-typical` and its two copies scaled to
 counts 48 and 88. Every case passed: logic.failures 0 of 9624 checks, logic.cases 65 (21 cases on each of the three
-fits, cal_fail and watchdog_window), logic.unknown_outputs 0. The bench took 5.92 CPU minutes and 6.4 minutes of wall time on one core.
+fits, cal_fail and watchdog_window), logic.unknown_outputs 0. The bench took 5.92 CPU minutes and 6.4 minutes of
+wall time on one core.
 
 | Figure | Typical | Count 48 | Count 88 |
 |---|---|---|---|
@@ -297,12 +298,12 @@ fits, cal_fail and watchdog_window), logic.unknown_outputs 0. The bench took 5.9
 | Last reference edge to ref_missing in the band search (loss_in_search) | 65.7 ns | 64.3 ns | 53.9 ns |
 | Pull-in entry to cal_fail with the pump held off (pull_in_timeout) | 20.48 us | 20.48 us | 20.48 us |
 | Worst clk_out period on the PLL side, from 400 MHz (return_sweep) | 1.74 % | 0.85 % | 2.86 % |
-| Returns in return_sweep with the preset not raised, and held to the closure | 1940 to 1945 ns, 1950 to 2020 ns | the same | the same |
+| Returns in return_sweep with the preset not raised, and held to the closure | 1940 and 1945 ns, 1950 to 2020 ns | the same | the same |
 
 In second_loss, timeout_loss and reacquire_loss clk_out made no rising edge while the reference was stopped, on
 every fit. The worst clk_out period on the PLL side over those three cases was 1.71, 0.84 and 2.78 % from 400 MHz
 on the three fits, and no case gave a clk_out pulse under 1.0 ns. Over every case the worst was 3.99, 4.00 and
-4.75 %, each in loss_of_lock, which steps the reference and returns it to 50 MHz while the loop pulls in.
+4.75 %, each in loss_of_lock, whose reference steps by 12 % and back to 50 MHz before the loop locks again.
 
 The lock time is set by the sequence itself (1.28 us of settling, three band measurements of 21 cycles, three cycles
 of closure and five 16-cycle lock windows) when the model's loop matches the counts in the first window, as it does on
