@@ -291,6 +291,7 @@ tap p 15.5 7.2 10.6 0.8
 # plate on metal3 to its track below the n row.
 set cap_bottom 26.0
 set plate_left 0.8
+set m3_columns {}
 foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p c0_n xc0_n out_n bot0_n c1_n xc1_n out_n bot1_n} {
     set info [capdef [dict get $sizes $sizekey w] [dict get $sizes $sizekey l]]
     lassign [dict get $info plate] px0 py0 px1 py1
@@ -302,6 +303,7 @@ foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p 
     identify $inst
 
     set drop [expr {$plate_left + 0.3}]
+    lappend m3_columns $drop
     vwire m3 $drop [dict get $below $bot] [expr {$y + $py0 + 0.3}]
     via2 $drop [dict get $below $bot]
     reach [dict get $below $bot] $drop
@@ -332,6 +334,7 @@ foreach net {out_p out_n} {
 vwire m3 $vreg_link [dict get $below vreg] [dict get $above vreg]
 via2 $vreg_link [dict get $below vreg]
 via2 $vreg_link [dict get $above vreg]
+lappend m3_columns $link_x(out_p) $link_x(out_n) $vreg_link
 
 # tracks
 foreach net {vss vdd vreg} { hwire m2 [dict get $below $net] 0 $cell_width }
@@ -363,6 +366,51 @@ foreach net {out_p out_n} { track [dict get $gates $net] $out_start $cell_width 
 hwire m2 [dict get $above vreg] 0 $cell_width
 foreach net {out_p out_n} { track [dict get $above $net] }
 set out_p_first [tcl::mathfunc::min {*}[dict get $reached [format %.3f [dict get $below out_p]]]]
+
+# Supply bars, fed at the cell's centre
+# The ring's trunks reach every cell at its centre, which the mirrored lower row
+# keeps in place, so each cell sees the same trunk. vss spreads along a metal3
+# bar over a widened metal2 track, vreg along a metal4 bar over a widened metal2
+# track. The vss bar starts 2.8 um in, clear of the p0 kick riser under cell 0.
+set centre [expr {$cell_width / 2.0}]
+set vss_bar {2.8 -0.9 31.2 0.5}
+lassign $vss_bar bx0 by0 bx1 by1
+rect m2 $bx0 $by0 $bx1 [expr {[dict get $below vss] + 0.18}]
+rect m3 $bx0 $by0 $bx1 $by1
+set feed_half 1.0
+rect via2 [expr {$bx0 + 0.2}] [expr {$by0 + 0.2}] [expr {$centre - $feed_half - 0.6}] [expr {$by1 - 0.2}]
+rect via2 [expr {$centre + $feed_half + 0.6}] [expr {$by0 + 0.2}] [expr {$bx1 - 0.2}] [expr {$by1 - 0.2}]
+rect via3 [expr {$centre - $feed_half}] [expr {$by0 + 0.2}] [expr {$centre + $feed_half}] [expr {$by1 - 0.2}]
+rect m4 [expr {$centre - $feed_half - 0.1}] $by0 [expr {$centre + $feed_half + 0.1}] $by1
+
+set vreg_bar {0.4 20.5 31.1 23.1}
+lassign $vreg_bar bx0 by0 bx1 by1
+rect m2 0 21.3 $cell_width [expr {[dict get $above vreg] + 0.18}]
+rect m4 $bx0 $by0 $bx1 $by1
+set stack_y0 21.45
+set stack_y1 22.45
+
+# via stacks into the vreg bar wherever no metal3 column passes
+# via2 and via3 stand side by side on a metal3 pad 1.0 um long.
+set x 1.0
+while {$x < $bx1 - 1.0} {
+    set clear 1
+    foreach column $m3_columns {
+        if {$column > $x - 0.8 && $column < $x + 1.4} { set clear 0 }
+    }
+    if {$clear} {
+        rect m3 [expr {$x - 0.2}] [expr {$stack_y0 - 0.05}] [expr {$x + 0.8}] [expr {$stack_y1 + 0.05}]
+        rect via2 [expr {$x - 0.14}] $stack_y0 [expr {$x + 0.14}] $stack_y1
+        rect via3 [expr {$x + 0.44}] $stack_y0 [expr {$x + 0.76}] $stack_y1
+        lappend vreg_stacks $x
+        set x [expr {$x + 1.6}]
+    } else {
+        set x [expr {$x + 0.2}]
+    }
+}
+set vreg_feed_y [expr {($by0 + $by1) / 2.0}]
+rect via4 [expr {$centre - 0.59}] [expr {$vreg_feed_y - 0.59}] [expr {$centre + 0.59}] [expr {$vreg_feed_y + 0.59}]
+rect m5 [expr {$centre - 0.8}] [expr {$vreg_feed_y - 0.8}] [expr {$centre + 0.8}] [expr {$vreg_feed_y + 0.8}]
 save ring_cell
 
 # Ring
@@ -470,13 +518,108 @@ foreach {net step} {vss 1.0 vdd 1.8 vreg 2.6 cap_on0 3.4 cap_on1 4.2} {
     lappend straps $net [expr {-$outer_link - 2.0 - $step}]
 }
 set kick_left [expr {$rail_left - 0.4}]
+
+# vss and vreg rails reach only the decode and cell 7, and the upper vss rail
+# only the p15 kick, so that no path between cells bypasses the trunks
+set trunk_nets {vss vreg}
 foreach row {0 1} {
     foreach {net ys} $rails {
         foreach y $ys {
-            hwire m2 [expr {$row * $pitch + $y}] $rail_left $rail_right
-            via2 [dict get $straps $net] [expr {$row * $pitch + $y}]
+            set y [expr {$row * $pitch + $y}]
+            if {$net ni $trunk_nets} {
+                hwire m2 $y $rail_left $rail_right
+                via2 [dict get $straps $net] $y
+            } elseif {$row == 0} {
+                hwire m2 $y $rail_left 0.5
+                via2 [dict get $straps $net] $y
+            } elseif {$net eq "vss"} {
+                hwire m2 $y [expr {$wrap_x(out_n) - 0.7}] 0.5
+            }
         }
     }
+}
+
+# Supply trunks
+# vss and vreg each reach the eight cells through a tree of equal resistance,
+# fed near the middle of the ring. Level 3 runs from each pair's midpoint, in
+# the gap between its two cells, to both cells' centres, level 2 from the
+# row's junction to the two pair midpoints, and level 1 up and down from the
+# pin to the two rows' junctions. The vss and vreg junctions stand 2 um either
+# side of the ring's middle, so that the two level-1 trunks pass each other,
+# and each level-2 bar is wider on its longer side by the ratio of the lengths.
+set middle [expr {(3 * $pitch + $cell_width) / 2.0}]
+set junction_offset 2.0
+set pair_xs [list [expr {$pitch / 2.0 + $centre}] [expr {2.5 * $pitch + $centre}]]
+set level2_width 1.8
+set level1_width 2.0
+set trunks [dict create \
+    vss [dict create level3_y -0.2 level3_layer m4 level3_width 1.4 level2_y -3.4 \
+        junction [expr {$middle - $junction_offset}]] \
+    vreg [dict create level3_y $vreg_feed_y level3_layer m5 level3_width 1.6 level2_y 18.4 \
+        junction [expr {$middle + $junction_offset}]]]
+
+proc via4 {x y} {
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
+# Segment lengths and widths, written for the current-density check
+set segments [open [file join $root build layout supply_segments.txt] w]
+puts $segments "# segment layer width_um length_um cells"
+proc segment {name layer width length cells} {
+    global segments
+    puts $segments [format "%s %s %.3f %.3f %d" $name $layer $width $length $cells]
+}
+
+dict for {net trunk} $trunks {
+    dict with trunk {}
+    set left_length [expr {$junction - [lindex $pair_xs 0]}]
+    set right_length [expr {[lindex $pair_xs 1] - $junction}]
+    set left_width $level2_width
+    set right_width $level2_width
+    if {$right_length > $left_length} {
+        set right_width [expr {$level2_width * $right_length / $left_length}]
+    } else {
+        set left_width [expr {$level2_width * $left_length / $right_length}]
+    }
+    foreach row {0 1} {
+        set y2 [expr {$row * $pitch + $level2_y}]
+        set y3 [expr {$row * $pitch + $level3_y}]
+
+        # level 3, a pair's midpoint to both cells' centres
+        foreach pair $pair_xs {
+            set x0 [expr {$pair - $pitch / 2.0}]
+            set x1 [expr {$pair + $pitch / 2.0}]
+            hwire $level3_layer $y3 [expr {$x0 - 0.8}] [expr {$x1 + 0.8}] $level3_width
+            vwire m4 $pair [expr {min($y2, $y3) - $level2_width / 2.0}] [expr {max($y2, $y3) + $level2_width / 2.0}] $level2_width
+            if {$level3_layer eq "m5"} { via4 $pair $y3 }
+        }
+
+        # level 2, the row's junction to the pair midpoints
+        # vreg's bar runs on past the pairs to both ends of the row, so that
+        # every cell's p row lies under the same metal4.
+        set x_left [expr {[lindex $pair_xs 0] - $level2_width / 2.0}]
+        set x_right [expr {[lindex $pair_xs 1] + $level2_width / 2.0}]
+        if {$net eq "vreg"} {
+            set x_left 0.4
+            set x_right [expr {3 * $pitch + $cell_width - 0.4}]
+        }
+        hwire m4 $y2 $x_left $junction $left_width
+        hwire m4 $y2 $junction $x_right $right_width
+        via4 $junction $y2
+    }
+
+    # level 1, between the rows' junctions
+    set y_low $level2_y
+    set y_high [expr {$pitch + $level2_y}]
+    vwire m5 $junction [expr {$y_low - 0.8}] [expr {$y_high + 0.8}] $level1_width
+    dict set trunks $net feed [expr {($y_low + $y_high) / 2.0}]
+
+    segment ${net}_level1 m5 $level1_width [expr {($y_high - $y_low) / 2.0}] 4
+    segment ${net}_level2_left m4 $left_width $left_length 2
+    segment ${net}_level2_right m4 $right_width $right_length 2
+    segment ${net}_level2_riser m4 $level2_width [expr {abs($level3_y - $level2_y)}] 2
+    segment ${net}_level3 $level3_layer $level3_width [expr {$pitch / 2.0}] 1
 }
 
 # Start-up and band decode, below the lower row
@@ -546,7 +689,8 @@ foreach {net x} $straps {
         if {[dict exists $channel $net]} { lappend ys [dict get $channel $net] }
     }
     foreach y $ys { via2 $x $y }
-    foreach y [dict get $rails $net] { lappend ys [expr {$pitch + $y}] }
+    set row [expr {$net in $trunk_nets ? 0 : $pitch}]
+    foreach y [dict get $rails $net] { lappend ys [expr {$row + $y}] }
     vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
@@ -579,13 +723,14 @@ via2 $riser $p0_track
 hwire m2 $p0_track [expr {$riser - 0.14}] $out_p_first
 
 # Supply, band and enable labels
-pin vss m2 [expr {$rail_left + 0.2}] [dict get $rails vss]
+pin vss m5 [dict get $trunks vss junction] [dict get $trunks vss feed]
 pin vdd m2 [expr {$rail_left + 0.2}] [dict get $rails vdd]
-pin vreg m2 [expr {$rail_left + 0.2}] [lindex [dict get $rails vreg] 0]
+pin vreg m5 [dict get $trunks vreg junction] [dict get $trunks vreg feed]
 pin band0 m2 [expr {$s_right - 0.2}] [dict get $s_gates band0]
 pin band1 m2 [expr {$s_right - 0.2}] [dict get $s_gates band1]
 pin reg_en m2 [expr {$s_right - 0.2}] [dict get $s_gates reg_en]
 
+close $segments
 save ring
 gds write ring.gds
 puts "ring layout written"
