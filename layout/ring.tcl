@@ -292,6 +292,7 @@ tap p 15.5 7.2 10.6 0.8
 set cap_bottom 26.0
 set plate_left 0.8
 set m3_columns {}
+set top_stacks {}
 foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p c0_n xc0_n out_n bot0_n c1_n xc1_n out_n bot1_n} {
     set info [capdef [dict get $sizes $sizekey w] [dict get $sizes $sizekey l]]
     lassign [dict get $info plate] px0 py0 px1 py1
@@ -309,6 +310,7 @@ foreach {inst sizekey out bot} {c0_p xc0_p out_p bot0_p c1_p xc1_p out_p bot1_p 
     reach [dict get $below $bot] $drop
 
     set top_x [expr {$x + ($cx0 + $cx1) / 2.0}]
+    lappend top_stacks $top_x
     set top_y [dict get $above $out]
     vwire m4 $top_x $top_y [expr {$y + ($cy0 + $cy1) / 2.0}] 0.6
     via3 $top_x $top_y
@@ -370,8 +372,9 @@ set out_p_first [tcl::mathfunc::min {*}[dict get $reached [format %.3f [dict get
 # Supply bars, fed at the cell's centre
 # The ring's trunks reach every cell at its centre, which the mirrored lower row
 # keeps in place, so each cell sees the same trunk. vss spreads along a metal3
-# bar over a widened metal2 track, vreg along a metal4 bar over a widened metal2
-# track. The vss bar starts 2.8 um in, clear of the p0 kick riser under cell 0.
+# bar over a metal2 track widened away from the rows, vreg along a metal4 bar
+# over the p row. The vss bar starts 2.8 um in, clear of the p0 kick riser
+# under cell 0.
 set centre [expr {$cell_width / 2.0}]
 set vss_bar {2.8 -0.9 31.2 0.5}
 lassign $vss_bar bx0 by0 bx1 by1
@@ -383,15 +386,18 @@ rect via2 [expr {$centre + $feed_half + 0.6}] [expr {$by0 + 0.2}] [expr {$bx1 - 
 rect via3 [expr {$centre - $feed_half}] [expr {$by0 + 0.2}] [expr {$centre + $feed_half}] [expr {$by1 - 0.2}]
 rect m4 [expr {$centre - $feed_half - 0.1}] $by0 [expr {$centre + $feed_half + 0.1}] $by1
 
-set vreg_bar {0.4 20.5 31.1 23.1}
+set vreg_bar {0.4 22.4 31.1 23.1}
 lassign $vreg_bar bx0 by0 bx1 by1
-rect m2 0 21.3 $cell_width [expr {[dict get $above vreg] + 0.18}]
 rect m4 $bx0 $by0 $bx1 $by1
-set stack_y0 21.45
-set stack_y1 22.45
+set vreg_stacks {}
 
 # via stacks into the vreg bar wherever no metal3 column passes
-# via2 and via3 stand side by side on a metal3 pad 1.0 um long.
+# The bar keeps to the top edge of the p row and the vreg track keeps its
+# width, because metal over the p row's drains adds to every phase (a wide
+# track put 3.4 fF more on each). Each stack takes a via2 on the track and a
+# via3 beside it into the bar, and keeps clear of the top plates' stacks on
+# the output tracks above.
+foreach {top_x} $top_stacks { lappend m3_columns [expr {$top_x - 0.05}] [expr {$top_x + 0.05}] }
 set x 1.0
 while {$x < $bx1 - 1.0} {
     set clear 1
@@ -399,16 +405,19 @@ while {$x < $bx1 - 1.0} {
         if {$column > $x - 0.8 && $column < $x + 1.4} { set clear 0 }
     }
     if {$clear} {
-        rect m3 [expr {$x - 0.2}] [expr {$stack_y0 - 0.05}] [expr {$x + 0.8}] [expr {$stack_y1 + 0.05}]
-        rect via2 [expr {$x - 0.14}] $stack_y0 [expr {$x + 0.14}] $stack_y1
-        rect via3 [expr {$x + 0.44}] $stack_y0 [expr {$x + 0.76}] $stack_y1
+        rect m3 [expr {$x - 0.2}] [expr {$by0 - 0.05}] [expr {$x + 0.8}] [expr {[dict get $above vreg] + 0.17}]
+        via2 $x [dict get $above vreg]
+        rect via3 [expr {$x + 0.44}] [expr {$by0 + 0.05}] [expr {$x + 0.76}] [expr {$by0 + 0.37}]
         lappend vreg_stacks $x
         set x [expr {$x + 1.6}]
     } else {
         set x [expr {$x + 0.2}]
     }
 }
-set vreg_feed_y [expr {($by0 + $by1) / 2.0}]
+
+# the feed's via4 needs a taller piece of the bar
+set vreg_feed_y [expr {$by1 - 0.59}]
+rect m4 [expr {$centre - 0.59}] [expr {$by1 - 1.18}] [expr {$centre + 0.59}] $by1
 rect via4 [expr {$centre - 0.59}] [expr {$vreg_feed_y - 0.59}] [expr {$centre + 0.59}] [expr {$vreg_feed_y + 0.59}]
 rect m5 [expr {$centre - 0.8}] [expr {$vreg_feed_y - 0.8}] [expr {$centre + 0.8}] [expr {$vreg_feed_y + 0.8}]
 save ring_cell
@@ -544,83 +553,126 @@ foreach row {0 1} {
 # fed near the middle of the ring. Level 3 runs from each pair's midpoint, in
 # the gap between its two cells, to both cells' centres, level 2 from the
 # row's junction to the two pair midpoints, and level 1 up and down from the
-# pin to the two rows' junctions. The vss and vreg junctions stand 2 um either
+# pin to the two rows' junctions. The vss and vreg junctions stand 2.2 um either
 # side of the ring's middle, so that the two level-1 trunks pass each other,
 # and each level-2 bar is wider on its longer side by the ratio of the lengths.
 set middle [expr {(3 * $pitch + $cell_width) / 2.0}]
-set junction_offset 2.0
+set junction_offset 2.2
 set pair_xs [list [expr {$pitch / 2.0 + $centre}] [expr {2.5 * $pitch + $centre}]]
 set level2_width 1.8
 set level1_width 2.0
-set trunks [dict create \
-    vss [dict create level3_y -0.2 level3_layer m4 level3_width 1.4 level2_y -3.4 \
-        junction [expr {$middle - $junction_offset}]] \
-    vreg [dict create level3_y $vreg_feed_y level3_layer m5 level3_width 1.6 level2_y 18.4 \
-        junction [expr {$middle + $junction_offset}]]]
-
-proc via4 {x y} {
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+# via4 centred on a point, wide enough for the given number of cuts
+proc via4 {x y {count 1}} {
+    set half [expr {0.59 + 0.8 * ($count - 1)}]
+    rect via4 [expr {$x - $half}] [expr {$y - 0.59}] [expr {$x + $half}] [expr {$y + 0.59}]
+    rect m4 [expr {$x - $half}] [expr {$y - 0.59}] [expr {$x + $half}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - $half - 0.21}] [expr {$y - 0.8}] [expr {$x + $half + 0.21}] [expr {$y + 0.8}]
 }
 
-# Segment lengths and widths, written for the current-density check
+# A metal segment is given by width and length, a via array by its cuts. cells
+# is how many cells' current the segment carries.
 set segments [open [file join $root build layout supply_segments.txt] w]
+puts $segments "# written by layout/ring.tcl"
 puts $segments "# segment layer width_um length_um cells"
+puts $segments "# joint layer cuts cells"
 proc segment {name layer width length cells} {
     global segments
-    puts $segments [format "%s %s %.3f %.3f %d" $name $layer $width $length $cells]
+    puts $segments [format "segment %s %s %.3f %.3f %d" $name $layer $width $length $cells]
+}
+proc joint {name layer cuts cells} {
+    global segments
+    puts $segments [format "joint %s %s %d %d" $name $layer $cuts $cells]
 }
 
-dict for {net trunk} $trunks {
-    dict with trunk {}
-    set left_length [expr {$junction - [lindex $pair_xs 0]}]
-    set right_length [expr {[lindex $pair_xs 1] - $junction}]
-    set left_width $level2_width
-    set right_width $level2_width
-    if {$right_length > $left_length} {
-        set right_width [expr {$level2_width * $right_length / $left_length}]
-    } else {
-        set left_width [expr {$level2_width * $left_length / $right_length}]
-    }
-    foreach row {0 1} {
-        set y2 [expr {$row * $pitch + $level2_y}]
-        set y3 [expr {$row * $pitch + $level3_y}]
-
-        # level 3, a pair's midpoint to both cells' centres
-        foreach pair $pair_xs {
-            set x0 [expr {$pair - $pitch / 2.0}]
-            set x1 [expr {$pair + $pitch / 2.0}]
-            hwire $level3_layer $y3 [expr {$x0 - 0.8}] [expr {$x1 + 0.8}] $level3_width
-            vwire m4 $pair [expr {min($y2, $y3) - $level2_width / 2.0}] [expr {max($y2, $y3) + $level2_width / 2.0}] $level2_width
-            if {$level3_layer eq "m5"} { via4 $pair $y3 }
-        }
-
-        # level 2, the row's junction to the pair midpoints
-        # vreg's bar runs on past the pairs to both ends of the row, so that
-        # every cell's p row lies under the same metal4.
-        set x_left [expr {[lindex $pair_xs 0] - $level2_width / 2.0}]
-        set x_right [expr {[lindex $pair_xs 1] + $level2_width / 2.0}]
-        if {$net eq "vreg"} {
-            set x_left 0.4
-            set x_right [expr {3 * $pitch + $cell_width - 0.4}]
-        }
-        hwire m4 $y2 $x_left $junction $left_width
-        hwire m4 $y2 $junction $x_right $right_width
-        via4 $junction $y2
-    }
-
-    # level 1, between the rows' junctions
-    set y_low $level2_y
-    set y_high [expr {$pitch + $level2_y}]
-    vwire m5 $junction [expr {$y_low - 0.8}] [expr {$y_high + 0.8}] $level1_width
-    dict set trunks $net feed [expr {($y_low + $y_high) / 2.0}]
-
-    segment ${net}_level1 m5 $level1_width [expr {($y_high - $y_low) / 2.0}] 4
-    segment ${net}_level2_left m4 $left_width $left_length 2
-    segment ${net}_level2_right m4 $right_width $right_length 2
-    segment ${net}_level2_riser m4 $level2_width [expr {abs($level3_y - $level2_y)}] 2
-    segment ${net}_level3 $level3_layer $level3_width [expr {$pitch / 2.0}] 1
+# Cuts that Magic puts in a drawn contact of this length, as its squares-grid rule does
+proc cuts {length border size separation} {
+    return [expr {int(floor(($length - 2 * $border + $separation) / ($size + $separation) + 1e-9))}]
 }
+
+segment vss_cell_bar m3 [expr {[lindex $vss_bar 3] - [lindex $vss_bar 1]}] [expr {$centre - [lindex $vss_bar 0]}] 1
+joint vss_cell_via3 via3 [expr {[cuts [expr {2 * $feed_half}] 0.06 0.2 0.2] * [cuts [expr {[lindex $vss_bar 3] - [lindex $vss_bar 1] - 0.4}] 0.06 0.2 0.2]}] 1
+segment vreg_cell_bar m4 [expr {[lindex $vreg_bar 3] - [lindex $vreg_bar 1]}] [expr {$centre - [lindex $vreg_bar 0]}] 1
+joint vreg_cell_via3 via3 [llength $vreg_stacks] 1
+joint vreg_cell_via2 via2 [llength $vreg_stacks] 1
+joint vreg_cell_via4 via4 1 1
+
+# Level-2 widths that give both sides of a junction the same resistance
+proc sides {junction width} {
+    global pair_xs
+    set left [expr {$junction - [lindex $pair_xs 0]}]
+    set right [expr {[lindex $pair_xs 1] - $junction}]
+    if {$right > $left} {
+        return [list $left $width $right [expr {$width * $right / $left}]]
+    }
+    return [list $left [expr {$width * $left / $right}] $right $width]
+}
+
+# vss: level 3 on metal4 over the cells' metal3 bars, level 2 on metal4 below
+# each row, level 1 on metal5
+set vss_junction [expr {$middle - $junction_offset}]
+set vss_level3 {-0.2 1.4}
+set vss_level2 -3.4
+lassign [sides $vss_junction $level2_width] left_length left_width right_length right_width
+foreach row {0 1} {
+    set y2 [expr {$row * $pitch + $vss_level2}]
+    set y3 [expr {$row * $pitch + [lindex $vss_level3 0]}]
+    foreach pair $pair_xs {
+        hwire m4 $y3 [expr {$pair - $pitch / 2.0 - 1.1}] [expr {$pair + $pitch / 2.0 + 1.1}] [lindex $vss_level3 1]
+        vwire m4 $pair [expr {$y2 - $level2_width / 2.0}] $y3 $level2_width
+    }
+    hwire m4 $y2 [expr {[lindex $pair_xs 0] - $level2_width / 2.0}] $vss_junction $left_width
+    hwire m4 $y2 $vss_junction [expr {[lindex $pair_xs 1] + $level2_width / 2.0}] $right_width
+    via4 $vss_junction $y2 2
+}
+vwire m5 $vss_junction [expr {$vss_level2 - 0.8}] [expr {$pitch + $vss_level2 + 0.8}] $level1_width
+set vss_feed [expr {$vss_level2 + $pitch / 2.0}]
+segment vss_level1 m5 $level1_width [expr {$pitch / 2.0}] 4
+segment vss_level2_left m4 $left_width $left_length 2
+segment vss_level2_right m4 $right_width $right_length 2
+segment vss_level2_riser m4 $level2_width [expr {[lindex $vss_level3 0] - $vss_level2}] 2
+segment vss_level3 m4 [lindex $vss_level3 1] [expr {$pitch / 2.0}] 1
+joint vss_junction_via4 via4 2 4
+
+# vreg: every level on metal5, level 3 over the cells' metal4 bars and level 2
+# over the vss bars, where no phase lies below. Level 2 runs out to both ends
+# of each row, and level 3 over both cells of its pair but their last 2.6 um,
+# clear of the level-1 trunks, so that every cell lies under the same metal5.
+# Where the lower row's level 2 passes the vss trunk it drops to metal4 for a
+# bridge. The same bridge stands on the other side of the junction, and in the
+# upper row, so that every branch is alike.
+set vreg_junction [expr {$middle + $junction_offset}]
+set vreg_level3 [list $vreg_feed_y 1.6]
+set vreg_level2 0.5
+set bridge 7.9
+lassign [sides $vreg_junction $level2_width] left_length left_width right_length right_width
+set left_width [expr {$level2_width * max(1.0, ($left_length - $bridge) / ($right_length - $bridge))}]
+set right_width [expr {$level2_width * max(1.0, ($right_length - $bridge) / ($left_length - $bridge))}]
+foreach row {0 1} {
+    set y2 [expr {$row * $pitch + $vreg_level2}]
+    set y3 [expr {$row * $pitch + [lindex $vreg_level3 0]}]
+    foreach pair $pair_xs {
+        hwire m5 $y3 [expr {$pair - $pitch / 2.0 - $centre + 2.6}] [expr {$pair + $pitch / 2.0 + $centre - 2.6}] [lindex $vreg_level3 1]
+        vwire m5 $pair $y2 $y3 $level2_width
+    }
+    set bridge_left [expr {$vreg_junction - $bridge}]
+    set bridge_right [expr {$vreg_junction + $bridge}]
+    hwire m5 $y2 0.4 $bridge_left $left_width
+    hwire m4 $y2 $bridge_left $bridge_right $level2_width
+    hwire m5 $y2 $bridge_right [expr {3 * $pitch + $cell_width - 0.4}] $right_width
+    via4 $bridge_left $y2
+    via4 $bridge_right $y2
+    via4 $vreg_junction $y2 2
+}
+vwire m5 $vreg_junction [expr {$vreg_level2 - 0.8}] [expr {$pitch + $vreg_level2 + 0.8}] $level1_width
+set vreg_feed [expr {$vreg_level2 + $pitch / 2.0}]
+segment vreg_level1 m5 $level1_width [expr {$pitch / 2.0}] 4
+segment vreg_level2_left m5 $left_width [expr {$left_length - $bridge}] 2
+segment vreg_level2_right m5 $right_width [expr {$right_length - $bridge}] 2
+segment vreg_level2_bridge m4 $level2_width $bridge 2
+segment vreg_level2_riser m5 $level2_width [expr {[lindex $vreg_level3 0] - $vreg_level2}] 1
+segment vreg_level3 m5 [lindex $vreg_level3 1] [expr {$pitch / 2.0}] 1
+joint vreg_junction_via4 via4 2 4
+joint vreg_bridge_via4 via4 1 2
 
 # Start-up and band decode, below the lower row
 # Tracks as in the cell: sd below the n row, gates between, top above the p row.
@@ -723,9 +775,9 @@ via2 $riser $p0_track
 hwire m2 $p0_track [expr {$riser - 0.14}] $out_p_first
 
 # Supply, band and enable labels
-pin vss m5 [dict get $trunks vss junction] [dict get $trunks vss feed]
+pin vss m5 $vss_junction $vss_feed
 pin vdd m2 [expr {$rail_left + 0.2}] [dict get $rails vdd]
-pin vreg m5 [dict get $trunks vreg junction] [dict get $trunks vreg feed]
+pin vreg m5 $vreg_junction $vreg_feed
 pin band0 m2 [expr {$s_right - 0.2}] [dict get $s_gates band0]
 pin band1 m2 [expr {$s_right - 0.2}] [dict get $s_gates band1]
 pin reg_en m2 [expr {$s_right - 0.2}] [dict get $s_gates reg_en]
