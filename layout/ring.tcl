@@ -483,10 +483,14 @@ proc pass {x_from y_from x_to y_to direction {stub 0} {trims {}}} {
 # neighbour at its end, so p8's stub is 12 um longer. Both were set with the
 # phases bench.
 set trims {in_p 11.0 in_n -12.0}
+
+# The supply trunks cross the stub after cell 5, below the lower row, where
+# they add about 0.8 fF to each of its phases, so that stub is 5 um shorter.
+set lower_stub_trim 5.0
 foreach column {0 1 2} {
     set stub [expr {$column == 1 ? $pitch : 0}]
     pass [expr {$column * $pitch + $cell_width}] $pitch [expr {($column + 1) * $pitch}] $pitch 1 $stub $trims
-    set stub [expr {$column == 1 ? -$pitch : 0}]
+    set stub [expr {$column == 1 ? -($pitch - $lower_stub_trim) : 0}]
     pass [expr {($column + 1) * $pitch}] 0 [expr {$column * $pitch + $cell_width}] 0 -1 $stub
 }
 pass $right_link $pitch $right_link 0 1
@@ -559,7 +563,7 @@ foreach row {0 1} {
 set middle [expr {(3 * $pitch + $cell_width) / 2.0}]
 set junction_offset 2.2
 set pair_xs [list [expr {$pitch / 2.0 + $centre}] [expr {2.5 * $pitch + $centre}]]
-set level2_width 1.8
+set level2_width 3.0
 set level1_width 2.0
 # via4 centred on a point, wide enough for the given number of cuts
 proc via4 {x y {count 1}} {
@@ -589,6 +593,18 @@ proc cuts {length border size separation} {
     return [expr {int(floor(($length - 2 * $border + $separation) / ($size + $separation) + 1e-9))}]
 }
 
+# Each cell's own tracks and source vias, taken as carrying the whole cell's
+# current, since the stacks and strips share it in a way the file does not give
+proc source_vias {devices} {
+    global fingers
+    set count 0
+    foreach device $devices { incr count [expr {([dict get $fingers $device] + 1) / 2}] }
+    return $count
+}
+segment vss_cell_track m2 [expr {[dict get $below vss] + 0.18 - [lindex $vss_bar 1]}] [expr {$centre - [lindex $vss_bar 0]}] 1
+joint vss_cell_via1 via1 [source_vias {xmn_p xmn_n xmx_np xmx_nn}] 1
+segment vreg_cell_track m2 0.36 $centre 1
+joint vreg_cell_via1 via1 [source_vias {xmp_p xmp_n xmq_p xmq_n xmx_pp xmx_pn}] 1
 segment vss_cell_bar m3 [expr {[lindex $vss_bar 3] - [lindex $vss_bar 1]}] [expr {$centre - [lindex $vss_bar 0]}] 1
 joint vss_cell_via3 via3 [expr {[cuts [expr {2 * $feed_half}] 0.06 0.2 0.2] * [cuts [expr {[lindex $vss_bar 3] - [lindex $vss_bar 1] - 0.4}] 0.06 0.2 0.2]}] 1
 segment vreg_cell_bar m4 [expr {[lindex $vreg_bar 3] - [lindex $vreg_bar 1]}] [expr {$centre - [lindex $vreg_bar 0]}] 1
@@ -611,17 +627,18 @@ proc sides {junction width} {
 # each row, level 1 on metal5
 set vss_junction [expr {$middle - $junction_offset}]
 set vss_level3 {-0.2 1.4}
-set vss_level2 -3.4
-lassign [sides $vss_junction $level2_width] left_length left_width right_length right_width
+set vss_level2 -2.4
+set vss_level2_width 2.0
+lassign [sides $vss_junction $vss_level2_width] left_length left_width right_length right_width
 foreach row {0 1} {
     set y2 [expr {$row * $pitch + $vss_level2}]
     set y3 [expr {$row * $pitch + [lindex $vss_level3 0]}]
     foreach pair $pair_xs {
         hwire m4 $y3 [expr {$pair - $pitch / 2.0 - 1.1}] [expr {$pair + $pitch / 2.0 + 1.1}] [lindex $vss_level3 1]
-        vwire m4 $pair [expr {$y2 - $level2_width / 2.0}] $y3 $level2_width
+        vwire m4 $pair [expr {$y2 - $vss_level2_width / 2.0}] $y3 $vss_level2_width
     }
-    hwire m4 $y2 [expr {[lindex $pair_xs 0] - $level2_width / 2.0}] $vss_junction $left_width
-    hwire m4 $y2 $vss_junction [expr {[lindex $pair_xs 1] + $level2_width / 2.0}] $right_width
+    hwire m4 $y2 [expr {[lindex $pair_xs 0] - $vss_level2_width / 2.0}] $vss_junction $left_width
+    hwire m4 $y2 $vss_junction [expr {[lindex $pair_xs 1] + $vss_level2_width / 2.0}] $right_width
     via4 $vss_junction $y2 2
 }
 vwire m5 $vss_junction [expr {$vss_level2 - 0.8}] [expr {$pitch + $vss_level2 + 0.8}] $level1_width
@@ -629,7 +646,7 @@ set vss_feed [expr {$vss_level2 + $pitch / 2.0}]
 segment vss_level1 m5 $level1_width [expr {$pitch / 2.0}] 4
 segment vss_level2_left m4 $left_width $left_length 2
 segment vss_level2_right m4 $right_width $right_length 2
-segment vss_level2_riser m4 $level2_width [expr {[lindex $vss_level3 0] - $vss_level2}] 2
+segment vss_level2_riser m4 $vss_level2_width [expr {[lindex $vss_level3 0] - $vss_level2}] 2
 segment vss_level3 m4 [lindex $vss_level3 1] [expr {$pitch / 2.0}] 1
 joint vss_junction_via4 via4 2 4
 
@@ -642,8 +659,9 @@ joint vss_junction_via4 via4 2 4
 # upper row, so that every branch is alike.
 set vreg_junction [expr {$middle + $junction_offset}]
 set vreg_level3 [list $vreg_feed_y 1.6]
-set vreg_level2 0.5
-set bridge 7.9
+set vreg_level2 0.8
+set bridge 8.8
+set bridge_width 2.4
 lassign [sides $vreg_junction $level2_width] left_length left_width right_length right_width
 set left_width [expr {$level2_width * max(1.0, ($left_length - $bridge) / ($right_length - $bridge))}]
 set right_width [expr {$level2_width * max(1.0, ($right_length - $bridge) / ($left_length - $bridge))}]
@@ -657,10 +675,10 @@ foreach row {0 1} {
     set bridge_left [expr {$vreg_junction - $bridge}]
     set bridge_right [expr {$vreg_junction + $bridge}]
     hwire m5 $y2 0.4 $bridge_left $left_width
-    hwire m4 $y2 $bridge_left $bridge_right $level2_width
+    hwire m4 $y2 $bridge_left $bridge_right $bridge_width
     hwire m5 $y2 $bridge_right [expr {3 * $pitch + $cell_width - 0.4}] $right_width
-    via4 $bridge_left $y2
-    via4 $bridge_right $y2
+    via4 $bridge_left $y2 2
+    via4 $bridge_right $y2 2
     via4 $vreg_junction $y2 2
 }
 vwire m5 $vreg_junction [expr {$vreg_level2 - 0.8}] [expr {$pitch + $vreg_level2 + 0.8}] $level1_width
@@ -668,11 +686,11 @@ set vreg_feed [expr {$vreg_level2 + $pitch / 2.0}]
 segment vreg_level1 m5 $level1_width [expr {$pitch / 2.0}] 4
 segment vreg_level2_left m5 $left_width [expr {$left_length - $bridge}] 2
 segment vreg_level2_right m5 $right_width [expr {$right_length - $bridge}] 2
-segment vreg_level2_bridge m4 $level2_width $bridge 2
-segment vreg_level2_riser m5 $level2_width [expr {[lindex $vreg_level3 0] - $vreg_level2}] 1
+segment vreg_level2_bridge m4 $bridge_width $bridge 2
+segment vreg_level2_riser m5 $level2_width [expr {[lindex $vreg_level3 0] - $vreg_level2}] 2
 segment vreg_level3 m5 [lindex $vreg_level3 1] [expr {$pitch / 2.0}] 1
 joint vreg_junction_via4 via4 2 4
-joint vreg_bridge_via4 via4 1 2
+joint vreg_bridge_via4 via4 2 2
 
 # Start-up and band decode, below the lower row
 # Tracks as in the cell: sd below the n row, gates between, top above the p row.
