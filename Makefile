@@ -20,14 +20,21 @@ test: venv
 	$(PYTHON) -m pytest -q
 
 # unit tests, the ring layout, then every bench at every corner and the ring's own sign-off
-# The ring's sign-off is short and runs beside the core's, with its report printed after it. Either failure fails
-# the target.
+# The ring's two sign-offs, capacitance only and with wire resistance, are short and run beside the core's, with
+# their reports printed after it. The supply trunks' current density is then read from the resistance-extracted
+# ring's band 11 runs. Any failure fails the target.
+RC_RUN = build/signoff/ring_rc/spec/ring_band11
 check: test layout
 	@status=0; \
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/ring.toml > build/layout/signoff.log 2>&1 & ring=$$!; \
+	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/ring_rc.toml > build/layout/signoff_rc.log 2>&1 & ring_rc=$$!; \
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/pll.toml || status=1; \
 	wait $$ring || status=1; \
+	wait $$ring_rc || status=1; \
 	echo; echo "signoff run signoff/ring.toml:"; cat build/layout/signoff.log; \
+	echo; echo "signoff run signoff/ring_rc.toml:"; cat build/layout/signoff_rc.log; \
+	echo; $(PYTHON) -m lowrail.supply_density build/layout/supply_segments.txt \
+		$(RC_RUN)/tt_025C_1v80/run.log $(RC_RUN)/ss_125C_1v71/run.log $(RC_RUN)/ff_n40C_1v89/run.log || status=1; \
 	exit $$status
 
 # closed loop on transistors at one corner, with its plot
