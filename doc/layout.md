@@ -26,13 +26,18 @@ start together. The pre tracks also end together.
 
 | Device | Schematic size (W/L, um) | Fingers |
 |---|---|---|
-| Main n, xmn_p and xmn_n | 18/0.30 | 4 |
+| Main n, xmn_p and xmn_n | 18/0.2 | 4 |
 | Main p, xmp_p and xmp_n | 28.5/0.35 | 6 |
 | Precharge p, xmq_p and xmq_n | 14/0.35 | 4 |
-| Cross-coupled n, xmx_np and xmx_nn | 6.8/0.30 | 2 |
-| Cross-coupled p, xmx_pp and xmx_pn | 10.5/0.35 | 3 |
-| Band switches, xms0 and xms1 | 6/0.15 | 2 |
-| Open-plate holds, xmh0 and xmh1 | 0.42/1 | 1 |
+| Cross-coupled n, xmx_np and xmx_nn | 3.4/0.3 | 2 |
+| Cross-coupled p, xmx_pp and xmx_pn | 5.25/0.35 | 3 |
+| Band switches, xms0_p, xms1_p, xms0_n and xms1_n | 6/0.15 | 2 |
+| Open-plate holds, xmh0_p, xmh1_p, xmh0_n and xmh1_n | 0.42/1 | 1 |
+| Band capacitors, xc0_p and xc0_n | 4.65/4.65 | 1 |
+| Band capacitors, xc1_p and xc1_n | 4.3/4.3 | 1 |
+
+tests/test_layout_guide.py checks this table against spice/ring_cell.spice and the finger counts in layout/ring.tcl,
+so a size changed in the schematic fails the unit tests until the table follows.
 
 The p devices with body vreg share one n-well. The holds have body vdd and sit in their own well at the end of the n row,
 in pairs that share their vreg contact. Only vss taps the substrate.
