@@ -557,14 +557,17 @@ foreach row {0 1} {
 # fed near the middle of the ring. Level 3 runs from each pair's midpoint, in
 # the gap between its two cells, to both cells' centres, level 2 from the
 # row's junction to the two pair midpoints, and level 1 up and down from the
-# pin to the two rows' junctions. The vss and vreg junctions stand 2.2 um either
-# side of the ring's middle, so that the two level-1 trunks pass each other,
-# and each level-2 bar is wider on its longer side by the ratio of the lengths.
+# pin to the two rows' junctions. The vss and vreg junctions stand 1.45 and
+# 2.75 um either side of the ring's middle, so that the two level-1 trunks pass
+# each other and neither lies over a cell's top plates, and each level-2 bar is
+# wider on its longer side by the ratio of the lengths.
 set middle [expr {(3 * $pitch + $cell_width) / 2.0}]
-set junction_offset 2.2
+set vss_offset 1.45
+set vreg_offset 2.75
 set pair_xs [list [expr {$pitch / 2.0 + $centre}] [expr {2.5 * $pitch + $centre}]]
 set level2_width 3.0
 set level1_width 2.0
+set vss_level1_width 1.6
 # via4 centred on a point, wide enough for the given number of cuts
 proc via4 {x y {count 1}} {
     set half [expr {0.59 + 0.8 * ($count - 1)}]
@@ -625,7 +628,7 @@ proc sides {junction width} {
 
 # vss: level 3 on metal4 over the cells' metal3 bars, level 2 on metal4 below
 # each row, level 1 on metal5
-set vss_junction [expr {$middle - $junction_offset}]
+set vss_junction [expr {$middle - $vss_offset}]
 set vss_level3 {-0.2 1.4}
 set vss_level2 -2.4
 set vss_level2_width 2.0
@@ -641,9 +644,9 @@ foreach row {0 1} {
     hwire m4 $y2 $vss_junction [expr {[lindex $pair_xs 1] + $vss_level2_width / 2.0}] $right_width
     via4 $vss_junction $y2 2
 }
-vwire m5 $vss_junction [expr {$vss_level2 - 0.8}] [expr {$pitch + $vss_level2 + 0.8}] $level1_width
+vwire m5 $vss_junction [expr {$vss_level2 - 0.8}] [expr {$pitch + $vss_level2 + 0.8}] $vss_level1_width
 set vss_feed [expr {$vss_level2 + $pitch / 2.0}]
-segment vss_level1 m5 $level1_width [expr {$pitch / 2.0}] 4
+segment vss_level1 m5 $vss_level1_width [expr {$pitch / 2.0}] 4
 segment vss_level2_left m4 $left_width $left_length 2
 segment vss_level2_right m4 $right_width $right_length 2
 segment vss_level2_riser m4 $vss_level2_width [expr {[lindex $vss_level3 0] - $vss_level2}] 2
@@ -652,12 +655,12 @@ joint vss_junction_via4 via4 2 4
 
 # vreg: every level on metal5, level 3 over the cells' metal4 bars and level 2
 # over the vss bars, where no phase lies below. Level 2 runs out to both ends
-# of each row, and level 3 over both cells of its pair but their last 2.6 um,
+# of each row, and level 3 over both cells of its pair but their last 3.5 um,
 # clear of the level-1 trunks, so that every cell lies under the same metal5.
 # Where the lower row's level 2 passes the vss trunk it drops to metal4 for a
 # bridge. The same bridge stands on the other side of the junction, and in the
 # upper row, so that every branch is alike.
-set vreg_junction [expr {$middle + $junction_offset}]
+set vreg_junction [expr {$middle + $vreg_offset}]
 set vreg_level3 [list $vreg_feed_y 1.6]
 set vreg_level2 0.8
 set bridge 8.8
@@ -669,7 +672,7 @@ foreach row {0 1} {
     set y2 [expr {$row * $pitch + $vreg_level2}]
     set y3 [expr {$row * $pitch + [lindex $vreg_level3 0]}]
     foreach pair $pair_xs {
-        hwire m5 $y3 [expr {$pair - $pitch / 2.0 - $centre + 2.6}] [expr {$pair + $pitch / 2.0 + $centre - 2.6}] [lindex $vreg_level3 1]
+        hwire m5 $y3 [expr {$pair - $pitch / 2.0 - $centre + 3.5}] [expr {$pair + $pitch / 2.0 + $centre - 3.5}] [lindex $vreg_level3 1]
         vwire m5 $pair $y2 $y3 $level2_width
     }
     set bridge_left [expr {$vreg_junction - $bridge}]
