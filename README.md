@@ -25,14 +25,14 @@ reference. Its rules and registers are in `doc/operation.md`. Real-number models
 
 Each figure names the run that made it. "Schematic" means the transistor netlists of `spice/` with estimated wire
 loads, simulated in ngspice. "Extracted" means a drawn layout, extracted by signoff (capacitance only). "Model" means
-the real-number models in Icarus Verilog with values fitted at that corner. The views in the two configurations are:
+the real-number models in Icarus Verilog with values fitted at that corner. The views in the three configurations are:
 
-| Block | signoff/pll.toml (every bench of the core) | signoff/ring.toml |
-|---|---|---|
-| ring | extracted from `layout/ring.tcl` (capacitance only, about 60 fF of wiring on each node) | extracted from `layout/ring.tcl` |
-| phase_buffer | schematic, with estimated wire loads | schematic, as the ring's load |
-| pfd, charge_pump, loop_filter, regulator, divider, clock_switch | schematic, with estimated wire loads | not used |
-| pll_ctrl | RTL around the real-number models (logic and model benches) | not used |
+| Block | signoff/pll.toml (every bench of the core) | signoff/ring.toml | signoff/ring_rc.toml |
+|---|---|---|---|
+| ring | extracted from `layout/ring.tcl` (capacitance only, about 60 fF of wiring on each node) | extracted from `layout/ring.tcl` | extracted from `layout/ring.tcl` with wire resistance on every net |
+| phase_buffer | schematic, with estimated wire loads | schematic, as the ring's load | schematic, as the ring's load |
+| pfd, charge_pump, loop_filter, regulator, divider, clock_switch | schematic, with estimated wire loads | not used | the regulator and the loop filter's preset divider, schematic |
+| pll_ctrl | RTL around the real-number models (logic and model benches) | not used | not used |
 
 The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit f93758b, which ended
 SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 65.8 minutes on 8 cores, with all three planted faults
@@ -77,7 +77,10 @@ The ring is drawn (`doc/layout.md`), and every bench of the core simulates it ex
 schematic. Its sixteen nodes carry 59.7 to 61.0 fF of wiring each, 1561 fF in all, on 19151 um2. To keep band 11
 above 480 MHz at ss on that load, the ring's main NMOS is 0.2 um long and its cross-coupled pair is half the size it
 had on the schematic ring, and the phase buffers are differential, deciding at the crossing of ring node k and k+8,
-because the single-ended buffer read every node's wiring as delay (`doc/datasheet.md`, `doc/failures.md`).
+because the single-ended buffer read every node's wiring as delay (`doc/datasheet.md`, `doc/failures.md`). The
+figures above predate the ring's supply trunks, which feed vss and vreg to every cell through paths of equal
+resistance from the middle of the ring and add about 1.1 fF to each node. The ring with wire resistance, its
+supply trunks and its current density are in `doc/layout.md`.
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
 needs more than 30 CPU minutes at each of them. The settling run keeps the transistor detector, pump, filter and
@@ -160,8 +163,10 @@ make check
 
 It runs the unit tests of the project's own measurements, draws the ring (`make layout`), and then runs
 `signoff run signoff/pll.toml` over every bench and corner and, beside it, `signoff run signoff/ring.toml`, which
-holds the drawn ring to DRC, LVS, its own row and the layout fault. `.ci/run` installs the Python packages into
-`build/venv` first.
+holds the drawn ring to DRC, LVS, its own row and the layout fault, and `signoff run signoff/ring_rc.toml`, which
+holds the same drawing with wire resistance to its band and spacing rows. It then checks the current density of the
+ring's supply trunks from that run's band 11 current (`python -m lowrail.supply_density`). `.ci/run` installs the
+Python packages into `build/venv` first.
 
 To run the closed loop on transistors at the typical corner and redraw `doc/plots/lock_typical.png`, use:
 
