@@ -82,15 +82,13 @@ xfilter vpreset vdd_filter vdd_filter 0 loop_filter
 set num_threads=1
 option method=trap
 
-* The window is sized for a period of 2.5 ns, that of 400 MHz, which is 20 %
-* below range_high, so a ring well short of the row still shows its four
+* The first window is sized for a period of 2.5 ns, that of 400 MHz, which is
+* 20 % below range_high, so a ring well short of the row still shows its four
 * periods. Four periods are averaged after the ring has settled.
-let t_expect = 2.5e-9
-let settle = 3 * t_expect
-let stop = 8 * t_expect
-let max_step = t_expect / 100
+set period = 2.5e-9
 
-* Run at 1.30 V, then at the preset level read in the first run.
+* Run at 1.30 V, then at the preset level read in the first run, with the
+* window sized for twice the first run's period.
 * The second run stands for the band search, which counts clk_div2 (half the
 * ring frequency) over 16 reference periods of 20 ns at the preset. vreg is set
 * to the filter's preset level itself, because the regulator follows vctrl
@@ -100,6 +98,10 @@ foreach run 1 2
     alterparam vr = $preset_level
     reset
   end
+  let t_expect = $period
+  let settle = 3 * t_expect
+  let stop = 8 * t_expect
+  let max_step = t_expect / 100
   tran 10p $&stop 0 $&max_step
   let vd = v(p0) - v(p8)
   meas tran r1 when vd=0 rise=1 td=$&settle
@@ -108,6 +110,8 @@ foreach run 1 2
   if $run = 1
     meas tran v_preset avg v(vpreset) from=0 to=r1
     set preset_level = "$&v_preset"
+    let next_period = (r5 - r1) / 2
+    set period = "$&next_period"
     let f_mhz = 4e-6 / (r5 - r1)
     let i_ma = -1e3 * iring
     print f_mhz i_ma
