@@ -4,7 +4,9 @@ The ring is the one drawn block of lowrail-clock. layout/ring.tcl draws it in Ma
 (the sky130:: procedures of sky130A.tcl), and you build it with `make layout`, which writes build/layout/ring.gds and
 the .mag files beside it. The script reads every width and length from spice/ring_cell.spice and spice/ring.spice, so a
 size is edited in the schematic alone. The only size it chooses is the number of fingers of the wide devices. The
-placement is fixed, so a change large enough to crowd a neighbour shows up as a DRC error.
+placement is fixed, so a change large enough to crowd a neighbour shows up as a DRC error. The script also writes
+build/layout/supply_segments.txt, the width and length of every supply segment and the cuts of every via array, which
+the current-density check reads.
 
 ![Ring layout](plots/ring_layout.png)
 
@@ -39,6 +41,13 @@ start together. The pre tracks also end together.
 tests/test_layout_guide.py checks this table against spice/ring_cell.spice and the finger counts in layout/ring.tcl,
 so a size changed in the schematic fails the unit tests until the table follows.
 
+Each cell carries its own supply bars, fed at its centre (x = 15.75 um), which the mirrored lower row keeps in place.
+vss spreads along a metal3 bar 1.4 um wide over the vss track, whose metal2 is widened away from the rows, with via2
+strips along both. vreg spreads along a metal4 bar 0.7 um wide at the top edge of the p row, reached from the vreg
+track through via2 and via3 stacks wherever no metal3 column passes. The vreg track keeps its 0.36 um, because a
+widened track over the p row's drain stripes put 3.4 fF more on every phase. The trunks land on a via3 array at the
+centre of the vss bar and on a via4 at the centre of the vreg bar.
+
 The p devices with body vreg share one n-well. The holds have body vdd and sit in their own well at the end of the n row,
 in pairs that share their vreg contact. Only vss taps the substrate.
 
@@ -54,10 +63,13 @@ tracks and the passed inputs to its precharge tracks. They stand in the same ord
 out_n of the cell before it, at 0.6, 1.45, 3.05 and 3.9 um from its edge), so that each phase has its complement beside
 it and the pair that switches the same way stands 1.6 um apart. The jogs after cells 3 and 7 run a whole pitch between
 the rows, the wrap from cell 7 to cell 0 crossed on the left side. The jogs after cells 1 and 5 get open metal3 stubs of
-one pitch, up from the upper row and down from the lower, so that every phase has exactly one wire of a pitch. The supply
-and band rails run along both rows and are strapped together at the left, 3 um from the wrap.
+one pitch, up from the upper row and down from the lower, so that every phase has exactly one wire of a pitch. The band
+and vdd rails run along both rows and are strapped together at the left, 3 um from the wrap. vss and vreg reach the
+cells through the supply trunks below, and their rails at the left reach only the decode, cell 7 and the p15 kick, so
+that no path between cells bypasses the trunks.
 
-A few open ends balance what the placement adds to single phases. They were sized with the phases bench.
+A few open ends balance what the placement adds to single phases. They were sized with the phases bench, except the
+stub after cell 5, which was sized on the extracted plain sums.
 
 | Open end | Length | Reason |
 |---|---|---|
@@ -66,55 +78,198 @@ A few open ends balance what the placement adds to single phases. They were size
 | Wrap jog of p14 | 4 um below the lower row's gate tracks | p14 had the lightest wire of the wrap |
 | out_n track below the n row | 3 um past its last via | The n half has fewer taps and crossings than the p half |
 | pre_n gate track | 1.5 um past its last via | As for out_n |
+| Stub after cell 5 | 5 um shorter | The supply trunks cross it below the lower row and add about 0.8 fF to each of its phases |
 
 The start-up detector, its nor2 and the band decode stand below the lower row. The two kick pull-downs stand between the
 rows. The one on p15 sits under the wrap, beside its jog, and the one on p0 under cell 0, with a 5 um riser to the out_p
-track of that cell. The riser stands 0.6 um left of that track's first via, wherever the device lengths put it. The phases (p0 to p15), vreg, vdd, vss, band0, band1 and reg_en are
-labelled on metal2 in the top cell.
+track of that cell. The riser stands 0.6 um left of that track's first via, wherever the device lengths put it. The
+phases (p0 to p15), vdd, band0, band1 and reg_en are labelled on metal2 in the top cell, and vss and vreg on metal5 at
+the feed points of their trunks.
+
+## Supply trunks
+
+vss and vreg each reach the eight cells through a tree of equal resistance, fed near the middle of the ring, where
+their pins are labelled on metal5. Level 3 runs from the midpoint of a pair of cells, which lies in the gap between
+them, to both cells' centres. Level 2 runs from the row's junction to the two pair midpoints, and level 1 joins the
+two rows' junctions to the pin. Every cell therefore sees the same path, and the mirrored lower row keeps it because
+every cell is fed at its centre. The vss junctions stand 1.45 um left of the ring's middle and the vreg junctions
+2.75 um right of it, so that the two level-1 trunks pass each other in the gap between cells 1 and 2 (and 6 and 5)
+without covering a top plate. Each level-2 bar is therefore wider on its longer side, by the ratio of the two lengths,
+and where the lower row's vreg level 2 passes the vss trunk it drops to a metal4 bridge, which is repeated on the
+other side of the junction and in the upper row so that every branch is alike. The vreg levels 2 and 3 run on metal5
+over the cells' vss and vreg bars, and both run over every cell alike, because metal over the p row adds to every
+phase.
+
+| Net | Level | Layer | Width (um) | Length (um) | Resistance (Ohm) | Carries |
+|---|---|---|---|---|---|---|
+| vss | 1, pin to a row's junction | metal5 | 1.6 | 18 | 0.32 | 4 cells |
+| vss | junction via | via4, 2 cuts | | | 0.19 | 4 cells |
+| vss | 2, junction to a pair midpoint | metal4 | 2.0 and 2.17 | 34.55 and 37.45 | 0.81 | 2 cells |
+| vss | 2, riser to level 3 | metal4 | 2.0 | 2.2 | 0.05 | 2 cells |
+| vss | 3, pair midpoint to a cell's centre | metal4 | 1.4 | 18 | 0.60 | 1 cell |
+| vss | into the cell's metal3 bar | via3, 10 cuts | | | 0.34 | 1 cell |
+| vreg | 1, pin to a row's junction | metal5 | 2.0 | 18 | 0.26 | 4 cells |
+| vreg | junction via | via4, 2 cuts | | | 0.19 | 4 cells |
+| vreg | 2, junction to a pair midpoint | metal5, with a metal4 bridge and its via4 pair | 3.68 and 3.0, bridge 2.4 | 29.95 and 24.45, bridge 8.8 | 0.23, bridge 0.36 | 2 cells |
+| vreg | 2, riser to level 3 | metal5 | 3.0 | 21.7 | 0.21 | 2 cells |
+| vreg | 3, pair midpoint to a cell's centre | metal5 | 1.6 | 18 | 0.32 | 1 cell |
+| vreg | into the cell's metal4 bar | via4, 1 cut | | | 0.38 | 1 cell |
+
+The resistances are computed from the kit's sheet and via resistances in its technology LEF (metal4 0.047 and metal5
+0.0285 Ohm per square, via3 3.41 and via4 0.38 Ohm per cut). From the pin to a cell's bar, vss measures 2.32 Ohm and
+vreg 1.95 Ohm, the same for every cell by construction, so the cells' average supplies differ only by the drawing's
+5 nm grid. The segments shared by four cells measure 0.51 and 0.45 Ohm and those shared by two 0.86 and 0.80 Ohm,
+more than the 0.3 Ohm that the design review's hand estimate allowed. The pairs that share a level-2 branch are
+adjacent cells (0 and 1, 2 and 3, 4 and 5, 6 and 7), so a cell sees part of its neighbour's switching current there.
+The nominal spacing on the resistance-extracted ring below is the check on that.
+
+The rails at the left that served every cell before reach only the decode, cell 7 and the p15 kick now. With those
+rails as the only feed, the far cell sat about 45 Ohm from the strap (design review H1).
+
+## Current density
+
+The kit's technology LEF (libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY AVERAGE) gives
+the average current limits assumed here, at a junction temperature of 90 C. The ring's largest current flows at
+ff_n40C_1v89, which is far cooler than that. No figure is published for 125 C, where the ring draws less.
+
+| Layer | Limit |
+|---|---|
+| metal1, metal2 | 2.8 mA/um |
+| metal3, metal4 | 6.8 mA/um |
+| metal5 | 10.17 mA/um |
+| via | 0.29 mA per cut |
+| via2, via3 | 0.48 mA per cut |
+| via4 | 2.49 mA per cut |
+
+`python -m lowrail.supply_density build/layout/supply_segments.txt LOGS...` reads the segments that the layout script
+writes and the ring current that the ring_band11 bench of signoff/ring_rc.toml prints (i_ma, band 11 at vreg 1.30 V),
+takes the largest current of the logs, shares it equally among the cells, and fails when a segment is over its
+limit. `make check` runs it on the three corners' logs after the resistance-extracted sign-off. A cell's own tracks,
+bars and source vias are taken to carry the whole cell's current, which overstates them.
+
+The table gives each segment's density at 6.13 mA, the ring's current in band 11 at vreg 1.30 V at ff_n40C_1v89 on
+the capacitance-only ring (ring_band11 bench, `signoff sim` on a copy of signoff/ring.toml with that bench, commit
+4c7afe9), the largest the ring draws. With wire resistance the same bench reads 4.84 mA (`signoff sim
+signoff/ring_rc.toml ring_band11` at 4c7afe9), which is what `make check` reads. The worst segment is each cell's vreg
+track at 76 % of its limit, on the assumption that the whole cell's current runs along it, and the worst segment of the
+trunks is their junction via4 pairs at 62 %.
+
+| Segment | Layer | Current (mA) | Density | Limit | Share of limit (%) |
+|---|---|---|---|---|---|
+| vss track and its widening, in a cell | metal2 | 0.766 | 0.408 mA/um | 2.80 mA/um | 15 |
+| vss source vias, in a cell | via | 0.766 | 0.128 mA/cut | 0.29 mA/cut | 44 |
+| vreg track, in a cell | metal2 | 0.766 | 2.129 mA/um | 2.80 mA/um | 76 |
+| vreg source vias, in a cell | via | 0.766 | 0.055 mA/cut | 0.29 mA/cut | 19 |
+| vss bar, in a cell | metal3 | 0.766 | 0.547 mA/um | 6.80 mA/um | 8 |
+| vss feed via3, in a cell | via3 | 0.766 | 0.077 mA/cut | 0.48 mA/cut | 16 |
+| vreg bar, in a cell | metal4 | 0.766 | 1.095 mA/um | 6.80 mA/um | 16 |
+| vreg stacks, via3 | via3 | 0.766 | 0.096 mA/cut | 0.48 mA/cut | 20 |
+| vreg stacks, via2 | via2 | 0.766 | 0.096 mA/cut | 0.48 mA/cut | 20 |
+| vreg feed via4, in a cell | via4 | 0.766 | 0.766 mA/cut | 2.49 mA/cut | 31 |
+| vss level 1 | metal5 | 3.066 | 1.916 mA/um | 10.17 mA/um | 19 |
+| vss level 2, short side | metal4 | 1.533 | 0.766 mA/um | 6.80 mA/um | 11 |
+| vss level 2, long side | metal4 | 1.533 | 0.707 mA/um | 6.80 mA/um | 10 |
+| vss level 2 riser | metal4 | 1.533 | 0.766 mA/um | 6.80 mA/um | 11 |
+| vss level 3 | metal4 | 0.766 | 0.547 mA/um | 6.80 mA/um | 8 |
+| vss junction via4 | via4 | 3.066 | 1.533 mA/cut | 2.49 mA/cut | 62 |
+| vreg level 1 | metal5 | 3.066 | 1.533 mA/um | 10.17 mA/um | 15 |
+| vreg level 2, long side | metal5 | 1.533 | 0.417 mA/um | 10.17 mA/um | 4 |
+| vreg level 2, short side | metal5 | 1.533 | 0.511 mA/um | 10.17 mA/um | 5 |
+| vreg level 2 bridge | metal4 | 1.533 | 0.639 mA/um | 6.80 mA/um | 9 |
+| vreg level 2 riser | metal5 | 1.533 | 0.511 mA/um | 10.17 mA/um | 5 |
+| vreg level 3 | metal5 | 0.766 | 0.479 mA/um | 10.17 mA/um | 5 |
+| vreg junction via4 | via4 | 3.066 | 1.533 mA/cut | 2.49 mA/cut | 62 |
+| vreg bridge via4 | via4 | 1.533 | 0.766 mA/cut | 2.49 mA/cut | 31 |
 
 ## Checks and figures
 
 `signoff run signoff/ring.toml` runs the kit's KLayout deck and Magic's full rules, matches the flattened extraction with
 netgen, extracts the capacitance and runs the ring_band01 bench on the extracted ring at the three corners. The bench
 loads the ring with the sixteen schematic phase buffers, each with 20 fF and a tap buffer, and feeds vreg 1.02 V in
-band 01.
+band 01. `signoff run signoff/ring_rc.toml` does the same checks on the same drawing with wire resistance extracted on
+every net (parasitics = "rc"), the supply trunks among them, and runs three benches on it: ring_band01, ring_band11
+(band 11 at vreg 1.30 V, then at the loop filter's preset level) and ring_phases (the phases bench with no mismatch,
+behind the schematic regulator, read by lowrail.phases). `make check` runs both beside the core's sign-off.
 
-| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
-|---|---|---|---|
-| Frequency, extracted (MHz) | 364.5 | 291.6 | 459.9 |
+| Figure | View | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Row |
+|---|---|---|---|---|---|
+| ring_band01 frequency (MHz) | capacitance only | 363.1 | 290.6 | 458.1 | ring_band01 of ring.toml, 260 to 505 |
+| ring_band01 frequency (MHz) | with resistance | 312.2 | 257.2 | 380.9 | ring_band01 of ring_rc.toml, 230 to 420 |
+| Band 11 at vreg 1.30 V (MHz) | capacitance only | | 513.7 | 823.7 | |
+| Band 11 at vreg 1.30 V (MHz) | with resistance | 530.5 | 432.2 | 634.4 | ring_band11, at least 480 |
+| Ring current there (mA) | with resistance | 4.07 | 3.45 | 4.84 | |
+| Band 11 at the preset level (MHz) | capacitance only | | 314.5 | 577.5 | |
+| Band 11 at the preset level (MHz) | with resistance | | 277.7 | 468.1 | |
+| Band 11 count at the preset level | capacitance only | | 50 | 92 | |
+| Band 11 count at the preset level | with resistance | | 44 | 74 | |
+| Ring-node spacing error, no mismatch (ps) | with resistance | 1.04 | 1.18 | not measured | ring_spacing_nominal, at most 1.5 |
 
-These come from `signoff run signoff/ring.toml` on commit 5a8de22, with the ring's main NMOS at 0.2 um, its
-cross-coupled pair at 3.4/0.3 and 5.25/0.35 um and the differential phase buffers. The row's window of 260 to 505 MHz
-leaves about 10 % beyond each end. The drawing covers 19151 um2 (signoff pex reports it as ring.area_um2). With the
-ring's NMOS at 0.30 um and the single-ended buffers of 828daab the same bench read 288.7, 233.1 and 362.4 MHz
-(commit ccc2582).
+ring_band01 comes from `signoff run signoff/ring.toml` and `signoff run signoff/ring_rc.toml` on commit 9f2fd60, and
+band 11 at 1.30 V at tt with resistance from the first run of the second, which was stopped there. The rest of band 11
+comes from `signoff sim signoff/ring_rc.toml ring_band11 --corner ss_125C_1v71,ff_n40C_1v89` and, capacitance only, from
+the same bench on a copy of signoff/ring.toml, both at commit 4c7afe9 with the drawing of 9f2fd60. The spacing comes
+from `signoff sim signoff/ring_rc.toml ring_phases` at commit 06c8cfe, with vctrl held at 1.05 V in band 01, where the
+ring runs at 334 MHz at tt and 274 MHz at ss. The run at ff had not finished in the bench's first 30 minutes, so the
+bench now allows 90. The count is the one the band search forms, clk_div2
+(half the ring frequency) over 16 reference periods, at the loop filter's preset level (1.048 V at tt, 1.006 V at ss and 1.087 V at ff).
+At ss the band search keeps band 11, so with wire resistance it would keep count 44, below its lowest count of 48, and
+set cal_fail. The drawing covers 18776 um2 (signoff pex reports it as ring.area_um2). On commit 5a8de22, before the
+supply trunks, ring_band01 read 364.5, 291.6 and 459.9 MHz.
 
-The core's benches in signoff/pll.toml simulate this extracted ring, with the phase buffers schematic. With the NMOS
-at 0.30 um the top of band 11 at ss fell to 424 to 430 MHz on the extracted ring, and with the NMOS at 0.15 um the
-regulator's rejection at the top of the window missed at ss, which is why the cell now has 0.2 um NMOS and a lighter
-cross-coupled pair (`doc/failures.md`).
+Wire resistance costs the ring far more than the design review's estimate of 5 to 6 % for the ring nodes and gate
+poly. At ss in band 11, scaling every resistor of the vss and vreg nets by 0.001 in the extracted netlist raised the
+ring from 428.7 to 464.7 MHz, and scaling every resistor of the sixteen phase nets instead raised it to 465.7 MHz
+(drawing of commit b471490, ngspice on signoff's own run deck). After the trunks, the supply nets' remaining
+resistance lies inside the cells. Magic gives each finger of the main devices about 70 Ohm from its source terminal to
+the vss pin and about 0.8 to 1.1 kOhm from its gate terminal to the driving phase's pin, most of it in the finger's
+poly and local interconnect, which the kit's generator draws and which is fed from one end. Three cheap attempts to
+win this back (no metal5 over the cells, 4 um band switches, a six-finger main NMOS) reached at most 434.2 MHz
+(`doc/failures.md`), so band 11 misses 480 MHz at ss on this view and stands in signoff/pending with the count.
+
+The core's benches in signoff/pll.toml simulate the capacitance-only extraction, with the phase buffers schematic.
+On the drawing with the supply trunks the vco bench reads range_high 507.7 MHz, range_low 144.6 MHz and band_overlap
+149.4 % at ss_125C_1v71, and the startup bench reads 378.5, 377.5 and 338.2 ns at tt, ss and ff with peak-to-running
+currents of 1.666, 1.774 and 1.62. The regulator bench at ss meets and misses the same rows as before, with the same figures to 0.05 dB
+(`signoff sim signoff/pll.toml BENCH --corner ...` at commit 9f2fd60).
 
 ### Wiring on each phase
 
-Each phase carries the same wiring within about 1.3 fF. The figures below sum every capacitor on the node in the
-netlist of `signoff extract signoff/ring.toml ring`, to ground and to other nets alike, on commit 1d751f3 and, as before,
-on commit a02e4d1, where the jogs after cells 3 and 7 alone ran a pitch, both with the ring's NMOS at 0.15 um. The
-mean has grown from 58.8 to 61.4 fF (4.4 %).
+What a phase's wiring costs at its crossing is its capacitance to fixed nets plus its coupling to every other phase
+weighted by one minus the cosine of their phase difference, so that coupling to the complement counts twice and
+coupling to a neighbour 22.5 degrees away hardly at all. `python -m lowrail.ring_balance build/extracted/ring.spice`
+prints both the plain sum and this weighted load for each phase, from the netlist that
+`signoff extract signoff/ring.toml ring` writes (capacitance only). On commit 9f2fd60 the phases carry:
 
-With the ring's NMOS at 0.2 um and the lighter cross-coupled pair (commit 5a8de22) the sixteen phases carry 59.7 to
-61.0 fF, with a mean of 60.3 fF, and the whole drawing 1561 fF (`signoff extract signoff/ring.toml ring`). The
-table keeps the figures of the two earlier drawings.
+| Phase | Plain sum (fF) | Weighted load (fF) |
+|---|---|---|
+| p0 | 61.45 | 59.99 |
+| p1 | 61.17 | 60.93 |
+| p2 | 61.06 | 60.29 |
+| p3 | 61.48 | 60.60 |
+| p4 | 61.17 | 60.11 |
+| p5 | 61.35 | 60.17 |
+| p6 | 62.09 | 61.06 |
+| p7 | 62.08 | 60.57 |
+| p8 | 61.50 | 61.18 |
+| p9 | 60.81 | 61.08 |
+| p10 | 61.21 | 61.71 |
+| p11 | 61.13 | 61.57 |
+| p12 | 61.47 | 61.45 |
+| p13 | 61.35 | 61.26 |
+| p14 | 61.62 | 62.82 |
+| p15 | 61.92 | 63.14 |
 
-| Cell | p (out_p), a02e4d1 (fF) | p, 1d751f3 (fF) | p+8 (out_n), a02e4d1 (fF) | p+8, 1d751f3 (fF) |
-|---|---|---|---|---|
-| 0 | 59.8 | 61.3 | 53.2 | 61.4 |
-| 1 | 57.6 | 61.2 | 53.2 | 60.8 |
-| 2 | 62.9 | 61.3 | 60.3 | 61.0 |
-| 3 | 64.7 | 61.6 | 58.8 | 61.2 |
-| 4 | 57.6 | 61.4 | 53.2 | 61.2 |
-| 5 | 57.6 | 61.4 | 53.2 | 61.0 |
-| 6 | 64.0 | 61.9 | 59.3 | 61.3 |
-| 7 | 62.8 | 62.1 | 62.9 | 61.9 |
+The plain sums lie within 1.29 fF (60.81 to 62.09 fF, mean 61.43 fF), as they did before the supply trunks (59.75 to
+61.02 fF on commit 583cc74), and the whole drawing carries 1677 fF. The weighted loads run from 59.99 fF (p0) to
+63.14 fF (p15). The open ends above were sized on the phases bench, which judges the result, and they balance the
+plain sums rather than the weighted load, which leaves the p half about 1 fF lighter than the n half by this measure.
+The kick pull-down on p15 and the shorter stub of p0 set the two ends. The weighted load has not been balanced yet.
+
+The band capacitors' bottom plates are not mirrored between the halves either. Their nets carry 17.78 fF (bot0_p)
+against 15.36 fF (bot0_n) and 15.66 fF (bot1_p) against 13.39 fF (bot1_n), because the p half's tracks below the n
+row reach from the first capacitor's drop at the cell's left end to the holds at its right end, and the n half's start
+halfway along. An open capacitor loads its phase through its bottom plate, so in band 11 a p phase sees about 1.3 fF
+more than its complement.
 
 ### Phase spacing
 
@@ -131,7 +286,20 @@ buffers with a 3 um input pair), with the ring's layout key set in a working cop
 
 On commit 5a8de22, with the ring's NMOS at 0.2 um, the lighter cross-coupled pair and the differential buffers, the
 same bench reads 0.97 ps at ss and 1.47 ps at ff at the buffer outputs (phase_spacing_nominal, limit 1.5 ps). The
-open-end lengths and stub trims above were set while the NMOS stood at 0.15 um and have not been set again since.
+open-end lengths and stub trims above were set while the NMOS stood at 0.15 um and have not been set again since,
+except the stub after cell 5, which was shortened for the supply trunks.
+
+With the supply trunks (commit 9f2fd60) the same bench reads:
+
+| Corner | Ring nodes (ps) | Buffer outputs (ps) |
+|---|---|---|
+| tt_025C_1v80 | 0.63 | 0.91 |
+| ss_125C_1v71 | 0.59 | 0.97 |
+| ff_n40C_1v89 | 0.67 | 1.58 |
+
+The drawing of commit 583cc74 reads 0.66 and 1.47 ps at ff in the same setup, so the row's small margin at ff is
+lost. Both runs show the buffer outputs' spacing scattering by 0.78 ps from cycle to cycle, and the worst spacing is
+phase 6 to 7 in both, where buffer 7 runs 0.7 ps slower than the mean. The miss stands in signoff/pending.
 
 The layout of commit a02e4d1 read 4.44 and 4.34 ps at tt. The schematic ring reads 0.60 and 0.95 ps at tt on the same
 bench, set by the two kick pull-downs on p0 and p15, so the drawing adds little to the schematic's own error.
