@@ -123,6 +123,12 @@ more than the 0.3 Ohm that the design review's hand estimate allowed. The pairs 
 adjacent cells (0 and 1, 2 and 3, 4 and 5, 6 and 7), so a cell sees part of its neighbour's switching current there.
 The nominal spacing on the resistance-extracted ring below is the check on that.
 
+Measured on the ring with wire resistance in band 11 at vreg 1.30 V at ss_125C_1v71, where the ring draws 3.45 mA,
+the supply between one main PMOS finger's source and one main NMOS finger's source on each cell's out_p, averaged
+over four periods, reads 1.287658 to 1.287720 V over the eight cells, 0.06 mV apart (ngspice on the run deck of
+`signoff sim signoff/ring_rc.toml ring_band11` at commit 4c7afe9, with those sixteen terminal nodes measured). The
+old rails put the cells 33 mV apart in band 01 at tt (design review H1).
+
 The rails at the left that served every cell before reach only the decode, cell 7 and the p15 kick now. With those
 rails as the only feed, the far cell sat about 45 Ohm from the strap (design review H1).
 
@@ -224,7 +230,7 @@ resistance lies inside the cells. Magic gives each finger of the main devices ab
 the vss pin and about 0.8 to 1.1 kOhm from its gate terminal to the driving phase's pin, most of it in the finger's
 poly and local interconnect, which the kit's generator draws and which is fed from one end. Three cheap attempts to
 win this back (no metal5 over the cells, 4 um band switches, a six-finger main NMOS) reached at most 434.2 MHz
-(`doc/failures.md`), so band 11 misses 480 MHz at ss on this view and stands in signoff/pending with the count.
+(Design failures, ring layout), so band 11 misses 480 MHz at ss on this view and stands in signoff/pending with the count.
 
 The core's benches in signoff/pll.toml simulate the capacitance-only extraction, with the phase buffers schematic.
 On the drawing with the supply trunks the vco bench reads range_high 507.7 MHz, range_low 144.6 MHz and band_overlap
