@@ -135,8 +135,10 @@ rails as the only feed, the far cell sat about 45 Ohm from the strap (design rev
 ## Current density
 
 The kit's technology LEF (libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef, DCCURRENTDENSITY AVERAGE) gives
-the average current limits assumed here, at a junction temperature of 90 C. The ring's largest current flows at
-ff_n40C_1v89, which is far cooler than that. No figure is published for 125 C, where the ring draws less.
+the average current limits assumed here, at a junction temperature of 90 C. These are the figures that the kit's
+standard-cell technology LEF carries for routing, and the kit publishes no separate electromigration table, so they
+are an assumption rather than a foundry rule. The ring's largest current flows at ff_n40C_1v89, which is far cooler
+than 90 C. No figure is published for 125 C, where the ring draws less.
 
 | Layer | Limit |
 |---|---|
