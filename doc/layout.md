@@ -235,8 +235,8 @@ win this back (no metal5 over the cells, 4 um band switches, a six-finger main N
 (Design failures, ring layout), so band 11 misses 480 MHz at ss on this view and stands in signoff/pending with the count.
 
 The core's benches in signoff/pll.toml simulate the capacitance-only extraction, with the phase buffers schematic.
-On the drawing with the supply trunks the vco bench reads range_high 507.7 MHz, range_low 144.6 MHz and band_overlap
-149.4 % at ss_125C_1v71, and the startup bench reads 378.5, 377.5 and 338.2 ns at tt, ss and ff with peak-to-running
+On the drawing with the supply trunks the vco bench reads range_high 643.9, 507.7 and 798.3 MHz, range_low 168.3,
+144.6 and 207.8 MHz and band_overlap 180.7, 149.4 and 193.5 % at tt, ss and ff, and the startup bench reads 378.5, 377.5 and 338.2 ns at tt, ss and ff with peak-to-running
 currents of 1.666, 1.774 and 1.62. The regulator bench at ss meets and misses the same rows as before, with the same figures to 0.05 dB
 (`signoff sim signoff/pll.toml BENCH --corner ...` at commit 9f2fd60).
 
