@@ -203,19 +203,19 @@ behind the schematic regulator, read by lowrail.phases). `make check` runs both 
 |---|---|---|---|---|---|
 | ring_band01 frequency (MHz) | capacitance only | 363.1 | 290.6 | 458.1 | ring_band01 of ring.toml, 260 to 505 |
 | ring_band01 frequency (MHz) | with resistance | 312.2 | 257.2 | 380.9 | ring_band01 of ring_rc.toml, 230 to 420 |
-| Band 11 at vreg 1.30 V (MHz) | capacitance only | | 513.7 | 823.7 | |
+| Band 11 at vreg 1.30 V (MHz) | capacitance only | 658.6 | 513.7 | 823.7 | |
 | Band 11 at vreg 1.30 V (MHz) | with resistance | 530.5 | 432.2 | 634.4 | ring_band11, at least 480 |
 | Ring current there (mA) | with resistance | 4.07 | 3.45 | 4.84 | |
-| Band 11 at the preset level (MHz) | capacitance only | | 314.5 | 577.5 | |
+| Band 11 at the preset level (MHz) | capacitance only | 426.8 | 314.5 | 577.5 | |
 | Band 11 at the preset level (MHz) | with resistance | | 277.7 | 468.1 | |
-| Band 11 count at the preset level | capacitance only | | 50 | 92 | |
+| Band 11 count at the preset level | capacitance only | 68 | 50 | 92 | |
 | Band 11 count at the preset level | with resistance | | 44 | 74 | |
 | Ring-node spacing error, no mismatch (ps) | with resistance | 1.04 | 1.18 | not measured | ring_spacing_nominal, at most 1.5 |
 
 ring_band01 comes from `signoff run signoff/ring.toml` and `signoff run signoff/ring_rc.toml` on commit 9f2fd60, and
 band 11 at 1.30 V at tt with resistance from the first run of the second, which was stopped there. The rest of band 11
 comes from `signoff sim signoff/ring_rc.toml ring_band11 --corner ss_125C_1v71,ff_n40C_1v89` and, capacitance only, from
-the same bench on a copy of signoff/ring.toml, both at commit 4c7afe9 with the drawing of 9f2fd60. The spacing comes
+the same bench on a copy of signoff/ring.toml at the three corners, both at commit 4c7afe9 with the drawing of 9f2fd60. The spacing comes
 from `signoff sim signoff/ring_rc.toml ring_phases` at commit 06c8cfe, with vctrl held at 1.05 V in band 01, where the
 ring runs at 334 MHz at tt and 274 MHz at ss. The run at ff had not finished in the bench's first 30 minutes, so the
 bench now allows 90. The count is the one the band search forms, clk_div2
