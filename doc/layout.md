@@ -210,14 +210,14 @@ behind the schematic regulator, read by lowrail.phases). `make check` runs both 
 | Band 11 at the preset level (MHz) | with resistance | 362.4 | 277.7 | 468.1 | |
 | Band 11 count at the preset level | capacitance only | 68 | 50 | 92 | |
 | Band 11 count at the preset level | with resistance | 57 | 44 | 74 | |
-| Ring-node spacing error, no mismatch (ps) | with resistance | 1.04 | 1.18 | not measured | ring_spacing_nominal, at most 1.5 |
+| Ring-node spacing error, no mismatch (ps) | with resistance | 1.04 | 1.18 | 0.95 | ring_spacing_nominal, at most 1.5 |
 
 ring_band01 comes from `signoff run signoff/ring.toml` and `signoff run signoff/ring_rc.toml` on commit 9f2fd60. Band
 11 with resistance comes from `signoff sim signoff/ring_rc.toml ring_band11` at each corner, and capacitance only from
 the same bench on a copy of signoff/ring.toml, both at commit 4c7afe9 with the drawing of 9f2fd60. The spacing comes
 from `signoff sim signoff/ring_rc.toml ring_phases` at commit 06c8cfe, with vctrl held at 1.05 V in band 01, where the
-ring runs at 334 MHz at tt and 274 MHz at ss. The run at ff had not finished in the bench's first 30 minutes, so the
-bench now allows 90. The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference
+ring runs at 334, 274 and 407 MHz at tt, ss and ff. The run at ff took 38 minutes, so the bench allows 90 (ff with
+`--corner ff_n40C_1v89` at commit 2ad9a4d, with the same deck). The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference
 periods, at the loop filter's preset level (1.048 V at tt, 1.006 V at ss and 1.087 V at ff). At ss the band search
 keeps band 11, so with wire resistance it would keep count 44, below its lowest count of 48, and set cal_fail. The drawing covers 18776 um2 (signoff pex reports it as ring.area_um2). On commit 5a8de22, before the
 supply trunks, ring_band01 read 364.5, 291.6 and 459.9 MHz.
