@@ -113,12 +113,24 @@ foreach tag 080 105 130
   let v_supply = v(ring_supply)
   meas tran i_mean avg i_ring from=10n to=110n
 
-  * time ten ring cycles
-  * A stalled ring leaves these measures empty, which voids the run rather than fitting a dead load.
+  * time the ring over the whole periods that fit the window
+  * The first period sets the count, up to ten, because a cold slow ring at 0.80 V runs fewer than ten
+  * periods in 100 ns. One period is left spare, because that ring was still slowing by about 5 % after
+  * its first period. A failed meas keeps its old value, so the last tag's times are dropped first, and
+  * a stalled ring then leaves them empty, which voids the run rather than fitting a dead load.
   let ring_diff = v(ring0) - v(ring8)
+  let ring_first = 0
+  let ring_second = 0
+  let ring_last = 0
+  unlet ring_first ring_second ring_last
   meas tran ring_first when ring_diff=0 rise=1 td=10n
-  meas tran ring_last when ring_diff=0 rise=11 td=10n
-  let ring_f_{$tag}_mhz = 10e-6/(ring_last - ring_first)
+  meas tran ring_second when ring_diff=0 rise=2 td=10n
+  let ring_periods = min(floor((110e-9 - ring_first)/(ring_second - ring_first)) - 1, 10)
+  let ring_rise_last = ring_periods + 1
+  meas tran ring_last when ring_diff=0 rise=$&ring_rise_last td=10n
+  let ring_f_{$tag}_mhz = 1e-6*ring_periods/(ring_last - ring_first)
+  let ring_periods_{$tag} = ring_periods
+  print ring_periods_{$tag}
   print ring_f_{$tag}_mhz
   foreach tone 10 30 70
     let phase = 2*pi*$tone*1e6*(time - 10n)
