@@ -73,12 +73,13 @@ synth-check:
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS = ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
-CROSSING_BENCHES = pump pfd divider switch regulator
+CROSSING_BENCHES = pump pfd divider switch regulator ring vco
+CROSSING_JOBS ?= 2
 crossings: venv layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench"; \
 		PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim benches/crossings.toml $$bench \
-			--corner $(CROSSINGS) -j 2 --out build/signoff/crossings/$$bench || status=1; \
+			--corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/signoff/crossings/$$bench || status=1; \
 	done; exit $$status
 
 # phase spacing of the ring against a conventional wiring of its cells, both on the schematic, 20 mismatch samples each, outside CI
