@@ -394,3 +394,165 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
        and 1.29 ps in the CI run of commit f9e8748). Runs of the detector's balance showed that bypass=1 moves the
        closed form's static phase error by about 20 ps (doc/failures.md), and one of the two closed runs at tt did not
        settle within 108 cycles (open item closed_form_settling).
+
+Drawn ring, phases and repaired controller
+------------------------------------------
+
+The drawn ring and its extraction, the ring cell, the differential phase buffer, the phases bench and its
+comparison, the repaired watchdog and sequencer and the two-run loop bench were reviewed at commit 583cc74 by
+reading them and by runs outside the project: the ring with the resistance of its supply rails, the controller with
+a second loss and a return swept across the end of the holdover, and the loop bench's pieces timed apart. A later
+reading of the plan's changes added H19 to H22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The ring's vreg and vss reached the eight cells on 0.36 um metal2 rails fed from the left end, so the far
+       cell sat about 45 Ohm from the strap. With that resistance, band 01 at tt ran at 301 MHz instead of 365 MHz
+       with 18.2 ps of spacing error, and band 11 at 1.30 V at ss fell below 480 MHz.
+     - high
+     - vss and vreg reach every cell through a tree of equal resistance fed near the middle of the ring, on metal4
+       and metal5 with via arrays, into supply bars in each cell (layout/ring.tcl). A second configuration,
+       signoff/ring_rc.toml, extracts resistance on every net of the drawn ring.
+     - signoff/ring_rc.toml at every corner: ring_band01, ring_band11 and ring_spacing_nominal (312.2, 257.2 and 380.9 MHz in band 01, 530.5, 432.2 and 634.4 MHz in band 11 at 1.30 V, and 1.04, 1.18 and 0.95 ps of spacing at tt, ss and ff, signoff runs and sims of signoff/ring_rc.toml on the drawing of commit 9f2fd60). With the trunks the eight cells' supplies lie within 0.06 mV of each other at ss in band 11 on that view.
+       Band 11 at 1.30 V misses 480 MHz at ss on that view (open items ring_rc:spec:ring_band11 and
+       band_search_rc).
+   * - H2
+     - The same rails carried the ring's current at 8 to 17 mA/um, 10 to 25 times an ordinary aluminium limit,
+       with single vias at the joints.
+     - high
+     - The trunks and their via arrays are sized for the ring's largest current. The layout script writes every
+       supply segment and via array to build/layout/supply_segments.txt.
+     - lowrail.supply_density in make check, which reads the ring's band 11 current at each corner from
+       signoff/ring_rc.toml and fails on any segment above the limits of the kit's technology LEF. The layout
+       guide gives the table (at 6.13 mA, the capacitance-only ring's current at ff in band 11, the worst segment is a cell's own vreg track at 76 % of its limit and the worst trunk joint the junction via4 pairs at 62 %).
+   * - H3
+     - The loop bench closed band 01 with icp 01 at every corner, where the band search keeps band 11 with icp 00
+       at ss and band 00 with icp 10 at ff.
+     - high
+     - Not mended yet.
+     - Open item loop_band_icp.
+   * - H4
+     - Each differential phase buffer's tail is always on, so the sixteen buffers take about 7.6 of the 13.37 mW
+       at tt.
+     - high
+     - Not mended yet. The plan now asks for a buffer with no static current.
+     - Open item buffer_power. Row power is met at 13.37 mW (CI run of commit f93758b).
+   * - H5
+     - With reg_en low the buffers still draw about 14 mW, because their inputs sit at 0 V with no enable.
+     - medium
+     - Not mended yet.
+     - Open item power_down.
+   * - H6
+     - A second loss in recover, a loss after the pull-in time-out or a loss during re-acquisition moved clk_out to
+       a ring that was not locked, with pulses down to 0.909 ns at count 88.
+     - high
+     - The sequencer keeps a usable bit (locked, or recovering from lock with the preset open), synchronised into
+       the clk_div2 domain. It gates ref_lost, and select stays on ref whenever it is low.
+     - Logic cases second_loss, timeout_loss and reacquire_loss on the typical fit and the fits at counts 48 and 88,
+       with the 1.0 ns pulse check and the 5 % frequency check. They pass (logic bench at commit 89867c4, model) and
+       fail on the RTL of commit 583cc74 (doc/failures.md).
+   * - H7
+     - A reference returning 1970 to 1995 ns after the loss flag raced the holdover preset, which left clk_out on
+       the PLL side at up to 35.9 % from 400 MHz or passed 0.92 ns pulses.
+     - medium
+     - park and hold_preset stay high until the sequencer acknowledges the preset (preset_ack, synchronised back into
+       clk_div2), and the watchdog reports the reference absent while park is pending.
+     - Logic case return_sweep, returns from 1940 to 2020 ns in 5 ns steps on the three fits, and the planted fault
+       holdover_no_handshake, which fails it.
+   * - H8
+     - A reference absent from power-up is flagged nowhere.
+     - low
+     - Not mended. Without a reference the controller has no running clock, and doc/operation.md says so and names
+       lock as the sign to watch.
+     - Logic case no_reference: the reset state holds with no unknown output for 20 us, and the loop locks once the
+       reference starts.
+   * - H9
+     - loop.ref_spur_dbc and loop.power_mw are read while the loop corrects a 0.5 ns step.
+     - medium
+     - Not mended yet.
+     - Open item loop_in_lock.
+   * - H10
+     - The loop bench's numerical bounds gate nothing, and the ten-cycle runs carry none.
+     - medium
+     - Not mended yet.
+     - Open items loop_bounds and ten_cycles_bound.
+   * - H11
+     - static_phase_error_model_ps is read from an 80-cycle step that has not settled, with the detector's offset
+       fitted at 1.05 V.
+     - medium
+     - Not mended yet.
+     - Open item model_settling.
+   * - H12
+     - The loop bench takes 54 to 68 CPU minutes a corner, a quarter of it in holds and taps that move no reading.
+     - medium
+     - Not mended yet.
+     - Open items loop_cpu and ci_time.
+   * - H13
+     - The shifted averaging gives no gain in adjacent spacing, as an edge-timing analysis predicts for any causal
+       wiring.
+     - medium
+     - The plan compares the built, the conventional and a symmetric two-source wiring on the same seeds. Not built
+       yet.
+     - Open item ring_averaging.
+   * - H14
+     - The layout guide balanced the plain sum of each node's capacitance, the band devices were not mirrored
+       between the halves, and its size table gave old lengths.
+     - low
+     - Partly mended. lowrail.ring_balance prints each phase's load weighted by one minus the cosine of the phase difference, and a unit test holds the layout guide's size table to the cell. The wiring is not yet trimmed to the weighted load, and the band devices are not yet mirrored between the halves.
+     - The weighted loads run from 59.99 fF (p0) to 63.14 fF (p15) on the drawing of commit 9f2fd60 (open items ring_weighted_balance and ring_band_mirror). Row ring_spacing_nominal is met on the resistance-extracted ring, and row phase_spacing_nominal misses at ff at 1.578 ps since the trunks (open item pll:spec:phase_spacing_nominal).
+   * - H15
+     - The regulator's rows judge a fitted load in place of the ring.
+     - low
+     - The supply bench will read the rejection with the drawn ring as load. Not built yet.
+     - Open item supply_bench.
+   * - H16
+     - make lock on a fresh clone ran 73 CPU minutes and stopped unsettled, and its plot step then failed with a
+       message that named no cause.
+     - high
+     - Not mended yet.
+     - Open item closed_form_settling.
+   * - H17
+     - The regulator bench's ring window needed eleven ring rises in 100 ns, which a cold slow ring at 0.80 V does
+       not make, so every regulator row was void at ss_n40C_1v71.
+     - low
+     - The bench counts the whole ring periods that fit its window from the first period, with one to spare.
+     - make crossings at the drawing of commit 06c8cfe (doc/crossings.md). The margin at 0.80 V there reads 37.1 degrees against
+       55 (open item crossing_regulator_margin).
+   * - H18
+     - The phases row, run with mismatch at tt alone, reads 6.08 ps at ss with 2 of 20 samples over 6 ps.
+     - high
+     - Not mended yet.
+     - Open item phases_corners.
+   * - H19
+     - In_p and in_n from different cells split this pseudo-differential cell's ring into two five-stage loops.
+     - high
+     - The product keeps the built wiring. A candidate wiring enters the comparison only after a run with no
+       mismatch shows the sixteen-phase mode at every corner.
+     - Open item ring_averaging, with make phases-compare.
+   * - H20
+     - At ss band 11 at 1.30 V has about 2 % to spare over 480 MHz before the ring's wiring resistance and heavier
+       buffers.
+     - high
+     - The resistance-extracted ring is judged in signoff/ring_rc.toml, and its band 11 bench prints the count that
+       the band search keeps at the preset level.
+     - Row ring_band11 misses at ss (432.2 MHz against 480, three recorded attempts in doc/failures.md), and the band search would keep count 44 there, below 48 (open items
+       ring_rc:spec:ring_band11, band_search_rc and range_high_margin).
+   * - H21
+     - With reg_en low the loop filter's preset divider still draws about 2 mA, because preset is high in OFF.
+     - medium
+     - Not mended yet.
+     - Open items preset_current and power_down.
+   * - H22
+     - Redrawing the rails before the buffers and wiring are settled can cost a second drawing.
+     - medium
+     - The rails were drawn first, as a tree that a later wiring can keep. The benches of both ring configurations
+       read the ring as drawn.
+     - signoff/ring.toml and signoff/ring_rc.toml after every change of the cell or wiring.

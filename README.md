@@ -148,9 +148,10 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 
 ## Running it
 
-You need ngspice, Icarus Verilog 13 or later (iverilog and vvp, because version 12 rejects the models), Magic and
-Netgen, the sky130A PDK under `$PDK_ROOT`, GNU make, git, Python 3 with venv, and `signoff`, the project's sign-off
-command. `.ci/run` checks each of them first and names any that is missing or too old. signoff runs every bench at
+You need ngspice, Icarus Verilog 13 or later (iverilog and vvp, because version 12 rejects the models), Verilator,
+Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, GNU make, git, Python 3 with venv, and `signoff`, the project's
+sign-off command. `.ci/run` installs Verilator with apt-get where it is missing, then checks each tool and names any
+that is missing or too old. signoff runs every bench at
 the typical, slow and fast corners and judges each figure against the specification's limits in
 `signoff/pll.limits.toml`. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -161,7 +162,8 @@ The test command, which CI runs, is:
 make check
 ```
 
-It runs the unit tests of the project's own measurements, draws the ring (`make layout`), and then runs
+It runs Verilator's lint over the controller (`make lint`, which fails on any warning without a waiver that gives
+its reason), the unit tests of the project's own measurements, draws the ring (`make layout`), and then runs
 `signoff run signoff/pll.toml` over every bench and corner and, beside it, `signoff run signoff/ring.toml`, which
 holds the drawn ring to DRC, LVS, its own row and the layout fault, and `signoff run signoff/ring_rc.toml`, which
 holds the same drawing with wire resistance to its band and spacing rows. It then checks the current density of the
@@ -181,7 +183,8 @@ make lock
 | `make bench BENCH=pump CORNER=ss_125C_1v71` | one bench at one corner |
 | `make tuning` | the vco bench at every corner, with `doc/plots/tuning.png` |
 | `make fit-typical` | the model bench's fits at the typical corner, written to `model/fit_typical.txt` |
-| `make crossings` | the block benches at four crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make crossings` | the block, ring and vco benches at four crossings of the ranges, outside CI (`doc/crossings.md`) |
+| `make lint` | Verilator's lint over pll_ctrl and the modules below it |
 | `make phases-compare` | the phases bench on the ring and on a conventional wiring of its cells, 20 samples each, both on the schematic, outside CI |
 | `make layout` | the ring's layout from `layout/ring.tcl`, as `build/layout/ring.gds` |
 | `make layout-plot` | the layout plot `doc/plots/ring_layout.png` |
