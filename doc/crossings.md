@@ -3,11 +3,7 @@
 The three corners that signoff judges pair slow devices with high passives, a hot die and a low supply
 (ss_125C_1v71), and fast devices with low passives, a cold die and a high supply (ff_n40C_1v89). The specification's
 ranges allow other pairings, and a block can fail at one of them while every corner passes. The block benches are
-therefore run once more at four crossings of the ranges. Every figure on this page comes from the schematic (the
-netlists of `spice/` with estimated wire loads) simulated in ngspice, and none from a model or an extracted layout.
-These runs predate commit 5a8de22, which put the drawn ring, extracted, into the core's benches with its NMOS at 0.2 um,
-a lighter cross-coupled pair and differential phase buffers. The ring, vco, regulator and switch figures below are
-therefore those of the schematic ring and the single-ended buffers, and have not been run again.
+therefore run once more at four crossings of the ranges.
 
 | Crossing | Process | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
@@ -15,6 +11,18 @@ therefore those of the schematic ring and the single-ended buffers, and have not
 | ff_125C_1v71 | ff | 125 C | 1.71 V | typical |
 | ss_125C_1v71_rclow | ss | 125 C | 1.71 V | low |
 | ff_n40C_1v89_rchigh | ff | -40 C | 1.89 V | high |
+
+The figures on this page come from `make crossings` on the drawing of commit 06c8cfe (the ring with its supply
+trunks), merged with the regulator bench of commit 73ab894. The pump, pfd and divider figures come from the same
+target on the tree of commit 8628bdf, whose cells and decks for those three benches are those of 06c8cfe. All were
+simulated in ngspice from the schematic blocks (the netlists of `spice/` with estimated wire loads), with the ring
+extracted from the drawing by Magic with capacitance only. No figure comes from a model or from a
+resistance-extracted ring. The ring is in the switch, regulator, ring and vco benches. `signoff sim` still marks
+their rows "on the schematic", and its list of schematic cells for them leaves the ring out.
+
+The loop, model and startup benches have not been run at the crossings, nor have the phases bench and the
+regulator_tone bench. This page therefore gives no figure of the closed loop, the model, the start-up or the phase
+spacing at a crossing.
 
 ## Running the crossings
 
@@ -25,15 +33,21 @@ therefore those of the schematic ring and the single-ended buffers, and have not
 make crossings
 ```
 
-The target runs the pump, pfd, divider, switch and regulator benches with `signoff sim` at the four crossings, two
-at a time, and leaves each bench's tables and logs in `build/signoff/crossings/BENCH/spec/`. It fails while any
-crossing misses a row. You can run fewer benches with `make crossings CROSSING_BENCHES="pump pfd"`. The whole run
-takes about 50 minutes of CPU, most of it in the regulator bench.
+The target draws the ring first, then runs the pump, pfd, divider, switch, regulator, ring and vco benches with
+`signoff sim` at the four crossings, two runs at a time. It leaves each bench's tables and logs in
+`build/signoff/crossings/BENCH/spec/`, with each run's log in `spec/BENCH/CROSSING/run.log`. It fails while any
+crossing misses a row, so at present it always ends with an error. You can run fewer benches or more runs at a time,
+for example `make crossings CROSSING_BENCHES="pump pfd" CROSSING_JOBS=3`.
 
-The pump and divider figures below come from `make crossings` before the detector's reset gate became nand4_1. The
-pump bench holds no detector, and the divider bench holds it idle in reset, where that gate is on none of the
-retimed paths. The pfd and regulator figures come from the same `signoff sim` command run on its own. The switch figures come from a run before the detector,
-divider, pump and regulator changes that the tables reflect, none of which the switch bench instantiates.
+The figures below come from two such runs:
+
+| Benches | Command | Tree |
+|---|---|---|
+| pump, pfd, divider | `make crossings CROSSING_JOBS=1 CROSSING_BENCHES="pump pfd divider"` | commit 8628bdf |
+| regulator, ring, vco, switch | `make crossings CROSSING_JOBS=3 CROSSING_BENCHES="regulator ring vco switch"` | the drawing of 06c8cfe with the regulator bench of 73ab894 |
+
+The first run was made before the drawing of 06c8cfe was merged. The ring is in none of the pump, pfd and divider
+benches, and none of their cells or decks has changed since.
 
 ## Charge pump and loop filter (bench pump)
 
@@ -52,31 +66,33 @@ and control voltage to 2 % either way.
 | Preset settling to 5 mV from 0 V (ns) | 293 | 238 | 227 | 236 | |
 | Preset divider current (uA) | 1825 | 1680 | 1899 | 1860 | |
 
+Three rows miss: icp 00 at 0.80 and 1.05 V at ff_125C_1v71, and icp 11 at 1.30 V at ss_125C_1v71_rclow.
+
 ## Phase detector (bench pfd)
 
-The pfd bench loads each of up, upb, dn and dnb with a charge pump as built and the core's 4 fF wire. These figures
-come from `signoff sim benches/crossings.toml pfd --corner CROSSING` run on its own, after the reset gate became
-nand4_1 and the guard resistor 15 um long.
+The pfd bench loads each of up, upb, dn and dnb with a charge pump as built and the core's 4 fF wire.
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|
 | Reset delay tau_PFD (ps) | 280.0 | 156.9 | 216.3 | 157.6 | 150 to 300 |
 | Smallest pulse swing at the pump's gates (share of vdd) | 1.012 | 0.995 | 1.005 | 0.991 | at least 0.95 |
 | Guard trip time t_guard (ns) | 1.523 (missed) | 1.144 | 1.204 | 1.284 | 1.0 to 1.5 |
+| Guard trip time with the crossing run at -40 C (ns) | 1.523 (missed) | 1.244 | 1.365 | 1.284 | 1.0 to 1.5 |
 | Long reset delay, pfd_long high (ps) | 1691 | 1652 | 1596 | 1396 |  |
 | Reference flop stage delay (ps) | 360.9 | 241.3 | 353.8 | 204.6 |  |
 | Up / down delay from the detector inputs (ps) | 561.3 / 555.4 | 431.2 / 427.9 | 574.9 / 565.7 | 314.3 / 313.0 |  |
 
-t_guard misses at ss_n40C_1v71, and the row pfd_guard_time_cold misses at ss_125C_1v71 run at -40 C (1.674 ns),
-where the resistors are high as well. Over the corners and crossings t_guard spans 1.02 to 1.67 ns, wider than the
-window, so one resistor length cannot meet both ends (open items pfd_guard_time_cold and crossing_guard_time).
+t_guard misses at ss_n40C_1v71 in both rows, pfd_guard_time and pfd_guard_time_cold, because that crossing is
+already at -40 C. The cold row is met at the other three crossings. At the three corners the cold row misses at
+ss_125C_1v71 run at -40 C, where the resistors are high as well (open item pfd_guard_time_cold). Over the corners and
+crossings t_guard spans 1.02 to 1.67 ns, wider than the window, so one resistor length cannot meet both ends.
 
 ## Divider (bench divider)
 
 Both retiming paths are timed from their flop's clock pin to the detector input. The bench drives the detector's
 reference flop through the same buffer and load as the tap clock, so both flops see the same clock edge. The match
-holds only while ref reaches the detector with such an edge. A faster ref edge, from the same buffer with no route
-load, gave 0.215 ps/mV at ss_n40C_1v71.
+holds only while ref reaches the detector with such an edge. An earlier crossing run, in which ref came from the same
+buffer with no route load, gave 0.215 ps/mV at ss_n40C_1v71 (Design failures, divider and clock_switch).
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|
@@ -90,111 +106,120 @@ load, gave 0.215 ps/mV at ss_n40C_1v71.
 
 ## Clock switch (bench switch)
 
+The switch bench first runs the oscillator core with the extracted ring in band 01 at the vctrl for 400 MHz and reads
+ph0's duty cycle. It then stops the core and drives pll from a source with that duty cycle through the tap buffer.
+
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|
-| Shortest clk_out pulse over every switch case (ns) | 1.238 | 1.237 | 1.238 | 1.238 | at least 1.0 |
+| ph0 duty cycle in the bench's core run (%) | 49.50 | 50.41 | 50.55 | 50.75 | |
+| Frequency and vctrl of that run (MHz, V) | 400.1, 1.137 | 400.0, 1.015 | 400.3, 1.164 | 400.0, 0.987 | |
+| Duty cycle at the bench's pll (%) | 48.73 | 50.15 | 50.59 | 50.41 | |
+| Shortest clk_out pulse over every switch case (ns) | 1.222 | 1.233 | 1.227 | 1.222 | at least 1.0 |
+| Failed cases of 12, runt pulses | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| Latch margin on a blocked return (ps) | 502 | 338 | 385 | 307 | |
+| pll / ref to clk_out delay (ps) | 316 / 893 | 219 / 616 | 316 / 846 | 174 / 504 | |
 
-These figures come from a 50 % pll clock. The switch bench now drives pll with ph0's duty cycle, which it measures on
-the core in its own run, and at commit 1a3f144 that shortened the shortest pulse by 70, 106 and 45 ps at tt, ss and
-ff (datasheet, Divider and clock switch). The bench has not been rerun at the crossings since.
+The row switch_pulse is met at every crossing, with 222 ps to spare at the least.
 
 ## Regulator (bench regulator)
 
-The bench loads vreg with a conductance and capacitance fitted to the ring's admittance, which a copy of the ring
-(band 11, with its phase buffers and 20 fF on each phase) gives at 10 MHz on a supply at the same vreg. The ring's
-conductance is three to nine times its mean current over vreg. The fit gap is the largest change of the ring's
-conductance between 10 MHz and 30 or 70 MHz. The datasheet compares the fitted load with the ring as built at the
-three corners, where the two agree within 0.9 dB at 6 MHz. That comparison was not run at the crossings.
+The bench loads vreg with a conductance and capacitance fitted to the ring's admittance. A copy of the extracted ring
+in band 11, with its phase buffers and 20 fF on each phase, is run on a supply at the same vreg that carries tones at
+10, 30 and 70 MHz. The 10 MHz point sets the fit, and the fit gap is the largest change of the ring's conductance
+between 10 MHz and 30 or 70 MHz. At the crossings the ring's conductance is 2.6 to 7.7 times its mean current over
+vreg. The datasheet's section Regulator (bench regulator) compares the fitted load with the ring as built at the three
+corners, where the two agree within 0.9 dB at 6 MHz. That comparison was not run at the crossings.
+
+Since commit 73ab894 the bench times the ring copy over as many whole periods as fit its 100 ns window after the
+first period, less one spare period, up to ten. At ss_n40C_1v71 and 0.80 V the copy runs at 102.8 MHz, and the bench
+times nine periods. The earlier bench always timed ten, which that ring does not complete in the window, so the
+crossing gave no figure.
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|
-| Ring current at 0.80 / 1.05 / 1.30 V (mA) | 0.42 / 1.92 / 4.35 | 1.41 / 3.16 / 5.54 | 0.81 / 2.14 / 4.03 | 0.99 / 3.09 / 6.15 |  |
-| Fitted ring conductance at 0.80 / 1.05 / 1.30 V (mS) | 3.87 / 8.05 / 11.38 | 5.77 / 8.29 / 10.64 | 4.17 / 6.48 / 8.55 | 6.26 / 10.38 / 13.92 |  |
-| Fit gap at 0.80 / 1.05 / 1.30 V (%) | 2.2 / 0.9 / 0.6 | 0.7 / 0.6 / 0.4 | 1.5 / 1.1 / 1.1 | 0.2 / 0.2 / 0.3 |  |
-| Phase margin at 0.80 / 1.05 / 1.30 V (degrees) | 39.7 / 61.4 / 69.2 | 69.6 / 74.0 / 79.7 | 44.7 / 57.8 / 66.2 | 68.6 / 73.6 / 79.7 | at least 55 |
-| Unity-gain frequency at 0.80 / 1.05 / 1.30 V (MHz) | 33.6 / 40.9 / 35.8 | 19.6 / 21.1 / 14.5 | 33.2 / 37.7 / 34.8 | 22.7 / 25.8 / 15.3 |  |
-| Rejection at 1.05 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 65.3 / 66.4 / 71.9 / 58.0 | 57.8 / 55.4 / 48.6 / 44.6 | 68.3 / 70.5 / 64.4 / 52.7 | 59.9 / 59.4 / 54.1 / 48.8 | 30 / 44 / 44 / 44 |
-| Rejection at 1.05 V, 6 / 10 / 20 MHz (dB) | 49.5 / 47.3 / 44.7 | 40.4 / 38.9 / 37.7 | 44.5 / 42.8 / 40.9 | 43.99 / 42.4 / 40.8 | 44 / 37 / 30 |
-| Rejection at 1.30 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 44.6 / 44.5 / 43.2 / 40.6 | 42.9 / 40.9 / 34.4 / 30.6 | 51.1 / 50.9 / 47.6 / 42.1 | 46.4 / 44.3 / 37.6 / 33.9 | 30 / 44 / 44 / 44 |
-| Rejection at 1.30 V, 6 / 10 / 20 MHz (dB) | 36.7 / 35.3 / 33.5 | 27.1 / 26.2 / 26.3 | 36.0 / 34.7 / 33.6 | 30.1 / 28.6 / 27.7 | 44 / 37 / 30 |
-| Tracking error at 0.80 / 1.30 V (mV) | 0.75 / -2.09 | 2.19 / -4.41 | 1.58 / -0.13 | 0.47 / -4.79 |  |
-| Amplifier power at 1.05 V (mW) | 0.71 | 1.01 | 0.89 | 1.02 |  |
-| Largest output noise, 1 to 20 MHz (nV/rtHz) | 11.5 | 18.6 | 15.8 | 13.2 |  |
+| Ring current at 0.80 / 1.05 / 1.30 V (mA) | 0.37 / 1.83 / 4.25 | 1.41 / 3.27 / 5.79 | 0.75 / 2.11 / 4.05 | 0.96 / 3.10 / 6.23 |  |
+| Ring periods timed at 0.80 V | 9 | 10 | 10 | 10 |  |
+| Fitted ring conductance at 0.80 / 1.05 / 1.30 V (mS) | 3.60 / 7.84 / 11.16 | 6.12 / 8.77 / 11.42 | 4.28 / 6.59 / 8.83 | 6.59 / 10.61 / 14.33 |  |
+| Fit gap at 0.80 / 1.05 / 1.30 V (%) | 3.9 / 1.3 / 1.3 | 0.7 / 1.0 / 1.0 | 1.8 / 1.6 / 1.2 | 1.0 / 1.0 / 0.8 |  |
+| Phase margin at 0.80 / 1.05 / 1.30 V (degrees) | 37.1 / 61.1 / 68.9 | 70.0 / 74.4 / 81.5 | 43.4 / 57.8 / 66.4 | 68.7 / 73.8 / 80.4 | at least 55 |
+| Unity-gain frequency at 0.80 / 1.05 / 1.30 V (MHz) | 32.9 / 40.7 / 36.4 | 19.6 / 21.1 / 13.4 | 32.9 / 37.7 / 34.7 | 22.6 / 25.8 / 15.0 |  |
+| Rejection at 1.05 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 65.9 / 67.0 / 73.6 / 58.3 | 57.4 / 55.0 / 48.2 / 44.3 | 68.7 / 70.9 / 64.2 / 52.7 | 59.9 / 59.4 / 54.1 / 48.8 | 30 / 44 / 44 / 44 |
+| Rejection at 1.05 V, 6 / 10 / 20 MHz (dB) | 49.8 / 47.5 / 44.9 | 40.1 / 38.6 / 37.4 | 44.6 / 42.9 / 41.0 | 43.99 / 42.4 / 40.8 | 44 / 37 / 30 |
+| Rejection at 1.30 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 45.1 / 45.0 / 43.8 / 41.2 | 41.6 / 39.6 / 33.1 / 29.3 | 51.0 / 50.7 / 47.5 / 42.0 | 46.1 / 43.9 / 37.3 / 33.6 | 30 / 44 / 44 / 44 |
+| Rejection at 1.30 V, 6 / 10 / 20 MHz (dB) | 37.2 / 35.8 / 34.0 | 25.9 / 25.0 / 25.4 | 35.9 / 34.7 / 33.5 | 29.8 / 28.3 / 27.5 | 44 / 37 / 30 |
+| Tracking error at 0.80 / 1.30 V (mV) | 0.78 / -1.99 | 2.18 / -4.90 | 1.62 / -0.15 | 0.49 / -4.91 |  |
+| Amplifier power at 1.05 V (mW) | 0.69 | 1.03 | 0.88 | 1.02 |  |
+| Largest output noise, 1 to 20 MHz (nV/rtHz) | 11.6 | 18.4 | 15.8 | 13.2 |  |
+| Start from en to 90 % of 1.05 V (ns) | 171 | 327 | 208 | 480 |  |
+| Highest vreg within 1.5 us of en, above 1.05 V (mV) | -0.6 | 110.6 | 1.1 | 388.3 |  |
+
+The margin at 0.80 V misses at ss_n40C_1v71 and ss_125C_1v71_rclow, where the ring draws least. Rejection at 6 MHz
+and 1.05 V misses at both fast crossings, and at the top of the window rejection misses at 0.3 MHz and above at two
+to four crossings each.
+
+The last two rows come from the bench's own start with the fitted load, and no row judges them. At
+ff_n40C_1v89_rchigh vreg rises to 1.44 V at 1.22 us, about when the soft start ends. At ff_125C_1v71 it is 111 mV
+above vctrl at the end of the 1.5 us run and still at its highest there. At the two slow crossings vreg is also at
+its highest when the run ends, within 1.1 mV of vctrl.
+
+## Ring (bench ring)
+
+The ring bench drives vreg from a source through 1 Ohm and loads every phase buffer with 20 fF and a tap-buffer input.
+Each point is read over one period after a settling time, both sized from the period of the slower point before it.
+The bench judges no row.
+
+| Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh |
+|---|---|---|---|---|
+| Band 00 at 0.80 V (MHz) | 81.2 | 220.5 | 146.0 | 184.5 |
+| Band 01 at 1.05 V (MHz) | 314.7 | 423.2 | 321.0 | 472.1 |
+| Band 11 at 1.30 V (MHz) | 620.8 | 648.4 | 516.6 | 819.3 |
+| Overlap of bands 00 and 01 / 01 and 11 (%) | 447.7 / 439.6 | 126.0 / 125.9 | 178.0 / 177.1 | 211.3 / 206.1 |
+| Band step 00 to 01 / 01 to 11 at 1.05 V (%) | 12.1 / 11.7 | 9.3 / 8.8 | 8.5 / 8.0 | 12.7 / 12.4 |
+| K_VCO, band 01, 1.00 to 1.10 V (GHz/V) | 0.98 | 0.71 | 0.64 | 1.06 |
+| Ring current, band 01 at 1.05 V / band 11 at 1.30 V (mA) | 1.81 / 4.20 | 3.23 / 5.72 | 2.09 / 4.02 | 3.05 / 6.14 |
+| Power of the sixteen phase buffers, band 01 at 1.05 V (mW) | 4.93 | 8.09 | 5.48 | 10.17 |
+| Phase buffer delay, p0 to y0, band 01 at 1.05 V (ps) | 221.7 | 185.0 | 226.7 | 125.1 |
+
+The ring draws up to 6.1 mA in band 11 at 1.30 V at ff_n40C_1v89_rchigh, beyond the 1 to 4 mA that the regulator was
+sized for (open item ring_current).
+
+## Oscillator (bench vco)
+
+The vco bench runs vco_core as built (regulator, extracted ring, phase buffers, tap buffer and dummies) with 20 fF on
+every phase and vctrl from a source through 500 Ohm and 2.5 pF. Each band is swept at 1.30, 1.05 and 0.80 V. It then
+runs band 01 at the vctrl for 400 MHz and reads every phase's duty cycle over three cycles at half of vdd.
+
+| Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
+|---|---|---|---|---|---|
+| Lowest frequency, band 00 at 0.80 V (MHz) | 84.5 | 232.5 | 153.8 | 190.1 | at most 320 (range_low) |
+| Highest frequency, band 11 at 1.30 V (MHz) | 608.9 | 629.5 | 518.7 | 779.9 | at least 480 (range_high) |
+| Overlap of bands 00 and 01 / 01 and 11 (%) | 415.0 / 406.5 | 109.0 / 109.3 | 164.7 / 163.5 | 190.0 / 186.2 | at least 5 (band_overlap) |
+| Band 01 at 1.05 V (MHz) | 316.7 | 423.0 | 330.8 | 462.2 | |
+| K_VCO, steeper half of the window, band 00 / 01 / 11 (GHz/V) | 0.84 / 0.93 / 1.02 | 0.62 / 0.67 / 0.73 | 0.60 / 0.65 / 0.70 | 0.88 / 0.98 / 1.09 | |
+| Supply current of vco_core, band 01 at 1.05 V / band 11 at 1.30 V (mA) | 5.17 / 8.89 | 8.56 / 10.23 | 5.77 / 8.50 | 8.69 / 11.52 | |
+| Frequency and vctrl of the duty-cycle run, band 01 (MHz, V) | 403.6, 1.141 | 399.9, 1.015 | 399.4, 1.162 | 399.5, 0.987 | |
+| Worst duty cycle of ph0 to ph15 (%) | 49.30 (ph7) | 50.52 (ph0) | 50.60 (ph13) | 50.79 (ph12) | |
+
+The vco bench meets range_low, range_high and band_overlap at every crossing. range_high comes closest at
+ss_125C_1v71_rclow (518.7 MHz against 480) and range_low at ff_125C_1v71 (232.5 MHz against 320). The slowest point,
+band 00 at 0.80 V at ss_n40C_1v71, runs at 84.5 MHz through the regulator and at 81.2 MHz in the ring bench. K_VCO
+exceeds the plan's 1.0 GHz/V in band 11 at ss_n40C_1v71 and ff_n40C_1v89_rchigh (open item ring_kvco). With no
+mismatch every phase's duty cycle lies within 0.8 % of 50 %.
 
 ## Cases kept as rows
 
-| Row | Case | Figure |
+| Row | Case | Figure at the crossings |
 |---|---|---|
-| pfd_guard_time_cold | The pfd bench at -40 C at every corner | 1.316 ns at tt, 1.674 ns at ss with high passives (missed), 1.020 ns at ff |
+| pfd_guard_time_cold | The pfd bench at -40 C at every corner and crossing | 1.523 ns at ss_n40C_1v71 (missed), 1.244 ns at ff_125C_1v71, 1.365 ns at ss_125C_1v71_rclow and 1.284 ns at ff_n40C_1v89_rchigh |
 
 ## Cases not mended
 
 | Case | Figure | Reason |
 |---|---|---|
-| Pump mismatch at icp 00, ff_125C_1v71 | +2.14 % at 0.80 V, +2.08 % at 1.05 V | Up exceeds down by about 0.75 uA at every code there, nearly the same at each control voltage. Lengthening the two off trim switches to 0.5 um moved icp 00 at 0.80 V only to +1.97 %, so their leakage is a small part, and the cause is not found |
-| Guard time at ss_n40C_1v71 | 1.523 ns against 1.5 | Timed from the up output with the pump as load, t_guard spans 1.02 to 1.67 ns over the corners and crossings, wider than its window; the resistor is trimmed to hold the three corners |
+| Pump mismatch at icp 00, ff_125C_1v71 | +2.14 % at 0.80 V, +2.08 % at 1.05 V | Up exceeds down by 0.76 to 0.85 uA at every code at 1.05 V there. Lengthening the two off trim switches to 0.5 um moved icp 00 at 0.80 V only to +1.97 %, so their leakage is a small part, and the cause is not found |
 | Pump mismatch at icp 11, 1.30 V, ss_125C_1v71_rclow | -2.33 % | Icp is 90.6 uA there, so the p cascode and the steering pfet run out of headroom |
 | Icp spread | 28.9 to 60.5 uA at icp 01 against 40 uA (-28 % to +51 %) | The beta multiplier's current goes as 1/(mu R^2). The corners pair slow devices with high resistance, which cancels, and the passive crossings add the two |
-| Regulator margin at 0.80 V | 39.7 degrees at ss_n40C_1v71, 44.7 degrees at ss_125C_1v71_rclow, and 54.3 and 47.6 degrees when tt and ss_125C_1v71 are run at -40 C | The ring draws only 0.42 to 0.81 mA there, and the pass gate's pole falls with the pass current. A fixed sink on vreg restored the margin but cost the 6 MHz rejection row |
-| Regulator rejection at 1.05 V, 6 MHz | 40.4 dB at ff_125C_1v71, 43.99 dB at ff_n40C_1v89_rchigh | The unity-gain frequency falls to 21 MHz at ff_125C_1v71 |
-| Regulator rejection at 1.30 V | 26.2 to 51.1 dB over the crossings (for example 27.1 dB at 6 MHz and 40.9 dB at 0.3 MHz at ff_125C_1v71) | The pass device has 0.41 V of headroom at 1.71 V and carries up to 6.1 mA of ring current |
-| pfd_guard_time_cold at ss with high passives | 1.674 ns | t_guard spans 1.02 to 1.67 ns over the corners and crossings, more than the 1.0 to 1.5 ns window |
-
-## Ring, oscillator and start-up
-
-The ring, vco and startup benches were run once at four crossings of the specification's ranges, outside CI, with
-`signoff sim` on `benches/crossings.toml`, which adds the corners below to `signoff/pll.toml`. Every figure comes from the
-schematic. The limits are those of the specification's rows range_low, range_high, band_overlap and ring_startup,
-and of the project's row startup_current.
-
-These runs predate the 22 fF load on the phase buffer's matching output (yd). In a 10 ns run of ring and buffers
-that load moved the ring's period by less than 0.1 % and the buffer delay by about 1 %, and it adds to the vco_core
-supply current; the crossings have not been rerun since.
-
-| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
-|---|---|---|---|---|
-| ss_n40C_1v71 | ss | 1.71 | -40 | typical |
-| ff_125C_1v71 | ff | 1.71 | 125 | typical |
-| ss_125C_1v71_rclow | ss | 1.71 | 125 | low |
-| ff_n40C_1v89_rchigh | ff | 1.89 | -40 | high |
-
-| Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh |
-|---|---|---|---|---|
-| Ring bench, band 00 at vreg 0.80 V (MHz) | 100.4 | 227.7 | 169.5 | 205.4 |
-| Ring bench, band 11 at vreg 1.30 V (MHz) | 704.1 | 649.6 | 549.7 | 888.5 |
-| Ring bench, K_VCO band 01 (GHz/V) | 1.03 | 0.65 | 0.62 | 1.06 |
-| Lowest frequency, band 00 at 0.80 V (MHz) | 102.8 | 239.6 | 173.8 | 211.6 |
-| Highest frequency, band 11 at 1.30 V (MHz) | 701.4 | 627.8 | 545.6 | 840.5 |
-| Smaller band overlap (%) | 299.9 | 86.7 | 125.3 | 141.8 |
-| K_VCO band 11 (GHz/V) | 1.11 | 0.68 | 0.69 | 1.14 |
-| Band 01 at 1.05 V (MHz) | 366.8 | 423.1 | 353.2 | 498.3 |
-| vco_core supply current, band 11 at 1.30 V (mA) | 7.17 | 6.35 | 5.83 | 5.91 |
-| Start time from reg_en (ns) | 304 | 337 (main run only) | 242 | not run |
-| Peak supply current (mA) | 5.33 | 8.42 (main run only) | 7.06 | not run |
-| Running supply current (mA) | 2.97 | not run | 3.35 | not run |
-| Peak over running supply current | 1.80 | not run | 2.10 | not run |
-| Control run, kick held off: start time (ns) | 328 | not run | 246 | not run |
-| Control run, ring seeded toward ph k = ph k+8: start time (ns) | 304 | not run | 242 | not run |
-
-The ring and vco benches meet range_low, range_high and band_overlap at every crossing. The slowest point is band 00
-at 0.80 V at ss_n40C_1v71, 102.8 MHz through the regulator and 100.4 MHz with vreg from a source, and both benches
-read it in a window sized from the expected period. K_VCO exceeds the plan's 1.0 GHz/V in band 11 at ss_n40C_1v71 and
-ff_n40C_1v89_rchigh, as it does at ff_n40C_1v89.
-
-The ring starts in its sixteen-phase mode at every crossing that was run, within 340 ns of reg_en. The start-up
-current misses the project's bound of twice the running current at ss_125C_1v71_rclow (2.10). The soft start's limit
-is a current set by the resistor-based bias, which rises with low resistors, while the running current is lowest at
-the slow, hot corner. At ff_125C_1v71 the limit is too low instead. vreg stays 23 mV short of vctrl until the soft start
-ends at about 1.35 us, and then overshoots to more than 1.2 V as the saturated amplifier is released. The run ended
-during that overshoot, so its running current (7.6 mA) is not a settled figure, and its peak of 8.4 mA is 1.8 times
-the 4.6 mA drawn before the release. Its figures were read from the main run's waveform with lowrail.startup,
-and its two control runs were stopped unfinished. The startup bench at ff_n40C_1v89_rchigh was stopped unfinished
-after 15 minutes of CPU, before its main run had brought vreg within 2 % of vctrl, so it gives no figure. Its
-waveform was not read.
-
-The three start-up cases stand as open items and are not kept as rows with an `at` key. Two of them cross the
-resistors and capacitors, which `at` cannot express, and the fix they need is a change of the soft start, not a
-row.
-
-Each ring and vco run took 2 to 4.5 minutes of CPU, and each startup run of three starts 5.5 to 8 minutes where it
-finished.
+| Guard time at ss_n40C_1v71 (rows pfd_guard_time and pfd_guard_time_cold) | 1.523 ns against 1.5 | Timed from the up output with the pump as load, t_guard spans 1.02 to 1.67 ns over the corners and crossings, wider than its window. The resistor is trimmed to hold the three corners |
+| Regulator margin at 0.80 V | 37.1 degrees at ss_n40C_1v71, 43.4 degrees at ss_125C_1v71_rclow | The ring draws only 0.37 to 0.75 mA there, and the pass gate's pole falls with the pass current. A fixed sink on vreg restored the margin but cost the 6 MHz rejection row (Design failures, regulator) |
+| Regulator rejection at 1.05 V, 6 MHz | 40.1 dB at ff_125C_1v71, 43.99 dB at ff_n40C_1v89_rchigh | The unity-gain frequency falls to 21 MHz at ff_125C_1v71 |
+| Regulator rejection at 1.30 V | 25.0 to 51.0 dB over the crossings, missed from 0.3 to 20 MHz (for example 39.6 dB at 0.3 MHz and 25.9 dB at 6 MHz at ff_125C_1v71) | The pass device has 0.41 V of headroom at 1.71 V and carries up to 5.8 mA of ring current there (6.2 mA at ff_n40C_1v89_rchigh) |
