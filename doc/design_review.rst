@@ -420,9 +420,10 @@ reading of the plan's changes added H19 to H22.
      - high
      - vss and vreg reach every cell through a tree of equal resistance fed near the middle of the ring, on metal4
        and metal5 with via arrays, into supply bars in each cell (layout/ring.tcl). A second configuration,
-       signoff/ring_rc.toml, extracts resistance on every net of the drawn ring.
-     - signoff/ring_rc.toml at every corner: ring_band01, ring_band11 and ring_spacing_nominal (312.2, 257.2 and 380.9 MHz in band 01, 530.5, 432.2 and 634.4 MHz in band 11 at 1.30 V, and 1.04, 1.18 and 0.95 ps of spacing at tt, ss and ff, signoff runs and sims of signoff/ring_rc.toml on the drawing of commit 9f2fd60). With the trunks the eight cells' supplies lie within 0.06 mV of each other at ss in band 11 on that view.
-       Band 11 at 1.30 V misses 480 MHz at ss on that view (open items ring_rc:spec:ring_band11 and
+       benches/ring_rc.toml, extracts resistance on every net of the drawn ring. It runs outside CI by make ring-rc
+       (open item ring_rc_ci).
+     - benches/ring_rc.toml at every corner: ring_band01, ring_band11 and ring_spacing_nominal (312.2, 257.2 and 380.9 MHz in band 01, 530.5, 432.2 and 634.4 MHz in band 11 at 1.30 V, and 1.04, 1.18 and 0.95 ps of spacing at tt, ss and ff, signoff runs and sims of benches/ring_rc.toml on the drawing of commit 9f2fd60). With the trunks the eight cells' supplies lie within 0.06 mV of each other at ss in band 11 on that view.
+       Band 11 at 1.30 V misses 480 MHz at ss on that view (open items ring_rc_band11 and
        band_search_rc).
    * - H2
      - The same rails carried the ring's current at 8 to 17 mA/um, 10 to 25 times an ordinary aluminium limit,
@@ -430,8 +431,8 @@ reading of the plan's changes added H19 to H22.
      - high
      - The trunks and their via arrays are sized for the ring's largest current. The layout script writes every
        supply segment and via array to build/layout/supply_segments.txt.
-     - lowrail.supply_density in make check, which reads the ring's band 11 current at each corner from
-       signoff/ring_rc.toml and fails on any segment above the limits of the kit's technology LEF. The layout
+     - lowrail.supply_density in make check, at the ring current that the regulator bench measured at ff in band
+       11 at 1.30 V (6.22 mA), which fails on any segment above the limits of the kit's technology LEF. The layout
        guide gives the table (at 6.13 mA, the capacitance-only ring's current at ff in band 11, the worst segment is a cell's own vreg track at 76 % of its limit and the worst trunk joint the junction via4 pairs at 62 %).
    * - H3
      - The loop bench closed band 01 with icp 01 at every corner, where the band search keeps band 11 with icp 00
@@ -541,10 +542,10 @@ reading of the plan's changes added H19 to H22.
      - At ss band 11 at 1.30 V has about 2 % to spare over 480 MHz before the ring's wiring resistance and heavier
        buffers.
      - high
-     - The resistance-extracted ring is judged in signoff/ring_rc.toml, and its band 11 bench prints the count that
+     - The resistance-extracted ring is judged in benches/ring_rc.toml, and its band 11 bench prints the count that
        the band search keeps at the preset level.
      - Row ring_band11 misses at ss (432.2 MHz against 480, three recorded attempts in doc/failures.md), and the band search would keep count 44 there, below 48 (open items
-       ring_rc:spec:ring_band11, band_search_rc and range_high_margin).
+       ring_rc_band11, band_search_rc and range_high_margin).
    * - H21
      - With reg_en low the loop filter's preset divider still draws about 2 mA, because preset is high in OFF.
      - medium
@@ -555,4 +556,4 @@ reading of the plan's changes added H19 to H22.
      - medium
      - The rails were drawn first, as a tree that a later wiring can keep. The benches of both ring configurations
        read the ring as drawn.
-     - signoff/ring.toml and signoff/ring_rc.toml after every change of the cell or wiring.
+     - signoff/ring.toml and benches/ring_rc.toml after every change of the cell or wiring.

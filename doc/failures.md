@@ -128,7 +128,7 @@ unless the entry says otherwise.
 | The first supply trunks put 3.4 fF more on every phase (mean 63.7 fF against 60.3 fF), and ring_band01 fell to 360.4, 288.5 and 454.6 MHz at tt, ss and ff (commit b471490) | The vreg track was widened to 1.9 um over the p row's drain stripes, and a 2.6 um metal4 bar and the vreg level-2 bar covered the p row too | The vreg track keeps 0.36 um, the cell's metal4 bar is 0.7 um at the top edge of the p row, and vreg's level 2 runs on metal5 over the vss bars (commit 4f82f4b). The trunks then add about 1.2 fF to each phase |
 | With the vreg level-3 bars run over both cells of a pair, LVS found vreg and vss shorted | The bar of the left pair reached the vss level-1 trunk on metal5 at the ring's middle | Level 3 stops 2.6 um short of each cell's edge, in every cell alike |
 | After the trunks, cells 4, 5 and 6 carried 0.5 to 1.1 fF more than the other cells (`python -m lowrail.ring_balance`) | The level-1 trunks, the vss level-2 bar and the vreg bridge all cross the stub after cell 5 below the lower row, and the upper vss level-2 bar stood 0.45 um from the lower row's top plates | The upper vss bar stands 1.75 um from the top plates and the stub after cell 5 is 5 um shorter (commit ed20387). Every phase then carries 0.9 to 1.6 fF more than at 583cc74 |
-| With wire resistance extracted on every net (signoff/ring_rc.toml), band 11 at vreg 1.30 V read 428.7 MHz at ss_125C_1v71 against 480, on the first trunks (commit b471490), where the capacitance-only ring reads about 516 MHz | Scaling the supply nets' resistors by 0.001 in the extracted netlist gave 464.7 MHz and scaling the phase nets' resistors gave 465.7 MHz, so each costs about 8 %. After the trunks, the supply nets' resistance lies in the cells, about 70 Ohm from each main-device finger's source terminal to vss in Magic's extraction, and the phase nets' in the gate fingers, 0.8 to 1.1 kOhm from a finger's gate terminal to its driver's pin, each finger's poly fed from one end | Three attempts on the same bench at ss (`signoff sim signoff/ring_rc.toml ring_band11` on scratch copies). Attempt 1, wiring: no metal5 of the trunks over the cells, 431.3 MHz. Attempt 2, the band devices in band 11: band switches of 4 um instead of 6 um, which lightens the open bottom plates, 433.5 MHz. Attempt 3, poly: the main NMOS in 6 fingers of 3 um, a third less poly per finger, 434.2 MHz. None is kept, because none comes near 480 MHz and each changes the cell that every bench of the core simulates. The miss stands in the pending list |
+| With wire resistance extracted on every net (benches/ring_rc.toml), band 11 at vreg 1.30 V read 428.7 MHz at ss_125C_1v71 against 480, on the first trunks (commit b471490), where the capacitance-only ring reads about 516 MHz | Scaling the supply nets' resistors by 0.001 in the extracted netlist gave 464.7 MHz and scaling the phase nets' resistors gave 465.7 MHz, so each costs about 8 %. After the trunks, the supply nets' resistance lies in the cells, about 70 Ohm from each main-device finger's source terminal to vss in Magic's extraction, and the phase nets' in the gate fingers, 0.8 to 1.1 kOhm from a finger's gate terminal to its driver's pin, each finger's poly fed from one end | Three attempts on the same bench at ss (`signoff sim benches/ring_rc.toml ring_band11` on scratch copies). Attempt 1, wiring: no metal5 of the trunks over the cells, 431.3 MHz. Attempt 2, the band devices in band 11: band switches of 4 um instead of 6 um, which lightens the open bottom plates, 433.5 MHz. Attempt 3, poly: the main NMOS in 6 fingers of 3 um, a third less poly per finger, 434.2 MHz. None is kept, because none comes near 480 MHz and each changes the cell that every bench of the core simulates. The miss stands in the pending list |
 | phase_spacing_nominal read 1.578 ps at ff_n40C_1v89 against 1.5 after the trunks (`signoff sim signoff/pll.toml phases --samples 0` on commit 9f2fd60), where the drawing of 583cc74 reads 1.465 ps in the same run setup | The buffer outputs' worst spacing is phase 6 to 7, where buffer 7 is 0.7 ps slower than the mean and the ring nodes add 0.56 ps (0.48 ps before). The spacings scatter by 0.78 ps from cycle to cycle in both runs, so the two figures lie within the run's own error of the mean over 12 cycles (about 0.2 ps) | Not mended. The ring nodes read 0.665 ps against 0.655 ps before, so the layout's share is unchanged. The row's margin at ff was 0.035 ps before the trunks, and the miss stands in the pending list |
 
 ## Closed loop

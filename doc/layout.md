@@ -126,7 +126,7 @@ The nominal spacing on the resistance-extracted ring below is the check on that.
 Measured on the ring with wire resistance in band 11 at vreg 1.30 V at ss_125C_1v71, where the ring draws 3.45 mA,
 the supply between one main PMOS finger's source and one main NMOS finger's source on each cell's out_p, averaged
 over four periods, reads 1.287658 to 1.287720 V over the eight cells, 0.06 mV apart (ngspice on the run deck of
-`signoff sim signoff/ring_rc.toml ring_band11` at commit 4c7afe9, with those sixteen terminal nodes measured). The
+`signoff sim benches/ring_rc.toml ring_band11` at commit 4c7afe9, with those sixteen terminal nodes measured). The
 old rails put the cells 33 mV apart in band 01 at tt (design review H1).
 
 The rails at the left that served every cell before reach only the decode, cell 7 and the p15 kick now. With those
@@ -150,15 +150,16 @@ than 90 C. No figure is published for 125 C, where the ring draws less.
 | via4 | 2.49 mA per cut |
 
 `python -m lowrail.supply_density build/layout/supply_segments.txt LOGS...` reads the segments that the layout script
-writes and the ring current that the ring_band11 bench of signoff/ring_rc.toml prints (i_ma, band 11 at vreg 1.30 V),
+writes and the ring current that the ring_band11 bench of benches/ring_rc.toml prints (i_ma, band 11 at vreg 1.30 V),
 takes the largest current of the logs, shares it equally among the cells, and fails when a segment is over its
-limit. `make check` runs it on the three corners' logs after the resistance-extracted sign-off. A cell's own tracks,
+limit. `make check` runs it with `--current-ma 6.22`, the ring current that the regulator bench printed at ff_n40C_1v89
+in band 11 at vreg 1.30 V (ring_i_130_ma, CI run of d6b68b8). A cell's own tracks,
 bars and source vias are taken to carry the whole cell's current, which overstates them.
 
 The table gives each segment's density at 6.13 mA, the ring's current in band 11 at vreg 1.30 V at ff_n40C_1v89 on
 the capacitance-only ring (ring_band11 bench, `signoff sim` on a copy of signoff/ring.toml with that bench, commit
 4c7afe9), the largest the ring draws. With wire resistance the same bench reads 4.84 mA (`signoff sim
-signoff/ring_rc.toml ring_band11` at 4c7afe9), which is what `make check` reads. The worst segment is each cell's vreg
+benches/ring_rc.toml ring_band11` at 4c7afe9). The worst segment is each cell's vreg
 track at 76 % of its limit, on the assumption that the whole cell's current runs along it, and the worst segment of the
 trunks is their junction via4 pairs at 62 %.
 
@@ -194,10 +195,11 @@ trunks is their junction via4 pairs at 62 %.
 `signoff run signoff/ring.toml` runs the kit's KLayout deck and Magic's full rules, matches the flattened extraction with
 netgen, extracts the capacitance and runs the ring_band01 bench on the extracted ring at the three corners. The bench
 loads the ring with the sixteen schematic phase buffers, each with 20 fF and a tap buffer, and feeds vreg 1.02 V in
-band 01. `signoff run signoff/ring_rc.toml` does the same checks on the same drawing with wire resistance extracted on
+band 01. `signoff run benches/ring_rc.toml` does the same checks on the same drawing with wire resistance extracted on
 every net (parasitics = "rc"), the supply trunks among them, and runs three benches on it: ring_band01, ring_band11
 (band 11 at vreg 1.30 V, then at the loop filter's preset level) and ring_phases (the phases bench with no mismatch,
-behind the schematic regulator, read by lowrail.phases). `make check` runs both beside the core's sign-off.
+behind the schematic regulator, read by lowrail.phases). `make check` runs the first beside the core's sign-off, and
+`make ring-rc` runs the second outside CI, because its runs take 23 to 66 minutes a corner (open item ring_rc_ci).
 
 | Figure | View | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Row |
 |---|---|---|---|---|---|
@@ -212,10 +214,10 @@ behind the schematic regulator, read by lowrail.phases). `make check` runs both 
 | Band 11 count at the preset level | with resistance | 57 | 44 | 74 | |
 | Ring-node spacing error, no mismatch (ps) | with resistance | 1.04 | 1.18 | 0.95 | ring_spacing_nominal, at most 1.5 |
 
-ring_band01 comes from `signoff run signoff/ring.toml` and `signoff run signoff/ring_rc.toml` on commit 9f2fd60. Band
-11 with resistance comes from `signoff sim signoff/ring_rc.toml ring_band11` at each corner, and capacitance only from
+ring_band01 comes from `signoff run signoff/ring.toml` and `signoff run benches/ring_rc.toml` on commit 9f2fd60. Band
+11 with resistance comes from `signoff sim benches/ring_rc.toml ring_band11` at each corner, and capacitance only from
 the same bench on a copy of signoff/ring.toml, both at commit 4c7afe9 with the drawing of 9f2fd60. The spacing comes
-from `signoff sim signoff/ring_rc.toml ring_phases` at commit 06c8cfe, with vctrl held at 1.05 V in band 01, where the
+from `signoff sim benches/ring_rc.toml ring_phases` at commit 06c8cfe, with vctrl held at 1.05 V in band 01, where the
 ring runs at 334, 274 and 407 MHz at tt, ss and ff. The run at ff took 38 minutes, so the bench allows 90 (ff with
 `--corner ff_n40C_1v89` at commit 2ad9a4d, with the same deck). The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference
 periods, at the loop filter's preset level (1.048 V at tt, 1.006 V at ss and 1.087 V at ff). At ss the band search
