@@ -573,10 +573,11 @@ latch that is open only while ref is low.
 
 The switch bench first runs the oscillator core as built in band 01, with its phases loaded as in the vco bench. It
 finds the vctrl for 400 MHz in three runs (1.05 V, then a step for an assumed 0.8 GHz/V, then a secant step) and
-reads ph0's duty cycle over three cycles of the last run. It then holds the core's supply, vctrl and reg_en at 0 V
-and drives pll at 400 MHz from a source with 60 ps edges through 200 Ohm and a clkbuf_2 tap buffer. The source's
-high time gives it ph0's duty cycle at half of vdd. Because the idle core stays in the deck, the bench takes about
-three times the CPU time it took with a fixed 50 % clock.
+reads ph0's duty cycle over three cycles of the last run. The switch cases then run in a second deck without the
+core, which drives pll at 400 MHz from a source with 60 ps edges through 200 Ohm and a clkbuf_2 tap buffer. The
+source's high time gives it ph0's duty cycle at half of vdd. The bench is a command (`lowrail.switch_bench`) that runs
+the two decks in turn, because ngspice's `.if` does not read the kit's model files and the idle core had tripled the
+cost of the cases.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
