@@ -65,15 +65,17 @@ option method=trap
 set wr_singlescale
 set wr_vecnames
 
-* Run each start from reg_en until vreg is within 2 % of vctrl, then 60 ns more
+* Run each start from reg_en until vreg is within 2 % of vctrl, then 30 ns more
 * for the nokick run and 150 ns for the main run, whose last two fb periods
-* give the running current once vreg has recovered from its overshoot. A run
-* whose vreg stops short goes on to 1.5 us.
+* give the running current once vreg has recovered from its overshoot. The
+* nokick run needs only its start, 16 good cycles and two whole fb periods
+* after it, and 30 ns leaves three periods at ss_125C_1v71. A run whose vreg
+* stops short goes on to 1.5 us.
 let v_near = 0.98 * @vpreset[dc]
 set v_near = "$&v_near"
 set names = ( main nokick )
 set holds = ( 1e12 10 )
-set tails = ( 150n 60n )
+set tails = ( 150n 30n )
 foreach index 1 2
   set run = $names[$index]
   alterparam rnokick = $holds[$index]
@@ -92,7 +94,8 @@ end
 * Start the latched run with reg_en already high, so the regulator's operating
 * point is its running one, and with the kick held off. A ring that leaves the
 * state as late as 150 ns still runs 16 cycles of the slowest corner before the
-* end.
+* end. The run takes the main run's 200 ps step limit, because a latched ring
+* is still and a running one sets its own steps by their local error.
 let vdd_level = @vsupply[dc]
 set vdd_level = "$&vdd_level"
 let vc_level = @vpreset[dc]
@@ -105,7 +108,7 @@ alterparam latch_offset = 1m
 reset
 delete all
 echo "startup: latched"
-tran 20p 200n 0 50p
+tran 20p 200n 0 200p
 wrdata startup_latched.txt v(xvco.ring0) v(xvco.ring1) v(xvco.ring2) v(xvco.ring3) v(xvco.ring4) v(xvco.ring5) v(xvco.ring6) v(xvco.ring7) v(xvco.ring8) v(xvco.ring9) v(xvco.ring10) v(xvco.ring11) v(xvco.ring12) v(xvco.ring13) v(xvco.ring14) v(xvco.ring15) v(xvco.vreg) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 .endc
 .end
