@@ -123,6 +123,12 @@ RANGES = {
     "div_ratio": (1, 64), "div2_ratio": (1, 64), "switch_delay": (10e-12, 5e-9),
 }
 
+# The model bench's oscillator decks load the tap with the Liberty pin capacitance of the divider (four flop clocks)
+# and of the clock switch (four flop clocks and one nand2 input) in place of the two blocks, which take about a third of
+# those decks' devices. The loop bench keeps the blocks, because its comparison runs them on transistors.
+TAP_CAPACITORS = """cdivider_clock tap 0 7.2f
+cswitch_pll tap 0 9.5f"""
+
 LOWEST = "lowest_running_vreg"
 # longest first, so that fits run side by side end close together
 FITS = ["regulator", "start", "ring_00", "ring_01", "ring_11", "detector", "pump", "filter"]
@@ -184,10 +190,11 @@ def clock(name, node, vdd, delay, period_s, start_high=False):
 # runs
 
 class Runner:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, tap_blocks=True):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
+        self.tap_blocks = tap_blocks
         netlist_text = Path(netlist).read_text()
         kit = write_kit_cells(self.folder, netlist_text)
         self.preamble = "\n".join(f".include {Path(path).resolve()}" for path in [header, kit, netlist, *LEVELS])
@@ -787,8 +794,16 @@ rforce vforce vctrl 100
 
 
 def vco_body(runner, band, drive):
-    """Regulator, ring, buffers and tap from a vctrl drive, the tap loaded by the divider and switch as built."""
+    """Regulator, ring, buffers and tap from a vctrl drive, the tap loaded by the divider and switch as built, or by
+    their pin capacitance where the runner says so."""
     vdd = runner.vdd
+    if runner.tap_blocks:
+        tap = """xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
+cwire_fb_retimed fb_retimed 0 6f
+xswitch tap zero zero zero rst_n clk_out vdd 0 clock_switch
+cclk_out clk_out 0 20f"""
+    else:
+        tap = TAP_CAPACITORS
     return f"""{drive}
 * controls
 vband1 band1 0 {vdd if band[0] == '1' else 0}
@@ -799,10 +814,7 @@ vzero zero 0 0
 * oscillator, every phase loaded by 20 fF, tap loaded by the divider and switch
 xvco vctrl band1 band0 reg_en {PHASES} tap vdd 0 vco_core
 {PHASE_LOADS}
-xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
-cwire_fb_retimed fb_retimed 0 6f
-xswitch tap zero zero zero rst_n clk_out vdd 0 clock_switch
-cclk_out clk_out 0 20f
+{tap}
 """
 
 
@@ -955,14 +967,15 @@ def run_fit(runner, name, regulator_at, regulator_holds, ring_step=RING_STEP):
 
 
 def run_fits(names, folder, header, netlist, vdd, workers=1, regulator_at=STEP_AT, regulator_holds=STATIC_HOLDS,
-             ring_step=RING_STEP):
+             ring_step=RING_STEP, tap_blocks=True):
     """Run the named fits (any of FITS) at one corner, up to workers of them at once, and return their checked
     figures. The regulator's static line goes through regulator_at and 40 mV above it, with regulator_holds, and the
-    tuning ramps take ring_step, which must be the step limit of the transistor runs that the model is compared with."""
+    tuning ramps take ring_step, which must be the step limit of the transistor runs that the model is compared with.
+    tap_blocks=False loads the oscillator's tap with TAP_CAPACITORS in place of the divider and switch."""
     unknown = [name for name in names if name not in FITS]
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
-    runner = Runner(folder, header, netlist, vdd)
+    runner = Runner(folder, header, netlist, vdd, tap_blocks)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         found = list(pool.map(lambda name: run_fit(runner, name, regulator_at, regulator_holds, ring_step), names))
     say(f"  {len(names)} fits took {runner.cpu_seconds / 60:.2f} CPU minutes in {runner.runs} decks")

@@ -37,7 +37,7 @@ def main():
 
     # fit every block at this corner, four decks at a time
     values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd, workers=FIT_WORKERS,
-                          regulator_holds=fit.SHORT_HOLDS)
+                          regulator_holds=fit.SHORT_HOLDS, tap_blocks=False)
     fit_path = folder / "fit.txt"
     fit.write_fit(fit_path, values, corner, "lowrail.model_bench")
     say(f"fit written to {fit_path}")

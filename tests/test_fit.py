@@ -281,3 +281,28 @@ def test_balance_error_takes_readings_in_any_order():
 def test_balance_error_refuses_readings_without_one_crossing(errors, charges):
     with pytest.raises(fit.FitError):
         fit.balance_error(errors, charges)
+
+
+class TapRunner:
+    vdd = 1.8
+
+    def __init__(self, tap_blocks):
+        self.tap_blocks = tap_blocks
+
+
+def test_tap_capacitors_equal_the_liberty_pin_loads():
+    # clock pins of dfrbp_1, dfrtp_1 and dfrtn_1 and the A pin of nand2_1, tt_025C_1v80 Liberty, in fF
+    divider = 2 * 1.794 + 2 * 1.788
+    switch = 4 * 1.789 + 2.315
+    farads = {line.split()[0]: float(line.split()[3].rstrip("f")) for line in fit.TAP_CAPACITORS.splitlines()}
+    assert farads["cdivider_clock"] == pytest.approx(divider, abs=0.05)
+    assert farads["cswitch_pll"] == pytest.approx(switch, abs=0.05)
+
+
+def test_the_tap_carries_the_blocks_or_their_capacitance():
+    built = fit.vco_body(TapRunner(True), "01", "")
+    loaded = fit.vco_body(TapRunner(False), "01", "")
+    assert "xdivider tap" in built and "xswitch tap" in built and "cdivider_clock" not in built
+    assert "xdivider" not in loaded and "xswitch" not in loaded
+    assert fit.TAP_CAPACITORS in loaded
+    assert "vband1 band1 0 0" in loaded and "vband0 band0 0 1.8" in loaded

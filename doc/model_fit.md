@@ -18,8 +18,15 @@ and spice/vco_core.spice and spice/pll_core.spice.
 | ring_00, ring_01, ring_11 | vco_core in that band, vctrl ramped from 0.78 V to 1.37 V at 7 mV/ns | ring_vreg_K, ring_BAND_K |
 | start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising; the run goes on until vreg is within 2 % of vctrl and then 16 expected ring periods more | reg_rise, ring_start, ring_min_vreg |
 
-The tap in every vco_core deck drives the divider and the clock switch as built, and every phase carries 20 fF. The
-ramp decks take one reading per ph0 period (the frequency, and vreg averaged over that period) and fit a line through
+Every phase of a vco_core deck carries 20 fF. In the loop bench's comparison the tap drives the divider and the
+clock switch as built. In the model bench it drives their Liberty pin capacitance instead (7.2 fF for the divider's
+four flop clocks, 9.5 fF for the switch's four flop clocks and one nand2 input), because the two blocks held about a
+third of each deck's devices. At tt_025C_1v80 that moved the ring tables by 0.006 % at most, reg_gain by 0.012 %,
+reg_offset by 0.13 mV and buffer_delay by 0.85 ps, and left lock_time_us, peaking_db and assert_failures unchanged,
+while the model bench went from 19.6 to 12.0 CPU minutes (signoff sim signoff/pll.toml model, on 72f7067 and with
+the change). Those moves are numerical: the regulator deck run again at half its step limit reads buffer_delay 170.40
+and 170.30 ps and reg_offset -1.841 and -1.838 mV with the blocks and with the capacitance, about 3.7 ps and 0.1 to
+0.2 mV from the readings at the normal limit. The ramp decks take one reading per ph0 period (the frequency, and vreg averaged over that period) and fit a line through
 the readings within 60 mV of each vreg point, so the regulator's lag on the ramp does not enter the table. A ramp
 starts at the bottom of the window and only rises, because the regulator cannot pull vreg down.
 
