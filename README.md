@@ -179,6 +179,31 @@ supply trunks at the largest ring current that the regulator bench measured (`py
 runs take 23 to 66 minutes a corner. `.ci/run` installs the
 Python packages into `build/venv` first.
 
+### CI time
+
+CI must take no more than the 65.8 minutes of the run of f93758b on 8 cores, and later 45. The core's sign-off is
+bound by the total CPU time of its benches, so each bench runs only what its figures need. The table gives the CPU
+minutes of single runs of `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, before the cuts (1e7190f) and
+after them, made while other work shared the machine. They are about a third of the file times of the CI run of
+d6b68b8, in which every bench shared the cores with the others.
+
+| Bench | Cut | tt_025C_1v80 before, after | ff_n40C_1v89 before, after | Commit |
+|---|---|---|---|---|
+| switch | The twelve cases run in a deck of their own, without the idle oscillator core | 8.98, 2.67 | 10.11, 2.58 | 72f7067 |
+| startup | The nokick run ends 30 ns after vreg nears vctrl in place of 60 ns, and the latched run takes the main run's 200 ps step limit | 9.27, 6.94 | 11.02, 9.94 | 01713d4 |
+| model | The fit decks' tap drives the divider's and the switch's pin capacitance in place of the blocks | 19.58, 12.04 | about 29.6, 19.77 | e3a19d7 |
+| vco | Not changed | 3.67 | | 1e7190f |
+| regulator | Not changed | 4.62 | | 1e7190f |
+| phases | Not changed, one nominal sample | 1.31 | | 1e7190f |
+
+The startup bench's figures did not move at tt and ff, and at ss they equal those of the CI run of d6b68b8. The switch bench's cases read the same at tt, and at ff
+ph0's duty cycle moved from 50.565 to 50.725 % and min_pulse_ns from 1.2264 to 1.2224 ns, because the duty runs no
+longer share their steps with the pll source's breakpoints. At half the step limit the old and the new duty deck
+both read 50.67 %, so that move lies within the old reading's step error. The model bench's fits and readings are
+compared in `doc/model_fit.md`. Its run before the cut at ff_n40C_1v89 was made with its four decks on one core and
+stopped at the 30-minute time-out, so its figure adds the 18.7 CPU minutes of the decks that finished, 5.9 for the
+start deck run alone, and 5.0 for ring_11 as for the other two ring decks.
+
 To run the closed loop on transistors at the typical corner and redraw `doc/plots/lock_typical.png`, use:
 
 ```

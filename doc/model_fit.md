@@ -26,7 +26,9 @@ reg_offset by 0.13 mV and buffer_delay by 0.85 ps, and left lock_time_us, peakin
 while the model bench went from 19.6 to 12.0 CPU minutes (signoff sim signoff/pll.toml model, on 72f7067 and with
 the change). Those moves are numerical: the regulator deck run again at half its step limit reads buffer_delay 170.40
 and 170.30 ps and reg_offset -1.841 and -1.838 mV with the blocks and with the capacitance, about 3.7 ps and 0.1 to
-0.2 mV from the readings at the normal limit. The ramp decks take one reading per ph0 period (the frequency, and vreg averaged over that period) and fit a line through
+0.2 mV from the readings at the normal limit. At ff_n40C_1v89 the ring tables moved by 0.008 % at most and ring_start
+by 2.0 ns (0.44 %), less than the start deck's own scatter: the unchanged deck read 453.2 ns in the CI run of d6b68b8,
+454.6 ns when run again alone and 456.7 ns at half its step limit. The ramp decks take one reading per ph0 period (the frequency, and vreg averaged over that period) and fit a line through
 the readings within 60 mV of each vreg point, so the regulator's lag on the ramp does not enter the table. A ramp
 starts at the bottom of the window and only rises, because the regulator cannot pull vreg down.
 
