@@ -67,7 +67,7 @@ runs of the block's own bench unless the entry says otherwise.
 | fb delay 14 ps longer than intended | The bench loaded fb with both inputs of a nand2 | One input, as in the detector |
 | fb against ref path 0.215 ps/mV at ss, -40 C, 1.71 V (crossing run) | The bench drove the detector's ref flop from a lightly loaded buffer, so its clock edge was faster than the tap clock's | ref is loaded to the tap clock's 22 fF, and the worst difference over the corners and crossings is 0.091 ps/mV. Matching holds only while ref reaches the detector with an edge like the tap clock's |
 | The ref-stopped-low case failed on a runt at tt once the switch bench fed ph0's 53 % duty cycle | A clk_out falling edge came at 71.98 ns, so the run's end at 72 ns cut it between the 70 % and 50 % levels, and the level comparison counted a runt | The level comparison leaves out the run's last 0.5 ns. The case also runs to 74.5 ns, because the shorter pll low phase had left it exactly the four pulses a case needs |
-| The switch cases took about three quarters of the switch bench's CPU time, 9.0 CPU minutes at tt (signoff sim at 1e7190f) | The idle oscillator core stayed in the deck after the duty cycle runs, and ngspice evaluates every device at every time point whether its supply is on or not. A `.if` around the core does not help, because with a `.if` in the deck ngspice no longer reads the kit's model files, whose parameters (rrdl, cp1f) are defined after their first use | The bench is a command that runs the duty deck on the core and then the cases deck without it. The cases' figures are unchanged, and the bench takes 2.7 CPU minutes at tt |
+| The switch cases took about three quarters of the switch bench's CPU time, 9.0 CPU minutes at tt (signoff sim at 1e7190f) | The idle oscillator core stayed in the deck after the duty cycle runs, and ngspice evaluates every device at every time point whether its supply is on or not. A `.if` around the core does not help, because with a `.if` in the deck ngspice no longer reads the kit's model files, whose parameters (rrdl, cp1f) are defined after their first use | The bench is a command that runs the duty deck on the core and then the cases deck without it. At tt the figures are unchanged and the bench takes 2.7 CPU minutes. At ff the duty reading moved from 50.565 to 50.725 % and min_pulse_ns by -4 ps, within the old deck's step error (both decks read 50.67 % at half the step limit) |
 
 ## ring and phase_buffer
 
