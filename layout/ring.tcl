@@ -133,8 +133,13 @@ proc capdef {w l} {
 # tracks below, a p device is flipped so that the gate is below and the stripes
 # go up. edge is the gate edge nearest the gate channel, x the centre, and
 # gatex the offset of the gate stub from the centre.
-# Drains take the even contacts. flip mirrors the device, so a neighbour can
-# share its source contact.
+# With an even number of fingers the sources take the even contacts, so the
+# two end contacts carry source alone and no end contact puts its junction on
+# the drain. Magic gives each source contact about 24 Ohm of cuts at ss
+# (185 Ohm a cut, more at the high corner), shared by the fingers on both
+# sides, so the outer sources lower the source resistance by about a third.
+# With an odd number the drains take the even contacts. flip mirrors the
+# device, so a neighbour can share its source contact.
 proc mos {inst sizekey fingers x edge kind drain source gate gatex sdtracks gatetracks {flip 0}} {
     global sizes
     set model [dict get $sizes $sizekey model]
@@ -170,7 +175,7 @@ proc mos {inst sizekey fingers x edge kind drain source gate gatex sdtracks gate
     set sign [expr {$flip ? -1 : 1}]
     for {set j 0} {$j <= $nf} {incr j} {
         set cx [expr {$x + $sign * ($j - $nf / 2.0) * $pitch}]
-        set net [expr {$j % 2 == 0 ? $drain : $source}]
+        set net [expr {($j + $nf) % 2 == 0 ? $source : $drain}]
         set ty [dict get $sdtracks $net]
         if {$kind eq "n"} {
             vwire m1 $cx [expr {$ty - 0.13}] [expr {$gy0 + 0.3}] 0.23
@@ -601,7 +606,7 @@ proc cuts {length border size separation} {
 proc source_vias {devices} {
     global fingers
     set count 0
-    foreach device $devices { incr count [expr {([dict get $fingers $device] + 1) / 2}] }
+    foreach device $devices { incr count [expr {[dict get $fingers $device] / 2 + 1}] }
     return $count
 }
 segment vss_cell_track m2 [expr {[dict get $below vss] + 0.18 - [lindex $vss_bar 1]}] [expr {$centre - [lindex $vss_bar 0]}] 1
