@@ -2,25 +2,28 @@
 .subckt ring_cell in_p in_n pre_p pre_n out_p out_n cap_on0 cap_on1 vreg vdd vss
 
 * Main inverters from cell i-1, lvt for headroom at vreg 0.8 V.
-* The drawn ring carries about 61 fF of wiring on each node, so the NMOS is
-* 0.2 um long to keep 480 MHz in band 11 at the slow corner. At 0.15 um it
-* draws enough current at 1.30 V that the regulator loses its rejection there.
+* The drawn ring with wire resistance loses about a fifth of its band 11
+* frequency to contact and poly resistance, so the NMOS is 0.18 um long to keep
+* 504 MHz there at the slow corner. At 0.15 um it draws enough current at
+* 1.30 V that the regulator loses its rejection there.
 * The kit allows no shorter lvt PMOS than 0.35 um.
-xmn_p out_p in_n vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmn_p out_p in_n vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.18 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmp_p out_p in_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=28.5 l=0.35 ad=8.26 as=8.26 pd=57.58 ps=57.58
-xmn_n out_n in_p vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmn_n out_n in_p vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.18 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmp_n out_n in_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=28.5 l=0.35 ad=8.26 as=8.26 pd=57.58 ps=57.58
 
-* Precharge from cell i-2, half the main PMOS because it only starts the edge
-xmq_p out_p pre_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmq_n out_n pre_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Precharge from cell i-2, a little over half the main PMOS because it only
+* starts the edge. 16 um buys band 11 at the slow corner about 3 %.
+xmq_p out_p pre_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmq_n out_n pre_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Cross-coupled pair, about 0.19 of the main inverter.
-* It only holds ph k against ph k+8, and its gates are a fixed load on the fast band.
-xmx_np out_p out_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.3 ad=0.99 as=0.99 pd=7.38 ps=7.38
-xmx_pp out_p out_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.52 as=1.52 pd=11.08 ps=11.08
-xmx_nn out_n out_p vss vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.3 ad=0.99 as=0.99 pd=7.38 ps=7.38
-xmx_pn out_n out_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5.25 l=0.35 ad=1.52 as=1.52 pd=11.08 ps=11.08
+* Cross-coupled pair, about a tenth of the main inverter.
+* It only holds ph k against ph k+8, and it fights every edge, so halving it
+* from 0.19 raised band 11 at the slow corner by about 6 % with less current.
+xmx_np out_p out_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.3 ad=0.49 as=0.49 pd=3.98 ps=3.98
+xmx_pp out_p out_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.75 as=0.75 pd=5.78 ps=5.78
+xmx_nn out_n out_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.3 ad=0.49 as=0.49 pd=3.98 ps=3.98
+xmx_pn out_n out_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.75 as=0.75 pd=5.78 ps=5.78
 
 * Band capacitors, 46 fF and 40 fF for two steps of about 15 %
 xc0_p out_p bot0_p sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
