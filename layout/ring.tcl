@@ -501,15 +501,17 @@ foreach column {0 1 2} {
 pass $right_link $pitch $right_link 0 1
 
 # The wrap from cell 7 to cell 0 is crossed
-# Its jogs keep the order of the other gaps. The jog of p14 runs on 4 um below
-# the lower row's gate tracks, because p14 had the lightest wire of the wrap.
+# Its jogs keep the order of the other gaps, but the jog of p15 stands 0.2 um
+# further out. Across the wrap p7 and p15 run beside each other, and cell 7
+# carried about 1.5 fF more weighted load than the mean cell, besides the kick
+# on p15, so its spacing ran 1.3 ps long at ff.
+set wrap_spread 0.2
 foreach {from to offset} $links {
     set to [string map {_p _n _n _p} $to]
-    set x [expr {-$offset}]
+    set x [expr {-$offset - ($from eq "out_n" ? $wrap_spread : 0.0)}]
     link 0 [dict get $gates $from] 0 [expr {$pitch + [dict get $gates $to]}] $x
     set wrap_x($from) $x
 }
-vwire m3 $wrap_x(in_n) [expr {[dict get $gates in_n] - 4.0}] [dict get $gates in_n]
 
 # Phase labels where each output leaves its cell
 proc pin {name layer x y} {

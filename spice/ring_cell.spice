@@ -12,18 +12,18 @@ xmp_p out_p in_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=28.5 l=0.35 ad=8.26 as=
 xmn_n out_n in_p vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.18 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmp_n out_n in_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=28.5 l=0.35 ad=8.26 as=8.26 pd=57.58 ps=57.58
 
-* Precharge from cell i-2, a little over half the main PMOS because it only
-* starts the edge. 16 um buys band 11 at the slow corner about 3 %.
-xmq_p out_p pre_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmq_n out_n pre_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Precharge from cell i-2, about 0.6 of the main PMOS because it only starts
+* the edge. 18 um buys band 11 at the slow corner about 5 % over 14 um.
+xmq_p out_p pre_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmq_n out_n pre_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* Cross-coupled pair, about a tenth of the main inverter.
-* It only holds ph k against ph k+8, and it fights every edge, so halving it
-* from 0.19 raised band 11 at the slow corner by about 6 % with less current.
-xmx_np out_p out_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.3 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xmx_pp out_p out_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.75 as=0.75 pd=5.78 ps=5.78
-xmx_nn out_n out_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.3 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xmx_pn out_n out_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.75 as=0.75 pd=5.78 ps=5.78
+* Cross-coupled pair, about 0.13 of the main inverter.
+* It only holds ph k against ph k+8 and fights every edge, so it is kept small.
+* At 0.1 the even and odd phases drift apart, 1.56 ps of nominal spacing at ss.
+xmx_np out_p out_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.3 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xmx_pp out_p out_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 ad=1.07 as=1.07 pd=7.98 ps=7.98
+xmx_nn out_n out_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.3 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xmx_pn out_n out_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 ad=1.07 as=1.07 pd=7.98 ps=7.98
 
 * Band capacitors, 46 fF and 40 fF for two steps of about 15 %
 xc0_p out_p bot0_p sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65

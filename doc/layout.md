@@ -30,9 +30,9 @@ start together. The pre tracks also end together.
 |---|---|---|
 | Main n, xmn_p and xmn_n | 18/0.18 | 4 |
 | Main p, xmp_p and xmp_n | 28.5/0.35 | 6 |
-| Precharge p, xmq_p and xmq_n | 16/0.35 | 4 |
-| Cross-coupled n, xmx_np and xmx_nn | 1.7/0.3 | 2 |
-| Cross-coupled p, xmx_pp and xmx_pn | 2.6/0.35 | 3 |
+| Precharge p, xmq_p and xmq_n | 18/0.35 | 4 |
+| Cross-coupled n, xmx_np and xmx_nn | 2.4/0.3 | 2 |
+| Cross-coupled p, xmx_pp and xmx_pn | 3.7/0.35 | 3 |
 | Band switches, xms0_p, xms1_p, xms0_n and xms1_n | 6/0.15 | 2 |
 | Open-plate holds, xmh0_p, xmh1_p, xmh0_n and xmh1_n | 0.42/1 | 1 |
 | Band capacitors, xc0_p and xc0_n | 4.65/4.65 | 1 |
