@@ -788,9 +788,12 @@ hwire m2 $kick_line $kick_left [expr {$cell_width + 4.0}]
 vwire m3 [expr {$kick_left + 0.2}] [dict get $s_below kick] $kick_line
 foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 [expr {$kick_left + 0.2}] $y }
 
-# The riser stands left of cell 0's first out_p via, whatever the devices' lengths
-set riser [expr {$out_p_first - 0.6}]
-foreach {inst sizekey net x jog} [list mk15 xmk15 p15 [expr {$wrap_x(out_n) + 0.5}] $wrap_x(out_n) mk0 xmk0 p0 $riser $riser] {
+# The riser stands 1.05 um left of cell 0's first out_p via, whatever the
+# devices' lengths, which keeps its metal3 between the first bottom-plate drop
+# and the vss bar. The pull-down stands 0.45 um further left, clear of the
+# cell's first source stripe, which runs down to the vss track.
+set riser [expr {$out_p_first - 1.05}]
+foreach {inst sizekey net x jog} [list mk15 xmk15 p15 [expr {$wrap_x(out_n) + 0.5}] $wrap_x(out_n) mk0 xmk0 p0 [expr {$riser - 0.45}] $riser] {
     mos $inst $sizekey 1 $x $kick_edge p $net vss kick 0 [list $net $kick_drain vss $upper_vss] [list kick $kick_line]
     hwire m2 $kick_drain [expr {min($x, $jog) - 0.14}] [expr {max($x, $jog) + 0.14}]
     via2 $jog $kick_drain

@@ -82,7 +82,7 @@ stub after cell 5, which was sized on the extracted plain sums.
 
 The start-up detector, its nor2 and the band decode stand below the lower row. The two kick pull-downs stand between the
 rows. The one on p15 sits under the wrap, beside its jog, and the one on p0 under cell 0, with a 5 um riser to the out_p
-track of that cell. The riser stands 0.6 um left of that track's first via, wherever the device lengths put it. The
+track of that cell. The riser stands 1.05 um left of that track's first via, wherever the device lengths put it, and the pull-down 0.45 um left of the riser. The
 phases (p0 to p15), vdd, band0, band1 and reg_en are labelled on metal2 in the top cell, and vss and vreg on metal5 at
 the feed points of their trunks.
 
