@@ -75,12 +75,14 @@ guard time at ss_125C_1v71 run at -40 C (1.674 ns against 1.5). The crossings of
 
 The ring is drawn (`doc/layout.md`), and every bench of the core simulates it extracted, with the phase buffers
 schematic. Its sixteen nodes carry 59.7 to 61.0 fF of wiring each, 1561 fF in all, on 19151 um2. To keep band 11
-above 480 MHz at ss on that load, the ring's main NMOS is 0.2 um long and its cross-coupled pair is half the size it
+above 480 MHz at ss on that load, the ring's main NMOS was 0.2 um long and its cross-coupled pair half the size it
 had on the schematic ring, and the phase buffers are differential, deciding at the crossing of ring node k and k+8,
 because the single-ended buffer read every node's wiring as delay (`doc/datasheet.md`, `doc/failures.md`). The
 figures above predate the ring's supply trunks, which feed vss and vreg to every cell through paths of equal
-resistance from the middle of the ring and add about 1.1 fF to each node. The ring with wire resistance, its
-supply trunks and its current density are in `doc/layout.md`.
+resistance from the middle of the ring and add about 1.1 fF to each node. With wire resistance extracted as well,
+band 11 needed more again, so the sources of the ring's devices moved to the outer stripes, the main NMOS went to
+0.18 um, the precharge PMOS to 18 um and the cross-coupled pair to 0.7 of its size (commits c191ba0 to a53618f).
+The ring with wire resistance, its supply trunks and its current density are in `doc/layout.md`.
 
 A CI run of commit d6b68b8, with the supply trunks, read these rows on the same views: range_high 643.9, 507.7 and
 798.3 MHz, range_low 168.3, 144.6 and 207.8 MHz, switch_pulse 1.226 to 1.228 ns, ref_spur -50.8, -54.9 and -49.2 dBc,
