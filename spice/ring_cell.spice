@@ -2,14 +2,14 @@
 .subckt ring_cell in_p in_n pre_p pre_n out_p out_n cap_on0 cap_on1 vreg vdd vss
 
 * Main inverters from cell i-1, lvt for headroom at vreg 0.8 V.
-* The drawn ring with wire resistance loses about a fifth of its band 11
-* frequency to contact and poly resistance, so the NMOS is 0.18 um long to keep
-* 504 MHz there at the slow corner. At 0.15 um it draws enough current at
-* 1.30 V that the regulator loses its rejection there.
+* The drawn ring carries about 58 fF of wiring on each node, so the NMOS is
+* 0.2 um long to keep 480 MHz in band 11 at the slow corner. At 0.15 um it
+* draws enough current at 1.30 V that the regulator loses its rejection there,
+* and at 0.18 um one mismatch sample of the phases bench read 7.6 ps.
 * The kit allows no shorter lvt PMOS than 0.35 um.
-xmn_p out_p in_n vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.18 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmn_p out_p in_n vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmp_p out_p in_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=28.5 l=0.35 ad=8.26 as=8.26 pd=57.58 ps=57.58
-xmn_n out_n in_p vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.18 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmn_n out_n in_p vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.2 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xmp_n out_n in_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=28.5 l=0.35 ad=8.26 as=8.26 pd=57.58 ps=57.58
 
 * Precharge from cell i-2, about 0.6 of the main PMOS because it only starts

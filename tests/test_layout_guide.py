@@ -55,7 +55,7 @@ def test_guide_table_matches_the_cell():
 
 
 def test_a_stale_table_is_caught():
-    stale = GUIDE.read_text().replace("| 18/0.18 |", "| 18/0.30 |")
+    stale = GUIDE.read_text().replace("| 18/0.2 |", "| 18/0.30 |")
     sizes = cell_sizes(CELL.read_text())
     rows = size_table(stale)
     assert any(sizes[name] != pytest.approx((width, length)) for names, width, length, _ in rows for name in names)

@@ -17,7 +17,10 @@ The plot is drawn from build/layout/ring.gds with the kit's layer colours by
 
 ring_cell is drawn once and placed eight times. Its n devices stand in a row with their gate contacts on top and their
 source and drain stripes going down to a channel of metal2 tracks. The p devices stand in a row above, turned over, with
-their stripes going up to a second channel. The gate tracks run between the two rows, and each n and p device that
+their stripes going up to a second channel. A device with an even number of fingers has its sources on the even
+stripes, both end stripes among them, because Magic gives each stripe about 24 Ohm of contact on n diffusion and 49 Ohm
+on p diffusion at ss, which the fingers on both sides share, and because a ring node then carries one drain stripe
+less. The gate tracks run between the two rows, and each n and p device that
 shares a gate shares one stub. The gate tracks run out_p, in_p, pre_p, cap_on0, cap_on1, pre_n, in_n and out_n from the
 n row up, so that neighbours carry phases 22.5 degrees apart, or a band line between the two halves, and each phase of a
 pair has the same neighbours. The band stubs rise from the n row, and they run on as open metal1 through the n half of
@@ -28,7 +31,7 @@ start together. The pre tracks also end together.
 
 | Device | Schematic size (W/L, um) | Fingers |
 |---|---|---|
-| Main n, xmn_p and xmn_n | 18/0.18 | 4 |
+| Main n, xmn_p and xmn_n | 18/0.2 | 4 |
 | Main p, xmp_p and xmp_n | 28.5/0.35 | 6 |
 | Precharge p, xmq_p and xmq_n | 18/0.35 | 4 |
 | Cross-coupled n, xmx_np and xmx_nn | 2.4/0.3 | 2 |
@@ -68,14 +71,15 @@ and vdd rails run along both rows and are strapped together at the left, 3 um fr
 cells through the supply trunks below, and their rails at the left reach only the decode, cell 7 and the p15 kick, so
 that no path between cells bypasses the trunks.
 
-A few open ends balance what the placement adds to single phases. They were sized with the phases bench, except the
-stub after cell 5, which was sized on the extracted plain sums.
+A few open ends and one offset balance what the placement adds to single phases. They were sized with the phases
+bench, except the stub after cell 5, which was sized on the extracted plain sums, and the wrap's p15 jog, which was
+set on the weighted load and checked on the phases bench.
 
 | Open end | Length | Reason |
 |---|---|---|
 | Stub of p0 | 11 um shorter | The kick pull-down and its riser add about 1.5 fF to p0 |
 | Stub of p8 | 12 um longer | The shorter stub of p0, its complement, leaves the end of p8's stub alone |
-| Wrap jog of p14 | 4 um below the lower row's gate tracks | p14 had the lightest wire of the wrap |
+| Wrap jog of p15 | 0.2 um further out than in the other gaps | p7 and p15 run beside each other across the wrap, and cell 7 carried about 1.5 fF more weighted load than the mean cell |
 | out_n track below the n row | 3 um past its last via | The n half has fewer taps and crossings than the p half |
 | pre_n gate track | 1.5 um past its last via | As for out_n |
 | Stub after cell 5 | 5 um shorter | The supply trunks cross it below the lower row and add about 0.8 fF to each of its phases |
@@ -152,43 +156,42 @@ than 90 C. No figure is published for 125 C, where the ring draws less.
 `python -m lowrail.supply_density build/layout/supply_segments.txt LOGS...` reads the segments that the layout script
 writes and the ring current that the ring_band11 bench of benches/ring_rc.toml prints (i_ma, band 11 at vreg 1.30 V),
 takes the largest current of the logs, shares it equally among the cells, and fails when a segment is over its
-limit. `make check` runs it with `--current-ma 6.22`, the ring current that the regulator bench printed at ff_n40C_1v89
-in band 11 at vreg 1.30 V (ring_i_130_ma, CI run of d6b68b8). A cell's own tracks,
+limit. `make check` runs it with `--current-ma 6.73`, the ring current that the regulator bench printed at ff_n40C_1v89
+in band 11 at vreg 1.30 V (ring_i_130_ma, `signoff sim` at commit e08aba4). A cell's own tracks,
 bars and source vias are taken to carry the whole cell's current, which overstates them.
 
-The table gives each segment's density at 6.13 mA, the ring's current in band 11 at vreg 1.30 V at ff_n40C_1v89 on
-the capacitance-only ring (ring_band11 bench, `signoff sim` on a copy of signoff/ring.toml with that bench, commit
-4c7afe9), the largest the ring draws. With wire resistance the same bench reads 4.84 mA (`signoff sim
-benches/ring_rc.toml ring_band11` at 4c7afe9). The worst segment is each cell's vreg
-track at 76 % of its limit, on the assumption that the whole cell's current runs along it, and the worst segment of the
-trunks is their junction via4 pairs at 62 %.
+The table gives each segment's density at 6.73 mA, the ring's current in band 11 at vreg 1.30 V at ff_n40C_1v89 that
+the regulator bench printed (ring_i_130_ma, `signoff sim signoff/pll.toml regulator --corner ff_n40C_1v89` at commit
+e08aba4), the largest the ring draws. The worst segment is each cell's vreg track at 83 % of its limit, on the
+assumption that the whole cell's current runs along it, and the worst segment of the trunks is their junction via4
+pairs at 68 %.
 
 | Segment | Layer | Current (mA) | Density | Limit | Share of limit (%) |
 |---|---|---|---|---|---|
-| vss track and its widening, in a cell | metal2 | 0.766 | 0.408 mA/um | 2.80 mA/um | 15 |
-| vss source vias, in a cell | via | 0.766 | 0.128 mA/cut | 0.29 mA/cut | 44 |
-| vreg track, in a cell | metal2 | 0.766 | 2.129 mA/um | 2.80 mA/um | 76 |
-| vreg source vias, in a cell | via | 0.766 | 0.055 mA/cut | 0.29 mA/cut | 19 |
-| vss bar, in a cell | metal3 | 0.766 | 0.547 mA/um | 6.80 mA/um | 8 |
-| vss feed via3, in a cell | via3 | 0.766 | 0.077 mA/cut | 0.48 mA/cut | 16 |
-| vreg bar, in a cell | metal4 | 0.766 | 1.095 mA/um | 6.80 mA/um | 16 |
-| vreg stacks, via3 | via3 | 0.766 | 0.096 mA/cut | 0.48 mA/cut | 20 |
-| vreg stacks, via2 | via2 | 0.766 | 0.096 mA/cut | 0.48 mA/cut | 20 |
-| vreg feed via4, in a cell | via4 | 0.766 | 0.766 mA/cut | 2.49 mA/cut | 31 |
-| vss level 1 | metal5 | 3.066 | 1.916 mA/um | 10.17 mA/um | 19 |
-| vss level 2, short side | metal4 | 1.533 | 0.766 mA/um | 6.80 mA/um | 11 |
-| vss level 2, long side | metal4 | 1.533 | 0.707 mA/um | 6.80 mA/um | 10 |
-| vss level 2 riser | metal4 | 1.533 | 0.766 mA/um | 6.80 mA/um | 11 |
-| vss level 3 | metal4 | 0.766 | 0.547 mA/um | 6.80 mA/um | 8 |
-| vss junction via4 | via4 | 3.066 | 1.533 mA/cut | 2.49 mA/cut | 62 |
-| vreg level 1 | metal5 | 3.066 | 1.533 mA/um | 10.17 mA/um | 15 |
-| vreg level 2, long side | metal5 | 1.533 | 0.417 mA/um | 10.17 mA/um | 4 |
-| vreg level 2, short side | metal5 | 1.533 | 0.511 mA/um | 10.17 mA/um | 5 |
-| vreg level 2 bridge | metal4 | 1.533 | 0.639 mA/um | 6.80 mA/um | 9 |
-| vreg level 2 riser | metal5 | 1.533 | 0.511 mA/um | 10.17 mA/um | 5 |
-| vreg level 3 | metal5 | 0.766 | 0.479 mA/um | 10.17 mA/um | 5 |
-| vreg junction via4 | via4 | 3.066 | 1.533 mA/cut | 2.49 mA/cut | 62 |
-| vreg bridge via4 | via4 | 1.533 | 0.766 mA/cut | 2.49 mA/cut | 31 |
+| vss track and its widening, in a cell | metal2 | 0.841 | 0.447 mA/um | 2.80 mA/um | 16 |
+| vss source vias, in a cell | via | 0.841 | 0.084 mA/cut | 0.29 mA/cut | 29 |
+| vreg track, in a cell | metal2 | 0.841 | 2.337 mA/um | 2.80 mA/um | 83 |
+| vreg source vias, in a cell | via | 0.841 | 0.047 mA/cut | 0.29 mA/cut | 16 |
+| vss bar, in a cell | metal3 | 0.841 | 0.601 mA/um | 6.80 mA/um | 9 |
+| vss feed via3, in a cell | via3 | 0.841 | 0.084 mA/cut | 0.48 mA/cut | 18 |
+| vreg bar, in a cell | metal4 | 0.841 | 1.202 mA/um | 6.80 mA/um | 18 |
+| vreg stacks, via3 | via3 | 0.841 | 0.105 mA/cut | 0.48 mA/cut | 22 |
+| vreg stacks, via2 | via2 | 0.841 | 0.105 mA/cut | 0.48 mA/cut | 22 |
+| vreg feed via4, in a cell | via4 | 0.841 | 0.841 mA/cut | 2.49 mA/cut | 34 |
+| vss level 1 | metal5 | 3.365 | 2.103 mA/um | 10.17 mA/um | 21 |
+| vss level 2, short side | metal4 | 1.683 | 0.841 mA/um | 6.80 mA/um | 12 |
+| vss level 2, long side | metal4 | 1.683 | 0.776 mA/um | 6.80 mA/um | 11 |
+| vss level 2 riser | metal4 | 1.683 | 0.841 mA/um | 6.80 mA/um | 12 |
+| vss level 3 | metal4 | 0.841 | 0.601 mA/um | 6.80 mA/um | 9 |
+| vss junction via4 | via4 | 3.365 | 1.683 mA/cut | 2.49 mA/cut | 68 |
+| vreg level 1 | metal5 | 3.365 | 1.683 mA/um | 10.17 mA/um | 17 |
+| vreg level 2, long side | metal5 | 1.683 | 0.458 mA/um | 10.17 mA/um | 5 |
+| vreg level 2, short side | metal5 | 1.683 | 0.561 mA/um | 10.17 mA/um | 6 |
+| vreg level 2 bridge | metal4 | 1.683 | 0.701 mA/um | 6.80 mA/um | 10 |
+| vreg level 2 riser | metal5 | 1.683 | 0.561 mA/um | 10.17 mA/um | 6 |
+| vreg level 3 | metal5 | 0.841 | 0.526 mA/um | 10.17 mA/um | 5 |
+| vreg junction via4 | via4 | 3.365 | 1.683 mA/cut | 2.49 mA/cut | 68 |
+| vreg bridge via4 | via4 | 1.683 | 0.841 mA/cut | 2.49 mA/cut | 34 |
 
 ## Checks and figures
 
