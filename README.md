@@ -80,8 +80,8 @@ had on the schematic ring, and the phase buffers are differential, deciding at t
 because the single-ended buffer read every node's wiring as delay (`doc/datasheet.md`, `doc/failures.md`). The
 figures above predate the ring's supply trunks, which feed vss and vreg to every cell through paths of equal
 resistance from the middle of the ring and add about 1.1 fF to each node. With wire resistance extracted as well,
-band 11 needed more again, so the sources of the ring's devices moved to the outer stripes, the main NMOS went to
-0.18 um, the precharge PMOS to 18 um and the cross-coupled pair to 0.7 of its size (commits c191ba0 to a53618f).
+band 11 needed more again, so the sources of the ring's devices moved to the outer stripes, the precharge PMOS went
+to 18 um and the cross-coupled pair to 0.7 of its size (commits c191ba0 to fa8058e).
 The ring with wire resistance, its supply trunks and its current density are in `doc/layout.md`.
 
 A CI run of commit d6b68b8, with the supply trunks, read these rows on the same views: range_high 643.9, 507.7 and
@@ -90,7 +90,7 @@ model_agreement 8.7, 5.1 and 7.6 % at tt, ss and ff, power 13.39 mW at tt, phase
 samples, and 65 logic cases with no failure. phase_spacing_nominal read 0.91, 0.97 and 1.58 ps, so it misses at ff
 since the trunks (pending). That run failed, because the ring with wire resistance, then run beside the core's
 sign-off, did not finish band 01 at ff in its 40 minutes, and CI took 85.1 minutes. `make ring-rc` now runs it
-outside CI, and no CI run has been made since.
+outside CI, and no CI run has been made since. The re-sized ring's own figures are in `doc/layout.md`.
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
 needs more than 30 CPU minutes at each of them. The settling run keeps the transistor detector, pump, filter and

@@ -402,10 +402,10 @@ bench's own bound of 1 ps.
 ### The drawn ring in the core
 
 From commit 5a8de22 every bench of the core simulates the drawn ring, extracted, with this differential buffer and a
-14/0.5 tail. The ring's main NMOS was then 0.2 um long and its cross-coupled pair halved, which kept band 11 above
-480 MHz at ss on the drawing's 60 fF a node (page Design failures). Since a7acc92 the main NMOS is 0.18 um long, the
-precharge PMOS 18 um wide and the cross-coupled pair at 2.4/0.3 and 3.7/0.35 um, which keep band 11 above 504 MHz at ss
-with wire resistance extracted as well (page Ring layout). The figures below predate that change. The loop bench's measured cycles run at a 10 ps
+14/0.5 tail. The ring's main NMOS is 0.2 um long, and its cross-coupled pair was then halved, which kept band 11 above
+480 MHz at ss on the drawing's 60 fF a node (page Design failures). Since fa8058e the
+precharge PMOS is 18 um wide and the cross-coupled pair 2.4/0.3 and 3.7/0.35 um, which keep band 11 above 480 MHz at
+ss with wire resistance extracted as well (page Ring layout). The figures below predate that change. The loop bench's measured cycles run at a 10 ps
 step limit, where its free ring shows 0.89, 0.21 and 0.98 ps rms of numerical cycle-to-cycle error at tt, ss and ff.
 The phases bench gives the following figures, from `signoff sim signoff/pll.toml phases --corner tt_025C_1v80`
 (the row's 20 samples) and, for ss and ff, `--samples 0`, all at 5a8de22.

@@ -131,7 +131,7 @@ unless the entry says otherwise.
 | With wire resistance extracted on every net (benches/ring_rc.toml), band 11 at vreg 1.30 V read 428.7 MHz at ss_125C_1v71 against 480, on the first trunks (commit b471490), where the capacitance-only ring reads about 516 MHz | Scaling the supply nets' resistors by 0.001 in the extracted netlist gave 464.7 MHz and scaling the phase nets' resistors gave 465.7 MHz, so each costs about 8 %. After the trunks, the supply nets' resistance lies in the cells, about 70 Ohm from each main-device finger's source terminal to vss in Magic's extraction, and the phase nets' in the gate fingers, 0.8 to 1.1 kOhm from a finger's gate terminal to its driver's pin, each finger's poly fed from one end | Three attempts on the same bench at ss (`signoff sim benches/ring_rc.toml ring_band11` on scratch copies). Attempt 1, wiring: no metal5 of the trunks over the cells, 431.3 MHz. Attempt 2, the band devices in band 11: band switches of 4 um instead of 6 um, which lightens the open bottom plates, 433.5 MHz. Attempt 3, poly: the main NMOS in 6 fingers of 3 um, a third less poly per finger, 434.2 MHz. None is kept, because none comes near 480 MHz and each changes the cell that every bench of the core simulates. The miss stands in the pending list |
 | phase_spacing_nominal read 1.578 ps at ff_n40C_1v89 against 1.5 after the trunks (`signoff sim signoff/pll.toml phases --samples 0` on commit 9f2fd60), where the drawing of 583cc74 reads 1.465 ps in the same run setup | The buffer outputs' worst spacing is phase 6 to 7, where buffer 7 is 0.7 ps slower than the mean and the ring nodes add 0.56 ps (0.48 ps before). The spacings scatter by 0.78 ps from cycle to cycle in both runs, so the two figures lie within the run's own error of the mean over 12 cycles (about 0.2 ps) | Not mended. The ring nodes read 0.665 ps against 0.655 ps before, so the layout's share is unchanged. The row's margin at ff was 0.035 ps before the trunks, and the miss stands in the pending list |
 | Band 11 with wire resistance still read 432.2 MHz at ss_125C_1v71 after the three attempts above (drawing of 9f2fd60) | Magic gives each source stripe of a main device about 24 Ohm of contact at ss on n diffusion and 49 Ohm on p diffusion, shared by the fingers on both sides, and the drains took the even stripes, so every source stripe was shared. On attempt 4 below, scaling only the resistors at the supply nets' device terminals by 0.001 raised the ring from 447.0 to 479.9 MHz, and by 0.6 to 458.2 MHz. Scaling every supply resistor gave 482.4 MHz, every phase-net resistor 475.8 MHz and every resistor 532.4 MHz (run 1 of the ring_band11 deck in ngspice, on the netlist that `signoff extract benches/ring_rc.toml ring` wrote) | Attempt 4 (c191ba0, kept): with an even finger count the sources take the even stripes, so the end stripes are sources and each ring node loses a drain stripe, 447.0 MHz (`signoff sim benches/ring_rc.toml ring_band11 --corner ss_125C_1v71` on a scratch copy, as are attempts 5 and 6). Attempt 5: attempt 4 with the main NMOS in 6 fingers of 3 um, 445.0 MHz. Attempt 6: attempt 5 with the main NMOS at 21.6 um and the main PMOS at 30 um, 458.1 MHz. Neither is kept. Source contacts 0.6 of attempt 4's, about what a stripe for every finger gives, are worth only 458 MHz, so the cell was re-sized (next row) |
-| Band 11 at 447.0 MHz at ss with wire resistance after attempt 4 | The cell's own gate and junction load, several times the wiring in band 11, and the cross-coupled pair, which fights every edge | Run 1 of the ring_band11 deck on scratch drawings with attempt 4, in MHz (mA): main NMOS at 0.18 um 462.4 (3.53), at 0.15 um 488.5 (3.66); the cross-coupled pair halved 476.3 (3.35), with the precharge PMOS at 18 um 499.7 (3.64), with the NMOS at 0.18 um 492.8 (3.43), with both and the precharge at 16 um 507.0 (3.60), with the NMOS at 0.15 um 520.7 (3.56); the pair at 0.35 of its size 485.3 (3.32); the precharge at 10 um 429.4 (3.17), at 20 um with the pair halved 501.5 (3.72); the pair as built with the NMOS at 0.15 um and the precharge at 16 or 18 um 503.5 (3.84) and 514.2 (3.99). The halved pair with the NMOS at 0.18 um and the 16 um precharge (c335f10) read 506.7 MHz in signoff sim, but the phases bench with no mismatch read 1.56 ps at ss, where the even and odd phases drifted apart by about 1.3 ps at the buffer outputs, and 1.02 ps with the pair as built. Kept (a7acc92): the pair at 0.7 of its size (2.4/0.3 and 3.7/0.35 um), the main NMOS at 18/0.18 um and the precharge at 18/0.35 um, 504.3 MHz and 3.78 mA at ss (`signoff sim benches/ring_rc.toml ring_band11 --corner ss_125C_1v71` at a7acc92), count 51 at the preset level |
+| Band 11 at 447.0 MHz at ss with wire resistance after attempt 4 | The cell's own gate and junction load, several times the wiring in band 11, and the cross-coupled pair, which fights every edge | Run 1 of the ring_band11 deck on scratch drawings with attempt 4, in MHz (mA): main NMOS at 0.18 um 462.4 (3.53), at 0.15 um 488.5 (3.66); the cross-coupled pair halved 476.3 (3.35), with the precharge PMOS at 18 um 499.7 (3.64), with the NMOS at 0.18 um 492.8 (3.43), with both and the precharge at 16 um 507.0 (3.60), with the NMOS at 0.15 um 520.7 (3.56); the pair at 0.35 of its size 485.3 (3.32); the precharge at 10 um 429.4 (3.17), at 20 um with the pair halved 501.5 (3.72); the pair as built with the NMOS at 0.15 um and the precharge at 16 or 18 um 503.5 (3.84) and 514.2 (3.99). The halved pair with the NMOS at 0.18 um and the 16 um precharge (c335f10) read 506.7 MHz in signoff sim, but the phases bench with no mismatch read 1.56 ps at ss, where the even and odd phases drifted apart by about 1.3 ps at the buffer outputs, and 1.02 ps with the pair as built. The pair at 0.7 of its size (2.4/0.3 and 3.7/0.35 um), the main NMOS at 18/0.18 um and the precharge at 18/0.35 um (a7acc92) read 504.3 MHz and 3.78 mA at ss, count 51 at the preset level (`signoff sim benches/ring_rc.toml ring_band11 --corner ss_125C_1v71` at a7acc92), but the phases bench with mismatch then read 7.57 ps on its first sample at tt against 6, 2 of 20 samples over (e08aba4). On the same seed the cell as before read 3.63 ps, the NMOS at 0.18 um alone 4.38 ps and the pair at 0.7 alone 3.77 ps (`signoff sim signoff/pll.toml phases --samples 2` on scratch copies). Kept (fa8058e): that cell with the main NMOS back at 18/0.2 um, 3.65 and 3.72 ps on the first two seeds and 487.6 MHz at ss in the run-1 probe |
 | phase_spacing_nominal at 1.578 ps at ff after the trunks (the row on it above) | Weighted by one minus the cosine of the phase difference, cell 7 (p7 and p15) carried about 1.5 fF more than the mean cell, where p7 and p15 run beside each other across the wrap, and cell 6 as much through the 4 um run-on of p14's wrap jog. Cell 7 also carries the p15 kick | The p14 run-on is gone and the wrap's p15 jog stands 0.2 um further out (a7acc92). On the cell of c335f10 the phases bench read 1.37 ps at ff before and 1.14 ps after. Setting the open ends of out_n and pre_n to zero, as the weighted load asks, gave 1.23 ps, and the p15 jog 0.3 um out 1.09 ps at ff but 1.53 ps at ss, so neither is kept (scratch copies, `signoff sim signoff/pll.toml phases --samples 0`) |
 | Metal3 and metal1 spacing errors at the p0 kick riser after attempt 4 (Magic and KLayout, a7acc92) | Cell 0's first stripe became a source and runs down to the vss track, and the riser, 0.6 um left of the first out_p via, moved 0.49 um right with it, within 0.29 um of the vss bar | The riser stands 1.05 um left of the first out_p via and its pull-down 0.45 um left of the riser (a53618f) |
 

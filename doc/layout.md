@@ -206,36 +206,47 @@ behind the schematic regulator, read by lowrail.phases). `make check` runs the f
 
 | Figure | View | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Row |
 |---|---|---|---|---|---|
-| ring_band01 frequency (MHz) | capacitance only | 363.1 | 290.6 | 458.1 | ring_band01 of ring.toml, 260 to 505 |
-| ring_band01 frequency (MHz) | with resistance | 312.2 | 257.2 | 380.9 | ring_band01 of ring_rc.toml, 230 to 420 |
-| Band 11 at vreg 1.30 V (MHz) | capacitance only | 658.6 | 513.7 | 823.7 | |
-| Band 11 at vreg 1.30 V (MHz) | with resistance | 530.5 | 432.2 | 634.4 | ring_band11, at least 480 |
-| Ring current there (mA) | with resistance | 4.07 | 3.45 | 4.84 | |
-| Band 11 at the preset level (MHz) | capacitance only | 426.8 | 314.5 | 577.5 | |
-| Band 11 at the preset level (MHz) | with resistance | 362.4 | 277.7 | 468.1 | |
-| Band 11 count at the preset level | capacitance only | 68 | 50 | 92 | |
-| Band 11 count at the preset level | with resistance | 57 | 44 | 74 | |
-| Ring-node spacing error, no mismatch (ps) | with resistance | 1.04 | 1.18 | 0.95 | ring_spacing_nominal, at most 1.5 |
+| ring_band01 frequency (MHz) | capacitance only | 408.8 | 326.4 | 515.1 | ring_band01 of ring.toml, 294 to 567 |
+| Band 11 at vreg 1.30 V (MHz) | with resistance | | 487.6 | | ring_band11, at least 480 |
+| Ring current there (mA) | with resistance | | 3.69 | | |
+| Band 11 at the preset level (MHz) | with resistance | | 314.1 | | |
+| Band 11 count at the preset level | with resistance | | 50 | | |
 
-ring_band01 comes from `signoff run signoff/ring.toml` and `signoff run benches/ring_rc.toml` on commit 9f2fd60. Band
-11 with resistance comes from `signoff sim benches/ring_rc.toml ring_band11` at each corner, and capacitance only from
-the same bench on a copy of signoff/ring.toml, both at commit 4c7afe9 with the drawing of 9f2fd60. The spacing comes
-from `signoff sim benches/ring_rc.toml ring_phases` at commit 06c8cfe, with vctrl held at 1.05 V in band 01, where the
-ring runs at 334, 274 and 407 MHz at tt, ss and ff. The run at ff took 38 minutes, so the bench allows 90 (ff with
-`--corner ff_n40C_1v89` at commit 2ad9a4d, with the same deck). The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference
-periods, at the loop filter's preset level (1.048 V at tt, 1.006 V at ss and 1.087 V at ff). At ss the band search
-keeps band 11, so with wire resistance it would keep count 44, below its lowest count of 48, and set cal_fail. The drawing covers 18776 um2 (signoff pex reports it as ring.area_um2). On commit 5a8de22, before the
-supply trunks, ring_band01 read 364.5, 291.6 and 459.9 MHz.
+These come from `signoff run signoff/ring.toml` and `signoff sim benches/ring_rc.toml ring_band11 --corner
+ss_125C_1v71` on commit fa8058e. The other corners and benches of the configuration with resistance have not been run
+on this cell. The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference periods,
+at the loop filter's preset level (1.006 V at ss). At ss the band search keeps band 11, whose lowest count is 48. The
+drawing covers 18776 um2 (signoff pex reports it as ring.area_um2).
+
+With the main NMOS at 0.18 um (commit e08aba4) band 11 with resistance read 614.1, 504.3 and 724.9 MHz at tt, ss and ff,
+with count 51 at ss, but the phases bench with mismatch missed its row (Design failures, ring layout). On the drawing
+of 9f2fd60, before the sources moved and the cell was re-sized, the same views read:
+
+| Figure | View | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| ring_band01 frequency (MHz) | capacitance only | 363.1 | 290.6 | 458.1 |
+| ring_band01 frequency (MHz) | with resistance | 312.2 | 257.2 | 380.9 |
+| Band 11 at vreg 1.30 V (MHz) | capacitance only | 658.6 | 513.7 | 823.7 |
+| Band 11 at vreg 1.30 V (MHz) | with resistance | 530.5 | 432.2 | 634.4 |
+| Band 11 count at the preset level | with resistance | 57 | 44 | 74 |
+| Ring-node spacing error, no mismatch (ps) | with resistance | 1.04 | 1.18 | 0.95 |
+
+ring_band01 came from `signoff run signoff/ring.toml` and `signoff run benches/ring_rc.toml` on commit 9f2fd60, band 11
+from `signoff sim benches/ring_rc.toml ring_band11` at commit 4c7afe9 (capacitance only from the same bench on a copy of
+signoff/ring.toml), and the spacing from `signoff sim benches/ring_rc.toml ring_phases` at commit 06c8cfe, with vctrl
+held at 1.05 V in band 01. That run took 38 minutes at ff, so the bench allows 90. The window of ring_band01 in
+benches/ring_rc.toml (230 to 420 MHz) was set on that drawing and has not been set again.
 
 Wire resistance costs the ring far more than the design review's estimate of 5 to 6 % for the ring nodes and gate
 poly. At ss in band 11, scaling every resistor of the vss and vreg nets by 0.001 in the extracted netlist raised the
 ring from 428.7 to 464.7 MHz, and scaling every resistor of the sixteen phase nets instead raised it to 465.7 MHz
 (drawing of commit b471490, ngspice on signoff's own run deck). After the trunks, the supply nets' remaining
-resistance lies inside the cells. Magic gives each finger of the main devices about 70 Ohm from its source terminal to
-the vss pin and about 0.8 to 1.1 kOhm from its gate terminal to the driving phase's pin, most of it in the finger's
-poly and local interconnect, which the kit's generator draws and which is fed from one end. Three cheap attempts to
-win this back (no metal5 over the cells, 4 um band switches, a six-finger main NMOS) reached at most 434.2 MHz
-(Design failures, ring layout), so band 11 misses 480 MHz at ss on this view and stands in signoff/pending with the count.
+resistance lies inside the cells, mostly in the contacts of the source stripes. Magic gives each stripe about 24 Ohm
+of contact on n diffusion and 49 Ohm on p diffusion at ss (185 and 585 Ohm a cut at its nominal corner), which the
+fingers on both sides of the stripe share, and each finger's gate poly is fed from one end. With the sources on the
+outer stripes band 11 rose from 432.2 to 447.0 MHz. On that drawing, removing the resistance at the supply nets' device
+terminals alone gave 479.9 MHz and removing every resistor 532.4 MHz, so no drawing of the contacts alone reaches
+480 MHz, and the cell was re-sized as well (Design failures, ring layout).
 
 The core's benches in signoff/pll.toml simulate the capacitance-only extraction, with the phase buffers schematic.
 On the drawing with the supply trunks the vco bench reads range_high 643.9, 507.7 and 798.3 MHz, range_low 168.3,
@@ -249,38 +260,39 @@ What a phase's wiring costs at its crossing is its capacitance to fixed nets plu
 weighted by one minus the cosine of their phase difference, so that coupling to the complement counts twice and
 coupling to a neighbour 22.5 degrees away hardly at all. `python -m lowrail.ring_balance build/extracted/ring.spice`
 prints both the plain sum and this weighted load for each phase, from the netlist that
-`signoff extract signoff/ring.toml ring` writes (capacitance only). On commit 9f2fd60 the phases carry:
+`signoff extract signoff/ring.toml ring` writes (capacitance only). On commit fa8058e the phases carry:
 
 | Phase | Plain sum (fF) | Weighted load (fF) |
 |---|---|---|
-| p0 | 61.45 | 59.99 |
-| p1 | 61.17 | 60.93 |
-| p2 | 61.06 | 60.29 |
-| p3 | 61.48 | 60.60 |
-| p4 | 61.17 | 60.11 |
-| p5 | 61.35 | 60.17 |
-| p6 | 62.09 | 61.06 |
-| p7 | 62.08 | 60.57 |
-| p8 | 61.50 | 61.18 |
-| p9 | 60.81 | 61.08 |
-| p10 | 61.21 | 61.71 |
-| p11 | 61.13 | 61.57 |
-| p12 | 61.47 | 61.45 |
-| p13 | 61.35 | 61.26 |
-| p14 | 61.62 | 62.82 |
-| p15 | 61.92 | 63.14 |
+| p0 | 58.35 | 56.65 |
+| p1 | 57.89 | 57.41 |
+| p2 | 57.80 | 56.80 |
+| p3 | 58.21 | 57.08 |
+| p4 | 57.92 | 56.62 |
+| p5 | 58.08 | 56.66 |
+| p6 | 58.64 | 57.05 |
+| p7 | 58.26 | 55.88 |
+| p8 | 58.66 | 58.08 |
+| p9 | 57.96 | 57.97 |
+| p10 | 58.36 | 58.61 |
+| p11 | 58.29 | 58.47 |
+| p12 | 58.63 | 58.35 |
+| p13 | 58.51 | 58.15 |
+| p14 | 58.01 | 58.56 |
+| p15 | 58.64 | 59.07 |
 
-The plain sums lie within 1.29 fF (60.81 to 62.09 fF, mean 61.43 fF), as they did before the supply trunks (59.75 to
-61.02 fF on commit 583cc74), and the whole drawing carries 1677 fF. The weighted loads run from 59.99 fF (p0) to
-63.14 fF (p15). The open ends above were sized on the phases bench, which judges the result, and they balance the
-plain sums rather than the weighted load, which leaves the p half about 1 fF lighter than the n half by this measure.
-The kick pull-down on p15 and the shorter stub of p0 set the two ends. The weighted load has not been balanced yet.
+The plain sums lie within 0.86 fF (57.80 to 58.66 fF, mean 58.26 fF), and the whole drawing carries 1611 fF, against
+61.43 fF a phase and 1677 fF on commit 9f2fd60, because the sources on the outer stripes take a drain stripe off each
+node's track. Weighted, the eight cells' pairs (phase k with k+8) lie within 0.88 fF of each other, from 114.73 fF
+(cell 0) to 115.61 fF (cell 6), once the wrap's p15 jog stands 0.2 um out and p14's run-on is gone. The n half still
+carries 1.64 fF more than the p half on the mean (58.41 against 56.77 fF), which the open ends of out_n and pre_n put
+there. They stay, because with them at zero the phases bench read 1.23 ps at ff against 1.14 ps (cell of c335f10).
 
-The band capacitors' bottom plates are not mirrored between the halves either. Their nets carry 17.78 fF (bot0_p)
-against 15.36 fF (bot0_n) and 15.66 fF (bot1_p) against 13.39 fF (bot1_n), because the p half's tracks below the n
-row reach from the first capacitor's drop at the cell's left end to the holds at its right end, and the n half's start
-halfway along. An open capacitor loads its phase through its bottom plate, so in band 11 a p phase sees about 1.3 fF
-more than its complement.
+The band capacitors' bottom plates are not mirrored between the halves. Their nets carry 16.30 fF (bot0_p) against
+13.94 fF (bot0_n) and 14.37 fF (bot1_p) against 12.11 fF (bot1_n) on the mean over the cells, because the p half's
+tracks below the n row reach from the first capacitor's drop at the cell's left end to the holds at its right end, and
+the n half's start halfway along. An open capacitor loads its phase through its bottom plate, so in band 11 a p phase
+sees about 1.2 fF more than its complement.
 
 ### Phase spacing
 
@@ -310,7 +322,21 @@ With the supply trunks (commit 9f2fd60) the same bench reads:
 
 The drawing of commit 583cc74 reads 0.66 and 1.47 ps at ff in the same setup, so the row's small margin at ff is
 lost. Both runs show the buffer outputs' spacing scattering by 0.78 ps from cycle to cycle, and the worst spacing is
-phase 6 to 7 in both, where buffer 7 runs 0.7 ps slower than the mean. The miss stands in signoff/pending.
+phase 6 to 7 in both, where buffer 7 runs 0.7 ps slower than the mean.
+
+With the sources on the outer stripes, the wrap balanced on the weighted load and the re-sized cell (commit fa8058e)
+the same bench reads:
+
+| Corner | Ring nodes (ps) | Buffer outputs (ps) |
+|---|---|---|
+| tt_025C_1v80 | 0.56 | 1.26 |
+| ss_125C_1v71 | 0.59 | 1.05 |
+| ff_n40C_1v89 | 0.57 | 1.17 |
+
+The worst spacing is now phase 15 to 0 at tt and ss and phase 12 to 13 at ff. In the n half the spacings alternate by
+up to about 1 ps at the buffer outputs and 0.5 ps at the ring nodes, with the odd phases early, and the lighter the
+cross-coupled pair the more they alternate. With the pair at half its former size the worst reached 1.56 ps at ss
+(Design failures, ring layout).
 
 The layout of commit a02e4d1 read 4.44 and 4.34 ps at tt. The schematic ring reads 0.60 and 0.95 ps at tt on the same
 bench, set by the two kick pull-downs on p0 and p15, so the drawing adds little to the schematic's own error.
