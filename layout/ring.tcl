@@ -133,10 +133,9 @@ proc capdef {w l} {
 # tracks below, a p device is flipped so that the gate is below and the stripes
 # go up. edge is the gate edge nearest the gate channel, x the centre, and
 # gatex the offset of the gate stub from the centre.
-# With an even number of fingers the sources take the even contacts, so the
-# two end contacts carry source alone and no end contact puts its junction on
-# the drain. Magic gives each source contact about 24 Ohm of cuts at ss
-# (185 Ohm a cut, more at the high corner), shared by the fingers on both
+# With an even number of fingers the sources take the even contacts, so both
+# end contacts are sources and every drain contact is shared. Magic gives each
+# n source contact about 24 Ohm of cuts at ss, shared by the fingers on both
 # sides, so the outer sources lower the source resistance by about a third.
 # With an odd number the drains take the even contacts. flip mirrors the
 # device, so a neighbour can share its source contact.

@@ -19,7 +19,8 @@ xmq_n out_n pre_p vreg vreg sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5
 
 * Cross-coupled pair, about 0.13 of the main inverter.
 * It only holds ph k against ph k+8 and fights every edge, so it is kept small.
-* At 0.1 the even and odd phases drift apart, 1.56 ps of nominal spacing at ss.
+* Halved again, with the NMOS at 0.18 um, the even and odd phases drifted
+* apart to 1.56 ps of nominal spacing at ss.
 xmx_np out_p out_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.3 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xmx_pp out_p out_n vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.7 l=0.35 ad=1.07 as=1.07 pd=7.98 ps=7.98
 xmx_nn out_n out_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.3 ad=0.7 as=0.7 pd=5.38 ps=5.38
