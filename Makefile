@@ -29,8 +29,8 @@ lint:
 # The ring's sign-off is short and runs beside the core's, with its report printed after it. The supply trunks'
 # current density is then checked at the ring current that the regulator bench measured in band 11 at vreg 1.30 V
 # at ff_n40C_1v89, the largest the ring draws. Any failure fails the target.
-RING_CURRENT_MA = 6.73
-RING_CURRENT_RUN = "regulator bench, ring_i_130_ma at ff_n40C_1v89, signoff sim signoff/pll.toml regulator at e08aba4"
+RING_CURRENT_MA = 6.65
+RING_CURRENT_RUN = "regulator bench, ring_i_130_ma at ff_n40C_1v89, signoff sim signoff/pll.toml regulator at fa8058e"
 check: lint test layout
 	@status=0; \
 	PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff run signoff/ring.toml > build/layout/signoff.log 2>&1 & ring=$$!; \

@@ -156,42 +156,42 @@ than 90 C. No figure is published for 125 C, where the ring draws less.
 `python -m lowrail.supply_density build/layout/supply_segments.txt LOGS...` reads the segments that the layout script
 writes and the ring current that the ring_band11 bench of benches/ring_rc.toml prints (i_ma, band 11 at vreg 1.30 V),
 takes the largest current of the logs, shares it equally among the cells, and fails when a segment is over its
-limit. `make check` runs it with `--current-ma 6.73`, the ring current that the regulator bench printed at ff_n40C_1v89
-in band 11 at vreg 1.30 V (ring_i_130_ma, `signoff sim` at commit e08aba4). A cell's own tracks,
+limit. `make check` runs it with `--current-ma 6.65`, the ring current that the regulator bench printed at ff_n40C_1v89
+in band 11 at vreg 1.30 V (ring_i_130_ma, `signoff sim` at commit fa8058e). A cell's own tracks,
 bars and source vias are taken to carry the whole cell's current, which overstates them.
 
-The table gives each segment's density at 6.73 mA, the ring's current in band 11 at vreg 1.30 V at ff_n40C_1v89 that
+The table gives each segment's density at 6.65 mA, the ring's current in band 11 at vreg 1.30 V at ff_n40C_1v89 that
 the regulator bench printed (ring_i_130_ma, `signoff sim signoff/pll.toml regulator --corner ff_n40C_1v89` at commit
-e08aba4), the largest the ring draws. The worst segment is each cell's vreg track at 83 % of its limit, on the
+fa8058e), the largest the ring draws. The worst segment is each cell's vreg track at 82.5 % of its limit, on the
 assumption that the whole cell's current runs along it, and the worst segment of the trunks is their junction via4
-pairs at 68 %.
+pairs at 67 %.
 
 | Segment | Layer | Current (mA) | Density | Limit | Share of limit (%) |
 |---|---|---|---|---|---|
-| vss track and its widening, in a cell | metal2 | 0.841 | 0.447 mA/um | 2.80 mA/um | 16 |
-| vss source vias, in a cell | via | 0.841 | 0.084 mA/cut | 0.29 mA/cut | 29 |
-| vreg track, in a cell | metal2 | 0.841 | 2.337 mA/um | 2.80 mA/um | 83 |
-| vreg source vias, in a cell | via | 0.841 | 0.047 mA/cut | 0.29 mA/cut | 16 |
-| vss bar, in a cell | metal3 | 0.841 | 0.601 mA/um | 6.80 mA/um | 9 |
-| vss feed via3, in a cell | via3 | 0.841 | 0.084 mA/cut | 0.48 mA/cut | 18 |
-| vreg bar, in a cell | metal4 | 0.841 | 1.202 mA/um | 6.80 mA/um | 18 |
-| vreg stacks, via3 | via3 | 0.841 | 0.105 mA/cut | 0.48 mA/cut | 22 |
-| vreg stacks, via2 | via2 | 0.841 | 0.105 mA/cut | 0.48 mA/cut | 22 |
-| vreg feed via4, in a cell | via4 | 0.841 | 0.841 mA/cut | 2.49 mA/cut | 34 |
-| vss level 1 | metal5 | 3.365 | 2.103 mA/um | 10.17 mA/um | 21 |
-| vss level 2, short side | metal4 | 1.683 | 0.841 mA/um | 6.80 mA/um | 12 |
-| vss level 2, long side | metal4 | 1.683 | 0.776 mA/um | 6.80 mA/um | 11 |
-| vss level 2 riser | metal4 | 1.683 | 0.841 mA/um | 6.80 mA/um | 12 |
-| vss level 3 | metal4 | 0.841 | 0.601 mA/um | 6.80 mA/um | 9 |
-| vss junction via4 | via4 | 3.365 | 1.683 mA/cut | 2.49 mA/cut | 68 |
-| vreg level 1 | metal5 | 3.365 | 1.683 mA/um | 10.17 mA/um | 17 |
-| vreg level 2, long side | metal5 | 1.683 | 0.458 mA/um | 10.17 mA/um | 5 |
-| vreg level 2, short side | metal5 | 1.683 | 0.561 mA/um | 10.17 mA/um | 6 |
-| vreg level 2 bridge | metal4 | 1.683 | 0.701 mA/um | 6.80 mA/um | 10 |
-| vreg level 2 riser | metal5 | 1.683 | 0.561 mA/um | 10.17 mA/um | 6 |
-| vreg level 3 | metal5 | 0.841 | 0.526 mA/um | 10.17 mA/um | 5 |
-| vreg junction via4 | via4 | 3.365 | 1.683 mA/cut | 2.49 mA/cut | 68 |
-| vreg bridge via4 | via4 | 1.683 | 0.841 mA/cut | 2.49 mA/cut | 34 |
+| vss track and its widening, in a cell | metal2 | 0.831 | 0.442 mA/um | 2.80 mA/um | 16 |
+| vss source vias, in a cell | via | 0.831 | 0.083 mA/cut | 0.29 mA/cut | 29 |
+| vreg track, in a cell | metal2 | 0.831 | 2.309 mA/um | 2.80 mA/um | 82 |
+| vreg source vias, in a cell | via | 0.831 | 0.046 mA/cut | 0.29 mA/cut | 16 |
+| vss bar, in a cell | metal3 | 0.831 | 0.594 mA/um | 6.80 mA/um | 9 |
+| vss feed via3, in a cell | via3 | 0.831 | 0.083 mA/cut | 0.48 mA/cut | 17 |
+| vreg bar, in a cell | metal4 | 0.831 | 1.188 mA/um | 6.80 mA/um | 17 |
+| vreg stacks, via3 | via3 | 0.831 | 0.104 mA/cut | 0.48 mA/cut | 22 |
+| vreg stacks, via2 | via2 | 0.831 | 0.104 mA/cut | 0.48 mA/cut | 22 |
+| vreg feed via4, in a cell | via4 | 0.831 | 0.831 mA/cut | 2.49 mA/cut | 33 |
+| vss level 1 | metal5 | 3.325 | 2.078 mA/um | 10.17 mA/um | 20 |
+| vss level 2, short side | metal4 | 1.663 | 0.831 mA/um | 6.80 mA/um | 12 |
+| vss level 2, long side | metal4 | 1.663 | 0.767 mA/um | 6.80 mA/um | 11 |
+| vss level 2 riser | metal4 | 1.663 | 0.831 mA/um | 6.80 mA/um | 12 |
+| vss level 3 | metal4 | 0.831 | 0.594 mA/um | 6.80 mA/um | 9 |
+| vss junction via4 | via4 | 3.325 | 1.663 mA/cut | 2.49 mA/cut | 67 |
+| vreg level 1 | metal5 | 3.325 | 1.663 mA/um | 10.17 mA/um | 16 |
+| vreg level 2, long side | metal5 | 1.663 | 0.452 mA/um | 10.17 mA/um | 4 |
+| vreg level 2, short side | metal5 | 1.663 | 0.554 mA/um | 10.17 mA/um | 5 |
+| vreg level 2 bridge | metal4 | 1.663 | 0.693 mA/um | 6.80 mA/um | 10 |
+| vreg level 2 riser | metal5 | 1.663 | 0.554 mA/um | 10.17 mA/um | 5 |
+| vreg level 3 | metal5 | 0.831 | 0.520 mA/um | 10.17 mA/um | 5 |
+| vreg junction via4 | via4 | 3.325 | 1.663 mA/cut | 2.49 mA/cut | 67 |
+| vreg bridge via4 | via4 | 1.663 | 0.831 mA/cut | 2.49 mA/cut | 33 |
 
 ## Checks and figures
 
@@ -249,10 +249,15 @@ terminals alone gave 479.9 MHz and removing every resistor 532.4 MHz, so no draw
 480 MHz, and the cell was re-sized as well (Design failures, ring layout).
 
 The core's benches in signoff/pll.toml simulate the capacitance-only extraction, with the phase buffers schematic.
-On the drawing with the supply trunks the vco bench reads range_high 643.9, 507.7 and 798.3 MHz, range_low 168.3,
-144.6 and 207.8 MHz and band_overlap 180.7, 149.4 and 193.5 % at tt, ss and ff, and the startup bench reads 378.5, 377.5 and 338.2 ns at tt, ss and ff with peak-to-running
-currents of 1.666, 1.774 and 1.62. The regulator bench at ss meets and misses the same rows as before, with the same figures to 0.05 dB
-(`signoff sim signoff/pll.toml BENCH --corner ...` at commit 9f2fd60).
+On the drawing and cell of fa8058e the vco bench reads range_high 571.3 and 892.7 MHz, range_low 160.8 and 231.9 MHz
+and band_overlap 147.5 and 190.4 % at ss and ff, with K_VCO in band 11 of 0.75 and 1.25 GHz/V. The phases bench reads
+phase_spacing 5.13 ps at worst over its 20 samples at tt (mean 3.79 ps), against 5.73 ps on commit 5a8de22. The
+regulator bench meets every row it met before at tt, ss and ff, with the top of the window at 0.3 MHz at 48.3, 45.3 and
+50.0 dB, but regulator_rejection_top_1m, already open at ss, now misses at tt as well (43.96 dB against 44), because the
+ring draws more current at 1.30 V (4.35, 5.36 and 6.65 mA at ss, tt and ff) (`signoff sim signoff/pll.toml BENCH
+--corner ...` at fa8058e). The
+startup bench has not been run on this cell. On the drawing of 9f2fd60 the vco bench read range_high 643.9, 507.7 and
+798.3 MHz at tt, ss and ff.
 
 ### Wiring on each phase
 
