@@ -207,14 +207,15 @@ behind the schematic regulator, read by lowrail.phases). `make check` runs the f
 | Figure | View | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Row |
 |---|---|---|---|---|---|
 | ring_band01 frequency (MHz) | capacitance only | 408.8 | 326.4 | 515.1 | ring_band01 of ring.toml, 294 to 567 |
-| Band 11 at vreg 1.30 V (MHz) | with resistance | | 487.6 | | ring_band11, at least 480 |
-| Ring current there (mA) | with resistance | | 3.69 | | |
-| Band 11 at the preset level (MHz) | with resistance | | 314.1 | | |
-| Band 11 count at the preset level | with resistance | | 50 | | |
+| ring_band01 frequency (MHz) | with resistance | | | 428.0 | ring_band01 of ring_rc.toml, 230 to 420 |
+| Band 11 at vreg 1.30 V (MHz) | with resistance | 597.6 | 487.6 | 711.6 | ring_band11, at least 480 |
+| Ring current there (mA) | with resistance | 4.35 | 3.69 | 5.18 | |
+| Band 11 at the preset level (MHz) | with resistance | 409.9 | 314.1 | 527.4 | |
+| Band 11 count at the preset level | with resistance | 65 | 50 | 84 | |
 
-These come from `signoff run signoff/ring.toml` and `signoff sim benches/ring_rc.toml ring_band11 --corner
-ss_125C_1v71` on commit fa8058e. The other corners and benches of the configuration with resistance have not been run
-on this cell. The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference periods,
+These come from `signoff run signoff/ring.toml` and from `signoff sim benches/ring_rc.toml BENCH --corner ...`, bench
+by bench, on commit fa8058e. ring_band01 with resistance misses its window at ff, which was set on the drawing of
+9f2fd60, and ring_phases has not been run on this cell. The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference periods,
 at the loop filter's preset level (1.006 V at ss). At ss the band search keeps band 11, whose lowest count is 48. The
 drawing covers 18776 um2 (signoff pex reports it as ring.area_um2).
 
@@ -234,8 +235,7 @@ of 9f2fd60, before the sources moved and the cell was re-sized, the same views r
 ring_band01 came from `signoff run signoff/ring.toml` and `signoff run benches/ring_rc.toml` on commit 9f2fd60, band 11
 from `signoff sim benches/ring_rc.toml ring_band11` at commit 4c7afe9 (capacitance only from the same bench on a copy of
 signoff/ring.toml), and the spacing from `signoff sim benches/ring_rc.toml ring_phases` at commit 06c8cfe, with vctrl
-held at 1.05 V in band 01. That run took 38 minutes at ff, so the bench allows 90. The window of ring_band01 in
-benches/ring_rc.toml (230 to 420 MHz) was set on that drawing and has not been set again.
+held at 1.05 V in band 01. That run took 38 minutes at ff, so the bench allows 90.
 
 Wire resistance costs the ring far more than the design review's estimate of 5 to 6 % for the ring nodes and gate
 poly. At ss in band 11, scaling every resistor of the vss and vreg nets by 0.001 in the extracted netlist raised the
@@ -244,8 +244,8 @@ ring from 428.7 to 464.7 MHz, and scaling every resistor of the sixteen phase ne
 resistance lies inside the cells, mostly in the contacts of the source stripes. Magic gives each stripe about 24 Ohm
 of contact on n diffusion and 49 Ohm on p diffusion at ss (185 and 585 Ohm a cut at its nominal corner), which the
 fingers on both sides of the stripe share, and each finger's gate poly is fed from one end. With the sources on the
-outer stripes band 11 rose from 432.2 to 447.0 MHz. On that drawing, removing the resistance at the supply nets' device
-terminals alone gave 479.9 MHz and removing every resistor 532.4 MHz, so no drawing of the contacts alone reaches
+outer stripes band 11 rose from 432.2 to 447.0 MHz. On that drawing, scaling the resistors at the supply nets' device
+terminals by 0.001 gave 479.9 MHz and scaling every resistor 532.4 MHz, so no drawing of the contacts alone reaches
 480 MHz, and the cell was re-sized as well (Design failures, ring layout).
 
 The core's benches in signoff/pll.toml simulate the capacitance-only extraction, with the phase buffers schematic.
@@ -254,9 +254,8 @@ and band_overlap 147.5 and 190.4 % at ss and ff, with K_VCO in band 11 of 0.75 a
 phase_spacing 5.13 ps at worst over its 20 samples at tt (mean 3.79 ps), against 5.73 ps on commit 5a8de22. The
 regulator bench meets every row it met before at tt, ss and ff, with the top of the window at 0.3 MHz at 48.3, 45.3 and
 50.0 dB, but regulator_rejection_top_1m, already open at ss, now misses at tt as well (43.96 dB against 44), because the
-ring draws more current at 1.30 V (4.35, 5.36 and 6.65 mA at ss, tt and ff) (`signoff sim signoff/pll.toml BENCH
---corner ...` at fa8058e). The
-startup bench has not been run on this cell. On the drawing of 9f2fd60 the vco bench read range_high 643.9, 507.7 and
+ring draws more current at 1.30 V, 5.36, 4.35 and 6.65 mA at tt, ss and ff (`signoff sim signoff/pll.toml BENCH
+--corner ...` at fa8058e). The startup bench at ss reads 377.7 ns and a peak-to-running current of 1.663 (the rest of its corners have not been run on this cell). On the drawing of 9f2fd60 the vco bench read range_high 643.9, 507.7 and
 798.3 MHz at tt, ss and ff.
 
 ### Wiring on each phase
