@@ -133,8 +133,12 @@ proc capdef {w l} {
 # tracks below, a p device is flipped so that the gate is below and the stripes
 # go up. edge is the gate edge nearest the gate channel, x the centre, and
 # gatex the offset of the gate stub from the centre.
-# Drains take the even contacts. flip mirrors the device, so a neighbour can
-# share its source contact.
+# With an even number of fingers the sources take the even contacts, so both
+# end contacts are sources and every drain contact is shared. Magic gives each
+# n source contact about 24 Ohm of cuts at ss, shared by the fingers on both
+# sides, so the outer sources lower the source resistance by about a third.
+# With an odd number the drains take the even contacts. flip mirrors the
+# device, so a neighbour can share its source contact.
 proc mos {inst sizekey fingers x edge kind drain source gate gatex sdtracks gatetracks {flip 0}} {
     global sizes
     set model [dict get $sizes $sizekey model]
@@ -170,7 +174,7 @@ proc mos {inst sizekey fingers x edge kind drain source gate gatex sdtracks gate
     set sign [expr {$flip ? -1 : 1}]
     for {set j 0} {$j <= $nf} {incr j} {
         set cx [expr {$x + $sign * ($j - $nf / 2.0) * $pitch}]
-        set net [expr {$j % 2 == 0 ? $drain : $source}]
+        set net [expr {($j + $nf) % 2 == 0 ? $source : $drain}]
         set ty [dict get $sdtracks $net]
         if {$kind eq "n"} {
             vwire m1 $cx [expr {$ty - 0.13}] [expr {$gy0 + 0.3}] 0.23
@@ -496,15 +500,17 @@ foreach column {0 1 2} {
 pass $right_link $pitch $right_link 0 1
 
 # The wrap from cell 7 to cell 0 is crossed
-# Its jogs keep the order of the other gaps. The jog of p14 runs on 4 um below
-# the lower row's gate tracks, because p14 had the lightest wire of the wrap.
+# Its jogs keep the order of the other gaps, but the jog of p15 stands 0.2 um
+# further out. Across the wrap p7 and p15 run beside each other, and cell 7
+# carried about 1.5 fF more weighted load than the mean cell, besides the kick
+# on p15, so its spacing ran 1.3 ps long at ff.
+set wrap_spread 0.2
 foreach {from to offset} $links {
     set to [string map {_p _n _n _p} $to]
-    set x [expr {-$offset}]
+    set x [expr {-$offset - ($from eq "out_n" ? $wrap_spread : 0.0)}]
     link 0 [dict get $gates $from] 0 [expr {$pitch + [dict get $gates $to]}] $x
     set wrap_x($from) $x
 }
-vwire m3 $wrap_x(in_n) [expr {[dict get $gates in_n] - 4.0}] [dict get $gates in_n]
 
 # Phase labels where each output leaves its cell
 proc pin {name layer x y} {
@@ -601,7 +607,7 @@ proc cuts {length border size separation} {
 proc source_vias {devices} {
     global fingers
     set count 0
-    foreach device $devices { incr count [expr {([dict get $fingers $device] + 1) / 2}] }
+    foreach device $devices { incr count [expr {[dict get $fingers $device] / 2 + 1}] }
     return $count
 }
 segment vss_cell_track m2 [expr {[dict get $below vss] + 0.18 - [lindex $vss_bar 1]}] [expr {$centre - [lindex $vss_bar 0]}] 1
@@ -781,9 +787,12 @@ hwire m2 $kick_line $kick_left [expr {$cell_width + 4.0}]
 vwire m3 [expr {$kick_left + 0.2}] [dict get $s_below kick] $kick_line
 foreach y [list [dict get $s_below kick] [dict get $s_above kick] $kick_line] { via2 [expr {$kick_left + 0.2}] $y }
 
-# The riser stands left of cell 0's first out_p via, whatever the devices' lengths
-set riser [expr {$out_p_first - 0.6}]
-foreach {inst sizekey net x jog} [list mk15 xmk15 p15 [expr {$wrap_x(out_n) + 0.5}] $wrap_x(out_n) mk0 xmk0 p0 $riser $riser] {
+# The riser stands 1.05 um left of cell 0's first out_p via, whatever the
+# devices' lengths, which keeps its metal3 between the first bottom-plate drop
+# and the vss bar. The pull-down stands 0.45 um further left, clear of the
+# cell's first source stripe, which runs down to the vss track.
+set riser [expr {$out_p_first - 1.05}]
+foreach {inst sizekey net x jog} [list mk15 xmk15 p15 [expr {$wrap_x(out_n) + 0.5}] $wrap_x(out_n) mk0 xmk0 p0 [expr {$riser - 0.45}] $riser] {
     mos $inst $sizekey 1 $x $kick_edge p $net vss kick 0 [list $net $kick_drain vss $upper_vss] [list kick $kick_line]
     hwire m2 $kick_drain [expr {min($x, $jog) - 0.14}] [expr {max($x, $jog) + 0.14}]
     via2 $jog $kick_drain
