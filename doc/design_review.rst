@@ -422,9 +422,11 @@ reading of the plan's changes added H19 to H22.
        and metal5 with via arrays, into supply bars in each cell (layout/ring.tcl). A second configuration,
        benches/ring_rc.toml, extracts resistance on every net of the drawn ring. It runs outside CI by make ring-rc
        (open item ring_rc_ci).
-     - benches/ring_rc.toml at every corner: ring_band01, ring_band11 and ring_spacing_nominal (312.2, 257.2 and 380.9 MHz in band 01, 530.5, 432.2 and 634.4 MHz in band 11 at 1.30 V, and 1.04, 1.18 and 0.95 ps of spacing at tt, ss and ff, signoff runs and sims of benches/ring_rc.toml on the drawing of commit 9f2fd60). With the trunks the eight cells' supplies lie within 0.06 mV of each other at ss in band 11 on that view.
-       Band 11 at 1.30 V misses 480 MHz at ss on that view (open items ring_rc_band11 and
-       band_search_rc).
+     - benches/ring_rc.toml at every corner: ring_band01 and ring_band11 (351.5, 289.2 and 428.0 MHz in band 01,
+       597.6, 487.6 and 711.6 MHz in band 11 at 1.30 V at tt, ss and ff, signoff sim of benches/ring_rc.toml bench
+       by bench on the drawing and cell of commit fa8058e). ring_spacing_nominal read 1.04, 1.18 and 0.95 ps on
+       the drawing of commit 9f2fd60 and has not been run on the re-sized cell. With the trunks the eight cells'
+       supplies lie within 0.06 mV of each other at ss in band 11 on that view.
    * - H2
      - The same rails carried the ring's current at 8 to 17 mA/um, 10 to 25 times an ordinary aluminium limit,
        with single vias at the joints.
@@ -432,7 +434,7 @@ reading of the plan's changes added H19 to H22.
      - The trunks and their via arrays are sized for the ring's largest current. The layout script writes every
        supply segment and via array to build/layout/supply_segments.txt.
      - lowrail.supply_density in make check, at the ring current that the regulator bench measured at ff in band
-       11 at 1.30 V (6.22 mA), which fails on any segment above the limits of the kit's technology LEF. The layout
+       11 at 1.30 V (6.65 mA on the cell of commit fa8058e), which fails on any segment above the limits of the kit's technology LEF. The layout
        guide gives the table (at 6.13 mA, the capacitance-only ring's current at ff in band 11, the worst segment is a cell's own vreg track at 76 % of its limit and the worst trunk joint the junction via4 pairs at 62 %).
    * - H3
      - The loop bench closed band 01 with icp 01 at every corner, where the band search keeps band 11 with icp 00
@@ -494,7 +496,10 @@ reading of the plan's changes added H19 to H22.
    * - H12
      - The loop bench takes 54 to 68 CPU minutes a corner, a quarter of it in holds and taps that move no reading.
      - medium
-     - Not mended yet.
+     - Not mended in the loop bench yet. The switch bench now runs its cases without the stopped oscillator core,
+       the startup bench's control runs are shorter, and the model bench's fit decks load the tap with the
+       divider's and switch's pin capacitance, which took those three from 8.98, 9.27 and 19.58 to 2.67, 6.94 and
+       12.04 CPU minutes at tt with their figures unchanged within their step error (README, CI time).
      - Open items loop_cpu and ci_time.
    * - H13
      - The shifted averaging gives no gain in adjacent spacing, as an edge-timing analysis predicts for any causal
@@ -507,8 +512,13 @@ reading of the plan's changes added H19 to H22.
      - The layout guide balanced the plain sum of each node's capacitance, the band devices were not mirrored
        between the halves, and its size table gave old lengths.
      - low
-     - Partly mended. lowrail.ring_balance prints each phase's load weighted by one minus the cosine of the phase difference, and a unit test holds the layout guide's size table to the cell. The wiring is not yet trimmed to the weighted load, and the band devices are not yet mirrored between the halves.
-     - The weighted loads run from 59.99 fF (p0) to 63.14 fF (p15) on the drawing of commit 9f2fd60 (open items ring_weighted_balance and ring_band_mirror). Row ring_spacing_nominal is met on the resistance-extracted ring, and row phase_spacing_nominal misses at ff at 1.578 ps since the trunks (open item pll:spec:phase_spacing_nominal).
+     - Partly mended. lowrail.ring_balance prints each phase's load weighted by one minus the cosine of the phase
+       difference, and a unit test holds the layout guide's size table to the cell. The wrap's jogs are trimmed
+       so that the eight cells' pairs carry the same weighted load within 0.88 fF. The n half still carries
+       1.64 fF more than the p half, and the band devices are not yet mirrored between the halves.
+     - python -m lowrail.ring_balance on the drawing of commit fa8058e (open items ring_weighted_balance and
+       ring_band_mirror). Row phase_spacing_nominal reads 1.26, 1.05 and 1.17 ps at tt, ss and ff (signoff sim
+       signoff/pll.toml phases --samples 0 at commit fa8058e).
    * - H15
      - The regulator's rows judge a fitted load in place of the ring.
      - low
@@ -543,9 +553,11 @@ reading of the plan's changes added H19 to H22.
        buffers.
      - high
      - The resistance-extracted ring is judged in benches/ring_rc.toml, and its band 11 bench prints the count that
-       the band search keeps at the preset level.
-     - Row ring_band11 misses at ss (432.2 MHz against 480, three recorded attempts in doc/failures.md), and the band search would keep count 44 there, below 48 (open items
-       ring_rc_band11, band_search_rc and range_high_margin).
+       the band search keeps at the preset level. The diffusion contacts' resistance cost the most, so the
+       devices' sources moved to the outer stripes, and the cross-coupled pair went to 0.7 of its size with an
+       18 um precharge PMOS (doc/failures.md, ring layout).
+     - Row ring_band11 reads 487.6 MHz at ss with count 50 (signoff sim benches/ring_rc.toml ring_band11 at commit
+       fa8058e), above 480 but short of the plan's 504 MHz (open item range_high_margin).
    * - H21
      - With reg_en low the loop filter's preset divider still draws about 2 mA, because preset is high in OFF.
      - medium
