@@ -90,7 +90,16 @@ model_agreement 8.7, 5.1 and 7.6 % at tt, ss and ff, power 13.39 mW at tt, phase
 samples, and 65 logic cases with no failure. phase_spacing_nominal read 0.91, 0.97 and 1.58 ps, so it misses at ff
 since the trunks (pending). That run failed, because the ring with wire resistance, then run beside the core's
 sign-off, did not finish band 01 at ff in its 40 minutes, and CI took 85.1 minutes. `make ring-rc` now runs it
-outside CI, and no CI run has been made since. The re-sized ring's own figures are in `doc/layout.md`.
+outside CI. The re-sized ring's own figures are in `doc/layout.md`.
+
+A CI run of commit 59dbe1d, with the re-sized ring and the cut benches, passed in 52.8 minutes on 8 cores: the
+core's spec stage took 42.6 minutes and its three faults 9.4, and every fault was caught. It ended SIGNOFF OPEN for
+the core, with 50 of 63 rows met and every miss on the pending list, and SIGNOFF PASS for the ring. It read range_high
+723.6, 571.3 and 892.7 MHz, range_low 187.7, 160.8 and 231.9 MHz, ref_spur -53.6, -60.7 and -47.7 dBc,
+model_agreement 2.5, 4.3 and 9.3 %, static_phase_error 23.5, 28.9 and 20.5 ps, phase_spacing_nominal 1.26, 1.05 and
+1.17 ps and switch_pulse 1.225, 1.222 and 1.220 ns at tt, ss and ff, power 13.06 mW at tt and phase_spacing 5.13 ps
+at worst of 20 samples (extracted ring, capacitance only). The loop bench took 52.5, 46.3 and 58.5 CPU minutes at tt,
+ss and ff.
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
 needs more than 30 CPU minutes at each of them. The settling run keeps the transistor detector, pump, filter and
@@ -188,6 +197,7 @@ bound by the total CPU time of its benches, so each bench runs only what its fig
 minutes of single runs of `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, before the cuts (1e7190f) and
 after them, made while other work shared the machine. They are about a third of the file times of the CI run of
 d6b68b8, in which every bench shared the cores with the others.
+The CI run of 59dbe1d, the first with these cuts, took 52.8 minutes.
 
 | Bench | Cut | tt_025C_1v80 before, after | ff_n40C_1v89 before, after | Commit |
 |---|---|---|---|---|
