@@ -12,9 +12,12 @@ therefore run once more at four crossings of the ranges.
 | ss_125C_1v71_rclow | ss | 125 C | 1.71 V | low |
 | ff_n40C_1v89_rchigh | ff | -40 C | 1.89 V | high |
 
-The figures on this page come from `make crossings` on the drawing of commit 06c8cfe (the ring with its supply
-trunks), merged with the regulator bench of commit 73ab894. The pump, pfd and divider figures come from the same
-target on the tree of commit 8628bdf, whose cells and decks for those three benches are those of 06c8cfe. All were
+The regulator, ring and vco figures on this page come from the crossings' `signoff sim` runs on commit 59dbe1d,
+the re-sized ring cell of fa8058e with its supply trunks. The switch figures come from `make crossings` on the
+drawing of commit 06c8cfe, before the cell was re-sized and before the switch bench was split into its duty and
+case decks, and the switch bench has not been run at the crossings since. The pump, pfd and divider figures come
+from the same target on the tree of commit 8628bdf, whose cells and decks for those three benches are those of
+59dbe1d. All were
 simulated in ngspice from the schematic blocks (the netlists of `spice/` with estimated wire loads), with the ring
 extracted from the drawing by Magic with capacitance only. No figure comes from a model or from a
 resistance-extracted ring. The ring is in the switch, regulator, ring and vco benches. `signoff sim` still marks
@@ -44,10 +47,12 @@ The figures below come from two such runs:
 | Benches | Command | Tree |
 |---|---|---|
 | pump, pfd, divider | `make crossings CROSSING_JOBS=1 CROSSING_BENCHES="pump pfd divider"` | commit 8628bdf |
-| regulator, ring, vco, switch | `make crossings CROSSING_JOBS=3 CROSSING_BENCHES="regulator ring vco switch"` | the drawing of 06c8cfe with the regulator bench of 73ab894 |
+| switch | `make crossings CROSSING_JOBS=3 CROSSING_BENCHES="regulator ring vco switch"` | the drawing of 06c8cfe with the regulator bench of 73ab894 |
+| regulator, ring, vco | `signoff sim benches/crossings.toml BENCH --corner` with the four crossings, the same runs as `make crossings CROSSING_BENCHES="regulator ring vco"` | commit 59dbe1d |
 
 The first run was made before the drawing of 06c8cfe was merged. The ring is in none of the pump, pfd and divider
-benches, and none of their cells or decks has changed since.
+benches, and none of their cells or decks has changed since. The switch bench's cases do not hold the ring, but its
+duty-cycle run does.
 
 ## Charge pump and loop filter (bench pump)
 
@@ -131,35 +136,37 @@ vreg. The datasheet's section Regulator (bench regulator) compares the fitted lo
 corners, where the two agree within 0.9 dB at 6 MHz. That comparison was not run at the crossings.
 
 Since commit 73ab894 the bench times the ring copy over as many whole periods as fit its 100 ns window after the
-first period, less one spare period, up to ten. At ss_n40C_1v71 and 0.80 V the copy runs at 102.8 MHz, and the bench
-times nine periods. The earlier bench always timed ten, which that ring does not complete in the window, so the
-crossing gave no figure.
+first period, less one spare period, up to ten. On the drawing of 06c8cfe the copy ran at 102.8 MHz at ss_n40C_1v71
+and 0.80 V, and the bench timed nine periods. The earlier bench always timed ten, which that ring does not complete
+in the window, so the crossing gave no figure. The re-sized ring is faster there and completes ten.
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|
-| Ring current at 0.80 / 1.05 / 1.30 V (mA) | 0.37 / 1.83 / 4.25 | 1.41 / 3.27 / 5.79 | 0.75 / 2.11 / 4.05 | 0.96 / 3.10 / 6.23 |  |
-| Ring periods timed at 0.80 V | 9 | 10 | 10 | 10 |  |
-| Fitted ring conductance at 0.80 / 1.05 / 1.30 V (mS) | 3.60 / 7.84 / 11.16 | 6.12 / 8.77 / 11.42 | 4.28 / 6.59 / 8.83 | 6.59 / 10.61 / 14.33 |  |
-| Fit gap at 0.80 / 1.05 / 1.30 V (%) | 3.9 / 1.3 / 1.3 | 0.7 / 1.0 / 1.0 | 1.8 / 1.6 / 1.2 | 1.0 / 1.0 / 0.8 |  |
-| Phase margin at 0.80 / 1.05 / 1.30 V (degrees) | 37.1 / 61.1 / 68.9 | 70.0 / 74.4 / 81.5 | 43.4 / 57.8 / 66.4 | 68.7 / 73.8 / 80.4 | at least 55 |
-| Unity-gain frequency at 0.80 / 1.05 / 1.30 V (MHz) | 32.9 / 40.7 / 36.4 | 19.6 / 21.1 / 13.4 | 32.9 / 37.7 / 34.7 | 22.6 / 25.8 / 15.0 |  |
-| Rejection at 1.05 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 65.9 / 67.0 / 73.6 / 58.3 | 57.4 / 55.0 / 48.2 / 44.3 | 68.7 / 70.9 / 64.2 / 52.7 | 59.9 / 59.4 / 54.1 / 48.8 | 30 / 44 / 44 / 44 |
-| Rejection at 1.05 V, 6 / 10 / 20 MHz (dB) | 49.8 / 47.5 / 44.9 | 40.1 / 38.6 / 37.4 | 44.6 / 42.9 / 41.0 | 43.99 / 42.4 / 40.8 | 44 / 37 / 30 |
-| Rejection at 1.30 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 45.1 / 45.0 / 43.8 / 41.2 | 41.6 / 39.6 / 33.1 / 29.3 | 51.0 / 50.7 / 47.5 / 42.0 | 46.1 / 43.9 / 37.3 / 33.6 | 30 / 44 / 44 / 44 |
-| Rejection at 1.30 V, 6 / 10 / 20 MHz (dB) | 37.2 / 35.8 / 34.0 | 25.9 / 25.0 / 25.4 | 35.9 / 34.7 / 33.5 | 29.8 / 28.3 / 27.5 | 44 / 37 / 30 |
-| Tracking error at 0.80 / 1.30 V (mV) | 0.78 / -1.99 | 2.18 / -4.90 | 1.62 / -0.15 | 0.49 / -4.91 |  |
-| Amplifier power at 1.05 V (mW) | 0.69 | 1.03 | 0.88 | 1.02 |  |
-| Largest output noise, 1 to 20 MHz (nV/rtHz) | 11.6 | 18.4 | 15.8 | 13.2 |  |
-| Start from en to 90 % of 1.05 V (ns) | 171 | 327 | 208 | 480 |  |
-| Highest vreg within 1.5 us of en, above 1.05 V (mV) | -0.6 | 110.6 | 1.1 | 388.3 |  |
+| Ring current at 0.80 / 1.05 / 1.30 V (mA) | 0.39 / 1.96 / 4.56 | 1.49 / 3.48 / 6.17 | 0.79 / 2.26 / 4.34 | 1.02 / 3.31 / 6.66 |  |
+| Ring periods timed at 0.80 V | 10 | 10 | 10 | 10 |  |
+| Fitted ring conductance at 0.80 / 1.05 / 1.30 V (mS) | 3.87 / 8.80 / 11.95 | 6.53 / 9.36 / 12.07 | 4.58 / 7.07 / 9.41 | 7.01 / 11.34 / 15.25 |  |
+| Fit gap at 0.80 / 1.05 / 1.30 V (%) | 3.5 / 0.4 / 0.9 | 0.9 / 0.9 / 0.7 | 2.2 / 1.5 / 1.3 | 0.6 / 0.9 / 1.1 |  |
+| Phase margin at 0.80 / 1.05 / 1.30 V (degrees) | 38.2 / 61.9 / 69.9 | 70.6 / 75.0 / 84.2 | 44.6 / 58.7 / 67.4 | 69.3 / 74.2 / 83.0 | at least 55 |
+| Unity-gain frequency at 0.80 / 1.05 / 1.30 V (MHz) | 33.2 / 41.0 / 34.9 | 19.7 / 20.9 / 11.8 | 33.1 / 37.7 / 34.1 | 22.8 / 25.6 / 13.3 |  |
+| Rejection at 1.05 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 65.0 / 66.0 / 71.0 / 57.8 | 56.5 / 54.2 / 47.4 / 43.5 | 66.8 / 68.9 / 64.9 / 52.4 | 59.2 / 58.5 / 53.0 / 47.9 | 30 / 44 / 44 / 44 |
+| Rejection at 1.05 V, 6 / 10 / 20 MHz (dB) | 49.4 / 47.2 / 44.7 | 39.4 / 37.9 / 36.8 | 44.2 / 42.5 / 40.7 | 43.3 / 41.7 / 40.0 | 44 / 37 / 30 |
+| Rejection at 1.30 V, 0.1 / 0.3 / 1 / 2 MHz (dB) | 43.6 / 43.4 / 42.1 / 39.5 | 39.5 / 37.4 / 30.9 / 27.1 | 48.9 / 48.6 / 45.4 / 40.4 | 44.4 / 42.1 / 35.4 / 31.8 | 30 / 44 / 44 / 44 |
+| Rejection at 1.30 V, 6 / 10 / 20 MHz (dB) | 35.6 / 34.3 / 32.4 | 23.9 / 23.1 / 24.0 | 34.6 / 33.5 / 32.4 | 28.2 / 26.7 / 26.3 | 44 / 37 / 30 |
+| Tracking error at 0.80 / 1.30 V (mV) | 0.77 / -2.29 | 2.04 / -5.73 | 1.59 / -0.45 | 0.44 / -5.59 |  |
+| Amplifier power at 1.05 V (mW) | 0.72 | 1.08 | 0.92 | 1.08 |  |
+| Largest output noise, 1 to 20 MHz (nV/rtHz) | 11.5 | 18.3 | 15.7 | 13.1 |  |
+| Start from en to 90 % of 1.05 V (ns) | 169 | 338 | 208 | 500 |  |
+| Highest vreg within 1.5 us of en, above 1.05 V (mV) | -0.8 | 96.8 | 0.9 | 369.4 |  |
 
-The margin at 0.80 V misses at ss_n40C_1v71 and ss_125C_1v71_rclow, where the ring draws least. Rejection at 6 MHz
-and 1.05 V misses at both fast crossings, and at the top of the window rejection misses at 0.3 MHz and above at two
-to four crossings each.
+The margin at 0.80 V misses at ss_n40C_1v71 and ss_125C_1v71_rclow, where the ring draws least. Rejection at 1.05 V
+misses at 6 MHz at both fast crossings and at 2 MHz at ff_125C_1v71 (43.5 dB), where the re-sized ring draws more
+than the ring of 06c8cfe (44.3 dB there). At the top of the window rejection misses at 0.3 MHz and above at two to
+four crossings each.
 
 The last two rows come from the bench's own start with the fitted load, and no row judges them. At
-ff_n40C_1v89_rchigh vreg rises to 1.44 V at 1.22 us, about when the soft start ends. At ff_125C_1v71 it is 111 mV
-above vctrl at the end of the 1.5 us run and still at its highest there. At the two slow crossings vreg is also at
+ff_n40C_1v89_rchigh vreg rises 369 mV above vctrl, and on the drawing of 06c8cfe it reached 1.44 V at 1.22 us, about
+when the soft start ends. At ff_125C_1v71 it rises 97 mV above vctrl (111 mV on 06c8cfe), and on 06c8cfe it was
+still at its highest when the 1.5 us run ended. At the two slow crossings vreg is also at
 its highest when the run ends, within 1.1 mV of vctrl.
 
 ## Ring (bench ring)
@@ -170,17 +177,17 @@ The bench judges no row.
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh |
 |---|---|---|---|---|
-| Band 00 at 0.80 V (MHz) | 81.2 | 220.5 | 146.0 | 184.5 |
-| Band 01 at 1.05 V (MHz) | 314.7 | 423.2 | 321.0 | 472.1 |
-| Band 11 at 1.30 V (MHz) | 620.8 | 648.4 | 516.6 | 819.3 |
-| Overlap of bands 00 and 01 / 01 and 11 (%) | 447.7 / 439.6 | 126.0 / 125.9 | 178.0 / 177.1 | 211.3 / 206.1 |
-| Band step 00 to 01 / 01 to 11 at 1.05 V (%) | 12.1 / 11.7 | 9.3 / 8.8 | 8.5 / 8.0 | 12.7 / 12.4 |
-| K_VCO, band 01, 1.00 to 1.10 V (GHz/V) | 0.98 | 0.71 | 0.64 | 1.06 |
-| Ring current, band 01 at 1.05 V / band 11 at 1.30 V (mA) | 1.81 / 4.20 | 3.23 / 5.72 | 2.09 / 4.02 | 3.05 / 6.14 |
-| Power of the sixteen phase buffers, band 01 at 1.05 V (mW) | 4.93 | 8.09 | 5.48 | 10.17 |
-| Phase buffer delay, p0 to y0, band 01 at 1.05 V (ps) | 221.7 | 185.0 | 226.7 | 125.1 |
+| Band 00 at 0.80 V (MHz) | 91.3 | 244.0 | 162.4 | 205.3 |
+| Band 01 at 1.05 V (MHz) | 358.9 | 470.9 | 360.7 | 530.4 |
+| Band 11 at 1.30 V (MHz) | 708.4 | 722.7 | 581.9 | 920.9 |
+| Overlap of bands 00 and 01 / 01 and 11 (%) | 443.5 / 434.9 | 124.7 / 124.5 | 177.1 / 176.0 | 208.4 / 203.0 |
+| Band step 00 to 01 / 01 to 11 at 1.05 V (%) | 12.9 / 12.5 | 9.8 / 9.3 | 9.1 / 8.5 | 13.4 / 13.0 |
+| K_VCO, band 01, 1.00 to 1.10 V (GHz/V) | 1.12 | 0.79 | 0.72 | 1.18 |
+| Ring current, band 01 at 1.05 V / band 11 at 1.30 V (mA) | 1.94 / 4.50 | 3.44 / 6.09 | 2.24 / 4.30 | 3.26 / 6.56 |
+| Power of the sixteen phase buffers, band 01 at 1.05 V (mW) | 5.14 | 8.27 | 5.66 | 10.46 |
+| Phase buffer delay, p0 to y0, band 01 at 1.05 V (ps) | 233.6 | 188.5 | 232.9 | 126.7 |
 
-The ring draws up to 6.1 mA in band 11 at 1.30 V at ff_n40C_1v89_rchigh, beyond the 1 to 4 mA that the regulator was
+The ring draws up to 6.6 mA in band 11 at 1.30 V at ff_n40C_1v89_rchigh, beyond the 1 to 4 mA that the regulator was
 sized for (open item ring_current).
 
 ## Oscillator (bench vco)
@@ -191,19 +198,19 @@ runs band 01 at the vctrl for 400 MHz and reads every phase's duty cycle over th
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|
-| Lowest frequency, band 00 at 0.80 V (MHz) | 84.5 | 232.5 | 153.8 | 190.1 | at most 320 (range_low) |
-| Highest frequency, band 11 at 1.30 V (MHz) | 608.9 | 629.5 | 518.7 | 779.9 | at least 480 (range_high) |
-| Overlap of bands 00 and 01 / 01 and 11 (%) | 415.0 / 406.5 | 109.0 / 109.3 | 164.7 / 163.5 | 190.0 / 186.2 | at least 5 (band_overlap) |
-| Band 01 at 1.05 V (MHz) | 316.7 | 423.0 | 330.8 | 462.2 | |
-| K_VCO, steeper half of the window, band 00 / 01 / 11 (GHz/V) | 0.84 / 0.93 / 1.02 | 0.62 / 0.67 / 0.73 | 0.60 / 0.65 / 0.70 | 0.88 / 0.98 / 1.09 | |
-| Supply current of vco_core, band 01 at 1.05 V / band 11 at 1.30 V (mA) | 5.17 / 8.89 | 8.56 / 10.23 | 5.77 / 8.50 | 8.69 / 11.52 | |
-| Frequency and vctrl of the duty-cycle run, band 01 (MHz, V) | 403.6, 1.141 | 399.9, 1.015 | 399.4, 1.162 | 399.5, 0.987 | |
-| Worst duty cycle of ph0 to ph15 (%) | 49.30 (ph7) | 50.52 (ph0) | 50.60 (ph13) | 50.79 (ph12) | |
+| Lowest frequency, band 00 at 0.80 V (MHz) | 95.3 | 256.6 | 171.5 | 211.2 | at most 320 (range_low) |
+| Highest frequency, band 11 at 1.30 V (MHz) | 692.5 | 700.0 | 581.5 | 875.5 | at least 480 (range_high) |
+| Overlap of bands 00 and 01 / 01 and 11 (%) | 408.0 / 399.4 | 107.9 / 108.4 | 162.5 / 161.0 | 187.6 / 183.8 | at least 5 (band_overlap) |
+| Band 01 at 1.05 V (MHz) | 360.5 | 469.1 | 371.3 | 518.0 |  |
+| K_VCO, steeper half of the window, band 00 / 01 / 11 (GHz/V) | 0.94 / 1.04 / 1.15 | 0.68 / 0.75 / 0.81 | 0.67 / 0.73 / 0.79 | 0.98 / 1.10 / 1.23 |  |
+| Supply current of vco_core, band 01 at 1.05 V / band 11 at 1.30 V (mA) | 5.45 / 9.37 | 8.82 / 10.50 | 6.09 / 9.02 | 8.92 / 11.76 |  |
+| Frequency and vctrl of the duty-cycle run, band 01 (MHz, V) | 401.9, 1.088 | 400.3, 0.956 | 399.0, 1.091 | 399.7, 0.942 |  |
+| Worst duty cycle of ph0 to ph15 (%) | 49.27 (ph7) | 50.55 (ph1) | 50.84 (ph6) | 50.79 (ph14) |  |
 
 The vco bench meets range_low, range_high and band_overlap at every crossing. range_high comes closest at
-ss_125C_1v71_rclow (518.7 MHz against 480) and range_low at ff_125C_1v71 (232.5 MHz against 320). The slowest point,
-band 00 at 0.80 V at ss_n40C_1v71, runs at 84.5 MHz through the regulator and at 81.2 MHz in the ring bench. K_VCO
-exceeds the plan's 1.0 GHz/V in band 11 at ss_n40C_1v71 and ff_n40C_1v89_rchigh (open item ring_kvco). With no
+ss_125C_1v71_rclow (581.5 MHz against 480) and range_low at ff_125C_1v71 (256.6 MHz against 320). The slowest point,
+band 00 at 0.80 V at ss_n40C_1v71, runs at 95.3 MHz through the regulator and at 91.3 MHz in the ring bench. K_VCO
+exceeds the plan's 1.0 GHz/V in bands 01 and 11 at ss_n40C_1v71 and ff_n40C_1v89_rchigh (open item ring_kvco). With no
 mismatch every phase's duty cycle lies within 0.8 % of 50 %.
 
 ## Cases kept as rows
@@ -220,6 +227,6 @@ mismatch every phase's duty cycle lies within 0.8 % of 50 %.
 | Pump mismatch at icp 11, 1.30 V, ss_125C_1v71_rclow | -2.33 % | Icp is 90.6 uA there, so the p cascode and the steering pfet run out of headroom |
 | Icp spread | 28.9 to 60.5 uA at icp 01 against 40 uA (-28 % to +51 %) | The beta multiplier's current goes as 1/(mu R^2). The corners pair slow devices with high resistance, which cancels, and the passive crossings add the two |
 | Guard time at ss_n40C_1v71 (rows pfd_guard_time and pfd_guard_time_cold) | 1.523 ns against 1.5 | Timed from the up output with the pump as load, t_guard spans 1.02 to 1.67 ns over the corners and crossings, wider than its window. The resistor is trimmed to hold the three corners |
-| Regulator margin at 0.80 V | 37.1 degrees at ss_n40C_1v71, 43.4 degrees at ss_125C_1v71_rclow | The ring draws only 0.37 to 0.75 mA there, and the pass gate's pole falls with the pass current. A fixed sink on vreg restored the margin but cost the 6 MHz rejection row (Design failures, regulator) |
-| Regulator rejection at 1.05 V, 6 MHz | 40.1 dB at ff_125C_1v71, 43.99 dB at ff_n40C_1v89_rchigh | The unity-gain frequency falls to 21 MHz at ff_125C_1v71 |
-| Regulator rejection at 1.30 V | 25.0 to 51.0 dB over the crossings, missed from 0.3 to 20 MHz (for example 39.6 dB at 0.3 MHz and 25.9 dB at 6 MHz at ff_125C_1v71) | The pass device has 0.41 V of headroom at 1.71 V and carries up to 5.8 mA of ring current there (6.2 mA at ff_n40C_1v89_rchigh) |
+| Regulator margin at 0.80 V | 38.2 degrees at ss_n40C_1v71, 44.6 degrees at ss_125C_1v71_rclow | The ring draws only 0.39 to 0.79 mA there, and the pass gate's pole falls with the pass current. A fixed sink on vreg restored the margin but cost the 6 MHz rejection row (Design failures, regulator) |
+| Regulator rejection at 1.05 V, 2 and 6 MHz | 43.5 dB at 2 MHz at ff_125C_1v71, and 39.4 dB at ff_125C_1v71 and 43.3 dB at ff_n40C_1v89_rchigh at 6 MHz | The unity-gain frequency falls to 21 MHz at ff_125C_1v71 |
+| Regulator rejection at 1.30 V | 23.1 to 48.9 dB over the crossings, missed from 0.3 to 20 MHz (for example 37.4 dB at 0.3 MHz and 23.9 dB at 6 MHz at ff_125C_1v71) | The pass device has 0.41 V of headroom at 1.71 V and carries up to 6.2 mA of ring current there (6.7 mA at ff_n40C_1v89_rchigh) |
