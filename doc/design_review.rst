@@ -535,8 +535,9 @@ reading of the plan's changes added H19 to H22.
        not make, so every regulator row was void at ss_n40C_1v71.
      - low
      - The bench counts the whole ring periods that fit its window from the first period, with one to spare.
-     - make crossings at the drawing of commit 06c8cfe (doc/crossings.md). The margin at 0.80 V there reads 37.1 degrees against
-       55 (open item crossing_regulator_margin).
+     - The regulator bench at the four crossings on commit 59dbe1d (doc/crossings.md) times ten periods at every
+       crossing. The margin at 0.80 V at ss_n40C_1v71 reads 38.2 degrees against 55 (open item
+       crossing_regulator_margin_080).
    * - H18
      - The phases row, run with mismatch at tt alone, reads 6.08 ps at ss with 2 of 20 samples over 6 ps.
      - high

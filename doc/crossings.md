@@ -12,14 +12,11 @@ therefore run once more at four crossings of the ranges.
 | ss_125C_1v71_rclow | ss | 125 C | 1.71 V | low |
 | ff_n40C_1v89_rchigh | ff | -40 C | 1.89 V | high |
 
-The regulator, ring and vco figures on this page come from the crossings' `signoff sim` runs on commit 59dbe1d,
-the re-sized ring cell of fa8058e with its supply trunks. The switch figures come from `make crossings` on the
-drawing of commit 06c8cfe, before the cell was re-sized and before the switch bench was split into its duty and
-case decks, and the switch bench has not been run at the crossings since. The pump, pfd and divider figures come
-from the same target on the tree of commit 8628bdf, whose cells and decks for those three benches are those of
-59dbe1d. All were
-simulated in ngspice from the schematic blocks (the netlists of `spice/` with estimated wire loads), with the ring
-extracted from the drawing by Magic with capacitance only. No figure comes from a model or from a
+The regulator, ring, vco and switch figures on this page come from the crossings' `signoff sim` runs on commit
+59dbe1d, the re-sized ring cell of fa8058e with its supply trunks and the switch bench in its two-deck form. The
+pump, pfd and divider figures come from `make crossings` on the tree of commit 8628bdf, whose cells and decks for
+those three benches are those of 59dbe1d. All were simulated in ngspice from the schematic blocks (the netlists of
+`spice/` with estimated wire loads), with the ring extracted from the drawing by Magic with capacitance only. No figure comes from a model or from a
 resistance-extracted ring. The ring is in the switch, regulator, ring and vco benches. `signoff sim` still marks
 their rows "on the schematic", and its list of schematic cells for them leaves the ring out.
 
@@ -47,12 +44,10 @@ The figures below come from two such runs:
 | Benches | Command | Tree |
 |---|---|---|
 | pump, pfd, divider | `make crossings CROSSING_JOBS=1 CROSSING_BENCHES="pump pfd divider"` | commit 8628bdf |
-| switch | `make crossings CROSSING_JOBS=3 CROSSING_BENCHES="regulator ring vco switch"` | the drawing of 06c8cfe with the regulator bench of 73ab894 |
-| regulator, ring, vco | `signoff sim benches/crossings.toml BENCH --corner` with the four crossings, the same runs as `make crossings CROSSING_BENCHES="regulator ring vco"` | commit 59dbe1d |
+| regulator, ring, vco, switch | `signoff sim benches/crossings.toml BENCH --corner` with the four crossings, the same runs as `make crossings CROSSING_BENCHES="regulator ring vco switch"` | commit 59dbe1d |
 
 The first run was made before the drawing of 06c8cfe was merged. The ring is in none of the pump, pfd and divider
-benches, and none of their cells or decks has changed since. The switch bench's cases do not hold the ring, but its
-duty-cycle run does.
+benches, and none of their cells or decks has changed since.
 
 ## Charge pump and loop filter (bench pump)
 
@@ -112,19 +107,20 @@ buffer with no route load, gave 0.215 ps/mV at ss_n40C_1v71 (Design failures, di
 ## Clock switch (bench switch)
 
 The switch bench first runs the oscillator core with the extracted ring in band 01 at the vctrl for 400 MHz and reads
-ph0's duty cycle. It then stops the core and drives pll from a source with that duty cycle through the tap buffer.
+ph0's duty cycle (benches/switch_duty.sp). It then runs the twelve switch cases without the core, and drives pll from
+a source with that duty cycle through the tap buffer (benches/switch.sp).
 
 | Figure | ss_n40C_1v71 | ff_125C_1v71 | ss_125C_1v71_rclow | ff_n40C_1v89_rchigh | Row |
 |---|---|---|---|---|---|
-| ph0 duty cycle in the bench's core run (%) | 49.50 | 50.41 | 50.55 | 50.75 | |
-| Frequency and vctrl of that run (MHz, V) | 400.1, 1.137 | 400.0, 1.015 | 400.3, 1.164 | 400.0, 0.987 | |
-| Duty cycle at the bench's pll (%) | 48.73 | 50.15 | 50.59 | 50.41 | |
-| Shortest clk_out pulse over every switch case (ns) | 1.222 | 1.233 | 1.227 | 1.222 | at least 1.0 |
+| ph0 duty cycle in the bench's core run (%) | 49.36 | 50.51 | 50.70 | 50.82 | |
+| Frequency and vctrl of that run (MHz, V) | 400.0, 1.087 | 399.9, 0.955 | 400.0, 1.093 | 400.0, 0.943 | |
+| Duty cycle at the bench's pll (%) | 48.60 | 50.25 | 50.74 | 50.47 | |
+| Shortest clk_out pulse over every switch case (ns) | 1.222 | 1.231 | 1.223 | 1.220 | at least 1.0 |
 | Failed cases of 12, runt pulses | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
-| Latch margin on a blocked return (ps) | 502 | 338 | 385 | 307 | |
-| pll / ref to clk_out delay (ps) | 316 / 893 | 219 / 616 | 316 / 846 | 174 / 504 | |
+| Latch margin on a blocked return (ps) | 501 | 346 | 382 | 311 | |
+| pll / ref to clk_out delay (ps) | 316 / 893 | 218 / 616 | 316 / 845 | 174 / 504 | |
 
-The row switch_pulse is met at every crossing, with 222 ps to spare at the least.
+The row switch_pulse is met at every crossing, with 220 ps to spare at the least.
 
 ## Regulator (bench regulator)
 
