@@ -424,8 +424,8 @@ reading of the plan's changes added H19 to H22.
        (open item ring_rc_ci).
      - benches/ring_rc.toml at every corner: ring_band01 and ring_band11 (351.5, 289.2 and 428.0 MHz in band 01,
        597.6, 487.6 and 711.6 MHz in band 11 at 1.30 V at tt, ss and ff, signoff sim of benches/ring_rc.toml bench
-       by bench on the drawing and cell of commit fa8058e). ring_spacing_nominal read 1.04, 1.18 and 0.95 ps on
-       the drawing of commit 9f2fd60 and has not been run on the re-sized cell. With the trunks the eight cells'
+       by bench on the drawing and cell of commit fa8058e). ring_spacing_nominal reads 0.86, 1.00 and 0.77 ps
+       (signoff run benches/ring_rc.toml at commit eb1ea89, SIGNOFF PASS). With the trunks the eight cells'
        supplies lie within 0.06 mV of each other at ss in band 11 on that view.
    * - H2
      - The same rails carried the ring's current at 8 to 17 mA/um, 10 to 25 times an ordinary aluminium limit,

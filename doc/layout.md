@@ -202,7 +202,7 @@ band 01. `signoff run benches/ring_rc.toml` does the same checks on the same dra
 every net (parasitics = "rc"), the supply trunks among them, and runs three benches on it: ring_band01, ring_band11
 (band 11 at vreg 1.30 V, then at the loop filter's preset level) and ring_phases (the phases bench with no mismatch,
 behind the schematic regulator, read by lowrail.phases). `make check` runs the first beside the core's sign-off, and
-`make ring-rc` runs the second outside CI, because its runs take 23 to 66 minutes a corner (open item ring_rc_ci).
+`make ring-rc` runs the second outside CI, because it adds about 35 minutes on three cores (open item ring_rc_ci).
 
 | Figure | View | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Row |
 |---|---|---|---|---|---|
@@ -212,10 +212,13 @@ behind the schematic regulator, read by lowrail.phases). `make check` runs the f
 | Ring current there (mA) | with resistance | 4.35 | 3.69 | 5.18 | |
 | Band 11 at the preset level (MHz) | with resistance | 409.9 | 314.1 | 527.4 | |
 | Band 11 count at the preset level | with resistance | 65 | 50 | 84 | |
+| Ring-node spacing error, no mismatch (ps) | with resistance | 0.86 | 1.00 | 0.77 | ring_spacing_nominal, at most 1.5 |
 
 These come from `signoff run signoff/ring.toml` and from `signoff sim benches/ring_rc.toml BENCH --corner ...`, bench
-by bench, on commit fa8058e. Both ring_band01 windows were set again from these runs, about 10 % beyond each end, and
-ring_phases has not been run on this cell. The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference periods,
+by bench, on commit fa8058e, and the spacing from `signoff run benches/ring_rc.toml -j 3` on commit eb1ea89, whose
+drawing and cell are those of fa8058e. That run ended SIGNOFF PASS, and its spec stage took 34.5 minutes on three
+cores beside other runs. Both ring_band01 windows were set again from the runs of fa8058e, about 10 % beyond each
+end. The count is the one the band search forms, clk_div2 (half the ring frequency) over 16 reference periods,
 at the loop filter's preset level (1.006 V at ss). At ss the band search keeps band 11, whose lowest count is 48. The
 drawing covers 18776 um2 (signoff pex reports it as ring.area_um2).
 
@@ -255,7 +258,8 @@ phase_spacing 5.13 ps at worst over its 20 samples at tt (mean 3.79 ps), against
 regulator bench meets every row it met before at tt, ss and ff, with the top of the window at 0.3 MHz at 48.3, 45.3 and
 50.0 dB, but regulator_rejection_top_1m, already open at ss, now misses at tt as well (43.96 dB against 44), because the
 ring draws more current at 1.30 V, 5.36, 4.35 and 6.65 mA at tt, ss and ff (`signoff sim signoff/pll.toml BENCH
---corner ...` at fa8058e). The startup bench at ss reads 377.7 ns and a peak-to-running current of 1.663 (the rest of its corners have not been run on this cell). On the drawing of 9f2fd60 the vco bench read range_high 643.9, 507.7 and
+--corner ...` at fa8058e). The startup bench at ss reads 377.7 ns and a peak-to-running current of 1.663. The CI run of 59dbe1d, on the same
+cell, met every row of these benches that was met before, and the loop bench's power reads 13.06 mW at tt there. On the drawing of 9f2fd60 the vco bench read range_high 643.9, 507.7 and
 798.3 MHz at tt, ss and ff.
 
 ### Wiring on each phase
