@@ -187,7 +187,7 @@ its reason), the unit tests of the project's own measurements, draws the ring (`
 holds the drawn ring to DRC, LVS, its own row and the layout fault. It then checks the current density of the ring's
 supply trunks at the largest ring current that the regulator bench measured (`python -m lowrail.supply_density`).
 `make ring-rc` runs `signoff run benches/ring_rc.toml`, the drawn ring with wire resistance, outside CI, because its
-runs took 23 to 66 minutes a corner beside the core's sign-off, and 34.5 minutes in all on three cores alone
+runs took 23 to 66 minutes a corner beside the core's sign-off, and its spec stage 34.5 minutes on three cores beside other runs
 (commit eb1ea89, SIGNOFF PASS). `.ci/run` installs the
 Python packages into `build/venv` first.
 
