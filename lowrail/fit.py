@@ -79,6 +79,7 @@ STEP_SIZE = 0.04
 # because at ss_125C_1v71 it carried 0.13 fC more than the same lead later. vctrl is held at the window's middle.
 OFFSET_ERRORS = [-20e-12, 0.0, 20e-12, 40e-12, 60e-12, 80e-12]
 OFFSET_VCTRL = 1.05
+OFFSET_ICP = "01"
 # At ss_125C_1v71 a 20 ps step limit read the balance 0.4 ps from a 10 ps one, at half the cost.
 OFFSET_STEP = 20e-12
 FIRST_CYCLE = 10e-9
@@ -90,6 +91,7 @@ MIN_SUPPLY = 0.05
 START_LIMIT = 2e-6
 START_LEVEL = 0.5
 NEAR_SHARE = 0.98
+START_SETTLE = 160e-9
 START_PERIODS = 16
 SETTLED_SHARE = 0.10
 PERIOD_TOLERANCE = 0.05
@@ -505,8 +507,9 @@ def running_start(ph0_edges, ph4_edges, start):
 
 # decks
 
-def fit_detector(runner):
-    """Detector, pump, filter, divider and switch from a tap clock and a reference."""
+def fit_detector(runner, offset_at=OFFSET_VCTRL, offset_icp=OFFSET_ICP):
+    """Detector, pump, filter, divider and switch from a tap clock and a reference. The charge balance is found with
+    vctrl held at offset_at and the pump at code offset_icp."""
     vdd, level = runner.vdd, runner.vdd / 2
     high = f"{vdd}"
 
@@ -583,7 +586,7 @@ xswitch tap ref select ref_lost switch_rst_n clk_out vdd 0 clock_switch
     # charge balance on the same divider timing, from the reference source to the detector
     first_fb = window(crossings(time, table[f"v({DETECTOR_FB})"], level), 5e-9, guard_on)[0]
     ref_lag = edge_delays(time, table["v(ref_source)"], table[f"v({DETECTOR_REF})"], level, level, 25e-9, guard_on)
-    offset = detector_offset(runner, first_fb, fb_period, ref_lag)
+    offset = detector_offset(runner, first_fb, fb_period, ref_lag, offset_at, offset_icp)
     return {
         "tau_pfd": tau, "tau_pfd_long": tau_long, "pfd_offset": offset, "t_guard": t_guard, "ref_delay": ref_delay,
         "fb_delay": fb_delay,
@@ -591,7 +594,7 @@ xswitch tap ref select ref_lost switch_rst_n clk_out vdd 0 clock_switch
     }
 
 
-def detector_offset(runner, first_fb, fb_period, ref_lag):
+def detector_offset(runner, first_fb, fb_period, ref_lag, vctrl, icp):
     """Phase error, fb late, at which the detector and pump put no net charge on a held vctrl.
 
     The run shares the detector deck's tap, divider and reset, so fb reaches the detector at the same times, and
@@ -626,8 +629,8 @@ vpump_en pump_en 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, vdd)])}
 vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0)])}
 vguard_en guard_en 0 0
 vpfd_long pfd_long 0 0
-vicp1 icp1 0 0
-vicp0 icp0 0 {vdd}
+vicp1 icp1 0 {vdd if icp[0] == "1" else 0}
+vicp0 icp0 0 {vdd if icp[1] == "1" else 0}
 vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
@@ -637,7 +640,7 @@ vref_lost ref_lost 0 0
 * blocks as wired in the core, vctrl held by the bench so that its current is the pump's
 xpfd ref fb_retimed pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd 0 pfd
 xpump up upb dn dnb vctrl icp1 icp0 trim2 trim1 trim0 vdd 0 charge_pump
-vhold vctrl 0 {OFFSET_VCTRL}
+vhold vctrl 0 {vctrl:.6g}
 xdivider tap rst_n fb_retimed fb clk_div2 vdd 0 divider
 xswitch tap ref select ref_lost rst_n clk_out vdd 0 clock_switch
 {CORE_WIRES}
@@ -903,15 +906,18 @@ cwire vctrl 0 20f
     saved = ["v(xvco.vreg)", "v(ph0)", "v(ph4)", "v(reg_en)", "v(xvco.ring0)", "v(vctrl)"]
     path = runner.folder / "fit_start.txt"
     path.unlink(missing_ok=True)
-    # Run until vreg passes START_LEVEL, then until it is within 2 % of vctrl, then START_PERIODS expected periods
-    # more. At ss_125C_1v71 vreg takes about 150 ns from 0.5 V to its level. A regulator that never starts runs to
-    # START_LIMIT and fails below.
+    # Run until vreg passes START_LEVEL, then until it is within 2 % of vctrl or START_SETTLE has passed, then
+    # START_PERIODS expected periods more. vreg comes within 2 % of its final level 110 to 150 ns after 0.5 V at the
+    # three corners, but at ff_n40C_1v89 it settles 2 % below vctrl and met the first test only after 430 ns of
+    # running ring. A regulator that never starts runs to START_LIMIT and fails below.
     control = f"""stop when v(xvco.vreg) > {START_LEVEL}
 tran 5p {START_LIMIT:.6g} 0 {START_STEP:.6g}
 let v_near = {NEAR_SHARE} * v(vctrl)[length(time) - 1]
 set v_near = "$&v_near"
+let settle_end = time[length(time) - 1] + {START_SETTLE:.6g}
 delete all
 stop when v(xvco.vreg) > $v_near
+stop when time > $&settle_end
 resume
 let tail_end = time[length(time) - 1] + {START_PERIODS * EXPECTED_PERIOD:.6g}
 delete all
@@ -951,10 +957,11 @@ def sustained_vreg(time, vreg, edges):
     raise WaveformError("the ring never settled into a sustained oscillation")
 
 
-def run_fit(runner, name, regulator_at, regulator_holds, ring_step=RING_STEP):
+def run_fit(runner, name, regulator_at, regulator_holds, ring_step=RING_STEP, offset_at=OFFSET_VCTRL,
+            offset_icp=OFFSET_ICP):
     """One fit of FITS, as {figure: value}."""
     if name == "detector":
-        return fit_detector(runner)
+        return fit_detector(runner, offset_at, offset_icp)
     if name == "pump":
         return fit_pump(runner)
     if name == "filter":
@@ -967,17 +974,19 @@ def run_fit(runner, name, regulator_at, regulator_holds, ring_step=RING_STEP):
 
 
 def run_fits(names, folder, header, netlist, vdd, workers=1, regulator_at=STEP_AT, regulator_holds=STATIC_HOLDS,
-             ring_step=RING_STEP, tap_blocks=True):
+             ring_step=RING_STEP, tap_blocks=True, offset_at=OFFSET_VCTRL, offset_icp=OFFSET_ICP):
     """Run the named fits (any of FITS) at one corner, up to workers of them at once, and return their checked
     figures. The regulator's static line goes through regulator_at and 40 mV above it, with regulator_holds, and the
     tuning ramps take ring_step, which must be the step limit of the transistor runs that the model is compared with.
-    tap_blocks=False loads the oscillator's tap with TAP_CAPACITORS in place of the divider and switch."""
+    tap_blocks=False loads the oscillator's tap with TAP_CAPACITORS in place of the divider and switch. The detector's
+    charge balance is found at vctrl offset_at with the pump at code offset_icp."""
     unknown = [name for name in names if name not in FITS]
     if unknown:
         raise FitError(f"no fit named {', '.join(unknown)}")
     runner = Runner(folder, header, netlist, vdd, tap_blocks)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(lambda name: run_fit(runner, name, regulator_at, regulator_holds, ring_step), names))
+        found = list(pool.map(lambda name: run_fit(runner, name, regulator_at, regulator_holds, ring_step, offset_at,
+                                                   offset_icp), names))
     say(f"  {len(names)} fits took {runner.cpu_seconds / 60:.2f} CPU minutes in {runner.runs} decks")
     results, lowest = {}, []
     for figures in found:
