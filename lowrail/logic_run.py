@@ -34,6 +34,8 @@ SLOW_RING_SCALE = 0.5
 RESULT_LINE = re.compile(r"result (\S+) checks (\d+) failures (\d+)$")
 FIGURE_LINE = re.compile(r"figure (\S+) (\S+)$")
 RESET_LINE = re.compile(r"reset trials (\d+) outputs checked (\d+) unknown (\d+)$")
+PULL_IN_LINE = re.compile(r"step \S+ pull_in band ([01]{2}) icp ([01]{2}) ")
+KEPT_LINE = re.compile(r"note kept count (\d+),")
 
 
 class BenchError(RuntimeError):
@@ -120,6 +122,29 @@ def read_reset(text):
     if trials == 0 or checked == 0:
         raise BenchError("the reset test ran no trial")
     return {"trials": trials, "checked": checked, "unknown": unknown}
+
+
+def read_settings(text):
+    """Band, icp and kept count with which power-on first pulls in, from the power_on case's output."""
+    pulls = [PULL_IN_LINE.match(line) for line in text.splitlines() if line.startswith("step ") and " pull_in " in line]
+    kept = [KEPT_LINE.match(line) for line in text.splitlines() if line.startswith("note kept count")]
+    if not pulls or pulls[0] is None:
+        raise BenchError("power_on printed no readable pull_in step")
+    if not kept or kept[0] is None:
+        raise BenchError("power_on printed no readable kept count")
+    return {"band": pulls[0].group(1), "icp": pulls[0].group(2), "count": int(kept[0].group(1))}
+
+
+def controller_settings(fit_path, folder):
+    """Band, icp and count that the controller keeps at power-on, on the model with the given fit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = compile_sources([*MODEL_SOURCES, *RTL_SOURCES, LOGIC_TESTBENCH], folder / "logic.vvp")
+    text = simulate(image, [f"+fit={Path(fit_path).resolve()}", "+case=power_on"], folder / "power_on.log")
+    report = read_case(text, "power_on")
+    if report["failures"]:
+        raise BenchError(f"power_on failed {report['failures']} of its checks, see {folder / 'power_on.log'}")
+    return read_settings(text)
 
 
 def run_bench(fit_path, folder, cases="all", window_ends=False):

@@ -114,3 +114,27 @@ def test_bench_counts_a_case_once_on_each_fit(tmp_path):
     assert figures["failures"] == 0
     assert {path.name for path in tmp_path.glob("registers.*.log")} == {
         "registers.fit_handmade.log", "registers.fit_count_48.log", "registers.fit_count_88.log"}
+
+
+def test_power_on_log_gives_the_kept_band_icp_and_count():
+    settings = logic_run.read_settings((CASES / "power_on_ss.log").read_text())
+    assert settings == {"band": "11", "icp": "00", "count": 58}
+
+
+def test_power_on_log_takes_the_first_pull_in():
+    text = (CASES / "power_on_ss.log").read_text()
+    later = "step 9.000 pull_in band 00 icp 10 preset 0 pump_en 1 guard_clr 0 guard_en 0 lock 0 select 1\n"
+    assert logic_run.read_settings(text + later)["band"] == "11"
+
+
+@pytest.mark.parametrize("cut", ["pull_in band 11 icp 00", "note kept count 58"])
+def test_power_on_log_without_its_pull_in_or_count_fails(cut):
+    text = "\n".join(line for line in (CASES / "power_on_ss.log").read_text().splitlines() if cut not in line)
+    with pytest.raises(logic_run.BenchError):
+        logic_run.read_settings(text)
+
+
+def test_power_on_log_with_a_garbled_band_fails():
+    text = (CASES / "power_on_ss.log").read_text().replace("pull_in band 11", "pull_in band 1x")
+    with pytest.raises(logic_run.BenchError):
+        logic_run.read_settings(text)
