@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 from lowrail import ngspice
-from lowrail.fit import FitError, printed_values
-from lowrail.netlist import LEVELS, ROOT, NetlistError, kit_cell_text, subcircuits
+from lowrail.fit import FitError, includes, printed_values, write_kit_cells
+from lowrail.netlist import ROOT
 
 DUTY_DECK = ROOT / "benches" / "switch_duty.sp"
 CASES_DECK = ROOT / "benches" / "switch.sp"
@@ -73,10 +73,8 @@ def main():
     say(f"switch bench at {os.environ.get('SIGNOFF_CORNER', '?')}")
 
     # write the kit cells that the netlist lacks
-    kit = folder / "switch_kit_cells.spice"
-    kit.write_text("* kit cells used by the switch decks\n"
-                   + kit_cell_text(KIT_CELLS, subcircuits(netlist.read_text())) + "\n")
-    preamble = "\n".join(f".include {path}" for path in [header, kit, netlist, *LEVELS])
+    kit = write_kit_cells(folder, "switch_kit_cells.spice", KIT_CELLS, netlist.read_text(), "switch")
+    preamble = includes(header, kit, netlist)
 
     # measure ph0's duty cycle on the core
     say("running the duty deck")
@@ -97,6 +95,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, NetlistError, OSError, KeyError) as error:
+    except (BenchError, FitError, OSError, KeyError) as error:
         print(f"switch bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowrail import fit
+from lowrail import fit, netlist
 from lowrail.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -306,3 +306,34 @@ def test_the_tap_carries_the_blocks_or_their_capacitance():
     assert "xdivider" not in loaded and "xswitch" not in loaded
     assert fit.TAP_CAPACITORS in loaded
     assert "vband1 band1 0 0" in loaded and "vband0 band0 0 1.8" in loaded
+
+
+def test_kit_cells_are_written_once_and_only_where_the_netlist_lacks_them(tmp_path):
+    have = ".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n"
+    path = fit.write_kit_cells(tmp_path, "bench_kit_cells.spice", ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__mux2_1"],
+                               have, "bench")
+    text = path.read_text()
+    assert path == tmp_path / "bench_kit_cells.spice"
+    assert text.startswith("* kit cells used by the bench decks\n")
+    assert text.count(".subckt sky130_fd_sc_hd__mux2_1 ") == 1
+    assert text.count(".subckt sky130_fd_sc_hd__clkbuf_2 ") == 1
+    assert ".subckt sky130_fd_sc_hd__inv_2 " not in text
+
+
+def test_a_cell_the_kit_lacks_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.write_kit_cells(tmp_path, "bench_kit_cells.spice", ["sky130_fd_sc_hd__nokit_1"], "", "bench")
+    assert not (tmp_path / "bench_kit_cells.spice").exists()
+
+
+def test_a_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(netlist, "KIT_CELLS", tmp_path / "no_such_library.spice")
+    with pytest.raises(fit.FitError):
+        fit.write_kit_cells(tmp_path, "bench_kit_cells.spice", ["sky130_fd_sc_hd__inv_2"], "", "bench")
+
+
+def test_includes_name_the_header_kit_netlist_and_levels_in_order(tmp_path):
+    lines = fit.includes(tmp_path / "header.spice", tmp_path / "kit.spice", "cells.spice").splitlines()
+    assert lines[:3] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'kit.spice'}",
+                         f".include {Path('cells.spice').resolve()}"]
+    assert lines[3:] == [f".include {level}" for level in netlist.LEVELS]

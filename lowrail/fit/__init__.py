@@ -1,6 +1,6 @@
 """Block fits for the real-number model"""
 
-from lowrail.fit.deck import TAP_CAPACITORS, FitError, Runner, vco_body, write_kit_cells
+from lowrail.fit.deck import TAP_CAPACITORS, FitError, Runner, includes, vco_body, write_kit_cells
 from lowrail.fit.detector import OFFSET_ICP, OFFSET_VCTRL, balance_error, reset_delay
 from lowrail.fit.file import (ICP_CODES, NAMES, PUMP_VOLTS, RING_FREQUENCY, VREG_POINTS, checked, range_of, read_fit,
                               scaled_fit, window_fit, write_fit)

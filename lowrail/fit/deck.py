@@ -38,15 +38,20 @@ def say(text):
 
 # netlists
 
-def write_kit_cells(folder, netlist_text):
-    """Write the kit standard cells that the levels and the fit decks use and the netlist lacks."""
+def write_kit_cells(folder, name, cells, netlist_text, decks):
+    """Write the kit standard cells that the levels and the named decks use and the netlist lacks."""
     try:
-        text = kit_cell_text(KIT_CELLS, subcircuits(netlist_text))
+        text = kit_cell_text(cells, subcircuits(netlist_text))
     except NetlistError as error:
         raise FitError(str(error)) from None
-    path = Path(folder) / "fit_kit_cells.spice"
-    path.write_text("* kit cells used by the fit decks\n" + text + "\n")
+    path = Path(folder) / name
+    path.write_text(f"* kit cells used by the {decks} decks\n" + text + "\n")
     return path
+
+
+def includes(header, kit, netlist):
+    """The include lines of a deck: corner header, kit cells, netlist and the upper levels."""
+    return "\n".join(f".include {Path(path).resolve()}" for path in [header, kit, netlist, *LEVELS])
 
 
 def pwl(points):
@@ -101,9 +106,8 @@ class Runner:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
         self.tap_blocks = tap_blocks
-        netlist_text = Path(netlist).read_text()
-        kit = write_kit_cells(self.folder, netlist_text)
-        self.preamble = "\n".join(f".include {Path(path).resolve()}" for path in [header, kit, netlist, *LEVELS])
+        kit = write_kit_cells(self.folder, "fit_kit_cells.spice", KIT_CELLS, Path(netlist).read_text(), "fit")
+        self.preamble = includes(header, kit, netlist)
         self.runs = 0
         self.cpu_seconds = 0.0
         self.lock = threading.Lock()
