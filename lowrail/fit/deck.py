@@ -82,8 +82,10 @@ def vco_body(runner, band, drive):
 cwire_fb_retimed fb_retimed 0 6f
 xswitch tap zero zero zero rst_n clk_out vdd 0 clock_switch
 cclk_out clk_out 0 20f"""
+        load = "the divider and switch"
     else:
         tap = TAP_CAPACITORS
+        load = "the pin capacitance of the divider and switch"
     return f"""{drive}
 * controls
 vband1 band1 0 {vdd if band[0] == '1' else 0}
@@ -91,7 +93,7 @@ vband0 band0 0 {vdd if band[1] == '1' else 0}
 vrst_n rst_n 0 {vdd}
 vzero zero 0 0
 
-* oscillator, every phase loaded by 20 fF, tap loaded by the divider and switch
+* oscillator, every phase loaded by 20 fF, tap loaded by {load}
 xvco vctrl band1 band0 reg_en {PHASES} tap vdd 0 vco_core
 {PHASE_LOADS}
 {tap}
