@@ -1,10 +1,10 @@
 # Model fits
 
 The real-number model takes every parameter from a fit file, and the fit file is measured on the transistor netlist
-at the corner in question. lowrail/fit.py writes short ngspice decks for this, runs them (each ngspice run on one
-thread, the model bench four at a time), and reads the results back from the decks' waveform tables and printed values. Each deck includes the
-corner header and the netlist of every cell that signoff writes, the kit's standard cells that the upper levels use,
-and spice/vco_core.spice and spice/pll_core.spice.
+at the corner in question. The package lowrail/fit writes short ngspice decks for this, runs them (each ngspice run
+on one thread, the model bench four at a time), and reads the results back from the decks' waveform tables and
+printed values. Each deck includes the corner header and the netlist of every cell that signoff writes, the kit's
+standard cells that the upper levels use, and spice/vco_core.spice and spice/pll_core.spice.
 
 ## Decks
 
@@ -86,3 +86,24 @@ fit with the band's tuning from the 50 ps ramp reads 10.4 % against those cycles
 model/fit_typical.txt is the typical fit that the logic bench uses. Regenerate it with `make fit-typical`, which runs
 the model bench at tt_025C_1v80 and copies its fit file after checking it, and commit it together with any circuit
 change that moves it.
+
+## Source files
+
+Each fit is written, run and read in a file of its own under lowrail/fit, and the pieces that several fits use are
+kept apart from them.
+
+| File | Contents |
+|---|---|
+| detector.py | detector and detector_offset decks, reset delay and charge balance |
+| pump.py | pump deck and its currents |
+| loop_filter.py | filter deck, its AC response and the R1, C1 and C2 fit |
+| regulator.py | regulator deck and its step bandwidth |
+| ring.py | ring_00, ring_01 and ring_11 decks and their tuning lines |
+| start.py | start deck, the ring's running start and the lowest vreg of a sustained oscillation |
+| deck.py | sources, the oscillator body and its tap loads, kit cells, include lines and the runner that runs a deck |
+| measures.py | pulse widths, edge delays, period means and the other measurements that fits share |
+| file.py | fit names and plausible ranges, reading and writing a fit file, and scaled copies of it |
+| run.py | run_fit and run_fits, which dispatch to the fits |
+| `__main__.py` | the command line (`python -m lowrail.fit run` and `python -m lowrail.fit copy`) |
+
+The switch bench writes its kit cells and include lines with the same functions as the fit decks.
