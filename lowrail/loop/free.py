@@ -1,0 +1,100 @@
+"""Start, free and floor runs of the transistor core"""
+
+from lowrail.loop.common import (FIRST_REF, FLOOR_CYCLES, FLOOR_SKIP_CYCLES, FREE_RUN, MEASURED, NUMERICAL_LIMIT,
+                                 REF_HZ, REF_PERIOD, RESET_RELEASE, SANE_ERROR, SANE_OFFSET, START_RUN, STARTS,
+                                 TARGET_HZ, BenchError, FalseStart, say, shifted)
+from lowrail.loop.core import check_preset, preset
+from lowrail.loop.settle import TUNING_TOLERANCE, move_control
+from lowrail.measure import cycle_to_cycle, spur_dbc
+from lowrail.waveform import crossings, period, window
+
+
+def start_point(runner, band, vctrl):
+    """Operating point of the whole core with bypass off.
+
+    KLU with bypass on settled on a false operating point at ff_n40C_1v89, so the later runs start from this one.
+    Each start run that needs true gmin stepping or leaves the preset is refused, and the next set of options is
+    tried.
+    """
+    for attempt, options in enumerate(STARTS, start=1):
+        try:
+            _, state = runner.core(f"start_{attempt}", band, START_RUN, FIRST_REF, preset(vctrl), reset="low",
+                                   options=options)
+            check_preset(state, vctrl, f"start_{attempt}")
+        except FalseStart as error:
+            say(f"  {error}")
+            continue
+        say(f"  operating point from run start_{attempt}: {len(state)} nodes")
+        return state
+    raise BenchError(f"every one of the {len(STARTS)} start runs needed true gmin stepping or left the preset")
+
+
+def ring_frequency(table, level, start, stop):
+    """Frequency of ph0 and its rising edges between start and stop."""
+    edges = window(crossings(table["time"], table["v(ph0)"], level), start, stop)
+    return 1 / period(edges), edges
+
+
+def reference_path(runner, table, name):
+    """Delay from the reference source to the detector's ref input: from the first detector edge after a source
+    edge to the source edge before it, so that a flop that starts high is not read as a long path."""
+    level = runner.vdd / 2
+    source_edges = crossings(table["time"], table["v(ref_source)"], level)
+    ref_edges = crossings(table["time"], table[runner.ref_node], level)
+    if len(source_edges) > 0:
+        ref_edges = ref_edges[ref_edges > source_edges[0]]
+    if len(source_edges) == 0 or len(ref_edges) == 0:
+        raise BenchError(f"the reference did not reach the detector in run {name}")
+    ref_path = ref_edges[0] - source_edges[source_edges < ref_edges[0]][-1]
+    if not 0 < ref_path < 5e-9:
+        raise BenchError(f"a reference path delay of {ref_path * 1e9:.2f} ns is implausible")
+    return ref_path
+
+
+def free_run(runner, band, vctrl, slope, state):
+    """Whole core with the pump off, then a floor run that continues it at the measured options with vctrl moved to
+    400 MHz."""
+    level = runner.vdd / 2
+    table, state = runner.core("free", band, FREE_RUN - START_RUN, FIRST_REF - START_RUN, state,
+                               reset=RESET_RELEASE - START_RUN)
+    table = shifted(table, START_RUN)
+
+    # check the core against the fit's tuning
+    settled, _ = ring_frequency(table, level, FREE_RUN - 50e-9, FREE_RUN)
+    vreg = table["v(xcore.xvco.vreg)"][-1]
+    say(f"  whole core at vctrl {vctrl:.4f} V: {settled / 1e6:.3f} MHz, vreg {vreg:.4f} V")
+    if abs(settled / TARGET_HZ - 1) > SANE_ERROR or abs(vreg - vctrl) > SANE_OFFSET:
+        raise BenchError(f"the whole core disagrees with the fit's tuning ({settled / 1e6:.1f} MHz, vreg {vreg:.3f} V "
+                         f"at vctrl {vctrl:.3f} V); see the operating point in the start run's log")
+
+    ref_path = reference_path(runner, table, "free")
+
+    # move vctrl to 400 MHz before the floor run, whose first cycle lets the regulator follow
+    # A move made only where the transistor cycles start left fb 25 to 75 ps off the settled error within four
+    # cycles at ff_n40C_1v89, where the core ran 1.8 % fast at the fit's vctrl.
+    if abs(settled / TARGET_HZ - 1) > TUNING_TOLERANCE:
+        move_control(state, (TARGET_HZ - settled) / slope)
+        say(f"  moved vctrl by {(TARGET_HZ - settled) / slope * 1e3:+.2f} mV for 400 MHz before the floor run")
+
+    # numerical floor of the free ring, with the options of the measured cycles
+    options = MEASURED
+    cycles = FLOOR_SKIP_CYCLES + FLOOR_CYCLES
+    table, state = runner.core("floor", band, cycles * REF_PERIOD, (FIRST_REF - FREE_RUN) % REF_PERIOD, state,
+                               options=options)
+    table = shifted(table, FREE_RUN)
+    stop = FREE_RUN + cycles * REF_PERIOD
+    measured, edges = ring_frequency(table, level, stop - FLOOR_CYCLES * REF_PERIOD, stop)
+    jitter = cycle_to_cycle(edges)
+    floor = spur_dbc(edges, REF_HZ)
+    say(f"  free ring over {len(edges)} edges with the {options.name} options: {measured / 1e6:.3f} MHz, "
+        f"cycle-to-cycle error {jitter * 1e12:.3f} ps rms, spur reader floor {floor:.1f} dBc")
+    fb_edges = window(crossings(table["time"], table[runner.fb_node], level), stop - FLOOR_CYCLES * REF_PERIOD, stop)
+    return {"state": state, "stop": stop, "settled": settled, "measured": measured, "ref_path": ref_path,
+            "edges": edges, "fb_edges": fb_edges, "jitter": jitter, "floor": floor, "options": options}
+
+
+def check_numerical(jitter, options):
+    """Refuse measured cycles whose options leave 1 ps or more of cycle-to-cycle error on a noiseless ring."""
+    if jitter >= NUMERICAL_LIMIT:
+        raise BenchError(f"the noiseless free ring shows {jitter * 1e12:.2f} ps rms of cycle-to-cycle error, "
+                         f"not below {NUMERICAL_LIMIT * 1e12:.0f} ps; tighten the {options.name} options")
