@@ -57,11 +57,13 @@ class Options:
         return f"{self.line}, step limit {self.max_step * 1e12:g} ps"
 
 
-# Every cycle with the pump on and the floor run take a 10 ps step limit. A noiseless free ring showed 2.6 to 3.1 ps
-# rms of cycle-to-cycle error at 50 ps, and with the differential phase buffers 1.85 ps at 20 ps (0.22 ps at 10 ps,
-# ss_125C_1v71). Only the free run, which the floor run continues, keeps 50 ps.
+# Every cycle with the pump on and the floor run take a 10 ps step limit with bypass off. A noiseless free ring showed
+# 2.6 to 3.1 ps rms of cycle-to-cycle error at 50 ps, and with the differential phase buffers 1.85 ps at 20 ps (0.22
+# ps at 10 ps, ss_125C_1v71). With bypass on, the phase error with the pump on scattered by up to 15 ps from cycle to
+# cycle and between two runs of the same cycles, and the floor at ff_n40C_1v89 read 1.04 ps. Only the free run, which
+# the floor run continues, keeps the settling options.
 SETTLING = Options("settling", 2e-3, 50e-12)
-MEASURED = Options("measured", 2e-3, 10e-12)
+MEASURED = Options("measured", 2e-3, 10e-12, bypass=0)
 
 # start runs, tried in turn until one needs no true gmin stepping
 # Source stepping comes first, because gmin stepping ended in true gmin stepping at ff_n40C_1v89 on either solver.
