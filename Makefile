@@ -48,12 +48,24 @@ ring-rc: venv layout
 
 # closed loop on transistors at one corner, with its plot
 # CI runs the two-run form, because the closed form needs more than its 30 CPU minutes at every corner.
-# signoff sim exits non-zero while a row of the bench is not measured, so the plot step decides
+# signoff sim also exits non-zero when a figure misses its row, so the bench's own log decides whether to plot. A
+# failed bench stops the target with its own failure line, and a missed row fails the target after the plot.
 lock: venv layout
-	-LOOP_FORM=closed PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER)
+	@LOOP_FORM=closed PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER); \
+	status=$$?; \
+	if [ ! -f $(LOOP_RUN)/command.log ]; then \
+		echo "the loop bench did not start; see signoff's message above"; \
+		exit 1; \
+	fi; \
+	if ! grep -q '^wall_minutes = ' $(LOOP_RUN)/command.log; then \
+		grep -h '^loop bench failed' $(LOOP_RUN)/command.log \
+			|| echo "the loop bench stopped with neither its figures nor a failure line; see $(LOOP_RUN)/command.log"; \
+		exit 1; \
+	fi; \
 	$(PYTHON) -m lowrail.lock_plot $(LOOP_RUN)/closed.txt doc/plots/lock_typical.png \
 		--ref ref --fb fb --vctrl vctrl --enable pump_en --level 0.9 \
-		--title "Closed loop on transistors, $(CORNER)"
+		--title "Closed loop on transistors, $(CORNER)" || exit 1; \
+	exit $$status
 
 # oscillator tuning at every corner, with its plot
 TUNING_RUN = build/signoff/tuning/spec/vco
