@@ -167,6 +167,11 @@ unless the entry says otherwise.
 | The ten cycles ran at the 50 ps step options, whose noiseless ring shows about 3 ps rms of cycle-to-cycle error, and the floor beside the spur was the behavioural oscillator's (design review G8) | The two-run form used the settling options for the transistor runs to save time | The floor run and both ten-cycle runs take the measured options (20 ps step limit), and numerical_jitter_ps and spur_floor_dbc come from the transistor floor run: 0.40, 0.21 and 0.52 ps rms in the CI run of f9e8748 |
 | The closed form's phase error jumped by 12 to 15 ps about 44 cycles in, inside the cycles that its lock figures read (design review G12) | The run changed from the 50 ps to the 20 ps step options there and moved vctrl by the ring's numerical frequency shift | Every cycle from the pump's start runs at one set of options, with the move to 400 MHz read from the floor run before the pump starts, and the last 16 measured cycles are run again with half the step limit and bypass off. The changes are printed as numerical_bound_static_ps and numerical_bound_wander_ps (at most 1.87 and 1.29 ps in the CI run of f9e8748) |
 | The closed form at tt, with every cycle from the pump's start at the measured options, had not settled after 6 extensions (108 reference cycles, about 42 CPU minutes): the means of successive groups of 8 cycles read 10.0, -2.9, 5.7, 2.7, 8.5, 15.0, 12.9 and 16.9 ps, and single cycles moved by up to 15 ps (`signoff sim` with LOOP_FORM=closed on commit 588b328) | Not found. The group means still climb toward the transistors' static phase error of about 20 to 28 ps, as C1 and the regulator settle, and the cycle-to-cycle scatter with the pump on is far above the 0.4 ps that the floor run shows with the pump off. Two ten-cycle runs whose reference placement differed by 0.05 ps also moved apart by up to 10.5 ps at one edge | Not fixed. The closed form stays outside CI, and its numerical bound could not be read because the run stopped before it |
+| The loop bench closed band 01 with icp 01 at every corner, where the controller keeps band 11 with icp 00 at ss and band 00 with icp 10 at tt and ff (design review H3) | The bench chose its band from its own tuning runs, the one where 400 MHz falls within 0.90 to 1.20 V, and always took icp 01 | The bench fits the model at its corner with the model bench's fit decks and runs the controller's power-on on it. Every run closes the band, count and icp that the sequencer keeps there: 00, 63 and 10 at tt, 11, 58 and 00 at ss, 00, 87 and 10 at ff, as in the model bench |
+| The reference reached the detector about 75 ps late in every transistor run, so the ten-cycle runs started 72 ps short of their placed 0.5 ns, and a run placed at the settled error started 80 ps away from it (loop bench at tt) | The reference source's pulse began its 150 ps edge at the placed time, while the reference path is measured from the edge's midpoint | The source's edge starts half its rise time early, so that it crosses half the supply at the placed time. The ten cycles at tt then started 4.7 ps from their placed errors |
+| At ff_n40C_1v89 the locked run's phase error left the settled 22.4 ps by 72.5 ps within four cycles, and the bench stopped | The whole core ran 1.8 % fast (407.3 MHz) at the vctrl that the fit's band 00 table and regulator line give, because that line, fitted at 1.05 V, puts vreg 6 mV low at 0.96 V there. The 6.7 mV move of vctrl made where the transistor cycles start left the regulator settling inside them | The floor run starts with vctrl moved by the free run's frequency error, and its first cycle lets the regulator follow. The transistor cycles then move vctrl only by the measured options' own frequency shift, about 0.2 % |
+| With the floor and locked runs cut to four cycles, the spur reader's floor read -58.5, -57.1 and -66.5 dBc at tt, ss and ff, and the spur in lock -68.6 and -61.1 dBc at tt and ss, below the floor | Four reference cycles leave the reader's drift fit too few ring edges against the numerical error, where eight cycles read -71.1 dBc at tt | Both runs read eight cycles after one that is skipped |
+| At ff_n40C_1v89, in band 00, the floor run read 1.04 ps rms of cycle-to-cycle error on the noiseless ring against the bench's 1 ps bound (loop bench at b99507b) | With bypass=1 ngspice reuses device currents between time points, which scatters the ring's edges by about a picosecond, and with the pump on it scattered the phase error by up to 15 ps | The measured options take bypass=0. The floor decks of that run, rerun with bypass off, read 0.75, 0.03 and 0.63 ps at tt, ss and ff at the 10 ps step limit. At 15 ps they read 2.13, 0.28 and 0.27 ps, and at 20 ps 2.57 ps at ff, so the error does not fall steadily with the step, and the limit stays at 10 ps |
 
 ## Model fits
 
@@ -184,6 +189,7 @@ unless the entry says otherwise.
 | reg_gain of 1.010, which put vreg 0.8 mV low at the loop's vctrl of 1.0214 V at tt (model comparison) | vreg was read 35 ns into the run and 25 ns after the step, inside the regulator's slow tail (at typical 0.4 mV over 150 ns after the start and 0.3 mV over 100 ns after the step) | Holds of 120 ns and 60 ns: 1.0498 V at 1.05 V and 1.0899 V at 1.09 V, a gain of 1.002. The loop bench's comparison holds its fit at the loop's own vctrl; the model bench, which does not need the static line to 0.1 mV, holds 60 and 40 ns to save time |
 | The start fit at ss_125C_1v71 failed: the ring was not in its sixteen-phase mode at the end of the run (model bench) | The run ended 120 ns after vreg passed 0.5 V, while vreg was still rising by 5 mV/ns, so the last periods were still shortening | The run goes on until vreg is within 2 % of vctrl, and then 16 expected ring periods more. It first went on 48 periods; cutting the ff_n40C_1v89 record at 16 moved reg_rise by 0.6 % and ring_start by 1.6 % and saves about 80 ns of running ring, the fault stage's longest deck |
 | C1 fitted as 57 pF against 122 pF | The linearised filter fit weighted the rows by 1 + s R1 C1, so the points near 100 MHz and up decided it | Each pass reweights the rows by the last pass's 1 / abs(1 + s R1 C1), and the response is read from 1 kHz to 100 MHz |
+| The start fit at ff_n40C_1v89 ran on for 430 ns of running ring after vreg passed 0.5 V and took 10.4 CPU minutes in the model bench (CI run of 59dbe1d) | vreg settles 2 % below vctrl there, so the test that ends the run, vreg within 2 % of vctrl, was met only by ripple at 752 ns | The run also ends 160 ns after vreg passes 0.5 V, by when vreg lies within 2 % of its own final level at every corner. At ff the deck took 4.66 CPU minutes, reg_rise read 396.5 against 399.1 ns, and ring_start 452.6 against 469.6 ns, because its test of a running ring compares each period with the last ones, now read 1 % lower on vreg (python -m lowrail.fit run --only start on the CI netlists of 59dbe1d) |
 
 ## Real-number model
 
