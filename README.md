@@ -223,6 +223,11 @@ To run the closed loop on transistors at the typical corner and redraw `doc/plot
 make lock
 ```
 
+With the measured options at bypass=1, as the bench has them, the target ran 73 CPU minutes (61 wall minutes) at
+tt_025C_1v80 on 583cc74 and stopped unsettled (design review H16). With bypass=0 in those options and the loop bench's
+75-minute time-out raised, it settled at tt_025C_1v80 on 40836e5 in 102.8 CPU minutes and 91.3 wall minutes on a
+shared machine (Design failures, Closed loop). A failed bench stops the target with the bench's own failure line.
+
 `make check` and `make lock` make the venv in `build/venv` themselves. Other targets:
 
 | Target | What it does |
