@@ -440,8 +440,13 @@ reading of the plan's changes added H19 to H22.
      - The loop bench closed band 01 with icp 01 at every corner, where the band search keeps band 11 with icp 00
        at ss and band 00 with icp 10 at ff.
      - high
-     - Not mended yet.
-     - Open item loop_band_icp.
+     - The loop bench fits the model at its corner with the model bench's fit decks and runs the controller's
+       power-on on it. Every run (settling, transistor cycles, model comparison) closes the band that the band search
+       keeps with the icp that the sequencer loads for it, and the band's ring table and the regulator's line give
+       the vctrl for 400 MHz.
+     - The loop bench's log and its figures band, count and icp: 00, 63 and 10 at tt, 11, 58 and 00 at ss, 00, 87
+       and 10 at ff, equal to the model bench's power-on at each corner (signoff sim signoff/pll.toml loop at commit
+       fcaed4b, and the CI run in the README).
    * - H4
      - Each differential phase buffer's tail is always on, so the sixteen buffers take about 7.6 of the 13.37 mW
        at tt.
@@ -480,27 +485,42 @@ reading of the plan's changes added H19 to H22.
    * - H9
      - loop.ref_spur_dbc and loop.power_mw are read while the loop corrects a 0.5 ns step.
      - medium
-     - Not mended yet.
-     - Open item loop_in_lock.
+     - A locked run on transistors starts at the settled phase error beside the two ten-cycle runs, and must hold
+       within 50 ps of it. ref_spur_dbc and power_mw come from its last eight cycles, beside the floor run's spur
+       floor over as many cycles at the same options. The ten-cycle runs keep the count, the sign and the model.
+     - loop.ref_spur_dbc -70.0, -65.0 and -72.9 dBc on floors of -74.9, -74.3 and -72.0 dBc, and loop.power_mw
+       13.71, 11.15 and 16.62 mW at tt, ss and ff, from the locked runs (signoff sim at commit fcaed4b).
    * - H10
      - The loop bench's numerical bounds gate nothing, and the ten-cycle runs carry none.
      - medium
-     - Not mended yet.
-     - Open items loop_bounds and ten_cycles_bound.
+     - Each lock figure is the worse of the settling run and its rerun at half the step limit with bypass off.
+       The bench fails where a numerical bound takes more than half of its figure's margin to the tightest row in
+       signoff/pll.limits.toml: the rerun's changes for the lock figures, spur_bound_db (how far the floor can move
+       the spur) for ref_spur_dbc, and step_bound_pct (twice the phase that the floor's cycle-to-cycle error builds up
+       over 80 ring periods) for step_error_pct. The measured options take bypass=0, which removed the scatter
+       between runs of the same cycles.
+     - The bench's gate lines at every corner, all holding at commit fcaed4b (step_bound_pct 2.7, 0.14 and
+       2.7 % against step_error_pct 4.1, 13.4 and 5.2 %), and unit tests of the gate, the margin and
+       both bounds.
    * - H11
      - static_phase_error_model_ps is read from an 80-cycle step that has not settled, with the detector's offset
        fitted at 1.05 V.
      - medium
-     - Not mended yet.
-     - Open item model_settling.
+     - The model's step runs for at least 200 cycles and must hold the same settling test as the transistors, and
+       the detector's charge balance is fitted again at the loop's vctrl and icp.
+     - static_phase_error_model_ps 14.2, 17.1 and 15.4 ps beside static_phase_error_ps 19.5, 25.8 and
+       22.4 ps at tt, ss and ff (signoff sim at commit fcaed4b).
    * - H12
      - The loop bench takes 54 to 68 CPU minutes a corner, a quarter of it in holds and taps that move no reading.
      - medium
-     - Not mended in the loop bench yet. The switch bench now runs its cases without the stopped oscillator core,
-       the startup bench's control runs are shorter, and the model bench's fit decks load the tap with the
-       divider's and switch's pin capacitance, which took those three from 8.98, 9.27 and 19.58 to 2.67, 6.94 and
-       12.04 CPU minutes at tt with their figures unchanged within their step error (README, CI time).
-     - Open items loop_cpu and ci_time.
+     - The comparison takes the model bench's own fit (short regulator holds, the tap loaded by the divider's and
+       switch's pin capacitance) with only the detector refitted, the fit's band table replaces the tuning runs, the
+       free run is 120 ns, and the transistor cycles start 3 ns into their runs. The start fit ends 160 ns after vreg
+       passes 0.5 V, where at ff it ran on for 430 ns. Earlier, the switch, startup and model benches were cut (README,
+       CI time).
+     - The loop bench's cpu_minutes: 42.6, 38.9 and 53.8 at tt, ss and ff (signoff sim at commit fcaed4b,
+       three corners side by side), against 52.5, 46.3 and 58.5 in the CI run of 59dbe1d. CI's wall time is in the
+       README (open items loop_cpu and ci_time while it exceeds their targets).
    * - H13
      - The shifted averaging gives no gain in adjacent spacing, as an edge-timing analysis predicts for any causal
        wiring.
@@ -528,8 +548,11 @@ reading of the plan's changes added H19 to H22.
      - make lock on a fresh clone ran 73 CPU minutes and stopped unsettled, and its plot step then failed with a
        message that named no cause.
      - high
-     - Not mended yet.
-     - Open item closed_form_settling.
+     - The cause is bypass=1, which does not hold the loop filter's charge with the pump on or off (doc/failures.md).
+       The measured options take bypass=0, and make lock stops with the bench's own failure line and draws its plot
+       only after a bench that printed its figures.
+     - make lock at tt on commit 40836e5 with bypass=0 settled after 60 cycles in 102.8 CPU minutes (README). It has
+       not been run on a fresh clone since the bench took the controller's band and icp (open item make_lock).
    * - H17
      - The regulator bench's ring window needed eleven ring rises in 100 ns, which a cold slow ring at 0.80 V does
        not make, so every regulator row was void at ss_n40C_1v71.

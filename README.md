@@ -102,63 +102,67 @@ at worst of 20 samples (extracted ring, capacitance only). The loop bench took 5
 ss and ff.
 
 The loop bench runs the specification's two-run form at every corner, because the closed loop on transistors alone
-needs more than 30 CPU minutes at each of them. The settling run keeps the transistor detector, pump, filter and
-regulator, and replaces the ring, phase buffers and divider with a behavioural oscillator and divider. The regulator
-drives a linear model of the ring load (mean current, and conductance and capacitance at 10 MHz), which the bench
-measures in its own ring_load run at the loop's vreg and band, the way the regulator bench fits it. The oscillator
-follows vreg through a quadratic fitted to the tuning runs against their mean vreg, and the run starts at the vctrl
-where this core runs at 400 MHz. Every cycle from the pump's start runs at one set of options, and the lock figures
-come from the last 16 cycles once the settling test holds. The bench then reruns those 16 cycles from the same state
-with half the step limit and bypass off, and prints the change in static phase error and wander as
-numerical_bound_static_ps and numerical_bound_wander_ps. The closed form does the same, but at tt it did not settle
-within its six extensions at the measured options, so it stopped before the bound (`doc/failures.md`).
+needs more than 30 CPU minutes at each of them. It first fits the model at its corner with the model bench's own fit
+decks and runs the controller's power-on on that model, and every later run closes the band and icp that the
+sequencer keeps there (band 00, count 63 and icp 10 at tt, band 11, count 58 and icp 00 at ss, band 00, count 87 and
+icp 10 at ff, the same as the model bench's). The band's ring table and the regulator's static line from the fit give
+the vctrl for 400 MHz.
 
-The transistor core runs free with the pump off and then continues in a floor run at the measured options (10 ps
-step limit), which gives numerical_jitter_ps (it must stay below 1 ps rms) and the spur reader's floor. Two ten-cycle
-runs on transistors alone continue side by side from the floor run's state, one with fb 0.5 ns late and one with fb
-0.5 ns early, both at the measured options. Each must count 8 ring cycles to each of its ten reference cycles, and
-its C1 node must rise when fb is late and fall when fb is early while the offset shrinks. The spur and power are the
-worse of the two runs over their last 8 cycles. They are read while the loop is still correcting, so the spur
-overstates the one in lock.
+The settling run keeps the transistor detector, pump, filter and regulator, and replaces the ring, phase buffers and
+divider with a behavioural oscillator and divider. The regulator drives a linear model of the ring load (mean
+current, and conductance and capacitance at 10 MHz), which the bench measures in its own ring_load run at the loop's
+vreg and band, the way the regulator bench fits it. The oscillator follows vreg through a quadratic fitted to the
+band's ring table. Every cycle from the pump's start runs at one set of options, and the lock figures come from the
+last 16 cycles once the settling test holds. Those 16 cycles are run again from the same state with half the step
+limit and bypass off, and each lock figure is the worse of the two runs. The changes are printed as the
+numerical_bound figures, and the bench fails where a bound takes more than half of its figure's margin to the row's
+limit in `signoff/pll.limits.toml`.
 
-The model comparison runs the model's step on fits made at that corner (detector, pump, filter, regulator and the
-loop's band). The model starts at its own lock point, found in short trial runs where fb must drift less than 0.5 ps
-in a reference cycle, with each transistor run's first phase error. step_error_pct is the worse of
-step_error_pct_late and step_error_pct_early and feeds model_agreement. The bench also prints
-step_error_pct_settling, the model against the whole settling run, and static_phase_error_model_ps, the mean of the
-last 16 cycles of an 80-cycle model step. Neither gates anything. The model's step still rises by about 0.2 ps a
-cycle at its 80th cycle at ss, so that figure reads low; over 300 cycles the model settled 19.1, 12.0 and 14.6 ps late at
-ss, ff and tt (`doc/datasheet.md`). `make lock` runs the closed form at one corner outside CI. Its recorded runs at
-the three corners, with the model compared over the whole settling, are in the datasheet's section on the closed
-loop on transistors. Each took more than 30 CPU minutes, so CI keeps the two-run form at every corner.
+The transistor core runs free with the pump off, moves vctrl by its frequency error, and then continues in a floor
+run of eight reference cycles at the measured options (10 ps step limit, bypass off). The floor run gives numerical_jitter_ps,
+which must stay below 1 ps rms, and the spur reader's floor. Three runs on transistors alone then continue side by
+side from the floor run's state, all at the measured options. In the two ten-cycle runs fb starts 0.5 ns late or
+0.5 ns early. Each must count 8 ring cycles to each of its ten reference cycles, and its C1 node must rise when fb is
+late and fall when fb is early while the offset shrinks. In the locked run the reference starts at the settled phase
+error, and the phase error must stay within 50 ps of it. ref_spur_dbc and power_mw come from its last eight cycles,
+beside the floor, and the spur's bound (how far the floor could move it) is gated like the lock figures.
 
-The loop bench printed these figures in the same CI run (extracted ring, with the behavioural oscillator in the
-settling run). The spur is the worse of the two ten-cycle runs. Numerical scatter between ten-cycle runs
-reached 10.5 ps at one edge at tt in two runs outside CI (`doc/datasheet.md`), and no figure bounds it yet.
+The model comparison runs on the bench's own fit, with the detector's charge balance fitted again at the loop's vctrl
+and icp. The model starts at its own lock point, found in short trial runs where fb must drift less than 0.5 ps in a
+reference cycle, with each transistor run's first phase error. step_error_pct is the worse of step_error_pct_late
+and step_error_pct_early and feeds model_agreement. Its bound, step_bound_pct, is twice the phase that the floor's
+cycle-to-cycle error builds up over a ten-cycle run's 80 ring periods, and it is gated the same way. The bench also
+prints step_error_pct_settling, the model against the whole settling run, and static_phase_error_model_ps, the
+model's own static phase error from a step of at least 200 cycles that holds the same settling test, beside
+static_phase_error_ps.
+
+The loop bench printed these figures in runs of `signoff sim signoff/pll.toml loop --corner CORNER` at commit fcaed4b,
+three corners side by side on a shared machine (extracted ring, with the behavioural oscillator in the settling run).
+The figures of the CI run are in the table of rows above.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|
-| lock_error_ps | 19.1 | 30.6 | 21.8 | settling |
-| lock_wander_ps | 2.6 | 3.3 | 1.4 | settling |
-| static_phase_error_ps | 18.1 | 29.3 | 21.4 | settling |
-| static_phase_error_model_ps | 12.7 | 14.0 | 9.6 | model step |
-| numerical_bound_static_ps | 0.91 | 1.09 | -2.68 | settling, rerun |
-| numerical_bound_wander_ps | -0.69 | 0.62 | 3.78 | settling, rerun |
-| ref_spur_dbc | -54.5 | -54.5 | -45.3 | ten cycles |
-| spur_floor_dbc | -62.0 | -81.6 | -60.1 | floor |
-| numerical_jitter_ps | 0.89 | 0.21 | 0.98 | floor |
-| power_mw | 13.37 | 12.44 | 16.34 | ten cycles |
-| step_error_pct_late | 3.6 | 5.3 | 3.5 | ten cycles, model |
-| step_error_pct_early | 3.2 | 2.4 | 14.1 | ten cycles, model |
-| step_error_pct | 3.6 | 5.3 | 14.1 | ten cycles, model |
-| step_error_pct_settling | 6.2 | 8.7 | 7.2 | settling, model |
-| cpu_minutes | 61.2 | 54.4 | 68.0 | whole bench |
-| wall_minutes | 38.0 | 34.5 | 39.9 | whole bench |
+| band, count, icp | 00, 63, 10 | 11, 58, 00 | 00, 87, 10 | model fit and power-on |
+| lock_error_ps | 20.9 | 27.2 | 23.5 | settling and its rerun |
+| lock_wander_ps | 3.9 | 2.8 | 4.2 | settling and its rerun |
+| static_phase_error_ps | 19.5 | 25.8 | 22.4 | settling and its rerun |
+| static_phase_error_model_ps | 14.2 | 17.1 | 15.4 | model step of 200 cycles |
+| numerical_bound_static_ps | 0.59 | 0.42 | -2.59 | settling, rerun |
+| numerical_bound_wander_ps | -1.16 | -0.59 | -1.22 | settling, rerun |
+| ref_spur_dbc | -70.0 | -65.0 | -72.9 | locked |
+| spur_floor_dbc, spur_bound_db | -74.9, 3.9 | -74.3, 2.6 | -72.0, 6.5 | floor |
+| numerical_jitter_ps | 0.76 | 0.04 | 0.76 | floor |
+| power_mw | 13.71 | 11.15 | 16.62 | locked |
+| step_error_pct_late, step_error_pct_early | 2.6, 4.1 | 1.7, 13.4 | 4.7, 5.2 | ten cycles, model |
+| step_bound_pct | 2.7 | 0.14 | 2.7 | floor |
+| step_error_pct_settling | 6.2 | 9.3 | 5.7 | settling, model |
+| cpu_minutes, wall_minutes | 42.6, 18.6 | 38.9, 16.9 | 53.8, 24.1 | whole bench |
 
-The measured cycles run at a 10 ps step limit. At ff the free ring's numerical cycle-to-cycle error of 0.98 ps lies
-just inside the bench's 1 ps bound. The ten-cycle runs are not exactly repeatable: the same code run outside CI
-(`signoff sim` at 5a8de22) read the spur at tt as -51.4 dBc and step_error_pct at tt as 3.3 %, while every figure of
-the settling and floor runs agreed.
+In the locked run the transistor core's phase error moved from 17.3 to 0.7 ps at tt, from 33.6 to 26.6 ps at ss and
+from 25.0 to 13.8 ps at ff over its nine cycles, against the settling run's 18.9, 25.4 and 22.4 ps. At ff the spur
+lies at the floor, so the reading there says only that the spur is below about -66 dBc. With bypass off, two scratch runs of 12 cycles of
+the closed form at tt (commit 40836e5) whose reference differed by 0.01 ps agreed within 0.01 ps, where bypass on had
+moved single cycles by up to 10.6 ps (Design failures, Closed loop).
 
 The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
 jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.
@@ -223,10 +227,12 @@ To run the closed loop on transistors at the typical corner and redraw `doc/plot
 make lock
 ```
 
-With the measured options at bypass=1, as the bench has them, the target ran 73 CPU minutes (61 wall minutes) at
-tt_025C_1v80 on 583cc74 and stopped unsettled (design review H16). With bypass=0 in those options and the loop bench's
-75-minute time-out raised, it settled at tt_025C_1v80 on 40836e5 in 102.8 CPU minutes and 91.3 wall minutes on a
-shared machine (Design failures, Closed loop). A failed bench stops the target with the bench's own failure line.
+With the measured options at bypass=1, the target ran 73 CPU minutes (61 wall minutes) at tt_025C_1v80 on 583cc74
+and stopped unsettled (design review H16). With bypass=0 in those options, as the bench now has them, and the loop
+bench's time-out raised, it settled at tt_025C_1v80 on 40836e5 in 102.8 CPU minutes and 91.3 wall minutes on a
+shared machine, in the band and icp the bench then used (01 and 01). It has not been run since the bench took the
+controller's band and icp (Design failures, Closed loop). A failed bench stops the target with the bench's own
+failure line.
 
 `make check` and `make lock` make the venv in `build/venv` themselves. Other targets:
 

@@ -36,65 +36,62 @@ guard_clr high until the loop is first closed.
 
 ## Closed loop (bench loop)
 
-The loop bench finds the band and the vctrl for 400 MHz from three 150 ns tuning segments of the oscillator. It then
-finds the whole core's operating point in a 0.1 ns start run with bypass off, solved by source stepping, and starts
-every later run from the last point of the one before, with .ic on every node. A run whose log shows true gmin
-stepping is refused, because KLU with bypass on handed back a false operating point after it at the fast corner. So is
-a start run whose vctrl or vreg ends more than 30 mV from the preset, as one did at ff_n40C_1v89 after its source
-stepping failed, and the next set of start options is tried.
+The loop bench closes the loop that the controller closes at its corner. It fits the model there with the model
+bench's own fit decks, runs the controller's power-on on that model, and takes the band that the band search keeps and
+the icp that the sequencer loads for it. The band's ring table and the regulator's static line from the fit give the
+vctrl for 400 MHz. The bench then finds the whole core's operating point in a 0.1 ns start run with bypass off, solved
+by source stepping, and starts every later run from the last point of the one before, with .ic on every node. A run
+whose log shows true gmin stepping is refused, because KLU with bypass on handed back a false operating point after it
+at the fast corner. So is a start run whose vctrl or vreg ends more than 30 mV from the preset, and the next set of
+start options is tried.
 
-In CI the bench runs the specification's two-run form at every corner, because the closed loop on transistors needs
-more than its 30 CPU minutes at each of them. The settling run closes the transistor detector, pump, filter and
-regulator around an ngspice behavioural oscillator and divider, from a 0.5 ns phase error. The regulator drives a
-linear model of the ring load (mean current, and conductance and capacitance at 10 MHz) measured by the bench in its
-own ring_load run, and the oscillator follows vreg through a quadratic fitted to the tuning points against their mean
-vreg. Its lock figures are read once the means of the last two groups of 8 reference cycles agree within 2 ps, and
-the run is extended by 8 cycles at a time, at most 6 times. Two ten-cycle runs on the whole transistor core then
-continue side by side from the floor run's state at the transistors' own lock point, one with fb 0.5 ns late and one
-with fb 0.5 ns early, at the 10 ps step limit (20 ps before commit 818ec1b, where the differential phase buffers
-left 1.85 ps of numerical cycle-to-cycle error on the free ring at ss). Each must show 8 ring cycles to each reference cycle, a C1 node that
-rises with fb late and falls with fb early, and a shrinking offset. The spur and power are the worse of the two over
-their last 8 cycles, read while the loop is still correcting, so the spur overstates the one in lock.
+In CI the bench runs the specification's two-run form at every corner. The settling run closes the transistor
+detector, pump, filter and regulator around an ngspice behavioural oscillator and divider, from a 0.5 ns phase error.
+The regulator drives a linear model of the ring load (mean current, and conductance and capacitance at 10 MHz)
+measured by the bench in its own ring_load run, and the oscillator follows vreg through a quadratic fitted to the
+band's ring table. Its lock figures are read once the means of the last two groups of 8 reference cycles agree within
+2 ps, and the run is extended by 8 cycles at a time, at most 6 times. The last 16 cycles are then run again from the
+same state with half the step limit and bypass off, and each lock figure is the worse of the two.
 
-The closed form still runs with `make lock` (LOOP_FORM=closed). Every cycle from the pump's start runs at the 20 ps
-step limit, from vctrl moved by the floor run's frequency error. Run that way at tt on commit 588b328, it had not
-settled after six extensions (108 reference cycles), so it gave no lock figures.
+The transistor core runs free for 120 ns at the settling options, moves vctrl by its frequency error, and continues in
+a floor run of one cycle and then eight measured ones at the measured options (10 ps step limit, bypass off). Three
+runs then continue side by side from the floor run's state at the transistors' own lock point. Two start with fb
+0.5 ns late and 0.5 ns early, and each must show 8 ring cycles to each of its ten reference cycles, a C1 node that
+rises with fb late and falls with fb early, and a shrinking offset. The third starts at the settled phase error and
+must stay within 50 ps of it, and the spur and power are read over its last eight cycles.
 
-The numerical floor is printed beside the figures. numerical_jitter_ps is the cycle-to-cycle period error of the
-free-running transistor core in the floor run, with the pump off and the options of the measured cycles, and must be
-below 1 ps. spur_floor_dbc is the spur reader's figure on the same run, and a spur is called a bound only where it
-lies above it. numerical_bound_static_ps and numerical_bound_wander_ps are the changes of the lock figures when the
-last 16 cycles of the settling run (or the closed run) are rerun from the same state with half the step limit and
-bypass off.
+Every figure with a numerical part carries its bound, and the bench fails where a bound takes more than half of its
+figure's margin to the tightest row in `signoff/pll.limits.toml`. numerical_jitter_ps is the cycle-to-cycle period
+error of the free-running transistor core in the floor run, with the pump off and the options of the measured cycles,
+and must be below 1 ps. spur_floor_dbc is the spur reader's figure on the same run, and spur_bound_db is how far that
+floor could move the spur. The numerical_bound figures are the rerun's changes of the lock figures, and step_bound_pct
+is twice the phase that the floor's cycle-to-cycle error builds up over a ten-cycle run's 80 ring periods, as a share
+of the 0.5 ns step.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Band and vctrl for 400 MHz on transistors | 01, 1.0214 V | 01, 1.1609 V | 01, 0.9272 V |
-| Ring load on the regulator at the loop's vreg (mA, mS, pF) | 2.29, 7.91, 2.07 | 2.93, 7.46, 2.06 | 1.92, 8.43, 2.09 |
-| Largest phase error at the detector (ps) | 23.9 | 29.4 | 21.6 |
-| Peak-to-peak phase error (ps) | 2.0 | 3.4 | 3.7 |
-| Mean phase error (ps) | 23.1 | 27.7 | 20.2 |
-| Mean phase error of the model, 80-cycle step (ps) | 12.6 | 13.4 | 9.5 |
-| Settling test change (ps), extensions | 1.0, 1 | 1.8, 0 | 2.0, 1 |
-| Change of mean and peak-to-peak error at half the step limit, bypass off (ps) | -0.02, -0.96 | 0.64, -0.26 | -1.87, -1.29 |
-| Numerical cycle-to-cycle error of the transistor core (ps rms) | 0.40 | 0.21 | 0.52 |
-| Reference spur at ph0 (dBc) | -49.5 | -55.3 | -44.8 |
-| Spur reader floor (dBc) | -69.1 | -74.6 | -67.4 |
-| Supply power, every phase loaded by 20 fF (mW) | 7.27 | 8.17 | 6.91 |
-| Model against transistors, fb late and fb early (%) | 5.5, 2.7 | 8.3, 1.8 | 5.0, 11.5 |
-| Model against the whole settling run (%) | 6.9 | 8.6 | 7.3 |
-| CPU minutes, wall minutes | 32.9, 19.2 | 29.9, 18.3 | 40.0, 20.1 |
+| Band, count and icp of the controller | 00, 63, 10 | 11, 58, 00 | 00, 87, 10 |
+| Largest phase error at the detector (ps) | 20.9 | 27.2 | 23.5 |
+| Peak-to-peak phase error (ps) | 3.9 | 2.8 | 4.2 |
+| Mean phase error (ps) | 19.5 | 25.8 | 22.4 |
+| Mean phase error of the model, settled (ps) | 14.2 | 17.1 | 15.4 |
+| Change of mean and peak-to-peak error at half the step limit, bypass off (ps) | 0.59, -1.16 | 0.42, -0.59 | -2.59, -1.22 |
+| Numerical cycle-to-cycle error of the transistor core (ps rms) | 0.76 | 0.04 | 0.76 |
+| Reference spur at ph0 in lock (dBc) | -70.0 | -65.0 | -72.9 |
+| Spur reader floor (dBc) | -74.9 | -74.3 | -72.0 |
+| Supply power in lock, every phase loaded by 20 fF (mW) | 13.71 | 11.15 | 16.62 |
+| Model against transistors, fb late and fb early (%) | 2.6, 4.1 | 1.7, 13.4 | 4.7, 5.2 |
+| Model against the whole settling run (%) | 6.2 | 9.3 | 5.7 |
+| CPU minutes, wall minutes | 42.6, 18.6 | 38.9, 16.9 | 53.8, 24.1 |
 
-The columns come from the CI run of commit f9e8748 (`.ci/run` on a fresh clone), with the three corners' loop benches
-running side by side beside the other benches. The phase error figures come from the settling run (behavioural
-oscillator and divider, every other block schematic) and the spur and power from the ten cycles on the schematic.
-At tt two runs whose reference placement differed by 0.05 ps gave ten-cycle phase errors up to
-10.5 ps apart at one edge, so the model comparison on the ten cycles carries about 2 % of numerical scatter that no
-figure bounds yet.
+The columns come from `signoff sim signoff/pll.toml loop --corner CORNER` at commit fcaed4b, three corners side by
+side. The phase error figures come from the settling run (behavioural oscillator and divider, every other block
+schematic), and the spur and power from the locked run on the extracted ring. At ff the spur lies at the floor, so
+it says only that the spur is below about -66 dBc. Power at tt is 0.65 mW above the figure read earlier in band 01,
+because band 00 runs the ring at about 50 mV more vreg.
 
-One recorded run of the closed form at tt, on the netlists before the fb retiming moved to fb_retimed and before the
-phase buffer's matching output was loaded, gave a lock error of 10.3 ps, a wander of 17.3 ps, a mean phase error of
-2.9 ps, a spur of -70.0 dBc on a floor of -71.3 dBc and 6.76 mW in 41.3 CPU minutes. It predates the numerical bound.
+`make lock` runs the closed form (LOOP_FORM=closed) at one corner, with every cycle from the pump's start at the
+measured options and the move to 400 MHz read from the floor run.
 
 ![Lock transient at the typical corner](plots/lock_typical.png)
 
@@ -104,6 +101,8 @@ The plot is the recorded closed run, drawn by lowrail.lock_plot from its closed.
 ## Closed loop on transistors
 
 These are schematic runs of the loop bench's closed form (`make lock`, LOOP_FORM=closed), made by hand outside CI.
+They were made in band 01 with icp 01 and with bypass=1, before the bench took the controller's band and icp and
+bypass off.
 Every cycle from the pump's start runs at the measured options (20 ps step limit, bypass=1 on KLU), and the lock
 figures are read over the last 16 reference cycles once the settling test holds. The model is compared over every
 settling cycle, from the run's start vctrl and first phase error. The model before the fix is the model at 9b5557a on

@@ -172,7 +172,7 @@ unless the entry says otherwise.
 | At ff_n40C_1v89 the locked run's phase error left the settled 22.4 ps by 72.5 ps within four cycles, and the bench stopped | The whole core ran 1.8 % fast (407.3 MHz) at the vctrl that the fit's band 00 table and regulator line give, because that line, fitted at 1.05 V, puts vreg 6 mV low at 0.96 V there. The 6.7 mV move of vctrl made where the transistor cycles start left the regulator settling inside them | The floor run starts with vctrl moved by the free run's frequency error, and its first cycle lets the regulator follow. The transistor cycles then move vctrl only by the measured options' own frequency shift, about 0.2 % |
 | With the floor and locked runs cut to four cycles, the spur reader's floor read -58.5, -57.1 and -66.5 dBc at tt, ss and ff, and the spur in lock -68.6 and -61.1 dBc at tt and ss, below the floor | Four reference cycles leave the reader's drift fit too few ring edges against the numerical error, where eight cycles read -71.1 dBc at tt | Both runs read eight cycles after one that is skipped |
 | At ff_n40C_1v89, in band 00, the floor run read 1.04 ps rms of cycle-to-cycle error on the noiseless ring against the bench's 1 ps bound (loop bench at b99507b) | With bypass=1 ngspice reuses device currents between time points, which scatters the ring's edges by about a picosecond, and with the pump on it scattered the phase error by up to 15 ps | The measured options take bypass=0. The floor decks of that run, rerun with bypass off, read 0.75, 0.03 and 0.63 ps at tt, ss and ff at the 10 ps step limit. At 15 ps they read 2.13, 0.28 and 0.27 ps, and at 20 ps 2.57 ps at ff, so the error does not fall steadily with the step, and the limit stays at 10 ps |
-| make lock at tt on 583cc74 ran 73 CPU minutes and stopped unsettled after 6 extensions, with group means of 0.72, 5.47, 1.89, -4.10, -1.87, 11.61, 7.57 and 4.75 ps, and its plot step then failed with a message that named no cause (design review H16) | bypass=1 on KLU does not hold the charge on the loop filter, with the pump off as well as on. Short runs at tt from one state near lock (12 reference cycles at the 10 ps step limit, scratch decks made from the closed run of the loop bench at 40836e5) showed it. With the pump off, bypass=1 moved the C1 node by up to 10 uV and vctrl against it wandered by up to 200 uV, and fb drifted by 3 to 13 ps a cycle, while bypass=0 moved the C1 node by 0.01 uV and fb's drift fell smoothly from 2.0 to 0.1 ps a cycle. With the pump on, moving the reference by 0.01 ps changed single cycles by up to 10.6 ps with bypass=1 and by 0.01 ps with bypass=0, and half the step limit left bypass=1's scatter in place (second differences of the phase error of 7.9 ps rms at 5 ps, against 5.5 and 8.8 ps at 10 ps), so the pump's short pulses are not the cause. At K_VCO 0.955 GHz/V a 200 uV error on vctrl moves fb by about 10 ps in one reference cycle. It changes the ring's period by only 1.2 ps, and slowly, so the floor run's cycle-to-cycle figure does not show it. The recipe also ignored the bench's exit code | make lock stops with the bench's failure line and draws the plot only after a bench that printed its figures. The bench's measured options still take bypass=1. With bypass=0 in them, make lock at tt on 40836e5, with the time-out raised, settled after 60 reference cycles with no extension (change 1.91 ps), static phase error 8.2 ps, wander 3.6 ps, numerical bounds -3.72 and +0.79 ps and step_error_pct 3.7 %, in 102.8 CPU minutes and 91.3 wall minutes, longer than the loop bench's 75-minute time-out |
+| make lock at tt on 583cc74 ran 73 CPU minutes and stopped unsettled after 6 extensions, with group means of 0.72, 5.47, 1.89, -4.10, -1.87, 11.61, 7.57 and 4.75 ps, and its plot step then failed with a message that named no cause (design review H16) | bypass=1 on KLU does not hold the charge on the loop filter, with the pump off as well as on. Short runs at tt from one state near lock (12 reference cycles at the 10 ps step limit, scratch decks made from the closed run of the loop bench at 40836e5) showed it. With the pump off, bypass=1 moved the C1 node by up to 10 uV and vctrl against it wandered by up to 200 uV, and fb drifted by 3 to 13 ps a cycle, while bypass=0 moved the C1 node by 0.01 uV and fb's drift fell smoothly from 2.0 to 0.1 ps a cycle. With the pump on, moving the reference by 0.01 ps changed single cycles by up to 10.6 ps with bypass=1 and by 0.01 ps with bypass=0, and half the step limit left bypass=1's scatter in place (second differences of the phase error of 7.9 ps rms at 5 ps, against 5.5 and 8.8 ps at 10 ps), so the pump's short pulses are not the cause. At K_VCO 0.955 GHz/V a 200 uV error on vctrl moves fb by about 10 ps in one reference cycle. It changes the ring's period by only 1.2 ps, and slowly, so the floor run's cycle-to-cycle figure does not show it. The recipe also ignored the bench's exit code | make lock stops with the bench's failure line and draws the plot only after a bench that printed its figures. The measured options take bypass=0 since fcaed4b. With bypass=0 in them, make lock at tt on 40836e5, with the time-out raised, settled after 60 reference cycles with no extension (change 1.91 ps), static phase error 8.2 ps, wander 3.6 ps, numerical bounds -3.72 and +0.79 ps and step_error_pct 3.7 %, in 102.8 CPU minutes and 91.3 wall minutes, longer than the loop bench's 75-minute time-out |
 
 ## Model fits
 
