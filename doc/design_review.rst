@@ -519,8 +519,9 @@ reading of the plan's changes added H19 to H22.
        passes 0.5 V, where at ff it ran on for 430 ns. Earlier, the switch, startup and model benches were cut (README,
        CI time).
      - The loop bench's cpu_minutes: 42.6, 38.9 and 53.8 at tt, ss and ff (signoff sim at commit fcaed4b,
-       three corners side by side), against 52.5, 46.3 and 58.5 in the CI run of 59dbe1d. CI's wall time is in the
-       README (open items loop_cpu and ci_time while it exceeds their targets).
+       three corners side by side), against 52.5, 46.3 and 58.5 in the CI run of 59dbe1d. In the CI run of 1f03b33
+       it read 57.3, 52.6 and 67.9, with its fits, the locked run and bypass off added, and CI took 57.7 minutes
+       (open items loop_cpu and ci_time).
    * - H13
      - The shifted averaging gives no gain in adjacent spacing, as an edge-timing analysis predicts for any causal
        wiring.

@@ -34,33 +34,37 @@ the real-number models in Icarus Verilog with values fitted at that corner. The 
 | pfd, charge_pump, loop_filter, regulator, divider, clock_switch | schematic, with estimated wire loads | not used | the regulator and the loop filter's preset divider, schematic |
 | pll_ctrl | RTL around the real-number models (logic and model benches) | not used | not used |
 
-The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit f93758b, which ended
-SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 65.8 minutes on 8 cores, with all three planted faults
+The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit 1f03b33, which ended
+SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 57.7 minutes on 8 cores, with all three planted faults
 caught (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`, and `signoff run
-signoff/ring.toml`). Its code is that of commit 5a8de22.
+signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pending list.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
-| range_low | at most 320 MHz | 168.7 | 144.9 | 208.6 | extracted ring | vco |
-| range_high | at least 480 MHz | 647.0 | 510.2 | 802.1 | extracted ring | vco |
-| band_overlap | at least 5 % | 180.1 | 149.2 | 193.0 | extracted ring | vco |
-| ring_startup | at most 1000 ns | 378.5 | 377.5 | 338.2 | extracted ring | startup |
-| switch_pulse | at least 1.0 ns | 1.226 | 1.227 | 1.223 | extracted ring, clock at ph0's measured duty cycle | switch |
-| lock_typical_error, lock_corners_error | at most 250 ps | 19.1 | 30.6 | 21.8 | schematic, behavioural oscillator | loop, settling run |
-| lock_typical_wander, lock_corners_wander | at most 20 ps | 2.6 | 3.3 | 1.4 | schematic, behavioural oscillator | loop, settling run |
-| ref_spur | at most -33 dBc | -54.5 | -54.5 | -45.3 | extracted ring | loop, ten cycles |
-| power | at most 14 mW | 13.37 |  |  | extracted ring | loop, ten cycles |
-| static_phase_error (stretch) | within 100 ps | 18.1 | 29.3 | 21.4 | schematic, behavioural oscillator | loop, settling run |
-| model_agreement | at most 20 % | 3.6 | 5.3 | 14.1 | model against extracted ring | loop, ten cycles both ways |
-| phase_spacing | at most 6 ps, 20 samples | 5.73 (worst of 20) |  |  | extracted ring, schematic buffers, mismatch | phases |
-| phase_spacing_nominal (own row) | at most 1.5 ps | 0.88 | 0.97 | 1.47 | extracted ring | phases |
-| lock_time | at most 10 us | 4.28 | 4.60 | 4.28 | model | model |
+| range_low | at most 320 MHz | 187.7 | 160.8 | 231.9 | extracted ring | vco |
+| range_high | at least 480 MHz | 723.6 | 571.3 | 892.7 | extracted ring | vco |
+| band_overlap | at least 5 % | 178.0 | 147.5 | 190.4 | extracted ring | vco |
+| ring_startup | at most 1000 ns | 378.7 | 377.7 | 338.4 | extracted ring | startup |
+| switch_pulse | at least 1.0 ns | 1.225 | 1.222 | 1.220 | extracted ring, clock at ph0's measured duty cycle | switch |
+| lock_typical_error, lock_corners_error | at most 250 ps | 20.9 | 27.2 | 23.5 | schematic, behavioural oscillator | loop, settling run and its rerun |
+| lock_typical_wander, lock_corners_wander | at most 20 ps | 3.9 | 2.8 | 4.2 | schematic, behavioural oscillator | loop, settling run and its rerun |
+| ref_spur | at most -33 dBc | -70.0 | -65.0 | -72.9 | extracted ring | loop, locked run |
+| power | at most 14 mW | 13.71 |  |  | extracted ring | loop, locked run |
+| static_phase_error (stretch) | within 100 ps | 19.5 | 25.8 | 22.4 | schematic, behavioural oscillator | loop, settling run and its rerun |
+| model_agreement | at most 20 % | 4.1 | 13.4 | 5.2 | model against extracted ring | loop, ten cycles both ways |
+| phase_spacing | at most 6 ps, 20 samples | 5.13 (worst of 20) |  |  | extracted ring, schematic buffers, mismatch | phases |
+| phase_spacing_nominal (own row) | at most 1.5 ps | 1.26 | 1.05 | 1.17 | extracted ring | phases |
+| lock_time | at most 10 us | 4.28 | 4.28 | 4.60 | model | model |
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
-| peaking (stretch) | at most 1 dB | 1.26 | 1.25 | 1.35 | model | model |
-| logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 50, 0 | | | model | logic (no corners) |
-| ring_band01 (signoff/ring.toml) | 260 to 505 MHz | 364.5 | 291.6 | 459.9 | extracted ring, schematic buffers | ring_band01 |
+| peaking (stretch) | at most 1 dB | 1.11 | 1.15 | 1.29 | model | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 65, 0 | | | model | logic (no corners) |
+| ring_band01 (signoff/ring.toml) | 294 to 567 MHz | 408.8 | 326.4 | 515.1 | extracted ring, schematic buffers | ring_band01 |
 | jitter, supply_dj, spur_expression | | not built (pending) | | | | |
 | flow rows | | not built (pending) | | | | |
+
+The loop rows come from the band and icp that the controller keeps at each corner (band 00 and icp 10 at tt and
+ff, band 11 and icp 00 at ss). Every figure of the loop bench in that run equals the one of the same bench run with
+`signoff sim` at commit fcaed4b, which has the same code.
 
 "Extracted ring" means the ring extracted from the drawing, with every other block schematic. The settling run
 replaces the ring, its buffers and the divider with a behavioural oscillator fitted to the extracted ring's tuning.
@@ -197,8 +201,12 @@ Python packages into `build/venv` first.
 
 ### CI time
 
-CI must take no more than the 65.8 minutes of the run of f93758b on 8 cores, and later 45. The core's sign-off is
-bound by the total CPU time of its benches, so each bench runs only what its figures need. The table gives the CPU
+CI must take no more than 45 minutes on 8 cores. The run of 1f03b33 took 57.7, against 52.8 at 59dbe1d and 65.8 at
+f93758b. In it the other benches had ended about 20 minutes in, and the three loop benches then ran alone to the end
+of the spec stage (47.2 minutes), so the loop bench's serial chain sets CI's time: its fits took 8.3 to 10.3 wall
+minutes there before its first transistor run, and its cpu_minutes read 57.3, 52.6 and 67.9 at tt, ss and ff. The
+planted faults took 9.9 minutes, set by the divider fault's model bench at ff_n40C_1v89. Before that run the core's
+sign-off was bound by the total CPU time of its benches, so each bench was cut to what its figures need. The table gives the CPU
 minutes of single runs of `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, before the cuts (1e7190f) and
 after them, made while other work shared the machine. They are about a third of the file times of the CI run of
 d6b68b8, in which every bench shared the cores with the others.
