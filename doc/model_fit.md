@@ -11,15 +11,15 @@ standard cells that the upper levels use, and spice/vco_core.spice and spice/pll
 | Deck | Circuit | Fit names |
 |---|---|---|
 | detector | pfd, charge_pump, loop_filter at its preset, divider and clock_switch, wired as in pll_core, with a 400 MHz tap and a 50 MHz reference from 50 Ohm sources through kit buffers | tau_pfd, tau_pfd_long, t_guard, ref_delay, fb_delay, div_ratio, div2_ratio, switch_delay |
-| detector_offset | The same blocks and sources with vctrl held at 1.05 V, and one reference cycle placed at each phase error from -20 to 80 ps in 20 ps steps after a cycle at zero | pfd_offset |
+| detector_offset | The same blocks and sources with vctrl held at 1.05 V and the pump at icp 01 (in the loop bench's comparison, at the loop's vctrl and icp), and one reference cycle placed at each phase error from -20 to 80 ps in 20 ps steps after a cycle at zero | pfd_offset |
 | pump | charge_pump, switches driven through kit inverters, vctrl held by the bench, operating points | icp_up_CODE_VOLTS, icp_dn_CODE_VOLTS, trim_step |
 | filter | loop_filter with the idle pump on vctrl, AC admittance from 1 kHz to 100 MHz, and a second copy settling at its preset from 0.80 V | r1, c1, c2, v_preset, r_preset |
-| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 60 ns, stepped by 10 mV for 40 ns and then to 1.09 V for 40 ns (the loop bench's comparison starts from the loop's own vctrl instead and holds 400, 40 and 60 ns) | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
+| regulator | vco_core in band 01 with its phase and tap loads, vctrl held at 1.05 V for 60 ns, stepped by 10 mV for 40 ns and then to 1.09 V for 40 ns | reg_gain, reg_offset, reg_bandwidth, buffer_delay |
 | ring_00, ring_01, ring_11 | vco_core in that band, vctrl ramped from 0.78 V to 1.37 V at 7 mV/ns | ring_vreg_K, ring_BAND_K |
-| start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising; the run goes on until vreg is within 2 % of vctrl and then 16 expected ring periods more | reg_rise, ring_start, ring_min_vreg |
+| start | vco_core with vreg and every ring node at 0 V, vctrl from the loop filter at its preset, reg_en rising; the run goes on until vreg is within 2 % of vctrl, or for 160 ns after vreg passes 0.5 V, and then 16 expected ring periods more | reg_rise, ring_start, ring_min_vreg |
 
-Every phase of a vco_core deck carries 20 fF. In the loop bench's comparison the tap drives the divider and the
-clock switch as built. In the model bench it drives their Liberty pin capacitance instead (7.2 fF for the divider's
+Every phase of a vco_core deck carries 20 fF. In the model bench and the loop bench the tap drives the divider's and
+the clock switch's Liberty pin capacitance (7.2 fF for the divider's
 four flop clocks, 9.5 fF for the switch's four flop clocks and one nand2 input), because the two blocks held about a
 third of each deck's devices. At tt_025C_1v80 that moved the ring tables by 0.006 % at most, reg_gain by 0.012 %,
 reg_offset by 0.13 mV and buffer_delay by 0.85 ps, and left lock_time_us, peaking_db and assert_failures unchanged,
@@ -49,9 +49,9 @@ A few names need a note on how they are read:
   end.
   The regulator settles with a slow tail (at typical about 0.4 mV over 150 ns after the run starts, at ss_125C_1v71
   about 1 mV over 120 ns, and 0.3 mV over 100 ns after the step). 1 mV of vreg moves the ring by 0.15 to 0.2 %,
-  which the loop's step feels, so the loop bench's comparison holds about as long as its core runs before the pump
-  starts. At ss_125C_1v71 a 120 ns hold read vreg 0.6 mV low against a 400 ns hold. The model bench's lock time and
-  assertions do not need that, and it holds shorter.
+  which the loop's step feels. At ss_125C_1v71 a 120 ns hold read vreg 0.6 mV low against a 400 ns hold. Both the
+  model bench and the loop bench hold shorter, because the loop bench's comparison starts the model at its own lock
+  point, found in trial runs, so the line's offset does not reach the step.
 - reg_bandwidth is 1 / (2 pi tau), where tau is the time to 63 % of the 10 mV step in vreg averaged over each ring
   period. The loop moves vreg by a few mV, and the 40 mV step reads about 20 % lower (16.4 against 20.2 MHz at
   ss_125C_1v71), so the model's regulator is faster than the real one on large steps.
