@@ -355,8 +355,8 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
        and spur_floor_dbc come from the transistor ring's floor run.
      - The loop bench's figures numerical_jitter_ps (refused at 1 ps or more) and spur_floor_dbc beside ref_spur_dbc
        and power_mw at every corner: 0.40, 0.21 and 0.52 ps rms and floors of -69.1, -74.6 and -67.4 dBc in the CI
-       run of commit f9e8748. The scatter between ten-cycle runs is not bounded yet (open item
-       ten_cycles_bound).
+       run of commit f9e8748. The scatter between ten-cycle runs came from bypass=1 and went with bypass off, and
+       step_bound_pct now bounds step_error_pct (H10).
    * - G9
      - The seeded start-up control could not fail, because its seed was gone before vreg existed.
      - low
@@ -393,7 +393,7 @@ step on varied fits, and by short ngspice runs of the ring from the latched stat
      - numerical_bound_static_ps and numerical_bound_wander_ps beside the lock figures at every corner (at most 1.87
        and 1.29 ps in the CI run of commit f9e8748). Runs of the detector's balance showed that bypass=1 moves the
        closed form's static phase error by about 20 ps (doc/failures.md), and one of the two closed runs at tt did not
-       settle within 108 cycles (open item closed_form_settling).
+       settle within 108 cycles, until the measured options took bypass off (H16).
 
 Drawn ring, phases and repaired controller
 ------------------------------------------
