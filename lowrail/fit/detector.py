@@ -69,6 +69,17 @@ def balance_error(errors, charges):
     return float(np.interp(0.0, charges, errors))
 
 
+def core_codes(vdd, icp):
+    """Sources of the pump code, the trim at 100 and the clock switch's idle controls."""
+    return f"""vicp1 icp1 0 {vdd if icp[0] == "1" else 0}
+vicp0 icp0 0 {vdd if icp[1] == "1" else 0}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vselect select 0 0
+vref_lost ref_lost 0 0"""
+
+
 def fit_detector(runner, offset_at=OFFSET_VCTRL, offset_icp=OFFSET_ICP):
     """Detector, pump, filter, divider and switch from a tap clock and a reference. The charge balance is found with
     vctrl held at offset_at and the pump at code offset_icp."""
@@ -101,13 +112,7 @@ vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0), (guard_on - 2e-
 vguard_en guard_en 0 {pwl([(0, 0), (guard_on, 0), (guard_on + 0.1e-9, vdd)])}
 vpfd_long pfd_long 0 {pwl([(0, 0), (long_on, 0), (long_on + 0.1e-9, vdd), (guard_on, vdd), (guard_on + 0.1e-9, 0)])}
 vpreset preset 0 {high}
-vicp1 icp1 0 0
-vicp0 icp0 0 {high}
-vtrim2 trim2 0 {high}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-vselect select 0 0
-vref_lost ref_lost 0 0
+{core_codes(vdd, "01")}
 
 * blocks as wired in the core, the filter held at its preset
 xpfd ref fb_retimed pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd 0 pfd
@@ -191,13 +196,7 @@ vpump_en pump_en 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, vdd)])}
 vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0)])}
 vguard_en guard_en 0 0
 vpfd_long pfd_long 0 0
-vicp1 icp1 0 {vdd if icp[0] == "1" else 0}
-vicp0 icp0 0 {vdd if icp[1] == "1" else 0}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-vselect select 0 0
-vref_lost ref_lost 0 0
+{core_codes(vdd, icp)}
 
 * blocks as wired in the core, vctrl held by the bench so that its current is the pump's
 xpfd ref fb_retimed pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd 0 pfd
