@@ -429,6 +429,13 @@ def test_fitted_tuning_reads_the_segment_that_holds_400_mhz():
     assert tuning["slope"] == pytest.approx(1.6e9, rel=1e-9)
 
 
+def test_fitted_tuning_at_the_first_point_reads_the_first_segment():
+    values = tuning_values([400e6, 500e6, 650e6, 800e6, 950e6])
+    tuning = band.fitted_tuning(values, "11")
+    assert tuning["vreg"] == pytest.approx(0.80, abs=1e-9)
+    assert tuning["slope"] == pytest.approx(0.8e9, rel=1e-9)
+
+
 @pytest.mark.parametrize("frequencies", [[420e6, 500e6, 600e6, 700e6, 800e6], [100e6, 150e6, 200e6, 250e6, 300e6],
                                          [700e6, 575e6, 450e6, 325e6, 200e6]])
 def test_fitted_tuning_refuses_a_band_that_misses_400_mhz_or_falls(frequencies):

@@ -36,7 +36,7 @@ def fitted_tuning(values, band):
         raise BenchError(f"band {band} spans {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz over vreg "
                          f"{vregs[0]:.3f} to {vregs[-1]:.3f} V, which misses 400 MHz")
     vreg = float(np.interp(TARGET_HZ, frequencies, vregs))
-    index = min(int(np.searchsorted(frequencies, TARGET_HZ)), len(vregs) - 1)
+    index = min(max(int(np.searchsorted(frequencies, TARGET_HZ)), 1), len(vregs) - 1)
     gain, offset = values["reg_gain"], values["reg_offset"]
     slope = (frequencies[index] - frequencies[index - 1]) / (vregs[index] - vregs[index - 1]) * gain
     vctrl = (vreg - offset) / gain
