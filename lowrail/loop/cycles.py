@@ -46,30 +46,37 @@ def ring_counts(table, runner, start, stop):
     return fb_edges, [len(window(ph0, begin, end)) for begin, end in zip(fb_edges, fb_edges[1:])]
 
 
-def ten_cycles(runner, band, slope, free, settled, side):
-    """Transistors alone, started in lock from the floor run, with fb 0.5 ns late or early."""
-    runner = runner.branch()
+def placed_cycles(runner, band, free, state, placed, cycles, name, label, note=""):
+    """Transistor cycles that continue the floor run with the reference placed at a phase error, checked for their
+    placement and count. Returns the table, its stop, the phase errors and the first reference edge."""
     level = runner.vdd / 2
-    direction = DIRECTIONS[side]
     begin = free["stop"]
-    state, vctrl, static = lock_start(free, slope, settled, side)
-    placed = static + direction * TEN_OFFSET
     first_ref, pump_on = place(begin, free, TARGET_HZ, placed)
-    stop = first_ref + TEN_CYCLES * REF_PERIOD - REF_PERIOD / 4
-    name = f"ten_cycles_{side}"
+    stop = first_ref + cycles * REF_PERIOD - REF_PERIOD / 4
     table, _ = runner.core(name, band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
                            options=free["options"])
     table = shifted(table, begin)
     edges, errors = loop_phase_errors(table, runner.ref_node, runner.fb_node, level, REF_PERIOD,
                                       first_ref - REF_PERIOD / 4, stop)
-    say(f"  {side}: phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in errors)
-        + " ps")
+    say(f"  {label}: phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in errors)
+        + f" ps{note}")
     check_placement(errors[0], placed)
 
     # count one fb edge to each reference edge and 8 ring cycles to each fb cycle
     fb_edges, counts = ring_counts(table, runner, first_ref - REF_PERIOD / 4, stop)
-    say(f"  {side}: {len(edges)} reference edges, {len(fb_edges)} fb edges, ph0 cycles in each fb cycle: {counts}")
-    check_count(TEN_CYCLES, len(edges), len(fb_edges), counts)
+    say(f"  {label}: {len(edges)} reference edges, {len(fb_edges)} fb edges, ph0 cycles in each fb cycle: {counts}")
+    check_count(cycles, len(edges), len(fb_edges), counts)
+    return table, stop, errors, first_ref
+
+
+def ten_cycles(runner, band, slope, free, settled, side):
+    """Transistors alone, started in lock from the floor run, with fb 0.5 ns late or early."""
+    runner = runner.branch()
+    direction = DIRECTIONS[side]
+    state, vctrl, static = lock_start(free, slope, settled, side)
+    placed = static + direction * TEN_OFFSET
+    name = f"ten_cycles_{side}"
+    table, stop, errors, first_ref = placed_cycles(runner, band, free, state, placed, TEN_CYCLES, name, side)
 
     # check that the pump moves fb back towards the settled error
     # The move is read on the C1 node between quiet points, because vctrl read at a reference edge carries the
@@ -114,25 +121,12 @@ def check_correction(side, start_offset, end_offset, control_move):
 def locked_cycles(runner, band, slope, free, settled):
     """Transistors alone, started at the settled phase error with the pump on, for spur and power in lock."""
     runner = runner.branch()
-    level = runner.vdd / 2
-    begin = free["stop"]
     state, vctrl, static = lock_start(free, slope, settled, "locked")
-    first_ref, pump_on = place(begin, free, TARGET_HZ, static)
     cycles = LOCKED_SKIP_CYCLES + LOCKED_CYCLES
-    stop = first_ref + cycles * REF_PERIOD - REF_PERIOD / 4
-    table, _ = runner.core("locked", band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
-                           options=free["options"])
-    table = shifted(table, begin)
-    edges, errors = loop_phase_errors(table, runner.ref_node, runner.fb_node, level, REF_PERIOD,
-                                      first_ref - REF_PERIOD / 4, stop)
-    say("  locked: phase error at each reference edge: " + " ".join(f"{error * 1e12:.1f}" for error in errors)
-        + f" ps, settled error {static * 1e12:.1f} ps")
-    check_placement(errors[0], static)
+    table, stop, errors, _ = placed_cycles(runner, band, free, state, static, cycles, "locked", "locked",
+                                           f", settled error {static * 1e12:.1f} ps")
 
-    # count, and hold within a tenth of the step of the settled error
-    fb_edges, counts = ring_counts(table, runner, first_ref - REF_PERIOD / 4, stop)
-    say(f"  locked: {len(edges)} reference edges, {len(fb_edges)} fb edges, ph0 cycles in each fb cycle: {counts}")
-    check_count(cycles, len(edges), len(fb_edges), counts)
+    # hold within a tenth of the step of the settled error
     check_hold(errors, static)
     return {"table": table, "stop": stop, "errors": errors, "start_vctrl": vctrl, "name": "locked",
             "cycles": LOCKED_CYCLES}
