@@ -1,8 +1,10 @@
 """Logic runs in Icarus Verilog"""
 
+import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lowrail import fit
@@ -181,16 +183,25 @@ def run_bench(fit_path, folder, cases="all", window_ends=False):
             say(f"{window_path.name}: ring frequencies times {scale:.4f}")
             runs += [(name, window_path, [f"+kept={count}"]) for name in names if name not in SLOW_RING_CASES]
 
-    # run every case, keeping its misses
-    failures, checks, broken, missed, lock_time = 0, 0, [], [], None
-    for name, case_fit, extra in runs:
-        label = f"{name} on {case_fit.name}"
-        say(f"case {label}")
+    # run every case, one simulator a case on the cores that are free, and report them in order
+    def run_case(run):
+        name, case_fit, extra = run
         try:
             text = simulate(image, [f"+fit={case_fit.resolve()}", f"+case={name}", *extra],
                             folder / f"{name}.{case_fit.stem}.log")
-            report = read_case(text, name)
+            return read_case(text, name), None
         except BenchError as error:
+            return None, error
+
+    workers = free_cores()
+    say(f"{len(runs)} cases on {workers} simulators at once")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outcomes = list(pool.map(run_case, runs))
+    failures, checks, broken, missed, lock_time = 0, 0, [], [], None
+    for (name, case_fit, extra), (report, error) in zip(runs, outcomes):
+        label = f"{name} on {case_fit.name}"
+        say(f"case {label}")
+        if error is not None:
             say(f"  could not run: {error}")
             broken.append(label)
             continue
@@ -245,6 +256,13 @@ def run_reset_test(folder):
     report = read_reset(simulate(image, [], folder / "reset.log"))
     say(f"reset test: {report['trials']} trials, {report['checked']} outputs checked, {report['unknown']} unknown")
     return {"unknown_outputs": report["unknown"]}
+
+
+def free_cores(cores=None, load=None):
+    """Simulators to run at once: the cores of this process less the load average's busy ones, at least one."""
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    load = os.getloadavg()[0] if load is None else load
+    return max(1, min(cores, cores - round(load)))
 
 
 def cpu_minutes():

@@ -138,3 +138,14 @@ def test_power_on_log_with_a_garbled_band_fails():
     text = (CASES / "power_on_ss.log").read_text().replace("pull_in band 11", "pull_in band 1x")
     with pytest.raises(logic_run.BenchError):
         logic_run.read_settings(text)
+
+
+def test_free_cores_takes_the_busy_ones_off():
+    assert logic_run.free_cores(8, 0.0) == 8
+    assert logic_run.free_cores(8, 2.4) == 6
+    assert logic_run.free_cores(8, 5.6) == 2
+
+
+def test_free_cores_keeps_one_simulator():
+    assert logic_run.free_cores(8, 20.0) == 1
+    assert logic_run.free_cores(1, 0.0) == 1
