@@ -3,7 +3,7 @@
 VENV = build/venv
 PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
-LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
+LOOP_RUN = build/signoff/closed_loop.sim.loop/spec/loop/$(CORNER)
 
 .PHONY: venv test lint check ring-rc lock tuning behavioural bench fit-typical synth-check crossings phases-compare layout layout-plot clean
 
@@ -48,10 +48,12 @@ ring-rc: venv layout
 
 # closed loop on transistors at one corner, with its plot
 # CI runs the two-run form, because the closed form needs more than its 30 CPU minutes at every corner.
+# signoff/closed_loop.toml is the core's configuration with every time-out doubled, since the closed form with its bound
+# rerun needs more than the loop bench's 120 minutes.
 # signoff sim also exits non-zero when a figure misses its row, so the bench's own log decides whether to plot. A
 # failed bench stops the target with its own failure line, and a missed row fails the target after the plot.
 lock: venv layout
-	@LOOP_FORM=closed PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml loop --corner $(CORNER); \
+	@LOOP_FORM=closed PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/closed_loop.toml loop --corner $(CORNER); \
 	status=$$?; \
 	if [ ! -f $(LOOP_RUN)/command.log ]; then \
 		echo "the loop bench did not start; see signoff's message above"; \
