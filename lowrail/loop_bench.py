@@ -45,6 +45,10 @@ def write_closed(path, runner, closed):
 
 def main():
     began = monotonic()
+
+    def stage(text):
+        say(f"stage at {(monotonic() - began) / 60:.1f} wall minutes: {text}")
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -68,6 +72,7 @@ def main():
     # band, count and icp of the controller, and the band's tuning, from the model fitted at this corner
     settings = controller_settings(folder / "model", header, netlist, vdd, corner)
     band, icp = settings["band"], settings["icp"]
+    stage("band and icp found")
     tuning = fitted_tuning(settings["values"], band)
     vctrl, slope = tuning["vctrl"], tuning["slope"]
 
@@ -90,10 +95,12 @@ def main():
     state = start_point(runner, band, vctrl)
     free = free_run(runner, band, vctrl, slope, state)
     check_numerical(free["jitter"], free["options"])
+    stage("start, free and floor runs done")
 
     # settle, then the transistor cycles from the floor run: both steps and one in lock
     if form == "two-run":
         closed = settling_run.result()
+        stage("settling run done")
         with ThreadPoolExecutor(max_workers=len(DIRECTIONS) + 1) as pool:
             runs = {side: pool.submit(ten_cycles, runner, band, slope, free, closed, side) for side in DIRECTIONS}
             locked_run = pool.submit(locked_cycles, runner, band, slope, free, closed)
@@ -104,6 +111,7 @@ def main():
         closed["bound"] = numerical_bound(runner, band, closed)
         tens = None
         locked = {"table": closed["table"], "stop": closed["stop"], "cycles": MEASURED_CYCLES, "name": "closed"}
+    stage("transistor cycles done" if tens is not None else "closed run and its bound rerun done")
     write_closed(folder / "closed.txt", runner, closed)
 
     # lock figures, then spur and power in lock
@@ -116,6 +124,7 @@ def main():
     # options, and a tuning a few tenths of a percent apart would add a drift of tens of ps a cycle to the step.
     fit_path = comparison.result()
     beside.shutdown()
+    stage("comparison fit done")
     model_vctrl = model_lock(fit_path, band, icp, vctrl, slope, fit_path.parent)
     say(f"  the model locks at vctrl {model_vctrl:.5f} V, the fit's tuning at {vctrl:.5f} V")
     errors = closed["errors"]
