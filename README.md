@@ -43,6 +43,7 @@ signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pe
 |---|---|---|---|---|---|---|
 | range_low | at most 320 MHz | 187.7 | 160.8 | 231.9 | extracted ring | vco |
 | range_high | at least 480 MHz | 723.6 | 571.3 | 892.7 | extracted ring | vco |
+| range_high as drawn: band 11 at vreg 1.30 V with wire resistance | at least 480 MHz (plan: 504 at ss) | 597.6 | 487.6 | 711.6 | extracted ring with wire resistance | ring_band11 of `make ring-rc`, run at eb1ea89 outside CI |
 | band_overlap | at least 5 % | 178.0 | 147.5 | 190.4 | extracted ring | vco |
 | ring_startup | at most 1000 ns | 378.7 | 377.7 | 338.4 | extracted ring | startup |
 | switch_pulse | at least 1.0 ns | 1.225 | 1.222 | 1.220 | extracted ring, clock at ph0's measured duty cycle | switch |

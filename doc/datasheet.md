@@ -173,6 +173,24 @@ period by less than 0.1 % in a 10 ns run of ring and buffers, and it adds to the
 The plot is made by `make tuning` from the vco bench at the three corners, on the extracted ring (drawn from the vco
 runs at 5a8de22).
 
+### Highest frequency on the drawn ring
+
+range_high is judged in CI on the ring extracted with capacitance only. The same drawing extracted with the
+resistance of every net as well runs only in `make ring-rc`, outside CI, and there band 11 has far less to spare at
+ss. Both views of the drawing and cell of fa8058e, which no later commit has changed:
+
+| Figure | View | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
+|---|---|---|---|---|---|
+| range_high, band 11 at vctrl 1.30 V through the regulator (MHz) | extracted ring, capacitance only | 723.6 | 571.3 | 892.7 | vco bench, CI run of 1f03b33 |
+| Band 11 at vreg 1.30 V (MHz) | extracted ring with wire resistance | 597.6 | 487.6 | 711.6 | ring_band11 of `make ring-rc` (`signoff run benches/ring_rc.toml`), eb1ea89 |
+| Band 11 count at the preset level | extracted ring with wire resistance | 65 | 50 | 84 | the same run |
+
+At ss band 11 with wire resistance lies 1.6 % above the 480 MHz of range_high, short of the plan's 5 % (504 MHz,
+open item range_high_margin), and the band search keeps count 50 there, two above the lowest it accepts. The
+resistance costs about 15 % at ss, most of it in the diffusion contacts of the devices' source stripes (page Ring
+layout). Any change of the ring's load, the phase buffers' input among them, moves this figure, so such a change is
+run through `make ring-rc` before it lands.
+
 ## Ring (bench ring)
 
 The ring bench drives vreg from a source and loads every phase buffer with 20 fF and a tap-buffer input.
