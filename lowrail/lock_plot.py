@@ -7,7 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from lowrail.loop_bench import REF_PERIOD  # noqa: E402
+from lowrail.loop.common import REF_PERIOD  # noqa: E402
 from lowrail.measure import lock_figures, loop_phase_errors  # noqa: E402
 from lowrail.waveform import crossings, read_table  # noqa: E402
 
