@@ -607,3 +607,56 @@ def test_core_deck_puts_the_reference_crossing_at_its_delay(monkeypatch):
     assert source == ["vref ref_source 0 pulse(0 1.8 4.925e-09 1.5e-10 1.5e-10 9.85e-09 2e-08)"]
     with pytest.raises(common.BenchError):
         runner.core("deck", "01", 30e-9, 50e-12, core.preset(1.0))
+
+
+class StartRunner:
+    """Stands in for the core runner in the start runs: each named run gives a state or raises."""
+
+    def __init__(self, outcomes):
+        self.outcomes = outcomes
+
+    def branch(self):
+        return self
+
+    def core(self, name, *args, **options):
+        outcome = self.outcomes[name]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return None, outcome
+
+
+def good_state(vctrl):
+    return {"xcore.vctrl": vctrl, "xcore.xvco.vreg": vctrl - 0.002}
+
+
+def test_start_point_takes_the_first_run_that_holds_the_preset():
+    outcomes = {f"start_{k}": common.FalseStart(f"start_{k} refused") for k in range(1, 5)}
+    outcomes["start_5"] = good_state(0.963)
+    assert free.start_point(StartRunner(outcomes), "00", 0.963) == good_state(0.963)
+
+
+def test_start_point_refuses_a_state_off_the_preset():
+    outcomes = {f"start_{k}": good_state(0.963) for k in range(1, 6)}
+    outcomes["start_1"] = {"xcore.vctrl": 0.183, "xcore.xvco.vreg": 0.18}
+    outcomes["start_2"] = good_state(0.950)
+    assert free.start_point(StartRunner(outcomes), "00", 0.963) == good_state(0.950)
+
+
+def test_start_point_keeps_the_order_whatever_fails_later():
+    outcomes = {f"start_{k}": common.BenchError("ngspice failed") for k in range(1, 6)}
+    outcomes["start_1"] = good_state(1.05)
+    assert free.start_point(StartRunner(outcomes), "00", 1.05) == good_state(1.05)
+
+
+def test_start_point_fails_on_a_broken_run_before_any_good_one():
+    outcomes = {f"start_{k}": good_state(1.05) for k in range(1, 6)}
+    outcomes["start_1"] = common.FalseStart("start_1 refused")
+    outcomes["start_2"] = common.BenchError("ngspice failed in start_2")
+    with pytest.raises(common.BenchError, match="start_2"):
+        free.start_point(StartRunner(outcomes), "00", 1.05)
+
+
+def test_start_point_fails_when_every_run_is_refused():
+    outcomes = {f"start_{k}": common.FalseStart("refused") for k in range(1, 6)}
+    with pytest.raises(common.BenchError, match="every one"):
+        free.start_point(StartRunner(outcomes), "00", 1.05)

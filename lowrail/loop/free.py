@@ -1,5 +1,7 @@
 """Start, free and floor runs of the transistor core"""
 
+from concurrent.futures import ThreadPoolExecutor
+
 from lowrail.loop.common import (FIRST_REF, FLOOR_CYCLES, FLOOR_SKIP_CYCLES, FREE_RUN, MEASURED, NUMERICAL_LIMIT,
                                  REF_HZ, REF_PERIOD, RESET_RELEASE, SANE_ERROR, SANE_OFFSET, START_RUN, STARTS,
                                  TARGET_HZ, BenchError, FalseStart, say, shifted)
@@ -13,18 +15,30 @@ def start_point(runner, band, vctrl):
     """Operating point of the whole core with bypass off.
 
     KLU with bypass on settled on a false operating point at ff_n40C_1v89, so the later runs start from this one.
-    Each start run that needs true gmin stepping or leaves the preset is refused, and the next set of options is
-    tried.
+    Each start run that needs true gmin stepping or leaves the preset is refused, and the first in the order of
+    STARTS that is not refused gives the point. The start runs go side by side, because at ff_n40C_1v89 the first
+    four are refused, which cost 3.4 CPU minutes one after another on the loop bench's longest chain.
     """
-    for attempt, options in enumerate(STARTS, start=1):
+    def attempt(numbered):
+        number, options = numbered
         try:
-            _, state = runner.core(f"start_{attempt}", band, START_RUN, FIRST_REF, preset(vctrl), reset="low",
-                                   options=options)
-            check_preset(state, vctrl, f"start_{attempt}")
-        except FalseStart as error:
+            _, state = runner.branch().core(f"start_{number}", band, START_RUN, FIRST_REF, preset(vctrl),
+                                            reset="low", options=options)
+            check_preset(state, vctrl, f"start_{number}")
+        except BenchError as error:
+            return None, error
+        return state, None
+
+    # a run that failed outright stops the bench only where the runs before it were all refused
+    with ThreadPoolExecutor(max_workers=len(STARTS)) as pool:
+        outcomes = list(pool.map(attempt, enumerate(STARTS, start=1)))
+    for number, (state, error) in enumerate(outcomes, start=1):
+        if isinstance(error, FalseStart):
             say(f"  {error}")
             continue
-        say(f"  operating point from run start_{attempt}: {len(state)} nodes")
+        if error is not None:
+            raise error
+        say(f"  operating point from run start_{number}: {len(state)} nodes")
         return state
     raise BenchError(f"every one of the {len(STARTS)} start runs needed true gmin stepping or left the preset")
 
