@@ -173,6 +173,9 @@ unless the entry says otherwise.
 | With the floor and locked runs cut to four cycles, the spur reader's floor read -58.5, -57.1 and -66.5 dBc at tt, ss and ff, and the spur in lock -68.6 and -61.1 dBc at tt and ss, below the floor | Four reference cycles leave the reader's drift fit too few ring edges against the numerical error, where eight cycles read -71.1 dBc at tt | Both runs read eight cycles after one that is skipped |
 | At ff_n40C_1v89, in band 00, the floor run read 1.04 ps rms of cycle-to-cycle error on the noiseless ring against the bench's 1 ps bound (loop bench at b99507b) | With bypass=1 ngspice reuses device currents between time points, which scatters the ring's edges by about a picosecond, and with the pump on it scattered the phase error by up to 15 ps | The measured options take bypass=0. The floor decks of that run, rerun with bypass off, read 0.75, 0.03 and 0.63 ps at tt, ss and ff at the 10 ps step limit. At 15 ps they read 2.13, 0.28 and 0.27 ps, and at 20 ps 2.57 ps at ff, so the error does not fall steadily with the step, and the limit stays at 10 ps |
 | make lock at tt on 583cc74 ran 73 CPU minutes and stopped unsettled after 6 extensions, with group means of 0.72, 5.47, 1.89, -4.10, -1.87, 11.61, 7.57 and 4.75 ps, and its plot step then failed with a message that named no cause (design review H16) | bypass=1 on KLU does not hold the charge on the loop filter, with the pump off as well as on. Short runs at tt from one state near lock (12 reference cycles at the 10 ps step limit, scratch decks made from the closed run of the loop bench at 40836e5) showed it. With the pump off, bypass=1 moved the C1 node by up to 10 uV and vctrl against it wandered by up to 200 uV, and fb drifted by 3 to 13 ps a cycle, while bypass=0 moved the C1 node by 0.01 uV and fb's drift fell smoothly from 2.0 to 0.1 ps a cycle. With the pump on, moving the reference by 0.01 ps changed single cycles by up to 10.6 ps with bypass=1 and by 0.01 ps with bypass=0, and half the step limit left bypass=1's scatter in place (second differences of the phase error of 7.9 ps rms at 5 ps, against 5.5 and 8.8 ps at 10 ps), so the pump's short pulses are not the cause. At K_VCO 0.955 GHz/V a 200 uV error on vctrl moves fb by about 10 ps in one reference cycle. It changes the ring's period by only 1.2 ps, and slowly, so the floor run's cycle-to-cycle figure does not show it. The recipe also ignored the bench's exit code | make lock stops with the bench's failure line and draws the plot only after a bench that printed its figures. The measured options take bypass=0 since fcaed4b. With bypass=0 in them, make lock at tt on 40836e5, with the time-out raised, settled after 60 reference cycles with no extension (change 1.91 ps), static phase error 8.2 ps, wander 3.6 ps, numerical bounds -3.72 and +0.79 ps and step_error_pct 3.7 %, in 102.8 CPU minutes and 91.3 wall minutes, longer than the loop bench's 75-minute time-out |
+| With a closed-form run of make lock beside it, CI on a fresh clone took 125 minutes, past the 120 in which a landing's CI must end: the logic bench stopped at its 15-minute time-out, the startup bench at ff_n40C_1v89 at its 40, and both logic faults then read as caught by nothing (design review J1) | Every time-out had little more than its bench's run time in a quiet CI run. The logic bench ran its 64 Icarus cases one after another, the loop bench ran the same nine fit decks as the model bench at each corner, and at ff_n40C_1v89 it tried its start runs one after another, four of them refused | The logic bench runs one simulator a case on the cores that the load average leaves free. The loop bench reads the model bench's fits through a cache of the sign-off run, keyed by the netlist, header and sources, and runs its start runs side by side, keeping the first in order that holds the preset. Every bench's time-out is at least twice its longest run in the CI run of 2ca80d1 (README, CI time) |
+| make lock at tt beside CI settled after 68 reference cycles and was then stopped by the loop bench's 120-minute time-out in its bound rerun (design review J2) | The closed form at tt, with its 320 ns bound rerun at a 5 ps step, needs about as long as the time-out on a shared machine | make lock runs signoff/closed_loop.toml, the core's configuration with every time-out doubled (patience 2). On a fresh clone of 0ba679b beside a CI run the bench ended in 76.8 wall minutes with its figures |
+| That make lock then stopped in its plot step with an ImportError: lowrail.loop_bench has no REF_PERIOD (fresh clone of 0ba679b) | The split of the loop bench into lowrail/loop/ moved its settings to lowrail.loop.common, and no test ran the plot | The plot takes REF_PERIOD from lowrail.loop.common (1384ee4), and tests/test_lock_plot.py runs it on tables with fb late and early |
 
 ## Model fits
 
