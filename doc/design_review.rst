@@ -594,3 +594,52 @@ reading of the plan's changes added H19 to H22.
      - The rails were drawn first, as a tree that a later wiring can keep. The benches of both ring configurations
        read the ring as drawn.
      - signoff/ring.toml and benches/ring_rc.toml after every change of the cell or wiring.
+
+Fifth review
+------------
+
+Clean clones of main at e57a9d6, with an empty HOME, were run and read, with `make lock` beside CI. H1, H3, H6, H7
+and H9 to H11 hold as repaired. Four faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - With `make lock` beside it, CI took 125 minutes: the logic bench and the startup bench at ff_n40C_1v89 hit
+       their time-outs, and both logic faults then read as caught by nothing.
+     - high
+     - The logic bench runs its cases side by side on the cores that the load average leaves free. The loop bench
+       reads the model bench's fits from a cache of the sign-off run and runs its start runs side by side. Every
+       bench's time-out is at least twice its longest run in the CI run of 2ca80d1, named beside its key.
+     - `.ci/run` on fresh clones of ffbf2d6: 44.4 minutes on a quiet machine, and 77.8 minutes with two `yes`
+       processes and `make lock` beside it, passed, with the same verdicts and all faults caught (README, CI time).
+   * - J2
+     - `make lock` cannot finish within its own time-out: beside CI the closed form settled after 68 cycles and was
+       stopped by the loop bench's 120 minutes in its bound rerun.
+     - high
+     - make lock runs signoff/closed_loop.toml, the core's configuration with every time-out doubled. Its first run
+       on a fresh clone (0ba679b) ended the bench in 76.8 wall minutes with its figures and then failed in the plot
+       step on an import that the bench's split had broken; the plot's import is mended and tested.
+     - `make lock` on a fresh clone of ffbf2d6 beside the loaded CI run: ended with its figures and redrawn plot, 91.5 CPU and 83.5 wall minutes for the bench (README).
+   * - J3
+     - The published spur expression, fed the nominal pump current, reads 12 dB low at trim 000.
+     - medium
+     - Not built yet. The spur expression is to take the current of the source that conducts alone after the
+       reset overlap and the magnitude of the difference, with tests of both signs at 20 % and 50 % mismatch
+       against the Fourier series; it comes with the spur bench.
+     - Open items spur_bench and pll:spec:spur_expression.
+   * - J4
+     - range_high on the ring extracted with wire resistance has 1.6 % to spare at ss, and the documents gave only
+       the capacitance-only figure.
+     - medium
+     - The README's table and the datasheet's oscillator section give band 11 at vreg 1.30 V with wire resistance
+       (597.6, 487.6 and 711.6 MHz, count 50 at ss) beside range_high on the capacitance-only ring (723.6, 571.3 and
+       892.7 MHz), each with its run. A change of the ring's load runs `make ring-rc` before it lands.
+     - ring_band11 of `signoff run benches/ring_rc.toml` at eb1ea89, whose ring and buffers no later commit has
+       changed, and the vco bench in the quiet CI run of ffbf2d6 (open item range_high_margin).

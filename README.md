@@ -37,7 +37,8 @@ the real-number models in Icarus Verilog with values fitted at that corner. The 
 The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit 1f03b33, which ended
 SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 57.7 minutes on 8 cores, with all three planted faults
 caught (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`, and `signoff run
-signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pending list.
+signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pending list. The quiet CI run of
+ffbf2d6 (44.4 minutes, CI time below) and the run of e57a9d6 printed the same core table, row for row.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -202,12 +203,55 @@ Python packages into `build/venv` first.
 
 ### CI time
 
-CI must take no more than 45 minutes on 8 cores. The run of 1f03b33 took 57.7, against 52.8 at 59dbe1d and 65.8 at
-f93758b. In it the other benches had ended about 20 minutes in, and the three loop benches then ran alone to the end
-of the spec stage (47.2 minutes), so the loop bench's serial chain sets CI's time: its fits took 8.3 to 10.3 wall
-minutes there before its first transistor run, and its cpu_minutes read 57.3, 52.6 and 67.9 at tt, ss and ff. The
-planted faults took 9.9 minutes, set by the divider fault's model bench at ff_n40C_1v89. Before that run the core's
-sign-off was bound by the total CPU time of its benches, so each bench was cut to what its figures need. The table gives the CPU
+CI must take no more than 45 minutes on 8 cores, and pass on a machine where other work takes two cores. Two runs of
+`.ci/run` on fresh clones of ffbf2d6 with an empty HOME record it:
+
+| Run | Machine | Wall minutes | Verdict |
+|---|---|---|---|
+| quiet | nothing else running | 44.4 | passed: SIGNOFF OPEN for the core (50 of 63 rows, every miss pending), SIGNOFF PASS for the ring, all faults caught |
+| under load | two `yes > /dev/null` processes and `make lock` (a third core, and four during its fits) beside it | 77.8 | passed, with the same verdicts and all faults caught |
+
+The stages of the quiet run, in wall minutes:
+
+| Stage | Minutes | What sets it |
+|---|---|---|
+| venv, lint, unit tests and `make layout` | 0.6 | |
+| core's spec stage | 35.4 | the loop bench at ff_n40C_1v89, which starts 8.8 minutes in, when the benches ahead of it in the row order free a core, and runs 26.9 minutes |
+| core's planted faults | 8.4 | the divider fault's model bench, which runs its nine fit decks on the patched divider at all three corners beside the two logic faults |
+| ring's sign-off, beside the core's | 3.4 | |
+
+Each bench's time-out is at least twice its longest run in the CI run of 2ca80d1 (a trial run beside `make lock`,
+39.0 minutes), named beside its key in `signoff/pll.toml` and `signoff/ring.toml`. In the quiet run of ffbf2d6 the
+longest runs were, in wall minutes against the time-out: startup 14.7 of 40, regulator 11.9 of 30, model 7.4 of 30,
+logic 6.8 of 30, vco 6.0 of 30, switch 5.3 of 30, phases 3.2 of 30, pump 1.3, divider 1.3 and pfd 1.0 of 30, loop
+26.9 of 120, the divider fault's model bench 8.3 of 30, the logic faults 2.6 and 2.8 of 30, and ring_band01 of the
+ring's sign-off 2.6 of 30.
+
+Three changes brought CI from the 57.7 minutes of 1f03b33 (45.7 minutes at e57a9d6 with `make lock` beside it):
+- The loop bench reads the model bench's fits at its corner from a cache that lives for one sign-off run
+  (`lowrail/fit/shared.py`), keyed by the corner's header, the netlist without its comment lines, the upper levels,
+  the fits' options and the project's Python sources, so both benches see the same fit and the same band search. At
+  ss and tt the loop bench found the fits written; at ff it waited 2.4 minutes for them. Its band, count and icp are
+  unchanged.
+- The loop bench's five start runs go side by side, and the first in order that holds the preset gives the
+  operating point, as before. At ff_n40C_1v89 the first four are refused, which cost 3.4 CPU minutes one after
+  another on its chain.
+- The logic bench runs its cases side by side, one simulator a case on the cores that the load average leaves free.
+  In the spec stage the load leaves it one, so it still runs them one after another there (6.8 minutes), and the
+  logic faults, which start when the spec stage ends, ran in 2.6 and 2.8 minutes against 4.7 and 5.0.
+
+The loop bench's cpu_minutes in the quiet run read 41.6, 39.2 and 43.8 at tt, ss and ff (57.3, 52.6 and 67.9 in the
+CI run of 1f03b33), and its wall minutes 25.7, 22.7 and 26.9 (32.9, 30.7 and 37.2). The CPU minutes no longer hold
+the nine fit decks, about 8 to 12 CPU minutes, which the model bench ran, and they do hold the start runs that are
+run and not used. Every figure of the core in the quiet run equals the baseline run of e57a9d6 (identical
+`spec/table.md`).
+
+The planted divider fault stays on the model bench: the specification asks that a circuit fault move a row of the
+model, and this is the only circuit fault so far. The divider bench's ratio at 600 MHz catches the same fault in
+about a minute (the trial run of 2ca80d1 aimed it there).
+
+Before these runs the core's sign-off was bound by the total CPU time of its benches, so each bench was cut to what
+its figures need. The table gives the CPU
 minutes of single runs of `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, before the cuts (1e7190f) and
 after them, made while other work shared the machine. They are about a third of the file times of the CI run of
 d6b68b8, in which every bench shared the cores with the others.
@@ -236,12 +280,22 @@ To run the closed loop on transistors at the typical corner and redraw `doc/plot
 make lock
 ```
 
-With the measured options at bypass=1, the target ran 73 CPU minutes (61 wall minutes) at tt_025C_1v80 on 583cc74
-and stopped unsettled (design review H16). With bypass=0 in those options, as the bench now has them, and the loop
-bench's time-out raised, it settled at tt_025C_1v80 on 40836e5 in 102.8 CPU minutes and 91.3 wall minutes on a
-shared machine, in the band and icp the bench then used (01 and 01). It has not been run since the bench took the
-controller's band and icp (Design failures, Closed loop). A failed bench stops the target with the bench's own
-failure line.
+The target runs `signoff sim signoff/closed_loop.toml loop`, the core's configuration with every time-out doubled, so
+the loop bench may take 240 minutes there. It first closes the loop at the controller's band and icp (band 00 and icp
+10 at tt), continues until the settling test holds, reruns the last 16 cycles at half the step limit with bypass off,
+and then draws the plot from the closed run. A failed bench stops the target with the bench's own failure line.
+
+| Figure at tt_025C_1v80 | Closed form, make lock | Two-run form, quiet CI run of ffbf2d6 |
+|---|---|---|
+| settling | 68 reference cycles on transistors, change +1.62 ps | 60 reference cycles of the behavioural settling run |
+| static_phase_error_ps | 5.56 | 19.46 |
+| lock_error_ps, lock_wander_ps | 6.89, 3.74 | 20.92, 3.90 |
+| ref_spur_dbc, power_mw | -68.48, 13.72 | -69.96, 13.71 |
+| static_phase_error_model_ps | 14.19 | 14.19 |
+| loop bench CPU and wall minutes | 91.5 and 83.5, beside the loaded CI run | 41.6 and 25.7 |
+
+The closed form reads the static phase error of the transistor loop itself, which the two-run form takes from its
+behavioural settling run. make lock on a fresh clone of ffbf2d6 ended with these figures and redrew the plot.
 
 `make check` and `make lock` make the venv in `build/venv` themselves. Other targets:
 

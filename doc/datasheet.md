@@ -181,7 +181,7 @@ ss. Both views of the drawing and cell of fa8058e, which no later commit has cha
 
 | Figure | View | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| range_high, band 11 at vctrl 1.30 V through the regulator (MHz) | extracted ring, capacitance only | 723.6 | 571.3 | 892.7 | vco bench, CI run of 1f03b33 |
+| range_high, band 11 at vctrl 1.30 V through the regulator (MHz) | extracted ring, capacitance only | 723.6 | 571.3 | 892.7 | vco bench, CI runs of 1f03b33 and ffbf2d6 |
 | Band 11 at vreg 1.30 V (MHz) | extracted ring with wire resistance | 597.6 | 487.6 | 711.6 | ring_band11 of `make ring-rc` (`signoff run benches/ring_rc.toml`), eb1ea89 |
 | Band 11 count at the preset level | extracted ring with wire resistance | 65 | 50 | 84 | the same run |
 
