@@ -617,7 +617,8 @@ and H9 to H11 hold as repaired. Four faults were shown.
      - The logic bench runs its cases side by side on the cores that the load average leaves free. The loop bench
        reads the model bench's fits from a cache of the sign-off run and runs its start runs side by side. Every
        bench's time-out is at least twice its longest run in the CI run of 2ca80d1, named beside its key.
-     - `.ci/run` on fresh clones of ffbf2d6: 44.4 minutes on a quiet machine, and 77.8 minutes with two `yes`
+     - `.ci/run` on fresh clones of ffbf2d6: 44.4 minutes on a quiet machine (57.0 in a later quiet run of aaab2bd,
+       open item ci_time), and 77.8 minutes with two `yes`
        processes and `make lock` beside it, passed, with the same verdicts and all faults caught (README, CI time).
    * - J2
      - `make lock` cannot finish within its own time-out: beside CI the closed form settled after 68 cycles and was

@@ -210,8 +210,14 @@ CI must take no more than 45 minutes on 8 cores, and pass on a machine where oth
 |---|---|---|---|
 | quiet | nothing else running | 44.4 | passed: SIGNOFF OPEN for the core (50 of 63 rows, every miss pending), SIGNOFF PASS for the ring, all faults caught |
 | under load | two `yes > /dev/null` processes and `make lock` (a third core, and four during its fits) beside it | 77.8 | passed, with the same verdicts and all faults caught |
+| quiet, later, on aaab2bd (documents and the pending list only since ffbf2d6) | nothing else running | 57.0 | passed, with the same verdicts, the same core table and all faults caught |
 
-The stages of the quiet run, in wall minutes:
+The later quiet run did the same work more slowly throughout: the vco bench took 9.5 wall minutes against 6.0,
+startup 20.2 against 14.7, and the loop bench 60.1, 44.6 and 48.1 CPU minutes at tt, ss and ff against 41.6, 39.2
+and 43.8, with no other process on the machine. The 45 minutes are therefore met on a quiet machine only when its
+cores run at full speed, and CI has no margin for a slower one (open item ci_time).
+
+The stages of the first quiet run, in wall minutes:
 
 | Stage | Minutes | What sets it |
 |---|---|---|
