@@ -135,4 +135,4 @@ layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ring.gds doc/plots/ring_layout.png
 
 clean:
-	rm -rf build/signoff build/behavioural build/layout
+	rm -rf build/signoff build/behavioural build/layout build/fit_cache

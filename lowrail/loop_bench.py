@@ -15,7 +15,7 @@ from lowrail.loop.comparison import comparison_fit, model_comparison, model_lock
 from lowrail.loop.core import Runner, detector_nodes, kit_cells, without_hash
 from lowrail.loop.cycles import DIRECTIONS, TEN_CYCLES, locked_cycles, ten_cycles
 from lowrail.loop.figures import gate, lock_readings, lock_results, step_bound, worse
-from lowrail.loop.free import check_numerical, free_run, start_point
+from lowrail.loop.free import check_numerical, floor_run, free_run, start_point
 from lowrail.loop.settle import closed_loop, numerical_bound
 from lowrail.measure import step_error
 from lowrail.model_step import ModelError
@@ -94,10 +94,11 @@ def main():
     # start the transistor core and run it free
     state = start_point(runner, band, vctrl)
     free = free_run(runner, band, vctrl, slope, state)
-    check_numerical(free["jitter"], free["options"])
-    stage("start, free and floor runs done")
+    stage("start, free and lead runs done")
 
-    # settle, then the transistor cycles from the floor run: both steps and one in lock
+    # settle, then the transistor cycles from the lead run, both steps and one in lock, beside the floor run
+    floor_pool = ThreadPoolExecutor(max_workers=1)
+    floor_result = floor_pool.submit(floor_run, runner, band, free)
     if form == "two-run":
         closed = settling_run.result()
         stage("settling run done")
@@ -112,12 +113,16 @@ def main():
         tens = None
         locked = {"table": closed["table"], "stop": closed["stop"], "cycles": MEASURED_CYCLES, "name": "closed"}
     stage("transistor cycles done" if tens is not None else "closed run and its bound rerun done")
+    floor = floor_result.result()
+    floor_pool.shutdown()
+    check_numerical(floor["jitter"], floor["options"])
+    stage("floor run done")
     write_closed(folder / "closed.txt", runner, closed)
 
     # lock figures, then spur and power in lock
     results = {"band": int(band, 2), "count": settings["count"], "icp": int(icp, 2)}
     results.update(lock_results(closed))
-    results.update(lock_readings(runner, locked, free))
+    results.update(lock_readings(runner, locked, floor))
 
     # model's lock point and its own settling from the settling run's first error
     # The model starts at its own lock point rather than the transistors' vctrl. Its ring was fitted at other
@@ -150,7 +155,7 @@ def main():
         worst, results["step_error_pct"] = worse({f"step_error_pct_{side}": results[f"step_error_pct_{side}"]
                                                   for side in tens})
         periods = 8 * TEN_CYCLES
-        results["step_bound_pct"] = step_bound(free["jitter"], periods, START_ERROR)
+        results["step_bound_pct"] = step_bound(floor["jitter"], periods, START_ERROR)
         say(f"figure step_error_pct is {worst}, against runs {', '.join(ten['name'] for ten in tens.values())}, over "
             f"{TEN_CYCLES} reference edges each; step_bound_pct is twice the phase that the floor's cycle-to-cycle "
             f"error builds up over their {periods} ring periods")

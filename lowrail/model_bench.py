@@ -35,9 +35,9 @@ def main():
     for cell, count in count_devices(subcircuits(netlist.read_text()), CELLS).items():
         say(f"  {cell}: {count} kit devices")
 
-    # fit every block at this corner, four decks at a time, or read the fits that the loop bench ran at this corner
-    values = fit.shared_fits(fit.run_cache(folder), f"the model bench at {corner}", fit.FITS, folder / "fit", header,
-                             netlist, vdd, workers=FIT_WORKERS, regulator_holds=fit.SHORT_HOLDS, tap_blocks=False)
+    # fit every block at this corner, four fits at a time, or read those that a bench ran on the same inputs
+    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd, workers=FIT_WORKERS, cache=fit.CACHE,
+                          by=f"the model bench at {corner}", regulator_holds=fit.SHORT_HOLDS, tap_blocks=False)
     fit_path = folder / "fit.txt"
     fit.write_fit(fit_path, values, corner, "lowrail.model_bench")
     say(f"fit written to {fit_path}")

@@ -31,6 +31,58 @@ def subcircuits(text):
     return bodies
 
 
+def statements(lines):
+    """Lines with continuation lines joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def cell_closure(text, cells):
+    """The part of a netlist that the named cells need: every definition of each of them and of the subcircuits that
+    they instantiate, in the netlist's own order, and every line outside a subcircuit. A name that the netlist does
+    not define (a kit device or standard cell from another file) is left to the deck's other includes, but at least
+    one of cells must be defined."""
+    blocks, outside, current = [], [], None
+    for line in text.splitlines():
+        words = line.split()
+        if current is None and words and words[0].lower() == ".subckt":
+            current = (words[1], [line])
+        elif current is not None:
+            current[1].append(line)
+            if words and words[0].lower().startswith(".ends"):
+                blocks.append(current)
+                current = None
+        elif words and not line.lstrip().startswith("*"):
+            outside.append(line)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current[0]} has no .ends")
+    defined = {}
+    for name, lines in blocks:
+        defined.setdefault(name, []).append(lines)
+    if not any(cell in defined for cell in cells):
+        raise NetlistError(f"the netlist defines none of {', '.join(cells)}")
+
+    # walk the instances down from the named cells
+    wanted, waiting = set(), list(cells)
+    while waiting:
+        name = waiting.pop()
+        if name in wanted or name not in defined:
+            continue
+        wanted.add(name)
+        for lines in defined[name]:
+            for line in statements(lines[1:]):
+                words = line.split()
+                if words and words[0][0].lower() == "x":
+                    waiting.append(next(word for word in reversed(words) if "=" not in word))
+    kept = [line for name, lines in blocks if name in wanted for line in lines]
+    return "\n".join(outside + kept)
+
+
 def count_devices(bodies, cells):
     """Kit devices in each of cells, with its own and the kit's subcircuits expanded."""
 

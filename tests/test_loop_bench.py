@@ -660,3 +660,30 @@ def test_start_point_fails_when_every_run_is_refused():
     outcomes = {f"start_{k}": common.FalseStart("refused") for k in range(1, 6)}
     with pytest.raises(common.BenchError, match="every one"):
         free.start_point(StartRunner(outcomes), "00", 1.05)
+
+
+# placing the reference after the lead run
+
+def lead(last_fb, measured):
+    return {"fb_edges": np.array([last_fb - 20e-9, last_fb]), "measured": measured, "ref_path": 0.3e-9}
+
+
+def test_place_carries_the_last_fb_edge_on():
+    first_ref, pump_on = settle.place(110e-9, lead(100e-9, 400e6), 400e6, 0.5e-9)
+    assert first_ref == pytest.approx(120e-9 - 0.5e-9 - 0.3e-9, abs=1e-15)
+    assert pump_on == pytest.approx(120e-9 - common.PUMP_LEAD, abs=1e-15)
+
+
+def test_place_follows_the_frequency_after_the_move():
+    # 10 ns is 0.50125 of an fb period at 401 MHz, and the rest goes at 400 MHz
+    first_ref, _ = settle.place(110e-9, lead(100e-9, 401e6), 400e6, 0.0)
+    assert first_ref + 0.3e-9 == pytest.approx(110e-9 + (1 - 10e-9 * 401e6 / 8) * 20e-9, abs=1e-15)
+    early, _ = settle.place(110e-9, lead(100e-9, 401e6), 400e6, 0.5e-9)
+    assert early == pytest.approx(first_ref - 0.5e-9, abs=1e-15)
+
+
+def test_place_keeps_the_fb_lead_and_needs_an_fb_edge():
+    first_ref, _ = settle.place(118e-9, lead(100e-9, 400e6), 400e6, 0.0)
+    assert first_ref + 0.3e-9 == pytest.approx(140e-9, abs=1e-15)
+    with pytest.raises(common.BenchError):
+        settle.place(110e-9, dict(lead(100e-9, 400e6), fb_edges=np.array([])), 400e6, 0.0)

@@ -9,6 +9,6 @@ from lowrail.fit.measures import edge_delays, exponential_tau, printed_values
 from lowrail.fit.pump import TRIM_CODES, pump_figures, pump_tag
 from lowrail.fit.regulator import SHORT_HOLDS, STATIC_HOLDS, step_bandwidth
 from lowrail.fit.ring import RING_STEP, local_tuning
-from lowrail.fit.run import FITS, run_fit, run_fits
-from lowrail.fit.shared import fit_key, run_cache, shared_fits
+from lowrail.fit.run import FITS, fit_cells, run_fit, run_fits
+from lowrail.fit.shared import CACHE, cached_fit, fit_key
 from lowrail.fit.start import running_start, sustained_vreg, swing_edges

@@ -1,10 +1,11 @@
 """Fit deck pieces and runs"""
 
+import copy
 import threading
 from pathlib import Path
 
 from lowrail import ngspice
-from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, NetlistError, kit_cell_text, subcircuits
+from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, NetlistError, cell_closure, kit_cell_text, subcircuits
 from lowrail.waveform import read_table
 
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__inv_2"]
@@ -108,11 +109,37 @@ class Runner:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
         self.tap_blocks = tap_blocks
-        kit = write_kit_cells(self.folder, "fit_kit_cells.spice", KIT_CELLS, Path(netlist).read_text(), "fit")
-        self.preamble = includes(header, kit, netlist)
-        self.runs = 0
-        self.cpu_seconds = 0.0
+        self.header = Path(header).resolve()
+        self.netlist_text = Path(netlist).read_text()
+        self.kit = write_kit_cells(self.folder, "fit_kit_cells.spice", KIT_CELLS, self.netlist_text, "fit")
+        self.deck_inputs = [self.header, self.kit, Path(netlist).resolve(), *LEVELS]
+        self.preamble = includes(header, self.kit, netlist)
+        self.counts = {"runs": 0, "cpu_seconds": 0.0}
         self.lock = threading.Lock()
+
+    @property
+    def runs(self):
+        return self.counts["runs"]
+
+    @property
+    def cpu_seconds(self):
+        return self.counts["cpu_seconds"]
+
+    def for_cells(self, name, cells):
+        """A runner whose decks include only the named cells and what they instantiate, from the netlist and the
+        upper levels, written for fit name. Its deck_inputs are then all that its decks read, beside the kit's model
+        files; a deck that uses another cell fails in ngspice."""
+        levels = "\n".join(path.read_text() for path in LEVELS)
+        try:
+            text = cell_closure(self.netlist_text + "\n" + levels, cells)
+        except NetlistError as error:
+            raise FitError(str(error)) from None
+        path = self.folder / f"fit_cells_{name}.spice"
+        path.write_text(f"* cells of the {name} fit\n" + text + "\n")
+        runner = copy.copy(self)
+        runner.deck_inputs = [self.header, self.kit, path]
+        runner.preamble = "\n".join(f".include {item}" for item in runner.deck_inputs)
+        return runner
 
     def run(self, name, body, control):
         """Run one deck in the folder and return its log text; fits running side by side share the counts."""
@@ -135,8 +162,8 @@ quit 0
         say(f"  running fit deck {name}")
         code, cpu, text = ngspice.run(deck, log, self.folder)
         with self.lock:
-            self.runs += 1
-            self.cpu_seconds += cpu
+            self.counts["runs"] += 1
+            self.counts["cpu_seconds"] += cpu
         say(f"  fit deck {name} took {cpu / 60:.2f} CPU minutes")
         if problem := ngspice.failure(code, text):
             raise FitError(f"ngspice failed in {name}: {problem}")

@@ -1,7 +1,5 @@
 """Band and pump current of the controller"""
 
-from pathlib import Path
-
 import numpy as np
 
 from lowrail import fit, logic_run
@@ -12,12 +10,11 @@ FIT_WORKERS = 4
 
 
 def controller_settings(folder, header, netlist, vdd, corner):
-    """Fit the model at this corner as the model bench does, or read the model bench's fits at this corner where it
-    ran them in the same sign-off run, and run its power-on to find the band, count and icp that the controller keeps.
-    Returns the settings with the fit's values and path. folder is the bench's model folder within its run folder."""
-    values = fit.shared_fits(fit.run_cache(Path(folder).parent), f"the loop bench at {corner}", fit.FITS,
-                             folder / "fit", header, netlist, vdd, workers=FIT_WORKERS,
-                             regulator_holds=fit.SHORT_HOLDS, tap_blocks=False)
+    """Fit the model at this corner as the model bench does, reading from the fit cache each fit that a bench ran on
+    the same inputs, and run its power-on to find the band, count and icp that the controller keeps. Returns the
+    settings with the fit's values and path. folder is the bench's model folder within its run folder."""
+    values = fit.run_fits(fit.FITS, folder / "fit", header, netlist, vdd, workers=FIT_WORKERS, cache=fit.CACHE,
+                          by=f"the loop bench at {corner}", regulator_holds=fit.SHORT_HOLDS, tap_blocks=False)
     fit_path = folder / "fit.txt"
     fit.write_fit(fit_path, values, corner, "lowrail.loop_bench")
     try:

@@ -8,6 +8,7 @@ import numpy as np
 TARGET_HZ = 400e6
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
+RING_PERIODS = 8
 START_ERROR = 0.5e-9
 REF_EDGE = 150e-12
 TRIM = "100"
@@ -19,7 +20,8 @@ START_RUN = 0.1e-9
 FIRST_REF = 5e-9
 RESET_RELEASE = 2e-9
 FREE_RUN = 120e-9
-FLOOR_SKIP_CYCLES = 1
+LEAD_CYCLES = 5
+LEAD_READ_CYCLES = 2
 FLOOR_CYCLES = 8
 FB_LEAD = 3e-9
 PUMP_LEAD = 1.5e-9
@@ -57,11 +59,11 @@ class Options:
         return f"{self.line}, step limit {self.max_step * 1e12:g} ps"
 
 
-# Every cycle with the pump on and the floor run take a 10 ps step limit with bypass off. A noiseless free ring showed
-# 2.6 to 3.1 ps rms of cycle-to-cycle error at 50 ps, and with the differential phase buffers 1.85 ps at 20 ps (0.22
+# Every cycle with the pump on, the lead run and the floor run take a 10 ps step limit with bypass off. A noiseless
+# free ring showed 2.6 to 3.1 ps rms of cycle-to-cycle error at 50 ps, and with the differential phase buffers 1.85 ps at 20 ps (0.22
 # ps at 10 ps, ss_125C_1v71). With bypass on, the phase error with the pump on scattered by up to 15 ps from cycle to
 # cycle and between two runs of the same cycles, and the floor at ff_n40C_1v89 read 1.04 ps. Only the free run, which
-# the floor run continues, keeps the settling options.
+# the lead run continues, keeps the settling options.
 SETTLING = Options("settling", 2e-3, 50e-12)
 MEASURED = Options("measured", 2e-3, 10e-12, bypass=0)
 

@@ -17,7 +17,8 @@ MODEL_MAX_CYCLES = 1600
 
 def comparison_fit(folder, header, netlist, vdd, corner, values, vctrl, icp):
     """The model's fit at this corner with the detector's charge balance found at the loop's vctrl and icp."""
-    detector = fit.run_fits(["detector"], folder / "loop_fit", header, netlist, vdd, tap_blocks=False, offset_at=vctrl,
+    detector = fit.run_fits(["detector"], folder / "loop_fit", header, netlist, vdd, cache=fit.CACHE,
+                            by=f"the loop bench's comparison at {corner}", tap_blocks=False, offset_at=vctrl,
                             offset_icp=icp)
     say(f"  pfd_offset {detector['pfd_offset'] * 1e12:.2f} ps at vctrl {vctrl:.4f} V and icp {icp}, against "
         f"{values['pfd_offset'] * 1e12:.2f} ps at {fit.OFFSET_VCTRL} V and icp {fit.OFFSET_ICP} in the model bench's "

@@ -22,9 +22,9 @@ HOLD_LIMIT = START_ERROR / 10
 
 
 def lock_start(free, slope, settled, name):
-    """State of the floor run's end with vctrl at the transistors' own lock point, and the settled phase error.
+    """State of the lead run's end with vctrl at the transistors' own lock point, and the settled phase error.
 
-    The lock point is the floor run's vctrl moved by its frequency error. The settling run locks its behavioural
+    The lock point is the lead run's vctrl moved by its frequency error. The settling run locks its behavioural
     oscillator, whose tuning differs from the transistors' by a few tenths of a percent, so its vctrl would start the
     transistors off frequency.
     """
@@ -33,7 +33,7 @@ def lock_start(free, slope, settled, name):
     vctrl = free_vctrl + (TARGET_HZ - free["measured"]) / slope
     move_control(state, vctrl - free_vctrl)
     static = float(np.mean(settled["errors"][-MEASURED_CYCLES:]))
-    say(f"  {name}: transistors from vctrl {vctrl:.4f} V, the floor run's {free_vctrl:.4f} V moved by its frequency "
+    say(f"  {name}: transistors from vctrl {vctrl:.4f} V, the lead run's {free_vctrl:.4f} V moved by its frequency "
         f"error ({free['measured'] / 1e6:.3f} MHz); the settling run locked at {settled['vctrl']:.4f} V")
     return state, vctrl, static
 
@@ -47,7 +47,7 @@ def ring_counts(table, runner, start, stop):
 
 
 def placed_cycles(runner, band, free, state, placed, cycles, name, label, note=""):
-    """Transistor cycles that continue the floor run with the reference placed at a phase error, checked for their
+    """Transistor cycles that continue the lead run with the reference placed at a phase error, checked for their
     placement and count. Returns the table, its stop, the phase errors and the first reference edge."""
     level = runner.vdd / 2
     begin = free["stop"]
@@ -70,7 +70,7 @@ def placed_cycles(runner, band, free, state, placed, cycles, name, label, note="
 
 
 def ten_cycles(runner, band, slope, free, settled, side):
-    """Transistors alone, started in lock from the floor run, with fb 0.5 ns late or early."""
+    """Transistors alone, started in lock from the lead run, with fb 0.5 ns late or early."""
     runner = runner.branch()
     direction = DIRECTIONS[side]
     state, vctrl, static = lock_start(free, slope, settled, side)

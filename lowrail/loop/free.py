@@ -1,10 +1,10 @@
-"""Start, free and floor runs of the transistor core"""
+"""Start, free, lead and floor runs of the transistor core"""
 
 from concurrent.futures import ThreadPoolExecutor
 
-from lowrail.loop.common import (FIRST_REF, FLOOR_CYCLES, FLOOR_SKIP_CYCLES, FREE_RUN, MEASURED, NUMERICAL_LIMIT,
-                                 REF_HZ, REF_PERIOD, RESET_RELEASE, SANE_ERROR, SANE_OFFSET, START_RUN, STARTS,
-                                 TARGET_HZ, BenchError, FalseStart, say, shifted)
+from lowrail.loop.common import (FIRST_REF, FLOOR_CYCLES, FREE_RUN, LEAD_CYCLES, LEAD_READ_CYCLES, MEASURED,
+                                 NUMERICAL_LIMIT, REF_HZ, REF_PERIOD, RESET_RELEASE, SANE_ERROR, SANE_OFFSET,
+                                 START_RUN, STARTS, TARGET_HZ, BenchError, FalseStart, say, shifted)
 from lowrail.loop.core import check_preset, preset
 from lowrail.loop.settle import TUNING_TOLERANCE, move_control
 from lowrail.measure import cycle_to_cycle, spur_dbc
@@ -66,8 +66,8 @@ def reference_path(runner, table, name):
 
 
 def free_run(runner, band, vctrl, slope, state):
-    """Whole core with the pump off, then a floor run that continues it at the measured options with vctrl moved to
-    400 MHz."""
+    """Whole core with the pump off, then a lead run that continues it at the measured options with vctrl moved to
+    400 MHz. The transistor cycles and the floor run both continue the lead run."""
     level = runner.vdd / 2
     table, state = runner.core("free", band, FREE_RUN - START_RUN, FIRST_REF - START_RUN, state,
                                reset=RESET_RELEASE - START_RUN)
@@ -83,28 +83,48 @@ def free_run(runner, band, vctrl, slope, state):
 
     ref_path = reference_path(runner, table, "free")
 
-    # move vctrl to 400 MHz before the floor run, whose first cycle lets the regulator follow
+    # move vctrl to 400 MHz before the lead run, whose first cycle lets the regulator follow
     # A move made only where the transistor cycles start left fb 25 to 75 ps off the settled error within four
     # cycles at ff_n40C_1v89, where the core ran 1.8 % fast at the fit's vctrl.
     if abs(settled / TARGET_HZ - 1) > TUNING_TOLERANCE:
         move_control(state, (TARGET_HZ - settled) / slope)
-        say(f"  moved vctrl by {(TARGET_HZ - settled) / slope * 1e3:+.2f} mV for 400 MHz before the floor run")
+        say(f"  moved vctrl by {(TARGET_HZ - settled) / slope * 1e3:+.2f} mV for 400 MHz before the lead run")
 
-    # numerical floor of the free ring, with the options of the measured cycles
+    # ring frequency at the options of the measured cycles, read at the lead run's end
+    # vreg follows the move with a slow tail, so the ring still slows by about 0.03 MHz a cycle three cycles after
+    # it at ff_n40C_1v89, and the transistor cycles start from a frequency read as late as the lead allows.
     options = MEASURED
-    cycles = FLOOR_SKIP_CYCLES + FLOOR_CYCLES
-    table, state = runner.core("floor", band, cycles * REF_PERIOD, (FIRST_REF - FREE_RUN) % REF_PERIOD, state,
+    table, state = runner.core("lead", band, LEAD_CYCLES * REF_PERIOD, (FIRST_REF - FREE_RUN) % REF_PERIOD, state,
                                options=options)
     table = shifted(table, FREE_RUN)
-    stop = FREE_RUN + cycles * REF_PERIOD
-    measured, edges = ring_frequency(table, level, stop - FLOOR_CYCLES * REF_PERIOD, stop)
+    stop = FREE_RUN + LEAD_CYCLES * REF_PERIOD
+    read_from = stop - LEAD_READ_CYCLES * REF_PERIOD
+    measured, edges = ring_frequency(table, level, read_from, stop)
+    say(f"  lead run over its last {len(edges)} edges with the {options.name} options: {measured / 1e6:.3f} MHz")
+    fb_edges = window(crossings(table["time"], table[runner.fb_node], level), read_from, stop)
+    return {"state": state, "stop": stop, "settled": settled, "measured": measured, "ref_path": ref_path,
+            "fb_edges": fb_edges, "options": options}
+
+
+def floor_run(runner, band, lead):
+    """Numerical floor of the free ring: the lead run continued with the pump off at the same options.
+
+    It runs beside the transistor cycles, which continue the same lead run, so it is off their chain.
+    """
+    runner = runner.branch()
+    level = runner.vdd / 2
+    options = lead["options"]
+    begin = lead["stop"]
+    table, _ = runner.core("floor", band, FLOOR_CYCLES * REF_PERIOD, (FIRST_REF - begin) % REF_PERIOD,
+                           lead["state"], options=options)
+    table = shifted(table, begin)
+    stop = begin + FLOOR_CYCLES * REF_PERIOD
+    measured, edges = ring_frequency(table, level, begin, stop)
     jitter = cycle_to_cycle(edges)
     floor = spur_dbc(edges, REF_HZ)
     say(f"  free ring over {len(edges)} edges with the {options.name} options: {measured / 1e6:.3f} MHz, "
         f"cycle-to-cycle error {jitter * 1e12:.3f} ps rms, spur reader floor {floor:.1f} dBc")
-    fb_edges = window(crossings(table["time"], table[runner.fb_node], level), stop - FLOOR_CYCLES * REF_PERIOD, stop)
-    return {"state": state, "stop": stop, "settled": settled, "measured": measured, "ref_path": ref_path,
-            "edges": edges, "fb_edges": fb_edges, "jitter": jitter, "floor": floor, "options": options}
+    return {"edges": edges, "jitter": jitter, "floor": floor, "options": options}
 
 
 def check_numerical(jitter, options):

@@ -5,10 +5,10 @@ import math
 import numpy as np
 
 from lowrail.loop.common import (EXTENSION_CYCLES, FB_LEAD, MAX_EXTENSIONS, MEASURED_CYCLES, PLACEMENT_LIMIT,
-                                 PUMP_LEAD, REF_PERIOD, SETTLE_GROUP, SETTLE_LIMIT, SETTLING_CYCLES, START_ERROR,
-                                 TARGET_HZ, BenchError, joined, say, shifted)
+                                 PUMP_LEAD, REF_PERIOD, RING_PERIODS, SETTLE_GROUP, SETTLE_LIMIT, SETTLING_CYCLES,
+                                 START_ERROR, TARGET_HZ, BenchError, joined, say, shifted)
 from lowrail.measure import lock_figures, loop_phase_errors, settling
-from lowrail.waveform import WaveformError, period
+from lowrail.waveform import WaveformError
 
 # move to 400 MHz only where the core misses it by more than this share
 TUNING_TOLERANCE = 5e-4
@@ -33,10 +33,13 @@ def move_control(state, volts):
 def place(begin, free, frequency, error):
     """The first fb edge at least FB_LEAD after begin, with the reference edge and pump start that go with it.
 
-    The fb edges of the floor run are carried on at the frequency that the ring will run at after begin.
+    The last fb edge of the lead run is carried on, eight ring periods an fb period, at the frequency that the ring
+    will run at after begin.
     """
-    measured_period = period(free["fb_edges"])
-    new_period = measured_period * free["measured"] / frequency
+    if len(free["fb_edges"]) == 0:
+        raise BenchError("the lead run shows no fb edge to place the reference from")
+    measured_period = RING_PERIODS / free["measured"]
+    new_period = RING_PERIODS / frequency
     elapsed = (begin - free["fb_edges"][-1]) / measured_period
     first_fb = begin + (1 - elapsed) * new_period
     first_fb += math.ceil((begin + FB_LEAD - first_fb) / new_period) * new_period
@@ -139,12 +142,12 @@ def numerical_bound(runner, band, closed):
 
 
 def closed_loop(runner, band, slope, free):
-    """Continue the floor run with the reference 0.5 ns ahead of fb and the pump on, at the measured options."""
+    """Continue the lead run with the reference 0.5 ns ahead of fb and the pump on, at the measured options."""
     state = dict(free["state"])
     begin = free["stop"]
 
     # move vctrl by the tuning slope where the core misses 400 MHz
-    # Every cycle from the pump's start runs at the measured options, so the move is read from the floor run, which
+    # Every cycle from the pump's start runs at the measured options, so the move is read from the lead run, which
     # has them, and no change of options falls inside the cycles that the lock figures read.
     frequency = free["measured"]
     if abs(frequency / TARGET_HZ - 1) > TUNING_TOLERANCE:

@@ -124,10 +124,11 @@ limit and bypass off, and each lock figure is the worse of the two runs. The cha
 numerical_bound figures, and the bench fails where a bound takes more than half of its figure's margin to the row's
 limit in `signoff/pll.limits.toml`.
 
-The transistor core runs free with the pump off, moves vctrl by its frequency error, and then continues in a floor
-run of eight reference cycles at the measured options (10 ps step limit, bypass off). The floor run gives numerical_jitter_ps,
-which must stay below 1 ps rms, and the spur reader's floor. Three runs on transistors alone then continue side by
-side from the floor run's state, all at the measured options. In the two ten-cycle runs fb starts 0.5 ns late or
+The transistor core runs free with the pump off, moves vctrl by its frequency error, and then continues in a lead
+run of five reference cycles at the measured options (10 ps step limit, bypass off), whose last two give the ring's
+frequency at those options. Four runs then continue side by side from the lead run's state, all at the measured
+options. The floor run keeps the pump off for eight reference cycles and gives numerical_jitter_ps, which must stay
+below 1 ps rms, and the spur reader's floor. The other three are on transistors alone. In the two ten-cycle runs fb starts 0.5 ns late or
 0.5 ns early. Each must count 8 ring cycles to each of its ten reference cycles, and its C1 node must rise when fb is
 late and fall when fb is early while the offset shrinks. In the locked run the reference starts at the settled phase
 error, and the phase error must stay within 50 ps of it. ref_spur_dbc and power_mw come from its last eight cycles,

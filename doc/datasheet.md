@@ -54,8 +54,10 @@ band's ring table. Its lock figures are read once the means of the last two grou
 same state with half the step limit and bypass off, and each lock figure is the worse of the two.
 
 The transistor core runs free for 120 ns at the settling options, moves vctrl by its frequency error, and continues in
-a floor run of one cycle and then eight measured ones at the measured options (10 ps step limit, bypass off). Three
-runs then continue side by side from the floor run's state at the transistors' own lock point. Two start with fb
+a lead run of five cycles at the measured options (10 ps step limit, bypass off), whose last two give the ring's
+frequency. Four runs
+then continue side by side from the lead run's state. The floor run keeps the pump off for eight reference cycles.
+The other three start at the transistors' own lock point, the lead run's vctrl moved by its frequency error. Two start with fb
 0.5 ns late and 0.5 ns early, and each must show 8 ring cycles to each of its ten reference cycles, a C1 node that
 rises with fb late and falls with fb early, and a shrinking offset. The third starts at the settled phase error and
 must stay within 50 ps of it, and the spur and power are read over its last eight cycles.
@@ -91,7 +93,7 @@ it says only that the spur is below about -66 dBc. Power at tt is 0.65 mW above 
 because band 00 runs the ring at about 50 mV more vreg.
 
 `make lock` runs the closed form (LOOP_FORM=closed) at one corner, with every cycle from the pump's start at the
-measured options and the move to 400 MHz read from the floor run.
+measured options and the move to 400 MHz read from the lead run.
 
 ![Lock transient at the typical corner](plots/lock_typical.png)
 

@@ -3,8 +3,10 @@
 The real-number model takes every parameter from a fit file, and the fit file is measured on the transistor netlist
 at the corner in question. The package lowrail/fit writes short ngspice decks for this, runs them (each ngspice run
 on one thread, the model bench four at a time), and reads the results back from the decks' waveform tables and
-printed values. Each deck includes the corner header and the netlist of every cell that signoff writes, the kit's
-standard cells that the upper levels use, and spice/vco_core.spice and spice/pll_core.spice.
+printed values. Each deck includes the corner header, the kit's standard cells that the decks and the upper levels
+use, and a netlist of the fit's own cells: the cells that its decks place, taken from the netlist that signoff
+writes and from spice/vco_core.spice, with every subcircuit that they instantiate (fit_cells_NAME.spice in the fit
+folder).
 
 ## Decks
 
@@ -78,7 +80,14 @@ build/venv/bin/python -m lowrail.fit run HEADER NETLIST FOLDER --vdd 1.8 --corne
 
 From Python, `lowrail.fit.run_fits(names, folder, header, netlist, vdd, workers=1)` returns the checked figures of
 the named fits (regulator, start, ring_00, ring_01, ring_11, detector, pump, filter), running up to workers of them at
-once. Its ring_step (20 ps unless given) must be the step limit of the transistor runs that the model is compared
+once. With cache=lowrail.fit.CACHE (build/fit_cache), as the model bench and the loop bench call it, each fit is read
+from the cache where any bench has run it on the same inputs, and run and written there otherwise. Its key is a hash
+of every file that its decks include, without comment lines, and of vdd, the fits' options, the project's Python
+sources and the ngspice that PATH gives. The kit's model files are taken as fixed. A bench that asks for a fit that
+another is running waits for it. Because each fit includes only its own cells, a change to one cell runs again only
+the fits that place it: with the divider changed, the detector fit runs again and the other seven are read. The
+cache lies outside signoff's run folders, so a planted fault's copy of the project holds the fits of the sign-off
+run that made it, and `make clean` empties it. Its ring_step (20 ps unless given) must be the step limit of the transistor runs that the model is compared
 with. Against cycles run at 50 ps, a tuning fitted at 20 ps puts the model about 0.5 % fast: at ss_125C_1v71 the
 ten cycles of the two-run form at 50 ps read step_error_pct 78.5 % at 97b9db1, and the model's step on the same
 fit with the band's tuning from the 50 ps ramp reads 10.4 % against those cycles.
