@@ -202,6 +202,17 @@ runs took 23 to 66 minutes a corner beside the core's sign-off, and its spec sta
 (commit eb1ea89, SIGNOFF PASS). `.ci/run` installs the
 Python packages into `build/venv` first.
 
+Each sign-off run also plants the faults of `tests/faults/` in copies of the project and checks that a row which
+passes without the fault fails with it:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| divider_mux_swapped | the mux that steps the divider's msb has its data inputs swapped, so it divides by 4 | model_bench, through the fitted div_ratio |
+| pump_steer_swapped | the n gates of the pump's up steering switches are swapped | pump_mismatch_icp01_1v05 (pump bench) |
+| watchdog_late | the reference watchdog gates the pump one missing edge late | logic_bench |
+| holdover_no_handshake | the watchdog releases park without the sequencer's acknowledgement | logic_bench |
+| ring_layout_wrap_precharge | the precharge pair of the drawn ring's crossed wrap is wired straight (signoff/ring.toml) | the ring's LVS |
+
 ### CI time
 
 CI must take no more than 45 minutes on 8 cores, and pass on a machine where other work takes two cores. Two runs of
