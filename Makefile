@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/closed_loop.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test lint check ring-rc lock tuning behavioural bench fit-typical synth-check crossings phases-compare layout layout-plot clean
+.PHONY: venv test lint check ring-rc lock tuning behavioural bench fit-typical synth-check flow crossings phases-compare layout layout-plot clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -101,6 +101,10 @@ synth-check:
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl; check -assert; stat"
 
+# controller through the OpenROAD flow on sky130hd, placed, routed and timed at both corners, into build/flow
+flow:
+	flow/run_flow.sh
+
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS = ss_n40C_1v71,ff_125C_1v71,ss_125C_1v71_rclow,ff_n40C_1v89_rchigh
 CROSSING_BENCHES = pump pfd divider switch regulator ring vco
@@ -135,4 +139,4 @@ layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ring.gds doc/plots/ring_layout.png
 
 clean:
-	rm -rf build/signoff build/behavioural build/layout build/fit_cache
+	rm -rf build/signoff build/behavioural build/layout build/fit_cache build/flow
