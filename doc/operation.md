@@ -349,3 +349,87 @@ extracted ring and the other blocks' schematics (`signoff sim signoff/pll.toml m
 commit 4d89083, whose RTL is that of 89867c4, model figures). No check of the 194 failed (model.assert_failures 0),
 lock_time_us was 4.28, and the band search kept count 63. It was not run again at ss_125C_1v71 or ff_n40C_1v89 with
 this RTL. With the RTL of 14e7956 it had no failed check at the three corners, with lock_time_us 4.28 at each.
+
+## Physical implementation
+
+pll_ctrl goes through the stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`) on sky130hd by one script,
+`flow/run_flow.sh`. Yosys reads the RTL with its built-in slang front end, and the flow then places the cells,
+builds the two clock trees, routes, extracts the parasitics and times the block at two corners. The design's
+settings are in `flow/pll_ctrl/config.mk` and its constraints in `flow/pll_ctrl/constraint.sdc`. The flow runs on
+one thread and stops after its final report, so no GDS is streamed.
+
+You can run the flow in two ways:
+- `make flow` runs the script alone, with every output under `build/flow`.
+- `signoff sim signoff/pll.toml flow` runs the flow bench (`lowrail/flow_bench.py`), which runs the same script in
+  its own run folder, reads the flow's reports and prints the five figures below.
+
+The bench fails, and prints no figure, when the script exits non-zero or runs past 18 minutes, when a report or a
+corner is missing or a line of it cannot be read, or when `check_setup` finds an endpoint or port without a
+constraint.
+
+### Corners and constraints
+
+The flow repairs and times both corners in one session, each on its own Liberty file from the kit. The kit has no
+library at 125 C or at 1.71 V, so each corner lies beyond the supply window.
+
+| Corner | Liberty | Supply | Temperature |
+|---|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | 1.60 V | 100 C |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | 1.95 V | -40 C |
+
+Every cell and net delay is derated by 5 % either way (`set_timing_derate -early 0.95` and `-late 1.05`). Timing
+repair works to margins of 0.1 ns for setup and hold (SETUP_SLACK_MARGIN and HOLD_SLACK_MARGIN). Synthesis maps the
+watchdog's adders to gates rather than to the kit's full adders, which are slow at the slow corner.
+
+| Clock | Port | Period | Uncertainty (setup, hold) |
+|---|---|---|---|
+| ref_clk | ref_clk | 20 ns | 0.2 ns, 0.05 ns |
+| clk_div2 | clk_div2 | 5 ns | 0.2 ns, 0.05 ns |
+
+Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 20 fF. A port timed against clk_div2,
+or against both clocks, has a budget of a fifth of the clk_div2 period.
+
+| Ports | Clock | Maximum delay | Minimum delay |
+|---|---|---|---|
+| addr, wdata, we, guard (inputs) | ref_clk | 4.0 ns | 0 |
+| fb (input) | clk_div2 | 1.0 ns | 0 |
+| rst_n (input) | ref_clk and clk_div2 | 1.0 ns | 0 |
+| rdata, reg_en, guard_en, guard_clr, pfd_long, band, icp, trim (outputs) | ref_clk | 4.0 ns | 0 |
+| ref_lost, ref_missing (outputs) | clk_div2 | 1.0 ns | 0 |
+| pump_en, lock, preset, select (outputs) | ref_clk and clk_div2 | 1.0 ns | 0 |
+
+Every path between flops of ref_clk and clk_div2 ends on a synchroniser of the RTL (Clock crossings), so each
+direction is held to 5 ns with the clock latency ignored (`set_max_delay -ignore_clock_latency`) and has no hold
+check. The bound keeps the bits of each Gray count within one clk_div2 period of each other, and it also covers
+rst_n and the four mixed outputs where they are timed against the other clock. guard and fb are asynchronous, and
+their input delays only bound the wire to the first synchroniser stage.
+
+### Results
+
+The bench reads the worst setup and hold slack of each path group at each corner from `6_corners.rpt`, which
+`flow/pll_ctrl/corner_report.tcl` writes in the flow's final report step on the extracted parasitics, and keeps
+the worst. The flow's own final report gives only one slack over both corners. The violation count is the detailed
+router's own, from its metrics file `5_2_route.json`.
+
+These figures come from `signoff sim signoff/pll.toml flow` at commit b74af59. The flow took 7.5 wall minutes on
+one thread, with no other run on the machine. The die is 157.6 um square at 50 % utilisation, with 1663 cells
+(243 flops, 162 timing repair buffers, 66 clock tree cells and 319 tap cells among them).
+
+| Figure | Value | Row |
+|---|---|---|
+| setup_slack_slow_ns | -1.8563 | at least 0, missed |
+| hold_slack_slow_ns | 0.3384 | at least 0, met |
+| setup_slack_fast_ns | 2.7102 | at least 0, met |
+| hold_slack_fast_ns | 0.0948 | at least 0, met |
+| route_violations | 0 | at most 0, met |
+
+Setup at the slow corner is missed at 16 endpoints, all in the watchdog. It sets its loss limit from the last two reference periods
+(interval and previous) and compares it with the running count in the same clk_div2 cycle, and the result feeds
+lost_next, park, holdover and ref_present. That path takes 6.4 ns from the clock edge at its first flop, 1.33 ns of
+it the flop's clock to output, against the 5 ns period. The level limit of the pump gate takes the same sums into
+gap and tripped. A scratch copy of the RTL with level_limit and lost_limit registered reached -0.15 ns after the
+clock tree, before the flow's repair at global routing. That copy was not committed and was not run on the logic
+bench. Every slack row at the fast corner is met.
+
+The layout has not been checked for DRC or LVS outside the router, because the flow's `make lvs` fails as installed
+on sky130hd, and signoff times no layout of the controller.
