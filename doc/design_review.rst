@@ -614,12 +614,16 @@ and H9 to H11 hold as repaired. Four faults were shown.
      - With `make lock` beside it, CI took 125 minutes: the logic bench and the startup bench at ff_n40C_1v89 hit
        their time-outs, and both logic faults then read as caught by nothing.
      - high
-     - The logic bench runs its cases side by side on the cores that the load average leaves free. The loop bench
-       reads the model bench's fits from a cache of the sign-off run and runs its start runs side by side. Every
-       bench's time-out is at least twice its longest run in the CI run of 2ca80d1, named beside its key.
-     - `.ci/run` on fresh clones of ffbf2d6: 44.4 minutes on a quiet machine (57.0 in a later quiet run of aaab2bd,
-       open item ci_time), and 77.8 minutes with two `yes`
-       processes and `make lock` beside it, passed, with the same verdicts and all faults caught (README, CI time).
+     - The logic bench runs its cases side by side on the cores that the load average leaves free. Each fit of the
+       model is kept in a cache of its own cells under build/fit_cache, which the loop bench reads and a planted
+       fault's copy carries, so the divider fault runs only its detector fit again. The loop bench runs its start
+       runs side by side, and its floor run beside its transistor cycles, from a five-cycle lead run. Every bench's
+       time-out is at least twice its longest run in the CI run of 2ca80d1, named beside its key.
+     - `.ci/run` on fresh clones: ffbf2d6 took 44.4 minutes on a quiet machine (57.0 in a later quiet run of aaab2bd)
+       and 77.8 minutes with two `yes` processes and `make lock` beside it. 0ff1b52 took 44.5 minutes on a quiet but
+       slower machine, with its faults stage at 3.5 minutes against 8.4, and 61.8 minutes with two `yes` processes
+       and the controller's flow on one thread beside it. Every run passed, with
+       the same verdicts and all faults caught (README, CI time, and open item ci_time).
    * - J2
      - `make lock` cannot finish within its own time-out: beside CI the closed form settled after 68 cycles and was
        stopped by the loop bench's 120 minutes in its bound rerun.
@@ -631,10 +635,13 @@ and H9 to H11 hold as repaired. Four faults were shown.
    * - J3
      - The published spur expression, fed the nominal pump current, reads 12 dB low at trim 000.
      - medium
-     - Not built yet. The spur expression is to take the current of the source that conducts alone after the
-       reset overlap and the magnitude of the difference, with tests of both signs at 20 % and 50 % mismatch
-       against the Fourier series; it comes with the spur bench.
-     - Open items spur_bench and pll:spec:spur_expression.
+     - lowrail/spur.py feeds the published expression the current of the source that conducts alone after the
+       reset overlap and the magnitude of the difference, and converts the peak phase deviation to a single
+       sideband. With up at half of 50 uA, tau_PFD 1.45 ns, K_VCO 739 MHz/V and 1.1 kOhm at f_ref it reads
+       -37.55 dBc against -37.59 dBc from the Fourier series, where the nominal current reads -40.0 dBc. The spur
+       bench that feeds it from the pump, detector and vco benches is not built yet.
+     - tests/test_spur.py (both signs at 20 % and 50 % mismatch against the Fourier series, within 0.05 dB); open
+       items spur_bench and pll:spec:spur_expression.
    * - J4
      - range_high on the ring extracted with wire resistance has 1.6 % to spare at ss, and the documents gave only
        the capacitance-only figure.

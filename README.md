@@ -34,11 +34,12 @@ the real-number models in Icarus Verilog with values fitted at that corner. The 
 | pfd, charge_pump, loop_filter, regulator, divider, clock_switch | schematic, with estimated wire loads | not used | the regulator and the loop filter's preset divider, schematic |
 | pll_ctrl | RTL around the real-number models (logic and model benches) | not used | not used |
 
-The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit 1f03b33, which ended
-SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 57.7 minutes on 8 cores, with all three planted faults
+The figures come from one CI run (`.ci/run` on a fresh clone with an empty HOME) of commit 0ff1b52, which ended
+SIGNOFF OPEN for the core and SIGNOFF PASS for the ring in 44.5 minutes on 8 cores, with all three planted faults
 caught (`signoff run signoff/pll.toml`, whose table is `build/signoff/pll/spec/table.md`, and `signoff run
-signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pending list. The quiet CI run of
-ffbf2d6 (44.4 minutes, CI time below) and the run of e57a9d6 printed the same core table, row for row.
+signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pending list. Against the CI runs of
+1f03b33, e57a9d6 and ffbf2d6, which printed the same core table row for row, only ref_spur and model_agreement moved
+(CI time below).
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -50,10 +51,10 @@ ffbf2d6 (44.4 minutes, CI time below) and the run of e57a9d6 printed the same co
 | switch_pulse | at least 1.0 ns | 1.225 | 1.222 | 1.220 | extracted ring, clock at ph0's measured duty cycle | switch |
 | lock_typical_error, lock_corners_error | at most 250 ps | 20.9 | 27.2 | 23.5 | schematic, behavioural oscillator | loop, settling run and its rerun |
 | lock_typical_wander, lock_corners_wander | at most 20 ps | 3.9 | 2.8 | 4.2 | schematic, behavioural oscillator | loop, settling run and its rerun |
-| ref_spur | at most -33 dBc | -70.0 | -65.0 | -72.9 | extracted ring | loop, locked run |
+| ref_spur | at most -33 dBc | -70.1 | -66.6 | -72.8 | extracted ring | loop, locked run |
 | power | at most 14 mW | 13.71 |  |  | extracted ring | loop, locked run |
 | static_phase_error (stretch) | within 100 ps | 19.5 | 25.8 | 22.4 | schematic, behavioural oscillator | loop, settling run and its rerun |
-| model_agreement | at most 20 % | 4.1 | 13.4 | 5.2 | model against extracted ring | loop, ten cycles both ways |
+| model_agreement | at most 20 % | 3.9 | 13.3 | 5.3 | model against extracted ring | loop, ten cycles both ways |
 | phase_spacing | at most 6 ps, 20 samples | 5.13 (worst of 20) |  |  | extracted ring, schematic buffers, mismatch | phases |
 | phase_spacing_nominal (own row) | at most 1.5 ps | 1.26 | 1.05 | 1.17 | extracted ring | phases |
 | lock_time | at most 10 us | 4.28 | 4.28 | 4.60 | model | model |
@@ -61,8 +62,8 @@ ffbf2d6 (44.4 minutes, CI time below) and the run of e57a9d6 printed the same co
 | peaking (stretch) | at most 1 dB | 1.11 | 1.15 | 1.29 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 65, 0 | | | model | logic (no corners) |
 | ring_band01 (signoff/ring.toml) | 294 to 567 MHz | 408.8 | 326.4 | 515.1 | extracted ring, schematic buffers | ring_band01 |
-| jitter, supply_dj, spur_expression | | not built (pending) | | | | |
-| flow rows | | not built (pending) | | | | |
+| jitter, supply_dj, spur_expression | | not built (pending); the equations of each are in lowrail/noise_budget.py, lowrail/supply_jitter.py and lowrail/spur.py, with their tests | | | | |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | -1.856 (missed, pending), 0.338, 2.710, 0.095 ns, 0 violations | | | routed logic, slow corner ss_100C_1v60 and fast ff_n40C_1v95 with 5 % derate | flow, `signoff sim signoff/pll.toml flow` at b74af59 outside CI |
 
 The loop rows come from the band and icp that the controller keeps at each corner (band 00 and icp 10 at tt and
 ff, band 11 and icp 00 at ss). Every figure of the loop bench in that run equals the one of the same bench run with
@@ -215,58 +216,70 @@ passes without the fault fails with it:
 
 ### CI time
 
-CI must take no more than 45 minutes on 8 cores, and pass on a machine where other work takes two cores. Two runs of
-`.ci/run` on fresh clones of ffbf2d6 with an empty HOME record it:
+CI must take no more than 45 minutes on 8 cores, and pass on a machine where other work takes two cores. These runs
+of `.ci/run` on fresh clones with an empty HOME record it:
 
-| Run | Machine | Wall minutes | Verdict |
+| Commit | Machine | Wall minutes | Verdict |
 |---|---|---|---|
-| quiet | nothing else running | 44.4 | passed: SIGNOFF OPEN for the core (50 of 63 rows, every miss pending), SIGNOFF PASS for the ring, all faults caught |
-| under load | two `yes > /dev/null` processes and `make lock` (a third core, and four during its fits) beside it | 77.8 | passed, with the same verdicts and all faults caught |
-| quiet, later, on aaab2bd (documents and the pending list only since ffbf2d6) | nothing else running | 57.0 | passed, with the same verdicts, the same core table and all faults caught |
+| ffbf2d6 | nothing else running | 44.4 | passed: SIGNOFF OPEN for the core (50 of 63 rows, every miss pending), SIGNOFF PASS for the ring, all faults caught |
+| ffbf2d6 | two `yes > /dev/null` processes and `make lock` (a third core, and four during its fits) beside it | 77.8 | passed, with the same verdicts and all faults caught |
+| aaab2bd (documents and the pending list only since ffbf2d6) | nothing else running | 57.0 | passed, with the same verdicts, the same core table and all faults caught |
+| 0ff1b52 | nothing else running | 44.5 | passed, with the same verdicts and all three faults caught |
+| 0ff1b52 | two `yes > /dev/null` processes and the controller's OpenROAD flow on one thread beside it | 61.8 | passed, with the same verdicts, the same core table as the quiet run and all three faults caught |
 
-The later quiet run did the same work more slowly throughout: the vco bench took 9.5 wall minutes against 6.0,
-startup 20.2 against 14.7, and the loop bench 60.1, 44.6 and 48.1 CPU minutes at tt, ss and ff against 41.6, 39.2
-and 43.8, with no other process on the machine. The 45 minutes are therefore met on a quiet machine only when its
-cores run at full speed, and CI has no margin for a slower one (open item ci_time).
+The machine's speed is not steady. The run of aaab2bd did the same work as that of ffbf2d6 more slowly throughout:
+the vco bench took 9.5 wall minutes against 6.0, startup 20.2 against 14.7, and the loop bench 60.1, 44.6 and 48.1
+CPU minutes at tt, ss and ff against 41.6, 39.2 and 43.8, with no other process on the machine. In the quiet run of
+0ff1b52 each transistor run of the loop bench took about a quarter more CPU time than in that of ffbf2d6 (a ten-cycle
+run 8.7 to 9.8 CPU minutes against 7.1 to 8.2), so its 44.5 minutes came on a slower machine than the 44.4 of
+ffbf2d6, and a machine as slow as the one of aaab2bd is likely to take CI past 45 minutes (open item ci_time).
 
-The stages of the first quiet run, in wall minutes:
+The stages of the quiet run of 0ff1b52, in wall minutes:
 
 | Stage | Minutes | What sets it |
 |---|---|---|
-| venv, lint, unit tests and `make layout` | 0.6 | |
-| core's spec stage | 35.4 | the loop bench at ff_n40C_1v89, which starts 8.8 minutes in, when the benches ahead of it in the row order free a core, and runs 26.9 minutes |
-| core's planted faults | 8.4 | the divider fault's model bench, which runs its nine fit decks on the patched divider at all three corners beside the two logic faults |
-| ring's sign-off, beside the core's | 3.4 | |
+| venv, lint, unit tests and `make layout` | 0.8 | |
+| core's spec stage | 40.1 | every core busy until the loop benches end. The loop bench at ff_n40C_1v89 starts 10.5 minutes in, when the benches ahead of it in the row order free a core, and runs 30.5 minutes, at tt and ss 29.0 and 28.8 |
+| core's planted faults | 3.5 | the divider fault's model bench, whose detector fit alone runs on the patched divider, beside the two logic faults (2.0 and 2.1) |
+| ring's sign-off, beside the core's | 3.0 | |
 
-Each bench's time-out is at least twice its longest run in the CI run of 2ca80d1 (a trial run beside `make lock`,
-39.0 minutes), named beside its key in `signoff/pll.toml` and `signoff/ring.toml`. In the quiet run of ffbf2d6 the
-longest runs were, in wall minutes against the time-out: startup 14.7 of 40, regulator 11.9 of 30, model 7.4 of 30,
-logic 6.8 of 30, vco 6.0 of 30, switch 5.3 of 30, phases 3.2 of 30, pump 1.3, divider 1.3 and pfd 1.0 of 30, loop
-26.9 of 120, the divider fault's model bench 8.3 of 30, the logic faults 2.6 and 2.8 of 30, and ring_band01 of the
-ring's sign-off 2.6 of 30.
+Each bench's time-out is at least twice its longest run in the loaded CI run of 0ff1b52, named beside its key in
+`signoff/pll.toml` and `signoff/ring.toml` with the quiet run's figure. In wall minutes, loaded and quiet, against the
+time-out: startup 25.5 and 16.3 of 60, regulator 20.1 and 14.9 of 45, logic 14.4 and 12.1 of 30, model 12.6 and 7.9
+of 30, vco 11.1 and 6.7 of 30, switch 8.7 and 5.5 of 30, phases 4.2 and 3.9 of 30, pump 3.0 and 2.2, divider 1.8 and
+1.2 and pfd 1.6 and 1.5 of 30, loop 43.1 and 30.5 of 120, and ring_band01 of the ring's sign-off 3.5 and 2.9 of 30.
+The startup and regulator time-outs were raised from 40 and 30 after those runs, so that the loaded figures hold
+twice over. In the loaded run the loop bench at ff_n40C_1v89 ended the spec stage at 58.0 minutes and the faults took
+3.8.
 
-Three changes brought CI from the 57.7 minutes of 1f03b33 (45.7 minutes at e57a9d6 with `make lock` beside it):
-- The loop bench reads the model bench's fits at its corner from a cache that lives for one sign-off run
-  (`lowrail/fit/shared.py`), keyed by the corner's header, the netlist without its comment lines, the upper levels,
-  the fits' options and the project's Python sources, so both benches see the same fit and the same band search. At
-  ss and tt the loop bench found the fits written; at ff it waited 2.4 minutes for them. Its band, count and icp are
-  unchanged.
+These changes brought CI from the 57.7 minutes of 1f03b33 (45.7 minutes at e57a9d6 with `make lock` beside it):
+- Each fit of the model is kept in a cache of its own cells under `build/fit_cache` (`lowrail/fit/shared.py`,
+  `doc/model_fit.md`), keyed by every file that its decks include, vdd, the fits' options, the project's Python
+  sources and the simulator. The loop bench reads the model bench's fits at its corner there, and in the quiet run
+  of 0ff1b52 every loop bench found all eight written. A planted fault's copy of the project carries the cache, so
+  the divider fault's model bench runs only its detector fit on the patched divider: the faults stage took 3.5
+  minutes against 8.4 at ffbf2d6. The fits read the same from the cache as from a fresh run (fit.txt of the loop
+  bench at ff_n40C_1v89, `signoff sim signoff/pll.toml loop`, identical before and after the change).
+- The loop bench's floor run goes beside its transistor cycles. The core now continues from the free run in a lead
+  run of five reference cycles, whose last two give the frequency at the measured options, and the floor run, the
+  ten-cycle runs and the locked run all continue the lead run side by side. That takes four cycles of the floor run
+  off the bench's chain. Against the quiet run of ffbf2d6, ref_spur moved from -70.0, -65.0 and -72.9 dBc to
+  -70.05, -66.59 and -72.84 dBc at tt, ss and ff, and model_agreement from 4.1, 13.4 and 5.2 % to 3.9, 13.3 and
+  5.3 %, and the figures of every other row that the loop bench feeds are unchanged. A lead run of three cycles read the ring 0.16 MHz fast at ff_n40C_1v89, because vreg follows the move to
+  400 MHz with a slow tail, and the locked run's spur then rose to -62.0 dBc (`signoff sim signoff/pll.toml loop
+  --corner ff_n40C_1v89` on the working tree before 0ff1b52).
 - The loop bench's five start runs go side by side, and the first in order that holds the preset gives the
-  operating point, as before. At ff_n40C_1v89 the first four are refused, which cost 3.4 CPU minutes one after
-  another on its chain.
+  operating point. At ff_n40C_1v89 the first four are refused.
 - The logic bench runs its cases side by side, one simulator a case on the cores that the load average leaves free.
-  In the spec stage the load leaves it one, so it still runs them one after another there (6.8 minutes), and the
-  logic faults, which start when the spec stage ends, ran in 2.6 and 2.8 minutes against 4.7 and 5.0.
+  In the spec stage the load leaves it one, so it still runs them one after another there.
 
-The loop bench's cpu_minutes in the quiet run read 41.6, 39.2 and 43.8 at tt, ss and ff (57.3, 52.6 and 67.9 in the
-CI run of 1f03b33), and its wall minutes 25.7, 22.7 and 26.9 (32.9, 30.7 and 37.2). The CPU minutes no longer hold
-the nine fit decks, about 8 to 12 CPU minutes, which the model bench ran, and they do hold the start runs that are
-run and not used. Every figure of the core in the quiet run equals the baseline run of e57a9d6 (identical
-`spec/table.md`).
+The loop bench's cpu_minutes in the quiet run of 0ff1b52 read 51.7, 47.9 and 54.7 at tt, ss and ff (41.6, 39.2 and
+43.8 at ffbf2d6, and 57.3, 52.6 and 67.9 in the CI run of 1f03b33). They hold the five start runs, of which four are
+not used at tt and ss.
 
 The planted divider fault stays on the model bench: the specification asks that a circuit fault move a row of the
-model, and this is the only circuit fault so far. The divider bench's ratio at 600 MHz catches the same fault in
-about a minute (the trial run of 2ca80d1 aimed it there).
+model. The divider bench's ratio at 600 MHz catches the same fault in about a minute (the trial run of 2ca80d1 aimed
+it there). The pump fault, planted after 0ff1b52, is caught by the pump bench.
 
 Before these runs the core's sign-off was bound by the total CPU time of its benches, so each bench was cut to what
 its figures need. The table gives the CPU

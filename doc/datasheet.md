@@ -34,6 +34,53 @@ Crossings of the ranges.
 The guard latch has no reset of its own and powers up tripped at the typical and fast corners. You must hold
 guard_clr high until the loop is first closed.
 
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply vdd | 1.71 to 1.89 V |
+| Temperature | -40 to 125 C |
+| Reference | 50 MHz, 1.8 V CMOS |
+| Output | 400 MHz, the reference times 8, on sixteen phases 22.5 degrees apart |
+| Load on each phase | 20 fF |
+| Tuning | three bands of the ring's switched capacitors, then vctrl from 0.80 to 1.30 V through the regulator |
+
+The controller, pll_ctrl, is described on the page Operation, whose section Registers gives its register map.
+
+## Specification
+
+Every row of the specification, with its value at each corner in the quiet CI run of commit 0ff1b52 (`.ci/run` on a
+fresh clone, `signoff run signoff/pll.toml`). "Extracted ring" means the ring extracted from its drawing (capacitance
+only), with every other block schematic. Rows that hold at the typical corner alone give one value. The jitter row
+will be an estimate from the ring's impulse sensitivity and .noise. It is not built yet, and neither are the supply
+bench and the spur bench, so those rows have no value and stand on the pending list. The controller's flow rows come
+from the flow bench run alone, and the page Operation, section Physical implementation, describes the flow.
+
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
+|---|---|---|---|---|---|---|
+| range_low | at most 320 MHz | 187.7 | 160.8 | 231.9 | extracted ring | vco |
+| range_high | at least 480 MHz | 723.6 | 571.3 | 892.7 | extracted ring | vco |
+| band_overlap | at least 5 % | 178.0 | 147.5 | 190.4 | extracted ring | vco |
+| ring_startup | at most 1000 ns | 378.7 | 377.7 | 338.4 | extracted ring | startup |
+| lock_time | at most 10 us | 4.28 | 4.28 | 4.60 | model | model |
+| switch_pulse | at least 1.0 ns | 1.225 | 1.222 | 1.220 | extracted ring | switch |
+| jitter | at most 12 ps rms | not built | not built | not built | model, estimate | model |
+| supply_dj | at most 20 ps peak-to-peak | not built | not built | not built | model | model, with the supply bench |
+| ref_spur | at most -33 dBc | -70.1 | -66.6 | -72.8 | extracted ring | loop, locked run |
+| power | at most 14 mW | 13.71 | | | extracted ring | loop, locked run |
+| lock_typical_error | at most 250 ps | 20.9 | | | schematic, behavioural oscillator | loop, settling run |
+| lock_typical_wander | at most 20 ps | 3.9 | | | schematic, behavioural oscillator | loop, settling run |
+| lock_corners_error | at most 250 ps | 20.9 | 27.2 | 23.5 | schematic, behavioural oscillator | loop, settling run |
+| lock_corners_wander | at most 20 ps | 3.9 | 2.8 | 4.2 | schematic, behavioural oscillator | loop, settling run |
+| spur_expression | within 6 dB | not built | not built | not built | extracted ring | spur |
+| model_agreement | at most 20 % | 3.9 | 13.3 | 5.3 | model against extracted ring | loop, ten cycles both ways |
+| phase_spacing | at most 6 ps, 20 samples | 5.13 (worst of 20) | | | extracted ring, schematic buffers, mismatch | phases |
+| model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown outputs | 0, 65, 0 | | | RTL around the model | logic |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | -1.856 (missed), 0.338, 2.710, 0.095 ns, 0 violations | | | routed logic at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow, `signoff sim signoff/pll.toml flow` at b74af59 |
+| static_phase_error (stretch) | within 100 ps | 19.5 | 25.8 | 22.4 | schematic, behavioural oscillator | loop, settling run |
+| peaking (stretch) | at most 1 dB | 1.11 | 1.15 | 1.29 | model | model |
+
 ## Closed loop (bench loop)
 
 The loop bench closes the loop that the controller closes at its corner. It fits the model there with the model
@@ -78,19 +125,20 @@ of the 0.5 ns step.
 | Mean phase error (ps) | 19.5 | 25.8 | 22.4 |
 | Mean phase error of the model, settled (ps) | 14.2 | 17.1 | 15.4 |
 | Change of mean and peak-to-peak error at half the step limit, bypass off (ps) | 0.59, -1.16 | 0.42, -0.59 | -2.59, -1.22 |
-| Numerical cycle-to-cycle error of the transistor core (ps rms) | 0.76 | 0.04 | 0.76 |
-| Reference spur at ph0 in lock (dBc) | -70.0 | -65.0 | -72.9 |
-| Spur reader floor (dBc) | -74.9 | -74.3 | -72.0 |
+| Numerical cycle-to-cycle error of the transistor core (ps rms) | 0.77 | 0.03 | 0.89 |
+| Reference spur at ph0 in lock (dBc) | -70.1 | -66.6 | -72.8 |
+| Spur reader floor (dBc) | -89.8 | -79.9 | -84.4 |
 | Supply power in lock, every phase loaded by 20 fF (mW) | 13.71 | 11.15 | 16.62 |
-| Model against transistors, fb late and fb early (%) | 2.6, 4.1 | 1.7, 13.4 | 4.7, 5.2 |
+| Model against transistors, fb late and fb early (%) | 2.6, 3.9 | 1.8, 13.3 | 4.9, 5.3 |
 | Model against the whole settling run (%) | 6.2 | 9.3 | 5.7 |
-| CPU minutes, wall minutes | 42.6, 18.6 | 38.9, 16.9 | 53.8, 24.1 |
+| CPU minutes, wall minutes | 51.7, 29.0 | 47.9, 28.8 | 54.7, 30.5 |
 
-The columns come from `signoff sim signoff/pll.toml loop --corner CORNER` at commit fcaed4b, three corners side by
-side. The phase error figures come from the settling run (behavioural oscillator and divider, every other block
-schematic), and the spur and power from the locked run on the extracted ring. At ff the spur lies at the floor, so
-it says only that the spur is below about -66 dBc. Power at tt is 0.65 mW above the figure read earlier in band 01,
-because band 00 runs the ring at about 50 mV more vreg.
+The columns come from the loop bench in the quiet CI run of commit 0ff1b52, beside every other bench of the core.
+The phase error figures come from the settling run (behavioural oscillator and divider, every other block
+schematic), and the spur and power from the locked run on the extracted ring. The floor run now reads the ring
+four reference cycles later than before 0ff1b52, when the floor read -74.9, -74.3 and -72.0 dBc, so at ff the spur
+no longer lies at the floor. Power at tt is 0.65 mW above the figure read earlier in band 01, because band 00 runs
+the ring at about 50 mV more vreg.
 
 `make lock` runs the closed form (LOOP_FORM=closed) at one corner, with every cycle from the pump's start at the
 measured options and the move to 400 MHz read from the lead run.
