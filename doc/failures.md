@@ -176,6 +176,8 @@ unless the entry says otherwise.
 | With a closed-form run of make lock beside it, CI on a fresh clone took 125 minutes, past the 120 in which a landing's CI must end: the logic bench stopped at its 15-minute time-out, the startup bench at ff_n40C_1v89 at its 40, and both logic faults then read as caught by nothing (design review J1) | Every time-out had little more than its bench's run time in a quiet CI run. The logic bench ran its 64 Icarus cases one after another, the loop bench ran the same nine fit decks as the model bench at each corner, and at ff_n40C_1v89 it tried its start runs one after another, four of them refused | The logic bench runs one simulator a case on the cores that the load average leaves free. The loop bench reads the model bench's fits through a cache of the sign-off run, keyed by the netlist, header and sources, and runs its start runs side by side, keeping the first in order that holds the preset. Every bench's time-out is at least twice its longest run in the CI run of 2ca80d1 (README, CI time) |
 | make lock at tt beside CI settled after 68 reference cycles and was then stopped by the loop bench's 120-minute time-out in its bound rerun (design review J2) | The closed form at tt, with its 320 ns bound rerun at a 5 ps step, needs about as long as the time-out on a shared machine | make lock runs signoff/closed_loop.toml, the core's configuration with every time-out doubled (patience 2). On a fresh clone of 0ba679b beside a CI run the bench ended in 76.8 wall minutes with its figures |
 | That make lock then stopped in its plot step with an ImportError: lowrail.loop_bench has no REF_PERIOD (fresh clone of 0ba679b) | The split of the loop bench into lowrail/loop/ moved its settings to lowrail.loop.common, and no test ran the plot | The plot takes REF_PERIOD from lowrail.loop.common (1384ee4), and tests/test_lock_plot.py runs it on tables with fb late and early |
+| With the transistor cycles started from a lead run of three reference cycles, so that the floor run could go beside them, the locked run's spur read -62.0 dBc at ff_n40C_1v89 against -72.9 before (signoff sim signoff/pll.toml loop --corner ff_n40C_1v89 on the working tree before 0ff1b52) | vreg follows the move to 400 MHz with a slow tail, so the ring still slowed by 0.03 to 0.06 MHz a cycle, and the frequency read over the lead's last two cycles put the locked run's vctrl 0.16 MHz slow; the loop was still correcting that in the cycles the spur is read over | The lead run takes five cycles and reads the frequency over its last two, which read -72.84 dBc |
+| The quiet CI run of aaab2bd took 57.0 minutes, and that of 0ff1b52 44.5, against 45, with the same work as the 44.4-minute run of ffbf2d6 | The machine's speed is not steady (transistor runs took a quarter to a half more CPU time), and the core's spec stage keeps every core busy until the loop benches end | Each fit is kept in a cache that a planted fault's copy carries (faults stage 8.4 to 3.5 minutes), and the floor run goes beside the transistor cycles; CI still has no margin for a slow machine (open item ci_time) |
 
 ## Model fits
 
@@ -225,3 +227,10 @@ unless the entry says otherwise.
 | A reference returning near the end of the holdover raced the preset (design review H7). With the RTL of 583cc74 under the same bench, returns 1970 to 1980 ns after the loss flag left a preset pulse that the sequencer missed, and from 1985 ns the preset opened in recover and rose again. At count 88 clk_out on the PLL side ran at up to 35.9 % from 400 MHz with pulses down to 0.919 ns (return_sweep, failed on each of the three fits) | hold_preset rose at holdover count 424 and fell with the loss flag, which could be shorter than the sequencer's two-flop synchroniser, and park fell with it, about 46 ns before the sequencer raised select | park and hold_preset stay high from the end of the holdover until the sequencer's preset_ack, a flop that rises once the sequencer holds both the preset and select, and the watchdog reports the reference absent while park is pending. In return_sweep the preset is now either not raised (returns at 1940 and 1945 ns) or held to the closure (from 1950 ns), with clk_out within 5 % of 400 MHz on the PLL side (logic bench at 89867c4). The planted fault holdover_no_handshake, which releases park without the acknowledgement, fails return_sweep on every fit |
 | A reference absent from reset is not flagged (design review H8) | The controller has no clock without the reference: the reference domain leaves reset on reference edges, and the ring that makes clk_div2 starts only once the sequencer raises reg_en | Not mended. The operation guide says so and gives lock as the sign, and the no_reference case checks that the controller holds its reset state with no output unknown and locks once the reference starts |
 | Verilator's lint found the level chains indexed with a 4-bit value and bits 7:5 of wdata unused | The chain index was the 4-bit level limit less one, a width that did not follow LEVEL_STAGES, so a limit of 0 would index outside the chain | The index is its own signal of $clog2(LEVEL_STAGES) bits and the limit's width follows LEVEL_STAGES. Bits 7:5 of wdata are reserved in every register, so they carry a waiver with that reason |
+
+## controller flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Setup slack at the slow corner read -3.73 ns in a trial run of the flow (ss_100C_1v60, 5 % derate) | The flow mapped the watchdog's adders to the kit's full adders, which are slow at the slow corner | Synthesis maps the adders to gates, which read about -2.2 ns in trial runs and -1.856 ns in the flow bench at b74af59 |
+| Setup slack at the slow corner stays at -1.856 ns (flow bench at b74af59) | The watchdog sets its loss limits from the last two reference periods and compares them with the running count in the same clk_div2 cycle, a 6.4 ns path against 5 ns | Not mended: a scratch copy of the RTL with the two limits registered read -0.15 ns after the clock tree, and was not run on the logic bench (pending row pll:spec:flow_setup_slow) |
