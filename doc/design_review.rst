@@ -25,8 +25,10 @@ Plan review
      - Rejection from vdd to vreg, with the ring as load, of 44 dB from 0.3 to 6 MHz, 37 dB from 0.2 to 10 MHz and
        30 dB elsewhere from 100 kHz to 20 MHz. The ring path gets 14 ps of the 20.
      - Rows regulator_rejection_* hold the mask at vctrl 1.05 V and 1.30 V at every corner. The mid-window rows are
-       met, and four rows at 1.30 V are not (pending). The supply bench and model.supply_dj_pp_ps are not built yet
-       (pending).
+       met, and four rows at 1.30 V are not (pending). lowrail/supply_jitter.py turns the ring's and the paths'
+       swings into peak-to-peak jitter through the loop's transfer functions at 20 points a decade
+       (tests/test_supply_jitter.py). The supply bench that feeds it, and so model.supply_dj_pp_ps, is not built
+       yet (pending).
    * - R2
      - Three ripple flip-flops on raw vdd put 1 to 3.4 ps/mV into the feedback path, 19 to 40 ps peak-to-peak from
        5 mV of ripple.
@@ -40,7 +42,8 @@ Plan review
      - No bench fed supply_dj, so the figure could only come from budget numbers.
      - medium
      - A supply bench of regulator, ring, buffers, divider and the reference flop at every corner.
-     - Not built yet (pending, part of the model).
+     - The model's part is built (lowrail/supply_jitter.py and its tests); the bench is not (open item
+       supply_bench).
    * - R4
      - The mismatch-spur comparison could not be run at the real trim codes, and the expression's peak phase
        deviation differs from a read sideband by 6.02 dB.
@@ -48,7 +51,9 @@ Plan review
      - The spur code converts the published peak deviation to a single sideband. The comparison runs with the long
        reset delay and trim 000, and the balanced code must read 10 dB lower.
      - pfd_long and trim[2:0] are built. The spur reader's unit tests use synthetic clocks with -40 and -80 dBc
-       spurs and a clean clock below -100 dBc. The spur bench and the expression are not built yet (pending).
+       spurs and a clean clock below -100 dBc. The expression is lowrail/spur.py, converted to a single sideband
+       and tested against the Fourier series at both signs (tests/test_spur.py). The spur bench is not built yet
+       (pending).
    * - R5
      - One missing reference edge trips the guard, the watchdog never fires, and lock stays high on an open loop.
      - high
