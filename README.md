@@ -63,7 +63,7 @@ signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pe
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 65, 0 | | | model | logic (no corners) |
 | ring_band01 (signoff/ring.toml) | 294 to 567 MHz | 408.8 | 326.4 | 515.1 | extracted ring, schematic buffers | ring_band01 |
 | jitter, supply_dj, spur_expression | | not built (pending); the equations of each are in lowrail/noise_budget.py, lowrail/supply_jitter.py and lowrail/spur.py, with their tests | | | | |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | -1.856 (missed, pending), 0.338, 2.710, 0.095 ns, 0 violations | | | routed logic, slow corner ss_100C_1v60 and fast ff_n40C_1v95 with 5 % derate | flow, `signoff sim signoff/pll.toml flow` at b74af59 outside CI |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | -1.856 (missed, pending), 0.338, 2.710, 0.095 ns, 0 violations | | | routed logic, slow corner ss_100C_1v60 and fast ff_n40C_1v95 with 5 % derate | flow, in the quiet CI run of bd724b7 (6.2 wall minutes) |
 
 The loop rows come from the band and icp that the controller keeps at each corner (band 00 and icp 10 at tt and
 ff, band 11 and icp 00 at ss). Every figure of the loop bench in that run equals the one of the same bench run with
@@ -226,6 +226,7 @@ of `.ci/run` on fresh clones with an empty HOME record it:
 | aaab2bd (documents and the pending list only since ffbf2d6) | nothing else running | 57.0 | passed, with the same verdicts, the same core table and all faults caught |
 | 0ff1b52 | nothing else running | 44.5 | passed, with the same verdicts and all three faults caught |
 | 0ff1b52 | two `yes > /dev/null` processes and the controller's OpenROAD flow on one thread beside it | 61.8 | passed, with the same verdicts, the same core table as the quiet run and all three faults caught |
+| bd724b7 (the flow bench and the pump fault added) | nothing else running | 42.3 | passed, with the same verdicts, the same core table but for the five flow rows (four met, flow_setup_slow at -1.856 ns pending) and all four faults caught |
 
 The machine's speed is not steady. The run of aaab2bd did the same work as that of ffbf2d6 more slowly throughout:
 the vco bench took 9.5 wall minutes against 6.0, startup 20.2 against 14.7, and the loop bench 60.1, 44.6 and 48.1
