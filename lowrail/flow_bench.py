@@ -8,13 +8,13 @@ import time
 from pathlib import Path
 
 from lowrail.flow_reports import FlowReportError, constraint_gaps, corner_slacks, route_violations
+from lowrail.netlist import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run_flow.sh"
 REPORTS = Path("reports/sky130hd/pll_ctrl/base")
 LOGS = Path("logs/sky130hd/pll_ctrl/base")
 
-# Stop the flow before signoff's own time-out of 20 minutes, so that the bench can say why it failed.
+# Stop the flow before signoff's own time-out (signoff/pll.toml), so that the bench can say why it failed.
 TIME_LIMIT_MINUTES = 18
 
 

@@ -84,7 +84,7 @@ def main():
     form = os.environ.get("LOOP_FORM") or ("two-run" if corner in TWO_RUN else "closed")
     if form not in ("closed", "two-run"):
         raise BenchError(f"LOOP_FORM must be closed or two-run, not {form}")
-    beside = ThreadPoolExecutor(max_workers=2)
+    beside = ThreadPoolExecutor(max_workers=3)
     comparison = beside.submit(comparison_fit, folder / "model", header, netlist, vdd, corner, settings["values"],
                                vctrl, icp)
     if form == "two-run":
@@ -97,8 +97,7 @@ def main():
     stage("start, free and lead runs done")
 
     # settle, then the transistor cycles from the lead run, both steps and one in lock, beside the floor run
-    floor_pool = ThreadPoolExecutor(max_workers=1)
-    floor_result = floor_pool.submit(floor_run, runner, band, free)
+    floor_result = beside.submit(floor_run, runner, band, free)
     if form == "two-run":
         closed = settling_run.result()
         stage("settling run done")
@@ -114,7 +113,6 @@ def main():
         locked = {"table": closed["table"], "stop": closed["stop"], "cycles": MEASURED_CYCLES, "name": "closed"}
     stage("transistor cycles done" if tens is not None else "closed run and its bound rerun done")
     floor = floor_result.result()
-    floor_pool.shutdown()
     check_numerical(floor["jitter"], floor["options"])
     stage("floor run done")
     write_closed(folder / "closed.txt", runner, closed)

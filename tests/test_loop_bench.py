@@ -7,7 +7,7 @@ import pytest
 
 from lowrail.loop import band, behavioural, common, comparison, core, cycles, figures, free, settle
 from lowrail.measure import loop_phase_errors
-from lowrail.netlist import ROOT, NetlistError, count_devices, subcircuits
+from lowrail.netlist import ROOT, NetlistError, count_devices, statements, subcircuits
 from lowrail.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -119,7 +119,7 @@ LOAD = {"current": 2.5e-3, "conductance": 4e-3, "capacitance": 30e-12, "vreg": 1
 def test_behavioural_core_replaces_the_oscillator_and_divider():
     root = ROOT
     text = behavioural.behavioural_core((root / "spice" / "pll_core.spice").read_text(), "fb_retimed", FIT, 1.8, LOAD)
-    lines = core.statement(text)
+    lines = statements(text.splitlines())
     names = [line.split()[0].lower() for line in lines if line.split()]
     assert " pll_core_behavioural " in lines[names.index(".subckt")]
     assert not {"xvco", "xdivider", "xswitch"} & set(names)
@@ -136,7 +136,7 @@ def test_behavioural_core_replaces_the_oscillator_and_divider():
 def test_behavioural_core_keeps_the_regulator_on_the_fitted_ring_load():
     root = ROOT
     text = behavioural.behavioural_core((root / "spice" / "pll_core.spice").read_text(), "fb_retimed", FIT, 1.8, LOAD)
-    lines = core.statement(text)
+    lines = statements(text.splitlines())
     assert "xregulator vctrl vreg reg_en vdd vss regulator" in lines
     assert "cring_load vreg vss 3e-11" in lines
     assert not any(line.startswith("rtie_reg_en ") for line in lines)
@@ -264,7 +264,7 @@ def test_ring_alone_drops_the_regulator_and_takes_vreg_as_a_port():
     root = ROOT
     regulator = (root / "spice" / "regulator.spice").read_text()
     text = behavioural.ring_alone((root / "spice" / "vco_core.spice").read_text(), regulator)
-    lines = core.statement(text)
+    lines = statements(text.splitlines())
     names = [line.split()[0].lower() for line in lines if line.split()]
     assert "xregulator" not in names
     header = lines[names.index(".subckt")].split()

@@ -112,7 +112,6 @@ class Runner:
         self.header = Path(header).resolve()
         self.netlist_text = Path(netlist).read_text()
         self.kit = write_kit_cells(self.folder, "fit_kit_cells.spice", KIT_CELLS, self.netlist_text, "fit")
-        self.deck_inputs = [self.header, self.kit, Path(netlist).resolve(), *LEVELS]
         self.preamble = includes(header, self.kit, netlist)
         self.counts = {"runs": 0, "cpu_seconds": 0.0}
         self.lock = threading.Lock()

@@ -6,11 +6,11 @@ import numpy as np
 
 from lowrail.loop.common import (BEHAVIOURAL, LOAD, PUMP_LEAD, REF_PERIOD, START_ERROR, TARGET_HZ, BenchError,
                                  say)
-from lowrail.loop.core import ports, statement
+from lowrail.loop.core import ports
 from lowrail.loop.free import check_numerical, reference_path, ring_frequency
 from lowrail.loop.settle import numerical_bound, settle
 from lowrail.measure import admittance, cycle_to_cycle, time_mean
-from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, ring_start
+from lowrail.netlist import LEVELS, PHASE_LOADS, PHASES, ring_start, statements
 from lowrail.waveform import crossings, period, window
 
 BEHAVIOURAL_FREE_CYCLES = 16
@@ -32,7 +32,7 @@ def behavioural_core(core_text, fb_net, fit, vdd, load):
     """
     removed = {"xvco", "xdivider", "xswitch"}
     kept, used = [], set()
-    for line in statement(core_text):
+    for line in statements(core_text.splitlines()):
         words = line.split()
         if not words or words[0].startswith("*") or words[0].lower() in removed:
             continue
@@ -77,7 +77,7 @@ def ring_alone(vco_text, regulator_text):
     """vco_core without its regulator, as vco_ring, with the regulator's output net as its last port."""
     output_port = ports(regulator_text, "regulator").index("vreg")
     lines, supply = [], None
-    for line in statement(vco_text):
+    for line in statements(vco_text.splitlines()):
         words = line.split()
         if words and words[0].lower() == "xregulator":
             supply = words[1 + output_port]

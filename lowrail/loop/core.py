@@ -8,7 +8,7 @@ from pathlib import Path
 from lowrail import ngspice
 from lowrail.loop.common import (DETECTOR_FB, DETECTOR_REF, FILTER_NODE, REF_EDGE, REF_PERIOD, SANE_OFFSET, SETTLING,
                                  TRIM, BenchError, FalseStart, say)
-from lowrail.netlist import LEVELS, PHASE_LOADS, NetlistError, kit_cell_text
+from lowrail.netlist import LEVELS, PHASE_LOADS, NetlistError, kit_cell_text, statements
 from lowrail.waveform import read_table
 
 
@@ -83,20 +83,9 @@ def check_preset(state, vctrl, name):
             raise FalseStart(f"{name} put {node} at {state[node]:.3f} V where {vctrl:.3f} V was preset")
 
 
-def statement(text):
-    """Lines of a netlist with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def ports(text, name):
     """Port names of a subcircuit."""
-    for line in statement(text):
+    for line in statements(text.splitlines()):
         words = line.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
             return [word for word in words[2:] if "=" not in word]
@@ -109,7 +98,7 @@ def detector_nodes(core_text, pfd_text):
     if ref_net not in pfd_text.split():
         raise BenchError(f"the detector has no net {ref_net}")
     pins = ports(pfd_text, "pfd")
-    for line in statement(core_text):
+    for line in statements(core_text.splitlines()):
         words = line.split()
         if words and words[0].lower() == "xpfd" and words[-1] == "pfd":
             nodes = words[1:-1]
