@@ -15,7 +15,7 @@ from lowrail.loop.comparison import comparison_fit, model_comparison, model_lock
 from lowrail.loop.core import Runner, detector_nodes, kit_cells, without_hash
 from lowrail.loop.cycles import DIRECTIONS, TEN_CYCLES, locked_cycles, ten_cycles
 from lowrail.loop.figures import gate, lock_readings, lock_results, step_bound, worse
-from lowrail.loop.free import check_numerical, floor_run, free_run, start_point
+from lowrail.loop.free import cached_lead, check_numerical, floor_run
 from lowrail.loop.settle import closed_loop, numerical_bound
 from lowrail.measure import step_error
 from lowrail.model_step import ModelError
@@ -91,9 +91,8 @@ def main():
         say(f"two-run form at {corner}: {TWO_RUN.get(corner, 'asked for by LOOP_FORM')}")
         settling_run = beside.submit(behavioural_run, runner, band, tuning)
 
-    # start the transistor core and run it free
-    state = start_point(runner, band, vctrl)
-    free = free_run(runner, band, vctrl, slope, state)
+    # start the transistor core and run it free, or read those runs where the spur bench made them
+    free = cached_lead(runner, band, vctrl, slope, f"the loop bench at {corner}")
     stage("start, free and lead runs done")
 
     # settle, then the transistor cycles from the lead run, both steps and one in lock, beside the floor run

@@ -11,10 +11,10 @@ def pump_tag(side, code, volts):
     return f"icp_{side}_{code}_{volts:.2f}".replace(".", "v")
 
 
-def fit_pump(runner):
-    """Up and down currents at every icp code over the window, and the trim step, as operating points."""
-    vdd = runner.vdd
-    body = f"""
+def pump_deck(vdd):
+    """The pump between ideal supplies on vctrl, its switches driven through kit inverters, with up_on, dn_on, the icp
+    code and the trim as parameters for alterparam."""
+    return f"""
 .param up_on=1 dn_on=0 icp1_set=0 icp0_set=1 trim2_set=1 trim1_set=0 trim0_set=0
 
 * switch drive through kit inverters
@@ -39,6 +39,11 @@ vtrim0 trim0 0 {{{vdd}*trim0_set}}
 vctrl vctrl 0 1.05
 xpump up upb dn dnb vctrl icp1 icp0 trim2 trim1 trim0 vdd 0 charge_pump
 """
+
+
+def fit_pump(runner):
+    """Up and down currents at every icp code over the window, and the trim step, as operating points."""
+    body = pump_deck(runner.vdd)
     lines = []
     names = []
 

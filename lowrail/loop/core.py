@@ -118,11 +118,14 @@ class Runner:
         self.folder = Path(folder)
         self.vdd = vdd
         self.icp = icp
+        self.trim = TRIM
+        self.pfd_long = False
         self.names = []
         self.ref_node, self.fb_node = nodes
         self.saved = ["v(ref_source)", self.ref_node, self.fb_node, "v(ph0)", "i(vsupply)", "v(xcore.vctrl)",
                       "v(xcore.xvco.vreg)", "v(pump_en)", FILTER_NODE]
-        self.preamble = "\n".join(f".include {path}" for path in [header, kit, netlist, *LEVELS])
+        self.deck_inputs = [header, kit, netlist, *LEVELS]
+        self.preamble = "\n".join(f".include {path}" for path in self.deck_inputs)
 
         core_ports = ports(LEVELS[1].read_text(), "pll_core")
         self.core_nodes = " ".join("0" if port == "vss" else port for port in core_ports)
@@ -216,12 +219,12 @@ vpreset preset 0 {low}
 vpump_en pump_en 0 {pump_en}
 vguard_en guard_en 0 {low}
 vguard_clr guard_clr 0 {guard_clr}
-vpfd_long pfd_long 0 {low}
+vpfd_long pfd_long 0 {high if self.pfd_long else low}
 vicp1 icp1 0 {level[self.icp[0]]}
 vicp0 icp0 0 {level[self.icp[1]]}
-vtrim2 trim2 0 {level[TRIM[0]]}
-vtrim1 trim1 0 {level[TRIM[1]]}
-vtrim0 trim0 0 {level[TRIM[2]]}
+vtrim2 trim2 0 {level[self.trim[0]]}
+vtrim1 trim1 0 {level[self.trim[1]]}
+vtrim0 trim0 0 {level[self.trim[2]]}
 vselect select 0 {low}
 vref_lost ref_lost 0 {low}
 vrst_n rst_n 0 {rst_n}

@@ -1,6 +1,11 @@
 """Start, free, lead and floor runs of the transistor core"""
 
+import math
 from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from lowrail.fit.shared import CACHE, cached_fit, fit_key
 
 from lowrail.loop.common import (FIRST_REF, FLOOR_CYCLES, FREE_RUN, LEAD_CYCLES, LEAD_READ_CYCLES, MEASURED,
                                  NUMERICAL_LIMIT, REF_HZ, REF_PERIOD, RESET_RELEASE, SANE_ERROR, SANE_OFFSET,
@@ -102,8 +107,52 @@ def free_run(runner, band, vctrl, slope, state):
     measured, edges = ring_frequency(table, level, read_from, stop)
     say(f"  lead run over its last {len(edges)} edges with the {options.name} options: {measured / 1e6:.3f} MHz")
     fb_edges = window(crossings(table["time"], table[runner.fb_node], level), read_from, stop)
+
+    # ring edges after the lead's first cycle, for a spur reader floor at the same options
+    lead_edges = window(crossings(table["time"], table["v(ph0)"], level), FREE_RUN + REF_PERIOD, stop)
     return {"state": state, "stop": stop, "settled": settled, "measured": measured, "ref_path": ref_path,
-            "fb_edges": fb_edges, "options": options}
+            "fb_edges": fb_edges, "lead_edges": lead_edges, "options": options}
+
+
+def cached_lead(runner, band, vctrl, slope, by):
+    """Start, free and lead runs, or their outcome from the fit cache where a bench ran them on the same inputs.
+
+    The loop and spur benches start their transistor cycles from the same lead run at a corner, so the later one
+    reads it.
+    """
+    settings = {"band": band, "icp": runner.icp, "trim": runner.trim, "pfd_long": runner.pfd_long, "vctrl": repr(float(vctrl)), "slope": repr(float(slope)),
+                "options": str(MEASURED)}
+    key = fit_key("core_lead", runner.deck_inputs, runner.vdd, settings)
+
+    def run():
+        free = free_run(runner, band, vctrl, slope, start_point(runner, band, vctrl))
+        record = {name: free[name] for name in ("stop", "settled", "measured", "ref_path")}
+        record.update({name: [float(value) for value in free[name]] for name in ("fb_edges", "lead_edges")})
+        record["state"] = free["state"]
+        return record
+
+    return lead_record(cached_fit(CACHE, key, by, runner.folder, run, "start, free and lead runs", lead_record))
+
+
+def lead_record(values):
+    """A lead run's outcome from a cache record, checked."""
+    free = {}
+    for name in ("stop", "settled", "measured", "ref_path"):
+        value = values[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} {value!r} is not a positive number")
+        free[name] = float(value)
+    for name in ("fb_edges", "lead_edges"):
+        edges = np.asarray(values[name], dtype=float)
+        if len(edges) == 0 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise ValueError(f"{name} are not rising edge times")
+        free[name] = edges
+    state = values["state"]
+    if not state or not all(isinstance(volts, (int, float)) and math.isfinite(volts) for volts in state.values()):
+        raise ValueError("the lead run's state holds no finite node voltages")
+    free["state"] = {str(node): float(volts) for node, volts in state.items()}
+    free["options"] = MEASURED
+    return free
 
 
 def floor_run(runner, band, lead):
