@@ -24,10 +24,8 @@ module ref_watchdog #(
   localparam int TAP_BITS   = $clog2(LEVEL_STAGES);
 
   logic                    ref_sync, ref_last, ref_rise, usable_sync, ack_sync;
-  logic [5:0]              since;
-  logic [3:0]              interval, previous;
-  logic [4:0]              two_periods;
-  logic [5:0]              lost_limit;
+  logic [5:0]              since, lost_since;
+  logic [4:0]              span;
   logic [LIMIT_BITS-1:0]   level_limit;
   logic [TAP_BITS-1:0]     level_tap;
   logic [3:0]              run;
@@ -42,33 +40,44 @@ module ref_watchdog #(
   );
   assign ref_rise = ref_sync & ~ref_last;
 
-  // measure the last two reference periods in clk_div2 cycles
-  always_ff @(posedge clk_div2 or negedge rst_n)
-    if (!rst_n) begin
-      ref_last <= 1'b0;
-      since    <= '0;
-      interval <= '1;
-      previous <= '1;
-    end else begin
-      ref_last <= ref_sync;
-      if (ref_rise) begin
-        since    <= '0;
-        previous <= interval;
-        interval <= since >= 6'd14 ? 4'd15 : 4'(since + 6'd1);
-      end else if (since != '1) begin
-        since <= since + 6'd1;
-      end
-    end
-  assign two_periods = 5'(interval) + 5'(previous);
-
-  // set both limits from the measured period
+  // set both limits from a count of two reference periods in clk_div2 cycles
   // A level held for a little under a whole period trips the gate, which leaves room for a duty cycle up to 60 %
   // and for the ring slowing while dn runs unchecked in pull-in. A silence of two and a half periods is a loss.
   // So the gate falls before the second missing edge and one missing edge is never flagged, at any count.
-  assign level_limit = two_periods < 5'd4 ? LIMIT_BITS'(2)
-                     : two_periods > 5'(3 * LEVEL_STAGES - 2) ? LIMIT_BITS'(LEVEL_STAGES)
-                     : LIMIT_BITS'((6'(two_periods) + 6'd2) / 6'd3);
-  assign lost_limit  = 6'(two_periods) + 6'((two_periods + 5'd1) >> 2);
+  function automatic logic [LIMIT_BITS-1:0] level_limit_for(input logic [4:0] two_periods);
+    return two_periods < 5'd4 ? LIMIT_BITS'(2)
+         : two_periods > 5'(3 * LEVEL_STAGES - 2) ? LIMIT_BITS'(LEVEL_STAGES)
+         : LIMIT_BITS'((6'(two_periods) + 6'd2) / 6'd3);
+  endfunction
+
+  // give the count of since at which the silence is a loss, one less than its limit
+  function automatic logic [5:0] lost_since_for(input logic [4:0] two_periods);
+    return 6'(two_periods) + 6'((two_periods + 5'd1) >> 2) - 6'd1;
+  endfunction
+
+  // measure the reference periods and load both limits on each rise
+  // span holds the two-period count that a rise in this cycle gives, the last period and the running one each capped
+  // at 15 cycles. The limits are loaded from it on the rise, so no adder lies between since and the loss flag, where
+  // it did not fit one clk_div2 cycle at the slow corner.
+  always_ff @(posedge clk_div2 or negedge rst_n)
+    if (!rst_n) begin
+      ref_last    <= 1'b0;
+      since       <= '0;
+      span        <= 5'd16;
+      level_limit <= level_limit_for(5'd30);
+      lost_since  <= lost_since_for(5'd30);
+    end else begin
+      ref_last <= ref_sync;
+      if (ref_rise) begin
+        since       <= '0;
+        span        <= since >= 6'd14 ? 5'd16 : 5'(since + 6'd2);
+        level_limit <= level_limit_for(span);
+        lost_since  <= lost_since_for(span);
+      end else if (since != '1) begin
+        since <= since + 6'd1;
+        span  <= span + 5'(since < 6'd14);
+      end
+    end
 
   // count clk_div2 edges while ref holds one level
   // Each chain is cleared at once by the opposite level, so the gate needs no synchroniser delay. The first stage
@@ -93,7 +102,7 @@ module ref_watchdog #(
 
   // count returning edges and find a loss
   assign returned   = run == 4'(RETURN_EDGES);
-  assign lost_event = !ref_rise && since >= lost_limit - 6'd1;
+  assign lost_event = !ref_rise && since >= lost_since;
   assign lost_next  = lost_event | (lost & !returned);
 
   // hold park and the preset request from the end of the holdover until the sequencer acknowledges its own preset
