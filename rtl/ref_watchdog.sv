@@ -23,7 +23,7 @@ module ref_watchdog #(
   localparam int LIMIT_BITS = $clog2(LEVEL_STAGES + 1);
   localparam int TAP_BITS   = $clog2(LEVEL_STAGES);
 
-  logic                    ref_sync, ref_last, ref_rise, usable_sync, ack_sync;
+  logic                    ref_sync, ref_last, ref_rise, usable_sync, ack_sync, silent;
   logic [5:0]              since, lost_since;
   logic [4:0]              span;
   logic [LIMIT_BITS-1:0]   level_limit;
@@ -55,14 +55,16 @@ module ref_watchdog #(
     return 6'(two_periods) + 6'((two_periods + 5'd1) >> 2) - 6'd1;
   endfunction
 
-  // measure the reference periods and load both limits on each rise
+  // measure the reference periods, load both limits on each rise and mark a long silence
   // span holds the two-period count that a rise in this cycle gives, the last period and the running one each capped
-  // at 15 cycles. The limits are loaded from it on the rise, so no adder lies between since and the loss flag, where
-  // it did not fit one clk_div2 cycle at the slow corner.
+  // at 15 cycles. silent is set on the cycle that since reaches lost_since, which holds still between rises. Neither a
+  // sum nor a magnitude compare then lies before the loss flag, where they did not fit one clk_div2 cycle at the slow
+  // corner.
   always_ff @(posedge clk_div2 or negedge rst_n)
     if (!rst_n) begin
       ref_last    <= 1'b0;
       since       <= '0;
+      silent      <= 1'b0;
       span        <= 5'd16;
       level_limit <= level_limit_for(5'd30);
       lost_since  <= lost_since_for(5'd30);
@@ -70,12 +72,14 @@ module ref_watchdog #(
       ref_last <= ref_sync;
       if (ref_rise) begin
         since       <= '0;
+        silent      <= 1'b0;
         span        <= since >= 6'd14 ? 5'd16 : 5'(since + 6'd2);
         level_limit <= level_limit_for(span);
         lost_since  <= lost_since_for(span);
       end else if (since != '1) begin
-        since <= since + 6'd1;
-        span  <= span + 5'(since < 6'd14);
+        since  <= since + 6'd1;
+        silent <= silent || since + 6'd1 == lost_since;
+        span   <= span + 5'(since < 6'd14);
       end
     end
 
@@ -102,7 +106,7 @@ module ref_watchdog #(
 
   // count returning edges and find a loss
   assign returned   = run == 4'(RETURN_EDGES);
-  assign lost_event = !ref_rise && since >= lost_since;
+  assign lost_event = !ref_rise && silent;
   assign lost_next  = lost_event | (lost & !returned);
 
   // hold park and the preset request from the end of the holdover until the sequencer acknowledges its own preset
