@@ -492,8 +492,9 @@ module pll_logic_tb;
     #(10 * ref_period);
     gate = after_last(gate_at);
     flag = after_last(missing_at);
-    $display("timing %0s phase %0d gate %.2f ns flag %.2f ns limit %0d, loss at %0d cycles", in_lock ? "lock" : "pull_in", phase,
-             gate, flag, controller.watchdog.level_limit, controller.watchdog.lost_since + 1);
+    $display("timing %0s phase %0d gate %.2f ns flag %.2f ns limit %0d, loss at %0d cycles",
+             in_lock ? "lock" : "pull_in", phase, gate, flag, controller.watchdog.level_limit,
+             controller.watchdog.lost_since + 1);
     check(gate > (high ? 0.5 : 1.0) * ref_period && gate < 2 * ref_period,
           $sformatf("phase %0d: pump gated %.2f ns after the last edge", phase, gate));
     check(flag <= 8 * ref_period, $sformatf("phase %0d: ref_missing raised %.2f ns after the last edge", phase, flag));
