@@ -63,7 +63,7 @@ signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pe
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 65, 0 | | | model | logic (no corners) |
 | ring_band01 (signoff/ring.toml) | 294 to 567 MHz | 408.8 | 326.4 | 515.1 | extracted ring, schematic buffers | ring_band01 |
 | jitter, supply_dj, spur_expression | | not built (pending); the equations of each are in lowrail/noise_budget.py, lowrail/supply_jitter.py and lowrail/spur.py, with their tests | | | | |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | -1.856 (missed, pending), 0.338, 2.710, 0.095 ns, 0 violations | | | routed logic, slow corner ss_100C_1v60 and fast ff_n40C_1v95 with 5 % derate | flow, in the quiet CI run of bd724b7 (6.2 wall minutes) |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | 0.317, 0.330, 2.706, 0.116 ns, 0 violations | | | routed logic, slow corner ss_100C_1v60 and fast ff_n40C_1v95 with 5 % derate | flow, `signoff sim signoff/pll.toml flow` at 3a01c8b (4.8 wall minutes), outside the CI run |
 
 The loop rows come from the band and icp that the controller keeps at each corner (band 00 and icp 10 at tt and
 ff, band 11 and icp 00 at ss). Every figure of the loop bench in that run equals the one of the same bench run with

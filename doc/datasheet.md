@@ -77,7 +77,7 @@ from the flow bench run alone, and the page Operation, section Physical implemen
 | phase_spacing | at most 6 ps, 20 samples | 5.13 (worst of 20) | | | extracted ring, schematic buffers, mismatch | phases |
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 7 cases, 0 unknown outputs | 0, 65, 0 | | | RTL around the model | logic |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | -1.856 (missed), 0.338, 2.710, 0.095 ns, 0 violations | | | routed logic at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow, quiet CI run of bd724b7 |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | 0.317, 0.330, 2.706, 0.116 ns, 0 violations | | | routed logic at ss_100C_1v60 and ff_n40C_1v95, 5 % derate | flow, `signoff sim signoff/pll.toml flow` at 3a01c8b |
 | static_phase_error (stretch) | within 100 ps | 19.5 | 25.8 | 22.4 | schematic, behavioural oscillator | loop, settling run |
 | peaking (stretch) | at most 1 dB | 1.11 | 1.15 | 1.29 | model | model |
 

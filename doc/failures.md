@@ -233,4 +233,13 @@ unless the entry says otherwise.
 | Failure | Cause | Fix |
 |---|---|---|
 | Setup slack at the slow corner read -3.73 ns in a trial run of the flow (ss_100C_1v60, 5 % derate) | The flow mapped the watchdog's adders to the kit's full adders, which are slow at the slow corner | Synthesis maps the adders to gates, which read about -2.2 ns in trial runs and -1.856 ns in the flow bench at b74af59 |
-| Setup slack at the slow corner stays at -1.856 ns (flow bench at b74af59) | The watchdog sets its loss limits from the last two reference periods and compares them with the running count in the same clk_div2 cycle, a 6.4 ns path against 5 ns | Not mended: a scratch copy of the RTL with the two limits registered read -0.15 ns after the clock tree, and was not run on the logic bench (pending row pll:spec:flow_setup_slow) |
+| Setup slack at the slow corner read -1.856 ns (flow bench at b74af59) | The watchdog set its loss limits from the last two reference periods and compared them with the running count in the same clk_div2 cycle, a 6.4 ns path against 5 ns | Mended by the third attempt below |
+| Slow-corner setup, first attempt: level_limit and lost_limit registered from interval and previous (scratch copy of the RTL) | -0.15 ns after the clock tree, before the repair at global routing. The limits followed each new period a clk_div2 cycle late, and a copy registered the same way moved the pump gate by up to one cycle at counts 49 to 54 and 73 to 79 in the watchdog's own testbench (to 21.85 ns after the last edge at count 54, against 23.70 ns) | Not kept. The copy was not committed and not run on the logic bench |
+| Slow-corner setup, second attempt: both limits loaded on each reference rise from span, a running count of the last period and the current one, so they change on the same cycle as before (d7c1243) | -0.7354 ns (flow bench at d7c1243). The worst path then ran from lost_since through its compare with since, which synthesis builds as a ripple chain of six maj3 cells (3.6 ns at the slow corner), into 14 endpoints of the watchdog | Kept, with the compare taken out by the third attempt |
+| Slow-corner setup, third attempt: the compare replaced by silent, a flag set on the cycle that since reaches lost_since and cleared on each rise (3b7ae21) | 0.3173 ns, met (flow bench at 3a01c8b). The worst path now runs from run through its compare with 8 into park and holdover | Kept |
+
+The second and third attempts change no output of the watchdog. The logic bench passed on both (0 failures of 9624
+checks in 65 cases, 0 unknown outputs), and the watchdog's testbench printed the same gate and flag times as before
+at every count. A random comparison of the watchdog's six outputs against the RTL of b74af59, run outside the
+project over 0.8 million clk_div2 cycles with the reference's period, duty cycle, missing edges and stops varied,
+found no difference.

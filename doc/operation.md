@@ -287,7 +287,9 @@ These figures come from `signoff sim signoff/pll.toml logic --corner tt_025C_1v8
 model figures. The fits are the typical fit made at tt_025C_1v80 by `make fit-typical` and its two copies scaled to
 counts 48 and 88. Every case passed: logic.failures 0 of 9624 checks, logic.cases 65 (21 cases on each of the three
 fits, cal_fail and watchdog_window), logic.unknown_outputs 0. The bench took 5.92 CPU minutes and 6.4 minutes of
-wall time on one core.
+wall time on one core. At commit 3a01c8b, whose watchdog loads its limits on each rising edge of ref (Physical
+implementation), the same bench gave the same figures and the same gate and flag times in 5.2 minutes of wall time on
+one core.
 
 | Figure | Typical | Count 48 | Count 88 |
 |---|---|---|---|
@@ -411,25 +413,24 @@ The bench reads the worst setup and hold slack of each path group at each corner
 the worst. The flow's own final report gives only one slack over both corners. The violation count is the detailed
 router's own, from its metrics file `5_2_route.json`.
 
-These figures come from `signoff sim signoff/pll.toml flow` at commit b74af59. The flow took 7.5 wall minutes on
-one thread, with no other run on the machine. The die is 157.6 um square at 50 % utilisation, with 1663 cells
-(243 flops, 162 timing repair buffers, 66 clock tree cells and 319 tap cells among them).
+These figures come from `signoff sim signoff/pll.toml flow` at commit 3a01c8b. The flow took 4.8 wall minutes on
+one thread, on a machine shared with other runs. The die is 156.7 um square at 50 % utilisation, with 1554 cells
+(250 flops, 94 timing repair buffers, 66 clock tree cells and 313 tap cells among them).
 
 | Figure | Value | Row |
 |---|---|---|
-| setup_slack_slow_ns | -1.8563 | at least 0, missed |
-| hold_slack_slow_ns | 0.3384 | at least 0, met |
-| setup_slack_fast_ns | 2.7102 | at least 0, met |
-| hold_slack_fast_ns | 0.0948 | at least 0, met |
+| setup_slack_slow_ns | 0.3173 | at least 0, met |
+| hold_slack_slow_ns | 0.3297 | at least 0, met |
+| setup_slack_fast_ns | 2.7061 | at least 0, met |
+| hold_slack_fast_ns | 0.1162 | at least 0, met |
 | route_violations | 0 | at most 0, met |
 
-Setup at the slow corner is missed at 16 endpoints, all in the watchdog. It sets its loss limit from the last two reference periods
-(interval and previous) and compares it with the running count in the same clk_div2 cycle, and the result feeds
-lost_next, park, holdover and ref_present. That path takes 6.4 ns from the clock edge at its first flop, 1.33 ns of
-it the flop's clock to output, against the 5 ns period. The level limit of the pump gate takes the same sums into
-gap and tripped. A scratch copy of the RTL with level_limit and lost_limit registered reached -0.15 ns after the
-clock tree, before the flow's repair at global routing. That copy was not committed and was not run on the logic
-bench. Every slack row at the fast corner is met.
+Every slack row is met. The worst setup path at the slow corner lies in the watchdog, from run through its compare
+with 8 into park and holdover. The watchdog loads both of its limits on each rising edge of ref from span, a running
+count of the last period and the current one, and sets silent on the cycle that since reaches the loss limit. No sum
+or magnitude compare then lies before the loss flag. With the limits computed from the last two periods and compared
+with since in the same cycle, that path took 6.4 ns against the 5 ns period, and setup at the slow corner read
+-1.856 ns (the same bench at b74af59).
 
 The layout has not been checked for DRC or LVS outside the router, because the flow's `make lvs` fails as installed
 on sky130hd, and signoff times no layout of the controller.
