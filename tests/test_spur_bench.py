@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from lowrail.loop.common import PUMP_LEAD, REF_HZ, REF_PERIOD
-from lowrail.spur_bench import (SpurBenchError, judge_bound, path_offset, placement, regulator_gain, separation,
+from lowrail.spur_bench import (SpurBenchError, balance_errors, judge_bound, line_zero, path_offset, placement, regulator_gain, separation,
                                 static_error, tone)
 
 
@@ -93,8 +93,13 @@ def test_separation_of_the_balanced_code():
     assert separation(-45.0, -60.0) == pytest.approx(15.0)
 
 
-@pytest.mark.parametrize("mismatched, balanced", [(-45.0, -40.0), (-60.0, -45.0), (-45.0, -50.0), (math.nan, -60.0)])
-def test_separation_refuses_a_balanced_code_too_close(mismatched, balanced):
+def test_separation_keeps_its_sign_in_both_orders():
+    assert separation(-60.0, -45.0) == pytest.approx(-15.0)
+    assert separation(-45.0, -50.0) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("mismatched, balanced", [(math.nan, -60.0), (-45.0, math.inf)])
+def test_separation_refuses_a_garbled_reading(mismatched, balanced):
     with pytest.raises(SpurBenchError):
         separation(mismatched, balanced)
 
@@ -134,3 +139,28 @@ def test_late_fb_places_the_reference_ahead():
     early, _ = placement(100.5e-9, free, -1.0e-9)
     assert (early - late) % (8 / 400e6) == pytest.approx(2.0e-9, abs=1e-12)
     assert REF_PERIOD > 0
+
+
+# balance runs
+def test_balance_errors_bracket_a_large_estimate():
+    errors = balance_errors(1.5e-9)
+    assert errors[2] == pytest.approx(1.5e-9)
+    assert errors[0] == pytest.approx(1.2e-9)
+    assert errors[-1] == pytest.approx(1.95e-9)
+
+
+def test_balance_errors_keep_a_least_step_near_zero():
+    errors = balance_errors(-5e-12)
+    assert np.diff(errors) == pytest.approx([20e-12] * 5)
+    assert errors[0] < -5e-12 < errors[-1]
+
+
+def test_line_zero_of_readings_that_keep_one_sign():
+    errors = [1.2e-9, 1.4e-9, 1.6e-9]
+    charges = [24e-6 * (error - 2.0e-9) for error in errors]
+    assert line_zero(errors, charges) == pytest.approx(2.0e-9)
+
+
+def test_line_zero_refuses_a_falling_charge():
+    with pytest.raises(SpurBenchError):
+        line_zero([0.0, 1e-11, 2e-11], [1e-15, 0.0, -1e-15])

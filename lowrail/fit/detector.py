@@ -69,13 +69,13 @@ def balance_error(errors, charges):
     return float(np.interp(0.0, charges, errors))
 
 
-def core_codes(vdd, icp):
-    """Sources of the pump code, the trim at 100 and the clock switch's idle controls."""
+def core_codes(vdd, icp, trim="100"):
+    """Sources of the pump code, the trim and the clock switch's idle controls."""
     return f"""vicp1 icp1 0 {vdd if icp[0] == "1" else 0}
 vicp0 icp0 0 {vdd if icp[1] == "1" else 0}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vtrim2 trim2 0 {vdd if trim[0] == "1" else 0}
+vtrim1 trim1 0 {vdd if trim[1] == "1" else 0}
+vtrim0 trim0 0 {vdd if trim[2] == "1" else 0}
 vselect select 0 0
 vref_lost ref_lost 0 0"""
 
@@ -83,6 +83,14 @@ vref_lost ref_lost 0 0"""
 def fit_detector(runner, offset_at=OFFSET_VCTRL, offset_icp=OFFSET_ICP):
     """Detector, pump, filter, divider and switch from a tap clock and a reference. The charge balance is found with
     vctrl held at offset_at and the pump at code offset_icp."""
+    figures, timing = detector_probe(runner)
+    figures["pfd_offset"] = detector_offset(runner, *timing, offset_at, offset_icp)
+    return figures
+
+
+def detector_probe(runner):
+    """Reset delays, guard time, path delays and ratios, with the divider's timing that a balance run needs: the
+    first fb edge, the fb period and the reference's lag from its source to the detector."""
     vdd, level = runner.vdd, runner.vdd / 2
     high = f"{vdd}"
 
@@ -153,22 +161,29 @@ xswitch tap ref select ref_lost switch_rst_n clk_out vdd 0 clock_switch
     # charge balance on the same divider timing, from the reference source to the detector
     first_fb = window(crossings(time, table[f"v({DETECTOR_FB})"], level), 5e-9, guard_on)[0]
     ref_lag = edge_delays(time, table["v(ref_source)"], table[f"v({DETECTOR_REF})"], level, level, 25e-9, guard_on)
-    offset = detector_offset(runner, first_fb, fb_period, ref_lag, offset_at, offset_icp)
-    return {
-        "tau_pfd": tau, "tau_pfd_long": tau_long, "pfd_offset": offset, "t_guard": t_guard, "ref_delay": ref_delay,
-        "fb_delay": fb_delay,
+    figures = {
+        "tau_pfd": tau, "tau_pfd_long": tau_long, "t_guard": t_guard, "ref_delay": ref_delay, "fb_delay": fb_delay,
         "div_ratio": fb_period / tap_period, "div2_ratio": div2_period / tap_period, "switch_delay": switch_delay,
     }
+    return figures, (first_fb, fb_period, ref_lag)
 
 
-def detector_offset(runner, first_fb, fb_period, ref_lag, vctrl, icp):
-    """Phase error, fb late, at which the detector and pump put no net charge on a held vctrl.
+def detector_offset(runner, first_fb, fb_period, ref_lag, vctrl, icp, trim="100", long_reset=False,
+                    errors=OFFSET_ERRORS, name="detector_offset"):
+    """Phase error, fb late, at which the detector and pump put no net charge on a held vctrl, with the pump at code
+    icp and trim, and the short or the long reset."""
+    return balance_error(*balance_readings(runner, first_fb, fb_period, ref_lag, vctrl, icp, trim, long_reset, errors,
+                                           name))
+
+
+def balance_readings(runner, first_fb, fb_period, ref_lag, vctrl, icp, trim, long_reset, errors, name):
+    """Phase error and net charge of each placed cycle of a balance run, the warm-up cycle left out.
 
     The run shares the detector deck's tap, divider and reset, so fb reaches the detector at the same times, and
     each reference edge is placed ref_lag ahead of the detector input at its planned error.
     """
     vdd, level = runner.vdd, runner.vdd / 2
-    planned = [0.0] + OFFSET_ERRORS
+    planned = [0.0] + list(errors)
     first = first_fb + math.ceil((FIRST_CYCLE - first_fb) / fb_period) * fb_period
     fb_edges = first + fb_period * np.arange(len(planned))
 
@@ -195,8 +210,8 @@ vrst_n rst_n 0 {pwl([(0, 0), (2e-9, 0), (2.1e-9, vdd)])}
 vpump_en pump_en 0 {pwl([(0, 0), (3e-9, 0), (3.1e-9, vdd)])}
 vguard_clr guard_clr 0 {pwl([(0, vdd), (2e-9, vdd), (2.1e-9, 0)])}
 vguard_en guard_en 0 0
-vpfd_long pfd_long 0 0
-{core_codes(vdd, icp)}
+vpfd_long pfd_long 0 {vdd if long_reset else 0}
+{core_codes(vdd, icp, trim)}
 
 * blocks as wired in the core, vctrl held by the bench so that its current is the pump's
 xpfd ref fb_retimed pump_en pfd_long guard_en guard_clr up upb dn dnb guard vdd 0 pfd
@@ -207,7 +222,7 @@ xswitch tap ref select ref_lost rst_n clk_out vdd 0 clock_switch
 {CORE_WIRES}
 """
     saved = [f"v({DETECTOR_REF})", f"v({DETECTOR_FB})", "i(vhold)"]
-    table = runner.table("detector_offset", body, stop, OFFSET_STEP, saved)
+    table = runner.table(name, body, stop, OFFSET_STEP, saved)
     time, current = table["time"], table["i(vhold)"]
     ref_edges = crossings(time, table[f"v({DETECTOR_REF})"], level)
     fb_found = crossings(time, table[f"v({DETECTOR_FB})"], level)
@@ -223,6 +238,6 @@ xswitch tap ref select ref_lost rst_n clk_out vdd 0 clock_switch
         inside = (time >= fb_edge - fb_period / 4) & (time <= fb_edge + 3 * fb_period / 4)
         errors.append(near_fb[0] - near_ref[0])
         charges.append(np.trapezoid(current[inside], time[inside]))
-    say("  detector offset run: " + ", ".join(f"{error * 1e12:.1f} ps {charge * 1e15:+.2f} fC"
+    say(f"  {name} run: " + ", ".join(f"{error * 1e12:.1f} ps {charge * 1e15:+.2f} fC"
                                               for error, charge in zip(errors, charges)))
-    return balance_error(errors, charges)
+    return errors, charges
