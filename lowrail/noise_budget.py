@@ -25,10 +25,12 @@ class BudgetError(ValueError):
 class Sources:
     """Noise densities of the loop's sources, each one-sided.
 
-    ring_dbc is the free ring's phase noise at ring_offset_hz, falling as 1/f^2 about it. pump_a2 is the pump's
+    ring_dbc is the free ring's phase noise at ring_offset_hz from its white sources, falling as 1/f^2 about it, and
+    ring_corner_hz the offset below which its flicker sources take over and it falls as 1/f^3. pump_a2 is the pump's
     output current noise while a pulse is on, and pulse_share the share of each reference period that it is on.
-    regulator_v2 is the noise on vreg. divider_dbc and buffer_dbc are flat phase noise floors at the divider's output
-    and at a phase output.
+    regulator_v2 is the noise on vreg. pump_table and regulator_table, where given, are (frequencies, densities)
+    measured over the band and replace the flat pump_a2 and regulator_v2. divider_dbc and buffer_dbc are flat phase
+    noise floors at the divider's output and at a phase output.
     """
     ring_dbc: float
     ring_offset_hz: float
@@ -39,6 +41,9 @@ class Sources:
     divider_dbc: float
     buffer_dbc: float
     reference_dbc: float = REFERENCE_FLOOR_DBC
+    ring_corner_hz: float = 0.0
+    pump_table: tuple = None
+    regulator_table: tuple = None
 
 
 def frequencies(start=INTEGRATE_FROM, stop=INTEGRATE_TO, per_decade=POINTS_PER_DECADE):
@@ -50,6 +55,21 @@ def frequencies(start=INTEGRATE_FROM, stop=INTEGRATE_TO, per_decade=POINTS_PER_D
 def phase_density(dbc):
     """S_phi in rad^2/Hz from an SSB phase noise in dBc/Hz."""
     return 2 * 10 ** (dbc / 10)
+
+
+def spectrum(level, table, f):
+    """level at every f, or where a table is given, the table interpolated on log scales."""
+    f = np.asarray(f, dtype=float)
+    if table is None:
+        return np.full_like(f, level)
+    points, density = (np.asarray(values, dtype=float) for values in table)
+    if len(points) < 2 or points.shape != density.shape or np.any(np.diff(points) <= 0):
+        raise BudgetError("a noise table needs two or more rising frequency points of its own")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise BudgetError("a noise table holds a density that is not positive and finite")
+    if f.min() < points[0] * (1 - 1e-9) or f.max() > points[-1] * (1 + 1e-9):
+        raise BudgetError(f"a noise table covers {points[0]:.3g} to {points[-1]:.3g} Hz, short of the band")
+    return np.exp(np.interp(np.log(f), np.log(points), np.log(density)))
 
 
 def oscillator_gain(loop, f):
@@ -75,13 +95,13 @@ def contributions(loop, sources, f, ring_gain):
     # sources at the detector, low-passed and multiplied by N
     reference = phase_density(sources.reference_dbc) * inside
     divider = phase_density(sources.divider_dbc) * inside
-    pump = sources.pump_a2 * sources.pulse_share / detector_gain ** 2 * inside
+    pump = spectrum(sources.pump_a2, sources.pump_table, f) * sources.pulse_share / detector_gain ** 2 * inside
 
     # sources at the oscillator, high-passed
     r1_volts = 4 * BOLTZMANN * sources.r1_kelvin * loop.r1 * np.abs(filter_voltage_of_r1(loop, f)) ** 2
     r1 = r1_volts * oscillator_gain(loop, f) ** 2 * outside
-    regulator = sources.regulator_v2 * (ring_gain / f) ** 2 * outside
-    ring = phase_density(sources.ring_dbc) * (sources.ring_offset_hz / f) ** 2 * outside
+    regulator = spectrum(sources.regulator_v2, sources.regulator_table, f) * (ring_gain / f) ** 2 * outside
+    ring = phase_density(sources.ring_dbc) * (sources.ring_offset_hz / f) ** 2 * (1 + sources.ring_corner_hz / f) * outside
 
     # after the loop
     buffer = np.full_like(f, phase_density(sources.buffer_dbc))

@@ -101,3 +101,37 @@ def test_garbled_densities_and_bands_fail():
         nb.frequencies(25e6, 10e3)
     with pytest.raises(nb.BudgetError):
         nb.budget(typical_loop(), quiet_sources(), 0.0, f)
+
+
+def test_ring_flicker_corner_doubles_the_ring_at_the_corner():
+    f = np.array([100e6, 400e6])
+    loop = typical_loop()
+    plain = nb.contributions(loop, quiet_sources(ring_dbc=-100.0), f, 1e9)["ring"]
+    cornered = nb.contributions(loop, quiet_sources(ring_dbc=-100.0, ring_corner_hz=100e6), f, 1e9)["ring"]
+    assert cornered[0] == pytest.approx(2 * plain[0], rel=1e-9)
+    assert cornered[1] == pytest.approx(1.25 * plain[1], rel=1e-9)
+
+
+def test_a_flat_table_matches_the_flat_level():
+    f = nb.frequencies()
+    flat, _ = nb.budget(typical_loop(), quiet_sources(regulator_v2=1e-16, pump_a2=1e-22), 1e9, f)
+    table = ([1e3, 1e8], [1e-16, 1e-16])
+    pump = ([1e3, 1e8], [1e-22, 1e-22])
+    tabled, _ = nb.budget(typical_loop(), quiet_sources(regulator_table=table, pump_table=pump), 1e9, f)
+    assert tabled["regulator"] == pytest.approx(flat["regulator"], rel=1e-9)
+    assert tabled["pump"] == pytest.approx(flat["pump"], rel=1e-9)
+
+
+def test_a_table_is_interpolated_on_log_scales():
+    density = nb.spectrum(0.0, ([1e3, 1e5], [1e-12, 1e-14]), [1e4])
+    assert density[0] == pytest.approx(1e-13, rel=1e-9)
+
+
+def test_a_short_or_garbled_table_fails():
+    f = nb.frequencies()
+    with pytest.raises(nb.BudgetError):
+        nb.budget(typical_loop(), quiet_sources(regulator_table=([1e5, 1e8], [1e-16, 1e-16])), 1e9, f)
+    with pytest.raises(nb.BudgetError):
+        nb.spectrum(0.0, ([1e8, 1e3], [1e-16, 1e-16]), [1e4])
+    with pytest.raises(nb.BudgetError):
+        nb.spectrum(0.0, ([1e3, 1e8], [1e-16, -1e-16]), [1e4])
