@@ -101,7 +101,8 @@ def contributions(loop, sources, f, ring_gain):
     r1_volts = 4 * BOLTZMANN * sources.r1_kelvin * loop.r1 * np.abs(filter_voltage_of_r1(loop, f)) ** 2
     r1 = r1_volts * oscillator_gain(loop, f) ** 2 * outside
     regulator = spectrum(sources.regulator_v2, sources.regulator_table, f) * (ring_gain / f) ** 2 * outside
-    ring = phase_density(sources.ring_dbc) * (sources.ring_offset_hz / f) ** 2 * (1 + sources.ring_corner_hz / f) * outside
+    ring_free = phase_density(sources.ring_dbc) * (sources.ring_offset_hz / f) ** 2 * (1 + sources.ring_corner_hz / f)
+    ring = ring_free * outside
 
     # after the loop
     buffer = np.full_like(f, phase_density(sources.buffer_dbc))
