@@ -47,12 +47,13 @@ def fit_key(name, deck_inputs, vdd, options):
     return digest.hexdigest()[:32]
 
 
-def cached_fit(cache, key, by, folder, run, label="fit"):
+def cached_fit(cache, key, by, folder, run, label="fit", check=None):
     """The figures of one fit from the cache, or from run() where the cache lacks them, written there for the next.
 
     The first bench to ask for a key runs the fit and writes its figures. A bench that asks for the same key meanwhile
     waits for it and reads them. A bench that finds none, because the one that held the key failed or was stopped,
-    runs the fit itself. by names the asking bench in the cache's record, and label the fit in the log.
+    runs the fit itself. by names the asking bench in the cache's record, and label the fit in the log. check reads
+    a record's values in place of the fit names' own ranges.
     """
     cache = Path(cache)
     cache.mkdir(parents=True, exist_ok=True)
@@ -62,7 +63,7 @@ def cached_fit(cache, key, by, folder, run, label="fit"):
         fcntl.flock(lock, fcntl.LOCK_EX)
         waited = (monotonic() - began) / 60
         if entry.is_file():
-            record = read_entry(entry)
+            record = read_entry(entry, check)
             say(f"  {label} {key} read from {entry}, run by {record['by']} in {record['folder']} in "
                 f"{record['minutes']:.2f} minutes, after a wait of {waited:.2f} minutes")
             return record["values"]
@@ -83,12 +84,15 @@ def checked_lowest(value):
     return float(value)
 
 
-def read_entry(path):
-    """A cache record, with every value checked against its plausible range."""
+def read_entry(path, check=None):
+    """A cache record, with every value checked against its plausible range, or by check where given."""
     try:
         record = json.loads(Path(path).read_text())
-        values = {name: checked_lowest(value) if name == LOWEST else checked(name, value)
-                  for name, value in record["values"].items()}
+        if check is not None:
+            values = check(record["values"])
+        else:
+            values = {name: checked_lowest(value) if name == LOWEST else checked(name, value)
+                      for name, value in record["values"].items()}
         return {"by": str(record["by"]), "folder": str(record["folder"]), "values": values,
                 "minutes": float(record["minutes"])}
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
