@@ -5,7 +5,7 @@ PYTHON ?= $(VENV)/bin/python
 CORNER ?= tt_025C_1v80
 LOOP_RUN = build/signoff/closed_loop.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: venv test lint check ring-rc lock tuning behavioural bench fit-typical synth-check flow crossings phases-compare layout layout-plot clean
+.PHONY: venv test lint check ring-rc lock tuning behavioural bench fit-typical noise-plot synth-check flow crossings phases-compare layout layout-plot clean
 
 # Python packages in a venv of the project's own
 venv: $(VENV)/.installed
@@ -91,6 +91,11 @@ fit-typical: venv layout
 	rm -rf $(FIT_RUN)
 	-PATH=$(abspath $(dir $(PYTHON))):$$PATH signoff sim signoff/pll.toml model --corner tt_025C_1v80 --out $(FIT_RUN)
 	$(PYTHON) -m lowrail.fit copy $(FIT_RUN)/spec/model/tt_025C_1v80/fit.txt model/fit_typical.txt --corner tt_025C_1v80
+
+# phase noise by source at typical, from the table of a model bench run (make bench BENCH=model)
+NOISE_TABLE ?= build/signoff/pll.sim.model/spec/model/tt_025C_1v80/phase_noise.txt
+noise-plot: venv
+	$(PYTHON) -m lowrail.noise_plot $(NOISE_TABLE) doc/plots/phase_noise.png
 
 # one bench at one corner while designing
 bench: venv layout

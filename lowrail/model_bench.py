@@ -6,8 +6,10 @@ from pathlib import Path
 
 from lowrail import fit
 from lowrail.logic_run import cpu_minutes, run_bench
-from lowrail.loop_model import loop_figures
+from lowrail.loop_model import fitted_loop, loop_figures, read_fit
 from lowrail.netlist import CELLS, NetlistError, count_devices, subcircuits
+from lowrail.noise_budget import budget
+from lowrail.noise_runs import noise_sources, report
 from lowrail.waveform import WaveformError
 
 
@@ -62,6 +64,16 @@ def main():
             say("power-on never reached lock, so lock_time_us is not printed")
     except Exception as error:
         failed.append(f"the self-checking bench failed: {error}")
+
+    # jitter from the ring's impulse sensitivity and .noise of the sources, an estimate
+    try:
+        sources, ring_gain, _ = noise_sources(folder / "noise", header, netlist, vdd, fit_path, cache=fit.CACHE,
+                                              by=f"the model bench at {corner}")
+        jitter, parts = budget(fitted_loop(read_fit(fit_path))[0], sources, ring_gain)
+        report(folder / "phase_noise.txt", jitter, parts, corner)
+        results["jitter_rms_ps"] = jitter["total"] * 1e12
+    except Exception as error:
+        failed.append(f"the noise budget failed: {error}")
     results["cpu_minutes"] = cpu_minutes()
 
     # report

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from time import monotonic
@@ -12,7 +13,7 @@ from lowrail import loop_model
 from lowrail.fit.deck import KIT_CELLS, REF_PERIOD, Runner, say
 from lowrail.fit.shared import CACHE, cached_fit, fit_key
 from lowrail.netlist import LEVELS, statements, subcircuits
-from lowrail.noise_budget import INTEGRATE_FROM, INTEGRATE_TO, Sources
+from lowrail.noise_budget import INTEGRATE_FROM, INTEGRATE_TO, Sources, frequencies
 from lowrail.waveform import WaveformError, crossings
 
 PHASE_COUNT = 16
@@ -203,7 +204,8 @@ def kick_readings(kicked, floor, times, vdd, level):
     kicked_edges, floor_edges = phase_edges(kicked, vdd), phase_edges(floor, vdd)
     rows = []
     for at in times:
-        _, period = step_fit(floor_edges, at, BEFORE_PERIODS * NOMINAL, (SETTLE_PERIODS * NOMINAL, SPACING_PERIODS * NOMINAL))
+        _, period = step_fit(floor_edges, at, BEFORE_PERIODS * NOMINAL,
+                             (SETTLE_PERIODS * NOMINAL, SPACING_PERIODS * NOMINAL))
         before, after = BEFORE_PERIODS * period, (SETTLE_PERIODS * period, SPACING_PERIODS * period)
         step, _ = step_fit(kicked_edges, at, before, after)
         base, _ = step_fit(floor_edges, at, before, after)
@@ -458,6 +460,20 @@ def positive_spectrum(table):
     return [float(value) for value in table["frequency"]], [float(value) for value in density]
 
 
+def gated_pump(density, share):
+    """The pump's density as the budget takes it, which multiplies it by the share of time that a pulse is on.
+
+    Gating by the pulses passes the white part in that share of the time, but the flicker part, which holds over many
+    reference periods, passes in the square of the share. Its excess over the white floor (the lowest reading) is
+    therefore scaled by the share once more.
+    """
+    density = np.asarray(density, dtype=float)
+    if not 0 < share < 1:
+        raise NoiseError(f"a pump pulse share of {share!r} is not a fraction")
+    white = density.min()
+    return [float(value) for value in white + share * (density - white)]
+
+
 # runs at one corner
 
 def header_kelvin(header):
@@ -513,6 +529,7 @@ def run_noise(runner, state):
     def transient(name, kicks):
         return runner.table(name, isf_body(vdd, band, state["vctrl"], state["vreg"], kicks), stop, step, vectors)
 
+    # floor run, then the ring held at points of its cycle, the regulator and the pump
     def floor_and_more():
         floor = transient("isf_floor", [])
         points = hold_points(floor, level)
@@ -547,6 +564,7 @@ def run_noise(runner, state):
                 "tables": tables, "current": current, "conductance": conductance, "regulator": regulator,
                 "pump": pump, "pump_net": printed(text, ["pump_net"])[0]}
 
+    # start both kicked runs beside the floor run
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         even = pool.submit(transient, "isf_kicks_even", [(at, KICK_CHARGE) for at in times["kicks_even"]])
         odd = pool.submit(transient, "isf_kicks_odd", [(at, KICK_CHARGE) for at in times["kicks_odd"]])
@@ -651,7 +669,7 @@ def noise_sources(folder, header, netlist, vdd, fit_path, cache=CACHE, by=""):
                                      figures["regulator_density"])),
         divider_dbc=floor_dbc(DIVIDER_JITTER, loop_model.REF_HZ),
         buffer_dbc=floor_dbc(BUFFER_JITTER, loop_model.TARGET_HZ),
-        pump_table=(figures["pump_frequencies"], figures["pump_density"]),
+        pump_table=(figures["pump_frequencies"], gated_pump(figures["pump_density"], state["pulse_share"])),
         regulator_table=(figures["regulator_frequencies"], figures["regulator_density"]),
     )
     describe(figures, sources)
@@ -661,28 +679,44 @@ def noise_sources(folder, header, netlist, vdd, fit_path, cache=CACHE, by=""):
 def describe(figures, sources):
     steps = np.abs(figures["kick_steps"])
     floor = np.sqrt(np.mean(np.square(figures["floor_steps"])))
-    say(f"  ring node 0: {len(steps)} kicks of {KICK_CHARGE * 1e15:.0f} fC, edge shift up to {steps.max() * 1e12:.2f} ps, "
+    say(f"  ring node 0: {len(steps)} kicks of {KICK_CHARGE * 1e15:.0f} fC, edge shift up to "
+        f"{steps.max() * 1e12:.2f} ps, "
         f"period {figures['period'] * 1e12:.1f} ps")
     say(f"  numerical floor: the same reading with no kick is {floor * 1e12:.3f} ps rms (at most "
         f"{np.max(np.abs(figures['floor_steps'])) * 1e12:.3f} ps) and is taken off each kick's reading")
     say(f"  linearity: {LINEAR_FACTOR * KICK_CHARGE * 1e15:.0f} fC at the largest shift moved the edges "
         f"{figures['linearity']:.3f} times as far as twice {KICK_CHARGE * 1e15:.0f} fC")
-    say(f"  charge swing {figures['charge_swing'] * 1e15:.1f} fC, node capacitance {figures['node_cap_min'] * 1e15:.0f} "
+    say(f"  charge swing {figures['charge_swing'] * 1e15:.1f} fC, node capacitance "
+        f"{figures['node_cap_min'] * 1e15:.0f} "
         f"to {figures['node_cap_max'] * 1e15:.0f} fF")
     say(f"  impulse sensitivity: rms {figures['isf_rms']:.4f}, dc {figures['isf_dc']:+.4f}")
     say(f"  free ring (estimate): {sources.ring_dbc:.1f} dBc/Hz at 1 MHz from white sources, flicker corner "
         f"{sources.ring_corner_hz / 1e3:.1f} kHz")
-    say(f"  ring current {figures['ring_current'] * 1e3:.3f} mA, load conductance {figures['ring_conductance'] * 1e3:.2f} mS;"
+    say(f"  ring current {figures['ring_current'] * 1e3:.3f} mA, load conductance "
+        f"{figures['ring_conductance'] * 1e3:.2f} mS;"
         f" vreg noise {math.sqrt(sources.regulator_v2) * 1e9:.2f} nV/rtHz at 1 MHz")
     say(f"  pump with a pulse on: {math.sqrt(sources.pump_a2) * 1e12:.2f} pA/rtHz at 1 MHz, net "
         f"{figures['pump_net'] * 1e6:+.3f} uA, on for {sources.pulse_share * 100:.2f} % of each reference period")
     say(f"  R1 at {sources.r1_kelvin:.1f} K, reference {sources.reference_dbc:.0f} dBc/Hz, divider and detector "
         f"{sources.divider_dbc:.1f} dBc/Hz and buffers {sources.buffer_dbc:.1f} dBc/Hz (stated estimates)")
-    say(f"  noise runs: {figures['cpu_minutes']:.2f} CPU minutes, {figures['wall_minutes']:.2f} wall minutes")
+    say(f"  noise runs: {figures['cpu_minutes']:.2f} CPU minutes and {figures['wall_minutes']:.2f} wall minutes in the "
+        f"run that made them")
 
 
-def report(path, jitter, parts, f, run):
+def run_name(corner):
+    """The command and commit of a model bench run, for the phase noise table."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                cwd=LEVELS[0].parent, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "an unknown commit"
+    return f"signoff sim signoff/pll.toml model --corner {corner} at {commit}"
+
+
+def report(path, jitter, parts, corner):
     """Print each source's jitter and share, and write the output phase noise by source as L(f) in dBc/Hz."""
+    f = frequencies()
+    run = run_name(corner)
     total = jitter["total"]
     say(f"jitter estimate from the ring's impulse sensitivity and .noise, not from a noisy transient "
         f"({INTEGRATE_FROM / 1e3:.0f} kHz to {INTEGRATE_TO / 1e6:.0f} MHz)")
@@ -690,12 +724,13 @@ def report(path, jitter, parts, f, run):
                               key=lambda item: -item[1]):
         say(f"  {name}: {value * 1e12:.3f} ps rms, {100 * (value / total) ** 2:.1f} % of the power")
     names = list(parts)
-    rows = [f"# output phase noise by source, L(f) in dBc/Hz, estimate from the ring's impulse sensitivity and .noise",
+    rows = ["# output phase noise by source, L(f) in dBc/Hz, estimate from the ring's impulse sensitivity and .noise",
             f"# {run}",
             "frequency_hz " + " ".join(names) + " total"]
     summed = sum(parts.values())
     for index, frequency in enumerate(f):
         values = [parts[name][index] for name in names] + [summed[index]]
-        rows.append(f"{frequency:.6g} " + " ".join(f"{10 * math.log10(max(value / 2, 1e-300)):.2f}" for value in values))
+        levels = [10 * math.log10(max(value / 2, 1e-300)) for value in values]
+        rows.append(f"{frequency:.6g} " + " ".join(f"{level:.2f}" for level in levels))
     Path(path).write_text("\n".join(rows) + "\n")
     say(f"phase noise by source written to {path}")

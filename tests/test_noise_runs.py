@@ -174,3 +174,11 @@ def test_a_cached_record_must_be_finite_numbers():
         nr.checked_record({"a": float("nan")})
     with pytest.raises(ValueError):
         nr.checked_record({"a": ["x"]})
+
+
+def test_pump_flicker_is_gated_by_the_square_of_the_share():
+    # white floor 1e-22, flicker 100 times it at the lowest frequency; a 1 % share leaves the floor and 1 % of the rest
+    gated = nr.gated_pump([1e-20, 2e-22, 1e-22], 0.01)
+    assert gated == pytest.approx([1e-22 + 0.01 * 99e-22, 1e-22 + 0.01 * 1e-22, 1e-22])
+    with pytest.raises(nr.NoiseError):
+        nr.gated_pump([1e-22, 1e-22], 0.0)
