@@ -50,7 +50,7 @@ def main():
     axis.set_title("Output phase noise by source, estimate from ISF and .noise", fontsize=10)
     axis.text(0.01, 0.01, run, transform=axis.transAxes, fontsize=6)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=7, ncol=4, loc="lower left", bbox_to_anchor=(0.0, 0.05))
     figure.tight_layout()
     figure.savefig(arguments.png, dpi=80)
     print(f"wrote {arguments.png}")
