@@ -31,6 +31,8 @@ SETTLE_PERIODS = 1.0
 BEFORE_PERIODS = 2.0
 STEP_SHARE = 200
 LINEAR_FACTOR = 2
+LINEAR_TOLERANCE = 0.1
+FLOOR_SHARE = 0.25
 
 # ring held at points of the cycle
 HOLD_POINTS = 32
@@ -216,6 +218,19 @@ def kick_readings(kicked, floor, times, vdd, level):
 def largest_shift(steps):
     """Index of the step of the largest size, either sign."""
     return int(np.argmax(np.abs(np.asarray(steps, dtype=float))))
+
+
+def check_kicks(steps, floor, linearity):
+    """Fail where the kicks are too large to be linear, or where the floor run's own reading is not small beside
+    the largest step."""
+    if abs(linearity - 1) > LINEAR_TOLERANCE:
+        raise NoiseError(f"twice the charge moved the edges {linearity:.3f} times twice as far, so the kicks are not "
+                         "linear")
+    largest = float(np.max(np.abs(steps)))
+    spread = math.sqrt(float(np.mean(np.square(floor))))
+    if not spread <= FLOOR_SHARE * largest:
+        raise NoiseError(f"the no-kick reading is {spread * 1e12:.3f} ps rms against a largest step of "
+                         f"{largest * 1e12:.3f} ps")
 
 
 def sensitivity(step, period, charge):
@@ -585,6 +600,7 @@ def run_noise(runner, state):
                           at + (SPACING_PERIODS + 0.5) * NOMINAL, step, vectors)
     double_step = kick_readings(double, rest["floor"], [at], vdd, level)[0][1]
     linearity = double_step / (LINEAR_FACTOR * rows[largest][1])
+    check_kicks([row[1] for row in rows], [row[2] for row in rows], linearity)
 
     # normalised sensitivity and the ring's phase noise
     ring0 = [point["ring"][0] for point in rest["points"]]

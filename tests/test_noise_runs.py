@@ -182,3 +182,17 @@ def test_pump_flicker_is_gated_by_the_square_of_the_share():
     assert gated == pytest.approx([1e-22 + 0.01 * 99e-22, 1e-22 + 0.01 * 1e-22, 1e-22])
     with pytest.raises(nr.NoiseError):
         nr.gated_pump([1e-22, 1e-22], 0.0)
+
+
+def test_kicks_that_are_not_linear_or_lost_in_the_floor_fail():
+    steps = [1e-12, -5e-12, 3e-12]
+    nr.check_kicks(steps, [0.1e-12, 0.2e-12, -0.1e-12], 1.02)
+    nr.check_kicks(steps[::-1], [0.1e-12, 0.2e-12, -0.1e-12], 0.95)
+    with pytest.raises(nr.NoiseError):
+        nr.check_kicks(steps, [0.1e-12, 0.2e-12, -0.1e-12], 1.2)
+    with pytest.raises(nr.NoiseError):
+        nr.check_kicks(steps, [0.1e-12, 0.2e-12, -0.1e-12], 0.5)
+    with pytest.raises(nr.NoiseError):
+        nr.check_kicks(steps, [2e-12, -2e-12, 2e-12], 1.0)
+    with pytest.raises(nr.NoiseError):
+        nr.check_kicks(steps, [float("nan")] * 3, 1.0)
