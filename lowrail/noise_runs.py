@@ -120,7 +120,9 @@ cswitch_pll tap 0 9.5f
 * charge kicks into ring node 0
 {kick_source(kicks) if kicks else "ikick 0 kick 0"}
 
-.ic v(xvco.vreg)={vreg:.6g} v(kick)={vreg:.6g} {start}
+* The ring starts from a snapshot, and vreg is left to the operating point. Held by .ic as well, vreg overshot by
+* 70 mV at ff_n40C_1v89 and took over 100 ns to settle, since only the ring discharges it.
+.ic v(kick)={vreg:.6g} {start}
 """
 
 
