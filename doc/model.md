@@ -53,6 +53,81 @@ regulator's pole and a sampling delay of half a reference period. You can run it
 build/venv/bin/python -m lowrail.loop_model model/fit_typical.txt
 ```
 
+## Random jitter
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so jitter_rms_ps is an estimate
+from simulated sensitivities and device noise, never the jitter of a noisy run. The model bench finds it after the
+loop figures, with `lowrail.noise_runs.noise_sources`, and integrates each source's output phase noise through the
+fitted loop's transfer functions from 10 kHz to 25 MHz with `lowrail.noise_budget.budget`. The decks are the
+schematic blocks with the extracted ring, at the band, icp and lock vctrl that `fitted_loop` gives for the corner's
+own fit. The runs' figures are cached under `build/fit_cache` like the fits, and the bench writes the output phase
+noise by source to `phase_noise.txt` in its run folder. `make noise-plot` draws that table from a typical run into
+`doc/plots/phase_noise.png`, which shows the typical run in the table below.
+
+The ring's phase noise comes from its impulse sensitivity function (ISF) and the noise current into one ring node.
+
+1. Two transients of vco_core as built, vctrl held at the lock vctrl and every phase loaded by 20 fF, each inject
+   twelve 20 fC kicks into ring node 0, three periods apart and a further 1/24 of a period on, so that the 24 kicks
+   cover the cycle. A third run with no kick, at the same options, is read at the same instants, and its reading is
+   taken off each kick's, which removes the reading's own bias from the regulator's slow settling.
+2. Each kick's edge step comes from a least-squares fit to the rising edges of all sixteen phases over two periods
+   before it and from one to three periods after it, with one line per phase, a shared period, a term for a drifting
+   period and a shared step. Its phase is read from the last rise of node 0 through vreg/2 before it.
+3. A fourth run repeats the kick of the largest step at 40 fC. The bench fails unless its step is twice the 20 fC
+   step within 10 %, and unless the no-kick run's own reading stays below a quarter of the largest step in rms.
+4. The ring alone, with every node held by a source at its voltage in the no-kick run, is run at 32 points of one
+   cycle (op, then .noise on the default solver, since KLU breaks .noise). Each point gives the node's capacitance,
+   its white noise current and the flicker part of each transistor on the node.
+5. The ISF is the phase per unit charge times the node's charge swing (its capacitance integrated over one rise).
+   The white part gives the 1/f^2 phase noise from the ISF squared times the noise at each point. The flicker part
+   is taken as fully correlated over the cycle within one transistor, so the ISF weighted by each transistor's
+   noise is averaged over the cycle first, and the transistors then add in power. All sixteen nodes are taken as
+   equal, so the sum is sixteen times node 0.
+
+The other sources are found as follows.
+
+| Source | Found from |
+|---|---|
+| R1 | 4kTR1 at the temperature of the corner's header |
+| Regulator | .noise of vreg with the regulator as built at the lock vctrl, loaded by a noiseless line through the ring's mean current in the no-kick run, with the slope I (1/vreg + K/f) for a ring whose charge per cycle follows vreg |
+| Pump | .noise of the output current with up and down both on, at the controller's icp and trim 100, output held at the lock vctrl. The white part counts for the share of each reference period that the pulses are on (tau_pfd), and the flicker part for the square of that share |
+| Reference | a 50 MHz source at -150 dBc/Hz |
+| Divider and detector | a stated estimate of 100 fs rms per reference edge, -167 dBc/Hz at 50 MHz, not simulated |
+| Phase buffers | a stated estimate of 30 fs rms per edge, -168.5 dBc/Hz at 400 MHz, not simulated |
+
+The estimate below comes from the model bench, `signoff sim signoff/pll.toml model --corner CORNER`, at 6d90b67,
+one corner at a time on a shared machine. Its fits were read from the cache, which the same fit decks had filled just
+before with three at a time. Every figure is an estimate on the schematic blocks with the extracted ring. The free
+ring is the ring alone in open loop, and each source's jitter is its share of the output after the loop.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Band, icp and lock vctrl | 00, 10, 1.0575 V | 11, 00, 1.0603 V | 00, 10, 0.9632 V |
+| Largest edge step from 20 fC | 4.91 ps | 6.39 ps | 5.98 ps |
+| No-kick reading, rms | 0.074 ps | 0.088 ps | 0.171 ps |
+| Step at 40 fC over twice that at 20 fC | 0.959 | 0.937 | 1.052 |
+| Charge swing of ring node 0 | 330.4 fC | 274.1 fC | 282.5 fC |
+| ISF rms | 0.0985 | 0.0961 | 0.0986 |
+| ISF dc part | +0.0028 | +0.0010 | +0.0024 |
+| Free ring at 1 MHz | -116.8 dBc/Hz (-117.8 white) | -115.1 dBc/Hz (-115.8 white) | -116.4 dBc/Hz (-117.4 white) |
+| Ring flicker corner | 266.8 kHz | 188.1 kHz | 245.7 kHz |
+| vreg noise at 1 MHz | 13.21 nV/rtHz | 18.03 nV/rtHz | 10.42 nV/rtHz |
+| Pump noise at 1 MHz, pulse on | 18.16 pA/rtHz | 13.05 pA/rtHz | 19.82 pA/rtHz |
+| Regulator jitter | 4.295 ps | 6.051 ps | 4.190 ps |
+| R1 jitter | 2.267 ps | 2.888 ps | 2.314 ps |
+| Pump jitter | 1.116 ps | 1.188 ps | 1.013 ps |
+| Ring jitter | 0.718 ps | 1.074 ps | 0.690 ps |
+| Reference jitter | 0.372 ps | 0.288 ps | 0.411 ps |
+| Divider and detector jitter | 0.052 ps | 0.040 ps | 0.058 ps |
+| Phase buffers jitter | 0.011 ps | 0.011 ps | 0.011 ps |
+| jitter_rms_ps | **5.049 ps** | **6.899 ps** | **4.958 ps** |
+| Noise runs, CPU and wall minutes | 5.67 and 2.64 | 6.52 and 3.25 | 6.70 and 3.12 |
+
+The regulator's output noise sets about three quarters of the jitter at every corner, and it is higher than the
+plan's 8 nV/rtHz (open item regulator_budget). The ISF's dc part is near zero, so the ring's flicker noise reaches
+the phase mainly through the part of the cycle in which each transistor is on, which is what the per-transistor
+weighting above takes in.
+
 ## Results on the typical fit
 
 The figures below come from the model on `model/fit_typical.txt` (the fit at tt_025C_1v80), not from transistors.
