@@ -52,8 +52,12 @@ Plan review
        reset delay and trim 000, and the balanced code must read 10 dB lower.
      - pfd_long and trim[2:0] are built. The spur reader's unit tests use synthetic clocks with -40 and -80 dBc
        spurs and a clean clock below -100 dBc. The expression is lowrail/spur.py, converted to a single sideband
-       and tested against the Fourier series at both signs (tests/test_spur.py). The spur bench is not built yet
-       (pending).
+       and tested against the Fourier series at both signs (tests/test_spur.py). The spur bench
+       (lowrail/spur_bench.py, tests/test_spur_bench.py) runs the transistors in lock at trim 000 and 100 with the
+       long reset, and feeds the expression the pump's currents at the lock point and K_VCO with the regulator's gain
+       at 50 MHz read in the run. Row spur_expression holds at every corner (2.81, 5.62 and 1.86 dB at tt, ss and ff,
+       `signoff sim signoff/pll.toml spur` at 4370254). The balanced code reads 9.28, 3.22 and 12.40 dB lower, so row
+       spur_separation misses at tt and ss (pending), because of the pump's switching charge.
    * - R5
      - One missing reference edge trips the guard, the watchdog never fires, and lock stays high on an open loop.
      - high
@@ -644,9 +648,10 @@ and H9 to H11 hold as repaired. Four faults were shown.
        reset overlap and the magnitude of the difference, and converts the peak phase deviation to a single
        sideband. With up at half of 50 uA, tau_PFD 1.45 ns, K_VCO 739 MHz/V and 1.1 kOhm at f_ref it reads
        -37.55 dBc against -37.59 dBc from the Fourier series, where the nominal current reads -40.0 dBc. The spur
-       bench that feeds it from the pump, detector and vco benches is not built yet.
-     - tests/test_spur.py (both signs at 20 % and 50 % mismatch against the Fourier series, within 0.05 dB); open
-       items spur_bench and pll:spec:spur_expression.
+       bench feeds it the currents of the controller's icp at trim 000 at the lock point.
+     - tests/test_spur.py (both signs at 20 % and 50 % mismatch against the Fourier series, within 0.05 dB), and
+       the spur bench at every corner (row spur_expression, 1.86 to 5.62 dB, `signoff sim signoff/pll.toml spur` at
+       4370254).
    * - J4
      - range_high on the ring extracted with wire resistance has 1.6 % to spare at ss, and the documents gave only
        the capacitance-only figure.

@@ -44,8 +44,9 @@ READ_CYCLES = 4
 HOLD_SHARE = 0.1
 
 # balance runs place the reference at these steps about the estimate from the currents
-BALANCE_STEPS = [-2, -1, 0, 1, 2, 3]
-BALANCE_STEP_SHARE = 0.1
+# The balance at trim 000 lay 35 to 51 % above the estimate at the three corners, so the steps reach 60 % above it.
+BALANCE_STEPS = [-2, -1, 0, 1, 2, 3, 4, 5]
+BALANCE_STEP_SHARE = 0.12
 BALANCE_STEP_LEAST = 20e-12
 
 # guard_clr pulses 1 ns before pump_en rises, and both must lie inside the run
@@ -289,7 +290,7 @@ def main():
 
     # pump currents, and the settled errors at the long reset from them and from balance runs
     # The balance run places each code where its charge is zero. At tt_025C_1v80 the estimate from the currents put
-    # trim 000 about 0.35 ns early, and the loop moved 240 ps in four cycles.
+    # trim 000 0.54 ns early, and the loop moved 240 ps in four cycles.
     currents = pump_currents(folder / "pump", header, netlist, vdd, icp, lock_vctrl)
     tau = values["tau_pfd_long"]
     offset = path_offset(values)

@@ -145,13 +145,13 @@ def test_late_fb_places_the_reference_ahead():
 def test_balance_errors_bracket_a_large_estimate():
     errors = balance_errors(1.5e-9)
     assert errors[2] == pytest.approx(1.5e-9)
-    assert errors[0] == pytest.approx(1.2e-9)
-    assert errors[-1] == pytest.approx(1.95e-9)
+    assert errors[0] == pytest.approx(1.14e-9)
+    assert errors[-1] == pytest.approx(2.4e-9)
 
 
 def test_balance_errors_keep_a_least_step_near_zero():
     errors = balance_errors(-5e-12)
-    assert np.diff(errors) == pytest.approx([20e-12] * 5)
+    assert np.diff(errors) == pytest.approx([20e-12] * 7)
     assert errors[0] < -5e-12 < errors[-1]
 
 

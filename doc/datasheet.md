@@ -72,7 +72,7 @@ from the flow bench run alone, and the page Operation, section Physical implemen
 | lock_typical_wander | at most 20 ps | 3.9 | | | schematic, behavioural oscillator | loop, settling run |
 | lock_corners_error | at most 250 ps | 20.9 | 27.2 | 23.5 | schematic, behavioural oscillator | loop, settling run |
 | lock_corners_wander | at most 20 ps | 3.9 | 2.8 | 4.2 | schematic, behavioural oscillator | loop, settling run |
-| spur_expression | within 6 dB | not built | not built | not built | extracted ring | spur |
+| spur_expression | within 6 dB | 2.81 | 5.62 | 1.86 | extracted ring | spur, `signoff sim signoff/pll.toml spur` at 4370254 |
 | model_agreement | at most 20 % | 3.9 | 13.3 | 5.3 | model against extracted ring | loop, ten cycles both ways |
 | phase_spacing | at most 6 ps, 20 samples | 5.13 (worst of 20) | | | extracted ring, schematic buffers, mismatch | phases |
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |
@@ -187,6 +187,45 @@ run at the 50 ps step limit). A two-run loop bench at ss at 97b9db1 gave the sam
 ps. Against them the model from the transistors' vctrl (1.1640 V) reads 10.4 % when the band's tuning is fitted at the
 ten cycles' own 50 ps step limit, and 78.5 % (the bench's own figure) with the tuning fitted at 20 ps, where the model
 runs about 0.5 % fast. The comparison's tuning must therefore take the step limit of the cycles it is compared with.
+
+## Mismatch spur (bench spur)
+
+The spur bench checks the published expression for the reference spur that a pump's current mismatch makes, with the
+detector's long reset (pfd_long high, guard off) and trim 000, where the up source carries half the down current.
+It closes the loop the controller closes at each corner (its band and icp), starts from the loop bench's lead run,
+and runs the transistors for five reference cycles at trim 000 and at the balanced code 100, reading the spur from
+ph0's edges over the last four. Each run starts at the phase error where a balance run of the detector and pump,
+with vctrl held at the lock point, puts no net charge on vctrl. The estimate from the pump's DC currents and the
+reset delay alone placed trim 000 35 to 51 % too early, and the loop then moved by 240 ps in four cycles.
+
+The expression (lowrail/spur.py) gives the peak phase deviation as published, with alpha equal to pi tau_PFD
+f_ref, and the bench converts it to a single sideband by subtracting 6.02 dB. It takes the current of the source that
+conducts alone after the reset overlap and the magnitude of the difference, both from operating points of the pump
+at the lock point, tau_PFD from the detector fit at the long setting, the loop filter's impedance at 50 MHz from its
+fit, and K_VCO as the ring's slope against vreg times the regulator's gain at 50 MHz, which the bench reads in the
+trim 000 run as the ratio of the vreg and vctrl tones there.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| band, icp | 00, 10 | 11, 00 | 00, 10 |
+| tau_PFD at the long setting | 1449 ps | 1897 ps | 1131 ps |
+| up and down current at trim 000 | 24.9, 49.7 uA | 15.8, 31.5 uA | 25.8, 51.2 uA |
+| settled error at trim 000 (balance run) | 2000 ps | 2873 ps | 1524 ps |
+| regulator gain at 50 MHz | 0.722 | 0.533 | 0.888 |
+| K_VCO at 50 MHz | 0.630 GHz/V | 0.412 GHz/V | 1.005 GHz/V |
+| spur from the expression (single sideband) | -38.79 dBc | -42.62 dBc | -38.18 dBc |
+| spur read at trim 000 | -41.60 dBc | -48.24 dBc | -40.03 dBc |
+| spur_expression_error_db (row: at most 6) | 2.81 | 5.62 | 1.86 |
+| spur read at the balanced code | -50.88 dBc | -51.46 dBc | -52.44 dBc |
+| separation_db (row of the project's own: at least 10) | 9.28 | 3.22 | 12.40 |
+| spur reader floor, lead run, same options | -80.6 dBc | -86.8 dBc | -78.0 dBc |
+
+The figures come from `signoff sim signoff/pll.toml spur` at 4370254 on the extracted ring with every other block
+schematic. The expression holds within 6 dB at every corner. The balanced code does not read 10 dB below trim 000 at
+tt and ss, so the spur there is not set by the current mismatch alone. At the balanced code vctrl falls by 3.4 mV
+against C1 as both pump switches turn on and returns as they turn off (tt), a doublet of about 9 fC on C2 that the
+long reset holds apart by 1.45 ns. It is the pump's own charge injection, and it stands on the pending list as
+spur_separation. The product's loop runs with the short reset, where the loop bench reads ref_spur at -66 to -73 dBc.
 
 ## Oscillator (bench vco)
 

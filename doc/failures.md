@@ -179,6 +179,13 @@ unless the entry says otherwise.
 | With the transistor cycles started from a lead run of three reference cycles, so that the floor run could go beside them, the locked run's spur read -62.0 dBc at ff_n40C_1v89 against -72.9 before (signoff sim signoff/pll.toml loop --corner ff_n40C_1v89 on the working tree before 0ff1b52) | vreg follows the move to 400 MHz with a slow tail, so the ring still slowed by 0.03 to 0.06 MHz a cycle, and the frequency read over the lead's last two cycles put the locked run's vctrl 0.16 MHz slow; the loop was still correcting that in the cycles the spur is read over | The lead run takes five cycles and reads the frequency over its last two, which read -72.84 dBc |
 | The quiet CI run of aaab2bd took 57.0 minutes, and that of 0ff1b52 44.5, against 45, with the same work as the 44.4-minute run of ffbf2d6 | The machine's speed is not steady (transistor runs took a quarter to a half more CPU time), and the core's spec stage keeps every core busy until the loop benches end | Each fit is kept in a cache that a planted fault's copy carries (faults stage 8.4 to 3.5 minutes), and the floor run goes beside the transistor cycles; CI still has no margin for a slow machine (open item ci_time) |
 
+## Spur bench
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At trim 000 the transistor run moved 241 ps from its placed 1458 ps in four cycles, so it was not in lock (spur bench at c28f6d3, tt) | The placement came from the pump's DC currents and the long reset delay. A held-vctrl balance run of the detector and pump read -13 fC a cycle there, and zero charge at 2000 ps | Each code is placed where a balance run reads zero charge, run again about a line's zero when its readings keep one sign. The run at trim 000 then moved 53 ps in four cycles |
+| The balanced code read only 9.3 dB (tt) and 3.2 dB (ss) below trim 000 with the long reset (spur bench at 4370254) | vctrl falls 3.4 mV against C1 when both pump switches turn on and returns when they turn off, a doublet of about 9 fC that the 1.45 ns overlap holds apart. At ss the pump runs at icp 00, so the mismatch doublet is smaller beside it | Not mended (pending spur_separation). The expression still holds within 6 dB at every corner |
+
 ## Model fits
 
 | Failure | Cause | Fix |
