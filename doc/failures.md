@@ -186,6 +186,12 @@ unless the entry says otherwise.
 | At trim 000 the transistor run moved 241 ps from its placed 1458 ps in four cycles, so it was not in lock (spur bench at c28f6d3, tt) | The placement came from the pump's DC currents and the long reset delay. A held-vctrl balance run of the detector and pump read -13 fC a cycle there, and zero charge at 2000 ps | Each code is placed where a balance run reads zero charge, run again about a line's zero when its readings keep one sign. The run at trim 000 then moved 53 ps in four cycles |
 | The balanced code read only 9.3 dB (tt) and 3.2 dB (ss) below trim 000 with the long reset (spur bench at 4370254) | vctrl falls 3.4 mV against C1 when both pump switches turn on and returns when they turn off, a doublet of about 9 fC that the 1.45 ns overlap holds apart. At ss the pump runs at icp 00, so the mismatch doublet is smaller beside it | Not mended (pending spur_separation). The expression still holds within 6 dB at every corner |
 
+## Noise runs
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At ff_n40C_1v89 the kick at 40 fC moved the edges 0.835 times twice the 20 fC kick, so the linearity check failed (model bench at 8372945) | An initial condition on vreg overshot by 70 mV, and the ring's period drifted by up to 15 % through the kick runs | vreg is left to the operating point in the kick runs. The ratio then read 0.959, 0.937 and 1.052 at tt, ss and ff (model bench at 6d90b67) |
+
 ## Model fits
 
 | Failure | Cause | Fix |
