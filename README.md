@@ -62,7 +62,10 @@ signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pe
 | peaking (stretch) | at most 1 dB | 1.11 | 1.15 | 1.29 | model | model |
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 65, 0 | | | model | logic (no corners) |
 | ring_band01 (signoff/ring.toml) | 294 to 567 MHz | 408.8 | 326.4 | 515.1 | extracted ring, schematic buffers | ring_band01 |
-| jitter, supply_dj, spur_expression | | not built (pending); the equations of each are in lowrail/noise_budget.py, lowrail/supply_jitter.py and lowrail/spur.py, with their tests | | | | |
+| jitter (estimate) | at most 12 ps rms | 5.05 | 6.90 | 4.96 | model, from the extracted ring's impulse sensitivity and .noise of the schematic blocks | model, `signoff sim signoff/pll.toml model` at 6d90b67 |
+| supply_dj | at most 20 ps peak-to-peak | not built (pending) | | | | |
+| spur_expression | within 6 dB | 2.81 | 5.62 | 1.86 | extracted ring | spur, `signoff sim signoff/pll.toml spur` at 4370254 |
+| spur_separation (own row) | at least 10 dB | 9.28 | 3.22 | 12.40 | extracted ring | spur, `signoff sim signoff/pll.toml spur` at 4370254 (pending) |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | 0.317, 0.330, 2.706, 0.116 ns, 0 violations | | | routed logic, slow corner ss_100C_1v60 and fast ff_n40C_1v95 with 5 % derate | flow, `signoff sim signoff/pll.toml flow` at 3a01c8b (4.8 wall minutes), outside the CI run |
 
 The loop rows come from the band and icp that the controller keeps at each corner (band 00 and icp 10 at tt and

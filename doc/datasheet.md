@@ -52,9 +52,10 @@ The controller, pll_ctrl, is described on the page Operation, whose section Regi
 Every row of the specification, with its value at each corner in the quiet CI run of commit 0ff1b52 (`.ci/run` on a
 fresh clone, `signoff run signoff/pll.toml`). "Extracted ring" means the ring extracted from its drawing (capacitance
 only), with every other block schematic. Rows that hold at the typical corner alone give one value. The jitter row
-will be an estimate from the ring's impulse sensitivity and .noise. It is not built yet, and neither are the supply
-bench and the spur bench, so those rows have no value and stand on the pending list. The controller's flow rows come
-from the flow bench run alone, and the page Operation, section Physical implementation, describes the flow.
+is an estimate from the ring's impulse sensitivity and .noise (page Real-number model, section Random jitter), and
+the jitter and spur_expression rows come from their benches run alone, each named in the table. The controller's
+flow rows come from the flow bench run alone, and the page Operation, section Physical implementation, describes the
+flow.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | View | Bench |
 |---|---|---|---|---|---|---|
@@ -64,7 +65,7 @@ from the flow bench run alone, and the page Operation, section Physical implemen
 | ring_startup | at most 1000 ns | 378.7 | 377.7 | 338.4 | extracted ring | startup |
 | lock_time | at most 10 us | 4.28 | 4.28 | 4.60 | model | model |
 | switch_pulse | at least 1.0 ns | 1.225 | 1.222 | 1.220 | extracted ring | switch |
-| jitter | at most 12 ps rms | not built | not built | not built | model, estimate | model |
+| jitter | at most 12 ps rms | 5.05 | 6.90 | 4.96 | model, estimate from the impulse sensitivity and .noise | model, `signoff sim signoff/pll.toml model` at 6d90b67 |
 | supply_dj | at most 20 ps peak-to-peak | not built | not built | not built | model | model, with the supply bench |
 | ref_spur | at most -33 dBc | -70.1 | -66.6 | -72.8 | extracted ring | loop, locked run |
 | power | at most 14 mW | 13.71 | | | extracted ring | loop, locked run |
