@@ -229,6 +229,7 @@ def spur_run(runner, band, free, trim, placed, vctrl):
     table, _ = runner.core(name, band, stop - begin, first_ref - begin, state, pump=pump_on - begin,
                            options=free["options"])
     table = shifted(table, begin)
+    stop = min(stop, float(table["time"][-1]))
 
     # placement, count and hold
     edges, errors = loop_phase_errors(table, runner.ref_node, runner.fb_node, level, REF_PERIOD,
