@@ -8,6 +8,7 @@ from lowrail import fit
 from lowrail.logic_run import cpu_minutes, run_bench
 from lowrail.loop_model import loop_figures
 from lowrail.netlist import CELLS, NetlistError, count_devices, subcircuits
+from lowrail.supply_bench import supply_figures
 from lowrail.waveform import WaveformError
 
 
@@ -62,6 +63,19 @@ def main():
             say("power-on never reached lock, so lock_time_us is not printed")
     except Exception as error:
         failed.append(f"the self-checking bench failed: {error}")
+
+    # supply ripple through the fitted loop
+    # The supply runs take about half an hour of CPU, so they are left out once the loop model or the self-checking
+    # bench has failed, as the planted divider fault makes it at every corner, and the bench fails for want of them.
+    if failed or results.get("assert_failures") != 0:
+        failed.append("the supply runs were not run, because the loop model or the self-checking bench failed")
+    else:
+        try:
+            supply = supply_figures(folder / "supply", header, netlist, vdd, corner, fit_path)
+            results["supply_dj_pp_ps"] = supply["supply_dj_pp_ps"]
+            results["supply_dj_floor_ps"] = supply["supply_dj_floor_ps"]
+        except Exception as error:
+            failed.append(f"the supply bench failed: {error}")
     results["cpu_minutes"] = cpu_minutes()
 
     # report

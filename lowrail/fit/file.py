@@ -36,10 +36,20 @@ RANGES = {
     "div_ratio": (1, 64), "div2_ratio": (1, 64), "switch_delay": (10e-12, 5e-9),
 }
 
+# plausible range of the supply bench's cached readings, by the unit that ends each name
+SUPPLY_RANGES = {
+    "_hz_per_v": (-1e11, 1e11), "_s_per_v": (-1e-8, 1e-8), "_deg": (-180, 180), "_hz": (30e6, 2e9),
+    "_s": (0, 3e-9), "_seconds": (0, 1e5),
+}
+
 
 def range_of(name):
     if name in RANGES:
         return RANGES[name]
+    if name.startswith("supply_"):
+        for unit, limits in SUPPLY_RANGES.items():
+            if name.endswith(unit):
+                return limits
     for prefix in ("icp", "ring_vreg", "ring"):
         if name.startswith(prefix + "_"):
             return RANGES[prefix]
