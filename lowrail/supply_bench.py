@@ -22,7 +22,10 @@ SHIFT = 5e-3
 RAIL = "rail"
 CELLS = ["vco_core", "divider", "pfd", "charge_pump", *KIT_CELLS]
 SAVED = ["v(rail)", "v(ph0)", "v(tap)", "v(fb_retimed)", "v(xpfd.ref_retimed)", "v(ref_source)"]
-FIRST_REF = 4e-9
+# The reference's edges and the reset's release sit 3.7 ps off the 20 ps step grid. At ss_125C_1v71 a reference
+# edge at 134.0 ns, on the grid, stopped every run with a time step too small.
+FIRST_REF = 4.0037e-9
+RESET_AT = 1.0037e-9
 WORKERS = 3
 
 # Every run starts from the same .ic, and the regulator then settles with a tail of about 60 ns that moves the ring
@@ -75,7 +78,7 @@ def body(vdd, band, icp, vctrl, vreg, tones, volts=RIPPLE_VOLTS):
 vband1 band1 {level(band[0] == "1")} 0
 vband0 band0 {level(band[1] == "1")} 0
 vreg_en reg_en {RAIL} 0
-vrst_n rst_n 0 pwl(0 0 1n 0 1.1n {vdd:.6g})
+vrst_n rst_n 0 pwl(0 0 {RESET_AT:.6g} 0 {RESET_AT + 0.1e-9:.6g} {vdd:.6g})
 vicp1 icp1 {level(icp[0] == "1")} 0
 vicp0 icp0 {level(icp[1] == "1")} 0
 vtrim2 trim2 {RAIL} 0

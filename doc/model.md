@@ -77,3 +77,69 @@ The model settles with fb late by pfd_offset (15.0 ps), less 0.4 ps because the 
 its down current at the lock vctrl. The s-domain loop with its half-period delay, started from that static error,
 gives an undershoot of -55.3 ps on the same step, larger than the time-domain model's, so the peaking above errs on
 the high side of the model's own step.
+
+## Supply ripple jitter
+
+The supply_dj row asks for at most 20 ps peak-to-peak of output time error with 5 mV peak of ripple on vdd, swept
+from 100 kHz to 20 MHz. The figure is computed by `lowrail.supply_jitter` from sensitivities that the supply bench
+(`lowrail/supply_bench.py`) measures on transistors inside the model bench, at every corner. The model bench prints
+it as `supply_dj_pp_ps`, with the ripple frequency where it peaks, and prints `supply_dj_floor_ps` beside it.
+
+### Supply bench
+
+Each deck of the supply bench contains the blocks that sit between vdd and the output phases' timing:
+
+- the regulator, the extracted ring, the sixteen differential phase buffers (each phase loaded by 20 fF), the tap
+  buffer and its dummies (`vco_core`), with the tap also loaded by the clock switch's pin capacitance;
+- the divider on the tap, whose fb_retimed drives the detector's fb input;
+- the detector, whose reference input is a 50 MHz source with 150 ps edges behind 50 Ohm, so that its reference
+  retiming flop (`xpfd.ref_retimed`) runs;
+- the charge pump as the detector's load, with trim 100 and the icp code that the controller sets.
+
+vctrl is held through 100 Ohm at the lock vctrl of the band that the controller keeps at the corner, as
+`fitted_loop` gives it from the model bench's own fit. Every block and control level sits on one rail that carries
+the stimulus, while the reference source stays at the nominal vdd because it comes from off the macro. pump_en is
+held low, so the pump does not disturb the held vctrl while the free-running ring and the reference drift apart.
+
+Three runs are made side by side, each 534 ns long with trap integration, reltol 2e-3 and a 20 ps step limit, and
+each started from the same `.ic` on vreg and the ring nodes:
+
+| Run | Rail |
+|---|---|
+| plus | vdd + 5 mV |
+| minus | vdd - 5 mV |
+| ripple | vdd + 5 mV, plus 5 mV peak at each of 2, 4, 6, 10 and 20 MHz |
+
+After the start the regulator settles with a tail of about 60 ns that moves the ring by 1 % at typical, about a
+hundred times the static reading, so no reading is taken from one run alone. Every reading is the difference of two
+runs, edge by edge and cycle by cycle, over the 500 ns after a 30 ns lead, where the tail cancels. The five tones
+are whole numbers of cycles in that window and are told apart by one least-squares fit.
+
+| Reading | How it is found |
+|---|---|
+| Ring frequency swing | ph0 edges of one run less those of the other, fitted with a line and a sine and cosine at each tone. The line gives the static frequency change, and each tone's phase deviation gives the frequency swing per volt. |
+| fb path delay | From a ph0 edge through the tap buffer and the divider's retiming flop to fb_retimed, read once a reference cycle. The tap buffer is counted because it sits on the rail between the output phases and the detector. |
+| Reference path delay | From the source crossing half the nominal vdd to `xpfd.ref_retimed`, once a reference cycle. |
+| Path delay | fb path less reference path, with the mean (static) and each tone (ripple) fitted as for the ring. |
+
+The static figures come from plus less minus and serve below 2 MHz. The tone figures come from ripple less plus,
+and the loop model interpolates between them on a log scale above 2 MHz. The ring's swing reaches the output
+high-passed by the loop's error transfer, the path's low-passed by its jitter transfer, and the two are added as
+magnitudes at 20 points a decade.
+
+### Floors
+
+Every reading has a numerical floor, found from the same runs with the same options:
+
+- the static ring figure, from the spread of the frequency difference between the four quarters of the window;
+- the static path figure, from the spread of the quarter means of each path's delay difference, fb and reference
+  added;
+- each tone, from the same tone fit on plus less minus, where neither run carries ripple.
+
+Where a reading lies within its floor, the floor is used in its place as an upper bound, and the bench's log says
+so. `supply_dj_floor_ps` is the figure that the floors alone give.
+
+The readings and the CPU and wall time of the runs are kept in the fit cache (`build/fit_cache`) under a key of the
+decks' inputs, the lock setting and the Python sources, so a rerun on the same inputs reads them back. The supply
+runs are not started once the loop model or the self-checking bench has failed, because they take about half an
+hour of CPU, and the bench then fails for want of them.
