@@ -22,10 +22,8 @@ SHIFT = 5e-3
 RAIL = "rail"
 CELLS = ["vco_core", "divider", "pfd", "charge_pump", *KIT_CELLS]
 SAVED = ["v(rail)", "v(ph0)", "v(tap)", "v(fb_retimed)", "v(xpfd.ref_retimed)", "v(ref_source)"]
-# The reference's edges and the reset's release sit 3.7 ps off the 20 ps step grid. At ss_125C_1v71 a reference
-# edge at 134.0 ns, on the grid, stopped every run with a time step too small.
-FIRST_REF = 4.0037e-9
-RESET_AT = 1.0037e-9
+FIRST_REF = 4e-9
+RESET_AT = 1e-9
 WORKERS = 3
 
 # Every run starts from the same .ic, and the regulator then settles with a tail of about 60 ns that moves the ring
@@ -35,8 +33,10 @@ WORKERS = 3
 LEAD = 30e-9
 READ = 500e-9
 QUARTERS = 4
-# At a 50 ps step the reference path read 2 ps of spread between cycles of a run without ripple, 0.8 ps at 20 ps.
-STEP = 20e-12
+# The step limit is 1/250 of a ring period, as for jitter. At 20 ps every run at ss_125C_1v71 stopped with a time
+# step too small at the reference's seventh falling edge, and at 50 ps the reference path read 2 ps of spread
+# between the cycles of a run without ripple.
+STEP = 10e-12
 RUNS = {"plus": (SHIFT, []), "minus": (-SHIFT, []), "ripple": (SHIFT, TONES)}
 
 # longest plausible delay of each path, and the edge match between runs
