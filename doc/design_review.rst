@@ -27,8 +27,9 @@ Plan review
      - Rows regulator_rejection_* hold the mask at vctrl 1.05 V and 1.30 V at every corner. The mid-window rows are
        met, and four rows at 1.30 V are not (pending). lowrail/supply_jitter.py turns the ring's and the paths'
        swings into peak-to-peak jitter through the loop's transfer functions at 20 points a decade
-       (tests/test_supply_jitter.py). The supply bench that feeds it, and so model.supply_dj_pp_ps, is not built
-       yet (pending).
+       (tests/test_supply_jitter.py). The supply bench inside the model bench feeds it (lowrail/supply_bench.py),
+       and model.supply_dj_pp_ps reads 19.56 ps at tt and 33.25 ps at ss (signoff sim signoff/pll.toml model at
+       4364856), so row supply_dj stands open (pending).
    * - R2
      - Three ripple flip-flops on raw vdd put 1 to 3.4 ps/mV into the feedback path, 19 to 40 ps peak-to-peak from
        5 mV of ripple.
@@ -36,14 +37,16 @@ Plan review
      - Synchronous divider whose fb is retimed by one dfrtp_1 on the tap clock, and the same cell on the reference
        path ahead of the detector, so their clock-to-Q shifts cancel.
      - Built in the divider and pfd cells. Row divider_supply_match holds the fb path against the reference path
-       within 0.2 ps/mV at every corner on the divider bench. The supply bench, which would feed the figure into
-       model.supply_dj_pp_ps, is not built yet (pending).
+       within 0.2 ps/mV at every corner on the divider bench. The supply bench feeds the fb and reference paths'
+       swing into model.supply_dj_pp_ps, timed from ph0 so that the tap buffer counts: -0.23 ps/mV at tt and
+       -0.31 ps/mV at ss (signoff sim signoff/pll.toml model at 4364856).
    * - R3
      - No bench fed supply_dj, so the figure could only come from budget numbers.
      - medium
      - A supply bench of regulator, ring, buffers, divider and the reference flop at every corner.
-     - The model's part is built (lowrail/supply_jitter.py and its tests); the bench is not (open item
-       supply_bench).
+     - The supply bench runs inside the model bench at every corner (lowrail/supply_bench.py, with
+       tests/test_supply_bench.py), and the model turns its readings into model.supply_dj_pp_ps. Its CPU time is
+       over its target (open item supply_bench).
    * - R4
      - The mismatch-spur comparison could not be run at the real trim codes, and the expression's peak phase
        deviation differs from a read sideband by 6.02 dB.

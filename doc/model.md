@@ -101,7 +101,7 @@ vctrl is held through 100 Ohm at the lock vctrl of the band that the controller 
 the stimulus, while the reference source stays at the nominal vdd because it comes from off the macro. pump_en is
 held low, so the pump does not disturb the held vctrl while the free-running ring and the reference drift apart.
 
-Three runs are made side by side, each 534 ns long with trap integration, reltol 2e-3 and a 20 ps step limit, and
+Three runs are made side by side, each 534 ns long with trap integration, reltol 2e-3 and a 10 ps step limit, and
 each started from the same `.ic` on vreg and the ring nodes:
 
 | Run | Rail |
@@ -143,3 +143,32 @@ The readings and the CPU and wall time of the runs are kept in the fit cache (`b
 decks' inputs, the lock setting and the Python sources, so a rerun on the same inputs reads them back. The supply
 runs are not started once the loop model or the self-checking bench has failed, because they take about half an
 hour of CPU, and the bench then fails for want of them.
+
+### Results
+
+The figures below come from the schematic blocks with the extracted ring (capacitance only), at the band and icp
+that the controller keeps at each corner. Each was made by `signoff sim signoff/pll.toml model --corner CORNER` at
+commit 4364856. Its fits were read from the fit cache, where `fit.run_fits` had written them beforehand with the
+model bench's own arguments on the same header and netlist, and the supply runs were made by the bench itself.
+
+| Corner | Band, icp | Static ring (floor) | Static path (floor) | supply_dj_pp_ps | Worst at | supply_dj_floor_ps | Supply runs |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 00, 10 | -10.34 MHz/V (1.72) | -0.230 ps/mV (0.006) | 19.56 | 2.24 MHz | 2.73 | 52.5 CPU, 18.3 wall minutes |
+| ss_125C_1v71 | 11, 00 | -12.54 MHz/V (1.77) | -0.314 ps/mV (0.004) | 33.25 | 0.89 MHz | 4.24 | 45.8 CPU, 16.0 wall minutes |
+
+The static path is the fb path (-0.419 ps/mV at tt and -0.612 ps/mV at ss, of which the retiming flop's own share is
+-0.282 and -0.421 ps/mV) less the reference path (-0.189 and -0.298 ps/mV). The tones read as follows, each as the
+swing per volt of ripple amplitude with its floor in parentheses:
+
+| Tone | Ring at tt (MHz/V) | Path at tt (ps/mV) | Ring at ss (MHz/V) | Path at ss (ps/mV) |
+|---|---|---|---|---|
+| 2 MHz | 11.30 (1.64) | 0.222 (0.003) | 12.91 (1.63) | 0.295 (0.002) |
+| 4 MHz | 10.93 (1.09) | 0.216 (0.005) | 11.99 (0.99) | 0.309 (0.009) |
+| 6 MHz | 10.56 (0.74) | 0.221 (0.007) | 11.64 (0.68) | 0.315 (0.005) |
+| 10 MHz | 11.00 (0.47) | 0.218 (0.003) | 11.96 (0.41) | 0.312 (0.005) |
+| 20 MHz | 13.00 (1.18) | 0.220 (0.003) | 14.92 (0.28) | 0.295 (0.008) |
+
+The ring slows as vdd rises, by about the same amount from DC to 20 MHz, with a phase lag that grows to about 70
+degrees at 20 MHz. That swing, high-passed by the loop, sets most of the figure. No reading lies within its floor
+at tt or ss. The row is met at tt and missed at ss, where the loop's lower bandwidth moves the worst point below
+2 MHz.
