@@ -172,3 +172,22 @@ The ring slows as vdd rises, by about the same amount from DC to 20 MHz, with a 
 degrees at 20 MHz. That swing, high-passed by the loop, sets most of the figure. No reading lies within its floor
 at tt or ss. The row is met at tt and missed at ss, where the loop's lower bandwidth moves the worst point below
 2 MHz.
+
+### One tone against five
+
+The five tones share one run because the response is linear at these levels. To check it, a run with the 2 MHz tone
+alone was compared with the five-tone run, both read against the same plus run at tt_025C_1v80 (commit 4364856, the
+model bench's run folder kept after `signoff sim signoff/pll.toml model --corner tt_025C_1v80`):
+
+```
+build/venv/bin/python -m lowrail.supply_bench RUN_FOLDER --vdd 1.8 --tone 2e6
+```
+
+| Run | Ring at 2 MHz | Path at 2 MHz |
+|---|---|---|
+| five tones | 11.29 MHz/V at +166.6 degrees | 0.2216 ps/mV at +178.7 degrees |
+| 2 MHz alone | 10.98 MHz/V at +165.2 degrees | 0.2243 ps/mV at +179.9 degrees |
+
+The ring readings differ by 0.31 MHz/V, within the tone's floor of 1.64 MHz/V, and the path readings by
+0.003 ps/mV, about the floor. The single run took 14.8 CPU minutes. The command needs the supply runs' waveforms in
+the run folder, so it fails when the model bench read its readings from the cache.
