@@ -29,7 +29,7 @@ Plan review
        swings into peak-to-peak jitter through the loop's transfer functions at 20 points a decade
        (tests/test_supply_jitter.py). The supply bench inside the model bench feeds it (lowrail/supply_bench.py),
        and model.supply_dj_pp_ps reads 19.56 ps at tt and 33.25 ps at ss (signoff sim signoff/pll.toml model at
-       4364856), so row supply_dj stands open (pending).
+       4364856), and 7.00 ps at ff, so row supply_dj stands open (pending).
    * - R2
      - Three ripple flip-flops on raw vdd put 1 to 3.4 ps/mV into the feedback path, 19 to 40 ps peak-to-peak from
        5 mV of ripple.

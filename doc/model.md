@@ -155,23 +155,25 @@ model bench's own arguments on the same header and netlist, and the supply runs 
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 00, 10 | -10.34 MHz/V (1.72) | -0.230 ps/mV (0.006) | 19.56 | 2.24 MHz | 2.73 | 52.5 CPU, 18.3 wall minutes |
 | ss_125C_1v71 | 11, 00 | -12.54 MHz/V (1.77) | -0.314 ps/mV (0.004) | 33.25 | 0.89 MHz | 4.24 | 45.8 CPU, 16.0 wall minutes |
+| ff_n40C_1v89 | 00, 10 | -0.13 MHz/V (1.44), floor used | -0.152 ps/mV (0.010) | 7.00 | 5.02 MHz | 2.07 | 58.2 CPU, 19.6 wall minutes |
 
-The static path is the fb path (-0.419 ps/mV at tt and -0.612 ps/mV at ss, of which the retiming flop's own share is
--0.282 and -0.421 ps/mV) less the reference path (-0.189 and -0.298 ps/mV). The tones read as follows, each as the
+The static path is the fb path (-0.419, -0.612 and -0.270 ps/mV at tt, ss and ff, of which the retiming flop's own
+share is -0.282, -0.421 and -0.183 ps/mV) less the reference path (-0.189, -0.298 and -0.119 ps/mV). The tones read as follows, each as the
 swing per volt of ripple amplitude with its floor in parentheses:
 
-| Tone | Ring at tt (MHz/V) | Path at tt (ps/mV) | Ring at ss (MHz/V) | Path at ss (ps/mV) |
-|---|---|---|---|---|
-| 2 MHz | 11.30 (1.64) | 0.222 (0.003) | 12.91 (1.63) | 0.295 (0.002) |
-| 4 MHz | 10.93 (1.09) | 0.216 (0.005) | 11.99 (0.99) | 0.309 (0.009) |
-| 6 MHz | 10.56 (0.74) | 0.221 (0.007) | 11.64 (0.68) | 0.315 (0.005) |
-| 10 MHz | 11.00 (0.47) | 0.218 (0.003) | 11.96 (0.41) | 0.312 (0.005) |
-| 20 MHz | 13.00 (1.18) | 0.220 (0.003) | 14.92 (0.28) | 0.295 (0.008) |
+| Tone | Ring at tt (MHz/V) | Path at tt (ps/mV) | Ring at ss (MHz/V) | Path at ss (ps/mV) | Ring at ff (MHz/V) | Path at ff (ps/mV) |
+|---|---|---|---|---|---|---|
+| 2 MHz | 11.30 (1.64) | 0.222 (0.003) | 12.91 (1.63) | 0.295 (0.002) | 2.23 (1.27) | 0.150 (0.003) |
+| 4 MHz | 10.93 (1.09) | 0.216 (0.005) | 11.99 (0.99) | 0.309 (0.009) | 4.14 (1.00) | 0.158 (0.009) |
+| 6 MHz | 10.56 (0.74) | 0.221 (0.007) | 11.64 (0.68) | 0.315 (0.005) | 5.97 (0.74) | 0.150 (0.006) |
+| 10 MHz | 11.00 (0.47) | 0.218 (0.003) | 11.96 (0.41) | 0.312 (0.005) | 8.22 (0.55) | 0.141 (0.006) |
+| 20 MHz | 13.00 (1.18) | 0.220 (0.003) | 14.92 (0.28) | 0.295 (0.008) | 10.76 (0.55) | 0.143 (0.006) |
 
-The ring slows as vdd rises, by about the same amount from DC to 20 MHz, with a phase lag that grows to about 70
-degrees at 20 MHz. That swing, high-passed by the loop, sets most of the figure. No reading lies within its floor
-at tt or ss. The row is met at tt and missed at ss, where the loop's lower bandwidth moves the worst point below
-2 MHz.
+At tt and ss the ring slows as vdd rises, by about the same amount from DC to 20 MHz, with a phase lag that grows to
+about 70 degrees at 20 MHz. That swing, high-passed by the loop, sets most of the figure (17.2 of 19.56 ps at tt and
+29.7 of 33.25 ps at ss). At ff the ring's static change lies within its floor, so the floor stands in its place, and
+the swing rises with frequency from 2.2 to 10.8 MHz/V. The row is met at tt and ff and missed at ss, where the
+loop's lower bandwidth moves the worst point below 2 MHz.
 
 ### One tone against five
 
