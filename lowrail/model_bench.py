@@ -10,6 +10,7 @@ from lowrail.loop_model import fitted_loop, loop_figures, read_fit
 from lowrail.netlist import CELLS, NetlistError, count_devices, subcircuits
 from lowrail.noise_budget import budget
 from lowrail.noise_runs import noise_sources, report
+from lowrail.supply_bench import supply_figures
 from lowrail.waveform import WaveformError
 
 
@@ -74,6 +75,19 @@ def main():
         results["jitter_rms_ps"] = jitter["total"] * 1e12
     except Exception as error:
         failed.append(f"the noise budget failed: {error}")
+
+    # supply ripple through the fitted loop
+    # The supply runs take about fifty CPU minutes, so they are left out once an earlier part has failed, as the
+    # planted divider fault makes the self-checking bench do at every corner, and the bench fails for want of them.
+    if failed or results.get("assert_failures") != 0:
+        failed.append("the supply runs were not run, because the loop model or the self-checking bench failed")
+    else:
+        try:
+            supply = supply_figures(folder / "supply", header, netlist, vdd, corner, fit_path)
+            results["supply_dj_pp_ps"] = supply["supply_dj_pp_ps"]
+            results["supply_dj_floor_ps"] = supply["supply_dj_floor_ps"]
+        except Exception as error:
+            failed.append(f"the supply bench failed: {error}")
     results["cpu_minutes"] = cpu_minutes()
 
     # report

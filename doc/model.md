@@ -152,3 +152,119 @@ The model settles with fb late by pfd_offset (15.0 ps), less 0.4 ps because the 
 its down current at the lock vctrl. The s-domain loop with its half-period delay, started from that static error,
 gives an undershoot of -55.3 ps on the same step, larger than the time-domain model's, so the peaking above errs on
 the high side of the model's own step.
+
+## Supply ripple jitter
+
+The supply_dj row asks for at most 20 ps peak-to-peak of output time error with 5 mV peak of ripple on vdd, swept
+from 100 kHz to 20 MHz. The figure is computed by `lowrail.supply_jitter` from sensitivities that the supply bench
+(`lowrail/supply_bench.py`) measures on transistors inside the model bench, at every corner. The model bench prints
+it as `supply_dj_pp_ps`, with the ripple frequency where it peaks, and prints `supply_dj_floor_ps` beside it.
+
+### Supply bench
+
+Each deck of the supply bench contains the blocks that sit between vdd and the output phases' timing:
+
+- the regulator, the extracted ring, the sixteen differential phase buffers (each phase loaded by 20 fF), the tap
+  buffer and its dummies (`vco_core`), with the tap also loaded by the clock switch's pin capacitance;
+- the divider on the tap, whose fb_retimed drives the detector's fb input;
+- the detector, whose reference input is a 50 MHz source with 150 ps edges behind 50 Ohm, so that its reference
+  retiming flop (`xpfd.ref_retimed`) runs;
+- the charge pump as the detector's load, with trim 100 and the icp code that the controller sets.
+
+vctrl is held through 100 Ohm at the lock vctrl of the band that the controller keeps at the corner, as
+`fitted_loop` gives it from the model bench's own fit. Every block and control level sits on one rail that carries
+the stimulus, while the reference source stays at the nominal vdd because it comes from off the macro. pump_en is
+held low, so the pump does not disturb the held vctrl while the free-running ring and the reference drift apart.
+
+Three runs are made side by side, each 534 ns long with trap integration, reltol 2e-3 and a 10 ps step limit, and
+each started from the same `.ic` on vreg and the ring nodes:
+
+| Run | Rail |
+|---|---|
+| plus | vdd + 5 mV |
+| minus | vdd - 5 mV |
+| ripple | vdd + 5 mV, plus 5 mV peak at each of 2, 4, 6, 10 and 20 MHz |
+
+After the start the regulator settles with a tail of about 60 ns that moves the ring by 1 % at typical, about a
+hundred times the static reading, so no reading is taken from one run alone. Every reading is the difference of two
+runs, edge by edge and cycle by cycle, over the 500 ns after a 30 ns lead, where the tail cancels. The five tones
+are whole numbers of cycles in that window and are told apart by one least-squares fit.
+
+| Reading | How it is found |
+|---|---|
+| Ring frequency swing | ph0 edges of one run less those of the other, fitted with a line and a sine and cosine at each tone. The line gives the static frequency change, and each tone's phase deviation gives the frequency swing per volt. |
+| fb path delay | From a ph0 edge through the tap buffer and the divider's retiming flop to fb_retimed, read once a reference cycle. The tap buffer is counted because it sits on the rail between the output phases and the detector. |
+| Reference path delay | From the source crossing half the nominal vdd to `xpfd.ref_retimed`, once a reference cycle. |
+| Path delay | fb path less reference path, with the mean (static) and each tone (ripple) fitted as for the ring. |
+
+The static figures come from plus less minus and serve below 2 MHz. The tone figures come from ripple less plus,
+and the loop model interpolates between them on a log scale above 2 MHz. The ring's swing reaches the output
+high-passed by the loop's error transfer, the path's low-passed by its jitter transfer, and the two are added as
+magnitudes at 20 points a decade.
+
+### Floors
+
+Every reading has a numerical floor, found from the same runs with the same options:
+
+- the static ring figure, from the spread of the frequency difference between the four quarters of the window;
+- the static path figure, from the spread of the quarter means of each path's delay difference, fb and reference
+  added;
+- each tone, from the same tone fit on plus less minus, where neither run carries ripple.
+
+Where a reading lies within its floor, the floor is used in its place as an upper bound, and the bench's log says
+so. `supply_dj_floor_ps` is the figure that the floors alone give.
+
+The readings and the CPU and wall time of the runs are kept in the fit cache (`build/fit_cache`) under a key of the
+decks' inputs, the lock setting and the Python sources, so a rerun on the same inputs reads them back. The supply
+runs are not started once the loop model or the self-checking bench has failed, because they take about half an
+hour of CPU, and the bench then fails for want of them.
+
+### Results
+
+The figures below come from the schematic blocks with the extracted ring (capacitance only), at the band and icp
+that the controller keeps at each corner. Each was made by `signoff sim signoff/pll.toml model --corner CORNER` at
+commit 4364856. Its fits were read from the fit cache, where `fit.run_fits` had written them beforehand with the
+model bench's own arguments on the same header and netlist, and the supply runs were made by the bench itself.
+
+| Corner | Band, icp | Static ring (floor) | Static path (floor) | supply_dj_pp_ps | Worst at | supply_dj_floor_ps | Supply runs |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 00, 10 | -10.34 MHz/V (1.72) | -0.230 ps/mV (0.006) | 19.56 | 2.24 MHz | 2.73 | 52.5 CPU, 18.3 wall minutes |
+| ss_125C_1v71 | 11, 00 | -12.54 MHz/V (1.77) | -0.314 ps/mV (0.004) | 33.25 | 0.89 MHz | 4.24 | 45.8 CPU, 16.0 wall minutes |
+| ff_n40C_1v89 | 00, 10 | -0.13 MHz/V (1.44), floor used | -0.152 ps/mV (0.010) | 7.00 | 5.02 MHz | 2.07 | 58.2 CPU, 19.6 wall minutes |
+
+The static path is the fb path (-0.419, -0.612 and -0.270 ps/mV at tt, ss and ff, of which the retiming flop's own
+share is -0.282, -0.421 and -0.183 ps/mV) less the reference path (-0.189, -0.298 and -0.119 ps/mV). The tones read as follows, each as the
+swing per volt of ripple amplitude with its floor in parentheses:
+
+| Tone | Ring at tt (MHz/V) | Path at tt (ps/mV) | Ring at ss (MHz/V) | Path at ss (ps/mV) | Ring at ff (MHz/V) | Path at ff (ps/mV) |
+|---|---|---|---|---|---|---|
+| 2 MHz | 11.30 (1.64) | 0.222 (0.003) | 12.91 (1.63) | 0.295 (0.002) | 2.23 (1.27) | 0.150 (0.003) |
+| 4 MHz | 10.93 (1.09) | 0.216 (0.005) | 11.99 (0.99) | 0.309 (0.009) | 4.14 (1.00) | 0.158 (0.009) |
+| 6 MHz | 10.56 (0.74) | 0.221 (0.007) | 11.64 (0.68) | 0.315 (0.005) | 5.97 (0.74) | 0.150 (0.006) |
+| 10 MHz | 11.00 (0.47) | 0.218 (0.003) | 11.96 (0.41) | 0.312 (0.005) | 8.22 (0.55) | 0.141 (0.006) |
+| 20 MHz | 13.00 (1.18) | 0.220 (0.003) | 14.92 (0.28) | 0.295 (0.008) | 10.76 (0.55) | 0.143 (0.006) |
+
+At tt and ss the ring slows as vdd rises, by about the same amount from DC to 20 MHz, with a phase lag that grows to
+about 70 degrees at 20 MHz. That swing, high-passed by the loop, sets most of the figure (17.2 of 19.56 ps at tt and
+29.7 of 33.25 ps at ss). At ff the ring's static change lies within its floor, so the floor stands in its place, and
+the swing rises with frequency from 2.2 to 10.8 MHz/V. The row is met at tt and ff and missed at ss, where the
+loop's lower bandwidth moves the worst point below 2 MHz.
+
+### One tone against five
+
+The five tones share one run because the response is linear at these levels. To check it, a run with the 2 MHz tone
+alone was compared with the five-tone run, both read against the same plus run at tt_025C_1v80 (commit 4364856, the
+model bench's run folder kept after `signoff sim signoff/pll.toml model --corner tt_025C_1v80`):
+
+```
+build/venv/bin/python -m lowrail.supply_bench RUN_FOLDER --vdd 1.8 --tone 2e6
+```
+
+| Run | Ring at 2 MHz | Path at 2 MHz |
+|---|---|---|
+| five tones | 11.29 MHz/V at +166.6 degrees | 0.2216 ps/mV at +178.7 degrees |
+| 2 MHz alone | 10.98 MHz/V at +165.2 degrees | 0.2243 ps/mV at +179.9 degrees |
+
+The ring readings differ by 0.31 MHz/V, within the tone's floor of 1.64 MHz/V, and the path readings by
+0.003 ps/mV, about the floor. The single run took 14.8 CPU minutes. The command needs the supply runs' waveforms in
+the run folder, so it fails when the model bench read its readings from the cache.
