@@ -63,7 +63,7 @@ signoff/ring.toml`). The core met 50 of its 63 rows, and every miss is on the pe
 | logic_bench, logic_cases, logic_reset | 0 failures, 7 cases, 0 unknown | 0, 65, 0 | | | model | logic (no corners) |
 | ring_band01 (signoff/ring.toml) | 294 to 567 MHz | 408.8 | 326.4 | 515.1 | extracted ring, schematic buffers | ring_band01 |
 | jitter (estimate) | at most 12 ps rms | 5.05 | 6.90 | 4.96 | model, from the extracted ring's impulse sensitivity and .noise of the schematic blocks | model, `signoff sim signoff/pll.toml model` at 6d90b67 |
-| supply_dj | at most 20 ps peak-to-peak | not built (pending) | | | | |
+| supply_dj | at most 20 ps peak-to-peak | 19.56 | 33.25 (pending) | 7.00 | model, fed by the supply bench on the schematic blocks with the extracted ring | model, `signoff sim signoff/pll.toml model` at 4364856 |
 | spur_expression | within 6 dB | 2.81 | 5.62 | 1.86 | extracted ring | spur, `signoff sim signoff/pll.toml spur` at 4370254 |
 | spur_separation (own row) | at least 10 dB | 9.28 | 3.22 | 12.40 | extracted ring | spur, `signoff sim signoff/pll.toml spur` at 4370254 (pending) |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, no violation | 0.317, 0.330, 2.706, 0.116 ns, 0 violations | | | routed logic, slow corner ss_100C_1v60 and fast ff_n40C_1v95 with 5 % derate | flow, `signoff sim signoff/pll.toml flow` at 3a01c8b (4.8 wall minutes), outside the CI run |
@@ -175,8 +175,9 @@ lies at the floor, so the reading there says only that the spur is below about -
 the closed form at tt (commit 40836e5) whose reference differed by 0.01 ps agreed within 0.01 ps, where bypass on had
 moved single cycles by up to 10.6 ps (Design failures, Closed loop).
 
-The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. No random
-jitter is given yet: ngspice's devices are silent in transient, and the noise budget is not built yet.
+The logic runs in Icarus Verilog 13, for the reset test, the logic bench and the model bench alike. ngspice's
+devices are silent in transient, so the random jitter is an estimate from the ring's impulse sensitivity and .noise
+of the sources, added through the loop's transfer functions (page Real-number model, section Random jitter).
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending`, which CI prints.
 

@@ -53,7 +53,7 @@ Every row of the specification, with its value at each corner in the quiet CI ru
 fresh clone, `signoff run signoff/pll.toml`). "Extracted ring" means the ring extracted from its drawing (capacitance
 only), with every other block schematic. Rows that hold at the typical corner alone give one value. The jitter row
 is an estimate from the ring's impulse sensitivity and .noise (page Real-number model, section Random jitter), and
-the jitter and spur_expression rows come from their benches run alone, each named in the table. The controller's
+the jitter, supply_dj and spur_expression rows come from their benches run alone, each named in the table. The controller's
 flow rows come from the flow bench run alone, and the page Operation, section Physical implementation, describes the
 flow.
 
@@ -66,7 +66,7 @@ flow.
 | lock_time | at most 10 us | 4.28 | 4.28 | 4.60 | model | model |
 | switch_pulse | at least 1.0 ns | 1.225 | 1.222 | 1.220 | extracted ring | switch |
 | jitter | at most 12 ps rms | 5.05 | 6.90 | 4.96 | model, estimate from the impulse sensitivity and .noise | model, `signoff sim signoff/pll.toml model` at 6d90b67 |
-| supply_dj | at most 20 ps peak-to-peak | not built | not built | not built | model | model, with the supply bench |
+| supply_dj | at most 20 ps peak-to-peak | 19.56 | 33.25 | 7.00 | model, fed by the supply bench | model, `signoff sim signoff/pll.toml model` at 4364856 |
 | ref_spur | at most -33 dBc | -70.1 | -66.6 | -72.8 | extracted ring | loop, locked run |
 | power | at most 14 mW | 13.71 | | | extracted ring | loop, locked run |
 | lock_typical_error | at most 250 ps | 20.9 | | | schematic, behavioural oscillator | loop, settling run |
