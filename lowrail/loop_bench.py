@@ -3,7 +3,6 @@
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 from time import monotonic
 
 import numpy as np
@@ -12,14 +11,13 @@ from lowrail.loop.band import controller_settings, fitted_tuning
 from lowrail.loop.behavioural import behavioural_run
 from lowrail.loop.common import MEASURED_CYCLES, START_ERROR, BenchError, cpu_minutes, say
 from lowrail.loop.comparison import comparison_fit, model_comparison, model_lock, model_settling, settled_mean
-from lowrail.loop.core import Runner, detector_nodes, kit_cells, without_hash
+from lowrail.loop.core import Runner, bench_inputs, transistor_core, without_hash
 from lowrail.loop.cycles import DIRECTIONS, TEN_CYCLES, locked_cycles, ten_cycles
 from lowrail.loop.figures import gate, lock_readings, lock_results, step_bound, worse
 from lowrail.loop.free import cached_lead, check_numerical, floor_run
 from lowrail.loop.settle import closed_loop, numerical_bound
 from lowrail.measure import step_error
 from lowrail.model_step import ModelError
-from lowrail.netlist import CELLS, LEVELS, NetlistError, count_devices, subcircuits
 from lowrail.waveform import WaveformError
 
 # Corners where the closed loop on transistors needs more than its 30 CPU minutes, so the specification's two-run
@@ -49,25 +47,11 @@ def main():
     def stage(text):
         say(f"stage at {(monotonic() - began) / 60:.1f} wall minutes: {text}")
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    header = os.environ["SIGNOFF_HEADER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    say(f"loop bench at {corner}, vdd {vdd} V")
+    inputs = bench_inputs("loop")
+    folder, netlist, header, vdd, corner = (inputs[key] for key in ("folder", "netlist", "header", "vdd", "corner"))
 
     # show that every cell is transistors
-    text = netlist.read_text()
-    bodies = subcircuits(text)
-    try:
-        counts = count_devices(bodies, CELLS)
-    except NetlistError as error:
-        raise BenchError(str(error)) from None
-    for cell, count in counts.items():
-        say(f"  {cell}: {count} kit devices")
-    kit = kit_cells(folder, bodies)
-    nodes = detector_nodes(LEVELS[1].read_text(), "\n".join(bodies["pfd"]))
-    say(f"  detector inputs {nodes[0]} and {nodes[1]}")
+    text, bodies, kit, nodes = transistor_core(folder, netlist)
 
     # band, count and icp of the controller, and the band's tuning, from the model fitted at this corner
     settings = controller_settings(folder / "model", header, netlist, vdd, corner)

@@ -1,10 +1,8 @@
 """Mismatch spur bench"""
 
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 from time import monotonic
 
 import numpy as np
@@ -19,14 +17,13 @@ from lowrail.fit.run import fit_cells
 from lowrail.loop.band import controller_settings, fitted_tuning
 from lowrail.loop.common import (FILTER_NODE, PUMP_LEAD, REF_EDGE, REF_HZ, REF_PERIOD, RING_PERIODS, TARGET_HZ,
                                  BenchError, cpu_minutes, say, shifted)
-from lowrail.loop.core import Runner, detector_nodes, kit_cells, without_hash
+from lowrail.loop.core import Runner, bench_inputs, transistor_core, without_hash
 from lowrail.loop.cycles import HOLD_LIMIT, check_count, ring_counts
 from lowrail.loop.figures import BOUND_SHARE, spur_bound
 from lowrail.loop.free import cached_lead
 from lowrail.loop.settle import check_placement, move_control, place
 from lowrail.measure import loop_phase_errors, spur_dbc
 from lowrail.model_step import ModelError
-from lowrail.netlist import CELLS, LEVELS, NetlistError, count_devices, subcircuits
 from lowrail.waveform import WaveformError, crossings, window
 
 # trim 000 puts the up source 50 % below the down source, and 100 is the balanced code
@@ -257,24 +254,11 @@ def spur_run(runner, band, free, trim, placed, vctrl):
 
 def main():
     began = monotonic()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    header = os.environ["SIGNOFF_HEADER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    say(f"spur bench at {corner}, vdd {vdd} V")
+    inputs = bench_inputs("spur")
+    folder, netlist, header, vdd, corner = (inputs[key] for key in ("folder", "netlist", "header", "vdd", "corner"))
 
     # show that every cell is transistors
-    text = netlist.read_text()
-    bodies = subcircuits(text)
-    try:
-        counts = count_devices(bodies, CELLS)
-    except NetlistError as error:
-        raise BenchError(str(error)) from None
-    for cell, count in counts.items():
-        say(f"  {cell}: {count} kit devices")
-    kit = kit_cells(folder, bodies)
-    nodes = detector_nodes(LEVELS[1].read_text(), "\n".join(bodies["pfd"]))
+    text, bodies, kit, nodes = transistor_core(folder, netlist)
 
     # band and icp of the controller, and the fits that the expression takes
     settings = controller_settings(folder / "model", header, netlist, vdd, corner)

@@ -2,13 +2,14 @@
 
 import copy
 import math
+import os
 import re
 from pathlib import Path
 
 from lowrail import ngspice
 from lowrail.loop.common import (DETECTOR_FB, DETECTOR_REF, FILTER_NODE, REF_EDGE, REF_PERIOD, SANE_OFFSET, SETTLING,
                                  TRIM, BenchError, FalseStart, say)
-from lowrail.netlist import LEVELS, PHASE_LOADS, NetlistError, kit_cell_text, statements
+from lowrail.netlist import CELLS, LEVELS, PHASE_LOADS, NetlistError, count_devices, kit_cell_text, statements, subcircuits
 from lowrail.waveform import read_table
 
 
@@ -241,3 +242,29 @@ xcore {self.core_nodes} {core}
         body += "\n"
         saved = self.saved if core == "pll_core" else [name.replace(".xvco.", ".") for name in self.saved]
         return self.run(name, body, stop, saved, options)
+
+
+def bench_inputs(bench):
+    """Run folder, netlist, header, vdd and corner that signoff gives a command bench."""
+    inputs = {"folder": Path(os.environ["SIGNOFF_DIR"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+              "header": os.environ["SIGNOFF_HEADER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+              "corner": os.environ.get("SIGNOFF_CORNER", "")}
+    say(f"{bench} bench at {inputs['corner']}, vdd {inputs['vdd']} V")
+    return inputs
+
+
+def transistor_core(folder, netlist):
+    """The netlist's text and cells, each shown to be transistors, the kit cells that the upper levels add, and the
+    detector's input vectors."""
+    text = Path(netlist).read_text()
+    bodies = subcircuits(text)
+    try:
+        counts = count_devices(bodies, CELLS)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
+    for cell, count in counts.items():
+        say(f"  {cell}: {count} kit devices")
+    kit = kit_cells(folder, bodies)
+    nodes = detector_nodes(LEVELS[1].read_text(), "\n".join(bodies["pfd"]))
+    say(f"  detector inputs {nodes[0]} and {nodes[1]}")
+    return text, bodies, kit, nodes
