@@ -189,6 +189,31 @@ ps. Against them the model from the transistors' vctrl (1.1640 V) reads 10.4 % w
 ten cycles' own 50 ps step limit, and 78.5 % (the bench's own figure) with the tuning fitted at 20 ps, where the model
 runs about 0.5 % fast. The comparison's tuning must therefore take the step limit of the cycles it is compared with.
 
+## Jitter and supply ripple (bench model)
+
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a
+transient. The model bench takes the ring's impulse sensitivity from 24 charge kicks of 20 fC in transients of the
+extracted ring, the device noise from .noise at 32 points of the ring's cycle and of the pump and regulator, and adds
+R1, the reference (a 50 MHz source with a floor of -150 dBc/Hz) and stated estimates for the buffers and divider
+through the fitted loop's transfer functions, integrated from 10 kHz to 25 MHz. The page Real-number model, section
+Random jitter, gives the method and every source.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| free ring at 1 MHz offset (estimate) | -116.8 dBc/Hz | -115.1 dBc/Hz | -116.4 dBc/Hz |
+| regulator's share | 4.30 ps | 6.05 ps | 4.19 ps |
+| R1's share | 2.27 ps | 2.89 ps | 2.31 ps |
+| jitter_rms_ps (estimate, row: at most 12) | 5.05 | 6.90 | 4.96 |
+| supply_dj_pp_ps (row: at most 20) | 19.56 | 33.25 | 7.00 |
+
+The jitter figures come from `signoff sim signoff/pll.toml model` at 6d90b67 and the supply figures from the same
+bench at 4364856, on the schematic blocks with the extracted ring. The regulator's output noise (10 to 18 nV/rtHz at
+1 MHz) sets about three quarters of the jitter. For supply ripple of 5 mV peak, the ring slows by 10 to 15 MHz/V of
+vdd at tt and ss from DC to 20 MHz, and the loop's error transfer turns that into most of the figure, so supply_dj
+misses at ss (pending). The page Real-number model, section Supply ripple jitter, gives the supply bench.
+
+![Phase noise by source at the typical corner, an estimate](plots/phase_noise.png)
+
 ## Mismatch spur (bench spur)
 
 The spur bench checks the published expression for the reference spur that a pump's current mismatch makes, with the
@@ -704,3 +729,12 @@ The table comes from `signoff sim signoff/pll.toml switch` at commit 1a3f144, on
 measured while other runs shared the machine. The shortest pulse is now a low phase of pll, where the 50 % clock of
 the earlier runs gave 1.24 ns at every corner. The bench's pll is high a little longer than the core's own tap, so
 its low pulses are slightly shorter than the product's.
+
+## Layout
+
+The ring is the one drawn block. Every other block is a schematic with estimated wire loads, and the controller is
+placed and routed by the kit's stock OpenROAD flow (page Operation, section Physical implementation). The page Ring
+layout describes the drawing, its sign-off (`signoff run signoff/ring.toml`: zero DRC errors and an LVS match) and the
+supply trunks.
+
+![Ring layout](plots/ring_layout.png)
