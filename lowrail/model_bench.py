@@ -77,10 +77,12 @@ def main():
         failed.append(f"the noise budget failed: {error}")
 
     # supply ripple through the fitted loop
-    # The supply runs take about fifty CPU minutes, so they are left out once an earlier part has failed, as the
-    # planted divider fault makes the self-checking bench do at every corner, and the bench fails for want of them.
+    # The supply runs take about fifty CPU minutes, so they are left out once an earlier part has failed or an
+    # assertion has, as under the planted divider fault at every corner. supply_dj_pp_ps is then not printed, so its
+    # row has no value and fails, while the bench still prints its other figures and exits normally.
     if failed or results.get("assert_failures") != 0:
-        failed.append("the supply runs were not run, because the loop model or the self-checking bench failed")
+        say("the supply runs were not run, because an earlier part of the bench failed, so supply_dj_pp_ps is not "
+            "printed")
     else:
         try:
             supply = supply_figures(folder / "supply", header, netlist, vdd, corner, fit_path)
