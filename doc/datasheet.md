@@ -52,8 +52,9 @@ The controller, pll_ctrl, is described on the page Operation, whose section Regi
 Every row of the specification, with its value at each corner in the quiet CI run of commit 0ff1b52 (`.ci/run` on a
 fresh clone, `signoff run signoff/pll.toml`). "Extracted ring" means the ring extracted from its drawing (capacitance
 only), with every other block schematic. Rows that hold at the typical corner alone give one value. The jitter row
-is an estimate from the ring's impulse sensitivity and .noise (page Real-number model, section Random jitter), and
-the jitter, supply_dj and spur_expression rows come from their benches run alone, each named in the table. The controller's
+is an estimate from the ring's impulse sensitivity and .noise (page Real-number model, section Random jitter). The
+jitter, supply_dj and spur_expression rows come from the CI run of 4ecb010, which printed the same figure as the run
+of 0ff1b52 for every other row. The controller's
 flow rows come from the flow bench run alone, and the page Operation, section Physical implementation, describes the
 flow.
 
@@ -65,15 +66,15 @@ flow.
 | ring_startup | at most 1000 ns | 378.7 | 377.7 | 338.4 | extracted ring | startup |
 | lock_time | at most 10 us | 4.28 | 4.28 | 4.60 | model | model |
 | switch_pulse | at least 1.0 ns | 1.225 | 1.222 | 1.220 | extracted ring | switch |
-| jitter | at most 12 ps rms | 5.05 | 6.90 | 4.96 | model, estimate from the impulse sensitivity and .noise | model, `signoff sim signoff/pll.toml model` at 6d90b67 |
-| supply_dj | at most 20 ps peak-to-peak | 19.56 | 33.25 | 7.00 | model, fed by the supply bench | model, `signoff sim signoff/pll.toml model` at 4364856 |
+| jitter | at most 12 ps rms | 5.05 | 6.91 | 4.96 | model, estimate from the impulse sensitivity and .noise | model, CI run of 4ecb010 |
+| supply_dj | at most 20 ps peak-to-peak | 19.55 | 33.28 | 7.00 | model, fed by the supply bench | model, CI run of 4ecb010 |
 | ref_spur | at most -33 dBc | -70.1 | -66.6 | -72.8 | extracted ring | loop, locked run |
 | power | at most 14 mW | 13.71 | | | extracted ring | loop, locked run |
 | lock_typical_error | at most 250 ps | 20.9 | | | schematic, behavioural oscillator | loop, settling run |
 | lock_typical_wander | at most 20 ps | 3.9 | | | schematic, behavioural oscillator | loop, settling run |
 | lock_corners_error | at most 250 ps | 20.9 | 27.2 | 23.5 | schematic, behavioural oscillator | loop, settling run |
 | lock_corners_wander | at most 20 ps | 3.9 | 2.8 | 4.2 | schematic, behavioural oscillator | loop, settling run |
-| spur_expression | within 6 dB | 2.81 | 5.62 | 1.86 | extracted ring | spur, `signoff sim signoff/pll.toml spur` at 4370254 |
+| spur_expression | within 6 dB | 2.82 | 5.62 | 1.84 | extracted ring | spur, CI run of 4ecb010 |
 | model_agreement | at most 20 % | 3.9 | 13.3 | 5.3 | model against extracted ring | loop, ten cycles both ways |
 | phase_spacing | at most 6 ps, 20 samples | 5.13 (worst of 20) | | | extracted ring, schematic buffers, mismatch | phases |
 | model_bench | 0 failed assertions | 0 | 0 | 0 | model | model |

@@ -192,6 +192,13 @@ unless the entry says otherwise.
 |---|---|---|
 | At ff_n40C_1v89 the kick at 40 fC moved the edges 0.835 times twice the 20 fC kick, so the linearity check failed (model bench at 8372945) | An initial condition on vreg overshot by 70 mV, and the ring's period drifted by up to 15 % through the kick runs | vreg is left to the operating point in the kick runs. The ratio then read 0.959, 0.937 and 1.052 at tt, ss and ff (model bench at 6d90b67) |
 
+## Supply runs
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The planted fault divider_mux_swapped was not caught in the CI run of 4ecb010: every corner of its model bench exited with an error, so no figure of spec:model_bench moved from pass to fail | The model bench left the supply runs out once an assertion had failed, and counted that as a failure of the bench, so it exited with an error in place of printing assert_failures | The supply runs are left out without failing the bench, and supply_dj_pp_ps is then not printed, so its row has no value |
+| Every supply run at ss_125C_1v71 stopped with "timestep too small" at a 20 ps step limit (model bench at abc2759) | A reference edge fell on the step grid | The supply runs take a 10 ps step limit (4364856) |
+
 ## Model fits
 
 | Failure | Cause | Fix |
