@@ -242,7 +242,8 @@ priority (renice -10) so that the run could finish; no figure depends on it. The
 minutes, twice its longest run there. The loop bench took 44.6 to 51.4 minutes and the spur bench 22.6 to 32.7,
 against 120 and 90. The fault's model bench now leaves the supply runs out without failing when an assertion has
 failed; in a copy of the project with the divider fault applied, `signoff sim signoff/pll.toml model --corner
-tt_025C_1v80` at FAULTCHECK printed assert_failures RESULT. CI has not been run again on that change.
+tt_025C_1v80` at 9d4d80e printed assert_failures = 13 with no supply_dj_pp_ps, and
+row model_bench missed there as the fault stage needs. CI has not been run again on that change.
 
 The machine's speed is not steady. The run of aaab2bd did the same work as that of ffbf2d6 more slowly throughout:
 the vco bench took 9.5 wall minutes against 6.0, startup 20.2 against 14.7, and the loop bench 60.1, 44.6 and 48.1
