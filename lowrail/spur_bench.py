@@ -10,8 +10,7 @@ import numpy as np
 from lowrail import fit, spur
 from lowrail.fit.deck import KIT_CELLS
 from lowrail.fit.detector import balance_error, balance_readings, detector_probe
-from lowrail.fit.measures import line_fit
-from lowrail.fit.measures import printed_values
+from lowrail.fit.measures import line_fit, printed_values
 from lowrail.fit.pump import pump_deck
 from lowrail.fit.run import fit_cells
 from lowrail.loop.band import controller_settings, fitted_tuning

@@ -39,6 +39,12 @@ QUARTERS = 4
 STEP = 10e-12
 RUNS = {"plus": (SHIFT, []), "minus": (-SHIFT, []), "ripple": (SHIFT, TONES)}
 
+# plausible range of the cached readings, by the unit that ends each name
+RANGES = {
+    "_hz_per_v": (-1e11, 1e11), "_s_per_v": (-1e-8, 1e-8), "_deg": (-180, 180), "_hz": (30e6, 2e9),
+    "_s": (0, 3e-9), "_seconds": (0, 1e5),
+}
+
 # longest plausible delay of each path, and the edge match between runs
 LONGEST_FLOP = 1e-9
 LONGEST_PATH = 2e-9
@@ -399,6 +405,17 @@ def measure(runner, vdd, setting):
     return values
 
 
+def checked_readings(values):
+    """The supply runs' readings from a cache record, each a number in the range of its unit."""
+    readings = {}
+    for name, value in values.items():
+        limits = next((limits for unit, limits in RANGES.items() if name.endswith(unit)), None)
+        if not name.startswith("supply_") or limits is None:
+            raise FitError(f"{name} is not a supply reading")
+        readings[name] = fit.checked(name, value, limits)
+    return readings
+
+
 def supply_readings(folder, header, netlist, vdd, corner, fit_path, cache=fit.CACHE):
     """The supply runs' readings at the fitted loop's lock point, from the cache where a bench has run them on the
     same inputs."""
@@ -411,7 +428,7 @@ def supply_readings(folder, header, netlist, vdd, corner, fit_path, cache=fit.CA
     try:
         key = fit.fit_key("supply", runner.deck_inputs, vdd, options)
         return fit.cached_fit(cache, key, f"the model bench at {corner}", folder,
-                              lambda: measure(runner, vdd, setting), "supply runs")
+                              lambda: measure(runner, vdd, setting), "supply runs", checked_readings)
     except FitError as error:
         raise SupplyBenchError(str(error)) from None
 

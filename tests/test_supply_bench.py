@@ -149,3 +149,17 @@ def test_a_run_that_stops_early_or_has_no_edges_fails():
 def test_too_few_readings_fail():
     with pytest.raises(sb.SupplyBenchError):
         sb.shift_fit(np.arange(10) * 2.5e-9, np.zeros(10), sb.TONES)
+
+
+# cached readings
+def test_cached_readings_keep_their_values():
+    record = {"supply_ring_hz": 400e6, "supply_2mhz_ring_deg": -170.0, "supply_fb_static_s_per_v": -2.3e-10,
+              "supply_runs_cpu_seconds": 3150.0}
+    assert sb.checked_readings(record) == pytest.approx(record)
+
+
+@pytest.mark.parametrize("record", [{"supply_ring_hz": 4e9}, {"supply_2mhz_ring_deg": "garbled"},
+                                    {"ring_hz": 400e6}, {"supply_ring_volts": 1.0}])
+def test_cached_readings_refuse_a_bad_record(record):
+    with pytest.raises(sb.FitError):
+        sb.checked_readings(record)

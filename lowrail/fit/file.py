@@ -36,33 +36,24 @@ RANGES = {
     "div_ratio": (1, 64), "div2_ratio": (1, 64), "switch_delay": (10e-12, 5e-9),
 }
 
-# plausible range of the supply bench's cached readings, by the unit that ends each name
-SUPPLY_RANGES = {
-    "_hz_per_v": (-1e11, 1e11), "_s_per_v": (-1e-8, 1e-8), "_deg": (-180, 180), "_hz": (30e6, 2e9),
-    "_s": (0, 3e-9), "_seconds": (0, 1e5),
-}
-
 
 def range_of(name):
     if name in RANGES:
         return RANGES[name]
-    if name.startswith("supply_"):
-        for unit, limits in SUPPLY_RANGES.items():
-            if name.endswith(unit):
-                return limits
     for prefix in ("icp", "ring_vreg", "ring"):
         if name.startswith(prefix + "_"):
             return RANGES[prefix]
     raise FitError(f"{name} is not a fit name")
 
 
-def checked(name, value):
-    """The value as a float, or FitError when it is not a number in its plausible range."""
+def checked(name, value, limits=None):
+    """The value as a float, or FitError when it is not a number in its plausible range, which limits gives where
+    the name is not a fit name."""
     try:
         value = float(value)
     except (TypeError, ValueError):
         raise FitError(f"{name}: {value!r} is not a number") from None
-    low, high = range_of(name)
+    low, high = limits or range_of(name)
     if not math.isfinite(value) or not low <= value <= high:
         raise FitError(f"{name} = {value:g} lies outside {low:g} to {high:g}")
     return value

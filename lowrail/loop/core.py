@@ -9,7 +9,8 @@ from pathlib import Path
 from lowrail import ngspice
 from lowrail.loop.common import (DETECTOR_FB, DETECTOR_REF, FILTER_NODE, REF_EDGE, REF_PERIOD, SANE_OFFSET, SETTLING,
                                  TRIM, BenchError, FalseStart, say)
-from lowrail.netlist import CELLS, LEVELS, PHASE_LOADS, NetlistError, count_devices, kit_cell_text, statements, subcircuits
+from lowrail.netlist import (CELLS, LEVELS, PHASE_LOADS, NetlistError, count_devices, kit_cell_text, statements,
+                             subcircuits)
 from lowrail.waveform import read_table
 
 

@@ -6,7 +6,6 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from lowrail.fit.shared import CACHE, cached_fit, fit_key
-
 from lowrail.loop.common import (FIRST_REF, FLOOR_CYCLES, FREE_RUN, LEAD_CYCLES, LEAD_READ_CYCLES, MEASURED,
                                  NUMERICAL_LIMIT, REF_HZ, REF_PERIOD, RESET_RELEASE, SANE_ERROR, SANE_OFFSET,
                                  START_RUN, STARTS, TARGET_HZ, BenchError, FalseStart, say, shifted)
@@ -120,8 +119,8 @@ def cached_lead(runner, band, vctrl, slope, by):
     The loop and spur benches start their transistor cycles from the same lead run at a corner, so the later one
     reads it.
     """
-    settings = {"band": band, "icp": runner.icp, "trim": runner.trim, "pfd_long": runner.pfd_long, "vctrl": repr(float(vctrl)), "slope": repr(float(slope)),
-                "options": str(MEASURED)}
+    settings = {"band": band, "icp": runner.icp, "trim": runner.trim, "pfd_long": runner.pfd_long,
+                "vctrl": repr(float(vctrl)), "slope": repr(float(slope)), "options": str(MEASURED)}
     key = fit_key("core_lead", runner.deck_inputs, runner.vdd, settings)
 
     def run():
