@@ -53,7 +53,7 @@ run, and the jitter, supply_dj and spur rows below come from it.
 | lock_typical_error, lock_corners_error | at most 250 ps | 20.9 | 27.2 | 23.5 | schematic, behavioural oscillator | loop, settling run and its rerun |
 | lock_typical_wander, lock_corners_wander | at most 20 ps | 3.9 | 2.8 | 4.2 | schematic, behavioural oscillator | loop, settling run and its rerun |
 | ref_spur | at most -33 dBc | -70.1 | -66.6 | -72.8 | extracted ring | loop, locked run |
-| power | at most 14 mW | 13.71 |  |  | extracted ring | loop, locked run |
+| power | at most 14 mW | 13.71 |  |  | extracted ring; pll_core's vdd alone, pll_ctrl not included, not measured | loop, locked run |
 | static_phase_error (stretch) | within 100 ps | 19.5 | 25.8 | 22.4 | schematic, behavioural oscillator | loop, settling run and its rerun |
 | model_agreement | at most 20 % | 3.9 | 13.3 | 5.3 | model against extracted ring | loop, ten cycles both ways |
 | phase_spacing | at most 6 ps, 20 samples | 5.13 (worst of 20) |  |  | extracted ring, schematic buffers, mismatch | phases |

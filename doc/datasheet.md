@@ -69,7 +69,7 @@ flow.
 | jitter | at most 12 ps rms | 5.05 | 6.91 | 4.96 | model, estimate from the impulse sensitivity and .noise | model, CI run of 4ecb010 |
 | supply_dj | at most 20 ps peak-to-peak | 19.55 | 33.28 | 7.00 | model, fed by the supply bench | model, CI run of 4ecb010 |
 | ref_spur | at most -33 dBc | -70.1 | -66.6 | -72.8 | extracted ring | loop, locked run |
-| power | at most 14 mW | 13.71 | | | extracted ring | loop, locked run |
+| power | at most 14 mW | 13.71 | | | extracted ring; pll_core's vdd alone, pll_ctrl not included, not measured | loop, locked run |
 | lock_typical_error | at most 250 ps | 20.9 | | | schematic, behavioural oscillator | loop, settling run |
 | lock_typical_wander | at most 20 ps | 3.9 | | | schematic, behavioural oscillator | loop, settling run |
 | lock_corners_error | at most 250 ps | 20.9 | 27.2 | 23.5 | schematic, behavioural oscillator | loop, settling run |
@@ -130,7 +130,7 @@ of the 0.5 ns step.
 | Numerical cycle-to-cycle error of the transistor core (ps rms) | 0.77 | 0.03 | 0.89 |
 | Reference spur at ph0 in lock (dBc) | -70.1 | -66.6 | -72.8 |
 | Spur reader floor (dBc) | -89.8 | -79.9 | -84.4 |
-| Supply power in lock, every phase loaded by 20 fF (mW) | 13.71 | 11.15 | 16.62 |
+| Supply power in lock, every phase loaded by 20 fF: pll_core's vdd alone, pll_ctrl not included, not measured (mW) | 13.71 | 11.15 | 16.62 |
 | Model against transistors, fb late and fb early (%) | 2.6, 3.9 | 1.8, 13.3 | 4.9, 5.3 |
 | Model against the whole settling run (%) | 6.2 | 9.3 | 5.7 |
 | CPU minutes, wall minutes | 51.7, 29.0 | 47.9, 28.8 | 54.7, 30.5 |
