@@ -233,6 +233,7 @@ of `.ci/run` on fresh clones with an empty HOME record it:
 | 0ff1b52 | two `yes > /dev/null` processes and the controller's OpenROAD flow on one thread beside it | 61.8 | passed, with the same verdicts, the same core table as the quiet run and all three faults caught |
 | bd724b7 (the flow bench and the pump fault added) | nothing else running | 42.3 | passed, with the same verdicts, the same core table but for the five flow rows (four met, flow_setup_slow at -1.856 ns pending) and all four faults caught |
 | 4ecb010 (the spur bench, and the noise and supply runs in the model bench, added) | nothing else running | 99.7 | failed: SIGNOFF OPEN for the core's spec stage (57 of 64 items, every miss pending) and SIGNOFF PASS for the ring, but the planted fault divider_mux_swapped was not caught, because the model bench exited with an error where its assertions failed, so it printed no figure; the other three faults were caught |
+| 8a49c15 (the divider fault's model bench mended at 9d4d80e; the supply runs' check and documents since) | nothing else running | 98.4 | passed: SIGNOFF OPEN for the core's spec stage (57 of 64 items, every miss pending), SIGNOFF PASS for the ring, all four faults caught |
 
 In the run of 4ecb010 the spec stage took 86.5 minutes and the faults 12.4. The model bench took 72.1 to 75.7 wall
 minutes at the three corners, about 55 of them in the supply runs, whose three 534 ns runs took 25 to 27 CPU minutes
@@ -243,7 +244,9 @@ minutes, twice its longest run there. The loop bench took 44.6 to 51.4 minutes a
 against 120 and 90. The fault's model bench now leaves the supply runs out without failing when an assertion has
 failed; in a copy of the project with the divider fault applied, `signoff sim signoff/pll.toml model --corner
 tt_025C_1v80` at 9d4d80e printed assert_failures = 13 with no supply_dj_pp_ps, and
-row model_bench missed there as the fault stage needs. CI has not been run again on that change.
+row model_bench missed there as the fault stage needs. In the quiet CI run of 8a49c15, which carries that change, the
+fault stage caught all four faults in 10.8 minutes and the spec stage took 86.9. The model bench took 75.8 to 80.5
+wall minutes with no change of priority, the loop bench 44.6 to 50.1 and the spur bench 20.6 to 31.1.
 
 The machine's speed is not steady. The run of aaab2bd did the same work as that of ffbf2d6 more slowly throughout:
 the vco bench took 9.5 wall minutes against 6.0, startup 20.2 against 14.7, and the loop bench 60.1, 44.6 and 48.1
